@@ -1,0 +1,318 @@
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+DECK = ROOT / "benches" / "decks" / "tdc.sp"
+DESIGN = ROOT / "spice" / "tdc.sp"
+
+# SEQUENCE
+SWEEP_PS = (20, 60, 120, 250, 450, 700, 1000, 1400, 1900)  # pin intervals, each in both orders
+WRAP_CONVERSIONS = 40
+WRAP_SPAN_PS = 24.0             # spread of the fb-first pin intervals in the stopping-point sweep
+POWER_INTERVAL_PS = 170.0
+POWER_PERIODS = 3
+PERIOD_PS = 4000.0
+CLK_DIG_DELAY_PS = 2000.0       # clear rises this long after fb, as clk_dig does at lock
+CLEAR_AFTER_PS = 1100.0         # bench clear after the later pin edge, room for delay and ready at ss
+RECOVER_PS = 450.0              # clear to the next first edge
+PULSE_PS = 300.0
+EDGE_PS = 20.0
+STEP_PS = 5.0
+RETRY_STEP_PS = 2.0
+
+GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+
+
+def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
+    """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run."""
+    conversions = []
+    time = 100.0
+    conversions.append({"part": "start", "fb": time + 50.0, "ref": time + 250.0})
+    conversions[-1]["clear"] = conversions[-1]["ref"] + CLEAR_AFTER_PS
+    time = conversions[-1]["clear"] + RECOVER_PS
+
+    def add(part, fb_first, interval):
+        nonlocal time
+        first = time + 50.0
+        second = first + interval
+        fb, ref = (first, second) if fb_first else (second, first)
+        conversions.append({"part": part, "fb": fb, "ref": ref, "clear": second + CLEAR_AFTER_PS})
+        time = second + CLEAR_AFTER_PS + RECOVER_PS
+
+    for interval in SWEEP_PS:
+        add("sweep", True, interval)
+        add("sweep", False, interval)
+    for index in range(wrap):
+        add("wrap", True, WRAP_SPAN_PS * ((index * GOLDEN) % 1.0))
+
+    start = math.ceil(time / PERIOD_PS) * PERIOD_PS
+    for index in range(power_periods + 1):
+        fb = start + index * PERIOD_PS + 100.0
+        conversions.append({"part": "power", "fb": fb, "ref": fb + POWER_INTERVAL_PS,
+                            "clear": fb + CLK_DIG_DELAY_PS})
+    power_window = (start + PERIOD_PS + 100.0, start + (power_periods + 1) * PERIOD_PS + 100.0)
+    stop = power_window[1] + 300.0
+    return conversions, power_window, stop
+
+
+def pwl(edges, width, vdd):
+    """PWL text for rising edges at the given times (ps), each held high for width."""
+    points = [(0.0, 0.0)]
+    for edge, high in zip(edges, width):
+        rise = edge - EDGE_PS / 2.0
+        fall = edge + high - EDGE_PS / 2.0
+        points += [(rise, 0.0), (rise + EDGE_PS, vdd), (fall, vdd), (fall + EDGE_PS, 0.0)]
+    return " ".join(f"{time:.1f}p {level:g}" for time, level in points)
+
+
+def initial_state(vdd):
+    """Ring at position 0, flags clear, counter at 0."""
+    high = {"s0n", "s1p", "s2n", "s3p", "s4n", "s5p", "s6n", "s7p", "turn_b",
+            "ref_flag_b", "fb_flag_b", "run_b"}
+    low = {"s0p", "s1n", "s2p", "s3n", "s4p", "s5n", "s6p", "s7n", "turn",
+           "ref_flag", "fb_flag", "run"}
+    for bit in range(5):
+        high |= {f"c{bit}_b", f"xcount{bit}.m_b"}
+        low |= {f"c{bit}", f"xcount{bit}.m"}
+    nodes = [(name, vdd) for name in sorted(high)] + [(name, 0.0) for name in sorted(low)]
+    return " ".join(f"v(xtdc.{name})={level:g}" for name, level in nodes)
+
+
+def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
+    vdd = spice.vdd() if "SIGNOFF_HEADER" in os.environ else spice.CORNERS[corner]["vdd"]
+    conversions, power_window, stop = schedule(wrap, power_periods)
+    # The reference keeps its 50% duty in the power periods, while fb and clear are short pulses.
+    ref_width = [PERIOD_PS / 2.0 if c["part"] == "power" else PULSE_PS for c in conversions]
+    pulse_width = [PULSE_PS] * len(conversions)
+    text = Template(DECK.read_text()).substitute(
+        header=header, netlist=netlist, design=DESIGN,
+        ref_pwl=pwl([c["ref"] for c in conversions], ref_width, vdd),
+        fb_pwl=pwl([c["fb"] for c in conversions], pulse_width, vdd),
+        clear_pwl=pwl([c["clear"] for c in conversions], pulse_width, vdd),
+        initial=initial_state(vdd), stop=f"{stop:.0f}p", step=f"{step or STEP_PS:g}p",
+        vdd=f"{vdd:g}", table=Path(folder) / "tdc_table.txt",
+        power_from=f"{power_window[0]:.0f}p", power_to=f"{power_window[1]:.0f}p")
+    return text, conversions, vdd
+
+
+# WAVEFORMS
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value passes level in one direction."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_after(times, start, end=np.inf):
+    inside = times[(times >= start) & (times < end)]
+    if inside.size == 0:
+        raise spice.SpiceError(f"no edge between {start * 1e12:.0f} and {end * 1e12:.0f} ps")
+    return float(inside[0])
+
+
+def sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def position(phase):
+    """Johnson position 0..15 of phase[7:0], or None for a code with a bubble."""
+    bits = [(phase >> bit) & 1 for bit in range(8)]
+    ones = sum(bits)
+    if bits[7] == 0:
+        legal = bits == [1] * ones + [0] * (8 - ones)
+        return ones if legal else None
+    legal = bits == [0] * (8 - ones) + [1] * ones
+    return (16 - ones) % 16 if legal else None
+
+
+def read_words(folder, conversions, vdd):
+    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", 21)
+    ref, fb, clear, valid, ready, early = columns[:6]
+    count, phase = columns[6:11], columns[11:19]
+    check = columns[19]
+    half = vdd / 2.0
+    ref_up = crossings(time, ref, half)
+    fb_up = crossings(time, fb, half)
+    clear_up = crossings(time, clear, half)
+    valid_up, valid_down = crossings(time, valid, half), crossings(time, valid, half, False)
+    ready_up, ready_down = crossings(time, ready, half), crossings(time, ready, half, False)
+    words = []
+    for conversion in conversions:
+        start = min(conversion["fb"], conversion["ref"]) * 1e-12 - 100e-12
+        end = conversion["clear"] * 1e-12 + 100e-12
+        t_ref, t_fb = first_after(ref_up, start, end), first_after(fb_up, start, end)
+        t_clear = first_after(clear_up, start, end)
+        t_valid = first_after(valid_up, start, t_clear)
+        t_ready = first_after(ready_up, t_valid, t_clear)
+
+        # The word has settled at the last crossing of half supply by any bit before clear.
+        window = (t_valid <= time) & (time <= t_clear)
+        t_word = float("nan")
+        for bit in count + phase + [early]:
+            moves = np.concatenate([crossings(time[window], bit[window], half),
+                                    crossings(time[window], bit[window], half, False)])
+            if moves.size:
+                t_word = max(moves.max(), t_word) if not math.isnan(t_word) else moves.max()
+
+        bits = [int(sample(time, bit, t_clear) > half) for bit in phase]
+        code = sum(bit << index for index, bit in enumerate(bits))
+        complement = int(round(sample(time, check, t_clear)))
+        words.append({
+            "part": conversion["part"],
+            "interval_ps": (t_ref - t_fb) * 1e12,
+            "count": sum(int(sample(time, bit, t_clear) > half) << index for index, bit in enumerate(count)),
+            "phase": code,
+            "complement_ok": complement == 255 - code,
+            "position": position(code),
+            "early": int(sample(time, early, t_clear) > half),
+            "valid": int(sample(time, valid, t_clear) > half),
+            "ready": int(sample(time, ready, t_clear) > half),
+            "ready_delay_ps": (t_ready - t_valid) * 1e12,
+            "later_to_valid_ps": (t_valid - max(t_ref, t_fb)) * 1e12,
+            "word_to_ready_ps": (t_ready - t_word) * 1e12,
+            "clear_to_valid_ps": (first_after(valid_down, t_clear) - t_clear) * 1e12,
+            "clear_to_ready_ps": (first_after(ready_down, t_clear) - t_clear) * 1e12,
+        })
+    return words
+
+
+# FIGURES
+def differences(words):
+    """Word of each conversion, (T - T_previous) mod 512; the first one only loads T."""
+    previous = None
+    for word in words:
+        total = None if word["position"] is None else 16 * word["count"] + word["position"]
+        word["T"] = total
+        word["word"] = None if total is None or previous is None else (total - previous) % 512
+        previous = total
+    return words
+
+
+def fit(words):
+    """LSB and the intercept of each edge order from word * LSB = |interval| + offset."""
+    usable = [w for w in words if w["word"] is not None and w["part"] in ("sweep", "wrap")]
+    rows, target = [], []
+    for word in usable:
+        magnitude = word["interval_ps"] if word["early"] else -word["interval_ps"]
+        rows.append([magnitude, 1.0 if word["early"] else 0.0, 0.0 if word["early"] else 1.0])
+        # A ring that hardly ran can read one step back, which the modulo turns into 511.
+        target.append(word["word"] - 512 if word["word"] >= 384 else word["word"])
+    rows, target = np.array(rows), np.array(target, dtype=float)
+    keep = np.ones(len(target), bool)
+    for _ in range(3):
+        solution, *_ = np.linalg.lstsq(rows[keep], target[keep], rcond=None)
+        residual = target - rows @ solution
+        keep = np.abs(residual) < 8.0
+    slope, fb_intercept, ref_intercept = solution
+    return 1.0 / slope, fb_intercept / slope, ref_intercept / slope
+
+
+def wrap_figures(words, lsb, offset_fb):
+    """Stopping-point sweep: words off by a turn, largest running sum of the error and the widest gap
+    between stopping points over one turn, both in LSB. One wrong T spoils two successive words."""
+    sweep = [w for w in words if w["part"] == "wrap" and w["word"] is not None]
+    running, worst, errors, stop, phases = 0.0, 0.0, 0, 0.0, []
+    for word in sweep:
+        expected = (word["interval_ps"] + offset_fb) / lsb
+        error = word["word"] - expected
+        if abs(error) > 8.0:
+            errors += 1
+            error -= 16.0 * round(error / 16.0)
+        running += error
+        worst = max(worst, abs(running))
+        stop += expected
+        phases.append(stop % 16.0)
+    ordered = np.sort(np.array(phases))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + 16.0]]))
+    return errors, worst, float(gaps.max())
+
+
+def device_count():
+    """Transistors in one tdc, leaf cells expanded."""
+    cells = {}
+    for path in sorted((ROOT / "build" / "xschem").glob("tdc_*.spice")):
+        lines = path.read_text().splitlines()
+        cells[path.stem] = sum(1 for line in lines if line[:1].upper() == "N")
+    total = 0
+    for line in DESIGN.read_text().splitlines():
+        if line[:1].upper() == "X":
+            cell = line.split(";")[0].split()[-1]
+            if cell not in cells:
+                raise spice.SpiceError(f"leaf {cell} has no netlist in build/xschem")
+            total += cells[cell]
+    return total
+
+
+def simulate(folder, corner, cwire, **parts):
+    """Run the conversion schedule and return the words and the log's figures."""
+    folder = Path(folder)
+    header, netlist = spice.environment(folder, corner, cwire)
+    try:
+        text, conversions, vdd = deck(header, netlist, folder, corner, **parts)
+        log = spice.run(text, folder, "tdc")
+    except spice.SpiceError as error:
+        # BSIM-CMG can stall at an input edge with the long step; the short step gets through.
+        if "Timestep too small" not in str(error):
+            raise
+        text, conversions, vdd = deck(header, netlist, folder, corner, RETRY_STEP_PS, **parts)
+        log = spice.run(text, folder, "tdc")
+    found = spice.figures(log)
+    if "supply_current" not in found:
+        raise spice.SpiceError("tdc deck gave no supply current")
+    return differences(read_words(folder, conversions, vdd)), found, vdd
+
+
+def gain(folder, corner="tt", cwire=None):
+    """LSB and static offsets in ps from the interval sweep alone, for benches that need only those."""
+    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=1)
+    return fit(words)
+
+
+def measure(folder, corner="tt", cwire=None):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    words, found, vdd = simulate(folder, corner, cwire)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    bad = [w for w in words if not (w["valid"] and w["ready"] and w["complement_ok"]) or w["position"] is None]
+    lsb, offset_fb, offset_ref = fit(words)
+    errors, running, gap = wrap_figures(words, lsb, offset_fb)
+    timed = [w for w in words if w["part"] != "start"]
+    return {
+        "tdc_lsb_ps": lsb,
+        "tdc_ring_ghz": 1e3 / (16.0 * lsb),
+        "tdc_offset_fb_first_ps": offset_fb,
+        "tdc_offset_ref_first_ps": offset_ref,
+        "tdc_ready_delay_ps": float(np.mean([w["ready_delay_ps"] for w in timed])),
+        "tdc_ready_delay_min_ps": min(w["ready_delay_ps"] for w in timed),
+        "tdc_edge_to_valid_ps": max(w["later_to_valid_ps"] for w in timed),
+        "tdc_word_to_ready_ps": min(w["word_to_ready_ps"] for w in timed if not math.isnan(w["word_to_ready_ps"])),
+        "tdc_clear_to_valid_ps": min(w["clear_to_valid_ps"] for w in timed),
+        "tdc_clear_to_ready_ps": min(w["clear_to_ready_ps"] for w in timed),
+        "tdc_power_mw": abs(found["supply_current"]) * vdd * 1e3,
+        "tdc_wrap_errors": errors,
+        "tdc_sum_error_lsb": running,
+        "tdc_wrap_gap_lsb": gap,
+        "tdc_bad_words": len(bad),
+        "tdc_devices": device_count(),
+        "tdc_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "tdc_words": words,
+    }
+
+
+if __name__ == "__main__":
+    figures = measure(sys.argv[1], *(sys.argv[2:3] or ["tt"]),
+                      cwire=float(sys.argv[3]) if len(sys.argv) > 3 else None)
+    for word in figures.pop("tdc_words"):
+        print(word)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,75 @@
+"""Block characterisation, model fit and the transistor loop run of the sampling clock.
+
+    python3 benches/characterise.py blocks    every block bench, then the range figures
+    python3 benches/characterise.py loop      DCO fit at the loop deck's step and loads, then the 40-cycle loop run
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "characterise"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def cwire():
+    value = os.environ.get("SIGNOFF_CWIRE")
+    return float(value) if value else None
+
+
+def report(values):
+    """Print figures as sign-off reads them, one 'name = number' a line."""
+    for name, value in values.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            print(f"{name} = {value:.6g}", flush=True)
+
+
+def blocks():
+    from blocks import bias, dco, divider, outbuf, tdc
+
+    corner, folder = spice.corner_name(), run_folder()
+    values = dco.measure(folder / "dco", corner=corner, cwire=cwire())
+    report(values)
+
+    # the divider must count right up to 1.1 times the DCO's own top frequency
+    top = 1.1 * values["dco_high_ghz"]
+    report(divider.measure(folder / "divider", corner=corner, cwire=cwire(), f_max_ghz=top))
+    for module, name in ((tdc, "tdc"), (bias, "bias"), (outbuf, "outbuf")):
+        report(module.measure(folder / name, corner=corner, cwire=cwire()))
+
+
+def loop():
+    import loop as loop_run
+
+    values = loop_run.run(run_folder(), corner=spice.corner_name(), cwire=cwire())
+    report(values)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    arguments = parser.parse_args()
+    try:
+        {"blocks": blocks, "loop": loop}[arguments.bench]()
+    except spice.SpiceError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

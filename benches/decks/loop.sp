@@ -1,0 +1,54 @@
+* ADPLL loop on transistors, started in lock with a phase error
+
+.include $header
+.include $netlist
+.include $root/spice/dco.sp
+.include $root/spice/divider.sp
+.include $root/spice/tdc.sp
+.include $root/spice/bias.sp
+.include $root/spice/outbuf.sp
+* The shunt gives the floating nodes of the TSPC flops a DC path, so the operating point exists.
+.option method=trap rshunt=1e10
+
+* SUPPLIES
+Vdco vdd_dco 0 {vdd}
+Vdiv vdd_div 0 {vdd}
+Vtdc vdd_tdc 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vout vdd_out 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+
+* REFERENCE
+* The reference enters through the same inverter pair that drives fb in the divider.
+Vref ref_src 0 pwl($ref_pwl)
+Xref_buf1 ref_src ref_mid vdd_bench 0 div_inv2
+Xref_buf2 ref_mid ref_pin vdd_bench 0 div_inv4
+Cref_mid ref_mid 0 {cwire}
+Cref_pin ref_pin 0 {cwire}
+
+* BLOCKS
+Xdco $band_nodes $fine_nodes ibias ck_p ck_n vdd_dco 0 dco
+Xdiv ck_p p_sel0 p_sel1 s fb clk_dig vdd_div 0 divider
+Xtdc ref_pin fb clk_dig $count_nodes $phase_nodes early valid ready vdd_tdc 0 tdc
+Xbias bias_en ibias vdd_bias 0 bias
+Xout ck_p ck_n gate_en gate_clr out vdd_out 0 outbuf
+Csampler out 0 40f
+Cibias ibias 0 {cwire}
+Cfb fb 0 {cwire}
+Cclk_dig clk_dig 0 {cwire}
+
+$logic
+
+* START
+.ic $initial
+
+* RUN
+.control
+save $saved
+tran $step $stop 0 $step
+set wr_singlescale
+set wr_vecnames
+wrdata $table $saved
+echo DECK DONE
+.endc
+.end

@@ -1,0 +1,250 @@
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _array(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name}: expected a non-empty one-dimensional array")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return values
+
+
+def _waveform(time, value):
+    time = _array(time, "time")
+    value = _array(value, "value")
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples and value {value.size}")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, value
+
+
+def _edges(edges, minimum, name="edges"):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < minimum:
+        raise ValueError(f"{name}: {edges.size} found, at least {minimum} needed")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return edges
+
+
+# EDGES
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, by linear interpolation; direction is "rise" or "fall"."""
+    time, value = _waveform(time, value)
+    if direction == "rise":
+        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    elif direction == "fall":
+        index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
+    else:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    if index.size == 0:
+        raise ValueError(f"the signal never {direction}s through {level}")
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def rising(time, value, level):
+    return crossings(time, value, level, "rise")
+
+
+def falling(time, value, level):
+    return crossings(time, value, level, "fall")
+
+
+# PERIOD AND DUTY
+
+def periods(edges):
+    """Intervals between successive edges of one kind (s)."""
+    return np.diff(_edges(edges, 2))
+
+
+def frequency_hz(edges):
+    """Mean frequency over whole periods from the first to the last edge."""
+    edges = _edges(edges, 2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, value, level):
+    """Mean high time as a fraction of the period, over every whole rise-to-rise period."""
+    rises = rising(time, value, level)
+    falls = falling(time, value, level)
+    shares = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the period from {start:.4g} s")
+        shares.append((inside[0] - start) / (end - start))
+    if not shares:
+        raise ValueError("duty needs two rising edges")
+    return float(np.mean(shares))
+
+
+# PHASE ERROR
+
+def phase_errors(reference_edges, feedback_edges):
+    """Phase error t_fb - t_ref for every feedback edge (s), positive when the feedback lags.
+
+    Each feedback edge is paired with the nearest reference edge. An edge with no reference
+    edge within half a reference period (the reference has stopped) gets NaN, so the result
+    keeps one entry for every feedback edge.
+    """
+    reference = _edges(reference_edges, 2, "reference edges")
+    feedback = _edges(feedback_edges, 1, "feedback edges")
+    half_period = 0.5 * np.median(np.diff(reference))
+
+    after = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(feedback - reference[before]) <= np.abs(reference[after] - feedback),
+                       before, after)
+    errors = feedback - reference[nearest]
+    errors[np.abs(errors) > half_period] = np.nan
+    return errors
+
+
+def correction_sign(error_times, errors, code_times, codes, target=0.0):
+    """+1 when the first change of the DCO code drives the phase error toward target, else -1.
+
+    A code rise raises the DCO frequency and so pulls the feedback edge earlier. The error that
+    the change answers is the mean of the errors seen before it; at least one must exist.
+    """
+    error_times, errors = _waveform(error_times, errors)
+    code_times, codes = _waveform(code_times, codes)
+    steps = np.nonzero(np.diff(codes) != 0)[0]
+    if steps.size == 0:
+        raise ValueError("the DCO code never changes")
+    change = steps[0] + 1
+    seen = errors[error_times < code_times[change]]
+    if seen.size == 0:
+        raise ValueError("no phase error before the first code change")
+    offset = np.mean(seen) - target
+    if offset == 0:
+        raise ValueError("the phase error before the code change equals the target")
+    direction = np.sign(codes[change] - codes[change - 1])
+    return 1 if direction == np.sign(offset) else -1
+
+
+# DIVIDER
+
+def divide_counts(dco_edges, feedback_edges):
+    """DCO rising edges in each feedback period [fb[i], fb[i+1])."""
+    dco = _edges(dco_edges, 1, "DCO edges")
+    feedback = _edges(feedback_edges, 2, "feedback edges")
+    if dco[0] > feedback[0] or dco[-1] < feedback[-1]:
+        raise ValueError("the DCO edges do not cover every feedback period")
+    positions = np.searchsorted(dco, feedback, side="left")
+    return np.diff(positions)
+
+
+def divide_error(dco_edges, feedback_edges, n):
+    """Worst |count - N| over the feedback periods."""
+    return int(np.max(np.abs(divide_counts(dco_edges, feedback_edges) - n)))
+
+
+# TDC
+
+def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
+    """Largest magnitude of the running sum of word * LSB - interval - offset, in LSB.
+
+    words are signed conversions in LSB, intervals_s the analog intervals at the TDC pins with
+    the same sign convention. Only cycles where present is true enter the sum.
+    """
+    words = _array(words, "words")
+    intervals = _array(intervals_s, "intervals")
+    if words.size != intervals.size:
+        raise ValueError(f"{words.size} words against {intervals.size} intervals")
+    if not lsb_s > 0:
+        raise ValueError("the LSB must be positive")
+    if present is None:
+        present = np.ones(words.size, dtype=bool)
+    present = np.asarray(present, dtype=bool)
+    if present.shape != words.shape:
+        raise ValueError("present must have one entry for every word")
+    if not np.any(present):
+        raise ValueError("no cycle with the reference present")
+    residue = words[present] * lsb_s - intervals[present] - offset_s
+    return float(np.max(np.abs(np.cumsum(residue))) / lsb_s)
+
+
+# POWER
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean power drawn from a supply over [start, stop] (W).
+
+    current is the branch current of the supply source as ngspice reports it, negative while the
+    source delivers power. A window that draws net power from the circuit raises, because it
+    means the current was given with the wrong sign.
+    """
+    time, current = _waveform(time, current)
+    _, voltage = _waveform(time, voltage)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    power = -np.interp(grid, time, current) * np.interp(grid, time, voltage)
+    mean = np.trapezoid(power, grid) / (stop - start)
+    if mean < 0:
+        raise ValueError("negative mean power: the current sign is reversed")
+    return float(mean)
+
+
+# PULSES
+
+def shortest_pulse(time, value, level, span=3):
+    """Shortest high or low pulse as a fraction of the local period.
+
+    The local period is the median of the rise-to-rise and fall-to-fall intervals within span
+    edges either side, so one runt or one stop in the clock does not set its own reference.
+    Levels before the first edge and after the last are not pulses.
+    """
+    rises = rising(time, value, level)
+    falls = falling(time, value, level)
+    edges = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(rises.size), np.zeros(falls.size)))
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    if edges.size < 3:
+        raise ValueError("a pulse and its period need at least three edges")
+    whole = np.concatenate((np.diff(rises), np.diff(falls)))
+    whole_at = np.concatenate((rises[:-1], falls[:-1]))
+    if whole.size == 0:
+        raise ValueError("no whole period to compare the pulses with")
+
+    shortest = np.inf
+    for index in range(edges.size - 1):
+        width = edges[index + 1] - edges[index]
+        low = edges[max(index - span, 0)]
+        high = edges[min(index + span + 1, edges.size - 1)]
+        near = whole[(whole_at >= low) & (whole_at <= high)]
+        local = np.median(near) if near.size else np.median(whole)
+        shortest = min(shortest, width / local)
+    return float(shortest)
+
+
+# LOSS OF REFERENCE
+
+def lor_delay(reference_edges, flag_edges):
+    """Delay from the first missing reference edge to the flag's rise, in reference periods.
+
+    The missing edge is expected one median period after the last edge before the first gap
+    longer than 1.5 periods, or after the last edge when the reference simply stops.
+    """
+    reference = _edges(reference_edges, 3, "reference edges")
+    flags = np.asarray(flag_edges, dtype=float)
+    if flags.ndim != 1 or not np.all(np.isfinite(flags)):
+        raise ValueError("flag edges: expected finite times")
+    period = np.median(np.diff(reference))
+    gaps = np.nonzero(np.diff(reference) > 1.5 * period)[0]
+    last = reference[gaps[0]] if gaps.size else reference[-1]
+    later = flags[flags > last]
+    if later.size == 0:
+        raise ValueError("the flag never rises after the reference stops")
+    return float((later[0] - (last + period)) / period)

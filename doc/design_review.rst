@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is kept with its failing case, its severity, the fix that the plan now carries, and the test or run that covers it. A finding whose test is not built yet says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Read half a period after ``fb`` and applied one ``clk_dig`` later, the loop has 1.5 to 2 periods of latency. Set for 2.5 MHz and 65 degrees in the s-domain, its -3 dB frequency reaches 4.1 to 4.2 MHz at +15% gain.
+     - major
+     - Alpha and rho are set in the z-domain with two periods of latency, crossover 2.4 MHz, zero 0.45 MHz, normalisation within 10%.
+     - Not covered yet: the ``bandwidth_3db`` row needs gain normalisation, which is not built. The model's gain calculation has a unit test (``tests/test_model.py``).
+   * - 2
+     - With ``fb`` leading and ``ref`` lagging 1 to 2 ns, ``clk_dig`` sampled words that were still rippling, so one word in GAIN_CAL could be 255 LSB wrong.
+     - major
+     - ``ready`` rises 0.4 ns after ``valid``; ``clk_dig`` is decoded at or after half the period for every N; a word is used only with ``valid`` and ``ready``; T is reloaded after every skipped word.
+     - ``tests/rtl/tb_tdc_decode.sv`` (a word read before ``ready``, and the word after a skip), the TDC bench's ``ready`` delay, and the divider bench's ``clk_dig`` position for every N.
+   * - 3
+     - An integer preset 0.5 LSB off the true code drops the phase recovered in 30 cycles from 62 to 47 ps, failing the model agreement.
+     - major
+     - The preset loads the fractional filter bits from a DCO fit made at the loop deck's own step and loads.
+     - The loop run prints its starting frequency error from that fit (``loop.start_error_ppm``).
+   * - 4
+     - The loop bench repeated the whole characterisation and a settling run, 39 to 70 minutes against 30.
+     - major
+     - Separate ``settle`` and ``noise`` benches, each fitting only what it uses; ``minutes`` from each bench's own count.
+     - Covered by the bench layout of ``signoff/sampling_clock.toml``; the ``settle`` and ``noise`` benches are not built yet.
+   * - 5
+     - ``tdc_count`` multiplied each conversion's error by the run length: the first word after a preset was T less a reset value of 0, and a 1 ps driver skew added 4 LSB over 32 conversions.
+     - major
+     - The first word after reset or a skip only loads T; ring and counter start from ``.ic``; ``ref`` enters through a buffer that matches the driver of ``fb``; the row subtracts the static offset measured for both edge orders.
+     - ``tests/rtl/tb_tdc_decode.sv``, the TDC bench's offsets in both orders, and the loop run's ``tdc_count`` row.
+   * - 6
+     - At ss the top band reached 4.00 GHz only at fine 63, and at ff the lowest band of a narrow design landed above 3.0 GHz.
+     - major
+     - Band 255 at fine 32 at least 4.07 GHz at ss with doubled wire loads, band 0 at fine 32 at most 2.95 GHz at ff, eight band bits.
+     - The DCO bench prints band 0 and band 255 at fine 32 (``blocks.dco_band0_f32_ghz``, ``blocks.dco_band255_f32_ghz``) at every corner and with doubled wire loads.
+   * - 7
+     - A reset while locked near band 0 at ff moved the band with the gate still open, passing 120 ps pulses.
+     - major
+     - Reset drops the gate enable at once and moves the code only after a two-flop ``clk_dig`` synchroniser; preset loads follow the same order.
+     - The reset order is in the RTL and its reset test; the gate bench with a reset while locked at ff is not built yet.
+   * - 8
+     - A reference lost during band search left the sequencer waiting, and a reversed fine polarity was hidden or diverged.
+     - major
+     - NO_REF after 8 ``clk_dig`` cycles without Gray-count movement, restart after 64 edges; ``gain_cal`` accepts only a positive product within 0.25 to 4 times nominal; ACQUIRE times out.
+     - Not covered yet: the sequencer, band search and gain calibration are not built.
+   * - 9
+     - A synchronised toggle flagged loss of reference 3.5 to 4.5 periods after the missing edge.
+     - major
+     - In LOCKED, two consecutive conversions with ``valid`` low raise the flag, 1.5 periods after the missing edge.
+     - ``tests/rtl/tb_ref_monitor.sv`` and the loop run's ``lor_flag`` row.
+   * - 10
+     - A buffer at 45.3% nominal duty fell to 44.3% with mismatch, under the runt limit.
+     - major
+     - Gate and buffer 48 to 52% at nominal, DCO ``ck_p`` duty 47 to 53%, clock squared from the ``ck_p``/``ck_n`` crossing.
+     - The blocks bench's buffer and DCO duty (``blocks.outbuf_duty_*``, ``blocks.dco_duty_pct``); the seeded gate bench is not built yet.
+   * - 11
+     - A 2.5 MHz fine LSB and a 25 ps TDC LSB lock into a limit cycle near f_ref/32 worth 5.3 to 6.5 ps rms.
+     - major
+     - Fine LSB at most 1.0 MHz at 4 GHz at every corner, TDC LSB 8 to 12 ps.
+     - The blocks bench's fine LSB and TDC LSB (``blocks.dco_fine_lsb_mhz``, ``blocks.tdc_lsb_ps``) at every corner.
+   * - 12
+     - Near lock the sign of the TDC word alternated, so the first-order shaping moved to half the reference rate.
+     - major
+     - A fixed delay in the reference path keeps the feedback first at lock, and the loop regulates the word to 16 LSB.
+     - The loop run prints the TDC sign over its reference-present cycles (``loop.sign_flips``).
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification found six more cases. Each case that held for the plan is kept here with its status in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The reference returns in HOLD at a phase where ``clk_dig`` samples ``valid`` low and the next clear erases the new edge. With the held code within one fine LSB the phase drifts by 1 ps a cycle or less, so the loop can sit with no usable word for hundreds of cycles.
+     - major
+     - The TDC clears on a short pulse at the rising edge of ``clk_dig``, so a reference edge that comes after the pulse is kept and paired with the next ``fb``; only edges inside the pulse are lost, a zone of about the pulse width rather than 30% of the period. The rule for the rest is written in the logic notes: when the reference is live and several successive words are unusable, the sequencer inverts ``s`` for single feedback cycles and restarts the measurement.
+     - Not covered yet: the sequencer and the logic bench that sweeps the return phase are not built. Listed in ``signoff/pending``.
+   * - R2
+     - At lock the fine range left after the band search is about 0.5% either side, and a supply fall to 0.665 V or heating towards 125 C moves the ring by more. The fine code saturates and lock is lost with no action.
+     - major
+     - In LOCKED, when the fine code nears an end, the band steps by one and the fine code moves back by the measured band-to-fine ratio in the same cycle.
+     - Not covered yet: the lock monitor and the band step are not built. Listed in ``signoff/pending``.
+   * - R3
+     - Near 3 GHz at ff a band step is 0.28% while one count in a 64-cycle window is 1.56%, so the search can keep a band seven steps off, beyond the reach of the last two-band step.
+     - major
+     - The step chosen from the TDC phase drift moves as many bands as the measured error needs and repeats until the error is within half a band.
+     - Not covered yet: the band search is not built. Listed in ``signoff/pending``.
+   * - R4
+     - A second loss of reference during re-acquisition is flagged only after 8 ``clk_dig`` cycles of a still Gray count, and the next state is open.
+     - major
+     - In ACQUIRE entered from HOLD, loss is flagged after two ``clk_dig`` cycles without Gray-count movement, and the state returns to HOLD with the last held code.
+     - Not covered yet: ACQUIRE and the Gray window count are not built. Listed in ``signoff/pending``.
+   * - R5
+     - The counter and the phase register can disagree by a whole turn when the ring stops with its counted phase in mid-transition, and with a set point of one turn the ring stops near that boundary at every conversion.
+     - major
+     - The counter and bit 7 of the phase register both take one resolved copy of the counted stage (``tdc_sense``), so both see the same decision.
+     - The TDC bench sweeps the stopping point through a full turn in sub-LSB steps and counts disagreements (``blocks.tdc_wrap_errors``, held at 0 by a goal of the configuration).
+   * - R6
+     - ``outbuf`` had no reset, so its sampling flops and latch could power up open and pass the DCO's first irregular cycles.
+     - major
+     - A ``clr`` port forces both flops and the latch closed. The logic drives it from power-on and releases it two ``clk_dig`` edges after the bias is enabled, when the DCO has written every dynamic node of the gate.
+     - The buffer bench starts with the gate's nodes at 1, ``clr`` high and the clock stopped, then starts the clock and counts output pulses before ``en`` (``blocks.outbuf_powerup_pulses``, held at 0 by a goal). The release order is in the RTL reset test.

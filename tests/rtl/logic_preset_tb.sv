@@ -1,0 +1,130 @@
+`timescale 1ps/1ps
+
+module logic_preset_tb;
+
+  logic               clk_dig = 1'b0;
+  logic               rst_n = 1'b1;
+  logic               por = 1'b0;
+  logic        [4:0]  count = '0;
+  logic        [15:0] phase = 16'hff00;
+  logic               early = 1'b1;
+  logic               valid = 1'b1;
+  logic               ready = 1'b1;
+  logic               preset_en = 1'b1;
+  logic        [7:0]  preset_band = 8'd77;
+  logic        [15:0] preset_fine = 16'h5a3c;   // 22.56 fine LSB
+  logic        [19:0] alpha = 20'd39322;        // 0.6
+  logic        [19:0] rho = 20'd446;            // 0.0068
+  logic        [1:0]  n_p_sel = 2'd1;
+  logic               n_s = 1'b1;
+  logic        [7:0]  band;
+  logic        [63:0] fine;
+  logic        [1:0]  p_sel;
+  logic               s;
+  logic               bias_en;
+  logic               gate_en;
+  logic               gate_clr;
+  logic               lock;
+  logic               lor;
+  logic               hold;
+  logic signed [10:0] phase_error;
+  logic        [5:0]  fine_code;
+  int                 failures = 0;
+  int                 total = 0;                // TDC word, count and position
+
+  adpll_logic dut (.*);
+
+  always #2000 clk_dig = ~clk_dig;
+
+  task automatic fail(input string text);
+    $display("error %s", text);
+    failures++;
+  endtask
+
+  function automatic logic [15:0] johnson(input int position);
+    logic [7:0] low;
+    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
+    else               low = 8'(8'hff << (position - 8));
+    return {~low, low};
+  endfunction
+
+  // One conversion per clk_dig period, held across the rising edge.
+  task automatic conversion(input int difference, input logic is_valid);
+    @(negedge clk_dig);
+    total = (total + difference) % 512;
+    count = 5'(total / 16);
+    phase = johnson(total % 16);
+    valid = is_valid;
+    ready = is_valid;
+    @(posedge clk_dig);
+    #1;
+  endtask
+
+  initial begin
+    logic [15:0] word_before_miss;
+    int          start_code;
+
+    // POWER-ON AND RESET
+    #1 por = 1'b1;
+    rst_n = 1'b0;
+    #1000 por = 1'b0;
+    @(posedge clk_dig) #100 rst_n = 1'b1;
+
+    // PRESET START
+    // Edges after release: two for the reset synchroniser, one more for the code
+    // synchroniser, then the preset load and LOCKED, then the gate.
+    for (int edge_count = 1; edge_count <= 3; edge_count++) begin
+      conversion(16, 1'b1);
+      if (lock) fail($sformatf("LOCKED at edge %0d, before the code synchroniser", edge_count));
+      if (gate_en) fail($sformatf("gate enabled at edge %0d", edge_count));
+    end
+    conversion(16, 1'b1);
+    if (!lock) fail("not LOCKED at the fourth edge");
+    if (gate_en) fail("gate enabled with the preset load");
+    if (band !== 8'd77) fail($sformatf("band %0d after the preset", band));
+    if (dut.filter_word !== 16'h5a3c) fail($sformatf("filter word %h after the preset", dut.filter_word));
+    if (fine_code !== 6'd22 || fine !== {42'd0, {22{1'b1}}}) fail($sformatf("fine %h after the preset", fine));
+    if (p_sel !== 2'd1 || s !== 1'b1) fail("divider setting not passed");
+    conversion(16, 1'b1);
+    if (!gate_en) fail("gate not enabled one edge after the preset");
+
+    // LOOP DIRECTION
+    // Feedback lagging (word below the set point) must raise the code, leading must lower it.
+    start_code = fine_code;
+    repeat (4) conversion(10, 1'b1);
+    if (phase_error !== 11'sd6) fail($sformatf("phase error %0d for a word of 10", phase_error));
+    if (fine_code <= start_code) fail("a lagging feedback did not raise the code");
+    start_code = fine_code;
+    repeat (8) conversion(30, 1'b1);
+    if (phase_error !== -11'sd14) fail($sformatf("phase error %0d for a word of 30", phase_error));
+    if (fine_code >= start_code) fail("a leading feedback did not lower the code");
+
+    // LOSS OF REFERENCE
+    repeat (3) conversion(20, 1'b1);
+    word_before_miss = dut.filter_word;
+    conversion(0, 1'b0);
+    if (lor || hold) fail("flag on the first missing conversion");
+    conversion(0, 1'b0);
+    if (!lor || !hold) fail("no flag on the second missing conversion");
+    if (dut.applied_word !== word_before_miss) fail("held word is not the word before the first miss");
+    if (!gate_en) fail("gate closed in hold");
+    conversion(0, 1'b0);
+    if (lock) fail("lock still high in HOLD");
+    repeat (10) conversion(0, 1'b0);
+    if (dut.applied_word !== word_before_miss) fail("held word moved");
+
+    // REFERENCE RETURNS
+    repeat (63) conversion(16, 1'b1);
+    if (!lor) fail("flag cleared before 64 returning conversions");
+    conversion(16, 1'b1);
+    if (lor) fail("flag not cleared after 64 returning conversions");
+    conversion(16, 1'b1);
+    if (!lock || hold) fail("not back in LOCKED");
+    if (dut.filter_word !== word_before_miss) fail("loop did not restart from the held word");
+
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d", failures);
+    $finish;
+  end
+
+endmodule

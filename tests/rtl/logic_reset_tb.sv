@@ -1,0 +1,124 @@
+`timescale 1ps/1ps
+
+module logic_reset_tb;
+
+  logic               clk_dig = 1'b0;
+  logic               rst_n;
+  logic               por = 1'b0;
+  logic        [4:0]  count = '0;
+  logic        [15:0] phase = 16'hff00;
+  logic               early = 1'b1;
+  logic               valid = 1'b1;
+  logic               ready = 1'b1;
+  logic               preset_en = 1'b0;
+  logic        [7:0]  preset_band = 8'd40;
+  logic        [15:0] preset_fine = 16'd2048;
+  logic        [19:0] alpha = 20'd39322;
+  logic        [19:0] rho = 20'd446;
+  logic        [1:0]  n_p_sel = 2'd2;
+  logic               n_s = 1'b0;
+  logic        [7:0]  band;
+  logic        [63:0] fine;
+  logic        [1:0]  p_sel;
+  logic               s;
+  logic               bias_en;
+  logic               gate_en;
+  logic               gate_clr;
+  logic               lock;
+  logic               lor;
+  logic               hold;
+  logic signed [10:0] phase_error;
+  logic        [5:0]  fine_code;
+  int                 failures = 0;
+
+  adpll_logic dut (.*);
+
+  always #2000 clk_dig = ~clk_dig;
+
+  task automatic fail(input string text);
+    $display("error %s", text);
+    failures++;
+  endtask
+
+  task automatic check_known(input string label);
+    // Icarus 13 gives $isunknown = 1 for any value over 64 bits, so reduce with XOR instead.
+    if ((^{band, fine, p_sel, s, bias_en, gate_en, gate_clr, lock, lor, hold, phase_error,
+           fine_code}) === 1'bx)
+      fail($sformatf("%s: unknown output bit (band %b fine %h p_sel %b s %b bias_en %b gate_en %b gate_clr %b lock %b lor %b hold %b phase_error %b fine_code %b)",
+                     label, band, fine, p_sel, s, bias_en, gate_en, gate_clr, lock, lor, hold,
+                     phase_error, fine_code));
+  endtask
+
+  task automatic check_reset_state(input string label);
+    check_known(label);
+    if (band !== 8'd128)      fail($sformatf("%s: band %0d", label, band));
+    if (fine !== {32'd0, {32{1'b1}}}) fail($sformatf("%s: fine %h", label, fine));
+    if (fine_code !== 6'd32)  fail($sformatf("%s: fine code %0d", label, fine_code));
+    if (gate_en !== 1'b0)     fail($sformatf("%s: gate enabled", label));
+    if (lock !== 1'b0)        fail($sformatf("%s: lock", label));
+    if (p_sel !== n_p_sel)    fail($sformatf("%s: p_sel %b", label, p_sel));
+  endtask
+
+  initial begin
+    logic [7:0]  band_at_reset;
+    logic [63:0] fine_at_reset;
+    time         gate_drop;
+
+    // RESET ALONE FROM AN UNKNOWN START
+    #1000 rst_n = 1'b0;
+    repeat (4) @(posedge clk_dig);
+    #1 check_reset_state("reset held, no por");
+    if (bias_en !== 1'b1 || gate_clr !== 1'b0) fail("reset did not set bias_en");
+    @(negedge clk_dig) rst_n = 1'b1;
+    repeat (6) @(posedge clk_dig);
+    #1 check_reset_state("after reset, no por");
+
+    // POWER-ON
+    por = 1'b1;
+    #1;
+    if (bias_en !== 1'b0 || gate_clr !== 1'b1) fail("por did not clear bias_en");
+    if (band !== 8'd128 || fine_code !== 6'd32) fail("por did not load the reset code");
+    check_known("during por");
+    @(negedge clk_dig) rst_n = 1'b0;
+    #1000 por = 1'b0;
+    #1;
+    if (bias_en !== 1'b1) fail("bias_en not set by reset after por");
+    if (gate_clr !== 1'b1) fail("gate_clr released before the DCO ran");
+    repeat (3) @(posedge clk_dig);
+    @(negedge clk_dig) rst_n = 1'b1;
+    repeat (6) @(posedge clk_dig);
+    #1 check_reset_state("after por and reset");
+    if (bias_en !== 1'b1 || gate_clr !== 1'b0) fail("bias_en dropped after reset");
+
+    // RESET WHILE LOCKED
+    // Reach LOCKED through a preset far from the reset code, then reset between edges.
+    preset_en = 1'b1;
+    repeat (4) @(posedge clk_dig);
+    #1;
+    if (!lock || !gate_en || band !== 8'd40) fail("no preset start before the locked reset case");
+    preset_en = 1'b0;
+    #700 rst_n = 1'b0;
+    gate_drop = $time;
+    band_at_reset = band;
+    fine_at_reset = fine;
+    #1;
+    if (gate_en !== 1'b0) fail("gate_en did not drop at once");
+    if (band !== band_at_reset || fine !== fine_at_reset) fail("code moved with the reset edge");
+    @(posedge clk_dig) #1;
+    if (band !== band_at_reset || fine !== fine_at_reset) fail("code moved one edge after reset");
+    @(posedge clk_dig) #1;
+    if (band !== band_at_reset || fine !== fine_at_reset) fail("code moved two edges after reset");
+    @(posedge clk_dig) #1;
+    if ($time - gate_drop < 4000) fail("code moved less than a period after gate_en dropped");
+    check_reset_state("third edge after reset");
+    if (bias_en !== 1'b1) fail("reset cleared bias_en");
+    @(negedge clk_dig) rst_n = 1'b1;
+    repeat (6) @(posedge clk_dig);
+    #1 check_reset_state("after the locked reset");
+
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,130 @@
+`timescale 1ps/1ps
+
+module tdc_decode_tb;
+
+  logic               clk = 1'b0;
+  logic               rst_n = 1'b0;
+  logic        [4:0]  count = '0;
+  logic        [15:0] phase = '0;
+  logic               early = 1'b1;
+  logic               valid = 1'b0;
+  logic               ready = 1'b0;
+  logic signed [10:0] error;
+  logic               error_valid;
+  logic               word_invalid;
+  int                 failures = 0;
+
+  tdc_decode dut (.*);
+
+  always #2000 clk = ~clk;
+
+  // STIMULUS HELPERS
+  function automatic logic [15:0] johnson(input int position);
+    logic [7:0] low;
+    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
+    else               low = 8'(8'hff << (position - 8));
+    return {~low, low};
+  endfunction
+
+  task automatic word(input int total, input logic fb_first, input logic is_valid, input logic is_ready);
+    @(negedge clk);
+    count = 5'(total / 16);
+    phase = johnson(total % 16);
+    early = fb_first;
+    valid = is_valid;
+    ready = is_ready;
+    @(posedge clk);
+    #1;
+  endtask
+
+  task automatic expect_error(input int value, input string label);
+    if (!error_valid || error !== 11'(value)) begin
+      $display("error %s: got %0d valid %b, expected %0d", label, error, error_valid, value);
+      failures++;
+    end
+  endtask
+
+  task automatic expect_reload(input string label);
+    if (error_valid || error !== 11'sd0) begin
+      $display("error %s: got %0d valid %b, expected a reload with e = 0", label, error, error_valid);
+      failures++;
+    end
+  endtask
+
+  initial begin
+    repeat (2) @(posedge clk);
+    rst_n = 1'b1;
+
+    // FIRST WORD AFTER RESET
+    word(100, 1, 1, 1);
+    expect_reload("after reset");
+
+    // FEEDBACK FIRST
+    word(120, 1, 1, 1);
+    expect_error(16 - 20, "fb first");
+    word(136, 1, 1, 1);
+    expect_error(0, "at set point");
+
+    // REFERENCE FIRST
+    word(141, 0, 1, 1);
+    expect_error(16 + 5, "ref first");
+
+    // EVERY JOHNSON POSITION
+    for (int p = 1; p < 16; p++) begin
+      word(160 + p, 1, 1, 1);
+      expect_error(16 - (p == 1 ? 160 + 1 - 141 : 1), $sformatf("position %0d", p));
+    end
+
+    // WRAP MODULO 512
+    word(500, 1, 1, 1);
+    word(10, 1, 1, 1);
+    expect_error(16 - 22, "wrap");
+
+    // WORD BEFORE READY
+    word(40, 1, 1, 0);
+    expect_reload("not ready");
+    if (word_invalid) begin
+      $display("error word_invalid raised for a word that was only not ready");
+      failures++;
+    end
+    word(70, 1, 1, 1);
+    expect_reload("first word after not ready");
+    word(85, 1, 1, 1);
+    expect_error(16 - 15, "second word after not ready");
+
+    // SKIPPED WORD
+    word(100, 1, 0, 0);
+    expect_reload("invalid");
+    if (!word_invalid) begin
+      $display("error word_invalid missing");
+      failures++;
+    end
+    word(300, 1, 1, 1);
+    expect_reload("first word after skip");
+    if (word_invalid) begin
+      $display("error word_invalid longer than one cycle");
+      failures++;
+    end
+    word(310, 0, 1, 1);
+    expect_error(16 + 10, "second word after skip");
+
+    // LARGEST ERRORS
+    word(277, 0, 1, 1);
+    expect_error(16 + 479, "largest positive");
+    word(244, 1, 1, 1);
+    expect_error(16 - 479, "largest negative");
+
+    // ONE STEP BACK
+    word(243, 1, 1, 1);
+    expect_error(16 + 1, "one step back, feedback first");
+    word(242, 0, 1, 1);
+    expect_error(16 - 1, "one step back, reference first");
+    word(242 - 32, 1, 1, 1);
+    expect_error(16 + 32, "32 steps back, feedback first");
+
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d", failures);
+    $finish;
+  end
+
+endmodule

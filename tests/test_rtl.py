@@ -1,0 +1,76 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+BENCHES = sorted(path.stem for path in (ROOT / "tests" / "rtl").glob("*_tb.sv"))
+
+# The map bench needs presets that differ from the defaults to tell the fields apart.
+DEFINES = {
+    "cosim_map_tb": ["-DPRESET_BAND=8'd77", "-DPRESET_FINE=16'h5a3c", "-DP_SEL=2'd2", "-DS=1'b1"],
+}
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, folder):
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def load_spice():
+    spec = importlib.util.spec_from_file_location("spice", ROOT / "benches" / "spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_benches_found():
+    assert len(BENCHES) >= 7, BENCHES
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_icarus_bench(bench, tmp_path):
+    compiled = tmp_path / f"{bench}.vvp"
+    build = run([tool("iverilog"), "-g2012", *DEFINES.get(bench, []), "-o", str(compiled), *RTL,
+                 str(ROOT / "tests" / "rtl" / f"{bench}.sv"), "-s", bench], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    report = result.stdout + result.stderr
+    assert result.returncode == 0, report
+    assert not any(line.startswith("FAIL") for line in lines), report
+    assert lines.count("PASS") == 1, report
+
+
+@pytest.mark.parametrize("top, waivers", [("adpll_logic", ["-Wno-DECLFILENAME"]), ("adpll_cosim", [])])
+def test_lint(top, waivers, tmp_path):
+    result = run([tool("verilator"), "--lint-only", "-Wall", *waivers, "--top-module", top, *RTL], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr, result.stderr
+
+
+def test_cosim_smoke(tmp_path):
+    tool("ngspice")
+    build = run([tool("iverilog"), "-g2012", "-o", "adpll.vvp", *RTL, "-s", "adpll_cosim"], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    spice = load_spice()
+    deck = (ROOT / "tests" / "cases" / "cosim_smoke.sp").read_text()
+    found = spice.figures(spice.run(deck, tmp_path, "cosim_smoke"))
+
+    # bias_en follows por down, the preset load is at the fourth clk_dig edge (14 ns) and
+    # the gate and the first filter step one edge later.
+    assert 0.2e-9 < found["bias_rise_s"] < 0.3e-9, found
+    assert 14.0e-9 < found["lock_rise_s"] < 14.1e-9, found
+    assert 18.0e-9 < found["gate_rise_s"] < 18.1e-9, found
+    assert 18.0e-9 < found["code3_rise_s"] < 18.1e-9, found
+    assert 18.0e-9 < found["fine40_rise_s"] < 18.1e-9, found
+    assert found["band7_v"] > 0.65, found

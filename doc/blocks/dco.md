@@ -1,0 +1,83 @@
+# DCO
+
+The DCO is a four-stage pseudo-differential ring with eight nodes. Each stage is a pair of inverters (264 n fins and 160 p fins at 40 nm) with a cross-coupled pair of half-size inverters between its two outputs, and the fourth stage feeds the first with its outputs swapped. `ck_p` and `ck_n` are ring nodes 3 and 7, which are opposite. Every figure below comes from the schematic (xschem leaves under the hand-written `spice/dco.sp`) with 194 transistors, against a budget of 300.
+
+Both banks are MOS varactors, nmos_lvt with the gate on a ring node and source and drain on a control line. A line at vdd keeps the channel from forming and leaves only the overlap and fringe capacitance, and a line at 0 V lets the node invert the device for the upper part of its swing.
+
+- The band bank is binary. Every ring node carries all eight bits, bit k being 16 times 2^k fins at 55 nm, so bit 7 has 2,048 fins on each node. A band bit at 1 removes its capacitance.
+- The fine bank is 64 units of 12 fins at 20 nm, unit k on ring node k mod 8. A fine unit at 1 moves to its lower capacitance.
+
+Because the two banks are the same kind of device, the fine range covers at least 1.6 band steps in every band measured at every corner, and the binary weights follow the fin counts. No bank net is a wire load of its own apart from the eight band lines, which are held by their drivers, so `{cwire}` moves the bands together and leaves their steps alone.
+
+Each band line has its own buffer (`dco_driver`, 8 fins into 128 fins), because a line that carries thousands of varactor fins must stay AC ground. The fine lines are driven directly from the pins.
+
+The ring is lightly starved. `ibias` ends in a 2-fin diode at 40 nm, which is mirrored 640:1 into the footer shared by the 16 NMOS of the ring, with 4 pF (scaled by `{cscale}`) from the tail to vss. At 20 uA the tail runs at 50 to 92 mV over the corners.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `band0` to `band7` | in | band code, `band0` the LSB, 0 V or vdd, one buffer input (8 fins) each |
+| `fine0` to `fine63` | in | thermometer fine code, 0 V or vdd, one 12-fin varactor each |
+| `ibias` | in | bias current sunk by the DCO, 20 uA nominal |
+| `ck_p`, `ck_n` | out | ring nodes 3 and 7 |
+| `vdd`, `vss` | supply | 0.7 V |
+
+Every code raises the frequency as it rises. We chose 20 uA for `ibias`, and the bias block is expected to source it into the diode at about 0.43 V.
+
+## Bench
+
+The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) drives every control from a DC level through 2 kOhm and loads `ck_p` with a 2-fin divider inverter and both outputs with a 2-fin buffer inverter, each driving 0.5 fF. A run starts from `.ic` with the ring held and one edge pending, drops two cycles and measures five, at 50 steps a cycle of trap. The tail is held in that `.ic` at the level it reaches while running, which the bench takes once per corner from a 12-cycle run of band 128.
+
+The band code sets which bands are run. Six anchor bands give a fit of 1/f against the switched-in capacitance, and from it every band whose fine range can reach 3.0 to 4.0 GHz is run at fine 0 and fine 63, with the window widened until a measured band lies wholly outside the range at each end. The band nearest 4.0 GHz is then run at fine 28 to 36 for ten cycles at 100 steps a cycle, which gives eight single-unit steps, one on each ring node. Points that are compared share their time step, since a change of step moves the frequency by up to 0.2%.
+
+`fit(folder, corner, target_ghz, cwire, step_ps)` runs four anchors and then the bands around the target at fine 0, 32 and 63. It returns the band, the fine code interpolated between those three points, and the gain in Hz per fine LSB there. At tt a 4.0 GHz target gives band 178, fine 18.4 and 0.607 MHz per LSB.
+
+## Results
+
+Schematic. Runs `dco_tt` (tt), `dco_ss_wire2x` (ss with `cwire` = 0.3 fF) and `dco_ff` (ff) of the bench above.
+
+| figure | tt | ss, doubled wire loads | ff | budget |
+|---|---|---|---|---|
+| band 0, fine 0 (GHz) | 2.192 | 1.843 | 2.375 | at most 3.0 |
+| band 0, fine 32 (GHz) | 2.198 | 1.848 | 2.382 | at most 2.95 at ff |
+| band 255, fine 32 (GHz) | 6.183 | 4.525 | 8.168 | at least 4.07 at ss, doubled wire loads |
+| band 255, fine 63 (GHz) | 6.226 | 4.552 | 8.236 | at least 4.0 |
+| least band overlap, 3.0 to 4.0 GHz (%) | 44.6 | 53.5 | 37.7 | at least 5 |
+| least fine range (band steps) | 1.80 | 2.14 | 1.60 | at least 1.5 |
+| fine LSB at 4 GHz, worst (MHz) | 0.636 | 0.716 | 0.604 | at most 1.0 |
+| fine LSB, 63-unit mean (MHz) | 0.607 | 0.703 | 0.591 | |
+| smallest single-unit step (MHz) | 0.596 | 0.684 | 0.580 | |
+| band step, smallest to largest (%) | 0.236 to 0.694 | 0.236 to 0.552 | 0.275 to 0.916 | 0.26 to 0.78 |
+| band nearest 4.0 GHz | 178 | 231 | 145 | |
+| bands run at both fine ends | 102 to 180 | 161 to 234 | 70 to 147 | |
+| `ck_p` duty, band nearest 4 GHz, fine 32 (%) | 50.2 | 48.7 | 52.0 | 47 to 53 |
+| power, band nearest 4 GHz, fine 32 (mW) | 4.27 | 2.70 | 6.58 | 10 |
+| tail voltage (mV) | 65 | 50 | 92 | |
+| tuning points run | 177 | 166 | 175 | |
+| bench CPU time, one thread (s) | 512 | 407 | 594 | about 600 |
+
+With doubled wire loads the figures move by 0.2% or less in frequency. Runs `dco_tt_wire2x`, `dco_ss` (nominal wire loads) and `dco_ff_wire2x` complete the pairs.
+
+| figure | tt | tt, doubled | ss | ss, doubled | ff | ff, doubled |
+|---|---|---|---|---|---|---|
+| band 0, fine 32 (GHz) | 2.198 | 2.197 | 1.849 | 1.848 | 2.382 | 2.380 |
+| band 255, fine 32 (GHz) | 6.183 | 6.172 | 4.533 | 4.525 | 8.168 | 8.156 |
+| least band overlap (%) | 44.6 | 46.5 | 53.4 | 53.5 | 37.7 | 36.7 |
+| least fine range (band steps) | 1.80 | 1.86 | 2.14 | 2.14 | 1.60 | 1.56 |
+| fine LSB at 4 GHz, worst (MHz) | 0.636 | 0.627 | 0.716 | 0.716 | 0.604 | 0.605 |
+| `ck_p` duty (%) | 50.2 | 50.2 | 48.7 | 48.7 | 52.0 | 52.0 |
+| bench CPU time (s) | 512 | 489 | 386 | 407 | 594 | 517 |
+
+The tuning curves of the three runs are in `dco_tuning.png`. The bench writes each run's table as `dco_table_<corner>.csv` in its folder and returns it with the figures.
+
+The frequency depends on `ibias` through the starving footer. At tt, band 178 and fine 32, 16, 20 and 24 uA gave 3.894, 4.009 and 4.082 GHz, which is 23.6 MHz per uA at the nominal current, or 0.12 of the relative change in current.
+
+## Known weaknesses
+
+- The largest band step at ff is 0.916%, above the planned 0.78%. At ff the top of the range rises by about a third while the bottom barely moves, so the top steps grow. The fine range still covers 1.60 steps in every band there, since the ratio of fine range to band step follows the fin counts. The smallest steps, at band 0, are 0.236% at tt and ss, below the planned 0.26%, which only adds overlap.
+- The top of the range reaches 8.236 GHz at ff, and the divider must count at 1.1 times the DCO's highest frequency at the same corner.
+- Bias noise reaches the frequency with the gain above, and it has no filter inside the DCO. A 10 pF capacitor on `ibias` would put a pole near 2.7 MHz, but with it the bias node settles with a time constant near 60 ns and the frequency moved by 0.3%, so it was left out.
+- The band lines are held by their drivers from vdd and vss, so supply noise on a line moves the varactors. Supply sensitivity and phase noise were not measured by this bench.
+- Every transistor deck that holds the DCO needs the nodesets and the tail start described under failures (DCO start-up in the bench). Without them the first 3 ns run up to 0.8% fast.
+- Mismatch was not run. The closest margins are the fine range at ff (1.56 band steps with doubled wire loads, against 1.5) and the duty at ff (52.0% against 53%).

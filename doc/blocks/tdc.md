@@ -1,0 +1,97 @@
+# TDC
+
+The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. A five-bit counter on stage 7 and a register on the phases give the running phase T = 16 count + position, and the logic takes successive differences of T modulo 512.
+
+Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 450 devices against a budget of 450.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `ref` | in | reference edge, through a buffer that matches the driver of `fb` |
+| `fb` | in | feedback edge from the divider |
+| `clear` | in | `clk_dig`; its rising edge clears the flags, `valid` and `ready` |
+| `count0` to `count4` | out | held counter word |
+| `phase0` to `phase7` | out | held Johnson code of the ring position |
+| `phase8` to `phase15` | out | complements of `phase0` to `phase7` |
+| `early` | out | held, 1 when the feedback edge came first (the state at lock) |
+| `valid` | out | both edges seen since the last `clear` |
+| `ready` | out | the held word belongs to this conversion |
+| `vdd`, `vss` | supply | 0.7 V |
+
+The outputs are sized for about one logic input (1 fF).
+
+## Design
+
+`ref` passes through an inverter, four 150 nm inverters and another inverter, and `fb` through two inverters, so the ring sees the reference about 14 LSB late at tt. At lock the feedback edge therefore always comes first, the word sits near its set point of 16 LSB and the sign of the interval never flips, which keeps the shaping intact. Each delayed edge fires a 40 ps pulse that sets a NAND latch (the flag). A short pulse from the rising edge of `clear`, delayed by a 150 nm inverter, resets both flags.
+
+Two AOI22 gates form the XOR and XNOR of the flags, and two 6-fin drivers distribute `run` and `run_b` to the ring. Every half of every stage has its own 3-fin header and footer, so a stopped stage holds each output on its own node. The two halves of a stage meet only at the gates of their cross-coupled pair. The nodes of the stage in mid-transition float while the ring is held, and that charge is the residue that carries over to the next conversion.
+
+Stage 7 is read through a latch (`tdc_sense`) that follows the stage while the ring runs and closes about 35 ps after it stops. Its cross-coupled pair resolves a stopped edge, and both the counter clock and the phase7 register bit come from it. The counter is a ripple of five static toggle flops and advances on the fall of phase7, the wrap from position 15 to 0. The other seven phases are read straight from the ring nodes.
+
+`valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a 40 ps write pulse into fourteen pulse latches (phase, count and `early`). `ready` follows the write pulse by about 0.13 ns through one more slow cell. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
+
+## Word
+
+| position | phase[7:0] |
+|---|---|
+| 0 | 00000000 |
+| 1 | 00000001 |
+| 2 | 00000011 |
+| 8 | 11111111 |
+| 9 | 11111110 |
+| 15 | 10000000 |
+
+Position is the number of ones when phase7 is 0, and 16 minus the number of ones when phase7 is 1. T = 16 count + position counts up by one per LSB in both edge orders, and the interval magnitude of a conversion is (T - T_previous) mod 512. `early` gives its sign.
+
+A ring that runs for only a step or two can read one step back, because the residue of a floating node moves during the hold. This gave one word of 511 with doubled wire loads (reference first by 250 ps at the pins). The logic should therefore read a difference of 480 or more as negative.
+
+## Timing at clear
+
+The logic samples the words, `valid` and `ready` on the rising edge of `clk_dig`, which is also `clear`. The order at the TDC pins (tt, with ss and ff in the results table) is:
+
+1. `clear` rises. The held words never move at `clear`.
+2. `valid` falls at least 114 ps later and `ready` at least 203 ps later, so both are steady for well over 30 ps after the edge.
+3. The next pair of edges sets `valid` at most 257 ps after the later pin edge (feedback first, which includes the reference delay).
+4. The register is written about 0.27 ns after `valid`. Every bit of the word has crossed half supply at least 68 ps before `ready` rises.
+5. `ready` rises 0.40 ns after `valid`, and the words hold until the next write.
+
+A word is usable only with `valid` and `ready` both high at the sample. At lock `valid` rises about 0.28 ns after `fb` and `ready` about 0.68 ns after it, well before `clk_dig` at 2.0 ns. A conversion whose later edge comes less than about 0.7 ns before `clk_dig` (0.96 ns at ss) is not ready in time, and the logic must then only reload T from the next usable word.
+
+## Results
+
+Bench `benches/blocks/tdc.py` runs one transient with 18 conversions from 20 ps to 1.9 ns in both edge orders, a stopping-point sweep of 40 conversions with the feedback first and pin intervals of 0 to 24 ps, and four periods at 250 MHz with a 170 ps interval (feedback first) for power. Intervals are taken at the TDC pins. LSB and offsets come from one least-squares fit, word times LSB = |interval| + offset, with a common slope and one intercept for each edge order as seen by the ring (`early`). Every figure comes from one run of this bench on the schematic at the corner named.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| LSB (ps) | 11.7 | 15.8 | 8.85 |
+| counted phase (GHz) | 5.33 | 3.94 | 7.06 |
+| offset, feedback first (ps) | 160 | 232 | 112 |
+| offset, reference first (ps) | -171 | -263 | -128 |
+| later pin edge to `valid`, most (ps) | 257 | 363 | 186 |
+| `valid` to `ready` (ps) | 399 | 593 | 275 |
+| word settled before `ready`, least (ps) | 68 | 109 | 42 |
+| `clear` to `valid` fall, least (ps) | 114 | 159 | 84 |
+| `clear` to `ready` fall, least (ps) | 203 | 280 | 150 |
+| words off by a turn in the sweep | 0 | 0 | 0 |
+| largest running sum of word error (LSB) | 1.34 | 1.84 | 2.08 |
+| widest gap between stopping points (LSB) | 1.01 | 1.20 | 1.51 |
+| illegal or mismatched codes | 0 | 0 | 0 |
+| power at 250 MHz (mW) | 0.014 | 0.013 | 0.017 |
+| bench CPU, one thread (s) | 238 | 278 | 623 |
+
+The offsets contain the reference delay. Their half-difference (165 ps at tt) is the built-in delay, and their half-sum (-5 ps at tt) is the static offset between the two input paths. At the set point of 16 LSB the feedback edge leads the reference by about 27 ps at the pins (tt). The running sum is the quantity of the loop's TDC row: the sum over the sweep of word times LSB, less the pin interval and the feedback-first offset. A word off by a turn would count twice there, once for itself and once for the word after it.
+
+With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because wire capacitance is a large part of each ring node. The offsets become 219 ps (feedback first) and -256 ps (reference first), `valid` to `ready` 563 ps, the running sum 1.36 LSB and the power 0.019 mW. No word was off by a turn and every code was legal, and the bench took 232 s.
+
+The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
+
+## Known weaknesses
+
+- The LSB is 15.8 ps at ss, above the 12 ps of the plan, and 8.85 ps at ff, where the counted phase runs at 7.1 GHz against the 6 GHz of the plan. The ring is not regulated, the kit's delay spreads by about 1.8 between ss and ff, and the ring was sized for the middle. A chain of three counter flops toggled correctly from a 7.1 GHz clock at tt, ss and ff in a separate check.
+- `ready` comes 0.27 ns after `valid` at ff and 0.59 ns at ss, because its delay is made of long-channel devices.
+- The held residue floats. Leakage and charge sharing with the rail nodes of a half move it during a hold, so the running sum reaches 1.3 to 2.1 LSB over 40 conversions.
+- A register bit written from a ring node in mid-swing resolves through a 250 nm keeper, and this sets the least settling margin before `ready`.
+- The stopping-point sweep covers a turn with gaps of up to 1.5 LSB, since its step comes from the pin intervals and not from a fitted LSB.
+- A very short run can read one step back (a difference of 511).
+- There is no parity bit on the counter. A count that slipped by one would shift every later T by 16 LSB and would be seen by the logic as one word 16 LSB off. None slipped in the three sweeps.
