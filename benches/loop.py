@@ -30,8 +30,8 @@ STEP_S = 2e-12
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
-FIT_PERIODS = 4                 # feedback periods of the fixed-code run before its fine step
-SWITCHED_PERIODS = 1.6          # and after it
+FIT_PERIODS = 3.75              # feedback periods of the fixed-code run before its fine step
+SWITCHED_PERIODS = 1.2          # and after it
 RESET_RELEASE_S = 0.2e-9
 POR_FALL_S = 10e-12
 ALPHA_BITS = 16                 # fractional bits of alpha and rho in the RTL
@@ -48,6 +48,8 @@ COSIM_OUTPUTS = ([f"code{bit}" for bit in range(5, -1, -1)] + [f"err{bit}" for b
 TO_BLOCKS = set([f"fine{bit}" for bit in range(64)] + [f"band{bit}" for bit in range(8)]
                 + ["p_sel0", "p_sel1", "s", "bias_en", "gate_en", "gate_clr"])
 OBSERVED = [f"code{bit}" for bit in range(6)] + ["lor", "lock", "hold"]
+NODES = (["ck_p", "out", "fb", "ref_pin", "clk_dig"] + [f"count{bit}" for bit in range(5)]
+         + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"] + OBSERVED)
 
 
 def child_cpu():
@@ -57,6 +59,9 @@ def child_cpu():
 
 # DECK
 def pwl(edges_s, high_s, vdd):
+    edges = np.asarray(edges_s, dtype=float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= high_s + EDGE_S):
+        raise ValueError("reference edges must be finite, in order and apart by more than a pulse")
     points = [(0.0, 0.0)]
     for edge in edges_s:
         rise, fall = edge - EDGE_S / 2, edge + high_s - EDGE_S / 2
@@ -127,9 +132,11 @@ def read(path, names):
     header = Path(path).read_text().split("\n", 1)[0].split()
     if data.ndim != 2 or data.shape[1] != len(names) + 1:
         raise spice.SpiceError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} vectors")
-    columns = {name: data[:, index + 1] for index, name in enumerate(names)}
     if len(header) != len(names) + 1:
         raise spice.SpiceError(f"{path}: garbled header")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise spice.SpiceError(f"{path}: a value is not finite or time does not increase")
+    columns = {name: data[:, index + 1] for index, name in enumerate(names)}
     return data[:, 0], columns
 
 
@@ -183,6 +190,14 @@ def deck_fit(folder, header, netlist, coarse, target_ghz, corner, cwire, vdd):
 # FIGURES
 def tdc_words(time, columns, clk_edges, vdd):
     """The TDC outputs as the logic samples them on clk_dig, with T differences as it takes them."""
+    names = [f"count{bit}" for bit in range(5)] + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"no column for {', '.join(missing)}")
+    if any(not np.all(np.isfinite(columns[name])) for name in names):
+        raise ValueError("a TDC column is not finite")
+    if np.any(np.asarray(clk_edges) < time[0]) or np.any(np.asarray(clk_edges) > time[-1]):
+        raise ValueError("a clk_dig edge lies outside the waveform")
     words, previous = [], None
     for edge in clk_edges:
         sample = {name: float(np.interp(edge, time, columns[name])) > vdd / 2
@@ -196,6 +211,115 @@ def tdc_words(time, columns, clk_edges, vdd):
         words.append({"time": edge, "word": word, "early": sample["early"], "usable": usable})
         previous = total
     return words
+
+
+def sampled_codes(time, columns, clk_edges, vdd):
+    """Integer fine code a quarter period after each clk_dig edge, clear of the bits' own edges."""
+    times = np.asarray(clk_edges) + T_REF / 4
+    times = times[times < time[-1]]
+    codes = np.zeros(times.size, dtype=int)
+    for bit in range(6):
+        codes += (np.interp(times, time, columns[f"code{bit}"]) > vdd / 2).astype(int) << bit
+    return times, codes
+
+
+def analyse(table, setup, folder):
+    """Figures of the loop run from its table of waveforms."""
+    vdd, lock_s, t_lsb = setup["vdd"], setup["lock_s"], setup["t_lsb"]
+    offset_fb, offset_ref = setup["offset_fb"], setup["offset_ref"]
+    figures = {}
+    time, columns = read(table, NODES + list(BLOCK_SUPPLIES))
+    half = vdd / 2
+    ref = measure.rising(time, columns["ref_pin"], half)
+    fb = measure.rising(time, columns["fb"], half)
+    ck = measure.rising(time, columns["ck_p"], half)
+    out = measure.rising(time, columns["out"], half)
+    clk = measure.rising(time, columns["clk_dig"], half)
+    if ref.size != setup["references"]:
+        raise spice.SpiceError(f"{ref.size} reference edges at the TDC pin, {setup['references']} sent")
+
+    # CYCLES FROM LOCKED
+    # Cycle 1 is the conversion read on the clk_dig edge that enters LOCKED.
+    lock_edges = measure.rising(time, columns["lock"], half)
+    if lock_edges.size == 0:
+        raise spice.SpiceError("the logic never entered LOCKED")
+    first_cycle = int(np.nonzero(ref < lock_edges[0])[0][-1])
+    figures["lead_in_cycles"] = first_cycle
+    present = ref[first_cycle:]
+    if present.size != CYCLES - STOPPED:
+        raise spice.SpiceError(f"{present.size} reference cycles from LOCKED, {CYCLES - STOPPED} planned")
+
+    # PHASE
+    paired = np.array([fb[np.argmin(abs(fb - edge))] for edge in present])
+    phase = paired - present - lock_s                   # from the locked phase, positive when fb lags
+    first, last = WINDOW
+    figures["start_error_ps"] = phase[0] * 1e12
+    figures["residual_phase_ps"] = abs(float(np.mean(phase[first - 1:last]))) * 1e12
+
+    # CODE
+    code_times, codes = sampled_codes(time, columns, clk[clk > present[0]], vdd)
+    figures["correction_sign"] = measure.correction_sign(present, phase, code_times, codes.astype(float))
+    change = np.nonzero(np.diff(codes) != 0)[0]
+    before = paired[paired < code_times[change[0] + 1]] if change.size else paired
+    if before.size >= 3:
+        figures["start_error_ppm"] = (np.mean(np.diff(before)) / T_REF - 1) * 1e6
+
+    # DIVIDER
+    figures["divide_error"] = measure.divide_error(ck, fb[(fb > ck[0]) & (fb < ck[-1])], N)
+
+    # TDC
+    words = tdc_words(time, columns, clk, vdd)
+    present_end = present[-1] + T_REF / 2
+    signed, intervals = [], []
+    for sample in words:
+        if sample["word"] is None or sample["time"] > present_end:
+            continue
+        start = sample["time"] - T_REF
+        edges_ref = ref[(ref > start) & (ref < sample["time"])]
+        edges_fb = fb[(fb > start) & (fb < sample["time"])]
+        if edges_ref.size != 1 or edges_fb.size != 1:
+            raise spice.SpiceError(f"conversion read at {sample['time'] * 1e9:.3f} ns has no single edge pair")
+        intervals.append(edges_ref[0] - edges_fb[0])
+        # a reference-first word carries the other order's offset: move it onto the fb-first one
+        signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
+    figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
+    figures["tdc_words_used"] = len(signed)
+    figures["sign_flips"] = sum(1 for sample in words if sample["word"] is not None and not sample["early"]
+                                and sample["time"] < present_end)
+
+    # LOSS OF REFERENCE
+    missing = present[-1] + T_REF
+    lor_edges = measure.rising(time, columns["lor"], half)
+    if lor_edges.size == 0:
+        raise spice.SpiceError("the loss-of-reference flag never rose")
+    figures["lor_flag_periods"] = (lor_edges[0] - missing) / T_REF
+    held = out[out > missing]
+    if held.size < 3:
+        raise spice.SpiceError("the output stopped with the reference")
+    figures["hold_error_pct"] = float(np.max(np.abs(np.diff(held) * N / T_REF - 1))) * 100
+
+    # POWER
+    power = 0.0
+    for supply in BLOCK_SUPPLIES:
+        power += measure.mean_power(time, columns[supply], np.full(time.size, vdd), present[1], present[-1])
+    figures["power_mw"] = power * 1e3
+
+    # MODEL
+    loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], N * F_REF, T_REF)
+    predicted = model.cycle_loop(loop_model, CYCLES - STOPPED, setup["fine"], start_error_s=phase[0],
+                                 start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
+                                 tdc_offset_s=offset_fb, first_word_reloads=False)
+    model_recovered = model.phase_recovered_s(predicted.phase_error_s, predicted.lock_s, RECOVERY_CYCLES)
+    transistor_recovered = model.phase_recovered_s(phase, 0.0, RECOVERY_CYCLES)
+    figures["recovered_ps"] = transistor_recovered * 1e12
+    figures["model_recovered_ps"] = model_recovered * 1e12
+    figures["model_error_pct"] = abs(model_recovered - transistor_recovered) / abs(transistor_recovered) * 100
+
+    np.savetxt(Path(folder) / "phase_error_ps.txt",
+               np.column_stack([np.arange(1, phase.size + 1), phase * 1e12,
+                                np.concatenate([predicted.phase_error_s - predicted.lock_s]) * 1e12]),
+               fmt="%.4f", header="cycle transistor_ps model_ps")
+    return figures
 
 
 def run(folder, corner="tt", cwire=None):
@@ -248,109 +372,17 @@ def run(folder, corner="tt", cwire=None):
     stop = ref_edges[LEAD_IN] + CYCLES * T_REF
 
     # LOOP RUN
-    nodes = (["ck_p", "out", "fb", "ref_pin", "clk_dig"] + [f"count{bit}" for bit in range(5)]
-             + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"] + OBSERVED)
-    saved = [f"v({name})" for name in nodes] + [f"i({name})" for name in BLOCK_SUPPLIES]
+    saved = [f"v({name})" for name in NODES] + [f"i({name})" for name in BLOCK_SUPPLIES]
     table = folder / "loop_table.txt"
     begun = child_cpu()
     text = deck(header, netlist, logic_netlist(vvp, vdd), ref_edges, stop, table, vdd, saved)
     spice.run(text, folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
-    time, columns = read(table, nodes + list(BLOCK_SUPPLIES))
-
-    half = vdd / 2
-    ref = measure.rising(time, columns["ref_pin"], half)
-    fb = measure.rising(time, columns["fb"], half)
-    ck = measure.rising(time, columns["ck_p"], half)
-    out = measure.rising(time, columns["out"], half)
-    clk = measure.rising(time, columns["clk_dig"], half)
-    if ref.size != len(ref_edges):
-        raise spice.SpiceError(f"{ref.size} reference edges at the TDC pin, {len(ref_edges)} sent")
-
-    # CYCLES FROM LOCKED
-    # Cycle 1 is the conversion read on the clk_dig edge that enters LOCKED.
-    lock_edges = measure.rising(time, columns["lock"], half)
-    if lock_edges.size == 0:
-        raise spice.SpiceError("the logic never entered LOCKED")
-    first_cycle = int(np.nonzero(ref < lock_edges[0])[0][-1])
-    figures["lead_in_cycles"] = first_cycle
-    ref = ref[first_cycle:]
-    if ref.size != CYCLES - STOPPED:
-        raise spice.SpiceError(f"{ref.size} reference cycles from LOCKED, {CYCLES - STOPPED} planned")
-
-    # PHASE
-    paired = np.array([fb[np.argmin(abs(fb - edge))] for edge in ref])
-    phase = paired - ref - lock_s                       # from the locked phase, positive when fb lags
-    first, last = WINDOW
-    figures["start_error_ps"] = phase[0] * 1e12
-    figures["residual_phase_ps"] = abs(float(np.mean(phase[first - 1:last]))) * 1e12
-
-    # CODE
-    code_level = sum((columns[f"code{bit}"] > half).astype(int) << bit for bit in range(6))
-    change = np.nonzero(np.diff(code_level) != 0)[0]
-    figures["correction_sign"] = measure.correction_sign(ref, phase, time, code_level.astype(float))
-    before = paired[paired < (time[change[0]] if change.size else stop)]
-    if before.size >= 3:
-        period = np.mean(np.diff(before))
-        figures["start_error_ppm"] = (period / T_REF - 1) * 1e6
-
-    # DIVIDER
-    figures["divide_error"] = measure.divide_error(ck, fb[fb > ck[0]], N)
-
-    # TDC
-    words = tdc_words(time, columns, clk, vdd)
-    present_end = ref[-1] + T_REF / 2
-    signed, intervals, present = [], [], []
-    for sample in words:
-        if sample["word"] is None or sample["time"] > present_end:
-            continue
-        start = sample["time"] - T_REF
-        edges_ref = ref[(ref > start) & (ref < sample["time"])]
-        edges_fb = fb[(fb > start) & (fb < sample["time"])]
-        if edges_ref.size != 1 or edges_fb.size != 1:
-            continue
-        interval = edges_ref[0] - edges_fb[0]
-        if sample["early"]:
-            signed.append(sample["word"])
-        else:
-            signed.append(-sample["word"] + (offset_ref + offset_fb) / t_lsb)
-        intervals.append(interval)
-        present.append(True)
-    figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb, present)
-    figures["tdc_words_used"] = len(signed)
-    figures["sign_flips"] = sum(1 for sample in words if sample["word"] is not None and not sample["early"]
-                                and sample["time"] < present_end)
-
-    # LOSS OF REFERENCE
-    missing = ref[-1] + T_REF
-    lor_edges = measure.rising(time, columns["lor"], half)
-    if lor_edges.size == 0:
-        raise spice.SpiceError("the loss-of-reference flag never rose")
-    figures["lor_flag_periods"] = (lor_edges[0] - missing) / T_REF
-    locked_period = T_REF / N
-    held = out[out > missing]
-    if held.size < 3:
-        raise spice.SpiceError("the output stopped with the reference")
-    figures["hold_error_pct"] = float(np.max(np.abs(np.diff(held) / locked_period - 1))) * 100
-
-    # POWER
-    power = 0.0
-    for supply in BLOCK_SUPPLIES:
-        power += measure.mean_power(time, columns[supply], np.full(time.size, vdd), ref[1], ref[-1])
-    figures["power_mw"] = power * 1e3
-
-    # MODEL
-    loop_model = model.Loop(alpha_code / 2 ** ALPHA_BITS, rho_code / 2 ** ALPHA_BITS, t_lsb, k_dco,
-                            N * F_REF, T_REF)
-    predicted = model.cycle_loop(loop_model, CYCLES - STOPPED, fine, start_error_s=phase[0],
-                                 start_word=word / 2 ** FINE_FRACTION_BITS, setpoint_lsb=SETPOINT_LSB,
-                                 tdc_offset_s=offset_fb, first_word_reloads=False)
-    model_recovered = model.phase_recovered_s(predicted.phase_error_s, predicted.lock_s, RECOVERY_CYCLES)
-    transistor_recovered = model.phase_recovered_s(phase, 0.0, RECOVERY_CYCLES)
-    figures["recovered_ps"] = transistor_recovered * 1e12
-    figures["model_recovered_ps"] = model_recovered * 1e12
-    figures["model_error_pct"] = abs(model_recovered - transistor_recovered) / abs(transistor_recovered) * 100
-
+    setup = {"vdd": vdd, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
+             "references": len(ref_edges), "alpha": alpha_code / 2 ** ALPHA_BITS,
+             "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
+             "word": word / 2 ** FINE_FRACTION_BITS}
+    figures |= analyse(table, setup, folder)
     figures["cpu_s"] = child_cpu() - started
     np.savetxt(folder / "phase_error_ps.txt", np.column_stack([np.arange(1, phase.size + 1), phase * 1e12]),
                fmt="%.4f", header="cycle phase_error_ps")

@@ -70,7 +70,7 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
 
         # TDC
         interval = -t_err + tdc_offset_s
-        early = t_err < 0.0
+        early = interval > 0.0                  # the feedback edge reaches the ring first
         if tdc == "ideal":
             count = abs(interval) / t_lsb
         elif tdc == "ring":

@@ -150,3 +150,16 @@ def test_phase_recovered_rejects_short_or_flat_runs():
         model.phase_recovered_s(np.zeros(20), -0.1e-9)
     with pytest.raises(ValueError):
         model.phase_recovered_s(np.full(40, -0.1e-9), -0.1e-9)
+
+
+@pytest.mark.parametrize("step_s", [60e-12, -60e-12])
+def test_cycle_loop_takes_the_sign_behind_the_reference_delay(step_s):
+    # With the built-in reference delay the feedback stays first at the ring although it
+    # lags at the pins, so a lagging start must still raise the code at once.
+    loop = model.loop_with_gains(11.7e-12, 0.64e6, 4.0e9, 4e-9)
+    run = model.cycle_loop(loop, 32, 33.25, start_error_s=step_s, setpoint_lsb=16,
+                           tdc_offset_s=160e-12, first_word_reloads=False)
+    assert np.all(run.error_lsb[:3] * np.sign(step_s) > 0)
+    assert run.error_lsb[0] == pytest.approx(step_s / 11.7e-12, abs=1.0)
+    recovered = model.phase_recovered_s(run.phase_error_s, run.lock_s, 30)
+    assert 0.6 * abs(step_s) < recovered < 1.1 * abs(step_s)

@@ -121,11 +121,27 @@ class DcoBench:
     def ghz(self, band, fine, guess_ghz):
         return self.point(band, fine, guess_ghz)["frequency_ghz"]
 
+    def table(self):
+        """Measured frequency in GHz by (band, fine)."""
+        return {key: values["frequency_ghz"] for key, values in self.points.items()}
 
-def band_model(bench, fine=0):
+
+def lookup(table, band, fine):
+    """Measured GHz of one tuning point, checked."""
+    if (band, fine) not in table:
+        raise ValueError(f"band {band} at fine {fine} was not measured")
+    ghz = table[(band, fine)]
+    if not (np.isfinite(ghz) and ghz > 0):
+        raise ValueError(f"band {band} at fine {fine}: {ghz} GHz")
+    return ghz
+
+
+def band_model(table, fine=0):
     """Fit 1/f against the capacitance left switched in, from the measured points at one fine code."""
-    codes = sorted(band for band, code in bench.points if code == fine)
-    inverse = [1 / bench.points[(band, fine)]["frequency_ghz"] for band in codes]
+    codes = sorted(band for band, code in table if code == fine)
+    if len(codes) < 2:
+        raise ValueError(f"{len(codes)} bands measured at fine {fine}, the band model needs two")
+    inverse = [1 / lookup(table, band, fine) for band in codes]
     added = [BANDS - 1 - band for band in codes]
     degree = min(2, len(codes) - 1)
     polynomial = np.polyfit(added, inverse, degree)
@@ -140,7 +156,7 @@ def anchors(bench, codes):
             continue
         known = [code for code, fine in bench.points if fine == 0]
         if len(known) >= 2:
-            guess = float(band_model(bench)(band))
+            guess = float(band_model(bench.table())(band))
         else:
             guess = top / (1 + 2.2 * (BANDS - 1 - band) / (BANDS - 1))
         bench.ghz(band, 0, guess)
@@ -152,7 +168,7 @@ def fine_ratio(bench, band, guess_ghz):
 
 def loop_window(bench, low_ghz, high_ghz, margin=2):
     """Bands whose fine range reaches low_ghz to high_ghz, each measured at both fine ends."""
-    model = band_model(bench)
+    model = band_model(bench.table())
     predicted = model(np.arange(BANDS))
     near = int(np.argmin(abs(predicted - high_ghz)))
     ratio = fine_ratio(bench, near, float(predicted[near]))
@@ -177,8 +193,14 @@ def loop_window(bench, low_ghz, high_ghz, margin=2):
     return list(range(first, last + 1))
 
 
-def band_range(bench, band):
-    return bench.points[(band, 0)]["frequency_ghz"], bench.points[(band, FINE_TOP)]["frequency_ghz"]
+def band_range(table, band):
+    return lookup(table, band, 0), lookup(table, band, FINE_TOP)
+
+
+def reaching(table, bands, low_ghz, high_ghz):
+    """Bands whose fine range meets low_ghz to high_ghz."""
+    return [band for band in bands
+            if band_range(table, band)[1] >= low_ghz and band_range(table, band)[0] <= high_ghz]
 
 
 def overlap_pct(ranges):
@@ -186,6 +208,8 @@ def overlap_pct(ranges):
     ordered = sorted(ranges, key=lambda pair: pair[0])
     if len(ordered) < 2:
         raise ValueError("overlap needs at least two bands")
+    if not np.all(np.isfinite(np.array(ordered, dtype=float))):
+        raise ValueError("NaN or infinity among the band ranges")
     worst = None
     for (low_start, low_end), (high_start, high_end) in zip(ordered, ordered[1:]):
         narrower = min(low_end - low_start, high_end - high_start)
@@ -194,6 +218,54 @@ def overlap_pct(ranges):
         share = 100 * (low_end - high_start) / narrower
         worst = share if worst is None else min(worst, share)
     return worst
+
+
+def fine_range_steps(table, bands):
+    """Least fine range in band steps, each band against the band above it."""
+    if len(bands) < 2:
+        raise ValueError("the fine range in band steps needs two adjacent bands")
+    least = None
+    for band in bands[:-1]:
+        start, end = band_range(table, band)
+        step = lookup(table, band + 1, 0) - start
+        if not step > 0:
+            raise ValueError(f"band {band + 1} is not above band {band}")
+        ratio = (end - start) / step
+        least = ratio if least is None else min(least, ratio)
+    return least
+
+
+def band_steps_pct(table, pairs):
+    """Frequency step in % at fine 0 from the lower to the upper band of each pair."""
+    if not pairs:
+        raise ValueError("no band pair")
+    return [100 * (lookup(table, upper, 0) / lookup(table, lower, 0) - 1) for lower, upper in pairs]
+
+
+def centre_bands(table, bands, ghz):
+    """Bands whose fine range holds ghz, and of them the one centred nearest to it."""
+    centre = [band for band in bands if band_range(table, band)[0] <= ghz <= band_range(table, band)[1]]
+    if not centre:
+        return [], None
+    home = min(centre, key=lambda band: abs(sum(band_range(table, band)) / 2 - ghz))
+    return centre, home
+
+
+def fine_lsb(table, centre, unit_ghz):
+    """Fine LSB figures in MHz from the full ranges of the centre bands and single-unit steps."""
+    if not centre:
+        raise ValueError("no centre band")
+    for fine in range(UNIT_STEPS.start, UNIT_STEPS.stop + 1):
+        if fine not in unit_ghz or not (np.isfinite(unit_ghz[fine]) and unit_ghz[fine] > 0):
+            raise ValueError(f"no usable single-unit point at fine {fine}")
+    average = max((band_range(table, band)[1] - band_range(table, band)[0]) / FINE_TOP for band in centre)
+    steps = [unit_ghz[fine + 1] - unit_ghz[fine] for fine in UNIT_STEPS]
+    return {
+        "dco_fine_lsb_mhz": 1e3 * max(average, max(steps)),
+        "dco_fine_lsb_average_mhz": 1e3 * average,
+        "dco_fine_lsb_largest_mhz": 1e3 * max(steps),
+        "dco_fine_lsb_smallest_mhz": 1e3 * min(steps),
+    }
 
 
 def measure(folder, corner="tt", cwire=None, plot=False):
@@ -209,33 +281,27 @@ def measure(folder, corner="tt", cwire=None, plot=False):
 
     # LOOP WINDOW
     window = loop_window(bench, *LOOP_RANGE_GHZ)
-    reaching = [band for band in window
-                if band_range(bench, band)[1] >= LOOP_RANGE_GHZ[0] and band_range(bench, band)[0] <= LOOP_RANGE_GHZ[1]]
-    overlap = overlap_pct([band_range(bench, band) for band in reaching])
-    fine_steps = min((band_range(bench, band)[1] - band_range(bench, band)[0])
-                     / (band_range(bench, band + 1)[0] - band_range(bench, band)[0])
-                     for band in window[:-1])
+    table = bench.table()
+    overlap = overlap_pct([band_range(table, band) for band in reaching(table, window, *LOOP_RANGE_GHZ)])
+    fine_steps = fine_range_steps(table, window)
 
     # BAND STEPS
     bench.ghz(1, 0, bench.points[(0, 0)]["guess_ghz"])
     bench.ghz(BANDS - 2, 0, top_guess)
     pairs = [(0, 1), (BANDS - 2, BANDS - 1)] + list(zip(window, window[1:]))
-    steps = [100 * (bench.points[(upper, 0)]["frequency_ghz"] / bench.points[(lower, 0)]["frequency_ghz"] - 1)
-             for lower, upper in pairs]
+    steps = band_steps_pct(bench.table(), pairs)
 
     # FINE BANK AT 4 GHZ
-    centre = [band for band in window if band_range(bench, band)[0] <= CENTRE_GHZ <= band_range(bench, band)[1]]
+    table = bench.table()
+    centre, home = centre_bands(table, window, CENTRE_GHZ)
     if not centre:
         raise spice.SpiceError(f"{corner}: no band reaches {CENTRE_GHZ} GHz")
-    lsb_average = max((band_range(bench, band)[1] - band_range(bench, band)[0]) / FINE_TOP for band in centre)
-    home = min(centre, key=lambda band: abs(sum(band_range(bench, band)) / 2 - CENTRE_GHZ))
-    start, end = band_range(bench, home)
+    start, end = band_range(table, home)
     fine_points = {}
     for fine in range(UNIT_STEPS.start, UNIT_STEPS.stop + 1):
         name = f"dco_{corner}_b{home}_f{fine}_unit"
         fine_points[fine] = bench.simulate(home, fine, (start + end) / 2, 2 * CYCLES, 2 * STEPS_PER_CYCLE, name)
-    unit_steps = [fine_points[fine + 1]["frequency_ghz"] - fine_points[fine]["frequency_ghz"] for fine in UNIT_STEPS]
-    lsb_largest = max(unit_steps)
+    lsb = fine_lsb(table, centre, {fine: values["frequency_ghz"] for fine, values in fine_points.items()})
     at_centre = fine_points[32]
 
     figures = {
@@ -246,10 +312,7 @@ def measure(folder, corner="tt", cwire=None, plot=False):
         "dco_band255_f32_ghz": high_f32,
         "dco_overlap_pct": overlap,
         "dco_fine_range_steps": fine_steps,
-        "dco_fine_lsb_mhz": 1e3 * max(lsb_average, lsb_largest),
-        "dco_fine_lsb_average_mhz": 1e3 * lsb_average,
-        "dco_fine_lsb_largest_mhz": 1e3 * lsb_largest,
-        "dco_fine_lsb_smallest_mhz": 1e3 * min(unit_steps),
+        **lsb,
         "dco_centre_band": home,
         "dco_duty_pct": at_centre["duty_pct"],
         "dco_power_mw": at_centre["power_mw"],
@@ -298,11 +361,45 @@ def draw(bench, window, path, title=None):
     plt.close(figure)
 
 
+def tuning_points(codes, ghz):
+    codes, ghz = np.asarray(codes, dtype=float), np.asarray(ghz, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != ghz.shape:
+        raise ValueError("tuning points need codes and frequencies of one equal length, at least two")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(ghz)) and np.all(ghz > 0)):
+        raise ValueError("NaN, infinity or a non-positive frequency among the tuning points")
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("fine codes are not strictly increasing")
+    return codes, ghz
+
+
+def segment_slope(codes, ghz, segment):
+    slope = (ghz[segment + 1] - ghz[segment]) / (codes[segment + 1] - codes[segment])
+    if not slope > 0:
+        raise ValueError(f"frequency does not rise from fine {codes[segment]:g} to {codes[segment + 1]:g}")
+    return slope
+
+
+def fine_code(codes, ghz, target_ghz):
+    """Fractional fine code that gives target_ghz, linear between measured codes, None outside them."""
+    codes, ghz = tuning_points(codes, ghz)
+    if not ghz[0] <= target_ghz <= ghz[-1]:
+        return None
+    segment = next(index for index in range(codes.size - 1) if target_ghz <= ghz[index + 1])
+    return float(codes[segment] + (target_ghz - ghz[segment]) / segment_slope(codes, ghz, segment))
+
+
+def fine_gain(codes, ghz, fine):
+    """GHz per fine LSB on the measured segment that holds fine."""
+    codes, ghz = tuning_points(codes, ghz)
+    segment = min(int(np.searchsorted(codes[1:-1], fine, side="left")), codes.size - 2)
+    return float(segment_slope(codes, ghz, segment))
+
+
 def fit(folder, corner, target_ghz, cwire=None, step_ps=None):
     """Band and fractional fine code that give target_ghz, linear between measured fine points."""
     bench = DcoBench(folder, corner, cwire, step_ps)
     anchors(bench, [BANDS - 1, 192, 128, 0])
-    model = band_model(bench)
+    model = band_model(bench.table())
     predicted = model(np.arange(BANDS))
     ratio = fine_ratio(bench, int(np.argmin(abs(predicted - target_ghz))), target_ghz)
     codes = (0, 32, FINE_TOP)
@@ -310,11 +407,7 @@ def fit(folder, corner, target_ghz, cwire=None, step_ps=None):
     def solve(band):
         guess = float(model(band))
         ghz = [bench.ghz(band, fine, guess) for fine in codes]
-        if not ghz[0] <= target_ghz <= ghz[-1]:
-            return None, ghz
-        segment = 0 if target_ghz <= ghz[1] else 1
-        slope = (ghz[segment + 1] - ghz[segment]) / (codes[segment + 1] - codes[segment])
-        return codes[segment] + (target_ghz - ghz[segment]) / slope, ghz
+        return fine_code(codes, ghz, target_ghz), ghz
 
     # walk to a band that holds the target, then try the neighbour if the code sits near an end
     band = int(np.argmin(abs(predicted * (1 + ratio / 2) - target_ghz)))
@@ -337,9 +430,7 @@ def fit(folder, corner, target_ghz, cwire=None, step_ps=None):
         if tried[neighbour][0] is not None and abs(tried[neighbour][0] - 32) < abs(fine - 32):
             band = neighbour
     fine, ghz = tried[band]
-    segment = 0 if fine <= 32 else 1
-    slope = (ghz[segment + 1] - ghz[segment]) / (codes[segment + 1] - codes[segment])
-    return {"band": band, "fine": float(fine), "hz_per_lsb": slope * 1e9,
+    return {"band": band, "fine": float(fine), "hz_per_lsb": fine_gain(codes, ghz, fine) * 1e9,
             "points": dict(zip(codes, ghz)), "cpu_s": bench.cpu_seconds()}
 
 

@@ -8,6 +8,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure as waveform  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -30,6 +31,22 @@ STEP_PS = 5.0
 RETRY_STEP_PS = 2.0
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+
+# DRIVERS
+# Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
+# which also buffer the reference there) for the gain that the loop run uses.
+INVERTERS = """Nref_p1 bench_vdd ref_r ref_m bench_vdd pmos_lvt l=20n nfin=2
+Nref_n1 ref_m ref_r 0 0 nmos_lvt l=20n nfin=2
+Nref_p2 bench_vdd ref_m ref bench_vdd pmos_lvt l=20n nfin=2
+Nref_n2 ref ref_m 0 0 nmos_lvt l=20n nfin=2
+Nfb_p1 bench_vdd fb_r fb_m bench_vdd pmos_lvt l=20n nfin=2
+Nfb_n1 fb_m fb_r 0 0 nmos_lvt l=20n nfin=2
+Nfb_p2 bench_vdd fb_m fb bench_vdd pmos_lvt l=20n nfin=2
+Nfb_n2 fb fb_m 0 0 nmos_lvt l=20n nfin=2"""
+LOOP_DRIVERS = """Xref_gate ref_r bench_vdd bench_vdd ref_m bench_vdd 0 div_nand3
+Xref_drive ref_m ref bench_vdd 0 div_inv4
+Xfb_gate fb_r bench_vdd bench_vdd fb_m bench_vdd 0 div_nand3
+Xfb_drive fb_m fb bench_vdd 0 div_inv4"""
 
 
 def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
@@ -87,14 +104,15 @@ def initial_state(vdd):
     return " ".join(f"v(xtdc.{name})={level:g}" for name, level in nodes)
 
 
-def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
+def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS,
+         drivers=INVERTERS):
     vdd = spice.vdd() if "SIGNOFF_HEADER" in os.environ else spice.CORNERS[corner]["vdd"]
     conversions, power_window, stop = schedule(wrap, power_periods)
     # The reference keeps its 50% duty in the power periods, while fb and clear are short pulses.
     ref_width = [PERIOD_PS / 2.0 if c["part"] == "power" else PULSE_PS for c in conversions]
     pulse_width = [PULSE_PS] * len(conversions)
     text = Template(DECK.read_text()).substitute(
-        header=header, netlist=netlist, design=DESIGN,
+        header=header, netlist=netlist, design=DESIGN, drivers=drivers,
         ref_pwl=pwl([c["ref"] for c in conversions], ref_width, vdd),
         fb_pwl=pwl([c["fb"] for c in conversions], pulse_width, vdd),
         clear_pwl=pwl([c["clear"] for c in conversions], pulse_width, vdd),
@@ -106,14 +124,22 @@ def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, powe
 
 # WAVEFORMS
 def crossings(time, value, level, rising=True):
-    """Interpolated times where value passes level in one direction."""
-    above = value > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """Interpolated times where value passes level in one direction, none when it never does."""
+    direction = "rise" if rising else "fall"
+    try:
+        return waveform.crossings(time, value, level, direction)
+    except ValueError as error:
+        # A register bit that holds through its window has no edge there, which is an answer and not a fault.
+        if not str(error).startswith("the signal never"):
+            raise
+        return np.empty(0)
 
 
 def first_after(times, start, end=np.inf):
+    """First edge in [start, end)."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must be finite and strictly increasing")
     inside = times[(times >= start) & (times < end)]
     if inside.size == 0:
         raise spice.SpiceError(f"no edge between {start * 1e12:.0f} and {end * 1e12:.0f} ps")
@@ -121,11 +147,38 @@ def first_after(times, start, end=np.inf):
 
 
 def sample(time, value, at):
+    """Value at time at, linear between samples."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
+        raise ValueError("sample needs time and value of one equal length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("sample: NaN or infinity in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("sample: time is not strictly increasing")
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"sample at {at:.4g} s lies outside the waveform")
     return float(np.interp(at, time, value))
+
+
+def bits_word(time, bits, level, at):
+    """Binary word of the bits sampled at time at, bits[0] the LSB."""
+    return sum(int(sample(time, bit, at) > level) << index for index, bit in enumerate(bits))
+
+
+def settled(time, bits, level, start, stop):
+    """Last crossing of level by any of the bits inside [start, stop], NaN when none moves."""
+    time = np.asarray(time, dtype=float)
+    window = (start <= time) & (time <= stop)
+    moves = [crossings(time[window], np.asarray(bit, dtype=float)[window], level, rising)
+             for bit in bits for rising in (True, False)]
+    moves = np.concatenate(moves) if moves else np.empty(0)
+    return float(moves.max()) if moves.size else float("nan")
 
 
 def position(phase):
     """Johnson position 0..15 of phase[7:0], or None for a code with a bubble."""
+    if isinstance(phase, bool) or not isinstance(phase, (int, np.integer)) or not 0 <= phase <= 255:
+        raise ValueError(f"phase word {phase!r} is not an 8-bit integer")
     bits = [(phase >> bit) & 1 for bit in range(8)]
     ones = sum(bits)
     if bits[7] == 0:
@@ -156,21 +209,14 @@ def read_words(folder, conversions, vdd):
         t_ready = first_after(ready_up, t_valid, t_clear)
 
         # The word has settled at the last crossing of half supply by any bit before clear.
-        window = (t_valid <= time) & (time <= t_clear)
-        t_word = float("nan")
-        for bit in count + phase + [early]:
-            moves = np.concatenate([crossings(time[window], bit[window], half),
-                                    crossings(time[window], bit[window], half, False)])
-            if moves.size:
-                t_word = max(moves.max(), t_word) if not math.isnan(t_word) else moves.max()
+        t_word = settled(time, count + phase + [early], half, t_valid, t_clear)
 
-        bits = [int(sample(time, bit, t_clear) > half) for bit in phase]
-        code = sum(bit << index for index, bit in enumerate(bits))
+        code = bits_word(time, phase, half, t_clear)
         complement = int(round(sample(time, check, t_clear)))
         words.append({
             "part": conversion["part"],
             "interval_ps": (t_ref - t_fb) * 1e12,
-            "count": sum(int(sample(time, bit, t_clear) > half) << index for index, bit in enumerate(count)),
+            "count": bits_word(time, count, half, t_clear),
             "phase": code,
             "complement_ok": complement == 255 - code,
             "position": position(code),
@@ -191,6 +237,10 @@ def differences(words):
     """Word of each conversion, (T - T_previous) mod 512; the first one only loads T."""
     previous = None
     for word in words:
+        if not 0 <= word["count"] <= 31:
+            raise ValueError(f"count {word['count']} does not fit five bits")
+        if word["position"] is not None and not 0 <= word["position"] <= 15:
+            raise ValueError(f"position {word['position']} lies outside one turn")
         total = None if word["position"] is None else 16 * word["count"] + word["position"]
         word["T"] = total
         word["word"] = None if total is None or previous is None else (total - previous) % 512
@@ -201,6 +251,8 @@ def differences(words):
 def fit(words):
     """LSB and the intercept of each edge order from word * LSB = |interval| + offset."""
     usable = [w for w in words if w["word"] is not None and w["part"] in ("sweep", "wrap")]
+    if not usable:
+        raise ValueError("no usable sweep word to fit")
     rows, target = [], []
     for word in usable:
         magnitude = word["interval_ps"] if word["early"] else -word["interval_ps"]
@@ -208,23 +260,35 @@ def fit(words):
         # A ring that hardly ran can read one step back, which the modulo turns into 511.
         target.append(word["word"] - 512 if word["word"] >= 384 else word["word"])
     rows, target = np.array(rows), np.array(target, dtype=float)
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(target))):
+        raise ValueError("NaN or infinity among the sweep words")
     keep = np.ones(len(target), bool)
     for _ in range(3):
+        if np.count_nonzero(keep) < 3 or not (rows[keep, 1].any() and rows[keep, 2].any()):
+            raise ValueError("the fit needs words of both edge orders")
         solution, *_ = np.linalg.lstsq(rows[keep], target[keep], rcond=None)
         residual = target - rows @ solution
         keep = np.abs(residual) < 8.0
     slope, fb_intercept, ref_intercept = solution
+    if not slope > 0:
+        raise ValueError(f"the words fall as the interval grows (slope {slope:.4g} per ps)")
     return 1.0 / slope, fb_intercept / slope, ref_intercept / slope
 
 
 def wrap_figures(words, lsb, offset_fb):
     """Stopping-point sweep: words off by a turn, largest running sum of the error and the widest gap
     between stopping points over one turn, both in LSB. One wrong T spoils two successive words."""
+    if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset_fb)):
+        raise ValueError(f"LSB {lsb} and offset {offset_fb} must be finite, the LSB positive")
     sweep = [w for w in words if w["part"] == "wrap" and w["word"] is not None]
+    if not sweep:
+        raise ValueError("no usable word in the stopping-point sweep")
     running, worst, errors, stop, phases = 0.0, 0.0, 0, 0.0, []
     for word in sweep:
         expected = (word["interval_ps"] + offset_fb) / lsb
         error = word["word"] - expected
+        if not np.isfinite(error):
+            raise ValueError("NaN or infinity in the stopping-point sweep")
         if abs(error) > 8.0:
             errors += 1
             error -= 16.0 * round(error / 16.0)
@@ -235,6 +299,30 @@ def wrap_figures(words, lsb, offset_fb):
     ordered = np.sort(np.array(phases))
     gaps = np.diff(np.concatenate([ordered, [ordered[0] + 16.0]]))
     return errors, worst, float(gaps.max())
+
+
+def bad_words(words):
+    """Conversions not valid and ready at clear, with a mismatched complement or an illegal code."""
+    return len([w for w in words
+                if not (w["valid"] and w["ready"] and w["complement_ok"]) or w["position"] is None])
+
+
+def timing(words):
+    """Timing figures in ps over every conversion after the first, the worst of each."""
+    timed = [w for w in words if w["part"] != "start"]
+    if not timed:
+        raise ValueError("no timed conversion")
+    settling = [w["word_to_ready_ps"] for w in timed if not math.isnan(w["word_to_ready_ps"])]
+    if not settling:
+        raise ValueError("no word bit moved in any conversion")
+    return {
+        "tdc_ready_delay_ps": float(np.mean([w["ready_delay_ps"] for w in timed])),
+        "tdc_ready_delay_min_ps": min(w["ready_delay_ps"] for w in timed),
+        "tdc_edge_to_valid_ps": max(w["later_to_valid_ps"] for w in timed),
+        "tdc_word_to_ready_ps": min(settling),
+        "tdc_clear_to_valid_ps": min(w["clear_to_valid_ps"] for w in timed),
+        "tdc_clear_to_ready_ps": min(w["clear_to_ready_ps"] for w in timed),
+    }
 
 
 def device_count():
@@ -274,7 +362,7 @@ def simulate(folder, corner, cwire, **parts):
 
 def gain(folder, corner="tt", cwire=None):
     """LSB and static offsets in ps from the interval sweep alone, for benches that need only those."""
-    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=1)
+    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=1, drivers=LOOP_DRIVERS)
     return fit(words)
 
 
@@ -283,26 +371,19 @@ def measure(folder, corner="tt", cwire=None):
     words, found, vdd = simulate(folder, corner, cwire)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    bad = [w for w in words if not (w["valid"] and w["ready"] and w["complement_ok"]) or w["position"] is None]
     lsb, offset_fb, offset_ref = fit(words)
     errors, running, gap = wrap_figures(words, lsb, offset_fb)
-    timed = [w for w in words if w["part"] != "start"]
     return {
         "tdc_lsb_ps": lsb,
         "tdc_ring_ghz": 1e3 / (16.0 * lsb),
         "tdc_offset_fb_first_ps": offset_fb,
         "tdc_offset_ref_first_ps": offset_ref,
-        "tdc_ready_delay_ps": float(np.mean([w["ready_delay_ps"] for w in timed])),
-        "tdc_ready_delay_min_ps": min(w["ready_delay_ps"] for w in timed),
-        "tdc_edge_to_valid_ps": max(w["later_to_valid_ps"] for w in timed),
-        "tdc_word_to_ready_ps": min(w["word_to_ready_ps"] for w in timed if not math.isnan(w["word_to_ready_ps"])),
-        "tdc_clear_to_valid_ps": min(w["clear_to_valid_ps"] for w in timed),
-        "tdc_clear_to_ready_ps": min(w["clear_to_ready_ps"] for w in timed),
+        **timing(words),
         "tdc_power_mw": abs(found["supply_current"]) * vdd * 1e3,
         "tdc_wrap_errors": errors,
         "tdc_sum_error_lsb": running,
         "tdc_wrap_gap_lsb": gap,
-        "tdc_bad_words": len(bad),
+        "tdc_bad_words": bad_words(words),
         "tdc_devices": device_count(),
         "tdc_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
         "tdc_words": words,

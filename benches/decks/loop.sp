@@ -19,10 +19,12 @@ Vout vdd_out 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 
 * REFERENCE
-* The reference enters through the same inverter pair that drives fb in the divider.
+* The reference enters through the same gate pair that drives fb in the divider.
 Vref ref_src 0 pwl($ref_pwl)
-Xref_buf1 ref_src ref_mid vdd_bench 0 div_inv2
-Xref_buf2 ref_mid ref_pin vdd_bench 0 div_inv4
+Rref ref_src ref_r 2k
+Xref_gate ref_r vdd_bench vdd_bench ref_mid vdd_bench 0 div_nand3
+Xref_drive ref_mid ref_pin vdd_bench 0 div_inv4
+Cref_r ref_r 0 {cwire}
 Cref_mid ref_mid 0 {cwire}
 Cref_pin ref_pin 0 {cwire}
 

@@ -9,21 +9,14 @@ Vdd vdd 0 {vdd}
 Vbench bench_vdd 0 {vdd}
 
 * SOURCES
-* Edges of 20 ps into 2 kOhm, then two kit inverters as the driving logic would have.
+* Edges of 20 ps into 2 kOhm, then two kit gates as the driving logic would have.
 Vref_src ref_src 0 PWL($ref_pwl)
 Vfb_src fb_src 0 PWL($fb_pwl)
 Vclear_src clear_src 0 PWL($clear_pwl)
 Rref_src ref_src ref_r 2k
 Rfb_src fb_src fb_r 2k
 Rclear_src clear_src clear_r 2k
-Nref_p1 bench_vdd ref_r ref_m bench_vdd pmos_lvt l=20n nfin=2
-Nref_n1 ref_m ref_r 0 0 nmos_lvt l=20n nfin=2
-Nref_p2 bench_vdd ref_m ref bench_vdd pmos_lvt l=20n nfin=2
-Nref_n2 ref ref_m 0 0 nmos_lvt l=20n nfin=2
-Nfb_p1 bench_vdd fb_r fb_m bench_vdd pmos_lvt l=20n nfin=2
-Nfb_n1 fb_m fb_r 0 0 nmos_lvt l=20n nfin=2
-Nfb_p2 bench_vdd fb_m fb bench_vdd pmos_lvt l=20n nfin=2
-Nfb_n2 fb fb_m 0 0 nmos_lvt l=20n nfin=2
+$drivers
 Nclear_p1 bench_vdd clear_r clear_m bench_vdd pmos_lvt l=20n nfin=2
 Nclear_n1 clear_m clear_r 0 0 nmos_lvt l=20n nfin=2
 Nclear_p2 bench_vdd clear_m clear bench_vdd pmos_lvt l=20n nfin=2

@@ -1,0 +1,719 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import dco  # noqa: E402
+import loop  # noqa: E402
+import spice  # noqa: E402
+import tdc  # noqa: E402
+
+VDD = 0.7
+HALF = VDD / 2
+EDGE = 10e-12
+
+
+def levels(time, changes, start=0.0):
+    """Signal that steps to each (time, level) with a 10 ps ramp centred on the time."""
+    value = np.full_like(time, start)
+    previous = start
+    for at, level in changes:
+        value += np.clip((time - at) / EDGE + 0.5, 0.0, 1.0) * (level - previous)
+        previous = level
+    return value
+
+
+def pulses(time, rises, width=300e-12):
+    return levels(time, [change for rise in rises for change in ((rise, VDD), (rise + width, 0.0))])
+
+
+# TDC CROSSINGS
+
+def test_crossings_by_direction():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    value = pulses(time, [200e-12, 1200e-12], width=400e-12)
+    assert tdc.crossings(time, value, HALF) == pytest.approx([200e-12, 1200e-12], abs=1e-15)
+    assert tdc.crossings(time, value, HALF, False) == pytest.approx([600e-12, 1600e-12], abs=1e-15)
+
+
+def test_crossings_of_a_held_or_single_step_signal():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    assert tdc.crossings(time, np.zeros_like(time), HALF).size == 0
+    assert tdc.crossings(time, np.full_like(time, VDD), HALF, False).size == 0
+    step = levels(time, [(300e-12, VDD)])
+    assert tdc.crossings(time, step, HALF) == pytest.approx([300e-12], abs=1e-15)
+    assert tdc.crossings(time, step, HALF, False).size == 0
+
+
+def test_crossings_reject_bad_input():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    value = pulses(time, [200e-12])
+    with pytest.raises(ValueError):
+        tdc.crossings([], [], HALF)
+    with pytest.raises(ValueError):
+        tdc.crossings(time[:-1], value, HALF)
+    with pytest.raises(ValueError):
+        tdc.crossings(time[::-1], value, HALF)
+    broken = value.copy()
+    broken[250] = np.nan
+    with pytest.raises(ValueError):
+        tdc.crossings(time, broken, HALF)
+
+
+# TDC EDGES AND SAMPLES
+
+def test_first_after():
+    edges = np.array([1e-9, 2e-9, 3e-9])
+    assert tdc.first_after(edges, 1.5e-9) == 2e-9
+    assert tdc.first_after(edges, 2e-9) == 2e-9
+    assert tdc.first_after(edges, 0.0, 3e-9) == 1e-9
+    with pytest.raises(spice.SpiceError):
+        tdc.first_after(edges, 2.1e-9, 3e-9)
+    with pytest.raises(spice.SpiceError):
+        tdc.first_after([], 0.0)
+    with pytest.raises(ValueError):
+        tdc.first_after(edges[::-1], 0.0)
+    with pytest.raises(ValueError):
+        tdc.first_after([1e-9, np.nan], 0.0)
+
+
+def test_sample_interpolates():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 0.7, 0.1])
+    assert tdc.sample(time, value, 0.25e-9) == pytest.approx(0.175)
+    assert tdc.sample(time, value, 1.5e-9) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        tdc.sample(time, value, 2.5e-9)
+    with pytest.raises(ValueError):
+        tdc.sample(time[::-1], value, 1e-9)
+    with pytest.raises(ValueError):
+        tdc.sample(time, [0.0, np.nan, 0.1], 1e-9)
+    with pytest.raises(ValueError):
+        tdc.sample(time[:2], value, 0.5e-9)
+    with pytest.raises(ValueError):
+        tdc.sample([], [], 0.0)
+
+
+def test_bits_word_takes_the_first_bit_as_lsb():
+    time = np.array([0.0, 1e-9])
+    high, low = np.full(2, VDD), np.zeros(2)
+    assert tdc.bits_word(time, [high, low, low], HALF, 0.5e-9) == 1
+    assert tdc.bits_word(time, [low, low, high], HALF, 0.5e-9) == 4
+    assert tdc.bits_word(time, [high] * 5, HALF, 0.5e-9) == 31
+
+
+def test_settled_takes_the_last_move_of_any_bit():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    early = levels(time, [(400e-12, VDD)])
+    late = levels(time, [(700e-12, VDD), (900e-12, 0.0)], start=0.0)
+    held = np.full_like(time, VDD)
+    assert tdc.settled(time, [early, late, held], HALF, 0.0, 1.5e-9) == pytest.approx(900e-12, abs=1e-15)
+    assert tdc.settled(time, [late, early, held], HALF, 0.0, 1.5e-9) == pytest.approx(900e-12, abs=1e-15)
+    assert tdc.settled(time, [early, late], HALF, 0.0, 800e-12) == pytest.approx(700e-12, abs=1e-15)
+    assert np.isnan(tdc.settled(time, [held, early], HALF, 1e-9, 1.5e-9))
+    broken = early.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        tdc.settled(time, [broken], HALF, 0.0, 1.5e-9)
+
+
+# TDC POSITION
+
+@pytest.mark.parametrize("phase, expected", [
+    (0b00000000, 0), (0b00000001, 1), (0b00000011, 2), (0b01111111, 7),
+    (0b11111111, 8), (0b11111110, 9), (0b11111100, 10), (0b10000000, 15)])
+def test_position_of_legal_codes(phase, expected):
+    assert tdc.position(phase) == expected
+
+
+def test_position_marks_every_bubble_and_rejects_garbage():
+    legal = {phase: tdc.position(phase) for phase in range(256) if tdc.position(phase) is not None}
+    assert sorted(legal.values()) == list(range(16))
+    assert tdc.position(0b00000101) is None
+    assert tdc.position(0b01111110) is None
+    assert tdc.position(0b10000001) is None
+    for garbage in (256, -1, 3.0, np.nan, None, True):
+        with pytest.raises(ValueError):
+            tdc.position(garbage)
+
+
+# TDC TABLE
+
+CONVERSIONS = [
+    {"part": "start", "fb": 150.0, "ref": 350.0, "clear": 1450.0},
+    {"part": "sweep", "fb": 2100.0, "ref": 2000.0, "clear": 3200.0},
+]
+WORDS = [  # count, phase, early, written at valid + 270 ps
+    (31, 0b11111111, 1),
+    (0, 0b00000011, 0),
+]
+
+
+def tdc_table(path, columns=21, stop=4.5e-9, step=1e-12):
+    """wrdata table of the TDC deck for CONVERSIONS, with valid 250 ps after the later edge."""
+    time = np.arange(0.0, stop, step)
+    ps = 1e-12
+    ref = pulses(time, [c["ref"] * ps for c in CONVERSIONS])
+    fb = pulses(time, [c["fb"] * ps for c in CONVERSIONS])
+    clear = pulses(time, [c["clear"] * ps for c in CONVERSIONS])
+    valid_up = [max(c["ref"], c["fb"]) * ps + 250e-12 for c in CONVERSIONS]
+    valid = levels(time, [(t, level) for up, c in zip(valid_up, CONVERSIONS)
+                          for t, level in ((up, VDD), (c["clear"] * ps + 110e-12, 0.0))])
+    ready = levels(time, [(t, level) for up, c in zip(valid_up, CONVERSIONS)
+                          for t, level in ((up + 400e-12, VDD), (c["clear"] * ps + 200e-12, 0.0))])
+    write = [up + 270e-12 for up in valid_up]
+    early = levels(time, [(at, VDD * bit) for at, (_, _, bit) in zip(write, WORDS)])
+    count = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (value, _, _) in zip(write, WORDS)])
+             for bit in range(5)]
+    phase = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (_, value, _) in zip(write, WORDS)])
+             for bit in range(8)]
+    check = levels(time, [(at, 255 - value) for at, (_, value, _) in zip(write, WORDS)], start=255.0)
+    supply = np.full_like(time, -20e-6)
+    vectors = [ref, fb, clear, valid, ready, early] + count + phase + [check, supply]
+    data = np.column_stack([array for vector in vectors[:columns] for array in (time, vector)])
+    np.savetxt(path / "tdc_table.txt", data, fmt="%.12e")
+    return data
+
+
+def test_read_words_from_a_table(tmp_path):
+    tdc_table(tmp_path)
+    words = tdc.read_words(tmp_path, CONVERSIONS, VDD)
+    assert [w["part"] for w in words] == ["start", "sweep"]
+    first, second = words
+    assert first["interval_ps"] == pytest.approx(200.0, abs=1e-6)
+    assert second["interval_ps"] == pytest.approx(-100.0, abs=1e-6)
+    assert (first["count"], first["phase"], first["position"], first["early"]) == (31, 255, 8, 1)
+    assert (second["count"], second["phase"], second["position"], second["early"]) == (0, 3, 2, 0)
+    for word in words:
+        assert word["complement_ok"] and word["valid"] and word["ready"]
+        assert word["ready_delay_ps"] == pytest.approx(400.0, abs=1e-6)
+        assert word["later_to_valid_ps"] == pytest.approx(250.0, abs=1e-6)
+        assert word["word_to_ready_ps"] == pytest.approx(130.0, abs=1e-6)
+        assert word["clear_to_valid_ps"] == pytest.approx(110.0, abs=1e-6)
+        assert word["clear_to_ready_ps"] == pytest.approx(200.0, abs=1e-6)
+
+    differences = tdc.differences(words)
+    assert [w["T"] for w in differences] == [504, 2]
+    assert [w["word"] for w in differences] == [None, 10]
+
+
+def test_read_words_rejects_a_bad_table(tmp_path):
+    with pytest.raises((OSError, spice.SpiceError)):
+        tdc.read_words(tmp_path, CONVERSIONS, VDD)
+
+    tdc_table(tmp_path, columns=20)
+    with pytest.raises(spice.SpiceError):
+        tdc.read_words(tmp_path, CONVERSIONS, VDD)
+
+    data = tdc_table(tmp_path)
+    data[1000, 0::2] = data[999, 0::2]
+    np.savetxt(tmp_path / "tdc_table.txt", data, fmt="%.12e")
+    with pytest.raises(ValueError):
+        tdc.read_words(tmp_path, CONVERSIONS, VDD)
+
+    data = tdc_table(tmp_path)
+    data[2500, 2 * 11 + 1] = np.nan
+    np.savetxt(tmp_path / "tdc_table.txt", data, fmt="%.12e")
+    with pytest.raises(ValueError):
+        tdc.read_words(tmp_path, CONVERSIONS, VDD)
+
+    # a conversion that the table never saw
+    tdc_table(tmp_path)
+    late = CONVERSIONS + [{"part": "sweep", "fb": 5000.0, "ref": 5100.0, "clear": 6200.0}]
+    with pytest.raises(spice.SpiceError):
+        tdc.read_words(tmp_path, late, VDD)
+
+
+# TDC DIFFERENCES
+
+def raw(count, position, part="sweep"):
+    return {"part": part, "count": count, "position": position}
+
+
+def test_differences_modulo_a_counter_turn():
+    words = tdc.differences([raw(31, 8), raw(0, 2), raw(0, 14), raw(2, 0)])
+    assert [w["T"] for w in words] == [504, 2, 14, 32]
+    assert [w["word"] for w in words] == [None, 10, 12, 18]
+
+    # one step back reads as 511
+    assert tdc.differences([raw(3, 5), raw(3, 4)])[1]["word"] == 511
+
+
+def test_differences_after_an_illegal_code():
+    words = tdc.differences([raw(1, 0), raw(1, None), raw(1, 9), raw(2, 0)])
+    assert [w["word"] for w in words] == [None, None, None, 7]
+
+
+def test_differences_reject_garbage():
+    with pytest.raises(ValueError):
+        tdc.differences([raw(32, 0)])
+    with pytest.raises(ValueError):
+        tdc.differences([raw(-1, 0)])
+    with pytest.raises(ValueError):
+        tdc.differences([raw(0, 16)])
+
+
+# TDC FIT
+
+LSB_PS, OFFSET_FB_PS, OFFSET_REF_PS = 12.0, 160.0, -170.0
+
+
+def swept(interval_ps, early, part="sweep", error=0.0):
+    """A conversion whose word follows word * LSB = |interval| + offset exactly."""
+    if early:
+        word = (interval_ps + OFFSET_FB_PS) / LSB_PS
+    else:
+        word = (-interval_ps + OFFSET_REF_PS) / LSB_PS
+    return {"part": part, "interval_ps": interval_ps, "early": early, "word": (word + error) % 512}
+
+
+def sweep_words():
+    words = [swept(interval, 1) for interval in (20, 120, 450, 1000, 1900, -20, -60, -120)]
+    words += [swept(interval, 0) for interval in (-250, -450, -1000, -1900)]
+    return words
+
+
+def test_fit_recovers_lsb_and_both_offsets():
+    lsb, offset_fb, offset_ref = tdc.fit(sweep_words())
+    assert lsb == pytest.approx(LSB_PS, rel=1e-9)
+    assert offset_fb == pytest.approx(OFFSET_FB_PS, abs=1e-6)
+    assert offset_ref == pytest.approx(OFFSET_REF_PS, abs=1e-6)
+
+
+def test_fit_ignores_outliers_other_parts_and_reads_511_back():
+    words = sweep_words()
+    words += [swept(700, 1, error=16.0), swept(-700, 0, error=-16.0)]
+    words += [swept(-172, 1)]                            # one step back, stored as 511
+    words += [dict(swept(170, 1), part="power", word=300), dict(swept(0, 1), part="start", word=2)]
+    words += [dict(swept(300, 1), word=None)]
+    assert words[-4]["word"] == pytest.approx(511.0)
+    assert tdc.fit(words) == pytest.approx((LSB_PS, OFFSET_FB_PS, OFFSET_REF_PS), abs=1e-6)
+
+
+def test_fit_rejects_bad_sweeps():
+    with pytest.raises(ValueError):
+        tdc.fit([])
+    with pytest.raises(ValueError):
+        tdc.fit([w for w in sweep_words() if w["early"]])
+    with pytest.raises(ValueError):
+        tdc.fit(sweep_words() + [dict(swept(250, 1), interval_ps=np.nan)])
+    falling = [dict(w, interval_ps=-w["interval_ps"]) for w in sweep_words()]
+    with pytest.raises(ValueError):
+        tdc.fit(falling)
+
+
+# TDC STOPPING-POINT SWEEP
+
+def wrapped(expected, error, lsb=10.0, offset=160.0):
+    return {"part": "wrap", "interval_ps": expected * lsb - offset, "word": expected + error}
+
+
+def test_wrap_running_sum_peaks_either_way():
+    expected = [20.0, 20.5, 19.0, 21.0]
+    rising_first = [wrapped(e, d) for e, d in zip(expected, [1.0, 0.5, -2.5, 0.0])]
+    falling_late = [wrapped(e, d) for e, d in zip(expected, [-1.0, -1.5, 1.0, 3.5])]
+    assert tdc.wrap_figures(rising_first, 10.0, 160.0)[:2] == (0, pytest.approx(1.5))
+    assert tdc.wrap_figures(falling_late, 10.0, 160.0)[:2] == (0, pytest.approx(2.5))
+
+
+def test_wrap_counts_words_off_by_a_turn():
+    words = [wrapped(20.0, 16.5), wrapped(20.0, -15.75), wrapped(20.0, 0.0)]
+    errors, running, _ = tdc.wrap_figures(words, 10.0, 160.0)
+    assert errors == 2
+    assert running == pytest.approx(0.75)
+
+
+def test_wrap_gap_between_stopping_points():
+    even = [wrapped(20.0, 0.0) for _ in range(4)]                 # stops at 4, 8, 12 and 0
+    assert tdc.wrap_figures(even, 10.0, 160.0)[2] == pytest.approx(4.0)
+    uneven = [wrapped(e, 0.0) for e in (17.0, 18.0, 16.5)]        # stops at 1, 3 and 3.5
+    assert tdc.wrap_figures(uneven, 10.0, 160.0)[2] == pytest.approx(13.5)
+
+    # other parts and unusable words stay out
+    noise = [dict(wrapped(20.0, 5.0), part="sweep"), dict(wrapped(20.0, 5.0), word=None)]
+    assert tdc.wrap_figures(uneven + noise, 10.0, 160.0)[2] == pytest.approx(13.5)
+
+
+def test_wrap_rejects_bad_input():
+    words = [wrapped(20.0, 0.0) for _ in range(4)]
+    with pytest.raises(ValueError):
+        tdc.wrap_figures([], 10.0, 160.0)
+    with pytest.raises(ValueError):
+        tdc.wrap_figures([dict(w, part="sweep") for w in words], 10.0, 160.0)
+    with pytest.raises(ValueError):
+        tdc.wrap_figures(words, 0.0, 160.0)
+    with pytest.raises(ValueError):
+        tdc.wrap_figures(words, -10.0, 160.0)
+    with pytest.raises(ValueError):
+        tdc.wrap_figures(words + [dict(words[0], interval_ps=np.nan)], 10.0, 160.0)
+
+
+# TDC TIMING AND BAD WORDS
+
+def timed(part="sweep", ready=400.0, valid=250.0, word=130.0, clear_valid=110.0, clear_ready=200.0):
+    return {"part": part, "ready_delay_ps": ready, "later_to_valid_ps": valid, "word_to_ready_ps": word,
+            "clear_to_valid_ps": clear_valid, "clear_to_ready_ps": clear_ready}
+
+
+def test_timing_takes_the_worst_in_either_order():
+    slow = timed(ready=300.0, valid=290.0, word=60.0, clear_valid=90.0, clear_ready=150.0)
+    for words in ([timed(), slow], [slow, timed()]):
+        found = tdc.timing(words + [timed("start", 10.0, 900.0, 1.0, 1.0, 1.0)])
+        assert found == {"tdc_ready_delay_ps": pytest.approx(350.0), "tdc_ready_delay_min_ps": 300.0,
+                         "tdc_edge_to_valid_ps": 290.0, "tdc_word_to_ready_ps": 60.0,
+                         "tdc_clear_to_valid_ps": 90.0, "tdc_clear_to_ready_ps": 150.0}
+
+
+def test_timing_skips_words_that_never_moved():
+    assert tdc.timing([timed(word=np.nan), timed(word=80.0)])["tdc_word_to_ready_ps"] == 80.0
+    with pytest.raises(ValueError):
+        tdc.timing([timed(word=np.nan)])
+    with pytest.raises(ValueError):
+        tdc.timing([timed("start")])
+    with pytest.raises(ValueError):
+        tdc.timing([])
+
+
+def test_bad_words_counts_every_fault():
+    good = {"valid": 1, "ready": 1, "complement_ok": True, "position": 4}
+    faults = [dict(good, valid=0), dict(good, ready=0), dict(good, complement_ok=False), dict(good, position=None)]
+    assert tdc.bad_words([good] * 3) == 0
+    assert tdc.bad_words([good] + faults) == 4
+    assert tdc.bad_words([dict(good, position=0)]) == 0
+
+
+# DCO BAND MODEL
+
+def inverse_ghz(band):
+    """1/f that grows with the capacitance switched in: 6.2 GHz at band 255, 2.2 GHz at band 0."""
+    added = 255 - np.asarray(band, dtype=float)
+    return 1 / 6.2 + 4.0e-4 * added + (1 / 2.2 - 1 / 6.2 - 4.0e-4 * 255) * (added / 255) ** 2
+
+
+def test_band_model_reproduces_a_quadratic_in_capacitance():
+    table = {(band, 0): 1 / inverse_ghz(band) for band in (255, 192, 128, 0)}
+    table[(128, 63)] = 9.9
+    model = dco.band_model(table)
+    assert model(255) == pytest.approx(6.2, rel=1e-9)
+    assert model(0) == pytest.approx(2.2, rel=1e-9)
+    assert model(64) == pytest.approx(1 / inverse_ghz(64), rel=1e-9)
+    assert model([100, 200]) == pytest.approx(1 / inverse_ghz([100, 200]), rel=1e-9)
+
+
+def test_band_model_at_another_fine_code_and_from_two_bands():
+    table = {(band, 63): 1.01 / inverse_ghz(band) for band in (255, 0)}
+    table |= {(band, 0): 1 / inverse_ghz(band) for band in (255, 128, 0)}
+    model = dco.band_model(table, fine=63)
+    assert model(255) == pytest.approx(1.01 * 6.2, rel=1e-9)
+    assert model(0) == pytest.approx(1.01 * 2.2, rel=1e-9)
+
+
+def test_band_model_rejects_bad_tables():
+    with pytest.raises(ValueError):
+        dco.band_model({})
+    with pytest.raises(ValueError):
+        dco.band_model({(255, 0): 6.2, (0, 63): 2.2})
+    with pytest.raises(ValueError):
+        dco.band_model({(255, 0): 6.2, (0, 0): np.nan})
+    with pytest.raises(ValueError):
+        dco.band_model({(255, 0): 6.2, (0, 0): 0.0})
+
+
+# DCO BAND RANGES AND OVERLAP
+
+def ranges_table(ranges, first=100):
+    """Table of bands first, first + 1, ... at fine 0 and 63."""
+    table = {}
+    for offset, (low, high) in enumerate(ranges):
+        table[(first + offset, 0)] = low
+        table[(first + offset, dco.FINE_TOP)] = high
+    return table
+
+
+def test_band_range_and_reaching_bands():
+    table = ranges_table([(2.80, 2.95), (2.90, 3.00), (3.95, 4.10), (4.00, 4.12), (4.01, 4.2)])
+    assert dco.band_range(table, 102) == (3.95, 4.10)
+    assert dco.reaching(table, range(100, 105), 3.0, 4.0) == [101, 102, 103]
+    with pytest.raises(ValueError):
+        dco.band_range(table, 99)
+    with pytest.raises(ValueError):
+        dco.band_range({**table, (100, dco.FINE_TOP): np.nan}, 100)
+
+
+def test_overlap_of_adjacent_bands():
+    assert dco.overlap_pct([(3.00, 3.10), (3.08, 3.18)]) == pytest.approx(20.0)
+
+    # the narrower range is the reference
+    assert dco.overlap_pct([(3.00, 3.20), (3.10, 3.15)]) == pytest.approx(200.0)
+
+    # a gap between bands is a negative overlap
+    assert dco.overlap_pct([(3.00, 3.10), (3.12, 3.22)]) == pytest.approx(-20.0)
+
+
+def test_overlap_takes_the_least_in_either_order():
+    small_first = [(3.00, 3.10), (3.09, 3.19), (3.17, 3.27)]
+    small_last = [(3.00, 3.10), (3.08, 3.18), (3.17, 3.27)]
+    assert dco.overlap_pct(small_first) == pytest.approx(10.0)
+    assert dco.overlap_pct(small_last) == pytest.approx(10.0)
+    assert dco.overlap_pct(small_first[::-1]) == pytest.approx(10.0)
+    assert dco.overlap_pct([small_last[2], small_last[0], small_last[1]]) == pytest.approx(10.0)
+
+
+def test_overlap_rejects_bad_ranges():
+    with pytest.raises(ValueError):
+        dco.overlap_pct([])
+    with pytest.raises(ValueError):
+        dco.overlap_pct([(3.0, 3.1)])
+    with pytest.raises(ValueError):
+        dco.overlap_pct([(3.0, 3.1), (3.05, np.nan)])
+    with pytest.raises(ValueError):
+        dco.overlap_pct([(3.0, 3.1), (3.2, 3.15)])
+
+
+# DCO FINE RANGE AND BAND STEPS
+
+def test_fine_range_in_band_steps_takes_the_least():
+    narrow_first = ranges_table([(3.00, 3.075), (3.05, 3.15), (3.10, 3.20)])
+    narrow_last = ranges_table([(3.00, 3.10), (3.05, 3.125), (3.10, 3.20)])
+    assert dco.fine_range_steps(narrow_first, [100, 101, 102]) == pytest.approx(1.5)
+    assert dco.fine_range_steps(narrow_last, [100, 101, 102]) == pytest.approx(1.5)
+    assert dco.fine_range_steps(narrow_last, [100, 101]) == pytest.approx(2.0)
+
+
+def test_fine_range_rejects_bad_bands():
+    table = ranges_table([(3.00, 3.10), (3.05, 3.15), (3.10, 3.20)])
+    with pytest.raises(ValueError):
+        dco.fine_range_steps(table, [100])
+    with pytest.raises(ValueError):
+        dco.fine_range_steps(table, [101, 102, 103])
+    with pytest.raises(ValueError):
+        dco.fine_range_steps(ranges_table([(3.10, 3.20), (3.00, 3.10)]), [100, 101])
+
+
+def test_band_steps_in_percent():
+    table = {(0, 0): 2.0, (1, 0): 2.005, (254, 0): 6.0, (255, 0): 6.03}
+    steps = dco.band_steps_pct(table, [(0, 1), (254, 255)])
+    assert steps == pytest.approx([0.25, 0.5])
+    assert dco.band_steps_pct(table, [(1, 0)]) == pytest.approx([100 * (2.0 / 2.005 - 1)])
+    with pytest.raises(ValueError):
+        dco.band_steps_pct(table, [])
+    with pytest.raises(ValueError):
+        dco.band_steps_pct(table, [(2, 3)])
+
+
+# DCO FINE LSB
+
+def test_centre_band_nearest_to_the_target():
+    nearest_last = ranges_table([(3.96, 4.08), (3.99, 4.03), (4.01, 4.07)])
+    nearest_first = ranges_table([(3.97, 4.03), (3.99, 4.07), (4.01, 4.11)])
+    assert dco.centre_bands(nearest_last, [100, 101, 102], 4.0) == ([100, 101], 101)
+    assert dco.centre_bands(nearest_first, [100, 101, 102], 4.0) == ([100, 101], 100)
+    assert dco.centre_bands(nearest_last, [100, 101, 102], 4.2) == ([], None)
+
+
+def unit_points(steps_mhz, start_ghz=4.0):
+    codes = range(dco.UNIT_STEPS.start, dco.UNIT_STEPS.stop + 1)
+    ghz = start_ghz + 1e-3 * np.concatenate(([0.0], np.cumsum(steps_mhz)))
+    return dict(zip(codes, ghz))
+
+
+def test_fine_lsb_figures():
+    table = ranges_table([(3.97, 3.97 + 63 * 0.6e-3), (3.99, 3.99 + 63 * 0.62e-3)])
+    units = unit_points([0.60, 0.61, 0.58, 0.64, 0.60, 0.60, 0.59, 0.61])
+    found = dco.fine_lsb(table, [100, 101], units)
+    assert found["dco_fine_lsb_average_mhz"] == pytest.approx(0.62)
+    assert found["dco_fine_lsb_largest_mhz"] == pytest.approx(0.64)
+    assert found["dco_fine_lsb_smallest_mhz"] == pytest.approx(0.58)
+    assert found["dco_fine_lsb_mhz"] == pytest.approx(0.64)
+
+    # the worst is the 63-unit mean when no single step exceeds it
+    found = dco.fine_lsb(table, [101, 100], unit_points([0.6] * 8))
+    assert found["dco_fine_lsb_mhz"] == pytest.approx(0.62)
+
+
+def test_fine_lsb_keeps_a_falling_step_negative():
+    table = ranges_table([(3.97, 3.97 + 63 * 0.6e-3)])
+    found = dco.fine_lsb(table, [100], unit_points([0.6, 0.6, -0.1, 0.6, 0.6, 0.6, 0.6, 0.6]))
+    assert found["dco_fine_lsb_smallest_mhz"] == pytest.approx(-0.1)
+
+
+def test_fine_lsb_rejects_missing_points():
+    table = ranges_table([(3.97, 4.01)])
+    units = unit_points([0.6] * 8)
+    with pytest.raises(ValueError):
+        dco.fine_lsb(table, [], units)
+    with pytest.raises(ValueError):
+        dco.fine_lsb(table, [100], {fine: ghz for fine, ghz in units.items() if fine != 36})
+    with pytest.raises(ValueError):
+        dco.fine_lsb(table, [100], {**units, 30: np.nan})
+    with pytest.raises(ValueError):
+        dco.fine_lsb(table, [101], units)
+
+
+# DCO FRACTIONAL FINE CODE
+
+CODES = (0, 32, 63)
+CURVE = [3.98, 4.0, 4.031]          # 0.625 and 1.0 MHz per LSB
+
+
+def test_fine_code_interpolates_on_the_right_segment():
+    assert dco.fine_code(CODES, CURVE, 3.99) == pytest.approx(16.0)
+    assert dco.fine_code(CODES, CURVE, 4.0155) == pytest.approx(47.5)
+    assert dco.fine_code(CODES, CURVE, 3.98) == pytest.approx(0.0)
+    assert dco.fine_code(CODES, CURVE, 4.031) == pytest.approx(63.0)
+    assert dco.fine_code(CODES, CURVE, 3.97) is None
+    assert dco.fine_code(CODES, CURVE, 4.04) is None
+
+    # a curve that falls with the code holds no target
+    assert dco.fine_code(CODES, CURVE[::-1], 4.0) is None
+
+
+def test_fine_gain_on_the_segment_that_holds_the_code():
+    assert dco.fine_gain(CODES, CURVE, 16.0) == pytest.approx(0.625e-3)
+    assert dco.fine_gain(CODES, CURVE, 32.0) == pytest.approx(0.625e-3)
+    assert dco.fine_gain(CODES, CURVE, 47.5) == pytest.approx(1.0e-3)
+
+
+def test_fine_code_rejects_bad_points():
+    with pytest.raises(ValueError):
+        dco.fine_code(CODES, [3.98, np.nan, 4.031], 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_code(CODES, CURVE[:2], 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_code((0, 63, 32), CURVE, 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_code((), (), 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_code(CODES, [4.0, 4.0, 4.031], 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_gain(CODES, CURVE[::-1], 16.0)
+
+
+# LOOP PWL
+
+def pwl_points(text):
+    values = [float(field) for field in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_loop_pwl_edges_and_widths():
+    points = np.array(pwl_points(loop.pwl([1e-9, 5e-9], 2e-9, VDD)))
+    half_edge = loop.EDGE_S / 2
+    expected = [
+        (0.0, 0.0),
+        (1e-9 - half_edge, 0.0), (1e-9 + half_edge, VDD), (3e-9 - half_edge, VDD), (3e-9 + half_edge, 0.0),
+        (5e-9 - half_edge, 0.0), (5e-9 + half_edge, VDD), (7e-9 - half_edge, VDD), (7e-9 + half_edge, 0.0)]
+    assert points == pytest.approx(np.array(expected), rel=1e-6, abs=1e-18)
+    assert pwl_points(loop.pwl([], 2e-9, VDD)) == [(0.0, 0.0)]
+
+
+@pytest.mark.parametrize("edges", [[5e-9, 1e-9], [1e-9, 2e-9], [1e-9, np.nan]])
+def test_loop_pwl_rejects_bad_edges(edges):
+    try:
+        loop.pwl(edges, 2e-9, VDD)
+    except ValueError:
+        return
+    raise AssertionError("no error for edges out of order, overlapping or NaN")
+
+
+# LOOP TABLE
+
+def loop_table(path, names, rows=None, header=None):
+    time = np.arange(5) * 1e-10
+    data = np.column_stack([time] + [time * (index + 1) for index in range(len(names))])
+    if rows is not None:
+        data = rows
+    header = header or " ".join(["time"] + [f"v({name})" for name in names])
+    np.savetxt(path, data, header=header, comments="", fmt="%.10e")
+
+
+def test_loop_read(tmp_path):
+    path = tmp_path / "loop_table.txt"
+    loop_table(path, ["ck_p", "fb"])
+    time, columns = loop.read(path, ["ck_p", "fb"])
+    assert time == pytest.approx(np.arange(5) * 1e-10)
+    assert columns["ck_p"] == pytest.approx(time)
+    assert columns["fb"] == pytest.approx(2 * time)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_loop_read_rejects_bad_tables(tmp_path):
+    path = tmp_path / "loop_table.txt"
+    loop_table(path, ["ck_p"])
+    with pytest.raises(spice.SpiceError):
+        loop.read(path, ["ck_p", "fb"])
+    loop_table(path, ["ck_p", "fb"], header="time v(ck_p)")
+    with pytest.raises(spice.SpiceError):
+        loop.read(path, ["ck_p", "fb"])
+    path.write_text("time v(ck_p)\n")
+    with pytest.raises(spice.SpiceError):
+        loop.read(path, ["ck_p"])
+    with pytest.raises(OSError):
+        loop.read(tmp_path / "missing.txt", ["ck_p"])
+
+
+@pytest.mark.parametrize("fault", ["nan", "time"])
+def test_loop_read_rejects_garbled_values(tmp_path, fault):
+    path = tmp_path / "loop_table.txt"
+    rows = np.column_stack([np.arange(5) * 1e-10, np.linspace(0.0, VDD, 5)])
+    if fault == "nan":
+        rows[2, 1] = np.nan
+    else:
+        rows[3, 0] = rows[1, 0]
+    loop_table(path, ["ck_p"], rows=rows)
+    try:
+        loop.read(path, ["ck_p"])
+    except (ValueError, spice.SpiceError):
+        return
+    raise AssertionError(f"no error for a table with {fault}")
+
+
+# LOOP TDC WORDS
+
+def tdc_columns(samples, step=1e-9):
+    """Columns that hold each (count, phase, early, valid, ready) for one step, with clk_dig mid-step."""
+    time = np.arange(0.0, len(samples) * step, 10e-12)
+    index = np.minimum((time / step).astype(int), len(samples) - 1)
+
+    def hold(values):
+        return np.asarray(values, dtype=float)[index]
+
+    columns = {f"count{bit}": hold([VDD * ((s[0] >> bit) & 1) for s in samples]) for bit in range(5)}
+    columns |= {f"phase{bit}": hold([VDD * ((s[1] >> bit) & 1) for s in samples]) for bit in range(8)}
+    for offset, name in enumerate(("early", "valid", "ready")):
+        columns[name] = hold([VDD * s[2 + offset] for s in samples])
+    return time, columns, step * (np.arange(len(samples)) + 0.5)
+
+
+def test_loop_tdc_words():
+    samples = [(31, 0b11111111, 1, 1, 1), (0, 0b00000011, 1, 1, 1), (1, 0b00000001, 0, 1, 1),
+               (1, 0b00000101, 1, 1, 1), (1, 0b00001111, 1, 1, 1), (2, 0b00000000, 1, 1, 0),
+               (2, 0b00000011, 1, 1, 1), (3, 0b11111110, 1, 1, 1)]
+    time, columns, clk = tdc_columns(samples)
+    words = loop.tdc_words(time, columns, clk, VDD)
+    assert [w["time"] for w in words] == pytest.approx(clk)
+    assert [w["word"] for w in words] == [None, 10, 15, None, None, None, None, 23]
+    assert [w["usable"] for w in words] == [True, True, True, False, True, False, True, True]
+    assert [w["early"] for w in words] == [True, True, False, True, True, True, True, True]
+
+
+@pytest.mark.parametrize("fault", ["missing", "nan", "late"])
+def test_loop_tdc_words_rejects_garbled_columns(fault):
+    samples = [(0, 0b00000001, 1, 1, 1), (0, 0b00000011, 1, 1, 1)]
+    time, columns, clk = tdc_columns(samples)
+    if fault == "missing":
+        del columns["ready"]
+    elif fault == "nan":
+        columns["phase1"][:] = np.nan
+    else:
+        clk = clk + 5e-9
+    try:
+        loop.tdc_words(time, columns, clk, VDD)
+    except (ValueError, spice.SpiceError):
+        return
+    raise AssertionError(f"no error for {fault} input")
