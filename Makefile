@@ -25,6 +25,7 @@ build/xschem/%.spice: cells/leaf/%.sch cells/xschemrc $(wildcard cells/asap7/*.s
 # LOGIC
 lint: $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module adpll_logic $(RTL)
+	verilator --lint-only -Wall --top-module adpll_cosim $(RTL)
 
 # TESTS
 test: netlist lint

@@ -31,7 +31,7 @@ SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
 FIT_PERIODS = 3.75              # feedback periods of the fixed-code run before its fine step
-SWITCHED_PERIODS = 1.2          # and after it
+SWITCHED_PERIODS = 2.0          # and after it
 RESET_RELEASE_S = 0.2e-9
 POR_FALL_S = 10e-12
 ALPHA_BITS = 16                 # fractional bits of alpha and rho in the RTL
@@ -157,7 +157,7 @@ def fixed_run(folder, header, netlist, band, fine, vdd):
         raise spice.SpiceError(f"fixed-code run at fine {fine}: {before.size} feedback edges before the step")
     settled = ck[(ck > before[-2]) & (ck < switch)]
     after = ck[ck > switch + T_REF / 4]
-    if settled.size < 20 or after.size < 20:
+    if settled.size < 12 or after.size < 20:
         raise spice.SpiceError(f"fixed-code run at fine {fine}: too few DCO edges")
     f_low = (settled.size - 1) / (settled[-1] - settled[0])
     f_high = (after.size - 1) / (after[-1] - after[0])

@@ -140,7 +140,7 @@ Every fine node is listed in the deck, from `d_fine63` down to `d_fine0`. Notes 
 
 - `sim_args` is a path from the folder where ngspice runs.
 - `delay` is the output delay of the logic after an input event. The `d_cosim` default is 1 ns, so it must always be set.
-- `por` must be high at time 0 with `rst_n` low. Without it the codes and the divider setting are unknown (0.35 V from the bridges) until the third `clk_dig` edge. Note that `bias_en` is low for as long as `por` is high.
+- `por` must be high at time 0 with `rst_n` low. Without it the codes and the divider setting are unknown (0.35 V from the bridges) until the third `clk_dig` edge. Note that `bias_en` is low for as long as `por` is high, so the loop run keeps the pulse to 10 ps.
 - The TDC outputs and `clk_dig` go through bridges with the same delay, so a word is read before the clear that the same `clk_dig` edge starts in the TDC.
 
 ## Results
@@ -162,6 +162,15 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 an
 Each test was also run against a deliberately changed copy of the RTL to show that it fails: a hold that restores the current word, a swapped `early` sign, a doubled alpha in the proportional term, a flag on a single miss and a code synchroniser of one flop were all caught.
 
 The block is RTL only. It has no transistors, and synthesis and the OpenROAD flow have not been run yet.
+
+## Rules for the parts not built yet
+
+The sequencer, band search, gain calibration, lock monitor and the NO_REF path of the reference monitor are not built. The cases below were found on the plan, and each rule is part of the description of the part that will carry it.
+
+- **Unusable words with a live reference.** A reference that returns, or a start, at a phase where the word is read with `valid` low and the next clear removes the new edge can repeat for hundreds of cycles, because the held code moves the phase by 1 ps a cycle or less. When the Gray window count shows a live reference and four successive words are unusable, the sequencer inverts `s` for single feedback cycles until a word is usable, and then restarts the measurement. The logic bench sweeps the initial and the return phase.
+- **Fine range at lock.** In LOCKED, when the fine code comes within 4 units of either end, the band steps by one toward it and the filter word moves back by the band-to-fine ratio measured during the band search, in the same `clk_dig` cycle. The logic bench runs a DCO that drifts by 5% in frequency over 10 us.
+- **Last step of the band search.** The step chosen from the TDC phase drift moves as many bands as the measured error needs and repeats until the error is within half a band; CAL_FAIL is decided only after it. The logic bench sweeps the starting phase at ff with N = 12.
+- **Reference lost again during re-acquisition.** In ACQUIRE entered from HOLD, loss of reference is flagged after two `clk_dig` cycles without Gray-count movement, and the state returns to HOLD with the last held code, never to the band search. The logic bench interrupts the reference twice.
 
 ## Known weaknesses
 
