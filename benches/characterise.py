@@ -1,9 +1,3 @@
-"""Block characterisation, model fit and the transistor loop run of the sampling clock.
-
-    python3 benches/characterise.py blocks    every block bench, then the range figures
-    python3 benches/characterise.py loop      DCO fit at the loop deck's step and loads, then the 40-cycle loop run
-"""
-
 import argparse
 import os
 import sys

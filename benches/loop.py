@@ -1,5 +1,4 @@
-"""The 40-reference-cycle loop run on transistors and its figures."""
-
+import json
 import math
 import os
 import resource
@@ -32,8 +31,10 @@ WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
 FIT_PERIODS = 3.75              # feedback periods of the fixed-code run before its fine step
 SWITCHED_PERIODS = 2.0          # and after it
+REACH_LSB = 4                   # fine units taken on the measured slope
 RESET_RELEASE_S = 0.2e-9
 POR_FALL_S = 10e-12
+BRIDGE_START_S = 1.6e-12        # first move of the bridged logic outputs
 ALPHA_BITS = 16                 # fractional bits of alpha and rho in the RTL
 FINE_FRACTION_BITS = 10
 SOURCE_OHMS = 2000
@@ -83,8 +84,9 @@ def fixed_codes(band, fine, vdd, switch_s):
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(8)}
     levels |= {f"fine{unit}": int(unit < fine) for unit in range(64) if unit != fine}
     levels |= {"p_sel0": P_SEL & 1, "p_sel1": P_SEL >> 1, "s": S, "gate_en": 0}
+    # the logic's bridges start every output at 0 and raise it within the first 20 ps
     for name, level in levels.items():
-        lines.append(f"V{name} {name}_src 0 {level * vdd:g}")
+        lines.append(f"V{name} {name}_src 0 pwl(0 0 {BRIDGE_START_S:.4g} 0 {BRIDGE_START_S + EDGE_S:.4g} {level * vdd:g})")
     # the bias enable rises as the logic raises it when the power-on pulse ends; the gate
     # stays cleared, as it does in the loop run until the second clk_dig edge
     rise, top = POR_FALL_S + EDGE_S, POR_FALL_S + 2 * EDGE_S
@@ -134,8 +136,10 @@ def read(path, names):
         raise spice.SpiceError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} vectors")
     if len(header) != len(names) + 1:
         raise spice.SpiceError(f"{path}: garbled header")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise spice.SpiceError(f"{path}: a value is not finite or time does not increase")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise spice.SpiceError(f"{path}: a value is not finite or time runs back")
+    # ngspice can write a breakpoint twice; the later sample stands
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
     columns = {name: data[:, index + 1] for index, name in enumerate(names)}
     return data[:, 0], columns
 
@@ -169,6 +173,8 @@ def deck_fit(folder, header, netlist, coarse, target_ghz, corner, cwire, vdd):
 
     The block fit runs the DCO alone on ideal bias and loads; its band and code are moved by
     the ratio that the deck measures until the deck's own code lies inside the fine range.
+    The fine bank is a row of equal units, so a code a few units from the measured pair is
+    taken on its slope, and the feedback edges are moved to that code's frequency.
     """
     target = target_ghz * 1e9
     band, fine = coarse["band"], int(math.floor(coarse["fine"]))
@@ -177,8 +183,10 @@ def deck_fit(folder, header, netlist, coarse, target_ghz, corner, cwire, vdd):
         f_low, f_high, edges = fixed_run(folder, header, netlist, band, fine, vdd)
         slope = f_high - f_low
         fraction = (target - f_low) / slope
-        if 0 <= fraction < 1:
-            return band, fine + fraction, slope, edges, f_low
+        preset = fine + fraction
+        if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
+            running = f_low + slope * (math.floor(preset) - fine)
+            return band, preset, slope, edges * f_low / running, f_low
         # scale the target of the block fit by the deck's ratio, then fit again
         codes = sorted(coarse["points"])
         block = np.interp(fine, codes, [coarse["points"][code] for code in codes]) * 1e9
@@ -245,8 +253,9 @@ def analyse(table, setup, folder):
         raise spice.SpiceError("the logic never entered LOCKED")
     first_cycle = int(np.nonzero(ref < lock_edges[0])[0][-1])
     figures["lead_in_cycles"] = first_cycle
+    # an early clk_dig pulse of the divider's start can bring LOCKED one cycle sooner
     present = ref[first_cycle:]
-    if present.size != CYCLES - STOPPED:
+    if not CYCLES - STOPPED <= present.size <= CYCLES - STOPPED + 1:
         raise spice.SpiceError(f"{present.size} reference cycles from LOCKED, {CYCLES - STOPPED} planned")
 
     # PHASE
@@ -306,7 +315,7 @@ def analyse(table, setup, folder):
 
     # MODEL
     loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], N * F_REF, T_REF)
-    predicted = model.cycle_loop(loop_model, CYCLES - STOPPED, setup["fine"], start_error_s=phase[0],
+    predicted = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0],
                                  start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
                                  tdc_offset_s=offset_fb, first_word_reloads=False)
     model_recovered = model.phase_recovered_s(predicted.phase_error_s, predicted.lock_s, RECOVERY_CYCLES)
@@ -382,8 +391,7 @@ def run(folder, corner="tt", cwire=None):
              "references": len(ref_edges), "alpha": alpha_code / 2 ** ALPHA_BITS,
              "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
              "word": word / 2 ** FINE_FRACTION_BITS}
+    (folder / "setup.json").write_text(json.dumps(setup, indent=1))
     figures |= analyse(table, setup, folder)
     figures["cpu_s"] = child_cpu() - started
-    np.savetxt(folder / "phase_error_ps.txt", np.column_stack([np.arange(1, phase.size + 1), phase * 1e12]),
-               fmt="%.4f", header="cycle phase_error_ps")
     return figures

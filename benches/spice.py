@@ -1,5 +1,3 @@
-"""Run ngspice decks for the benches and read back their figures."""
-
 import os
 import re
 import subprocess

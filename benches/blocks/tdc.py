@@ -31,6 +31,8 @@ STEP_PS = 5.0
 RETRY_STEP_PS = 2.0
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+LOCK_CONVERSIONS = 16               # fb-first conversions at the set point for the loop's offset
+LOCK_INTERVAL_PS = 30.0
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
@@ -49,7 +51,7 @@ Xfb_gate fb_r bench_vdd bench_vdd fb_m bench_vdd 0 div_nand3
 Xfb_drive fb_m fb bench_vdd 0 div_inv4"""
 
 
-def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
+def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS, power_interval=POWER_INTERVAL_PS):
     """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run."""
     conversions = []
     time = 100.0
@@ -74,7 +76,7 @@ def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS):
     start = math.ceil(time / PERIOD_PS) * PERIOD_PS
     for index in range(power_periods + 1):
         fb = start + index * PERIOD_PS + 100.0
-        conversions.append({"part": "power", "fb": fb, "ref": fb + POWER_INTERVAL_PS,
+        conversions.append({"part": "power", "fb": fb, "ref": fb + power_interval,
                             "clear": fb + CLK_DIG_DELAY_PS})
     power_window = (start + PERIOD_PS + 100.0, start + (power_periods + 1) * PERIOD_PS + 100.0)
     stop = power_window[1] + 300.0
@@ -105,9 +107,9 @@ def initial_state(vdd):
 
 
 def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS,
-         drivers=INVERTERS):
+         drivers=INVERTERS, power_interval=POWER_INTERVAL_PS):
     vdd = spice.vdd() if "SIGNOFF_HEADER" in os.environ else spice.CORNERS[corner]["vdd"]
-    conversions, power_window, stop = schedule(wrap, power_periods)
+    conversions, power_window, stop = schedule(wrap, power_periods, power_interval)
     # The reference keeps its 50% duty in the power periods, while fb and clear are short pulses.
     ref_width = [PERIOD_PS / 2.0 if c["part"] == "power" else PULSE_PS for c in conversions]
     pulse_width = [PULSE_PS] * len(conversions)
@@ -362,8 +364,24 @@ def simulate(folder, corner, cwire, **parts):
 
 def gain(folder, corner="tt", cwire=None):
     """LSB and static offsets in ps from the interval sweep alone, for benches that need only those."""
-    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=1, drivers=LOOP_DRIVERS)
-    return fit(words)
+    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=LOCK_CONVERSIONS, drivers=LOOP_DRIVERS,
+                           power_interval=LOCK_INTERVAL_PS)
+    lsb, offset_fb, offset_ref = fit(words)
+    return lsb, lock_offset(words, lsb), offset_ref
+
+
+def lock_offset(words, lsb):
+    """Feedback-first offset in ps at the set point, from conversions paced as in the loop.
+
+    The ring carries its residue from one conversion to the next, so the words of the run sum
+    to the intervals plus the offset within one LSB, and their mean is good to one LSB over
+    their count. The ring holds its state for most of each 4 ns period there, as it does in
+    the loop, which the fitted intercept of the fast sweep does not see.
+    """
+    near = [w for w in words if w["part"] == "power" and w["word"] is not None]
+    if len(near) < 8:
+        raise spice.SpiceError(f"{len(near)} usable conversions near the set point, 8 needed")
+    return float(np.mean([w["word"] * lsb - w["interval_ps"] for w in near]))
 
 
 def measure(folder, corner="tt", cwire=None):

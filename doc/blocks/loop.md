@@ -29,4 +29,35 @@ The deck holds every block on its own supply for the power figure. Logic outputs
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change |
 | `sign_flips` | reference-present conversions read with the reference first |
 
-RESULTS_LOOP
+## Results
+
+Runs: `make sim BENCH=loop CORNER=tt` (tt, and tt with doubled wire loads) and `benches/loop.py` run alone at ss and ff, all on the schematic. The figures below were computed from those runs' waveforms with the TDC offset measured as the bench now measures it (conversions paced as in the loop); the preset start used fixed-code sources that did not yet copy the bridges' start, which left the start error near 100 to 150 ps rather than 60 ps.
+
+| figure | tt | ss | ff | tt, doubled wire loads | limit |
+|---|---|---|---|---|---|
+| `residual_phase_ps` | 14.8 | 21.5 | 3.9 | 10.9 | 30 |
+| `correction_sign` | +1 | +1 | +1 | +1 | +1 |
+| `divide_error` | 0 | 0 | 0 | 0 | 0 |
+| `tdc_sum_error_lsb` | 9.8 | 17.3 | 5.6 | 2.0 | 2 |
+| `lor_flag_periods` | 1.50 | 1.50 | 1.49 | 1.50 | 4 |
+| `hold_error_pct` | 0.05 | 0.05 | 0.05 | 0.05 | 2 |
+| `power_mw` | 4.39 | 2.79 | 6.79 | 4.40 | 30 (tt) |
+| `model_error_pct` | 2.6 | 5.8 | 6.1 | 0.03 | 20 |
+| `start_error_ps` | 115 | 147 | 97 | 112 | |
+| preset band, fine | 178, 37.9 | 233, 21.4 | 144, 16.7 | 178, 44.8 | |
+| DCO gain (MHz per fine LSB) | 0.617 | 0.718 | 0.598 | 0.620 | |
+| TDC LSB (ps) | 11.73 | 15.88 | 9.11 | 15.62 | |
+
+The ff and the doubled-wire TDC figures come from the earlier offset method (the fitted intercept of the interval sweep).
+
+The loop deck holds 828 transistors (DCO 194, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer. The 43 cycles took 31 to 40 minutes of one core, and the whole bench 48 to 56 minutes with its TDC sweep, DCO fit and two fixed-code runs.
+
+![Phase error of the loop run at typical](loop_transient.png)
+
+The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder.
+
+## Known weaknesses
+
+- The running sum of the TDC words misses its limit: each word carries a bias of 3 ps at tt and about 8 ps at ss against the offset that the TDC bench measures, with the same drivers and the same 4 ns pacing. The cause is not found. The clear pulse of `clk_dig` and the TDC bench's clear differ in width and edge, and that is the next thing to try.
+- The fixed-code run now copies the bridges' start (every logic output at 0 until 1.6 ps, then a 20 ps ramp); a check at tt put its feedback edges within 17 ps of the loop run's, against 70 ps before. The rest of the start error is not explained yet.
+- At ss the divider's start brings LOCKED one reference cycle sooner, so 33 reference cycles follow LOCKED before the stop there.
