@@ -24,12 +24,12 @@ Findings of the first review
      - With ``fb`` leading and ``ref`` lagging 1 to 2 ns, ``clk_dig`` sampled words that were still rippling, so one word in GAIN_CAL could be 255 LSB wrong.
      - major
      - ``ready`` rises 0.4 ns after ``valid``; ``clk_dig`` is decoded at or after half the period for every N; a word is used only with ``valid`` and ``ready``; T is reloaded after every skipped word.
-     - ``tests/rtl/tb_tdc_decode.sv`` (a word read before ``ready``, and the word after a skip), the TDC bench's ``ready`` delay, and the divider bench's ``clk_dig`` position for every N.
+     - ``tests/rtl/tdc_decode_tb.sv`` (a word read before ``ready``, and the word after a skip), the TDC bench's ``ready`` delay, and the divider bench's ``clk_dig`` position for every N.
    * - 3
      - An integer preset 0.5 LSB off the true code drops the phase recovered in 30 cycles from 62 to 47 ps, failing the model agreement.
      - major
      - The preset loads the fractional filter bits from a DCO fit made at the loop deck's own step and loads.
-     - The loop run prints its starting frequency error from that fit (``loop.start_error_ppm``).
+     - The loop run takes the fraction of its preset word from a fixed-code run at its own step and loads and prints the phase error of its first cycle (``loop.start_error_ps``) and the model agreement (``loop.model_error_pct``). A figure for the starting frequency error alone is not printed yet, because the first correction comes before three feedback periods have passed.
    * - 4
      - The loop bench repeated the whole characterisation and a settling run, 39 to 70 minutes against 30.
      - major
@@ -39,7 +39,7 @@ Findings of the first review
      - ``tdc_count`` multiplied each conversion's error by the run length: the first word after a preset was T less a reset value of 0, and a 1 ps driver skew added 4 LSB over 32 conversions.
      - major
      - The first word after reset or a skip only loads T; ring and counter start from ``.ic``; ``ref`` enters through a buffer that matches the driver of ``fb``; the row subtracts the static offset measured for both edge orders.
-     - ``tests/rtl/tb_tdc_decode.sv``, the TDC bench's offsets in both orders, and the loop run's ``tdc_count`` row.
+     - ``tests/rtl/tdc_decode_tb.sv``, the TDC bench's offsets in both orders, and the loop run's ``tdc_count`` row.
    * - 6
      - At ss the top band reached 4.00 GHz only at fine 63, and at ff the lowest band of a narrow design landed above 3.0 GHz.
      - major
@@ -59,7 +59,7 @@ Findings of the first review
      - A synchronised toggle flagged loss of reference 3.5 to 4.5 periods after the missing edge.
      - major
      - In LOCKED, two consecutive conversions with ``valid`` low raise the flag, 1.5 periods after the missing edge.
-     - ``tests/rtl/tb_ref_monitor.sv`` and the loop run's ``lor_flag`` row.
+     - ``tests/rtl/ref_monitor_tb.sv`` and the loop run's ``lor_flag`` row.
    * - 10
      - A buffer at 45.3% nominal duty fell to 44.3% with mismatch, under the runt limit.
      - major

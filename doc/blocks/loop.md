@@ -26,7 +26,7 @@ The deck holds every block on its own supply for the power figure. Logic outputs
 | `hold_error_pct` | largest deviation of an output period from T_ref / N while the reference is stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
 | `model_error_pct` | difference of the phase recovered over cycles 1 to 31 between the model's cycle-based loop (same preset, gains and start error) and the transistors, as a share of the transistors' |
-| `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change |
+| `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it) |
 | `sign_flips` | reference-present conversions read with the reference first |
 
 ## Results
