@@ -114,9 +114,9 @@ A second reading of the plan and the specification found six more cases. Each ca
      - The counter and the phase register can disagree by a whole turn when the ring stops with its counted phase in mid-transition, and with a set point of one turn the ring stops near that boundary at every conversion.
      - major
      - The counter and bit 7 of the phase register both take one resolved copy of the counted stage (``tdc_sense``), so both see the same decision.
-     - The TDC bench sweeps the stopping point through a full turn in sub-LSB steps and counts disagreements (``blocks.tdc_wrap_errors``, held at 0 by a goal of the configuration).
+     - The TDC bench sweeps the stopping point through a full turn in sub-LSB steps and counts disagreements (``blocks.tdc_wrap_errors``, 0 at tt, ss and ff in CI's run). The figure is printed, not gated: sign-off's goals read only the rows' figures, and the case stands in ``signoff/pending``.
    * - R6
      - ``outbuf`` had no reset, so its sampling flops and latch could power up open and pass the DCO's first irregular cycles.
      - major
      - A ``clr`` port forces both flops and the latch closed. The logic drives it from power-on and releases it two ``clk_dig`` edges after the bias is enabled, when the DCO has written every dynamic node of the gate.
-     - The buffer bench starts with the gate's nodes at 1, ``clr`` high and the clock stopped, then starts the clock and counts output pulses before ``en`` (``blocks.outbuf_powerup_pulses``, held at 0 by a goal). The release order is in the RTL reset test.
+     - The buffer bench starts with the gate's nodes at 1, ``clr`` high and the clock stopped, then starts the clock and counts output pulses before ``en`` (``blocks.outbuf_powerup_pulses``, 0 at every corner in CI's run). The figure is printed, not gated, for the same reason as R5. The release order is in the RTL reset test.
