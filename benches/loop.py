@@ -186,7 +186,7 @@ def deck_fit(folder, header, netlist, coarse, target_ghz, corner, cwire, vdd):
         preset = fine + fraction
         if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
             running = f_low + slope * (math.floor(preset) - fine)
-            return band, preset, slope, edges * f_low / running, f_low
+            return band, preset, slope, edges * f_low / running
         # scale the target of the block fit by the deck's ratio, then fit again
         codes = sorted(coarse["points"])
         block = np.interp(fine, codes, [coarse["points"][code] for code in codes]) * 1e9
@@ -326,7 +326,7 @@ def analyse(table, setup, folder):
 
     np.savetxt(Path(folder) / "phase_error_ps.txt",
                np.column_stack([np.arange(1, phase.size + 1), phase * 1e12,
-                                np.concatenate([predicted.phase_error_s - predicted.lock_s]) * 1e12]),
+                                (predicted.phase_error_s - predicted.lock_s) * 1e12]),
                fmt="%.4f", header="cycle transistor_ps model_ps")
     return figures
 
@@ -348,8 +348,8 @@ def run(folder, corner="tt", cwire=None):
 
     # DCO FIT
     coarse = dco.fit(folder / "dco", corner, N * F_REF / 1e9, cwire, STEP_S * 1e12)
-    band, fine, k_dco, fb_fixed, f_start = deck_fit(folder / "fit", header, netlist, coarse, N * F_REF / 1e9,
-                                                    corner, cwire, vdd)
+    band, fine, k_dco, fb_fixed = deck_fit(folder / "fit", header, netlist, coarse, N * F_REF / 1e9,
+                                         corner, cwire, vdd)
     figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6}
 
     # GAINS AND PRESET
