@@ -26,6 +26,7 @@ STOPPED = 8                     # last periods without reference
 LEAD_IN = 3                     # reference cycles while the logic leaves reset before LOCKED
 STEP_ERROR_S = 60e-12
 STEP_S = 2e-12
+OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the same
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
@@ -125,7 +126,7 @@ def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved):
         fine_nodes=" ".join(f"fine{unit}" for unit in range(64)),
         count_nodes=" ".join(f"count{bit}" for bit in range(5)),
         phase_nodes=" ".join(f"phase{bit}" for bit in range(16)),
-        logic=logic, initial=initial_conditions(vdd), step=f"{STEP_S:.3g}", stop=f"{stop_s:.6g}",
+        logic=logic, initial=initial_conditions(vdd), step=f"{STEP_S:.3g}", stop=f"{stop_s:.6g}", options=OPTIONS,
         table=table, saved=" ".join(saved))
 
 
@@ -340,11 +341,12 @@ def run(folder, corner="tt", cwire=None):
     figures = {}
 
     # TDC LSB AND OFFSET
-    lsb_ps, offset_fb_ps, offset_ref_ps = tdc.gain(folder / "tdc", corner=corner, cwire=cwire)
-    t_lsb, offset_fb, offset_ref = lsb_ps * 1e-12, offset_fb_ps * 1e-12, offset_ref_ps * 1e-12
+    # At the deck's own step: the ring runs about 2% faster at 2 ps than at 5 ps.
+    measured = tdc.gain(folder / "tdc", corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
+    t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
-                "tdc_offset_ref_first_ps": offset_ref * 1e12}
+                "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"]}
 
     # DCO FIT
     coarse = dco.fit(folder / "dco", corner, N * F_REF / 1e9, cwire, STEP_S * 1e12)

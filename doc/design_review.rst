@@ -120,3 +120,28 @@ A second reading of the plan and the specification found six more cases. Each ca
      - major
      - A ``clr`` port forces both flops and the latch closed. The logic drives it from power-on and releases it two ``clk_dig`` edges after the bias is enabled, when the DCO has written every dynamic node of the gate.
      - The buffer bench starts with the gate's nodes at 1, ``clr`` high and the clock stopped, then starts the clock and counts output pulses before ``en`` (``blocks.outbuf_powerup_pulses``, 0 at every corner in CI's run). The figure is printed, not gated, for the same reason as R5. The release order is in the RTL reset test.
+
+Findings of the first loop's review
+-----------------------------------
+
+The first closed loop was read again from its netlists, benches and waveforms. This release covers the two findings below, which were the cause of the TDC running sum missing its limit. The other findings of that review (L3 to L22 and P1 to P6) are not covered yet: they need the sequencer, band search, gain normalisation, the noise, gate and logic benches, or changes to the circuits that are not made in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The TDC bench ran at a 5 ps step and the loop at 2 ps, where the ring runs 2.5% faster at tt. Each loop word read about 4 ps more than the bench's LSB and offset predicted, and the running sum reached 10 LSB at tt against 2.
+     - major
+     - The loop bench measures the TDC's LSB and offsets at the deck's own step, integration method and options, with the loop's drivers and pacing.
+     - The loop run's ``tdc_count`` rows. The TDC note records LSB and offset at 5, 2 and 1 ps.
+   * - L2
+     - The offset at lock came from a constant interval, so the ring stopped at two or three positions, and the mean of 16 words is good only to one LSB over their count.
+     - minor
+     - 24 paced conversions over the loop's own intervals, stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
+     - ``tests/test_bench_measures.py`` (an ideal ring with a known offset, against the mean of few words) and the loop run's ``tdc_stop_positions``.

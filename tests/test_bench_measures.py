@@ -307,6 +307,76 @@ def test_fit_rejects_bad_sweeps():
         tdc.fit(falling)
 
 
+# TDC OFFSET AT LOCK
+
+def paced_words(intervals_ps, lsb=11.5, offset=158.0, start=0.3):
+    """Conversions of an ideal gated ring that keeps its residue, with the previous T first."""
+    phase, words, previous = start, [], None
+    for interval in [0.0] + list(intervals_ps):
+        phase += (interval + offset) / lsb
+        total = int(np.floor(phase)) % 512
+        word = None if previous is None else (total - previous) % 512
+        words.append({"part": "paced", "interval_ps": interval, "early": 1, "T": total, "word": word})
+        previous = total
+    return words
+
+
+def test_lock_offset_from_the_running_sum():
+    words = paced_words(tdc.lock_intervals())
+    offset, positions = tdc.lock_offset(words, 11.5)
+    assert offset == pytest.approx(158.0, abs=0.3)
+    assert positions >= 12
+
+    # a sweep before the paced part stays out, and a different offset is found as such
+    other = [dict(swept(450, 1), T=40)] + paced_words(tdc.lock_intervals(), offset=140.0)
+    assert tdc.lock_offset(other, 11.5)[0] == pytest.approx(140.0, abs=0.3)
+
+
+def test_lock_offset_beats_the_mean_of_few_words():
+    # a constant interval stops the ring at a few positions, and the mean of 16 words is off
+    words = paced_words([31.0] * 16, start=0.05)
+    mean = float(np.mean([w["word"] * 11.5 - w["interval_ps"] for w in words[2:]]))
+    offset, positions = tdc.lock_offset(words, 11.5)
+    assert abs(mean - 158.0) > 0.3
+    assert offset == pytest.approx(158.0, abs=0.1)
+    assert positions < 16
+
+
+def test_lock_intervals_span_the_loop_start():
+    intervals = tdc.lock_intervals()
+    assert len(intervals) == tdc.LOCK_CONVERSIONS
+    assert intervals[0] == tdc.LOCK_INTERVAL_PS
+    assert min(intervals) < tdc.LOCK_INTERVAL_PS - 60.0
+    assert max(intervals) <= tdc.LOCK_INTERVAL_PS
+
+
+def test_lock_offset_rejects_bad_input():
+    words = paced_words(tdc.lock_intervals())
+    with pytest.raises(spice.SpiceError):
+        tdc.lock_offset(words[:8], 11.5)
+    with pytest.raises(spice.SpiceError):
+        tdc.lock_offset(words[:5] + [dict(words[5], word=None)] + words[6:], 11.5)
+    with pytest.raises(spice.SpiceError):
+        tdc.lock_offset(words[:5] + [dict(words[5], early=0)] + words[6:], 11.5)
+    with pytest.raises(ValueError):
+        tdc.lock_offset(words[:5] + [dict(words[5], interval_ps=np.nan)] + words[6:], 11.5)
+    for lsb in (0.0, -11.5, np.nan):
+        with pytest.raises(ValueError):
+            tdc.lock_offset(words, lsb)
+
+
+def test_schedule_paces_the_given_intervals():
+    conversions, window, _ = tdc.schedule(wrap=0, paced=[30.0, -10.0, 5.0], sweep=(20,))
+    paced = [c for c in conversions if c["part"] == "paced"]
+    assert [c["ref"] - c["fb"] for c in paced] == pytest.approx([30.0, -10.0, 5.0])
+    assert [c["clear"] - c["fb"] for c in paced] == pytest.approx([tdc.CLK_DIG_DELAY_PS] * 3)
+    assert np.diff([c["fb"] for c in paced]) == pytest.approx([tdc.PERIOD_PS] * 2)
+    assert window == (paced[1]["fb"], paced[-1]["fb"] + tdc.PERIOD_PS)
+    assert len([c for c in conversions if c["part"] == "sweep"]) == 2
+    with pytest.raises(ValueError):
+        tdc.schedule(paced=[30.0])
+
+
 # TDC STOPPING-POINT SWEEP
 
 def wrapped(expected, error, lsb=10.0, offset=160.0):

@@ -31,8 +31,10 @@ STEP_PS = 5.0
 RETRY_STEP_PS = 2.0
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
-LOCK_CONVERSIONS = 16               # fb-first conversions at the set point for the loop's offset
-LOCK_INTERVAL_PS = 30.0
+LOCK_CONVERSIONS = 24           # paced fb-first conversions for the loop's offset
+LOCK_INTERVAL_PS = 30.0         # pin interval at the set point, feedback first
+LOCK_SPAN_PS = 70.0             # the loop's start lies 60 ps later than lock
+LOCK_SWEEP_PS = (20, 60, 250, 700, 1400)
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
@@ -51,8 +53,12 @@ Xfb_gate fb_r bench_vdd bench_vdd fb_m bench_vdd 0 div_nand3
 Xfb_drive fb_m fb bench_vdd 0 div_inv4"""
 
 
-def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS, power_interval=POWER_INTERVAL_PS):
-    """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run."""
+def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS + 1), sweep=SWEEP_PS):
+    """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run.
+
+    paced holds the fb-first pin intervals of the conversions paced at the reference period,
+    with clear where clk_dig rises; the supply current is averaged from the second of them.
+    """
     conversions = []
     time = 100.0
     conversions.append({"part": "start", "fb": time + 50.0, "ref": time + 250.0})
@@ -67,18 +73,20 @@ def schedule(wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS, power_interval=
         conversions.append({"part": part, "fb": fb, "ref": ref, "clear": second + CLEAR_AFTER_PS})
         time = second + CLEAR_AFTER_PS + RECOVER_PS
 
-    for interval in SWEEP_PS:
+    for interval in sweep:
         add("sweep", True, interval)
         add("sweep", False, interval)
     for index in range(wrap):
         add("wrap", True, WRAP_SPAN_PS * ((index * GOLDEN) % 1.0))
 
+    if len(paced) < 2:
+        raise ValueError("the paced part needs two conversions or more")
     start = math.ceil(time / PERIOD_PS) * PERIOD_PS
-    for index in range(power_periods + 1):
+    for index, interval in enumerate(paced):
         fb = start + index * PERIOD_PS + 100.0
-        conversions.append({"part": "power", "fb": fb, "ref": fb + power_interval,
+        conversions.append({"part": "paced", "fb": fb, "ref": fb + interval,
                             "clear": fb + CLK_DIG_DELAY_PS})
-    power_window = (start + PERIOD_PS + 100.0, start + (power_periods + 1) * PERIOD_PS + 100.0)
+    power_window = (start + PERIOD_PS + 100.0, start + len(paced) * PERIOD_PS + 100.0)
     stop = power_window[1] + 300.0
     return conversions, power_window, stop
 
@@ -106,19 +114,18 @@ def initial_state(vdd):
     return " ".join(f"v(xtdc.{name})={level:g}" for name, level in nodes)
 
 
-def deck(header, netlist, folder, corner, step=None, wrap=WRAP_CONVERSIONS, power_periods=POWER_PERIODS,
-         drivers=INVERTERS, power_interval=POWER_INTERVAL_PS):
+def deck(header, netlist, folder, corner, step=None, drivers=INVERTERS, options="", **parts):
     vdd = spice.vdd() if "SIGNOFF_HEADER" in os.environ else spice.CORNERS[corner]["vdd"]
-    conversions, power_window, stop = schedule(wrap, power_periods, power_interval)
-    # The reference keeps its 50% duty in the power periods, while fb and clear are short pulses.
-    ref_width = [PERIOD_PS / 2.0 if c["part"] == "power" else PULSE_PS for c in conversions]
+    conversions, power_window, stop = schedule(**parts)
+    # The reference keeps its 50% duty in the paced periods, while fb and clear are short pulses.
+    ref_width = [PERIOD_PS / 2.0 if c["part"] == "paced" else PULSE_PS for c in conversions]
     pulse_width = [PULSE_PS] * len(conversions)
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, design=DESIGN, drivers=drivers,
         ref_pwl=pwl([c["ref"] for c in conversions], ref_width, vdd),
         fb_pwl=pwl([c["fb"] for c in conversions], pulse_width, vdd),
         clear_pwl=pwl([c["clear"] for c in conversions], pulse_width, vdd),
-        initial=initial_state(vdd), stop=f"{stop:.0f}p", step=f"{step or STEP_PS:g}p",
+        initial=initial_state(vdd), stop=f"{stop:.0f}p", step=f"{step or STEP_PS:g}p", options=options,
         vdd=f"{vdd:g}", table=Path(folder) / "tdc_table.txt",
         power_from=f"{power_window[0]:.0f}p", power_to=f"{power_window[1]:.0f}p")
     return text, conversions, vdd
@@ -343,16 +350,20 @@ def device_count():
     return total
 
 
-def simulate(folder, corner, cwire, **parts):
-    """Run the conversion schedule and return the words and the log's figures."""
+def simulate(folder, corner, cwire, step=None, **parts):
+    """Run the conversion schedule and return the words and the log's figures.
+
+    With no step given the bench's own step is tried first and the short one after a stall;
+    a given step is the only one tried, since a caller that names it compares at that step.
+    """
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
     try:
-        text, conversions, vdd = deck(header, netlist, folder, corner, **parts)
+        text, conversions, vdd = deck(header, netlist, folder, corner, step, **parts)
         log = spice.run(text, folder, "tdc")
     except spice.SpiceError as error:
         # BSIM-CMG can stall at an input edge with the long step; the short step gets through.
-        if "Timestep too small" not in str(error):
+        if step is not None or "Timestep too small" not in str(error):
             raise
         text, conversions, vdd = deck(header, netlist, folder, corner, RETRY_STEP_PS, **parts)
         log = spice.run(text, folder, "tdc")
@@ -362,26 +373,46 @@ def simulate(folder, corner, cwire, **parts):
     return differences(read_words(folder, conversions, vdd)), found, vdd
 
 
-def gain(folder, corner="tt", cwire=None):
-    """LSB and static offsets in ps from the interval sweep alone, for benches that need only those."""
-    words, _, _ = simulate(folder, corner, cwire, wrap=0, power_periods=LOCK_CONVERSIONS, drivers=LOOP_DRIVERS,
-                           power_interval=LOCK_INTERVAL_PS)
-    lsb, offset_fb, offset_ref = fit(words)
-    return lsb, lock_offset(words, lsb), offset_ref
+def lock_intervals(count=LOCK_CONVERSIONS):
+    """Pin intervals of the paced conversions: from the set point to the loop's start and a
+    little beyond, stepped by the golden ratio so that the ring stops all round its turn."""
+    return [LOCK_INTERVAL_PS - LOCK_SPAN_PS * ((index * GOLDEN) % 1.0) for index in range(count)]
+
+
+def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
+    """LSB, the fb-first offset at lock and the reference-first offset, in ps, at the caller's step
+    and simulator options.
+
+    The sweep gives the LSB and the reference-first offset; conversions paced as in the loop,
+    over the loop's own intervals, give the fb-first offset at lock.
+    """
+    words, _, _ = simulate(folder, corner, cwire, step=step_ps, options=options, wrap=0,
+                           paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS)
+    lsb, _, offset_ref = fit(words)
+    offset, positions = lock_offset(words, lsb)
+    return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions}
 
 
 def lock_offset(words, lsb):
-    """Feedback-first offset in ps at the set point, from conversions paced as in the loop.
+    """Feedback-first offset in ps from the paced conversions, and the stop positions they visit.
 
-    The ring carries its residue from one conversion to the next, so the words of the run sum
-    to the intervals plus the offset within one LSB, and their mean is good to one LSB over
-    their count. The ring holds its state for most of each 4 ns period there, as it does in
-    the loop, which the fitted intercept of the fast sweep does not see.
+    The ring carries its residue from one conversion to the next, so the running sum of
+    word * LSB - interval grows by the offset each conversion and stays within one LSB of that
+    line. The offset is the slope of a straight line through the running sum, which is good
+    to a small part of an LSB, where a mean of the words is good only to one LSB over their count.
     """
-    near = [w for w in words if w["part"] == "power" and w["word"] is not None]
-    if len(near) < 8:
-        raise spice.SpiceError(f"{len(near)} usable conversions near the set point, 8 needed")
-    return float(np.mean([w["word"] * lsb - w["interval_ps"] for w in near]))
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise ValueError(f"LSB {lsb} must be finite and positive")
+    paced = [w for w in words if w["part"] == "paced"][1:]
+    if len(paced) < 8:
+        raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
+    if any(w["word"] is None or not w["early"] for w in paced):
+        raise spice.SpiceError("a paced conversion gave no usable feedback-first word")
+    residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
+    if not np.all(np.isfinite(residue)):
+        raise ValueError("NaN or infinity among the paced conversions")
+    slope, _ = np.polyfit(np.arange(1, residue.size + 1), np.cumsum(residue), 1)
+    return float(slope), len({w["T"] % 16 for w in paced})
 
 
 def measure(folder, corner="tt", cwire=None):

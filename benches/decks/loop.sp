@@ -7,8 +7,8 @@
 .include $root/spice/tdc.sp
 .include $root/spice/bias.sp
 .include $root/spice/outbuf.sp
-* The shunt gives the floating nodes of the TSPC flops a DC path, so the operating point exists.
-.option method=trap rshunt=1e10
+* The shunt of the options gives the floating nodes of the TSPC flops a DC path, so the operating point exists.
+.option method=trap $options
 
 * SUPPLIES
 Vdco vdd_dco 0 {vdd}

@@ -71,7 +71,7 @@ Cl_ready ready 0 1f
 
 * MEASURES
 .control
-option method=trap
+option method=trap $options
 run
 let word_check = (v(phase8) + 2*v(phase9) + 4*v(phase10) + 8*v(phase11) + 16*v(phase12) + 32*v(phase13) + 64*v(phase14) + 128*v(phase15)) / $vdd
 wrdata $table v(ref) v(fb) v(clear) v(valid) v(ready) v(early) v(count0) v(count1) v(count2) v(count3) v(count4) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) word_check i(Vdd)

@@ -23,21 +23,21 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output range, low end | at most 3.0 GHz | 2.19 GHz at tt, 1.84 at ss with doubled wire loads, 2.38 at ff | bench `blocks` (DCO) | schematic |
 | output range, high end | at least 4.0 GHz | 6.23 GHz at tt, 4.55 at ss with doubled wire loads, 8.24 at ff | bench `blocks` (DCO) | schematic |
 | band overlap | at least 5% | 44.6% at tt, 53.5% at ss with doubled wire loads, 37.7% at ff | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 14.8 ps at tt; 21.5 ps at ss, 3.9 ps at ff, 10.9 ps at tt with doubled wire loads | bench `loop` | schematic |
+| lock on transistors | at most 30 ps | 3.4 ps at tt; 6.2 ps at ss, 9.4 ps at ff, 5.0 ps at tt with doubled wire loads | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | not met: 9.8 LSB at tt, about 17 at ss and 6 at ff (pending) | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | 1.49 LSB at tt, 1.62 at ss, 1.52 at tt with doubled wire loads; not met at ff, 2.17 (pending) | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
-| output held while the reference is lost | within 2% | 0.05% at every corner run | bench `loop` | schematic |
+| output held while the reference is lost | within 2% | 0.064% or less at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.79 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 2.6% at tt, 5.8% at ss, 6.1% at ff | bench `loop` | model and schematic |
+| model against transistors | within 20% | 4.6% at tt, 2.6% at ss, 1.7% at ff, 0.3% at tt with doubled wire loads | bench `loop` | model and schematic |
 | cold start, bandwidth, phase margin | 10 us, 2 to 4 MHz, 55 degrees | not built: gain normalisation and the sequencer are not in the logic | | |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
 | shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable | bench `blocks` (buffer) | schematic |
 | settling run, logic bench, reset test, logic flow | | not built | | |
 
-The typical figures of bench `blocks` come from `make sim BENCH=blocks CORNER=tt`, and its slow and fast figures from the block modules run alone at those corners (`python3 benches/blocks/dco.py FOLDER ss --cwire 3e-16` and likewise); the loop figures come from `make sim BENCH=loop CORNER=tt` (tt and tt with doubled wire loads) and from `benches/loop.py` run alone at ss and ff, before the last change to how the loop bench measures the TDC offset and starts its fixed-code run; CI's own run prints the figures of this release. Block figures at typical from bench `blocks`: fine LSB 0.64 MHz at 4 GHz (0.72 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps (15.8 at ss, 8.85 at ff), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The typical figures of bench `blocks` come from `make sim BENCH=blocks CORNER=tt`, and its slow and fast figures from the block modules run alone at those corners (`python3 benches/blocks/dco.py FOLDER ss --cwire 3e-16` and likewise). The loop figures come from `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release. Block figures at typical from bench `blocks`: fine LSB 0.64 MHz at 4 GHz (0.72 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (15.8 at ss, 8.85 at ff; 11.45 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 

@@ -6,7 +6,7 @@ The loop run closes the whole PLL on transistors at one corner: the DCO, TDC, di
 
 Every step below is made again in each run, at the run's own corner, because benches share no results.
 
-1. The TDC's LSB and static offsets for both edge orders come from the interval sweep of the TDC bench, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck.
+1. The TDC's LSB and offsets come from the TDC bench run at the loop deck's own step (2 ps), integration method and options, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck. A short interval sweep in both edge orders gives the LSB and the reference-first offset, and 24 conversions paced at 4 ns over the loop's own intervals give the feedback-first offset at lock, as the slope of their running sum (the TDC note, section "At the loop's step").
 2. The DCO bench's fit gives a first band and fine code for 4.0 GHz.
 3. A fixed-code run of the loop deck, with the logic replaced by sources at that code, gives the frequency at the integer code and at the next one, at the deck's own step and loads and with the bias block in place. If 4.0 GHz lies outside that pair, the block fit is repeated with its target scaled by the ratio the deck measured, and the fixed-code run is repeated in the new band. The fractional fine code for exactly 4.0 GHz and the DCO gain in Hz per fine LSB come from this run.
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N = 16.
@@ -31,26 +31,28 @@ The deck holds every block on its own supply for the power figure. Logic outputs
 
 ## Results
 
-Runs: `make sim BENCH=loop CORNER=tt` (tt, and tt with doubled wire loads) and `benches/loop.py` run alone at ss and ff, all on the schematic. The figures below were computed from those runs' waveforms with the TDC offset measured as the bench now measures it (conversions paced as in the loop); the preset start used fixed-code sources that did not yet copy the bridges' start, which left the start error near 100 to 150 ps rather than 60 ps.
+Runs: `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads (`SIGNOFF_CORNER` and `SIGNOFF_CWIRE` set, each in its own folder, four at once on eight cores), all on the schematic, with the TDC measured at the loop's step. CI's own run prints the figures of the release.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
-| `residual_phase_ps` | 14.8 | 21.5 | 3.9 | 10.9 | 30 |
+| `residual_phase_ps` | 3.38 | 6.17 | 9.38 | 5.03 | 30 |
 | `correction_sign` | +1 | +1 | +1 | +1 | +1 |
 | `divide_error` | 0 | 0 | 0 | 0 | 0 |
-| `tdc_sum_error_lsb` | 9.8 | 17.3 | 5.6 | 2.0 | 2 |
-| `lor_flag_periods` | 1.50 | 1.50 | 1.49 | 1.50 | 4 |
-| `hold_error_pct` | 0.05 | 0.05 | 0.05 | 0.05 | 2 |
+| `tdc_sum_error_lsb` | 1.49 | 1.62 | 2.17 | 1.52 | 2 |
+| `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
+| `hold_error_pct` | 0.022 | 0.010 | 0.064 | 0.008 | 2 |
 | `power_mw` | 4.39 | 2.79 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 2.6 | 5.8 | 6.1 | 0.03 | 20 |
-| `start_error_ps` | 115 | 147 | 97 | 112 | |
-| preset band, fine | 178, 37.9 | 233, 21.4 | 144, 16.7 | 178, 44.8 | |
-| DCO gain (MHz per fine LSB) | 0.617 | 0.718 | 0.598 | 0.620 | |
-| TDC LSB (ps) | 11.73 | 15.88 | 9.11 | 15.62 | |
+| `model_error_pct` | 4.56 | 2.56 | 1.74 | 0.33 | 20 |
+| `start_error_ps` | 28.6 | 29.3 | 111.1 | 24.6 | |
+| `tdc_stop_positions` | 13 | 12 | 11 | 13 | |
+| preset band, fine | 178, 37.88 | 233, 21.43 | 144, 16.73 | 178, 44.81 | |
+| DCO gain (MHz per fine LSB) | 0.608 | 0.720 | 0.728 | 0.618 | |
+| TDC LSB at 2 ps (ps) | 11.45 | 15.78 | 8.78 | 15.53 | |
+| TDC offset at lock (ps) | 158.3 | 232.0 | 111.7 | 219.9 | |
 
-The ff and the doubled-wire TDC figures come from the earlier offset method (the fitted intercept of the interval sweep).
+The running sum of the TDC words now stays flat over the run at every corner: at tt it moves between -1.1 and +1.5 LSB, the quantisation of the ring and the spread of its stage delays. At ff the run starts 111 ps late, so its first words (82 ps reference first at the pins, 2 to 5 LSB) lie beyond the intervals of the paced conversions. The first of them reads 1.7 LSB high and the sum keeps that step, which takes it to 2.17 LSB.
 
-The loop deck holds 828 transistors (DCO 194, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer. The 43 cycles took 31 to 40 minutes of one core, and the whole bench 48 to 56 minutes with its TDC sweep, DCO fit and two fixed-code runs.
+The loop deck holds 828 transistors (DCO 194, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer. In these runs the bench took 4902 s of one core at tt, 4734 s at ss, 5464 s at ff and 4898 s at tt with doubled wire loads. Of that the 43 cycles took 3331, 3082, 3855 and 3254 s, the TDC measurement at 2 ps about 11 minutes, and the block fit and two fixed-code runs of 7 minutes each the rest.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
@@ -58,6 +60,6 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 
 ## Known weaknesses
 
-- The running sum of the TDC words misses its limit: each word carries a bias of 3 ps at tt and about 8 ps at ss against the offset that the TDC bench measures, with the same drivers and the same 4 ns pacing. The cause is not found. The clear pulse of `clk_dig` and the TDC bench's clear differ in width and edge, and that is the next thing to try.
-- The fixed-code run now copies the bridges' start (every logic output at 0 until 1.6 ps, then a 20 ps ramp); a check at tt put its feedback edges within 17 ps of the loop run's, against 70 ps before. The rest of the start error is not explained yet.
+- The start error is 25 to 29 ps at tt and ss and 111 ps at ff, not 60 ps. At ff the fixed-code run switches its fine code at 13.0 ns, before the fourth feedback edge (13.04 ns), so the reference is placed on three edges that include the divider's first period, which is 245 ps long. At tt and ss the rest of the error is not explained yet.
+- The bench takes 79 to 91 minutes of one core a corner with four runs at once, against about 50 in the first loop. The TDC measurement at 2 ps costs about 7 minutes more than at 5 ps, and the 43 cycles took 51 to 64 minutes here against 31 to 40 before.
 - At ss the divider's start brings LOCKED one reference cycle sooner, so 33 reference cycles follow LOCKED before the stop there.

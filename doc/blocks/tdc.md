@@ -86,6 +86,23 @@ With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because
 
 The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
 
+## At the loop's step
+
+The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
+
+- a short sweep of five intervals in both edge orders gives the LSB and the reference-first offset;
+- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stop the ring at 11 to 13 of its 16 positions in these runs.
+
+The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
+
+| step | LSB (ps) | offset at lock (ps) | error of a 2 ps word at the set point read with these figures (ps) |
+|---|---|---|---|
+| 5 ps | 11.73 | 159.0 | +4.1 |
+| 2 ps | 11.44 | 158.4 | 0 |
+| 1 ps | 11.46 | 159.5 | -0.7 |
+
+From 5 ps to 2 ps the LSB falls by 2.5%, which puts about 4 ps (0.36 LSB) on every word at the set point of 16, and that is what the loop's running sum took in its first runs. From 2 ps to 1 ps the LSB moves by 0.2% and the offset by about 1 ps, within what 16 conversions resolve.
+
 ## Known weaknesses
 
 - The LSB is 15.8 ps at ss, above the 12 ps of the plan, and 8.85 ps at ff, where the counted phase runs at 7.1 GHz against the 6 GHz of the plan. The ring is not regulated, the kit's delay spreads by about 1.8 between ss and ff, and the ring was sized for the middle. A chain of three counter flops toggled correctly from a 7.1 GHz clock at tt, ss and ff in a separate check.
