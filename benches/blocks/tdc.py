@@ -375,7 +375,7 @@ def simulate(folder, corner, cwire, step=None, **parts):
 
 def lock_intervals(count=LOCK_CONVERSIONS):
     """Pin intervals of the paced conversions: from the set point to the loop's start and a
-    little beyond, stepped by the golden ratio so that the ring stops all round its turn."""
+    little beyond, stepped by the golden ratio so that the ring stops at most positions of its turn."""
     return [LOCK_INTERVAL_PS - LOCK_SPAN_PS * ((index * GOLDEN) % 1.0) for index in range(count)]
 
 
@@ -403,6 +403,7 @@ def lock_offset(words, lsb):
     """
     if not (np.isfinite(lsb) and lsb > 0):
         raise ValueError(f"LSB {lsb} must be finite and positive")
+    # the first paced word still spans the sweep's short holds
     paced = [w for w in words if w["part"] == "paced"][1:]
     if len(paced) < 8:
         raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
