@@ -91,7 +91,9 @@ The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, w
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
 
 - a short sweep of five intervals in both edge orders gives the LSB and the reference-first offset;
-- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stop the ring at 11 to 13 of its 16 positions in these runs.
+- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stop the ring at 11 to 13 of its 16 positions in the loop runs of this release.
+
+The measurement covers 120 ns of simulated time and took about 11 minutes of one core at each corner in those runs (four at once on eight cores).
 
 The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
 
