@@ -54,6 +54,8 @@ The running sum of the TDC words now stays flat over the run at every corner: at
 
 The loop deck holds 828 transistors (DCO 194, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer. In these runs the bench took 4902 s of one core at tt, 4734 s at ss, 5464 s at ff and 4898 s at tt with doubled wire loads. Of that the 43 cycles took 3331, 3082, 3855 and 3254 s, the TDC measurement at 2 ps about 11 minutes, and the block fit and two fixed-code runs of 7 minutes each the rest.
 
+A whole `.ci/run` on a fresh clone, with all ten bench runs at once on eight cores, gave the same loop figures to the last digit. There the bench took 5118 s of one core at tt, 4829 s at ss, 5563 s at ff and 4988 s at tt with doubled wire loads, and `.ci/run` took 101 minutes.
+
 ![Phase error of the loop run at typical](loop_transient.png)
 
 The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder.
