@@ -341,7 +341,7 @@ def run(folder, corner="tt", cwire=None):
     figures = {}
 
     # TDC LSB AND OFFSET
-    # At the deck's own step: the ring runs about 2% faster at 2 ps than at 5 ps.
+    # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps.
     measured = tdc.gain(folder / "tdc", corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
     t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock

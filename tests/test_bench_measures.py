@@ -289,7 +289,7 @@ def test_fit_ignores_outliers_other_parts_and_reads_511_back():
     words = sweep_words()
     words += [swept(700, 1, error=16.0), swept(-700, 0, error=-16.0)]
     words += [swept(-172, 1)]                            # one step back, stored as 511
-    words += [dict(swept(170, 1), part="power", word=300), dict(swept(0, 1), part="start", word=2)]
+    words += [dict(swept(170, 1), part="paced", word=300), dict(swept(0, 1), part="start", word=2)]
     words += [dict(swept(300, 1), word=None)]
     assert words[-4]["word"] == pytest.approx(511.0)
     assert tdc.fit(words) == pytest.approx((LSB_PS, OFFSET_FB_PS, OFFSET_REF_PS), abs=1e-6)
