@@ -43,19 +43,28 @@ def blocks():
         report(module.measure(folder / name, corner=corner, cwire=cwire()))
 
 
-def loop():
+def loop(n=None):
     import loop as loop_run
 
-    values = loop_run.run(run_folder(), corner=spice.corner_name(), cwire=cwire())
+    if n is None:
+        n = int(os.environ.get("SIGNOFF_N", loop_run.N_DEFAULT))
+    values = loop_run.run(run_folder(), corner=spice.corner_name(), cwire=cwire(), n=n)
     report(values)
+    loop_run.start_check(values)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("--n", type=int, help="division ratio of the loop run, 12 to 16 (default SIGNOFF_N or 16)")
     arguments = parser.parse_args()
+    if arguments.n is not None and arguments.bench != "loop":
+        parser.error("--n applies to the loop bench only")
     try:
-        {"blocks": blocks, "loop": loop}[arguments.bench]()
+        if arguments.bench == "loop":
+            loop(arguments.n)
+        else:
+            blocks()
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

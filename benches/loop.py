@@ -19,23 +19,28 @@ DECKS = ROOT / "benches" / "decks"
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-P_SEL, S = 2, 0                 # N = 16, the top of the range
-N = 2 * (6 + P_SEL) + S
+N_DEFAULT = 16
+N_RANGE = (12, 16)
 CYCLES = 40                     # counted from the first conversion in LOCKED
 STOPPED = 8                     # last periods without reference
 LEAD_IN = 3                     # reference cycles while the logic leaves reset before LOCKED
+FIRST_REFERENCE_S = 0.2e-9      # earliest lead-in reference edge
 STEP_ERROR_S = 60e-12
+START_TOLERANCE_S = 5e-12
 STEP_S = 2e-12
 OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the same
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
-FIT_PERIODS = 3.75              # feedback periods of the fixed-code run before its fine step
-SWITCHED_PERIODS = 2.0          # and after it
-REACH_LSB = 4                   # fine units taken on the measured slope
+CHECK_S = 2 * T_REF             # band check, frequency over its second half
+SWITCH_S = 3.5 * T_REF + 0.5e-9 # fine step of the fixed-code run, after the fb edge of cycle 1
+SWITCH_SETTLE_S = T_REF / 4
+SWITCHED_S = T_REF
+FINE_STEP = 4                   # fine units switched on at SWITCH_S
+SETTLED_PPM = 2000              # fb period that ends on cycle 1 within this of the DCO's own
+REACH_LSB = 6                   # fine units taken on the measured slope
 RESET_RELEASE_S = 0.2e-9
 POR_FALL_S = 10e-12
-BRIDGE_START_S = 1.6e-12        # first move of the bridged logic outputs
 ALPHA_BITS = 16                 # fractional bits of alpha and rho in the RTL
 FINE_FRACTION_BITS = 10
 SOURCE_OHMS = 2000
@@ -59,6 +64,13 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def divider_setting(n):
+    """p_sel and s of the divider for N = 2 (6 + p_sel) + s."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not N_RANGE[0] <= n <= N_RANGE[1]:
+        raise ValueError(f"N = {n!r} lies outside {N_RANGE[0]} to {N_RANGE[1]}")
+    return (int(n) - 12) // 2, int(n) % 2
+
+
 # DECK
 def pwl(edges_s, high_s, vdd):
     edges = np.asarray(edges_s, dtype=float)
@@ -79,32 +91,36 @@ def initial_conditions(vdd):
     return dco_nodes + " " + tdc.initial_state(vdd)
 
 
-def fixed_codes(band, fine, vdd, switch_s):
-    """Preset codes from sources, the fine code stepping from fine to fine + 1 at switch_s."""
-    lines = []
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(8)}
-    levels |= {f"fine{unit}": int(unit < fine) for unit in range(64) if unit != fine}
-    levels |= {"p_sel0": P_SEL & 1, "p_sel1": P_SEL >> 1, "s": S, "gate_en": 0}
-    # the logic's bridges start every output at 0 and raise it within the first 20 ps
-    for name, level in levels.items():
-        lines.append(f"V{name} {name}_src 0 pwl(0 0 {BRIDGE_START_S:.4g} 0 {BRIDGE_START_S + EDGE_S:.4g} {level * vdd:g})")
-    # the bias enable rises as the logic raises it when the power-on pulse ends; the gate
-    # stays cleared, as it does in the loop run until the second clk_dig edge
-    rise, top = POR_FALL_S + EDGE_S, POR_FALL_S + 2 * EDGE_S
-    lines.append(f"Vbias_en bias_en_src 0 pwl(0 0 {rise:.4g} 0 {top:.4g} {vdd:g})")
-    lines.append(f"Vgate_clr gate_clr_src 0 {vdd:g}")
-    lines.append(f"Vfine{fine} fine{fine}_src 0 pwl(0 0 {switch_s:.4g} 0 {switch_s + EDGE_S:.4g} {vdd:g})")
-    for name in list(levels) + ["bias_en", "gate_clr", f"fine{fine}"]:
-        lines.append(f"R{name} {name}_src {name} {SOURCE_OHMS}")
-    return Template((DECKS / "loop_fixed.sp").read_text()).substitute(fixed_sources="\n".join(lines))
+def compile_logic(folder, name, band, word, alpha_code, rho_code, n):
+    """adpll_cosim for Icarus with the preset band and filter word, the gains and N."""
+    p_sel, s = divider_setting(n)
+    vvp = Path(folder) / f"{name}.vvp"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    defines = {"PRESET_EN": "1'b1", "PRESET_BAND": f"8'd{band}", "PRESET_FINE": f"16'd{word}",
+               "ALPHA": f"20'd{alpha_code}", "RHO": f"20'd{rho_code}", "P_SEL": f"2'd{p_sel}", "S": f"1'b{s}"}
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "adpll_cosim"]
+    command += [f"-D{key}={value}" for key, value in defines.items()]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed: {compiled.stderr.strip()}")
+    return vvp
 
 
-def logic_netlist(vvp, vdd):
+def logic_netlist(vvp, vdd, stepped=(), switch_s=None):
+    """The co-simulated logic with its bridges; the fine lines in stepped leave the logic and
+    rise at switch_s instead, so the fixed-code run can measure the DCO gain."""
     resistors = []
     driven, ideal = [], []
     for name in COSIM_OUTPUTS:
         driven.append(f"d_{name}")
-        if name in TO_BLOCKS:
+        if name in stepped:
+            # The logic drives these lines low until the step, as the bridges do from power-on.
+            ideal.append(f"{name}_drive")
+            resistors += [f"R{name}_open {name}_drive 0 1meg",
+                          f"V{name}_step {name}_step 0 pwl(0 0 {switch_s:.6g} 0 {switch_s + EDGE_S:.6g} {vdd:g})",
+                          f"R{name} {name}_step {name} {SOURCE_OHMS}"]
+        elif name in TO_BLOCKS:
             ideal.append(f"{name}_drive")
             resistors.append(f"R{name} {name}_drive {name} {SOURCE_OHMS}")
         else:
@@ -146,54 +162,128 @@ def read(path, names):
 
 
 # FIT AT THE DECK'S OWN STEP AND LOADS
-def fixed_run(folder, header, netlist, band, fine, vdd):
-    """Loop deck with fixed codes: frequency at fine and fine + 1, and the feedback edges at fine."""
-    switch = (FIT_PERIODS - 0.5) * T_REF
-    stop = switch + SWITCHED_PERIODS * T_REF
-    saved = ["v(ck_p)", "v(fb)"]
-    table = folder / f"fixed_b{band}_f{fine}.txt"
-    text = deck(header, netlist, fixed_codes(band, fine, vdd, switch), [], stop, table, vdd, saved)
-    spice.run(text, folder, f"fixed_b{band}_f{fine}")
-    time, columns = read(table, ["ck_p", "fb"])
-    ck = measure.rising(time, columns["ck_p"], vdd / 2)
-    fb = measure.rising(time, columns["fb"], vdd / 2)
-    before = fb[fb < switch]
-    if before.size < 3:
-        raise spice.SpiceError(f"fixed-code run at fine {fine}: {before.size} feedback edges before the step")
-    settled = ck[(ck > before[-2]) & (ck < switch)]
-    after = ck[ck > switch + T_REF / 4]
-    if settled.size < 12 or after.size < 20:
-        raise spice.SpiceError(f"fixed-code run at fine {fine}: too few DCO edges")
-    f_low = (settled.size - 1) / (settled[-1] - settled[0])
-    f_high = (after.size - 1) / (after[-1] - after[0])
-    return f_low, f_high, before
+def fixed_run(folder, header, netlist, band, fine, vdd, n, stop_s, switch_s=None):
+    """The loop deck with the logic's gains at zero and no reference, so the DCO keeps the preset
+    code, and with the power-on, enable and bridges of the loop run itself. With switch_s the
+    fine code steps up by FINE_STEP units there."""
+    vvp = compile_logic(folder, f"fixed_b{band}_f{fine}", band, fine << FINE_FRACTION_BITS, 0, 0, n)
+    stepped = [f"fine{unit}" for unit in range(fine, fine + FINE_STEP)] if switch_s is not None else []
+    logic = logic_netlist(vvp, vdd, stepped, switch_s)
+    name = f"fixed_b{band}_f{fine}" + ("" if switch_s is not None else "_check")
+    table = Path(folder) / f"{name}.txt"
+    nodes = ["ck_p", "fb", "clk_dig", "lock"]
+    text = deck(header, netlist, logic, [], stop_s, table, vdd, [f"v({node})" for node in nodes])
+    spice.run(text, folder, name)
+    time, columns = read(table, nodes)
+    edges = {}
+    for node in nodes:
+        try:
+            edges[node] = measure.rising(time, columns[node], vdd / 2)
+        except ValueError as error:
+            # the short band check can end before LOCKED, which is no fault
+            if not str(error).startswith("the signal never"):
+                raise
+            edges[node] = np.empty(0)
+    return edges
 
 
-def deck_fit(folder, header, netlist, coarse, target_ghz, corner, cwire, vdd):
-    """Band, fractional fine code and Hz per fine LSB at the deck's own step and loads.
+def band_check(folder, header, netlist, band, fine, vdd, n):
+    """Frequency of the deck at one code over the second reference period, where the bias has settled."""
+    edges = fixed_run(folder, header, netlist, band, fine, vdd, n, CHECK_S)
+    ck = edges["ck_p"]
+    return measure.frequency_hz(ck[ck > CHECK_S / 2])
 
-    The block fit runs the DCO alone on ideal bias and loads; its band and code are moved by
-    the ratio that the deck measures until the deck's own code lies inside the fine range.
-    The fine bank is a row of equal units, so a code a few units from the measured pair is
-    taken on its slope, and the feedback edges are moved to that code's frequency.
+
+def fixed_figures(edges, fine_step, n):
+    """Frequency before and after the fine step, and the settled fb edge of cycle 1, from a fixed-code run.
+
+    Cycle 1 is the conversion read on the clk_dig edge that enters LOCKED, so its fb edge is the
+    last one before that edge. It must come before the step, and the period that ends on it
+    must run at the DCO's own rate, which leaves out the divider's first, short period.
     """
-    target = target_ghz * 1e9
-    band, fine = coarse["band"], int(math.floor(coarse["fine"]))
-    for _ in range(3):
-        fine = min(max(fine, 0), 62)
-        f_low, f_high, edges = fixed_run(folder, header, netlist, band, fine, vdd)
-        slope = f_high - f_low
-        fraction = (target - f_low) / slope
+    ck, fb, lock = edges["ck_p"], edges["fb"], edges["lock"]
+    if lock.size == 0:
+        raise spice.SpiceError("the logic never entered LOCKED in the fixed-code run")
+    before = fb[fb < lock[0]]
+    if before.size < 2:
+        raise spice.SpiceError(f"{before.size} fb edges before LOCKED in the fixed-code run, 2 needed")
+    cycle_one = before[-1]
+    if cycle_one > SWITCH_S - EDGE_S:
+        raise spice.SpiceError(f"the fb edge of cycle 1 at {cycle_one * 1e9:.3f} ns comes after the fine step")
+    low = ck[(ck > SWITCH_S - 2 * T_REF) & (ck < SWITCH_S)]
+    high = ck[ck > SWITCH_S + SWITCH_SETTLE_S]
+    if low.size < 20 or high.size < 12:
+        raise spice.SpiceError("too few DCO edges around the fine step of the fixed-code run")
+    f_low, f_high = measure.frequency_hz(low), measure.frequency_hz(high)
+    period = (before[-1] - before[-2]) * f_low / n - 1
+    if abs(period) > SETTLED_PPM * 1e-6:
+        raise spice.SpiceError(f"the fb period ending at cycle 1 is {period * 1e6:.0f} ppm off the DCO's own: "
+                               "not settled")
+    return {"f_low": f_low, "slope": (f_high - f_low) / fine_step, "cycle_one": cycle_one}
+
+
+def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
+    """Band, fractional fine code, Hz per fine LSB and the fb edge of cycle 1 at that code.
+
+    The block fit runs the DCO alone on ideal bias and loads. A short band check at its code
+    gives the deck's frequency there; the block fit is repeated with its target scaled by
+    that ratio when the deck's code would leave the fine range. One fixed-code run at the
+    integer code then gives the frequency, the gain and the feedback edges. The fine bank is
+    a row of equal units, so a code a few units from the run's is taken on its slope, and the
+    fb edge is moved to that code's frequency.
+    """
+    target = n * F_REF
+    cpu = {"check": 0.0, "refit": 0.0, "fixed": 0.0}
+    band, fine = coarse["band"], float(coarse["fine"])
+    begun = child_cpu()
+    checked = band_check(folder, header, netlist, band, int(math.floor(fine)), vdd, n)
+    cpu["check"] = child_cpu() - begun
+    codes = sorted(coarse["points"])
+    block = np.interp(math.floor(fine), codes, [coarse["points"][code] for code in codes]) * 1e9
+    guess = math.floor(fine) + (target - checked) / coarse["hz_per_lsb"]
+    if not 0 <= guess <= 63 - FINE_STEP:
+        begun = child_cpu()
+        coarse = dco.fit(Path(folder) / "dco", corner, target / 1e9 * block / checked, cwire, STEP_S * 1e12)
+        cpu["refit"] = child_cpu() - begun
+        band, guess = coarse["band"], float(coarse["fine"])
+    fine = int(min(max(math.floor(guess), 0), 63 - FINE_STEP))
+
+    for _ in range(2):
+        begun = child_cpu()
+        edges = fixed_run(folder, header, netlist, band, fine, vdd, n, SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S,
+                          SWITCH_S)
+        cpu["fixed"] += child_cpu() - begun
+        fixed = fixed_figures(edges, FINE_STEP, n)
+        fraction = (target - fixed["f_low"]) / fixed["slope"]
         preset = fine + fraction
         if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
-            running = f_low + slope * (math.floor(preset) - fine)
-            return band, preset, slope, edges * f_low / running
-        # scale the target of the block fit by the deck's ratio, then fit again
-        codes = sorted(coarse["points"])
-        block = np.interp(fine, codes, [coarse["points"][code] for code in codes]) * 1e9
-        coarse = dco.fit(folder / "dco", corner, target_ghz * block / f_low, cwire, STEP_S * 1e12)
-        band, fine = coarse["band"], int(math.floor(coarse["fine"]))
-    raise spice.SpiceError(f"no preset found for {target_ghz} GHz at the deck's loads")
+            running = fixed["f_low"] + fixed["slope"] * (math.floor(preset) - fine)
+            return {"band": band, "preset": preset, "k_dco": fixed["slope"], "run_fine": fine,
+                    "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running,
+                    "check_hz": checked, "cpu": cpu}
+        if not 0 <= preset < 63:
+            break
+        fine = int(min(max(math.floor(preset), 0), 63 - FINE_STEP))
+    raise spice.SpiceError(f"no preset found for {target / 1e9:g} GHz at the deck's loads")
+
+
+def reference_edges(cycle_one_fb, lock_s):
+    """Reference edges from the lead-in to the last present cycle, cycle 1 STEP_ERROR_S ahead of its lock phase."""
+    first = cycle_one_fb - lock_s - STEP_ERROR_S
+    lead = min(LEAD_IN, int(math.floor((first - FIRST_REFERENCE_S) / T_REF)))
+    if lead < 1:
+        raise spice.SpiceError("no reference edge fits before cycle 1")
+    return [first + T_REF * cycle for cycle in range(-lead, CYCLES - STOPPED)], lead
+
+
+def start_check(figures):
+    """Fails when the run started more than START_TOLERANCE_S from the planned phase step."""
+    if "start_error_ps" not in figures or not np.isfinite(figures["start_error_ps"]):
+        raise ValueError("no start error was measured")
+    miss = figures["start_error_ps"] - STEP_ERROR_S * 1e12
+    if abs(miss) > START_TOLERANCE_S * 1e12:
+        raise ValueError(f"the run started {figures['start_error_ps']:.1f} ps late, "
+                         f"{STEP_ERROR_S * 1e12:.0f} +- {START_TOLERANCE_S * 1e12:.0f} ps planned")
 
 
 # FIGURES
@@ -209,14 +299,12 @@ def tdc_words(time, columns, clk_edges, vdd):
         raise ValueError("a clk_dig edge lies outside the waveform")
     words, previous = [], None
     for edge in clk_edges:
-        sample = {name: float(np.interp(edge, time, columns[name])) > vdd / 2
-                  for name in columns if name.startswith(("count", "phase", "early", "valid", "ready"))}
+        sample = {name: float(np.interp(edge, time, columns[name])) > vdd / 2 for name in names}
         count = sum(int(sample[f"count{bit}"]) << bit for bit in range(5))
         phase = sum(int(sample[f"phase{bit}"]) << bit for bit in range(8))
-        position = tdc.position(phase)
-        usable = sample["valid"] and sample["ready"] and position is not None
-        total = 16 * count + position if usable else None
-        word = (total - previous) % 512 if usable and previous is not None else None
+        usable = sample["valid"] and sample["ready"]
+        total = 16 * count + measure.johnson_position(phase) if usable else None
+        word = measure.word_difference(total, previous) if usable and previous is not None else None
         words.append({"time": edge, "word": word, "early": sample["early"], "usable": usable})
         previous = total
     return words
@@ -235,7 +323,7 @@ def sampled_codes(time, columns, clk_edges, vdd):
 def analyse(table, setup, folder):
     """Figures of the loop run from its table of waveforms."""
     vdd, lock_s, t_lsb = setup["vdd"], setup["lock_s"], setup["t_lsb"]
-    offset_fb, offset_ref = setup["offset_fb"], setup["offset_ref"]
+    offset_fb, offset_ref, n = setup["offset_fb"], setup["offset_ref"], setup["n"]
     figures = {}
     time, columns = read(table, NODES + list(BLOCK_SUPPLIES))
     half = vdd / 2
@@ -248,23 +336,22 @@ def analyse(table, setup, folder):
         raise spice.SpiceError(f"{ref.size} reference edges at the TDC pin, {setup['references']} sent")
 
     # CYCLES FROM LOCKED
-    # Cycle 1 is the conversion read on the clk_dig edge that enters LOCKED.
+    # Cycle 1 is the conversion read on the clk_dig edge that enters LOCKED, the cycle at
+    # which the fixed-code run placed the 60 ps step.
     lock_edges = measure.rising(time, columns["lock"], half)
-    if lock_edges.size == 0:
-        raise spice.SpiceError("the logic never entered LOCKED")
-    first_cycle = int(np.nonzero(ref < lock_edges[0])[0][-1])
+    first_cycle = int(np.nonzero(ref < lock_edges[0])[0][-1]) if np.any(ref < lock_edges[0]) else -1
     figures["lead_in_cycles"] = first_cycle
-    # an early clk_dig pulse of the divider's start can bring LOCKED one cycle sooner
+    if first_cycle != setup["lead_in"]:
+        raise spice.SpiceError(f"LOCKED after reference edge {first_cycle + 1}, edge {setup['lead_in'] + 1} "
+                               "in the fixed-code run")
     present = ref[first_cycle:]
-    if not CYCLES - STOPPED <= present.size <= CYCLES - STOPPED + 1:
-        raise spice.SpiceError(f"{present.size} reference cycles from LOCKED, {CYCLES - STOPPED} planned")
 
     # PHASE
-    paired = np.array([fb[np.argmin(abs(fb - edge))] for edge in present])
-    phase = paired - present - lock_s                   # from the locked phase, positive when fb lags
-    first, last = WINDOW
+    phase = measure.paired_phase(present, fb) - lock_s     # from the locked phase, positive when fb lags
+    paired = present + phase + lock_s
     figures["start_error_ps"] = phase[0] * 1e12
-    figures["residual_phase_ps"] = abs(float(np.mean(phase[first - 1:last]))) * 1e12
+    settled = measure.window_mean(phase, *WINDOW)
+    figures["residual_phase_ps"] = abs(settled) * 1e12
 
     # CODE
     code_times, codes = sampled_codes(time, columns, clk[clk > present[0]], vdd)
@@ -275,7 +362,7 @@ def analyse(table, setup, folder):
         figures["start_error_ppm"] = (np.mean(np.diff(before)) / T_REF - 1) * 1e6
 
     # DIVIDER
-    figures["divide_error"] = measure.divide_error(ck, fb[(fb > ck[0]) & (fb < ck[-1])], N)
+    figures["divide_error"] = measure.divide_error(ck, fb[(fb > ck[0]) & (fb < ck[-1])], n)
 
     # TDC
     words = tdc_words(time, columns, clk, vdd)
@@ -298,15 +385,9 @@ def analyse(table, setup, folder):
                                 and sample["time"] < present_end)
 
     # LOSS OF REFERENCE
-    missing = present[-1] + T_REF
     lor_edges = measure.rising(time, columns["lor"], half)
-    if lor_edges.size == 0:
-        raise spice.SpiceError("the loss-of-reference flag never rose")
-    figures["lor_flag_periods"] = (lor_edges[0] - missing) / T_REF
-    held = out[out > missing]
-    if held.size < 3:
-        raise spice.SpiceError("the output stopped with the reference")
-    figures["hold_error_pct"] = float(np.max(np.abs(np.diff(held) * N / T_REF - 1))) * 100
+    figures["lor_flag_periods"] = measure.lor_delay(ref, lor_edges)
+    figures["hold_error_pct"] = measure.hold_error_pct(out, present[-1] + T_REF, T_REF / n)
 
     # POWER
     power = 0.0
@@ -315,30 +396,34 @@ def analyse(table, setup, folder):
     figures["power_mw"] = power * 1e3
 
     # MODEL
-    loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], N * F_REF, T_REF)
-    predicted = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0],
+    # Both recover toward the phase at which the transistors settle, and the model starts as
+    # far from its own lock point as the transistors start from theirs.
+    loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], n * F_REF, T_REF)
+    predicted = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0] - settled,
                                  start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
                                  tdc_offset_s=offset_fb, first_word_reloads=False)
-    model_recovered = model.phase_recovered_s(predicted.phase_error_s, predicted.lock_s, RECOVERY_CYCLES)
-    transistor_recovered = model.phase_recovered_s(phase, 0.0, RECOVERY_CYCLES)
+    model_phase = predicted.phase_error_s - predicted.lock_s + settled
+    model_recovered = measure.recovered_phase(model_phase, settled, RECOVERY_CYCLES)
+    transistor_recovered = measure.recovered_phase(phase, settled, RECOVERY_CYCLES)
+    figures["settled_phase_ps"] = settled * 1e12
     figures["recovered_ps"] = transistor_recovered * 1e12
     figures["model_recovered_ps"] = model_recovered * 1e12
-    figures["model_error_pct"] = abs(model_recovered - transistor_recovered) / abs(transistor_recovered) * 100
+    figures["model_error_pct"] = measure.model_share_pct(model_recovered, transistor_recovered)
 
     np.savetxt(Path(folder) / "phase_error_ps.txt",
-               np.column_stack([np.arange(1, phase.size + 1), phase * 1e12,
-                                (predicted.phase_error_s - predicted.lock_s) * 1e12]),
+               np.column_stack([np.arange(1, phase.size + 1), phase * 1e12, model_phase * 1e12]),
                fmt="%.4f", header="cycle transistor_ps model_ps")
     return figures
 
 
-def run(folder, corner="tt", cwire=None):
+def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    divider_setting(n)
     started = child_cpu()
     header, netlist = spice.environment(folder, corner, cwire)
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
-    figures = {}
+    figures = {"n": n}
 
     # TDC LSB AND OFFSET
     # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps.
@@ -346,41 +431,33 @@ def run(folder, corner="tt", cwire=None):
     t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
-                "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"]}
+                "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"],
+                "tdc_cpu_s": child_cpu() - started}
 
     # DCO FIT
-    coarse = dco.fit(folder / "dco", corner, N * F_REF / 1e9, cwire, STEP_S * 1e12)
-    band, fine, k_dco, fb_fixed = deck_fit(folder / "fit", header, netlist, coarse, N * F_REF / 1e9,
-                                         corner, cwire, vdd)
-    figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6}
+    begun = child_cpu()
+    coarse = dco.fit(folder / "dco", corner, n * F_REF / 1e9, cwire, STEP_S * 1e12)
+    figures["dco_fit_cpu_s"] = child_cpu() - begun
+    fit = deck_fit(folder / "fit", header, netlist, coarse, n, corner, cwire, vdd)
+    band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
+    figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
+                "band_check_ppm": (fit["check_hz"] / (n * F_REF) - 1) * 1e6,
+                "band_check_cpu_s": fit["cpu"]["check"], "dco_refit_cpu_s": fit["cpu"]["refit"],
+                "fixed_cpu_s": fit["cpu"]["fixed"]}
 
     # GAINS AND PRESET
-    alpha, rho = model.filter_gains(t_lsb, k_dco, N * F_REF, T_REF)
+    alpha, rho = model.filter_gains(t_lsb, k_dco, n * F_REF, T_REF)
     alpha_code = round(alpha * 2 ** ALPHA_BITS)
     rho_code = round(rho * 2 ** ALPHA_BITS)
     word = round(fine * 2 ** FINE_FRACTION_BITS)
     figures |= {"alpha": alpha_code / 2 ** ALPHA_BITS, "rho": rho_code / 2 ** ALPHA_BITS}
-    vvp = folder / "adpll.vvp"
-    defines = {"PRESET_EN": "1'b1", "PRESET_BAND": f"8'd{band}", "PRESET_FINE": f"16'd{word}",
-               "ALPHA": f"20'd{alpha_code}", "RHO": f"20'd{rho_code}", "P_SEL": f"2'd{P_SEL}", "S": f"1'b{S}"}
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "adpll_cosim"]
-    command += [f"-D{name}={value}" for name, value in defines.items()]
-    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compiled = subprocess.run(command, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise spice.SpiceError(f"iverilog failed: {compiled.stderr.strip()}")
+    vvp = compile_logic(folder, "adpll", band, word, alpha_code, rho_code, n)
 
     # REFERENCE
-    # Placed on the feedback edges of the fixed-code run at the preset's integer code, which
-    # the DCO keeps until the first correction. The logic leaves reset through its
-    # synchronisers in the lead-in cycles and enters LOCKED with the 60 ps still standing.
-    settled = np.arange(fb_fixed.size - 3, fb_fixed.size)
-    anchor = float(np.mean(fb_fixed[settled] - T_REF * settled))
-    figures["fit_edge_spread_ps"] = float(np.ptp(fb_fixed[settled] - T_REF * settled)) * 1e12
-    ref_edges = [anchor + T_REF * cycle - lock_s - STEP_ERROR_S for cycle in range(LEAD_IN + CYCLES - STOPPED)]
-    if ref_edges[0] < 2 * EDGE_S:
-        raise spice.SpiceError("the first reference edge would come before the deck starts")
-    stop = ref_edges[LEAD_IN] + CYCLES * T_REF
+    # Placed on the fb edge of cycle 1 in the fixed-code run, which has the loop's own
+    # power-on and the preset's integer code until after that edge.
+    ref_edges, lead = reference_edges(fit["cycle_one"], lock_s)
+    stop = ref_edges[lead] + CYCLES * T_REF
 
     # LOOP RUN
     saved = [f"v({name})" for name in NODES] + [f"i({name})" for name in BLOCK_SUPPLIES]
@@ -389,11 +466,18 @@ def run(folder, corner="tt", cwire=None):
     text = deck(header, netlist, logic_netlist(vvp, vdd), ref_edges, stop, table, vdd, saved)
     spice.run(text, folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
-    setup = {"vdd": vdd, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
-             "references": len(ref_edges), "alpha": alpha_code / 2 ** ALPHA_BITS,
+    setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
+             "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
              "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
              "word": word / 2 ** FINE_FRACTION_BITS}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1))
     figures |= analyse(table, setup, folder)
     figures["cpu_s"] = child_cpu() - started
     return figures
+
+
+def reanalyse(folder):
+    """Figures of a finished loop run from the table and setup it left in folder."""
+    folder = Path(folder)
+    setup = json.loads((folder / "setup.json").read_text())
+    return analyse(folder / "loop_table.txt", setup, folder)

@@ -248,3 +248,91 @@ def lor_delay(reference_edges, flag_edges):
     if later.size == 0:
         raise ValueError("the flag never rises after the reference stops")
     return float((later[0] - (last + period)) / period)
+
+
+# TDC WORD AS THE LOGIC READS IT
+
+def johnson_position(phase):
+    """Ring position 0 to 15 of phase[7:0]: the count of ones, or 16 less it when bit 7 is set.
+
+    A stop in mid-edge can leave a bubble (phase7 from the sense latch, the rest from the ring),
+    and counting ones reads it as the nearby position, exactly as the logic does.
+    """
+    if isinstance(phase, bool) or not isinstance(phase, (int, np.integer)) or not 0 <= phase <= 255:
+        raise ValueError(f"phase word {phase!r} is not an 8-bit integer")
+    ones = bin(int(phase)).count("1")
+    return (16 - ones) % 16 if phase & 0x80 else ones
+
+
+def word_difference(total, previous):
+    """(T - T_previous) mod 512, with a difference of 480 or more read as the small negative it is."""
+    for value in (total, previous):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 512:
+            raise ValueError(f"T {value!r} does not fit nine bits")
+    difference = (int(total) - int(previous)) % 512
+    return difference - 512 if difference >= 480 else difference
+
+
+# LOOP RUN
+
+def paired_phase(reference_edges, feedback_edges):
+    """t_fb - t_ref for every reference edge, with the nearest feedback edge (s).
+
+    Every reference edge must find a feedback edge within half a reference period, and no
+    feedback edge may serve two reference edges.
+    """
+    reference = _edges(reference_edges, 2, "reference edges")
+    feedback = _edges(feedback_edges, 1, "feedback edges")
+    half_period = 0.5 * np.median(np.diff(reference))
+    nearest = np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)
+    errors = feedback[nearest] - reference
+    lost = np.nonzero(np.abs(errors) > half_period)[0]
+    if lost.size:
+        raise ValueError(f"no feedback edge within half a period of the reference edge at {reference[lost[0]]:.4g} s")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("one feedback edge is nearest to two reference edges")
+    return errors
+
+
+def window_mean(values, first, last):
+    """Mean of values over cycles first to last, counted from 1 and both included."""
+    values = _array(values, "values")
+    if not 1 <= first <= last <= values.size:
+        raise ValueError(f"cycles {first} to {last} do not lie within the {values.size} given")
+    return float(np.mean(values[first - 1:last]))
+
+
+def recovered_phase(phase, settled, cycles):
+    """Phase recovered toward settled from the first cycle over the next cycles (s).
+
+    Positive when the error shrinks toward settled, whichever side it started on.
+    """
+    phase = _array(phase, "phase")
+    if not np.isfinite(settled):
+        raise ValueError("the settled phase is not finite")
+    if cycles < 1 or phase.size <= cycles:
+        raise ValueError(f"{cycles} cycles of recovery need {cycles + 1} phase errors, {phase.size} given")
+    offset = phase[0] - settled
+    if offset == 0.0:
+        raise ValueError("the run starts at the settled phase")
+    return float(np.sign(offset) * (phase[0] - phase[cycles]))
+
+
+def model_share_pct(model, transistors):
+    """Difference of the model's figure from the transistors', as a share of the transistors' (%)."""
+    if not (np.isfinite(model) and np.isfinite(transistors)):
+        raise ValueError("model and transistor figures must be finite")
+    if transistors == 0.0:
+        raise ValueError("the transistors' figure is zero, so no share can be taken")
+    return float(abs(model - transistors) / abs(transistors) * 100.0)
+
+
+def hold_error_pct(output_edges, start, period):
+    """Largest deviation of an output period from period after start, in percent of period."""
+    edges = _edges(output_edges, 1, "output edges")
+    if not (np.isfinite(start) and np.isfinite(period) and period > 0):
+        raise ValueError("start and period must be finite, the period positive")
+    held = edges[edges > start]
+    if held.size < 3:
+        raise ValueError(f"{held.size} output edges after {start:.4g} s, 3 needed")
+    return float(np.max(np.abs(np.diff(held) / period - 1.0)) * 100.0)

@@ -34,7 +34,7 @@ GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
 LOCK_CONVERSIONS = 24           # paced fb-first conversions for the loop's offset
 LOCK_INTERVAL_PS = 30.0         # pin interval at the set point, feedback first
 LOCK_SPAN_PS = 70.0             # the loop's start lies 60 ps later than lock
-LOCK_SWEEP_PS = (20, 60, 250, 700, 1400)
+LOCK_SWEEP_PS = (20, 60, 250, 1400)
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
@@ -197,7 +197,7 @@ def position(phase):
     return (16 - ones) % 16 if legal else None
 
 
-def read_words(folder, conversions, vdd):
+def read_words(folder, conversions, vdd, decode=position):
     time, columns = spice.read_table(Path(folder) / "tdc_table.txt", 21)
     ref, fb, clear, valid, ready, early = columns[:6]
     count, phase = columns[6:11], columns[11:19]
@@ -228,7 +228,7 @@ def read_words(folder, conversions, vdd):
             "count": bits_word(time, count, half, t_clear),
             "phase": code,
             "complement_ok": complement == 255 - code,
-            "position": position(code),
+            "position": decode(code),
             "early": int(sample(time, early, t_clear) > half),
             "valid": int(sample(time, valid, t_clear) > half),
             "ready": int(sample(time, ready, t_clear) > half),
@@ -350,7 +350,7 @@ def device_count():
     return total
 
 
-def simulate(folder, corner, cwire, step=None, **parts):
+def simulate(folder, corner, cwire, step=None, decode=position, **parts):
     """Run the conversion schedule and return the words and the log's figures.
 
     With no step given the bench's own step is tried first and the short one after a stall;
@@ -370,7 +370,7 @@ def simulate(folder, corner, cwire, step=None, **parts):
     found = spice.figures(log)
     if "supply_current" not in found:
         raise spice.SpiceError("tdc deck gave no supply current")
-    return differences(read_words(folder, conversions, vdd)), found, vdd
+    return differences(read_words(folder, conversions, vdd, decode)), found, vdd
 
 
 def lock_intervals(count=LOCK_CONVERSIONS):
@@ -385,9 +385,10 @@ def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
 
     The sweep gives the LSB and the reference-first offset; conversions paced as in the loop,
     over the loop's own intervals, give the fb-first offset at lock.
+    Phase words are decoded as the logic decodes them.
     """
-    words, _, _ = simulate(folder, corner, cwire, step=step_ps, options=options, wrap=0,
-                           paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS)
+    words, _, _ = simulate(folder, corner, cwire, step=step_ps, decode=waveform.johnson_position, options=options,
+                           wrap=0, paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS)
     lsb, _, offset_ref = fit(words)
     offset, positions = lock_offset(words, lsb)
     return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions}
