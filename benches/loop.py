@@ -37,6 +37,7 @@ SWITCH_S = 3.5 * T_REF + 0.5e-9 # fine step of the fixed-code run, after the fb 
 SWITCH_SETTLE_S = T_REF / 4
 SWITCHED_S = T_REF
 FINE_STEP = 4                   # fine units switched on at SWITCH_S
+PROBE_S = SWITCH_S + SWITCH_SETTLE_S + T_REF / 2   # reference edge of the fixed-code run, after LOCKED
 SETTLED_PPM = 2000              # fb period that ends on cycle 1 within this of the DCO's own
 REACH_LSB = 6                   # fine units taken on the measured slope
 RESET_RELEASE_S = 0.2e-9
@@ -163,16 +164,18 @@ def read(path, names):
 
 # FIT AT THE DECK'S OWN STEP AND LOADS
 def fixed_run(folder, header, netlist, band, fine, vdd, n, stop_s, switch_s=None):
-    """The loop deck with the logic's gains at zero and no reference, so the DCO keeps the preset
-    code, and with the power-on, enable and bridges of the loop run itself. With switch_s the
-    fine code steps up by FINE_STEP units there."""
+    """The loop deck with the logic's gains at zero, so the DCO keeps the preset code, and with
+    the power-on, enable and bridges of the loop run itself. With switch_s the fine code steps
+    up by FINE_STEP units there, and one reference edge at PROBE_S, after cycle 1, gives the
+    delay of the reference buffer."""
     vvp = compile_logic(folder, f"fixed_b{band}_f{fine}", band, fine << FINE_FRACTION_BITS, 0, 0, n)
     stepped = [f"fine{unit}" for unit in range(fine, fine + FINE_STEP)] if switch_s is not None else []
     logic = logic_netlist(vvp, vdd, stepped, switch_s)
     name = f"fixed_b{band}_f{fine}" + ("" if switch_s is not None else "_check")
     table = Path(folder) / f"{name}.txt"
-    nodes = ["ck_p", "fb", "clk_dig", "lock"]
-    text = deck(header, netlist, logic, [], stop_s, table, vdd, [f"v({node})" for node in nodes])
+    nodes = ["ck_p", "fb", "clk_dig", "lock", "ref_pin"]
+    probe = [PROBE_S] if switch_s is not None else []
+    text = deck(header, netlist, logic, probe, stop_s, table, vdd, [f"v({node})" for node in nodes])
     spice.run(text, folder, name)
     time, columns = read(table, nodes)
     edges = {}
@@ -219,7 +222,11 @@ def fixed_figures(edges, fine_step, n):
     if abs(period) > SETTLED_PPM * 1e-6:
         raise spice.SpiceError(f"the fb period ending at cycle 1 is {period * 1e6:.0f} ppm off the DCO's own: "
                                "not settled")
-    return {"f_low": f_low, "slope": (f_high - f_low) / fine_step, "cycle_one": cycle_one}
+    probe = edges["ref_pin"][edges["ref_pin"] > PROBE_S - EDGE_S]
+    if probe.size != 1 or not 0 < probe[0] - PROBE_S < T_REF / 8:
+        raise spice.SpiceError("no single reference edge at the TDC pin after the probe edge")
+    return {"f_low": f_low, "slope": (f_high - f_low) / fine_step, "cycle_one": cycle_one,
+            "ref_delay": probe[0] - PROBE_S}
 
 
 def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
@@ -259,7 +266,7 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
         if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
             running = fixed["f_low"] + fixed["slope"] * (math.floor(preset) - fine)
             return {"band": band, "preset": preset, "k_dco": fixed["slope"], "run_fine": fine,
-                    "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running,
+                    "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running, "ref_delay": fixed["ref_delay"],
                     "check_hz": checked, "cpu": cpu}
         if not 0 <= preset < 63:
             break
@@ -417,7 +424,8 @@ def analyse(table, setup, folder):
 
 
 def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
-    folder = Path(folder)
+    # ngspice runs inside its folder, so every path written into a deck must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     divider_setting(n)
     started = child_cpu()
@@ -432,6 +440,7 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
                 "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"],
+                "tdc_paced_turns": measured["paced_turns"],
                 "tdc_cpu_s": child_cpu() - started}
 
     # DCO FIT
@@ -457,13 +466,16 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     # Placed on the fb edge of cycle 1 in the fixed-code run, which has the loop's own
     # power-on and the preset's integer code until after that edge.
     ref_edges, lead = reference_edges(fit["cycle_one"], lock_s)
+    figures["ref_delay_ps"] = fit["ref_delay"] * 1e12
     stop = ref_edges[lead] + CYCLES * T_REF
 
     # LOOP RUN
     saved = [f"v({name})" for name in NODES] + [f"i({name})" for name in BLOCK_SUPPLIES]
     table = folder / "loop_table.txt"
     begun = child_cpu()
-    text = deck(header, netlist, logic_netlist(vvp, vdd), ref_edges, stop, table, vdd, saved)
+    # the edges are wanted at the TDC pin, so the source leads them by the buffer's delay
+    sources = np.asarray(ref_edges) - fit["ref_delay"]
+    text = deck(header, netlist, logic_netlist(vvp, vdd), sources, stop, table, vdd, saved)
     spice.run(text, folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,

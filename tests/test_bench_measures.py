@@ -323,9 +323,10 @@ def paced_words(intervals_ps, lsb=11.5, offset=158.0, start=0.3):
 
 def test_lock_offset_from_the_running_sum():
     words = paced_words(tdc.lock_intervals())
-    offset, positions = tdc.lock_offset(words, 11.5)
+    offset, positions, turns = tdc.lock_offset(words, 11.5)
     assert offset == pytest.approx(158.0, abs=0.3)
     assert positions >= 12
+    assert turns == 0
 
     # a sweep before the paced part stays out, and a different offset is found as such
     other = [dict(swept(450, 1), T=40)] + paced_words(tdc.lock_intervals(), offset=140.0)
@@ -336,10 +337,23 @@ def test_lock_offset_beats_the_mean_of_few_words():
     # a constant interval stops the ring at a few positions, and the mean of 16 words is off
     words = paced_words([31.0] * 16, start=0.05)
     mean = float(np.mean([w["word"] * 11.5 - w["interval_ps"] for w in words[2:]]))
-    offset, positions = tdc.lock_offset(words, 11.5)
+    offset, positions, turns = tdc.lock_offset(words, 11.5)
     assert abs(mean - 158.0) > 0.3
     assert offset == pytest.approx(158.0, abs=0.1)
     assert positions < 16
+
+
+def test_lock_offset_counts_and_removes_a_slipped_count():
+    words = paced_words(tdc.lock_intervals(), lsb=15.9, offset=232.0)
+    for slip in (16, -16):
+        # one word a turn off, as a count slipped by one and then held gives it
+        slipped = words[:9] + [dict(words[9], word=words[9]["word"] + slip)] + words[10:]
+        offset, _, turns = tdc.lock_offset(slipped, 15.9)
+        assert offset == pytest.approx(232.0, abs=0.4)
+        assert turns == 1
+    twice = [dict(w, word=w["word"] + 16) if index in (5, 17) else w for index, w in enumerate(words)]
+    offset, _, turns = tdc.lock_offset(twice, 15.9)
+    assert offset == pytest.approx(232.0, abs=0.4) and turns == 2
 
 
 def test_lock_intervals_span_the_loop_start():
@@ -763,13 +777,22 @@ def tdc_columns(samples, step=1e-9):
 def test_loop_tdc_words():
     samples = [(31, 0b11111111, 1, 1, 1), (0, 0b00000011, 1, 1, 1), (1, 0b00000001, 0, 1, 1),
                (1, 0b00000101, 1, 1, 1), (1, 0b00001111, 1, 1, 1), (2, 0b00000000, 1, 1, 0),
-               (2, 0b00000011, 1, 1, 1), (3, 0b11111110, 1, 1, 1)]
+               (2, 0b00000011, 1, 1, 1), (3, 0b11111110, 1, 1, 1), (3, 0b11111111, 1, 1, 1),
+               (3, 0b10000001, 1, 0, 0), (3, 0b10000001, 1, 1, 1)]
     time, columns, clk = tdc_columns(samples)
     words = loop.tdc_words(time, columns, clk, VDD)
     assert [w["time"] for w in words] == pytest.approx(clk)
-    assert [w["word"] for w in words] == [None, 10, 15, None, None, None, None, 23]
-    assert [w["usable"] for w in words] == [True, True, True, False, True, False, True, True]
-    assert [w["early"] for w in words] == [True, True, False, True, True, True, True, True]
+    # bubbles count their ones as the logic does, and a step back reads as -1
+    assert [w["word"] for w in words] == [None, 10, 15, 1, 2, None, None, 23, -1, None, None]
+    assert [w["usable"] for w in words] == [True, True, True, True, True, False, True, True, True, False, True]
+    assert [w["early"] for w in words] == [True, True, False, True, True, True, True, True, True, True, True]
+
+
+def test_loop_tdc_words_decode_the_mid_edge_word():
+    samples = [(3, 0b00000011, 1, 1, 1), (3, 0b10000001, 1, 1, 1), (4, 0b10000001, 1, 1, 1)]
+    time, columns, clk = tdc_columns(samples)
+    words = loop.tdc_words(time, columns, clk, VDD)
+    assert [w["word"] for w in words] == [None, 12, 16]
 
 
 @pytest.mark.parametrize("fault", ["missing", "nan", "late"])
@@ -787,3 +810,224 @@ def test_loop_tdc_words_rejects_garbled_columns(fault):
     except (ValueError, spice.SpiceError):
         return
     raise AssertionError(f"no error for {fault} input")
+
+
+# LOOP SETUP
+
+@pytest.mark.parametrize("n, setting", [(12, (0, 0)), (13, (0, 1)), (14, (1, 0)), (15, (1, 1)), (16, (2, 0))])
+def test_divider_setting(n, setting):
+    assert loop.divider_setting(n) == setting
+    p_sel, s = setting
+    assert 2 * (6 + p_sel) + s == n
+
+
+@pytest.mark.parametrize("n", [11, 17, 16.0, True, None])
+def test_divider_setting_rejects_other_ratios(n):
+    with pytest.raises(ValueError):
+        loop.divider_setting(n)
+
+
+def test_reference_edges_put_cycle_one_at_the_step():
+    lock_s = -25e-12
+    edges, lead = loop.reference_edges(13.04e-9, lock_s)
+    assert lead == loop.LEAD_IN
+    first = 13.04e-9 - lock_s - loop.STEP_ERROR_S
+    assert edges[lead] == pytest.approx(first, abs=1e-18)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, loop.T_REF), abs=1e-18)
+    assert len(edges) == lead + loop.CYCLES - loop.STOPPED
+    # a cycle 1 one period sooner leaves room for one lead-in edge fewer
+    edges, lead = loop.reference_edges(9.04e-9, lock_s)
+    assert lead == 2 and edges[0] > loop.FIRST_REFERENCE_S
+    with pytest.raises(spice.SpiceError):
+        loop.reference_edges(4.0e-9, lock_s)
+
+
+@pytest.mark.parametrize("start, fails", [(60.0, False), (55.2, False), (64.9, False), (54.8, True),
+                                          (65.1, True), (28.6, True), (111.1, True), (-60.0, True)])
+def test_start_check(start, fails):
+    if fails:
+        with pytest.raises(ValueError):
+            loop.start_check({"start_error_ps": start})
+    else:
+        loop.start_check({"start_error_ps": start})
+
+
+def test_start_check_fails_without_a_figure():
+    for figures in ({}, {"start_error_ps": float("nan")}):
+        with pytest.raises(ValueError):
+            loop.start_check(figures)
+
+
+def fixed_edges(f_low=4.001e9, f_high=4.0034e9, first_fb=0.8e-9, runt=245e-12, lock_cycle=4):
+    """DCO, fb and lock edges of a fixed-code run: the divider's first period is a runt."""
+    switch = loop.SWITCH_S
+    stop = switch + loop.SWITCH_SETTLE_S + loop.SWITCHED_S
+    ck = list(np.arange(0.1e-9, switch, 1 / f_low))
+    ck += list(np.arange(ck[-1] + 1 / f_high, stop, 1 / f_high))
+    fb = [first_fb, first_fb + runt] + [first_fb + runt + k * 16 / f_low for k in range(1, 5)]
+    fb = np.array([edge for edge in fb if edge < stop])
+    lock = np.array([fb[lock_cycle] + 2e-9 + 10e-12])
+    ref = np.array([loop.PROBE_S + 14e-12])
+    return {"ck_p": np.array(ck), "fb": fb, "clk_dig": fb + 2e-9, "lock": lock, "ref_pin": ref}
+
+
+def test_fixed_figures_from_settled_edges():
+    edges = fixed_edges()
+    figures = loop.fixed_figures(edges, loop.FINE_STEP, 16)
+    assert figures["f_low"] == pytest.approx(4.001e9, rel=1e-9)
+    assert figures["slope"] == pytest.approx(2.4e6 / loop.FINE_STEP, rel=1e-3)
+    assert figures["cycle_one"] == pytest.approx(edges["fb"][4])
+    assert figures["ref_delay"] == pytest.approx(14e-12, abs=1e-16)
+
+
+def test_fixed_figures_reject_unsettled_or_late_edges():
+    # LOCKED right after the runt: the period ending on cycle 1 is the divider's first
+    with pytest.raises(spice.SpiceError):
+        loop.fixed_figures(fixed_edges(lock_cycle=1), loop.FINE_STEP, 16)
+    # cycle 1 after the fine step
+    with pytest.raises(spice.SpiceError):
+        loop.fixed_figures(fixed_edges(first_fb=2.5e-9), loop.FINE_STEP, 16)
+    # another N than the run's
+    with pytest.raises(spice.SpiceError):
+        loop.fixed_figures(fixed_edges(), loop.FINE_STEP, 15)
+    edges = fixed_edges()
+    edges["lock"] = np.empty(0)
+    with pytest.raises(spice.SpiceError):
+        loop.fixed_figures(edges, loop.FINE_STEP, 16)
+    # the reference probe lost, doubled or far late
+    for probe in ([], [loop.PROBE_S + 14e-12, loop.PROBE_S + 2e-9], [loop.PROBE_S + 1e-9]):
+        with pytest.raises(spice.SpiceError):
+            loop.fixed_figures(fixed_edges() | {"ref_pin": np.array(probe)}, loop.FINE_STEP, 16)
+
+
+def test_logic_netlist_hands_stepped_lines_to_sources():
+    text = loop.logic_netlist(Path("/nowhere/adpll.vvp"), VDD, ["fine37", "fine38"], 14.5e-9)
+    lines = text.splitlines()
+    assert "Rfine37 fine37_step fine37 2000" in lines
+    assert "Rfine36 fine36_drive fine36 2000" in lines
+    assert not any(line.startswith("Rfine37 fine37_drive") for line in lines)
+    step = next(line for line in lines if line.startswith("Vfine38_step"))
+    assert "1.45e-08 0" in step and step.endswith(f"{VDD:g})")
+    assert "Rfine39 fine39_drive fine39 2000" in lines
+
+
+# LOOP ANALYSIS ON A SYNTHETIC RUN
+
+def ramps(time, rises, falls, vdd=VDD, edge=10e-12):
+    """Logic level rising at rises and falling at falls, each a ramp of edge centred on its time."""
+    points = [(time[0], 0.0)]
+    for at, level in sorted([(rise, vdd) for rise in rises] + [(fall, 0.0) for fall in falls]):
+        points += [(at - edge / 2, vdd - level), (at + edge / 2, level)]
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+def held(time, changes, vdd=VDD):
+    """Bit that takes each (time, 0 or 1) from its time on."""
+    rises, falls, previous = [], [], 0
+    for at, bit in changes:
+        if bit and not previous:
+            rises.append(at)
+        elif previous and not bit:
+            falls.append(at)
+        previous = bit
+    return ramps(time, rises, falls, vdd)
+
+
+def synthetic_loop(tmp_path, lead=3, lsb=11.5e-12, offset=158.0e-12):
+    """Loop table with the fb edge 60 ps late at cycle 1, decaying by 0.9 a cycle, and words that
+    read the pin interval plus the offset with the ring's residue carried over."""
+    n, period = 16, loop.T_REF
+    lock_s = offset - 16 * lsb
+    present = loop.CYCLES - loop.STOPPED
+    ref = 1e-9 + period * np.arange(lead + present)
+    phase = np.concatenate((np.full(lead, 60e-12), 60e-12 * 0.9 ** np.arange(present)))
+    fb = list(ref + lock_s + phase)
+    fb += [fb[-1] + period * k for k in range(1, loop.STOPPED + 1)]
+    fb = np.array(fb)
+    stop = ref[lead] + loop.CYCLES * period
+    time = np.arange(0.0, stop, 5e-12)
+
+    ck = np.concatenate([fb[k] + (fb[k + 1] - fb[k]) * np.arange(n) / n for k in range(fb.size - 1)])
+    clk = fb + 2e-9
+    columns = {"ck_p": ramps(time, ck, ck + 60e-12), "out": ramps(time, ck, ck + 60e-12),
+               "fb": ramps(time, fb, fb + 300e-12), "ref_pin": ramps(time, ref, ref + period / 2),
+               "clk_dig": ramps(time, clk[clk < stop], clk[clk < stop] + 1e-9)}
+
+    # TDC
+    ring, changes = 0.3, {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]}
+    ready = []
+    for k in range(ref.size):
+        ring += (ref[k] - fb[k] + offset) / lsb
+        total = int(np.floor(ring)) % 512
+        count, position = divmod(total, 16)
+        phase = (1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF
+        written = fb[k] + 0.7e-9
+        for bit in range(5):
+            changes[f"count{bit}"].append((written, (count >> bit) & 1))
+        for bit in range(8):
+            changes[f"phase{bit}"].append((written, (phase >> bit) & 1))
+        ready.append((written, clk[k] + 0.15e-9))
+    columns |= {name: held(time, values) for name, values in changes.items()}
+    columns["valid"] = ramps(time, [r for r, _ in ready], [f for _, f in ready])
+    columns["ready"] = columns["valid"]
+    columns["early"] = np.full(time.size, VDD)
+
+    # LOGIC
+    locked = clk[lead] + 10e-12
+    code = [(0.0, 37), (clk[lead + 1] + 10e-12, 38), (clk[lead + 6] + 10e-12, 37)]
+    for bit in range(6):
+        columns[f"code{bit}"] = held(time, [(at, (value >> bit) & 1) for at, value in code])
+    columns["lock"] = ramps(time, [locked], [])
+    lost = ref[-1] + period + 1.5 * period
+    columns["lor"] = ramps(time, [lost], [])
+    columns["hold"] = ramps(time, [lost + 10e-12], [])
+    for supply in loop.BLOCK_SUPPLIES:
+        columns[supply] = np.full(time.size, -1e-3)
+
+    names = loop.NODES + list(loop.BLOCK_SUPPLIES)
+    table = tmp_path / "loop_table.txt"
+    np.savetxt(table, np.column_stack([time] + [columns[name] for name in names]), fmt="%.9e",
+               header=" ".join(["time"] + names), comments="")
+    setup = {"vdd": VDD, "n": n, "lock_s": lock_s, "t_lsb": lsb, "offset_fb": offset, "offset_ref": -170e-12,
+             "references": ref.size, "lead_in": lead, "alpha": 0.5, "rho": 0.01, "k_dco": 0.6e6,
+             "fine": 37.5, "word": 37.5}
+    return table, setup, phase
+
+
+def test_loop_analysis_of_a_known_run(tmp_path):
+    table, setup, _ = synthetic_loop(tmp_path)
+    figures = loop.analyse(table, setup, tmp_path)
+    expected = 60.0 * 0.9 ** np.arange(40)
+    assert figures["start_error_ps"] == pytest.approx(60.0, abs=0.05)
+    assert figures["residual_phase_ps"] == pytest.approx(np.mean(expected[27:32]), abs=0.05)
+    assert figures["settled_phase_ps"] == pytest.approx(np.mean(expected[27:32]), abs=0.05)
+    assert figures["recovered_ps"] == pytest.approx(expected[0] - expected[30], abs=0.05)
+    assert figures["lead_in_cycles"] == 3
+    assert figures["correction_sign"] == 1
+    assert figures["divide_error"] == 0
+    assert figures["tdc_sum_error_lsb"] < 1.0
+    assert figures["tdc_words_used"] >= 30
+    assert figures["sign_flips"] == 0
+    assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
+    assert figures["hold_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(5 * 0.7, rel=1e-6)
+    assert np.isfinite(figures["model_error_pct"])
+    loop.start_check(figures)
+    saved = np.loadtxt(tmp_path / "phase_error_ps.txt")
+    assert saved.shape == (32, 3)
+    assert saved[:, 1] == pytest.approx(expected[:32], abs=0.05)
+
+
+def test_loop_analysis_fails_on_a_late_lock_or_a_lost_edge(tmp_path):
+    table, setup, _ = synthetic_loop(tmp_path)
+    with pytest.raises(spice.SpiceError):
+        loop.analyse(table, setup | {"lead_in": 2}, tmp_path)
+    with pytest.raises(spice.SpiceError):
+        loop.analyse(table, setup | {"references": setup["references"] + 1}, tmp_path)
+    with pytest.raises(OSError):
+        loop.analyse(tmp_path / "missing.txt", setup, tmp_path)
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines[:-1] + [lines[-1].replace("e", "x", 1)]) + "\n")
+    with pytest.raises((ValueError, spice.SpiceError)):
+        loop.analyse(table, setup, tmp_path)

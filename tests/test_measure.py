@@ -261,3 +261,133 @@ def test_lor_delay_with_a_gap():
         measure.lor_delay(reference, [10e-9])
     with pytest.raises(ValueError):
         measure.lor_delay(reference[:2], [30e-9])
+
+
+# TDC WORD AS THE LOGIC READS IT
+
+@pytest.mark.parametrize("phase, expected", [
+    (0b00000000, 0), (0b00000001, 1), (0b00000011, 2), (0b01111111, 7),
+    (0b11111111, 8), (0b11111110, 9), (0b11111100, 10), (0b10000000, 15)])
+def test_johnson_position_of_legal_codes(phase, expected):
+    assert measure.johnson_position(phase) == expected
+
+
+def test_johnson_position_counts_ones_in_a_bubble():
+    # phase7 from the sense latch, phase0 from the ring: a stop in mid-edge
+    assert measure.johnson_position(0b10000001) == 14
+    assert measure.johnson_position(0b00000101) == 2
+    assert measure.johnson_position(0b01111110) == 6
+    assert measure.johnson_position(0b11110111) == 9
+
+
+def test_johnson_position_matches_the_logic_for_every_word():
+    for phase in range(256):
+        ones = bin(phase).count("1")
+        expected = (16 - ones) & 15 if phase & 0x80 else ones
+        assert measure.johnson_position(phase) == expected
+
+
+def test_johnson_position_rejects_garbage():
+    for garbage in (256, -1, 3.0, np.nan, None, True):
+        with pytest.raises(ValueError):
+            measure.johnson_position(garbage)
+
+
+def test_word_difference_wraps_and_reads_back_steps():
+    assert measure.word_difference(2, 504) == 10
+    assert measure.word_difference(200, 16) == 184
+    assert measure.word_difference(16, 200) == 328
+    assert measure.word_difference(56, 57) == -1
+    assert measure.word_difference(0, 32) == -32
+    assert measure.word_difference(0, 33) == 479
+    for total, previous in ((512, 0), (0, -1), (1.0, 0), (None, 0)):
+        with pytest.raises(ValueError):
+            measure.word_difference(total, previous)
+
+
+# LOOP RUN
+
+def test_paired_phase_per_reference_edge():
+    reference = 1e-9 + 4e-9 * np.arange(5)
+    lags = np.array([60e-12, -25e-12, 1.9e-9, -1.9e-9, 0.0])
+    feedback = np.sort(np.concatenate(([0.2e-9], reference + lags, [30e-9])))
+    assert measure.paired_phase(reference, feedback) == pytest.approx(lags, abs=1e-16)
+
+
+def test_paired_phase_fails_on_a_missing_or_shared_edge():
+    reference = 4e-9 * np.arange(1, 6)
+    feedback = reference + 50e-12
+    with pytest.raises(ValueError):
+        measure.paired_phase(reference, np.delete(feedback, 2) + np.array([0, 0, 2.1e-9, 0]))
+    with pytest.raises(ValueError):
+        measure.paired_phase(reference, [reference[0] + 10e-12])
+    with pytest.raises(ValueError):
+        measure.paired_phase(reference, feedback[::-1])
+    with pytest.raises(ValueError):
+        measure.paired_phase(reference[:1], feedback)
+    with pytest.raises(ValueError):
+        measure.paired_phase(reference, [])
+    with pytest.raises(ValueError):
+        measure.paired_phase(np.append(reference, np.nan), feedback)
+
+
+def test_window_mean_counts_from_one_with_both_ends():
+    values = np.arange(1.0, 41.0)
+    assert measure.window_mean(values, 28, 32) == pytest.approx(30.0)
+    assert measure.window_mean(values, 1, 1) == pytest.approx(1.0)
+    for first, last in ((0, 3), (5, 4), (38, 41)):
+        with pytest.raises(ValueError):
+            measure.window_mean(values, first, last)
+    with pytest.raises(ValueError):
+        measure.window_mean([1.0, np.nan, 3.0], 1, 3)
+
+
+def test_recovered_phase_toward_the_settled_phase_from_either_side():
+    decay = 60e-12 * 0.9 ** np.arange(40)
+    settled = 5e-12
+    assert measure.recovered_phase(decay + settled, settled, 30) == pytest.approx(60e-12 * (1 - 0.9 ** 30))
+    assert measure.recovered_phase(settled - decay, settled, 30) == pytest.approx(60e-12 * (1 - 0.9 ** 30))
+    # the settled phase, not zero, is what the recovery is taken toward
+    assert measure.recovered_phase(decay + settled, 0.0, 30) == pytest.approx(60e-12 * (1 - 0.9 ** 30))
+    overshoot = np.concatenate(([60e-12], np.full(39, -90e-12)))
+    assert measure.recovered_phase(overshoot, 0.0, 30) == pytest.approx(150e-12)
+
+
+def test_recovered_phase_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.recovered_phase(np.zeros(40), 0.0, 30)
+    with pytest.raises(ValueError):
+        measure.recovered_phase(np.ones(30), 0.0, 30)
+    with pytest.raises(ValueError):
+        measure.recovered_phase(np.ones(40), np.nan, 30)
+    with pytest.raises(ValueError):
+        measure.recovered_phase(np.append(np.ones(39), np.nan), 0.0, 30)
+
+
+def test_model_share_of_the_transistors():
+    assert measure.model_share_pct(45e-12, 50e-12) == pytest.approx(10.0)
+    assert measure.model_share_pct(50e-12, 45e-12) == pytest.approx(100.0 / 9.0)
+    assert measure.model_share_pct(-20e-12, 40e-12) == pytest.approx(150.0)
+    for model, transistors in ((1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)):
+        with pytest.raises(ValueError):
+            measure.model_share_pct(model, transistors)
+
+
+def test_hold_error_takes_the_worst_period_either_way():
+    period = 250e-12
+    steps = np.full(12, period)
+    long_first, short_first = steps.copy(), steps.copy()
+    long_first[3], long_first[8] = 1.02 * period, 0.99 * period
+    short_first[3], short_first[8] = 0.98 * period, 1.01 * period
+    for steps_in in (long_first, short_first, long_first[::-1], short_first[::-1]):
+        edges = 10e-9 + np.cumsum(steps_in)
+        assert measure.hold_error_pct(np.concatenate(([1e-9, 5e-9], edges)), 9e-9, period) == pytest.approx(2.0)
+
+
+def test_hold_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.hold_error_pct([1e-9, 2e-9, 10e-9, 10.25e-9], 9e-9, 250e-12)
+    with pytest.raises(ValueError):
+        measure.hold_error_pct([10e-9, 10.25e-9, 10.5e-9], 9e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.hold_error_pct([10e-9, 10.5e-9, 10.25e-9], 9e-9, 250e-12)

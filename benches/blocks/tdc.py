@@ -390,12 +390,14 @@ def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
     words, _, _ = simulate(folder, corner, cwire, step=step_ps, decode=waveform.johnson_position, options=options,
                            wrap=0, paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS)
     lsb, _, offset_ref = fit(words)
-    offset, positions = lock_offset(words, lsb)
-    return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions}
+    offset, positions, turns = lock_offset(words, lsb)
+    return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions,
+            "paced_turns": turns}
 
 
 def lock_offset(words, lsb):
-    """Feedback-first offset in ps from the paced conversions, and the stop positions they visit.
+    """Feedback-first offset in ps from the paced conversions, the stop positions they visit and
+    the words off by a counter turn.
 
     The ring carries its residue from one conversion to the next, so the running sum of
     word * LSB - interval grows by the offset each conversion and stays within one LSB of that
@@ -413,8 +415,12 @@ def lock_offset(words, lsb):
     residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
     if not np.all(np.isfinite(residue)):
         raise ValueError("NaN or infinity among the paced conversions")
+    # A count slipped by one puts a whole turn (16 LSB) on one word. It is counted and taken
+    # off, so that it shows as a TDC fault and not as an offset spread over every loop word.
+    turns = np.round((residue - np.median(residue)) / (16 * lsb))
+    residue -= turns * 16 * lsb
     slope, _ = np.polyfit(np.arange(1, residue.size + 1), np.cumsum(residue), 1)
-    return float(slope), len({w["T"] % 16 for w in paced})
+    return float(slope), len({w["T"] % 16 for w in paced}), int(np.count_nonzero(turns))
 
 
 def measure(folder, corner="tt", cwire=None):
