@@ -32,6 +32,7 @@ OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the sam
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
+SETTLE_SPAN_LSB = 2             # search of the transistors' settle point either side of the lock phase
 CHECK_S = 2 * T_REF             # band check, frequency over its second half
 SWITCH_S = 3.5 * T_REF + 0.5e-9 # fine step of the fixed-code run, after the fb edge of cycle 1
 SWITCH_SETTLE_S = T_REF / 4
@@ -357,8 +358,7 @@ def analyse(table, setup, folder):
     phase = measure.paired_phase(present, fb) - lock_s     # from the locked phase, positive when fb lags
     paired = present + phase + lock_s
     figures["start_error_ps"] = phase[0] * 1e12
-    settled = measure.window_mean(phase, *WINDOW)
-    figures["residual_phase_ps"] = abs(settled) * 1e12
+    figures["residual_phase_ps"] = abs(measure.window_mean(phase, *WINDOW)) * 1e12
 
     # CODE
     code_times, codes = sampled_codes(time, columns, clk[clk > present[0]], vdd)
@@ -403,13 +403,20 @@ def analyse(table, setup, folder):
     figures["power_mw"] = power * 1e3
 
     # MODEL
-    # Both recover toward the phase at which the transistors settle, and the model starts as
-    # far from its own lock point as the transistors start from theirs.
+    # Both recover toward the phase at which the transistors settle. That point is fitted as
+    # the one offset that best lays the model's response on the run, since the run is still
+    # moving at cycle 32; the model starts as far from its own lock point as the run starts
+    # from that one.
     loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], n * F_REF, T_REF)
-    predicted = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0] - settled,
-                                 start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
-                                 tdc_offset_s=offset_fb, first_word_reloads=False)
-    model_phase = predicted.phase_error_s - predicted.lock_s + settled
+
+    def predict(start):
+        response = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=start,
+                                    start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
+                                    tdc_offset_s=offset_fb, first_word_reloads=False)
+        return response.phase_error_s - response.lock_s
+
+    settled = measure.settle_point(phase, predict, SETTLE_SPAN_LSB * t_lsb)
+    model_phase = predict(phase[0] - settled) + settled
     model_recovered = measure.recovered_phase(model_phase, settled, RECOVERY_CYCLES)
     transistor_recovered = measure.recovered_phase(phase, settled, RECOVERY_CYCLES)
     figures["settled_phase_ps"] = settled * 1e12

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import dco  # noqa: E402
 import loop  # noqa: E402
+import model  # noqa: E402
 import spice  # noqa: E402
 import tdc  # noqa: E402
 
@@ -934,15 +935,30 @@ def held(time, changes, vdd=VDD):
     return ramps(time, rises, falls, vdd)
 
 
-def synthetic_loop(tmp_path, lead=3, lsb=11.5e-12, offset=158.0e-12):
-    """Loop table with the fb edge 60 ps late at cycle 1, decaying by 0.9 a cycle, and words that
-    read the pin interval plus the offset with the ring's residue carried over."""
-    n, period = 16, loop.T_REF
+SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset_ref": -170e-12,
+         "alpha": 1.1, "rho": 0.0125, "k_dco": 0.617e6, "fine": 37.8, "word": 37.8}
+
+
+def model_phase(start, settle):
+    """Phase of the cycle model from lock for SETUP, moved to settle: what a run that settles there gives."""
+    loop_model = model.Loop(SETUP["alpha"], SETUP["rho"], SETUP["t_lsb"], SETUP["k_dco"], 16 * loop.F_REF,
+                            loop.T_REF)
+    response = model.cycle_loop(loop_model, loop.CYCLES - loop.STOPPED, SETUP["fine"],
+                                start_error_s=start - settle, start_word=SETUP["word"],
+                                setpoint_lsb=loop.SETPOINT_LSB, tdc_offset_s=SETUP["offset_fb"],
+                                first_word_reloads=False)
+    return response.phase_error_s - response.lock_s + settle
+
+
+def synthetic_loop(tmp_path, settle=4e-12, lead=3):
+    """Loop table with the fb edge 60 ps late at cycle 1, recovering as the cycle model does toward
+    settle, and words that read the pin interval plus the offset with the ring's residue carried over."""
+    n, period, lsb, offset = 16, loop.T_REF, SETUP["t_lsb"], SETUP["offset_fb"]
     lock_s = offset - 16 * lsb
     present = loop.CYCLES - loop.STOPPED
     ref = 1e-9 + period * np.arange(lead + present)
-    phase = np.concatenate((np.full(lead, 60e-12), 60e-12 * 0.9 ** np.arange(present)))
-    fb = list(ref + lock_s + phase)
+    lag = np.concatenate((np.full(lead, 60e-12), model_phase(60e-12, settle)))
+    fb = list(ref + lock_s + lag)
     fb += [fb[-1] + period * k for k in range(1, loop.STOPPED + 1)]
     fb = np.array(fb)
     stop = ref[lead] + loop.CYCLES * period
@@ -989,20 +1005,20 @@ def synthetic_loop(tmp_path, lead=3, lsb=11.5e-12, offset=158.0e-12):
     table = tmp_path / "loop_table.txt"
     np.savetxt(table, np.column_stack([time] + [columns[name] for name in names]), fmt="%.9e",
                header=" ".join(["time"] + names), comments="")
-    setup = {"vdd": VDD, "n": n, "lock_s": lock_s, "t_lsb": lsb, "offset_fb": offset, "offset_ref": -170e-12,
-             "references": ref.size, "lead_in": lead, "alpha": 0.5, "rho": 0.01, "k_dco": 0.6e6,
-             "fine": 37.5, "word": 37.5}
-    return table, setup, phase
+    setup = SETUP | {"lock_s": lock_s, "references": ref.size, "lead_in": lead}
+    return table, setup, lag[lead:]
 
 
 def test_loop_analysis_of_a_known_run(tmp_path):
-    table, setup, _ = synthetic_loop(tmp_path)
+    table, setup, phase = synthetic_loop(tmp_path, settle=4e-12)
     figures = loop.analyse(table, setup, tmp_path)
-    expected = 60.0 * 0.9 ** np.arange(40)
+    expected = phase * 1e12
     assert figures["start_error_ps"] == pytest.approx(60.0, abs=0.05)
-    assert figures["residual_phase_ps"] == pytest.approx(np.mean(expected[27:32]), abs=0.05)
-    assert figures["settled_phase_ps"] == pytest.approx(np.mean(expected[27:32]), abs=0.05)
+    assert figures["residual_phase_ps"] == pytest.approx(abs(np.mean(expected[27:32])), abs=0.05)
+    assert figures["settled_phase_ps"] == pytest.approx(4.0, abs=0.1)
     assert figures["recovered_ps"] == pytest.approx(expected[0] - expected[30], abs=0.05)
+    assert figures["model_recovered_ps"] == pytest.approx(figures["recovered_ps"], abs=0.3)
+    assert figures["model_error_pct"] < 1.0
     assert figures["lead_in_cycles"] == 3
     assert figures["correction_sign"] == 1
     assert figures["divide_error"] == 0
@@ -1012,11 +1028,18 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
     assert figures["hold_error_pct"] == pytest.approx(0.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx(5 * 0.7, rel=1e-6)
-    assert np.isfinite(figures["model_error_pct"])
     loop.start_check(figures)
     saved = np.loadtxt(tmp_path / "phase_error_ps.txt")
     assert saved.shape == (32, 3)
-    assert saved[:, 1] == pytest.approx(expected[:32], abs=0.05)
+    assert saved[:, 1] == pytest.approx(expected, abs=0.05)
+
+
+def test_loop_analysis_finds_the_settle_point_on_either_side(tmp_path):
+    for settle in (-9e-12, 9e-12):
+        table, setup, _ = synthetic_loop(tmp_path, settle=settle)
+        figures = loop.analyse(table, setup, tmp_path)
+        assert figures["settled_phase_ps"] == pytest.approx(settle * 1e12, abs=0.1)
+        assert figures["model_error_pct"] < 1.0
 
 
 def test_loop_analysis_fails_on_a_late_lock_or_a_lost_edge(tmp_path):
