@@ -8,7 +8,7 @@ LEAVES := $(wildcard cells/leaf/*.sch)
 NETLISTS := $(patsubst cells/leaf/%.sch,build/xschem/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist lint test sim signoff clean
+.PHONY: all netlist lint test sim signoff loop-every-n clean
 
 all: netlist lint
 
@@ -34,6 +34,16 @@ test: netlist lint
 # ONE BENCH AT ONE CORNER
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LOOP RUN AT EVERY N
+# Typical corner, one run a core, each in build/loop-every-n/nN with its figures and messages in nN.txt.
+LOOP_JOBS ?= 4
+
+loop-every-n: netlist
+	@mkdir -p build/loop-every-n
+	printf '%s\n' 12 13 14 15 16 | xargs -P $(LOOP_JOBS) -I{} sh -c \
+	  'SIGNOFF_DIR=build/loop-every-n/n{} SIGNOFF_CORNER=tt $(PYTHON) benches/characterise.py loop --n {} \
+	  >build/loop-every-n/n{}.txt 2>&1; status=$$?; echo "exit $$status" >>build/loop-every-n/n{}.txt; exit $$status'
 
 # SIGN-OFF
 signoff: netlist

@@ -90,10 +90,12 @@ The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, w
 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
 
-- a short sweep of five intervals in both edge orders gives the LSB and the reference-first offset;
-- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stop the ring at 11 to 13 of its 16 positions in the loop runs of this release.
+- a short sweep of four intervals (20, 60, 250 and 1400 ps) in both edge orders gives the LSB and the reference-first offset. The longest interval sets the LSB and the short ones lie where the loop's own words fall;
+- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stopped the ring at 12 of its 16 positions at every corner in the loop runs of this release.
 
-The measurement covers 120 ns of simulated time and took about 11 minutes of one core at each corner in those runs (four at once on eight cores).
+The phase words are decoded there as the logic decodes them, by counting ones, so a stop in mid-edge (10000001, position 14) gives a usable word and not a failed measurement. The block bench keeps its stricter reading and counts such a word as an illegal code.
+
+The measurement covers 115 ns of simulated time. It took 915 to 943 s of one core at each corner in the loop runs of this release (four at once on eight cores shared with other runs).
 
 The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
 
@@ -113,4 +115,4 @@ From 5 ps to 2 ps the LSB falls by 2.5%, which puts about 4 ps (0.36 LSB) on eve
 - A register bit written from a ring node in mid-swing resolves through a 250 nm keeper, and this sets the least settling margin before `ready`.
 - The stopping-point sweep covers a turn with gaps of up to 1.5 LSB, since its step comes from the pin intervals and not from a fitted LSB.
 - A very short run can read one step back (a difference of 511).
-- There is no parity bit on the counter. A count that slipped by one would shift every later T by 16 LSB and would be seen by the logic as one word 16 LSB off. None slipped in the three sweeps.
+- There is no parity bit on the counter. A count that slipped by one shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. None slipped in the three sweeps of the block bench, but one did at ss in the loop bench's measurement at 2 ps: a paced conversion of -9.4 ps read 30 where 14 was due, and the count kept the extra step. The loop bench counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
