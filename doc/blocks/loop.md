@@ -59,7 +59,7 @@ Runs: `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled
 | TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 | |
 | TDC offset at lock (ps) | 159.3 | 249.4 | 112.3 | 221.5 | |
 
-The fixed-code run now reproduces the loop run's start. Its feedback edge of cycle 1 and the loop run's agree to within 0.3 ps once the loop's lower integer code is allowed for (3.7 ps at tt, two fine units). The rest of the start error is the delay of the reference buffer between the source and the TDC pin, where the locked phase is defined. Measured in the same tables it is 14.4 ps at tt, 17.6 ps at ss, 12.1 ps at ff and 18.4 ps at tt with doubled wire loads, which brings the start to 59.8, 59.9, 59.8 and 59.8 ps. The bench now measures that delay in its fixed-code run with one reference edge after LOCKED and leads the source by it.
+The fixed-code run now reproduces the loop run's start. Its feedback edge of cycle 1 and the loop run's agree to within 0.3 ps once the loop's lower integer code is allowed for (3.7 ps at tt, two fine units). The rest of the start error is the delay of the reference buffer between the source and the TDC pin, where the locked phase is defined. Measured in the same tables it is 14.4 ps at tt, 17.6 ps at ss, 12.1 ps at ff and 18.4 ps at tt with doubled wire loads, which brings the start to 59.8, 59.9, 59.8 and 59.8 ps. The bench now measures that delay in its fixed-code run with one reference edge after LOCKED and leads the source by it. The fixed-code runs of the bench as it now stands measured 14.43, 17.56 and 18.41 ps at tt, ss and tt with doubled wire loads before those runs were ended in their loop part, by a signal from outside the bench.
 
 At ss one of the 23 paced conversions of the TDC measurement read 30 for a pin interval of -9.4 ps, where 14 was due. The count rose by two while the ring passed from position 15 to 0 once, and the extra count stayed, so only that one word is off, by 16 LSB. Spread over the slope of the running sum it put 15 ps on the offset at lock (249.4 ps against 234.3 ps without it), and the loop's running sum grew by that amount each cycle to 30 LSB. The measurement now counts words off by a turn (`tdc_paced_turns`) and takes them off before the slope. With 234.3 ps the same ss table gives a running sum of 1.90 LSB.
 
