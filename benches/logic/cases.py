@@ -1,0 +1,536 @@
+import json
+import math
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from plant import Codes, Plant, Reference, from_figures, johnson
+
+# STATES AND REGISTERS
+RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, ACQUIRE, LOCKED, HOLD, NO_REF, CAL_FAIL = range(9)
+
+CONTROL, STATUS, DIVIDE, PRESET_BAND, PRESET_FINE = 0x00, 0x04, 0x08, 0x0C, 0x10
+ALPHA, RHO, GAIN_NOMINAL, LOCK_LIMITS, CODE, GAIN, BAND_RATIO = 0x14, 0x18, 0x1C, 0x20, 0x24, 0x28, 0x2C
+
+PRODUCT_FRACTION_BITS = 16
+FACTOR_FRACTION_BITS = 8        # GAIN[31:16], unsigned 8.8
+
+T_REF_PS = 4000
+PCLK_NS = 50
+POR_FALL_PS = 5_000
+RELEASE_PS = 200_000
+DCO_START_S = 10e-9
+LONGEST_SLEEP_PS = 2000         # the driver wakes at least this often to see control changes
+
+OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
+           "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
+REFERENCE_NAMES = ("ref", "ref_clk", "ref_in")
+
+
+def now_ps():
+    return get_sim_time(unit="ps")
+
+
+def known(value):
+    return value.is_resolvable
+
+
+def unsigned(value):
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.checks = []
+        self.figures = {}
+        options = {key: case[key] for key in ("fine_sign", "starts") if key in case}
+        self.parameters = from_figures(case["plant"], **options)
+        reference = Reference(self.parameters.t_ref, phase=case.get("ref_phase", 0.0))
+        self.plant = Plant(self.parameters, reference, dco_start=DCO_START_S,
+                           ring_start=case.get("ring_start", 0.37), n_start=case["n"])
+        self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor)
+        self.gate_rises = []       # (time ps, lock)
+        self.ref_pin = self.find_reference()
+
+    def find_reference(self):
+        for name in REFERENCE_NAMES:
+            handle = getattr(self.dut, name, None)
+            if handle is not None:
+                return handle
+        raise AttributeError(f"adpll_logic has no reference port ({', '.join(REFERENCE_NAMES)})")
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
+        if not passed:
+            self.dut._log.warning("FAILED %s %s", name, detail)
+
+    # PINS
+    def pin(self, name):
+        return self.ref_pin if name == "ref" else getattr(self.dut, name)
+
+    def read_int(self, name):
+        value = getattr(self.dut, name).value
+        return unsigned(value) if known(value) else None
+
+    def fine_count(self):
+        value = self.dut.fine.value
+        return str(value).count("1") if known(value) else None
+
+    def read_codes(self):
+        return Codes(self.read_int("band"), self.fine_count(), self.read_int("p_sel"), self.read_int("s"))
+
+    def record(self, t_ps):
+        self.log.append((t_ps, self.read_int("state"), self.read_int("lock"), self.read_int("gate_en"),
+                         self.read_int("band"), self.fine_count(), self.read_int("cal_fail"),
+                         self.read_int("lor")))
+
+    # PLANT DRIVER
+    async def drive(self):
+        plant = self.plant
+        while True:
+            target = round(plant.peek() * 1e12)
+            wait = min(target, now_ps() + LONGEST_SLEEP_PS) - now_ps()
+            if wait > 0:
+                await Timer(wait, unit="ps")
+            if round(plant.peek() * 1e12) > now_ps():
+                continue
+            t, name, payload = plant.pop()
+            for pin, value in plant.handle(t, name, payload, self.read_codes).items():
+                self.pin(pin).value = value
+            if name == "codes":
+                self.record(now_ps())
+
+    async def watch_gate(self):
+        while True:
+            await RisingEdge(self.dut.gate_en)
+            self.gate_rises.append((now_ps(), self.read_int("lock")))
+
+    async def start(self, por=True, release=True):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.por.value = 1 if por else 0
+        dut.clk_dig.value = 0
+        self.ref_pin.value = 0
+        for name, value in (("count", 0), ("phase", johnson(0)), ("early", 0), ("valid", 0), ("ready", 0),
+                            ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
+            getattr(dut, name).value = value
+        Clock(dut.pclk, PCLK_NS, unit="ns").start()
+        cocotb.start_soon(self.drive())
+        cocotb.start_soon(self.watch_gate())
+        await Timer(POR_FALL_PS, unit="ps")
+        dut.por.value = 0
+        await Timer(RELEASE_PS - POR_FALL_PS, unit="ps")
+        if release:
+            dut.rst_n.value = 1
+
+    # BUS
+    async def transfer(self, address, data=None):
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data if data is not None else 0
+        await FallingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        ready = self.read_int("pready")
+        error = self.read_int("pslverr")
+        read = self.read_int("prdata")
+        await FallingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        return ready, error, read
+
+    async def write(self, address, data):
+        ready, error, _ = await self.transfer(address, data)
+        return ready == 1, error
+
+    async def read(self, address):
+        ready, _, value = await self.transfer(address)
+        return value if ready == 1 else None
+
+    # WAITS
+    async def wait_until(self, condition, limit_ps, step_ps=T_REF_PS):
+        """Wait in steps until condition() holds; False when limit_ps passed first."""
+        for _ in range(math.ceil(limit_ps / step_ps)):
+            if condition():
+                return True
+            await Timer(step_ps, unit="ps")
+        return condition()
+
+    def last(self, index):
+        return self.log[-1][index] if self.log else None
+
+    def state_now(self):
+        return self.read_int("state")
+
+    # FIGURES OF THE LOG
+    def first_time(self, predicate, after_ps=0):
+        for entry in self.log:
+            if entry[0] >= after_ps and predicate(entry):
+                return entry[0]
+        return None
+
+    def entries(self, start_ps, stop_ps=math.inf):
+        return [entry for entry in self.log if start_ps <= entry[0] <= stop_ps]
+
+    def phase_errors(self, start_ps, stop_ps):
+        return [self.plant.phase_error_lsb(t) for t in self.plant.fb_times
+                if start_ps <= t * 1e12 <= stop_ps]
+
+    def results(self, completed):
+        return {"checks": self.checks, "figures": self.figures, "unknown_codes": self.plant.unknown_codes,
+                "completed": completed}
+
+
+# CASE PARTS
+
+async def cold_lock(bench, name, n, release_ps=RELEASE_PS):
+    """Lock from a start at release_ps and check the sequence; the lock time in ps, or None."""
+    parameters = bench.parameters
+    limit = release_ps + 12_000_000
+    await bench.wait_until(lambda: bench.last(2) == 1, limit - now_ps())
+    locked_at = bench.first_time(lambda entry: entry[2] == 1, release_ps)
+
+    bench.check(f"{name}.lock_in_10us", locked_at is not None and locked_at - release_ps <= 10_000_000,
+                f"lock at {None if locked_at is None else (locked_at - release_ps) / 1e6} us")
+    early_gate = [entry[0] for entry in bench.entries(release_ps, locked_at or limit) if entry[3] == 1]
+    bench.check(f"{name}.gate_closed_before_lock", not early_gate,
+                f"gate_en high at {early_gate[:1]} ps")
+    bench.check(f"{name}.no_cal_fail", all(entry[6] != 1 for entry in bench.entries(release_ps)))
+
+    expected = parameters.target_band(n)
+    calibrating = bench.first_time(lambda entry: entry[1] == GAIN_CAL, release_ps)
+    band = next((entry[4] for entry in bench.log if entry[0] == calibrating), None)
+    bench.check(f"{name}.search_band", band is not None and band == expected,
+                f"band {band} at the end of the search, expected {expected}")
+    if locked_at is None:
+        return None
+
+    # a settled loop holds its phase within the unlock limit with margin
+    await Timer(1_000_000, unit="ps")
+    errors = bench.phase_errors(locked_at, locked_at + 1_000_000)
+    worst = max((abs(error) for error in errors), default=math.inf)
+    bench.check(f"{name}.phase_after_lock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
+    dropped = [entry[0] for entry in bench.entries(locked_at) if entry[2] != 1]
+    bench.check(f"{name}.lock_held", not dropped, f"lock low at {dropped[:1]} ps")
+    fines = [entry[5] for entry in bench.entries(locked_at)]
+    bench.check(f"{name}.fine_inside", all(f is not None and 0 < f < 63 for f in fines),
+                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
+    wrong_gate = [t for t, lock in bench.gate_rises if lock != 1]
+    bench.check(f"{name}.gate_with_lock", not wrong_gate, f"gate_en rose with lock low at {wrong_gate[:1]} ps")
+    return locked_at
+
+
+async def read_gain(bench, name, n):
+    gain = await bench.read(GAIN)
+    nominal = await bench.read(GAIN_NOMINAL)
+    if gain is None or nominal is None or nominal == 0:
+        bench.check(f"{name}.gain_readable", False, f"GAIN {gain}, GAIN_NOMINAL {nominal}")
+        return
+    product = (gain & 0xFFFF) / 2 ** PRODUCT_FRACTION_BITS
+    factor = (gain >> 16) / 2 ** FACTOR_FRACTION_BITS
+    nominal = (nominal & 0xFFFF) / 2 ** PRODUCT_FRACTION_BITS
+    true_product = bench.parameters.product(n)
+    bench.figures.update(factor=factor, product=product, plant_product=true_product)
+    bench.check(f"{name}.product", abs(product / true_product - 1) <= 0.15,
+                f"measured {product:.4f}, plant {true_product:.4f}")
+    bench.check(f"{name}.normalised", abs(factor * product / nominal - 1) <= 0.10,
+                f"factor {factor:.3f} x product {product:.4f} against nominal {nominal:.4f}")
+
+
+async def expect_failure(bench, name, limit_ps=20_000_000):
+    failed = await bench.wait_until(lambda: bench.last(1) == CAL_FAIL, limit_ps)
+    bench.check(f"{name}.cal_fail_state", failed, f"state {bench.state_now()}")
+    await Timer(1_000_000, unit="ps")
+    bench.check(f"{name}.cal_fail_flag", bench.read_int("cal_fail") == 1)
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.status_cal_fail", status is not None and status >> 7 & 1, f"STATUS {status}")
+    bench.check(f"{name}.gate_never_open", all(entry[3] != 1 for entry in bench.log) and not bench.gate_rises
+                and bench.read_int("gate_en") == 0)
+    bench.check(f"{name}.no_lock", all(entry[2] != 1 for entry in bench.log))
+
+
+def code_at(bench, t_ps):
+    entry = next((entry for entry in reversed(bench.log) if entry[0] <= t_ps), None)
+    return None if entry is None else (entry[4], entry[5])
+
+
+# CASES
+
+async def case_cold(bench):
+    case = bench.case
+    await bench.start()
+    locked_at = await cold_lock(bench, case["name"], case["n"])
+    bench.figures["cold_start_us"] = math.nan if locked_at is None else (locked_at - RELEASE_PS) / 1e6
+    if locked_at is not None:
+        bench.figures["band"], bench.figures["fine"] = code_at(bench, now_ps())
+        await read_gain(bench, case["name"], case["n"])
+
+
+async def case_cal_fail(bench):
+    await bench.start()
+    await expect_failure(bench, bench.case["name"])
+
+
+async def case_dco_dead(bench):
+    name = bench.case["name"]
+    await bench.start()
+    await Timer(6_000_000, unit="ps")
+    bench.check(f"{name}.cal_fail_flag", bench.read_int("cal_fail") == 1)
+    bench.check(f"{name}.gate_low", bench.read_int("gate_en") == 0 and not bench.gate_rises)
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.status_watchdog", status is not None and status >> 8 & 1, f"STATUS {status}")
+    bench.check(f"{name}.status_cal_fail", status is not None and status >> 7 & 1, f"STATUS {status}")
+    accepted, error = await bench.write(LOCK_LIMITS, 0x0803)
+    value = await bench.read(LOCK_LIMITS)
+    bench.check(f"{name}.bus_alive", accepted and error == 0 and value == 0x0803,
+                f"write error {error}, read back {value}")
+
+
+async def stop_reference(bench):
+    """Stop after the edge in flight; the time of the first missing edge (ps)."""
+    bench.plant.stop_reference(now_ps() * 1e-12)
+    last = bench.plant.ref_times[-1] if bench.plant.ref_times else now_ps() * 1e-12
+    return round((last + bench.parameters.t_ref) * 1e12)
+
+
+async def restart_reference(bench, phase):
+    start = now_ps() + 2 * LONGEST_SLEEP_PS
+    bench.plant.restart_reference(start * 1e-12, phase)
+    return start
+
+
+async def case_ref_lost(bench):
+    case, name = bench.case, bench.case["name"]
+    await bench.start()
+    locked_at = await cold_lock(bench, name, case["n"])
+    if locked_at is None:
+        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+        return
+    missing = await stop_reference(bench)
+    expected = code_at(bench, missing + round(bench.parameters.ref_delay * 1e12))
+    await Timer(400_000, unit="ps")
+
+    flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
+    bench.check(f"{name}.lor_in_4_periods", flagged is not None and flagged - missing <= 4 * T_REF_PS,
+                f"lor {None if flagged is None else (flagged - missing) / T_REF_PS} periods after the missing edge")
+    holding = bench.first_time(lambda entry: entry[1] == HOLD, missing)
+    held = [(entry[4], entry[5]) for entry in bench.entries(holding or math.inf)]
+    bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
+    bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
+    bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
+    bench.check(f"{name}.lock_low_in_hold", all(entry[2] != 1 for entry in bench.entries(flagged or missing)))
+
+    # second loss while re-acquiring
+    returned = await restart_reference(bench, case.get("return_phase", 0.3))
+    acquiring = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 2_000_000)
+    bench.check(f"{name}.acquire_after_return", acquiring, f"state {bench.state_now()}")
+    await Timer(8 * T_REF_PS, unit="ps")
+    missing = await stop_reference(bench)
+    back = await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
+    await Timer(400_000, unit="ps")
+    bench.check(f"{name}.second_loss_hold", back and bench.state_now() == HOLD, f"state {bench.state_now()}")
+    codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
+    bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
+                f"codes {sorted(set(codes))[:4]}, held {expected}")
+    states = {entry[1] for entry in bench.entries(returned)}
+    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, CAL_FAIL},
+                f"states {sorted(states)}")
+
+
+async def case_hold_return(bench):
+    case, name = bench.case, bench.case["name"]
+    await bench.start()
+    locked_at = await cold_lock(bench, name, case["n"])
+    if locked_at is None:
+        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+        return
+    await stop_reference(bench)
+    await Timer(300_000, unit="ps")
+    returned = await restart_reference(bench, case["return_phase"])
+    relocked = await bench.wait_until(
+        lambda: bench.last(2) == 1 and bench.entries(returned)[0:1] != [], 10_000_000)
+    relocked_at = bench.first_time(lambda entry: entry[2] == 1, returned)
+    bench.check(f"{name}.relock", relocked and relocked_at is not None,
+                f"lock {None if relocked_at is None else (relocked_at - returned) / 1e6} us after return")
+    if relocked_at is None:
+        bench.check(f"{name}.reached", False, "no lock again, so the later checks did not run")
+        return
+    await Timer(1_000_000, unit="ps")
+    errors = bench.phase_errors(relocked_at, relocked_at + 1_000_000)
+    worst = max((abs(error) for error in errors), default=math.inf)
+    bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
+    fines = [entry[5] for entry in bench.entries(returned)]
+    bench.check(f"{name}.fine_never_at_end", all(f is not None and 0 < f < 63 for f in fines),
+                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
+    states = {entry[1] for entry in bench.entries(returned)}
+    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, CAL_FAIL},
+                f"states {sorted(states)}")
+
+
+async def case_drift(bench):
+    case, name = bench.case, bench.case["name"]
+    await bench.start()
+    locked_at = await cold_lock(bench, name, case["n"])
+    if locked_at is None:
+        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+        return
+    start = now_ps()
+    span = case["drift_us"] * 1e-6
+    bench.plant.parameters = replace(bench.parameters, drift_per_s=case["drift"] / span,
+                                     drift_start=start * 1e-12, drift_stop=start * 1e-12 + span)
+    await Timer(round(span * 1e12) + 1_000_000, unit="ps")
+
+    window = bench.entries(start)
+    bench.check(f"{name}.lock_held", all(entry[2] == 1 for entry in window),
+                f"lock low at {[entry[0] for entry in window if entry[2] != 1][:1]} ps")
+    bands = [entry[4] for entry in window]
+    steps = [(entry[0], entry[4] - previous[4]) for previous, entry in zip(window, window[1:])
+             if entry[4] != previous[4]]
+    bench.check(f"{name}.band_stepped", len(steps) >= 1, f"bands {bands[0]} to {bands[-1]}")
+    bench.check(f"{name}.one_direction", len({step > 0 for _, step in steps}) <= 1
+                and all(abs(step) == 1 for _, step in steps), f"steps {steps[:6]}")
+    spacing = min((b[0] - a[0] for a, b in zip(steps, steps[1:])), default=math.inf)
+    bench.check(f"{name}.step_spacing", spacing >= 64 * T_REF_PS, f"closest steps {spacing / T_REF_PS} periods")
+    fines = [entry[5] for entry in window]
+    bench.check(f"{name}.fine_never_at_end", all(f is not None and 0 < f < 63 for f in fines),
+                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
+    errors = bench.phase_errors(start, now_ps())
+    worst = max((abs(error) for error in errors), default=math.inf)
+    bench.check(f"{name}.phase_held", worst <= 8.0, f"largest |phase error| {worst:.2f} LSB")
+    bench.figures["band_steps"] = len(steps)
+
+
+async def refused(bench, name, address, data, before=None):
+    accepted, error = await bench.write(address, data)
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.refused", accepted and error == 1, f"pslverr {error}")
+    bench.check(f"{name}.flagged", status is not None and status >> 9 & 1, f"STATUS {status}")
+    if before is not None:
+        value = await bench.read(address)
+        bench.check(f"{name}.unchanged", value == before, f"read {value}, before {before}")
+    control = await bench.read(CONTROL)
+    if control is not None:
+        await bench.write(CONTROL, (control & 0x7FFFFFFF) | 1 << 31)
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.flag_cleared", status is not None and not status >> 9 & 1, f"STATUS {status}")
+
+
+async def case_registers(bench):
+    case, name = bench.case, bench.case["name"]
+    await bench.start()
+    locked_at = await cold_lock(bench, f"{name}.start", case["n"])
+    if locked_at is None:
+        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+        return
+
+    # WHILE LOCKED
+    divide = await bench.read(DIVIDE)
+    await refused(bench, f"{name}.divide_11", DIVIDE, 11, divide)
+    await refused(bench, f"{name}.divide_17", DIVIDE, 17, divide)
+    for register, label, value in ((PRESET_BAND, "preset_band", 0x40), (PRESET_FINE, "preset_fine", 0x4000),
+                                   (ALPHA, "alpha", 0x1000), (RHO, "rho", 0x10),
+                                   (GAIN_NOMINAL, "gain_nominal", 0x1000), (LOCK_LIMITS, "lock_limits", 0x0403)):
+        before = await bench.read(register)
+        await refused(bench, f"{name}.locked_{label}", register, value, before)
+    for register, label in ((STATUS, "status"), (CODE, "code"), (GAIN, "gain"), (0x40, "unknown")):
+        await refused(bench, f"{name}.write_{label}", register, 0x1)
+    bench.check(f"{name}.still_locked", bench.read_int("lock") == 1 and bench.state_now() == LOCKED,
+                f"state {bench.state_now()}")
+
+    # NEW DIVIDE WHILE LOCKED
+    written = now_ps()
+    accepted, error = await bench.write(DIVIDE, case["n_new"])
+    bench.check(f"{name}.divide_taken", accepted and error == 0, f"pslverr {error}")
+    closed = await bench.wait_until(lambda: bench.read_int("gate_en") == 0, 40 * T_REF_PS)
+    bench.check(f"{name}.restart_gate_closed", closed)
+    searching = await bench.wait_until(lambda: bench.last(1) == BAND_SEARCH, 40 * T_REF_PS)
+    bench.check(f"{name}.restart_search", searching, f"state {bench.state_now()}")
+    bench.gate_rises.clear()
+    relocked = await cold_lock(bench, f"{name}.relock", case["n_new"], release_ps=written)
+    if relocked is not None:
+        n = bench.plant.n
+        bench.check(f"{name}.new_divide", n == case["n_new"], f"divider at {n}")
+
+    # FIELDS WITH THE LOOP STOPPED
+    control = await bench.read(CONTROL)
+    await bench.write(CONTROL, (control or 0) & ~1 & 0x7FFFFFFF)
+    stopped = await bench.wait_until(lambda: bench.state_now() == RESET, 40 * T_REF_PS)
+    bench.check(f"{name}.run_low_resets", stopped and bench.read_int("gate_en") == 0, f"state {bench.state_now()}")
+    for register, label, value in ((PRESET_BAND, "band_256", 0x100), (PRESET_FINE, "fine_17_bits", 0x10000),
+                                   (ALPHA, "alpha_21_bits", 1 << 20), (RHO, "rho_21_bits", 1 << 20),
+                                   (DIVIDE, "stopped_divide_11", 11), (DIVIDE, "stopped_divide_17", 17)):
+        before = await bench.read(register)
+        await refused(bench, f"{name}.{label}", register, value, before)
+    accepted, error = await bench.write(PRESET_BAND, 0x55)
+    value = await bench.read(PRESET_BAND)
+    bench.check(f"{name}.stopped_band_taken", accepted and error == 0 and value == 0x55,
+                f"pslverr {error}, read {value}")
+
+
+async def case_reset(bench):
+    """Unknown output bits after reset, without and then with por."""
+    dut = bench.dut
+    await bench.start(por=False, release=False)
+    unknowns = {}
+
+    async def count(label):
+        total = 0
+        for name in OUTPUTS:
+            text = str(getattr(dut, name).value).lower()
+            total += sum(text.count(mark) for mark in "xzuw-")
+        unknowns[label] = total
+
+    await count("no_por_in_reset")
+    dut.rst_n.value = 1
+    await Timer(40 * T_REF_PS, unit="ps")
+    await count("no_por_running")
+    dut.rst_n.value = 0
+    dut.por.value = 1
+    await Timer(POR_FALL_PS, unit="ps")
+    dut.por.value = 0
+    await Timer(20 * T_REF_PS, unit="ps")
+    await count("por_in_reset")
+    dut.rst_n.value = 1
+    await Timer(40 * T_REF_PS, unit="ps")
+    await count("por_running")
+    bench.figures["reset_unknowns"] = sum(unknowns.values())
+    bench.figures.update({f"unknowns_{label}": value for label, value in unknowns.items()})
+
+
+CASES = {
+    "cold": case_cold,
+    "cal_fail": case_cal_fail,
+    "dco_dead": case_dco_dead,
+    "ref_lost": case_ref_lost,
+    "hold_return": case_hold_return,
+    "drift": case_drift,
+    "registers": case_registers,
+    "reset": case_reset,
+}
+
+
+@cocotb.test()
+async def logic_case(dut):
+    case = json.loads(os.environ["LOGIC_CASE"])
+    result = Path(os.environ["LOGIC_RESULT"])
+    bench = Bench(dut, case)
+    try:
+        await CASES[case["kind"]](bench)
+    except BaseException:
+        result.write_text(json.dumps(bench.results(completed=False)))
+        raise
+    result.write_text(json.dumps(bench.results(completed=True)))
+    trace = {"log": bench.log, "fb": bench.plant.fb_times, "ref": bench.plant.ref_times, "words": bench.plant.words}
+    result.with_name("trace.json").write_text(json.dumps(trace))
