@@ -59,11 +59,26 @@ module adpll_cosim (
   logic [10:0] phase_error;
   logic [5:0]  fine_code;
 
+  localparam logic [4:0] START_N = 5'd12 + 5'(`P_SEL) * 5'd2 + 5'(`S);
+
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        cal_fail;
+  logic [3:0]  state;
+
+  // The reference, the bus clock and the bus inputs are tied low. d_cosim advances the
+  // logic only on input events, so no clock can run inside the wrapper, and the settings
+  // come from the macros as reset values.
   adpll_logic #(
-    .RESET_BAND (START_BAND),
-    .RESET_FINE (START_FINE),
-    .RESET_P_SEL(`P_SEL),
-    .RESET_S    (`S)
+    .RESET_BAND        (START_BAND),
+    .RESET_FINE        (START_FINE),
+    .RESET_PRESET_EN   (`PRESET_EN),
+    .RESET_PRESET_BAND (`PRESET_BAND),
+    .RESET_PRESET_FINE (`PRESET_FINE),
+    .RESET_ALPHA       (`ALPHA),
+    .RESET_RHO         (`RHO),
+    .RESET_N           (START_N)
   ) logic_core (
     .clk_dig     (din[0]),
     .rst_n       (din[1]),
@@ -73,13 +88,16 @@ module adpll_cosim (
     .early       (din[24]),
     .valid       (din[25]),
     .ready       (din[26]),
-    .preset_en   (`PRESET_EN),
-    .preset_band (`PRESET_BAND),
-    .preset_fine (`PRESET_FINE),
-    .alpha       (`ALPHA),
-    .rho         (`RHO),
-    .n_p_sel     (`P_SEL),
-    .n_s         (`S),
+    .ref_clk     (1'b0),
+    .pclk        (1'b0),
+    .psel        (1'b0),
+    .penable     (1'b0),
+    .pwrite      (1'b0),
+    .paddr       (8'd0),
+    .pwdata      (32'd0),
+    .prdata      (prdata),
+    .pready      (pready),
+    .pslverr     (pslverr),
     .band        (band),
     .fine        (fine),
     .p_sel       (p_sel),
@@ -91,8 +109,13 @@ module adpll_cosim (
     .lor         (lor),
     .hold        (hold),
     .phase_error (phase_error),
-    .fine_code   (fine_code)
+    .fine_code   (fine_code),
+    .cal_fail    (cal_fail),
+    .state       (state)
   );
+
+  logic unused;
+  assign unused = ^{prdata, pready, pslverr, cal_fail, state};
 
   // Whole signals first keep Verilator's latch check working on the bias latch.
   assign dout = {fine_code, phase_error, hold, lor, lock, gate_clr, gate_en, bias_en, s, p_sel,

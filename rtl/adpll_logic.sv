@@ -2,10 +2,16 @@
 `timescale 1ps/1ps
 
 module adpll_logic #(
-  parameter logic [7:0]  RESET_BAND = 8'd128,
-  parameter logic [15:0] RESET_FINE = 16'h8000,   // fine 32.0
-  parameter logic [1:0]  RESET_P_SEL = 2'd1,      // N = 14 until the first clk_dig edge
-  parameter logic        RESET_S     = 1'b0
+  parameter logic [7:0]  RESET_BAND         = 8'd128,
+  parameter logic [15:0] RESET_FINE         = 16'h8000,   // fine 32.0
+  parameter logic        RESET_PRESET_EN    = 1'b0,
+  parameter logic [7:0]  RESET_PRESET_BAND  = 8'd128,
+  parameter logic [15:0] RESET_PRESET_FINE  = 16'h8000,
+  parameter logic [19:0] RESET_ALPHA        = 20'd39322,  // 0.6
+  parameter logic [19:0] RESET_RHO          = 20'd446,    // 0.0068
+  parameter logic [4:0]  RESET_N            = 5'd16,
+  parameter logic [15:0] RESET_GAIN_NOMINAL = 16'd3473,   // 0.053
+  parameter logic [15:0] RESET_LOCK_LIMITS  = 16'h0802
 ) (
   input  logic               clk_dig,
   input  logic               rst_n,
@@ -18,14 +24,19 @@ module adpll_logic #(
   input  logic               valid,
   input  logic               ready,
 
-  // SETTINGS
-  input  logic               preset_en,
-  input  logic        [7:0]  preset_band,
-  input  logic        [15:0] preset_fine,         // 6 integer and 10 fractional bits
-  input  logic        [19:0] alpha,               // 4 integer and 16 fractional bits
-  input  logic        [19:0] rho,
-  input  logic        [1:0]  n_p_sel,             // P = 6 + p_sel
-  input  logic               n_s,
+  // REFERENCE
+  input  logic               ref_clk,             // reference clock; ref is a keyword
+
+  // REGISTER BUS
+  input  logic               pclk,
+  input  logic               psel,
+  input  logic               penable,
+  input  logic               pwrite,
+  input  logic        [7:0]  paddr,
+  input  logic        [31:0] pwdata,
+  output logic        [31:0] prdata,
+  output logic               pready,
+  output logic               pslverr,
 
   // DCO, DIVIDER, BIAS AND GATE
   output logic        [7:0]  band,
@@ -41,7 +52,9 @@ module adpll_logic #(
   output logic               lor,
   output logic               hold,
   output logic signed [10:0] phase_error,         // TDC LSB
-  output logic        [5:0]  fine_code            // filter integer code
+  output logic        [5:0]  fine_code,           // filter integer code
+  output logic               cal_fail,
+  output logic        [3:0]  state
 );
 
   typedef enum logic [3:0] {
@@ -56,7 +69,14 @@ module adpll_logic #(
     CAL_FAIL    = 4'd8
   } state_t;
 
-  state_t      state;
+  state_t      current;
+  logic        preset_en;
+  logic [7:0]  preset_band;
+  logic [15:0] preset_fine;
+  logic [19:0] alpha;
+  logic [19:0] rho;
+  logic [1:0]  n_p_sel;
+  logic        n_s;
   logic [1:0]  reset_sync;
   logic [1:0]  code_sync;
   logic        reset_n;                           // released two clk_dig edges after rst_n
@@ -91,27 +111,46 @@ module adpll_logic #(
   assign code_reset = code_sync[1];
 
   // STATE
-  assign start_preset = state == RESET && preset_en && !code_reset;
+  assign start_preset = current == RESET && preset_en && !code_reset;
 
   always_ff @(posedge clk_dig or negedge reset_n) begin
     if (!reset_n)
-      state <= RESET;
+      current <= RESET;
     else
-      case (state)
-        RESET:   if (start_preset) state <= LOCKED;
-        LOCKED:  if (lor) state <= HOLD;
-        HOLD:    if (returned) state <= LOCKED;
-        default: state <= RESET;
+      case (current)
+        RESET:   if (start_preset) current <= LOCKED;
+        LOCKED:  if (lor) current <= HOLD;
+        HOLD:    if (returned) current <= LOCKED;
+        default: current <= RESET;
       endcase
   end
 
-  assign lock = state == LOCKED;
+  assign lock     = current == LOCKED;
+  assign state    = current;
+  assign cal_fail = current == CAL_FAIL;
+
+  // REGISTERS
+  // Placeholder until the register block is in: settings at their reset values.
+  assign preset_en   = RESET_PRESET_EN;
+  assign preset_band = RESET_PRESET_BAND;
+  assign preset_fine = RESET_PRESET_FINE;
+  assign alpha       = RESET_ALPHA;
+  assign rho         = RESET_RHO;
+  assign n_p_sel     = 2'(RESET_N / 5'd2 - 5'd6);
+  assign n_s         = RESET_N[0];
+  assign prdata      = '0;
+  assign pready      = 1'b1;
+  assign pslverr     = 1'b0;
+
+  logic unused_bus;
+  assign unused_bus = ^{ref_clk, pclk, psel, penable, pwrite, paddr, pwdata, RESET_GAIN_NOMINAL,
+                        RESET_LOCK_LIMITS};
 
   // GATE AND BIAS
   // The gate opens one edge after the preset code is loaded.
   always_ff @(posedge clk_dig or negedge reset_n) begin
     if (!reset_n) gate_en <= 1'b0;
-    else          gate_en <= state == LOCKED || state == HOLD;
+    else          gate_en <= current == LOCKED || current == HOLD;
   end
 
   // A latch keeps the bias independent of clk_dig, which needs a running DCO.
@@ -132,8 +171,8 @@ module adpll_logic #(
   // DIVIDER SETTING
   always_ff @(posedge clk_dig or posedge por) begin
     if (por) begin
-      p_sel <= RESET_P_SEL;
-      s     <= RESET_S;
+      p_sel <= 2'(RESET_N / 5'd2 - 5'd6);
+      s     <= RESET_N[0];
     end else begin
       p_sel <= n_p_sel;
       s     <= n_s;
@@ -167,7 +206,7 @@ module adpll_logic #(
     .error_valid (error_valid),
     .alpha       (alpha),
     .rho         (rho),
-    .hold        (state != LOCKED),
+    .hold        (current != LOCKED),
     .preset      (filter_load),
     .preset_word (filter_load_word),
     .word        (filter_word)
@@ -179,7 +218,7 @@ module adpll_logic #(
   ref_monitor #(.LOCKED(LOCKED)) monitor (
     .clk      (clk_dig),
     .rst_n    (reset_n),
-    .state    (state),
+    .state    (current),
     .valid    (valid),
     .ready    (ready),
     .lor      (lor),

@@ -10,13 +10,18 @@ module logic_preset_tb;
   logic               early = 1'b1;
   logic               valid = 1'b1;
   logic               ready = 1'b1;
-  logic               preset_en = 1'b1;
-  logic        [7:0]  preset_band = 8'd77;
-  logic        [15:0] preset_fine = 16'h5a3c;   // 22.56 fine LSB
-  logic        [19:0] alpha = 20'd39322;        // 0.6
-  logic        [19:0] rho = 20'd446;            // 0.0068
-  logic        [1:0]  n_p_sel = 2'd1;
-  logic               n_s = 1'b1;
+  logic               ref_clk = 1'b0;
+  logic               pclk = 1'b0;
+  logic               psel = 1'b0;
+  logic               penable = 1'b0;
+  logic               pwrite = 1'b0;
+  logic        [7:0]  paddr = '0;
+  logic        [31:0] pwdata = '0;
+  logic        [31:0] prdata;
+  logic               pready;
+  logic               pslverr;
+  logic               cal_fail;
+  logic        [3:0]  state;
   logic        [7:0]  band;
   logic        [63:0] fine;
   logic        [1:0]  p_sel;
@@ -32,7 +37,13 @@ module logic_preset_tb;
   int                 failures = 0;
   int                 total = 0;                // TDC word, count and position
 
-  adpll_logic dut (.*);
+  // Preset band 77, filter word 22.56, N = 15.
+  adpll_logic #(
+    .RESET_PRESET_EN   (1'b1),
+    .RESET_PRESET_BAND (8'd77),
+    .RESET_PRESET_FINE (16'h5a3c),
+    .RESET_N           (5'd15)
+  ) dut (.*);
 
   always #2000 clk_dig = ~clk_dig;
 

@@ -10,13 +10,19 @@ module logic_reset_tb;
   logic               early = 1'b1;
   logic               valid = 1'b1;
   logic               ready = 1'b1;
+  logic               ref_clk = 1'b0;
+  logic               pclk = 1'b0;
+  logic               psel = 1'b0;
+  logic               penable = 1'b0;
+  logic               pwrite = 1'b0;
+  logic        [7:0]  paddr = '0;
+  logic        [31:0] pwdata = '0;
+  logic        [31:0] prdata;
+  logic               pready;
+  logic               pslverr;
+  logic               cal_fail;
   logic               preset_en = 1'b0;
-  logic        [7:0]  preset_band = 8'd40;
-  logic        [15:0] preset_fine = 16'd2048;
-  logic        [19:0] alpha = 20'd39322;
-  logic        [19:0] rho = 20'd446;
-  logic        [1:0]  n_p_sel = 2'd2;
-  logic               n_s = 1'b0;
+  logic        [3:0]  state;
   logic        [7:0]  band;
   logic        [63:0] fine;
   logic        [1:0]  p_sel;
@@ -31,7 +37,7 @@ module logic_reset_tb;
   logic        [5:0]  fine_code;
   int                 failures = 0;
 
-  adpll_logic dut (.*);
+  adpll_logic #(.RESET_PRESET_BAND(8'd40), .RESET_PRESET_FINE(16'd2048)) dut (.*);
 
   always #2000 clk_dig = ~clk_dig;
 
@@ -56,7 +62,7 @@ module logic_reset_tb;
     if (fine_code !== 6'd32)  fail($sformatf("%s: fine code %0d", label, fine_code));
     if (gate_en !== 1'b0)     fail($sformatf("%s: gate enabled", label));
     if (lock !== 1'b0)        fail($sformatf("%s: lock", label));
-    if (p_sel !== n_p_sel)    fail($sformatf("%s: p_sel %b", label, p_sel));
+    if (p_sel !== 2'd2)       fail($sformatf("%s: p_sel %b", label, p_sel));
   endtask
 
   initial begin
