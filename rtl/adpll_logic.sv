@@ -1,4 +1,4 @@
-// Loop logic of the sampling-clock ADPLL on clk_dig.
+// Loop logic of the sampling-clock ADPLL on clk_dig, with its register bus on pclk.
 `timescale 1ps/1ps
 
 module adpll_logic #(
@@ -57,46 +57,35 @@ module adpll_logic #(
   output logic        [3:0]  state
 );
 
-  typedef enum logic [3:0] {
-    RESET       = 4'd0,
-    BIAS_WAIT   = 4'd1,
-    BAND_SEARCH = 4'd2,
-    GAIN_CAL    = 4'd3,
-    ACQUIRE     = 4'd4,
-    LOCKED      = 4'd5,
-    HOLD        = 4'd6,
-    NO_REF      = 4'd7,
-    CAL_FAIL    = 4'd8
-  } state_t;
+  localparam logic [3:0] BAND_SEARCH = 4'd2;
+  localparam logic [3:0] GAIN_CAL    = 4'd3;
+  localparam logic [3:0] ACQUIRE     = 4'd4;
+  localparam logic [3:0] LOCKED      = 4'd5;
+  localparam logic [3:0] HOLD        = 4'd6;
+  localparam logic [3:0] NO_REF      = 4'd7;
+  localparam logic [3:0] CAL_FAIL    = 4'd8;
 
-  state_t      current;
-  logic        preset_en;
-  logic [7:0]  preset_band;
-  logic [15:0] preset_fine;
-  logic [19:0] alpha;
-  logic [19:0] rho;
-  logic [1:0]  n_p_sel;
-  logic        n_s;
   logic [1:0]  reset_sync;
   logic [1:0]  code_sync;
+  logic [1:0]  bus_sync;
   logic        reset_n;                           // released two clk_dig edges after rst_n
   logic        code_reset;                        // asserted two clk_dig edges after rst_n falls
-  logic        start_preset;
-  logic        returned;
-  logic        filter_load;
-  logic [15:0] filter_load_word;
-  logic [15:0] filter_word;
-  logic [15:0] applied_word;
-  logic        error_valid;
-  logic        word_invalid;
+  logic        bus_reset_n;                       // released two pclk edges after rst_n
 
-  // RESET SYNCHRONISER
+  // RESET SYNCHRONISERS
   always_ff @(posedge clk_dig or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign reset_n = reset_sync[1];
+
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) bus_sync <= 2'b00;
+    else        bus_sync <= {bus_sync[0], 1'b1};
+  end
+
+  assign bus_reset_n = bus_sync[1];
 
   // CODE RESET SYNCHRONISER
   // Reset reaches the code registers only through these two flops, so the code moves at
@@ -110,49 +99,306 @@ module adpll_logic #(
 
   assign code_reset = code_sync[1];
 
-  // STATE
-  assign start_preset = current == RESET && preset_en && !code_reset;
-
-  always_ff @(posedge clk_dig or negedge reset_n) begin
-    if (!reset_n)
-      current <= RESET;
-    else
-      case (current)
-        RESET:   if (start_preset) current <= LOCKED;
-        LOCKED:  if (lor) current <= HOLD;
-        HOLD:    if (returned) current <= LOCKED;
-        default: current <= RESET;
-      endcase
-  end
-
-  assign lock     = current == LOCKED;
-  assign state    = current;
-  assign cal_fail = current == CAL_FAIL;
-
   // REGISTERS
-  // Placeholder until the register block is in: settings at their reset values.
-  assign preset_en   = RESET_PRESET_EN;
-  assign preset_band = RESET_PRESET_BAND;
-  assign preset_fine = RESET_PRESET_FINE;
-  assign alpha       = RESET_ALPHA;
-  assign rho         = RESET_RHO;
-  assign n_p_sel     = 2'(RESET_N / 5'd2 - 5'd6);
-  assign n_s         = RESET_N[0];
-  assign prdata      = '0;
-  assign pready      = 1'b1;
-  assign pslverr     = 1'b0;
+  logic        run;
+  logic        preset_en;
+  logic [4:0]  divide;
+  logic        divide_toggle;
+  logic [7:0]  preset_band;
+  logic [15:0] preset_fine;
+  logic [19:0] alpha;
+  logic [19:0] rho;
+  logic [15:0] gain_nominal;
+  logic [15:0] lock_limits;
+  logic        watchdog;
+  logic [15:0] product;
+  logic [15:0] factor;
+  logic [15:0] ratio;
+  logic [15:0] applied_word;
 
-  logic unused_bus;
-  assign unused_bus = ^{ref_clk, pclk, psel, penable, pwrite, paddr, pwdata, RESET_GAIN_NOMINAL,
-                        RESET_LOCK_LIMITS};
+  regs #(
+    .RESET_PRESET_EN    (RESET_PRESET_EN),
+    .RESET_PRESET_BAND  (RESET_PRESET_BAND),
+    .RESET_PRESET_FINE  (RESET_PRESET_FINE),
+    .RESET_ALPHA        (RESET_ALPHA),
+    .RESET_RHO          (RESET_RHO),
+    .RESET_N            (RESET_N),
+    .RESET_GAIN_NOMINAL (RESET_GAIN_NOMINAL),
+    .RESET_LOCK_LIMITS  (RESET_LOCK_LIMITS)
+  ) registers (
+    .pclk          (pclk),
+    .rst_n         (bus_reset_n),
+    .psel          (psel),
+    .penable       (penable),
+    .pwrite        (pwrite),
+    .paddr         (paddr),
+    .pwdata        (pwdata),
+    .prdata        (prdata),
+    .pready        (pready),
+    .pslverr       (pslverr),
+    .run           (run),
+    .preset_en     (preset_en),
+    .divide        (divide),
+    .divide_toggle (divide_toggle),
+    .preset_band   (preset_band),
+    .preset_fine   (preset_fine),
+    .alpha         (alpha),
+    .rho           (rho),
+    .gain_nominal  (gain_nominal),
+    .lock_limits   (lock_limits),
+    .state         (state),
+    .lock          (lock),
+    .lor           (lor),
+    .hold          (hold),
+    .watchdog      (watchdog),
+    .code_band     (band),
+    .code_word     (applied_word),
+    .product       (product),
+    .factor        (factor),
+    .ratio         (ratio)
+  );
 
-  // GATE AND BIAS
-  // The gate opens one edge after the preset code is loaded.
-  always_ff @(posedge clk_dig or negedge reset_n) begin
-    if (!reset_n) gate_en <= 1'b0;
-    else          gate_en <= current == LOCKED || current == HOLD;
+  // TDC DECODE
+  logic error_valid;
+  logic word_invalid;
+
+  tdc_decode decode (
+    .clk          (clk_dig),
+    .rst_n        (reset_n),
+    .count        (count),
+    .phase        (phase),
+    .early        (early),
+    .valid        (valid),
+    .ready        (ready),
+    .error        (phase_error),
+    .error_valid  (error_valid),
+    .word_invalid (word_invalid)
+  );
+
+  // SEQUENCER
+  logic        start_preset;
+  logic        acquiring;
+  logic        reacquiring;
+  logic        retune;
+  logic [7:0]  retune_band;
+  logic [15:0] retune_word;
+  logic        search_done;
+  logic        search_fail;
+  logic        gain_done;
+  logic        gain_fail;
+  logic        lock_gained;
+  logic        lock_lost;
+  logic        returned;
+  logic        no_ref;
+  logic        ref_back;
+  logic        slip;
+  logic [7:0]  band_live;
+  logic [15:0] filter_word;
+
+  sequencer #(
+    .RESET_PRESET_EN (RESET_PRESET_EN),
+    .RESET_N         (RESET_N)
+  ) control (
+    .clk           (clk_dig),
+    .rst_n         (reset_n),
+    .rst_async_n   (rst_n),
+    .por           (por),
+    .code_reset    (code_reset),
+    .pclk          (pclk),
+    .bus_rst_n     (bus_reset_n),
+    .run           (run),
+    .preset_en     (preset_en),
+    .divide        (divide),
+    .divide_toggle (divide_toggle),
+    .search_done   (search_done),
+    .search_fail   (search_fail),
+    .gain_done     (gain_done),
+    .gain_fail     (gain_fail),
+    .lock_gained   (lock_gained),
+    .lock_lost     (lock_lost),
+    .lor           (lor),
+    .returned      (returned),
+    .no_ref        (no_ref),
+    .ref_back      (ref_back),
+    .slip          (slip),
+    .error         (phase_error),
+    .error_valid   (error_valid),
+    .band          (band_live),
+    .word          (filter_word),
+    .ratio         (ratio),
+    .state         (state),
+    .start_preset  (start_preset),
+    .acquiring     (acquiring),
+    .reacquiring   (reacquiring),
+    .retune        (retune),
+    .retune_band   (retune_band),
+    .retune_word   (retune_word),
+    .p_sel         (p_sel),
+    .s             (s),
+    .gate_en       (gate_en),
+    .watchdog      (watchdog)
+  );
+
+  assign lock     = state == LOCKED;
+  assign cal_fail = state == CAL_FAIL || watchdog;
+
+  // CALIBRATION
+  logic [7:0]  ref_count;
+  logic        search_window;
+  logic [7:0]  search_band;
+  logic [7:0]  cal_band;
+  logic [15:0] cal_word;
+
+  band_search search (
+    .clk         (clk_dig),
+    .rst_n       (reset_n),
+    .enable      (state == BAND_SEARCH),
+    .ref_count   (ref_count),
+    .error       (phase_error),
+    .error_valid (error_valid),
+    .band        (search_band),
+    .window      (search_window),
+    .done        (search_done),
+    .fail        (search_fail)
+  );
+
+  gain_cal normalise (
+    .clk         (clk_dig),
+    .rst_n       (reset_n),
+    .enable      (state == GAIN_CAL),
+    .found_band  (band_live),
+    .error       (phase_error),
+    .error_valid (error_valid),
+    .nominal     (gain_nominal),
+    .band        (cal_band),
+    .word        (cal_word),
+    .done        (gain_done),
+    .fail        (gain_fail),
+    .product     (product),
+    .factor      (factor),
+    .ratio       (ratio)
+  );
+
+  // LOCK AND REFERENCE MONITORS
+  lock_monitor lock_check (
+    .clk         (clk_dig),
+    .rst_n       (reset_n),
+    .acquiring   (acquiring),
+    .locked      (state == LOCKED),
+    .error       (phase_error),
+    .error_valid (error_valid),
+    .limits      (lock_limits),
+    .saturated   (filter_word == 16'd0 || filter_word == 16'hffff),
+    .gained      (lock_gained),
+    .lost        (lock_lost)
+  );
+
+  ref_monitor monitor (
+    .clk         (clk_dig),
+    .rst_n       (reset_n),
+    .ref_clk     (ref_clk),
+    .ref_rst_n   (rst_n),
+    .locked      (state == LOCKED),
+    .reacquiring (reacquiring),
+    .calibrating (state == BAND_SEARCH || state == GAIN_CAL || (state == ACQUIRE && !reacquiring)),
+    .waiting     (state == NO_REF),
+    .slip_enable ((state == BAND_SEARCH && !search_window) || state == GAIN_CAL ||
+                  state == ACQUIRE || state == LOCKED || state == HOLD),
+    .valid       (valid),
+    .ready       (ready),
+    .lor         (lor),
+    .returned    (returned),
+    .no_ref      (no_ref),
+    .ref_back    (ref_back),
+    .slip        (slip),
+    .ref_count   (ref_count)
+  );
+
+  // CODE LOADS
+  // Reset, preset, calibration and the return from HOLD load band and word together.
+  logic        code_load;
+  logic [7:0]  band_load;
+  logic [15:0] word_load;
+  logic [23:0] applied_code;
+
+  assign code_load = code_reset || start_preset || returned ||
+                     state == BAND_SEARCH || state == GAIN_CAL;
+
+  always_comb
+    if (code_reset) begin
+      band_load = RESET_BAND;
+      word_load = RESET_FINE;
+    end else if (start_preset) begin
+      band_load = preset_band;
+      word_load = preset_fine;
+    end else if (state == BAND_SEARCH) begin
+      band_load = search_band;
+      word_load = 16'h8000;
+    end else if (state == GAIN_CAL) begin
+      band_load = cal_band;
+      word_load = cal_word;
+    end else begin
+      band_load = applied_code[23:16];
+      word_load = applied_code[15:0];
+    end
+
+  always_ff @(posedge clk_dig or posedge por) begin
+    if (por)            band_live <= RESET_BAND;
+    else if (code_load) band_live <= band_load;
+    else if (retune)    band_live <= retune_band;
   end
 
+  // LOOP GAINS
+  // Normalisation scales both gains by the factor, 1.0 until a calibration sets it, so
+  // the preset start runs on the written gains exactly.
+  logic [23:0] alpha_scaled;
+  logic [23:0] rho_scaled;
+  logic [19:0] alpha_loop;
+  logic [19:0] rho_loop;
+
+  assign alpha_scaled = 24'((36'(alpha) * 36'(factor)) >> 12);
+  assign rho_scaled   = 24'((36'(rho) * 36'(factor)) >> 12);
+  assign alpha_loop   = |alpha_scaled[23:20] ? 20'hfffff : alpha_scaled[19:0];
+  assign rho_loop     = |rho_scaled[23:20]   ? 20'hfffff : rho_scaled[19:0];
+
+  // LOOP FILTER
+  loop_filter #(.POWER_ON_WORD(RESET_FINE)) filter (
+    .clk         (clk_dig),
+    .rst_n       (reset_n),
+    .por         (por),
+    .error       (phase_error),
+    .error_valid (error_valid),
+    .alpha       (alpha_loop),
+    .rho         (rho_loop),
+    .hold        (!(state == LOCKED || acquiring)),
+    .preset      (code_load),
+    .preset_word (word_load),
+    .retune      (retune),
+    .retune_word (retune_word),
+    .word        (filter_word)
+  );
+
+  assign fine_code = filter_word[15:10];
+
+  // CODE HOLD
+  code_hold keeper (
+    .clk          (clk_dig),
+    .por          (por),
+    .load         (code_load),
+    .load_code    ({band_load, word_load}),
+    .code_in      ({band_live, filter_word}),
+    .word_invalid (word_invalid),
+    .lost         (lor),
+    .release_hold (returned),
+    .settled      (lock_gained),
+    .code_out     (applied_code),
+    .holding      (hold)
+  );
+
+  assign band         = applied_code[23:16];
+  assign applied_word = applied_code[15:0];
+
+  // BIAS AND GATE CLEAR
   // A latch keeps the bias independent of clk_dig, which needs a running DCO.
   always_latch
     if (por || !rst_n) bias_en = !por;
@@ -168,89 +414,12 @@ module adpll_logic #(
 
   assign gate_clr = ~clear_count[1];
 
-  // DIVIDER SETTING
-  always_ff @(posedge clk_dig or posedge por) begin
-    if (por) begin
-      p_sel <= 2'(RESET_N / 5'd2 - 5'd6);
-      s     <= RESET_N[0];
-    end else begin
-      p_sel <= n_p_sel;
-      s     <= n_s;
-    end
-  end
-
-  // TDC DECODE
-  tdc_decode decode (
-    .clk          (clk_dig),
-    .rst_n        (reset_n),
-    .count        (count),
-    .phase        (phase),
-    .early        (early),
-    .valid        (valid),
-    .ready        (ready),
-    .error        (phase_error),
-    .error_valid  (error_valid),
-    .word_invalid (word_invalid)
-  );
-
-  // LOOP FILTER
-  assign filter_load      = code_reset || start_preset || returned;
-  assign filter_load_word = code_reset   ? RESET_FINE  :
-                            start_preset ? preset_fine : applied_word;
-
-  loop_filter #(.POWER_ON_WORD(RESET_FINE)) filter (
-    .clk         (clk_dig),
-    .rst_n       (reset_n),
-    .por         (por),
-    .error       (phase_error),
-    .error_valid (error_valid),
-    .alpha       (alpha),
-    .rho         (rho),
-    .hold        (current != LOCKED),
-    .preset      (filter_load),
-    .preset_word (filter_load_word),
-    .word        (filter_word)
-  );
-
-  assign fine_code = filter_word[15:10];
-
-  // REFERENCE MONITOR AND HOLD
-  ref_monitor #(.LOCKED(LOCKED)) monitor (
-    .clk      (clk_dig),
-    .rst_n    (reset_n),
-    .state    (current),
-    .valid    (valid),
-    .ready    (ready),
-    .lor      (lor),
-    .returned (returned)
-  );
-
-  code_hold keeper (
-    .clk          (clk_dig),
-    .rst_n        (reset_n),
-    .load         (filter_load),
-    .load_word    (filter_load_word),
-    .word_in      (filter_word),
-    .word_invalid (word_invalid),
-    .lost         (lor),
-    .release_hold (returned),
-    .word_out     (applied_word),
-    .holding      (hold)
-  );
-
-  // BAND
-  always_ff @(posedge clk_dig or posedge por) begin
-    if (por)               band <= RESET_BAND;
-    else if (code_reset)   band <= RESET_BAND;
-    else if (start_preset) band <= preset_band;
-  end
-
   // FINE THERMOMETER
-  logic [5:0] applied_code;
+  logic [5:0] applied_fine;
 
-  assign applied_code = applied_word[15:10];
+  assign applied_fine = applied_word[15:10];
 
   always_comb
-    for (int i = 0; i < 64; i++) fine[i] = applied_code > 6'(i);
+    for (int i = 0; i < 64; i++) fine[i] = applied_fine > 6'(i);
 
 endmodule

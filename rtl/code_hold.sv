@@ -1,48 +1,62 @@
-// Keeps the last good fine word through a loss of reference.
+// Keeps the last good DCO code, band and fine word, through a loss of reference.
 `timescale 1ps/1ps
 
 module code_hold (
   input  logic        clk,
-  input  logic        rst_n,
-  input  logic        load,                  // reset or preset load, same cycle as the filter's
-  input  logic [15:0] load_word,
-  input  logic [15:0] word_in,               // filter word
+  input  logic        por,
+  input  logic        load,                  // reset, preset or calibration load, same cycle as the filter's
+  input  logic [23:0] load_code,             // band, filter word
+  input  logic [23:0] code_in,               // band register and filter word
   input  logic        word_invalid,          // conversion sampled with valid low
   input  logic        lost,                  // loss of reference flag
   input  logic        release_hold,
-  output logic [15:0] word_out,
+  input  logic        settled,               // lock reached after a re-acquisition
+  output logic [23:0] code_out,
   output logic        holding
 );
 
-  logic [15:0] history [4];                  // history[j] is the word j+1 cycles back
+  logic [23:0] history [4];                  // history[j] is the code j+1 cycles back
+  logic [23:0] saved;                        // code restored at the first loss
   logic [1:0]  misses;                       // cycles since the first invalid conversion
   logic        frozen;
+  logic        reacquiring;                  // released from a hold, not locked yet
   logic        active;
 
   assign active   = lost | frozen;
   assign holding  = active;
-  assign word_out = active ? history[misses] : word_in;
+  assign code_out = !active    ? code_in :
+                    reacquiring ? saved   : history[misses];
 
-  // HOLD FLAG
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      frozen <= 1'b0;
-    else if (load || release_hold)
-      frozen <= 1'b0;
-    else if (lost)
-      frozen <= 1'b1;
+  // HOLD FLAGS
+  // Only power-on clears these asynchronously. A reset reaches them through the load from
+  // the code synchroniser, so a held code never jumps while the gate is still open.
+  always_ff @(posedge clk or posedge por) begin
+    if (por) begin
+      frozen      <= 1'b0;
+      reacquiring <= 1'b0;
+    end else if (load && !release_hold) begin
+      frozen      <= 1'b0;
+      reacquiring <= 1'b0;
+    end else if (release_hold) begin
+      frozen      <= 1'b0;
+      reacquiring <= 1'b1;
+    end else begin
+      if (lost)    frozen      <= 1'b1;
+      if (settled) reacquiring <= 1'b0;
+    end
   end
 
   // HISTORY
   // The history stops on the edge that raises the flag, so misses then points at the
-  // word that was applied when the first invalid conversion was sampled. A flag later
-  // than three misses restores the oldest word kept.
+  // code that was applied when the first invalid conversion was sampled. A flag later
+  // than three misses restores the oldest code kept. A second loss before lock restores
+  // the code of the first, not one from the re-acquisition.
   always_ff @(posedge clk) begin
     if (load) begin
-      for (int j = 0; j < 4; j++) history[j] <= load_word;
+      for (int j = 0; j < 4; j++) history[j] <= load_code;
       misses <= 2'd0;
     end else if (!active) begin
-      history[0] <= word_in;
+      history[0] <= code_in;
       for (int j = 1; j < 4; j++) history[j] <= history[j - 1];
       if (!word_invalid)
         misses <= 2'd0;
@@ -50,5 +64,8 @@ module code_hold (
         misses <= misses + 2'd1;
     end
   end
+
+  always_ff @(posedge clk)
+    if (lost && !frozen && !reacquiring) saved <= history[misses];
 
 endmodule

@@ -14,6 +14,8 @@ module loop_filter #(
   input  logic               hold,
   input  logic               preset,
   input  logic        [15:0] preset_word,
+  input  logic               retune,         // band step: load the word, keep the error history
+  input  logic        [15:0] retune_word,
   output logic        [15:0] word            // 6 integer and 10 fractional bits
 );
 
@@ -43,6 +45,8 @@ module loop_filter #(
       word <= POWER_ON_WORD;
     else if (preset)
       word <= preset_word;
+    else if (retune)
+      word <= retune_word;
     else if (error_valid && !hold) begin
       if (word_next < 0)
         word <= 16'd0;

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -74,3 +75,40 @@ def test_cosim_smoke(tmp_path):
     assert 18.0e-9 < found["code3_rise_s"] < 18.1e-9, found
     assert 18.0e-9 < found["fine40_rise_s"] < 18.1e-9, found
     assert found["band7_v"] > 0.65, found
+
+
+# First release of the logic, which the transistor loop run was built on.
+FIRST_RELEASE = "d3b62c545716c96ac56e849047fff916e651e8ac"
+FIRST_RELEASE_MODULES = ["adpll_cosim", "adpll_logic", "code_hold", "loop_filter", "ref_monitor",
+                         "tdc_decode"]
+
+
+def first_release_sources(folder):
+    git = tool("git")
+    listing = run([git, "ls-tree", "--name-only", FIRST_RELEASE, "rtl/"], ROOT)
+    assert listing.returncode == 0, listing.stderr
+    names = listing.stdout.split()
+    assert len(names) == len(FIRST_RELEASE_MODULES), names
+    pattern = re.compile(r"\b(" + "|".join(FIRST_RELEASE_MODULES) + r")\b")
+    paths = []
+    for name in names:
+        shown = run([git, "show", f"{FIRST_RELEASE}:{name}"], ROOT)
+        assert shown.returncode == 0, shown.stderr
+        path = folder / ("old_" + Path(name).name)
+        path.write_text(pattern.sub(r"old_\1", shown.stdout))
+        paths.append(str(path))
+    return paths
+
+
+def test_preset_path_unchanged(tmp_path):
+    old = first_release_sources(tmp_path)
+    compiled = tmp_path / "compare.vvp"
+    bench = str(ROOT / "tests" / "rtl" / "preset_compare.sv")
+    build = run([tool("iverilog"), "-g2012", "-DPRESET_BAND=8'd150", "-DPRESET_FINE=16'h7b5c",
+                 "-o", str(compiled), *RTL, *old, bench, "-s", "preset_compare"], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    report = result.stdout + result.stderr
+    assert result.returncode == 0, report
+    assert lines.count("PASS") == 1 and not any(line.startswith("FAIL") for line in lines), report

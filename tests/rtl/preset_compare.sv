@@ -1,0 +1,131 @@
+`timescale 1ps/1ps
+
+// Compiled with the first release of the logic, its modules renamed old_*, and with the
+// same macros for both wrappers.
+module preset_compare;
+
+  localparam int SEED       = 20261220;
+  localparam int EDGES      = 420;
+  localparam int LOSS_EDGE  = 330;              // reference gone from here to the end
+
+  logic [26:0] din;
+  logic [1:0]  dout3;
+  logic [31:0] dout2;
+  logic [31:0] dout1;
+  logic [31:0] dout0;
+  logic [1:0]  old_dout3;
+  logic [31:0] old_dout2;
+  logic [31:0] old_dout1;
+  logic [31:0] old_dout0;
+  logic [97:0] dout;
+  logic [97:0] old_dout;
+  int          failures = 0;
+  int          compared = 0;
+  int          seed = SEED;
+  int          total = 0;                       // TDC word, count and position
+  int          beyond_run = 0;                  // words in a row beyond the unlock limit
+  int          locked_edges = 0;
+  int          hold_edges = 0;
+
+  adpll_cosim dut (.din, .dout3, .dout2, .dout1, .dout0);
+  old_adpll_cosim reference (.din, .dout3(old_dout3), .dout2(old_dout2), .dout1(old_dout1),
+                             .dout0(old_dout0));
+
+  assign dout     = {dout3, dout2, dout1, dout0};
+  assign old_dout = {old_dout3, old_dout2, old_dout1, old_dout0};
+
+  function automatic logic [15:0] johnson(input int position);
+    logic [7:0] low;
+    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
+    else               low = 8'(8'hff << (position - 8));
+    return {~low, low};
+  endfunction
+
+  task automatic compare(input string label, input int edge_count);
+    compared++;
+    if (dout !== old_dout) begin
+      failures++;
+      if (failures <= 10)
+        $display("error %s %0d: dout %h, first release %h, differing bits %h", label, edge_count,
+                 dout, old_dout, dout ^ old_dout);
+    end
+  endtask
+
+  // One TDC word a clk_dig period, changed on the falling edge. Near lock the word is fb
+  // first around the set point, with isolated words ref first, not ready or missing, and
+  // never more than two in a row beyond the unlock limit of 8 LSB.
+  task automatic cycle(input int edge_count);
+    int draw;
+    int difference;
+    logic fb_first;
+    logic is_valid;
+    logic is_ready;
+
+    draw       = $urandom(seed) % 100;
+    seed       = seed + 1;
+    difference = 10 + int'($urandom(seed) % 13);
+    seed       = seed + 1;
+    fb_first   = 1'b1;
+    is_valid   = 1'b1;
+    is_ready   = 1'b1;
+    if (edge_count >= LOSS_EDGE) begin
+      is_valid   = 1'b0;
+      is_ready   = 1'b0;
+      difference = 0;
+    end else if (draw < 4 && beyond_run < 2) begin
+      fb_first   = 1'b0;
+      difference = int'($urandom(seed) % 6);
+      seed       = seed + 1;
+    end else if (draw < 7) begin
+      is_ready = 1'b0;
+    end else if (draw < 10 && din[25]) begin
+      is_valid = 1'b0;
+      is_ready = 1'b0;
+    end
+    beyond_run = (is_valid && !fb_first) ? beyond_run + 1 : 0;
+
+    total = (total + difference) % 512;
+    #2000;
+    din[0]    = 1'b0;
+    din[7:3]  = 5'(total / 16);
+    din[23:8] = johnson(total % 16);
+    din[24]   = fb_first;
+    din[25]   = is_valid;
+    din[26]   = is_ready;
+    #1 compare("after the falling edge", edge_count);
+    #1999 din[0] = 1'b1;
+    #1 compare("after the rising edge", edge_count);
+    if (dout[78]) locked_edges++;
+    if (dout[80]) hold_edges++;
+    #1;
+  endtask
+
+  // The d_cosim bridge starts every input at 0, then power-on and reset as in the loop run.
+  initial begin
+    din = '0;
+    #1 din[2] = 1'b1;
+    #1 compare("during por", 0);
+    #200 din[2] = 1'b0;
+    #1 compare("after por", 0);
+    #1000 din[1] = 1'b1;
+    #1 compare("after reset", 0);
+    #797;
+    for (int edge_count = 1; edge_count <= EDGES; edge_count++) cycle(edge_count);
+
+    // The comparison means something only if the run reached LOCKED and HOLD.
+    if (locked_edges < 200) begin
+      failures++;
+      $display("error only %0d edges in LOCKED", locked_edges);
+    end
+    if (hold_edges < 50) begin
+      failures++;
+      $display("error only %0d edges in HOLD", hold_edges);
+    end
+    $display("compared %0d times over %0d edges, %0d locked, %0d held", compared, EDGES,
+             locked_edges, hold_edges);
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d", failures);
+    $finish;
+  end
+
+endmodule
