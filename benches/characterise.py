@@ -50,17 +50,26 @@ def loop():
     report(values)
 
 
+def logic():
+    import logic as logic_bench
+
+    logic_bench.run(run_folder() / "logic")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic"])
     arguments = parser.parse_args()
     try:
-        {"blocks": blocks, "loop": loop}[arguments.bench]()
+        {"blocks": blocks, "loop": loop, "logic": logic}[arguments.bench]()
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     except ValueError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"logic bench stopped: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -221,6 +221,7 @@ class Plant:
         self.queue = []
         self.sequence = 0
         self.band, self.fine, self.n = 128, 32, n_start
+        self.read_band, self.read_fine = None, None
         self.p_sel, self.s = (n_start - 12) // 2, n_start % 2
         self.dco_period = None
         self.half = None
@@ -260,6 +261,7 @@ class Plant:
 
     # CODES
     def take_codes(self, codes, t):
+        self.read_band, self.read_fine = codes.band, codes.fine
         for name in ("band", "fine", "p_sel", "s"):
             value = getattr(codes, name)
             if value is None:

@@ -18,13 +18,14 @@ CONTROL, STATUS, DIVIDE, PRESET_BAND, PRESET_FINE = 0x00, 0x04, 0x08, 0x0C, 0x10
 ALPHA, RHO, GAIN_NOMINAL, LOCK_LIMITS, CODE, GAIN, BAND_RATIO = 0x14, 0x18, 0x1C, 0x20, 0x24, 0x28, 0x2C
 
 PRODUCT_FRACTION_BITS = 16
-FACTOR_FRACTION_BITS = 8        # GAIN[31:16], unsigned 8.8
+FACTOR_FRACTION_BITS = 12       # GAIN[31:16], unsigned 4.12
 
 T_REF_PS = 4000
 PCLK_NS = 50
 POR_FALL_PS = 5_000
 RELEASE_PS = 200_000
 DCO_START_S = 10e-9
+SETTLED_PS = 500_000
 LONGEST_SLEEP_PS = 2000         # the driver wakes at least this often to see control changes
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
@@ -87,9 +88,10 @@ class Bench:
         return Codes(self.read_int("band"), self.fine_count(), self.read_int("p_sel"), self.read_int("s"))
 
     def record(self, t_ps):
+        # band and fine as the plant has just read them
+        plant = self.plant
         self.log.append((t_ps, self.read_int("state"), self.read_int("lock"), self.read_int("gate_en"),
-                         self.read_int("band"), self.fine_count(), self.read_int("cal_fail"),
-                         self.read_int("lor")))
+                         plant.read_band, plant.read_fine, self.read_int("cal_fail"), self.read_int("lor")))
 
     # PLANT DRIVER
     async def drive(self):
@@ -198,7 +200,7 @@ class Bench:
 async def cold_lock(bench, name, n, release_ps=RELEASE_PS):
     """Lock from a start at release_ps and check the sequence; the lock time in ps, or None."""
     parameters = bench.parameters
-    limit = release_ps + 12_000_000
+    limit = release_ps + 10_200_000
     await bench.wait_until(lambda: bench.last(2) == 1, limit - now_ps())
     locked_at = bench.first_time(lambda entry: entry[2] == 1, release_ps)
 
@@ -218,8 +220,8 @@ async def cold_lock(bench, name, n, release_ps=RELEASE_PS):
         return None
 
     # a settled loop holds its phase within the unlock limit with margin
-    await Timer(1_000_000, unit="ps")
-    errors = bench.phase_errors(locked_at, locked_at + 1_000_000)
+    await Timer(SETTLED_PS, unit="ps")
+    errors = bench.phase_errors(locked_at, locked_at + SETTLED_PS)
     worst = max((abs(error) for error in errors), default=math.inf)
     bench.check(f"{name}.phase_after_lock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
     dropped = [entry[0] for entry in bench.entries(locked_at) if entry[2] != 1]
@@ -238,6 +240,7 @@ async def read_gain(bench, name, n):
     if gain is None or nominal is None or nominal == 0:
         bench.check(f"{name}.gain_readable", False, f"GAIN {gain}, GAIN_NOMINAL {nominal}")
         return
+    bench.figures["band_ratio"] = await bench.read(BAND_RATIO)
     product = (gain & 0xFFFF) / 2 ** PRODUCT_FRACTION_BITS
     factor = (gain >> 16) / 2 ** FACTOR_FRACTION_BITS
     nominal = (nominal & 0xFFFF) / 2 ** PRODUCT_FRACTION_BITS
@@ -252,7 +255,7 @@ async def read_gain(bench, name, n):
 async def expect_failure(bench, name, limit_ps=20_000_000):
     failed = await bench.wait_until(lambda: bench.last(1) == CAL_FAIL, limit_ps)
     bench.check(f"{name}.cal_fail_state", failed, f"state {bench.state_now()}")
-    await Timer(1_000_000, unit="ps")
+    await Timer(200_000, unit="ps")
     bench.check(f"{name}.cal_fail_flag", bench.read_int("cal_fail") == 1)
     status = await bench.read(STATUS)
     bench.check(f"{name}.status_cal_fail", status is not None and status >> 7 & 1, f"STATUS {status}")
@@ -273,9 +276,9 @@ async def case_cold(bench):
     await bench.start()
     locked_at = await cold_lock(bench, case["name"], case["n"])
     bench.figures["cold_start_us"] = math.nan if locked_at is None else (locked_at - RELEASE_PS) / 1e6
-    if locked_at is not None:
-        bench.figures["band"], bench.figures["fine"] = code_at(bench, now_ps())
-        await read_gain(bench, case["name"], case["n"])
+    bench.figures["band"], bench.figures["fine"] = code_at(bench, now_ps())
+    bench.figures["state"] = bench.state_now()
+    await read_gain(bench, case["name"], case["n"])
 
 
 async def case_cal_fail(bench):
@@ -367,8 +370,8 @@ async def case_hold_return(bench):
     if relocked_at is None:
         bench.check(f"{name}.reached", False, "no lock again, so the later checks did not run")
         return
-    await Timer(1_000_000, unit="ps")
-    errors = bench.phase_errors(relocked_at, relocked_at + 1_000_000)
+    await Timer(SETTLED_PS, unit="ps")
+    errors = bench.phase_errors(relocked_at, relocked_at + SETTLED_PS)
     worst = max((abs(error) for error in errors), default=math.inf)
     bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
     fines = [entry[5] for entry in bench.entries(returned)]

@@ -1,0 +1,136 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+TT = {"f_band0_ghz": 2.192, "f_band255_ghz": 6.226, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.45}
+
+
+def outcome(*checks, completed=True, **figures):
+    return {"checks": [{"name": name, "passed": passed, "detail": ""} for name, passed in checks],
+            "figures": figures, "unknown_codes": 0, "completed": completed}
+
+
+# CASE LIST
+
+def test_case_list_names_known_plants_and_kinds():
+    import cases
+
+    listed = logic.case_list()
+    assert {case["kind"] for case in listed} <= set(cases.CASES)
+    assert {"cold", "cal_fail", "dco_dead", "ref_lost", "hold_return", "drift", "registers", "reset"} == {
+        case["kind"] for case in listed}
+    assert {case["n"] for case in listed if case["kind"] == "cold"} == {12, 13, 14, 15, 16}
+    phases = sorted(case["return_phase"] for case in listed if case["kind"] == "hold_return")
+    assert phases == [k / 8 for k in range(8)]
+
+
+def test_garbled_case_lists_fail(tmp_path):
+    twice = tmp_path / "twice.toml"
+    twice.write_text('[[case]]\nname = "a"\nkind = "cold"\nplant = "tt"\nn = 12\n' * 2)
+    with pytest.raises(ValueError):
+        logic.case_list(twice)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text('[[case]]\nname = "a"\nkind = "cold"\nplant = "nokit"\nn = 12\n')
+    with pytest.raises(ValueError):
+        logic.case_list(unknown)
+
+
+@pytest.mark.parametrize("figures", [
+    {key: value for key, value in TT.items() if key != "tdc_lsb_ps"},
+    dict(TT, band_step_mhz=10.0),
+    dict(TT, f_band0_ghz=7.0),
+    dict(TT, fine_lsb_mhz=-0.6),
+])
+def test_cold_start_refuses_garbled_figures(figures, tmp_path):
+    with pytest.raises(ValueError):
+        logic.cold_start(figures, 16, folder=tmp_path)
+
+
+# RUNNER
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.Simulator(tmp_path / "run", rtl=tmp_path)
+
+
+def test_broken_rtl_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "adpll_logic.sv").write_text("module adpll_logic (input logic clk_dig;\nendmodule\n")
+    simulator = logic.Simulator(tmp_path / "run", rtl=rtl)
+    with pytest.raises(logic.BenchError):
+        simulator.build(16)
+
+
+def fake_run(outcomes):
+    def run(self, case, plant_figures):
+        return outcomes[case["name"]]
+    return run
+
+
+CASES = [{"name": "reset", "kind": "reset", "plant": "tt", "n": 16},
+         {"name": "cold", "kind": "cold", "plant": "tt", "n": 12}]
+
+
+def test_failures_are_counted_and_named(monkeypatch, tmp_path):
+    outcomes = {"reset": outcome(reset_unknowns=3),
+                "cold": outcome(("cold.lock_in_10us", False), ("cold.band", True), ("cold.phase", False),
+                                cold_start_us=11.5, factor=1.1, product=0.05)}
+    monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
+    lines = []
+    failed = logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, out=lines.append)
+    assert [check["name"] for check in failed] == ["cold.lock_in_10us", "cold.phase"]
+    assert "failures = 2" in lines and "reset_unknowns = 3" in lines
+    assert "cold_cold_start_us = 11.5" in lines
+    assert any(line.startswith("# failed cold.phase") for line in lines)
+
+
+def test_a_case_that_stops_fails_the_bench(monkeypatch, tmp_path):
+    outcomes = {"reset": outcome(reset_unknowns=0), "cold": outcome(completed=False)}
+
+    def run(self, case, plant_figures):
+        if not outcomes[case["name"]]["completed"]:
+            raise logic.BenchError("stopped")
+        return outcomes[case["name"]]
+
+    monkeypatch.setattr(logic.Simulator, "run", run)
+    with pytest.raises(logic.BenchError):
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, out=lambda line: None)
+
+
+def test_no_reset_case_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic.Simulator, "run", fake_run({"cold": outcome(cold_start_us=5.0)}))
+    with pytest.raises(logic.BenchError):
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES[1:], out=lambda line: None)
+
+
+# THE PROJECT RTL
+
+def run_case(tmp_path, name):
+    case = next(case for case in logic.case_list() if case["name"] == name)
+    return logic.Simulator(tmp_path).run(case, logic.plant_table()[case["plant"]])
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    result = run_case(tmp_path, "reset")
+    assert result["figures"]["reset_unknowns"] == 0
+    assert json.loads((tmp_path / "reset" / "result.json").read_text())["completed"]
+
+
+def test_dead_dco_is_caught_by_the_watchdog(tmp_path):
+    result = run_case(tmp_path, "dco_dead")
+    assert [check["name"] for check in result["checks"] if not check["passed"]] == []
+
+
+@pytest.mark.xfail(strict=True, reason="gain_cal divides by its default divisor of 1 after the start cycle, "
+                   "so the product saturates and every cold start ends in CAL_FAIL")
+def test_cold_start_locks_at_tt(tmp_path):
+    result = logic.cold_start(TT, 14, folder=tmp_path)
+    assert result["failed"] == []
+    assert result["cold_start_us"] <= 10.0

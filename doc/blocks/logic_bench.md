@@ -1,0 +1,68 @@
+# Logic bench
+
+The logic bench runs the RTL of `adpll_logic` in Icarus under cocotb and closes its loops around an event-level plant written in Python (`model/plant.py`). The plant stands in for the DCO, the divider, the TDC and the reference, and drives `clk_dig`, `ref_clk` and the TDC word. A 20 MHz `pclk` carries the register bus. Every case starts from power-on, is self-checking and is limited by simulated time, and the bench prints every failed check by name.
+
+## Plant
+
+The DCO period is linear in the switched-in capacitance of both banks:
+
+    T(band, fine) = t_top + t_band (255 - band) + t_fine (63 - fine)
+
+The fine code is the count of ones in the `fine` thermometer. A fitted plant takes four figures of a corner and sets t_top = 1 / f(255, 63), t_fine = fine LSB / (4 GHz)^2 and t_band from f(0, 0). Options reverse the fine polarity (fine taken as 63 - fine), add a drift (a fractional frequency change per second over a chosen interval, T divided by 1 + drift) and stop the ring from ever starting.
+
+The divider counts N = 2 (6 + p_sel) + s DCO cycles from each `fb` edge, taking `p_sel` and `s` at that edge. `clk_dig` rises ceil(N/2) cycles after `fb` and falls one cycle later. The codes are read 1 ps after each `clk_dig` rise and hold from that rise on, so the period changes on the DCO cycle at which the logic's registers change.
+
+The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 16 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises at 0.1 ns, the word is written at 0.3 ns and `ready` rises at 0.4 ns. The clear ends 30 ps after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
+
+| plant | band 0, fine 0 (GHz) | band 255, fine 63 (GHz) | fine LSB at 4 GHz (MHz) | TDC LSB (ps) | product at N = 12 and 16 |
+|---|---|---|---|---|---|
+| `tt` | 2.192 | 6.226 | 0.607 | 11.45 | 0.040, 0.053 |
+| `ss_wire2x` | 1.843 | 4.552 | 0.703 | 21.0 (estimate) | 0.025, 0.034 |
+| `ff` | 2.375 | 8.236 | 0.591 | 8.85 | 0.050, 0.067 |
+| `gain_low` | 1.843 | 4.552 | 0.473 | 25.2 | 0.014, 0.019 |
+| `gain_high` | 2.375 | 8.236 | 0.844 | 7.08 | 0.089, 0.119 |
+| `range_narrow` | 2.85 | 4.10 | 0.703 | 15.8 | 0.033, 0.045 |
+| `range_wide` | 1.754 | 9.88 | 0.591 | 8.85 | 0.050, 0.067 |
+
+The first three rows are the schematic figures of the DCO and TDC benches (tt, ss with doubled wire loads, ff). The others reach about 20% beyond them on the gains and on the ends of the range. The product is N t_fine / t_lsb, the TDC LSB per reference cycle per fine LSB that gain calibration measures. Three more plants cannot be calibrated: `tt_fine_reversed`, `top_short` (band 255 at 3.80 GHz) and `bottom_high` (band 0 at 3.20 GHz). `tt_dead` never starts. The fit gives band 178 for 4.0 GHz at tt, 231 at ss with doubled wire loads and 145 at ff, the bands the DCO bench finds nearest 4.0 GHz.
+
+`fit()` and `from_figures()` build a plant from a corner's figures, and `cold_start(plant_figures, n)` in `benches/logic` runs one cold start around it. It returns the cold-start time, the normalisation factor, the measured and true products, the band and fine code, and the failed checks.
+
+## Cases
+
+| case | plant, N | checks |
+|---|---|---|
+| `cold_*` | tt at N = 12 to 16; ss with doubled wire loads, ff, narrow and wide range at 12 and 16; low gain at 12, high gain at 16 | lock flag within 10 us of reset release, gate closed before the lock flag and raised only with it, band at the end of the search equal to the band just below the target at fine 32, no CAL_FAIL, every feedback edge within 4 LSB of the set point for 0.5 us after the flag, lock held, fine code off both ends, product within 15% of the plant's, factor times product within 10% of `GAIN_NOMINAL` |
+| `search_ff_n12_phase*` | ff, 12 | the cold-start checks, with the reference's first edge at eight phases over one period and the ring at eight starting residues |
+| `fail_fine_reversed`, `fail_no_band_high`, `fail_no_band_low` | reversed fine bank at 14, no band up to 4.0 GHz at 16, none down to 3.0 GHz at 12 | state CAL_FAIL within 20 us, `cal_fail` and STATUS.cal_fail high, gate never open, no lock flag |
+| `dco_dead` | ring that never starts, 14 | after 6 us `cal_fail` high, STATUS.watchdog and STATUS.cal_fail set, gate low, and a bus write and read still complete |
+| `ref_lost` | tt, 14 | reference stopped in LOCKED: `lor` within 4 periods of the first missing edge, HOLD with the band and fine code in force at that edge, code frozen, gate open, lock low; the reference returns at phase 0.3 and is stopped again 8 periods after ACQUIRE is seen: back to HOLD within 8 periods with the same code, and no state of the start-up sequence visited |
+| `hold_return_phase*` | tt, 14 | reference stopped for 300 ns in LOCKED and restarted at eight phases over one period: lock flag again within 10 us, every feedback edge within 4 LSB for 0.5 us after it, fine code never at an end, no state of the start-up sequence visited |
+| `drift_up_n16`, `drift_down_n13` | tt | DCO drifting by +1% (and -1%) over 5 us after lock: lock flag held, at least one band step, all steps by one band in one direction at least 64 cycles apart, fine code never at an end, phase within 8 LSB |
+| `registers` | tt, 14 then 12 | while LOCKED: N = 11 and 17, writes of PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL and LOCK_LIMITS, and writes to STATUS, CODE, GAIN and an unknown address are each refused with `pslverr`, set STATUS.error, leave the register unchanged and the loop locked, and the flag clears; a write of N = 12 is taken, closes the gate, restarts the band search and locks again within 10 us with the gate opened only on the lock flag; with CONTROL.run low, PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits and N = 11 and 17 are refused and a valid PRESET_BAND is taken |
+| `reset` | tt, 16 | unknown (X or Z) bits of every output of `adpll_logic`, counted in reset and 40 periods after release, first without `por` from time 0 and then after a `por` pulse |
+
+The bench prints `failures` (failed checks over all cases) and `reset_unknowns`, and for every cold start its time, factor and product. A case that returns early for want of a lock adds a failed check named `reached`, so checks that could not run are never counted as passed. A simulator that fails to build or run, or a case that stops on an exception, ends the bench with a non-zero exit.
+
+The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. `tests/test_logic_bench.py` covers the case list, the runner's counting and its failures, the reset test and the dead DCO on the project RTL.
+
+## Results
+
+Run: `python3 benches/characterise.py logic` on the RTL of this branch (Icarus 13, cocotb 2.1.0), 40 simulations in 3.1 minutes of wall time and 180 s of CPU on one core.
+
+| figure | value |
+|---|---|
+| `reset_unknowns` | 0 |
+| `failures` | 128 |
+| cases with every check passed | `reset`, `dco_dead`, the three calibration failures |
+
+Every cold start ends in CAL_FAIL. The band search ends in the expected band at every plant and at every starting phase, but gain calibration reads a product of 1.0 (the register's top value) for every plant. Its divider reads `divisor` from a combinational decode that falls back to 1 after the start cycle, so each quotient equals its dividend. The drift of a window is then the window's sum rather than its mean, and the product is about 63 times too large. The calibration-failure cases therefore pass for the wrong reason, and every case that needs a lock stops at its first checks.
+
+To check the bench past that point, the same bench was run on a copy of the RTL whose divider holds its divisor from the start cycle. That copy is not part of the project. The tt cold start at N = 14 then locks 7.19 us after reset release, with a measured product of 0.04636 against the plant's 0.04639 and a factor of 1.143, and all ten of its checks pass.
+
+## Known weaknesses
+
+- The plant's DCO has no phase noise and its band steps are uniform, so the band search and the band step in LOCKED never see the uneven steps of the binary bank (up to 0.92% at ff).
+- The TDC delays are fixed, and the ring has no mismatch between positions.
+- The DCO starts 10 ns after power-on with the bias already enabled. The bias wait is not checked against a real settling time.
+- The hold-code check compares the held code with the code in force at the first missing edge. A hold that restores the current code in place of the last good one is caught only where the two differ.
