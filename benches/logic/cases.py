@@ -187,8 +187,10 @@ class Bench:
         return [entry for entry in self.log if start_ps <= entry[0] <= stop_ps]
 
     def phase_errors(self, start_ps, stop_ps):
+        # an fb edge is judged only once the reference edge after it has come
+        last = self.plant.ref_times[-1] if self.plant.ref_times else -math.inf
         return [self.plant.phase_error_lsb(t) for t in self.plant.fb_times
-                if start_ps <= t * 1e12 <= stop_ps]
+                if start_ps <= t * 1e12 <= stop_ps and t + self.parameters.t_ref / 2 < last]
 
     def results(self, completed):
         return {"checks": self.checks, "figures": self.figures, "unknown_codes": self.plant.unknown_codes,
@@ -197,15 +199,19 @@ class Bench:
 
 # CASE PARTS
 
-async def cold_lock(bench, name, n, release_ps=RELEASE_PS):
-    """Lock from a start at release_ps and check the sequence; the lock time in ps, or None."""
+async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
+    """Lock from a start at release_ps and check the sequence; the lock time in ps, or None.
+
+    After a restart the log is read from restarted_ps, when the old lock has gone.
+    """
     parameters = bench.parameters
     limit = release_ps + 10_200_000
+    release_ps, start_ps = restarted_ps or release_ps, release_ps
     await bench.wait_until(lambda: bench.last(2) == 1, limit - now_ps())
     locked_at = bench.first_time(lambda entry: entry[2] == 1, release_ps)
 
-    bench.check(f"{name}.lock_in_10us", locked_at is not None and locked_at - release_ps <= 10_000_000,
-                f"lock at {None if locked_at is None else (locked_at - release_ps) / 1e6} us")
+    bench.check(f"{name}.lock_in_10us", locked_at is not None and locked_at - start_ps <= 10_000_000,
+                f"lock at {None if locked_at is None else (locked_at - start_ps) / 1e6} us")
     early_gate = [entry[0] for entry in bench.entries(release_ps, locked_at or limit) if entry[3] == 1]
     bench.check(f"{name}.gate_closed_before_lock", not early_gate,
                 f"gate_en high at {early_gate[:1]} ps")
@@ -333,7 +339,8 @@ async def case_ref_lost(bench):
     bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
     bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
     bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
-    bench.check(f"{name}.lock_low_in_hold", all(entry[2] != 1 for entry in bench.entries(flagged or missing)))
+    bench.check(f"{name}.lock_low_in_hold", holding is not None
+                and all(entry[2] != 1 for entry in bench.entries(holding)))
 
     # second loss while re-acquiring
     returned = await restart_reference(bench, case.get("return_phase", 0.3))
@@ -461,7 +468,8 @@ async def case_registers(bench):
     searching = await bench.wait_until(lambda: bench.last(1) == BAND_SEARCH, 40 * T_REF_PS)
     bench.check(f"{name}.restart_search", searching, f"state {bench.state_now()}")
     bench.gate_rises.clear()
-    relocked = await cold_lock(bench, f"{name}.relock", case["n_new"], release_ps=written)
+    relocked = await cold_lock(bench, f"{name}.relock", case["n_new"], release_ps=written,
+                               restarted_ps=bench.first_time(lambda entry: entry[1] == BAND_SEARCH, written))
     if relocked is not None:
         n = bench.plant.n
         bench.check(f"{name}.new_divide", n == case["n_new"], f"divider at {n}")
