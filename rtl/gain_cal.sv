@@ -53,6 +53,7 @@ module gain_cal (
   logic        divide_start;
   logic [39:0] dividend;
   logic [23:0] divisor;
+  logic [23:0] divisor_held;
   logic [39:0] quotient;
   logic [23:0] remainder;
   logic [5:0]  divide_count;
@@ -65,16 +66,18 @@ module gain_cal (
     if (!rst_n) begin
       quotient     <= 40'd0;
       remainder    <= 24'd0;
+      divisor_held <= 24'd1;
       divide_count <= 6'd0;
       dividing     <= 1'b0;
     end else if (divide_start) begin
       quotient     <= dividend;
+      divisor_held <= divisor;
       remainder    <= 24'd0;
       divide_count <= 6'd40;
       dividing     <= 1'b1;
     end else if (dividing) begin
-      if (trial >= {1'b0, divisor}) begin
-        remainder <= 24'(trial - {1'b0, divisor});
+      if (trial >= {1'b0, divisor_held}) begin
+        remainder <= 24'(trial - {1'b0, divisor_held});
         quotient  <= {quotient[38:0], 1'b1};
       end else begin
         remainder <= trial[23:0];

@@ -3,14 +3,15 @@
 module code_hold_tb;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        por = 1'b0;
   logic        load = 1'b0;
-  logic [15:0] load_word = '0;
-  logic [15:0] word_in = '0;
+  logic [23:0] load_code = '0;
+  logic [23:0] code_in = '0;
   logic        word_invalid = 1'b0;
   logic        lost = 1'b0;
   logic        release_hold = 1'b0;
-  logic [15:0] word_out;
+  logic        settled = 1'b0;
+  logic [23:0] code_out;
   logic        holding;
   int          failures = 0;
   int          cycle = 0;
@@ -19,76 +20,118 @@ module code_hold_tb;
 
   always #2000 clk = ~clk;
 
-  // The filter word moves every cycle, so each word names its cycle.
+  // Band and word move every cycle, so each code names its cycle.
   always @(posedge clk) begin
     cycle   <= cycle + 1;
-    word_in <= 16'(1000 + cycle);
+    code_in <= {8'(cycle * 3), 16'(1000 + cycle)};
   end
 
-  task automatic check_hold(input logic [15:0] expected, input string label);
-    #1;
-    if (!holding || word_out !== expected) begin
-      $display("error %s: holding %b word %0d, expected %0d", label, holding, word_out, expected);
-      failures++;
-    end
+  task automatic fail(input string text);
+    $display("error %s", text);
+    failures++;
   endtask
 
-  task automatic flag_after(input int misses, input string label);
-    logic [15:0] good_word;
+  task automatic check_hold(input logic [23:0] expected, input string label);
+    #1;
+    if (!holding || code_out !== expected)
+      fail($sformatf("%s: holding %b code %h, expected %h", label, holding, code_out, expected));
+  endtask
+
+  // Loss flagged the given number of edges after the first invalid conversion; returns the
+  // code applied when that conversion was sampled.
+  task automatic lose(input int misses, output logic [23:0] good_code);
     @(negedge clk);
-    // Word applied when the first invalid conversion is sampled at the next edge
-    good_word = word_in;
+    good_code = code_in;
     @(posedge clk);
     word_invalid <= 1'b1;
     repeat (misses - 1) @(posedge clk);
     lost <= 1'b1;
     @(posedge clk);
-    check_hold(good_word, label);
-    repeat (5) @(posedge clk);
-    check_hold(good_word, {label, ", frozen"});
+  endtask
+
+  task automatic give_back(input string label);
     lost         <= 1'b0;
     word_invalid <= 1'b0;
     @(posedge clk);
-    check_hold(good_word, {label, ", flag cleared"});
     release_hold <= 1'b1;
+    load         <= 1'b1;
+    load_code    <= code_out;
     @(posedge clk);
     release_hold <= 1'b0;
+    load         <= 1'b0;
     #1;
-    if (holding || word_out !== word_in) begin
-      $display("error %s: not released", label);
-      failures++;
-    end
+    if (holding || code_out !== code_in) fail($sformatf("%s: not released", label));
+  endtask
+
+  task automatic flag_after(input int misses, input string label);
+    logic [23:0] good_code;
+    lose(misses, good_code);
+    check_hold(good_code, label);
+    repeat (5) @(posedge clk);
+    check_hold(good_code, {label, ", frozen"});
+
+    // The loss flag takes the asynchronous reset, the hold does not: the code stays until
+    // the synchronised reset loads it.
+    lost         <= 1'b0;
+    word_invalid <= 1'b0;
+    @(posedge clk);
+    check_hold(good_code, {label, ", flag cleared"});
+    give_back(label);
+    settled <= 1'b1;
+    @(posedge clk);
+    settled <= 1'b0;
     repeat (6) @(posedge clk);
   endtask
 
   initial begin
+    logic [23:0] first_code;
+    logic [23:0] second_code;
+
+    // POWER-ON
+    #1 por = 1'b1;
+    #1 por = 1'b0;
     repeat (2) @(posedge clk);
-    rst_n <= 1'b1;
-    load <= 1'b1;
-    load_word <= 16'd500;
+    load      <= 1'b1;
+    load_code <= 24'h40_01f4;
     @(posedge clk);
     load <= 1'b0;
+    #1;
+    if (holding !== 1'b0 || code_out !== code_in) fail("not passing the code after power-on");
     repeat (6) @(posedge clk);
 
-    // FLAG ON THE SECOND MISS
+    // FLAG ON THE SECOND MISS, AND LATER FLAGS
     flag_after(1, "flag one edge after the first miss");
-
-    // LATER FLAGS
     flag_after(2, "flag two edges after the first miss");
     flag_after(3, "flag three edges after the first miss");
 
-    // LOAD DURING A FLAG-FREE PERIOD
+    // SECOND LOSS DURING THE RE-ACQUISITION
+    // The code of the first loss comes back, not one the re-acquisition applied.
+    lose(1, first_code);
+    repeat (3) @(posedge clk);
+    give_back("first loss");
+    repeat (8) @(posedge clk);
+    lose(1, second_code);
+    check_hold(first_code, "second loss before lock");
+    if (first_code === second_code) fail("second loss test does not tell the codes apart");
+    repeat (3) @(posedge clk);
+    give_back("second loss");
+    settled <= 1'b1;
+    @(posedge clk);
+    settled <= 1'b0;
+    repeat (8) @(posedge clk);
+    lose(1, second_code);
+    check_hold(second_code, "loss after lock");
+    give_back("loss after lock");
+
+    // LOAD
     @(negedge clk);
-    load = 1'b1;
-    load_word = 16'd777;
+    load      = 1'b1;
+    load_code = 24'h21_0309;
     @(negedge clk);
     load = 1'b0;
     lost = 1'b1;
     #1;
-    if (word_out !== 16'd777) begin
-      $display("error history not filled by load: %0d", word_out);
-      failures++;
-    end
+    if (code_out !== 24'h21_0309) fail($sformatf("history not filled by load: %h", code_out));
     lost = 1'b0;
 
     if (failures == 0) $display("PASS");

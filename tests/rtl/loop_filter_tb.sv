@@ -15,6 +15,8 @@ module loop_filter_tb;
   logic               hold = 1'b0;
   logic               preset = 1'b0;
   logic        [15:0] preset_word = '0;
+  logic               retune = 1'b0;
+  logic        [15:0] retune_word = '0;
   logic        [15:0] word;
   int                 failures = 0;
 
@@ -107,6 +109,28 @@ module loop_filter_tb;
     compare("error_valid low");
     step(-3, 1'b1);
     compare("after an unused word");
+
+    // BAND STEP
+    // A retune replaces the word and keeps the error history, so the next step carries no
+    // proportional kick. A preset in its place would add alpha times the error.
+    step(6, 1'b1);
+    @(negedge clk);
+    error       = 11'sd6;
+    error_valid = 1'b1;
+    retune      = 1'b1;
+    retune_word = 16'd30000;
+    @(posedge clk);
+    #1;
+    retune         = 1'b0;
+    model_word     = 30000;
+    model_previous = 6;
+    compare("retune");
+    step(6, 1'b1);
+    compare("step after a retune");
+    if (word > 16'd30100) begin
+      $display("error proportional kick after a retune: %0d", word);
+      failures++;
+    end
 
     // HOLD
     hold = 1'b1;
