@@ -35,7 +35,10 @@ def load_spice():
 
 
 def test_benches_found():
-    assert len(BENCHES) >= 7, BENCHES
+    required = {"band_search_tb", "code_hold_tb", "cosim_map_tb", "gain_cal_tb", "lock_monitor_tb",
+                "logic_preset_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb", "regs_tb",
+                "sequencer_tb", "tdc_decode_tb"}
+    assert required <= set(BENCHES), sorted(required - set(BENCHES))
 
 
 @pytest.mark.parametrize("bench", BENCHES)

@@ -13,19 +13,10 @@ module lock_monitor_tb;
   logic               gained;
   logic               lost;
   int                 failures = 0;
-  int                 gained_at;
-  int                 lost_at;
-  int                 cycle = 0;
 
   lock_monitor dut (.*);
 
   always #2000 clk = ~clk;
-
-  always @(posedge clk) begin
-    cycle <= cycle + 1;
-    if (gained) gained_at = cycle;
-    if (lost)   lost_at   = cycle;
-  end
 
   task automatic fail(input string text);
     $display("error %s", text);

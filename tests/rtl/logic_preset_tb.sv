@@ -74,6 +74,7 @@ module logic_preset_tb;
   initial begin
     logic [15:0] word_before_miss;
     int          start_code;
+    int          acquire_edges;
 
     // POWER-ON AND RESET
     #1 por = 1'b1;
@@ -106,12 +107,13 @@ module logic_preset_tb;
     if (phase_error !== 11'sd6) fail($sformatf("phase error %0d for a word of 10", phase_error));
     if (fine_code <= start_code) fail("a lagging feedback did not raise the code");
     start_code = fine_code;
-    repeat (8) conversion(30, 1'b1);
-    if (phase_error !== -11'sd14) fail($sformatf("phase error %0d for a word of 30", phase_error));
+    repeat (8) conversion(22, 1'b1);
+    if (phase_error !== -11'sd6) fail($sformatf("phase error %0d for a word of 22", phase_error));
     if (fine_code >= start_code) fail("a leading feedback did not lower the code");
+    if (!lock) fail("lock lost on errors within the unlock limit");
 
     // LOSS OF REFERENCE
-    repeat (3) conversion(20, 1'b1);
+    repeat (3) conversion(16, 1'b1);
     word_before_miss = dut.filter_word;
     conversion(0, 1'b0);
     if (lor || hold) fail("flag on the first missing conversion");
@@ -120,18 +122,36 @@ module logic_preset_tb;
     if (dut.applied_word !== word_before_miss) fail("held word is not the word before the first miss");
     if (!gate_en) fail("gate closed in hold");
     conversion(0, 1'b0);
-    if (lock) fail("lock still high in HOLD");
+    if (lock || state !== 4'd6) fail("not in HOLD with lock low");
     repeat (10) conversion(0, 1'b0);
     if (dut.applied_word !== word_before_miss) fail("held word moved");
 
-    // REFERENCE RETURNS
+    // REFERENCE RETURNS: ACQUIRE FROM THE HELD CODE
     repeat (63) conversion(16, 1'b1);
     if (!lor) fail("flag cleared before 64 returning conversions");
     conversion(16, 1'b1);
     if (lor) fail("flag not cleared after 64 returning conversions");
     conversion(16, 1'b1);
-    if (!lock || hold) fail("not back in LOCKED");
-    if (dut.filter_word !== word_before_miss) fail("loop did not restart from the held word");
+    if (lock || state !== 4'd4) fail($sformatf("state %0d after the return, expected ACQUIRE", state));
+    if (!gate_en) fail("gate closed in the re-acquisition");
+    if (dut.filter_word !== word_before_miss || band !== 8'd77)
+      fail("re-acquisition did not start from the held code");
+    acquire_edges = 0;
+    while (!lock && acquire_edges < 200) begin
+      conversion(16, 1'b1);
+      acquire_edges++;
+    end
+    if (acquire_edges < 64 || acquire_edges > 70)
+      fail($sformatf("lock %0d edges after the return, expected 64 and the alignment", acquire_edges));
+    if (p_sel !== 2'd1 || s !== 1'b1) fail("divider setting changed with the phase in the window");
+
+    // LOSS OF LOCK
+    repeat (3) conversion(28, 1'b1);
+    if (!lock) fail("lock lost after three words beyond the limit");
+    conversion(28, 1'b1);
+    conversion(28, 1'b1);
+    if (lock || state !== 4'd4) fail($sformatf("state %0d after four words of -12, expected ACQUIRE", state));
+    if (!gate_en) fail("gate closed on a loss of lock");
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);

@@ -21,7 +21,6 @@ module logic_reset_tb;
   logic               pready;
   logic               pslverr;
   logic               cal_fail;
-  logic               preset_en = 1'b0;
   logic        [3:0]  state;
   logic        [7:0]  band;
   logic        [63:0] fine;
@@ -36,20 +35,54 @@ module logic_reset_tb;
   logic signed [10:0] phase_error;
   logic        [5:0]  fine_code;
   int                 failures = 0;
+  int                 total = 0;
 
   adpll_logic #(.RESET_PRESET_BAND(8'd40), .RESET_PRESET_FINE(16'd2048)) dut (.*);
 
   always #2000 clk_dig = ~clk_dig;
+  always #5000 pclk = ~pclk;
+
+  task automatic bus_write(input logic [7:0] address, input logic [31:0] data);
+    @(negedge pclk);
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(negedge pclk) penable = 1'b1;
+    @(negedge pclk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
 
   task automatic fail(input string text);
     $display("error %s", text);
     failures++;
   endtask
 
+  function automatic logic [15:0] johnson(input int position);
+    logic [7:0] low;
+    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
+    else               low = 8'(8'hff << (position - 8));
+    return {~low, low};
+  endfunction
+
+  // One conversion per clk_dig period, held across the rising edge.
+  task automatic conversion(input int difference, input logic is_valid);
+    @(negedge clk_dig);
+    total = (total + difference) % 512;
+    count = 5'(total / 16);
+    phase = johnson(total % 16);
+    valid = is_valid;
+    ready = is_valid;
+    @(posedge clk_dig);
+    #1;
+  endtask
+
   task automatic check_known(input string label);
     // Icarus 13 gives $isunknown = 1 for any value over 64 bits, so reduce with XOR instead.
     if ((^{band, fine, p_sel, s, bias_en, gate_en, gate_clr, lock, lor, hold, phase_error,
-           fine_code}) === 1'bx)
+           fine_code, cal_fail, state, prdata, pready, pslverr}) === 1'bx)
       fail($sformatf("%s: unknown output bit (band %b fine %h p_sel %b s %b bias_en %b gate_en %b gate_clr %b lock %b lor %b hold %b phase_error %b fine_code %b)",
                      label, band, fine, p_sel, s, bias_en, gate_en, gate_clr, lock, lor, hold,
                      phase_error, fine_code));
@@ -69,6 +102,7 @@ module logic_reset_tb;
     logic [7:0]  band_at_reset;
     logic [63:0] fine_at_reset;
     time         gate_drop;
+    logic [15:0] held_word;
 
     // RESET ALONE FROM AN UNKNOWN START
     #1000 rst_n = 1'b0;
@@ -98,11 +132,15 @@ module logic_reset_tb;
 
     // RESET WHILE LOCKED
     // Reach LOCKED through a preset far from the reset code, then reset between edges.
-    preset_en = 1'b1;
-    repeat (4) @(posedge clk_dig);
+    if (state !== 4'd1) fail($sformatf("state %0d after reset without preset, expected BIAS_WAIT", state));
+    // Words held unusable keep the loop in LOCKED without a loss of lock.
+    ready = 1'b0;
+    bus_write(8'h00, 32'h0);
+    bus_write(8'h00, 32'h3);
+    repeat (6) @(posedge clk_dig);
     #1;
-    if (!lock || !gate_en || band !== 8'd40) fail("no preset start before the locked reset case");
-    preset_en = 1'b0;
+    if (!lock || !gate_en || band !== 8'd40)
+      fail($sformatf("no preset start before the locked reset case: lock %b gate_en %b band %0d", lock, gate_en, band));
     #700 rst_n = 1'b0;
     gate_drop = $time;
     band_at_reset = band;
@@ -121,6 +159,34 @@ module logic_reset_tb;
     @(negedge clk_dig) rst_n = 1'b1;
     repeat (6) @(posedge clk_dig);
     #1 check_reset_state("after the locked reset");
+
+    // RESET IN HOLD
+    // The held code differs from the filter word by the step of the last good word. Reset
+    // must not release it before the code synchroniser, when the gate has closed.
+    // Reset also cleared the registers, so the preset start is asked for again.
+    bus_write(8'h00, 32'h0);
+    bus_write(8'h00, 32'h3);
+    ready = 1'b1;
+    repeat (6) conversion(10, 1'b1);
+    if (!lock) fail("not LOCKED before the hold case");
+    conversion(0, 1'b0);
+    conversion(0, 1'b0);
+    @(posedge clk_dig) #1;
+    if (!hold || state !== 4'd6) fail($sformatf("not in HOLD: hold %b state %0d", hold, state));
+    held_word = dut.applied_word;
+    if (held_word === dut.filter_word) fail("hold case does not tell the held word from the filter word");
+    #700 rst_n = 1'b0;
+    #1;
+    if (dut.applied_word !== held_word || band !== 8'd40) fail("held code released by the reset edge");
+    repeat (2) begin
+      @(posedge clk_dig) #1;
+      if (dut.applied_word !== held_word || band !== 8'd40) fail("held code released before the code synchroniser");
+    end
+    @(posedge clk_dig) #1;
+    check_reset_state("third edge after reset in HOLD");
+    if (hold) fail("hold still set after the code reset");
+    @(negedge clk_dig) rst_n = 1'b1;
+    repeat (6) @(posedge clk_dig);
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);

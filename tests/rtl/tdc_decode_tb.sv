@@ -122,6 +122,32 @@ module tdc_decode_tb;
     word(242 - 32, 1, 1, 1);
     expect_error(16 + 32, "32 steps back, feedback first");
 
+    // WORD READ IN MID-EDGE
+    // Stage 7 comes through the sense latch, which can still read 1 when the ring has
+    // passed 15 and reached the next turn's position 1, and the counter has not advanced.
+    // Counting ones reads 10000001 as 14. The word is used, and the 3 LSB it reads short
+    // come back in the next word, so the two together give the true advance of 5.
+    word(16 * 3 + 12, 1, 1, 1);
+    word(16 * 3 + 12, 1, 1, 1);
+    @(negedge clk);
+    count = 5'd3;
+    phase = {8'b0111_1110, 8'b1000_0001};
+    @(posedge clk);
+    #1;
+    expect_error(16 - 2, "mid-edge word 10000001, feedback first");
+    word(16 * 4 + 1, 1, 1, 1);
+    expect_error(16 - 3, "word after the mid-edge word");
+    word(16 * 9 + 12, 0, 1, 1);
+    @(negedge clk);
+    count = 5'd9;
+    phase = {8'b0111_1110, 8'b1000_0001};
+    early = 1'b0;
+    @(posedge clk);
+    #1;
+    expect_error(16 + 2, "mid-edge word 10000001, reference first");
+    word(16 * 10 + 1, 0, 1, 1);
+    expect_error(16 + 3, "word after the mid-edge word, reference first");
+
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);
     $finish;
