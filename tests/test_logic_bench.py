@@ -128,9 +128,9 @@ def test_dead_dco_is_caught_by_the_watchdog(tmp_path):
     assert [check["name"] for check in result["checks"] if not check["passed"]] == []
 
 
-@pytest.mark.xfail(strict=True, reason="gain_cal divides by its default divisor of 1 after the start cycle, "
-                   "so the product saturates and every cold start ends in CAL_FAIL")
 def test_cold_start_locks_at_tt(tmp_path):
     result = logic.cold_start(TT, 14, folder=tmp_path)
     assert result["failed"] == []
-    assert result["cold_start_us"] <= 10.0
+    assert 0 < result["cold_start_us"] <= 10.0
+    assert result["product"] == pytest.approx(result["plant_product"], rel=0.15)
+    assert result["band"] in (147, 148)

@@ -48,17 +48,40 @@ The plant has its own tests in `tests/test_plant.py`: the corner ends and the fi
 
 ## Results
 
-Run: `python3 benches/characterise.py logic` on the RTL of this branch (Icarus 13, cocotb 2.1.0), 40 simulations in 3.1 minutes of wall time and 180 s of CPU on one core.
+Run: `python3 benches/characterise.py logic` on the RTL of this branch (Icarus 13, cocotb 2.1.0), 40 simulations in 2.3 minutes of wall time and 138 s of CPU on one core. Every figure comes from the RTL closed around the model.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
-| `failures` | 128 |
-| cases with every check passed | `reset`, `dco_dead`, the three calibration failures |
+| `failures` | 4 |
+| cold-start time, tt at N = 12 to 16 (us) | 6.69 to 7.48 |
+| longest cold-start time of a start that locked (us) | 8.40 (ss with doubled wire loads, N = 16) |
+| cold-start time over eight reference phases, ff at N = 12 (us) | 6.24 to 6.50 |
 
-Every cold start ends in CAL_FAIL. The band search ends in the expected band at every plant and at every starting phase, but gain calibration reads a product of 1.0 (the register's top value) for every plant. Its divider reads `divisor` from a combinational decode that falls back to 1 after the start cycle, so each quotient equals its dividend. The drift of a window is then the window's sum rather than its mean, and the product is about 63 times too large. The calibration-failure cases therefore pass for the wrong reason, and every case that needs a lock stops at its first checks.
+| cold start | time (us) | factor | product | plant's product |
+|---|---|---|---|---|
+| tt, N = 12 | 6.93 | 1.320 | 0.0401 | 0.0398 |
+| tt, N = 14 | 7.19 | 1.143 | 0.0464 | 0.0464 |
+| tt, N = 16 | 7.48 | 1.009 | 0.0525 | 0.0530 |
+| ss with doubled wire loads, N = 12 | 7.26 | 2.104 | 0.0252 | 0.0251 |
+| ss with doubled wire loads, N = 16 | 8.40 | 1.912 | 0.0277 | 0.0335 |
+| ff, N = 12 | 6.50 | 1.051 | 0.0504 | 0.0501 |
+| ff, N = 16 | 7.35 | 0.799 | 0.0663 | 0.0668 |
+| low gain, N = 12 | 7.31 | 3.898 | 0.0136 | 0.0141 |
+| high gain, N = 16 | 7.39 | 0.443 | 0.1195 | 0.1192 |
+| narrow range, N = 12 and 16 | 6.61, 7.49 | 1.574, 1.195 | 0.0337, 0.0443 | 0.0334, 0.0445 |
+| wide range, N = 12 and 16 | no lock, 7.83 | 1.051, 0.796 | 0.0504, 0.0665 | 0.0501, 0.0668 |
 
-To check the bench past that point, the same bench was run on a copy of the RTL whose divider holds its divisor from the start cycle. That copy is not part of the project. The tt cold start at N = 14 then locks 7.19 us after reset release, with a measured product of 0.04636 against the plant's 0.04639 and a factor of 1.143, and all ten of its checks pass.
+The band search ended in the expected band in every cold start and at every starting phase. Every check of the calibration failures, the dead DCO, the reference loss with its second loss, the eight returns from HOLD and the register bus passed. The four failed checks are:
+
+| check | figure | reading |
+|---|---|---|
+| `cold_ss_wire2x_n16.product` | 0.0277 against 0.0335 | gain calibration reads the product 17% low at ss with doubled wire loads and N = 16, so the loop gain is about 1.21 times nominal; the cause has not been found |
+| `cold_ss_wire2x_n16.phase_after_lock` | 6.69 LSB | the feedback leaves the 4 LSB band after the lock flag in the same run |
+| `cold_range_wide_n12.lock_in_10us` | no lock | the search ends in band 128 at fine 32 as planned, but the target needs fine 70 there (49.5 fine units a band step), and ACQUIRE cannot step the band, so the fine code stays at 63 |
+| `drift_up_n16.phase_held` | 8.06 LSB | one feedback edge reaches the unlock limit during a band step in the +1% drift, with the lock flag held |
+
+The wide-range miss bears on the design. The search leaves the target anywhere up to one band step above fine 32, so a fine range under two band steps can leave a target beyond fine 63. The plant's uniform bands give 2.0 to 2.2 band steps at the three corners, but the DCO bench reports a least fine range of 1.60 band steps at ff, so a real band at ff can meet the same case.
 
 ## Known weaknesses
 
