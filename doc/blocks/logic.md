@@ -1,87 +1,183 @@
 # Loop logic
 
-The loop logic runs on `clk_dig` from the divider and closes the loop between the TDC and the DCO. It decodes each TDC word into a phase error, filters it with a proportional-integral filter, keeps a short history of the fine word for a loss of reference, and drives the DCO codes, the divider setting, the bias enable and the output gate enable. This first release holds the states RESET, LOCKED and HOLD and a preset start. Band search, gain normalisation, the lock monitor and the register bus come later, and the state encoding already has room for them.
+The loop logic runs on `clk_dig` from the divider and closes the loop between the TDC and the DCO. It decodes each TDC word into a phase error, filters it with a proportional-integral filter and drives the DCO codes, the divider setting, the bias enable and the output gate enable. A sequencer takes the loop from reset through a bias wait, a binary band search, an open-loop gain calibration and an acquisition into lock, and it keeps the code through a loss of reference. A register bus on `pclk` holds the settings and reads back the status and the calibration. A preset start loads band and filter word from the registers and goes straight to LOCKED, which the transistor loop run uses.
+
+There are three clock domains. `clk_dig` carries everything but two small parts: `ref_clk` clocks only an 8-bit Gray counter of reference edges, and `pclk` clocks the register bus and the clock watchdog.
 
 | module | function |
 |---|---|
 | `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 16 LSB |
-| `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word |
-| `code_hold` | four-deep history of the filter word, restores and freezes it on loss of reference |
-| `ref_monitor` | loss-of-reference flag in LOCKED, release after 64 returning conversions |
-| `adpll_logic` | top: reset and code synchronisers, state register, band register, thermometer, bias and gate |
+| `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, and a retune load that keeps the error history |
+| `sequencer` | state register, bias wait, acquisition with cycle additions, time-out, band steps in LOCKED, divider setting, gate enable, `pclk` watchdog |
+| `band_search` | binary search of the eight band bits at fine 32 against the reference count |
+| `gain_cal` | open-loop drift at fine 48, fine 16 and the next band; loop-gain product, normalisation factor and band-to-fine ratio |
+| `lock_monitor` | lock after 64 errors inside the lock window, loss of lock after 4 errors beyond the unlock limit or a saturated word |
+| `ref_monitor` | Gray reference counter and its synchroniser, loss-of-reference flag, NO_REF detection and return, dead-zone slips |
+| `code_hold` | four-deep history of band and filter word, restores and freezes the code on loss of reference |
+| `regs` | register bus, range checks, status synchronisers |
+| `adpll_logic` | top: reset synchronisers, code loads, band register, gain scaling, thermometer, bias latch and gate clear |
 | `adpll_cosim` | wrapper for ngspice `d_cosim` under Icarus |
 
 ## Normal operation
 
 On every rising edge of `clk_dig` the TDC word is sampled. It is used only when `valid` and `ready` are both high. The position comes from the Johnson code on `phase[7:0]` by counting ones (16 minus the count when `phase[7]` is set), which keeps the decode monotonic if one phase bit is caught mid-transition. The complement bits `phase[15:8]` are not used. A ring that ran only a step or two can read one step back, which wraps D to just under 512, so a D of 480 or more is taken as D - 512. The error is e = 16 - D with the feedback first (`early` high, the normal case at lock) and e = 16 + D with the reference first, so a positive error means the feedback lags and raises the code. The first usable word after reset, and after any word that was not used, only reloads T_previous and gives no error, because the ring ran on while the word was not read.
 
-The filter moves only on a valid error and only in LOCKED. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB), so alpha can reach 15.99 and rho has a step of 1.5e-5. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up) before it is added. The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
+Stage 7 reaches the phase register through the TDC's sense latch, so a ring stopped just after the wrap from 15 to 0 can read `10000001` with the counter not yet advanced. Counting ones reads this word as position 14, which is 3 LSB short of the ring. The word is used, and the next word reads the 3 LSB long, so the sum over the two is exact and the error is shaped like any other quantisation error.
 
-A word sampled at edge n gives its error after edge n and moves the filter word and the fine thermometer at edge n+1. With `clk_dig` half a reference period after `fb`, the code therefore changes 1.5 periods after the feedback edge that was measured. The band register is loaded only by reset and preset in this release.
+The filter moves only on a valid error, in LOCKED and in ACQUIRE once the phase is aligned. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB). Both are multiplied by the normalisation factor from the gain calibration (4 integer and 12 fractional bits, 1.0 after reset) before they reach the filter, and saturate at 15.99. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up). The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
+
+A word sampled at edge n gives its error after edge n and moves the filter word and the fine thermometer at edge n+1. With `clk_dig` half a reference period after `fb`, the code therefore changes 1.5 periods after the feedback edge that was measured.
 
 ## Ports
 
 | port | width | direction | meaning |
 |---|---|---|---|
 | `clk_dig` | 1 | in | logic clock from the divider, rising edge |
-| `rst_n` | 1 | in | reset, asynchronous assertion |
+| `rst_n` | 1 | in | reset, asynchronous assertion; also resets the register bus |
 | `por` | 1 | in | power-on, active high |
 | `count` | 5 | in | TDC counter |
 | `phase` | 16 | in | TDC phase register, `phase[7:0]` Johnson code |
 | `early` | 1 | in | feedback edge came first |
 | `valid`, `ready` | 1 each | in | TDC word complete and settled |
-| `preset_en` | 1 | in | start in LOCKED from the preset |
-| `preset_band` | 8 | in | band for the preset start |
-| `preset_fine` | 16 | in | whole filter word for the preset start |
-| `alpha`, `rho` | 20 each | in | filter gains, 4 integer and 16 fractional bits |
-| `n_p_sel`, `n_s` | 2, 1 | in | divider setting, P = 6 + p_sel, N = 2P + S |
+| `ref_clk` | 1 | in | reference clock, for the Gray counter only (`ref` is a SystemVerilog keyword) |
+| `pclk` | 1 | in | register bus clock |
+| `psel`, `penable`, `pwrite` | 1 each | in | bus control, APB style |
+| `paddr` | 8 | in | byte address, word aligned |
+| `pwdata` | 32 | in | write data |
+| `prdata` | 32 | out | read data |
+| `pready` | 1 | out | always 1 |
+| `pslverr` | 1 | out | refused write, in the access phase |
 | `band` | 8 | out | DCO band |
 | `fine` | 64 | out | DCO fine thermometer |
-| `p_sel`, `s` | 2, 1 | out | registered divider setting |
+| `p_sel`, `s` | 2, 1 | out | divider setting, N = 2(6 + p_sel) + s |
 | `bias_en` | 1 | out | bias block enable |
 | `gate_en` | 1 | out | output gate enable |
 | `gate_clr` | 1 | out | output gate power-on clear, set by `por`, released two `clk_dig` edges after `bias_en` |
-| `lock` | 1 | out | high in LOCKED |
+| `lock` | 1 | out | high in LOCKED only |
 | `lor` | 1 | out | loss-of-reference flag |
-| `hold` | 1 | out | fine word held |
+| `hold` | 1 | out | code held |
 | `phase_error` | 11 | out | filter input, TDC LSB, two's complement |
 | `fine_code` | 6 | out | integer part of the filter word |
+| `cal_fail` | 1 | out | state CAL_FAIL, or the `pclk` watchdog |
+| `state` | 4 | out | state register |
 
 | parameter | default | meaning |
 |---|---|---|
 | `RESET_BAND` | 128 | band loaded by power-on and by reset |
 | `RESET_FINE` | 16'h8000 (32.0) | filter word loaded by power-on and by reset |
-| `RESET_P_SEL`, `RESET_S` | 1, 0 (N = 14) | divider setting from power-on to the first `clk_dig` edge |
+| `RESET_PRESET_EN` | 0 | reset value of CONTROL bit 1 |
+| `RESET_PRESET_BAND` | 128 | reset value of PRESET_BAND |
+| `RESET_PRESET_FINE` | 16'h8000 | reset value of PRESET_FINE |
+| `RESET_ALPHA` | 39322 (0.6) | reset value of ALPHA |
+| `RESET_RHO` | 446 (0.0068) | reset value of RHO |
+| `RESET_N` | 16 | reset value of DIVIDE, and the divider setting from power-on to the first `clk_dig` edge |
+| `RESET_GAIN_NOMINAL` | 3473 (0.053) | reset value of GAIN_NOMINAL |
+| `RESET_LOCK_LIMITS` | 16'h0802 | reset value of LOCK_LIMITS |
 
-The state is a 4-bit register: RESET 0, BIAS_WAIT 1, BAND_SEARCH 2, GAIN_CAL 3, ACQUIRE 4, LOCKED 5, HOLD 6, NO_REF 7, CAL_FAIL 8. Only RESET, LOCKED and HOLD are reached now.
+The nominal product of 0.053 TDC LSB per reference cycle per fine LSB is that of the built blocks at tt: a fine LSB of 0.607 MHz at 4 GHz and a TDC LSB of 11.45 ps, (0.607 / 4000) x 4000 ps / 11.45 ps. The loop's user can write another.
 
-## Reset, power-on and preset start
+## Register map
 
-Reset clears `gate_en` at once. The band and the filter word never take an asynchronous reset. The reset reaches them through two more `clk_dig` flops, so they move to band 128 and fine 32.0 at the third edge after `rst_n` falls, at least two periods after the gate enable dropped. The rest of the logic is reset asynchronously and released through a two-flop synchroniser.
+Accesses take two `pclk` cycles (setup, then access with `penable`). A write is taken at the end of the access phase.
 
-`por` is the only input that loads the codes asynchronously, because it also clears `bias_en` and so raises `gate_clr`, which holds the gate shut. It loads the band, the filter word and the divider setting from the parameters. `bias_en` is a latch that is cleared by `por` and set while reset is asserted with `por` low. A reset alone therefore never stops the bias, and the DCO keeps running to clock the synchronisers. No `clk_dig` edge is needed to set it, which avoids a start-up deadlock if the DCO does not run without bias. The output gate's flops and latch are dynamic, so `gate_clr` stays high after `bias_en` rises until two `clk_dig` edges have passed, when the DCO has run long enough to write every storage node of the gate.
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | [0] run (0 holds the loop in RESET with the gate closed), [1] preset enable, [31] write 1 to clear the error flag, reads 0 | run 1, `RESET_PRESET_EN` |
+| 0x04 | STATUS | ro | [3:0] state, [4] lock, [5] lor, [6] hold, [7] cal_fail (CAL_FAIL or watchdog), [8] watchdog, [9] error (sticky) | |
+| 0x08 | DIVIDE | rw | [4:0] N, 12 to 16 | `RESET_N` |
+| 0x0C | PRESET_BAND | rw | [7:0] | `RESET_PRESET_BAND` |
+| 0x10 | PRESET_FINE | rw | [15:0] filter word, 6 integer and 10 fractional bits | `RESET_PRESET_FINE` |
+| 0x14 | ALPHA | rw | [19:0] 4 integer, 16 fractional bits | `RESET_ALPHA` |
+| 0x18 | RHO | rw | [19:0] 4 integer, 16 fractional bits | `RESET_RHO` |
+| 0x1C | GAIN_NOMINAL | rw | [15:0] nominal product, 16 fractional bits | `RESET_GAIN_NOMINAL` |
+| 0x20 | LOCK_LIMITS | rw | [7:0] lock window, [15:8] unlock limit, TDC LSB | 2, 8 |
+| 0x24 | CODE | ro | [7:0] applied band, [31:16] applied filter word | |
+| 0x28 | GAIN | ro | [15:0] measured product, 16 fractional bits; [31:16] normalisation factor, 4 integer and 12 fractional bits | 0, 1.0 |
+| 0x2C | BAND_RATIO | ro | [15:0] fine LSB per band step, 6 integer and 10 fractional bits (the filter word's format) | 0 |
 
-With `preset_en` high, counting edges from the release of `rst_n`:
+A refused write changes nothing, raises `pslverr` and sets STATUS bit 9 until a write of CONTROL with bit 31 set. Writes are refused for:
+
+- N outside 12 to 16, or any bit set above bit 4 of DIVIDE;
+- a value with bits set above its field (PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits, GAIN_NOMINAL and LOCK_LIMITS above 16 bits, CONTROL bits 30 to 2);
+- GAIN_NOMINAL of zero;
+- STATUS, CODE, GAIN, BAND_RATIO, an unknown or an unaligned address;
+- PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL or LOCK_LIMITS while the loop runs, which is any state but RESET and CAL_FAIL as seen through the status synchroniser.
+
+A valid write of N is always taken. In any state but RESET it restarts the loop: the state goes to RESET, the gate enable drops one edge later, the new divider setting is loaded, and the band search starts two edges after that. A restart goes through the band search even with the preset enable set. CONTROL writes within its fields are taken in every state.
+
+The settings cross into `clk_dig` as quasi-static values. Run and preset enable pass through two-flop synchronisers, and each write of N flips a toggle that is synchronised and edge-detected. The settings that the running loop reads cannot change while it runs, so they need no more. The status values cross back to `pclk` through two flops a bit. CODE moves every cycle in the loop, so a read while it moves can mix the bits of two cycles.
+
+## States
+
+| state | code | gate | entered from | left for |
+|---|---|---|---|---|
+| RESET | 0 | closed | reset, run low, a write of N | LOCKED (preset), BAND_SEARCH (after a write of N), BIAS_WAIT |
+| BIAS_WAIT | 1 | closed | RESET | BAND_SEARCH after 512 cycles |
+| BAND_SEARCH | 2 | closed | BIAS_WAIT, RESET, NO_REF | GAIN_CAL, CAL_FAIL, NO_REF |
+| GAIN_CAL | 3 | closed | BAND_SEARCH | ACQUIRE, CAL_FAIL, NO_REF |
+| ACQUIRE | 4 | as before | GAIN_CAL, LOCKED (loss of lock), HOLD (reference back) | LOCKED, HOLD (from HOLD only), NO_REF (otherwise), CAL_FAIL after 4096 cycles |
+| LOCKED | 5 | opens one edge later | ACQUIRE, RESET (preset) | HOLD, ACQUIRE |
+| HOLD | 6 | open | LOCKED, ACQUIRE entered from HOLD | ACQUIRE after 64 usable conversions |
+| NO_REF | 7 | closed | BAND_SEARCH, GAIN_CAL, ACQUIRE entered from GAIN_CAL or LOCKED | BAND_SEARCH after 64 reference edges |
+| CAL_FAIL | 8 | closed | BAND_SEARCH, GAIN_CAL, ACQUIRE | RESET by reset, run low or a write of N |
+
+RESET is left only after one edge in it and with the code reset released, so the code never moves at the edge that closes the gate. The gate enable is a register that opens on LOCKED and stays open through HOLD and ACQUIRE, and closes in every other state. `lock` is high in LOCKED alone.
+
+## Calibrated start
+
+Reset holds the gate closed and the DCO at band 128 and fine 32. Counting from the release of `rst_n`, the sequencer goes to BIAS_WAIT at the fourth edge, where a preset start would go to LOCKED, and waits 512 cycles for the bias filter to settle.
+
+**Band search.** Each of the eight band bits, from the top, is tried at fine 32. The band settles for 4 cycles, and then a window of 64 `clk_dig` cycles (feedback periods) counts the reference edges through the Gray counter. More than 64 edges means the DCO is slow and the bit is kept, fewer means it is fast and the bit is cleared. A count of exactly 64 only says that the phase slipped by less than a reference period, so the sign of the phase drift over the window decides: the lag (phase error - 16) of each usable word is differenced with the last usable word's, steps beyond 64 LSB are left out as a change of the reference edge the feedback pairs with, and a drift of zero or more (feedback lag growing, DCO slow) keeps the bit. Without wraps this sum is the lag change between the window's first and last usable words. No TDC LSB value enters the decision. The search takes 8 x 68 cycles and ends in the highest band at or below the target at fine 32. If every decision went the same way the target lies beyond band 0 or 255, and the state goes to CAL_FAIL. The divider is never slipped inside a window.
+
+**Gain calibration.** With the loop open, three windows of 64 cycles follow 4 settling cycles each: fine 48 and fine 16 in the found band, and fine 32 in the next band up (one band down when the search found 255). Each window gives the mean lag drift per cycle over its usable pairs, with the same 64 LSB rejection and at least 16 pairs. The product is P = (drift at 16 - drift at 48) / 32 in TDC LSB per cycle per fine LSB. A product that is not positive, or lies outside 0.25 to 4 times GAIN_NOMINAL, ends in CAL_FAIL; a fine bank of reversed polarity gives a negative product. Otherwise the factor is GAIN_NOMINAL / P, and the band-to-fine ratio is the drift change of one band step over P, with the drift at fine 32 taken as the mean of the two fine windows. A ratio of zero also ends in CAL_FAIL. A restoring divider of 40 cycles makes each of the five divisions, and the calibration ends at fine 32 in the found band after about 412 cycles.
+
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the current code with the normalised gains. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. ACQUIRE that does not lock within 4096 cycles ends in CAL_FAIL.
+
+On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH, 412 in GAIN_CAL and 316 in ACQUIRE, where it added 10 cycles, and reached LOCKED in band 140 at the 1789th edge after reset, about 7.2 us. These figures come from the model, not from the schematic.
+
+## Operation in LOCKED
+
+`lock_monitor` sends LOCKED back to ACQUIRE after 4 consecutive cycles with an error beyond LOCK_LIMITS[15:8] or with the filter word at either end. Unusable words neither count nor break a run.
+
+A fine code within 8 units of an end steps the band by one toward that end and moves the filter word back by the band-to-fine ratio in the same cycle, clamped to 16.0 to 47.999. The filter takes the new word through its retune load, which keeps its error history, so the step carries no proportional kick. A step the other way waits 64 cycles, so a ratio that is off by 20% cannot toggle the band. No band step is made before a calibration has measured the ratio, so the preset start runs on a fixed band.
+
+## Preset start
+
+With CONTROL bit 1 set at the release of reset, counting edges from the release of `rst_n`:
 
 | edge | event |
 |---|---|
 | 1 | first reset synchroniser flop set |
 | 2 | logic out of reset, code reset still asserted |
 | 3 | last reset code load, code reset released |
-| 4 | band = `preset_band`, filter word = `preset_fine`, state LOCKED, `lock` high; first usable TDC word reloaded at edge 3 gives its first error here |
+| 4 | band = PRESET_BAND, filter word = PRESET_FINE, state LOCKED, `lock` high; first usable TDC word reloaded at edge 3 gives its first error here |
 | 5 | `gate_en` high, first filter step |
 
-With `preset_en` low the logic waits in RESET at the reset code with the gate off.
+The preset start uses ALPHA and RHO as written (factor 1.0) and makes no band steps. The lock monitor works as in the calibrated start, so 4 errors beyond the unlock limit send the loop to ACQUIRE.
 
-## Loss of reference and hold
+## Reset and power-on
 
-In LOCKED, `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. A conversion that is valid but not ready is not counted as missing. `code_hold` then switches the applied word to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept word is restored.
+Reset clears `gate_en` at once. The band, the filter word and the held code never take an asynchronous reset. The reset reaches them through two more `clk_dig` flops, so they move to band 128 and fine 32.0 at the third edge after `rst_n` falls, at least two periods after the gate enable dropped. This holds in HOLD as well: the hold flag is cleared only by that load, never by the reset edge. The rest of the `clk_dig` logic is reset asynchronously and released through a two-flop synchroniser, and the bus through two `pclk` flops.
 
-After 64 consecutive usable conversions `lor` clears, the filter is loaded with the held word, the hold is released and the state returns to LOCKED.
+`por` is the only input that loads the codes asynchronously, because it also clears `bias_en` and so raises `gate_clr`, which holds the gate shut. It loads the band, the filter word and the divider setting from the parameters. `bias_en` is a latch that is cleared by `por` and set while reset is asserted with `por` low. A reset alone therefore never stops the bias, and the DCO keeps running to clock the synchronisers. No `clk_dig` edge is needed to set it, which avoids a start-up deadlock if the DCO does not run without bias. The output gate's flops and latch are dynamic, so `gate_clr` stays high after `bias_en` rises until two `clk_dig` edges have passed.
+
+## Loss of reference
+
+In LOCKED, `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. `code_hold` then switches the applied code, band and word, to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept code is restored.
+
+After 64 consecutive usable conversions `lor` clears, the filter and the band register are loaded with the held code, and the state goes to ACQUIRE, which aligns the phase and locks as in the start. In this ACQUIRE a loss needs two conversions with `valid` low and the Gray count stopped too, because a reference edge inside the TDC's clear also leaves `valid` low. Such a second loss returns to HOLD with the code held at the first loss, not one the re-acquisition applied.
+
+During BAND_SEARCH, GAIN_CAL and an ACQUIRE not entered from HOLD, the reference counts as lost when the synchronised Gray count has not moved for 2 `clk_dig` cycles, at most about 5 cycles after the last edge. The state goes to NO_REF with the gate closed, and the band search starts again once 64 reference edges have been counted without another stop.
+
+A reference edge that comes after `fb` but less than about 0.7 ns before `clk_dig` gives `valid` without `ready`, and one inside the clear gives neither. At a small frequency error such a phase can last for hundreds of cycles. Outside the band-search windows, four consecutive unusable words while the Gray count moves add one DCO cycle to one feedback period, which moves the sample point 1 DCO period later against the reference, and the count starts again.
+
+## Clock watchdog
+
+A DCO that never starts leaves the `clk_dig` logic with no clock. On `pclk`, a request toggle is echoed back through two `clk_dig` flops and two `pclk` flops. When no round trip completes for 64 `pclk` cycles the watchdog is raised: it drops `gate_en` directly (`gate_en` is the registered enable AND NOT the watchdog, which the gate takes asynchronously), raises `cal_fail` and sets STATUS bits 7 and 8. It clears when `clk_dig` runs again. A round trip cannot alias with the ratio of the two clocks, which a sampled `clk_dig` toggle could.
 
 ## Co-simulation wrapper
 
-`adpll_cosim` wraps `adpll_logic` for ngspice `d_cosim` with Icarus. The Icarus bridge of `d_cosim` keeps a single 32-bit word for each port, so the outputs are split into `dout3` to `dout0` of at most 32 bits. The bridge lists the ports in declaration order and each port from its top bit, so the nodes run from `dout[97]` down to `dout[0]`, as they would for one vector. In preset mode the power-on and reset code equals the preset, so the DCO sees the preset from time 0 and is not moved by the reset sequence.
+`adpll_cosim` wraps `adpll_logic` for ngspice `d_cosim` with Icarus. `ref_clk`, `pclk` and every bus input are tied low in the wrapper. `d_cosim` advances the logic only on input events, so no clock can run inside it, and the settings come from the macros as reset parameters with no bus traffic. With `pclk` stopped the bus and the watchdog stay in reset, and with `ref_clk` stopped no dead-zone slip is made. The Icarus bridge of `d_cosim` keeps a single 32-bit word for each port, so the outputs are split into `dout3` to `dout0` of at most 32 bits. The bridge lists the ports in declaration order and each port from its top bit, so the nodes run from `dout[97]` down to `dout[0]`, as they would for one vector. In preset mode the power-on and reset code equals the preset, so the DCO sees the preset from time 0 and is not moved by the reset sequence.
 
 | macro | default | meaning |
 |---|---|---|
@@ -143,39 +239,42 @@ Every fine node is listed in the deck, from `d_fine63` down to `d_fine0`. Notes 
 - `por` must be high at time 0 with `rst_n` low. Without it the codes and the divider setting are unknown (0.35 V from the bridges) until the third `clk_dig` edge. Note that `bias_en` is low for as long as `por` is high, so the loop run keeps the pulse to 10 ps.
 - The TDC outputs and `clk_dig` go through bridges with the same delay, so a word is read before the clear that the same `clk_dig` edge starts in the TDC.
 
+The preset path is unchanged from the first release of the logic, on which the transistor loop run was built. `preset_compare` runs that release (taken from git and renamed) and this one side by side under Icarus, with `PRESET_BAND` 150 and `PRESET_FINE` 16'h7b5c, from power-on through 420 `clk_dig` edges of pseudo-random TDC words (fixed seed): fb-first words of 10 to 22 LSB, isolated ref-first, not-ready and missing words, then a loss of reference from edge 330 to the end. Every `dout` bit was compared after every rising and falling edge, 843 times, with 328 edges in LOCKED and 90 in HOLD, and none differed. The stimulus keeps the error within the unlock limit and ends in HOLD, because a loss of lock and the return from HOLD now go through ACQUIRE by design, where the first release stayed in LOCKED.
+
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 and ngspice 45. All 11 tests passed, in 0.8 s of CPU for the whole file.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 and ngspice 45. All 18 tests passed, in 4.9 s of CPU for the whole file. The whole suite (`python3 -m pytest -q tests`, 148 tests) passed in 13 s of CPU.
 
 | test | checks | result |
 |---|---|---|
-| `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511) | PASS |
-| `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, hold, saturation at both ends, power-on word | PASS |
-| `ref_monitor_tb` | no flag outside LOCKED, none on single misses, flag on the edge of the second miss, release after exactly 64 good words | PASS |
-| `code_hold_tb` | restored word is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, release | PASS |
-| `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, `bias_en` kept by reset | PASS |
-| `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return to LOCKED | PASS |
+| `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it | PASS |
+| `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, hold, saturation at both ends, power-on word | PASS |
+| `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search | PASS |
+| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0287 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO), factor within 5% of nominal over product, ratio within 6% of the model's, third window one band down at band 255, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal | PASS |
+| `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
+| `ref_monitor_tb` | loss flag as in the first release, reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, return after 64 edges, slip after four unusable words of either kind and not after three, none when disabled or stopped, loss in a re-acquisition only with the counter stopped | PASS |
+| `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history | PASS |
+| `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, N taken while running with its toggle, STATUS bits in four states, read-back field positions | PASS |
+| `sequencer_tb` | 512-cycle bias wait, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), slip, band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, HOLD and re-acquisition with the gate open, second loss, restart on a write of N to band search at N = 12, NO_REF and return, time-out after exactly 4096 cycles, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
+| `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
+| `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the expected band with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference, return 1.5 ns late into the dead zone (two slips, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
 | `cosim_map_tb` | every field of `dout` under non-default macros | PASS |
+| `preset_compare` | every `dout` bit against the first release in preset mode, as above | PASS |
 | lint | `verilator --lint-only -Wall` for `adpll_logic` (with `-Wno-DECLFILENAME`) and for `adpll_cosim` | clean |
-| `cosim_smoke` | ngspice with `d_cosim`: `bias_en` rises 0.22 ns after `por` falls, `lock` at 14.02 ns (edge 4), `gate_en`, `fine40` and `fine_code[3]` at 18.02 ns (edge 5), `band7` at 0.7 V | PASS, 0.4 s CPU |
+| `cosim_smoke` | ngspice with `d_cosim`: `bias_en` 0.22 ns after `por` falls, `lock` at 14.02 ns (edge 4), `gate_en`, `fine40` and `fine_code[3]` at 18.02 ns (edge 5), `band7` at 0.7 V | PASS |
 
-Each test was also run against a deliberately changed copy of the RTL to show that it fails: a hold that restores the current word, a swapped `early` sign, a doubled alpha in the proportional term, a flag on a single miss and a code synchroniser of one flop were all caught.
+Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison.
 
-The block is RTL only. It has no transistors, and synthesis and the OpenROAD flow have not been run yet.
-
-## Rules for the parts not built yet
-
-The sequencer, band search, gain calibration, lock monitor and the NO_REF path of the reference monitor are not built. The cases below were found on the plan, and each rule is part of the description of the part that will carry it.
-
-- **Unusable words with a live reference.** A reference that returns, or a start, at a phase where the word is read with `valid` low and the next clear removes the new edge can repeat for hundreds of cycles, because the held code moves the phase by 1 ps a cycle or less. When the Gray window count shows a live reference and four successive words are unusable, the sequencer inverts `s` for single feedback cycles until a word is usable, and then restarts the measurement. The logic bench sweeps the initial and the return phase.
-- **Fine range at lock.** In LOCKED, when the fine code comes within 4 units of either end, the band steps by one toward it and the filter word moves back by the band-to-fine ratio measured during the band search, in the same `clk_dig` cycle. The logic bench runs a DCO that drifts by 5% in frequency over 10 us.
-- **Last step of the band search.** The step chosen from the TDC phase drift moves as many bands as the measured error needs and repeats until the error is within half a band; CAL_FAIL is decided only after it. The logic bench sweeps the starting phase at ff with N = 12.
-- **Reference lost again during re-acquisition.** In ACQUIRE entered from HOLD, loss of reference is flagged after two `clk_dig` cycles without Gray-count movement, and the state returns to HOLD with the last held code, never to the band search. The logic bench interrupts the reference twice.
+The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 
 ## Known weaknesses
 
-- Only RESET, LOCKED and HOLD exist. Without a preset the logic stays in RESET with the gate off.
-- The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes. An output register would add one period of latency.
+- The stop rule of the reference counter needs two `clk_dig` periods to span more than one reference period, so `clk_dig` must stay below 500 MHz in calibration. On the band map of the DCO note, taken as 1/f linear in the band, the fastest trial of the search is band 192 at ff, about 5.1 GHz, which is 340 MHz at N = 15. A faster DCO would raise false NO_REF states.
+- A slip can follow a loss of reference once, in the few cycles before the counter is seen stopped. It moves the feedback phase in HOLD, where there is no reference to keep it against.
+- The return from HOLD counts 64 usable conversions, not reference edges, so a return in the dead zone waits for the slips to clear it. In the model a return 1.5 ns late reached ACQUIRE 70 cycles after the first returning edge.
+- The band search decides each bit once. A DCO whose band map is not monotonic, or noise that flips a tie at the last bit, can leave the search one band off. The band steps in LOCKED cover one band.
+- The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
-- The release after 64 conversions goes straight back to LOCKED. Re-acquisition through ACQUIRE comes with the sequencer.
-- The history covers three missed conversions. A later flag restores the oldest word.
+- The history covers three missed conversions. A later flag restores the oldest code.
+- CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.
