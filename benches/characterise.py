@@ -30,7 +30,7 @@ def report(values):
 
 
 def blocks():
-    from blocks import bias, dco, divider, outbuf, tdc
+    from blocks import bias, calibration, dco, divider, outbuf, tdc
 
     corner, folder = spice.corner_name(), run_folder()
     values = dco.measure(folder / "dco", corner=corner, cwire=cwire())
@@ -39,8 +39,20 @@ def blocks():
     # the divider must count right up to 1.1 times the DCO's own top frequency
     top = 1.1 * values["dco_high_ghz"]
     report(divider.measure(folder / "divider", corner=corner, cwire=cwire(), f_max_ghz=top))
-    for module, name in ((tdc, "tdc"), (bias, "bias"), (outbuf, "outbuf")):
+    tdc_values = tdc.measure(folder / "tdc", corner=corner, cwire=cwire())
+    report(tdc_values)
+    for module, name in ((bias, "bias"), (outbuf, "outbuf")):
         report(module.measure(folder / name, corner=corner, cwire=cwire()))
+
+    # COLD START AND LOOP AFTER NORMALISATION
+    # The RTL starts around the plant fitted to this corner's figures, and the factor that its
+    # calibration sets is applied to the loop gain of the measured DCO table and TDC LSB.
+    import logic as logic_bench
+
+    plant = calibration.plant_figures(values, tdc_values)
+    report(calibration.measure(values, tdc_values,
+                               lambda figures, n: logic_bench.cold_start(figures, n, folder / f"cold_n{n}"),
+                               plant, *calibration.register_gains()))
 
 
 def loop():
