@@ -72,6 +72,22 @@ class PlantParameters:
         below = [band for band in range(256) if self.frequency(band, 32) <= target]
         return max(below) if below else 0
 
+    def start_band(self, n):
+        """Of the band below the target and the next one up, the one whose period at fine 32 lies
+        nearer the target period; None when no band reaches the target."""
+        below = self.target_band(n)
+        if below is None:
+            return None
+        if below == 255:
+            return below
+        miss = [abs(self.period(band, 32) - self.t_ref / n) for band in (below, below + 1)]
+        return below + 1 if miss[1] < miss[0] else below
+
+    def target_fine(self, band, n):
+        """Fine code, as a real number, at which the band reaches the target without drift."""
+        fine = 63 - (self.t_ref / n - self.t_top - self.t_band * (255 - band)) / self.t_fine
+        return fine if self.fine_sign > 0 else 63 - fine
+
 
 def fit(f_band0_hz, f_band255_hz, fine_lsb_hz, t_lsb, ref_delay_lsb=14.0, **options):
     """Plant from a corner's figures: band 0 fine 0, band 255 fine 63, fine LSB at 4 GHz, TDC LSB."""

@@ -7,10 +7,10 @@ module adpll_logic #(
   parameter logic        RESET_PRESET_EN    = 1'b0,
   parameter logic [7:0]  RESET_PRESET_BAND  = 8'd128,
   parameter logic [15:0] RESET_PRESET_FINE  = 16'h8000,
-  parameter logic [19:0] RESET_ALPHA        = 20'd39322,  // 0.6
-  parameter logic [19:0] RESET_RHO          = 20'd446,    // 0.0068
+  parameter logic [19:0] RESET_ALPHA        = 20'd72898,  // 1.1123
+  parameter logic [19:0] RESET_RHO          = 20'd829,    // 0.01265
   parameter logic [4:0]  RESET_N            = 5'd16,
-  parameter logic [15:0] RESET_GAIN_NOMINAL = 16'd3473,   // 0.053
+  parameter logic [15:0] RESET_GAIN_NOMINAL = 16'd3474,   // 0.0530
   parameter logic [15:0] RESET_LOCK_LIMITS  = 16'h0802
 ) (
   input  logic               clk_dig,
@@ -269,6 +269,7 @@ module adpll_logic #(
     .found_band  (band_live),
     .error       (phase_error),
     .error_valid (error_valid),
+    .slip        (slip),
     .nominal     (gain_nominal),
     .band        (cal_band),
     .word        (cal_word),
@@ -361,6 +362,22 @@ module adpll_logic #(
   assign alpha_loop   = |alpha_scaled[23:20] ? 20'hfffff : alpha_scaled[19:0];
   assign rho_loop     = |rho_scaled[23:20]   ? 20'hfffff : rho_scaled[19:0];
 
+  // FILTER START
+  // The phase left after the alignment in ACQUIRE can be a DCO period, which the
+  // proportional gain would turn into a step of about 30 fine units. The first error of
+  // each acquisition therefore only primes the filter's error history, and the integral
+  // path pulls the phase in. The preset start goes straight to LOCKED and is not primed.
+  logic filter_running;
+  logic prime;
+
+  always_ff @(posedge clk_dig or negedge reset_n) begin
+    if (!reset_n)                              filter_running <= 1'b0;
+    else if (!(state == LOCKED || acquiring))  filter_running <= 1'b0;
+    else if (error_valid)                      filter_running <= 1'b1;
+  end
+
+  assign prime = acquiring && !filter_running;
+
   // LOOP FILTER
   loop_filter #(.POWER_ON_WORD(RESET_FINE)) filter (
     .clk         (clk_dig),
@@ -371,6 +388,7 @@ module adpll_logic #(
     .alpha       (alpha_loop),
     .rho         (rho_loop),
     .hold        (!(state == LOCKED || acquiring)),
+    .prime       (prime),
     .preset      (code_load),
     .preset_word (word_load),
     .retune      (retune),

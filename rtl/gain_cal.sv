@@ -8,6 +8,7 @@ module gain_cal (
   input  logic        [7:0]  found_band,     // band from the search, read on the first cycle
   input  logic signed [10:0] error,          // TDC LSB, lag = error - 16
   input  logic               error_valid,
+  input  logic               slip,           // a DCO cycle is added to one feedback period
   input  logic        [15:0] nominal,        // TDC LSB per cycle per fine LSB, 16 fractional bits
   output logic        [7:0]  band,
   output logic        [15:0] word,           // 6 integer and 10 fractional bits
@@ -22,13 +23,16 @@ module gain_cal (
   localparam logic [5:0]  WINDOW_LAST   = 6'd63;
   localparam logic [10:0] WRAP_LIMIT    = 11'd64;   // larger steps are a change of pairing
   localparam logic [5:0]  MIN_PAIRS     = 6'd16;
+  localparam logic [1:0]  SLIP_QUIET    = 2'd3;     // edges without a pair after a slip
   localparam logic [15:0] UNITY         = 16'd4096;
   localparam logic [15:0] WORD_HIGH     = 16'hc000;  // fine 48
   localparam logic [15:0] WORD_LOW      = 16'h4000;  // fine 16
   localparam logic [15:0] WORD_MIDDLE   = 16'h8000;  // fine 32
+  localparam logic [15:0] START_FLOOR   = 16'h0400;  // fine 1
+  localparam logic [15:0] START_CEILING = 16'hfc00;  // fine 63
 
   typedef enum logic [3:0] {
-    IDLE, SETTLE, COUNT, DRIFT, PRODUCT, FACTOR, RATIO, FINISHED, FAILED
+    IDLE, SETTLE, COUNT, DRIFT, PRODUCT, FACTOR, RATIO, OFFSET, FINISHED, FAILED
   } step_t;
 
   step_t              step;
@@ -42,11 +46,19 @@ module gain_cal (
   logic signed [10:0] difference;
   logic signed [15:0] drift_sum;             // TDC LSB over the window
   logic [5:0]         pairs;
+  logic [1:0]         quiet;                 // edges left without a pair after a slip
   logic signed [31:0] drift [3];             // TDC LSB per cycle, 16 fractional bits
   logic signed [31:0] middle;                // drift at fine 32
   logic signed [31:0] product_full;
   logic signed [31:0] band_step;             // drift change of one band, toward faster
   logic        [15:0] sum_magnitude;
+  logic               next_nearer;           // band of the third window is nearer the target
+  logic signed [31:0] kept;                  // drift at fine 32 in the kept band
+  logic        [31:0] kept_magnitude;
+  logic        [15:0] offset;                // kept drift over the product, word units
+  logic        [16:0] start_raw;
+  logic        [7:0]  start_band;
+  logic        [15:0] start_word;
 
   // DIVIDER
   // Restoring division, one quotient bit a cycle, on magnitudes.
@@ -92,6 +104,10 @@ module gain_cal (
   always_comb begin
     band = step == IDLE ? found_band : base_band;
     word = WORD_MIDDLE;
+    if (step == FINISHED) begin
+      band = start_band;
+      word = start_word;
+    end
     if (step == SETTLE || step == COUNT)
       case (point)
         2'd0:    word = WORD_HIGH;
@@ -107,6 +123,16 @@ module gain_cal (
   assign middle       = (drift[1] + drift[0]) >>> 1;
   assign product_full = (drift[1] - drift[0]) >>> 5;
   assign band_step    = band_down ? drift[2] - middle : middle - drift[2];
+
+  // BAND AND START WORD
+  // Of the found band and the third window's band, the one with the smaller drift at fine 32
+  // is kept, so the target lies within half a band step of fine 32. The word starts where
+  // the drift falls to zero on the measured product.
+  assign next_nearer    = (drift[2] < 0 ? -drift[2] : drift[2]) < (middle < 0 ? -middle : middle);
+  assign kept           = next_nearer ? drift[2] : middle;
+  assign kept_magnitude = kept < 0 ? 32'(-kept) : 32'(kept);
+  assign offset         = quotient > 40'd32767 ? 16'd32767 : 16'(quotient);
+  assign start_raw      = kept < 0 ? 17'(WORD_MIDDLE) - 17'(offset) : 17'(WORD_MIDDLE) + 17'(offset);
 
   always_comb begin
     divide_start = 1'b0;
@@ -128,8 +154,20 @@ module gain_cal (
         dividend     = 40'(band_step) << 10;
         divisor      = 24'(product_full);
       end
+      RATIO: if (!dividing) begin
+        divide_start = 1'b1;
+        dividend     = 40'(kept_magnitude) << 10;
+        divisor      = 24'(product_full);
+      end
       default: ;
     endcase
+  end
+
+  // SLIP QUIET
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                quiet <= 2'd0;
+    else if (slip)             quiet <= SLIP_QUIET;
+    else if (quiet != 2'd0)    quiet <= quiet - 2'd1;
   end
 
   // SEQUENCE
@@ -146,6 +184,8 @@ module gain_cal (
       drift_sum      <= 16'sd0;
       pairs          <= 6'd0;
       for (int j = 0; j < 3; j++) drift[j] <= 32'sd0;
+      start_band     <= 8'd0;
+      start_word     <= WORD_MIDDLE;
       product        <= 16'd0;
       factor         <= UNITY;
       ratio          <= 16'd0;
@@ -178,10 +218,11 @@ module gain_cal (
         end
 
         // Only consecutive usable words are paired, and a lag step beyond the limit is a
-        // change of the reference edge that the feedback pairs with, so it is left out.
+        // change of the reference edge that the feedback pairs with, so it is left out. A
+        // slip moves the lag by one DCO period, well inside the limit, so no pair spans one.
         COUNT: begin
           window_count <= window_count + 6'd1;
-          paired       <= error_valid;
+          paired       <= error_valid && !slip && quiet == 2'd0;
           if (error_valid) begin
             error_previous <= error;
             if (paired && difference <= $signed(WRAP_LIMIT) && difference >= -$signed(WRAP_LIMIT)) begin
@@ -224,11 +265,18 @@ module gain_cal (
         end
 
         RATIO: if (!dividing) begin
-          ratio <= quotient > 40'd65535 ? 16'hffff : 16'(quotient);
-          done  <= quotient != 40'd0;
-          fail  <= quotient == 40'd0;
+          ratio      <= quotient > 40'd65535 ? 16'hffff : 16'(quotient);
+          start_band <= !next_nearer ? base_band :
+                        band_down    ? base_band - 8'd1 : base_band + 8'd1;
           if (quotient == 40'd0) step <= FAILED;
-          else                   step <= FINISHED;
+          else                   step <= OFFSET;
+        end
+
+        OFFSET: if (!dividing) begin
+          start_word <= start_raw < 17'(START_FLOOR)   ? START_FLOOR   :
+                        start_raw > 17'(START_CEILING) ? START_CEILING : start_raw[15:0];
+          done       <= 1'b1;
+          step       <= FINISHED;
         end
 
         FAILED: fail <= 1'b1;

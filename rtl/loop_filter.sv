@@ -12,6 +12,7 @@ module loop_filter #(
   input  logic        [19:0] alpha,          // fine LSB per TDC LSB, 4 integer and 16 fractional bits
   input  logic        [19:0] rho,            // same format as alpha
   input  logic               hold,
+  input  logic               prime,          // first error of a start: no proportional step
   input  logic               preset,
   input  logic        [15:0] preset_word,
   input  logic               retune,         // band step: load the word, keep the error history
@@ -22,6 +23,7 @@ module loop_filter #(
   localparam int SHIFT = 6;                  // gain fraction bits less word fraction bits
 
   logic signed [10:0] error_previous;
+  logic signed [10:0] error_before;          // previous error, or this one when priming
   logic signed [21:0] gain_sum;
   logic signed [20:0] gain_proportional;
   logic signed [33:0] step_fine;             // 2^-16 fine LSB
@@ -31,7 +33,8 @@ module loop_filter #(
   // INCREMENT
   assign gain_sum          = $signed({2'b00, alpha}) + $signed({2'b00, rho});
   assign gain_proportional = $signed({1'b0, alpha});
-  assign step_fine         = 34'(gain_sum) * 34'(error) - 34'(gain_proportional) * 34'(error_previous);
+  assign error_before      = prime ? error : error_previous;
+  assign step_fine         = 34'(gain_sum) * 34'(error) - 34'(gain_proportional) * 34'(error_before);
 
   // Round to the nearest word LSB so that a small integral gain carries no bias.
   assign step_word = 28'((step_fine + 34'sd32) >>> SHIFT);

@@ -5,10 +5,10 @@ module regs #(
   parameter logic        RESET_PRESET_EN    = 1'b0,
   parameter logic [7:0]  RESET_PRESET_BAND  = 8'd128,
   parameter logic [15:0] RESET_PRESET_FINE  = 16'h8000,
-  parameter logic [19:0] RESET_ALPHA        = 20'd39322,
-  parameter logic [19:0] RESET_RHO          = 20'd446,
+  parameter logic [19:0] RESET_ALPHA        = 20'd72898,
+  parameter logic [19:0] RESET_RHO          = 20'd829,
   parameter logic [4:0]  RESET_N            = 5'd16,
-  parameter logic [15:0] RESET_GAIN_NOMINAL = 16'd3473,
+  parameter logic [15:0] RESET_GAIN_NOMINAL = 16'd3474,
   parameter logic [15:0] RESET_LOCK_LIMITS  = 16'h0802
 ) (
   input  logic        pclk,

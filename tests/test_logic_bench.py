@@ -28,6 +28,8 @@ def test_case_list_names_known_plants_and_kinds():
     assert {case["n"] for case in listed if case["kind"] == "cold"} == {12, 13, 14, 15, 16}
     phases = sorted(case["return_phase"] for case in listed if case["kind"] == "hold_return")
     assert phases == [k / 8 for k in range(8)]
+    # one reference loss follows a phase kick, so a hold of the current code is told from the right one
+    assert any(case["kind"] == "ref_lost" and case.get("kick_lsb", 0) >= 3 for case in listed)
 
 
 def test_garbled_case_lists_fail(tmp_path):

@@ -76,6 +76,35 @@ def test_target_band_is_just_below(tt):
     assert tt.frequency(band, 32) <= 3.5e9 < tt.frequency(band + 1, 32)
 
 
+def test_start_band_is_the_nearer_of_two():
+    # exact plant at N = 16: 4.0 GHz is 250 ps, so band 255 fine 63 reaches it exactly
+    parameters = replace(exact(), t_top=240e-12)
+    # fine 32 adds 1.55 ps; band 247 at 249.55 ps is 0.45 ps fast, band 246 at 250.55 ps 0.55 ps slow
+    assert parameters.target_band(16) == 246
+    assert parameters.start_band(16) == 247
+    assert parameters.target_fine(247, 16) == pytest.approx(32 - 0.45 / 0.05)
+    assert parameters.target_fine(246, 16) == pytest.approx(32 + 0.55 / 0.05)
+    # 0.3 ps shorter: band 246 at 250.25 ps is nearer than band 247 at 249.25 ps
+    shifted = replace(parameters, t_top=239.7e-12)
+    assert shifted.target_band(16) == 246
+    assert shifted.start_band(16) == 246
+
+
+def test_start_band_ends():
+    assert replace(exact(), t_top=251e-12).start_band(16) is None
+    top = replace(exact(), t_top=249e-12)
+    assert top.target_band(16) == 255 and top.start_band(16) == 255
+
+
+def test_target_fine_reaches_the_target(tt):
+    band = tt.start_band(16)
+    fine = tt.target_fine(band, 16)
+    low, high = math.floor(fine), math.ceil(fine)
+    assert tt.frequency(band, low) <= 4e9 <= tt.frequency(band, high)
+    reversed_bank = replace(tt, fine_sign=-1)
+    assert reversed_bank.target_fine(band, 16) == pytest.approx(63 - fine)
+
+
 def test_reversed_fine_bank(tt):
     reversed_bank = replace(tt, fine_sign=-1)
     assert reversed_bank.frequency(150, 63) < reversed_bank.frequency(150, 0)

@@ -1,12 +1,13 @@
 import importlib.util
-import re
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 BENCHES = sorted(path.stem for path in (ROOT / "tests" / "rtl").glob("*_tb.sv"))
 
@@ -80,38 +81,61 @@ def test_cosim_smoke(tmp_path):
     assert found["band7_v"] > 0.65, found
 
 
-# First release of the logic, which the transistor loop run was built on.
-FIRST_RELEASE = "d3b62c545716c96ac56e849047fff916e651e8ac"
-FIRST_RELEASE_MODULES = ["adpll_cosim", "adpll_logic", "code_hold", "loop_filter", "ref_monitor",
-                         "tdc_decode"]
+# dout of the first release of the logic, on which the transistor loop run was built, written
+# by tests/make_preset_trace.py.
+PRESET_TRACE = ROOT / "tests" / "cases" / "preset_trace.hex"
+PRESET_DEFINES = ["-DPRESET_BAND=8'd150", "-DPRESET_FINE=16'h7b5c"]
 
 
-def first_release_sources(folder):
-    git = tool("git")
-    listing = run([git, "ls-tree", "--name-only", FIRST_RELEASE, "rtl/"], ROOT)
-    assert listing.returncode == 0, listing.stderr
-    names = listing.stdout.split()
-    assert len(names) == len(FIRST_RELEASE_MODULES), names
-    pattern = re.compile(r"\b(" + "|".join(FIRST_RELEASE_MODULES) + r")\b")
-    paths = []
-    for name in names:
-        shown = run([git, "show", f"{FIRST_RELEASE}:{name}"], ROOT)
-        assert shown.returncode == 0, shown.stderr
-        path = folder / ("old_" + Path(name).name)
-        path.write_text(pattern.sub(r"old_\1", shown.stdout))
-        paths.append(str(path))
-    return paths
+def compare_with_trace(trace, folder):
+    compiled = folder / "trace.vvp"
+    bench = str(ROOT / "tests" / "rtl" / "preset_trace.sv")
+    build = run([tool("iverilog"), "-g2012", *PRESET_DEFINES, "-o", str(compiled), *RTL, bench,
+                 "-s", "preset_trace"], folder)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(compiled), f"+trace={trace}"], folder)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    passed = result.returncode == 0 and lines.count("PASS") == 1 and not any(
+        line.startswith("FAIL") for line in lines)
+    return passed, result.stdout + result.stderr
 
 
 def test_preset_path_unchanged(tmp_path):
-    old = first_release_sources(tmp_path)
-    compiled = tmp_path / "compare.vvp"
-    bench = str(ROOT / "tests" / "rtl" / "preset_compare.sv")
-    build = run([tool("iverilog"), "-g2012", "-DPRESET_BAND=8'd150", "-DPRESET_FINE=16'h7b5c",
-                 "-o", str(compiled), *RTL, *old, bench, "-s", "preset_compare"], tmp_path)
-    assert build.returncode == 0, build.stdout + build.stderr
-    result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
-    lines = [line.strip() for line in result.stdout.splitlines()]
-    report = result.stdout + result.stderr
-    assert result.returncode == 0, report
-    assert lines.count("PASS") == 1 and not any(line.startswith("FAIL") for line in lines), report
+    passed, report = compare_with_trace(PRESET_TRACE, tmp_path)
+    assert passed, report
+
+
+def test_preset_trace_is_the_generators():
+    from make_preset_trace import DEFINES, FIRST_RELEASE
+
+    text = PRESET_TRACE.read_text()
+    assert FIRST_RELEASE in text and DEFINES == PRESET_DEFINES
+    words = [line.split() for line in text.splitlines() if not line.startswith("//")]
+    assert [len(line) for line in words] == [3] + [2] * 420
+
+
+def flip_last_digit(line):
+    first, rest = line.split(" ", 1)
+    return f"{first[:-1]}{'1' if first[-1] == '0' else '0'} {rest}"
+
+
+def garbled(tmp_path, change):
+    lines = PRESET_TRACE.read_text().splitlines()
+    path = tmp_path / "garbled.hex"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-40],
+    lambda lines: lines[:200] + [flip_last_digit(lines[200])] + lines[201:],
+    lambda lines: [],
+], ids=["short", "one_word_changed", "empty"])
+def test_preset_comparison_fails_on_a_garbled_trace(change, tmp_path):
+    passed, report = compare_with_trace(garbled(tmp_path, change), tmp_path)
+    assert not passed, report
+
+
+def test_preset_comparison_fails_without_a_trace(tmp_path):
+    passed, report = compare_with_trace(tmp_path / "missing.hex", tmp_path)
+    assert not passed, report

@@ -50,7 +50,8 @@ class Simulator:
     def __init__(self, folder, rtl=None):
         from cocotb_tools.runner import get_runner
 
-        self.folder = Path(folder)
+        # the simulator runs each case from its own folder, so a relative path would move
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.sources = sorted((Path(rtl) if rtl else ROOT / "rtl").glob("*.sv"))
         if not self.sources:

@@ -26,7 +26,10 @@ POR_FALL_PS = 5_000
 RELEASE_PS = 200_000
 DCO_START_S = 10e-9
 SETTLED_PS = 500_000
+START_FINE_TOLERANCE = 2.0      # fine units between the start code and the plant's crossing
+KICK_SETTLED_EDGES = 32         # feedback edges read after a band step
 LONGEST_SLEEP_PS = 2000         # the driver wakes at least this often to see control changes
+KICK_AFTER_EDGE_S = 1e-9        # a phase kick is set this long after a reference edge
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -56,7 +59,7 @@ class Bench:
         reference = Reference(self.parameters.t_ref, phase=case.get("ref_phase", 0.0))
         self.plant = Plant(self.parameters, reference, dco_start=DCO_START_S,
                            ring_start=case.get("ring_start", 0.37), n_start=case["n"])
-        self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor)
+        self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor, fine_code)
         self.gate_rises = []       # (time ps, lock)
         self.ref_pin = self.find_reference()
 
@@ -91,7 +94,8 @@ class Bench:
         # band and fine as the plant has just read them
         plant = self.plant
         self.log.append((t_ps, self.read_int("state"), self.read_int("lock"), self.read_int("gate_en"),
-                         plant.read_band, plant.read_fine, self.read_int("cal_fail"), self.read_int("lor")))
+                         plant.read_band, plant.read_fine, self.read_int("cal_fail"), self.read_int("lor"),
+                         self.read_int("fine_code")))
 
     # PLANT DRIVER
     async def drive(self):
@@ -222,6 +226,16 @@ async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
     band = next((entry[4] for entry in bench.log if entry[0] == calibrating), None)
     bench.check(f"{name}.search_band", band is not None and band == expected,
                 f"band {band} at the end of the search, expected {expected}")
+
+    # calibration hands ACQUIRE the band nearer the target and the fine code that reaches it
+    acquiring = bench.first_time(lambda entry: entry[1] == ACQUIRE, calibrating or math.inf)
+    start = code_at(bench, acquiring) if acquiring is not None else None
+    kept = parameters.start_band(n)
+    wanted = None if kept is None else parameters.target_fine(kept, n)
+    bench.check(f"{name}.start_code", start is not None and start[0] == kept and start[1] is not None
+                and abs(start[1] - wanted) <= START_FINE_TOLERANCE,
+                f"ACQUIRE from {start}, expected band {kept} near fine "
+                f"{'none' if wanted is None else f'{wanted:.1f}'}")
     if locked_at is None:
         return None
 
@@ -252,7 +266,7 @@ async def read_gain(bench, name, n):
     nominal = (nominal & 0xFFFF) / 2 ** PRODUCT_FRACTION_BITS
     true_product = bench.parameters.product(n)
     bench.figures.update(factor=factor, product=product, plant_product=true_product)
-    bench.check(f"{name}.product", abs(product / true_product - 1) <= 0.15,
+    bench.check(f"{name}.product", abs(product / true_product - 1) <= 0.10,
                 f"measured {product:.4f}, plant {true_product:.4f}")
     bench.check(f"{name}.normalised", abs(factor * product / nominal - 1) <= 0.10,
                 f"factor {factor:.3f} x product {product:.4f} against nominal {nominal:.4f}")
@@ -314,6 +328,18 @@ async def stop_reference(bench):
     return round((last + bench.parameters.t_ref) * 1e12)
 
 
+async def kick_reference(bench, kick_lsb):
+    """Move the next reference edge and every later one by kick_lsb TDC LSB, and wait for that edge."""
+    plant, parameters = bench.plant, bench.parameters
+    seen = len(plant.ref_times)
+    await bench.wait_until(lambda: len(plant.ref_times) > seen, 2 * T_REF_PS, step_ps=20)
+    await Timer(max(round((plant.ref_times[-1] + KICK_AFTER_EDGE_S) * 1e12) - now_ps(), 1), unit="ps")
+    seen = len(plant.ref_times)
+    shift = kick_lsb * parameters.t_lsb / parameters.t_ref
+    plant.restart_reference(now_ps() * 1e-12, plant.reference.phase + shift)
+    await bench.wait_until(lambda: len(plant.ref_times) > seen, 2 * T_REF_PS, step_ps=20)
+
+
 async def restart_reference(bench, phase):
     start = now_ps() + 2 * LONGEST_SLEEP_PS
     bench.plant.restart_reference(start * 1e-12, phase)
@@ -327,9 +353,11 @@ async def case_ref_lost(bench):
     if locked_at is None:
         bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
         return
+    if "kick_lsb" in case:
+        await kick_reference(bench, case["kick_lsb"])
     missing = await stop_reference(bench)
-    expected = code_at(bench, missing + round(bench.parameters.ref_delay * 1e12))
     await Timer(400_000, unit="ps")
+    expected = code_at(bench, missing + round(bench.parameters.ref_delay * 1e12))
 
     flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
     bench.check(f"{name}.lor_in_4_periods", flagged is not None and flagged - missing <= 4 * T_REF_PS,
@@ -337,6 +365,11 @@ async def case_ref_lost(bench):
     holding = bench.first_time(lambda entry: entry[1] == HOLD, missing)
     held = [(entry[4], entry[5]) for entry in bench.entries(holding or math.inf)]
     bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
+    if "kick_lsb" in case:
+        # the filter took the kicked error on the edge of the first missing conversion
+        current = next((entry[8] for entry in bench.log if entry[0] == flagged), None)
+        bench.check(f"{name}.filter_moved", current is not None and expected is not None and current != expected[1],
+                    f"filter code {current} at the flag, last good fine {None if expected is None else expected[1]}")
     bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
     bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
     bench.check(f"{name}.lock_low_in_hold", holding is not None
@@ -420,6 +453,25 @@ async def case_drift(bench):
     worst = max((abs(error) for error in errors), default=math.inf)
     bench.check(f"{name}.phase_held", worst <= 8.0, f"largest |phase error| {worst:.2f} LSB")
     bench.figures["band_steps"] = len(steps)
+
+    # The ramp holds the loop off the set point by its tracking error, so a step is judged by
+    # how far the phase moves from the edge before it.
+    moves = [band_step_move(bench, t_ps) for t_ps, _ in steps]
+    largest = max(moves, default=math.inf)
+    bench.check(f"{name}.band_step_phase", largest <= 2.0, f"phase moved up to {largest:.2f} LSB by a band step")
+    bench.figures["band_step_phase_lsb"] = largest
+
+
+def band_step_move(bench, t_ps):
+    """Largest phase change over the feedback edges after a band step, from the edge before it."""
+    plant = bench.plant
+    edges = [t for t in plant.fb_times if t + bench.parameters.t_ref / 2 < plant.ref_times[-1]]
+    after = [k for k, t in enumerate(edges) if t * 1e12 >= t_ps]
+    if not after or after[0] == 0:
+        return math.inf
+    first = after[0]
+    before = plant.phase_error_lsb(edges[first - 1])
+    return max(abs(plant.phase_error_lsb(t) - before) for t in edges[first:first + KICK_SETTLED_EDGES])
 
 
 async def refused(bench, name, address, data, before=None):

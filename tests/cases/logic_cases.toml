@@ -199,6 +199,16 @@ plant = "tt"
 n = 14
 return_phase = 0.3
 
+# the reference moves by 5 LSB one edge before it stops, so the filter takes a large error on
+# the edge of the first missing conversion and the code in force differs from the filter's
+[[case]]
+name = "ref_lost_after_kick"
+kind = "ref_lost"
+plant = "tt"
+n = 14
+return_phase = 0.3
+kick_lsb = 5.0
+
 [[case]]
 name = "hold_return_phase0"
 kind = "hold_return"

@@ -11,6 +11,7 @@ module gain_cal_tb;
   logic        [7:0]  found_band = 8'd140;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
+  logic               slip = 1'b0;
   logic        [15:0] nominal = 16'd3473;       // 0.053
   logic        [7:0]  band;
   logic        [15:0] word;
@@ -28,6 +29,8 @@ module gain_cal_tb;
   real                tdc_lsb = 11.45;          // ps
   int                 divide = 16;
   real                fb_time = 0.0;            // ps
+  logic               slip_pending = 1'b0;      // the next feedback period is one DCO cycle longer
+  int                 slip_cycle = 0;           // cycle of the calibration with a slip, 0 for none
 
   gain_cal dut (.*);
 
@@ -47,7 +50,8 @@ module gain_cal_tb;
     #2;
     forever begin
       period  = divide * 1000.0 / frequency_ghz(band, word / 1024.0);
-      fb_time = fb_time + period;
+      fb_time = fb_time + (slip_pending ? period * (divide + 1) / divide : period);
+      slip_pending = 1'b0;
       if (fb_time < $realtime + 1.0) fb_time = $realtime + 1.0;
       #(fb_time - $realtime);
       nearest = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
@@ -69,16 +73,34 @@ module gain_cal_tb;
     return value > expected * (1.0 - tolerance) && value < expected * (1.0 + tolerance);
   endfunction
 
+  // Of the found band and the third window's, the one with the smaller drift at fine 32.
+  function automatic logic [7:0] kept_band;
+    logic [7:0] other;
+    other = found_band == 8'd255 ? found_band - 8'd1 : found_band + 8'd1;
+    return (drift(other, 32.0) < 0 ? -drift(other, 32.0) : drift(other, 32.0)) <
+           (drift(found_band, 32.0) < 0 ? -drift(found_band, 32.0) : drift(found_band, 32.0)) ?
+           other : found_band;
+  endfunction
+
+  // A slip pulse as the reference monitor gives it, and the divider's longer period after it.
+  task automatic pulse_slip;
+    @(posedge clk) #2 slip = 1'b1;
+    @(posedge clk) #2 slip = 1'b0;
+    slip_pending = 1'b1;
+  endtask
+
   task automatic calibrate(input string label, input logic must_fail);
     int  cycles;
     real product_expected;
     real ratio_expected;
     real next_band;
+    real fine_expected;
     @(negedge clk) enable = 1'b1;
     cycles = 0;
     while (!done && !fail && cycles < 1000) begin
       @(posedge clk) #2;
       cycles++;
+      if (cycles == slip_cycle) pulse_slip();
     end
     product_expected = (drift(found_band, 16.0) - drift(found_band, 48.0)) / 32.0;
     next_band        = found_band == 8'd255 ? -step_ghz : step_ghz;
@@ -96,10 +118,15 @@ module gain_cal_tb;
         fail_test($sformatf("%s: factor %.4f", label, factor / 4096.0));
       if (!near(ratio / 1024.0, ratio_expected, 0.06))
         fail_test($sformatf("%s: ratio %.2f against %.2f", label, ratio / 1024.0, ratio_expected));
-      if (band !== found_band || word !== 16'h8000)
-        fail_test($sformatf("%s: code left at band %0d word %h", label, band, word));
+      fine_expected = 32.0 + (divide * 1000.0 / REF_PERIOD - frequency_ghz(kept_band(), 32.0)) / fine_ghz;
+      if (fine_expected > 63.0) fine_expected = 63.0;
+      if (fine_expected < 1.0)  fine_expected = 1.0;
+      $display("%s: start at band %0d fine %.2f (model band %0d fine %.2f)", label, band, word / 1024.0,
+               kept_band(), fine_expected);
+      if (band !== kept_band() || word / 1024.0 > fine_expected + 1.0 || word / 1024.0 < fine_expected - 1.0)
+        fail_test($sformatf("%s: start code band %0d word %h", label, band, word));
     end
-    if (cycles > 3 * 68 + 5 * 45) fail_test($sformatf("%s: %0d cycles", label, cycles));
+    if (cycles > 3 * 68 + 6 * 45) fail_test($sformatf("%s: %0d cycles", label, cycles));
     @(negedge clk) enable = 1'b0;
     repeat (3) @(posedge clk);
   endtask
@@ -113,6 +140,17 @@ module gain_cal_tb;
 
     // NOMINAL BLOCKS
     calibrate("nominal", 1'b0);
+
+    // SLIP INSIDE THE FINE 48 WINDOW
+    // The lag steps by one DCO period, 22 LSB, which would read 20% into the product.
+    slip_cycle = 30;
+    calibrate("slip at fine 48", 1'b0);
+    slip_cycle = 0;
+
+    // TARGET FAR ABOVE THE FOUND BAND: the start word clamps at fine 63
+    found_band = 8'd130;
+    calibrate("start clamped", 1'b0);
+    found_band = 8'd140;
 
     // SLOW CORNER: larger TDC LSB, smaller product
     tdc_lsb = 21.0;

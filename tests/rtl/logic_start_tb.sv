@@ -188,6 +188,18 @@ module logic_start_tb;
     return code;
   endfunction
 
+  // Of that band and the next, the one whose period at fine 32 is nearer the target's.
+  function automatic int band_kept(input real target_ghz);
+    int  code;
+    real below;
+    real above;
+    code = band_below(target_ghz);
+    if (code < 0 || code == 255) return code;
+    below = 1.0 / (base_ghz + step_ghz * code) - 1.0 / target_ghz;
+    above = 1.0 / target_ghz - 1.0 / (base_ghz + step_ghz * (code + 1));
+    return above < below ? code + 1 : code;
+  endfunction
+
   task automatic check_lock(input string label, input real target_ghz);
     int   taken;
     int   worst;
@@ -198,8 +210,8 @@ module logic_start_tb;
       fail($sformatf("%s: state %0d after %0d cycles, not LOCKED", label, state, taken));
       return;
     end
-    if (band != 8'(band_below(target_ghz)))
-      fail($sformatf("%s: band %0d, expected %0d", label, band, band_below(target_ghz)));
+    if (band != 8'(band_kept(target_ghz)))
+      fail($sformatf("%s: band %0d, expected %0d", label, band, band_kept(target_ghz)));
     repeat (2) @(posedge clk_dig);
     #1;
     if (!gate_en || !lock || cal_fail) fail($sformatf("%s: gate_en %b lock %b cal_fail %b", label, gate_en, lock, cal_fail));
@@ -215,8 +227,8 @@ module logic_start_tb;
     product = gain[15:0] / 65536.0;
 
     // The filter runs on the written gains scaled by the factor.
-    if (dut.alpha_loop !== 20'((36'd39322 * gain[31:16]) >> 12) ||
-        dut.rho_loop !== 20'((36'd446 * gain[31:16]) >> 12))
+    if (dut.alpha_loop !== 20'((36'd72898 * gain[31:16]) >> 12) ||
+        dut.rho_loop !== 20'((36'd829 * gain[31:16]) >> 12))
       fail($sformatf("%s: loop gains %0d and %0d not scaled by the factor %h", label, dut.alpha_loop,
                      dut.rho_loop, gain[31:16]));
     $display("%s: LOCKED at cycle %0d, band %0d, fine %0d, product %.4f, factor %.3f, error within %0d LSB",
@@ -244,10 +256,12 @@ module logic_start_tb;
       fail($sformatf("product %0d against the model's %0d", dut.product, $rtoi(plant_product * 65536.0)));
 
     // LOSS AND RETURN OF THE REFERENCE
-    held_band = band;
-    held_fine = fine;
+    // The held code is the one in force when the first missing edge would reach the TDC.
     ref_stop   = $realtime + 3000.0;
     ref_resume = ref_stop + 40 * REF_PERIOD + 1300.0;
+    #(REF_PERIOD * $ceil(ref_stop / REF_PERIOD) + REF_DELAY - $realtime);
+    held_band = band;
+    held_fine = fine;
     wait_state(4'd6, 10, taken);
     if (state != 4'd6 || !hold || !gate_en) fail($sformatf("no HOLD on a loss of reference: state %0d", state));
     if (band != held_band || fine != held_fine) fail("held code is not the locked code");

@@ -13,6 +13,7 @@ module loop_filter_tb;
   logic        [19:0] alpha = 20'($rtoi(ALPHA * 65536.0 + 0.5));
   logic        [19:0] rho = 20'($rtoi(RHO * 65536.0 + 0.5));
   logic               hold = 1'b0;
+  logic               prime = 1'b0;
   logic               preset = 1'b0;
   logic        [15:0] preset_word = '0;
   logic               retune = 1'b0;
@@ -38,6 +39,7 @@ module loop_filter_tb;
     @(posedge clk);
     #1;
     if (use_it && !hold) begin
+      if (prime) model_previous = value;
       increment = (longint'(alpha) + longint'(rho)) * value - longint'(alpha) * model_previous;
       increment = (increment + 32) >>> 6;
       model_word = model_word + increment;
@@ -131,6 +133,21 @@ module loop_filter_tb;
       $display("error proportional kick after a retune: %0d", word);
       failures++;
     end
+
+    // PRIMED START
+    // The first error only primes the history, so a step of 20 LSB moves the word by
+    // rho e and not by alpha e, and the next error is taken as usual.
+    load(16'd20480);
+    prime = 1'b1;
+    step(20, 1'b1);
+    prime = 1'b0;
+    compare("primed step");
+    if (word > 16'd20480 + 16'($rtoi(RHO * 20.0 * 1024.0 + 1.0))) begin
+      $display("error proportional step on a primed start: %0d", word);
+      failures++;
+    end
+    step(10, 1'b1);
+    compare("after the primed step");
 
     // HOLD
     hold = 1'b1;

@@ -1,24 +1,24 @@
 `timescale 1ps/1ps
 
-// Compiled with the first release of the logic, its modules renamed old_*, and with the
-// same macros for both wrappers.
-module preset_compare;
+// Runs adpll_cosim on a seeded preset-mode stimulus. With +record=FILE it writes every dout
+// word it reads, and with +trace=FILE it compares each word with the one written there.
+module preset_trace;
 
   localparam int SEED       = 20261220;
   localparam int EDGES      = 420;
   localparam int LOSS_EDGE  = 330;              // reference gone from here to the end
+  localparam int WORDS      = 3 + 2 * EDGES;     // three before the first edge, two an edge
 
   logic [26:0] din;
   logic [1:0]  dout3;
   logic [31:0] dout2;
   logic [31:0] dout1;
   logic [31:0] dout0;
-  logic [1:0]  old_dout3;
-  logic [31:0] old_dout2;
-  logic [31:0] old_dout1;
-  logic [31:0] old_dout0;
   logic [97:0] dout;
-  logic [97:0] old_dout;
+  logic [97:0] expected [WORDS];
+  string       path;
+  logic        recording;
+  int          file;
   int          failures = 0;
   int          compared = 0;
   int          seed = SEED;
@@ -28,11 +28,8 @@ module preset_compare;
   int          hold_edges = 0;
 
   adpll_cosim dut (.din, .dout3, .dout2, .dout1, .dout0);
-  old_adpll_cosim reference (.din, .dout3(old_dout3), .dout2(old_dout2), .dout1(old_dout1),
-                             .dout0(old_dout0));
 
-  assign dout     = {dout3, dout2, dout1, dout0};
-  assign old_dout = {old_dout3, old_dout2, old_dout1, old_dout0};
+  assign dout = {dout3, dout2, dout1, dout0};
 
   function automatic logic [15:0] johnson(input int position);
     logic [7:0] low;
@@ -41,14 +38,18 @@ module preset_compare;
     return {~low, low};
   endfunction
 
+  // Lines of the trace: the three words before the first edge, then two words an edge.
   task automatic compare(input string label, input int edge_count);
-    compared++;
-    if (dout !== old_dout) begin
+    if (recording) begin
+      if (compared == 2 || compared > 2 && compared % 2 == 0) $fwrite(file, "%h\n", dout);
+      else                                                    $fwrite(file, "%h ", dout);
+    end else if (dout !== expected[compared]) begin
       failures++;
       if (failures <= 10)
-        $display("error %s %0d: dout %h, first release %h, differing bits %h", label, edge_count,
-                 dout, old_dout, dout ^ old_dout);
+        $display("error %s %0d: dout %h, trace %h, differing bits %h", label, edge_count,
+                 dout, expected[compared], dout ^ expected[compared]);
     end
+    compared++;
   endtask
 
   // One TDC word a clk_dig period, changed on the falling edge. Near lock the word is fb
@@ -102,6 +103,25 @@ module preset_compare;
 
   // The d_cosim bridge starts every input at 0, then power-on and reset as in the loop run.
   initial begin
+    recording = $value$plusargs("record=%s", path);
+    if (recording) begin
+      file = $fopen(path, "w");
+      if (file == 0) begin
+        $display("FAIL cannot write %s", path);
+        $finish;
+      end
+    end else if ($value$plusargs("trace=%s", path)) begin
+      for (int i = 0; i < WORDS; i++) expected[i] = 'x;
+      $readmemh(path, expected);
+      if ($isunknown(expected[WORDS - 1])) begin
+        $display("FAIL trace %s holds fewer than %0d words", path, WORDS);
+        $finish;
+      end
+    end else begin
+      $display("FAIL neither +record nor +trace given");
+      $finish;
+    end
+
     din = '0;
     #1 din[2] = 1'b1;
     #1 compare("during por", 0);
@@ -123,6 +143,11 @@ module preset_compare;
     end
     $display("compared %0d times over %0d edges, %0d locked, %0d held", compared, EDGES,
              locked_edges, hold_edges);
+    if (recording) $fclose(file);
+    if (compared != WORDS) begin
+      failures++;
+      $display("error %0d words read, %0d expected", compared, WORDS);
+    end
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);
     $finish;

@@ -7,10 +7,10 @@ There are three clock domains. `clk_dig` carries everything but two small parts:
 | module | function |
 |---|---|
 | `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 16 LSB |
-| `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, and a retune load that keeps the error history |
+| `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, a retune load that keeps the error history, and a primed start without a proportional step |
 | `sequencer` | state register, bias wait, acquisition with cycle additions, time-out, band steps in LOCKED, divider setting, gate enable, `pclk` watchdog |
 | `band_search` | binary search of the eight band bits at fine 32 against the reference count |
-| `gain_cal` | open-loop drift at fine 48, fine 16 and the next band; loop-gain product, normalisation factor and band-to-fine ratio |
+| `gain_cal` | open-loop drift at fine 48, fine 16 and the next band; loop-gain product, normalisation factor, band-to-fine ratio, and the band and fine code that ACQUIRE starts from |
 | `lock_monitor` | lock after 64 errors inside the lock window, loss of lock after 4 errors beyond the unlock limit or a saturated word |
 | `ref_monitor` | Gray reference counter and its synchroniser, loss-of-reference flag, NO_REF detection and return, dead-zone slips |
 | `code_hold` | four-deep history of band and filter word, restores and freezes the code on loss of reference |
@@ -24,7 +24,7 @@ On every rising edge of `clk_dig` the TDC word is sampled. It is used only when 
 
 Stage 7 reaches the phase register through the TDC's sense latch, so a ring stopped just after the wrap from 15 to 0 can read `10000001` with the counter not yet advanced. Counting ones reads this word as position 14, which is 3 LSB short of the ring. The word is used, and the next word reads the 3 LSB long, so the sum over the two is exact and the error is shaped like any other quantisation error.
 
-The filter moves only on a valid error, in LOCKED and in ACQUIRE once the phase is aligned. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB). Both are multiplied by the normalisation factor from the gain calibration (4 integer and 12 fractional bits, 1.0 after reset) before they reach the filter, and saturate at 15.99. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up). The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
+The filter moves only on a valid error, in LOCKED and in ACQUIRE once the phase is aligned. The first error of each acquisition is also taken as the previous error, so it moves the word by rho e and not by (alpha + rho) e. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB). Both are multiplied by the normalisation factor from the gain calibration (4 integer and 12 fractional bits, 1.0 after reset) before they reach the filter, and saturate at 15.99. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up). The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
 
 A word sampled at edge n gives its error after edge n and moves the filter word and the fine thermometer at edge n+1. With `clk_dig` half a reference period after `fb`, the code therefore changes 1.5 periods after the feedback edge that was measured.
 
@@ -68,13 +68,13 @@ A word sampled at edge n gives its error after edge n and moves the filter word 
 | `RESET_PRESET_EN` | 0 | reset value of CONTROL bit 1 |
 | `RESET_PRESET_BAND` | 128 | reset value of PRESET_BAND |
 | `RESET_PRESET_FINE` | 16'h8000 | reset value of PRESET_FINE |
-| `RESET_ALPHA` | 39322 (0.6) | reset value of ALPHA |
-| `RESET_RHO` | 446 (0.0068) | reset value of RHO |
+| `RESET_ALPHA` | 72898 (1.1123) | reset value of ALPHA |
+| `RESET_RHO` | 829 (0.01265) | reset value of RHO |
 | `RESET_N` | 16 | reset value of DIVIDE, and the divider setting from power-on to the first `clk_dig` edge |
-| `RESET_GAIN_NOMINAL` | 3473 (0.053) | reset value of GAIN_NOMINAL |
+| `RESET_GAIN_NOMINAL` | 3474 (0.0530) | reset value of GAIN_NOMINAL |
 | `RESET_LOCK_LIMITS` | 16'h0802 | reset value of LOCK_LIMITS |
 
-The nominal product of 0.053 TDC LSB per reference cycle per fine LSB is that of the built blocks at tt: a fine LSB of 0.607 MHz at 4 GHz and a TDC LSB of 11.45 ps, (0.607 / 4000) x 4000 ps / 11.45 ps. The loop's user can write another.
+The nominal product of 0.0530 TDC LSB per reference cycle per fine LSB is that of the built blocks at tt: a fine LSB of 0.607 MHz at 4 GHz and a TDC LSB of 11.45 ps, (0.607 / 4000) x 4000 ps / 11.45 ps. The reset gains are the designed loop at that product, from `model.loop.filter_gains`: an open-loop unity gain at 2.4 MHz with the zero at 0.45 MHz. The normalisation factor scales both, so the loop keeps this shape at every corner. The loop's user can write other values.
 
 ## Register map
 
@@ -129,11 +129,13 @@ Reset holds the gate closed and the DCO at band 128 and fine 32. Counting from t
 
 **Band search.** Each of the eight band bits, from the top, is tried at fine 32. The band settles for 4 cycles, and then a window of 64 `clk_dig` cycles (feedback periods) counts the reference edges through the Gray counter. More than 64 edges means the DCO is slow and the bit is kept, fewer means it is fast and the bit is cleared. A count of exactly 64 only says that the phase slipped by less than a reference period, so the sign of the phase drift over the window decides: the lag (phase error - 16) of each usable word is differenced with the last usable word's, steps beyond 64 LSB are left out as a change of the reference edge the feedback pairs with, and a drift of zero or more (feedback lag growing, DCO slow) keeps the bit. Without wraps this sum is the lag change between the window's first and last usable words. No TDC LSB value enters the decision. The search takes 8 x 68 cycles and ends in the highest band at or below the target at fine 32. If every decision went the same way the target lies beyond band 0 or 255, and the state goes to CAL_FAIL. The divider is never slipped inside a window.
 
-**Gain calibration.** With the loop open, three windows of 64 cycles follow 4 settling cycles each: fine 48 and fine 16 in the found band, and fine 32 in the next band up (one band down when the search found 255). Each window gives the mean lag drift per cycle over its usable pairs, with the same 64 LSB rejection and at least 16 pairs. The product is P = (drift at 16 - drift at 48) / 32 in TDC LSB per cycle per fine LSB. A product that is not positive, or lies outside 0.25 to 4 times GAIN_NOMINAL, ends in CAL_FAIL; a fine bank of reversed polarity gives a negative product. Otherwise the factor is GAIN_NOMINAL / P, and the band-to-fine ratio is the drift change of one band step over P, with the drift at fine 32 taken as the mean of the two fine windows. A ratio of zero also ends in CAL_FAIL. A restoring divider of 40 cycles makes each of the five divisions, and the calibration ends at fine 32 in the found band after about 412 cycles.
+**Gain calibration.** With the loop open, three windows of 64 cycles follow 4 settling cycles each: fine 48 and fine 16 in the found band, and fine 32 in the next band up (one band down when the search found 255). Each window gives the mean lag drift per cycle over its usable pairs, with the same 64 LSB rejection and at least 16 pairs. A dead-zone slip may occur in a window. It moves the lag by one DCO period, 12 to 38 LSB, which the 64 LSB rejection would let through, so no pair is formed from the slip until three edges after the slip is seen, by which time the word shows it. The product is P = (drift at 16 - drift at 48) / 32 in TDC LSB per cycle per fine LSB. A product that is not positive, or lies outside 0.25 to 4 times GAIN_NOMINAL, ends in CAL_FAIL; a fine bank of reversed polarity gives a negative product. Otherwise the factor is GAIN_NOMINAL / P, and the band-to-fine ratio is the drift change of one band step over P, with the drift at fine 32 taken as the mean of the two fine windows. A ratio of zero also ends in CAL_FAIL.
 
-**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the current code with the normalised gains. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. ACQUIRE that does not lock within 4096 cycles ends in CAL_FAIL.
+The search leaves the target anywhere up to one band step above fine 32 of the found band, and the fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the two bands it measured at fine 32 has the smaller drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. The search itself is unchanged. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 453 cycles.
 
-On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH, 412 in GAIN_CAL and 316 in ACQUIRE, where it added 10 cycles, and reached LOCKED in band 140 at the 1789th edge after reset, about 7.2 us. These figures come from the model, not from the schematic.
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. ACQUIRE that does not lock within 4096 cycles ends in CAL_FAIL.
+
+On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH, 453 in GAIN_CAL and 249 in ACQUIRE, and reached LOCKED in band 140 at the 1766th `clk_dig` edge of the run, about 7.1 us. These figures come from the model, not from the schematic.
 
 ## Operation in LOCKED
 
@@ -239,18 +241,18 @@ Every fine node is listed in the deck, from `d_fine63` down to `d_fine0`. Notes 
 - `por` must be high at time 0 with `rst_n` low. Without it the codes and the divider setting are unknown (0.35 V from the bridges) until the third `clk_dig` edge. Note that `bias_en` is low for as long as `por` is high, so the loop run keeps the pulse to 10 ps.
 - The TDC outputs and `clk_dig` go through bridges with the same delay, so a word is read before the clear that the same `clk_dig` edge starts in the TDC.
 
-The preset path is unchanged from the first release of the logic, on which the transistor loop run was built. `preset_compare` runs that release (taken from git and renamed) and this one side by side under Icarus, with `PRESET_BAND` 150 and `PRESET_FINE` 16'h7b5c, from power-on through 420 `clk_dig` edges of pseudo-random TDC words (fixed seed): fb-first words of 10 to 22 LSB, isolated ref-first, not-ready and missing words, then a loss of reference from edge 330 to the end. Every `dout` bit was compared after every rising and falling edge, 843 times, with 328 edges in LOCKED and 90 in HOLD, and none differed. The stimulus keeps the error within the unlock limit and ends in HOLD, because a loss of lock and the return from HOLD now go through ACQUIRE by design, where the first release stayed in LOCKED.
+The preset path is unchanged from the first release of the logic, on which the transistor loop run was built. The bench `preset_trace` drives `adpll_cosim` with `PRESET_BAND` 150 and `PRESET_FINE` 16'h7b5c from power-on through 420 `clk_dig` edges of pseudo-random TDC words (fixed seed): fb-first words of 10 to 22 LSB, isolated ref-first, not-ready and missing words, then a loss of reference from edge 330 to the end. `dout` is read after every rising and falling edge, 843 times, with 328 edges in LOCKED and 90 in HOLD. The script tests/make_preset_trace.py ran the first release (commit d3b62c5, read from git) on this bench and wrote every word to tests/cases/preset_trace.hex, one line an edge. The test compares the present RTL with that file, so it needs no git history, and no word differed. The stimulus keeps the error within the unlock limit and ends in HOLD, because a loss of lock and the return from HOLD now go through ACQUIRE by design, where the first release stayed in LOCKED.
 
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 and ngspice 45. All 18 tests passed, in 4.9 s of CPU for the whole file. The whole suite (`python3 -m pytest -q tests`, 148 tests) passed in 13 s of CPU.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 and ngspice 45. All 23 tests passed, in 6.1 s of CPU for the whole file. The whole suite (`python3 -m pytest -q tests`, 202 tests) passed in 23 s of CPU.
 
 | test | checks | result |
 |---|---|---|
 | `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it | PASS |
-| `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, hold, saturation at both ends, power-on word | PASS |
+| `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, primed start (a step of 20 LSB moves the word by rho e only), hold, saturation at both ends, power-on word | PASS |
 | `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search | PASS |
-| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0287 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO), factor within 5% of nominal over product, ratio within 6% of the model's, third window one band down at band 255, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal | PASS |
+| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0293 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, 0.0532 against 0.0534 with a slip in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, third window one band down at band 255, start in the band nearer the target (141 from a found 140, 255 at the top) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal | PASS |
 | `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
 | `ref_monitor_tb` | loss flag as in the first release, reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, return after 64 edges, slip after four unusable words of either kind and not after three, none when disabled or stopped, loss in a re-acquisition only with the counter stopped | PASS |
 | `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history | PASS |
@@ -258,13 +260,13 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 an
 | `sequencer_tb` | 512-cycle bias wait, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), slip, band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, HOLD and re-acquisition with the gate open, second loss, restart on a write of N to band search at N = 12, NO_REF and return, time-out after exactly 4096 cycles, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
 | `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
-| `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the expected band with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference, return 1.5 ns late into the dead zone (two slips, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
+| `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the band nearer the target with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference with the code in force at the first missing edge held, return 1.5 ns late into the dead zone (two slips, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
 | `cosim_map_tb` | every field of `dout` under non-default macros | PASS |
-| `preset_compare` | every `dout` bit against the first release in preset mode, as above | PASS |
+| `preset_trace` | every `dout` bit in preset mode against the trace of the first release in tests/cases/preset_trace.hex, 843 words over 420 edges, and fails on a short, empty, missing or changed trace | PASS |
 | lint | `verilator --lint-only -Wall` for `adpll_logic` (with `-Wno-DECLFILENAME`) and for `adpll_cosim` | clean |
 | `cosim_smoke` | ngspice with `d_cosim`: `bias_en` 0.22 ns after `por` falls, `lock` at 14.02 ns (edge 4), `gate_en`, `fine40` and `fine_code[3]` at 18.02 ns (edge 5), `band7` at 0.7 V | PASS |
 
-Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison.
+Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison; drift pairs taken across a slip in the gain calibration (product 0.0418 against 0.0534); a filter start that ignores the priming.
 
 The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 
@@ -277,4 +279,6 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
+- The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
+- The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.
