@@ -19,7 +19,7 @@ Findings of the first review
      - Read half a period after ``fb`` and applied one ``clk_dig`` later, the loop has 1.5 to 2 periods of latency. Set for 2.5 MHz and 65 degrees in the s-domain, its -3 dB frequency reaches 4.1 to 4.2 MHz at +15% gain.
      - major
      - Alpha and rho are set in the z-domain with two periods of latency, crossover 2.4 MHz, zero 0.45 MHz, normalisation within 10%.
-     - Not covered yet: the ``bandwidth_3db`` row needs gain normalisation, which is not built. The model's gain calculation has a unit test (``tests/test_model.py``).
+     - The blocks bench's ``bandwidth``, ``bandwidth_3db`` and ``phase_margin`` rows at every corner, from the factor that the calibration sets in the cold start of the RTL around the plant fitted at that corner, applied to the loop gain of the corner's measured DCO table and TDC LSB, worst of N = 12 and 16 (``tests/test_calibration.py`` for the arithmetic). The model's gain calculation has a unit test (``tests/test_model.py``).
    * - 2
      - With ``fb`` leading and ``ref`` lagging 1 to 2 ns, ``clk_dig`` sampled words that were still rippling, so one word in GAIN_CAL could be 255 LSB wrong.
      - major
@@ -54,7 +54,7 @@ Findings of the first review
      - A reference lost during band search left the sequencer waiting, and a reversed fine polarity was hidden or diverged.
      - major
      - NO_REF after 8 ``clk_dig`` cycles without Gray-count movement, restart after 64 edges; ``gain_cal`` accepts only a positive product within 0.25 to 4 times nominal; ACQUIRE times out.
-     - Not covered yet: the sequencer, band search and gain calibration are not built.
+     - The logic bench (``benches/logic``): ``fail_fine_reversed``, ``fail_no_band_high`` and ``fail_no_band_low`` end in CAL_FAIL with the gate closed and no lock flag; ``sequencer_tb`` checks the ACQUIRE time-out after exactly 4096 cycles, and ``ref_monitor_tb`` NO_REF within five cycles and the return after 64 edges.
    * - 9
      - A synchronised toggle flagged loss of reference 3.5 to 4.5 periods after the missing edge.
      - major
@@ -94,22 +94,22 @@ A second reading of the plan and the specification found six more cases. Each ca
      - The reference returns in HOLD at a phase where ``clk_dig`` samples ``valid`` low and the next clear erases the new edge. With the held code within one fine LSB the phase drifts by 1 ps a cycle or less, so the loop can sit with no usable word for hundreds of cycles.
      - major
      - The TDC clears on a short pulse at the rising edge of ``clk_dig``, so a reference edge that comes after the pulse is kept and paired with the next ``fb``; only edges inside the pulse are lost, a zone of about the pulse width rather than 30% of the period. The rule for the rest is written in the logic notes: when the reference is live and several successive words are unusable, the sequencer inverts ``s`` for single feedback cycles and restarts the measurement.
-     - Not covered yet: the sequencer and the logic bench that sweeps the return phase are not built. Listed in ``signoff/pending``.
+     - Built as findings L21 and P3 below: after four unusable words of either kind while the reference counter moves, one DCO cycle is added to one feedback period. The logic bench's ``hold_return_phase*`` cases return the reference at eight phases over one period, and ``logic_start_tb`` returns it 1.5 ns late into the dead zone (two additions, then lock).
    * - R2
      - At lock the fine range left after the band search is about 0.5% either side, and a supply fall to 0.665 V or heating towards 125 C moves the ring by more. The fine code saturates and lock is lost with no action.
      - major
      - In LOCKED, when the fine code nears an end, the band steps by one and the fine code moves back by the measured band-to-fine ratio in the same cycle.
-     - Not covered yet: the lock monitor and the band step are not built. Listed in ``signoff/pending``.
+     - Built as findings L9 and P5 below. The logic bench's ``drift_up_n16`` and ``drift_down_n13`` cases drift the DCO by 1% over 5 us in lock: the lock flag holds, the band steps by one at least 64 cycles apart, the fine code stays off both ends, and each step moves the phase by under 2 LSB (0.57 and 1.08 LSB in the bench's run).
    * - R3
      - Near 3 GHz at ff a band step is 0.28% while one count in a 64-cycle window is 1.56%, so the search can keep a band seven steps off, beyond the reach of the last two-band step.
      - major
-     - The step chosen from the TDC phase drift moves as many bands as the measured error needs and repeats until the error is within half a band.
-     - Not covered yet: the band search is not built. Listed in ``signoff/pending``.
+     - Replaced by findings L18 and P2 below: each step of the search decides only the sign of the drift, the count first and the sign of the TDC phase change when the count is exact, so the search ends in the band just below the target. Gain calibration then keeps whichever of that band and the next has the smaller drift at fine 32 and starts ACQUIRE from the fine code that the drift and product predict.
+     - ``band_search_tb`` and ``gain_cal_tb``, and the logic bench's ``search_ff_n12_phase*`` cases (ff, N = 12, eight reference phases and ring residues), each checking the band at the end of the search and the start band and fine code against the plant's.
    * - R4
      - A second loss of reference during re-acquisition is flagged only after 8 ``clk_dig`` cycles of a still Gray count, and the next state is open.
      - major
      - In ACQUIRE entered from HOLD, loss is flagged after two ``clk_dig`` cycles without Gray-count movement, and the state returns to HOLD with the last held code.
-     - Not covered yet: ACQUIRE and the Gray window count are not built. Listed in ``signoff/pending``.
+     - The logic bench's ``ref_lost`` and ``ref_lost_after_kick`` cases stop the reference again 8 periods into the re-acquisition: back to HOLD within 8 periods with the same code, and no start-up state visited. ``code_hold_tb`` checks that a second loss before lock restores the first loss's code.
    * - R5
      - The counter and the phase register can disagree by a whole turn when the ring stops with its counted phase in mid-transition, and with a set point of one turn the ring stops near that boundary at every conversion.
      - major
@@ -124,7 +124,7 @@ A second reading of the plan and the specification found six more cases. Each ca
 Findings of the first loop's review
 -----------------------------------
 
-The first closed loop was read again from its netlists, benches and waveforms. This release covers the two findings below, which were the cause of the TDC running sum missing its limit. The other findings of that review (L3 to L22 and P1 to P6) are not covered yet: they need the sequencer, band search, gain normalisation, the noise, gate and logic benches, or changes to the circuits that are not made in this release.
+The first closed loop was read again from its netlists, benches and waveforms, and the plan's changes for its findings were read once more for faults between the parts (P1 to P6). Each finding is kept below with its test or run. The findings on noise, loads, start from rest, the gate's clear and the TDC's margins (L7, L8, L11, L13 to L15, P4, and the circuit half of L12) are not covered yet, and say why.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,68 @@ The first closed loop was read again from its netlists, benches and waveforms. T
      - minor
      - 24 paced conversions over the loop's own intervals, stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
      - ``tests/test_bench_measures.py`` (an ideal ring with a known offset, against the mean of few words) and the loop run's ``tdc_stop_positions``.
+   * - L9
+     - Targets land at fine 16 to 46 with 5.9 MHz of room at worst, while the DCO moves about 4.6 MHz per mV and 5 MHz per K at tt, so ordinary warm-up saturates the fine code and lock is lost.
+     - major
+     - In LOCKED, an integer fine code within 8 units of an end steps the band by one toward it and moves the filter word back by the band-to-fine ratio that gain calibration measured, in the same cycle, clamped to 16 to 47, with no step back for 64 cycles.
+     - ``sequencer_tb`` (steps down and up with the ratio, the 64-cycle quiet time, both clamps, no step without a ratio or below band 0) and the logic bench's ``drift_up_n16`` and ``drift_down_n13`` cases.
+   * - L12 (logic)
+     - A ring that never starts leaves the logic, which runs on ``clk_dig``, with no clock to reach CAL_FAIL.
+     - major
+     - A watchdog on ``pclk`` that sees no ``clk_dig`` edge for 64 ``pclk`` cycles drops ``gate_en`` directly and reports CAL_FAIL and the watchdog in STATUS.
+     - ``sequencer_tb`` (watchdog after 64 ``pclk`` cycles and its release) and the logic bench's ``dco_dead`` case (``cal_fail``, STATUS.watchdog and STATUS.cal_fail set, gate low, the bus still answering). The start of the ring from rest when the bias comes up is not covered yet: it needs the DCO bench driven by the bias block, which is not built.
+   * - L16
+     - On the reference's return HOLD went straight to LOCKED with the lock flag high, and the first error of up to 200 LSB stepped the fine word to an end of its range.
+     - major
+     - The return goes through ACQUIRE with the lock flag low, and only LOCKED steps the band.
+     - ``logic_preset_tb`` (return through ACQUIRE with the lock flag low and the gate open, lock 64 edges later) and the logic bench's ``hold_return_phase*`` cases (eight return phases, fine code never at an end, lock again within 10 us).
+   * - L17
+     - The normalisation window was centred on the plan's product, so the built blocks sat at 0.36 to 0.80 of nominal, near the 0.25 limit of CAL_FAIL.
+     - major
+     - ``GAIN_NOMINAL`` resets to the built blocks' product, 0.0530 (TDC LSB 11.45 ps at the loop's step and 0.607 MHz per fine LSB at 4 GHz, tt), and ALPHA and RHO reset to the gains designed for it.
+     - ``gain_cal_tb`` (CAL_FAIL at 5 and 1/5 times nominal), the logic bench's cold starts on plants from 0.014 to 0.119 (product and factor checked within 10%), and the blocks bench's cold starts at every corner (``blocks.n12_factor``, ``blocks.n16_factor``).
+   * - L18
+     - One count in a 64-cycle window is 1.56%, 3 to 4.4 band steps, so the count alone cannot resolve the last band.
+     - major
+     - When the count is exact, the sign of the TDC phase change over the window decides the step (finding P2).
+     - ``band_search_tb`` and the logic bench's ``search_ff_n12_phase*`` cases.
+   * - L19
+     - ``code_hold`` took the asynchronous reset, so a reset in HOLD moved the code with the gate still open.
+     - major
+     - The held code is released only through the two-flop code synchroniser, like every other code change.
+     - ``logic_reset_tb`` (a reset in HOLD moves the code only at the third edge) and ``code_hold_tb``.
+   * - L20
+     - ``p_sel`` and ``s`` followed the register on every ``clk_dig`` edge in any state, and N = 17 was reachable.
+     - major
+     - N outside 12 to 16 is refused with ``pslverr`` and a sticky flag; a valid write restarts through the band search with the gate closed; the divider setting changes only at a restart, apart from single-period cycle additions.
+     - ``regs_tb`` and the logic bench's ``registers`` case (N = 11 and 17 refused while locked, N = 12 taken, gate closed, new search, lock again within 10 us).
+   * - L21
+     - A reference edge between about 1.3 ns after ``fb`` and the clear gives ``valid`` without ``ready``, so the loop gets no correction and no loss flag for hundreds of cycles.
+     - major
+     - After four unusable words while the reference counter moves, one DCO cycle is added to one feedback period (finding P3).
+     - ``ref_monitor_tb`` (addition after four unusable words of either kind and not after three), ``logic_start_tb`` (return 1.5 ns late), and ``gain_cal_tb`` (a slip inside a window).
+   * - P1
+     - A cap on the first errors after HOLD still moved the fine word by 11 to 46 units.
+     - major
+     - ACQUIRE first brings the phase within one DCO period by adding one DCO cycle to single feedback periods, at most N - 1 times, then runs the filter, whose first error only primes it.
+     - ``sequencer_tb`` (15 cycles added at N = 16, the window's edges), ``loop_filter_tb`` (primed start) and the ``hold_return_phase*`` cases.
+   * - P2
+     - The band search's TDC refinement needed an LSB, which is only known after gain calibration.
+     - major
+     - Each step decides only a sign.
+     - As L18.
+   * - P3
+     - A slip on ``valid`` without ``ready`` missed a reference erased by the clear, and ACQUIRE from HOLD would flag a false loss.
+     - major
+     - A slip follows four unusable words of either kind while the counter moves; in ACQUIRE from HOLD a loss needs the counter stopped too.
+     - ``ref_monitor_tb`` (loss in a re-acquisition only with the counter stopped) and as L21.
+   * - P5
+     - A band step could toggle, and a loss just after a step restored a fine code under the wrong band.
+     - major
+     - The new fine code is clamped to 16 to 47, no step back for 64 cycles, and the band is part of the held code.
+     - ``sequencer_tb`` (clamps, quiet time), ``code_hold_tb`` (band and word restored together) and the drift cases.
+   * - P6
+     - A bound counted on ``pclk`` cannot move a state clocked by ``clk_dig``.
+     - major
+     - The ``pclk`` watchdog drops ``gate_en`` directly, which the gate takes asynchronously.
+     - As L12 (logic).

@@ -23,7 +23,9 @@ POWER_INTERVAL_PS = 170.0
 POWER_PERIODS = 3
 PERIOD_PS = 4000.0
 CLK_DIG_DELAY_PS = 2000.0       # clear rises this long after fb, as clk_dig does at lock
-CLEAR_AFTER_PS = 1100.0         # bench clear after the later pin edge, room for delay and ready at ss
+# Bench clear after the later pin edge. At ss with doubled wire loads ready rises 1.37 ns after
+# the later pin edge, so the clear leaves 0.33 ns beyond that.
+CLEAR_AFTER_PS = 1700.0
 RECOVER_PS = 450.0              # clear to the next first edge
 PULSE_PS = 300.0
 EDGE_PS = 20.0
