@@ -22,6 +22,12 @@
 `ifndef S
 `define S 1'b0
 `endif
+// The transistor run starts up to 12 LSB off lock at ff, where the unlock limit of 8 LSB would
+// send it to ACQUIRE. It measures the loop's response from that start, so the unlock limit is
+// set to its top and loss of lock is left to the logic bench.
+`ifndef LOCK_LIMITS
+`define LOCK_LIMITS 16'hff02
+`endif
 
 // The Icarus bridge of d_cosim keeps one 32-bit word for each port, so the output
 // vector is split into words of at most 32 bits. They are declared from the top bit
@@ -78,7 +84,8 @@ module adpll_cosim (
     .RESET_PRESET_FINE (`PRESET_FINE),
     .RESET_ALPHA       (`ALPHA),
     .RESET_RHO         (`RHO),
-    .RESET_N           (START_N)
+    .RESET_N           (START_N),
+    .RESET_LOCK_LIMITS (`LOCK_LIMITS)
   ) logic_core (
     .clk_dig     (din[0]),
     .rst_n       (din[1]),

@@ -70,6 +70,14 @@ module cosim_map_tb;
     if (dout[80:79] !== 2'b00) fail("hold or lor set");
     if (dout[7:0] !== 8'd77) fail("band moved");
 
+    // errors of +12 and -12 LSB in turn, beyond the product's unlock limit of 8
+    for (int k = 0; k < 3; k++) begin
+      cycle(225 + 32 * k + 4, 1'b1);
+      cycle(225 + 32 * k + 32, 1'b1);
+    end
+    if ($signed(dout[91:81]) !== -11'sd12) fail($sformatf("phase error %0d, expected -12", $signed(dout[91:81])));
+    if (dout[78] !== 1'b1) fail("lock lost in the wrapper, whose unlock limit is at its top");
+
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);
     $finish;

@@ -189,6 +189,7 @@ A DCO that never starts leaves the `clk_dig` logic with no clock. On `pclk`, a r
 | `ALPHA` | 20'd39322 | 0.6 fine LSB per TDC LSB |
 | `RHO` | 20'd446 | 0.0068 fine LSB per TDC LSB |
 | `P_SEL`, `S` | 2'd1, 1'b0 | N = 14 |
+| `LOCK_LIMITS` | 16'hff02 | lock window 2 LSB, unlock limit 255 LSB: the transistor run starts up to 12 LSB off lock at ff, and measures the loop's response from there rather than the loss of lock, which the logic bench covers |
 
 The default gains are placeholders of the right order for a 1.0 MHz fine LSB at 4 GHz and a 10 ps TDC LSB. The loop bench passes its own fit, for example `iverilog -g2012 -DPRESET_BAND=8'd150 -o adpll.vvp rtl/*.sv -s adpll_cosim`.
 
