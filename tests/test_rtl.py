@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-BENCHES = sorted(path.stem for path in (ROOT / "tests" / "rtl").glob("*_tb.sv"))
+BENCH_FOLDER = ROOT / "tests" / "rtl"
+BENCHES = sorted(path.stem for path in BENCH_FOLDER.glob("*_tb.sv"))
 
 # The map bench needs presets that differ from the defaults to tell the fields apart.
 DEFINES = {
@@ -45,8 +46,8 @@ def test_benches_found():
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus_bench(bench, tmp_path):
     compiled = tmp_path / f"{bench}.vvp"
-    build = run([tool("iverilog"), "-g2012", *DEFINES.get(bench, []), "-o", str(compiled), *RTL,
-                 str(ROOT / "tests" / "rtl" / f"{bench}.sv"), "-s", bench], tmp_path)
+    build = run([tool("iverilog"), "-g2012", f"-I{BENCH_FOLDER}", *DEFINES.get(bench, []), "-o", str(compiled),
+                 *RTL, str(BENCH_FOLDER / f"{bench}.sv"), "-s", bench], tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
     lines = [line.strip() for line in result.stdout.splitlines()]

@@ -241,14 +241,11 @@ async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
 
     # a settled loop holds its phase within the unlock limit with margin
     await Timer(SETTLED_PS, unit="ps")
-    errors = bench.phase_errors(locked_at, locked_at + SETTLED_PS)
-    worst = max((abs(error) for error in errors), default=math.inf)
+    worst = worst_phase(bench, locked_at, locked_at + SETTLED_PS)
     bench.check(f"{name}.phase_after_lock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
     dropped = [entry[0] for entry in bench.entries(locked_at) if entry[2] != 1]
     bench.check(f"{name}.lock_held", not dropped, f"lock low at {dropped[:1]} ps")
-    fines = [entry[5] for entry in bench.entries(locked_at)]
-    bench.check(f"{name}.fine_inside", all(f is not None and 0 < f < 63 for f in fines),
-                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
+    check_fine_inside(bench, f"{name}.fine_inside", [entry[5] for entry in bench.entries(locked_at)])
     wrong_gate = [t for t, lock in bench.gate_rises if lock != 1]
     bench.check(f"{name}.gate_with_lock", not wrong_gate, f"gate_en rose with lock low at {wrong_gate[:1]} ps")
     return locked_at
@@ -287,6 +284,31 @@ async def expect_failure(bench, name, limit_ps=20_000_000):
 def code_at(bench, t_ps):
     entry = next((entry for entry in reversed(bench.log) if entry[0] <= t_ps), None)
     return None if entry is None else (entry[4], entry[5])
+
+
+def worst_phase(bench, start_ps, stop_ps):
+    errors = bench.phase_errors(start_ps, stop_ps)
+    return max((abs(error) for error in errors), default=math.inf)
+
+
+def check_fine_inside(bench, label, fines):
+    bench.check(label, all(f is not None and 0 < f < 63 for f in fines),
+                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
+
+
+def check_no_restart(bench, name, since_ps):
+    states = {entry[1] for entry in bench.entries(since_ps)}
+    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, CAL_FAIL},
+                f"states {sorted(states)}")
+
+
+async def locked_start(bench, label):
+    """Start and lock at the case's N; the lock time in ps, or None once the case is marked unreached."""
+    await bench.start()
+    locked_at = await cold_lock(bench, label, bench.case["n"])
+    if locked_at is None:
+        bench.check(f"{bench.case['name']}.reached", False, "no lock, so the case's own checks did not run")
+    return locked_at
 
 
 # CASES
@@ -348,10 +370,7 @@ async def restart_reference(bench, phase):
 
 async def case_ref_lost(bench):
     case, name = bench.case, bench.case["name"]
-    await bench.start()
-    locked_at = await cold_lock(bench, name, case["n"])
-    if locked_at is None:
-        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+    if await locked_start(bench, name) is None:
         return
     if "kick_lsb" in case:
         await kick_reference(bench, case["kick_lsb"])
@@ -387,17 +406,12 @@ async def case_ref_lost(bench):
     codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
     bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
                 f"codes {sorted(set(codes))[:4]}, held {expected}")
-    states = {entry[1] for entry in bench.entries(returned)}
-    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, CAL_FAIL},
-                f"states {sorted(states)}")
+    check_no_restart(bench, name, returned)
 
 
 async def case_hold_return(bench):
     case, name = bench.case, bench.case["name"]
-    await bench.start()
-    locked_at = await cold_lock(bench, name, case["n"])
-    if locked_at is None:
-        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+    if await locked_start(bench, name) is None:
         return
     await stop_reference(bench)
     await Timer(300_000, unit="ps")
@@ -411,23 +425,15 @@ async def case_hold_return(bench):
         bench.check(f"{name}.reached", False, "no lock again, so the later checks did not run")
         return
     await Timer(SETTLED_PS, unit="ps")
-    errors = bench.phase_errors(relocked_at, relocked_at + SETTLED_PS)
-    worst = max((abs(error) for error in errors), default=math.inf)
+    worst = worst_phase(bench, relocked_at, relocked_at + SETTLED_PS)
     bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
-    fines = [entry[5] for entry in bench.entries(returned)]
-    bench.check(f"{name}.fine_never_at_end", all(f is not None and 0 < f < 63 for f in fines),
-                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
-    states = {entry[1] for entry in bench.entries(returned)}
-    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, BAND_SEARCH, GAIN_CAL, CAL_FAIL},
-                f"states {sorted(states)}")
+    check_fine_inside(bench, f"{name}.fine_never_at_end", [entry[5] for entry in bench.entries(returned)])
+    check_no_restart(bench, name, returned)
 
 
 async def case_drift(bench):
     case, name = bench.case, bench.case["name"]
-    await bench.start()
-    locked_at = await cold_lock(bench, name, case["n"])
-    if locked_at is None:
-        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+    if await locked_start(bench, name) is None:
         return
     start = now_ps()
     span = case["drift_us"] * 1e-6
@@ -446,11 +452,8 @@ async def case_drift(bench):
                 and all(abs(step) == 1 for _, step in steps), f"steps {steps[:6]}")
     spacing = min((b[0] - a[0] for a, b in zip(steps, steps[1:])), default=math.inf)
     bench.check(f"{name}.step_spacing", spacing >= 64 * T_REF_PS, f"closest steps {spacing / T_REF_PS} periods")
-    fines = [entry[5] for entry in window]
-    bench.check(f"{name}.fine_never_at_end", all(f is not None and 0 < f < 63 for f in fines),
-                f"fine {min(fines, default=None)} to {max(fines, default=None)}")
-    errors = bench.phase_errors(start, now_ps())
-    worst = max((abs(error) for error in errors), default=math.inf)
+    check_fine_inside(bench, f"{name}.fine_never_at_end", [entry[5] for entry in window])
+    worst = worst_phase(bench, start, now_ps())
     bench.check(f"{name}.phase_held", worst <= 8.0, f"largest |phase error| {worst:.2f} LSB")
     bench.figures["band_steps"] = len(steps)
 
@@ -491,10 +494,7 @@ async def refused(bench, name, address, data, before=None):
 
 async def case_registers(bench):
     case, name = bench.case, bench.case["name"]
-    await bench.start()
-    locked_at = await cold_lock(bench, f"{name}.start", case["n"])
-    if locked_at is None:
-        bench.check(f"{name}.reached", False, "no lock, so the case's own checks did not run")
+    if await locked_start(bench, f"{name}.start") is None:
         return
 
     # WHILE LOCKED

@@ -47,31 +47,21 @@ module band_search_tb;
     return base_ghz + step_ghz * code;
   endfunction
 
+  `include "calibration_bench.svh"
+
   // Feedback edge, then clk_dig half a period later with the decoded word of that edge.
   initial begin
     real period;
     real lag;
-    int  nearest;
     #2;
     forever begin
       period  = divide * 1000.0 / frequency_ghz(band);
       fb_time = fb_time + period;
-      if (fb_time < $realtime + 1.0) fb_time = $realtime + 1.0;
-      #(fb_time - $realtime);
-      nearest = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
-      lag     = (fb_time - REF_START - nearest * REF_PERIOD) / TDC_LSB;
-      #(period / 2.0) clk = 1'b1;
-      #1;
-      error_valid = lag > -170.0 && lag < 170.0;
-      error       = 11'($rtoi(lag + 16.0));
+      feedback_edge(period, TDC_LSB, lag);
+      error = 11'($rtoi(lag + 16.0));
       #(period / 8.0) clk = 1'b0;
     end
   end
-
-  task automatic fail_test(input string text);
-    $display("error %s", text);
-    failures++;
-  endtask
 
   task automatic search(input string label, input int expected, input logic must_fail);
     int cycles;
@@ -100,10 +90,7 @@ module band_search_tb;
   endfunction
 
   initial begin
-    #1 rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    rst_n = 1'b1;
-    repeat (3) @(posedge clk);
+    reset_block;
 
     // BAND JUST BELOW THE TARGET
     divide = 16;

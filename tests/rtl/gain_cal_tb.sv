@@ -43,31 +43,21 @@ module gain_cal_tb;
     return (divide * 1000.0 / frequency_ghz(code, fine) - REF_PERIOD) / tdc_lsb;
   endfunction
 
+  `include "calibration_bench.svh"
+
   initial begin
     real period;
     real lag;
-    int  nearest;
     #2;
     forever begin
       period  = divide * 1000.0 / frequency_ghz(band, word / 1024.0);
       fb_time = fb_time + (slip_pending ? period * (divide + 1) / divide : period);
       slip_pending = 1'b0;
-      if (fb_time < $realtime + 1.0) fb_time = $realtime + 1.0;
-      #(fb_time - $realtime);
-      nearest = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
-      lag     = (fb_time - REF_START - nearest * REF_PERIOD) / tdc_lsb;
-      #(period / 2.0) clk = 1'b1;
-      #1;
-      error_valid = lag > -170.0 && lag < 170.0;
-      error       = 11'($rtoi($floor(lag + 16.0)));
+      feedback_edge(period, tdc_lsb, lag);
+      error = 11'($rtoi($floor(lag + 16.0)));
       #(period / 8.0) clk = 1'b0;
     end
   end
-
-  task automatic fail_test(input string text);
-    $display("error %s", text);
-    failures++;
-  endtask
 
   function automatic logic near(input real value, input real expected, input real tolerance);
     return value > expected * (1.0 - tolerance) && value < expected * (1.0 + tolerance);
@@ -132,10 +122,7 @@ module gain_cal_tb;
   endtask
 
   initial begin
-    #1 rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    rst_n = 1'b1;
-    repeat (3) @(posedge clk);
+    reset_block;
     if (factor !== 16'd4096 || ratio !== 16'd0) fail_test("factor not 1.0 or ratio not 0 after reset");
 
     // NOMINAL BLOCKS

@@ -2,82 +2,15 @@
 
 module logic_reset_tb;
 
-  logic               clk_dig = 1'b0;
   logic               rst_n;
-  logic               por = 1'b0;
-  logic        [4:0]  count = '0;
-  logic        [15:0] phase = 16'hff00;
-  logic               early = 1'b1;
   logic               valid = 1'b1;
   logic               ready = 1'b1;
-  logic               ref_clk = 1'b0;
-  logic               pclk = 1'b0;
-  logic               psel = 1'b0;
-  logic               penable = 1'b0;
-  logic               pwrite = 1'b0;
-  logic        [7:0]  paddr = '0;
-  logic        [31:0] pwdata = '0;
-  logic        [31:0] prdata;
-  logic               pready;
-  logic               pslverr;
-  logic               cal_fail;
-  logic        [3:0]  state;
-  logic        [7:0]  band;
-  logic        [63:0] fine;
-  logic        [1:0]  p_sel;
-  logic               s;
-  logic               bias_en;
-  logic               gate_en;
-  logic               gate_clr;
-  logic               lock;
-  logic               lor;
-  logic               hold;
-  logic signed [10:0] phase_error;
-  logic        [5:0]  fine_code;
-  int                 failures = 0;
-  int                 total = 0;
+  `include "adpll_logic_bench.svh"
 
   adpll_logic #(.RESET_PRESET_BAND(8'd40), .RESET_PRESET_FINE(16'd2048)) dut (.*);
 
   always #2000 clk_dig = ~clk_dig;
   always #5000 pclk = ~pclk;
-
-  task automatic bus_write(input logic [7:0] address, input logic [31:0] data);
-    @(negedge pclk);
-    psel   = 1'b1;
-    pwrite = 1'b1;
-    paddr  = address;
-    pwdata = data;
-    @(negedge pclk) penable = 1'b1;
-    @(negedge pclk);
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-  endtask
-
-  task automatic fail(input string text);
-    $display("error %s", text);
-    failures++;
-  endtask
-
-  function automatic logic [15:0] johnson(input int position);
-    logic [7:0] low;
-    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
-    else               low = 8'(8'hff << (position - 8));
-    return {~low, low};
-  endfunction
-
-  // One conversion per clk_dig period, held across the rising edge.
-  task automatic conversion(input int difference, input logic is_valid);
-    @(negedge clk_dig);
-    total = (total + difference) % 512;
-    count = 5'(total / 16);
-    phase = johnson(total % 16);
-    valid = is_valid;
-    ready = is_valid;
-    @(posedge clk_dig);
-    #1;
-  endtask
 
   task automatic check_known(input string label);
     // Icarus 13 gives $isunknown = 1 for any value over 64 bits, so reduce with XOR instead.

@@ -8,39 +8,10 @@ module logic_start_tb;
   localparam real TDC_LSB    = 11.45;           // ps
   localparam real READY_TIME = 700.0;           // ps from the later edge to ready
 
-  logic               clk_dig = 1'b0;
   logic               rst_n = 1'b1;
-  logic               por = 1'b0;
-  logic        [4:0]  count = '0;
-  logic        [15:0] phase = 16'hff00;
-  logic               early = 1'b1;
   logic               valid = 1'b0;
   logic               ready = 1'b0;
-  logic               ref_clk = 1'b0;
-  logic               pclk = 1'b0;
-  logic               psel = 1'b0;
-  logic               penable = 1'b0;
-  logic               pwrite = 1'b0;
-  logic        [7:0]  paddr = '0;
-  logic        [31:0] pwdata = '0;
-  logic        [31:0] prdata;
-  logic               pready;
-  logic               pslverr;
-  logic        [7:0]  band;
-  logic        [63:0] fine;
-  logic        [1:0]  p_sel;
-  logic               s;
-  logic               bias_en;
-  logic               gate_en;
-  logic               gate_clr;
-  logic               lock;
-  logic               lor;
-  logic               hold;
-  logic signed [10:0] phase_error;
-  logic        [5:0]  fine_code;
-  logic               cal_fail;
-  logic        [3:0]  state;
-  int                 failures = 0;
+  `include "adpll_logic_bench.svh"
 
   // DCO model
   real                base_ghz = 4.0 - 0.0149 * 140.4;
@@ -82,13 +53,6 @@ module logic_start_tb;
     else                         ref_clk = 1'b0;
   end
 
-  function automatic logic [15:0] johnson(input int position);
-    logic [7:0] low;
-    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
-    else               low = 8'(8'hff << (position - 8));
-    return {~low, low};
-  endfunction
-
   // DIVIDER AND TDC
   // p_sel and s are sampled at each feedback edge for the period that follows, and clk_dig
   // rises half a period after the feedback edge. The ring runs while exactly one edge has
@@ -102,7 +66,6 @@ module logic_start_tb;
     real later;
     real ring;
     int  divide;
-    int  total;
     fb_time    = 10000.0;
     clear_time = 0.0;
     ring       = 0.0;
@@ -143,35 +106,6 @@ module logic_start_tb;
       #(fb_time - $realtime);
     end
   end
-
-  task automatic fail(input string text);
-    $display("error %s", text);
-    failures++;
-  endtask
-
-  task automatic bus_write(input logic [7:0] address, input logic [31:0] data);
-    @(negedge pclk);
-    psel   = 1'b1;
-    pwrite = 1'b1;
-    paddr  = address;
-    pwdata = data;
-    @(negedge pclk) penable = 1'b1;
-    @(negedge pclk);
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-  endtask
-
-  task automatic bus_read(input logic [7:0] address, output logic [31:0] data);
-    @(negedge pclk);
-    psel   = 1'b1;
-    paddr  = address;
-    @(negedge pclk) penable = 1'b1;
-    #1 data = prdata;
-    @(negedge pclk);
-    psel    = 1'b0;
-    penable = 1'b0;
-  endtask
 
   task automatic wait_state(input logic [3:0] target, input int limit, output int taken);
     int start;

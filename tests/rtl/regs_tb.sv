@@ -2,16 +2,8 @@
 
 module regs_tb;
 
-  logic        pclk = 1'b0;
   logic        rst_n = 1'b1;
-  logic        psel = 1'b0;
-  logic        penable = 1'b0;
-  logic        pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        pslverr;
+  `include "apb_signals.svh"
   logic        run;
   logic        preset_en;
   logic [4:0]  divide;

@@ -1,0 +1,27 @@
+// Tasks shared by the benches of band_search and gain_cal.
+
+  task automatic fail_test(input string text);
+    $display("error %s", text);
+    failures++;
+  endtask
+
+  task automatic reset_block;
+    #1 rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+  endtask
+
+  // FEEDBACK EDGE
+  // Waits for the feedback edge at fb_time, gives its lag behind the nearest reference edge in
+  // TDC LSB, and raises clk half a period later. The bench declares REF_START, REF_PERIOD and
+  // fb_time, and sets error and lowers clk itself.
+  task automatic feedback_edge(input real period, input real lsb, output real lag);
+    int nearest;
+    if (fb_time < $realtime + 1.0) fb_time = $realtime + 1.0;
+    #(fb_time - $realtime);
+    nearest = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
+    lag     = (fb_time - REF_START - nearest * REF_PERIOD) / lsb;
+    #(period / 2.0) clk = 1'b1;
+    #1 error_valid = lag > -170.0 && lag < 170.0;
+  endtask
