@@ -145,11 +145,36 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - minor
      - 24 paced conversions over the loop's own intervals, stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
      - ``tests/test_bench_measures.py`` (an ideal ring with a known offset, against the mean of few words) and the loop run's ``tdc_stop_positions``.
+   * - L3
+     - In the fixed-code run that places the reference, ``bias_en`` rises about 21 ps later than in the loop run, and at ff the fine code switches before the divider's fourth edge, so the loop run starts 25 to 29 ps late at tt and ss and 111 ps at ff instead of 60 ps.
+     - major
+     - The fixed-code run takes the loop run's own power-on and enable timing and only settled feedback edges, and the bench fails on a start error more than 5 ps from 60 ps.
+     - Not covered yet. A repair was run outside CI at tt, ss and tt with doubled wire loads and started 41 to 45 ps late, with a running sum of 30 LSB at ss, so it is not in this release. The loop run still prints ``loop.start_error_ps``; ``tdc_count`` at ff stays pending for this cause.
+   * - L4
+     - The model's recovered phase is taken toward the bench's offset while the transistors settle about 0.5 LSB away at ss.
+     - major
+     - Measure recovery toward the phase at which the transistors settle.
+     - Not covered yet, for the same reason as L3.
+   * - L5
+     - Edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error in the loop bench have no test of their own.
+     - major
+     - One analysis path, tested on synthetic edges with known answers.
+     - Not covered yet, for the same reason as L3.
+   * - L6
+     - The phase word is decoded two ways: the RTL counts ones and the loop bench rejects a word with a bubble, such as ``10000001`` read in mid-edge.
+     - minor
+     - One decoding in the logic and the bench.
+     - The RTL half is tested (``tdc_decode_tb``, the mid-edge word in both edge orders). The loop bench still uses its own decoding.
    * - L9
      - Targets land at fine 16 to 46 with 5.9 MHz of room at worst, while the DCO moves about 4.6 MHz per mV and 5 MHz per K at tt, so ordinary warm-up saturates the fine code and lock is lost.
      - major
      - In LOCKED, an integer fine code within 8 units of an end steps the band by one toward it and moves the filter word back by the band-to-fine ratio that gain calibration measured, in the same cycle, clamped to 16 to 47, with no step back for 64 cycles.
      - ``sequencer_tb`` (steps down and up with the ratio, the 64-cycle quiet time, both clamps, no step without a ratio or below band 0) and the logic bench's ``drift_up_n16`` and ``drift_down_n13`` cases.
+   * - L10
+     - Every band line has the same driver while line 7 loads 128 times line 0, so a step 127 to 128 with the gate open leaves one half-cycle of 39.9% of the period at tt.
+     - major
+     - Drivers sized to their lines, or a thermometer-coded top.
+     - Not covered yet. Drivers sized to their lines were run outside CI at tt and ff (49.8% and 49.7% at the output, 48.7% and 47.4% at ``ck_p``), but their 46 devices lengthen the loop run beyond what CI's two hours allow until the loop bench's cost (L22) is cut, so they are not in this release.
    * - L12 (logic)
      - A ring that never starts leaves the logic, which runs on ``clk_dig``, with no clock to reach CAL_FAIL.
      - major
@@ -210,3 +235,18 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - major
      - The ``pclk`` watchdog drops ``gate_en`` directly, which the gate takes asynchronously.
      - As L12 (logic).
+   * - L15
+     - The blocks bench stopped in its TDC part at ss with doubled wire loads, so the three doubled-wire range rows failed there.
+     - major
+     - At ss with doubled wire loads ``ready`` rises 1.37 ns after the later pin edge, and the bench cleared the TDC 1.1 ns after it. The bench now clears 1.7 ns after the later edge.
+     - The blocks bench's range, overlap and cold-start rows at ss with doubled wire loads. In the run outside CI the TDC there gave a 21.9 ps LSB and two counter and phase-register disagreements over the sweep (case R5), which stand in ``signoff/pending``.
+   * - L22
+     - The loop bench takes 79 to 93 minutes of one core a corner on this machine, and the blocks bench 32 to 45, so CI takes about 105 minutes of its 120.
+     - major
+     - One fixed-code run shortened to what settles, a TDC measurement of only the conversions that the loop uses, and both fine ends of a band in one run.
+     - Not covered yet. The cold starts add 11 s to the blocks bench and the logic bench 2.6 minutes of one core.
+   * - L7, L8, L11, L13, L14, L12 (circuit), P4
+     - The DCO's phase noise and the bias noise into the ring, the benches that load each other, the gate's clear, the counter's margin and mismatch, and the start of the ring from rest.
+     - major
+     - As the review gives them.
+     - Not covered yet: the noise, gate and mismatch benches and the changes to the bias and DCO are not built.

@@ -5,8 +5,8 @@ An integer-N all-digital PLL that clocks the sample-and-hold of a high-speed ADC
 ```
             +-----------+ count, phase, flags   +-----------------------------+ band[7:0]   +-----+ ck_p/ck_n +-----------+
  ref ------>|  GRO TDC  |----------------------->|  logic on clk_dig           |------------>| DCO |---------->| gate and  |--> out
-       +--->|           |<---- clear (clk_dig)   |  decode, PI filter, hold,   | fine[63:0]  +-----+     |     | buffer    |   40 fF
-       | fb +-----------+                        |  reference monitor, preset  |-------------^   ^       |     +-----------+
+       +--->|           |<---- clear (clk_dig)   |  sequencer, band search,    | fine[63:0]  +-----+     |     | buffer    |   40 fF
+       | fb +-----------+                        |  gain cal., PI filter, hold |-------------^   ^       |     +-----------+
        |                                         |                             |  gate_en, gate_clr -----|---------^
        |    +------------------------+  clk_dig  |                             |                 | ibias |
        +----| divider 2/3, P, S      |---------->|                             |              +------+ |
@@ -31,13 +31,18 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output held while the reference is lost | within 2% | 0.064% or less at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.79 at ss, 6.79 at ff) | bench `loop` | schematic |
 | model against transistors | within 20% | 4.6% at tt, 2.6% at ss, 1.7% at ff, 0.3% at tt with doubled wire loads | bench `loop` | model and schematic |
-| cold start, bandwidth, phase margin | 10 us, 2 to 4 MHz, 55 degrees | not built: gain normalisation and the sequencer are not in the logic | | |
+| cold start | at most 10 us | 7.20 us at tt, worst of N = 12 and 16; 8.07 at ss with doubled wire loads, the worst point | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
+| bandwidth after normalisation | 2 to 4 MHz | 2.40 MHz at tt, 2.36 to 2.40 over every corner and wire load | bench `blocks` | model |
+| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.27 MHz at tt, 3.15 to 3.33 over every corner and wire load | bench `blocks` | model |
+| phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
 | shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable | bench `blocks` (buffer) | schematic |
-| settling run, logic bench, reset test, logic flow | | not built | | |
+| logic bench around the model | 0 failed checks | 0 of 41 simulations, a calibration that cannot succeed among them | bench `logic` | RTL and model |
+| reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
+| settling run, logic flow | | not built | | |
 
-The typical figures of bench `blocks` come from `make sim BENCH=blocks CORNER=tt`, and its slow and fast figures from the block modules run alone at those corners (`python3 benches/blocks/dco.py FOLDER ss --cwire 3e-16` and likewise). The loop figures come from `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release. Block figures at typical from bench `blocks`: fine LSB 0.64 MHz at 4 GHz (0.72 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (15.8 at ss, 8.85 at ff; 11.45 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The typical figures of bench `blocks` come from `make sim BENCH=blocks CORNER=tt`, and its slow and fast figures from the block modules run alone at those corners (`python3 benches/blocks/dco.py FOLDER ss --cwire 3e-16` and likewise). The loop figures come from `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release. The cold-start and bandwidth figures come from `benches/characterise.py blocks` run alone at each corner and wire load (six at once), and the logic bench's from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.64 MHz at 4 GHz (0.72 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (15.8 at ss, 21.9 at ss with doubled wire loads, 8.85 at ff; 11.45 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
@@ -63,9 +68,9 @@ The project needs ngspice 45 with its XSPICE code models and Icarus bridge (`ivl
 | `cells/leaf/` | xschem leaf cells, one block's cells under its prefix (`dco_`, `tdc_`, `div_`, `bias_`, `outbuf_`) |
 | `cells/asap7/` | device symbols for the kit's BSIM-CMG FinFETs and the wire-load capacitor |
 | `spice/` | the hand-written level of each block above its leaf cells; `spice/behavioural/` holds the fitted DCO and divider of the settling run |
-| `rtl/` | the loop logic and its d_cosim wrapper |
-| `benches/` | `characterise.py` (benches `blocks` and `loop`), one module a block under `blocks/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
-| `model/` | the Python loop model: z-domain loop, cycle-based loop with both quantisers, noise budget |
+| `rtl/` | the logic (sequencer, band search, gain calibration, TDC decode, loop filter, lock and reference monitors, code hold, register bus) and its d_cosim wrapper |
+| `benches/` | `characterise.py` (benches `blocks`, `loop` and `logic`), one module a block under `blocks/`, the cocotb cases of the logic bench under `logic/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
+| `model/` | the Python loop model: z-domain loop, cycle-based loop with both quantisers, noise budget, and the event-level plant of the logic bench |
 | `tests/` | pytest tests of the measurements, the model and the RTL (Icarus benches in `tests/rtl/`) |
 | `doc/` | datasheet, block notes, the design review table and the design failures met |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

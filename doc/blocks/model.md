@@ -27,6 +27,23 @@ and the open-loop gain is L(z) = D(z) P(z). At the crossover this acts as two wh
 
 Note that the -3 dB frequency at 0.9 times nominal gain is 2.87 MHz, a little below the 2.9 MHz given in the Loop section of the architecture, and still inside the specification's 2 to 4 MHz.
 
+## Loop after normalisation
+
+The rows `cold_start`, `bandwidth`, `bandwidth_3db` and `phase_margin` come from the end of bench `blocks`, at every corner and with doubled wire loads (`benches/blocks/calibration.py`). The logic is started cold in Icarus around the logic bench's plant (`model/plant.py`), fitted to the corner's band 0 and band 255 frequencies, mean fine LSB at 4 GHz and TDC LSB, once at N = 12 and once at N = 16. The lock time is taken from reset release to the lock flag, and the normalisation factor is read from the GAIN register after lock. The loop figures then come from the register gains (ALPHA and RHO as the RTL resets them) times that factor, on the loop-gain product of the corner's measured DCO table and TDC LSB rather than the plant's. That product uses the mean fine LSB of the band whose range holds N f_ref and is centred nearest to it. So a plant that strays from the transistors, or a calibration that measures wrongly, moves these figures, and a start that does not lock prints the cold-start run's length (10.2 us) and no loop figures. Each row takes the worse of the two ratios, and for the two-sided bandwidth rows the figure nearer to a limit.
+
+Schematic blocks and model, from `benches/characterise.py blocks` run alone at each point in separate folders (six at once), with the TDC LSB at the bench's own 5 ps step.
+
+| corner | cold start (us), N = 12 / 16 | factor, N = 12 / 16 | product, logic / blocks, N = 16 | bandwidth (MHz) | -3 dB (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | 6.29 / 7.20 | 1.366 / 1.021 | 0.0519 / 0.0518 | 2.40 | 3.27 | 72.5 |
+| ss | 6.88 / 7.95 | 1.596 / 1.195 | 0.0443 / 0.0441 | 2.39 | 3.21 | 72.5 |
+| ff | 6.42 / 6.94 | 1.065 / 0.780 | 0.0680 / 0.0667 | 2.36 | 3.29 | 72.4 |
+| tt, doubled wire loads | 6.73 / 7.36 | 1.783 / 1.343 | 0.0395 / 0.0389 | 2.37 | 3.15 | 72.4 |
+| ss, doubled wire loads | 6.96 / 8.07 | 2.192 / 1.643 | 0.0323 / 0.0318 | 2.36 | 3.20 | 72.4 |
+| ff, doubled wire loads | 5.88 / 7.05 | 1.441 / 1.047 | 0.0506 / 0.0498 | 2.36 | 3.33 | 72.4 |
+
+The limits are 10 us, 2 to 4 MHz and 55 degrees. The factors run from 0.78 to 2.19, inside the 0.25 to 4 of CAL_FAIL. The logic's product differs from the blocks' by 1.9% at N = 16 at worst (ff), and by 4.3% at N = 12 at ff with doubled wire loads, where the plant's straight period line fits the band map least well. The phase margin hardly moves, because normalisation restores the product that the gains were designed for. The cold starts add 11 s of CPU to the bench.
+
 ## Cycle-based loop
 
 `cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, ring_residue=0.0, ...)` steps the same loop one reference period at a time with both quantisers:
