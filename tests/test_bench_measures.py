@@ -377,6 +377,31 @@ def test_schedule_paces_the_given_intervals():
         tdc.schedule(paced=[30.0])
 
 
+
+def test_schedule_clears_after_the_later_edge():
+    for clear_after in (tdc.CLEAR_AFTER_PS, tdc.LOCK_CLEAR_AFTER_PS):
+        conversions, _, _ = tdc.schedule(wrap=0, paced=[30.0, 30.0], sweep=(20, 700), clear_after=clear_after)
+        swept = [c for c in conversions if c["part"] in ("start", "sweep")]
+        assert [c["clear"] - max(c["fb"], c["ref"]) for c in swept] == pytest.approx([clear_after] * 5)
+
+
+def test_loop_measurement_keeps_its_clear(monkeypatch):
+    # the block bench's clear leaves room for ready at ss with doubled wire loads; the loop's
+    # measurement keeps the timing its offsets were taken with
+    assert tdc.CLEAR_AFTER_PS == 1700.0
+    assert tdc.LOCK_CLEAR_AFTER_PS == 1100.0
+    captured = {}
+
+    def fake(folder, corner, cwire, step=None, **parts):
+        captured.update(parts)
+        raise RuntimeError("stop")
+
+    monkeypatch.setattr(tdc, "simulate", fake)
+    with pytest.raises(RuntimeError):
+        tdc.gain("unused", "tt", step_ps=2.0)
+    assert captured["clear_after"] == tdc.LOCK_CLEAR_AFTER_PS
+
+
 # TDC STOPPING-POINT SWEEP
 
 def wrapped(expected, error, lsb=10.0, offset=160.0):

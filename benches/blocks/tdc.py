@@ -24,8 +24,11 @@ POWER_PERIODS = 3
 PERIOD_PS = 4000.0
 CLK_DIG_DELAY_PS = 2000.0       # clear rises this long after fb, as clk_dig does at lock
 # Bench clear after the later pin edge. At ss with doubled wire loads ready rises 1.37 ns after
-# the later pin edge, so the clear leaves 0.33 ns beyond that.
+# the later pin edge, so the clear leaves 0.33 ns beyond that. The loop's measurement keeps
+# 1.1 ns, which every loop corner allows: at ss the ring's counter can take a whole turn
+# wrong, and a change of the sweep's timing moved such a word into the offset (7 ps at ss).
 CLEAR_AFTER_PS = 1700.0
+LOCK_CLEAR_AFTER_PS = 1100.0
 RECOVER_PS = 450.0              # clear to the next first edge
 PULSE_PS = 300.0
 EDGE_PS = 20.0
@@ -55,7 +58,8 @@ Xfb_gate fb_r bench_vdd bench_vdd fb_m bench_vdd 0 div_nand3
 Xfb_drive fb_m fb bench_vdd 0 div_inv4"""
 
 
-def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS + 1), sweep=SWEEP_PS):
+def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS + 1), sweep=SWEEP_PS,
+             clear_after=CLEAR_AFTER_PS):
     """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run.
 
     paced holds the fb-first pin intervals of the conversions paced at the reference period,
@@ -64,7 +68,7 @@ def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS 
     conversions = []
     time = 100.0
     conversions.append({"part": "start", "fb": time + 50.0, "ref": time + 250.0})
-    conversions[-1]["clear"] = conversions[-1]["ref"] + CLEAR_AFTER_PS
+    conversions[-1]["clear"] = conversions[-1]["ref"] + clear_after
     time = conversions[-1]["clear"] + RECOVER_PS
 
     def add(part, fb_first, interval):
@@ -72,8 +76,8 @@ def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS 
         first = time + 50.0
         second = first + interval
         fb, ref = (first, second) if fb_first else (second, first)
-        conversions.append({"part": part, "fb": fb, "ref": ref, "clear": second + CLEAR_AFTER_PS})
-        time = second + CLEAR_AFTER_PS + RECOVER_PS
+        conversions.append({"part": part, "fb": fb, "ref": ref, "clear": second + clear_after})
+        time = second + clear_after + RECOVER_PS
 
     for interval in sweep:
         add("sweep", True, interval)
@@ -389,7 +393,8 @@ def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
     over the loop's own intervals, give the fb-first offset at lock.
     """
     words, _, _ = simulate(folder, corner, cwire, step=step_ps, options=options, wrap=0,
-                           paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS)
+                           paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS,
+                           clear_after=LOCK_CLEAR_AFTER_PS)
     lsb, _, offset_ref = fit(words)
     offset, positions = lock_offset(words, lsb)
     return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions}
