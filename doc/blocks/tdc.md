@@ -86,6 +86,8 @@ With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because
 
 The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
 
+The bench clears the TDC 1.7 ns after the later pin edge of each swept conversion. At ss with doubled wire loads `valid` rises 0.52 ns after that edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken.
+
 ## At the loop's step
 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
