@@ -86,7 +86,7 @@ With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because
 
 The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
 
-The bench clears the TDC 1.7 ns after the later pin edge of each swept conversion. At ss with doubled wire loads `valid` rises 0.52 ns after that edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken.
+The bench clears the TDC 1.7 ns after the later pin edge of each swept conversion. At ss with doubled wire loads `valid` rises 0.52 ns after that edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken. With the longer clear the bench took 632 to 662 s of one core at tt, ss and tt and ss with doubled wire loads, 629 s at ff with doubled wire loads and 1531 s at ff, where it retries at 2 ps (CI's run, ten runs at once on eight cores).
 
 ## At the loop's step
 
