@@ -15,15 +15,17 @@ Xstage3 ring2 ring6 ck_p ck_n tail vdd vss dco_stage
 Xbias ibias tail vss dco_bias   ; tail 50 to 92 mV over corners at 20 uA
 
 * BAND DRIVERS
-* the bank lines must stay AC ground, which a 2 kOhm logic output does not give them
-Xdriver0 band0 line0 vdd vss dco_driver
-Xdriver1 band1 line1 vdd vss dco_driver
-Xdriver2 band2 line2 vdd vss dco_driver
-Xdriver3 band3 line3 vdd vss dco_driver
-Xdriver4 band4 line4 vdd vss dco_driver
-Xdriver5 band5 line5 vdd vss dco_driver
-Xdriver6 band6 line6 vdd vss dco_driver
-Xdriver7 band7 line7 vdd vss dco_driver
+* Output stages scale with the line and stage 2 sees line 7's load on every line, so every
+* line switches at the same time. A rising line lags a falling one by 40 to 50 ps, so a band
+* step adds capacitance before it removes it and the ring never sees the switching bits all off.
+Xdriver0 band0 line0 vdd vss dco_driver0
+Xdriver1 band1 line1 vdd vss dco_driver1
+Xdriver2 band2 line2 vdd vss dco_driver2
+Xdriver3 band3 line3 vdd vss dco_driver3
+Xdriver4 band4 line4 vdd vss dco_driver4
+Xdriver5 band5 line5 vdd vss dco_driver5
+Xdriver6 band6 line6 vdd vss dco_driver6
+Xdriver7 band7 line7 vdd vss dco_driver7
 
 * BANKS
 * fine unit k sits on ring node k mod 8

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
 import bias  # noqa: E402
+import dco  # noqa: E402
 import divider  # noqa: E402
 import outbuf  # noqa: E402
 import spice  # noqa: E402
@@ -387,3 +388,92 @@ def test_shortest_pulse_rejects_bad_input():
         outbuf.shortest_pulse_pct(output[:3] + [(1e-9, 1e-9, 1)], source, 70e-12)
     with pytest.raises(spice.SpiceError):
         outbuf.shortest_pulse_pct(output, [half for half in source if half[2] == 0], 70e-12)
+
+
+# DCO BAND STEP
+
+def clock_from_edges(edges, stop, first_level=0, edge=20e-12, step=1e-12):
+    """Clock that starts at first_level and crosses VDD/2 at each of edges, with linear ramps."""
+    time = np.arange(0.0, stop, step)
+    value = np.full(time.size, float(first_level))
+    level = first_level
+    for crossing in edges:
+        level ^= 1
+        ramp = np.clip((time - crossing) / edge + 0.5, 0.0, 1.0)
+        value = value + (ramp if level else -ramp)
+    return time, VDD * value
+
+
+def steady_edges(period=300e-12, count=40, start=100e-12):
+    return list(start + 0.5 * period * np.arange(count))
+
+
+def test_band_step_of_a_steady_clock_is_half_a_period():
+    time, value = clock_from_edges(steady_edges(), 6.2e-9)
+    assert dco.band_step_half_cycle_pct(time, value, VDD / 2, [2.0e-9]) == pytest.approx(50.0, abs=0.05)
+    time, value = clock_from_edges(steady_edges(period=250e-12, count=48), 6.2e-9)
+    assert dco.band_step_half_cycle_pct(time, value, VDD / 2, [2.0e-9]) == pytest.approx(50.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first_level", [0, 1])
+@pytest.mark.parametrize("moved", ["start", "end"])
+def test_band_step_finds_a_short_half_cycle(first_level, moved):
+    edges = steady_edges()
+    # the half cycle from edges[12] to edges[13] is cut to 120 ps of 300 ps
+    if moved == "end":
+        edges[13] -= 30e-12
+    else:
+        edges[12] += 30e-12
+    time, value = clock_from_edges(edges, 6.2e-9, first_level)
+    assert dco.band_step_half_cycle_pct(time, value, VDD / 2, [1.9e-9]) == pytest.approx(40.0, abs=0.05)
+
+
+def test_band_step_ignores_half_cycles_before_the_step_or_past_the_window():
+    edges = steady_edges()
+    edges[5] -= 30e-12
+    edges[30] -= 45e-12
+    time, value = clock_from_edges(edges, 6.2e-9)
+    assert dco.band_step_half_cycle_pct(time, value, VDD / 2, [2.0e-9]) == pytest.approx(50.0, abs=0.05)
+
+
+def test_band_step_keeps_the_worst_step_in_either_order():
+    for first, second in ((30e-12, 15e-12), (15e-12, 30e-12)):
+        edges = steady_edges(count=60)
+        edges[13] -= first
+        edges[33] -= second
+        time, value = clock_from_edges(edges, 9.2e-9)
+        found = dco.band_step_half_cycle_pct(time, value, VDD / 2, [1.9e-9, 4.9e-9])
+        assert found == pytest.approx(40.0, abs=0.05)
+
+
+def test_band_step_rejects_bad_input():
+    time, value = clock_from_edges(steady_edges(), 6.2e-9)
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, np.zeros_like(time), VDD / 2, [2.0e-9])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, value, VDD / 2, [])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, value, VDD / 2, [np.nan])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, value, VDD / 2, [5.8e-9])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, value, VDD / 2, [0.3e-9])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time[:-1], value, VDD / 2, [2.0e-9])
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time[::-1], value, VDD / 2, [2.0e-9])
+    broken = value.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError):
+        dco.band_step_half_cycle_pct(time, broken, VDD / 2, [2.0e-9])
+
+
+def test_line_delay_in_both_directions():
+    time = np.arange(0.0, 400e-12, 0.5e-12)
+    rising = VDD * np.clip((time - 150e-12) / 20e-12, 0.0, 1.0)
+    assert dco.line_delays(time, rising, VDD / 2, 100e-12, True) == pytest.approx(60e-12, abs=0.6e-12)
+    assert dco.line_delays(time, VDD - rising, VDD / 2, 100e-12, False) == pytest.approx(60e-12, abs=0.6e-12)
+    with pytest.raises(ValueError):
+        dco.line_delays(time, rising, VDD / 2, 100e-12, False)
+    with pytest.raises(ValueError):
+        dco.line_delays(time, VDD - rising, VDD / 2, 300e-12, False)

@@ -12,7 +12,9 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "decks" / "dco.sp"
+STEP_DECK = ROOT / "benches" / "decks" / "dco_band_step.sp"
 DCO = ROOT / "spice" / "dco.sp"
+OUTBUF = ROOT / "spice" / "outbuf.sp"
 
 IBIAS = 20e-6           # A, bias block's nominal current into the ibias pin
 SOURCE_OHMS = 2000      # control drivers of the logic
@@ -25,6 +27,13 @@ STEPS_PER_CYCLE = 50    # the time step follows the guess, and points that are c
 LOOP_RANGE_GHZ = (3.0, 4.0)
 CENTRE_GHZ = 4.0
 UNIT_STEPS = range(28, 36)  # eight single-unit steps, one on each ring node
+STEP_PAIRS = ((127, 128), (95, 96))  # every line switches, and N = 13 at ff
+STEP_FINE = 32
+STEP_EDGE = 20e-12      # s, the logic's bridges
+STEP_PS = 1.0
+STEP_TIMES = (4.3, 9.7)  # periods after the start, up and back, at two phases of the ring
+STEP_TAIL = 3.5         # periods run after the second step
+STEP_WINDOW = 3         # periods either side of a step that the half cycles are judged in
 
 
 class DcoBench:
@@ -65,7 +74,9 @@ class DcoBench:
         values = []
         for bit in range(8):
             level = self.vdd if (band >> bit) & 1 else 0.0
-            values.append(f"v(xdco.line{bit})={level:g} v(xdco.xdriver{bit}.inverted)={self.vdd - level:g}")
+            chain = " ".join(f"v(xdco.xdriver{bit}.stage{stage})={level if stage % 2 == 0 else self.vdd - level:g}"
+                             for stage in (1, 2, 3))
+            values.append(f"v(xdco.line{bit})={level:g} {chain}")
         return "\n".join(".nodeset " + value for value in values)
 
     def deck(self, band, fine, guess_ghz, cycles, steps_per_cycle, skip=SKIP):
@@ -268,6 +279,136 @@ def fine_lsb(table, centre, unit_ghz):
     }
 
 
+# BAND STEP WHILE RUNNING
+
+def half_cycles(time, value, level):
+    """Crossing times of level in order, and the half cycles (start, end) between them."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("a waveform needs time and value of one equal length, at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("NaN or infinity in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    above = value >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if index.size < 3:
+        raise ValueError(f"{index.size} crossings of {level:g} V, too few for a whole cycle")
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    edges = time[index] + share * (time[index + 1] - time[index])
+    return edges, np.column_stack((edges[:-1], edges[1:]))
+
+
+def band_step_half_cycle_pct(time, value, level, steps, window=STEP_WINDOW):
+    """Shortest half cycle, high or low, after each band step as a share of the period around it.
+
+    A half cycle counts when it ends after a step and starts within window periods of it. The
+    period around a step is the median of the rise-to-rise and fall-to-fall intervals within
+    window periods either side, so a single disturbed cycle does not set it.
+    """
+    edges, halves = half_cycles(time, value, level)
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise ValueError("no band step times")
+    nominal = float(np.median(edges[2:] - edges[:-2]))
+    worst = np.inf
+    for step in steps:
+        start, stop = step - window * nominal, step + window * nominal
+        if not edges[0] <= start or not stop <= edges[-1]:
+            raise ValueError(f"the waveform does not cover {window} periods either side of the step at {step:g} s")
+        periods = [later - earlier for earlier, later in zip(edges[:-2], edges[2:]) if start <= earlier and later <= stop]
+        if len(periods) < 2 * window:
+            raise ValueError(f"only {len(periods)} whole periods around the step at {step:g} s")
+        local = float(np.median(periods))
+        judged = halves[(halves[:, 1] > step) & (halves[:, 0] < stop)]
+        worst = min(worst, 100 * float(np.min(judged[:, 1] - judged[:, 0])) / local)
+    return worst
+
+
+def line_delays(time, value, level, step, rising):
+    """Delay from the band step to the line's first crossing of level in its new direction."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise ValueError("a line needs finite values, one for every time point")
+    sign = 1 if rising else -1
+    after = np.flatnonzero(time >= step)
+    if after.size < 2 or sign * (value[after[0]] - level) >= 0:
+        raise ValueError(f"the line is not below {level:g} V (rising) or above it (falling) at the step")
+    crossed = after[sign * (value[after] - level) >= 0]
+    if crossed.size == 0:
+        raise ValueError(f"the line never crosses {level:g} V after the step at {step:g} s")
+    index = crossed[0]
+    share = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]) - step)
+
+
+def band_timeline(codes, times, vdd):
+    """Band sources through the logic's 2 kOhm, each bit ramping over STEP_EDGE at every code change."""
+    lines = []
+    for bit in range(8):
+        points = [f"0 {vdd * ((codes[0] >> bit) & 1):g}"]
+        for time, before, after in zip(times, codes, codes[1:]):
+            points.append(f"{time - STEP_EDGE / 2:.6e} {vdd * ((before >> bit) & 1):g}")
+            points.append(f"{time + STEP_EDGE / 2:.6e} {vdd * ((after >> bit) & 1):g}")
+        lines.append(f"Vband{bit} drive_band{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"Rband{bit} drive_band{bit} band{bit} {SOURCE_OHMS}")
+    for unit in range(FINE_TOP + 1):
+        lines.append(f"Vfine{unit} drive_fine{unit} 0 {vdd if unit < STEP_FINE else 0.0}")
+        lines.append(f"Rfine{unit} drive_fine{unit} fine{unit} {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def band_step(bench, lower, upper, guess_ghz):
+    """Step lower to upper and back while running: shortest half cycles at ck_p and out, line delays.
+
+    Every switching line is timed at half supply from the step: the latest fall, the least lag of
+    the first rising line behind the last falling one, and the widest spread among lines that
+    move the same way.
+    """
+    if bench.tail is None:
+        bench.settle_tail()
+    cpu_start = bench.cpu_seconds()
+    period = 1e-9 / guess_ghz
+    times = [period * share for share in STEP_TIMES]
+    stop = times[-1] + STEP_TAIL * period
+    name = f"dco_{bench.corner}_step{lower}"
+    table = f"{name}.txt"
+    values = {
+        "@HEADER@": str(bench.header), "@NETLIST@": str(bench.netlist), "@DCO@": str(DCO),
+        "@OUTBUF@": str(OUTBUF), "@IBIAS@": f"{IBIAS:g}",
+        "@CONTROLS@": band_timeline([lower, upper, lower], times, bench.vdd),
+        "@NODESET@": bench.nodeset(lower), "@TAIL@": f"{bench.tail:.4g}",
+        "@STEP@": f"{STEP_PS}p", "@STOP@": f"{stop:.4e}", "@TABLE@": table,
+        "@LINES@": " ".join(f"v(xdco.line{bit})" for bit in range(8)),
+    }
+    text = STEP_DECK.read_text()
+    for key, value in values.items():
+        text = text.replace(key, value)
+    spice.run(text, bench.folder, name)
+
+    data = np.loadtxt(bench.folder / table)
+    if data.ndim != 2 or data.shape[1] != 11:
+        raise spice.SpiceError(f"{table}: expected 11 columns, found {data.shape}")
+    time, ck_p, out, lines = data[:, 0], data[:, 1], data[:, 2], data[:, 3:]
+    half = bench.vdd / 2
+    rises, falls = [], []
+    for step, before, after in zip(times, [lower, upper], [upper, lower]):
+        changed = [bit for bit in range(8) if ((before ^ after) >> bit) & 1]
+        rises.append([line_delays(time, lines[:, bit], half, step, True) for bit in changed if (after >> bit) & 1])
+        falls.append([line_delays(time, lines[:, bit], half, step, False) for bit in changed if not (after >> bit) & 1])
+    both_ways = [(up, down) for up, down in zip(rises, falls) if up and down]
+    if not both_ways:
+        raise ValueError(f"no step from {lower} to {upper} moves lines both ways")
+    return {
+        "out_pct": band_step_half_cycle_pct(time, out, half, times),
+        "ck_pct": band_step_half_cycle_pct(time, ck_p, half, times),
+        "fall_ps": 1e12 * max(max(delays) for delays in falls),
+        "rise_lag_ps": 1e12 * min(min(up) - max(down) for up, down in both_ways),
+        "spread_ps": 1e12 * max(max(delays) - min(delays) for delays in rises + falls if delays),
+        "cpu_s": bench.cpu_seconds() - cpu_start,
+    }
+
+
 def measure(folder, corner="tt", cwire=None, plot=False):
     bench = DcoBench(folder, corner, cwire)
 
@@ -304,6 +445,10 @@ def measure(folder, corner="tt", cwire=None, plot=False):
     lsb = fine_lsb(table, centre, {fine: values["frequency_ghz"] for fine, values in fine_points.items()})
     at_centre = fine_points[32]
 
+    # BAND STEPS WHILE RUNNING
+    model = band_model(bench.table())
+    stepped = {lower: band_step(bench, lower, upper, float(model(lower))) for lower, upper in STEP_PAIRS}
+
     figures = {
         "dco_tail_v": bench.tail,
         "dco_low_ghz": low,
@@ -318,6 +463,14 @@ def measure(folder, corner="tt", cwire=None, plot=False):
         "dco_power_mw": at_centre["power_mw"],
         "dco_band_step_min_pct": min(steps),
         "dco_band_step_max_pct": max(steps),
+        "dco_band_step_half_cycle_pct": min(result["out_pct"] for result in stepped.values()),
+        "dco_band_step_ck_half_cycle_pct": min(result["ck_pct"] for result in stepped.values()),
+        **{f"dco_band_step_{lower}_half_cycle_pct": result["out_pct"] for lower, result in stepped.items()},
+        **{f"dco_band_step_{lower}_ck_half_cycle_pct": result["ck_pct"] for lower, result in stepped.items()},
+        "dco_band_step_fall_ps": max(result["fall_ps"] for result in stepped.values()),
+        "dco_band_step_rise_lag_ps": min(result["rise_lag_ps"] for result in stepped.values()),
+        "dco_band_step_line_spread_ps": max(result["spread_ps"] for result in stepped.values()),
+        "dco_band_step_cpu_s": sum(result["cpu_s"] for result in stepped.values()),
         "dco_window_first_band": window[0],
         "dco_window_last_band": window[-1],
         "dco_runs": len(bench.points) + len(fine_points),

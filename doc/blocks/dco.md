@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a four-stage pseudo-differential ring with eight nodes. Each stage is a pair of inverters (264 n fins and 160 p fins at 40 nm) with a cross-coupled pair of half-size inverters between its two outputs, and the fourth stage feeds the first with its outputs swapped. `ck_p` and `ck_n` are ring nodes 3 and 7, which are opposite. Every figure below comes from the schematic (xschem leaves under the hand-written `spice/dco.sp`) with 194 transistors, against a budget of 300.
+The DCO is a four-stage pseudo-differential ring with eight nodes. Each stage is a pair of inverters (264 n fins and 160 p fins at 40 nm) with a cross-coupled pair of half-size inverters between its two outputs, and the fourth stage feeds the first with its outputs swapped. `ck_p` and `ck_n` are ring nodes 3 and 7, which are opposite. Every figure below comes from the schematic (xschem leaves under the hand-written `spice/dco.sp`) with 240 transistors, against a budget of 300.
 
 Both banks are MOS varactors, nmos_lvt with the gate on a ring node and source and drain on a control line. A line at vdd keeps the channel from forming and leaves only the overlap and fringe capacitance, and a line at 0 V lets the node invert the device for the upper part of its swing.
 
@@ -9,7 +9,17 @@ Both banks are MOS varactors, nmos_lvt with the gate on a ring node and source a
 
 Because the two banks are the same kind of device, the fine range covers at least 1.6 band steps in every band measured at every corner, and the binary weights follow the fin counts. No bank net is a wire load of its own apart from the eight band lines, which are held by their drivers, so `{cwire}` moves the bands together and leaves their steps alone.
 
-Each band line has its own buffer (`dco_driver`, 8 fins into 128 fins), because a line that carries thousands of varactor fins must stay AC ground. The fine lines are driven directly from the pins.
+Each band line has its own driver, because a line that carries thousands of varactor fins must stay AC ground and because the loop steps the band while the output gate is open. Line k carries 128 times 2^k varactor fins, so the drivers (`dco_driver0` to `dco_driver7`) are four inverters whose last two stages scale with the line:
+
+| stage | n fins | p fins | purpose |
+|---|---|---|---|
+| 1 | 8 | 10 | input, the same on every line |
+| 2 | 64 | 12 | strong fall and weak rise, so a line rises after the others fall |
+| 3 | 4 times 2^k | 4 times 2^k | an eighth of the output stage |
+| 4 | 32 times 2^k | 40 times 2^k | a quarter of the line's varactor fins |
+| stage 2 load | 4 times (128 - 2^k) | the same | gate load that makes stage 2 see line 7's load on every line |
+
+Every line therefore slews alike and switches at the same time after its input, within 2 ps. A rising line crosses half supply 40 to 50 ps after a falling one, so a band step adds the new capacitance before it removes the old. Without that lag the ring sees the switching bits all removed for a few picoseconds, because a varactor is only strongly coupled while its line is a threshold below the ring node. The output stage of line 7 (4,096 and 5,120 fins) is a quarter of its 16,384 varactor fins and holds it at about 1 Ohm. The input of every driver is 8 n and 10 p fins, which present 0.8 fF at either rail and 4.3 fF at mid-swing (tt), a time constant of at most 9 ps on the logic's 2 kOhm. The fine lines are driven directly from the pins.
 
 The ring is lightly starved. `ibias` ends in a 2-fin diode at 40 nm, which is mirrored 640:1 into the footer shared by the 16 NMOS of the ring, with 4 pF (scaled by `{cscale}`) from the tail to vss. At 20 uA the tail runs at 50 to 92 mV over the corners.
 
@@ -17,7 +27,7 @@ The ring is lightly starved. `ibias` ends in a 2-fin diode at 40 nm, which is mi
 
 | port | direction | function |
 |---|---|---|
-| `band0` to `band7` | in | band code, `band0` the LSB, 0 V or vdd, one buffer input (8 fins) each |
+| `band0` to `band7` | in | band code, `band0` the LSB, 0 V or vdd, one driver input (8 n and 10 p fins) each |
 | `fine0` to `fine63` | in | thermometer fine code, 0 V or vdd, one 12-fin varactor each |
 | `ibias` | in | bias current sunk by the DCO, 20 uA nominal |
 | `ck_p`, `ck_n` | out | ring nodes 3 and 7 |
@@ -30,6 +40,8 @@ Every code raises the frequency as it rises. We chose 20 uA for `ibias`, and the
 The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) drives every control from a DC level through 2 kOhm and loads `ck_p` with a 2-fin divider inverter and both outputs with a 2-fin buffer inverter, each driving 0.5 fF. A run starts from `.ic` with the ring held and one edge pending, drops two cycles and measures five, at 50 steps a cycle of trap. The tail is held in that `.ic` at the level it reaches while running, which the bench takes once per corner from a 12-cycle run of band 128.
 
 The band code sets which bands are run. Six anchor bands give a fit of 1/f against the switched-in capacitance, and from it every band whose fine range can reach 3.0 to 4.0 GHz is run at fine 0 and fine 63, with the window widened until a measured band lies wholly outside the range at each end. The band nearest 4.0 GHz is then run at fine 28 to 36 for ten cycles at 100 steps a cycle, which gives eight single-unit steps, one on each ring node. Points that are compared share their time step, since a change of step moves the frequency by up to 0.2%.
+
+The band step runs last. The DCO starts at fine 32 in band 127 and steps to 128 after 4.3 periods and back after 9.7, then runs 3.5 periods more, so the two steps meet the ring at different phases. Each band pin is driven as the logic drives it, a 20 ps ramp through 2 kOhm. `ck_p` also drives the divider input, and `ck_p` and `ck_n` drive the output gate and buffer (`outbuf`, enabled and with its state set open at the start) into its 40 fF sampler load, as in the buffer's own bench. The run uses trap at a 1 ps step. Within three periods after each step the bench takes the shortest half cycle, high or low, at the buffer output (`dco_band_step_half_cycle_pct`) and at `ck_p` (`dco_band_step_ck_half_cycle_pct`), each as a share of the median period within three periods either side. The same run is made from band 95 to 96, where N = 13 sits at ff. The bench also reports the latest line fall after a step, the least lag of the first rising line behind the last falling one and the widest spread among lines that move the same way, all at half supply.
 
 `fit(folder, corner, target_ghz, cwire, step_ps)` runs four anchors and then the bands around the target at fine 0, 32 and 63. It returns the band, the fine code interpolated between those three points, and the gain in Hz per fine LSB there. At tt a 4.0 GHz target gives band 178, fine 18.4 and 0.607 MHz per LSB.
 
@@ -69,6 +81,42 @@ With doubled wire loads the figures move by 0.2% or less in frequency. Runs `dco
 | `ck_p` duty (%) | 50.2 | 50.2 | 48.7 | 48.7 | 52.0 | 52.0 |
 | bench CPU time (s) | 512 | 489 | 386 | 407 | 594 | 517 |
 
+### After the band drivers were resized
+
+Runs `dco_tt` and `dco_ff` were repeated with the drivers above, schematic, nominal wire loads. The tuning figures barely moved at tt. The overlap and fine range grew because line 7 is now held at about 1 Ohm, so the carry from band 127 to 128 no longer carries the extra step that line ripple gave it. The ss and doubled-wire-load runs were not repeated. The whole bench took 1,055 s of CPU at tt and 1,230 s at ff, the band steps included, on a host running four to five other simulations, so these times do not compare with the table above. Run back to back on that host, one tuning point cost 5.1 to 5.8 s with the new drivers against 4.5 to 4.7 s with the old ones, because the DCO has 46 more devices.
+
+| figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| band 0, fine 32 (GHz) | 2.198 | 2.203 | 2.382 | 2.387 |
+| band 255, fine 32 (GHz) | 6.183 | 6.182 | 8.168 | 8.167 |
+| band 255, fine 63 (GHz) | 6.226 | 6.225 | 8.236 | 8.236 |
+| least band overlap (%) | 44.6 | 52.0 | 37.7 | 48.1 |
+| least fine range (band steps) | 1.80 | 2.08 | 1.60 | 1.92 |
+| fine LSB at 4 GHz, worst (MHz) | 0.636 | 0.624 | 0.604 | 0.604 |
+| band step, smallest to largest (%) | 0.236 to 0.694 | 0.253 to 0.692 | 0.275 to 0.916 | 0.302 to 0.914 |
+| band nearest 4.0 GHz | 178 | 178 | 145 | 144 |
+| `ck_p` duty (%) | 50.2 | 50.5 | 52.0 | 52.2 |
+| power (mW) | 4.27 | 4.27 | 6.58 | 6.59 |
+
+### Band step with the gate open
+
+Schematic, band-step runs of the bench above. The runs before the change used the single 8-into-128-fin driver on every line in the same deck.
+
+| figure | tt before | tt after | ff before | ff after | limit |
+|---|---|---|---|---|---|
+| shortest half cycle at the output, 127 and 128 (%) | 40.0 | 49.8 | 38.2 | 49.7 | at least 45 |
+| shortest half cycle at `ck_p`, 127 and 128 (%) | 39.1 | 48.7 | 38.3 | 47.4 | at least 47 |
+| shortest half cycle at the output, 95 and 96 (%) | 49.5 | 49.8 | 49.4 | 49.8 | at least 45 |
+| shortest half cycle at `ck_p`, 95 and 96 (%) | 48.4 | 48.4 | 47.0 | 47.1 | at least 47 |
+| latest line fall after the step (ps) | 67 | 40 | 56 | 34 | |
+| lag of the first rise behind the last fall (ps) | -42 | 49 | -33 | 40 | positive |
+| spread among lines moving one way (ps) | 48 | 1.7 | 44 | 0.9 | |
+| CPU time of both band-step runs (s) | 89 | 97 | 55 | 85 | |
+
+The shortest half cycle at `ck_p` is now the ring's own low half, 48.9% of the period at band 127 at tt and 47.6% at ff, or within a few tenths of it. Phase scans with the same sizes stepped 16 times in one run (8 up, 8 down) at phases spread over part or all of a period. At tt, 16 steps at 1 ps over phases 0.53 to 0.77 of a period never went below 48.7%, where a trial driver with half the output stage had reached 47.1%. At ff, 16 steps at 2 ps over a whole period gave 47.4 to 47.7% except at one phase (46.6%), and 16 steps at 1 ps around that phase gave 46.8% at worst, a window of about a twentieth of a period. The output stays at 49.7% or more in every phase run, because the buffer squares the clock from the `ck_p` and `ck_n` crossing, which a common kick on the ring does not move.
+
+The lag costs phase. A step leaves the output edges 10 to 15 ps later than the period alone would, at tt and ff, which the loop then removes.
+
 The tuning curves of the three runs are in `dco_tuning.png`. The bench writes each run's table as `dco_table_<corner>.csv` in its folder and returns it with the figures.
 
 The frequency depends on `ibias` through the starving footer. At tt, band 178 and fine 32, 16, 20 and 24 uA gave 3.894, 4.009 and 4.082 GHz, which is 23.6 MHz per uA at the nominal current, or 0.12 of the relative change in current.
@@ -80,4 +128,6 @@ The frequency depends on `ibias` through the starving footer. At tt, band 178 an
 - Bias noise reaches the frequency with the gain above, and it has no filter inside the DCO. A 10 pF capacitor on `ibias` would put a pole near 2.7 MHz, but with it the bias node settles with a time constant near 60 ns and the frequency moved by 0.3%, so it was left out.
 - The band lines are held by their drivers from vdd and vss, so supply noise on a line moves the varactors. Supply sensitivity and phase noise were not measured by this bench.
 - Every transistor deck that holds the DCO needs the nodesets and the tail start described under failures (DCO start-up in the bench). Without them the first 3 ns run up to 0.8% fast.
+- At ff the ring's own `ck_p` low half at band 127 is 47.6% of the period, so the band step leaves only 0.4% above the 47% budget in the bench (47.1% on 95 to 96) and falls to 46.8% in a narrow phase window. That margin belongs to the ring's duty, and the output, which the sampler sees, stays at 49.7% or more.
+- The rise lag of 40 to 50 ps is more than the kick needs and delays the output by 10 to 15 ps at every band step. A weaker skew (20 p fins in stage 2) left a 45.9% half cycle at ff, and values between were not run.
 - Mismatch was not run. The closest margins are the fine range at ff (1.56 band steps with doubled wire loads, against 1.5) and the duty at ff (52.0% against 53%).
