@@ -1,13 +1,16 @@
 import importlib.util
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-BENCHES = sorted(path.stem for path in (ROOT / "tests" / "rtl").glob("*_tb.sv"))
+BENCH_FOLDER = ROOT / "tests" / "rtl"
+BENCHES = sorted(path.stem for path in BENCH_FOLDER.glob("*_tb.sv"))
 
 # The map bench needs presets that differ from the defaults to tell the fields apart.
 DEFINES = {
@@ -34,14 +37,17 @@ def load_spice():
 
 
 def test_benches_found():
-    assert len(BENCHES) >= 7, BENCHES
+    required = {"band_search_tb", "code_hold_tb", "cosim_map_tb", "gain_cal_tb", "lock_monitor_tb",
+                "logic_preset_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb", "regs_tb",
+                "sequencer_tb", "tdc_decode_tb"}
+    assert required <= set(BENCHES), sorted(required - set(BENCHES))
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus_bench(bench, tmp_path):
     compiled = tmp_path / f"{bench}.vvp"
-    build = run([tool("iverilog"), "-g2012", *DEFINES.get(bench, []), "-o", str(compiled), *RTL,
-                 str(ROOT / "tests" / "rtl" / f"{bench}.sv"), "-s", bench], tmp_path)
+    build = run([tool("iverilog"), "-g2012", f"-I{BENCH_FOLDER}", *DEFINES.get(bench, []), "-o", str(compiled),
+                 *RTL, str(BENCH_FOLDER / f"{bench}.sv"), "-s", bench], tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
     lines = [line.strip() for line in result.stdout.splitlines()]
@@ -74,3 +80,63 @@ def test_cosim_smoke(tmp_path):
     assert 18.0e-9 < found["code3_rise_s"] < 18.1e-9, found
     assert 18.0e-9 < found["fine40_rise_s"] < 18.1e-9, found
     assert found["band7_v"] > 0.65, found
+
+
+# dout of the first release of the logic, on which the transistor loop run was built, written
+# by tests/make_preset_trace.py.
+PRESET_TRACE = ROOT / "tests" / "cases" / "preset_trace.hex"
+PRESET_DEFINES = ["-DPRESET_BAND=8'd150", "-DPRESET_FINE=16'h7b5c"]
+
+
+def compare_with_trace(trace, folder):
+    compiled = folder / "trace.vvp"
+    bench = str(ROOT / "tests" / "rtl" / "preset_trace.sv")
+    build = run([tool("iverilog"), "-g2012", *PRESET_DEFINES, "-o", str(compiled), *RTL, bench,
+                 "-s", "preset_trace"], folder)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(compiled), f"+trace={trace}"], folder)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    passed = result.returncode == 0 and lines.count("PASS") == 1 and not any(
+        line.startswith("FAIL") for line in lines)
+    return passed, result.stdout + result.stderr
+
+
+def test_preset_path_unchanged(tmp_path):
+    passed, report = compare_with_trace(PRESET_TRACE, tmp_path)
+    assert passed, report
+
+
+def test_preset_trace_is_the_generators():
+    from make_preset_trace import DEFINES, FIRST_RELEASE
+
+    text = PRESET_TRACE.read_text()
+    assert FIRST_RELEASE in text and DEFINES == PRESET_DEFINES
+    words = [line.split() for line in text.splitlines() if not line.startswith("//")]
+    assert [len(line) for line in words] == [3] + [2] * 420
+
+
+def flip_last_digit(line):
+    first, rest = line.split(" ", 1)
+    return f"{first[:-1]}{'1' if first[-1] == '0' else '0'} {rest}"
+
+
+def garbled(tmp_path, change):
+    lines = PRESET_TRACE.read_text().splitlines()
+    path = tmp_path / "garbled.hex"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-40],
+    lambda lines: lines[:200] + [flip_last_digit(lines[200])] + lines[201:],
+    lambda lines: [],
+], ids=["short", "one_word_changed", "empty"])
+def test_preset_comparison_fails_on_a_garbled_trace(change, tmp_path):
+    passed, report = compare_with_trace(garbled(tmp_path, change), tmp_path)
+    assert not passed, report
+
+
+def test_preset_comparison_fails_without_a_trace(tmp_path):
+    passed, report = compare_with_trace(tmp_path / "missing.hex", tmp_path)
+    assert not passed, report

@@ -2,67 +2,25 @@
 
 module logic_preset_tb;
 
-  logic               clk_dig = 1'b0;
   logic               rst_n = 1'b1;
-  logic               por = 1'b0;
-  logic        [4:0]  count = '0;
-  logic        [15:0] phase = 16'hff00;
-  logic               early = 1'b1;
   logic               valid = 1'b1;
   logic               ready = 1'b1;
-  logic               preset_en = 1'b1;
-  logic        [7:0]  preset_band = 8'd77;
-  logic        [15:0] preset_fine = 16'h5a3c;   // 22.56 fine LSB
-  logic        [19:0] alpha = 20'd39322;        // 0.6
-  logic        [19:0] rho = 20'd446;            // 0.0068
-  logic        [1:0]  n_p_sel = 2'd1;
-  logic               n_s = 1'b1;
-  logic        [7:0]  band;
-  logic        [63:0] fine;
-  logic        [1:0]  p_sel;
-  logic               s;
-  logic               bias_en;
-  logic               gate_en;
-  logic               gate_clr;
-  logic               lock;
-  logic               lor;
-  logic               hold;
-  logic signed [10:0] phase_error;
-  logic        [5:0]  fine_code;
-  int                 failures = 0;
-  int                 total = 0;                // TDC word, count and position
+  `include "adpll_logic_bench.svh"
 
-  adpll_logic dut (.*);
+  // Preset band 77, filter word 22.56, N = 15.
+  adpll_logic #(
+    .RESET_PRESET_EN   (1'b1),
+    .RESET_PRESET_BAND (8'd77),
+    .RESET_PRESET_FINE (16'h5a3c),
+    .RESET_N           (5'd15)
+  ) dut (.*);
 
   always #2000 clk_dig = ~clk_dig;
-
-  task automatic fail(input string text);
-    $display("error %s", text);
-    failures++;
-  endtask
-
-  function automatic logic [15:0] johnson(input int position);
-    logic [7:0] low;
-    if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
-    else               low = 8'(8'hff << (position - 8));
-    return {~low, low};
-  endfunction
-
-  // One conversion per clk_dig period, held across the rising edge.
-  task automatic conversion(input int difference, input logic is_valid);
-    @(negedge clk_dig);
-    total = (total + difference) % 512;
-    count = 5'(total / 16);
-    phase = johnson(total % 16);
-    valid = is_valid;
-    ready = is_valid;
-    @(posedge clk_dig);
-    #1;
-  endtask
 
   initial begin
     logic [15:0] word_before_miss;
     int          start_code;
+    int          acquire_edges;
 
     // POWER-ON AND RESET
     #1 por = 1'b1;
@@ -95,12 +53,13 @@ module logic_preset_tb;
     if (phase_error !== 11'sd6) fail($sformatf("phase error %0d for a word of 10", phase_error));
     if (fine_code <= start_code) fail("a lagging feedback did not raise the code");
     start_code = fine_code;
-    repeat (8) conversion(30, 1'b1);
-    if (phase_error !== -11'sd14) fail($sformatf("phase error %0d for a word of 30", phase_error));
+    repeat (8) conversion(22, 1'b1);
+    if (phase_error !== -11'sd6) fail($sformatf("phase error %0d for a word of 22", phase_error));
     if (fine_code >= start_code) fail("a leading feedback did not lower the code");
+    if (!lock) fail("lock lost on errors within the unlock limit");
 
     // LOSS OF REFERENCE
-    repeat (3) conversion(20, 1'b1);
+    repeat (3) conversion(16, 1'b1);
     word_before_miss = dut.filter_word;
     conversion(0, 1'b0);
     if (lor || hold) fail("flag on the first missing conversion");
@@ -109,18 +68,36 @@ module logic_preset_tb;
     if (dut.applied_word !== word_before_miss) fail("held word is not the word before the first miss");
     if (!gate_en) fail("gate closed in hold");
     conversion(0, 1'b0);
-    if (lock) fail("lock still high in HOLD");
+    if (lock || state !== 4'd6) fail("not in HOLD with lock low");
     repeat (10) conversion(0, 1'b0);
     if (dut.applied_word !== word_before_miss) fail("held word moved");
 
-    // REFERENCE RETURNS
+    // REFERENCE RETURNS: ACQUIRE FROM THE HELD CODE
     repeat (63) conversion(16, 1'b1);
     if (!lor) fail("flag cleared before 64 returning conversions");
     conversion(16, 1'b1);
     if (lor) fail("flag not cleared after 64 returning conversions");
     conversion(16, 1'b1);
-    if (!lock || hold) fail("not back in LOCKED");
-    if (dut.filter_word !== word_before_miss) fail("loop did not restart from the held word");
+    if (lock || state !== 4'd4) fail($sformatf("state %0d after the return, expected ACQUIRE", state));
+    if (!gate_en) fail("gate closed in the re-acquisition");
+    if (dut.filter_word !== word_before_miss || band !== 8'd77)
+      fail("re-acquisition did not start from the held code");
+    acquire_edges = 0;
+    while (!lock && acquire_edges < 200) begin
+      conversion(16, 1'b1);
+      acquire_edges++;
+    end
+    if (acquire_edges < 64 || acquire_edges > 70)
+      fail($sformatf("lock %0d edges after the return, expected 64 and the alignment", acquire_edges));
+    if (p_sel !== 2'd1 || s !== 1'b1) fail("divider setting changed with the phase in the window");
+
+    // LOSS OF LOCK
+    repeat (3) conversion(28, 1'b1);
+    if (!lock) fail("lock lost after three words beyond the limit");
+    conversion(28, 1'b1);
+    conversion(28, 1'b1);
+    if (lock || state !== 4'd4) fail($sformatf("state %0d after four words of -12, expected ACQUIRE", state));
+    if (!gate_en) fail("gate closed on a loss of lock");
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);

@@ -13,8 +13,11 @@ module loop_filter_tb;
   logic        [19:0] alpha = 20'($rtoi(ALPHA * 65536.0 + 0.5));
   logic        [19:0] rho = 20'($rtoi(RHO * 65536.0 + 0.5));
   logic               hold = 1'b0;
+  logic               prime = 1'b0;
   logic               preset = 1'b0;
   logic        [15:0] preset_word = '0;
+  logic               retune = 1'b0;
+  logic        [15:0] retune_word = '0;
   logic        [15:0] word;
   int                 failures = 0;
 
@@ -36,6 +39,7 @@ module loop_filter_tb;
     @(posedge clk);
     #1;
     if (use_it && !hold) begin
+      if (prime) model_previous = value;
       increment = (longint'(alpha) + longint'(rho)) * value - longint'(alpha) * model_previous;
       increment = (increment + 32) >>> 6;
       model_word = model_word + increment;
@@ -107,6 +111,43 @@ module loop_filter_tb;
     compare("error_valid low");
     step(-3, 1'b1);
     compare("after an unused word");
+
+    // BAND STEP
+    // A retune replaces the word and keeps the error history, so the next step carries no
+    // proportional kick. A preset in its place would add alpha times the error.
+    step(6, 1'b1);
+    @(negedge clk);
+    error       = 11'sd6;
+    error_valid = 1'b1;
+    retune      = 1'b1;
+    retune_word = 16'd30000;
+    @(posedge clk);
+    #1;
+    retune         = 1'b0;
+    model_word     = 30000;
+    model_previous = 6;
+    compare("retune");
+    step(6, 1'b1);
+    compare("step after a retune");
+    if (word > 16'd30100) begin
+      $display("error proportional kick after a retune: %0d", word);
+      failures++;
+    end
+
+    // PRIMED START
+    // The first error only primes the history, so a step of 20 LSB moves the word by
+    // rho e and not by alpha e, and the next error is taken as usual.
+    load(16'd20480);
+    prime = 1'b1;
+    step(20, 1'b1);
+    prime = 1'b0;
+    compare("primed step");
+    if (word > 16'd20480 + 16'($rtoi(RHO * 20.0 * 1024.0 + 1.0))) begin
+      $display("error proportional step on a primed start: %0d", word);
+      failures++;
+    end
+    step(10, 1'b1);
+    compare("after the primed step");
 
     // HOLD
     hold = 1'b1;
