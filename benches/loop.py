@@ -1,8 +1,10 @@
 import json
 import math
+import multiprocessing
 import os
 import resource
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -21,8 +23,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 N_DEFAULT = 16
 N_RANGE = (12, 16)
-CYCLES = 40                     # counted from the first conversion in LOCKED
-STOPPED = 8                     # last periods without reference
+CYCLES = 38                     # counted from the first conversion in LOCKED
+STOPPED = 6                     # last periods without reference
 LEAD_IN = 3                     # reference cycles while the logic leaves reset before LOCKED
 FIRST_REFERENCE_S = 0.2e-9      # earliest lead-in reference edge
 STEP_ERROR_S = 60e-12
@@ -33,7 +35,6 @@ SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
 SETTLE_SPAN_LSB = 2             # search of the transistors' settle point either side of the lock phase
-CHECK_S = 2 * T_REF             # band check, frequency over its second half
 SWITCH_S = 3.5 * T_REF + 0.5e-9 # fine step of the fixed-code run, after the fb edge of cycle 1
 SWITCH_SETTLE_S = T_REF / 4
 SWITCHED_S = T_REF
@@ -163,39 +164,30 @@ def read(path, names):
     return data[:, 0], columns
 
 
+# TDC AT THE DECK'S OWN STEP
+def tdc_gain(folder, corner, cwire):
+    """The TDC's LSB and offsets at the loop deck's step and options, with the CPU of its runs."""
+    measured = tdc.gain(folder, corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
+    return measured, child_cpu()
+
+
 # FIT AT THE DECK'S OWN STEP AND LOADS
-def fixed_run(folder, header, netlist, band, fine, vdd, n, stop_s, switch_s=None):
+def fixed_run(folder, header, netlist, band, fine, vdd, n):
     """The loop deck with the logic's gains at zero, so the DCO keeps the preset code, and with
-    the power-on, enable and bridges of the loop run itself. With switch_s the fine code steps
-    up by FINE_STEP units there, and one reference edge at PROBE_S, after cycle 1, gives the
+    the power-on, enable and bridges of the loop run itself. The fine code steps up by
+    FINE_STEP units at SWITCH_S, and one reference edge at PROBE_S, after cycle 1, gives the
     delay of the reference buffer."""
     vvp = compile_logic(folder, f"fixed_b{band}_f{fine}", band, fine << FINE_FRACTION_BITS, 0, 0, n)
-    stepped = [f"fine{unit}" for unit in range(fine, fine + FINE_STEP)] if switch_s is not None else []
-    logic = logic_netlist(vvp, vdd, stepped, switch_s)
-    name = f"fixed_b{band}_f{fine}" + ("" if switch_s is not None else "_check")
+    stepped = [f"fine{unit}" for unit in range(fine, fine + FINE_STEP)]
+    logic = logic_netlist(vvp, vdd, stepped, SWITCH_S)
+    name = f"fixed_b{band}_f{fine}"
     table = Path(folder) / f"{name}.txt"
     nodes = ["ck_p", "fb", "clk_dig", "lock", "ref_pin"]
-    probe = [PROBE_S] if switch_s is not None else []
-    text = deck(header, netlist, logic, probe, stop_s, table, vdd, [f"v({node})" for node in nodes])
+    text = deck(header, netlist, logic, [PROBE_S], SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S, table, vdd,
+                [f"v({node})" for node in nodes])
     spice.run(text, folder, name)
     time, columns = read(table, nodes)
-    edges = {}
-    for node in nodes:
-        try:
-            edges[node] = measure.rising(time, columns[node], vdd / 2)
-        except ValueError as error:
-            # the short band check can end before LOCKED, which is no fault
-            if not str(error).startswith("the signal never"):
-                raise
-            edges[node] = np.empty(0)
-    return edges
-
-
-def band_check(folder, header, netlist, band, fine, vdd, n):
-    """Frequency of the deck at one code over the second reference period, where the bias has settled."""
-    edges = fixed_run(folder, header, netlist, band, fine, vdd, n, CHECK_S)
-    ck = edges["ck_p"]
-    return measure.frequency_hz(ck[ck > CHECK_S / 2])
+    return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes}
 
 
 def fixed_figures(edges, fine_step, n):
@@ -233,33 +225,22 @@ def fixed_figures(edges, fine_step, n):
 def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
     """Band, fractional fine code, Hz per fine LSB and the fb edge of cycle 1 at that code.
 
-    The block fit runs the DCO alone on ideal bias and loads. A short band check at its code
-    gives the deck's frequency there; the block fit is repeated with its target scaled by
-    that ratio when the deck's code would leave the fine range. One fixed-code run at the
-    integer code then gives the frequency, the gain and the feedback edges. The fine bank is
-    a row of equal units, so a code a few units from the run's is taken on its slope, and the
-    fb edge is moved to that code's frequency.
+    The block fit runs the DCO alone on ideal bias and loads, so the deck runs a little off
+    its code. A fixed-code run at that code gives the deck's own frequency and gain there.
+    When the code for the target lies beyond the reach of that slope the run is repeated
+    nearer, and when it leaves the fine range the block fit is repeated with its target
+    scaled by the ratio the deck measured. The fine bank is a row of equal units, so a code a
+    few units from the run's is taken on its slope, and the fb edge is moved to that code's
+    frequency.
     """
     target = n * F_REF
-    cpu = {"check": 0.0, "refit": 0.0, "fixed": 0.0}
-    band, fine = coarse["band"], float(coarse["fine"])
-    begun = child_cpu()
-    checked = band_check(folder, header, netlist, band, int(math.floor(fine)), vdd, n)
-    cpu["check"] = child_cpu() - begun
-    codes = sorted(coarse["points"])
-    block = np.interp(math.floor(fine), codes, [coarse["points"][code] for code in codes]) * 1e9
-    guess = math.floor(fine) + (target - checked) / coarse["hz_per_lsb"]
-    if not 0 <= guess <= 63 - FINE_STEP:
+    cpu = {"refit": 0.0, "fixed": 0.0}
+    band, guess = coarse["band"], float(coarse["fine"])
+    refitted, first_hz = False, None
+    for runs in range(1, 4):
+        fine = int(min(max(math.floor(guess), 0), 63 - FINE_STEP))
         begun = child_cpu()
-        coarse = dco.fit(Path(folder) / "dco", corner, target / 1e9 * block / checked, cwire, STEP_S * 1e12)
-        cpu["refit"] = child_cpu() - begun
-        band, guess = coarse["band"], float(coarse["fine"])
-    fine = int(min(max(math.floor(guess), 0), 63 - FINE_STEP))
-
-    for _ in range(2):
-        begun = child_cpu()
-        edges = fixed_run(folder, header, netlist, band, fine, vdd, n, SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S,
-                          SWITCH_S)
+        edges = fixed_run(folder, header, netlist, band, fine, vdd, n)
         cpu["fixed"] += child_cpu() - begun
         fixed = fixed_figures(edges, FINE_STEP, n)
         fraction = (target - fixed["f_low"]) / fixed["slope"]
@@ -268,10 +249,17 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
             running = fixed["f_low"] + fixed["slope"] * (math.floor(preset) - fine)
             return {"band": band, "preset": preset, "k_dco": fixed["slope"], "run_fine": fine,
                     "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running, "ref_delay": fixed["ref_delay"],
-                    "check_hz": checked, "cpu": cpu}
-        if not 0 <= preset < 63:
-            break
-        fine = int(min(max(math.floor(preset), 0), 63 - FINE_STEP))
+                    "first_hz": first_hz or fixed["f_low"], "fixed_runs": runs, "cpu": cpu}
+        first_hz = first_hz or fixed["f_low"]
+        if 0 <= preset < 63 or refitted:
+            guess = preset
+            continue
+        codes = sorted(coarse["points"])
+        block = np.interp(fine, codes, [coarse["points"][code] for code in codes]) * 1e9
+        begun = child_cpu()
+        coarse = dco.fit(Path(folder) / "dco", corner, target / 1e9 * block / fixed["f_low"], cwire, STEP_S * 1e12)
+        cpu["refit"] = child_cpu() - begun
+        band, guess, refitted = coarse["band"], float(coarse["fine"]), True
     raise spice.SpiceError(f"no preset found for {target / 1e9:g} GHz at the deck's loads")
 
 
@@ -440,26 +428,25 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
     figures = {"n": n}
 
-    # TDC LSB AND OFFSET
-    # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps.
-    measured = tdc.gain(folder / "tdc", corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
+    # TDC LSB AND OFFSET, BESIDE THE DCO FIT
+    # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps. The TDC
+    # measurement shares nothing with the DCO fit, so it runs in a second process meanwhile.
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        pending = pool.submit(tdc_gain, folder / "tdc", corner, cwire)
+        begun = child_cpu()
+        coarse = dco.fit(folder / "dco", corner, n * F_REF / 1e9, cwire, STEP_S * 1e12)
+        figures["dco_fit_cpu_s"] = child_cpu() - begun
+        fit = deck_fit(folder / "fit", header, netlist, coarse, n, corner, cwire, vdd)
+        measured, figures["tdc_cpu_s"] = pending.result()
+    band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
+    figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
+                "fixed_runs": fit["fixed_runs"], "block_fit_ppm": (fit["first_hz"] / (n * F_REF) - 1) * 1e6,
+                "dco_refit_cpu_s": fit["cpu"]["refit"], "fixed_cpu_s": fit["cpu"]["fixed"]}
     t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
                 "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"],
-                "tdc_paced_turns": measured["paced_turns"],
-                "tdc_cpu_s": child_cpu() - started}
-
-    # DCO FIT
-    begun = child_cpu()
-    coarse = dco.fit(folder / "dco", corner, n * F_REF / 1e9, cwire, STEP_S * 1e12)
-    figures["dco_fit_cpu_s"] = child_cpu() - begun
-    fit = deck_fit(folder / "fit", header, netlist, coarse, n, corner, cwire, vdd)
-    band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
-    figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
-                "band_check_ppm": (fit["check_hz"] / (n * F_REF) - 1) * 1e6,
-                "band_check_cpu_s": fit["cpu"]["check"], "dco_refit_cpu_s": fit["cpu"]["refit"],
-                "fixed_cpu_s": fit["cpu"]["fixed"]}
+                "tdc_paced_turns": measured["paced_turns"]}
 
     # GAINS AND PRESET
     alpha, rho = model.filter_gains(t_lsb, k_dco, n * F_REF, T_REF)

@@ -1079,3 +1079,58 @@ def test_loop_analysis_fails_on_a_late_lock_or_a_lost_edge(tmp_path):
     table.write_text("\n".join(lines[:-1] + [lines[-1].replace("e", "x", 1)]) + "\n")
     with pytest.raises((ValueError, spice.SpiceError)):
         loop.analyse(table, setup, tmp_path)
+
+
+def fake_deck(monkeypatch, hz_at, refits):
+    """fixed_run and dco.fit on a DCO whose frequency is hz_at(band, fine) in the deck."""
+    runs = []
+
+    def fixed_run(folder, header, netlist, band, fine, vdd, n):
+        runs.append((band, fine))
+        low, high = hz_at(band, fine), hz_at(band, fine + loop.FINE_STEP)
+        return fixed_edges(f_low=low, f_high=high, first_fb=0.8e-9, runt=245e-12) | {
+            "fb": 0.8e-9 + np.array([0.0, 245e-12] + [245e-12 + k * n / low for k in range(1, 5)])}
+
+    def fit(folder, corner, target_ghz, cwire, step_ps):
+        refits.append(target_ghz)
+        return {"band": 150, "fine": 30.0, "points": {0: 4.2, 63: 3.8}}
+
+    monkeypatch.setattr(loop, "fixed_run", fixed_run)
+    monkeypatch.setattr(loop.dco, "fit", fit)
+    return runs
+
+
+def test_deck_fit_takes_one_run_within_reach(monkeypatch):
+    refits = []
+    runs = fake_deck(monkeypatch, lambda band, fine: 4.0e9 + (20.0 - fine) * 0.6e6, refits)
+    coarse = {"band": 178, "fine": 18.4, "points": {0: 4.01, 32: 3.99, 63: 3.97}}
+    result = loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
+    assert runs == [(178, 18)] and not refits
+    # the gain falls with the code here, so the slope is negative and the preset at 20
+    assert result["k_dco"] == pytest.approx(-0.6e6, rel=1e-3)
+    assert result["preset"] == pytest.approx(20.0, abs=0.02)
+    assert result["fixed_runs"] == 1
+
+
+def test_deck_fit_moves_nearer_then_refits_out_of_range(monkeypatch):
+    refits = []
+    runs = fake_deck(monkeypatch, lambda band, fine: 4.0e9 + (30.0 - fine) * 0.6e6, refits)
+    coarse = {"band": 178, "fine": 12.0, "points": {0: 4.01, 32: 3.99, 63: 3.97}}
+    result = loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
+    assert runs == [(178, 12), (178, 29)] and not refits
+    assert result["preset"] == pytest.approx(30.0, abs=0.02)
+
+    refits.clear()
+    runs = fake_deck(monkeypatch, lambda band, fine: (4.0e9 + (80.0 - fine) * 0.6e6 if band == 178
+                                                       else 4.0e9 + (30.0 - fine) * 0.6e6), refits)
+    result = loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
+    assert runs == [(178, 12), (150, 30)] and len(refits) == 1
+    assert result["band"] == 150 and result["preset"] == pytest.approx(30.0, abs=0.02)
+
+
+def test_deck_fit_fails_when_no_code_reaches(monkeypatch):
+    refits = []
+    fake_deck(monkeypatch, lambda band, fine: 4.2e9 - fine * 0.6e6, refits)
+    coarse = {"band": 178, "fine": 18.4, "points": {0: 4.01, 32: 3.99, 63: 3.97}}
+    with pytest.raises(spice.SpiceError):
+        loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
