@@ -1134,3 +1134,13 @@ def test_deck_fit_fails_when_no_code_reaches(monkeypatch):
     coarse = {"band": 178, "fine": 18.4, "points": {0: 4.01, 32: 3.99, 63: 3.97}}
     with pytest.raises(spice.SpiceError):
         loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
+
+
+def test_band_seeds_follow_the_preset_band():
+    seeds = dict(item.split("=") for item in loop.band_seeds(0b10110001, VDD).split())
+    assert len(seeds) == 32
+    assert float(seeds["v(xdco.line0)"]) == VDD and float(seeds["v(xdco.line1)"]) == 0.0
+    assert float(seeds["v(xdco.line7)"]) == VDD and float(seeds["v(xdco.line6)"]) == 0.0
+    # stage 1 inverts the bit, stage 2 restores it
+    assert float(seeds["v(xdco.xdriver0.stage1)"]) == 0.0 and float(seeds["v(xdco.xdriver0.stage2)"]) == VDD
+    assert float(seeds["v(xdco.xdriver1.stage1)"]) == VDD and float(seeds["v(xdco.xdriver1.stage3)"]) == VDD

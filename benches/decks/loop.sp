@@ -42,9 +42,9 @@ Cclk_dig clk_dig 0 {cwire}
 $logic
 
 * START
-* The bias node's seed keeps the operating point off gmin stepping, which fails on the band
-* drivers' large devices at tt.
-.nodeset v(ibias)=0.45
+* The seeds of the bias node and of the band drivers at the preset band keep the operating
+* point off gmin stepping, which fails on the drivers' large devices at tt.
+.nodeset v(ibias)=0.45 $seeds
 .ic $initial
 
 * RUN
