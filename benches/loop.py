@@ -137,19 +137,18 @@ def logic_netlist(vvp, vdd, stepped=(), switch_s=None):
         output_resistors="\n".join(resistors))
 
 
-def band_seeds(band, vdd):
-    """Nodesets of the band drivers at the preset band: stage 1 inverts the line's bit, and
-    each later stage inverts again."""
+def band_seeds(vdd):
+    """Nodesets of the band drivers with every band pin low, as the bridges hold them at the
+    operating point: stage 1 inverts the pin, and each later stage inverts again."""
     seeds = []
     for bit in range(8):
-        level = (band >> bit) & 1
         for stage in (1, 2, 3):
-            seeds.append(f"v(xdco.xdriver{bit}.stage{stage})={vdd * (level ^ (stage % 2)):g}")
-        seeds.append(f"v(xdco.line{bit})={vdd * level:g}")
+            seeds.append(f"v(xdco.xdriver{bit}.stage{stage})={vdd * (stage % 2):g}")
+        seeds.append(f"v(xdco.line{bit})=0")
     return " ".join(seeds)
 
 
-def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, band):
+def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved):
     return Template((DECKS / "loop.sp").read_text()).substitute(
         header=header, netlist=netlist, root=ROOT,
         ref_pwl=pwl(ref_edges, T_REF / 2, vdd),
@@ -157,7 +156,8 @@ def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, band):
         fine_nodes=" ".join(f"fine{unit}" for unit in range(64)),
         count_nodes=" ".join(f"count{bit}" for bit in range(5)),
         phase_nodes=" ".join(f"phase{bit}" for bit in range(16)),
-        logic=logic, initial=initial_conditions(vdd), seeds=band_seeds(band, vdd), step=f"{STEP_S:.3g}", stop=f"{stop_s:.6g}", options=OPTIONS,
+        logic=logic, initial=initial_conditions(vdd), seeds=band_seeds(vdd), step=f"{STEP_S:.3g}",
+        stop=f"{stop_s:.6g}", options=OPTIONS,
         table=table, saved=" ".join(saved))
 
 
@@ -196,7 +196,7 @@ def fixed_run(folder, header, netlist, band, fine, vdd, n):
     table = Path(folder) / f"{name}.txt"
     nodes = ["ck_p", "fb", "clk_dig", "lock", "ref_pin"]
     text = deck(header, netlist, logic, [PROBE_S], SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S, table, vdd,
-                [f"v({node})" for node in nodes], band)
+                [f"v({node})" for node in nodes])
     spice.run(text, folder, name)
     time, columns = read(table, nodes)
     return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes}
@@ -481,7 +481,7 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     begun = child_cpu()
     # the edges are wanted at the TDC pin, so the source leads them by the buffer's delay
     sources = np.asarray(ref_edges) - fit["ref_delay"]
-    text = deck(header, netlist, logic_netlist(vvp, vdd), sources, stop, table, vdd, saved, band)
+    text = deck(header, netlist, logic_netlist(vvp, vdd), sources, stop, table, vdd, saved)
     spice.run(text, folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,

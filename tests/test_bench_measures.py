@@ -1136,11 +1136,10 @@ def test_deck_fit_fails_when_no_code_reaches(monkeypatch):
         loop.deck_fit(Path("/nowhere"), "", "", coarse, 16, "tt", None, VDD)
 
 
-def test_band_seeds_follow_the_preset_band():
-    seeds = dict(item.split("=") for item in loop.band_seeds(0b10110001, VDD).split())
+def test_band_seeds_hold_every_pin_low():
+    seeds = dict(item.split("=") for item in loop.band_seeds(VDD).split())
     assert len(seeds) == 32
-    assert float(seeds["v(xdco.line0)"]) == VDD and float(seeds["v(xdco.line1)"]) == 0.0
-    assert float(seeds["v(xdco.line7)"]) == VDD and float(seeds["v(xdco.line6)"]) == 0.0
-    # stage 1 inverts the bit, stage 2 restores it
-    assert float(seeds["v(xdco.xdriver0.stage1)"]) == 0.0 and float(seeds["v(xdco.xdriver0.stage2)"]) == VDD
-    assert float(seeds["v(xdco.xdriver1.stage1)"]) == VDD and float(seeds["v(xdco.xdriver1.stage3)"]) == VDD
+    assert all(float(seeds[f"v(xdco.line{bit})"]) == 0.0 for bit in range(8))
+    # stage 1 inverts the low pin, stage 2 inverts again
+    assert float(seeds["v(xdco.xdriver0.stage1)"]) == VDD and float(seeds["v(xdco.xdriver0.stage2)"]) == 0.0
+    assert float(seeds["v(xdco.xdriver7.stage3)"]) == VDD

@@ -42,8 +42,8 @@ Cclk_dig clk_dig 0 {cwire}
 $logic
 
 * START
-* The seeds of the bias node and of the band drivers at the preset band keep the operating
-* point off gmin stepping, which fails on the drivers' large devices at tt.
+* The seeds of the bias node and of the band drivers, whose pins are low until the power-on
+* pulse, keep the operating point off gmin stepping, which fails on the drivers' large devices.
 .nodeset v(ibias)=0.45 $seeds
 .ic $initial
 

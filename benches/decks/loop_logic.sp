@@ -1,7 +1,9 @@
 * LOGIC
 * adpll_cosim in Icarus; every output enters its block through 2 kOhm with 20 ps edges.
+* An output the logic has not yet set reads low, so at the operating point every band driver
+* sits at a rail.
 .model to_bits adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
-.model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15
+.model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-15
 + t_rise=20e-12 t_fall=20e-12)
 .model logic d_cosim simulation="ivlng" sim_args=["$vvp"] delay=1e-12
 Vrst rst_src 0 pwl(0 0 $reset_release 0 $reset_edge {vdd})

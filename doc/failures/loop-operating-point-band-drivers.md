@@ -1,5 +1,7 @@
 # Loop deck operating point with the band drivers
 
-The first loop runs after the band drivers were sized to their lines stopped at tt and at tt with doubled wire loads in the fixed-code run, before the transient: gmin stepping reported a singular matrix at a varactor's inner drain and at a driver's load device, source stepping failed, and the transient operating point ended with "timestep too small". The same deck passed at ss and ff, the deck with the former drivers passed at tt, and so did the new one without its `.ic` line, so the held ring and TDC nodes and the larger drivers together left Newton without a start it could follow.
+The first loop runs after the band drivers were sized to their lines stopped before the transient: gmin stepping reported a singular matrix at a varactor's inner drain and at a driver's load device, source stepping failed, and the transient operating point ended with "timestep too small". It happened in the fixed-code run at tt and at tt with doubled wire loads, and in the loop run at ff, while other decks of the same kind passed. The deck with the former drivers passed, and so did the new one without its `.ic` line.
 
-The DCO bench met the same singular matrix when it was built and seeds `ibias` at 0.45 V. That seed alone let the tt deck through but not the one with doubled wire loads. The loop deck now also seeds every band driver's stages and line at the levels of the preset band, and the failed deck with doubled wire loads reaches its operating point with both. The seeds only set where Newton starts from.
+The cause was the state of the logic's outputs at the operating point. The bridges gave an output that the logic had not yet set as half supply, so every band driver sat with its input at its switching point and four high-gain stages in a row, next to the held ring and TDC nodes. Seeding `ibias`, as the DCO bench does, let some decks through and not others, and seeding the drivers at the preset band helped the deck with doubled wire loads but not the one at ff.
+
+The bridges now give such an output as low, so at the operating point every band pin is at a rail, and the deck seeds `ibias` at 0.45 V and every driver's stages and line at the levels of a low pin. With that, the operating point was reached in the decks that had failed (fixed-code runs at tt, tt with doubled wire loads and ff) and in the loop decks at tt and ss. The power-on pulse loads the preset codes 10 ps into the run, in the fixed-code run and the loop run alike, so the start that the fixed-code run measures is still the loop run's.
