@@ -42,9 +42,9 @@ Cclk_dig clk_dig 0 {cwire}
 $logic
 
 * START
-* The seeds of the bias node and of the band drivers, whose pins are low until the power-on
-* pulse, keep the operating point off gmin stepping, which fails on the drivers' large devices.
-.nodeset v(ibias)=0.45 $seeds
+* Seeds at the operating point, where the bias is still off and every band pin low. Without
+* them gmin stepping fails on the band drivers' large devices.
+.nodeset v(ibias)=0 $seeds
 .ic $initial
 
 * RUN
