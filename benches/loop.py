@@ -30,7 +30,10 @@ FIRST_REFERENCE_S = 0.2e-9      # earliest lead-in reference edge
 STEP_ERROR_S = 60e-12
 START_TOLERANCE_S = 5e-12
 STEP_S = 2e-12
-OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the same
+# Trap besides, and the TDC is measured with the same. Sparse 1.3 meets singular pivots at the
+# band drivers' and varactors' inner nodes in gmin stepping and loses the operating point at
+# some codes, where KLU does not.
+OPTIONS = "rshunt=1e10 klu"
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30

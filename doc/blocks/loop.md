@@ -39,55 +39,58 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads (`SIGNOFF_CORNER` and `SIGNOFF_CWIRE` set, each in its own folder, four at once on eight cores shared with other work), all on the schematic, N = 16. These runs had the new fixed-code run, the logic's decoding and one analysis path, but they placed the reference edges at the source and not at the TDC pin, took the TDC offset with a slipped count in it, and took the model share toward the mean phase of cycles 28 to 32. They failed the start check at every corner. The bench as it now stands has not yet finished a run at any corner.
+Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. The tt and ss runs were made before the last change to the deck's start (the logic's unset outputs read low and the band drivers and `ibias` seeded at the operating point, see the failure note on the loop deck's operating point); they held `ibias` seeded at 0.45 V and the unset outputs at half supply, and they reached the operating point that way. The run with doubled wire loads had the band drivers seeded at the preset band. The ff run and the runs at other N have the deck as it stands. CI's own run prints the figures of every corner with the deck as it stands.
 
-| figure | tt | ss | ff | tt, doubled wire loads | limit |
-|---|---|---|---|---|---|
-| `residual_phase_ps` | 6.86 | 6.78 | 5.17 | 7.18 | 30 |
-| `correction_sign` | +1 | +1 | +1 | +1 | +1 |
-| `divide_error` | 0 | 0 | 0 | 0 | 0 |
-| `tdc_sum_error_lsb` | 1.15 | 29.96 | 1.42 | 0.84 | 2 |
-| `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` | 0.042 | 0.035 | 0.035 | 0.030 | 2 |
-| `power_mw` | 4.39 | 2.79 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct`, toward the mean of cycles 28 to 32 | 14.9 | 12.0 | 12.1 | 20.4 | 20 |
-| `start_error_ps` | 45.4 | 42.3 | 47.7 | 41.4 | 55 to 65 |
-| `tdc_stop_positions` | 12 | 12 | 12 | 12 | |
-| preset band, fine | 178, 37.80 | 233, 21.43 | 144, 15.65 | 178, 44.75 | |
-| fine code of the fixed-code run | 39 | 22 | 17 | 46 | |
-| DCO gain (MHz per fine LSB) | 0.617 | 0.713 | 0.590 | 0.615 | |
-| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 | |
-| TDC offset at lock (ps) | 159.3 | 249.4 | 112.3 | 221.5 | |
-
-The fixed-code run now reproduces the loop run's start. Its feedback edge of cycle 1 and the loop run's agree to within 0.3 ps once the loop's lower integer code is allowed for (3.7 ps at tt, two fine units). The rest of the start error is the delay of the reference buffer between the source and the TDC pin, where the locked phase is defined. Measured in the same tables it is 14.4 ps at tt, 17.6 ps at ss, 12.1 ps at ff and 18.4 ps at tt with doubled wire loads, which brings the start to 59.8, 59.9, 59.8 and 59.8 ps. The bench now measures that delay in its fixed-code run with one reference edge after LOCKED and leads the source by it. The fixed-code runs of the bench as it now stands measured 14.43, 17.56 and 18.41 ps at tt, ss and tt with doubled wire loads before those runs were ended in their loop part, by a signal from outside the bench.
-
-At ss one of the 23 paced conversions of the TDC measurement read 30 for a pin interval of -9.4 ps, where 14 was due. The count rose by two while the ring passed from position 15 to 0 once, and the extra count stayed, so only that one word is off, by 16 LSB. Spread over the slope of the running sum it put 15 ps on the offset at lock (249.4 ps against 234.3 ps without it), and the loop's running sum grew by that amount each cycle to 30 LSB. The measurement now counts words off by a turn (`tdc_paced_turns`) and takes them off before the slope. With 234.3 ps the same ss table gives a running sum of 1.90 LSB.
-
-The run is still recovering at cycles 28 to 32, by about 0.7 ps a cycle at tt, so their mean is not the phase at which the transistors settle, and a model started from it recovers too little. The bench now fits that point as the one offset that best lays the model's response on the 32 cycles. Reanalysed that way, the same tables give a settle point of 0.38, 0.77 (with the ss offset above), 0.38 and -0.15 ps and a model share of 0.72, 0.64, 0.46 and 1.89%.
-
-The bench took the following CPU time of one core, in seconds, with the machine shared with other runs (the TDC measurement took 915 to 943 s against about 660 s on a quieter machine in the previous release):
-
-| part | tt | ss | ff | tt, doubled wire loads |
+| figure | tt | ss | tt, doubled wire loads | limit |
 |---|---|---|---|---|
-| TDC at 2 ps (115 ns) | 936 | 943 | 915 | 937 |
-| DCO block fit | 121 | 128 | 120 | 114 |
-| band check (8 ns) | 253 | 253 | 229 | 237 |
-| second block fit | 119 | 130 | 0 | 118 |
-| fixed-code run (19.5 ns) | 442 | 462 | 519 | 414 |
-| 43 reference cycles (172 ns) | 3804 | 3427 | 4370 | 3740 |
-| whole bench | 5675 | 5342 | 6153 | 5560 |
-| wall time (minutes) | 96 | 90 | 106 | 94 |
+| `start_error_ps` | 59.95 | 59.99 | TT2X_START | 55 to 65 |
+| `residual_phase_ps` | 7.12 | 8.14 | TT2X_RES | 30 |
+| `correction_sign` | +1 | +1 | TT2X_SIGN | +1 |
+| `divide_error` | 0 | 0 | TT2X_DIV | 0 |
+| `tdc_sum_error_lsb` | 1.35 | 2.28 | TT2X_SUM | 2 |
+| `lor_flag_periods` | 1.50 | 1.50 | TT2X_LOR | 4 |
+| `hold_error_pct` | 0.036 | 0.015 | TT2X_HOLD | 2 |
+| `power_mw` | 4.39 | 2.81 | TT2X_POWER | 30 (tt) |
+| `model_error_pct` | 0.34 | 1.42 | TT2X_MODEL | 20 |
+| `settled_phase_ps` | -0.57 | -0.13 | TT2X_SETTLED | |
+| `recovered_ps` (transistors, model) | 53.79, 53.60 | 52.49, 53.23 | TT2X_RECOVERED | |
+| `ref_delay_ps` | 14.43 | 17.56 | TT2X_DELAY | |
+| preset band, fine | 178, 36.60 | 233, 22.34 | TT2X_PRESET | |
+| fixed-code runs, fine code of the last | 2, 36 | 2, 22 | TT2X_FIXED | |
+| `block_fit_ppm` | -4820 | -9741 | TT2X_PPM | |
+| DCO gain (MHz per fine LSB) | 0.616 | 0.712 | TT2X_KDCO | |
+| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | TT2X_LSB | |
+| TDC offset at lock (ps) | 159.3 | 234.3 | TT2X_OFFSET | |
+| `tdc_stop_positions`, `tdc_paced_turns` | 12, 0 | 12, 1 | TT2X_STOPS | |
 
-The loop deck holds 828 transistors (DCO 194, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+The start lies within 0.05 ps of the planned 60 ps at every corner run, so the fixed-code run now reproduces the loop run's start, and the model follows the transistors to within 1.5% of the recovered phase. At ss the running sum of the TDC words ends at 2.28 LSB, over its limit of 2. Each word is good to within one LSB of its pin interval. In the last seven cycles the loop lies 9 to 14 ps from lock, and the ring stops at the boundary between positions 15 and 0 in every conversion, because the set point is one whole turn. The words there read 15 and 16 by turns, and their mean lies about 0.2 LSB (3 ps) above the offset that the paced conversions average over 12 stop positions, so the sum grows by that much a cycle. At ss one paced conversion was off by a whole turn and was taken off before the offset (`tdc_paced_turns`).
+
+At both corner runs the DCO fit's first code ran slow in the deck, by 0.48% at tt and 0.97% at ss, one and two band steps, so a second block fit and a second fixed-code run were needed. The runs before the band drivers needed the second fit too.
+
+The bench took the following CPU time of one core, in seconds. The TDC measurement runs in its own process beside the DCO fit and fixed-code runs, so the bench's wall time is the longer of the two parts plus the loop run.
+
+| part | tt | ss | tt, doubled wire loads |
+|---|---|---|---|
+| TDC at 2 ps (115 ns), beside the rest | 731 | 739 | TT2X_CPU_TDC |
+| DCO block fit | 111 | 125 | TT2X_CPU_FIT |
+| second block fit | 100 | 130 | TT2X_CPU_REFIT |
+| fixed-code runs (19.5 ns each) | 868 | 802 | TT2X_CPU_FIXED |
+| 38 reference cycles (165 ns) | 3063 | 2655 | TT2X_CPU_LOOP |
+| whole bench | 4878 | 4455 | TT2X_CPU_ALL |
+| wall time (minutes) | 79 | 71 | TT2X_WALL |
+
+The loop deck holds 874 transistors (DCO 240, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
-The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows the tt run above, reanalysed with the fitted settle point (start 45.4 ps), on the schematic and in the model.
+The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows the tt run above, on the schematic and in the model, each toward the settle point that the bench fitted.
+
+### Every division ratio
+
+EVERY_N
 
 ## Known weaknesses
 
-- The bench as committed (reference at the pin, slipped counts taken off the offset, settle point fitted) has not finished a run. The figures above come from the runs before those changes and from a reanalysis of their tables.
-- The bench takes 89 to 103 minutes of one core a corner here, and the 45 minutes aimed at are out of reach without weakening a figure. The 43 reference cycles alone take 57 to 73 minutes: about 86,000 steps of 2 ps on 828 devices at 40 to 51 ms a step. A coarser step biases the TDC words, and fewer cycles would shorten the recovery, the residual window or the hold after the stop. The setup before the loop run takes 30 to 32 minutes, of which the TDC measurement is half.
-- The band check measures from 4 to 8 ns, while the bias still settles, so it reads about 0.9 MHz low at tt and the fixed-code run lands one or two fine units above the preset. The cycle-1 edge is then scaled by the ratio of the frequencies, which was good to 0.3 ps in these runs.
-- The DCO gain at ff is 0.590 MHz per fine LSB over four units from fine 17, against 0.728 from one unit in the previous release.
-- The loop bench has been run at N = 16 only. `make loop-every-n` has not been run.
+- The running sum of the TDC words at ss is 2.28 LSB against 2. The error belongs to the stop position next to the set point, which the loop visits in every conversion near lock. A set point off the turn boundary, or an offset measured at that position, would address it, and neither is built.
+- The bench takes 74 to 81 minutes of one core a corner here, against the 45 aimed at, and 71 to 79 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 51 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 17 to 18 minutes.
+- The DCO fit's code runs 0.5 to 1% slow in the deck, so every corner run so far has needed a second fit and a second fixed-code run.

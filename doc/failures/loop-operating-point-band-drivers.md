@@ -4,4 +4,6 @@ The first loop runs after the band drivers were sized to their lines stopped bef
 
 The cause was the state of the logic's outputs at the operating point. The bridges gave an output that the logic had not yet set as half supply, so every band driver sat with its input at its switching point and four high-gain stages in a row, next to the held ring and TDC nodes. Seeding `ibias`, as the DCO bench does, let some decks through and not others, and seeding the drivers at the preset band helped the deck with doubled wire loads but not the one at ff.
 
-The bridges now give such an output as low, so at the operating point every band pin is at a rail, and the deck seeds every driver's stages and line at the levels of a low pin. It also seeds `ibias` at 0 V. The DCO bench seeds it at 0.45 V, where its ideal 20 uA flows, but in the loop deck `bias_en` is low at the operating point and `ibias` sits at 7 mV there, and a seed of 0.45 V failed at ff while 0.40 V passed. With these seeds the operating point was reached in every deck that had failed (fixed-code runs at tt, tt with doubled wire loads and ff) and in the loop decks at tt and ss and a fixed-code deck at N = 15. The power-on pulse loads the preset codes 10 ps into the run, in the fixed-code run and the loop run alike, so the start that the fixed-code run measures is still the loop run's.
+The bridges now give such an output as low, and the deck seeds `ibias` at 0 V, where the disabled bias holds it at the operating point (7 mV; the DCO bench seeds 0.45 V, where its ideal 20 uA flows), and each band driver as for a low pin. Those seeds let the failed decks through, but the next fixed-code run at ff, at fine 10 where the first had run at fine 34, failed again with a singular pivot at a varactor's inner drain.
+
+The pivots are the linear solver's. Sparse 1.3, ngspice's default, meets them at the inner nodes of the large drivers and varactors in the first steps of gmin stepping. With KLU as the solver (`klu` among the deck's options) every deck that had failed reached its operating point: the fixed-code runs at tt (band 177, fine 35, without any seed but `ibias` at 0.45 V), with doubled wire loads (preset seeds) and at ff (fine 10 and fine 34). The loop bench now sets KLU for the loop deck, its fixed-code runs and its TDC measurement alike, since they are compared at the same options. The seeds stay, since they are where the operating point lies.
