@@ -30,29 +30,69 @@ def report(values):
 
 
 def blocks():
-    from blocks import bias, calibration, dco, divider, outbuf, tdc
+    import resource
+    import time
+    from concurrent.futures import Future, ThreadPoolExecutor
+
+    from blocks import bias, calibration, dco, divider, outbuf, runs, tdc
 
     corner, folder = spice.corner_name(), run_folder()
-    values = dco.measure(folder / "dco", corner=corner, cwire=cwire())
-    report(values)
+    runner = runs.Runner()
+    started = time.monotonic()
 
-    # the divider must count right up to 1.1 times the DCO's own top frequency
-    top = 1.1 * values["dco_high_ghz"]
-    report(divider.measure(folder / "divider", corner=corner, cwire=cwire(), f_max_ghz=top))
-    tdc_values = tdc.measure(folder / "tdc", corner=corner, cwire=cwire())
-    report(tdc_values)
-    for module, name in ((bias, "bias"), (outbuf, "outbuf")):
-        report(module.measure(folder / name, corner=corner, cwire=cwire()))
+    # BLOCK PARTS
+    # Every part runs in its own thread and the runner holds the ngspice runs to its limit. The
+    # TDC's single run is the longest, so it is asked for first.
+    top = Future()
+
+    def tuning():
+        try:
+            return dco.measure(folder / "dco", corner=corner, cwire=cwire(), runner=runner,
+                               top_ready=lambda ghz: top.set_result(1.1 * ghz))
+        finally:
+            # the divider must count right up to 1.1 times the DCO's own top frequency
+            if not top.done():
+                top.set_exception(RuntimeError("the DCO part stopped before its top frequency"))
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        parts = {
+            "tdc": pool.submit(tdc.measure, folder / "tdc", corner=corner, cwire=cwire(), runner=runner),
+            "dco": pool.submit(tuning),
+            "divider": pool.submit(divider.measure, folder / "divider", corner=corner, cwire=cwire(),
+                                   f_max_ghz=top, runner=runner, pool=pool),
+            "bias": pool.submit(bias.measure, folder / "bias", corner=corner, cwire=cwire(), runner=runner),
+            "outbuf": pool.submit(outbuf.measure, folder / "outbuf", corner=corner, cwire=cwire(),
+                                  runner=runner, pool=pool),
+        }
+        found = {name: part.result() for name, part in parts.items()}
+    for name in ("dco", "divider", "tdc", "bias", "outbuf"):
+        report(found[name])
+    runner.write(folder / "runs.csv")
+    spice_wall = time.monotonic() - started
 
     # COLD START AND LOOP AFTER NORMALISATION
     # The RTL starts around the plant fitted to this corner's figures, and the factor that its
     # calibration sets is applied to the loop gain of the measured DCO table and TDC LSB.
     import logic as logic_bench
 
+    values, tdc_values = found["dco"], found["tdc"]
     plant = calibration.plant_figures(values, tdc_values)
-    report(calibration.measure(values, tdc_values,
-                               lambda figures, n: logic_bench.cold_start(figures, n, folder / f"cold_n{n}"),
-                               plant, *calibration.register_gains()))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sign = calibration.fine_sign(values)
+    report(calibration.measure(
+        values, tdc_values,
+        lambda figures, n: calibration.cold_start(logic_bench, figures, n, folder / f"cold_n{n}", sign),
+        plant, *calibration.register_gains()))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report({
+        "blocks_spice_cpu_s": runner.cpu(*{record["part"] for record in runner.records}),
+        "blocks_spice_runs": len(runner.records),
+        "blocks_spice_wall_s": spice_wall,
+        "blocks_cold_start_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "blocks_python_cpu_s": sum(resource.getrusage(resource.RUSAGE_SELF)[:2]),
+        "blocks_wall_s": time.monotonic() - started,
+        "blocks_jobs": runner.limit,
+    })
 
 
 def loop():

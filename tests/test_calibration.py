@@ -150,10 +150,58 @@ def test_measure_gives_no_loop_figures_without_lock():
 
 
 def test_plant_figures_take_the_right_block_figures():
-    dco = {"dco_low_ghz": 2.19, "dco_high_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607,
-           "dco_fine_lsb_mhz": 0.636}
+    dco = {"dco_low_ghz": 2.19, "dco_high_ghz": 6.23, "dco_band0_slowest_ghz": 2.19,
+           "dco_band255_fastest_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607, "dco_fine_lsb_mhz": 0.636,
+           "dco_fine_sign": 1}
     plant = calibration.plant_figures(dco, {"tdc_lsb_ps": 11.7})
     assert plant == {"f_band0_ghz": 2.19, "f_band255_ghz": 6.23, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.7}
+
+
+def test_plant_of_a_reversed_bank_spans_its_slowest_and_fastest_points():
+    # band 0 at fine 63 is the slowest point and band 255 at fine 0 the fastest
+    dco = {"dco_low_ghz": 2.21, "dco_high_ghz": 6.18, "dco_band0_slowest_ghz": 2.19,
+           "dco_band255_fastest_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607, "dco_fine_sign": -1}
+    plant = calibration.plant_figures(dco, {"tdc_lsb_ps": 11.7})
+    assert (plant["f_band0_ghz"], plant["f_band255_ghz"]) == (2.19, 6.23)
+    assert calibration.fine_sign(dco) == -1
+
+
+@pytest.mark.parametrize("sign", [0, 2, True, 1.5, None])
+def test_fine_sign_refuses_anything_but_one_or_minus_one(sign):
+    with pytest.raises(ValueError):
+        calibration.fine_sign({"dco_fine_sign": sign})
+
+
+def test_cold_start_passes_a_reversed_bank_to_the_plant():
+    class Logic:
+        def __init__(self):
+            self.calls = []
+
+        def cold_start(self, plant, n, folder):
+            self.calls.append(("forward", n))
+            return {"cold_start_us": 7.0}
+
+        def Simulator(self, folder):
+            calls = self.calls
+
+            class Run:
+                def run(self, case, plant):
+                    calls.append((case["kind"], case["fine_sign"], case["n"]))
+                    return {"figures": {"factor": 1.0}}
+            return Run()
+
+    logic = Logic()
+    assert calibration.cold_start(logic, {}, 12, "unused", 1) == {"cold_start_us": 7.0}
+    found = calibration.cold_start(logic, {}, 16, "unused", -1)
+    assert logic.calls == [("forward", 12), ("cold", -1, 16)]
+    assert math.isnan(found["cold_start_us"]) and found["factor"] == 1.0
+
+
+def test_lock_band_of_a_reversed_bank_has_a_negative_gain():
+    table = band_table({10: (4.02, 3.96), 11: (4.05, 3.99)})
+    band, k_hz = calibration.lock_band(table, 4.0)
+    assert band == 10
+    assert k_hz == pytest.approx(-0.06e9 / 63)
 
 
 def test_register_gains_read_the_rtl(tmp_path):

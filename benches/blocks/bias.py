@@ -43,7 +43,7 @@ def settling_time(time, current, t_start, band=SETTLE_BAND, window=FINAL_WINDOW)
     return time[last + 1] - t_start, final
 
 
-def bias_run(folder, header, netlist, vdd):
+def bias_run(folder, header, netlist, vdd, run=spice.run):
     """Enable edge into the bias with the DCO diode as its load."""
     folder = Path(folder)
     table = "bias_current.txt"
@@ -55,7 +55,7 @@ def bias_run(folder, header, netlist, vdd):
     }.items():
         deck = deck.replace(key, str(value))
 
-    text = spice.run(deck, folder, "bias")
+    text = run(deck, folder, "bias")
     values = spice.figures(text)
     for name in ("off_current", "supply_current"):
         if name not in values:
@@ -75,8 +75,13 @@ def supply(corner):
     return spice.vdd() if "SIGNOFF_VDD" in os.environ else spice.CORNERS[corner]["vdd"]
 
 
-def measure(folder, corner="tt", cwire=None):
+def measure(folder, corner="tt", cwire=None, runner=None):
     header, netlist = spice.environment(folder, corner, cwire)
+    if runner:
+        figures = bias_run(folder, header, netlist, supply(corner),
+                           lambda deck, where, name: runner(deck, where, name, "bias"))
+        figures["bias_cpu_s"] = runner.cpu("bias")
+        return figures
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = bias_run(folder, header, netlist, supply(corner))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -20,7 +20,8 @@ BANDWIDTH_MHZ = (2.0, 4.0)
 # TRUE LOOP GAIN AT THE CORNER
 
 def lock_band(table, target_ghz):
-    """Band measured at both fine ends whose range holds target_ghz, centred nearest to it."""
+    """Band measured at both fine ends whose range holds target_ghz, centred nearest to it, and its
+    mean fine LSB in Hz, negative for a bank whose frequency falls as the fine code rises."""
     ends = {}
     for point in table:
         if point["fine"] in (0, FINE_TOP):
@@ -29,12 +30,12 @@ def lock_band(table, target_ghz):
                 raise ValueError(f"band {point['band']} fine {point['fine']}: {ghz} GHz")
             ends.setdefault(int(point["band"]), {})[point["fine"]] = ghz
     holding = [band for band, pair in ends.items()
-               if len(pair) == 2 and pair[0] <= target_ghz <= pair[FINE_TOP]]
+               if len(pair) == 2 and min(pair.values()) <= target_ghz <= max(pair.values())]
     if not holding:
         raise ValueError(f"no band measured at both fine ends holds {target_ghz} GHz")
     band = min(holding, key=lambda code: abs(ends[code][0] + ends[code][FINE_TOP] - 2 * target_ghz))
     low, high = ends[band][0], ends[band][FINE_TOP]
-    if not high > low:
+    if high == low:
         raise ValueError(f"band {band} has no fine range")
     return band, (high - low) * 1e9 / FINE_TOP
 
@@ -87,13 +88,34 @@ def least_margin(values, low, high):
 # BENCH PART
 
 def plant_figures(dco_values, tdc_values):
-    """The four figures the logic bench's plant is fitted to, from this corner's block benches."""
+    """The four figures the logic bench's plant is fitted to, from this corner's block benches.
+
+    The plant spans the slowest band 0 point to the fastest band 255 point, which are band 0 at
+    fine 0 and band 255 at fine 63 unless the fine bank is reversed.
+    """
     return {
-        "f_band0_ghz": dco_values["dco_low_ghz"],
-        "f_band255_ghz": dco_values["dco_high_ghz"],
+        "f_band0_ghz": dco_values["dco_band0_slowest_ghz"],
+        "f_band255_ghz": dco_values["dco_band255_fastest_ghz"],
         "fine_lsb_mhz": dco_values["dco_fine_lsb_average_mhz"],
         "tdc_lsb_ps": tdc_values["tdc_lsb_ps"],
     }
+
+
+def fine_sign(dco_values):
+    sign = dco_values["dco_fine_sign"]
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise ValueError(f"fine polarity {sign!r} is neither +1 nor -1")
+    return int(sign)
+
+
+def cold_start(logic, plant, n, folder, sign=1):
+    """The logic bench's cold start at N = n around the plant, with the fine polarity that the DCO
+    bench measured. A reversed bank runs the same case with the plant's fine_sign set to -1."""
+    if fine_sign({"dco_fine_sign": sign}) == 1:
+        return logic.cold_start(plant, n, folder)
+    case = {"name": f"cold_n{n}", "kind": "cold", "plant": "fitted", "n": n, "fine_sign": -1}
+    figures = logic.Simulator(folder).run(case, plant)["figures"]
+    return {key: figures.get(key, math.nan) for key in ("cold_start_us", "factor", "product", "band")}
 
 
 def register_gains(path=ROOT / "rtl" / "adpll_logic.sv"):

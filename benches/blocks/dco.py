@@ -3,6 +3,8 @@ import csv
 import os
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,7 @@ SKIP = 2                # cycles dropped while the ring leaves its .ic state
 SETTLE_CYCLES = 12      # about 4 ns at the middle band, for the tail level
 CYCLES = 5              # cycles measured
 STEPS_PER_CYCLE = 50    # the time step follows the guess, and points that are compared share a guess
+TIGHT = 0.97            # slowest ring against its guess that a tight run still measures
 LOOP_RANGE_GHZ = (3.0, 4.0)
 CENTRE_GHZ = 4.0
 UNIT_STEPS = range(28, 36)  # eight single-unit steps, one on each ring node
@@ -39,24 +42,32 @@ STEP_WINDOW = 3         # periods either side of a step that the half cycles are
 class DcoBench:
     """One corner and wire load: runs tuning points and keeps every result."""
 
-    def __init__(self, folder, corner="tt", cwire=None, step_ps=None):
+    def __init__(self, folder, corner="tt", cwire=None, step_ps=None, runner=None):
         self.folder = Path(folder)
         self.corner = corner
         self.cwire = cwire
         self.step_ps = step_ps
+        self.runner = runner
         self.vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[corner]["vdd"]))
         self.header, self.netlist = spice.environment(self.folder, corner, cwire)
         self.points = {}
+        self.lock = threading.Lock()
         self.tail = None
         self.cpu_start = self.cpu()
 
-    @staticmethod
-    def cpu():
+    def cpu(self):
+        if self.runner:
+            return self.runner.cpu("dco", "dco_band_step")
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         return usage.ru_utime + usage.ru_stime
 
     def cpu_seconds(self):
         return self.cpu() - self.cpu_start
+
+    def run(self, deck, name, part="dco"):
+        if self.runner:
+            return self.runner(deck, self.folder, name, part)
+        return spice.run(deck, self.folder, name)
 
     def controls(self, band, fine):
         lines = []
@@ -79,10 +90,10 @@ class DcoBench:
             values.append(f"v(xdco.line{bit})={level:g} {chain}")
         return "\n".join(".nodeset " + value for value in values)
 
-    def deck(self, band, fine, guess_ghz, cycles, steps_per_cycle, skip=SKIP):
+    def deck(self, band, fine, guess_ghz, cycles, steps_per_cycle, skip=SKIP, tight=False):
         period = 1e-9 / guess_ghz
         step = self.step_ps * 1e-12 if self.step_ps else period / steps_per_cycle
-        stop = (skip + cycles + 1) * period / 0.85
+        stop = (skip + cycles + 0.5) * period / TIGHT if tight else (skip + cycles + 1) * period / 0.85
         values = {
             "@HEADER@": str(self.header), "@NETLIST@": str(self.netlist), "@DCO@": str(DCO),
             "@IBIAS@": f"{IBIAS:g}", "@CONTROLS@": self.controls(band, fine), "@NODESET@": self.nodeset(band),
@@ -99,20 +110,30 @@ class DcoBench:
         """Run the middle band long once and keep the tail's running level for every later start."""
         self.tail = 0.06
         deck = self.deck(BANDS // 2, 32, 3.0, CYCLES, STEPS_PER_CYCLE, skip=SETTLE_CYCLES)
-        text = spice.run(deck, self.folder, f"dco_{self.corner}_settle")
+        text = self.run(deck, f"dco_{self.corner}_settle")
         self.tail = spice.figures(text)["tail_v"]
 
-    def simulate(self, band, fine, guess_ghz, cycles, steps_per_cycle, name):
+    def simulate(self, band, fine, guess_ghz, cycles, steps_per_cycle, name, tight=False):
+        """One tuning point. A tight run stops half a cycle after the last measured edge.
+
+        The time step is the guess's own and the run's length does not move it, so a tight run
+        gives the same figures as the long one as long as the ring is no slower than TIGHT
+        times its guess. A ring that is slower runs again at the long length.
+        """
         if self.tail is None:
             self.settle_tail()
-        try:
-            text = spice.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle), self.folder, name)
-        except spice.SpiceError:
+        lengths = [True, False] if tight else [False]
+        for short in lengths:
+            try:
+                text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle, tight=short), name)
+                break
+            except spice.SpiceError:
+                if "out of interval" not in (self.folder / f"{name}.log").read_text(errors="replace"):
+                    raise
+        else:
             # a ring much slower than its guess runs out of cycles, so it is run again at twice the length
-            if "out of interval" not in (self.folder / f"{name}.log").read_text(errors="replace"):
-                raise
             guess_ghz *= 0.5
-            text = spice.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle), self.folder, name)
+            text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle), name)
         found = spice.figures(text)
         for figure in ("frequency_ghz", "duty_pct", "power_mw"):
             if figure not in found or not np.isfinite(found[figure]):
@@ -122,15 +143,28 @@ class DcoBench:
         found["guess_ghz"] = guess_ghz
         return found
 
-    def point(self, band, fine, guess_ghz):
+    def point(self, band, fine, guess_ghz, tight=False):
         key = (band, fine)
         if key not in self.points:
             name = f"dco_{self.corner}_b{band}_f{fine}"
-            self.points[key] = self.simulate(band, fine, guess_ghz, CYCLES, STEPS_PER_CYCLE, name)
+            found = self.simulate(band, fine, guess_ghz, CYCLES, STEPS_PER_CYCLE, name, tight)
+            with self.lock:
+                self.points.setdefault(key, found)
         return self.points[key]
 
-    def ghz(self, band, fine, guess_ghz):
-        return self.point(band, fine, guess_ghz)["frequency_ghz"]
+    def ghz(self, band, fine, guess_ghz, tight=False):
+        return self.point(band, fine, guess_ghz, tight)["frequency_ghz"]
+
+    def ghz_all(self, requests, tight=True):
+        """Frequencies of (band, fine, guess) or (band, fine, guess, tight) requests, run side by
+        side on the runner's slots."""
+        def one(request):
+            return self.ghz(*request[:3], tight=request[3] if len(request) > 3 else tight)
+
+        if not self.runner or self.runner.limit == 1:
+            return [one(request) for request in requests]
+        with ThreadPoolExecutor(max_workers=self.runner.limit) as pool:
+            return list(pool.map(one, requests))
 
     def table(self):
         """Measured frequency in GHz by (band, fine)."""
@@ -159,7 +193,7 @@ def band_model(table, fine=0):
     return lambda band: 1 / np.polyval(polynomial, BANDS - 1 - np.asarray(band, dtype=float))
 
 
-def anchors(bench, codes):
+def anchors(bench, codes, tight=False):
     """Measure the given bands at fine 0, the top band first, each guess from those before it."""
     top = bench.ghz(BANDS - 1, 0, 7.0)
     for band in sorted(codes, reverse=True):
@@ -170,7 +204,7 @@ def anchors(bench, codes):
             guess = float(band_model(bench.table())(band))
         else:
             guess = top / (1 + 2.2 * (BANDS - 1 - band) / (BANDS - 1))
-        bench.ghz(band, 0, guess)
+        bench.ghz(band, 0, guess, tight)
 
 
 def fine_ratio(bench, band, guess_ghz):
@@ -182,17 +216,18 @@ def loop_window(bench, low_ghz, high_ghz, margin=2):
     model = band_model(bench.table())
     predicted = model(np.arange(BANDS))
     near = int(np.argmin(abs(predicted - high_ghz)))
-    ratio = fine_ratio(bench, near, float(predicted[near]))
+    guess = float(predicted[near])
+    low_end, high_end = bench.ghz_all([(near, 0, guess), (near, FINE_TOP, guess)])
+    ratio = high_end / low_end - 1
     reach = np.where((predicted * (1 + ratio) >= low_ghz) & (predicted <= high_ghz))[0]
     first = max(0, int(reach.min()) - margin)
     last = min(BANDS - 1, int(reach.max()) + margin)
 
     def both_ends(band):
         guess = float(model(band))
-        return bench.ghz(band, 0, guess), bench.ghz(band, FINE_TOP, guess)
+        return sorted(bench.ghz_all([(band, 0, guess), (band, FINE_TOP, guess)]))
 
-    for band in range(first, last + 1):
-        both_ends(band)
+    bench.ghz_all([(band, fine, float(model(band))) for band in range(first, last + 1) for fine in (0, FINE_TOP)])
 
     # widen until a measured band lies wholly outside the range at each end
     while last < BANDS - 1 and both_ends(last)[0] <= high_ghz:
@@ -205,7 +240,18 @@ def loop_window(bench, low_ghz, high_ghz, margin=2):
 
 
 def band_range(table, band):
-    return lookup(table, band, 0), lookup(table, band, FINE_TOP)
+    """Lowest and highest frequency of a band over its fine range, in either polarity of the bank."""
+    return tuple(sorted((lookup(table, band, 0), lookup(table, band, FINE_TOP))))
+
+
+def fine_sign(table, bands):
+    """+1 when every band runs faster at fine 63 than at fine 0, -1 when every one runs slower."""
+    if not bands:
+        raise ValueError("the fine polarity needs a band measured at both fine ends")
+    signs = {int(np.sign(lookup(table, band, FINE_TOP) - lookup(table, band, 0))) for band in bands}
+    if len(signs) != 1 or 0 in signs:
+        raise ValueError(f"the fine code moves the bands {bands[0]} to {bands[-1]} different ways")
+    return signs.pop()
 
 
 def reaching(table, bands, low_ghz, high_ghz):
@@ -238,7 +284,7 @@ def fine_range_steps(table, bands):
     least = None
     for band in bands[:-1]:
         start, end = band_range(table, band)
-        step = lookup(table, band + 1, 0) - start
+        step = lookup(table, band + 1, 0) - lookup(table, band, 0)
         if not step > 0:
             raise ValueError(f"band {band + 1} is not above band {band}")
         ratio = (end - start) / step
@@ -384,7 +430,7 @@ def band_step(bench, lower, upper, guess_ghz):
     text = STEP_DECK.read_text()
     for key, value in values.items():
         text = text.replace(key, value)
-    spice.run(text, bench.folder, name)
+    bench.run(text, name, "dco_band_step")
 
     data = np.loadtxt(bench.folder / table)
     if data.ndim != 2 or data.shape[1] != 11:
@@ -409,26 +455,39 @@ def band_step(bench, lower, upper, guess_ghz):
     }
 
 
-def measure(folder, corner="tt", cwire=None, plot=False):
-    bench = DcoBench(folder, corner, cwire)
+def measure(folder, corner="tt", cwire=None, plot=False, runner=None, top_ready=None):
+    """Every DCO figure. top_ready, when given, is called with the top frequency as soon as it is known."""
+    bench = DcoBench(folder, corner, cwire, runner=runner)
 
     # RANGE ENDS
-    anchors(bench, [BANDS - 1, 224, 192, 128, 64, 0])
+    # Only the top band's first guess is a wild one, so every other run stops tight.
+    anchors(bench, [BANDS - 1, 224, 192, 128, 64, 0], tight=True)
     low = bench.ghz(0, 0, 2.0)
-    band0_f32 = bench.ghz(0, 32, bench.points[(0, 0)]["guess_ghz"])
+    low_guess = bench.points[(0, 0)]["guess_ghz"]
     top_guess = bench.points[(BANDS - 1, 0)]["guess_ghz"]
-    high_f32 = bench.ghz(BANDS - 1, 32, top_guess)
-    high = bench.ghz(BANDS - 1, FINE_TOP, top_guess)
+    high_f32, high = bench.ghz_all([(BANDS - 1, 32, top_guess), (BANDS - 1, FINE_TOP, top_guess)], tight=False)
+    if top_ready:
+        top_ready(high)
+    band0_f32 = bench.ghz(0, 32, low_guess, tight=True)
+
+    # A reversed fine bank is measured through to the end, and band 0 then runs slowest at fine 63.
+    polarity = fine_sign(bench.table(), [BANDS - 1])
+    if polarity < 0:
+        bench.ghz(0, FINE_TOP, low_guess, tight=True)
+    table = bench.table()
+    slowest = min(ghz for (band, _), ghz in table.items() if band == 0)
+    fastest = max(ghz for (band, _), ghz in table.items() if band == BANDS - 1)
 
     # LOOP WINDOW
     window = loop_window(bench, *LOOP_RANGE_GHZ)
     table = bench.table()
+    polarity = fine_sign(table, [BANDS - 1] + window)
     overlap = overlap_pct([band_range(table, band) for band in reaching(table, window, *LOOP_RANGE_GHZ)])
     fine_steps = fine_range_steps(table, window)
 
     # BAND STEPS
-    bench.ghz(1, 0, bench.points[(0, 0)]["guess_ghz"])
-    bench.ghz(BANDS - 2, 0, top_guess)
+    # measured after the window, whose guesses come from the fine-0 points before it
+    bench.ghz_all([(1, 0, low_guess, True), (BANDS - 2, 0, top_guess, False)])
     pairs = [(0, 1), (BANDS - 2, BANDS - 1)] + list(zip(window, window[1:]))
     steps = band_steps_pct(bench.table(), pairs)
 
@@ -438,16 +497,23 @@ def measure(folder, corner="tt", cwire=None, plot=False):
     if not centre:
         raise spice.SpiceError(f"{corner}: no band reaches {CENTRE_GHZ} GHz")
     start, end = band_range(table, home)
-    fine_points = {}
-    for fine in range(UNIT_STEPS.start, UNIT_STEPS.stop + 1):
+    units = range(UNIT_STEPS.start, UNIT_STEPS.stop + 1)
+
+    def unit(fine):
         name = f"dco_{corner}_b{home}_f{fine}_unit"
-        fine_points[fine] = bench.simulate(home, fine, (start + end) / 2, 2 * CYCLES, 2 * STEPS_PER_CYCLE, name)
-    lsb = fine_lsb(table, centre, {fine: values["frequency_ghz"] for fine, values in fine_points.items()})
-    at_centre = fine_points[32]
+        return bench.simulate(home, fine, (start + end) / 2, 2 * CYCLES, 2 * STEPS_PER_CYCLE, name, tight=True)
 
     # BAND STEPS WHILE RUNNING
+    # both runs go alongside the single-unit points
     model = band_model(bench.table())
-    stepped = {lower: band_step(bench, lower, upper, float(model(lower))) for lower, upper in STEP_PAIRS}
+    with ThreadPoolExecutor(max_workers=bench.runner.limit if bench.runner else 1) as pool:
+        unit_runs = {fine: pool.submit(unit, fine) for fine in units}
+        step_runs = {lower: pool.submit(band_step, bench, lower, upper, float(model(lower)))
+                     for lower, upper in STEP_PAIRS}
+        fine_points = {fine: run.result() for fine, run in unit_runs.items()}
+        stepped = {lower: run.result() for lower, run in step_runs.items()}
+    lsb = fine_lsb(table, centre, {fine: values["frequency_ghz"] for fine, values in fine_points.items()})
+    at_centre = fine_points[32]
 
     figures = {
         "dco_tail_v": bench.tail,
@@ -455,6 +521,9 @@ def measure(folder, corner="tt", cwire=None, plot=False):
         "dco_high_ghz": high,
         "dco_band0_f32_ghz": band0_f32,
         "dco_band255_f32_ghz": high_f32,
+        "dco_band0_slowest_ghz": slowest,
+        "dco_band255_fastest_ghz": fastest,
+        "dco_fine_sign": polarity,
         "dco_overlap_pct": overlap,
         "dco_fine_range_steps": fine_steps,
         **lsb,
@@ -470,7 +539,8 @@ def measure(folder, corner="tt", cwire=None, plot=False):
         "dco_band_step_fall_ps": max(result["fall_ps"] for result in stepped.values()),
         "dco_band_step_rise_lag_ps": min(result["rise_lag_ps"] for result in stepped.values()),
         "dco_band_step_line_spread_ps": max(result["spread_ps"] for result in stepped.values()),
-        "dco_band_step_cpu_s": sum(result["cpu_s"] for result in stepped.values()),
+        "dco_band_step_cpu_s": (runner.cpu("dco_band_step") if runner
+                                else sum(result["cpu_s"] for result in stepped.values())),
         "dco_window_first_band": window[0],
         "dco_window_last_band": window[-1],
         "dco_runs": len(bench.points) + len(fine_points),

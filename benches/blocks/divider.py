@@ -178,7 +178,7 @@ def device_count(netlist_text, top="divider"):
 
 # RUN
 
-def simulate(folder, name, segments, power_window, header, netlist):
+def simulate(folder, name, segments, power_window, header, netlist, runner=None):
     """One transient over all segments; returns its log, waveforms and CPU seconds."""
     wave = Path(folder) / f"{name}.dat"
     stimulus = dict(
@@ -188,14 +188,19 @@ def simulate(folder, name, segments, power_window, header, netlist):
         power_from=f"{power_window[0]:.6e}", power_to=f"{power_window[1]:.6e}",
         stop=f"{segments[-1]['stop']:.6e}", wave=wave.name, ramp=RAMP)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    booked = runner.cpu(name) if runner else 0.0
+    run = (lambda text: runner(text, folder, name, name)) if runner else (lambda text: spice.run(text, folder, name))
     try:
-        text = spice.run(DECK.read_text().format(step=STEP, **stimulus), folder, name)
+        text = run(DECK.read_text().format(step=STEP, **stimulus))
     except spice.SpiceError as error:
         # BSIM-CMG stalls now and then at a clock edge; a finer step gets past it
         if "timestep too small" not in str(error).lower():
             raise
-        text = spice.run(DECK.read_text().format(step=FINE_STEP, **stimulus), folder, name)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        text = run(DECK.read_text().format(step=FINE_STEP, **stimulus))
+    if runner:
+        cpu = runner.cpu(name) - booked
+    else:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, (clk, fb, dig) = spice.read_table(wave, 3)
     return text, time, clk, fb, dig, cpu
 
@@ -222,18 +227,28 @@ def supply(corner):
     return spice.CORNERS[corner]["vdd"]
 
 
-def measure(folder, corner="tt", cwire=None, f_max_ghz=None):
+def measure(folder, corner="tt", cwire=None, f_max_ghz=None, runner=None, pool=None):
+    """Every divider figure. With a pool the lock run goes at once and the sweep when f_max_ghz,
+    which may be a future, is known."""
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
     vdd = supply(corner)
-    target = f_max_ghz or TARGET_GHZ[corner]
     figures = {"divider_devices": device_count(Path(netlist).read_text() + DIVIDER.read_text())}
 
-    # LOCK: every N at N times the reference
     lock = schedule([(n * REFERENCE_GHZ, n) for n in MODULI], SETTLE_PERIODS, LOCK_PERIODS)
     last = lock[-1]
     window = (last["stop"] - 2 * last["n"] / (last["f_ghz"] * 1e9), last["stop"])
-    text, time, clk, fb, dig, cpu_lock = simulate(folder, "divider_lock", lock, window, header, netlist)
+
+    def sweep_run():
+        target = f_max_ghz.result() if hasattr(f_max_ghz, "result") else f_max_ghz
+        grid = [round((target or TARGET_GHZ[corner]) * step, 2) for step in SWEEP_STEPS]
+        sweep = schedule([(f, n) for f in grid for n in MODULI], SETTLE_PERIODS, SWEEP_PERIODS)
+        return grid, sweep, simulate(folder, "divider_sweep", sweep, (0, sweep[0]["stop"]), header, netlist, runner)
+
+    swept = pool.submit(sweep_run) if pool else None
+
+    # LOCK: every N at N times the reference
+    text, time, clk, fb, dig, cpu_lock = simulate(folder, "divider_lock", lock, window, header, netlist, runner)
     current = spice.figures(text).get("supply_current")
     if current is None or not math.isfinite(current) or current >= 0:
         raise spice.SpiceError("divider_lock: no valid supply current")
@@ -254,10 +269,7 @@ def measure(folder, corner="tt", cwire=None, f_max_ghz=None):
     figures["divider_clk_dig_errors"] = bad
 
     # SWEEP: the target and above it
-    grid = [round(target * step, 2) for step in SWEEP_STEPS]
-    sweep = schedule([(f, n) for f in grid for n in MODULI], SETTLE_PERIODS, SWEEP_PERIODS)
-    text, time, clk, fb, dig, cpu_sweep = simulate(folder, "divider_sweep", sweep,
-                                                   (0, sweep[0]["stop"]), header, netlist)
+    grid, sweep, (text, time, clk, fb, dig, cpu_sweep) = swept.result() if swept else sweep_run()
     found = edges(time, clk, fb, dig, vdd / 2)
     wrong = {f: 0 for f in grid}
     for segment in sweep:

@@ -160,7 +160,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main_run(folder, header, netlist, vdd):
+def main_run(folder, header, netlist, vdd, run=spice.run):
     """Enable at 4 GHz, sixteen asynchronous en edges, a jump to 3 GHz and back."""
     settle_halves, steady_halves = 20, 60
     toggles = 16
@@ -185,7 +185,7 @@ def main_run(folder, header, netlist, vdd):
         "T_POWER_FROM": f"{t_enable + 10 * FAST:.6e}", "T_POWER_TO": f"{t_steady:.6e}",
         "T_STOP": f"{t_stop:.6e}",
     })
-    text = spice.run(deck, folder, "outbuf")
+    text = run(deck, folder, "outbuf")
     values = spice.figures(text)
     if "supply_current" not in values:
         raise spice.SpiceError("outbuf deck gave no supply_current")
@@ -205,7 +205,7 @@ def main_run(folder, header, netlist, vdd):
     }
 
 
-def powerup_run(folder, header, netlist, vdd):
+def powerup_run(folder, header, netlist, vdd, run=spice.run):
     """Flops and latch start holding 1 under clr with ck_p stopped high; en stays low."""
     t_start, t_clear, t_enable = 2.0e-9, 4.1e-9, 7.0e-9
     edges = clock_edges([(FAST, 2 * 60)], start=t_start - FAST / 2, level=1)
@@ -218,7 +218,7 @@ def powerup_run(folder, header, netlist, vdd):
         "ENABLE": pwl([(t_enable, 1)], 0), "CLEAR": pwl([(t_clear, 0)], 1),
         "T_STOP": f"{t_stop:.6e}", "T_ENABLE": f"{t_enable:.6e}", "VDD": vdd,
     })
-    values = spice.figures(spice.run(deck, folder, "outbuf_powerup"))
+    values = spice.figures(run(deck, folder, "outbuf_powerup"))
     if "peak_before_enable" not in values:
         raise spice.SpiceError("power-up deck gave no peak_before_enable")
     time, (out, _, _) = spice.read_table(Path(folder) / table, 3)
@@ -235,15 +235,23 @@ def supply(corner):
     return spice.vdd() if "SIGNOFF_VDD" in os.environ else spice.CORNERS[corner]["vdd"]
 
 
-def measure(folder, corner="tt", cwire=None):
+def measure(folder, corner="tt", cwire=None, runner=None, pool=None):
+    """Every buffer figure. With a runner and a pool the power-up run goes alongside the main one."""
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
     vdd = supply(corner)
-    before = cpu_seconds()
-    main = main_run(folder, header, netlist, vdd)
-    middle = cpu_seconds()
-    power_up = powerup_run(folder, header, netlist, vdd)
-    after = cpu_seconds()
+    if runner:
+        powering = pool.submit(powerup_run, folder, header, netlist, vdd,
+                               lambda deck, where, name: runner(deck, where, name, "outbuf_powerup"))
+        main = main_run(folder, header, netlist, vdd, lambda deck, where, name: runner(deck, where, name, "outbuf"))
+        power_up = powering.result()
+        before, middle, after = 0.0, runner.cpu("outbuf"), runner.cpu("outbuf", "outbuf_powerup")
+    else:
+        before = cpu_seconds()
+        main = main_run(folder, header, netlist, vdd)
+        middle = cpu_seconds()
+        power_up = powerup_run(folder, header, netlist, vdd)
+        after = cpu_seconds()
     duties = (main["duty_3g"], main["duty_4g"])
     return {
         "outbuf_duty_pct": max(duties, key=lambda duty: abs(duty - 50)),

@@ -23,11 +23,14 @@ POWER_INTERVAL_PS = 170.0
 POWER_PERIODS = 3
 PERIOD_PS = 4000.0
 CLK_DIG_DELAY_PS = 2000.0       # clear rises this long after fb, as clk_dig does at lock
-# Bench clear after the later pin edge. At ss with doubled wire loads ready rises 1.37 ns after
-# the later pin edge, so the clear leaves 0.33 ns beyond that. The loop's measurement keeps
+# Bench clear after the later pin edge, at nominal and doubled wire loads. ready rises 0.66 ns
+# after the later pin edge at tt, 0.96 ns at ss, 0.46 ns at ff and 1.37 ns at ss with doubled
+# wire loads, and each clear leaves at least 0.33 ns beyond that. The loop's measurement keeps
 # 1.1 ns, which every loop corner allows: at ss the ring's counter can take a whole turn
 # wrong, and a change of the sweep's timing moved such a word into the offset (7 ps at ss).
 CLEAR_AFTER_PS = 1700.0
+CORNER_CLEAR_PS = {"tt": (1100.0, 1300.0), "ss": (1300.0, CLEAR_AFTER_PS), "ff": (1100.0, 1100.0)}
+NOMINAL_CWIRE = 1.5e-16
 LOCK_CLEAR_AFTER_PS = 1100.0
 RECOVER_PS = 450.0              # clear to the next first edge
 PULSE_PS = 300.0
@@ -56,6 +59,17 @@ LOOP_DRIVERS = """Xref_gate ref_r bench_vdd bench_vdd ref_m bench_vdd 0 div_nand
 Xref_drive ref_m ref bench_vdd 0 div_inv4
 Xfb_gate fb_r bench_vdd bench_vdd fb_m bench_vdd 0 div_nand3
 Xfb_drive fb_m fb bench_vdd 0 div_inv4"""
+
+
+def clear_after(corner, cwire=None):
+    """Bench clear after the later pin edge in ps, linear in the wire load from nominal to doubled."""
+    if corner not in CORNER_CLEAR_PS:
+        raise ValueError(f"no clear time for corner {corner!r}")
+    nominal, doubled = CORNER_CLEAR_PS[corner]
+    share = 0.0 if cwire is None else (cwire - NOMINAL_CWIRE) / NOMINAL_CWIRE
+    if not (math.isfinite(share) and share > -1):
+        raise ValueError(f"wire load {cwire!r}")
+    return nominal + (doubled - nominal) * max(0.0, share)
 
 
 def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS + 1), sweep=SWEEP_PS,
@@ -243,6 +257,7 @@ def read_words(folder, conversions, vdd):
             "word_to_ready_ps": (t_ready - t_word) * 1e12,
             "clear_to_valid_ps": (first_after(valid_down, t_clear) - t_clear) * 1e12,
             "clear_to_ready_ps": (first_after(ready_down, t_clear) - t_clear) * 1e12,
+            "ready_to_clear_ps": (t_clear - t_ready) * 1e12,
         })
     return words
 
@@ -340,6 +355,14 @@ def timing(words):
     }
 
 
+def ready_margin(words):
+    """Least time in ps from ready rising to clear over the swept conversions, the bench's own timing."""
+    swept = [w["ready_to_clear_ps"] for w in words if w["part"] in ("sweep", "wrap")]
+    if not swept or not np.all(np.isfinite(swept)):
+        raise ValueError("no finite ready-to-clear time among the swept conversions")
+    return min(swept)
+
+
 def device_count():
     """Transistors in one tdc, leaf cells expanded."""
     cells = {}
@@ -356,7 +379,7 @@ def device_count():
     return total
 
 
-def simulate(folder, corner, cwire, step=None, **parts):
+def simulate(folder, corner, cwire, step=None, runner=None, **parts):
     """Run the conversion schedule and return the words and the log's figures.
 
     With no step given the bench's own step is tried first and the short one after a stall;
@@ -364,15 +387,16 @@ def simulate(folder, corner, cwire, step=None, **parts):
     """
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
+    run = (lambda text: runner(text, folder, "tdc", "tdc")) if runner else (lambda text: spice.run(text, folder, "tdc"))
     try:
         text, conversions, vdd = deck(header, netlist, folder, corner, step, **parts)
-        log = spice.run(text, folder, "tdc")
+        log = run(text)
     except spice.SpiceError as error:
         # BSIM-CMG can stall at an input edge with the long step; the short step gets through.
         if step is not None or "Timestep too small" not in str(error):
             raise
         text, conversions, vdd = deck(header, netlist, folder, corner, RETRY_STEP_PS, **parts)
-        log = spice.run(text, folder, "tdc")
+        log = run(text)
     found = spice.figures(log)
     if "supply_current" not in found:
         raise spice.SpiceError("tdc deck gave no supply current")
@@ -423,10 +447,12 @@ def lock_offset(words, lsb):
     return float(slope), len({w["T"] % 16 for w in paced})
 
 
-def measure(folder, corner="tt", cwire=None):
+def measure(folder, corner="tt", cwire=None, runner=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    words, found, vdd = simulate(folder, corner, cwire)
+    clear = clear_after(corner, cwire)
+    words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = runner.cpu("tdc") if runner else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     lsb, offset_fb, offset_ref = fit(words)
     errors, running, gap = wrap_figures(words, lsb, offset_fb)
@@ -442,7 +468,9 @@ def measure(folder, corner="tt", cwire=None):
         "tdc_wrap_gap_lsb": gap,
         "tdc_bad_words": bad_words(words),
         "tdc_devices": device_count(),
-        "tdc_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+        "tdc_clear_after_ps": clear,
+        "tdc_ready_to_clear_ps": ready_margin(words),
+        "tdc_cpu_s": cpu,
         "tdc_words": words,
     }
 
