@@ -64,10 +64,12 @@ def blocks():
             "outbuf": pool.submit(outbuf.measure, folder / "outbuf", corner=corner, cwire=cwire(),
                                   runner=runner, pool=pool),
         }
-        found = {name: part.result() for name, part in parts.items()}
+        try:
+            found = {name: part.result() for name, part in parts.items()}
+        finally:
+            runner.write(folder / "runs.csv")
     for name in ("dco", "divider", "tdc", "bias", "outbuf"):
         report(found[name])
-    runner.write(folder / "runs.csv")
     spice_wall = time.monotonic() - started
 
     # COLD START AND LOOP AFTER NORMALISATION

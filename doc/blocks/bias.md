@@ -29,7 +29,7 @@ The bench `benches/blocks/bias.py` raises `en` through 2 kOhm with a 20 ps edge,
 | bias ff | ff | 20.62 | 0.16 | 0.032 | 0.07 | 18.7 |
 | bias tt, cwire 0.3 fF | tt | 19.88 | 0.29 | 0.029 | 0.27 | 24.3 |
 
-The off current at ss is the leakage of the output units at 125 C.
+The off current at ss is the leakage of the output units at 125 C. Within the blocks bench the bias run goes beside the other parts and is unchanged: 102,018 time points at tt, 31 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 42 s after it on a more loaded host, with the same figures.
 
 We also ran the same deck once at the crossings that the specification's ranges allow, outside CI.
 

@@ -39,6 +39,8 @@ Every code raises the frequency as it rises. We chose 20 uA for `ibias`, and the
 
 The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) drives every control from a DC level through 2 kOhm and loads `ck_p` with a 2-fin divider inverter and both outputs with a 2-fin buffer inverter, each driving 0.5 fF. A run starts from `.ic` with the ring held and one edge pending, drops two cycles and measures five, at 50 steps a cycle of trap. The tail is held in that `.ic` at the level it reaches while running, which the bench takes once per corner from a 12-cycle run of band 128.
 
+A run stops half a cycle after its last measured edge, at the guessed period divided by 0.97. The time step is set by the guess alone and not by the run's length, so a short run gives exactly the figures of a long one. A ring that runs slower than 0.97 times its guess is run again at the old length of (skip + measured + 1) periods over 0.85, and only the top band's first run, guessed at 7 GHz, starts at that length. Points that need no result of each other run side by side, up to the bench's limit of ngspice runs at once.
+
 The band code sets which bands are run. Six anchor bands give a fit of 1/f against the switched-in capacitance, and from it every band whose fine range can reach 3.0 to 4.0 GHz is run at fine 0 and fine 63, with the window widened until a measured band lies wholly outside the range at each end. The band nearest 4.0 GHz is then run at fine 28 to 36 for ten cycles at 100 steps a cycle, which gives eight single-unit steps, one on each ring node. Points that are compared share their time step, since a change of step moves the frequency by up to 0.2%.
 
 The band step runs last. The DCO starts at fine 32 in band 127 and steps to 128 after 4.3 periods and back after 9.7, then runs 3.5 periods more, so the two steps meet the ring at different phases. Each band pin is driven as the logic drives it, a 20 ps ramp through 2 kOhm. `ck_p` also drives the divider input, and `ck_p` and `ck_n` drive the output gate and buffer (`outbuf`, enabled and with its state set open at the start) into its 40 fF sampler load, as in the buffer's own bench. The run uses trap at a 1 ps step. Within three periods after each step the bench takes the shortest half cycle, high or low, at the buffer output (`dco_band_step_half_cycle_pct`) and at `ck_p` (`dco_band_step_ck_half_cycle_pct`), each as a share of the median period within three periods either side. The same run is made from band 95 to 96, where N = 13 sits at ff. The bench also reports the latest line fall after a step, the least lag of the first rising line behind the last falling one and the widest spread among lines that move the same way, all at half supply.
@@ -120,6 +122,28 @@ The lag costs phase. A step leaves the output edges 10 to 15 ps later than the p
 The tuning curves of the three runs are in `dco_tuning.png`. The bench writes each run's table as `dco_table_<corner>.csv` in its folder and returns it with the figures.
 
 The frequency depends on `ibias` through the starving footer. At tt, band 178 and fine 32, 16, 20 and 24 uA gave 3.894, 4.009 and 4.082 GHz, which is 23.6 MHz per uA at the nominal current, or 0.12 of the relative change in current.
+
+### Bench cost
+
+Nearly all of the bench's CPU goes into device evaluation: a tuning point spends 92% of its time loading the matrix, about 2.2 ms an iteration for the 292 devices of the deck, at 3.8 iterations a time point. The operating point and the netlist take under 0.1 s of a 3 to 5 s run, so a run costs what it simulates. At tt the old run length of 9.4 periods gave 470 to 520 time points a run, of which 350 fall in the two skipped and five measured cycles.
+
+| part of the bench at tt | runs | time points, before | time points, after | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|
+| tail settling, band 128 | 1 | 1,140 | 1,140 | 11 | 9 |
+| tuning points, anchors and window | 168 | 87,745 | 72,975 | 746 | 614 |
+| single-unit points, band 178 | 9 | 13,842 | 11,673 | 117 | 79 |
+| band steps, 127 and 95 | 2 | 8,684 | 8,684 | 62 | 72 |
+| whole part | 180 | 111,411 | 94,472 | 937 | 774 |
+
+Runs `blocks` at tt before and after the change, on a host shared with other simulations, more heavily in the later run (a load of 16 to 17 on eight cores). Every DCO figure of the two runs is the same to the last printed digit. The CPU times move with the host's load as well: the band steps ran the same 8,684 points in 16% more CPU. At ff the part took 1,062 s before and 956 s after, again with every figure the same (`blocks` at ff, same host).
+
+We also tried both fine ends of a band in one run, with all 64 fine pins stepped from 0 to 1 through 2 kOhm after the fine-0 cycles. At tt in band 178, with one settling cycle after the step and five measured, the run took 737 time points against 790 for the two short runs, a saving of 7%. The fine-63 frequency came out 0.30 MHz higher (4.02829 against 4.02799 GHz), half a fine LSB and 0.8% of the band's fine range, and 0.32 MHz with three settling cycles. That point then starts from a ring that has run for eight periods and not from the held start that every other point shares, so the fine range and the overlap would move by that much for a 7% gain, and we kept separate runs.
+
+### Reversed fine bank
+
+The bench measures a DCO whose fine code works the wrong way through to the end. A band's range runs from the lower to the higher of its two fine ends, so the overlap, fine range and window figures keep their meaning, and `dco_fine_sign` is +1 when every band runs faster at fine 63 and -1 when every one runs slower (a mix stops the bench). When band 255 shows the reversed sign, band 0 is also run at fine 63. The bench reports the slowest band 0 point and the fastest band 255 point (`dco_band0_slowest_ghz`, `dco_band255_fastest_ghz`), which the logic's plant is fitted to, and with a reversed bank the cold starts run the plant with `fine_sign` = -1.
+
+The planted fault `tests/faults/fine_polarity.patch` puts an inverter (`div_inv2`) between every fine pin and its varactor line in `spice/dco.sp`, as if the fine lines had been buffered like the band lines but through a single stage. On a patched copy at tt (run `blocks`, one ngspice run at a time) the bench ran to its end and printed every figure. Band 255 ran at 6.228 GHz at fine 0 and 6.142 GHz at fine 63, `dco_fine_sign` was -1 and the single-unit steps came out at -0.57 to -0.61 MHz. The cold starts at N = 12 and 16 never locked, so `cold_start_us` read 10.2 and the row `cold_start` fails. The bench took 2,349 s of CPU there, 1,643 s of it in the DCO part, whose 64 inverters add 128 devices to every run. At tt, ss and ff at once we estimate the patched bench to take more than 20 minutes of wall time, because at ff the TDC's failed 5 ps attempt and its 2 ps run alone took 17 minutes of one core in the unpatched run at ff, so no `[[fault]]` entry was added for it.
 
 ## Known weaknesses
 

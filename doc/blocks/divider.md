@@ -87,6 +87,8 @@ All figures are from the schematic. The bench rows are `benches/blocks/divider.p
 | bench, target 4.5 GHz, sweep to 1.25 times | ss models, 0.665 V, -40 C | 0 | 5.62 (top of sweep) | 50.32% | 1.322 ns | 0.016 mW | 206 s |
 | bench, target 6.3 GHz, sweep to 1.25 times | ff models, 0.665 V, 125 C | 0 | 7.88 (top of sweep) | 50.24% | 1.325 ns | 0.020 mW | 166 s |
 
+Within the blocks bench the lock run starts at once and the sweep as soon as the DCO part has measured its top frequency, beside the other parts. Both runs are as before, 32,458 and 30,283 time points at tt, and took 88 and 86 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 80 and 139 s after it, on a host more heavily loaded in the later run. Every divider figure was the same in both runs.
+
 The specification's limits for the block are a right count up to 1.1 times the DCO's top frequency at the same corner, 2.5 mW and 150 devices. The `clk_dig` rise must come at or after half the period (2.0 ns) and its fall at least 1.2 ns before the next `fb`. Every row meets them. The two crossing rows (slow and cold, fast and hot at low supply) were run once outside CI with a hand-made header and the older sweep of 1 and 1.25 times the target.
 
 We also ran two kinds of run beyond the bench, every N with one settling and one counted period at each frequency:

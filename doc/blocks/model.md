@@ -29,7 +29,9 @@ Note that the -3 dB frequency at 0.9 times nominal gain is 2.87 MHz, a little be
 
 ## Loop after normalisation
 
-The rows `cold_start`, `bandwidth`, `bandwidth_3db` and `phase_margin` come from the end of bench `blocks`, at every corner and with doubled wire loads (`benches/blocks/calibration.py`). The logic is started cold in Icarus around the logic bench's plant (`model/plant.py`), fitted to the corner's band 0 and band 255 frequencies, mean fine LSB at 4 GHz and TDC LSB, once at N = 12 and once at N = 16. The lock time is taken from reset release to the lock flag, and the normalisation factor is read from the GAIN register after lock. The loop figures then come from the register gains (ALPHA and RHO as the RTL resets them) times that factor, on the loop-gain product of the corner's measured DCO table and TDC LSB rather than the plant's. That product uses the mean fine LSB of the band whose range holds N f_ref and is centred nearest to it. So a plant that strays from the transistors, or a calibration that measures wrongly, moves these figures, and a start that does not lock prints the cold-start run's length (10.2 us) and no loop figures. Each row takes the worse of the two ratios, and for the two-sided bandwidth rows the figure nearer to a limit.
+The rows `cold_start`, `bandwidth`, `bandwidth_3db` and `phase_margin` come from the end of bench `blocks`, at every corner and with doubled wire loads (`benches/blocks/calibration.py`). The logic is started cold in Icarus around the logic bench's plant (`model/plant.py`), fitted to the corner's band 0 and band 255 frequencies, mean fine LSB at 4 GHz and TDC LSB, once at N = 12 and once at N = 16. The plant takes the slowest band 0 point and the fastest band 255 point, which are fine 0 and fine 63 unless the DCO bench finds the fine bank reversed (`dco_fine_sign` = -1). Such a plant is built with `fine_sign` = -1, so a bank wired the wrong way leaves the calibration unable to lock.
+
+The bench runs its block parts side by side, with at most three ngspice runs at once (one thread each, fewer with `BLOCKS_JOBS`), and the cold starts after them. Each run's own CPU time is taken from its rusage, so a part's figure is unaffected by the parts beside it. The bench prints every part's CPU, the sum over all ngspice runs (`blocks_spice_cpu_s`), the cold starts' CPU and the wall time apart, and writes each run's CPU, time points and iterations to `runs.csv` in its folder. The lock time is taken from reset release to the lock flag, and the normalisation factor is read from the GAIN register after lock. The loop figures then come from the register gains (ALPHA and RHO as the RTL resets them) times that factor, on the loop-gain product of the corner's measured DCO table and TDC LSB rather than the plant's. That product uses the mean fine LSB of the band whose range holds N f_ref and is centred nearest to it. So a plant that strays from the transistors, or a calibration that measures wrongly, moves these figures, and a start that does not lock prints the cold-start run's length (10.2 us) and no loop figures. Each row takes the worse of the two ratios, and for the two-sided bandwidth rows the figure nearer to a limit.
 
 Schematic blocks and model, from `benches/characterise.py blocks` run alone at each point in separate folders (six at once), with the TDC LSB at the bench's own 5 ps step.
 

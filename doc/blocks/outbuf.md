@@ -42,7 +42,7 @@ The power-up run starts from zero with both flops and the latch holding 1 and `c
 | outbuf ff | 50.07 | 50.09 | 49.90 | 0.120 | 0 | 0.073 | 42.1 + 16.5 |
 | outbuf tt, cwire 0.3 fF | 49.92 | 49.89 | 49.89 | 0.107 | 0 | 0.090 | 45.3 + 16.9 |
 
-The bench returns `outbuf_duty_pct` as the duty farthest from 50%, with the lowest and highest duty beside it. That figure is 50.04% at tt, 49.79% at ss and 50.09% at ff. The peak before enable is the small step at `out` when the run starts from zero.
+The bench returns `outbuf_duty_pct` as the duty farthest from 50%, with the lowest and highest duty beside it. That figure is 50.04% at tt, 49.79% at ss and 50.09% at ff. The peak before enable is the small step at `out` when the run starts from zero. Within the blocks bench the two runs go beside the other parts and each other and are unchanged: 51,753 and 17,739 time points at tt, 65 and 25 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 69 and 30 s after it on a more loaded host, with the same figures.
 
 The same runs at the crossings, outside CI:
 

@@ -86,8 +86,19 @@ With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because
 
 The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
 
-The bench clears the TDC 1.7 ns after the later pin edge of each swept conversion. At ss with doubled wire loads `valid` rises 0.52 ns after that edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken. With the longer clear the bench took 632 to 662 s of one core at tt, ss and tt and ss with doubled wire loads, 629 s at ff with doubled wire loads and 1531 s at ff, where it retries at 2 ps (CI's run, ten runs at once on eight cores).
+The bench clears the TDC a fixed time after the later pin edge of each swept conversion, and that time follows the corner and the wire load:
 
+| corner | `ready` after the later pin edge (ns) | clear, nominal wire loads (ns) | clear, doubled wire loads (ns) |
+|---|---|---|---|
+| tt | 0.66 | 1.1 | 1.3 |
+| ss | 0.96, 1.37 with doubled wire loads | 1.3 | 1.7 |
+| ff | 0.46 | 1.1 | 1.1 |
+
+Between nominal and doubled wire loads the clear is interpolated linearly in `cwire`. Every clear leaves at least 0.33 ns after `ready`, which is what ss with doubled wire loads has at 1.7 ns, and the bench prints the least time from `ready` to the clear over the swept conversions (`tdc_ready_to_clear_ps`) with the clear it used (`tdc_clear_after_ps`). At ss with doubled wire loads `valid` rises 0.52 ns after the later edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken.
+
+The run's cost follows its simulated time, because the TDC is held and idle for most of each swept conversion and every time point up to the 5 ps limit is still taken. At tt the 1.1 ns clear cut the run from 160 to 124 ns, from 34,480 to 27,280 time points and from 103,000 to 88,500 iterations (runs `blocks` at tt before and after, 516 and 427 s of CPU on a shared host). LSB, offsets, the stopping-point figures, the ready delay and `valid` timing came out the same to six digits. The word's least settling before `ready` moved from 70.3 to 67.5 ps (68 ps with the first release's 1.1 ns clear), `clear` to `valid` and to `ready` by under 0.03 ps and the power by 0.03%.
+
+At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s of CPU, and the 2 ps run that follows took 64,517 time points and 884 s against 82,515 points and 1,100 s before (with a failed attempt of 218 s). There the LSB and offsets moved by under 0.01 ps, the running sum of word error from 2.10 to 2.08 LSB, the widest gap from 1.54 to 1.51 LSB and the word's least settling before `ready` from 42.6 to 42.1 ps (runs `blocks` at ff before and after). The TDC is the longest single run of the blocks bench, so at ff its two attempts, about 17 minutes on a shared host, set the bench's wall time.
 ## At the loop's step
 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
