@@ -124,7 +124,7 @@ A second reading of the plan and the specification found six more cases. Each ca
 Findings of the first loop's review
 -----------------------------------
 
-The first closed loop was read again from its netlists, benches and waveforms, and the plan's changes for its findings were read once more for faults between the parts (P1 to P6). Each finding is kept below with its test or run. The findings on noise, loads, start from rest, the gate's clear and the TDC's margins (L7, L8, L11, L13 to L15, P4, and the circuit half of L12) are not covered yet, and say why.
+The first closed loop was read again from its netlists, benches and waveforms, and the plan's changes for its findings were read once more for faults between the parts (P1 to P6). Each finding is kept below with its test or run. The findings on noise, loads, start from rest, the gate's clear and the TDC's margins (L7, L8, L11, L13, L14, P4, and the circuit half of L12) are not covered yet, and say why, and L22 is not met.
 
 .. list-table::
    :header-rows: 1
@@ -149,22 +149,22 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - In the fixed-code run that places the reference, ``bias_en`` rises about 21 ps later than in the loop run, and at ff the fine code switches before the divider's fourth edge, so the loop run starts 25 to 29 ps late at tt and ss and 111 ps at ff instead of 60 ps.
      - major
      - The fixed-code run takes the loop run's own power-on and enable timing and only settled feedback edges, and the bench fails on a start error more than 5 ps from 60 ps.
-     - Not covered yet. A repair was run outside CI at tt, ss and tt with doubled wire loads and started 41 to 45 ps late, with a running sum of 30 LSB at ss, so it is not in this release. The loop run still prints ``loop.start_error_ps``; ``tdc_count`` at ff stays pending for this cause.
+     - The fixed-code run is the loop deck itself, compiled with the preset code and alpha and rho at zero, with one reference edge after LOCKED that measures the reference buffer's delay, and the bench fails when ``start_error_ps`` lies more than 5 ps from 60 ps (``start_check``, tested with starts inside and outside the band and with no figure). Runs outside CI started 59.95, 59.99 and 59.97 ps late at tt, ss and tt with doubled wire loads, and CI's run checks every corner.
    * - L4
      - The model's recovered phase is taken toward the bench's offset while the transistors settle about 0.5 LSB away at ss.
      - major
      - Measure recovery toward the phase at which the transistors settle.
-     - Not covered yet, for the same reason as L3.
+     - ``model_error_pct`` is taken toward the settle point fitted as the one offset that best lays the model's response on the run (``measure.settle_point``, tested on a model response with a known offset and on bad input). The runs outside CI gave 0.34%, 1.42% and 0.53% at tt, ss and tt with doubled wire loads.
    * - L5
      - Edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error in the loop bench have no test of their own.
      - major
      - One analysis path, tested on synthetic edges with known answers.
-     - Not covered yet, for the same reason as L3.
+     - One path in ``benches/measure.py`` (edge pairing, window means, correction sign, divide count, running sum, loss-of-reference delay, hold error, settle point, recovered phase, model share), with ``tests/test_measure.py`` on synthetic edges with known answers, both orders where a worst is picked, and garbled input that must fail.
    * - L6
      - The phase word is decoded two ways: the RTL counts ones and the loop bench rejects a word with a bubble, such as ``10000001`` read in mid-edge.
      - minor
      - One decoding in the logic and the bench.
-     - The RTL half is tested (``tdc_decode_tb``, the mid-edge word in both edge orders). The loop bench still uses its own decoding.
+     - The bench decodes as ``rtl/tdc_decode.sv`` does (``measure.johnson_position``): ``10000001`` reads 14, and a test checks the bench's decoding of every word against the logic's rule (the ones of ``phase[7:0]``, or 16 less them when bit 7 is set). ``tdc_decode_tb`` checks the RTL half.
    * - L9
      - Targets land at fine 16 to 46 with 5.9 MHz of room at worst, while the DCO moves about 4.6 MHz per mV and 5 MHz per K at tt, so ordinary warm-up saturates the fine code and lock is lost.
      - major
@@ -174,7 +174,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - Every band line has the same driver while line 7 loads 128 times line 0, so a step 127 to 128 with the gate open leaves one half-cycle of 39.9% of the period at tt.
      - major
      - Drivers sized to their lines, or a thermometer-coded top.
-     - Not covered yet. Drivers sized to their lines were run outside CI at tt and ff (49.8% and 49.7% at the output, 48.7% and 47.4% at ``ck_p``), but their 46 devices lengthen the loop run beyond what CI's two hours allow until the loop bench's cost (L22) is cut, so they are not in this release.
+     - The drivers are four inverters whose last two stages scale with the line (``dco_driver0`` to ``dco_driver7``), with a weak rise in stage 2 so that a band step adds capacitance before it removes it. The blocks bench steps 127 to 128 and back and 95 to 96 and back with the gate open and prints the shortest half cycle at the output and at ``ck_p`` (``blocks.dco_band_step_half_cycle_pct``, 49.8% at tt, 49.6% at ss with doubled wire loads and 49.7% at ff; at ``ck_p`` 47.1% at ff against the ring's own 47.6%). The gate bench will take the case over.
    * - L12 (logic)
      - A ring that never starts leaves the logic, which runs on ``clk_dig``, with no clock to reach CAL_FAIL.
      - major
@@ -244,7 +244,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - The loop bench takes 79 to 93 minutes of one core a corner on this machine, and the blocks bench 32 to 45, so CI takes about 105 minutes of its 120.
      - major
      - One fixed-code run shortened to what settles, a TDC measurement of only the conversions that the loop uses, and both fine ends of a band in one run.
-     - Not covered yet. The cold starts add 11 s to the blocks bench and the logic bench 2.6 minutes of one core.
+     - Not met. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 81 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
    * - L7, L8, L11, L13, L14, L12 (circuit), P4
      - The DCO's phase noise and the bias noise into the ring, the benches that load each other, the gate's clear, the counter's margin and mismatch, and the start of the ring from rest.
      - major

@@ -20,29 +20,29 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 
 | specification row | limit | figure | run | source |
 |---|---|---|---|---|
-| output range, low end | at most 3.0 GHz | 2.19 GHz at tt, 1.84 at ss with doubled wire loads, 2.38 at ff | bench `blocks` (DCO) | schematic |
+| output range, low end | at most 3.0 GHz | 2.20 GHz at tt, 1.85 at ss with doubled wire loads, 2.38 at ff | bench `blocks` (DCO) | schematic |
 | output range, high end | at least 4.0 GHz | 6.23 GHz at tt, 4.55 at ss with doubled wire loads, 8.24 at ff | bench `blocks` (DCO) | schematic |
-| band overlap | at least 5% | 44.6% at tt, 53.5% at ss with doubled wire loads, 37.7% at ff | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 3.4 ps at tt; 6.2 ps at ss, 9.4 ps at ff, 5.0 ps at tt with doubled wire loads | bench `loop` | schematic |
+| band overlap | at least 5% | 52.0% at tt, 54.4% at ss with doubled wire loads, 48.1% at ff | bench `blocks` (DCO) | schematic |
+| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 6.93 ps at tt with doubled wire loads; ff from CI's run | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | 1.49 LSB at tt, 1.62 at ss, 1.52 at tt with doubled wire loads; not met at ff, 2.17 (pending) | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | 1.35 LSB at tt, 1.51 at tt with doubled wire loads; not met at ss, 2.28 (pending) | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
-| output held while the reference is lost | within 2% | 0.064% or less at every corner run | bench `loop` | schematic |
-| power at typical | at most 30 mW | 4.39 mW at tt (2.79 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 4.6% at tt, 2.6% at ss, 1.7% at ff, 0.3% at tt with doubled wire loads | bench `loop` | model and schematic |
-| cold start | at most 10 us | 7.20 us at tt, worst of N = 12 and 16; 8.07 at ss with doubled wire loads, the worst point | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
-| bandwidth after normalisation | 2 to 4 MHz | 2.40 MHz at tt, 2.36 to 2.40 over every corner and wire load | bench `blocks` | model |
-| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.27 MHz at tt, 3.15 to 3.33 over every corner and wire load | bench `blocks` | model |
+| output held while the reference is lost | within 2% | 0.036% or less at every corner run | bench `loop` | schematic |
+| power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss) | bench `loop` | schematic |
+| model against transistors | within 20% | 0.34% at tt, 1.42% at ss, 0.53% at tt with doubled wire loads | bench `loop` | model and schematic |
+| cold start | at most 10 us | 7.51 us at tt, worst of N = 12 and 16; 8.25 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
+| bandwidth after normalisation | 2 to 4 MHz | 2.42 MHz at tt, 2.34 to 2.42 over the points run | bench `blocks` | model |
+| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.27 MHz at tt, 3.20 to 3.41 over the points run | bench `blocks` | model |
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
-| shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable | bench `blocks` (buffer) | schematic |
+| shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable, and a band step 127 to 128 and back with the gate open leaves 49.8% at tt, 49.6% at ss with doubled wire loads and 49.7% at ff | bench `blocks` (buffer and DCO) | schematic |
 | logic bench around the model | 0 failed checks | 0 of 41 simulations, a calibration that cannot succeed among them | bench `logic` | RTL and model |
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The typical figures of bench `blocks` come from `make sim BENCH=blocks CORNER=tt`, and its slow and fast figures from the block modules run alone at those corners (`python3 benches/blocks/dco.py FOLDER ss --cwire 3e-16` and likewise). The loop figures come from `benches/characterise.py loop` run alone at tt, ss, ff and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release. The cold-start and bandwidth figures come from `benches/characterise.py blocks` run alone at each corner and wire load (six at once), and the logic bench's from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.64 MHz at 4 GHz (0.72 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (15.8 at ss, 21.9 at ss with doubled wire loads, 8.85 at ff; 11.45 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` run alone at tt, ff, ss with doubled wire loads and tt with doubled wire loads; ss and ff with doubled wire loads were not run again after the bench's last change. The loop figures come from `benches/characterise.py loop` run alone at tt, ss and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; those runs were made just before the last change to how the loop deck reaches its operating point, and ff was not run alone after it. The loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release at every corner. The logic bench's figures come from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.62 MHz at 4 GHz (0.71 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (21.9 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
@@ -51,7 +51,7 @@ The rows that are not met or not built stand in `signoff/pending` with their rea
 Two commands do all the set-up on a fresh machine of this kind, from the repository's root:
 
 ```
-make sim BENCH=loop CORNER=tt     # the main job: the 40-cycle transistor loop run at typical
+make sim BENCH=loop CORNER=tt     # the main job: the 38-cycle transistor loop run at typical
 make test                         # netlists, RTL lint and every test
 ```
 

@@ -12,7 +12,7 @@ Every step below is made again in each run, at the run's own corner, because ben
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
 5. The reference edge of cycle 1 is placed on the fixed-code run's feedback edge of cycle 1 (the last one before `lock` rises), offset by the locked phase (16 LSB less the fb-first offset) and by 60 ps. That edge must come before the fine step, and the feedback period that ends on it must lie within 0.2% of N DCO periods, which leaves out the divider's short first period. When the preset's integer code differs from the run's, the edge time is scaled by the ratio of the two frequencies. Up to three lead-in reference edges go before it, none earlier than 0.2 ns. The edges are wanted at the TDC pin, so the source leads them by the buffer's delay.
 
-The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 6 of the 38. The step is held at 2 ps with trapezoidal integration.
+The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 6 of the 38. The step is held at 2 ps with trapezoidal integration, and KLU is the linear solver.
 
 The bench decodes the TDC words as the logic does (`rtl/tdc_decode.sv`). Position is the number of ones of phase[7:0], or 16 less it when phase7 is set, so a stop in mid-edge such as 10000001 reads as 14, and a difference of T of 480 or more is a small negative. The analysis of the waveforms (edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error) runs through the functions of `benches/measure.py`, which the tests check on synthetic edges.
 
@@ -39,31 +39,31 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. The tt and ss runs were made before the last change to the deck's start (the logic's unset outputs read low and the band drivers and `ibias` seeded at the operating point, see the failure note on the loop deck's operating point); they held `ibias` seeded at 0.45 V and the unset outputs at half supply, and they reached the operating point that way. The run with doubled wire loads had the band drivers seeded at the preset band. The ff run and the runs at other N have the deck as it stands. CI's own run prints the figures of every corner with the deck as it stands.
+Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. These runs were made before the last two changes to how the deck reaches its operating point (see the failure note on the loop deck's operating point): the logic's unset outputs read half supply, the solver was Sparse 1.3, and `ibias` was seeded at 0.45 V (tt and ss) or the band drivers at the preset band (tt with doubled wire loads). At ff the operating point failed that way, and the deck as it stands, with KLU, has not yet finished a run alone at any corner. CI's own run prints the figures of every corner with the deck as it stands.
 
 | figure | tt | ss | tt, doubled wire loads | limit |
 |---|---|---|---|---|
-| `start_error_ps` | 59.95 | 59.99 | TT2X_START | 55 to 65 |
-| `residual_phase_ps` | 7.12 | 8.14 | TT2X_RES | 30 |
-| `correction_sign` | +1 | +1 | TT2X_SIGN | +1 |
-| `divide_error` | 0 | 0 | TT2X_DIV | 0 |
-| `tdc_sum_error_lsb` | 1.35 | 2.28 | TT2X_SUM | 2 |
-| `lor_flag_periods` | 1.50 | 1.50 | TT2X_LOR | 4 |
-| `hold_error_pct` | 0.036 | 0.015 | TT2X_HOLD | 2 |
-| `power_mw` | 4.39 | 2.81 | TT2X_POWER | 30 (tt) |
-| `model_error_pct` | 0.34 | 1.42 | TT2X_MODEL | 20 |
-| `settled_phase_ps` | -0.57 | -0.13 | TT2X_SETTLED | |
-| `recovered_ps` (transistors, model) | 53.79, 53.60 | 52.49, 53.23 | TT2X_RECOVERED | |
-| `ref_delay_ps` | 14.43 | 17.56 | TT2X_DELAY | |
-| preset band, fine | 178, 36.60 | 233, 22.34 | TT2X_PRESET | |
-| fixed-code runs, fine code of the last | 2, 36 | 2, 22 | TT2X_FIXED | |
-| `block_fit_ppm` | -4820 | -9741 | TT2X_PPM | |
-| DCO gain (MHz per fine LSB) | 0.616 | 0.712 | TT2X_KDCO | |
-| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | TT2X_LSB | |
-| TDC offset at lock (ps) | 159.3 | 234.3 | TT2X_OFFSET | |
-| `tdc_stop_positions`, `tdc_paced_turns` | 12, 0 | 12, 1 | TT2X_STOPS | |
+| `start_error_ps` | 59.95 | 59.99 | 59.97 | 55 to 65 |
+| `residual_phase_ps` | 7.12 | 8.14 | 6.93 | 30 |
+| `correction_sign` | +1 | +1 | +1 | +1 |
+| `divide_error` | 0 | 0 | 0 | 0 |
+| `tdc_sum_error_lsb` | 1.35 | 2.28 | 1.51 | 2 |
+| `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 4 |
+| `hold_error_pct` | 0.036 | 0.015 | 0.039 | 2 |
+| `power_mw` | 4.39 | 2.81 | 4.40 | 30 (tt) |
+| `model_error_pct` | 0.34 | 1.42 | 0.53 | 20 |
+| `settled_phase_ps` | -0.57 | -0.13 | -1.25 | |
+| `recovered_ps` (transistors, model) | 53.79, 53.60 | 52.49, 53.23 | 54.38, 54.10 | |
+| `ref_delay_ps` | 14.43 | 17.56 | 18.41 | |
+| preset band, fine | 178, 36.60 | 233, 22.34 | 178, 43.56 | |
+| fixed-code runs, fine code of the last | 2, 36 | 2, 22 | 2, 43 | |
+| `block_fit_ppm` | -4820 | -9741 | -4813 | |
+| DCO gain (MHz per fine LSB) | 0.616 | 0.712 | 0.616 | |
+| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 15.62 | |
+| TDC offset at lock (ps) | 159.3 | 234.3 | 221.5 | |
+| `tdc_stop_positions`, `tdc_paced_turns` | 12, 0 | 12, 1 | 12, 0 | |
 
-The start lies within 0.05 ps of the planned 60 ps at every corner run, so the fixed-code run now reproduces the loop run's start, and the model follows the transistors to within 1.5% of the recovered phase. At ss the running sum of the TDC words ends at 2.28 LSB, over its limit of 2. Each word is good to within one LSB of its pin interval. In the last seven cycles the loop lies 9 to 14 ps from lock, and the ring stops at the boundary between positions 15 and 0 in every conversion, because the set point is one whole turn. The words there read 15 and 16 by turns, and their mean lies about 0.2 LSB (3 ps) above the offset that the paced conversions average over 12 stop positions, so the sum grows by that much a cycle. At ss one paced conversion was off by a whole turn and was taken off before the offset (`tdc_paced_turns`).
+The start lies within 0.05 ps of the planned 60 ps in every run, so the fixed-code run now reproduces the loop run's start, and the model follows the transistors to within 1.5% of the recovered phase. At ss the running sum of the TDC words ends at 2.28 LSB, over its limit of 2. Each word is good to within one LSB of its pin interval. In the last seven cycles the loop lies 9 to 14 ps from lock, and the ring stops at the boundary between positions 15 and 0 in every conversion, because the set point is one whole turn. The words there read 15 and 16 by turns, and their mean lies about 0.2 LSB (3 ps) above the offset that the paced conversions average over 12 stop positions, so the sum grows by that much a cycle. At ss one paced conversion was off by a whole turn and was taken off before the offset (`tdc_paced_turns`).
 
 At both corner runs the DCO fit's first code ran slow in the deck, by 0.48% at tt and 0.97% at ss, one and two band steps, so a second block fit and a second fixed-code run were needed. The runs before the band drivers needed the second fit too.
 
@@ -71,13 +71,13 @@ The bench took the following CPU time of one core, in seconds. The TDC measureme
 
 | part | tt | ss | tt, doubled wire loads |
 |---|---|---|---|
-| TDC at 2 ps (115 ns), beside the rest | 731 | 739 | TT2X_CPU_TDC |
-| DCO block fit | 111 | 125 | TT2X_CPU_FIT |
-| second block fit | 100 | 130 | TT2X_CPU_REFIT |
-| fixed-code runs (19.5 ns each) | 868 | 802 | TT2X_CPU_FIXED |
-| 38 reference cycles (165 ns) | 3063 | 2655 | TT2X_CPU_LOOP |
-| whole bench | 4878 | 4455 | TT2X_CPU_ALL |
-| wall time (minutes) | 79 | 71 | TT2X_WALL |
+| TDC at 2 ps (115 ns), beside the rest | 731 | 739 | 636 |
+| DCO block fit | 111 | 125 | 97 |
+| second block fit | 100 | 130 | 105 |
+| fixed-code runs (19.5 ns each) | 868 | 802 | 762 |
+| 38 reference cycles (165 ns) | 3063 | 2655 | 3141 |
+| whole bench | 4878 | 4455 | 4745 |
+| wall time (minutes) | 79 | 71 | 73 |
 
 The loop deck holds 874 transistors (DCO 240, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
@@ -87,10 +87,11 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 
 ### Every division ratio
 
-EVERY_N
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end: runs at N = 12 to 15 were started four times and stopped in their setup each time the deck's start was changed, and there was no time for a fifth. The bench at N = 16 is the tt run above.
 
 ## Known weaknesses
 
 - The running sum of the TDC words at ss is 2.28 LSB against 2. The error belongs to the stop position next to the set point, which the loop visits in every conversion near lock. A set point off the turn boundary, or an offset measured at that position, would address it, and neither is built.
-- The bench takes 74 to 81 minutes of one core a corner here, against the 45 aimed at, and 71 to 79 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 51 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 17 to 18 minutes.
+- The bench takes 74 to 81 minutes of one core a corner here, against the 45 aimed at, and 71 to 79 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 52 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 14 to 17 minutes.
+- The deck as it stands (KLU, outputs low until set, seeds at the operating point) has not finished a run alone, and the bench has not been run to the end at any N but 16.
 - The DCO fit's code runs 0.5 to 1% slow in the deck, so every corner run so far has needed a second fit and a second fixed-code run.
