@@ -30,10 +30,12 @@ FIRST_REFERENCE_S = 0.2e-9      # earliest lead-in reference edge
 STEP_ERROR_S = 60e-12
 START_TOLERANCE_S = 5e-12
 STEP_S = 2e-12
-# Trap besides, and the TDC is measured with the same. Sparse 1.3 meets singular pivots at the
-# band drivers' and varactors' inner nodes in gmin stepping and loses the operating point at
-# some codes, where KLU does not.
-OPTIONS = "rshunt=1e10 klu"
+OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the same
+# Ways to the operating point, tried in turn: linear solver and the seed of ibias. Sparse 1.3
+# and KLU meet singular pivots at the band drivers' and varactors' inner nodes at different
+# codes and corners, and either gives the same solution where it converges.
+START_ATTEMPTS = (("", 0.0), ("klu", 0.0), ("", 0.45), ("klu", 0.45))
+NO_OPERATING_POINT = "operating point could not be simulated"
 SETPOINT_LSB = 16
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
@@ -151,7 +153,8 @@ def band_seeds(vdd):
     return " ".join(seeds)
 
 
-def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved):
+def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, attempt=START_ATTEMPTS[0]):
+    solver, ibias_seed = attempt
     return Template((DECKS / "loop.sp").read_text()).substitute(
         header=header, netlist=netlist, root=ROOT,
         ref_pwl=pwl(ref_edges, T_REF / 2, vdd),
@@ -159,9 +162,24 @@ def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved):
         fine_nodes=" ".join(f"fine{unit}" for unit in range(64)),
         count_nodes=" ".join(f"count{bit}" for bit in range(5)),
         phase_nodes=" ".join(f"phase{bit}" for bit in range(16)),
-        logic=logic, initial=initial_conditions(vdd), seeds=band_seeds(vdd), step=f"{STEP_S:.3g}",
-        stop=f"{stop_s:.6g}", options=OPTIONS,
+        logic=logic, initial=initial_conditions(vdd), seeds=f"v(ibias)={ibias_seed:g} " + band_seeds(vdd),
+        step=f"{STEP_S:.3g}", stop=f"{stop_s:.6g}", options=f"{OPTIONS} {solver}".strip(),
         table=table, saved=" ".join(saved))
+
+
+def run_deck(make, folder, name):
+    """Run the deck that make(attempt) writes, through the ways to the operating point in turn.
+
+    Returns the index of the way that reached it; any other failure stops at once."""
+    for index, attempt in enumerate(START_ATTEMPTS):
+        try:
+            spice.run(make(attempt), folder, name)
+            return index
+        except spice.SpiceError:
+            log = Path(folder) / f"{name}.log"
+            if not log.exists() or NO_OPERATING_POINT not in log.read_text(errors="replace"):
+                raise
+    raise spice.SpiceError(f"{name}: no operating point in {len(START_ATTEMPTS)} ways; see {Path(folder) / name}.log")
 
 
 def read(path, names):
@@ -198,11 +216,10 @@ def fixed_run(folder, header, netlist, band, fine, vdd, n):
     name = f"fixed_b{band}_f{fine}"
     table = Path(folder) / f"{name}.txt"
     nodes = ["ck_p", "fb", "clk_dig", "lock", "ref_pin"]
-    text = deck(header, netlist, logic, [PROBE_S], SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S, table, vdd,
-                [f"v({node})" for node in nodes])
-    spice.run(text, folder, name)
+    way = run_deck(lambda attempt: deck(header, netlist, logic, [PROBE_S], SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S,
+                                        table, vdd, [f"v({node})" for node in nodes], attempt), folder, name)
     time, columns = read(table, nodes)
-    return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes}
+    return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes} | {"way": way}
 
 
 def fixed_figures(edges, fine_step, n):
@@ -251,20 +268,22 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
     target = n * F_REF
     cpu = {"refit": 0.0, "fixed": 0.0}
     band, guess = coarse["band"], float(coarse["fine"])
-    refitted, first_hz = False, None
+    refitted, first_hz, ways = False, None, []
     for runs in range(1, 4):
         fine = int(min(max(math.floor(guess), 0), 63 - FINE_STEP))
         begun = child_cpu()
         edges = fixed_run(folder, header, netlist, band, fine, vdd, n)
         cpu["fixed"] += child_cpu() - begun
         fixed = fixed_figures(edges, FINE_STEP, n)
+        ways.append(edges.get("way", 0))
         fraction = (target - fixed["f_low"]) / fixed["slope"]
         preset = fine + fraction
         if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
             running = fixed["f_low"] + fixed["slope"] * (math.floor(preset) - fine)
             return {"band": band, "preset": preset, "k_dco": fixed["slope"], "run_fine": fine,
                     "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running, "ref_delay": fixed["ref_delay"],
-                    "first_hz": first_hz or fixed["f_low"], "fixed_runs": runs, "cpu": cpu}
+                    "first_hz": first_hz or fixed["f_low"], "fixed_runs": runs, "fixed_start_way": max(ways),
+                    "cpu": cpu}
         first_hz = first_hz or fixed["f_low"]
         if 0 <= preset < 63 or refitted:
             guess = preset
@@ -455,7 +474,8 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
         measured, figures["tdc_cpu_s"] = pending.result()
     band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
     figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
-                "fixed_runs": fit["fixed_runs"], "block_fit_ppm": (fit["first_hz"] / (n * F_REF) - 1) * 1e6,
+                "fixed_runs": fit["fixed_runs"], "fixed_start_way": fit["fixed_start_way"],
+                "block_fit_ppm": (fit["first_hz"] / (n * F_REF) - 1) * 1e6,
                 "dco_refit_cpu_s": fit["cpu"]["refit"], "fixed_cpu_s": fit["cpu"]["fixed"]}
     t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
@@ -484,8 +504,9 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     begun = child_cpu()
     # the edges are wanted at the TDC pin, so the source leads them by the buffer's delay
     sources = np.asarray(ref_edges) - fit["ref_delay"]
-    text = deck(header, netlist, logic_netlist(vvp, vdd), sources, stop, table, vdd, saved)
-    spice.run(text, folder, "loop")
+    logic = logic_netlist(vvp, vdd)
+    figures["loop_start_way"] = run_deck(
+        lambda attempt: deck(header, netlist, logic, sources, stop, table, vdd, saved, attempt), folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
              "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,

@@ -1143,3 +1143,42 @@ def test_band_seeds_hold_every_pin_low():
     # stage 1 inverts the low pin, stage 2 inverts again
     assert float(seeds["v(xdco.xdriver0.stage1)"]) == VDD and float(seeds["v(xdco.xdriver0.stage2)"]) == 0.0
     assert float(seeds["v(xdco.xdriver7.stage3)"]) == VDD
+
+
+def fake_runs(monkeypatch, failures, message):
+    """spice.run that fails its first runs with message in the log, and records each deck."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= failures:
+            (Path(folder) / f"{name}.log").write_text(f"Error: The {message}.\n")
+            raise spice.SpiceError("Error; see log")
+        return "DECK DONE"
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    return decks
+
+
+def test_run_deck_tries_the_next_way_only_without_an_operating_point(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, 2, "operating point could not be simulated successfully")
+    way = loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
+    assert way == 2 and decks == [repr(attempt) for attempt in loop.START_ATTEMPTS[:3]]
+
+    decks = fake_runs(monkeypatch, 1, "timestep too small at 3 ns")
+    with pytest.raises(spice.SpiceError):
+        loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
+    assert len(decks) == 1
+
+    fake_runs(monkeypatch, len(loop.START_ATTEMPTS), "operating point could not be simulated successfully")
+    with pytest.raises(spice.SpiceError, match="no operating point"):
+        loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
+
+
+def test_deck_carries_the_way_to_the_operating_point():
+    text = loop.deck("h.spice", "n.spice", "* logic", [1e-9], 2e-9, Path("/nowhere/t.txt"), VDD, ["v(ck_p)"],
+                     ("klu", 0.45))
+    assert ".option method=trap rshunt=1e10 klu" in text
+    assert ".nodeset v(ibias)=0.45 v(xdco.xdriver0.stage1)=0.7" in text
+    first = loop.deck("h.spice", "n.spice", "* logic", [1e-9], 2e-9, Path("/nowhere/t.txt"), VDD, ["v(ck_p)"])
+    assert ".option method=trap rshunt=1e10\n" in first and ".nodeset v(ibias)=0 v(" in first

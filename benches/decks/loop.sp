@@ -42,9 +42,9 @@ Cclk_dig clk_dig 0 {cwire}
 $logic
 
 * START
-* Seeds at the operating point, where the bias is still off and every band pin low. Without
-* them gmin stepping fails on the band drivers' large devices.
-.nodeset v(ibias)=0 $seeds
+* Seeds of the operating point: ibias as the bench's way to it gives (0 V, where the disabled
+* bias holds it, first) and the band drivers with every band pin low.
+.nodeset $seeds
 .ic $initial
 
 * RUN

@@ -12,7 +12,7 @@ Every step below is made again in each run, at the run's own corner, because ben
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
 5. The reference edge of cycle 1 is placed on the fixed-code run's feedback edge of cycle 1 (the last one before `lock` rises), offset by the locked phase (16 LSB less the fb-first offset) and by 60 ps. That edge must come before the fine step, and the feedback period that ends on it must lie within 0.2% of N DCO periods, which leaves out the divider's short first period. When the preset's integer code differs from the run's, the edge time is scaled by the ratio of the two frequencies. Up to three lead-in reference edges go before it, none earlier than 0.2 ns. The edges are wanted at the TDC pin, so the source leads them by the buffer's delay.
 
-The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. `ibias` and the band drivers are seeded at their levels with the bias off and every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 6 of the 38. The step is held at 2 ps with trapezoidal integration, and KLU is the linear solver.
+The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. The band drivers are seeded at their levels with every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 6 of the 38. The step is held at 2 ps with trapezoidal integration. The bench tries up to four ways to the operating point in turn (Sparse 1.3 or KLU as the linear solver, `ibias` seeded at 0 or 0.45 V) and prints the one that served (`fixed_start_way`, `loop_start_way`, 0 for the first).
 
 The bench decodes the TDC words as the logic does (`rtl/tdc_decode.sv`). Position is the number of ones of phase[7:0], or 16 less it when phase7 is set, so a stop in mid-edge such as 10000001 reads as 14, and a difference of T of 480 or more is a small negative. The analysis of the waveforms (edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error) runs through the functions of `benches/measure.py`, which the tests check on synthetic edges.
 
@@ -39,7 +39,7 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. These runs were made before the last two changes to how the deck reaches its operating point (see the failure note on the loop deck's operating point): the logic's unset outputs read half supply, the solver was Sparse 1.3, and `ibias` was seeded at 0.45 V (tt and ss) or the band drivers at the preset band (tt with doubled wire loads). At ff the operating point failed that way, and the deck as it stands, with KLU, has not yet finished a run alone at any corner. CI's own run prints the figures of every corner with the deck as it stands.
+Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. These runs were made before the last two changes to how the deck reaches its operating point (see the failure note on the loop deck's operating point): the logic's unset outputs read half supply, and `ibias` was seeded at 0.45 V (tt and ss) or the band drivers at the preset band (tt with doubled wire loads), with Sparse 1.3. At ff the operating point failed that way, and the deck as it stands has not yet finished a run alone at any corner. CI's own run prints the figures of every corner with the deck as it stands.
 
 | figure | tt | ss | tt, doubled wire loads | limit |
 |---|---|---|---|---|
@@ -87,11 +87,11 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 
 ### Every division ratio
 
-`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end: runs at N = 12 to 15 were started four times and stopped in their setup each time the deck's start was changed, and there was no time for a fifth. The bench at N = 16 is the tt run above.
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end: runs at N = 12 to 15 were started five times and stopped each time, four times in their setup when the deck's start was changed and the fifth to leave the cores to a whole sign-off run. The bench at N = 16 is the tt run above.
 
 ## Known weaknesses
 
 - The running sum of the TDC words at ss is 2.28 LSB against 2. The error belongs to the stop position next to the set point, which the loop visits in every conversion near lock. A set point off the turn boundary, or an offset measured at that position, would address it, and neither is built.
 - The bench takes 74 to 81 minutes of one core a corner here, against the 45 aimed at, and 71 to 79 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 52 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 14 to 17 minutes.
-- The deck as it stands (KLU, outputs low until set, seeds at the operating point) has not finished a run alone, and the bench has not been run to the end at any N but 16.
+- The deck as it stands (outputs low until set, seeds at the operating point, four ways to it) has not finished a run alone, and the bench has not been run to the end at any N but 16.
 - The DCO fit's code runs 0.5 to 1% slow in the deck, so every corner run so far has needed a second fit and a second fixed-code run.

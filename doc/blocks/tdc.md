@@ -101,7 +101,7 @@ The run's cost follows its simulated time, because the TDC is held and idle for 
 At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s of CPU, and the 2 ps run that follows took 64,517 time points and 884 s against 82,515 points and 1,100 s before (with a failed attempt of 218 s). There the LSB and offsets moved by under 0.01 ps, the running sum of word error from 2.10 to 2.08 LSB, the widest gap from 1.54 to 1.51 LSB and the word's least settling before `ready` from 42.6 to 42.1 ps (runs `blocks` at ff before and after). The TDC is the longest single run of the blocks bench, so at ff its two attempts, about 17 minutes on a shared host, set the bench's wall time.
 ## At the loop's step
 
-The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step, `rshunt` and the KLU solver), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
+The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step and `rshunt`), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
 
 - a short sweep of four intervals (20, 60, 250 and 1400 ps) in both edge orders gives the LSB and the reference-first offset. The longest interval sets the LSB and the short ones lie where the loop's own words fall;
 - 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stopped the ring at 12 of its 16 positions at every corner in the loop runs of this release.

@@ -6,4 +6,4 @@ The cause was the state of the logic's outputs at the operating point. The bridg
 
 The bridges now give such an output as low, and the deck seeds `ibias` at 0 V, where the disabled bias holds it at the operating point (7 mV; the DCO bench seeds 0.45 V, where its ideal 20 uA flows), and each band driver as for a low pin. Those seeds let the failed decks through, but the next fixed-code run at ff, at fine 10 where the first had run at fine 34, failed again with a singular pivot at a varactor's inner drain.
 
-The pivots are the linear solver's. Sparse 1.3, ngspice's default, meets them at the inner nodes of the large drivers and varactors in the first steps of gmin stepping. With KLU as the solver (`klu` among the deck's options) every deck that had failed reached its operating point: the fixed-code runs at tt (band 177, fine 35, without any seed but `ibias` at 0.45 V), with doubled wire loads (preset seeds) and at ff (fine 10 and fine 34). The loop bench now sets KLU for the loop deck, its fixed-code runs and its TDC measurement alike, since they are compared at the same options. The seeds stay.
+The pivots are the linear solver's. Sparse 1.3, ngspice's default, meets them at the inner nodes of the large drivers and varactors in the first steps of gmin stepping. With KLU every deck that had failed up to then reached its operating point, but in a whole sign-off run the fixed-code run at ss (band 231, fine 24) failed with KLU and `ibias` at 0 V, where Sparse 1.3 with the same seeds and either solver with `ibias` at 0.45 V passed. Neither solver nor seed serves every code and corner, and where either converges it gives the same solution, so the bench now tries four ways in turn (Sparse 1.3, then KLU, with `ibias` at 0 V, then both with 0.45 V), moves on only when the log says the operating point could not be simulated, and prints the way that served. The TDC measurement keeps Sparse 1.3.
