@@ -149,12 +149,12 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - In the fixed-code run that places the reference, ``bias_en`` rises about 21 ps later than in the loop run, and at ff the fine code switches before the divider's fourth edge, so the loop run starts 25 to 29 ps late at tt and ss and 111 ps at ff instead of 60 ps.
      - major
      - The fixed-code run takes the loop run's own power-on and enable timing and only settled feedback edges, and the bench fails on a start error more than 5 ps from 60 ps.
-     - The fixed-code run is the loop deck itself, compiled with the preset code and alpha and rho at zero, with one reference edge after LOCKED that measures the reference buffer's delay, and the bench fails when ``start_error_ps`` lies more than 5 ps from 60 ps (``start_check``, tested with starts inside and outside the band and with no figure). Runs outside CI started 59.95, 59.99 and 59.97 ps late at tt, ss and tt with doubled wire loads, and CI's run checks every corner.
+     - The fixed-code run is the loop deck itself, compiled with the preset code and alpha and rho at zero, with one reference edge after LOCKED that measures the reference buffer's delay, and the bench fails when ``start_error_ps`` lies more than 5 ps from 60 ps (``start_check``, tested with starts inside and outside the band and with no figure). A whole sign-off run started 59.98, 59.99, 59.92 and 60.00 ps late at tt, ss, ff and tt with doubled wire loads.
    * - L4
      - The model's recovered phase is taken toward the bench's offset while the transistors settle about 0.5 LSB away at ss.
      - major
      - Measure recovery toward the phase at which the transistors settle.
-     - ``model_error_pct`` is taken toward the settle point fitted as the one offset that best lays the model's response on the run (``measure.settle_point``, tested on a model response with a known offset and on bad input). The runs outside CI gave 0.34%, 1.42% and 0.53% at tt, ss and tt with doubled wire loads.
+     - ``model_error_pct`` is taken toward the settle point fitted as the one offset that best lays the model's response on the run (``measure.settle_point``, tested on a model response with a known offset and on bad input). A whole sign-off run gave 0.40%, 1.42%, 0.10% and 0.56% at tt, ss, ff and tt with doubled wire loads.
    * - L5
      - Edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error in the loop bench have no test of their own.
      - major
@@ -244,7 +244,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - The loop bench takes 79 to 93 minutes of one core a corner on this machine, and the blocks bench 32 to 45, so CI takes about 105 minutes of its 120.
      - major
      - One fixed-code run shortened to what settles, a TDC measurement of only the conversions that the loop uses, and both fine ends of a band in one run.
-     - Not met. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 81 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
+     - Not met. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 93 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
    * - L7, L8, L11, L13, L14, L12 (circuit), P4
      - The DCO's phase noise and the bias noise into the ring, the benches that load each other, the gate's clear, the counter's margin and mismatch, and the start of the ring from rest.
      - major

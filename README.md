@@ -23,14 +23,14 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output range, low end | at most 3.0 GHz | 2.20 GHz at tt, 1.85 at ss with doubled wire loads, 2.38 at ff | bench `blocks` (DCO) | schematic |
 | output range, high end | at least 4.0 GHz | 6.23 GHz at tt, 4.55 at ss with doubled wire loads, 8.24 at ff | bench `blocks` (DCO) | schematic |
 | band overlap | at least 5% | 52.0% at tt, 54.4% at ss with doubled wire loads, 48.1% at ff | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 6.93 ps at tt with doubled wire loads; ff from CI's run | bench `loop` | schematic |
+| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 6.3 ps at ff, 6.9 ps at tt with doubled wire loads | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | 1.35 LSB at tt, 1.51 at tt with doubled wire loads; not met at ss, 2.28 (pending) | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | 1.33 LSB at tt, 1.78 at ff, 1.51 at tt with doubled wire loads; not met at ss, 2.28 (pending) | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
 | output held while the reference is lost | within 2% | 0.036% or less at every corner run | bench `loop` | schematic |
-| power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss) | bench `loop` | schematic |
-| model against transistors | within 20% | 0.34% at tt, 1.42% at ss, 0.53% at tt with doubled wire loads | bench `loop` | model and schematic |
+| power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
+| model against transistors | within 20% | 0.40% at tt, 1.42% at ss, 0.10% at ff, 0.56% at tt with doubled wire loads | bench `loop` | model and schematic |
 | cold start | at most 10 us | 7.51 us at tt, worst of N = 12 and 16; 8.25 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
 | bandwidth after normalisation | 2 to 4 MHz | 2.42 MHz at tt, 2.34 to 2.42 over the points run | bench `blocks` | model |
 | -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.27 MHz at tt, 3.20 to 3.41 over the points run | bench `blocks` | model |
@@ -42,7 +42,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` run alone at tt, ff, ss with doubled wire loads and tt with doubled wire loads; ss and ff with doubled wire loads were not run again after the bench's last change. The loop figures come from `benches/characterise.py loop` run alone at tt, ss and tt with doubled wire loads, with the TDC measured at the loop's own 2 ps step; those runs were made just before the last change to how the loop deck reaches its operating point, and ff was not run alone after it. The loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release at every corner. The logic bench's figures come from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.62 MHz at 4 GHz (0.71 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (21.9 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` run alone at tt, ff, ss with doubled wire loads and tt with doubled wire loads; ss and ff with doubled wire loads were not run again after the bench's last change. The loop figures come from a whole sign-off run (`.ci/run` on a fresh clone) at every corner, with the TDC measured at the loop's own 2 ps step; runs of `benches/characterise.py loop` alone at tt, ss and tt with doubled wire loads, made just before the last change to how the loop deck reaches its operating point, gave the same figures to within 0.06 in each. The loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release at every corner. The logic bench's figures come from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.62 MHz at 4 GHz (0.71 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (21.9 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 

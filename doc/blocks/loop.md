@@ -63,6 +63,22 @@ Runs: `benches/characterise.py loop` run alone, each in its own folder, on the s
 | TDC offset at lock (ps) | 159.3 | 234.3 | 221.5 | |
 | `tdc_stop_positions`, `tdc_paced_turns` | 12, 0 | 12, 1 | 12, 0 | |
 
+A whole sign-off run (`.ci/run` on a fresh clone of commit beb0b89, with the deck as it stands) gave the following at every corner. Its runs shared the eight cores with the blocks bench at six points, whose priority was lowered for the first 46 minutes and then raised to the loop's by hand.
+
+| figure | tt | ss | ff | tt, doubled wire loads | limit |
+|---|---|---|---|---|---|
+| `start_error_ps` | 59.98 | 59.99 | 59.92 | 60.00 | 55 to 65 |
+| `residual_phase_ps` | 7.12 | 8.14 | 6.35 | 6.94 | 30 |
+| `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
+| `tdc_sum_error_lsb` | 1.33 | 2.28 | 1.78 | 1.51 | 2 |
+| `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
+| `hold_error_pct` | 0.036 | 0.015 | 0.041 | 0.041 | 2 |
+| `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
+| `model_error_pct` | 0.40 | 1.42 | 0.10 | 0.56 | 20 |
+| `fixed_start_way`, `loop_start_way` | 1, 0 | 0, 0 | 1, 0 | 0, 0 | |
+| preset band, fine | 178, 36.60 | 233, 22.34 | 144, 10.68 | 178, 43.56 | |
+| bench CPU (s), wall (min) | 5206, 82 | 4757, 75 | 5598, 89 | 4834, 75 | |
+
 The start lies within 0.05 ps of the planned 60 ps in every run, so the fixed-code run now reproduces the loop run's start, and the model follows the transistors to within 1.5% of the recovered phase. At ss the running sum of the TDC words ends at 2.28 LSB, over its limit of 2. Each word is good to within one LSB of its pin interval. In the last seven cycles the loop lies 9 to 14 ps from lock, and the ring stops at the boundary between positions 15 and 0 in every conversion, because the set point is one whole turn. The words there read 15 and 16 by turns, and their mean lies about 0.2 LSB (3 ps) above the offset that the paced conversions average over 12 stop positions, so the sum grows by that much a cycle. At ss one paced conversion was off by a whole turn and was taken off before the offset (`tdc_paced_turns`).
 
 At both corner runs the DCO fit's first code ran slow in the deck, by 0.48% at tt and 0.97% at ss, one and two band steps, so a second block fit and a second fixed-code run were needed. The runs before the band drivers needed the second fit too.
@@ -92,6 +108,6 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 ## Known weaknesses
 
 - The running sum of the TDC words at ss is 2.28 LSB against 2. The error belongs to the stop position next to the set point, which the loop visits in every conversion near lock. A set point off the turn boundary, or an offset measured at that position, would address it, and neither is built.
-- The bench takes 74 to 81 minutes of one core a corner here, against the 45 aimed at, and 71 to 79 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 52 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 14 to 17 minutes.
+- The bench takes 74 to 93 minutes of one core a corner here (ff the longest, in the whole sign-off run), against the 45 aimed at, and 71 to 89 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 52 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 14 to 17 minutes.
 - The deck as it stands (outputs low until set, seeds at the operating point, four ways to it) has not finished a run alone, and the bench has not been run to the end at any N but 16.
 - The DCO fit's code runs 0.5 to 1% slow in the deck, so every corner run so far has needed a second fit and a second fixed-code run.
