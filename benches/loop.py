@@ -23,8 +23,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 N_DEFAULT = 16
 N_RANGE = (12, 16)
-CYCLES = 38                     # counted from the first conversion in LOCKED
-STOPPED = 6                     # last periods without reference
+CYCLES = 40                     # counted from the first conversion in LOCKED
+STOPPED = 8                     # last periods without reference
 LEAD_IN = 3                     # reference cycles while the logic leaves reset before LOCKED
 FIRST_REFERENCE_S = 0.2e-9      # earliest lead-in reference edge
 STEP_ERROR_S = 60e-12
@@ -36,10 +36,10 @@ OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the sam
 # codes and corners, and either gives the same solution where it converges.
 START_ATTEMPTS = (("", 0.0), ("klu", 0.0), ("", 0.45), ("klu", 0.45))
 NO_OPERATING_POINT = "operating point could not be simulated"
-SETPOINT_LSB = 16
+SETPOINT_LSB = tdc.LOCK_SETPOINT_LSB
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
-SETTLE_SPAN_LSB = 2             # search of the transistors' settle point either side of the lock phase
+TRACK_CYCLES = 15               # cycles of the printed RMS difference of the two phase tracks
 SWITCH_S = 3.5 * T_REF + 0.5e-9 # fine step of the fixed-code run, after the fb edge of cycle 1
 SWITCH_SETTLE_S = T_REF / 4
 SWITCHED_S = T_REF
@@ -394,12 +394,24 @@ def analyse(table, setup, folder):
     figures["divide_error"] = measure.divide_error(ck, fb[(fb > ck[0]) & (fb < ck[-1])], n)
 
     # TDC
+    # The row covers the conversions of cycle 1 to the last with the reference, each read on
+    # the first clk_dig edge after its later pin edge. Every one must be usable and so must
+    # the one before cycle 1, whose T the word of cycle 1 is taken from, so a dropped
+    # conversion stops the bench.
     words = tdc_words(time, columns, clk, vdd)
-    present_end = present[-1] + T_REF / 2
+    read_at = [clk[clk > max(edge_ref, edge_fb)] for edge_ref, edge_fb in zip(present, paired)]
+    if any(edges.size == 0 for edges in read_at):
+        raise spice.SpiceError("a conversion with the reference present has no clk_dig edge after it")
+    covered = [sample for sample in words if sample["time"] in {edges[0] for edges in read_at}]
+    if len(covered) != present.size:
+        raise spice.SpiceError(f"{len(covered)} conversions read from cycle 1 to the last with the reference, "
+                               f"{present.size} expected")
+    for sample in covered:
+        if sample["word"] is None:
+            why = "not usable" if not sample["usable"] else "after a conversion that was not usable"
+            raise spice.SpiceError(f"the conversion read at {sample['time'] * 1e9:.3f} ns is {why}")
     signed, intervals = [], []
-    for sample in words:
-        if sample["word"] is None or sample["time"] > present_end:
-            continue
+    for sample in covered:
         start = sample["time"] - T_REF
         edges_ref = ref[(ref > start) & (ref < sample["time"])]
         edges_fb = fb[(fb > start) & (fb < sample["time"])]
@@ -410,8 +422,7 @@ def analyse(table, setup, folder):
         signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
     figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
     figures["tdc_words_used"] = len(signed)
-    figures["sign_flips"] = sum(1 for sample in words if sample["word"] is not None and not sample["early"]
-                                and sample["time"] < present_end)
+    figures["sign_flips"] = sum(1 for sample in covered if not sample["early"])
 
     # LOSS OF REFERENCE
     lor_edges = measure.rising(time, columns["lor"], half)
@@ -425,26 +436,21 @@ def analyse(table, setup, folder):
     figures["power_mw"] = power * 1e3
 
     # MODEL
-    # Both recover toward the phase at which the transistors settle. That point is fitted as
-    # the one offset that best lays the model's response on the run, since the run is still
-    # moving at cycle 32; the model starts as far from its own lock point as the run starts
-    # from that one.
+    # Both recover toward the lock point, the set point less the fb-first offset of the loop's
+    # own TDC measurement, where phase reads 0. It comes from that measurement alone, never
+    # from the run, and its uncertainty is printed beside the row.
     loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], n * F_REF, T_REF)
-
-    def predict(start):
-        response = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=start,
-                                    start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
-                                    tdc_offset_s=offset_fb, first_word_reloads=False)
-        return response.phase_error_s - response.lock_s
-
-    settled = measure.settle_point(phase, predict, SETTLE_SPAN_LSB * t_lsb)
-    model_phase = predict(phase[0] - settled) + settled
-    model_recovered = measure.recovered_phase(model_phase, settled, RECOVERY_CYCLES)
-    transistor_recovered = measure.recovered_phase(phase, settled, RECOVERY_CYCLES)
-    figures["settled_phase_ps"] = settled * 1e12
+    response = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0],
+                                start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
+                                tdc_offset_s=offset_fb, first_word_reloads=False)
+    model_phase = response.phase_error_s - response.lock_s
+    model_recovered = measure.recovered_phase(model_phase, 0.0, RECOVERY_CYCLES)
+    transistor_recovered = measure.recovered_phase(phase, 0.0, RECOVERY_CYCLES)
+    figures["lock_point_sigma_ps"] = setup["lock_sigma"] * 1e12
     figures["recovered_ps"] = transistor_recovered * 1e12
     figures["model_recovered_ps"] = model_recovered * 1e12
     figures["model_error_pct"] = measure.model_share_pct(model_recovered, transistor_recovered)
+    figures["model_track_rms_ps"] = measure.track_rms(phase, model_phase, TRACK_CYCLES) * 1e12
 
     np.savetxt(Path(folder) / "phase_error_ps.txt",
                np.column_stack([np.arange(1, phase.size + 1), phase * 1e12, model_phase * 1e12]),
@@ -509,7 +515,7 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
         lambda attempt: deck(header, netlist, logic, sources, stop, table, vdd, saved, attempt), folder, "loop")
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
-             "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
+             "lock_sigma": measured["lock_sigma_ps"] * 1e-12, "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
              "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
              "word": word / 2 ** FINE_FRACTION_BITS}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1))

@@ -338,25 +338,11 @@ def hold_error_pct(output_edges, start, period):
     return float(np.max(np.abs(np.diff(held) / period - 1.0)) * 100.0)
 
 
-def settle_point(phase, predict, span, step=0.05e-12):
-    """Phase at which a run settles, seen through a model of its loop (s).
-
-    predict(start) gives the model's phase from its own lock point, cycle by cycle, for a run
-    that starts start away from that point. The settle point s makes s + predict(phase[0] - s)
-    closest to phase in least squares. The model quantises, so the search runs over a grid of
-    step within span either side of zero rather than trusting a local minimum.
-    """
-    phase = _array(phase, "phase")
-    if not (np.isfinite(span) and span > 0 and np.isfinite(step) and 0 < step < span):
-        raise ValueError("span and step must be finite, with 0 < step < span")
-    best, cost = None, np.inf
-    for settle in np.arange(-span, span + step / 2, step):
-        model = np.asarray(predict(phase[0] - settle), dtype=float)
-        if model.shape != phase.shape or not np.all(np.isfinite(model)):
-            raise ValueError("the model's phase does not match the run cycle for cycle")
-        trial = float(np.sum((phase - settle - model) ** 2))
-        if trial < cost:
-            best, cost = float(settle), trial
-    if best is None or abs(best) >= span - step / 2:
-        raise ValueError(f"the settle point lies at the edge of the {span * 1e12:.1f} ps searched")
-    return best
+def track_rms(first, second, cycles):
+    """RMS difference of two phase tracks over their first cycles (s)."""
+    first, second = _array(first, "first track"), _array(second, "second track")
+    if first.shape != second.shape:
+        raise ValueError(f"tracks of {first.size} and {second.size} cycles")
+    if not 1 <= cycles <= first.size:
+        raise ValueError(f"{cycles} cycles asked of a track of {first.size}")
+    return float(np.sqrt(np.mean((first[:cycles] - second[:cycles]) ** 2)))

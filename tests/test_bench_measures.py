@@ -308,6 +308,31 @@ def test_fit_rejects_bad_sweeps():
         tdc.fit(falling)
 
 
+def test_lsb_error_from_the_scatter_of_the_sweep():
+    assert tdc.lsb_sigma(sweep_words()) == pytest.approx(0.0, abs=1e-9)
+    # words a quarter LSB either way by turns: the slope's standard error grows with the scatter
+    jittered = [dict(w, word=w["word"] + (0.25 if index % 2 else -0.25)) for index, w in enumerate(sweep_words())]
+    doubled = [dict(w, word=w["word"] + (0.5 if index % 2 else -0.5)) for index, w in enumerate(sweep_words())]
+    small, large = tdc.lsb_sigma(jittered), tdc.lsb_sigma(doubled)
+    assert 0.0 < small < 0.05
+    assert large == pytest.approx(2 * small, rel=0.02)
+    with pytest.raises(ValueError):
+        tdc.lsb_sigma(sweep_words()[:2] + sweep_words()[-1:])
+
+
+def test_lock_sigma_adds_the_offset_and_the_set_point_lsb():
+    words = sweep_words() + paced_words(tdc.lock_intervals(), lsb=LSB_PS)
+    paced = tdc.LOCK_CONVERSIONS
+    assert tdc.lock_sigma(words, LSB_PS, 16) == pytest.approx(LSB_PS / paced, rel=1e-6)
+    jittered = [dict(w, word=w["word"] + (0.25 if index % 2 else -0.25)) if w["part"] == "sweep" else w
+                for index, w in enumerate(words)]
+    sigma = tdc.lsb_sigma(jittered)
+    assert tdc.lock_sigma(jittered, LSB_PS, 16) == pytest.approx(np.hypot(LSB_PS / paced, 16 * sigma))
+    assert tdc.lock_sigma(jittered, LSB_PS, 32) > tdc.lock_sigma(jittered, LSB_PS, 16)
+    with pytest.raises(spice.SpiceError):
+        tdc.lock_sigma(sweep_words() + paced_words(tdc.lock_intervals()[:6]), LSB_PS, 16)
+
+
 # TDC OFFSET AT LOCK
 
 def paced_words(intervals_ps, lsb=11.5, offset=158.0, start=0.3):
@@ -964,25 +989,29 @@ SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset
          "alpha": 1.1, "rho": 0.0125, "k_dco": 0.617e6, "fine": 37.8, "word": 37.8}
 
 
-def model_phase(start, settle):
-    """Phase of the cycle model from lock for SETUP, moved to settle: what a run that settles there gives."""
-    loop_model = model.Loop(SETUP["alpha"], SETUP["rho"], SETUP["t_lsb"], SETUP["k_dco"], 16 * loop.F_REF,
-                            loop.T_REF)
+def model_phase(start, gain=1.0, code_delay=1.5):
+    """Phase from lock of the cycle model for SETUP, with its loop gain and latency changed as
+    a faulty run would have them."""
+    loop_model = model.Loop(SETUP["alpha"], SETUP["rho"], SETUP["t_lsb"], gain * SETUP["k_dco"], 16 * loop.F_REF,
+                            loop.T_REF, code_delay)
     response = model.cycle_loop(loop_model, loop.CYCLES - loop.STOPPED, SETUP["fine"],
-                                start_error_s=start - settle, start_word=SETUP["word"],
+                                start_error_s=start, start_word=SETUP["word"],
                                 setpoint_lsb=loop.SETPOINT_LSB, tdc_offset_s=SETUP["offset_fb"],
                                 first_word_reloads=False)
-    return response.phase_error_s - response.lock_s + settle
+    return response.phase_error_s - response.lock_s
 
 
-def synthetic_loop(tmp_path, settle=4e-12, lead=3):
-    """Loop table with the fb edge 60 ps late at cycle 1, recovering as the cycle model does toward
-    settle, and words that read the pin interval plus the offset with the ring's residue carried over."""
+def synthetic_loop(tmp_path, track=None, lead=3, unready=()):
+    """Loop table with the fb edge 60 ps late at cycle 1, recovering along track (the cycle model's
+    own response by default), and words that read the pin interval plus the offset with the
+    ring's residue carried over. The conversions numbered in unready (0 the first lead-in) are
+    never ready."""
+    track = model_phase(60e-12) if track is None else np.asarray(track)
     n, period, lsb, offset = 16, loop.T_REF, SETUP["t_lsb"], SETUP["offset_fb"]
     lock_s = offset - 16 * lsb
     present = loop.CYCLES - loop.STOPPED
     ref = 1e-9 + period * np.arange(lead + present)
-    lag = np.concatenate((np.full(lead, 60e-12), model_phase(60e-12, settle)))
+    lag = np.concatenate((np.full(lead, 60e-12), track))
     fb = list(ref + lock_s + lag)
     fb += [fb[-1] + period * k for k in range(1, loop.STOPPED + 1)]
     fb = np.array(fb)
@@ -1011,7 +1040,8 @@ def synthetic_loop(tmp_path, settle=4e-12, lead=3):
         ready.append((written, clk[k] + 0.15e-9))
     columns |= {name: held(time, values) for name, values in changes.items()}
     columns["valid"] = ramps(time, [r for r, _ in ready], [f for _, f in ready])
-    columns["ready"] = columns["valid"]
+    kept = [pulse for index, pulse in enumerate(ready) if index not in unready]
+    columns["ready"] = ramps(time, [r for r, _ in kept], [f for _, f in kept])
     columns["early"] = np.full(time.size, VDD)
 
     # LOGIC
@@ -1030,25 +1060,26 @@ def synthetic_loop(tmp_path, settle=4e-12, lead=3):
     table = tmp_path / "loop_table.txt"
     np.savetxt(table, np.column_stack([time] + [columns[name] for name in names]), fmt="%.9e",
                header=" ".join(["time"] + names), comments="")
-    setup = SETUP | {"lock_s": lock_s, "references": ref.size, "lead_in": lead}
+    setup = SETUP | {"lock_s": lock_s, "lock_sigma": 0.4e-12, "references": ref.size, "lead_in": lead}
     return table, setup, lag[lead:]
 
 
 def test_loop_analysis_of_a_known_run(tmp_path):
-    table, setup, phase = synthetic_loop(tmp_path, settle=4e-12)
+    table, setup, phase = synthetic_loop(tmp_path)
     figures = loop.analyse(table, setup, tmp_path)
     expected = phase * 1e12
     assert figures["start_error_ps"] == pytest.approx(60.0, abs=0.05)
     assert figures["residual_phase_ps"] == pytest.approx(abs(np.mean(expected[27:32])), abs=0.05)
-    assert figures["settled_phase_ps"] == pytest.approx(4.0, abs=0.1)
     assert figures["recovered_ps"] == pytest.approx(expected[0] - expected[30], abs=0.05)
     assert figures["model_recovered_ps"] == pytest.approx(figures["recovered_ps"], abs=0.3)
     assert figures["model_error_pct"] < 1.0
+    assert figures["model_track_rms_ps"] < 0.2
+    assert figures["lock_point_sigma_ps"] == pytest.approx(0.4)
     assert figures["lead_in_cycles"] == 3
     assert figures["correction_sign"] == 1
     assert figures["divide_error"] == 0
     assert figures["tdc_sum_error_lsb"] < 1.0
-    assert figures["tdc_words_used"] >= 30
+    assert figures["tdc_words_used"] == loop.CYCLES - loop.STOPPED
     assert figures["sign_flips"] == 0
     assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
     assert figures["hold_error_pct"] == pytest.approx(0.0, abs=0.05)
@@ -1059,12 +1090,48 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert saved[:, 1] == pytest.approx(expected, abs=0.05)
 
 
-def test_loop_analysis_finds_the_settle_point_on_either_side(tmp_path):
-    for settle in (-9e-12, 9e-12):
-        table, setup, _ = synthetic_loop(tmp_path, settle=settle)
-        figures = loop.analyse(table, setup, tmp_path)
-        assert figures["settled_phase_ps"] == pytest.approx(settle * 1e12, abs=0.1)
-        assert figures["model_error_pct"] < 1.0
+def test_model_agreement_is_taken_toward_the_measured_lock_point(tmp_path):
+    # a run that settles 4 ps beyond the lock point recovers about 4 ps more than the model,
+    # which the row must see rather than fit away
+    table, setup, phase = synthetic_loop(tmp_path, track=model_phase(64e-12) - 4e-12)
+    figures = loop.analyse(table, setup, tmp_path)
+    assert figures["recovered_ps"] == pytest.approx((phase[0] - phase[30]) * 1e12, abs=0.05)
+    assert figures["recovered_ps"] - figures["model_recovered_ps"] > 3.0
+
+
+@pytest.mark.parametrize("gain, code_delay, sign", [(0.5, 1.5, 1), (1.0, 1.5, -1)])
+def test_model_agreement_fails_a_run_unlike_the_model(tmp_path, gain, code_delay, sign):
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, sign * gain, code_delay))
+    assert loop.analyse(table, setup, tmp_path)["model_error_pct"] > 20
+
+
+# The row compares the phase recovered at cycle 30 only. A loop with twice the gain has
+# recovered 61 ps there against the model's 51 (16%), and one with a cycle more of latency the
+# same 51 ps, so the row passes both. The RMS difference of the tracks printed beside it
+# (14 and 2.5 ps) shows them.
+@pytest.mark.xfail(strict=True, reason="the recovered phase at cycle 30 does not tell twice the gain or "
+                                        "one more cycle of latency from the model")
+@pytest.mark.parametrize("gain, code_delay", [(2.0, 1.5), (1.0, 2.5)])
+def test_model_agreement_fails_a_faster_or_later_loop(tmp_path, gain, code_delay):
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, gain, code_delay))
+    assert loop.analyse(table, setup, tmp_path)["model_error_pct"] > 20
+
+
+@pytest.mark.parametrize("gain, code_delay", [(2.0, 1.5), (1.0, 2.5)])
+def test_track_difference_shows_a_faster_or_later_loop(tmp_path, gain, code_delay):
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, gain, code_delay))
+    assert loop.analyse(table, setup, tmp_path)["model_track_rms_ps"] > 2.0
+
+
+def test_loop_analysis_fails_on_a_conversion_not_ready(tmp_path):
+    lead = 3
+    for conversion in (lead, lead + 10):
+        table, setup, _ = synthetic_loop(tmp_path, lead=lead, unready=(conversion,))
+        with pytest.raises(spice.SpiceError, match="not usable"):
+            loop.analyse(table, setup, tmp_path)
+    # a lead-in conversion before the one that cycle 1 is taken from is not covered by the row
+    table, setup, _ = synthetic_loop(tmp_path, lead=lead, unready=(0,))
+    assert loop.analyse(table, setup, tmp_path)["tdc_words_used"] == loop.CYCLES - loop.STOPPED
 
 
 def test_loop_analysis_fails_on_a_late_lock_or_a_lost_edge(tmp_path):

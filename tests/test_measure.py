@@ -393,31 +393,20 @@ def test_hold_error_rejects_bad_input():
         measure.hold_error_pct([10e-9, 10.5e-9, 10.25e-9], 9e-9, 250e-12)
 
 
-def test_settle_point_of_a_model_response():
-    decay = 0.85 ** np.arange(32)
-
-    def predict(start):
-        return start * decay
-
-    for settle in (-7e-12, 0.0, 5e-12):
-        phase = settle + predict(60e-12 - settle)
-        assert measure.settle_point(phase, predict, 20e-12) == pytest.approx(settle, abs=0.06e-12)
-    # a run still moving at its end: the window mean would be far off, the fit is not
-    phase = 3e-12 + predict(57e-12)
-    assert np.mean(phase[27:32]) - 3e-12 > 0.5e-12
-    assert measure.settle_point(phase, predict, 20e-12) == pytest.approx(3e-12, abs=0.06e-12)
+def test_track_rms_of_known_tracks():
+    first = np.zeros(32)
+    second = np.concatenate((np.full(15, 3e-12), np.full(17, 50e-12)))
+    assert measure.track_rms(first, second, 15) == pytest.approx(3e-12)
+    assert measure.track_rms(second, first, 15) == pytest.approx(3e-12)
+    assert measure.track_rms(first, second, 16) == pytest.approx(np.sqrt((14 * 9 + 2500) / 16) * 1e-12)
 
 
-def test_settle_point_rejects_bad_input():
-    decay = 0.85 ** np.arange(32)
-    phase = 60e-12 * decay
+def test_track_rms_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.settle_point(phase + 30e-12, lambda start: start * decay, 20e-12)
+        measure.track_rms(np.zeros(32), np.zeros(31), 15)
     with pytest.raises(ValueError):
-        measure.settle_point(phase, lambda start: start * decay[:-1], 20e-12)
+        measure.track_rms(np.zeros(32), np.zeros(32), 0)
     with pytest.raises(ValueError):
-        measure.settle_point(phase, lambda start: np.full(32, np.nan), 20e-12)
+        measure.track_rms(np.zeros(10), np.zeros(10), 15)
     with pytest.raises(ValueError):
-        measure.settle_point(phase, lambda start: start * decay, 0.0)
-    with pytest.raises(ValueError):
-        measure.settle_point(np.append(phase[:-1], np.nan), lambda start: start * decay, 20e-12)
+        measure.track_rms(np.append(np.zeros(31), np.nan), np.zeros(32), 15)

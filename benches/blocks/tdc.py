@@ -43,6 +43,7 @@ LOCK_CONVERSIONS = 24           # paced fb-first conversions for the loop's offs
 LOCK_INTERVAL_PS = 30.0         # pin interval at the set point, feedback first
 LOCK_SPAN_PS = 70.0             # the loop's start lies 60 ps later than lock
 LOCK_SWEEP_PS = (20, 60, 250, 1400)
+LOCK_SETPOINT_LSB = 16          # the loop's set point, one whole turn
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
@@ -278,8 +279,9 @@ def differences(words):
     return words
 
 
-def fit(words):
-    """LSB and the intercept of each edge order from word * LSB = |interval| + offset."""
+def sweep_fit(words):
+    """Least-squares solution of word * LSB = |interval| + offset over the sweep words, with
+    the design rows, the words and the rows kept."""
     usable = [w for w in words if w["word"] is not None and w["part"] in ("sweep", "wrap")]
     if not usable:
         raise ValueError("no usable sweep word to fit")
@@ -299,10 +301,26 @@ def fit(words):
         solution, *_ = np.linalg.lstsq(rows[keep], target[keep], rcond=None)
         residual = target - rows @ solution
         keep = np.abs(residual) < 8.0
-    slope, fb_intercept, ref_intercept = solution
-    if not slope > 0:
-        raise ValueError(f"the words fall as the interval grows (slope {slope:.4g} per ps)")
+    if not solution[0] > 0:
+        raise ValueError(f"the words fall as the interval grows (slope {solution[0]:.4g} per ps)")
+    return solution, rows, target, keep
+
+
+def fit(words):
+    """LSB and the intercept of each edge order from word * LSB = |interval| + offset."""
+    (slope, fb_intercept, ref_intercept), *_ = sweep_fit(words)
     return 1.0 / slope, fb_intercept / slope, ref_intercept / slope
+
+
+def lsb_sigma(words):
+    """Standard error of the LSB (ps) from the scatter of the sweep words about their line."""
+    solution, rows, target, keep = sweep_fit(words)
+    rows, target = rows[keep], target[keep]
+    if len(target) <= 3:
+        raise ValueError("the LSB's error needs more than three sweep words")
+    scatter = np.sum((target - rows @ solution) ** 2) / (len(target) - 3)
+    slope_variance = scatter * np.linalg.inv(rows.T @ rows)[0, 0]
+    return float(np.sqrt(slope_variance) / solution[0] ** 2)
 
 
 def wrap_figures(words, lsb, offset_fb):
@@ -423,7 +441,20 @@ def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
     lsb, _, offset_ref = fit(words)
     offset, positions, turns = lock_offset(words, lsb)
     return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions,
-            "paced_turns": turns}
+            "paced_turns": turns, "lock_sigma_ps": lock_sigma(words, lsb, LOCK_SETPOINT_LSB)}
+
+
+def lock_sigma(words, lsb, setpoint_lsb):
+    """Uncertainty (ps) of the lock phase, setpoint_lsb LSB less the fb-first offset.
+
+    The ring carries a residue of less than one LSB into the first paced conversion and out of
+    the last, so the slope through their running sum is good to one LSB over their count. The
+    LSB's own standard error enters setpoint_lsb times.
+    """
+    paced = [w for w in words if w["part"] == "paced"][1:]
+    if len(paced) < 8:
+        raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
+    return float(math.hypot(lsb / len(paced), setpoint_lsb * lsb_sigma(words)))
 
 
 def lock_offset(words, lsb):
