@@ -12,7 +12,7 @@ Every step below is made again in each run, at the run's own corner, because ben
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
 5. The reference edge of cycle 1 is placed on the fixed-code run's feedback edge of cycle 1 (the last one before `lock` rises), offset by the locked phase (16 LSB less the fb-first offset) and by 60 ps. That edge must come before the fine step, and the feedback period that ends on it must lie within 0.2% of N DCO periods, which leaves out the divider's short first period. When the preset's integer code differs from the run's, the edge time is scaled by the ratio of the two frequencies. Up to three lead-in reference edges go before it, none earlier than 0.2 ns. The edges are wanted at the TDC pin, so the source leads them by the buffer's delay.
 
-The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. The band drivers are seeded at their levels with every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 6 of the 38. The step is held at 2 ps with trapezoidal integration. The bench tries up to four ways to the operating point in turn (Sparse 1.3 or KLU as the linear solver, `ibias` seeded at 0 or 0.45 V) and prints the one that served (`fixed_start_way`, `loop_start_way`, 0 for the first).
+The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. The band drivers are seeded at their levels with every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 8 of the 40. The step is held at 2 ps with trapezoidal integration. The bench tries up to four ways to the operating point in turn (Sparse 1.3 or KLU as the linear solver, `ibias` seeded at 0 or 0.45 V) and prints the one that served (`fixed_start_way`, `loop_start_way`, 0 for the first).
 
 The bench decodes the TDC words as the logic does (`rtl/tdc_decode.sv`). Position is the number of ones of phase[7:0], or 16 less it when phase7 is set, so a stop in mid-edge such as 10000001 reads as 14, and a difference of T of 480 or more is a small negative. The analysis of the waveforms (edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error) runs through the functions of `benches/measure.py`, which the tests check on synthetic edges.
 
@@ -25,11 +25,14 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `residual_phase_ps` | magnitude of the mean phase error from the locked phase over cycles 28 to 32 |
 | `correction_sign` | +1 when the first change of the fine code moves the phase error toward lock |
 | `divide_error` | worst DCO cycles in one feedback period less N, over the whole run |
-| `tdc_sum_error_lsb` | largest running sum of word times LSB less the pin interval and the fb-first offset, over the reference-present conversions |
+| `tdc_sum_error_lsb` | largest running sum of word times LSB less the pin interval and the fb-first offset, over the conversions of cycles 1 to 32. Each of them, and the one before cycle 1, must be usable (`valid` and `ready` at the `clk_dig` edge that reads it), or the bench stops with the time of the first that is not |
+| `tdc_words_used` | words in that sum, always 32 |
 | `lor_flag_periods` | periods from the first missing reference edge to the loss-of-reference flag |
-| `hold_error_pct` | largest deviation of an output period from T_ref / N while the reference is stopped |
+| `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
-| `model_error_pct` | difference of the phase recovered over cycles 1 to 31 between the model's cycle-based loop (same preset and gains) and the transistors, as a share of the transistors'. Both are taken toward the phase at which the transistors settle (`settled_phase_ps`, the mean over cycles 28 to 32), and the model starts as far from its own lock point as the transistors start from theirs |
+| `model_error_pct` | difference of the phase recovered from cycle 1 to cycle 31 between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors, as a share of the transistors'. Both are taken toward the lock point, the set point of 16 LSB less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point |
+| `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 16 times the standard error of the LSB from the sweep |
+| `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it). The bench fails when the start error lies more than 5 ps from 60 ps |
 | `sign_flips` | reference-present conversions read with the reference first |
 | `tdc_paced_turns` | paced conversions of the TDC measurement a whole turn off, taken off before the offset |
