@@ -113,8 +113,8 @@ A second reading of the plan and the specification found six more cases. Each ca
    * - R5
      - The counter and the phase register can disagree by a whole turn when the ring stops with its counted phase in mid-transition, and with a set point of one turn the ring stops near that boundary at every conversion.
      - major
-     - The counter and bit 7 of the phase register both take one resolved copy of the counted stage (``tdc_sense``), so both see the same decision.
-     - The TDC bench sweeps the stopping point through a full turn in sub-LSB steps and counts disagreements (``blocks.tdc_wrap_errors``, 0 at tt, ss and ff in CI's run). The figure is printed, not gated: sign-off's goals read only the rows' figures, and the case stands in ``signoff/pending``.
+     - Bit 7 of the phase register takes one resolved copy of the counted stage (``tdc_sense``). The counter is clocked from a second latch that holds while that copy catches up with a stopped ring and then passes its resolved value, with the complement made behind the clock, so the counter counts the copy's decision exactly once.
+     - The TDC bench sweeps the stopping point through a full turn in sub-LSB steps and counts disagreements (``blocks.tdc_wrap_errors``, rows ``tdc_wrap`` and ``tdc_wrap_wire2x``): 0 at tt, ss and ff with nominal and doubled wire loads in runs of the TDC bench alone, where it read 2 at ss with doubled wire loads before the clock latch.
    * - R6
      - ``outbuf`` had no reset, so its sampling flops and latch could power up open and pass the DCO's first irregular cycles.
      - major

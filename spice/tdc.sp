@@ -90,15 +90,23 @@ Cs7p s7p vss {cwire}
 Cs7n s7n vss {cwire}
 
 * COUNTER
-* The counter and the phase7 register bit both read a latched copy of stage 7, so a ring
-* stopped in mid-edge gives the same decision to both and the counter clock never rests
-* between the rails. The copy closes about 35 ps after the ring stops, so it has caught up
-* with the frozen stage and reads no earlier position than phase0 does.
+* The phase7 register bit reads a latched copy of stage 7 that closes about 35 ps after the
+* ring stops, so it has caught up with the frozen stage and reads no earlier position than
+* phase0 does. While it catches up from a stage stopped in mid-edge its outputs can dip
+* towards mid-rail and come back, so the counter must not follow it then. The counter clock
+* is a second latch, shut from the stop until the copy has shut, which then passes the
+* copy's resolved value. Its complement is made from it and never beside it.
 Xturn_close run turn_run_b vdd vss tdc_delay            ; copy closes about 35 ps after the ring
 Xturn_open turn_run_b turn_run vdd vss tdc_inv
 Xturn s7p s7n turn turn_b turn_run turn_run_b vdd vss tdc_sense
-Xclock turn count_clock vdd vss tdc_inv                 ; sharp complementary clock for the first flop
-Xclock_b turn_b count_clock_b vdd vss tdc_inv
+Xclock_in turn clock_in vdd vss tdc_inv                 ; 1 fin: the copy keeps its own load and timing
+Xclock_in_b turn_b clock_in_b vdd vss tdc_inv
+* The clock latch shuts from run_bx, two gates ahead of the ring's own switches, so it holds
+* before the copy has moved.
+Xclock_gate run_bx turn_run clock_open vdd vss tdc_nand2
+Xclock_shut clock_open clock_shut vdd vss tdc_inv
+Xclock clock_in_b clock_in count_clock count_clock_n clock_open clock_shut vdd vss tdc_sense ; its pair holds a rail while shut
+Xclock_b count_clock count_clock_b vdd vss tdc_inv      ; complement behind the clock
 Xcount0 count_clock count_clock_b c0 c0_b vdd vss tdc_toggle
 Xcount1 c0_b c0 c1 c1_b vdd vss tdc_toggle
 Xcount2 c1_b c1 c2 c2_b vdd vss tdc_toggle
@@ -107,6 +115,11 @@ Xcount4 c3_b c3 c4 c4_b vdd vss tdc_toggle
 Cturn_run_b turn_run_b vss {cwire}
 Cturn_run turn_run vss {cwire}
 Cturn turn vss {cwire}
+Cclock_in clock_in vss {cwire}
+Cclock_in_b clock_in_b vss {cwire}
+Cclock_open clock_open vss {cwire}
+Cclock_shut clock_shut vss {cwire}
+Ccount_clock_n count_clock_n vss {cwire}
 Ccount_clock count_clock vss {cwire}
 Ccount_clock_b count_clock_b vss {cwire}
 Cturn_b turn_b vss {cwire}

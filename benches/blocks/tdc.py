@@ -123,10 +123,10 @@ def pwl(edges, width, vdd):
 
 def initial_state(vdd):
     """Ring at position 0, flags clear, counter at 0."""
-    high = {"s0n", "s1p", "s2n", "s3p", "s4n", "s5p", "s6n", "s7p", "turn_b",
-            "ref_flag_b", "fb_flag_b", "run_b"}
-    low = {"s0p", "s1n", "s2p", "s3n", "s4p", "s5n", "s6p", "s7n", "turn",
-           "ref_flag", "fb_flag", "run"}
+    high = {"s0n", "s1p", "s2n", "s3p", "s4n", "s5p", "s6n", "s7p", "turn_b", "clock_in", "count_clock",
+            "clock_open", "ref_flag_b", "fb_flag_b", "run_b"}
+    low = {"s0p", "s1n", "s2p", "s3n", "s4p", "s5n", "s6p", "s7n", "turn", "clock_in_b", "count_clock_n",
+           "count_clock_b", "clock_shut", "ref_flag", "fb_flag", "run"}
     for bit in range(5):
         high |= {f"c{bit}_b", f"xcount{bit}.m_b"}
         low |= {f"c{bit}", f"xcount{bit}.m"}
@@ -483,7 +483,8 @@ def measure(folder, corner="tt", cwire=None, runner=None):
 
 
 if __name__ == "__main__":
-    figures = measure(sys.argv[1], *(sys.argv[2:3] or ["tt"]),
+    # ngspice runs inside the folder, so the folder is made absolute for the deck's includes
+    figures = measure(Path(sys.argv[1]).resolve(), *(sys.argv[2:3] or ["tt"]),
                       cwire=float(sys.argv[3]) if len(sys.argv) > 3 else None)
     for word in figures.pop("tdc_words"):
         print(word)

@@ -2,7 +2,7 @@
 
 The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. A five-bit counter on stage 7 and a register on the phases give the running phase T = 16 count + position, and the logic takes successive differences of T modulo 512.
 
-Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 450 devices against a budget of 450.
+Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 470 devices against a budget of 450. The 20 over budget are the counter's clock latch and its gate.
 
 ## Ports
 
@@ -27,7 +27,9 @@ The outputs are sized for about one logic input (1 fF).
 
 Two AOI22 gates form the XOR and XNOR of the flags, and two 6-fin drivers distribute `run` and `run_b` to the ring. Every half of every stage has its own 3-fin header and footer, so a stopped stage holds each output on its own node. The two halves of a stage meet only at the gates of their cross-coupled pair. The nodes of the stage in mid-transition float while the ring is held, and that charge is the residue that carries over to the next conversion.
 
-Stage 7 is read through a latch (`tdc_sense`) that follows the stage while the ring runs and closes about 35 ps after it stops. Its cross-coupled pair resolves a stopped edge, and both the counter clock and the phase7 register bit come from it. The counter is a ripple of five static toggle flops and advances on the fall of phase7, the wrap from position 15 to 0. The other seven phases are read straight from the ring nodes.
+Stage 7 is read through a latch (`tdc_sense`, the copy) that follows the stage while the ring runs and closes about 35 ps after it stops, so it has caught up with the frozen stage and reads no earlier position than phase0. Its cross-coupled pair resolves a stopped edge, and the phase7 register bit comes from it. The other seven phases are read straight from the ring nodes.
+
+The counter is a ripple of five static toggle flops and advances on the fall of phase7, the wrap from position 15 to 0. Its clock is a second `tdc_sense` latch fed from the copy through two 1-fin inverters. This clock latch is transparent while the ring runs and after the copy has closed, and it is shut in between, from `run_bx` (two gates ahead of the ring's switches) until the copy's own clock falls. A stage 7 frozen in mid-edge can pull both copy outputs towards mid-rail before the copy closes, and the clock latch holds a rail value through that time and then follows the copy's regeneration, which moves one way only. The complement of the counter clock is made by an inverter from it, so the first flop never sees both clock phases near mid-rail at once. The counter therefore counts a wrap exactly once, at the value the copy settles to, and agrees with the phase7 bit.
 
 `valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a 40 ps write pulse into fourteen pulse latches (phase, count and `early`). `ready` follows the write pulse by about 0.13 ns through one more slow cell. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
 
@@ -62,27 +64,34 @@ A word is usable only with `valid` and `ready` both high at the sample. At lock 
 
 Bench `benches/blocks/tdc.py` runs one transient with 18 conversions from 20 ps to 1.9 ns in both edge orders, a stopping-point sweep of 40 conversions with the feedback first and pin intervals of 0 to 24 ps, and four periods at 250 MHz with a 170 ps interval (feedback first) for power. Intervals are taken at the TDC pins. LSB and offsets come from one least-squares fit, word times LSB = |interval| + offset, with a common slope and one intercept for each edge order as seen by the ring (`early`). Every figure comes from one run of this bench on the schematic at the corner named.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| LSB (ps) | 11.7 | 15.8 | 8.85 |
-| counted phase (GHz) | 5.33 | 3.94 | 7.06 |
-| offset, feedback first (ps) | 160 | 232 | 112 |
-| offset, reference first (ps) | -171 | -263 | -128 |
-| later pin edge to `valid`, most (ps) | 257 | 363 | 186 |
-| `valid` to `ready` (ps) | 399 | 593 | 275 |
-| word settled before `ready`, least (ps) | 68 | 109 | 42 |
-| `clear` to `valid` fall, least (ps) | 114 | 159 | 84 |
-| `clear` to `ready` fall, least (ps) | 203 | 280 | 150 |
-| words off by a turn in the sweep | 0 | 0 | 0 |
-| largest running sum of word error (LSB) | 1.34 | 1.84 | 2.08 |
-| widest gap between stopping points (LSB) | 1.01 | 1.20 | 1.51 |
-| illegal or mismatched codes | 0 | 0 | 0 |
-| power at 250 MHz (mW) | 0.014 | 0.013 | 0.017 |
-| bench CPU, one thread (s) | 238 | 278 | 623 |
+We ran the bench once at each corner, with nominal and with doubled wire loads (cwire = 0.3 fF), each run alone in its own folder, three at a time on a host shared with other simulations. The run at ss with doubled wire loads went through a wrapper that also wrote a table of the copy, the clock latch and the counter clock, which changes no figure.
+
+| figure | tt | ss | ff | tt, doubled wire | ss, doubled wire | ff, doubled wire |
+|---|---|---|---|---|---|---|
+| LSB (ps) | 11.72 | 15.86 | 8.85 | 15.65 | 21.99 | 11.83 |
+| counted phase (GHz) | 5.33 | 3.94 | 7.06 | 3.99 | 2.84 | 5.29 |
+| offset, feedback first (ps) | 160.1 | 232.3 | 112.3 | 220.1 | 335.4 | 147.9 |
+| offset, reference first (ps) | -170.9 | -262.8 | -130.0 | -248.5 | -337.8 | -161.7 |
+| later pin edge to `valid`, most (ps) | 257 | 363 | 186 | 353 | 514 | 247 |
+| `valid` to `ready` (ps) | 399 | 593 | 275 | 563 | 859 | 374 |
+| word settled before `ready`, least (ps) | 68.7 | 121.0 | -0.3 | 110.4 | 178.6 | 27.3 |
+| `clear` to `valid` fall, least (ps) | 114 | 159 | 84 | 154 | 219 | 110 |
+| `clear` to `ready` fall, least (ps) | 203 | 280 | 150 | 275 | 389 | 199 |
+| words off by a turn in the sweep (`tdc_wrap_errors`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| largest running sum of word error (LSB) | 1.77 | 1.97 | 1.88 | 1.40 | 2.17 | 1.92 |
+| widest gap between stopping points (LSB) | 1.01 | 1.26 | 1.52 | 1.05 | 7.69 | 1.41 |
+| illegal or mismatched codes (`tdc_bad_words`) | 1 | 0 | 0 | 0 | 0 | 1 |
+| power at 250 MHz (mW) | 0.0148 | 0.0139 | 0.0183 | 0.0200 | 0.0175 | 0.0244 |
+| bench CPU, one thread (s) | 444 | 431 | 996 | 515 | 526 | 381 |
 
 The offsets contain the reference delay. Their half-difference (165 ps at tt) is the built-in delay, and their half-sum (-5 ps at tt) is the static offset between the two input paths. At the set point of 16 LSB the feedback edge leads the reference by about 27 ps at the pins (tt). The running sum is the quantity of the loop's TDC row: the sum over the sweep of word times LSB, less the pin interval and the feedback-first offset. A word off by a turn would count twice there, once for itself and once for the word after it.
 
-With doubled wire loads (cwire = 0.3 fF) at tt the LSB grows to 15.6 ps, because wire capacitance is a large part of each ring node. The offsets become 219 ps (feedback first) and -256 ps (reference first), `valid` to `ready` 563 ps, the running sum 1.36 LSB and the power 0.019 mW. No word was off by a turn and every code was legal, and the bench took 232 s.
+Every run read `tdc_wrap_errors` = 0, against 2 at ss with doubled wire loads before the counter's clock latch was added (see the failure note on the copy of stage 7 catching up). The LSB grows by a third with doubled wire loads, because wire capacitance is a large part of each ring node. Against the runs before the change (this section's figures as they stood, and a run alone at ss with doubled wire loads), the LSB, the feedback-first offset and the `valid`, `ready` and `clear` timing moved by under 1.2 ps. The reference-first offset moved by about 2 ps or less at nominal wire loads and by 7 to 8 ps with doubled wire loads (-256 to -248.5 ps at tt, -345.0 to -337.8 ps at ss), which we have not explained. The power rose by about 5 to 10% with the latch and its gate.
+
+Two figures depend on where the ring happens to stop, and the change moved the stops slightly:
+
+- One word at tt (a linearity conversion with the reference 120 ps first) and one at ff with doubled wire loads read 10000001, phase0 set while the copy had not yet seen the wrap. The logic reads it as position 14, and the bench counts it as illegal.
+- At ff the least settling before `ready` is -0.3 ps. The phase2 register bit of one conversion, written from a ring node in mid-swing, flipped back 40 ps after its write pulse and crossed half supply 0.3 ps after `ready` rose. The count bits of that conversion had settled 49 ps before `ready`.
 
 The ff run stalls at an input edge with the 5 ps step and is repeated at 2 ps, which sets its CPU time.
 
@@ -94,7 +103,7 @@ The bench clears the TDC a fixed time after the later pin edge of each swept con
 | ss | 0.96, 1.37 with doubled wire loads | 1.3 | 1.7 |
 | ff | 0.46 | 1.1 | 1.1 |
 
-Between nominal and doubled wire loads the clear is interpolated linearly in `cwire`. Every clear leaves at least 0.33 ns after `ready`, which is what ss with doubled wire loads has at 1.7 ns, and the bench prints the least time from `ready` to the clear over the swept conversions (`tdc_ready_to_clear_ps`) with the clear it used (`tdc_clear_after_ps`). At ss with doubled wire loads `valid` rises 0.52 ns after the later edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, and CI's run). The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken.
+Between nominal and doubled wire loads the clear is interpolated linearly in `cwire`. Every clear leaves at least 0.33 ns after `ready`, which is what ss with doubled wire loads has at 1.7 ns, and the bench prints the least time from `ready` to the clear over the swept conversions (`tdc_ready_to_clear_ps`) with the clear it used (`tdc_clear_after_ps`). At ss with doubled wire loads `valid` rises 0.52 ns after the later edge and `ready` 0.86 ns later, so a clear at 1.1 ns, as in the first release, came before `ready` and the bench stopped. There the LSB is 21.9 ps and `ready` follows `valid` by 859 ps, and before the counter's clock latch was added the stopping-point sweep found two words whose counter and phase register disagreed by a turn (run `blocks` at ss with doubled wire loads, outside CI, CI's run, and the bench run alone). The failure note on the copy of stage 7 catching up gives the cause. The loop's measurement below keeps the 1.1 ns clear, which every loop corner allows, so that its deck stays as its offsets were taken.
 
 The run's cost follows its simulated time, because the TDC is held and idle for most of each swept conversion and every time point up to the 5 ps limit is still taken. At tt the 1.1 ns clear cut the run from 160 to 124 ns, from 34,480 to 27,280 time points and from 103,000 to 88,500 iterations (runs `blocks` at tt before and after, 516 and 427 s of CPU on a shared host). LSB, offsets, the stopping-point figures, the ready delay and `valid` timing came out the same to six digits. The word's least settling before `ready` moved from 70.3 to 67.5 ps (68 ps with the first release's 1.1 ns clear), `clear` to `valid` and to `ready` by under 0.03 ps and the power by 0.03%.
 
@@ -128,4 +137,7 @@ From 5 ps to 2 ps the LSB falls by 2.5%, which puts about 4 ps (0.36 LSB) on eve
 - A register bit written from a ring node in mid-swing resolves through a 250 nm keeper, and this sets the least settling margin before `ready`.
 - The stopping-point sweep covers a turn with gaps of up to 1.5 LSB, since its step comes from the pin intervals and not from a fitted LSB.
 - A very short run can read one step back (a difference of 511).
-- There is no parity bit on the counter. A count that slipped by one shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. None slipped in the three sweeps of the block bench, but one did at ss in the loop bench's measurement at 2 ps: a paced conversion of -9.4 ps read 30 where 14 was due, and the count kept the extra step. The loop bench counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
+- There is no parity bit on the counter. A count that slipped by one shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. Before the counter's clock latch, one slipped at ss in the loop bench's measurement at 2 ps (a paced conversion of -9.4 ps read 30 where 14 was due) and two at ss with doubled wire loads in the block bench, all when the counter clock followed the copy of stage 7 while it caught up. The loop bench still counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
+- The counter's clock latch passes a wrap that comes within a few tens of picoseconds of the stop only after the copy has closed, about 35 ps after the stop at tt and 100 ps at ss with doubled wire loads, so a full ripple of the counter can start that much later before the register write.
+- The counter's clock latch and its gate take the TDC to 470 devices, 20 over its budget of 450.
+- A phase register bit written from a ring node in mid-swing can flip back after the write pulse. At ff one did so 0.3 ps after `ready` rose.
