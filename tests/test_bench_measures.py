@@ -497,6 +497,56 @@ def test_bad_words_counts_every_fault():
     assert tdc.bad_words([dict(good, position=0)]) == 0
 
 
+# DCO START FROM THE SETTLED BIAS
+
+def settling_log(early, ibias=0.4300):
+    """Figures of a settling run: ibias first, every other node at its own level."""
+    found = {"start_early": early, "start_0": ibias}
+    for index in range(1, len(dco.START_NODES)):
+        found[f"start_{index}"] = 0.01 * index
+    return found
+
+
+def test_settled_levels_by_node():
+    levels = dco.settled_levels(settling_log(0.43005), dco.START_NODES)
+    assert list(levels) == list(dco.START_NODES)
+    assert levels["ibias"] == 0.4300
+    assert levels["xdco.tail"] == pytest.approx(0.01)
+    assert levels[dco.START_NODES[-1]] == pytest.approx(0.01 * (len(dco.START_NODES) - 1))
+
+
+@pytest.mark.parametrize("early", [0.4302, 0.4298])
+def test_settled_levels_fail_while_ibias_still_moves_either_way(early):
+    with pytest.raises(spice.SpiceError, match="still moved"):
+        dco.settled_levels(settling_log(early), dco.START_NODES)
+
+
+def test_settled_levels_reject_a_missing_level_or_a_dead_bias():
+    found = settling_log(0.43)
+    del found["start_3"]
+    with pytest.raises(spice.SpiceError, match="start_3"):
+        dco.settled_levels(found, dco.START_NODES)
+    with pytest.raises(spice.SpiceError, match="start_early"):
+        dco.settled_levels(dict(settling_log(0.43), start_early=np.nan), dco.START_NODES)
+    with pytest.raises(spice.SpiceError, match="did not start"):
+        dco.settled_levels(settling_log(0.0, ibias=0.0), dco.START_NODES)
+
+
+def test_dco_decks_take_ibias_from_the_bias_block(tmp_path):
+    bench = dco.DcoBench(tmp_path, "tt")
+    settling = bench.deck(128, 32, 3.0, 5, 50, skip=40)
+    assert "Xbias bias_en ibias vdd_bias 0 bias" in settling and "Cibias ibias 0 {cwire}" in settling
+    assert "pwl(0 0 9e-12 0 2.9e-11 0.7)" in settling
+    assert ".nodeset v(ibias)=0\n" in settling
+    assert "Ibias" not in settling and "@" not in settling
+
+    bench.start = {node: 0.01 * (index + 1) for index, node in enumerate(dco.START_NODES)}
+    point = bench.deck(178, 32, 4.0, 5, 50, tight=True)
+    assert "Vbias_en bias_en_drive 0 0.7\n" in point
+    assert ".ic v(ibias)=0.01 v(xbias.pb)=0.03" in point
+    assert "v(xdco.tail)=0.02" in point and "Ibias" not in point and "@" not in point
+
+
 # DCO BAND MODEL
 
 def inverse_ghz(band):

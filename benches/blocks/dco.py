@@ -16,15 +16,23 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "decks" / "dco.sp"
 STEP_DECK = ROOT / "benches" / "decks" / "dco_band_step.sp"
 DCO = ROOT / "spice" / "dco.sp"
+BIAS = ROOT / "spice" / "bias.sp"
 OUTBUF = ROOT / "spice" / "outbuf.sp"
 
-IBIAS = 20e-6           # A, bias block's nominal current into the ibias pin
 SOURCE_OHMS = 2000      # control drivers of the logic
 BANDS = 256
 FINE_TOP = 63
 SKIP = 2                # cycles dropped while the ring leaves its .ic state
-SETTLE_CYCLES = 12      # about 4 ns at the middle band, for the tail level
+SETTLE_CYCLES = 40      # 11 to 15 ns at the middle band, ten or more time constants of the bias line
+SETTLE_GUESS_GHZ = 2.6  # below the middle band at every corner, so the settling run never runs short
+SETTLED_MV = 0.1        # drift of ibias over the last ten settling cycles that still counts as settled
+BIAS_ENABLE_S = 9e-12   # bias_en leaves the logic's bridge as the 10 ps power-on pulse ends
+BIAS_EDGE_S = 20e-12
+# every node of the bias block and the DCO's bias line, started at its settled level
+START_NODES = ("ibias", "xdco.tail", "xbias.pb", "xbias.xcore.nb", "xbias.xcore.ns", "xbias.xcore.enb",
+               "xbias.xcore.stack", "xbias.xcore.kick")
 CYCLES = 5              # cycles measured
+UNIT_CYCLES = 10        # single-unit points, at twice the steps a cycle
 STEPS_PER_CYCLE = 50    # the time step follows the guess, and points that are compared share a guess
 TIGHT = 0.97            # slowest ring against its guess that a tight run still measures
 LOOP_RANGE_GHZ = (3.0, 4.0)
@@ -42,8 +50,9 @@ STEP_WINDOW = 3         # periods either side of a step that the half cycles are
 class DcoBench:
     """One corner and wire load: runs tuning points and keeps every result."""
 
-    def __init__(self, folder, corner="tt", cwire=None, step_ps=None, runner=None):
+    def __init__(self, folder, corner="tt", cwire=None, step_ps=None, runner=None, skip=SKIP, cycles=CYCLES):
         self.folder = Path(folder)
+        self.skip, self.cycles = skip, cycles
         self.corner = corner
         self.cwire = cwire
         self.step_ps = step_ps
@@ -52,7 +61,7 @@ class DcoBench:
         self.header, self.netlist = spice.environment(self.folder, corner, cwire)
         self.points = {}
         self.lock = threading.Lock()
-        self.tail = None
+        self.start = None
         self.cpu_start = self.cpu()
 
     def cpu(self):
@@ -90,42 +99,69 @@ class DcoBench:
             values.append(f"v(xdco.line{bit})={level:g} {chain}")
         return "\n".join(".nodeset " + value for value in values)
 
-    def deck(self, band, fine, guess_ghz, cycles, steps_per_cycle, skip=SKIP, tight=False):
+    def bias_start(self):
+        """Enable source of the bias block and its start: settled and enabled, or off before the settling run."""
+        if self.start is None:
+            enable = (f"pwl(0 0 {BIAS_ENABLE_S:.4g} 0 {BIAS_ENABLE_S + BIAS_EDGE_S:.4g} {self.vdd:g})")
+            return enable, ".nodeset v(ibias)=0"
+        levels = " ".join(f"v({node})={self.start[node]:.6g}" for node in START_NODES if node != "xdco.tail")
+        return f"{self.vdd:g}", f".ic {levels}"
+
+    def deck(self, band, fine, guess_ghz, cycles, steps_per_cycle, skip=None, tight=False, measures="",
+             prints="", own_step=False):
+        skip = self.skip if skip is None else skip
         period = 1e-9 / guess_ghz
-        step = self.step_ps * 1e-12 if self.step_ps else period / steps_per_cycle
+        step = self.step_ps * 1e-12 if self.step_ps and not own_step else period / steps_per_cycle
         stop = (skip + cycles + 0.5) * period / TIGHT if tight else (skip + cycles + 1) * period / 0.85
+        enable, start = self.bias_start()
+        tail = self.start["xdco.tail"] if self.start else 0.06
         values = {
-            "@HEADER@": str(self.header), "@NETLIST@": str(self.netlist), "@DCO@": str(DCO),
-            "@IBIAS@": f"{IBIAS:g}", "@CONTROLS@": self.controls(band, fine), "@NODESET@": self.nodeset(band),
+            "@HEADER@": str(self.header), "@NETLIST@": str(self.netlist), "@DCO@": str(DCO), "@BIAS@": str(BIAS),
+            "@ENABLE@": enable, "@BIAS_START@": start,
+            "@CONTROLS@": self.controls(band, fine), "@NODESET@": self.nodeset(band),
             "@STEP@": f"{step:.4g}", "@STOP@": f"{stop:.4g}", "@HALF@": f"{self.vdd / 2:.4g}",
             "@SKIP@": str(skip), "@LAST@": str(skip + cycles), "@LASTFALL@": str(skip + cycles),
-            "@CYCLES@": str(cycles), "@VDD@": f"{self.vdd:.4g}", "@TAIL@": f"{self.tail:.4g}",
+            "@CYCLES@": str(cycles), "@VDD@": f"{self.vdd:.4g}", "@TAIL@": f"{tail:.4g}",
+            "@MEASURES@": measures, "@PRINTS@": prints,
         }
         text = DECK.read_text()
         for key, value in values.items():
             text = text.replace(key, value)
         return text
 
-    def settle_tail(self):
-        """Run the middle band long once and keep the tail's running level for every later start."""
-        self.tail = 0.06
-        deck = self.deck(BANDS // 2, 32, 3.0, CYCLES, STEPS_PER_CYCLE, skip=SETTLE_CYCLES)
-        text = self.run(deck, f"dco_{self.corner}_settle")
-        self.tail = spice.figures(text)["tail_v"]
+    def settle(self):
+        """Start the bias block as the loop deck does, run the middle band until ibias has settled,
+        and keep the running level of every bias node for the later starts.
 
-    def simulate(self, band, fine, guess_ghz, cycles, steps_per_cycle, name, tight=False):
+        Every later run holds the enable high and starts from these levels, because from the
+        enable edge the bias line takes some 5 ns (20 cycles) to come within 0.01%. The run keeps
+        its guess's own step even for a fit at a fixed step, since it only gives levels to start from.
+        """
+        early = SETTLE_CYCLES - 10
+        lines = ["meas tran rise_early when v(ck_p)=@HALF@ rise=" + str(early),
+                 "meas tran start_early avg v(ibias) from=$&rise_early to=$&rise_first"]
+        lines += [f"meas tran start_{index} avg v({node}) from=$&rise_first to=$&rise_last"
+                  for index, node in enumerate(START_NODES)]
+        names = " ".join(["start_early"] + [f"start_{index}" for index in range(len(START_NODES))])
+        deck = self.deck(BANDS // 2, 32, SETTLE_GUESS_GHZ, CYCLES, STEPS_PER_CYCLE, skip=SETTLE_CYCLES,
+                         measures="\n".join(lines).replace("@HALF@", f"{self.vdd / 2:.4g}"), prints=f"print {names}",
+                         own_step=True)
+        found = spice.figures(self.run(deck, f"dco_{self.corner}_settle"))
+        self.start = settled_levels(found, START_NODES)
+
+    def simulate(self, band, fine, guess_ghz, cycles, steps_per_cycle, name, tight=False, skip=None):
         """One tuning point. A tight run stops half a cycle after the last measured edge.
 
         The time step is the guess's own and the run's length does not move it, so a tight run
         gives the same figures as the long one as long as the ring is no slower than TIGHT
         times its guess. A ring that is slower runs again at the long length.
         """
-        if self.tail is None:
-            self.settle_tail()
+        if self.start is None:
+            self.settle()
         lengths = [True, False] if tight else [False]
         for short in lengths:
             try:
-                text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle, tight=short), name)
+                text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle, skip, tight=short), name)
                 break
             except spice.SpiceError:
                 if "out of interval" not in (self.folder / f"{name}.log").read_text(errors="replace"):
@@ -133,7 +169,7 @@ class DcoBench:
         else:
             # a ring much slower than its guess runs out of cycles, so it is run again at twice the length
             guess_ghz *= 0.5
-            text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle), name)
+            text = self.run(self.deck(band, fine, guess_ghz, cycles, steps_per_cycle, skip), name)
         found = spice.figures(text)
         for figure in ("frequency_ghz", "duty_pct", "power_mw"):
             if figure not in found or not np.isfinite(found[figure]):
@@ -147,7 +183,7 @@ class DcoBench:
         key = (band, fine)
         if key not in self.points:
             name = f"dco_{self.corner}_b{band}_f{fine}"
-            found = self.simulate(band, fine, guess_ghz, CYCLES, STEPS_PER_CYCLE, name, tight)
+            found = self.simulate(band, fine, guess_ghz, self.cycles, STEPS_PER_CYCLE, name, tight)
             with self.lock:
                 self.points.setdefault(key, found)
         return self.points[key]
@@ -169,6 +205,22 @@ class DcoBench:
     def table(self):
         """Measured frequency in GHz by (band, fine)."""
         return {key: values["frequency_ghz"] for key, values in self.points.items()}
+
+
+def settled_levels(found, nodes, drift_mv=SETTLED_MV):
+    """Node levels start_0, start_1 ... of the settling run by node name, checked against the
+    earlier window's ibias (start_early) for drift."""
+    names = ["start_early"] + [f"start_{index}" for index in range(len(nodes))]
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise spice.SpiceError(f"settling run gave no {', '.join(missing)}")
+    levels = {node: found[f"start_{index}"] for index, node in enumerate(nodes)}
+    if not 0 < levels["ibias"] < 1.0:
+        raise spice.SpiceError(f"settling run: ibias at {levels['ibias']:.4g} V, the bias did not start")
+    drift = 1e3 * abs(levels["ibias"] - found["start_early"])
+    if drift > drift_mv:
+        raise spice.SpiceError(f"settling run: ibias still moved {drift:.3f} mV over its last cycles")
+    return levels
 
 
 def lookup(table, band, fine):
@@ -411,19 +463,20 @@ def band_step(bench, lower, upper, guess_ghz):
     the first rising line behind the last falling one, and the widest spread among lines that
     move the same way.
     """
-    if bench.tail is None:
-        bench.settle_tail()
+    if bench.start is None:
+        bench.settle()
     cpu_start = bench.cpu_seconds()
     period = 1e-9 / guess_ghz
     times = [period * share for share in STEP_TIMES]
     stop = times[-1] + STEP_TAIL * period
     name = f"dco_{bench.corner}_step{lower}"
+    enable, start = bench.bias_start()
     table = f"{name}.txt"
     values = {
         "@HEADER@": str(bench.header), "@NETLIST@": str(bench.netlist), "@DCO@": str(DCO),
-        "@OUTBUF@": str(OUTBUF), "@IBIAS@": f"{IBIAS:g}",
+        "@OUTBUF@": str(OUTBUF), "@BIAS@": str(BIAS), "@ENABLE@": enable, "@BIAS_START@": start,
         "@CONTROLS@": band_timeline([lower, upper, lower], times, bench.vdd),
-        "@NODESET@": bench.nodeset(lower), "@TAIL@": f"{bench.tail:.4g}",
+        "@NODESET@": bench.nodeset(lower), "@TAIL@": f"{bench.start['xdco.tail']:.4g}",
         "@STEP@": f"{STEP_PS}p", "@STOP@": f"{stop:.4e}", "@TABLE@": table,
         "@LINES@": " ".join(f"v(xdco.line{bit})" for bit in range(8)),
     }
@@ -501,7 +554,8 @@ def measure(folder, corner="tt", cwire=None, plot=False, runner=None, top_ready=
 
     def unit(fine):
         name = f"dco_{corner}_b{home}_f{fine}_unit"
-        return bench.simulate(home, fine, (start + end) / 2, 2 * CYCLES, 2 * STEPS_PER_CYCLE, name, tight=True)
+        return bench.simulate(home, fine, (start + end) / 2, UNIT_CYCLES, 2 * STEPS_PER_CYCLE, name, tight=True,
+                              skip=SKIP)
 
     # BAND STEPS WHILE RUNNING
     # both runs go alongside the single-unit points
@@ -516,7 +570,8 @@ def measure(folder, corner="tt", cwire=None, plot=False, runner=None, top_ready=
     at_centre = fine_points[32]
 
     figures = {
-        "dco_tail_v": bench.tail,
+        "dco_tail_v": bench.start["xdco.tail"],
+        "dco_ibias_v": bench.start["ibias"],
         "dco_low_ghz": low,
         "dco_high_ghz": high,
         "dco_band0_f32_ghz": band0_f32,

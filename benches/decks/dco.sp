@@ -3,11 +3,12 @@
 .include @HEADER@
 .include @NETLIST@
 .include @DCO@
+.include @BIAS@
 .option method=trap
 
 * SOURCES
 Vdd vdd 0 {vdd}
-Ibias 0 ibias @IBIAS@
+Vbias vdd_bias 0 {vdd}
 @CONTROLS@
 
 * DUT
@@ -17,6 +18,13 @@ Xdco band0 band1 band2 band3 band4 band5 band6 band7
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
 + ibias ck_p ck_n vdd 0 dco
+
+* BIAS
+* ibias comes from the bias block and carries the loop deck's wire load
+Vbias_en bias_en_drive 0 @ENABLE@
+Rbias_en bias_en_drive bias_en 2k
+Xbias bias_en ibias vdd_bias 0 bias
+Cibias ibias 0 {cwire}
 
 * LOADS
 * divider input on ck_p, buffer crossing stage on both sides, each into 0.5 fF
@@ -32,10 +40,9 @@ Cbuffer_n buffer_n 0 0.5f
 
 * START
 * the nodesets keep the operating point off gmin stepping, where BSIM-CMG reports a singular matrix
-.nodeset v(ibias)=0.45
 @NODESET@
+@BIAS_START@
 * the ring is held with one edge pending at stage 0 and the tail at its running level,
-* since from 0 V the bias node takes about 3 ns to settle
 .ic v(xdco.ring0)=0 v(xdco.ring1)={vdd} v(xdco.ring2)=0 v(ck_p)={vdd}
 + v(xdco.ring4)={vdd} v(xdco.ring5)=0 v(xdco.ring6)={vdd} v(ck_n)=0 v(xdco.tail)=@TAIL@
 
@@ -47,12 +54,14 @@ meas tran rise_last when v(ck_p)=@HALF@ rise=@LAST@
 meas tran fall_last when v(ck_p)=@HALF@ fall=@LASTFALL@
 meas tran supply_charge integ i(vdd) from=$&rise_first to=$&rise_last
 meas tran tail_v avg v(xdco.tail) from=$&rise_first to=$&rise_last
+@MEASURES@
 let period = (rise_last - rise_first) / @CYCLES@
 let frequency_ghz = 1e-9 / period
 let duty_pct = 100 * (fall_last - rise_first) / period - 100 * (@CYCLES@ - 1)
 let power_mw = -1e3 * @VDD@ * supply_charge / (rise_last - rise_first)
 set numdgt=9
 print frequency_ghz duty_pct power_mw tail_v
+@PRINTS@
 echo DECK DONE
 .endc
 .end

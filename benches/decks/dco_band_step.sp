@@ -3,13 +3,14 @@
 .include @HEADER@
 .include @NETLIST@
 .include @DCO@
+.include @BIAS@
 .include @OUTBUF@
 .option method=trap
 
 * SOURCES
 Vdd vdd 0 {vdd}
 Vout vdd_out 0 {vdd}
-Ibias 0 ibias @IBIAS@
+Vbias vdd_bias 0 {vdd}
 @CONTROLS@
 
 * DUT
@@ -19,6 +20,13 @@ Xdco band0 band1 band2 band3 band4 band5 band6 band7
 + fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
 + fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63
 + ibias ck_p ck_n vdd 0 dco
+
+* BIAS
+* ibias comes from the bias block and carries the loop deck's wire load
+Vbias_en bias_en_drive 0 @ENABLE@
+Rbias_en bias_en_drive bias_en 2k
+Xbias bias_en ibias vdd_bias 0 bias
+Cibias ibias 0 {cwire}
 
 * LOADS
 * divider input on ck_p, and the output gate and buffer into the sampler
@@ -37,7 +45,7 @@ Cen en 0 {4*cwire}
 Cclr clr 0 {4*cwire}
 
 * START
-.nodeset v(ibias)=0.45
+@BIAS_START@
 @NODESET@
 * ring held with one edge pending, tail at its running level, gate already open
 .ic v(xdco.ring0)=0 v(xdco.ring1)={vdd} v(xdco.ring2)=0 v(ck_p)={vdd}

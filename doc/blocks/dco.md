@@ -29,15 +29,15 @@ The ring is lightly starved. `ibias` ends in a 2-fin diode at 40 nm, which is mi
 |---|---|---|
 | `band0` to `band7` | in | band code, `band0` the LSB, 0 V or vdd, one driver input (8 n and 10 p fins) each |
 | `fine0` to `fine63` | in | thermometer fine code, 0 V or vdd, one 12-fin varactor each |
-| `ibias` | in | bias current sunk by the DCO, 20 uA nominal |
+| `ibias` | in | bias current sunk by the DCO, from the bias block |
 | `ck_p`, `ck_n` | out | ring nodes 3 and 7 |
 | `vdd`, `vss` | supply | 0.7 V |
 
-Every code raises the frequency as it rises. We chose 20 uA for `ibias`, and the bias block is expected to source it into the diode at about 0.43 V.
+Every code raises the frequency as it rises. The DCO was designed for 20 uA in `ibias`. Into this diode the bias block sources 19.2 uA at tt and 17.3 uA at ss, at 0.430 V on `ibias` at tt, and every bench of the DCO runs on that current.
 
 ## Bench
 
-The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) drives every control from a DC level through 2 kOhm and loads `ck_p` with a 2-fin divider inverter and both outputs with a 2-fin buffer inverter, each driving 0.5 fF. A run starts from `.ic` with the ring held and one edge pending, drops two cycles and measures five, at 50 steps a cycle of trap. The tail is held in that `.ic` at the level it reaches while running, which the bench takes once per corner from a 12-cycle run of band 128.
+The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) takes `ibias` from the bias block (subcircuit `bias`) with a wire load on `ibias`, as in the loop deck. It drives every control from a DC level through 2 kOhm and loads `ck_p` with a 2-fin divider inverter and both outputs with a 2-fin buffer inverter, each driving 0.5 fF. A run starts from `.ic` with the ring held and one edge pending, drops two cycles and measures five, at 50 steps a cycle of trap. Once per corner a settling run starts the bias as the loop deck does, with the enable rising through 2 kOhm at the end of the 10 ps power-on pulse, and runs band 128 for 40 cycles. Every later run holds the enable high and starts every node of the bias block, `ibias` and the tail at the levels of that run's last five cycles, because from the enable edge `ibias` takes about 5 ns to come within 0.01% of its final level. The settling run fails when `ibias` still moved by more than 0.1 mV between its last ten cycles and its last five.
 
 A run stops half a cycle after its last measured edge, at the guessed period divided by 0.97. The time step is set by the guess alone and not by the run's length, so a short run gives exactly the figures of a long one. A ring that runs slower than 0.97 times its guess is run again at the old length of (skip + measured + 1) periods over 0.85, and only the top band's first run, guessed at 7 GHz, starts at that length. Points that need no result of each other run side by side, up to the bench's limit of ngspice runs at once.
 
@@ -45,7 +45,18 @@ The band code sets which bands are run. Six anchor bands give a fit of 1/f again
 
 The band step runs last. The DCO starts at fine 32 in band 127 and steps to 128 after 4.3 periods and back after 9.7, then runs 3.5 periods more, so the two steps meet the ring at different phases. Each band pin is driven as the logic drives it, a 20 ps ramp through 2 kOhm. `ck_p` also drives the divider input, and `ck_p` and `ck_n` drive the output gate and buffer (`outbuf`, enabled and with its state set open at the start) into its 40 fF sampler load, as in the buffer's own bench. The run uses trap at a 1 ps step. Within three periods after each step the bench takes the shortest half cycle, high or low, at the buffer output (`dco_band_step_half_cycle_pct`) and at `ck_p` (`dco_band_step_ck_half_cycle_pct`), each as a share of the median period within three periods either side. The same run is made from band 95 to 96, where N = 13 sits at ff. The bench also reports the latest line fall after a step, the least lag of the first rising line behind the last falling one and the widest spread among lines that move the same way, all at half supply.
 
-`fit(folder, corner, target_ghz, cwire, step_ps)` runs four anchors and then the bands around the target at fine 0, 32 and 63. It returns the band, the fine code interpolated between those three points, and the gain in Hz per fine LSB there. At tt a 4.0 GHz target gives band 178, fine 18.4 and 0.607 MHz per LSB.
+`fit(folder, corner, target_ghz, cwire, step_ps)` runs four anchors and then the bands around the target at fine 0, 32 and 63. It returns the band, the fine code interpolated between those three points, and the gain in Hz per fine LSB there. On the bias block a 4.0 GHz target at the loop's 2 ps step gives band 178, fine 37.5 and 0.615 MHz per LSB at tt, and band 233, fine 23.3 and 0.710 MHz per LSB at ss (runs `ppm_tt` and `ppm_ss` below). On the ideal 20 uA it gave band 178 and fine 18.4 at tt.
+
+### Fit against the loop deck
+
+Each run below made `fit()` for 4.0 GHz (N = 16) and then one fixed-code run of the loop deck (`fixed_run` of the loop bench) at the fit's band and integer fine code. `block_fit_ppm` is the fixed-code run's frequency before its fine step against 4.0 GHz, and the fit error is the same frequency against the fit's own interpolation at that integer code. Schematic, nominal wire loads. The settling run then used the fit's 2 ps step; it now uses its guess's own step, which moved the start of `ibias` by 0.5 uV at tt.
+
+| run | corner | band, fine | `block_fit_ppm` | fit error (ppm) | loop deck gain (MHz/LSB) | fit gain (MHz/LSB) | CPU of fit and fixed run (s) |
+|---|---|---|---|---|---|---|---|
+| `ppm_tt` | tt | 178, 37.48 | +59 | +133 | 0.620 | 0.615 | 206 and 482 |
+| `ppm_ss` | ss | 233, 23.27 | +117 | +165 | 0.714 | 0.710 | 226 and 463 |
+
+On the ideal 20 uA the loop deck ran 4,800 ppm below the fit at tt, eight times the fine range's half-width, so every loop corner needed a second fit and a second fixed-code run. Both figures now lie within one fine LSB of the target (155 ppm at tt, 178 ppm at ss), against a half-width of the fine range of about 32 LSB. The loop deck runs 133 to 165 ppm faster than the fit predicts at the same code, about 0.9 of a fine LSB, which the loop bench's first fixed-code run measures and takes up on its slope.
 
 ## Results
 
