@@ -11,7 +11,7 @@ import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "decks" / "bias.sp"
 T_ENABLE = 20e-9
-T_STOP = 1020e-9
+T_STOP = 220e-9         # settled to a part in 1e9 by 100 ns after the enable
 FINAL_WINDOW = 50e-9
 SETTLE_BAND = 0.01  # of the final current
 

@@ -15,9 +15,10 @@ Cen en vss {4*cwire}
 Xbias en ibias vdd vss bias
 
 * LOAD
-* The DCO ends the bias line in this diode.
+* The DCO's own termination of the bias line, with its tail held near the running level
 Vsense ibias load 0
-Nload load load vss vss nmos_lvt l=40n nfin=4
+Xload load tail vss dco_bias
+Vtail tail vss 65m
 Cload load vss {cwire}
 
 * Gear with a 10 ps step ceiling. Trap rings on the load current, and longer steps stall on the start-up kick after the enable edge.
