@@ -124,7 +124,7 @@ A second reading of the plan and the specification found six more cases. Each ca
 Findings of the first loop's review
 -----------------------------------
 
-The first closed loop was read again from its netlists, benches and waveforms, and the plan's changes for its findings were read once more for faults between the parts (P1 to P6). Each finding is kept below with its test or run. The findings on noise, loads, start from rest, the gate's clear and the TDC's margins (L7, L8, L11, L13, L14, P4, and the circuit half of L12) are not covered yet, and say why, and L22 is not met.
+The first closed loop was read again from its netlists, benches and waveforms, and the plan's changes for its findings were read once more for faults between the parts (P1 to P6). Each finding is kept below with its test or run. The findings on noise, start from rest, the gate's clear and the TDC's margins (L7, L8, L13, L14, P4, and the circuit half of L12) are not covered yet, and say why, and L22 is not met.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +245,13 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - major
      - One fixed-code run shortened to what settles, a TDC measurement of only the conversions that the loop uses, and both fine ends of a band in one run.
      - Not met. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 93 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
-   * - L7, L8, L11, L13, L14, L12 (circuit), P4
-     - The DCO's phase noise and the bias noise into the ring, the benches that load each other, the gate's clear, the counter's margin and mismatch, and the start of the ring from rest.
+   * - L11
+     - The DCO bench fed an ideal 20 uA, while the bias block gives 19.2 uA at tt and 17.3 uA at ss into the DCO's diode, so the loop deck ran 4,800 ppm below the DCO fit at tt and every loop corner needed a second fit and fixed-code run. The bias bench loaded a 4-fin diode.
+     - major
+     - The DCO bench, its band-step deck and the loop's DCO fit take ``ibias`` from the bias block, started as the loop deck starts it; the bias bench loads ``dco_bias``.
+     - The DCO note's fit against the loop deck (``block_fit_ppm`` +59 at tt and +117 at ss) and the blocks bench at every corner.
+   * - L7, L8, L13, L14, L12 (circuit), P4
+     - The DCO's phase noise and the bias noise into the ring, the gate's clear, the counter's margin and mismatch, and the start of the ring from rest.
      - major
      - As the review gives them.
      - Not covered yet: the noise, gate and mismatch benches and the changes to the bias and DCO are not built.
