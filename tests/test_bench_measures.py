@@ -547,6 +547,37 @@ def test_dco_decks_take_ibias_from_the_bias_block(tmp_path):
     assert "v(xdco.tail)=0.02" in point and "Ibias" not in point and "@" not in point
 
 
+def failing_first(tmp_path, monkeypatch, message):
+    """spice.run that fails the first deck with message in its log and passes the next."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            (tmp_path / f"{name}.log").write_text(message)
+            raise spice.SpiceError("failed")
+        return "DECK DONE"
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    return decks
+
+
+def test_a_lost_operating_point_runs_again_on_nodesets(tmp_path, monkeypatch):
+    decks = failing_first(tmp_path, monkeypatch, "Error: The operating point could not be simulated successfully.")
+    bench = dco.DcoBench(tmp_path, "tt")
+    assert bench.run("* deck\n.ic v(ibias)=0.43 v(xbias.pb)=0.29\n", "point") == "DECK DONE"
+    assert decks[1] == "* deck\n.nodeset v(ibias)=0.43 v(xbias.pb)=0.29\n"
+
+
+@pytest.mark.parametrize("message, deck", [("Error: timestep too small", ".ic v(ibias)=0.43\n"),
+                                           ("Error: The operating point could not be simulated", ".nodeset v(ibias)=0\n")])
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch, message, deck):
+    decks = failing_first(tmp_path, monkeypatch, message)
+    with pytest.raises(spice.SpiceError):
+        dco.DcoBench(tmp_path, "tt").run(deck, "point")
+    assert len(decks) == 1
+
+
 # DCO BAND MODEL
 
 def inverse_ghz(band):

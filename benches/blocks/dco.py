@@ -32,6 +32,8 @@ BIAS_EDGE_S = 20e-12
 START_NODES = ("ibias", "xdco.tail", "xbias.pb", "xbias.xcore.nb", "xbias.xcore.ns", "xbias.xcore.enb",
                "xbias.xcore.stack", "xbias.xcore.kick")
 CYCLES = 5              # cycles measured
+WINDOW_SKIP = 1         # the bench's loop-window points, the bulk of its runs
+WINDOW_CYCLES = 3
 UNIT_CYCLES = 10        # single-unit points, at twice the steps a cycle
 STEPS_PER_CYCLE = 50    # the time step follows the guess, and points that are compared share a guess
 TIGHT = 0.97            # slowest ring against its guess that a tight run still measures
@@ -45,6 +47,7 @@ STEP_PS = 1.0
 STEP_TIMES = (4.3, 9.7)  # periods after the start, up and back, at two phases of the ring
 STEP_TAIL = 3.5         # periods run after the second step
 STEP_WINDOW = 3         # periods either side of a step that the half cycles are judged in
+NO_OPERATING_POINT = "operating point could not be simulated"
 
 
 class DcoBench:
@@ -74,9 +77,21 @@ class DcoBench:
         return self.cpu() - self.cpu_start
 
     def run(self, deck, name, part="dco"):
-        if self.runner:
-            return self.runner(deck, self.folder, name, part)
-        return spice.run(deck, self.folder, name)
+        """Run a deck. One whose operating point fails with the bias held at its settled levels
+        runs again with those levels as nodesets, which BSIM-CMG's singular pivots in the band
+        drivers and varactors need at some codes (band 95 at ff)."""
+        def once(text):
+            if self.runner:
+                return self.runner(text, self.folder, name, part)
+            return spice.run(text, self.folder, name)
+
+        try:
+            return once(deck)
+        except spice.SpiceError:
+            log = (self.folder / f"{name}.log").read_text(errors="replace")
+            if ".ic v(ibias)=" not in deck or NO_OPERATING_POINT not in log:
+                raise
+        return once(deck.replace(".ic v(ibias)=", ".nodeset v(ibias)="))
 
     def controls(self, band, fine):
         lines = []
@@ -532,7 +547,12 @@ def measure(folder, corner="tt", cwire=None, plot=False, runner=None, top_ready=
     fastest = max(ghz for (band, _), ghz in table.items() if band == BANDS - 1)
 
     # LOOP WINDOW
+    # Its points run shorter. They differ from the range ends' length by up to 2 fine LSB, about
+    # as much as the ring's own start moves a point at that length, and the overlap row has ten
+    # times that margin.
+    bench.skip, bench.cycles = WINDOW_SKIP, WINDOW_CYCLES
     window = loop_window(bench, *LOOP_RANGE_GHZ)
+    bench.skip, bench.cycles = SKIP, CYCLES
     table = bench.table()
     polarity = fine_sign(table, [BANDS - 1] + window)
     overlap = overlap_pct([band_range(table, band) for band in reaching(table, window, *LOOP_RANGE_GHZ)])

@@ -22,7 +22,7 @@ SETTINGS = {12: (0, 0, 0), 13: (0, 0, 1), 14: (1, 0, 0), 15: (1, 0, 1), 16: (0, 
 # 1.1 times the DCO's top frequency, and 0.9 times its bottom
 TARGET_GHZ = {"tt": 6.3, "ss": 4.5, "ff": 9.0}
 LOWEST_GHZ = {"tt": 1.7, "ss": 1.2, "ff": 2.4}
-SWEEP_STEPS = (1.0, 1.5)  # multiples of the target for the fmax search
+SWEEP_STEPS = (1.0,)     # multiples of the target; the limit sweeps of the divider's note found the margin above it
 
 SETTLE_PERIODS = 1
 LOCK_PERIODS = 2

@@ -208,7 +208,7 @@ def main_run(folder, header, netlist, vdd, run=spice.run):
 def powerup_run(folder, header, netlist, vdd, run=spice.run):
     """Flops and latch start holding 1 under clr with ck_p stopped high; en stays low."""
     t_start, t_clear, t_enable = 2.0e-9, 4.1e-9, 7.0e-9
-    edges = clock_edges([(FAST, 2 * 60)], start=t_start - FAST / 2, level=1)
+    edges = clock_edges([(FAST, 2 * 40)], start=t_start - FAST / 2, level=1)
     t_stop = edges[-1][0] + FAST / 2
 
     table = "outbuf_powerup_wave.txt"

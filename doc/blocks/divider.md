@@ -70,9 +70,9 @@ There is no reset. The prescaler leaves any of its four states within two DCO cy
 `benches/blocks/divider.py` runs the deck `benches/decks/divider.sp` twice. The clock comes from a trapezoid source through two 2-fin kit inverters, the controls through 2 kOhm with 20 ps edges, and the outputs carry their loads (`fb` 1 fF and a 2-fin inverter, `clk_dig` 10 fF).
 
 - The lock run steps through N = 12 to 16, each at N times 250 MHz for three `fb` periods. The first period after each change is discarded. Power is the average supply current over the last two periods of N = 16 at 4 GHz.
-- The sweep run repeats every N at the corner's target frequency (1.1 times the top DCO frequency: 6.3 GHz at tt, 4.5 GHz at ss and 9.0 GHz at ff) and at 1.5 times that.
+- The sweep run repeats every N at the corner's target frequency, 1.1 times the top DCO frequency (6.3 GHz at tt, 4.5 GHz at ss and 9.0 GHz at ff alone, and 1.1 times the DCO part's own figure within the blocks bench). It ran at 1.5 times the target as well until the blocks bench had to shed CPU; the limit sweeps below show the margin above the target.
 
-A count error is an `fb` period whose number of `clk` rising edges differs from N, or a period that did not come. `divider_count_errors` covers the lock run and the target frequency, and `divider_fmax_ghz` is the highest sweep frequency at which every N counts right, with every lower sweep frequency also right. The step is limited to 2 ps (see the failure note on the time step), and this sets the CPU time.
+A count error is an `fb` period whose number of `clk` rising edges differs from N, or a period that did not come. `divider_count_errors` covers the lock run and the target frequency, and `divider_fmax_ghz` is the highest sweep frequency at which every N counts right, with every lower sweep frequency also right, which is now the target itself or 0. The step is limited to 2 ps (see the failure note on the time step), and this sets the CPU time.
 
 ## Results
 
@@ -87,7 +87,7 @@ All figures are from the schematic. The bench rows are `benches/blocks/divider.p
 | bench, target 4.5 GHz, sweep to 1.25 times | ss models, 0.665 V, -40 C | 0 | 5.62 (top of sweep) | 50.32% | 1.322 ns | 0.016 mW | 206 s |
 | bench, target 6.3 GHz, sweep to 1.25 times | ff models, 0.665 V, 125 C | 0 | 7.88 (top of sweep) | 50.24% | 1.325 ns | 0.020 mW | 166 s |
 
-Within the blocks bench the lock run starts at once and the sweep as soon as the DCO part has measured its top frequency, beside the other parts. Both runs are as before, 32,458 and 30,283 time points at tt, and took 88 and 86 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 80 and 139 s after it, on a host more heavily loaded in the later run. Every divider figure was the same in both runs.
+Within the blocks bench the lock run starts at once and the sweep as soon as the DCO part has measured its top frequency, beside the other parts. Both runs are as before, 32,458 and 30,283 time points at tt, and took 88 and 86 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 80 and 139 s after it, on a host more heavily loaded in the later run. Every divider figure was the same in both runs. With the sweep at the target alone, run `blocks_tt` took 32,458 and 17,664 time points, 91 and 44 s of CPU, and run `blocks_ss` 32,458 and 23,547 time points, 90 and 69 s, with no count error at 6.82 GHz at tt and 4.97 GHz at ss.
 
 The specification's limits for the block are a right count up to 1.1 times the DCO's top frequency at the same corner, 2.5 mW and 150 devices. The `clk_dig` rise must come at or after half the period (2.0 ns) and its fall at least 1.2 ns before the next `fb`. Every row meets them. The two crossing rows (slow and cold, fast and hot at low supply) were run once outside CI with a hand-made header and the older sweep of 1 and 1.25 times the target.
 

@@ -33,7 +33,7 @@ The flops and the latch are dynamic, so `clr` should stay high until `ck_p` has 
 
 The bench is `benches/blocks/outbuf.py`. Its ring nodes are driven by 1-fin inverters loaded with 2 fF, each fed from a PWL source with 20 ps edges through 2 kOhm, which gives ring-like 10 to 90% edges of 29 to 74 ps over the corners (49 ps rising and 38 ps falling at tt). `en` and `clr` come through 2 kOhm with 20 ps edges. The main run enables the gate at 4 GHz and holds it for 30 cycles, toggles `en` sixteen times with each edge one sixteenth of a period later in the clock cycle than the one before, jumps the clock to 3 GHz for 30 cycles and back to 4 GHz. Duty is measured over about 20 steady cycles at each frequency. Every high and low pulse at `out` is compared with twice the source half cycle that produced it, so a clean frequency jump scores 50%. Power is the mean supply current of the block at 4 GHz into 40 fF.
 
-The power-up run starts from zero with both flops and the latch holding 1 and `clr` high, while `ck_p` is held high for 2 ns. The clock then starts at 4 GHz, `clr` falls 2.1 ns later, and `en` stays low until 7 ns. Every rising crossing of `vdd`/2 before `en` rises counts as a pulse, and the run fails unless the gate opens after `en` rises.
+The power-up run starts from zero with both flops and the latch holding 1 and `clr` high, while `ck_p` is held high for 2 ns. The clock then starts at 4 GHz, `clr` falls 2.1 ns later, and `en` stays low until 7 ns. The run ends 40 clock periods after the clock starts, about 5 ns after `en` rises. Every rising crossing of `vdd`/2 before `en` rises counts as a pulse, and the run fails unless at least 10 pulses come after `en` rises.
 
 | run | `outbuf_duty_3g_pct` | `outbuf_duty_4g_pct` | `outbuf_min_pulse_pct` | `outbuf_power_mw` | `outbuf_powerup_pulses` | peak before enable (V) | CPU main + power-up (s) |
 |---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The power-up run starts from zero with both flops and the latch holding 1 and `c
 | outbuf ff | 50.07 | 50.09 | 49.90 | 0.120 | 0 | 0.073 | 42.1 + 16.5 |
 | outbuf tt, cwire 0.3 fF | 49.92 | 49.89 | 49.89 | 0.107 | 0 | 0.090 | 45.3 + 16.9 |
 
-The bench returns `outbuf_duty_pct` as the duty farthest from 50%, with the lowest and highest duty beside it. That figure is 50.04% at tt, 49.79% at ss and 50.09% at ff. The peak before enable is the small step at `out` when the run starts from zero. Within the blocks bench the two runs go beside the other parts and each other and are unchanged: 51,753 and 17,739 time points at tt, 65 and 25 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 69 and 30 s after it on a more loaded host, with the same figures.
+The bench returns `outbuf_duty_pct` as the duty farthest from 50%, with the lowest and highest duty beside it. That figure is 50.04% at tt, 49.79% at ss and 50.09% at ff. The peak before enable is the small step at `out` when the run starts from zero. Within the blocks bench the two runs go beside the other parts and each other and are unchanged: 51,753 and 17,739 time points at tt, 65 and 25 s of CPU in run `blocks` at tt before the bench ran its parts side by side and 69 and 30 s after it on a more loaded host, with the same figures. The power-up run then lasted 60 clock periods, 10 ns past the enable. At 40 periods it took 12,499 time points and 16 s of CPU in run `blocks_tt` and 19 s in run `blocks_ss`, and `outbuf_powerup_pulses` stayed 0.
 
 The same runs at the crossings, outside CI:
 
