@@ -88,7 +88,7 @@ The offsets contain the reference delay. Their half-difference (165 ps at tt) is
 
 Every run read `tdc_wrap_errors` = 0, against 2 at ss with doubled wire loads before the counter's clock latch was added (see the failure note on the copy of stage 7 catching up). The LSB grows by a third with doubled wire loads, because wire capacitance is a large part of each ring node. Against the runs before the change (this section's figures as they stood, and a run alone at ss with doubled wire loads), the LSB, the feedback-first offset and the `valid`, `ready` and `clear` timing moved by under 1.2 ps. The reference-first offset moved by about 2 ps or less at nominal wire loads and by 7 to 8 ps with doubled wire loads (-256 to -248.5 ps at tt, -345.0 to -337.8 ps at ss), which we have not explained. The power rose by about 5 to 10% with the latch and its gate.
 
-Two figures depend on where the ring happens to stop, and the change moved the stops slightly:
+Two figures depend on where the ring happens to stop, and the change moved the stops slightly. The bench on the circuit as it stood, run again at tt beside these, read no illegal code and a running sum of 1.34 LSB (461 s), against one illegal code and 1.77 LSB with the clock latch. We have not shown where the stops moved.
 
 - One word at tt (a linearity conversion with the reference 120 ps first) and one at ff with doubled wire loads read 10000001, phase0 set while the copy had not yet seen the wrap. The logic reads it as position 14, and the bench counts it as illegal.
 - At ff the least settling before `ready` is -0.3 ps. The phase2 register bit of one conversion, written from a ring node in mid-swing, flipped back 40 ps after its write pulse and crossed half supply 0.3 ps after `ready` rose. The count bits of that conversion had settled 49 ps before `ready`.
@@ -128,6 +128,8 @@ The step moves the figures as follows, at tt, from one run of the interval sweep
 | 1 ps | 11.46 | 159.5 | -0.7 |
 
 From 5 ps to 2 ps the LSB falls by 2.5%, which puts about 4 ps (0.36 LSB) on every word at the set point of 16, and that is what the loop's running sum took in its first runs. From 2 ps to 1 ps the LSB moves by 0.2% and the offset by about 1 ps, within what 16 conversions resolve.
+
+At lock the loop stops the ring at the same position in every conversion, and in the loop runs at ss its words at the boundary of positions 15 and 0 read about 0.2 LSB above the offset averaged over the turn. We tried to hold the ring at that boundary with two short runs at ss (2 ps, `rshunt`, the loop's drivers, `clear` 2 ns after `fb`, schematic with the clock latch): a positioning conversion after the start, then 20 conversions paced at 4 ns at the set point, 20.72 ps feedback first (16 LSB less the offset, with the loop run's 15.94 ps and 234.3 ps at ss). The positioning conversions ran the ring for only 2 and 6 LSB, where the advance is far from linear, so the ring stopped at positions 1 and 13 and not at the boundary. At both positions every one of the 20 words read exactly 16, so the advance there is 16 LSB to within 0.05 LSB, and no bias of 0.2 LSB appears away from the boundary. The boundary itself was not reached, and the runs (595 and 611 s) were made with a script outside the bench.
 
 ## Known weaknesses
 
