@@ -41,7 +41,7 @@ The bench (`benches/blocks/dco.py` with the deck `benches/decks/dco.sp`) takes `
 
 A run stops half a cycle after its last measured edge, at the guessed period divided by 0.97. The time step is set by the guess alone and not by the run's length, so a short run gives exactly the figures of a long one. A ring that runs slower than 0.97 times its guess is run again at the old length of (skip + measured + 1) periods over 0.85, and only the top band's first run, guessed at 7 GHz, starts at that length. Points that need no result of each other run side by side, up to the bench's limit of ngspice runs at once.
 
-The band code sets which bands are run. Six anchor bands give a fit of 1/f against the switched-in capacitance, and from it every band whose fine range can reach 3.0 to 4.0 GHz is run at fine 0 and fine 63, with the window widened until a measured band lies wholly outside the range at each end. The band nearest 4.0 GHz is then run at fine 28 to 36 for ten cycles at 100 steps a cycle, which gives eight single-unit steps, one on each ring node. Points that are compared share their time step, since a change of step moves the frequency by up to 0.2%.
+The band code sets which bands are run. Six anchor bands give a fit of 1/f against the switched-in capacitance, and from it every band whose fine range can reach 3.0 to 4.0 GHz is run at fine 0 and fine 63, with the window widened until a measured band lies wholly outside the range at each end. These window points are about 150 of the bench's 177 runs, so they drop one cycle and measure three, which cuts their length from 7.7 to 4.6 periods. Every other point, the range ends among them, keeps two and five. The band nearest 4.0 GHz is then run at fine 28 to 36 for ten cycles at 100 steps a cycle, which gives eight single-unit steps, one on each ring node. Points that are compared share their time step, since a change of step moves the frequency by up to 0.2%.
 
 The band step runs last. The DCO starts at fine 32 in band 127 and steps to 128 after 4.3 periods and back after 9.7, then runs 3.5 periods more, so the two steps meet the ring at different phases. Each band pin is driven as the logic drives it, a 20 ps ramp through 2 kOhm. `ck_p` also drives the divider input, and `ck_p` and `ck_n` drive the output gate and buffer (`outbuf`, enabled and with its state set open at the start) into its 40 fF sampler load, as in the buffer's own bench. The run uses trap at a 1 ps step. Within three periods after each step the bench takes the shortest half cycle, high or low, at the buffer output (`dco_band_step_half_cycle_pct`) and at `ck_p` (`dco_band_step_ck_half_cycle_pct`), each as a share of the median period within three periods either side. The same run is made from band 95 to 96, where N = 13 sits at ff. The bench also reports the latest line fall after a step, the least lag of the first rising line behind the last falling one and the widest spread among lines that move the same way, all at half supply.
 
@@ -60,7 +60,36 @@ On the ideal 20 uA the loop deck ran 4,800 ppm below the fit at tt, eight times 
 
 ## Results
 
-Schematic. Runs `dco_tt` (tt), `dco_ss_wire2x` (ss with `cwire` = 0.3 fF) and `dco_ff` (ff) of the bench above.
+### On the bias block
+
+Schematic. Runs `blocks_tt`, `blocks_ss` and `blocks_ff` are the blocks bench at each corner with one ngspice run at a time, and `dco_tt_wire2x` the DCO part alone at tt with `cwire` = 0.3 fF. `dco1_tt` is the DCO part alone at tt with every point at two skipped and five measured cycles, as before the window points were shortened.
+
+| figure | `blocks_tt` | `dco_tt_wire2x` | `blocks_ss` | `blocks_ff` | `dco1_tt` | limit or budget |
+|---|---|---|---|---|---|---|
+| `dco_low_ghz`, band 0 at fine 0 (GHz) | 2.184 | 2.183 | 1.821 | 2.389 | 2.184 | at most 3.0 |
+| `dco_high_ghz`, band 255 at fine 63 (GHz) | 6.203 | 6.193 | 4.520 | 8.253 | 6.203 | at least 4.0 |
+| band 255 at fine 32 (GHz) | 6.160 | 6.149 | 4.493 | 8.184 | 6.160 | at least 4.07 at ss, doubled wire loads |
+| `dco_overlap_pct` (%) | 50.65 | 50.65 | 54.26 | 47.40 | 51.41 | at least 5 |
+| least fine range (band steps) | 1.95 | 1.96 | 2.14 | 1.89 | 2.06 | at least 1.5 |
+| fine LSB at 4 GHz, worst (MHz) | 0.626 | 0.625 | 0.722 | 0.598 | 0.626 | at most 1.0 |
+| fine LSB, 63-unit mean (MHz) | 0.611 | 0.611 | 0.714 | 0.582 | 0.612 | |
+| band step, smallest to largest (%) | 0.238 to 0.693 | 0.251 to 0.693 | 0.232 to 0.562 | 0.288 to 0.917 | 0.238 to 0.693 | 0.26 to 0.78 |
+| band-step half cycle at the output, worst (%) | 49.77 | 49.69 | 49.72 | 49.72 | 49.77 | at least 45 |
+| band-step half cycle at `ck_p`, worst (%) | 48.38 | 48.38 | 49.29 | 47.13 | 48.38 | at least 47 |
+| band nearest 4.0 GHz | 179 | 179 | 233 | 144 | 179 | |
+| bands run at both fine ends | 103 to 181 | 103 to 181 | 164 to 236 | 69 to 146 | 103 to 181 | |
+| `ck_p` duty at the band nearest 4 GHz, fine 32 (%) | 50.48 | 50.48 | 48.87 | 52.20 | 50.48 | 47 to 53 |
+| power there (mW) | 4.24 | 4.24 | 2.67 | 6.61 | 4.24 | 10 |
+| `ibias` while running (V) | 0.430 | 0.430 | 0.449 | 0.406 | 0.430 | |
+| CPU of the DCO part, one thread (s) | 708 | 626 | 617 | 859 | 972 | |
+
+On the bias block the whole range runs about 0.4% lower at tt than on the ideal 20 uA below (6.203 against 6.226 GHz at the top, 2.184 against 2.192 at the bottom), and about 0.3% lower at ss. Every row holds with the same margins as before. At ff the least `ck_p` half cycle of the band step stays 0.13% above its 47% budget, as on the ideal source.
+
+The points of `blocks_tt` and `dco1_tt` differ by -164 to +343 ppm (mean +12 ppm, 177 points), up to about 2 fine LSB, and a band's fine range by -3.6 to +2.9%. The shorter points moved the overlap from 51.41 to 50.65% and the least fine range from 2.06 to 1.95 band steps. The 63-unit mean LSB moved from 0.612 to 0.611 MHz. The range ends, the band steps at the ends of the code and the single-unit steps come from points of unchanged length and did not move. A one-off trace of band 121 at fine 0 at tt, 16 cycles from the same start, shows why the two lengths disagree: the first five cycles run up to 550 ppm fast as the ring leaves its held start, and later cycles scatter by about +-250 ppm at 50 steps a cycle. The bench's five cycles after two skipped read that point 314 ppm above the mean of cycles 8 to 15, so the longer points carry an error of the same size, and neither length gives a point to half a fine LSB.
+
+### On the ideal 20 uA
+
+Schematic. Runs `dco_tt` (tt), `dco_ss_wire2x` (ss with `cwire` = 0.3 fF) and `dco_ff` (ff) of the bench above, with an ideal 20 uA source in place of the bias block.
 
 | figure | tt | ss, doubled wire loads | ff | budget |
 |---|---|---|---|---|
@@ -147,6 +176,22 @@ Nearly all of the bench's CPU goes into device evaluation: a tuning point spends
 | whole part | 180 | 111,411 | 94,472 | 937 | 774 |
 
 Runs `blocks` at tt before and after the change, on a host shared with other simulations, more heavily in the later run (a load of 16 to 17 on eight cores). Every DCO figure of the two runs is the same to the last printed digit. The CPU times move with the host's load as well: the band steps ran the same 8,684 points in 16% more CPU. At ff the part took 1,062 s before and 956 s after, again with every figure the same (`blocks` at ff, same host).
+
+On the bias block the settling run replaces the tail settling, and the window points run shorter. The table gives each part's runs, time points and CPU in runs `blocks_tt`, `blocks_ss` and `blocks_ff` (one ngspice run at a time in the first two, two in the third), on a host that ran six to eight other simulations at the same time. The bias block adds 17 devices to the 292 of a tuning deck.
+
+| part of the blocks bench | runs | `blocks_tt` points | CPU (s) | `blocks_ss` points | CPU (s) | `blocks_ff` points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| DCO, bias settling, band 128 | 1 | 3,065 | 37 | 2,720 | 32 | 3,192 | 34 |
+| DCO, anchors, range ends and window | 168, 156, 166 | 46,563 | 462 | 39,908 | 373 | 54,148 | 612 |
+| DCO, single-unit points | 9 | 11,673 | 115 | 11,673 | 92 | 11,673 | 123 |
+| DCO, band steps, 127 and 95 | 2, 2, 3 | 8,732 | 94 | 10,784 | 120 | 7,676 | 90 |
+| TDC (its own part, unchanged) | 1, 1, 2 | 27,280 | 509 | 29,680 | 537 | 74,824 | 1,141 |
+| divider, lock and sweep | 2 | 50,122 | 135 | 56,005 | 159 | 46,761 | 163 |
+| output gate, main and power-up | 2 | 64,252 | 81 | 64,250 | 86 | 64,252 | 107 |
+| bias | 1 | 22,024 | 10 | 22,024 | 8 | 22,024 | 9 |
+| whole bench | | | 1,441 | | 1,407 | | 2,279 |
+
+Against the last runs on the ideal 20 uA at tt (DCO 774 s, TDC 427 s, divider 218 s, output gate 99 s, bias 42 s, 26 minutes), the tuning points took 46,563 time points against 72,975, the divider sweep 17,664 against 30,283, the gate's power-up run 12,499 against 17,739 and the bias run 22,024 against 102,018. The TDC ran the same deck in 509 s against 427 s, so the host ran about 1.2 times slower than in those runs, and at that host's speed the bench would take about 20 minutes at tt. It does not reach 15 minutes. The TDC part alone takes 8 to 9 minutes at tt and ss and 19 at ff, and the 150 window points that the overlap row reads still cost 6 to 10 minutes at three measured cycles. At ff the band step from 95 lost its operating point once and ran again on nodesets (see the failure notes), which the three band-step runs there include.
 
 We also tried both fine ends of a band in one run, with all 64 fine pins stepped from 0 to 1 through 2 kOhm after the fine-0 cycles. At tt in band 178, with one settling cycle after the step and five measured, the run took 737 time points against 790 for the two short runs, a saving of 7%. The fine-63 frequency came out 0.30 MHz higher (4.02829 against 4.02799 GHz), half a fine LSB and 0.8% of the band's fine range, and 0.32 MHz with three settling cycles. That point then starts from a ring that has run for eight periods and not from the held start that every other point shares, so the fine range and the overlap would move by that much for a 7% gain, and we kept separate runs.
 
