@@ -199,7 +199,7 @@ We also tried both fine ends of a band in one run, with all 64 fine pins stepped
 
 The bench measures a DCO whose fine code works the wrong way through to the end. A band's range runs from the lower to the higher of its two fine ends, so the overlap, fine range and window figures keep their meaning, and `dco_fine_sign` is +1 when every band runs faster at fine 63 and -1 when every one runs slower (a mix stops the bench). When band 255 shows the reversed sign, band 0 is also run at fine 63. The bench reports the slowest band 0 point and the fastest band 255 point (`dco_band0_slowest_ghz`, `dco_band255_fastest_ghz`), which the logic's plant is fitted to, and with a reversed bank the cold starts run the plant with `fine_sign` = -1.
 
-The planted fault `tests/faults/fine_polarity.patch` puts an inverter (`div_inv2`) between every fine pin and its varactor line in `spice/dco.sp`, as if the fine lines had been buffered like the band lines but through a single stage. On a patched copy at tt (run `blocks`, one ngspice run at a time) the bench ran to its end and printed every figure. Band 255 ran at 6.228 GHz at fine 0 and 6.142 GHz at fine 63, `dco_fine_sign` was -1 and the single-unit steps came out at -0.57 to -0.61 MHz. The cold starts at N = 12 and 16 never locked, so `cold_start_us` read 10.2 and the row `cold_start` fails. The bench took 2,349 s of CPU there, 1,643 s of it in the DCO part, whose 64 inverters add 128 devices to every run. Run at tt, ss and ff at once, the patched bench would take at least 17 minutes of wall time, which the TDC's failed 5 ps attempt and its 2 ps run at ff take in sequence (1,037 s of one core in the unpatched run at ff), and close to 20 minutes with nine ngspice runs on eight cores. The fault is therefore not yet listed in the sign-off configuration.
+The planted fault `tests/faults/fine_polarity.patch` puts an inverter (`div_inv2`) between every fine pin and its varactor line in `spice/dco.sp`, as if the fine lines had been buffered like the band lines but through a single stage. It is listed as a fault of the sign-off configuration, caught by the row `cold_start`. On a patched copy at tt (run `fault_tt`, the blocks bench on the bias block with one ngspice run at a time) the bench ran to its end and printed every figure. `dco_fine_sign` was -1, band 0 ran slowest at 2.184 GHz and band 255 fastest at 6.205 GHz. The cold starts at N = 12 and 16 never locked, the measured gain product was 0, and `cold_start_us` read 10.2 against 10. The bench took 2,092 s of CPU there, 1,446 s of it in the DCO part, whose 64 inverters add 128 devices to every run, and 44 minutes of wall time on a host running six to eight other simulations. The earlier run on the ideal 20 uA, before the window points were shortened, took 2,349 s.
 
 ## Known weaknesses
 
