@@ -85,6 +85,22 @@ Schematic. Runs `blocks_tt`, `blocks_ss` and `blocks_ff` are the blocks bench at
 
 On the bias block the whole range runs about 0.4% lower at tt than on the ideal 20 uA below (6.203 against 6.226 GHz at the top, 2.184 against 2.192 at the bottom), and about 0.3% lower at ss. Every row holds with the same margins as before. At ff the least `ck_p` half cycle of the band step stays 0.13% above its 47% budget, as on the ideal source.
 
+Runs `dco_ss_wire2x` and `dco_ff_wire2x` are the DCO part alone at ss and ff with `cwire` = 0.3 fF, one ngspice run at a time, with the same code as the blocks runs. With `dco_tt_wire2x` above they complete the doubled wire loads.
+
+| figure | `dco_ss_wire2x` | `dco_ff_wire2x` | limit or budget |
+|---|---|---|---|
+| `dco_low_ghz` (GHz) | 1.819 | 2.388 | at most 3.0 |
+| band 0 at fine 32 (GHz) | | 2.395 | at most 2.95 at ff |
+| `dco_high_ghz` (GHz) | 4.512 | 8.241 | at least 4.0 |
+| band 255 at fine 32 (GHz) | 4.484 | 8.172 | at least 4.07 at ss, doubled wire loads |
+| `dco_overlap_pct` (%) | 54.27 | 47.83 | at least 5 |
+| least fine range (band steps) | 2.13 | 1.92 | at least 1.5 |
+| fine LSB at 4 GHz, worst (MHz) | 0.721 | 0.602 | at most 1.0 |
+| band step, smallest to largest (%) | 0.230 to 0.563 | 0.288 to 0.913 | 0.26 to 0.78 |
+| band-step half cycle at the output, worst (%) | 49.64 | 49.79 | at least 45 |
+| band-step half cycle at `ck_p`, worst (%) | 49.29 | 47.13 | at least 47 |
+| CPU of the DCO part (s) | 653 | 850 | |
+
 The points of `blocks_tt` and `dco1_tt` differ by -164 to +343 ppm (mean +12 ppm, 177 points), up to about 2 fine LSB, and a band's fine range by -3.6 to +2.9%. The shorter points moved the overlap from 51.41 to 50.65% and the least fine range from 2.06 to 1.95 band steps. The 63-unit mean LSB moved from 0.612 to 0.611 MHz. The range ends, the band steps at the ends of the code and the single-unit steps come from points of unchanged length and did not move. A one-off trace of band 121 at fine 0 at tt, 16 cycles from the same start, shows why the two lengths disagree: the first five cycles run up to 550 ppm fast as the ring leaves its held start, and later cycles scatter by about +-250 ppm at 50 steps a cycle. The bench's five cycles after two skipped read that point 314 ppm above the mean of cycles 8 to 15, so the longer points carry an error of the same size, and neither length gives a point to half a fine LSB.
 
 ### On the ideal 20 uA
