@@ -255,3 +255,58 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - major
      - As the review gives them.
      - Not covered yet: the noise, gate and mismatch benches and the changes to the bias and DCO are not built.
+
+Findings of the review of the calibrating logic
+-----------------------------------------------
+
+The release with the calibrating logic and the loop at every corner was read again from its RTL, benches, netlists and pending list (S1 to S17), and the plan's changes for the logic were read once more (P7 to P10). The loop bench's findings and the TDC counter are covered below. The logic's recovery paths, the gate's first flop, the bias noise and the supply rejection (S7 to S16, P7 to P10) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - ``model_error_pct`` was taken toward a settle point fitted by laying the model's response on the run, so a loop with twice the model's gain read 18.5%.
+     - major
+     - Both recover toward the lock point, the set point less the fb-first offset of the loop's own TDC measurement, and nothing of the run enters it. The bench prints the point's uncertainty and the RMS difference of the two tracks over cycles 1 to 15.
+     - ``tests/test_bench_measures.py``: synthetic runs made from the model with half its gain and with the sign reversed read over 20% and fail the row, and a run settling 4 ps beyond the lock point reads 3 ps more recovery than the model. A run with twice the gain reads 16.2% and one with a cycle more of latency 0.0%, because the row compares the phase recovered at cycle 31 alone. Those two cases stay in as expected failures (``xfail``) and are listed misses; the printed RMS difference of the tracks (14 and 2.5 ps against under 0.2 ps for the model itself) shows both. @S1RUN@
+   * - S2
+     - A conversion without ``valid`` and ``ready`` dropped out of the TDC sum with the word after it, and forcing ``ready`` low on two conversions in three gave a better figure.
+     - major
+     - The row covers the conversions of cycles 1 to 32, each read on the first ``clk_dig`` edge after its later pin edge. Each of them and the one before cycle 1 must be usable, or the bench stops with the time of the first that is not.
+     - ``tests/test_bench_measures.py`` forces ``ready`` low on the conversion of cycle 1 and on that of cycle 11, and the analysis stops with "not usable" at each. With the first lead-in conversion not ready the row still takes its 32 words. Every corner run printed ``tdc_words_used`` = 32.
+   * - S3
+     - The loop run had 38 cycles with 6 stopped, so ``lor_hold`` saw 6 periods without the reference.
+     - major
+     - 40 reference cycles from the first conversion in LOCKED, 32 with the reference and 8 without it.
+     - The loop bench's schedule (``CYCLES`` 40, ``STOPPED`` 8), with the synthetic loop in the tests built from the same constants, and the corner runs' ``lor_flag`` and ``lor_hold`` rows.
+   * - S4
+     - The ``tdc_count`` row stood as out of reach while fixes were known and unbuilt.
+     - minor
+     - A row with a known fix stays an open row with that fix named.
+     - ``signoff/pending``: @S4PENDING@
+   * - S5
+     - The DCO bench and the loop's DCO fit ran on an ideal 20 uA, so the loop deck ran about 4,800 ppm off the fit's code at tt and every corner needed a second fit and fixed-code run.
+     - major
+     - As L11: the bias block drives ``ibias`` in every DCO deck.
+     - The DCO note's fit against the loop deck, and the loop runs' ``block_fit_ppm`` and ``fixed_runs``: @S5RUN@
+   * - S6
+     - The counter's clock and its complement came from two inverters on the sense latch, which both sat near mid-rail when stage 7 stopped in mid-edge, so the first toggle flop could count twice (``tdc_wrap_errors`` 2 at ss with doubled wire loads).
+     - major
+     - The counter is clocked from a second sense latch, shut from the stop until the copy of stage 7 has closed, with its complement made by an inverter after it.
+     - Rows ``tdc_wrap`` and ``tdc_wrap_wire2x``: the TDC bench read 0 at tt, ss and ff with nominal and doubled wire loads, and the failure note on the copy of stage 7 catching up gives the runs. Mismatch seeds on the counter (L14) are not run yet.
+   * - S17
+     - CI had no room for the benches still to come: 84 minutes and 473 minutes of CPU with three of eight benches built.
+     - major
+     - One fixed-code run from a DCO fit on the bias block, a TDC measurement that ends before it, a short blocks bench, and every fault aimed at a short bench.
+     - Not met. @S17RUN@
+   * - S7 to S16, P7 to P10
+     - The gate's first flop, the bias noise and supply rejection, and the logic's recovery paths (return from HOLD across the dead zone, band steps and time-out in ACQUIRE, a loss after a loss of lock, an empty band-search window, glitches on status outputs, the default Yosys front end, and the plant's dead zone).
+     - major
+     - As the review gives them.
+     - Not covered yet. The logic's recovery paths and the gate's first flop come with their bench cases, the bias noise (S8) with the noise bench, and the supply rejection (S9) with the datasheet.
