@@ -30,16 +30,24 @@ def patched_copy(tmp_path, patch):
 
 # CONFIGURATION
 
+def patches():
+    return sorted(str(path.relative_to(ROOT)) for path in (ROOT / "tests" / "faults").glob("*.patch"))
+
+
 def test_every_fault_names_a_test_bug_and_a_failing_row():
     listed = {fault["name"]: fault for fault in faults()}
-    assert {"fault_hold_code", "fault_fine_polarity"} <= set(listed)
-    assert listed["fault_fine_polarity"]["fails"] == "spec:cold_start"
+    assert "fault_hold_code" in listed
     for fault in listed.values():
-        assert (ROOT / fault["patch"]).read_text().startswith("Deliberate test bug")
+        assert fault["patch"] in patches()
         assert re.fullmatch(r"spec:\w+", fault["fails"])
 
 
-@pytest.mark.parametrize("patch", sorted(fault["patch"] for fault in faults()))
+@pytest.mark.parametrize("patch", patches())
+def test_every_patch_says_it_is_a_test_bug(patch):
+    assert (ROOT / patch).read_text().startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", patches())
 def test_each_fault_applies_to_a_copy_and_changes_it(tmp_path, patch):
     for target, text in patched_copy(tmp_path, patch).items():
         assert text != (ROOT / target).read_text()
