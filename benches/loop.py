@@ -257,8 +257,9 @@ def fixed_figures(edges, fine_step, n):
 def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
     """Band, fractional fine code, Hz per fine LSB and the fb edge of cycle 1 at that code.
 
-    The block fit runs the DCO alone on ideal bias and loads, so the deck runs a little off
-    its code. A fixed-code run at that code gives the deck's own frequency and gain there.
+    The block fit runs the DCO on the bias block with the divider's and buffer's input loads,
+    so the deck runs within a fine LSB or two of its code. A fixed-code run at that code gives
+    the deck's own frequency and gain there.
     When the code for the target lies beyond the reach of that slope the run is repeated
     nearer, and when it leaves the fine range the block fit is repeated with its target
     scaled by the ratio the deck measured. The fine bank is a row of equal units, so a code a
