@@ -51,7 +51,7 @@ The rows that are not met or not built stand in `signoff/pending` with their rea
 Two commands do all the set-up on a fresh machine of this kind, from the repository's root:
 
 ```
-make sim BENCH=loop CORNER=tt     # the main job: the 38-cycle transistor loop run at typical
+make sim BENCH=loop CORNER=tt     # the main job: the 40-cycle transistor loop run at typical
 make test                         # netlists, RTL lint and every test
 ```
 
