@@ -154,12 +154,12 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - The model's recovered phase is taken toward the bench's offset while the transistors settle about 0.5 LSB away at ss.
      - major
      - Measure recovery toward the phase at which the transistors settle.
-     - ``model_error_pct`` is taken toward the settle point fitted as the one offset that best lays the model's response on the run (``measure.settle_point``, tested on a model response with a known offset and on bad input). A whole sign-off run gave 0.40%, 1.42%, 0.10% and 0.56% at tt, ss, ff and tt with doubled wire loads.
+     - Replaced by the fix of S1 below: the fitted settle point measured shape rather than gain, and both now recover toward the lock point that the loop's own TDC measurement gives.
    * - L5
      - Edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error in the loop bench have no test of their own.
      - major
      - One analysis path, tested on synthetic edges with known answers.
-     - One path in ``benches/measure.py`` (edge pairing, window means, correction sign, divide count, running sum, loss-of-reference delay, hold error, settle point, recovered phase, model share), with ``tests/test_measure.py`` on synthetic edges with known answers, both orders where a worst is picked, and garbled input that must fail.
+     - One path in ``benches/measure.py`` (edge pairing, window means, correction sign, divide count, running sum, loss-of-reference delay, hold error, recovered phase, model share, track difference), with ``tests/test_measure.py`` on synthetic edges with known answers, both orders where a worst is picked, and garbled input that must fail.
    * - L6
      - The phase word is decoded two ways: the RTL counts ones and the loop bench rejects a word with a bubble, such as ``10000001`` read in mid-edge.
      - minor
@@ -244,7 +244,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
      - The loop bench takes 79 to 93 minutes of one core a corner on this machine, and the blocks bench 32 to 45, so CI takes about 105 minutes of its 120.
      - major
      - One fixed-code run shortened to what settles, a TDC measurement of only the conversions that the loop uses, and both fine ends of a band in one run.
-     - Not met. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 93 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
+     - Not met; see S17 below for the figures of this release. The band check is gone, one fixed-code run places the code (two where the DCO fit's first code is out of reach), the TDC measurement runs beside the DCO fit, the run stops the reference for 6 periods in place of 8, and the blocks bench runs its parts side by side and at a lower priority than the loop run. The loop bench takes 74 to 93 minutes of one core a corner and the blocks bench 26 to 39, against 45 and 15; the 38 reference cycles alone take 44 to 52 minutes at 2 ps. The case stands in ``signoff/pending``.
    * - L11
      - The DCO bench fed an ideal 20 uA, while the bias block gives 19.2 uA at tt and 17.3 uA at ss into the DCO's diode, so the loop deck ran 4,800 ppm below the DCO fit at tt and every loop corner needed a second fit and fixed-code run. The bias bench loaded a 4-fin diode.
      - major
@@ -274,7 +274,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - ``model_error_pct`` was taken toward a settle point fitted by laying the model's response on the run, so a loop with twice the model's gain read 18.5%.
      - major
      - Both recover toward the lock point, the set point less the fb-first offset of the loop's own TDC measurement, and nothing of the run enters it. The bench prints the point's uncertainty and the RMS difference of the two tracks over cycles 1 to 15.
-     - ``tests/test_bench_measures.py``: synthetic runs made from the model with half its gain and with the sign reversed read over 20% and fail the row, and a run settling 4 ps beyond the lock point reads 3 ps more recovery than the model. A run with twice the gain reads 16.2% and one with a cycle more of latency 0.0%, because the row compares the phase recovered at cycle 31 alone. Those two cases stay in as expected failures (``xfail``) and are listed misses; the printed RMS difference of the tracks (14 and 2.5 ps against under 0.2 ps for the model itself) shows both. @S1RUN@
+     - ``tests/test_bench_measures.py``: synthetic runs made from the model with half its gain and with the sign reversed read over 20% and fail the row, and a run settling 4 ps beyond the lock point reads 3 ps more recovery than the model. A run with twice the gain reads 16.2% and one with a cycle more of latency 0.0%, because the row compares the phase recovered at cycle 31 alone. Those two cases stay in as expected failures (``xfail``) and are listed misses; the printed RMS difference of the tracks (14 and 2.5 ps against under 0.2 ps for the model itself) shows both. The corner runs (bench ``loop`` run alone, N = 16) read 0.93, 0.92, 0.69 and 4.07% at tt, ss, ff and tt with doubled wire loads, with the tracks 0.23 to 0.64 ps apart and the lock point good to 0.7 to 3.3 ps.
    * - S2
      - A conversion without ``valid`` and ``ready`` dropped out of the TDC sum with the word after it, and forcing ``ready`` low on two conversions in three gave a better figure.
      - major
@@ -289,12 +289,12 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The ``tdc_count`` row stood as out of reach while fixes were known and unbuilt.
      - minor
      - A row with a known fix stays an open row with that fix named.
-     - ``signoff/pending``: @S4PENDING@
+     - ``signoff/pending``: ``tdc_count`` and ``tdc_count_tt`` stand open with their figures (2.09 LSB at tt and 2.52 at ss with the row's conversions fixed at cycles 1 to 32) and the next fix, a set point of 17 LSB, which read 1.45 LSB in one run at tt.
    * - S5
      - The DCO bench and the loop's DCO fit ran on an ideal 20 uA, so the loop deck ran about 4,800 ppm off the fit's code at tt and every corner needed a second fit and fixed-code run.
      - major
      - As L11: the bias block drives ``ibias`` in every DCO deck.
-     - The DCO note's fit against the loop deck, and the loop runs' ``block_fit_ppm`` and ``fixed_runs``: @S5RUN@
+     - The DCO note's fit against the loop deck, and the loop runs' ``block_fit_ppm`` and ``fixed_runs``: +59 and +117 ppm at tt and ss in the DCO note, and +59, +117, +110 and +66 ppm at tt, ss, ff and tt with doubled wire loads in the loop runs, each with one fixed-code run.
    * - S6
      - The counter's clock and its complement came from two inverters on the sense latch, which both sat near mid-rail when stage 7 stopped in mid-edge, so the first toggle flop could count twice (``tdc_wrap_errors`` 2 at ss with doubled wire loads).
      - major
@@ -304,7 +304,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - CI had no room for the benches still to come: 84 minutes and 473 minutes of CPU with three of eight benches built.
      - major
      - One fixed-code run from a DCO fit on the bias block, a TDC measurement that ends before it, a short blocks bench, and every fault aimed at a short bench.
-     - Not met. @S17RUN@
+     - Not met. Run alone, the loop bench took 77 to 92 minutes of one core a corner (the 40 cycles 52 to 67, ff the longest) and the blocks bench 26 to 27 minutes of ngspice CPU at five points, against 65 and 15. The fine-polarity fault is built and tested as a patch but kept out of the configuration, because its rerun of the blocks bench at three corners would take CI past its time. The case stands in ``signoff/pending``.
    * - S7 to S16, P7 to P10
      - The gate's first flop, the bias noise and supply rejection, and the logic's recovery paths (return from HOLD across the dead zone, band steps and time-out in ACQUIRE, a loss after a loss of lock, an empty band-search window, glitches on status outputs, the default Yosys front end, and the plant's dead zone).
      - major
