@@ -42,75 +42,57 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone, each in its own folder, on the schematic at N = 16, with eight cores shared by up to eight other simulations. These runs were made before the last two changes to how the deck reaches its operating point (see the failure note on the loop deck's operating point): the logic's unset outputs read half supply, and `ibias` was seeded at 0.45 V (tt and ss) or the band drivers at the preset band (tt with doubled wire loads), with Sparse 1.3. At ff the operating point failed that way, and the deck as it stands has not yet finished a run alone at any corner. CI's own run prints the figures of every corner with the deck as it stands.
-
-| figure | tt | ss | tt, doubled wire loads | limit |
-|---|---|---|---|---|
-| `start_error_ps` | 59.95 | 59.99 | 59.97 | 55 to 65 |
-| `residual_phase_ps` | 7.12 | 8.14 | 6.93 | 30 |
-| `correction_sign` | +1 | +1 | +1 | +1 |
-| `divide_error` | 0 | 0 | 0 | 0 |
-| `tdc_sum_error_lsb` | 1.35 | 2.28 | 1.51 | 2 |
-| `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` | 0.036 | 0.015 | 0.039 | 2 |
-| `power_mw` | 4.39 | 2.81 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.34 | 1.42 | 0.53 | 20 |
-| `settled_phase_ps` | -0.57 | -0.13 | -1.25 | |
-| `recovered_ps` (transistors, model) | 53.79, 53.60 | 52.49, 53.23 | 54.38, 54.10 | |
-| `ref_delay_ps` | 14.43 | 17.56 | 18.41 | |
-| preset band, fine | 178, 36.60 | 233, 22.34 | 178, 43.56 | |
-| fixed-code runs, fine code of the last | 2, 36 | 2, 22 | 2, 43 | |
-| `block_fit_ppm` | -4820 | -9741 | -4813 | |
-| DCO gain (MHz per fine LSB) | 0.616 | 0.712 | 0.616 | |
-| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 15.62 | |
-| TDC offset at lock (ps) | 159.3 | 234.3 | 221.5 | |
-| `tdc_stop_positions`, `tdc_paced_turns` | 12, 0 | 12, 1 | 12, 0 | |
-
-A whole sign-off run (`.ci/run` on a fresh clone of commit beb0b89, with the deck as it stands) gave the following at every corner. Its runs shared the eight cores with the blocks bench at six points, whose priority was lowered for the first 46 minutes and then raised to the loop's by hand.
+Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the TDC counter's clock latch and the DCO fit on the bias block, on eight cores shared with up to eleven other simulations. The deck and bench are the ones of this release.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
-| `start_error_ps` | 59.98 | 59.99 | 59.92 | 60.00 | 55 to 65 |
-| `residual_phase_ps` | 7.12 | 8.14 | 6.35 | 6.94 | 30 |
+| `start_error_ps` | 59.84 | 59.93 | 59.90 | 59.92 | 55 to 65 |
+| `residual_phase_ps` | 7.14 | 8.14 | 7.88 | 6.52 | 30 |
 | `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
-| `tdc_sum_error_lsb` | 1.33 | 2.28 | 1.78 | 1.51 | 2 |
+| `tdc_sum_error_lsb` | **2.09** | **2.52** | 1.66 | 1.91 | 2 |
+| `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 | |
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` | 0.036 | 0.015 | 0.041 | 0.041 | 2 |
+| `hold_error_pct` (8 stopped periods) | 0.036 | 0.035 | 0.039 | 0.038 | 2 |
 | `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.40 | 1.42 | 0.10 | 0.56 | 20 |
-| `fixed_start_way`, `loop_start_way` | 1, 0 | 0, 0 | 1, 0 | 0, 0 | |
-| preset band, fine | 178, 36.60 | 233, 22.34 | 144, 10.68 | 178, 43.56 | |
-| bench CPU (s), wall (min) | 5206, 82 | 4757, 75 | 5598, 89 | 4834, 75 | |
+| `model_error_pct` | 0.93 | 0.92 | 0.69 | 4.07 | 20 |
+| `recovered_ps` (transistors, model) | 53.43, 52.93 | 52.50, 52.98 | 52.92, 53.28 | 54.36, 52.15 | |
+| `model_track_rms_ps` | 0.23 | 0.43 | 0.64 | 0.29 | |
+| `lock_point_sigma_ps` | 1.16 | 2.91 | 0.73 | 3.29 | |
+| `ref_delay_ps` | 14.43 | 17.56 | 12.13 | 18.40 | |
+| preset band, fine | 178, 36.62 | 233, 22.34 | 143, 42.26 | 178, 43.57 | |
+| `fixed_runs`, `block_fit_ppm` | 1, +59 | 1, +117 | 1, +110 | 1, +66 | |
+| DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 | |
+| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 | |
+| TDC offset at lock (ps) | 159.3 | 234.4 | 112.3 | 221.6 | |
+| `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 | |
 
-The start lies within 0.05 ps of the planned 60 ps in every run, so the fixed-code run now reproduces the loop run's start, and the model follows the transistors to within 1.5% of the recovered phase. At ss the running sum of the TDC words ends at 2.28 LSB, over its limit of 2. Each word is good to within one LSB of its pin interval. In the last seven cycles the loop lies 9 to 14 ps from lock, and the ring stops at the boundary between positions 15 and 0 in every conversion, because the set point is one whole turn. The words there read 15 and 16 by turns, and their mean lies about 0.2 LSB (3 ps) above the offset that the paced conversions average over 12 stop positions, so the sum grows by that much a cycle. At ss one paced conversion was off by a whole turn and was taken off before the offset (`tdc_paced_turns`).
+The model follows the transistors to within 4.1% of the recovered phase toward the unfitted lock point, and the two tracks lie 0.2 to 0.6 ps apart over cycles 1 to 15. The lock point's uncertainty is set by the LSB's standard error times 16 (0.18 ps of LSB at ss with doubled wire loads is 2.9 ps), and even at that width the model row moves by under 6%. With the DCO fit on the bias block the deck runs within 120 ppm of the fit's code at every corner, so one fixed-code run serves everywhere.
 
-At both corner runs the DCO fit's first code ran slow in the deck, by 0.48% at tt and 0.97% at ss, one and two band steps, so a second block fit and a second fixed-code run were needed. The runs before the band drivers needed the second fit too.
+The TDC running sum misses its limit at tt (2.09 LSB) and ss (2.52 LSB). The row now covers the conversions of cycles 1 to 32, the same 32 at every corner. In the last release the sum began at the lead-in conversions, and their residue held the tt figure at 1.33 LSB. From cycle 1 the words drift against the offset that the paced conversions average over a turn, by about -0.05 LSB a cycle at tt and +0.07 at ss. At lock the set point of one whole turn stops the ring at the same position in every conversion, so the loop sees that position's offset and not the turn's mean. A run at tt with a set point of 17 LSB, which steps the ring through every stop position at lock, read 1.45 LSB (`benches/characterise.py loop` with the RTL's set point and the TDC measurement's set point at 17 and its paced intervals moved by one LSB, otherwise as above; residual 7.57 ps, model 0.40%). That change is not yet run at the other corners, so it is not in this release.
 
-The bench took the following CPU time of one core, in seconds. The TDC measurement runs in its own process beside the DCO fit and fixed-code runs, so the bench's wall time is the longer of the two parts plus the loop run.
+The bench took the following CPU time of one core, in seconds. The TDC measurement runs in its own process beside the DCO fit and the fixed-code run, and it is now the longer of the two.
 
-| part | tt | ss | tt, doubled wire loads |
-|---|---|---|---|
-| TDC at 2 ps (115 ns), beside the rest | 731 | 739 | 636 |
-| DCO block fit | 111 | 125 | 97 |
-| second block fit | 100 | 130 | 105 |
-| fixed-code runs (19.5 ns each) | 868 | 802 | 762 |
-| 38 reference cycles (165 ns) | 3063 | 2655 | 3141 |
-| whole bench | 4878 | 4455 | 4745 |
-| wall time (minutes) | 79 | 71 | 73 |
+| part | tt | ss | ff | tt, doubled wire loads |
+|---|---|---|---|---|
+| TDC at 2 ps (115 ns), beside the rest | 804 | 840 | 795 | 785 |
+| DCO fit on the bias block | 141 | 160 | 145 | 148 |
+| fixed-code run (19.5 ns) | 440 | 478 | 578 | 389 |
+| 40 reference cycles (173 ns) | 3471 | 3120 | 4019 | 3376 |
+| whole bench | 4861 | 4600 | 5540 | 4702 |
 
-The loop deck holds 874 transistors (DCO 240, TDC 450, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
-The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows the tt run above, on the schematic and in the model, each toward the settle point that the bench fitted.
+The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows a tt run of the last release on the schematic and in the model, each toward the settle point that the bench then fitted, and has not been made again.
 
 ### Every division ratio
 
-`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end: runs at N = 12 to 15 were started five times and stopped each time, four times in their setup when the deck's start was changed and the fifth to leave the cores to a whole sign-off run. The bench at N = 16 is the tt run above.
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end with this release: the cores went to the corner runs above. The bench at N = 16 is the tt run above.
 
 ## Known weaknesses
 
-- The running sum of the TDC words at ss is 2.28 LSB against 2. The error belongs to the stop position next to the set point, which the loop visits in every conversion near lock. A set point off the turn boundary, or an offset measured at that position, would address it, and neither is built.
-- The bench takes 74 to 93 minutes of one core a corner here (ff the longest, in the whole sign-off run), against the 45 aimed at, and 71 to 89 minutes of wall time with the TDC measurement beside the rest. The 38 reference cycles alone take 44 to 52 minutes: about 82,500 steps of 2 ps on 878 devices, at about 3.6 Newton iterations a step and 10 us a device evaluation (load time is 90% of the run). A coarser step biases the TDC words, and fewer cycles would shorten the recovery window of the model row, the residual window or the hold after the stop. The two fixed-code runs and the second block fit take 14 to 17 minutes.
-- The deck as it stands (outputs low until set, seeds at the operating point, four ways to it) has not finished a run alone, and the bench has not been run to the end at any N but 16.
-- The DCO fit's code runs 0.5 to 1% slow in the deck, so every corner run so far has needed a second fit and a second fixed-code run.
+- The running sum of the TDC words misses its limit at tt and ss (above). A set point off the turn boundary is the next fix.
+- The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
+- The bench takes 77 to 92 minutes of one core a corner, ff the longest, against 65 minutes of wall time. The 40 cycles alone take 52 to 67 minutes at 2 ps. The TDC measurement (13 to 14 minutes) is now longer than the DCO fit and fixed-code run beside it.
+- The bench has not been run at N = 12 to 15 since the fixed-code run was made the loop deck itself.
