@@ -20,29 +20,31 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 
 | specification row | limit | figure | run | source |
 |---|---|---|---|---|
-| output range, low end | at most 3.0 GHz | 2.20 GHz at tt, 1.85 at ss with doubled wire loads, 2.38 at ff | bench `blocks` (DCO) | schematic |
-| output range, high end | at least 4.0 GHz | 6.23 GHz at tt, 4.55 at ss with doubled wire loads, 8.24 at ff | bench `blocks` (DCO) | schematic |
-| band overlap | at least 5% | 52.0% at tt, 54.4% at ss with doubled wire loads, 48.1% at ff | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 6.3 ps at ff, 6.9 ps at tt with doubled wire loads | bench `loop` | schematic |
+| output range, low end | at most 3.0 GHz | 2.18 GHz at tt, 1.82 at ss, 2.39 at ff | bench `blocks` (DCO) | schematic |
+| output range, high end | at least 4.0 GHz | 6.20 GHz at tt, 4.52 at ss, 4.51 at ss with doubled wire loads, 8.25 at ff | bench `blocks` (DCO) | schematic |
+| band overlap | at least 5% | 50.7% at tt, 54.3% at ss, 47.4% at ff (47.4 to 54.3% over the six points) | bench `blocks` (DCO) | schematic |
+| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 7.9 ps at ff, 6.5 ps at tt with doubled wire loads | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | 1.33 LSB at tt, 1.78 at ff, 1.51 at tt with doubled wire loads; not met at ss, 2.28 (pending) | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | not met at tt (2.09 LSB) and ss (2.52), over cycles 1 to 32; 1.66 at ff and 1.91 at tt with doubled wire loads (pending) | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
-| output held while the reference is lost | within 2% | 0.036% or less at every corner run | bench `loop` | schematic |
+| output held while the reference is lost | within 2% | 0.039% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 0.40% at tt, 1.42% at ss, 0.10% at ff, 0.56% at tt with doubled wire loads | bench `loop` | model and schematic |
-| cold start | at most 10 us | 7.51 us at tt, worst of N = 12 and 16; 8.25 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
-| bandwidth after normalisation | 2 to 4 MHz | 2.42 MHz at tt, 2.34 to 2.42 over the points run | bench `blocks` | model |
-| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.27 MHz at tt, 3.20 to 3.41 over the points run | bench `blocks` | model |
+| model against transistors | within 20% | 0.93% at tt, 0.92% at ss, 0.69% at ff, 4.07% at tt with doubled wire loads, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
+| cold start | at most 10 us | 6.93 us at tt, worst of N = 12 and 16; 8.27 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
+| bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
+| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
 | shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable, and a band step 127 to 128 and back with the gate open leaves 49.8% at tt, 49.6% at ss with doubled wire loads and 49.7% at ff | bench `blocks` (buffer and DCO) | schematic |
 | logic bench around the model | 0 failed checks | 0 of 41 simulations, a calibration that cannot succeed among them | bench `logic` | RTL and model |
+| TDC counter and phase register agree over the stop-position sweep | 0 disagreements | 0 at tt, ss and ff, with nominal and doubled wire loads | bench `blocks` (TDC) | schematic |
+| output pulses before the first enable | 0 | 0 at every point run | bench `blocks` (buffer) | schematic |
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` run alone at tt, ff, ss with doubled wire loads and tt with doubled wire loads; ss and ff with doubled wire loads were not run again after the bench's last change. The loop figures come from a whole sign-off run (`.ci/run` on a fresh clone) at every corner, with the TDC measured at the loop's own 2 ps step; runs of `benches/characterise.py loop` alone at tt, ss and tt with doubled wire loads, made just before the last change to how the loop deck reaches its operating point, gave the same figures to within 0.06 in each. The loop note under `doc/blocks/` gives every figure of those runs, and CI's own run prints the figures of this release at every corner. The logic bench's figures come from `benches/characterise.py logic`; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.62 MHz at 4 GHz (0.71 at ss with doubled wire loads, 0.60 at ff), TDC LSB 11.7 ps at the bench's 5 ps step (21.9 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), TDC `ready` 0.40 ns after `valid`, divider counting right to 10.3 GHz, bias 19.9 uA, buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` run alone at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs (26 to 39 minutes of one core each). The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs. The logic bench's figures come from `benches/characterise.py logic` of the last release, whose logic is unchanged; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
