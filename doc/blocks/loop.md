@@ -42,7 +42,7 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the TDC counter's clock latch and the DCO fit on the bias block, on eight cores shared with up to eleven other simulations. The deck and bench are the ones of this release.
+Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the TDC counter's clock latch and the DCO fit on the bias block, on eight cores shared with up to eleven other simulations. The deck and bench are the ones of this release. A whole sign-off run (`.ci/run` on a fresh clone) gave the same figures at every corner.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
