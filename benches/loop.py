@@ -35,7 +35,6 @@ OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the sam
 # and KLU meet singular pivots at the band drivers' and varactors' inner nodes at different
 # codes and corners, and either gives the same solution where it converges.
 START_ATTEMPTS = (("", 0.0), ("klu", 0.0), ("", 0.45), ("klu", 0.45))
-NO_OPERATING_POINT = "operating point could not be simulated"
 SETPOINT_LSB = tdc.LOCK_SETPOINT_LSB
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
@@ -177,7 +176,7 @@ def run_deck(make, folder, name):
             return index
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
-            if not log.exists() or NO_OPERATING_POINT not in log.read_text(errors="replace"):
+            if not log.exists() or spice.NO_OPERATING_POINT not in log.read_text(errors="replace"):
                 raise
     raise spice.SpiceError(f"{name}: no operating point in {len(START_ATTEMPTS)} ways; see {Path(folder) / name}.log")
 

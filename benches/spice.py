@@ -20,6 +20,10 @@ FAILURE = re.compile(r"(timestep too small|(?<!Warning: )singular matrix|simulat
                      re.IGNORECASE | re.MULTILINE)
 
 
+# the log line of a deck whose operating point failed, the one failure worth a second way in
+NO_OPERATING_POINT = "operating point could not be simulated"
+
+
 class SpiceError(RuntimeError):
     """A deck that did not run to its end."""
 

@@ -47,7 +47,6 @@ STEP_PS = 1.0
 STEP_TIMES = (4.3, 9.7)  # periods after the start, up and back, at two phases of the ring
 STEP_TAIL = 3.5         # periods run after the second step
 STEP_WINDOW = 3         # periods either side of a step that the half cycles are judged in
-NO_OPERATING_POINT = "operating point could not be simulated"
 
 
 class DcoBench:
@@ -89,7 +88,7 @@ class DcoBench:
             return once(deck)
         except spice.SpiceError:
             log = (self.folder / f"{name}.log").read_text(errors="replace")
-            if ".ic v(ibias)=" not in deck or NO_OPERATING_POINT not in log:
+            if ".ic v(ibias)=" not in deck or spice.NO_OPERATING_POINT not in log:
                 raise
         return once(deck.replace(".ic v(ibias)=", ".nodeset v(ibias)="))
 
