@@ -14,7 +14,9 @@ module tdc_decode (
   output logic               word_invalid
 );
 
-  localparam logic [8:0] SETPOINT = 9'd16;
+  // One turn and one LSB: off the turn boundary, so at lock the ring steps through every
+  // stop position and its words average over the whole turn.
+  localparam logic [8:0] SETPOINT = 9'd17;
 
   logic [8:0] total;
   logic [8:0] total_previous;

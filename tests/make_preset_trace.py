@@ -1,8 +1,11 @@
 """Write tests/cases/preset_trace.hex from the first release of the logic.
 
 The first release's RTL is read from git history, so this runs only in a clone that has it.
+Its set point is replaced by the present one, read from rtl/tdc_decode.sv, since the set point
+moved from 16 to 17 LSB on purpose; everything else of the preset path is the first release's.
 The trace it writes is committed, and tests/test_rtl.py compares the present adpll_cosim with it.
 """
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIRST_RELEASE = "d3b62c545716c96ac56e849047fff916e651e8ac"
 BENCH = ROOT / "tests" / "rtl" / "preset_trace.sv"
 TRACE = ROOT / "tests" / "cases" / "preset_trace.hex"
+
+SETPOINT_LINE = re.compile(r"localparam logic \[8:0\] SETPOINT = 9'd(\d+);")
 
 # The preset comparison runs with these macros in both the recording and the comparison.
 DEFINES = ["-DPRESET_BAND=8'd150", "-DPRESET_FINE=16'h7b5c"]
@@ -30,11 +35,24 @@ def first_release_sources(folder):
     if not names:
         raise SystemExit(f"no RTL in {FIRST_RELEASE}")
     paths = []
+    setpoint = present_setpoint()
     for name in names:
         path = folder / Path(name).name
-        path.write_text(run(["git", "show", f"{FIRST_RELEASE}:{name}"], ROOT))
+        text = run(["git", "show", f"{FIRST_RELEASE}:{name}"], ROOT)
+        if path.name == "tdc_decode.sv":
+            text, found = SETPOINT_LINE.subn(f"localparam logic [8:0] SETPOINT = 9'd{setpoint};", text)
+            if found != 1:
+                raise SystemExit(f"{found} set point lines in the first release's tdc_decode.sv")
+        path.write_text(text)
         paths.append(str(path))
     return paths
+
+
+def present_setpoint():
+    found = SETPOINT_LINE.findall((ROOT / "rtl" / "tdc_decode.sv").read_text())
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} set point lines in rtl/tdc_decode.sv")
+    return int(found[0])
 
 
 def main():
@@ -52,6 +70,7 @@ def main():
         if lines.count("PASS") != 1 or any(line.startswith("FAIL") for line in lines):
             raise SystemExit(f"the recording run failed:\n{report}")
         header = (f"// dout of adpll_cosim in the first release of the logic, commit {FIRST_RELEASE},\n"
+                  f"// its set point replaced by the present {present_setpoint()} LSB,\n"
                   f"// written by tests/make_preset_trace.py with {' '.join(DEFINES)}.\n"
                   "// First line: three words before the first clk_dig edge. Then one line an edge:\n"
                   "// the word after the falling edge and the word after the rising edge.\n")

@@ -107,10 +107,11 @@ def test_preset_path_unchanged(tmp_path):
 
 
 def test_preset_trace_is_the_generators():
-    from make_preset_trace import DEFINES, FIRST_RELEASE
+    from make_preset_trace import DEFINES, FIRST_RELEASE, present_setpoint
 
     text = PRESET_TRACE.read_text()
     assert FIRST_RELEASE in text and DEFINES == PRESET_DEFINES
+    assert f"the present {present_setpoint()} LSB" in text
     words = [line.split() for line in text.splitlines() if not line.startswith("//")]
     assert [len(line) for line in words] == [3] + [2] * 420
 

@@ -10,6 +10,7 @@ module cosim_map_tb;
   logic [31:0] dout0;
   logic [97:0] dout;
   int          failures = 0;
+  localparam int SETPOINT = 17;   // tdc_decode's set point
 
   adpll_cosim dut (.*);
 
@@ -18,6 +19,11 @@ module cosim_map_tb;
   task automatic fail(input string text);
     $display("error %s", text);
     failures++;
+  endtask
+
+  task automatic expect_error(input int value);
+    if ($signed(dout[91:81]) !== 11'(value))
+      fail($sformatf("phase error %0d, expected %0d", $signed(dout[91:81]), value));
   endtask
 
   // Drive one clk_dig period with the given TDC word.
@@ -60,11 +66,11 @@ module cosim_map_tb;
     if (dout[78] !== 1'b1) fail("lock bit not set");
     cycle(0, 1'b1);
     if (dout[76] !== 1'b1) fail("gate_en bit not set");
-    if ($signed(dout[91:81]) !== 11'sd16) fail($sformatf("phase error %0d, expected 16", $signed(dout[91:81])));
+    expect_error(SETPOINT);
     cycle(25, 1'b0);
-    if ($signed(dout[91:81]) !== 11'sd41) fail($sformatf("phase error %0d, expected 41", $signed(dout[91:81])));
+    expect_error(SETPOINT + 25);
     cycle(25 + 200, 1'b1);
-    if ($signed(dout[91:81]) !== -11'sd184) fail($sformatf("phase error %0d, expected -184", $signed(dout[91:81])));
+    expect_error(SETPOINT - 200);
     if (dout[97:92] <= 6'd22) fail("fine code did not rise with positive errors");
     if (dout[71:8] !== (64'hffff_ffff_ffff_ffff >> (64 - dout[97:92]))) fail("fine and fine code disagree");
     if (dout[80:79] !== 2'b00) fail("hold or lor set");
@@ -72,10 +78,10 @@ module cosim_map_tb;
 
     // errors of +12 and -12 LSB in turn, beyond the product's unlock limit of 8
     for (int k = 0; k < 3; k++) begin
-      cycle(225 + 32 * k + 4, 1'b1);
-      cycle(225 + 32 * k + 32, 1'b1);
+      cycle(225 + 2 * SETPOINT * k + SETPOINT - 12, 1'b1);
+      cycle(225 + 2 * SETPOINT * (k + 1), 1'b1);
     end
-    if ($signed(dout[91:81]) !== -11'sd12) fail($sformatf("phase error %0d, expected -12", $signed(dout[91:81])));
+    expect_error(-12);
     if (dout[78] !== 1'b1) fail("lock lost in the wrapper, whose unlock limit is at its top");
 
     if (failures == 0) $display("PASS");

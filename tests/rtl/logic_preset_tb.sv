@@ -32,34 +32,34 @@ module logic_preset_tb;
     // Edges after release: two for the reset synchroniser, one more for the code
     // synchroniser, then the preset load and LOCKED, then the gate.
     for (int edge_count = 1; edge_count <= 3; edge_count++) begin
-      conversion(16, 1'b1);
+      conversion(SETPOINT, 1'b1);
       if (lock) fail($sformatf("LOCKED at edge %0d, before the code synchroniser", edge_count));
       if (gate_en) fail($sformatf("gate enabled at edge %0d", edge_count));
     end
-    conversion(16, 1'b1);
+    conversion(SETPOINT, 1'b1);
     if (!lock) fail("not LOCKED at the fourth edge");
     if (gate_en) fail("gate enabled with the preset load");
     if (band !== 8'd77) fail($sformatf("band %0d after the preset", band));
     if (dut.filter_word !== 16'h5a3c) fail($sformatf("filter word %h after the preset", dut.filter_word));
     if (fine_code !== 6'd22 || fine !== {42'd0, {22{1'b1}}}) fail($sformatf("fine %h after the preset", fine));
     if (p_sel !== 2'd1 || s !== 1'b1) fail("divider setting not passed");
-    conversion(16, 1'b1);
+    conversion(SETPOINT, 1'b1);
     if (!gate_en) fail("gate not enabled one edge after the preset");
 
     // LOOP DIRECTION
     // Feedback lagging (word below the set point) must raise the code, leading must lower it.
     start_code = fine_code;
-    repeat (4) conversion(10, 1'b1);
-    if (phase_error !== 11'sd6) fail($sformatf("phase error %0d for a word of 10", phase_error));
+    repeat (4) conversion(SETPOINT - 6, 1'b1);
+    if (phase_error !== 11'sd6) fail($sformatf("phase error %0d for a word 6 below the set point", phase_error));
     if (fine_code <= start_code) fail("a lagging feedback did not raise the code");
     start_code = fine_code;
-    repeat (8) conversion(22, 1'b1);
-    if (phase_error !== -11'sd6) fail($sformatf("phase error %0d for a word of 22", phase_error));
+    repeat (8) conversion(SETPOINT + 6, 1'b1);
+    if (phase_error !== -11'sd6) fail($sformatf("phase error %0d for a word 6 above the set point", phase_error));
     if (fine_code >= start_code) fail("a leading feedback did not lower the code");
     if (!lock) fail("lock lost on errors within the unlock limit");
 
     // LOSS OF REFERENCE
-    repeat (3) conversion(16, 1'b1);
+    repeat (3) conversion(SETPOINT, 1'b1);
     word_before_miss = dut.filter_word;
     conversion(0, 1'b0);
     if (lor || hold) fail("flag on the first missing conversion");
@@ -73,18 +73,18 @@ module logic_preset_tb;
     if (dut.applied_word !== word_before_miss) fail("held word moved");
 
     // REFERENCE RETURNS: ACQUIRE FROM THE HELD CODE
-    repeat (63) conversion(16, 1'b1);
+    repeat (63) conversion(SETPOINT, 1'b1);
     if (!lor) fail("flag cleared before 64 returning conversions");
-    conversion(16, 1'b1);
+    conversion(SETPOINT, 1'b1);
     if (lor) fail("flag not cleared after 64 returning conversions");
-    conversion(16, 1'b1);
+    conversion(SETPOINT, 1'b1);
     if (lock || state !== 4'd4) fail($sformatf("state %0d after the return, expected ACQUIRE", state));
     if (!gate_en) fail("gate closed in the re-acquisition");
     if (dut.filter_word !== word_before_miss || band !== 8'd77)
       fail("re-acquisition did not start from the held code");
     acquire_edges = 0;
     while (!lock && acquire_edges < 200) begin
-      conversion(16, 1'b1);
+      conversion(SETPOINT, 1'b1);
       acquire_edges++;
     end
     if (acquire_edges < 64 || acquire_edges > 70)
@@ -92,10 +92,10 @@ module logic_preset_tb;
     if (p_sel !== 2'd1 || s !== 1'b1) fail("divider setting changed with the phase in the window");
 
     // LOSS OF LOCK
-    repeat (3) conversion(28, 1'b1);
+    repeat (3) conversion(SETPOINT + 12, 1'b1);
     if (!lock) fail("lock lost after three words beyond the limit");
-    conversion(28, 1'b1);
-    conversion(28, 1'b1);
+    conversion(SETPOINT + 12, 1'b1);
+    conversion(SETPOINT + 12, 1'b1);
     if (lock || state !== 4'd4) fail($sformatf("state %0d after four words of -12, expected ACQUIRE", state));
     if (!gate_en) fail("gate closed on a loss of lock");
 

@@ -14,6 +14,8 @@ module tdc_decode_tb;
   logic               word_invalid;
   int                 failures = 0;
 
+  localparam int SETPOINT = 17;   // the set point of tdc_decode, one turn and one LSB
+
   tdc_decode dut (.*);
 
   always #2000 clk = ~clk;
@@ -61,24 +63,24 @@ module tdc_decode_tb;
 
     // FEEDBACK FIRST
     word(120, 1, 1, 1);
-    expect_error(16 - 20, "fb first");
-    word(136, 1, 1, 1);
+    expect_error(SETPOINT - 20, "fb first");
+    word(120 + SETPOINT, 1, 1, 1);
     expect_error(0, "at set point");
 
     // REFERENCE FIRST
-    word(141, 0, 1, 1);
-    expect_error(16 + 5, "ref first");
+    word(142, 0, 1, 1);
+    expect_error(SETPOINT + 5, "ref first");
 
     // EVERY JOHNSON POSITION
     for (int p = 1; p < 16; p++) begin
       word(160 + p, 1, 1, 1);
-      expect_error(16 - (p == 1 ? 160 + 1 - 141 : 1), $sformatf("position %0d", p));
+      expect_error(SETPOINT - (p == 1 ? 160 + 1 - 142 : 1), $sformatf("position %0d", p));
     end
 
     // WRAP MODULO 512
     word(500, 1, 1, 1);
     word(10, 1, 1, 1);
-    expect_error(16 - 22, "wrap");
+    expect_error(SETPOINT - 22, "wrap");
 
     // WORD BEFORE READY
     word(40, 1, 1, 0);
@@ -90,7 +92,7 @@ module tdc_decode_tb;
     word(70, 1, 1, 1);
     expect_reload("first word after not ready");
     word(85, 1, 1, 1);
-    expect_error(16 - 15, "second word after not ready");
+    expect_error(SETPOINT - 15, "second word after not ready");
 
     // SKIPPED WORD
     word(100, 1, 0, 0);
@@ -106,21 +108,21 @@ module tdc_decode_tb;
       failures++;
     end
     word(310, 0, 1, 1);
-    expect_error(16 + 10, "second word after skip");
+    expect_error(SETPOINT + 10, "second word after skip");
 
     // LARGEST ERRORS
     word(277, 0, 1, 1);
-    expect_error(16 + 479, "largest positive");
+    expect_error(SETPOINT + 479, "largest positive");
     word(244, 1, 1, 1);
-    expect_error(16 - 479, "largest negative");
+    expect_error(SETPOINT - 479, "largest negative");
 
     // ONE STEP BACK
     word(243, 1, 1, 1);
-    expect_error(16 + 1, "one step back, feedback first");
+    expect_error(SETPOINT + 1, "one step back, feedback first");
     word(242, 0, 1, 1);
-    expect_error(16 - 1, "one step back, reference first");
+    expect_error(SETPOINT - 1, "one step back, reference first");
     word(242 - 32, 1, 1, 1);
-    expect_error(16 + 32, "32 steps back, feedback first");
+    expect_error(SETPOINT + 32, "32 steps back, feedback first");
 
     // WORD READ IN MID-EDGE
     // Stage 7 comes through the sense latch, which can still read 1 when the ring has
@@ -134,9 +136,9 @@ module tdc_decode_tb;
     phase = {8'b0111_1110, 8'b1000_0001};
     @(posedge clk);
     #1;
-    expect_error(16 - 2, "mid-edge word 10000001, feedback first");
+    expect_error(SETPOINT - 2, "mid-edge word 10000001, feedback first");
     word(16 * 4 + 1, 1, 1, 1);
-    expect_error(16 - 3, "word after the mid-edge word");
+    expect_error(SETPOINT - 3, "word after the mid-edge word");
     word(16 * 9 + 12, 0, 1, 1);
     @(negedge clk);
     count = 5'd9;
@@ -144,9 +146,9 @@ module tdc_decode_tb;
     early = 1'b0;
     @(posedge clk);
     #1;
-    expect_error(16 + 2, "mid-edge word 10000001, reference first");
+    expect_error(SETPOINT + 2, "mid-edge word 10000001, reference first");
     word(16 * 10 + 1, 0, 1, 1);
-    expect_error(16 + 3, "word after the mid-edge word, reference first");
+    expect_error(SETPOINT + 3, "word after the mid-edge word, reference first");
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);
