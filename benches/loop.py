@@ -35,6 +35,12 @@ OPTIONS = "rshunt=1e10"         # trap besides; the TDC is measured with the sam
 # and KLU meet singular pivots at the band drivers' and varactors' inner nodes at different
 # codes and corners, and either gives the same solution where it converges.
 START_ATTEMPTS = (("", 0.0), ("klu", 0.0), ("", 0.45), ("klu", 0.45))
+# A run that stalls with "Timestep too small" goes once more with a bleed resistor on the bench
+# supply. Between reference edges that supply carries only leakage, so Newton's test on its
+# branch current is held to the absolute 1 pA; 70 uA through the bleed makes the relative test
+# hold there. The source is ideal, so no node voltage of the deck moves.
+BLEED_OHMS = 10e3
+STALL = "timestep too small"
 SETPOINT_LSB = tdc.LOCK_SETPOINT_LSB
 WINDOW = (28, 32)               # cycles of the residual, counted from 1
 RECOVERY_CYCLES = 30
@@ -152,10 +158,11 @@ def band_seeds(vdd):
     return " ".join(seeds)
 
 
-def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, attempt=START_ATTEMPTS[0]):
+def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, attempt=START_ATTEMPTS[0], bleed=False):
     solver, ibias_seed = attempt
     return Template((DECKS / "loop.sp").read_text()).substitute(
         header=header, netlist=netlist, root=ROOT,
+        bleed=f"Rbleed vdd_bench 0 {BLEED_OHMS:g}" if bleed else "* no bleed on the bench supply",
         ref_pwl=pwl(ref_edges, T_REF / 2, vdd),
         band_nodes=" ".join(f"band{bit}" for bit in range(8)),
         fine_nodes=" ".join(f"fine{unit}" for unit in range(64)),
@@ -167,18 +174,28 @@ def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, attempt=S
 
 
 def run_deck(make, folder, name):
-    """Run the deck that make(attempt) writes, through the ways to the operating point in turn.
+    """Run the deck that make(attempt, bleed) writes, through the ways to the operating point in
+    turn, and once more with the bench supply's bleed when a run stalls.
 
-    Returns the index of the way that reached it; any other failure stops at once."""
-    for index, attempt in enumerate(START_ATTEMPTS):
+    Returns the index of the way that reached the operating point and whether the bleed was
+    needed; any other failure stops at once."""
+    index, bleed = 0, False
+    while True:
         try:
-            spice.run(make(attempt), folder, name)
-            return index
+            spice.run(make(START_ATTEMPTS[index], bleed), folder, name)
+            return index, bleed
         except spice.SpiceError:
             log = Path(folder) / f"{name}.log"
-            if not log.exists() or spice.NO_OPERATING_POINT not in log.read_text(errors="replace"):
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if spice.NO_OPERATING_POINT in text:
+                index += 1
+                if index == len(START_ATTEMPTS):
+                    raise spice.SpiceError(f"{name}: no operating point in {len(START_ATTEMPTS)} ways; "
+                                           f"see {Path(folder) / name}.log") from None
+            elif STALL in text.lower() and not bleed:
+                bleed = True
+            else:
                 raise
-    raise spice.SpiceError(f"{name}: no operating point in {len(START_ATTEMPTS)} ways; see {Path(folder) / name}.log")
 
 
 def read(path, names):
@@ -215,10 +232,12 @@ def fixed_run(folder, header, netlist, band, fine, vdd, n):
     name = f"fixed_b{band}_f{fine}"
     table = Path(folder) / f"{name}.txt"
     nodes = ["ck_p", "fb", "clk_dig", "lock", "ref_pin"]
-    way = run_deck(lambda attempt: deck(header, netlist, logic, [PROBE_S], SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S,
-                                        table, vdd, [f"v({node})" for node in nodes], attempt), folder, name)
+    way, bleed = run_deck(lambda attempt, bleed: deck(header, netlist, logic, [PROBE_S],
+                                                      SWITCH_S + SWITCH_SETTLE_S + SWITCHED_S, table, vdd,
+                                                      [f"v({node})" for node in nodes], attempt, bleed),
+                          folder, name)
     time, columns = read(table, nodes)
-    return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes} | {"way": way}
+    return {node: measure.rising(time, columns[node], vdd / 2) for node in nodes} | {"way": way, "bleed": bleed}
 
 
 def fixed_figures(edges, fine_step, n):
@@ -268,7 +287,7 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
     target = n * F_REF
     cpu = {"refit": 0.0, "fixed": 0.0}
     band, guess = coarse["band"], float(coarse["fine"])
-    refitted, first_hz, ways = False, None, []
+    refitted, first_hz, ways, bleeds = False, None, [], []
     for runs in range(1, 4):
         fine = int(min(max(math.floor(guess), 0), 63 - FINE_STEP))
         begun = child_cpu()
@@ -276,6 +295,7 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
         cpu["fixed"] += child_cpu() - begun
         fixed = fixed_figures(edges, FINE_STEP, n)
         ways.append(edges.get("way", 0))
+        bleeds.append(edges.get("bleed", False))
         fraction = (target - fixed["f_low"]) / fixed["slope"]
         preset = fine + fraction
         if -REACH_LSB <= fraction <= REACH_LSB + 1 and 0 <= preset < 63:
@@ -283,7 +303,7 @@ def deck_fit(folder, header, netlist, coarse, n, corner, cwire, vdd):
             return {"band": band, "preset": preset, "k_dco": fixed["slope"], "run_fine": fine,
                     "cycle_one": fixed["cycle_one"] * fixed["f_low"] / running, "ref_delay": fixed["ref_delay"],
                     "first_hz": first_hz or fixed["f_low"], "fixed_runs": runs, "fixed_start_way": max(ways),
-                    "cpu": cpu}
+                    "fixed_bleed": int(any(bleeds)), "cpu": cpu}
         first_hz = first_hz or fixed["f_low"]
         if 0 <= preset < 63 or refitted:
             guess = preset
@@ -481,6 +501,7 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
     figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
                 "fixed_runs": fit["fixed_runs"], "fixed_start_way": fit["fixed_start_way"],
+                "fixed_bleed": fit["fixed_bleed"],
                 "block_fit_ppm": (fit["first_hz"] / (n * F_REF) - 1) * 1e6,
                 "dco_refit_cpu_s": fit["cpu"]["refit"], "fixed_cpu_s": fit["cpu"]["fixed"]}
     t_lsb, offset_fb, offset_ref = (measured[name] * 1e-12 for name in ("lsb_ps", "offset_fb_ps", "offset_ref_ps"))
@@ -511,8 +532,10 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     # the edges are wanted at the TDC pin, so the source leads them by the buffer's delay
     sources = np.asarray(ref_edges) - fit["ref_delay"]
     logic = logic_netlist(vvp, vdd)
-    figures["loop_start_way"] = run_deck(
-        lambda attempt: deck(header, netlist, logic, sources, stop, table, vdd, saved, attempt), folder, "loop")
+    way, bleed = run_deck(
+        lambda attempt, bleed: deck(header, netlist, logic, sources, stop, table, vdd, saved, attempt, bleed),
+        folder, "loop")
+    figures["loop_start_way"], figures["loop_bleed"] = way, int(bleed)
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
              "lock_sigma": measured["lock_sigma_ps"] * 1e-12, "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,

@@ -1309,18 +1309,46 @@ def fake_runs(monkeypatch, failures, message):
 
 
 def test_run_deck_tries_the_next_way_only_without_an_operating_point(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, 2, "operating point could not be simulated successfully")
-    way = loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
-    assert way == 2 and decks == [repr(attempt) for attempt in loop.START_ATTEMPTS[:3]]
+    def make(attempt, bleed):
+        return repr((attempt, bleed))
 
-    decks = fake_runs(monkeypatch, 1, "timestep too small at 3 ns")
+    decks = fake_runs(monkeypatch, 2, "operating point could not be simulated successfully")
+    assert loop.run_deck(make, tmp_path, "loop") == (2, False)
+    assert decks == [make(attempt, False) for attempt in loop.START_ATTEMPTS[:3]]
+
+    decks = fake_runs(monkeypatch, 1, "singular matrix at 3 ns")
     with pytest.raises(spice.SpiceError):
-        loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
+        loop.run_deck(make, tmp_path, "loop")
     assert len(decks) == 1
 
     fake_runs(monkeypatch, len(loop.START_ATTEMPTS), "operating point could not be simulated successfully")
     with pytest.raises(spice.SpiceError, match="no operating point"):
-        loop.run_deck(lambda attempt: repr(attempt), tmp_path, "loop")
+        loop.run_deck(make, tmp_path, "loop")
+
+
+def test_run_deck_goes_again_with_the_bleed_once_after_a_stall(monkeypatch, tmp_path):
+    def make(attempt, bleed):
+        return repr((attempt, bleed))
+
+    decks = fake_runs(monkeypatch, 1, "TRAN:  Timestep too small; time = 1.749e-08")
+    assert loop.run_deck(make, tmp_path, "loop") == (0, True)
+    assert decks == [make(loop.START_ATTEMPTS[0], False), make(loop.START_ATTEMPTS[0], True)]
+
+    # a stall with the bleed in place stops the run
+    decks = fake_runs(monkeypatch, 2, "TRAN:  Timestep too small; time = 1.749e-08")
+    with pytest.raises(spice.SpiceError):
+        loop.run_deck(make, tmp_path, "loop")
+    assert len(decks) == 2
+
+
+def test_deck_has_the_bleed_only_when_asked():
+    def supply_lines(bleed):
+        text = loop.deck("h.spice", "n.spice", "* logic", [1e-9], 2e-9, Path("/nowhere/t.txt"), VDD, ["v(ck_p)"],
+                         bleed=bleed)
+        return [line for line in text.splitlines() if line.startswith(("Rbleed", "Vbench"))]
+
+    assert supply_lines(False) == ["Vbench vdd_bench 0 {vdd}"]
+    assert supply_lines(True) == ["Vbench vdd_bench 0 {vdd}", "Rbleed vdd_bench 0 10000"]
 
 
 def test_deck_carries_the_way_to_the_operating_point():

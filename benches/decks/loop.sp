@@ -17,6 +17,7 @@ Vtdc vdd_tdc 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vout vdd_out 0 {vdd}
 Vbench vdd_bench 0 {vdd}
+$bleed
 
 * REFERENCE
 * The reference enters through the same gate pair that drives fb in the divider.
