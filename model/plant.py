@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 
 T_REF = 4e-9
-SETPOINT_LSB = 17              # as tdc_decode: one turn and one LSB
+SETPOINT_LSB = 15              # as tdc_decode: one turn less one LSB
 RING_POSITIONS = 16
 WORD_MODULUS = 512
 

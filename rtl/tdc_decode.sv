@@ -14,9 +14,10 @@ module tdc_decode (
   output logic               word_invalid
 );
 
-  // One turn and one LSB: off the turn boundary, so at lock the ring steps through every
-  // stop position and its words average over the whole turn.
-  localparam logic [8:0] SETPOINT = 9'd17;
+  // One turn less one LSB: off the turn boundary, so at lock the ring steps back through every
+  // stop position and its words average over the whole turn. A run that starts with the
+  // feedback lagging reaches it from below without passing a word of one whole turn.
+  localparam logic [8:0] SETPOINT = 9'd15;
 
   logic [8:0] total;
   logic [8:0] total_previous;

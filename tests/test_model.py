@@ -157,7 +157,7 @@ def test_cycle_loop_takes_the_sign_behind_the_reference_delay(step_s):
     # With the built-in reference delay the feedback stays first at the ring although it
     # lags at the pins, so a lagging start must still raise the code at once.
     loop = model.loop_with_gains(11.7e-12, 0.64e6, 4.0e9, 4e-9)
-    run = model.cycle_loop(loop, 32, 33.25, start_error_s=step_s, setpoint_lsb=17,
+    run = model.cycle_loop(loop, 32, 33.25, start_error_s=step_s, setpoint_lsb=15,
                            tdc_offset_s=160e-12, first_word_reloads=False)
     assert np.all(run.error_lsb[:3] * np.sign(step_s) > 0)
     assert run.error_lsb[0] == pytest.approx(step_s / 11.7e-12, abs=1.0)

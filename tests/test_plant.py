@@ -286,10 +286,10 @@ def test_dead_dco_gives_no_clock():
     assert len(times(writes, "ref", 1)) == 13
 
 
-@pytest.mark.parametrize("lead, error", [(30e-12, -2.0), (-50e-12, 6.0)])
+@pytest.mark.parametrize("lead, error", [(30e-12, -4.0), (-50e-12, 4.0)])
 def test_phase_error_against_the_set_point(lead, error):
-    # at the set point the feedback leads the delayed reference by 17 LSB, so a reference pin
-    # edge 30 ps after fb (190 ps inside the TDC) puts the feedback 2 LSB early
+    # at the set point the feedback leads the delayed reference by 15 LSB, so a reference pin
+    # edge 30 ps after fb (190 ps inside the TDC) puts the feedback 4 LSB early
     codes = plant.Codes(band=255, fine=63, p_sel=2, s=0)
     reference = plant.Reference(phase=(1e-9 + lead) / 4e-9)
     engine, _ = run(exact(), codes, 20e-9, reference)

@@ -40,10 +40,10 @@ RETRY_STEP_PS = 2.0
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
 LOCK_CONVERSIONS = 24           # paced fb-first conversions for the loop's offset
-LOCK_INTERVAL_PS = 45.0         # pin interval at or past the set point, feedback first (36 to 44 ps)
+LOCK_INTERVAL_PS = 25.0         # pin interval at or past the set point, feedback first (4 to 20 ps)
 LOCK_SPAN_PS = 75.0             # the loop's start lies 60 ps later than lock
 LOCK_SWEEP_PS = (20, 60, 250, 1400)
-LOCK_SETPOINT_LSB = 17          # the loop's set point, one turn and one LSB
+LOCK_SETPOINT_LSB = 15          # the loop's set point, one turn less one LSB
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,

@@ -25,7 +25,7 @@
   logic        [3:0]  state;
   int                 failures = 0;
   int                 total = 0;                // TDC word, count and position
-  localparam int      SETPOINT = 17;            // word at lock, as tdc_decode's set point
+  localparam int      SETPOINT = 15;            // word at lock, as tdc_decode's set point
 
   task automatic fail(input string text);
     $display("error %s", text);

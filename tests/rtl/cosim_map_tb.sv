@@ -10,7 +10,7 @@ module cosim_map_tb;
   logic [31:0] dout0;
   logic [97:0] dout;
   int          failures = 0;
-  localparam int SETPOINT = 17;   // tdc_decode's set point
+  localparam int SETPOINT = 15;   // tdc_decode's set point
 
   adpll_cosim dut (.*);
 

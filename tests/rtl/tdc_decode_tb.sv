@@ -14,7 +14,7 @@ module tdc_decode_tb;
   logic               word_invalid;
   int                 failures = 0;
 
-  localparam int SETPOINT = 17;   // the set point of tdc_decode, one turn and one LSB
+  localparam int SETPOINT = 15;   // the set point of tdc_decode, one turn less one LSB
 
   tdc_decode dut (.*);
 
@@ -68,13 +68,13 @@ module tdc_decode_tb;
     expect_error(0, "at set point");
 
     // REFERENCE FIRST
-    word(142, 0, 1, 1);
+    word(125 + SETPOINT, 0, 1, 1);
     expect_error(SETPOINT + 5, "ref first");
 
     // EVERY JOHNSON POSITION
     for (int p = 1; p < 16; p++) begin
       word(160 + p, 1, 1, 1);
-      expect_error(SETPOINT - (p == 1 ? 160 + 1 - 142 : 1), $sformatf("position %0d", p));
+      expect_error(SETPOINT - (p == 1 ? 160 + 1 - (125 + SETPOINT) : 1), $sformatf("position %0d", p));
     end
 
     // WRAP MODULO 512
