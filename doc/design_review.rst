@@ -289,7 +289,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The ``tdc_count`` row stood as out of reach while fixes were known and unbuilt.
      - minor
      - A row with a known fix stays an open row with that fix named.
-     - ``signoff/pending``: ``tdc_count`` and ``tdc_count_tt`` stand open with their figures (2.09 LSB at tt and 2.52 at ss with the row's conversions fixed at cycles 1 to 32) and the next fix, a set point of 17 LSB, which read 1.45 LSB in one run at tt.
+     - ``signoff/pending`` held ``tdc_count`` and ``tdc_count_tt`` open with their figures (2.09 LSB at tt and 2.52 at ss with the row's conversions fixed at cycles 1 to 32) and the next fix. That fix is now built: a set point of 15 LSB, one turn less one LSB, which the specified start reaches from below without a word of one whole turn. The corner runs (bench ``loop`` run alone, N = 16) read 1.00 LSB at tt, 1.35 at ss, 1.86 at ff and 1.42 at tt with doubled wire loads, and both rows left the pending list. A set point of 17 LSB was run first and read 2.16 LSB at tt, because its words sat at 16 from cycle 20 to 30 on the way up; the failure note on the TDC running sum from cycle 1 gives both.
    * - S5
      - The DCO bench and the loop's DCO fit ran on an ideal 20 uA, so the loop deck ran about 4,800 ppm off the fit's code at tt and every corner needed a second fit and fixed-code run.
      - major

@@ -6,7 +6,7 @@ There are three clock domains. `clk_dig` carries everything but two small parts:
 
 | module | function |
 |---|---|
-| `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 16 LSB |
+| `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 15 LSB, one turn less one LSB, so that at lock the ring steps through every stop position |
 | `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, a retune load that keeps the error history, and a primed start without a proportional step |
 | `sequencer` | state register, bias wait, acquisition with cycle additions, time-out, band steps in LOCKED, divider setting, gate enable, `pclk` watchdog |
 | `band_search` | binary search of the eight band bits at fine 32 against the reference count |

@@ -12,7 +12,7 @@ The fine code is the count of ones in the `fine` thermometer. A fitted plant tak
 
 The divider counts N = 2 (6 + p_sel) + s DCO cycles from each `fb` edge, taking `p_sel` and `s` at that edge. `clk_dig` rises ceil(N/2) cycles after `fb` and falls one cycle later. The codes are read 1 ps after each `clk_dig` rise and hold from that rise on, so the period changes on the DCO cycle at which the logic's registers change.
 
-The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 16 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises at 0.1 ns, the word is written at 0.3 ns and `ready` rises at 0.4 ns. The clear ends 30 ps after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
+The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 15 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises at 0.1 ns, the word is written at 0.3 ns and `ready` rises at 0.4 ns. The clear ends 30 ps after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
 
 | plant | band 0, fine 0 (GHz) | band 255, fine 63 (GHz) | fine LSB at 4 GHz (MHz) | TDC LSB (ps) | product at N = 12 and 16 |
 |---|---|---|---|---|---|

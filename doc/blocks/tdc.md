@@ -23,7 +23,7 @@ The outputs are sized for about one logic input (1 fF).
 
 ## Design
 
-`ref` passes through an inverter, four 150 nm inverters and another inverter, and `fb` through two inverters, so the ring sees the reference about 14 LSB late at tt. At lock the feedback edge therefore always comes first, the word sits near its set point of 16 LSB and the sign of the interval never flips, which keeps the shaping intact. Each delayed edge fires a 40 ps pulse that sets a NAND latch (the flag). A short pulse from the rising edge of `clear`, delayed by a 150 nm inverter, resets both flags.
+`ref` passes through an inverter, four 150 nm inverters and another inverter, and `fb` through two inverters, so the ring sees the reference about 14 LSB late at tt. At lock the feedback edge therefore always comes first, the word sits near its set point of 15 LSB and the sign of the interval never flips, which keeps the shaping intact. Each delayed edge fires a 40 ps pulse that sets a NAND latch (the flag). A short pulse from the rising edge of `clear`, delayed by a 150 nm inverter, resets both flags.
 
 Two AOI22 gates form the XOR and XNOR of the flags, and two 6-fin drivers distribute `run` and `run_b` to the ring. Every half of every stage has its own 3-fin header and footer, so a stopped stage holds each output on its own node. The two halves of a stage meet only at the gates of their cross-coupled pair. The nodes of the stage in mid-transition float while the ring is held, and that charge is the residue that carries over to the next conversion.
 
@@ -84,7 +84,7 @@ We ran the bench once at each corner, with nominal and with doubled wire loads (
 | power at 250 MHz (mW) | 0.0148 | 0.0139 | 0.0183 | 0.0200 | 0.0175 | 0.0244 |
 | bench CPU, one thread (s) | 444 | 431 | 996 | 515 | 526 | 381 |
 
-The offsets contain the reference delay. Their half-difference (165 ps at tt) is the built-in delay, and their half-sum (-5 ps at tt) is the static offset between the two input paths. At the set point of 16 LSB the feedback edge leads the reference by about 27 ps at the pins (tt). The running sum is the quantity of the loop's TDC row: the sum over the sweep of word times LSB, less the pin interval and the feedback-first offset. A word off by a turn would count twice there, once for itself and once for the word after it.
+The offsets contain the reference delay. Their half-difference (165 ps at tt) is the built-in delay, and their half-sum (-5 ps at tt) is the static offset between the two input paths. At the set point of 15 LSB the feedback edge leads the reference by about 13 ps at the pins (tt, with the loop run's LSB and offset). The running sum is the quantity of the loop's TDC row: the sum over the sweep of word times LSB, less the pin interval and the feedback-first offset. A word off by a turn would count twice there, once for itself and once for the word after it.
 
 Every run read `tdc_wrap_errors` = 0, against 2 at ss with doubled wire loads before the counter's clock latch was added (see the failure note on the copy of stage 7 catching up). The LSB grows by a third with doubled wire loads, because wire capacitance is a large part of each ring node. Against the runs before the change (this section's figures as they stood, and a run alone at ss with doubled wire loads), the LSB, the feedback-first offset and the `valid`, `ready` and `clear` timing moved by under 1.2 ps. The reference-first offset moved by about 2 ps or less at nominal wire loads and by 7 to 8 ps with doubled wire loads (-256 to -248.5 ps at tt, -345.0 to -337.8 ps at ss), which we have not explained. The power rose by about 5 to 10% with the latch and its gate.
 
@@ -113,11 +113,11 @@ At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step and `rshunt`), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
 
 - a short sweep of four intervals (20, 60, 250 and 1400 ps) in both edge orders gives the LSB and the reference-first offset. The longest interval sets the LSB and the short ones lie where the loop's own words fall;
-- 24 conversions paced at 4 ns, with pin intervals from the set point (30 ps, feedback first) to 40 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The intervals stopped the ring at 12 of its 16 positions at every corner in the loop runs of this release.
+- 24 conversions paced at 4 ns, with pin intervals from 25 ps feedback first (at or a little past the set point, whose interval is 4 to 20 ps at the four points of the loop runs) to 50 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. With the span of 30 ps feedback first to 40 ps reference first used until the set point moved to 15 LSB, the intervals stopped the ring at 12 of its 16 positions at every corner.
 
 The phase words are decoded there as the logic decodes them, by counting ones, so a stop in mid-edge (10000001, position 14) gives a usable word and not a failed measurement. The block bench keeps its stricter reading and counts such a word as an illegal code.
 
-The measurement covers 115 ns of simulated time. It took 915 to 943 s of one core at each corner in the loop runs of this release (four at once on eight cores shared with other runs).
+The measurement covers 115 ns of simulated time. It took 915 to 943 s of one core at each corner in the loop runs at the set point of 16 LSB (four at once on eight cores shared with other runs).
 
 The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
 
@@ -129,7 +129,7 @@ The step moves the figures as follows, at tt, from one run of the interval sweep
 
 From 5 ps to 2 ps the LSB falls by 2.5%, which puts about 4 ps (0.36 LSB) on every word at the set point of 16, and that is what the loop's running sum took in its first runs. From 2 ps to 1 ps the LSB moves by 0.2% and the offset by about 1 ps, within what 16 conversions resolve.
 
-At lock the loop stops the ring at the same position in every conversion, and in the loop runs at ss its words at the boundary of positions 15 and 0 read about 0.2 LSB above the offset averaged over the turn. We tried to hold the ring at that boundary with two short runs at ss (2 ps, `rshunt`, the loop's drivers, `clear` 2 ns after `fb`, schematic with the clock latch): a positioning conversion after the start, then 20 conversions paced at 4 ns at the set point, 20.72 ps feedback first (16 LSB less the offset, with the loop run's 15.94 ps and 234.3 ps at ss). The positioning conversions ran the ring for only 2 and 6 LSB, where the advance is far from linear, so the ring stopped at positions 1 and 13 and not at the boundary. At both positions every one of the 20 words read exactly 16, so the advance there is 16 LSB to within 0.05 LSB, and no bias of 0.2 LSB appears away from the boundary. The boundary itself was not reached, and the runs (595 and 611 s) were made with a script outside the bench.
+At a set point of 16 LSB, one whole turn, the loop stopped the ring at the same position in every conversion, and in the loop runs at ss its words at the boundary of positions 15 and 0 read about 0.2 LSB above the offset averaged over the turn. We tried to hold the ring at that boundary with two short runs at ss (2 ps, `rshunt`, the loop's drivers, `clear` 2 ns after `fb`, schematic with the clock latch): a positioning conversion after the start, then 20 conversions paced at 4 ns at the set point, 20.72 ps feedback first (16 LSB less the offset, with the loop run's 15.94 ps and 234.3 ps at ss). The positioning conversions ran the ring for only 2 and 6 LSB, where the advance is far from linear, so the ring stopped at positions 1 and 13 and not at the boundary. At both positions every one of the 20 words read exactly 16, so the advance there is 16 LSB to within 0.05 LSB, and no bias of 0.2 LSB appears away from the boundary. The boundary itself was not reached, and the runs (595 and 611 s) were made with a script outside the bench.
 
 ## Known weaknesses
 
