@@ -73,7 +73,7 @@ Findings of the first review
    * - 12
      - Near lock the sign of the TDC word alternated, so the first-order shaping moved to half the reference rate.
      - major
-     - A fixed delay in the reference path keeps the feedback first at lock, and the loop regulates the word to 16 LSB.
+     - A fixed delay in the reference path keeps the feedback first at lock, and the loop regulates the word to a set point near 16 LSB: 15 in this release, one LSB off the turn boundary (review finding S4).
      - The loop run prints the TDC sign over its reference-present cycles (``loop.sign_flips``).
 
 Cases of the second review

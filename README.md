@@ -23,14 +23,14 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output range, low end | at most 3.0 GHz | 2.18 GHz at tt, 1.82 at ss, 2.39 at ff | bench `blocks` (DCO) | schematic |
 | output range, high end | at least 4.0 GHz | 6.20 GHz at tt, 4.52 at ss, 4.51 at ss with doubled wire loads, 8.25 at ff | bench `blocks` (DCO) | schematic |
 | band overlap | at least 5% | 50.7% at tt, 54.3% at ss, 47.4% at ff (47.4 to 54.3% over the six points) | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 7.1 ps at tt, 8.1 ps at ss, 7.9 ps at ff, 6.5 ps at tt with doubled wire loads | bench `loop` | schematic |
+| lock on transistors | at most 30 ps | 7.7 ps at tt, 7.6 ps at ss, 7.6 ps at ff, 9.1 ps at tt with doubled wire loads | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | not met at tt (2.09 LSB) and ss (2.52), over cycles 1 to 32; 1.66 at ff and 1.91 at tt with doubled wire loads (pending) | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | 1.00 LSB at tt, 1.35 at ss, 1.86 at ff, 1.42 at tt with doubled wire loads, over cycles 1 to 32, with the set point of 15 LSB | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
-| output held while the reference is lost | within 2% | 0.039% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
+| output held while the reference is lost | within 2% | 0.042% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 0.93% at tt, 0.92% at ss, 0.69% at ff, 4.07% at tt with doubled wire loads, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
+| model against transistors | within 20% | 0.41% at tt, 0.56% at ss, 0.01% at ff, 0.45% at tt with doubled wire loads, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
 | cold start | at most 10 us | 6.93 us at tt, worst of N = 12 and 16; 8.27 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
 | bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
 | -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |

@@ -10,7 +10,7 @@ Every step below is made again in each run, at the run's own corner, because ben
 2. The DCO bench's fit, with `ibias` from the bias block started as the loop deck starts it, gives a first band and fine code for N times 250 MHz.
 3. One fixed-code run of the loop deck at that code gives the frequency, the DCO gain and the feedback edge of cycle 1. It co-simulates the same RTL through the same bridges, power-on pulse and reset as the loop run, compiled with the preset code and with alpha and rho at zero, so the DCO keeps the preset's integer code from power-on exactly as it does in the loop run up to its first correction. Its only reference edge comes at 17.5 ns, after LOCKED, and gives the delay of the reference buffer from the source to the TDC pin. At 14.5 ns four fine lines are taken from the logic and switched on by a source. The frequency before the step (6.5 to 14.5 ns) and after it (15.5 to 19.5 ns) gives the fractional fine code for the target and the gain in Hz per fine LSB. When that code lies more than six units from the run's, the run is repeated there, and when it leaves the fine range, the DCO fit is repeated with its target scaled by the ratio the deck measured.
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
-5. The reference edge of cycle 1 is placed on the fixed-code run's feedback edge of cycle 1 (the last one before `lock` rises), offset by the locked phase (16 LSB less the fb-first offset) and by 60 ps. That edge must come before the fine step, and the feedback period that ends on it must lie within 0.2% of N DCO periods, which leaves out the divider's short first period. When the preset's integer code differs from the run's, the edge time is scaled by the ratio of the two frequencies. Up to three lead-in reference edges go before it, none earlier than 0.2 ns. The edges are wanted at the TDC pin, so the source leads them by the buffer's delay.
+5. The reference edge of cycle 1 is placed on the fixed-code run's feedback edge of cycle 1 (the last one before `lock` rises), offset by the locked phase (the set point of 15 LSB less the fb-first offset) and by 60 ps. That edge must come before the fine step, and the feedback period that ends on it must lie within 0.2% of N DCO periods, which leaves out the divider's short first period. When the preset's integer code differs from the run's, the edge time is scaled by the ratio of the two frequencies. Up to three lead-in reference edges go before it, none earlier than 0.2 ns. The edges are wanted at the TDC pin, so the source leads them by the buffer's delay.
 
 The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. The band drivers are seeded at their levels with every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 8 of the 40. The step is held at 2 ps with trapezoidal integration. The bench tries up to four ways to the operating point in turn (Sparse 1.3 or KLU as the linear solver, `ibias` seeded at 0 or 0.45 V) and prints the one that served (`fixed_start_way`, `loop_start_way`, 0 for the first).
 
@@ -31,7 +31,7 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
 | `model_error_pct` | difference of the phase recovered from cycle 1 to cycle 31 between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors, as a share of the transistors'. Both are taken toward the lock point, the set point of 16 LSB less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point |
-| `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 16 times the standard error of the LSB from the sweep |
+| `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
 | `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it). The bench fails when the start error lies more than 5 ps from 60 ps |
 | `sign_flips` | reference-present conversions read with the reference first |
@@ -42,57 +42,75 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the TDC counter's clock latch and the DCO fit on the bias block, on eight cores shared with up to eleven other simulations. The deck and bench are the ones of this release. A whole sign-off run (`.ci/run` on a fresh clone) gave the same figures at every corner.
+Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
-| `start_error_ps` | 59.84 | 59.93 | 59.90 | 59.92 | 55 to 65 |
-| `residual_phase_ps` | 7.14 | 8.14 | 7.88 | 6.52 | 30 |
+| `start_error_ps` | 59.83 | 59.92 | 59.89 | 59.93 | 55 to 65 |
+| `residual_phase_ps` | 7.68 | 7.55 | 7.61 | 9.07 | 30 |
 | `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
-| `tdc_sum_error_lsb` | **2.09** | **2.52** | 1.66 | 1.91 | 2 |
-| `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 | |
+| `tdc_sum_error_lsb` | 1.00 | 1.35 | 1.86 | 1.42 | 2 |
+| `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 |  |
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` (8 stopped periods) | 0.036 | 0.035 | 0.039 | 0.038 | 2 |
+| `hold_error_pct` (8 stopped periods) | 0.033 | 0.033 | 0.042 | 0.041 | 2 |
 | `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.93 | 0.92 | 0.69 | 4.07 | 20 |
-| `recovered_ps` (transistors, model) | 53.43, 52.93 | 52.50, 52.98 | 52.92, 53.28 | 54.36, 52.15 | |
-| `model_track_rms_ps` | 0.23 | 0.43 | 0.64 | 0.29 | |
-| `lock_point_sigma_ps` | 1.16 | 2.91 | 0.73 | 3.29 | |
-| `ref_delay_ps` | 14.43 | 17.56 | 12.13 | 18.40 | |
-| preset band, fine | 178, 36.62 | 233, 22.34 | 143, 42.26 | 178, 43.57 | |
-| `fixed_runs`, `block_fit_ppm` | 1, +59 | 1, +117 | 1, +110 | 1, +66 | |
-| DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 | |
-| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 | |
-| TDC offset at lock (ps) | 159.3 | 234.4 | 112.3 | 221.6 | |
-| `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 | |
+| `model_error_pct` | 0.41 | 0.56 | 0.01 | 0.45 | 20 |
+| `recovered_ps` (transistors, model) | 53.15, 52.93 | 53.28, 52.98 | 53.29, 53.28 | 51.92, 52.15 |  |
+| `model_track_rms_ps` | 0.26 | 0.49 | 0.51 | 0.79 |  |
+| `lock_point_sigma_ps` | 1.10 | 2.74 | 0.69 | 3.09 |  |
+| `ref_delay_ps` | 14.43 | 17.56 | 12.13 | 18.40 |  |
+| preset band, fine | 178.00, 36.62 | 233.00, 22.34 | 143.00, 42.26 | 178.00, 43.57 |  |
+| `fixed_runs`, `block_fit_ppm` | 1, 59 | 1, 117 | 1, 110 | 1, 66 |  |
+| DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 |  |
+| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 |  |
+| TDC offset at lock (ps) | 159.3 | 234.9 | 111.7 | 220.9 |  |
+| `tdc_stop_positions` | 13 | 11 | 12 | 13 |  |
+| `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 |  |
+| `fixed_bleed`, `loop_bleed` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
 
-The model follows the transistors to within 4.1% of the recovered phase toward the unfitted lock point, and the two tracks lie 0.2 to 0.6 ps apart over cycles 1 to 15. The lock point's uncertainty is set by the LSB's standard error times 16 (0.18 ps of LSB at ss with doubled wire loads is 2.9 ps), and even at that width the model row moves by under 6%. With the DCO fit on the bias block the deck runs within 120 ppm of the fit's code at every corner, so one fixed-code run serves everywhere.
+Every row is met at every corner. The model follows the transistors to within 0.6% of the recovered phase toward the unfitted lock point, and the two tracks lie 0.3 to 0.8 ps apart over cycles 1 to 15. The lock point's uncertainty is set by the LSB's standard error times the set point (3.1 ps with doubled wire loads). With the DCO fit on the bias block the deck runs within 120 ppm of the fit's code at every corner, so one fixed-code run serves everywhere.
 
-The TDC running sum misses its limit at tt (2.09 LSB) and ss (2.52 LSB). The row now covers the conversions of cycles 1 to 32, the same 32 at every corner. In the last release the sum began at the lead-in conversions, and their residue held the tt figure at 1.33 LSB. From cycle 1 the words drift against the offset that the paced conversions average over a turn, by about -0.05 LSB a cycle at tt and +0.07 at ss. At lock the set point of one whole turn stops the ring at the same position in every conversion, so the loop sees that position's offset and not the turn's mean. A run at tt with a set point of 17 LSB, which steps the ring through every stop position at lock, read 1.45 LSB (`benches/characterise.py loop` with the RTL's set point and the TDC measurement's set point at 17 and its paced intervals moved by one LSB, otherwise as above; residual 7.57 ps, model 0.40%). That change is not yet run at the other corners, so it is not in this release.
+The TDC running sum, the tightest row, reads 1.00 to 1.86 LSB against 2, with ff the closest. The set point is 15 LSB, one turn less one LSB. At a set point of one whole turn (16 LSB) the ring stopped at one position in every conversion near lock, and the loop saw that position's offset and not the turn's mean, which the paced conversions measure: 2.09 LSB at tt and 2.52 at ss. A set point of 17 LSB, run next at every corner, read 2.16, 1.58, 1.39 and 1.11 LSB at tt, ss, ff and tt with doubled wire loads: from the specified start, with the feedback 60 ps late, its words rise toward 17 and sat at 16 from cycle 20 to 30 at tt, where the ring again stops at one position. At 15 the words rise from about 9 to the set point without passing 16. The failure note on the TDC running sum from cycle 1 gives the words.
 
-The bench took the following CPU time of one core, in seconds. The TDC measurement runs in its own process beside the DCO fit and the fixed-code run, and it is now the longer of the two.
+The bench took the following CPU time of one core, in seconds, in the runs above. The TDC measurement runs in its own process beside the DCO fit and the fixed-code run, and it is the longer of the two.
 
 | part | tt | ss | ff | tt, doubled wire loads |
 |---|---|---|---|---|
-| TDC at 2 ps (115 ns), beside the rest | 804 | 840 | 795 | 785 |
-| DCO fit on the bias block | 141 | 160 | 145 | 148 |
-| fixed-code run (19.5 ns) | 440 | 478 | 578 | 389 |
-| 40 reference cycles (173 ns) | 3471 | 3120 | 4019 | 3376 |
-| whole bench | 4861 | 4600 | 5540 | 4702 |
+| TDC at 2 ps (115 ns), beside the rest | 676 | 685 | 681 | 686 |
+| DCO fit on the bias block | 113 | 120 | 106 | 107 |
+| fixed-code run (19.5 ns) | 353 | 391 | 477 | 344 |
+| 40 reference cycles (173 ns) | 3237 | 2942 | 3740 | 3136 |
+| whole bench | 4382 | 4141 | 5007 | 4276 |
 
-The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+
+Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
-The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows a tt run of the last release on the schematic and in the model, each toward the settle point that the bench then fitted, and has not been made again.
+The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that the run leaves in its folder. It shows the tt run of the table above (schematic) and the model's cycle-based loop beside it, both from the unfitted lock point; the grey band is the residual's window, cycles 28 to 32.
 
 ### Every division ratio
 
-`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run to the end with this release: the cores went to the corner runs above. The bench at N = 16 is the tt run above.
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. It ran to the end at every N with the set point of 17 LSB, which came before the release's 15 (N = 12, 14, 15 and 16 from `make loop-every-n LOOP_JOBS=5`, N = 13 again alone after the fix below, each beside the other loop runs of this release):
+
+| figure | N = 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|
+| preset band, fine | 106, 27.96 | 128, 34.38 | 147, 36.07 | 164, 22.16 | 178, 36.62 |
+| `start_error_ps` | 59.94 | 59.98 | 59.99 | 59.99 | 59.84 |
+| `residual_phase_ps` | 6.93 | 6.88 | 5.30 | 4.58 | 7.03 |
+| `tdc_sum_error_lsb` | 1.11 | 2.21 | 1.98 | 1.62 | 2.16 |
+| `lor_flag_periods` | 1.50 | 1.53 | 1.57 | 1.59 | 1.50 |
+| `hold_error_pct` | 0.029 | 0.037 | 0.042 | 0.036 | 0.036 |
+| `power_mw` | 4.38 | 4.38 | 4.38 | 4.39 | 4.39 |
+| `model_error_pct` | 0.11 | 1.26 | 1.26 | 0.87 | 1.54 |
+| `model_track_rms_ps` | 0.27 | 0.31 | 0.40 | 1.04 | 0.44 |
+| bench CPU (s) | 4401 | 4628 | 4296 | 4209 | 4307 |
+
+At N = 13 the first attempt stopped in its fixed-code run with "Timestep too small" at the first point of the reference edge, on the branch of the bench supply. The bench now runs a deck that stalls once more with a bleed resistor on that supply (`fixed_bleed` = 1 at N = 13; the loop run there needed none), and the failure note on the fixed-code run's stall at N = 13 gives the runs behind it. The rows of the table hold at every N at 17 except the TDC running sum at N = 13 and 16, which is what moved the set point to 15. The runs at N = 12 to 15 with the set point of 15 were started beside the corner runs above and had not ended when this note was written.
 
 ## Known weaknesses
 
-- The running sum of the TDC words misses its limit at tt and ss (above). A set point off the turn boundary is the next fix.
+- The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
-- The bench takes 77 to 92 minutes of one core a corner, ff the longest, against 65 minutes of wall time. The 40 cycles alone take 52 to 67 minutes at 2 ps. The TDC measurement (13 to 14 minutes) is now longer than the DCO fit and fixed-code run beside it.
-- The bench has not been run at N = 12 to 15 since the fixed-code run was made the loop deck itself.
+- The bench takes 64 to 79 minutes of wall time a corner (69 to 83 of one core), ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
+- The bench has run at N = 12 to 15 with the set point of 17 LSB, not yet with the release's 15.
