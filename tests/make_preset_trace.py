@@ -2,7 +2,8 @@
 
 The first release's RTL is read from git history, so this runs only in a clone that has it.
 Its set point is replaced by the present one, read from rtl/tdc_decode.sv, since the set point
-moved from 16 to 17 LSB on purpose; everything else of the preset path is the first release's.
+moved from 16 LSB on purpose (off the turn boundary); everything else of the preset path is
+the first release's.
 The trace it writes is committed, and tests/test_rtl.py compares the present adpll_cosim with it.
 """
 import re
