@@ -91,26 +91,29 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 
 ### Every division ratio
 
-`make loop-every-n` runs the bench at N = 12 to 16 at typical. It ran to the end at every N with the set point of 17 LSB, which came before the release's 15 (N = 12, 14, 15 and 16 from `make loop-every-n LOOP_JOBS=5`, N = 13 again alone after the fix below, each beside the other loop runs of this release):
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. With the release's set point of 15 LSB it ran to the end at every N, and every loop row holds at each (`benches/characterise.py loop --n N` at tt for N = 12 to 15, each in its own folder, at the lowest priority beside the corner runs and, for their last hour, a whole sign-off run; N = 16 is the tt run above):
 
 | figure | N = 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|
 | preset band, fine | 106, 27.96 | 128, 34.38 | 147, 36.07 | 164, 22.16 | 178, 36.62 |
-| `start_error_ps` | 59.94 | 59.98 | 59.99 | 59.99 | 59.84 |
-| `residual_phase_ps` | 6.93 | 6.88 | 5.30 | 4.58 | 7.03 |
-| `tdc_sum_error_lsb` | 1.11 | 2.21 | 1.98 | 1.62 | 2.16 |
-| `lor_flag_periods` | 1.50 | 1.53 | 1.57 | 1.59 | 1.50 |
-| `hold_error_pct` | 0.029 | 0.037 | 0.042 | 0.036 | 0.036 |
+| `start_error_ps` | 59.95 | 59.98 | 59.97 | 59.97 | 59.83 |
+| `residual_phase_ps` | 5.48 | 5.58 | 5.41 | 4.98 | 7.68 |
+| `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
+| `tdc_sum_error_lsb` | 1.30 | 1.56 | 1.69 | 1.68 | 1.00 |
+| `lor_flag_periods` | 1.50 | 1.54 | 1.57 | 1.60 | 1.50 |
+| `hold_error_pct` | 0.032 | 0.028 | 0.026 | 0.040 | 0.033 |
 | `power_mw` | 4.38 | 4.38 | 4.38 | 4.39 | 4.39 |
-| `model_error_pct` | 0.11 | 1.26 | 1.26 | 0.87 | 1.54 |
-| `model_track_rms_ps` | 0.27 | 0.31 | 0.40 | 1.04 | 0.44 |
-| bench CPU (s) | 4401 | 4628 | 4296 | 4209 | 4307 |
+| `model_error_pct` | 2.26 | 3.24 | 0.91 | 0.29 | 0.41 |
+| `model_track_rms_ps` | 0.32 | 0.58 | 0.23 | 0.54 | 0.26 |
+| `fixed_bleed`, `loop_bleed` | 0, 0 | 1, 0 | 0, 0 | 0, 0 | 0, 0 |
+| bench CPU (s) | 4454 | 4664 | 4389 | 4328 | 4382 |
 
-At N = 13 the first attempt stopped in its fixed-code run with "Timestep too small" at the first point of the reference edge, on the branch of the bench supply. The bench now runs a deck that stalls once more with a bleed resistor on that supply (`fixed_bleed` = 1 at N = 13; the loop run there needed none), and the failure note on the fixed-code run's stall at N = 13 gives the runs behind it. The rows of the table hold at every N at 17 except the TDC running sum at N = 13 and 16, which is what moved the set point to 15. The runs at N = 12 to 15 with the set point of 15 were started beside the corner runs above and had not ended when this note was written.
+At N = 13 the first attempt, with the set point of 17 LSB, stopped in its fixed-code run with "Timestep too small" at the first point of the reference edge, on the branch of the bench supply. The bench now runs a deck that stalls once more with a bleed resistor on that supply, and at N = 13 the fixed-code run needs it at both set points (`fixed_bleed` = 1; the loop run there needs none). The failure note on the fixed-code run's stall at N = 13 gives the runs behind it.
+
+With the set point of 17 LSB, which came first, the bench also ran to the end at every N (N = 12, 14, 15 and 16 from `make loop-every-n LOOP_JOBS=5`, N = 13 alone after the fix): the TDC running sum read 1.11, 2.21, 1.98, 1.62 and 2.16 LSB at N = 12 to 16 and every other row held. The misses at N = 13 and 16 are what moved the set point to 15.
 
 ## Known weaknesses
 
 - The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
 - The bench takes 64 to 79 minutes of wall time a corner (69 to 83 of one core), ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
-- The bench has run at N = 12 to 15 with the set point of 17 LSB, not yet with the release's 15.
