@@ -44,7 +44,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below (22 to 33 minutes of ngspice CPU a point there); apart from the cold starts, each of its printed figures equals that of the bench's earlier runs alone at the same point (all compared). The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same loop figures at every corner; the block figures above come from that run, since the set point of 15 LSB moved the cold start by up to 0.1 us. The logic bench's figures come from `benches/characterise.py logic` of the last release, whose logic is unchanged; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below (22 to 33 minutes of ngspice CPU a point there); apart from the cold starts, each of its printed figures equals that of the bench's earlier runs alone at the same point (all compared). The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same loop figures at every corner; the block figures above come from that run, since the set point of 15 LSB moved the cold start by up to 0.1 us. The logic bench's figures come from `benches/characterise.py logic` run with this release's set point of 15 LSB, and the sign-off run gave the same; the model note and the logic bench note give them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 

@@ -83,7 +83,7 @@ The bench took the following CPU time of one core, in seconds, in the runs above
 | whole bench | 4382 | 4141 | 5007 | 4276 |
 
 
-Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. A whole sign-off run of this release (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same figures at every corner, and there the bench took 58 minutes of wall time at ss, 62 at tt with both wire loads and 68 at ff (3795 to 4497 s of one core). The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
@@ -116,4 +116,4 @@ With the set point of 17 LSB, which came first, the bench also ran to the end at
 
 - The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
-- The bench takes 64 to 79 minutes of wall time a corner (69 to 83 of one core), ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
+- The bench takes 58 to 68 minutes of wall time a corner in a whole sign-off run and 64 to 79 beside more loop runs, ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
