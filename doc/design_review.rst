@@ -304,7 +304,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - CI had no room for the benches still to come: 84 minutes and 473 minutes of CPU with three of eight benches built.
      - major
      - One fixed-code run from a DCO fit on the bias block, a TDC measurement that ends before it, a short blocks bench, and every fault aimed at a short bench.
-     - Not met. Run alone, the loop bench took 77 to 92 minutes of one core a corner (the 40 cycles 52 to 67, ff the longest) and the blocks bench 26 to 27 minutes of ngspice CPU at five points, against 65 and 15. The fine-polarity fault is built and tested as a patch but kept out of the configuration, because its rerun of the blocks bench at three corners would take CI past its time. The case stands in ``signoff/pending``.
+     - Not met. In the whole sign-off run of this release (71 minutes on eight cores) the loop bench took 58 to 68 minutes of wall time a corner, ff over 65, and the blocks bench 22 to 33 minutes of ngspice CPU a point, against 15. The fine-polarity fault is built and tested as a patch but kept out of the configuration, because its rerun of the blocks bench at three corners comes after the loop runs and would take CI past 80 minutes. The case stands in ``signoff/pending``.
    * - S7 to S16, P7 to P10
      - The gate's first flop, the bias noise and supply rejection, and the logic's recovery paths (return from HOLD across the dead zone, band steps and time-out in ACQUIRE, a loss after a loss of lock, an empty band-search window, glitches on status outputs, the default Yosys front end, and the plant's dead zone).
      - major
