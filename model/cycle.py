@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .plant import SETPOINT_LSB
+
 
 @dataclass
 class CycleRun:
@@ -19,7 +21,7 @@ def quantise(value, fraction_bits):
 
 
 def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, ring_residue=0.0,
-               setpoint_lsb=15, tdc_offset_s=0.0, integer_bits=6, fraction_bits=10,
+               setpoint_lsb=SETPOINT_LSB, tdc_offset_s=0.0, integer_bits=6, fraction_bits=10,
                gain_fraction_bits=16, first_word_reloads=True, tdc="ring", integer_code=True,
                seed=1):
     """Run the loop for cycles reference periods from a phase step and return a CycleRun.

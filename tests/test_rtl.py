@@ -106,6 +106,26 @@ def test_preset_path_unchanged(tmp_path):
     assert passed, report
 
 
+def test_set_point_is_the_rtls_everywhere():
+    # the plant, the cycle model's default and the loop bench's TDC measurement each carry the
+    # set point; tdc_decode's localparam is the one the transistor loop runs
+    import inspect
+
+    from make_preset_trace import present_setpoint
+
+    sys.path.insert(0, str(ROOT))
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import model
+    import tdc
+    from model import plant
+
+    setpoint = present_setpoint()
+    assert plant.SETPOINT_LSB == setpoint
+    assert inspect.signature(model.cycle_loop).parameters["setpoint_lsb"].default == setpoint
+    assert tdc.LOCK_SETPOINT_LSB == setpoint
+
+
 def test_preset_trace_is_the_generators():
     from make_preset_trace import DEFINES, FIRST_RELEASE, present_setpoint
 
