@@ -57,6 +57,7 @@ module adpll_logic #(
   output logic        [3:0]  state
 );
 
+  localparam logic [3:0] RESET       = 4'd0;
   localparam logic [3:0] BAND_SEARCH = 4'd2;
   localparam logic [3:0] GAIN_CAL    = 4'd3;
   localparam logic [3:0] ACQUIRE     = 4'd4;
@@ -115,6 +116,8 @@ module adpll_logic #(
   logic [15:0] factor;
   logic [15:0] ratio;
   logic [15:0] applied_word;
+  logic        running;
+  logic        relock_fail;
 
   regs #(
     .RESET_PRESET_EN    (RESET_PRESET_EN),
@@ -147,6 +150,8 @@ module adpll_logic #(
     .gain_nominal  (gain_nominal),
     .lock_limits   (lock_limits),
     .state         (state),
+    .running       (running),
+    .relock_fail   (relock_fail),
     .lock          (lock),
     .lor           (lor),
     .hold          (hold),
@@ -178,7 +183,16 @@ module adpll_logic #(
   // SEQUENCER
   logic        start_preset;
   logic        acquiring;
-  logic        reacquiring;
+  logic        recovering;
+  logic        timeout_hold;
+  logic        add_cycle;
+  logic        added;
+  logic        crossing;
+  logic        cross_quiet;
+  logic        failed;
+  logic        zone;
+  logic        search_cross;
+  logic        filter_running;
   logic        retune;
   logic [7:0]  retune_band;
   logic [15:0] retune_word;
@@ -191,7 +205,6 @@ module adpll_logic #(
   logic        returned;
   logic        no_ref;
   logic        ref_back;
-  logic        slip;
   logic [7:0]  band_live;
   logic [15:0] filter_word;
 
@@ -220,16 +233,28 @@ module adpll_logic #(
     .returned      (returned),
     .no_ref        (no_ref),
     .ref_back      (ref_back),
-    .slip          (slip),
+    .zone          (zone),
+    .search_cross  (search_cross),
     .error         (phase_error),
     .error_valid   (error_valid),
+    .valid         (valid),
+    .ready         (ready),
+    .filter_running (filter_running),
     .band          (band_live),
     .word          (filter_word),
     .ratio         (ratio),
     .state         (state),
+    .lock          (lock),
+    .failed        (failed),
+    .relock_fail   (relock_fail),
     .start_preset  (start_preset),
     .acquiring     (acquiring),
-    .reacquiring   (reacquiring),
+    .recovering    (recovering),
+    .timeout_hold  (timeout_hold),
+    .add_cycle     (add_cycle),
+    .added         (added),
+    .crossing      (crossing),
+    .cross_quiet   (cross_quiet),
     .retune        (retune),
     .retune_band   (retune_band),
     .retune_word   (retune_word),
@@ -239,8 +264,13 @@ module adpll_logic #(
     .watchdog      (watchdog)
   );
 
-  assign lock     = state == LOCKED;
-  assign cal_fail = state == CAL_FAIL || watchdog;
+  assign cal_fail = failed || watchdog;
+
+  // A flop, so the bus sees one clean bit for the write checks.
+  always_ff @(posedge clk_dig or negedge reset_n) begin
+    if (!reset_n) running <= 1'b0;
+    else          running <= state != RESET && state != CAL_FAIL;
+  end
 
   // CALIBRATION
   logic [7:0]  ref_count;
@@ -249,17 +279,24 @@ module adpll_logic #(
   logic [7:0]  cal_band;
   logic [15:0] cal_word;
 
+  // A search after two time-outs waits for the gate to close before it moves the code.
+  logic searching;
+
+  assign searching = state == BAND_SEARCH && !gate_en;
+
   band_search search (
-    .clk         (clk_dig),
-    .rst_n       (reset_n),
-    .enable      (state == BAND_SEARCH),
-    .ref_count   (ref_count),
-    .error       (phase_error),
-    .error_valid (error_valid),
-    .band        (search_band),
-    .window      (search_window),
-    .done        (search_done),
-    .fail        (search_fail)
+    .clk           (clk_dig),
+    .rst_n         (reset_n),
+    .enable        (searching),
+    .ref_count     (ref_count),
+    .error         (phase_error),
+    .error_valid   (error_valid),
+    .crossing      (crossing),
+    .band          (search_band),
+    .window        (search_window),
+    .cross_request (search_cross),
+    .done          (search_done),
+    .fail          (search_fail)
   );
 
   gain_cal normalise (
@@ -269,7 +306,7 @@ module adpll_logic #(
     .found_band  (band_live),
     .error       (phase_error),
     .error_valid (error_valid),
-    .slip        (slip),
+    .slip        (add_cycle),
     .nominal     (gain_nominal),
     .band        (cal_band),
     .word        (cal_word),
@@ -299,19 +336,22 @@ module adpll_logic #(
     .rst_n       (reset_n),
     .ref_clk     (ref_clk),
     .ref_rst_n   (rst_n),
-    .locked      (state == LOCKED),
-    .reacquiring (reacquiring),
-    .calibrating (state == BAND_SEARCH || state == GAIN_CAL || (state == ACQUIRE && !reacquiring)),
+    .open        (state == LOCKED || state == HOLD || (state == ACQUIRE && recovering)),
+    .holding     (state == HOLD),
+    .calibrating (state == BAND_SEARCH || state == GAIN_CAL || (state == ACQUIRE && !recovering)),
     .waiting     (state == NO_REF),
-    .slip_enable ((state == BAND_SEARCH && !search_window) || state == GAIN_CAL ||
+    .zone_enable ((searching && !search_window) || state == GAIN_CAL ||
                   state == ACQUIRE || state == LOCKED || state == HOLD),
+    .added       (added),
     .valid       (valid),
     .ready       (ready),
+    .error       (phase_error),
+    .error_valid (error_valid),
     .lor         (lor),
     .returned    (returned),
     .no_ref      (no_ref),
     .ref_back    (ref_back),
-    .slip        (slip),
+    .zone        (zone),
     .ref_count   (ref_count)
   );
 
@@ -367,13 +407,12 @@ module adpll_logic #(
   // proportional gain would turn into a step of about 30 fine units. The first error of
   // each acquisition therefore only primes the filter's error history, and the integral
   // path pulls the phase in. The preset start goes straight to LOCKED and is not primed.
-  logic filter_running;
   logic prime;
 
   always_ff @(posedge clk_dig or negedge reset_n) begin
     if (!reset_n)                              filter_running <= 1'b0;
     else if (!(state == LOCKED || acquiring))  filter_running <= 1'b0;
-    else if (error_valid)                      filter_running <= 1'b1;
+    else if (error_valid && !cross_quiet)      filter_running <= 1'b1;
   end
 
   assign prime = acquiring && !filter_running;
@@ -387,7 +426,7 @@ module adpll_logic #(
     .error_valid (error_valid),
     .alpha       (alpha_loop),
     .rho         (rho_loop),
-    .hold        (!(state == LOCKED || acquiring)),
+    .hold        (!(state == LOCKED || acquiring) || cross_quiet),
     .prime       (prime),
     .preset      (code_load),
     .preset_word (word_load),
@@ -407,6 +446,8 @@ module adpll_logic #(
     .code_in      ({band_live, filter_word}),
     .word_invalid (word_invalid),
     .lost         (lor),
+    .lock_lost    (lock_lost),
+    .timeout_hold (timeout_hold),
     .release_hold (returned),
     .settled      (lock_gained),
     .code_out     (applied_code),

@@ -9,6 +9,8 @@ module code_hold (
   input  logic [23:0] code_in,               // band register and filter word
   input  logic        word_invalid,          // conversion sampled with valid low
   input  logic        lost,                  // loss of reference flag
+  input  logic        lock_lost,             // fourth bad word in LOCKED
+  input  logic        timeout_hold,          // a recovering ACQUIRE timed out: hold the saved code
   input  logic        release_hold,
   input  logic        settled,               // lock reached after a re-acquisition
   output logic [23:0] code_out,
@@ -16,10 +18,10 @@ module code_hold (
 );
 
   logic [23:0] history [4];                  // history[j] is the code j+1 cycles back
-  logic [23:0] saved;                        // code restored at the first loss
+  logic [23:0] saved;                        // held code of the recovery path
   logic [1:0]  misses;                       // cycles since the first invalid conversion
   logic        frozen;
-  logic        reacquiring;                  // released from a hold, not locked yet
+  logic        reacquiring;                  // released from a hold or timed out, not locked yet
   logic        active;
 
   assign active   = lost | frozen;
@@ -39,6 +41,9 @@ module code_hold (
       reacquiring <= 1'b0;
     end else if (release_hold) begin
       frozen      <= 1'b0;
+      reacquiring <= 1'b1;
+    end else if (timeout_hold) begin
+      frozen      <= 1'b1;
       reacquiring <= 1'b1;
     end else begin
       if (lost)    frozen      <= 1'b1;
@@ -65,7 +70,10 @@ module code_hold (
     end
   end
 
+  // A loss of lock keeps the code from before the first of its four bad words, which a
+  // time-out of the ACQUIRE that follows holds again.
   always_ff @(posedge clk)
     if (lost && !frozen && !reacquiring) saved <= history[misses];
+    else if (lock_lost)                  saved <= history[3];
 
 endmodule

@@ -24,6 +24,7 @@ module gain_cal (
   localparam logic [10:0] WRAP_LIMIT    = 11'd64;   // larger steps are a change of pairing
   localparam logic [5:0]  MIN_PAIRS     = 6'd16;
   localparam logic [1:0]  SLIP_QUIET    = 2'd3;     // edges without a pair after a slip
+  localparam logic [1:0]  REPEATS       = 2'd3;     // windows short of pairs before CAL_FAIL
   localparam logic [15:0] UNITY         = 16'd4096;
   localparam logic [15:0] WORD_HIGH     = 16'hc000;  // fine 48
   localparam logic [15:0] WORD_LOW      = 16'h4000;  // fine 16
@@ -36,9 +37,11 @@ module gain_cal (
   } step_t;
 
   step_t              step;
-  logic [1:0]         point;                 // 0 fine 48, 1 fine 16, 2 next band
+  logic [1:0]         point;                 // 0 fine 48, 1 fine 16, 2 band above, 3 band below
   logic [7:0]         base_band;
-  logic               band_down;             // third window below, at band 255
+  logic               has_above;             // base band below 255
+  logic               has_below;             // base band above 0
+  logic [1:0]         repeats;
   logic [2:0]         settle_count;
   logic [5:0]         window_count;
   logic signed [10:0] error_previous;
@@ -47,12 +50,16 @@ module gain_cal (
   logic signed [15:0] drift_sum;             // TDC LSB over the window
   logic [5:0]         pairs;
   logic [1:0]         quiet;                 // edges left without a pair after a slip
-  logic signed [31:0] drift [3];             // TDC LSB per cycle, 16 fractional bits
+  logic signed [31:0] drift [4];             // TDC LSB per cycle, 16 fractional bits
   logic signed [31:0] middle;                // drift at fine 32
   logic signed [31:0] product_full;
   logic signed [31:0] band_step;             // drift change of one band, toward faster
   logic        [15:0] sum_magnitude;
-  logic               next_nearer;           // band of the third window is nearer the target
+  logic        [31:0] middle_magnitude;
+  logic        [31:0] above_magnitude;
+  logic        [31:0] below_magnitude;
+  logic               above_nearest;
+  logic               below_nearest;
   logic signed [31:0] kept;                  // drift at fine 32 in the kept band
   logic        [31:0] kept_magnitude;
   logic        [15:0] offset;                // kept drift over the product, word units
@@ -112,7 +119,8 @@ module gain_cal (
       case (point)
         2'd0:    word = WORD_HIGH;
         2'd1:    word = WORD_LOW;
-        default: band = band_down ? base_band - 8'd1 : base_band + 8'd1;
+        2'd2:    band = base_band + 8'd1;
+        default: band = base_band - 8'd1;
       endcase
     if (step == IDLE) word = WORD_HIGH;
   end
@@ -122,15 +130,22 @@ module gain_cal (
   assign sum_magnitude = drift_sum < 0 ? 16'(-drift_sum) : 16'(drift_sum);
   assign middle       = (drift[1] + drift[0]) >>> 1;
   assign product_full = (drift[1] - drift[0]) >>> 5;
-  assign band_step    = band_down ? drift[2] - middle : middle - drift[2];
+  assign band_step    = !has_above ? drift[3] - middle :
+                        !has_below ? middle - drift[2] : (drift[3] - drift[2]) >>> 1;
 
   // BAND AND START WORD
-  // Of the found band and the third window's band, the one with the smaller drift at fine 32
-  // is kept, so the target lies within half a band step of fine 32. The word starts where
-  // the drift falls to zero on the measured product.
-  assign next_nearer    = (drift[2] < 0 ? -drift[2] : drift[2]) < (middle < 0 ? -middle : middle);
-  assign kept           = next_nearer ? drift[2] : middle;
-  assign kept_magnitude = kept < 0 ? 32'(-kept) : 32'(kept);
+  // Of the found band and the bands on either side of it, the one with the smallest drift
+  // at fine 32 is kept, so a search that ended one band off is put right and the target
+  // lies within half a band step of fine 32. The word starts where the drift falls to zero
+  // on the measured product.
+  assign middle_magnitude = middle < 0 ? 32'(-middle) : 32'(middle);
+  assign above_magnitude  = drift[2] < 0 ? 32'(-drift[2]) : 32'(drift[2]);
+  assign below_magnitude  = drift[3] < 0 ? 32'(-drift[3]) : 32'(drift[3]);
+  assign above_nearest    = has_above && above_magnitude < middle_magnitude &&
+                            !(has_below && below_magnitude < above_magnitude);
+  assign below_nearest    = has_below && !above_nearest && below_magnitude < middle_magnitude;
+  assign kept             = above_nearest ? drift[2] : below_nearest ? drift[3] : middle;
+  assign kept_magnitude   = kept < 0 ? 32'(-kept) : 32'(kept);
   assign offset         = quotient > 40'd32767 ? 16'd32767 : 16'(quotient);
   assign start_raw      = kept < 0 ? 17'(WORD_MIDDLE) - 17'(offset) : 17'(WORD_MIDDLE) + 17'(offset);
 
@@ -176,14 +191,16 @@ module gain_cal (
       step           <= IDLE;
       point          <= 2'd0;
       base_band      <= 8'd0;
-      band_down      <= 1'b0;
+      has_above      <= 1'b1;
+      has_below      <= 1'b1;
+      repeats        <= 2'd0;
       settle_count   <= 3'd0;
       window_count   <= 6'd0;
       error_previous <= 11'sd0;
       paired         <= 1'b0;
       drift_sum      <= 16'sd0;
       pairs          <= 6'd0;
-      for (int j = 0; j < 3; j++) drift[j] <= 32'sd0;
+      for (int j = 0; j < 4; j++) drift[j] <= 32'sd0;
       start_band     <= 8'd0;
       start_word     <= WORD_MIDDLE;
       product        <= 16'd0;
@@ -199,7 +216,9 @@ module gain_cal (
       case (step)
         IDLE: begin
           base_band    <= found_band;
-          band_down    <= found_band == 8'd255;
+          has_above    <= found_band != 8'd255;
+          has_below    <= found_band != 8'd0;
+          repeats      <= 2'd0;
           point        <= 2'd0;
           settle_count <= 3'd0;
           step         <= SETTLE;
@@ -230,18 +249,27 @@ module gain_cal (
               pairs     <= pairs + 6'd1;
             end
           end
+          // A window short of pairs saw the dead zone, which a slip has crossed by now,
+          // so the same point runs again.
           if (window_count == WINDOW_LAST) begin
-            if (pairs < MIN_PAIRS) step <= FAILED;
-            else                   step <= DRIFT;
+            if (pairs >= MIN_PAIRS) begin
+              repeats <= 2'd0;
+              step    <= DRIFT;
+            end else if (repeats == REPEATS)
+              step <= FAILED;
+            else begin
+              repeats <= repeats + 2'd1;
+              step    <= SETTLE;
+            end
           end
         end
 
         DRIFT: if (!dividing) begin
-          drift[point] <= drift_sum < 0 ? -32'(quotient) : 32'(quotient);
-          if (point == 2'd2)
+          drift[point] <= drift_sum < 0 ? 32'sd0 - 32'(quotient) : 32'(quotient);
+          if (point == 2'd3 || (point == 2'd2 && !has_below))
             step <= PRODUCT;
           else begin
-            point <= point + 2'd1;
+            point <= point == 2'd1 && !has_above ? 2'd3 : point + 2'd1;
             step  <= SETTLE;
           end
         end
@@ -266,8 +294,8 @@ module gain_cal (
 
         RATIO: if (!dividing) begin
           ratio      <= quotient > 40'd65535 ? 16'hffff : 16'(quotient);
-          start_band <= !next_nearer ? base_band :
-                        band_down    ? base_band - 8'd1 : base_band + 8'd1;
+          start_band <= above_nearest ? base_band + 8'd1 :
+                        below_nearest ? base_band - 8'd1 : base_band;
           if (quotient == 40'd0) step <= FAILED;
           else                   step <= OFFSET;
         end

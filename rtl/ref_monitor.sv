@@ -1,30 +1,33 @@
-// Reference activity, loss-of-reference flag and dead-zone slips.
+// Reference activity, loss-of-reference flag, return count and dead-zone detection.
 `timescale 1ps/1ps
 
 module ref_monitor (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       ref_clk,
-  input  logic       ref_rst_n,               // asynchronous, for the reference counter only
-  input  logic       locked,                  // LOCKED
-  input  logic       reacquiring,             // ACQUIRE entered from HOLD
-  input  logic       calibrating,             // BAND_SEARCH, GAIN_CAL, ACQUIRE from GAIN_CAL
-  input  logic       waiting,                 // NO_REF
-  input  logic       slip_enable,
-  input  logic       valid,
-  input  logic       ready,
-  output logic       lor,
-  output logic       returned,                // pulse, reference back for RETURN_COUNT words
-  output logic       no_ref,
-  output logic       ref_back,                // RETURN_COUNT reference edges counted in NO_REF
-  output logic       slip,                    // pulse, add one DCO cycle to one feedback period
-  output logic [7:0] ref_count                // reference edges, synchronised
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               ref_clk,
+  input  logic               ref_rst_n,      // asynchronous, for the reference counter only
+  input  logic               open,           // gate open: LOCKED, HOLD, ACQUIRE entered from either
+  input  logic               holding,        // HOLD
+  input  logic               calibrating,    // BAND_SEARCH, GAIN_CAL, ACQUIRE from GAIN_CAL
+  input  logic               waiting,        // NO_REF
+  input  logic               zone_enable,
+  input  logic               added,          // a DCO cycle was added in the last three edges
+  input  logic               valid,
+  input  logic               ready,
+  input  logic signed [10:0] error,          // TDC LSB
+  input  logic               error_valid,
+  output logic               lor,
+  output logic               returned,       // pulse, RETURN_EDGES reference edges counted in HOLD
+  output logic               no_ref,
+  output logic               ref_back,       // RETURN_EDGES reference edges counted in NO_REF
+  output logic               zone,           // pulse, a run of unusable words with the reference present
+  output logic        [7:0]  ref_count       // reference edges, synchronised
 );
 
-  localparam logic [6:0] RETURN_COUNT = 7'd64;
-  localparam logic [7:0] RETURN_EDGES = 8'd64;
-  localparam logic [1:0] STOP_CYCLES  = 2'd2;
-  localparam logic [1:0] SLIP_WORDS   = 2'd3;  // one less than the run of unusable words
+  localparam logic [7:0]  RETURN_EDGES = 8'd64;
+  localparam logic [1:0]  STOP_CYCLES  = 2'd2;
+  localparam logic [1:0]  ZONE_WORDS   = 2'd3;   // one less than the run of unusable words
+  localparam logic [10:0] CLEAR_LIMIT  = 11'd32; // words this near the set point lie over 1 ns clear of the dead zone
 
   logic [7:0] ref_binary;
   logic [7:0] ref_gray;
@@ -34,10 +37,13 @@ module ref_monitor (
   logic [7:0] count_step;
   logic [1:0] still_cycles;
   logic       stopped;                       // count still for STOP_CYCLES edges
+  logic       stopping;                      // the edge that makes it STOP_CYCLES
   logic [7:0] ref_edges;
+  logic [7:0] hold_edges;
   logic [1:0] unusable_words;
-  logic       missed;                         // previous conversion had valid low
-  logic [6:0] good_words;
+  logic       missed;                        // previous conversion had valid low
+  logic       word_clear;                    // last usable word lay clear of the dead zone
+  logic [10:0] magnitude;
 
   // REFERENCE COUNTER
   // The only logic on ref_clk. A Gray code changes one bit an edge, so the two-flop
@@ -74,71 +80,76 @@ module ref_monitor (
       still_cycles   <= 2'd0;
     end else begin
       count_previous <= ref_count;
-      if (count_step != 8'd0)          still_cycles <= 2'd0;
+      if (count_step != 8'd0)               still_cycles <= 2'd0;
       else if (still_cycles != STOP_CYCLES) still_cycles <= still_cycles + 2'd1;
     end
   end
 
-  assign stopped = still_cycles == STOP_CYCLES;
-  assign no_ref  = calibrating && stopped;
+  assign stopped  = still_cycles == STOP_CYCLES;
+  assign stopping = count_step == 8'd0 && still_cycles >= STOP_CYCLES - 2'd1;
+  assign no_ref   = calibrating && stopped;
 
-  // RETURN IN NO_REF
+  // RETURN COUNTS
+  // NO_REF and HOLD both count reference edges, so a return whose edges sit in the
+  // TDC's dead zone is still seen.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      ref_edges <= 8'd0;
-    else if (!waiting || stopped)
-      ref_edges <= 8'd0;
-    else if (ref_edges < RETURN_EDGES)
-      ref_edges <= ref_edges + count_step;
+    if (!rst_n) begin
+      ref_edges  <= 8'd0;
+      hold_edges <= 8'd0;
+      returned   <= 1'b0;
+    end else begin
+      if (!waiting || stopped)          ref_edges <= 8'd0;
+      else if (ref_edges < RETURN_EDGES) ref_edges <= ref_edges + count_step;
+
+      if (!holding || stopped)           hold_edges <= 8'd0;
+      else if (hold_edges < RETURN_EDGES) hold_edges <= hold_edges + count_step;
+
+      returned <= holding && !returned && hold_edges >= RETURN_EDGES;
+    end
   end
 
   assign ref_back = waiting && ref_edges >= RETURN_EDGES;
 
-  // DEAD-ZONE SLIP
+  // DEAD ZONE
+  // A run of unusable words with the counter moving means the reference edge sits where
+  // the TDC cannot finish its word before clk_dig. The sequencer then adds cycles.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       unusable_words <= 2'd0;
-      slip           <= 1'b0;
+      zone           <= 1'b0;
     end else begin
-      slip <= 1'b0;
-      if (!slip_enable || stopped || (valid && ready))
+      zone <= 1'b0;
+      if (!zone_enable || stopped || added || (valid && ready))
         unusable_words <= 2'd0;
-      else if (unusable_words == SLIP_WORDS) begin
+      else if (unusable_words == ZONE_WORDS) begin
         unusable_words <= 2'd0;
-        slip           <= 1'b1;
+        zone           <= 1'b1;
       end else
         unusable_words <= unusable_words + 2'd1;
     end
   end
 
   // MISSING EDGES
-  // Sampling valid directly, not the decoded word_invalid, raises the flag on the edge
-  // that sees the second miss, 1.5 periods after the missing reference edge. In a
-  // re-acquisition the counter must have stopped too, because a reference edge erased by
-  // the clear also leaves valid low.
+  // Sampling valid directly raises the flag on the edge that sees the second miss, 1.5
+  // periods after the missing reference edge. A live edge near clk_dig also leaves valid
+  // low, so two misses count at once only after a usable word near the set point and with
+  // no cycle added since. Otherwise they also need the counter stopped, and the flag comes
+  // on its second still edge.
+  assign magnitude = error < 0 ? 11'(-error) : 11'(error);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       missed     <= 1'b0;
+      word_clear <= 1'b0;
       lor        <= 1'b0;
-      returned   <= 1'b0;
-      good_words <= 7'd0;
     end else begin
-      missed   <= ~valid;
-      returned <= 1'b0;
+      missed <= ~valid;
+      if (error_valid) word_clear <= magnitude <= CLEAR_LIMIT;
 
-      if (!lor) begin
-        good_words <= 7'd0;
-        if ((locked || (reacquiring && stopped)) && !valid && missed)
-          lor <= 1'b1;
-      end else if (!(valid && ready)) begin
-        good_words <= 7'd0;
-      end else if (good_words == RETURN_COUNT - 7'd1) begin
-        good_words <= 7'd0;
-        lor        <= 1'b0;
-        returned   <= 1'b1;
-      end else begin
-        good_words <= good_words + 7'd1;
-      end
+      if (!open || returned)
+        lor <= 1'b0;
+      else if (!valid && missed && ((word_clear && !added) || stopping))
+        lor <= 1'b1;
     end
   end
 

@@ -36,6 +36,8 @@ module regs #(
 
   // STATUS, clk_dig unless noted
   input  logic [3:0]  state,
+  input  logic        running,               // a flop: neither RESET nor CAL_FAIL
+  input  logic        relock_fail,
   input  logic        lock,
   input  logic        lor,
   input  logic        hold,
@@ -60,10 +62,9 @@ module regs #(
   localparam logic [7:0] GAIN         = 8'h28;
   localparam logic [7:0] BAND_RATIO   = 8'h2c;
 
-  localparam logic [3:0] STATE_RESET    = 4'd0;
   localparam logic [3:0] STATE_CAL_FAIL = 4'd8;
 
-  localparam int STATUS_BITS = 4 + 3 + 8 + 16 + 16 + 16 + 16;
+  localparam int STATUS_BITS = 4 + 4 + 8 + 16 + 16 + 16 + 16;
 
   logic [STATUS_BITS-1:0] status_meta;
   logic [STATUS_BITS-1:0] status_sync;
@@ -71,13 +72,14 @@ module regs #(
   logic                   lock_sync;
   logic                   lor_sync;
   logic                   hold_sync;
+  logic                   relock_sync;
+  logic [1:0]             running_sync;
   logic [7:0]             band_sync;
   logic [15:0]            word_sync;
   logic [15:0]            product_sync;
   logic [15:0]            factor_sync;
   logic [15:0]            ratio_sync;
   logic                   error;
-  logic                   running;
   logic                   write;
   logic                   refused;
 
@@ -89,15 +91,20 @@ module regs #(
       status_meta <= '0;
       status_sync <= '0;
     end else begin
-      status_meta <= {state, lock, lor, hold, code_band, code_word, product, factor, ratio};
+      status_meta <= {state, relock_fail, lock, lor, hold, code_band, code_word, product, factor, ratio};
       status_sync <= status_meta;
     end
   end
 
-  assign {state_sync, lock_sync, lor_sync, hold_sync, band_sync, word_sync, product_sync,
-          factor_sync, ratio_sync} = status_sync;
+  assign {state_sync, relock_sync, lock_sync, lor_sync, hold_sync, band_sync, word_sync,
+          product_sync, factor_sync, ratio_sync} = status_sync;
 
-  assign running = state_sync != STATE_RESET && state_sync != STATE_CAL_FAIL;
+  // The write checks take the loop's state from this one bit, so a state change cannot
+  // be read half-way.
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) running_sync <= 2'b00;
+    else        running_sync <= {running_sync[0], running};
+  end
 
   // WRITE CHECKS
   assign write = psel && penable && pwrite;
@@ -106,11 +113,11 @@ module regs #(
     case (paddr)
       CONTROL:      refused = |pwdata[30:2];
       DIVIDE:       refused = |pwdata[31:5] || pwdata[4:0] < 5'd12 || pwdata[4:0] > 5'd16;
-      PRESET_BAND:  refused = |pwdata[31:8] || running;
-      PRESET_FINE:  refused = |pwdata[31:16] || running;
-      ALPHA, RHO:   refused = |pwdata[31:20] || running;
-      GAIN_NOMINAL: refused = |pwdata[31:16] || pwdata[15:0] == 16'd0 || running;
-      LOCK_LIMITS:  refused = |pwdata[31:16] || running;
+      PRESET_BAND:  refused = |pwdata[31:8] || running_sync[1];
+      PRESET_FINE:  refused = |pwdata[31:16] || running_sync[1];
+      ALPHA, RHO:   refused = |pwdata[31:20] || running_sync[1];
+      GAIN_NOMINAL: refused = |pwdata[31:16] || pwdata[15:0] == 16'd0 || running_sync[1];
+      LOCK_LIMITS:  refused = |pwdata[31:16] || running_sync[1];
       default:      refused = 1'b1;
     endcase
 
@@ -160,7 +167,7 @@ module regs #(
   always_comb
     case (paddr)
       CONTROL:      prdata = {30'd0, preset_en, run};
-      STATUS:       prdata = {22'd0, error, watchdog, state_sync == STATE_CAL_FAIL || watchdog,
+      STATUS:       prdata = {21'd0, relock_sync, error, watchdog, state_sync == STATE_CAL_FAIL || watchdog,
                               hold_sync, lor_sync, lock_sync, state_sync};
       DIVIDE:       prdata = {27'd0, divide};
       PRESET_BAND:  prdata = {24'd0, preset_band};

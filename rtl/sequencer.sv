@@ -30,20 +30,32 @@ module sequencer #(
   input  logic               returned,
   input  logic               no_ref,
   input  logic               ref_back,
-  input  logic               slip,
+  input  logic               zone,           // pulse, the sample point has entered the dead zone
+  input  logic               search_cross,   // pulse, a band-search window formed no pair
 
   // LOOP
   input  logic signed [10:0] error,          // TDC LSB
   input  logic               error_valid,
+  input  logic               valid,
+  input  logic               ready,
+  input  logic               filter_running,
   input  logic        [7:0]  band,           // band register
   input  logic        [15:0] word,           // filter word
   input  logic        [15:0] ratio,          // fine LSB per band step, 0 before a calibration
 
   output logic        [3:0]  state,
+  output logic               lock,
+  output logic               failed,         // CAL_FAIL
+  output logic               relock_fail,    // two time-outs in a row sent the IP back to the search
   output logic               start_preset,
   output logic               acquiring,      // ACQUIRE with the filter running
-  output logic               reacquiring,    // ACQUIRE entered from HOLD
-  output logic               retune,         // band step in LOCKED
+  output logic               recovering,     // ACQUIRE entered from HOLD or LOCKED
+  output logic               timeout_hold,   // a recovering ACQUIRE times out into HOLD
+  output logic               add_cycle,      // one DCO cycle added to the next feedback period
+  output logic               added,          // a cycle added in the last three edges
+  output logic               crossing,
+  output logic               cross_quiet,    // filter held: a crossing and three edges after it
+  output logic               retune,         // band step in LOCKED or ACQUIRE
   output logic        [7:0]  retune_band,
   output logic        [15:0] retune_word,
   output logic        [1:0]  p_sel,
@@ -65,7 +77,9 @@ module sequencer #(
   localparam logic [11:0] BIAS_CYCLES    = 12'd512;
   localparam logic [11:0] ACQUIRE_CYCLES = 12'd4095;
   localparam logic [1:0]  ALIGN_WAIT     = 2'd3;   // a cycle added shows in the word two edges later
+  localparam logic [4:0]  ZONE_CYCLES    = 5'd4;   // DCO cycles that cover the dead zone, with margin
   localparam logic [5:0]  STEP_QUIET     = 6'd63;
+  localparam logic [7:0]  BAND_REACH     = 8'd2;   // band steps either way of the held band
   localparam logic [15:0] WORD_FLOOR     = 16'h4000;  // fine 16.0
   localparam logic [15:0] WORD_CEILING   = 16'hbfff;  // fine 47.999
 
@@ -76,17 +90,21 @@ module sequencer #(
   logic [2:0]  toggle_sync;
   logic        restart;
   logic        restarting;
-  logic        from_hold;
+  logic        timed_out;                    // the last recovering ACQUIRE timed out
+  logic        timeout;
   logic        aligning;
   logic [1:0]  align_wait;
   logic [4:0]  adds;
-  logic        add_cycle;
+  logic        walk_add;
+  logic        cross_add;
+  logic [2:0]  add_history;
   logic        gate_enable;
   logic [2:0]  base;                         // {p_sel, s} of the programmed N
+  logic [2:0]  setting;
+  logic [7:0]  held_band;
 
-  function automatic logic [2:0] divider_setting(input logic [4:0] n);
-    return {2'(n / 5'd2 - 5'd6), n[0]};
-  endfunction
+  // N = 2 (6 + p_sel) + s
+  assign setting = {2'(divide / 5'd2 - 5'd6), divide[0]};
 
   // SETTING SYNCHRONISERS
   // The settings themselves are quasi-static. Run and preset enable are levels, and a write
@@ -106,8 +124,12 @@ module sequencer #(
   assign restart = (toggle_sync[2] ^ toggle_sync[1]) && state != RESET;
 
   // NEXT STATE
+  // A recovering ACQUIRE that times out holds its code again with the gate open, since a
+  // held clock is better than none. A second time-out in a row searches the band anew.
   assign start_preset = state == RESET && timer != 12'd0 && !code_reset && run_sync[1] &&
                         preset_sync[1] && !restarting;
+  assign timeout      = state == ACQUIRE && timer == ACQUIRE_CYCLES && !lock_gained;
+  assign timeout_hold = timeout && recovering && !lor && !timed_out;
 
   always_comb begin
     next = state;
@@ -127,12 +149,13 @@ module sequencer #(
         else if (gain_fail) next = CAL_FAIL;
         else if (gain_done) next = ACQUIRE;
       ACQUIRE:
-        if (lock_gained)                  next = LOCKED;
-        else if (from_hold && lor)        next = HOLD;
-        else if (!from_hold && no_ref)    next = NO_REF;
-        else if (timer == ACQUIRE_CYCLES) next = CAL_FAIL;
+        if (lock_gained)              next = LOCKED;
+        else if (recovering && lor)   next = HOLD;
+        else if (!recovering && no_ref) next = NO_REF;
+        else if (timeout)             next = !recovering ? CAL_FAIL :
+                                             timed_out   ? BAND_SEARCH : HOLD;
       LOCKED:
-        if (lor)           next = HOLD;
+        if (lor)            next = HOLD;
         else if (lock_lost) next = ACQUIRE;
       HOLD:
         if (returned) next = ACQUIRE;
@@ -146,49 +169,114 @@ module sequencer #(
   end
 
   // STATE
+  // lock and failed are decoded from the next state into flops, so no state change can
+  // glitch them.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= RESET;
-      timer      <= 12'd0;
-      restarting <= 1'b0;
-      from_hold  <= 1'b0;
+      state       <= RESET;
+      lock        <= 1'b0;
+      failed      <= 1'b0;
+      timer       <= 12'd0;
+      restarting  <= 1'b0;
+      recovering  <= 1'b0;
+      timed_out   <= 1'b0;
+      relock_fail <= 1'b0;
     end else begin
-      state <= next;
-      if (next != state)       timer <= 12'd0;
+      state  <= next;
+      lock   <= next == LOCKED;
+      failed <= next == CAL_FAIL;
+      if (next != state)         timer <= 12'd0;
       else if (timer != 12'hfff) timer <= timer + 12'd1;
 
       if (restart)             restarting <= 1'b1;
       else if (state != RESET) restarting <= 1'b0;
 
-      if (next == ACQUIRE && state != ACQUIRE) from_hold <= state == HOLD;
+      if (next == ACQUIRE && state != ACQUIRE) recovering <= state == HOLD || state == LOCKED;
+
+      if (lock_gained || lor || next == BAND_SEARCH || state == RESET) timed_out <= 1'b0;
+      else if (timeout_hold)                                             timed_out <= 1'b1;
+
+      if (!run_sync[1])                               relock_fail <= 1'b0;
+      else if (timeout && recovering && timed_out && !lor) relock_fail <= 1'b1;
     end
   end
 
-  assign reacquiring = state == ACQUIRE && from_hold;
-  assign acquiring   = state == ACQUIRE && !aligning;
+  assign acquiring = state == ACQUIRE && !aligning;
+
+  // DEAD-ZONE CROSSING
+  // Added cycles only ever delay the feedback. A phase that drifted into the zone from the
+  // feedback-first side (last usable error negative) with the loop open is carried round the
+  // period to the far side of the zone, so that the drift takes it away. Every other
+  // crossing adds cycles until a usable word comes, which takes a closing loop toward the
+  // set point.
+  logic       open_loop;
+  logic       error_low;                     // last usable error below zero
+  logic       cross_long;
+  logic [4:0] cross_left;
+  logic [1:0] quiet_edges;
+
+  assign open_loop = state == HOLD || state == GAIN_CAL || state == BAND_SEARCH;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_low   <= 1'b0;
+      crossing    <= 1'b0;
+      cross_long  <= 1'b0;
+      cross_left  <= 5'd0;
+      cross_add   <= 1'b0;
+      quiet_edges <= 2'd0;
+    end else begin
+      cross_add <= 1'b0;
+      if (error_valid) error_low <= error < 11'sd0;
+
+      if (state == RESET || state == BIAS_WAIT || state == NO_REF || state == CAL_FAIL) begin
+        crossing <= 1'b0;
+      end else if (!crossing) begin
+        if (zone || search_cross) begin
+          crossing   <= 1'b1;
+          cross_long <= zone && open_loop && error_low;
+          cross_left <= zone && open_loop && error_low ? divide - 5'd1 - ZONE_CYCLES : divide - 5'd1;
+        end
+      end else if (cross_left == 5'd0 || (!cross_long && valid && ready)) begin
+        crossing <= 1'b0;
+      end else begin
+        cross_add  <= 1'b1;
+        cross_left <= cross_left - 5'd1;
+      end
+
+      if (crossing || cross_add) quiet_edges <= ALIGN_WAIT;
+      else if (quiet_edges != 2'd0) quiet_edges <= quiet_edges - 2'd1;
+    end
+  end
+
+  assign cross_quiet = crossing || cross_add || quiet_edges != 2'd0;
 
   // ALIGNMENT IN ACQUIRE
   // Adding one DCO cycle to single feedback periods walks the phase toward the set point
   // before the filter runs. The window of -16 to 32 LSB is wider than a DCO period at
-  // every corner, so the walk never steps over it, and at most N - 1 cycles are added.
+  // every corner, so the walk never steps over it, and at most N - 1 cycles are added. A
+  // crossing under way finishes first, and its cycles count as the walk's.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       aligning   <= 1'b1;
       align_wait <= 2'd0;
       adds       <= 5'd0;
-      add_cycle  <= 1'b0;
+      walk_add   <= 1'b0;
     end else begin
-      add_cycle <= 1'b0;
+      walk_add <= 1'b0;
       if (state != ACQUIRE) begin
         aligning   <= 1'b1;
         align_wait <= 2'd0;
         adds       <= 5'd0;
       end else if (aligning) begin
-        if (align_wait != 2'd0)
+        if (crossing || cross_add) begin
+          align_wait <= ALIGN_WAIT;
+          if (cross_add && adds != 5'd31) adds <= adds + 5'd1;
+        end else if (align_wait != 2'd0)
           align_wait <= align_wait - 2'd1;
         else if (error_valid) begin
           if ((error < -11'sd16 || error > 11'sd32) && adds < divide - 5'd1) begin
-            add_cycle  <= 1'b1;
+            walk_add   <= 1'b1;
             adds       <= adds + 5'd1;
             align_wait <= ALIGN_WAIT;
           end else
@@ -198,40 +286,61 @@ module sequencer #(
     end
   end
 
+  assign add_cycle = walk_add || cross_add;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) add_history <= 3'd0;
+    else        add_history <= {add_history[1:0], add_cycle};
+  end
+
+  assign added = add_cycle || |add_history;
+
   // DIVIDER SETTING
   // The programmed N is taken only in RESET. Elsewhere a cycle is added to one feedback
   // period by the increment of {p_sel, s} for one clk_dig period.
   always_ff @(posedge clk or posedge por) begin
     if (por) begin
-      base       <= divider_setting(RESET_N);
-      {p_sel, s} <= divider_setting(RESET_N);
+      base       <= {2'(RESET_N / 5'd2 - 5'd6), RESET_N[0]};
+      {p_sel, s} <= {2'(RESET_N / 5'd2 - 5'd6), RESET_N[0]};
     end else if (state == RESET) begin
-      base       <= divider_setting(divide);
-      {p_sel, s} <= divider_setting(divide);
+      base       <= setting;
+      {p_sel, s} <= setting;
     end else
-      {p_sel, s} <= (add_cycle || slip) ? base + 3'd1 : base;
+      {p_sel, s} <= add_cycle ? base + 3'd1 : base;
   end
 
-  // BAND STEP IN LOCKED
+  // BAND STEP
   // A fine code within 8 units of an end steps the band toward it and moves the word back
   // by the measured ratio, clamped to 16 to 47. A step back the other way waits 64 cycles,
-  // so an inaccurate ratio cannot toggle the band.
+  // so an inaccurate ratio cannot toggle the band. A recovering ACQUIRE stays within two
+  // bands of the band it started from.
   logic [5:0]         code;
   logic [5:0]         quiet;
   logic               last_up;
+  logic               stepping;
   logic               step_up;
   logic               step_down;
+  logic               reach_up;
+  logic               reach_down;
   logic signed [17:0] raised;
   logic signed [17:0] lowered;
 
-  assign code      = word[15:10];
-  assign step_down = state == LOCKED && !lor && ratio != 16'd0 && code < 6'd8 &&
-                     band != 8'd0 && !(quiet != 6'd0 && last_up);
-  assign step_up   = state == LOCKED && !lor && ratio != 16'd0 && code > 6'd55 &&
-                     band != 8'd255 && !(quiet != 6'd0 && !last_up);
-  assign retune    = step_up || step_down;
-  assign raised    = $signed({2'b00, word}) + $signed({2'b00, ratio});
-  assign lowered   = $signed({2'b00, word}) - $signed({2'b00, ratio});
+  // The band register has taken the held code on the first cycle of ACQUIRE.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                             held_band <= 8'd0;
+    else if (state == ACQUIRE && timer == 12'd0) held_band <= band;
+  end
+
+  assign code       = word[15:10];
+  assign stepping   = (state == LOCKED || (state == ACQUIRE && filter_running && !aligning)) &&
+                      !lor && !cross_quiet && ratio != 16'd0;
+  assign reach_up   = !(state == ACQUIRE && recovering) || {1'b0, band} < {1'b0, held_band} + {1'b0, BAND_REACH};
+  assign reach_down = !(state == ACQUIRE && recovering) || {1'b0, band} + {1'b0, BAND_REACH} > {1'b0, held_band};
+  assign step_down  = stepping && code < 6'd8 && band != 8'd0 && reach_down && !(quiet != 6'd0 && last_up);
+  assign step_up    = stepping && code > 6'd55 && band != 8'd255 && reach_up && !(quiet != 6'd0 && !last_up);
+  assign retune     = step_up || step_down;
+  assign raised     = $signed({2'b00, word}) + $signed({2'b00, ratio});
+  assign lowered    = $signed({2'b00, word}) - $signed({2'b00, ratio});
 
   assign retune_band = step_up ? band + 8'd1 : band - 8'd1;
   assign retune_word = step_up ? (lowered < $signed({2'b00, WORD_FLOOR})  ? WORD_FLOOR   : 16'(lowered))
