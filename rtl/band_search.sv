@@ -88,9 +88,11 @@ module band_search (
     end else begin
       cross_request <= 1'b0;
       case (step)
+        // Added cycles would count in the window, so a crossing holds the settling, and
+        // one that starts on the window's first edge restarts it.
         SETTLE: begin
-          settle_count <= settle_count + 3'd1;
-          if (settle_count == SETTLE_CYCLES - 3'd1) begin
+          settle_count <= crossing ? 3'd0 : settle_count + 3'd1;
+          if (!crossing && settle_count == SETTLE_CYCLES - 3'd1) begin
             settle_count <= 3'd0;
             step         <= COUNT;
             window_count <= 6'd0;
@@ -101,7 +103,10 @@ module band_search (
           end
         end
 
-        COUNT: begin
+        COUNT: if (crossing) begin
+          settle_count <= 3'd0;
+          step         <= SETTLE;
+        end else begin
           window_count <= window_count + 6'd1;
           paired       <= error_valid;
           if (error_valid) begin
