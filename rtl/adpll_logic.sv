@@ -363,7 +363,7 @@ module adpll_logic #(
   logic [23:0] applied_code;
 
   assign code_load = code_reset || start_preset || returned ||
-                     state == BAND_SEARCH || state == GAIN_CAL;
+                     searching || state == GAIN_CAL;
 
   always_comb
     if (code_reset) begin
@@ -372,7 +372,7 @@ module adpll_logic #(
     end else if (start_preset) begin
       band_load = preset_band;
       word_load = preset_fine;
-    end else if (state == BAND_SEARCH) begin
+    end else if (searching) begin
       band_load = search_band;
       word_load = 16'h8000;
     end else if (state == GAIN_CAL) begin

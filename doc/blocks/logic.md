@@ -8,13 +8,13 @@ There are three clock domains. `clk_dig` carries everything but two small parts:
 |---|---|
 | `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 15 LSB, one turn less one LSB, so that at lock the ring steps through every stop position |
 | `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, a retune load that keeps the error history, and a primed start without a proportional step |
-| `sequencer` | state register, bias wait, acquisition with cycle additions, time-out, band steps in LOCKED, divider setting, gate enable, `pclk` watchdog |
-| `band_search` | binary search of the eight band bits at fine 32 against the reference count |
-| `gain_cal` | open-loop drift at fine 48, fine 16 and the next band; loop-gain product, normalisation factor, band-to-fine ratio, and the band and fine code that ACQUIRE starts from |
+| `sequencer` | state register and registered `lock`, bias wait, acquisition with cycle additions, dead-zone crossings, time-outs, band steps in LOCKED and ACQUIRE, divider setting, gate enable, `pclk` watchdog |
+| `band_search` | binary search of the eight band bits at fine 32 against the reference count, with a window that formed no pair tried again |
+| `gain_cal` | open-loop drift at fine 48, fine 16 and the bands on both sides; loop-gain product, normalisation factor, band-to-fine ratio, and the band and fine code that ACQUIRE starts from |
 | `lock_monitor` | lock after 64 errors inside the lock window, loss of lock after 4 errors beyond the unlock limit or a saturated word |
-| `ref_monitor` | Gray reference counter and its synchroniser, loss-of-reference flag, NO_REF detection and return, dead-zone slips |
-| `code_hold` | four-deep history of band and filter word, restores and freezes the code on loss of reference |
-| `regs` | register bus, range checks, status synchronisers |
+| `ref_monitor` | Gray reference counter and its synchroniser, loss-of-reference flag, NO_REF detection, returns counted on reference edges, dead-zone detection |
+| `code_hold` | four-deep history of band and filter word, restores and freezes the code on loss of reference, keeps the code from before a loss of lock |
+| `regs` | register bus, range checks on one synchronised `running` bit, status synchronisers |
 | `adpll_logic` | top: reset synchronisers, code loads, band register, gain scaling, thermometer, bias latch and gate clear |
 | `adpll_cosim` | wrapper for ngspice `d_cosim` under Icarus |
 
@@ -83,7 +83,7 @@ Accesses take two `pclk` cycles (setup, then access with `penable`). A write is 
 | address | name | access | fields | reset |
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | [0] run (0 holds the loop in RESET with the gate closed), [1] preset enable, [31] write 1 to clear the error flag, reads 0 | run 1, `RESET_PRESET_EN` |
-| 0x04 | STATUS | ro | [3:0] state, [4] lock, [5] lor, [6] hold, [7] cal_fail (CAL_FAIL or watchdog), [8] watchdog, [9] error (sticky) | |
+| 0x04 | STATUS | ro | [3:0] state, [4] lock, [5] lor, [6] hold, [7] cal_fail (CAL_FAIL or watchdog), [8] watchdog, [9] error (sticky), [10] relock_fail (two time-outs in a row sent a re-acquisition back to the band search; cleared by reset or run low) | |
 | 0x08 | DIVIDE | rw | [4:0] N, 12 to 16 | `RESET_N` |
 | 0x0C | PRESET_BAND | rw | [7:0] | `RESET_PRESET_BAND` |
 | 0x10 | PRESET_FINE | rw | [15:0] filter word, 6 integer and 10 fractional bits | `RESET_PRESET_FINE` |
@@ -101,7 +101,7 @@ A refused write changes nothing, raises `pslverr` and sets STATUS bit 9 until a 
 - a value with bits set above its field (PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits, GAIN_NOMINAL and LOCK_LIMITS above 16 bits, CONTROL bits 30 to 2);
 - GAIN_NOMINAL of zero;
 - STATUS, CODE, GAIN, BAND_RATIO, an unknown or an unaligned address;
-- PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL or LOCK_LIMITS while the loop runs, which is any state but RESET and CAL_FAIL as seen through the status synchroniser.
+- PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL or LOCK_LIMITS while the loop runs, which is any state but RESET and CAL_FAIL. The checks read one `running` bit, a `clk_dig` flop of the state passed through two `pclk` flops, so a state change is never seen half-way.
 
 A valid write of N is always taken. In any state but RESET it restarts the loop: the state goes to RESET, the gate enable drops one edge later, the new divider setting is loaded, and the band search starts two edges after that. A restart goes through the band search even with the preset enable set. CONTROL writes within its fields are taken in every state.
 
@@ -113,27 +113,29 @@ The settings cross into `clk_dig` as quasi-static values. Run and preset enable 
 |---|---|---|---|---|
 | RESET | 0 | closed | reset, run low, a write of N | LOCKED (preset), BAND_SEARCH (after a write of N), BIAS_WAIT |
 | BIAS_WAIT | 1 | closed | RESET | BAND_SEARCH after 512 cycles |
-| BAND_SEARCH | 2 | closed | BIAS_WAIT, RESET, NO_REF | GAIN_CAL, CAL_FAIL, NO_REF |
+| BAND_SEARCH | 2 | closed | BIAS_WAIT, RESET, NO_REF, ACQUIRE (second time-out in a row) | GAIN_CAL, CAL_FAIL, NO_REF |
 | GAIN_CAL | 3 | closed | BAND_SEARCH | ACQUIRE, CAL_FAIL, NO_REF |
-| ACQUIRE | 4 | as before | GAIN_CAL, LOCKED (loss of lock), HOLD (reference back) | LOCKED, HOLD (from HOLD only), NO_REF (otherwise), CAL_FAIL after 4096 cycles |
+| ACQUIRE | 4 | as before | GAIN_CAL, LOCKED (loss of lock), HOLD (reference back or time-out over) | LOCKED; entered from HOLD or LOCKED: HOLD on `lor` or a first time-out, BAND_SEARCH on a second; entered from GAIN_CAL: NO_REF, CAL_FAIL after 4096 cycles |
 | LOCKED | 5 | opens one edge later | ACQUIRE, RESET (preset) | HOLD, ACQUIRE |
-| HOLD | 6 | open | LOCKED, ACQUIRE entered from HOLD | ACQUIRE after 64 usable conversions |
+| HOLD | 6 | open | LOCKED, ACQUIRE entered from HOLD or LOCKED | ACQUIRE after 64 reference edges |
 | NO_REF | 7 | closed | BAND_SEARCH, GAIN_CAL, ACQUIRE entered from GAIN_CAL or LOCKED | BAND_SEARCH after 64 reference edges |
 | CAL_FAIL | 8 | closed | BAND_SEARCH, GAIN_CAL, ACQUIRE | RESET by reset, run low or a write of N |
 
-RESET is left only after one edge in it and with the code reset released, so the code never moves at the edge that closes the gate. The gate enable is a register that opens on LOCKED and stays open through HOLD and ACQUIRE, and closes in every other state. `lock` is high in LOCKED alone.
+RESET is left only after one edge in it and with the code reset released, so the code never moves at the edge that closes the gate. The gate enable is a register that opens on LOCKED and stays open through HOLD and ACQUIRE, and closes in every other state. `lock` is high in LOCKED alone. It and `cal_fail` are flops loaded from the next state, so a state change such as GAIN_CAL to ACQUIRE (0011 to 0100) cannot glitch them.
 
 ## Calibrated start
 
 Reset holds the gate closed and the DCO at band 128 and fine 32. Counting from the release of `rst_n`, the sequencer goes to BIAS_WAIT at the fourth edge, where a preset start would go to LOCKED, and waits 512 cycles for the bias filter to settle.
 
-**Band search.** Each of the eight band bits, from the top, is tried at fine 32. The band settles for 4 cycles, and then a window of 64 `clk_dig` cycles (feedback periods) counts the reference edges through the Gray counter. More than 64 edges means the DCO is slow and the bit is kept, fewer means it is fast and the bit is cleared. A count of exactly 64 only says that the phase slipped by less than a reference period, so the sign of the phase drift over the window decides: the lag (phase error - 16) of each usable word is differenced with the last usable word's, steps beyond 64 LSB are left out as a change of the reference edge the feedback pairs with, and a drift of zero or more (feedback lag growing, DCO slow) keeps the bit. Without wraps this sum is the lag change between the window's first and last usable words. No TDC LSB value enters the decision. The search takes 8 x 68 cycles and ends in the highest band at or below the target at fine 32. If every decision went the same way the target lies beyond band 0 or 255, and the state goes to CAL_FAIL. The divider is never slipped inside a window.
+**Band search.** Each of the eight band bits, from the top, is tried at fine 32. The band settles for 4 cycles, and then a window of 64 `clk_dig` cycles (feedback periods) counts the reference edges through the Gray counter. More than 64 edges means the DCO is slow and the bit is kept, fewer means it is fast and the bit is cleared. A count of exactly 64 only says that the phase slipped by less than a reference period, so the sign of the phase drift over the window decides: the lag (phase error - 16) of each usable word is differenced with the last usable word's, steps beyond 64 LSB are left out as a change of the reference edge the feedback pairs with, and a drift of zero or more (feedback lag growing, DCO slow) keeps the bit. Without wraps this sum is the lag change between the window's first and last usable words. No TDC LSB value enters the decision. The search takes 8 x 68 cycles and ends in the highest band at or below the target at fine 32. If every decision went the same way the target lies beyond band 0 or 255, and the state goes to CAL_FAIL.
 
-**Gain calibration.** With the loop open, three windows of 64 cycles follow 4 settling cycles each: fine 48 and fine 16 in the found band, and fine 32 in the next band up (one band down when the search found 255). Each window gives the mean lag drift per cycle over its usable pairs, with the same 64 LSB rejection and at least 16 pairs. A dead-zone slip may occur in a window. It moves the lag by one DCO period, 12 to 38 LSB, which the 64 LSB rejection would let through, so no pair is formed from the slip until three edges after the slip is seen, by which time the word shows it. The product is P = (drift at 16 - drift at 48) / 32 in TDC LSB per cycle per fine LSB. A product that is not positive, or lies outside 0.25 to 4 times GAIN_NOMINAL, ends in CAL_FAIL; a fine bank of reversed polarity gives a negative product. Otherwise the factor is GAIN_NOMINAL / P, and the band-to-fine ratio is the drift change of one band step over P, with the drift at fine 32 taken as the mean of the two fine windows. A ratio of zero also ends in CAL_FAIL.
+A window with a count of exactly 64 in which no pair formed saw its reference edge stay in the TDC's dead zone, and it decides nothing. The search asks the sequencer for a crossing (below), waits for it, settles again and repeats the bit. A fourth such window for the same bit ends in CAL_FAIL. The divider is never slipped inside a window: a crossing holds the settling, and one that begins on a window's first edge restarts the window. A search entered after two time-outs starts only once `gate_en` has fallen, so its first code change comes a period after the gate enable dropped.
 
-The search leaves the target anywhere up to one band step above fine 32 of the found band, and the fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the two bands it measured at fine 32 has the smaller drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. The search itself is unchanged. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 453 cycles.
+**Gain calibration.** With the loop open, four windows of 64 cycles follow 4 settling cycles each: fine 48 and fine 16 in the found band, and fine 32 in the band above and in the band below (only the one that exists at band 0 or 255). Each window gives the mean lag drift per cycle over its usable pairs, with the same 64 LSB rejection. A window with fewer than 16 pairs met the dead zone, which a crossing has left by its end, so the same point runs again; a fourth short window in a row ends in CAL_FAIL. A crossing may occur in a window. Each added cycle moves the lag by one DCO period, 12 to 38 LSB, which the 64 LSB rejection would let through, so no pair is formed from an added cycle until three edges after it, by which time the word shows it. The product is P = (drift at 16 - drift at 48) / 32 in TDC LSB per cycle per fine LSB. A product that is not positive, or lies outside 0.25 to 4 times GAIN_NOMINAL, ends in CAL_FAIL; a fine bank of reversed polarity gives a negative product. Otherwise the factor is GAIN_NOMINAL / P, and the band-to-fine ratio is the drift change of one band step over P, with the drift at fine 32 taken as the mean of the two fine windows and the band step as half the drift difference of the bands below and above.
 
-**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. ACQUIRE that does not lock within 4096 cycles ends in CAL_FAIL.
+The search leaves the target anywhere up to one band step above fine 32 of the found band, and one band more where a tie at the last bit went the wrong way. The fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the three bands it measured at fine 32 has the smallest drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 561 cycles.
+
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
 
 On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH, 453 in GAIN_CAL and 249 in ACQUIRE, and reached LOCKED in band 140 at the 1766th `clk_dig` edge of the run, about 7.1 us. These figures come from the model, not from the schematic.
 
@@ -141,7 +143,7 @@ On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine L
 
 `lock_monitor` sends LOCKED back to ACQUIRE after 4 consecutive cycles with an error beyond LOCK_LIMITS[15:8] or with the filter word at either end. Unusable words neither count nor break a run.
 
-A fine code within 8 units of an end steps the band by one toward that end and moves the filter word back by the band-to-fine ratio in the same cycle, clamped to 16.0 to 47.999. The filter takes the new word through its retune load, which keeps its error history, so the step carries no proportional kick. A step the other way waits 64 cycles, so a ratio that is off by 20% cannot toggle the band. No band step is made before a calibration has measured the ratio, so the preset start runs on a fixed band.
+A fine code within 8 units of an end steps the band by one toward that end and moves the filter word back by the band-to-fine ratio in the same cycle, clamped to 16.0 to 47.999. The filter takes the new word through its retune load, which keeps its error history, so the step carries no proportional kick. A step the other way waits 64 cycles, so a ratio that is off by 20% cannot toggle the band. No band step is made before a calibration has measured the ratio, so the preset start runs on a fixed band. The same steps are made in ACQUIRE once the filter runs, so a DCO that drifted in HOLD is followed across a band edge, but an ACQUIRE entered from HOLD or LOCKED moves at most two bands either way from the band it started from.
 
 ## Preset start
 
@@ -165,13 +167,24 @@ Reset clears `gate_en` at once. The band, the filter word and the held code neve
 
 ## Loss of reference
 
-In LOCKED, `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. `code_hold` then switches the applied code, band and word, to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept code is restored.
+With the gate open (LOCKED, HOLD, and an ACQUIRE entered from either), `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. `code_hold` then switches the applied code, band and word, to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept code is restored.
 
-After 64 consecutive usable conversions `lor` clears, the filter and the band register are loaded with the held code, and the state goes to ACQUIRE, which aligns the phase and locks as in the start. In this ACQUIRE a loss needs two conversions with `valid` low and the Gray count stopped too, because a reference edge inside the TDC's clear also leaves `valid` low. Such a second loss returns to HOLD with the code held at the first loss, not one the re-acquisition applied.
+A live reference edge less than about 0.27 ns before `clk_dig`, or up to 0.1 ns after it, also leaves `valid` low, and a walk or a drift can put the sample point there. Two misses therefore count at once only when the last usable word lay within 32 LSB of the set point, over 1 ns clear of that window at the largest LSB, and no cycle was added in the last three edges. Otherwise the loss also needs the Gray count stopped, and `lor` then rises on the count's second still edge with no further register, within 4 periods of the missing edge.
 
-During BAND_SEARCH, GAIN_CAL and an ACQUIRE not entered from HOLD, the reference counts as lost when the synchronised Gray count has not moved for 2 `clk_dig` cycles, at most about 5 cycles after the last edge. The state goes to NO_REF with the gate closed, and the band search starts again once 64 reference edges have been counted without another stop.
+HOLD counts reference edges on the Gray count, as NO_REF does, so a returning reference whose edges sit in the dead zone is seen as well. After 64 edges `lor` clears, the filter and the band register are loaded with the held code, and the state goes to ACQUIRE, which aligns the phase and locks as in the start. A second loss in that ACQUIRE returns to HOLD with the code held at the first loss, not one the re-acquisition applied.
 
-A reference edge that comes after `fb` but less than about 0.7 ns before `clk_dig` gives `valid` without `ready`, and one inside the clear gives neither. At a small frequency error such a phase can last for hundreds of cycles. Outside the band-search windows, four consecutive unusable words while the Gray count moves add one DCO cycle to one feedback period, which moves the sample point 1 DCO period later against the reference, and the count starts again.
+A loss of lock sends LOCKED to ACQUIRE with the gate open and keeps the code from before the first of its four bad words as the held code of that path. A reference lost in that ACQUIRE raises `lor` and enters HOLD with the code from the history, as from LOCKED. A recovering ACQUIRE that does not lock within 4096 cycles goes back to HOLD with the held code and the gate open, because a held clock is better than none, and returns after 64 more reference edges. A second time-out in a row with the reference present goes to BAND_SEARCH with the gate closed and sets STATUS bit 10.
+
+During BAND_SEARCH, GAIN_CAL and an ACQUIRE entered from GAIN_CAL, the reference counts as lost when the synchronised Gray count has not moved for 2 `clk_dig` cycles, at most about 5 cycles after the last edge. The state goes to NO_REF with the gate closed, and the band search starts again once 64 reference edges have been counted without another stop.
+
+## Dead-zone crossing
+
+A reference edge that comes after `fb` but less than about 0.7 ns before `clk_dig` gives `valid` without `ready`, and one inside the clear gives neither. At a small frequency error such a phase can last for hundreds of cycles. Outside the band-search windows, four consecutive unusable words while the Gray count moves start a crossing, which adds one DCO cycle to every feedback period until it ends. An added cycle only delays the feedback, so it moves the sample point one DCO period earlier against the reference.
+
+- With the loop open (HOLD, GAIN_CAL, BAND_SEARCH) and the last usable error negative, the phase drifted into the zone from the feedback-first side, and a few cycles back would leave it where the drift returns it into the zone. The crossing then adds N - 5 cycles, round the period to the far side of the zone (N - 1 less four, which leaves the sample point five DCO periods past the zone's near edge and so clears a zone of up to about 1.2 ns at 4 GHz), from where the drift carries it away.
+- Otherwise, and always with the loop closing (ACQUIRE, LOCKED), cycles are added until a usable word comes, at most N - 1. That moves the phase toward the set point.
+
+In LOCKED, and in ACQUIRE with the filter running, the filter is held from a crossing's first added cycle until three edges after its last, so the jump that the cycles make in the word never reaches the code.
 
 ## Clock watchdog
 
@@ -179,7 +192,7 @@ A DCO that never starts leaves the `clk_dig` logic with no clock. On `pclk`, a r
 
 ## Co-simulation wrapper
 
-`adpll_cosim` wraps `adpll_logic` for ngspice `d_cosim` with Icarus. `ref_clk`, `pclk` and every bus input are tied low in the wrapper. `d_cosim` advances the logic only on input events, so no clock can run inside it, and the settings come from the macros as reset parameters with no bus traffic. With `pclk` stopped the bus and the watchdog stay in reset, and with `ref_clk` stopped no dead-zone slip is made. The Icarus bridge of `d_cosim` keeps a single 32-bit word for each port, so the outputs are split into `dout3` to `dout0` of at most 32 bits. The bridge lists the ports in declaration order and each port from its top bit, so the nodes run from `dout[97]` down to `dout[0]`, as they would for one vector. In preset mode the power-on and reset code equals the preset, so the DCO sees the preset from time 0 and is not moved by the reset sequence.
+`adpll_cosim` wraps `adpll_logic` for ngspice `d_cosim` with Icarus. `ref_clk`, `pclk` and every bus input are tied low in the wrapper. `d_cosim` advances the logic only on input events, so no clock can run inside it, and the settings come from the macros as reset parameters with no bus traffic. With `pclk` stopped the bus and the watchdog stay in reset, and with `ref_clk` stopped no dead-zone crossing is made and no return is counted. In LOCKED, `lor` still comes from two conversions with `valid` low, because the stopped counter allows every miss. The Icarus bridge of `d_cosim` keeps a single 32-bit word for each port, so the outputs are split into `dout3` to `dout0` of at most 32 bits. The bridge lists the ports in declaration order and each port from its top bit, so the nodes run from `dout[97]` down to `dout[0]`, as they would for one vector. In preset mode the power-on and reset code equals the preset, so the DCO sees the preset from time 0 and is not moved by the reset sequence.
 
 | macro | default | meaning |
 |---|---|---|
@@ -274,9 +287,8 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 ## Known weaknesses
 
 - The stop rule of the reference counter needs two `clk_dig` periods to span more than one reference period, so `clk_dig` must stay below 500 MHz in calibration. On the band map of the DCO note, taken as 1/f linear in the band, the fastest trial of the search is band 192 at ff, about 5.1 GHz, which is 340 MHz at N = 15. A faster DCO would raise false NO_REF states.
-- A slip can follow a loss of reference once, in the few cycles before the counter is seen stopped. It moves the feedback phase in HOLD, where there is no reference to keep it against.
-- The return from HOLD counts 64 usable conversions, not reference edges, so a return in the dead zone waits for the slips to clear it. In the model a return 1.5 ns late reached ACQUIRE 70 cycles after the first returning edge.
-- The band search decides each bit once. A DCO whose band map is not monotonic, or noise that flips a tie at the last bit, can leave the search one band off. The band steps in LOCKED cover one band.
+- The long crossing adds a fixed N - 5 cycles. A dead zone wider than about five DCO periods less the drift of the four words that start the crossing (1.2 ns at 4 GHz) would leave the sample point inside its far edge, and a second crossing would follow.
+- The band search decides each bit once when the window formed pairs. A DCO whose band map is not monotonic, or noise that flips a tie at the last bit, can leave the search one band off, which the gain calibration's comparison of the bands on both sides puts right; two bands off it cannot.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
