@@ -1,4 +1,7 @@
 import importlib.util
+import json
+import os
+import re
 import shutil
 import sys
 import subprocess
@@ -17,6 +20,14 @@ DEFINES = {
     "cosim_map_tb": ["-DPRESET_BAND=8'd77", "-DPRESET_FINE=16'h5a3c", "-DP_SEL=2'd2", "-DS=1'b1"],
 }
 
+# Checks the present RTL fails, each run as an expected failure with its reason. A fix makes
+# the case pass, which fails the run until its entry is removed.
+MISSES = [
+    ("logic_recovery_tb", "+gate_first",
+     "after two time-outs adpll_logic loads the search code on the first BAND_SEARCH cycle, so band and "
+     "fine move on the edge that drops gate_en instead of after the gate has closed"),
+]
+
 
 def tool(name):
     path = shutil.which(name)
@@ -25,8 +36,9 @@ def tool(name):
     return path
 
 
-def run(command, folder):
-    return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def run(command, folder, env=None):
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=env)
 
 
 def load_spice():
@@ -38,23 +50,42 @@ def load_spice():
 
 def test_benches_found():
     required = {"band_search_tb", "code_hold_tb", "cosim_map_tb", "gain_cal_tb", "lock_monitor_tb",
-                "logic_preset_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb", "regs_tb",
-                "sequencer_tb", "tdc_decode_tb"}
+                "logic_preset_tb", "logic_recovery_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb",
+                "regs_tb", "sequencer_tb", "tdc_decode_tb"}
     assert required <= set(BENCHES), sorted(required - set(BENCHES))
+    assert {bench for bench, _, _ in MISSES} <= set(BENCHES)
+
+
+def run_bench(bench, folder, plusargs=()):
+    compiled = folder / f"{bench}.vvp"
+    build = run([tool("iverilog"), "-g2012", f"-I{BENCH_FOLDER}", *DEFINES.get(bench, []), "-o", str(compiled),
+                 *RTL, str(BENCH_FOLDER / f"{bench}.sv"), "-s", bench], folder)
+    if build.returncode != 0:
+        pytest.fail(build.stdout + build.stderr)
+    result = run([tool("vvp"), "-n", str(compiled), *plusargs], folder)
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    report = result.stdout + result.stderr
+    if not any(line == "PASS" or line.startswith("FAIL") for line in lines):
+        pytest.fail(f"no verdict\n{report}")
+    passed = result.returncode == 0 and lines.count("PASS") == 1 and not any(
+        line.startswith("FAIL") for line in lines)
+    return passed, report
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus_bench(bench, tmp_path):
-    compiled = tmp_path / f"{bench}.vvp"
-    build = run([tool("iverilog"), "-g2012", f"-I{BENCH_FOLDER}", *DEFINES.get(bench, []), "-o", str(compiled),
-                 *RTL, str(BENCH_FOLDER / f"{bench}.sv"), "-s", bench], tmp_path)
-    assert build.returncode == 0, build.stdout + build.stderr
-    result = run([tool("vvp"), "-n", str(compiled)], tmp_path)
-    lines = [line.strip() for line in result.stdout.splitlines()]
-    report = result.stdout + result.stderr
-    assert result.returncode == 0, report
-    assert not any(line.startswith("FAIL") for line in lines), report
-    assert lines.count("PASS") == 1, report
+    passed, report = run_bench(bench, tmp_path)
+    assert passed, report
+
+
+# Only the check itself may fail: a bench that does not build or give a verdict fails the run.
+@pytest.mark.parametrize("bench, plusarg", [
+    pytest.param(bench, plusarg, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
+    for bench, plusarg, reason in MISSES
+], ids=[f"{bench}-{plusarg.lstrip('+')}" for bench, plusarg, _ in MISSES])
+def test_icarus_miss(bench, plusarg, tmp_path):
+    passed, report = run_bench(bench, tmp_path, [plusarg])
+    assert passed, report
 
 
 @pytest.mark.parametrize("top, waivers", [("adpll_logic", ["-Wno-DECLFILENAME"]), ("adpll_cosim", [])])
@@ -62,6 +93,92 @@ def test_lint(top, waivers, tmp_path):
     result = run([tool("verilator"), "--lint-only", "-Wall", *waivers, "--top-module", top, *RTL], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "%Warning" not in result.stderr, result.stderr
+
+
+# YOSYS FRONT ENDS
+# Synthesis reads the RTL with the default front end, and read_slang is the stricter second
+# reader. Any error fails, and a yosys that is not on PATH fails too.
+def yosys(script, folder):
+    result = run([tool("yosys"), "-p", script], folder, env={**os.environ, "TMPDIR": "/tmp"})
+    return result.returncode, result.stdout + result.stderr
+
+
+def read_default(files, top, folder):
+    code, log = yosys(f"read_verilog -sv {' '.join(map(str, files))}; hierarchy -top {top}", folder)
+    return code == 0 and not re.search(r"^ERROR", log, re.MULTILINE), log
+
+
+def read_slang(files, top, folder):
+    code, log = yosys(f"read_slang {' '.join(map(str, files))} --top {top}", folder)
+    return code == 0 and "Build succeeded: 0 errors" in log and not re.search(r"^ERROR", log, re.MULTILINE), log
+
+
+@pytest.mark.parametrize("reader", [read_default, read_slang], ids=["read_verilog", "read_slang"])
+def test_yosys_reads_the_rtl(reader, tmp_path):
+    passed, log = reader(RTL, "adpll_logic", tmp_path)
+    assert passed, log
+
+
+# The casts and return the default front end could not read before, and a plain syntax error.
+BROKEN = {
+    "negative_cast": "module broken (input logic [7:0] a, output logic [31:0] y);\n"
+                     "  assign y = -32'(a);\nendmodule\n",
+    "return_concatenation": "module broken (input logic [4:0] a, output logic [2:0] y);\n"
+                            "  function automatic logic [2:0] f(input logic [4:0] n);\n"
+                            "    return {2'(n / 5'd2 - 5'd6), n[0]};\n  endfunction\n"
+                            "  assign y = f(a);\nendmodule\n",
+    "syntax": "module broken (input logic [7:0] a, output logic [7:0] y);\n  assign y = a +;\nendmodule\n",
+}
+
+
+@pytest.mark.parametrize("reader, case", [(read_default, name) for name in BROKEN] + [(read_slang, "syntax")],
+                         ids=[f"read_verilog-{name}" for name in BROKEN] + ["read_slang-syntax"])
+def test_yosys_readers_fail_on_errors(reader, case, tmp_path):
+    source = tmp_path / "broken.sv"
+    source.write_text(BROKEN[case])
+    passed, log = reader([source], "broken", tmp_path)
+    assert not passed, log
+
+
+@pytest.mark.parametrize("reader", [read_default, read_slang], ids=["read_verilog", "read_slang"])
+def test_yosys_readers_fail_without_the_top(reader, tmp_path):
+    passed, log = reader(RTL, "adpll_logic_missing", tmp_path)
+    assert not passed, log
+
+
+# REGISTERED LOCK
+# The lock output must come straight from a flop, so no state change can glitch it.
+def port_drivers(files, top, port, folder):
+    netlist = folder / "netlist.json"
+    code, log = yosys(f"read_verilog -sv {' '.join(map(str, files))}; hierarchy -top {top}; proc; flatten; "
+                      f"opt_clean; write_json {netlist}", folder)
+    assert code == 0, log
+    module = json.loads(netlist.read_text())["modules"][top]
+    bits = module["ports"][port]["bits"]
+    drivers = []
+    for bit in bits:
+        drivers += [cell["type"] for cell in module["cells"].values()
+                    for name, net in cell["connections"].items()
+                    if cell["port_directions"].get(name) == "output" and bit in net]
+    return bits, drivers
+
+
+def is_flop(cell_type):
+    return re.fullmatch(r"\$_?(a|s)?dffe?_?.*", cell_type) is not None
+
+
+def test_lock_comes_from_a_flop(tmp_path):
+    bits, drivers = port_drivers(RTL, "adpll_logic", "lock", tmp_path)
+    assert len(bits) == 1 and len(drivers) == 1 and is_flop(drivers[0]), drivers
+
+
+def test_lock_check_fails_on_a_decode(tmp_path):
+    source = tmp_path / "decoded.sv"
+    source.write_text("module decoded (input logic clk, input logic [3:0] next, output logic lock);\n"
+                      "  logic [3:0] state;\n  always_ff @(posedge clk) state <= next;\n"
+                      "  assign lock = state == 4'd5;\nendmodule\n")
+    bits, drivers = port_drivers([source], "decoded", "lock", tmp_path)
+    assert len(drivers) == 1 and not is_flop(drivers[0]), drivers
 
 
 def test_cosim_smoke(tmp_path):

@@ -40,14 +40,15 @@
     return {~low, low};
   endfunction
 
-  // One conversion per clk_dig period, held across the rising edge.
-  task automatic conversion(input int difference, input logic is_valid);
+  // One conversion per clk_dig period, held across the rising edge. A valid word that is not
+  // ready is one whose reference edge came too near clk_dig.
+  task automatic conversion(input int difference, input logic is_valid, input logic is_ready = 1'b1);
     @(negedge clk_dig);
     total = (total + difference) % 512;
     count = 5'(total / 16);
     phase = johnson(total % 16);
     valid = is_valid;
-    ready = is_valid;
+    ready = is_valid && is_ready;
     @(posedge clk_dig);
     #1;
   endtask

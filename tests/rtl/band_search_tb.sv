@@ -13,8 +13,10 @@ module band_search_tb;
   logic        [7:0]  ref_count;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
+  logic               crossing = 1'b0;
   logic        [7:0]  band;
   logic               window;
+  logic               cross_request;
   logic               done;
   logic               fail;
   int                 failures = 0;
@@ -24,15 +26,43 @@ module band_search_tb;
   real                step_ghz = 0.0149;
   int                 divide = 16;
   real                fb_time = 0.0;            // ps
+  real                shift = 0.0;              // ps, feedback phase step before the next period
+  logic               usable = 1'b0;
+  logic               blind = 1'b0;
+  real                zone_before = 0.0;        // ps
+  real                zone_after = 0.0;         // ps
+  int                 cross_adds = 0;
+  int                 added_cycles = 0;         // DCO cycles added by crossings
+  int                 applied_cycles = 0;
+  int                 cross_requests = 0;
+  int                 search_adds = 0;          // cycles added during the last search
 
   band_search dut (.*);
 
   ref_monitor counter (
-    .clk (clk), .rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n), .locked (1'b0),
-    .reacquiring (1'b0), .calibrating (1'b0), .waiting (1'b0), .slip_enable (1'b0),
-    .valid (1'b1), .ready (1'b1), .lor (), .returned (), .no_ref (), .ref_back (), .slip (),
-    .ref_count (ref_count)
+    .clk (clk), .rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n), .open (1'b0),
+    .holding (1'b0), .calibrating (1'b0), .waiting (1'b0), .zone_enable (1'b0), .added (1'b0),
+    .valid (1'b1), .ready (1'b1), .error (11'sd0), .error_valid (1'b0), .lor (), .returned (),
+    .no_ref (), .ref_back (), .zone (), .ref_count (ref_count)
   );
+
+  // CROSSING
+  // The sequencer answers a request by adding one DCO cycle a clk_dig period from the next
+  // edge until a usable word comes, at most N - 1.
+  always @(posedge clk) begin
+    if (!crossing) begin
+      if (cross_request) begin
+        crossing   <= 1'b1;
+        cross_adds <= 0;
+        cross_requests++;
+      end
+    end else if (usable || cross_adds == divide - 1)
+      crossing <= 1'b0;
+    else begin
+      cross_adds <= cross_adds + 1;
+      added_cycles++;
+    end
+  end
 
   initial begin
     #(REF_START);
@@ -56,7 +86,9 @@ module band_search_tb;
     #2;
     forever begin
       period  = divide * 1000.0 / frequency_ghz(band);
-      fb_time = fb_time + period;
+      fb_time = fb_time + period + shift + (added_cycles - applied_cycles) * period / divide;
+      shift   = 0.0;
+      applied_cycles = added_cycles;
       feedback_edge(period, TDC_LSB, lag);
       error = 11'($rtoi(lag + 16.0));
       #(period / 8.0) clk = 1'b0;
@@ -65,8 +97,11 @@ module band_search_tb;
 
   task automatic search(input string label, input int expected, input logic must_fail);
     int cycles;
+    int first_add;
     @(negedge clk) enable = 1'b1;
-    cycles = 0;
+    cross_requests = 0;
+    first_add      = added_cycles;
+    cycles         = 0;
     while (!done && !fail && cycles < 2000) begin
       @(posedge clk) #2;
       cycles++;
@@ -75,8 +110,10 @@ module band_search_tb;
     if (!must_fail && (!done || fail)) fail_test($sformatf("%s: done %b fail %b", label, done, fail));
     if (!must_fail && band != 8'(expected))
       fail_test($sformatf("%s: band %0d, expected %0d", label, band, expected));
-    if (cycles > 8 * 70) fail_test($sformatf("%s: %0d cycles", label, cycles));
-    $display("%s: band %0d (%.4f GHz) in %0d cycles", label, band, frequency_ghz(band), cycles);
+    search_adds = added_cycles - first_add;
+    if (cycles > (8 + cross_requests) * 70 + search_adds) fail_test($sformatf("%s: %0d cycles", label, cycles));
+    $display("%s: band %0d (%.4f GHz) in %0d cycles, %0d windows repeated, %0d cycles added", label, band,
+             frequency_ghz(band), cycles, cross_requests, search_adds);
     @(negedge clk) enable = 1'b0;
     repeat (3) @(posedge clk);
   endtask
@@ -114,6 +151,49 @@ module band_search_tb;
     base_ghz = 4.2;
     divide   = 16;
     search("every band too fast", 0, 1'b1);
+    if (cross_requests != 0) fail_test("every band too fast: windows repeated");
+
+    // NO USABLE WORD, COUNT OFF 64
+    // A window that formed no pair decides on its count unless that is exactly 64.
+    base_ghz = 1.0;
+    divide   = 12;
+    blind    = 1'b1;
+    search("every band too slow, no usable word", 0, 1'b1);
+    if (cross_requests != 0) fail_test("no usable word, count off 64: windows repeated");
+
+    // EMPTY WINDOWS
+    // With every band at the target and no usable word each window is empty. Three are
+    // repeated after a crossing of N - 1 cycles, and the fourth fails the search.
+    base_ghz = 4.0;
+    step_ghz = 0.0;
+    divide   = 16;
+    search("every window empty", 0, 1'b1);
+    if (cross_requests != 3 || search_adds != 3 * (divide - 1))
+      fail_test($sformatf("every window empty: %0d windows repeated with %0d cycles added, expected 3 with %0d",
+                          cross_requests, search_adds, 3 * (divide - 1)));
+    blind = 1'b0;
+
+    // DEAD ZONE AT THE LAST BIT
+    // Band 141 lies 0.05 band above the target, so its window drifts 4 LSB and stays in a
+    // 0.7 ns dead zone when it starts there. The reference phase is swept in steps of 0.25 ns
+    // over one period. A window taken as empty by its count of 64 decides nothing, so every
+    // search must end at band 140.
+    step_ghz    = 0.0149;
+    base_ghz    = 4.0 - 0.0149 * 140.95;
+    zone_before = 600.0;
+    zone_after  = 100.0;
+    begin
+      int repeated;
+      repeated = 0;
+      for (int k = 0; k < 16; k++) begin
+        shift = 250.0;
+        search($sformatf("dead zone, phase step %0d", k), 140, 1'b0);
+        repeated += cross_requests;
+      end
+      if (repeated == 0) fail_test("dead zone sweep met no empty window");
+    end
+    zone_before = 0.0;
+    zone_after  = 0.0;
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);

@@ -14,14 +14,21 @@
 
   // FEEDBACK EDGE
   // Waits for the feedback edge at fb_time, gives its lag behind the nearest reference edge in
-  // TDC LSB, and raises clk half a period later. The bench declares REF_START, REF_PERIOD and
-  // fb_time, and sets error and lowers clk itself.
+  // TDC LSB, and raises clk half a period later. The bench declares REF_START, REF_PERIOD,
+  // fb_time, usable, blind (every word unusable) and the dead zone, zone_before to zone_after
+  // ps around clk, and sets error and lowers clk itself.
   task automatic feedback_edge(input real period, input real lsb, output real lag);
-    int nearest;
+    int  nearest;
+    real clock_time;
+    real reference;                             // ps from clk to the nearest reference edge
     if (fb_time < $realtime + 1.0) fb_time = $realtime + 1.0;
     #(fb_time - $realtime);
-    nearest = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
-    lag     = (fb_time - REF_START - nearest * REF_PERIOD) / lsb;
+    nearest    = $rtoi((fb_time - REF_START) / REF_PERIOD + 0.5);
+    lag        = (fb_time - REF_START - nearest * REF_PERIOD) / lsb;
+    clock_time = fb_time + period / 2.0;
+    reference  = REF_START + REF_PERIOD * $floor((clock_time - REF_START) / REF_PERIOD + 0.5) - clock_time;
+    usable     = lag > -170.0 && lag < 170.0 && !blind &&
+                 !(reference >= -zone_before && reference <= zone_after && zone_before + zone_after > 0.0);
     #(period / 2.0) clk = 1'b1;
-    #1 error_valid = lag > -170.0 && lag < 170.0;
+    #1 error_valid = usable;
   endtask

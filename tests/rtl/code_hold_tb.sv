@@ -9,6 +9,8 @@ module code_hold_tb;
   logic [23:0] code_in = '0;
   logic        word_invalid = 1'b0;
   logic        lost = 1'b0;
+  logic        lock_lost = 1'b0;
+  logic        timeout_hold = 1'b0;
   logic        release_hold = 1'b0;
   logic        settled = 1'b0;
   logic [23:0] code_out;
@@ -61,6 +63,24 @@ module code_hold_tb;
     load         <= 1'b0;
     #1;
     if (holding || code_out !== code_in) fail($sformatf("%s: not released", label));
+  endtask
+
+  // Four bad words sampled at the next four edges, with lock_lost on the edge after the
+  // fourth. Returns the code applied when the first of them was sampled.
+  task automatic lose_lock(output logic [23:0] good_code);
+    @(negedge clk);
+    good_code = code_in;
+    repeat (4) @(posedge clk);
+    lock_lost <= 1'b1;
+    @(posedge clk);
+    lock_lost <= 1'b0;
+  endtask
+
+  task automatic time_out;
+    @(posedge clk);
+    timeout_hold <= 1'b1;
+    @(posedge clk);
+    timeout_hold <= 1'b0;
   endtask
 
   task automatic flag_after(input int misses, input string label);
@@ -122,6 +142,45 @@ module code_hold_tb;
     lose(1, second_code);
     check_hold(second_code, "loss after lock");
     give_back("loss after lock");
+
+    // SNAPSHOT AFTER A LOSS OF LOCK
+    // The ACQUIRE that follows runs on the live code, and its time-out holds the code from
+    // before the first bad word.
+    repeat (8) @(posedge clk);
+    lose_lock(first_code);
+    #1;
+    if (holding || code_out !== code_in) fail("loss of lock holds the code");
+    repeat (20) @(posedge clk);
+    time_out;
+    check_hold(first_code, "time-out after a loss of lock");
+    repeat (10) @(posedge clk);
+    check_hold(first_code, "time-out after a loss of lock, frozen");
+    give_back("return after the time-out");
+    repeat (12) @(posedge clk);
+    time_out;
+    check_hold(first_code, "second time-out before lock");
+    give_back("return after the second time-out");
+    settled <= 1'b1;
+    @(posedge clk);
+    settled <= 1'b0;
+
+    // TIME-OUT AFTER A LOSS OF REFERENCE
+    // The snapshot of an earlier loss of lock is not the held code of this path.
+    repeat (8) @(posedge clk);
+    lose_lock(second_code);
+    repeat (6) @(posedge clk);
+    lose(1, first_code);
+    if (first_code === second_code) fail("time-out test does not tell the codes apart");
+    repeat (3) @(posedge clk);
+    give_back("return before the time-out");
+    repeat (15) @(posedge clk);
+    time_out;
+    check_hold(first_code, "time-out after a loss of reference");
+    give_back("return after the time-out of a loss of reference");
+    settled <= 1'b1;
+    @(posedge clk);
+    settled <= 1'b0;
+    repeat (4) @(posedge clk);
 
     // LOAD
     @(negedge clk);

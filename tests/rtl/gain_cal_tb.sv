@@ -31,6 +31,14 @@ module gain_cal_tb;
   real                fb_time = 0.0;            // ps
   logic               slip_pending = 1'b0;      // the next feedback period is one DCO cycle longer
   int                 slip_cycle = 0;           // cycle of the calibration with a slip, 0 for none
+  logic               usable = 1'b0;
+  logic               blind = 1'b0;
+  int                 blind_first = 0;          // cycles of the calibration with every word unusable
+  int                 blind_last = -1;
+  real                zone_before = 0.0;        // ps
+  real                zone_after = 0.0;         // ps
+  int                 nominal_cycles = 0;
+  int                 cycles_taken = 0;
 
   gain_cal dut (.*);
 
@@ -63,13 +71,26 @@ module gain_cal_tb;
     return value > expected * (1.0 - tolerance) && value < expected * (1.0 + tolerance);
   endfunction
 
-  // Of the found band and the third window's, the one with the smaller drift at fine 32.
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Of the found band and the bands on either side, the one with the smallest drift at fine 32.
   function automatic logic [7:0] kept_band;
-    logic [7:0] other;
-    other = found_band == 8'd255 ? found_band - 8'd1 : found_band + 8'd1;
-    return (drift(other, 32.0) < 0 ? -drift(other, 32.0) : drift(other, 32.0)) <
-           (drift(found_band, 32.0) < 0 ? -drift(found_band, 32.0) : drift(found_band, 32.0)) ?
-           other : found_band;
+    logic [7:0] kept;
+    kept = found_band;
+    if (found_band != 8'd255 && magnitude(drift(found_band + 8'd1, 32.0)) < magnitude(drift(kept, 32.0)))
+      kept = found_band + 8'd1;
+    if (found_band != 8'd0 && magnitude(drift(found_band - 8'd1, 32.0)) < magnitude(drift(kept, 32.0)))
+      kept = found_band - 8'd1;
+    return kept;
+  endfunction
+
+  // Four windows, or three at either end of the band range, and the repeated ones.
+  function automatic int cycle_limit(input int repeats);
+    int windows;
+    windows = found_band == 8'd0 || found_band == 8'd255 ? 3 : 4;
+    return (windows + repeats) * 68 + (windows + 3) * 45;
   endfunction
 
   // A slip pulse as the reference monitor gives it, and the divider's longer period after it.
@@ -79,7 +100,7 @@ module gain_cal_tb;
     slip_pending = 1'b1;
   endtask
 
-  task automatic calibrate(input string label, input logic must_fail);
+  task automatic calibrate(input string label, input logic must_fail, input int repeats = 0);
     int  cycles;
     real product_expected;
     real ratio_expected;
@@ -91,7 +112,9 @@ module gain_cal_tb;
       @(posedge clk) #2;
       cycles++;
       if (cycles == slip_cycle) pulse_slip();
+      blind = cycles >= blind_first && cycles <= blind_last;
     end
+    blind = 1'b0;
     product_expected = (drift(found_band, 16.0) - drift(found_band, 48.0)) / 32.0;
     next_band        = found_band == 8'd255 ? -step_ghz : step_ghz;
     ratio_expected   = step_ghz / fine_ghz;
@@ -116,7 +139,8 @@ module gain_cal_tb;
       if (band !== kept_band() || word / 1024.0 > fine_expected + 1.0 || word / 1024.0 < fine_expected - 1.0)
         fail_test($sformatf("%s: start code band %0d word %h", label, band, word));
     end
-    if (cycles > 3 * 68 + 6 * 45) fail_test($sformatf("%s: %0d cycles", label, cycles));
+    if (cycles > cycle_limit(repeats)) fail_test($sformatf("%s: %0d cycles", label, cycles));
+    cycles_taken = cycles;
     @(negedge clk) enable = 1'b0;
     repeat (3) @(posedge clk);
   endtask
@@ -127,6 +151,7 @@ module gain_cal_tb;
 
     // NOMINAL BLOCKS
     calibrate("nominal", 1'b0);
+    nominal_cycles = cycles_taken;
 
     // SLIP INSIDE THE FINE 48 WINDOW
     // The lag steps by one DCO period, 22 LSB, which would read 20% into the product.
@@ -159,6 +184,36 @@ module gain_cal_tb;
     divide     = 16;
     found_band = 8'd255;
     calibrate("band 255", 1'b0);
+
+    // SEARCH ONE BAND HIGH
+    base_ghz   = 4.0 - 0.0149 * 140.4;
+    found_band = 8'd141;
+    if (kept_band() !== 8'd140) fail_test("band below case does not keep band 140");
+    calibrate("band below kept", 1'b0);
+    found_band = 8'd140;
+    calibrate("found band kept", 1'b0);
+
+    // BAND 0, THIRD WINDOW ONE BAND UP
+    base_ghz   = 4.0 - 0.0149 * 0.6;
+    found_band = 8'd0;
+    calibrate("band 0", 1'b0);
+
+    // WINDOW SHORT OF PAIRS
+    // Words unusable for most of the fine 48 window, as with the reference edge in the dead
+    // zone. The window runs again, which takes exactly one window more.
+    base_ghz    = 1.9;
+    found_band  = 8'd140;
+    blind_first = 10;
+    blind_last  = 60;
+    calibrate("fine 48 window short of pairs", 1'b0, 1);
+    if (cycles_taken != nominal_cycles + 68)
+      fail_test($sformatf("short window: %0d cycles, expected %0d", cycles_taken, nominal_cycles + 68));
+    blind_first = 0;
+    blind_last  = 1000;
+    calibrate("every window short of pairs", 1'b1, 3);
+    if (cycles_taken < 4 * 68 || cycles_taken > 4 * 68 + 4)
+      fail_test($sformatf("every window short: failed after %0d cycles, expected four windows", cycles_taken));
+    blind_last = -1;
 
     // REVERSED FINE BANK
     base_ghz   = 1.9;

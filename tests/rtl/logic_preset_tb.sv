@@ -15,7 +15,18 @@ module logic_preset_tb;
     .RESET_N           (5'd15)
   ) dut (.*);
 
+  logic               ref_on = 1'b1;
+  int                 reference_edges = 0;
+
   always #2000 clk_dig = ~clk_dig;
+
+  // Reference rising 1 ns after clk_dig, counted from when the bench clears the count.
+  initial begin
+    #1000;
+    forever #2000 if (ref_on) ref_clk = ~ref_clk;
+  end
+
+  always @(posedge ref_clk) reference_edges++;
 
   initial begin
     logic [15:0] word_before_miss;
@@ -58,9 +69,39 @@ module logic_preset_tb;
     if (fine_code >= start_code) fail("a leading feedback did not lower the code");
     if (!lock) fail("lock lost on errors within the unlock limit");
 
+    // DEAD-ZONE CROSSING IN LOCKED
+    // Four words that are not ready, with the reference running, start a crossing that adds
+    // cycles until a usable word comes. The errors of the words that may still show an
+    // added cycle must not reach the filter, so it first moves on the fourth edge after the
+    // last added cycle.
+    begin
+      logic [15:0] start_word;
+      int          last_add;
+      int          moved;
+      repeat (4) conversion(SETPOINT, 1'b1);
+      start_word = dut.filter_word;
+      last_add   = -1;
+      moved      = -1;
+      repeat (6) begin
+        conversion(SETPOINT, 1'b1, 1'b0);
+        if (dut.filter_word !== start_word) fail("filter moved on a word that was not ready");
+      end
+      for (int n = 0; n < 12 && moved < 0; n++) begin
+        conversion(SETPOINT - 6, 1'b1);
+        if ({p_sel, s} !== 3'b011) last_add = n;
+        if (dut.filter_word !== start_word) moved = n;
+      end
+      if (last_add < 0) fail("no cycle added on the dead-zone words");
+      if (moved != last_add + 4)
+        fail($sformatf("filter first moved %0d edges after the last added cycle, expected 4", moved - last_add));
+      if (!lock) fail("lock lost in the crossing");
+      repeat (8) conversion(SETPOINT, 1'b1);
+    end
+
     // LOSS OF REFERENCE
     repeat (3) conversion(SETPOINT, 1'b1);
     word_before_miss = dut.filter_word;
+    ref_on = 1'b0;
     conversion(0, 1'b0);
     if (lor || hold) fail("flag on the first missing conversion");
     conversion(0, 1'b0);
@@ -73,11 +114,16 @@ module logic_preset_tb;
     if (dut.applied_word !== word_before_miss) fail("held word moved");
 
     // REFERENCE RETURNS: ACQUIRE FROM THE HELD CODE
-    repeat (63) conversion(SETPOINT, 1'b1);
-    if (!lor) fail("flag cleared before 64 returning conversions");
-    conversion(SETPOINT, 1'b1);
-    if (lor) fail("flag not cleared after 64 returning conversions");
-    conversion(SETPOINT, 1'b1);
+    // The return counts 64 reference edges after the synchroniser, and the flag clears with
+    // the move to ACQUIRE.
+    @(negedge clk_dig) begin
+      ref_on          = 1'b1;
+      reference_edges = 0;
+    end
+    while (lor && reference_edges < 100) conversion(SETPOINT, 1'b1);
+    if (reference_edges < 68 || reference_edges > 69)
+      fail($sformatf("flag cleared after %0d returning reference edges", reference_edges));
+    if (state !== 4'd4) fail($sformatf("state %0d as the flag clears, expected ACQUIRE", state));
     if (lock || state !== 4'd4) fail($sformatf("state %0d after the return, expected ACQUIRE", state));
     if (!gate_en) fail("gate closed in the re-acquisition");
     if (dut.filter_word !== word_before_miss || band !== 8'd77)

@@ -15,6 +15,8 @@ module regs_tb;
   logic [15:0] gain_nominal;
   logic [15:0] lock_limits;
   logic [3:0]  state = 4'd0;
+  logic        running = 1'b0;
+  logic        relock_fail = 1'b0;
   logic        lock = 1'b0;
   logic        lor = 1'b0;
   logic        hold = 1'b0;
@@ -166,7 +168,8 @@ module regs_tb;
     refused_write(8'h09, 32'd12, "unaligned address");
 
     // WRITES WHILE THE LOOP RUNS
-    state = 4'd5;
+    state   = 4'd5;
+    running = 1'b1;
     repeat (3) @(posedge pclk);
     refused_write(8'h0c, 32'd10, "PRESET_BAND while LOCKED");
     refused_write(8'h10, 32'h1000, "PRESET_FINE while LOCKED");
@@ -178,12 +181,39 @@ module regs_tb;
     accepted(8'h08, 32'd13, "N while LOCKED");
     if (divide_toggle === toggle) fail("N written while LOCKED gives no restart toggle");
     accepted(8'h00, 32'h1, "CONTROL while LOCKED");
-    state = 4'd8;
+    state   = 4'd8;
+    running = 1'b0;
     repeat (3) @(posedge pclk);
     accepted(8'h0c, 32'd10, "PRESET_BAND in CAL_FAIL");
-    state = 4'd2;
+    state   = 4'd2;
+    running = 1'b1;
     repeat (3) @(posedge pclk);
     refused_write(8'h0c, 32'd11, "PRESET_BAND in BAND_SEARCH");
+
+    // RUNNING BIT
+    // The write checks follow the synchronised running bit alone, never the state bits.
+    state   = 4'd0;
+    running = 1'b1;
+    repeat (3) @(posedge pclk);
+    refused_write(8'h14, 32'd11, "ALPHA with running set and the state reading RESET");
+    state   = 4'd5;
+    running = 1'b0;
+    repeat (3) @(posedge pclk);
+    accepted(8'h14, 32'd12, "ALPHA with running low and the state reading LOCKED");
+
+    // The access phase of a write comes one pclk edge after its setup.
+    @(posedge pclk) #1 running = 1'b1;
+    write(8'h18, 32'd13, refused);
+    if (refused) fail("RHO refused one pclk edge after running rose");
+    expect_read(8'h18, 32'd13, "RHO one pclk edge after running rose");
+    refused_write(8'h18, 32'd14, "RHO with running synchronised");
+    @(posedge pclk) #1 running = 1'b0;
+    write(8'h18, 32'd15, refused);
+    if (!refused) fail("RHO accepted one pclk edge after running fell");
+    write(8'h00, 32'h8000_0001 | {30'd0, preset_en, 1'b0}, refused);
+    repeat (2) @(posedge pclk);
+    accepted(8'h18, 32'd16, "RHO with running low synchronised");
+    state = 4'd2;
 
     // STATUS
     state = 4'd6;
@@ -207,6 +237,12 @@ module regs_tb;
     repeat (3) @(posedge pclk);
     expect_read(8'h04, 32'h182, "STATUS with the watchdog");
     watchdog = 1'b0;
+    relock_fail = 1'b1;
+    repeat (3) @(posedge pclk);
+    expect_read(8'h04, 32'h402, "STATUS with relock_fail");
+    relock_fail = 1'b0;
+    repeat (3) @(posedge pclk);
+    expect_read(8'h04, 32'h002, "STATUS with relock_fail cleared");
     write(8'h30, 32'h0, refused);
     expect_read(8'h04, 32'h202, "STATUS after a refused write");
     write(8'h00, 32'h8000_0001, refused);

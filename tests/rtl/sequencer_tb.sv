@@ -33,16 +33,30 @@ module sequencer_tb;
   logic               returned = 1'b0;
   logic               no_ref = 1'b0;
   logic               ref_back = 1'b0;
-  logic               slip = 1'b0;
+  logic               zone = 1'b0;
+  logic               search_cross = 1'b0;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
+  logic               valid = 1'b1;
+  logic               ready = 1'b1;
+  logic               filter_running;
+  logic               filter_model;
+  logic               filter_forced = 1'b0;
   logic        [7:0]  band = 8'd100;
   logic        [15:0] word = 16'h8000;
   logic        [15:0] ratio = 16'd0;
   logic        [3:0]  state;
+  logic               lock;
+  logic               failed;
+  logic               relock_fail;
   logic               start_preset;
   logic               acquiring;
-  logic               reacquiring;
+  logic               recovering;
+  logic               timeout_hold;
+  logic               add_cycle;
+  logic               added;
+  logic               crossing;
+  logic               cross_quiet;
   logic               retune;
   logic        [7:0]  retune_band;
   logic        [15:0] retune_word;
@@ -53,7 +67,13 @@ module sequencer_tb;
   int                 failures = 0;
   logic               clock_on = 1'b1;
   int                 adds = 0;
+  int                 acquire_adds = 0;         // add_cycle pulses in ACQUIRE
   int                 retunes = 0;
+  int                 timeout_holds = 0;
+  int                 edges = 0;                // clk_dig edges
+  int                 entered = 0;              // edge count when ACQUIRE was last entered
+  int                 quiet_after = 0;          // edges with the filter held after the last added cycle
+  int                 since_add = 99;           // edges since the last added cycle
 
   sequencer #(.RESET_PRESET_EN(1'b0), .RESET_N(5'd16)) dut (.*);
 
@@ -68,6 +88,30 @@ module sequencer_tb;
       retunes++;
     end
     if ({p_sel, s} != {2'(divide / 5'd2 - 5'd6), divide[0]}) adds++;
+    if (timeout_hold) timeout_holds++;
+    if (add_cycle && state == ACQUIRE) acquire_adds++;
+    edges++;
+  end
+
+  always @(posedge clk) #1 if (state == ACQUIRE && dut.timer == 12'd0) entered = edges;
+
+  // Filter start as the top has it, or forced to test the sequencer's own conditions.
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)                              filter_model <= 1'b0;
+    else if (!(state == LOCKED || acquiring)) filter_model <= 1'b0;
+    else if (error_valid && !cross_quiet)    filter_model <= 1'b1;
+
+  assign filter_running = filter_model | filter_forced;
+
+  // REGISTERED OUTPUTS AND ADDED CYCLES
+  // lock and failed follow the state they decode, added covers an added cycle and three
+  // edges after it, and quiet_after keeps how long the filter stayed held after the last.
+  always @(negedge clk) begin
+    if (rst_n && (lock !== (state == LOCKED) || failed !== (state == CAL_FAIL)))
+      fail($sformatf("lock %b failed %b in state %0d", lock, failed, state));
+    since_add = add_cycle ? 0 : since_add + 1;
+    if (cross_quiet && !crossing && !add_cycle) quiet_after = since_add;
+    if (added !== (since_add <= 3)) fail($sformatf("added %b %0d edges after an added cycle", added, since_add));
   end
 
   task automatic fail(input string text);
@@ -123,7 +167,7 @@ module sequencer_tb;
   endtask
 
   // Count the cycles added while the error stays at value, until the filter runs.
-  task automatic align(input int value, input int limit, output int added, output int cycles);
+  task automatic align(input int value, input int limit, output int walked, output int cycles);
     @(negedge clk);
     error       = 11'(value);
     error_valid = 1'b1;
@@ -133,7 +177,47 @@ module sequencer_tb;
       @(posedge clk) #1;
       cycles++;
     end
-    added = adds;
+    walked = adds;
+  endtask
+
+  // A zone pulse, or a band-search request, after a usable word of the given error, with
+  // words unusable on the pulse's edge and the given number of edges after it. Returns the
+  // cycles added.
+  task automatic cross_zone(input int value, input int unusable, output int count, input logic request = 1'b0);
+    @(negedge clk) begin
+      error       = 11'(value);
+      error_valid = 1'b1;
+    end
+    @(negedge clk) begin
+      error_valid  = 1'b0;
+      zone         = !request;
+      search_cross = request;
+      valid        = 1'b0;
+      ready        = 1'b0;
+      adds         = 0;
+    end
+    @(negedge clk) begin
+      zone         = 1'b0;
+      search_cross = 1'b0;
+    end
+    repeat (unusable) @(negedge clk);
+    valid = 1'b1;
+    ready = 1'b1;
+    edge_wait(40);
+    count = adds;
+    if (crossing) fail("crossing still under way 40 edges after the usable word");
+  endtask
+
+  // Fine code near one end, set the given number of times two edges apart. Returns the band
+  // steps taken.
+  task automatic step_band(input logic up, input int tries, output int steps);
+    int first;
+    first = retunes;
+    repeat (tries) begin
+      @(negedge clk) word = up ? 16'(60 * 1024) : 16'(4 * 1024);
+      edge_wait(2);
+    end
+    steps = retunes - first;
   endtask
 
   task automatic lock_up;
@@ -146,7 +230,7 @@ module sequencer_tb;
 
   initial begin
     int cycles;
-    int added;
+    int walked;
     int count;
 
     #1;
@@ -171,8 +255,8 @@ module sequencer_tb;
     // ALIGNMENT IN ACQUIRE
     // An error outside -16 to 32 adds one DCO cycle to one feedback period at a time,
     // at most N - 1 times, and the filter runs once the error is inside.
-    align(100, 200, added, cycles);
-    if (added != 15) fail($sformatf("%0d cycles added at N = 16 with the error outside, expected 15", added));
+    align(100, 200, walked, cycles);
+    if (walked != 15) fail($sformatf("%0d cycles added at N = 16 with the error outside, expected 15", walked));
     if (cycles < 15 * 4 || cycles > 15 * 4 + 3) fail($sformatf("alignment took %0d cycles", cycles));
     lock_up;
     edge_wait(1);
@@ -195,19 +279,22 @@ module sequencer_tb;
         end
         cycles_in_state(3, cycles);
         @(negedge clk) lock_lost = 1'b0;
-        align(values[k], 8, added, cycles);
-        if ((added != 0) != (expected[k] != 0))
-          fail($sformatf("error %0d: %0d cycles added", values[k], added));
+        align(values[k], 8, walked, cycles);
+        if ((walked != 0) != (expected[k] != 0))
+          fail($sformatf("error %0d: %0d cycles added", values[k], walked));
       end
     end
     lock_up;
 
-    // SLIP
-    @(negedge clk) slip = 1'b1;
-    adds = 0;
-    @(negedge clk) slip = 1'b0;
-    edge_wait(3);
-    if (adds != 1) fail($sformatf("slip added %0d cycles", adds));
+    // DEAD-ZONE CROSSING IN LOCKED
+    // The loop is closed, so cycles are added until a usable word comes, at most N - 1, and
+    // the filter is held until three edges after the last.
+    cross_zone(4, 5, count);
+    if (count != 5) fail($sformatf("crossing in LOCKED added %0d cycles before a usable word, expected 5", count));
+    if (quiet_after != 3) fail($sformatf("filter held %0d edges after the crossing, expected 3", quiet_after));
+    cross_zone(-4, 40, count);
+    if (count != 15) fail($sformatf("crossing in LOCKED with no usable word added %0d cycles, expected 15", count));
+    if (quiet_after != 3) fail($sformatf("filter held %0d edges after the crossing, expected 3", quiet_after));
 
     // BAND STEP IN LOCKED
     ratio = 16'(20 * 1024);
@@ -247,19 +334,58 @@ module sequencer_tb;
     end
     edge_wait(2);
 
+    // A crossing holds the band too.
+    count = retunes;
+    @(negedge clk) begin
+      zone  = 1'b1;
+      valid = 1'b0;
+      ready = 1'b0;
+    end
+    @(negedge clk) begin
+      zone = 1'b0;
+      word = 16'(60 * 1024);
+    end
+    repeat (3) @(negedge clk);
+    valid = 1'b1;
+    ready = 1'b1;
+    repeat (2) @(negedge clk);
+    if (retunes != count) fail("band step during a crossing");
+    edge_wait(4);
+    if (retunes != count + 1) fail("no band step after the crossing");
+    @(negedge clk) begin
+      band = 8'd100;
+      word = 16'h8000;
+    end
+    edge_wait(70);
+
     // LOSS OF REFERENCE, HOLD AND RE-ACQUISITION
     @(negedge clk) lor = 1'b1;
     edge_wait(1);
     expect_state(HOLD, "loss of reference");
     edge_wait(2);
     if (!gate_en) fail("gate closed in HOLD");
+
+    // DEAD-ZONE CROSSING IN HOLD
+    // With the loop open and the last error negative the phase drifted in from the feedback
+    // side, so it is carried round the period by N - 5 cycles whatever the words say.
+    // Otherwise the crossing stops at the first usable word.
+    cross_zone(-5, 2, count);
+    if (count != 11) fail($sformatf("long crossing in HOLD added %0d cycles, expected 11", count));
+    if (quiet_after != 3) fail($sformatf("filter held %0d edges after the long crossing", quiet_after));
+    cross_zone(-5, 40, count);
+    if (count != 11) fail($sformatf("long crossing in HOLD with no usable word added %0d cycles, expected 11", count));
+    cross_zone(5, 3, count);
+    if (count != 3) fail($sformatf("crossing in HOLD after a positive error added %0d cycles, expected 3", count));
+    cross_zone(0, 40, count);
+    if (count != 15) fail($sformatf("crossing in HOLD after a zero error added %0d cycles, expected 15", count));
+    expect_state(HOLD, "crossings in HOLD");
     @(negedge clk) begin
       lor      = 1'b0;
       returned = 1'b1;
     end
     @(negedge clk) returned = 1'b0;
     expect_state(ACQUIRE, "return of the reference");
-    if (!reacquiring) fail("ACQUIRE from HOLD not marked");
+    if (!recovering) fail("ACQUIRE from HOLD not marked");
     if (!gate_en) fail("gate closed in the re-acquisition");
     @(negedge clk) no_ref = 1'b1;
     edge_wait(2);
@@ -270,11 +396,39 @@ module sequencer_tb;
     end
     edge_wait(1);
     expect_state(HOLD, "second loss in the re-acquisition");
+
+    // CROSSING UNDER WAY AT THE RETURN
+    // The long crossing finishes its 11 cycles first, three of them before the return. The
+    // walk counts the eight added in ACQUIRE among its N - 1.
     @(negedge clk) begin
-      lor      = 1'b0;
-      returned = 1'b1;
+      error       = -11'sd5;
+      error_valid = 1'b1;
     end
-    @(negedge clk) returned = 1'b0;
+    @(negedge clk) begin
+      error_valid = 1'b0;
+      zone        = 1'b1;
+      adds        = 0;
+    end
+    @(negedge clk) zone = 1'b0;
+    repeat (3) @(negedge clk);
+    lor      = 1'b0;
+    returned = 1'b1;
+    @(negedge clk) begin
+      returned     = 1'b0;
+      acquire_adds = 0;
+    end
+    expect_state(ACQUIRE, "return during a crossing");
+    error       = 11'sd100;
+    error_valid = 1'b1;
+    cycles      = 0;
+    while (!acquiring && cycles < 200) begin
+      @(posedge clk) #1;
+      cycles++;
+      if (crossing && (dut.walk_add || acquiring)) fail("walk during the crossing");
+    end
+    if (acquire_adds != 15 || adds != 18)
+      fail($sformatf("crossing over the return and the walk added %0d cycles, %0d in ACQUIRE, expected 18 and 15",
+                     adds, acquire_adds));
     lock_up;
 
     // RESTART ON A WRITE OF N
@@ -291,8 +445,8 @@ module sequencer_tb;
     if (cycles != 1) fail($sformatf("restart left RESET after %0d cycles", cycles));
     error = 11'sd0;
     calibrate;
-    align(0, 8, added, cycles);
-    if (added != 0) fail("cycles added with the phase at the set point");
+    align(0, 8, walked, cycles);
+    if (walked != 0) fail("cycles added with the phase at the set point");
 
     // NO_REF AND TIME-OUT
     @(negedge clk) no_ref = 1'b1;
@@ -340,6 +494,170 @@ module sequencer_tb;
     edge_wait(1);
     @(negedge clk) gain_fail = 1'b0;
     expect_state(CAL_FAIL, "gain calibration failure");
+
+    // BAND STEPS IN ACQUIRE
+    run = 1'b0;
+    edge_wait(3);
+    run = 1'b1;
+    edge_wait(520);
+    expect_state(BAND_SEARCH, "start for the ACQUIRE cases");
+
+    // CROSSINGS IN CALIBRATION
+    // A band-search window without a pair asks for a crossing that stops at the first usable
+    // word whatever the last error. A zone in GAIN_CAL after a negative error is carried
+    // round the period, N - 5 cycles at N = 12.
+    cross_zone(-5, 3, count, 1'b1);
+    if (count != 3) fail($sformatf("band-search crossing added %0d cycles, expected 3", count));
+    cross_zone(-5, 40, count);
+    if (count != 7) fail($sformatf("long crossing in BAND_SEARCH added %0d cycles, expected 7", count));
+    @(negedge clk) search_done = 1'b1;
+    @(negedge clk) search_done = 1'b0;
+    expect_state(GAIN_CAL, "search done for the crossings");
+    cross_zone(-5, 2, count);
+    if (count != 7) fail($sformatf("long crossing in GAIN_CAL added %0d cycles, expected 7", count));
+    cross_zone(5, 2, count);
+    if (count != 2) fail($sformatf("crossing in GAIN_CAL after a positive error added %0d cycles, expected 2", count));
+    ratio = 16'(20 * 1024);
+    band  = 8'd100;
+    word  = 16'(60 * 1024);
+    error = 11'sd100;
+    count = retunes;
+    @(negedge clk) gain_done = 1'b1;
+    @(negedge clk) gain_done = 1'b0;
+    expect_state(ACQUIRE, "gain done for the band steps");
+    filter_forced = 1'b1;
+    align(100, 200, walked, cycles);
+    filter_forced = 1'b0;
+    if (retunes != count) fail("band step while the phase walks");
+    @(negedge clk) begin
+      error = 11'sd0;
+      word  = 16'h8000;
+    end
+    edge_wait(3);
+    if (!filter_running) fail("filter not running after the walk");
+    step_band(1'b1, 3, count);
+    if (count != 3 || band !== 8'd103)
+      fail($sformatf("ACQUIRE from calibration stepped %0d bands to band %0d, expected 3 to 103", count, band));
+
+    // WALK COUNTING A CROSSING
+    // A crossing in a closing loop stops at the first usable word, and its cycles count as
+    // the walk's.
+    @(negedge clk) lock_gained = 1'b1;
+    @(negedge clk) begin
+      lock_gained = 1'b0;
+      error_valid = 1'b0;
+      lock_lost   = 1'b1;
+    end
+    @(negedge clk) begin
+      lock_lost = 1'b0;
+      zone      = 1'b1;
+      valid     = 1'b0;
+      ready     = 1'b0;
+      adds      = 0;
+    end
+    expect_state(ACQUIRE, "loss of lock for the crossing case");
+    @(negedge clk) zone = 1'b0;
+    repeat (4) @(negedge clk);
+    valid       = 1'b1;
+    ready       = 1'b1;
+    error       = 11'sd100;
+    error_valid = 1'b1;
+    cycles      = 0;
+    while (!acquiring && cycles < 200) begin
+      @(posedge clk) #1;
+      cycles++;
+    end
+    if (adds != 11) fail($sformatf("crossing of 4 and the walk added %0d cycles at N = 12, expected 11", adds));
+
+    // BAND REACH OF A RECOVERING ACQUIRE
+    // Two bands either way of the band the ACQUIRE entered with.
+    lock_up;
+    @(negedge clk) begin
+      band      = 8'd103;
+      lock_lost = 1'b1;
+    end
+    @(negedge clk) lock_lost = 1'b0;
+    expect_state(ACQUIRE, "loss of lock for the band reach");
+    if (!recovering) fail("ACQUIRE from LOCKED not marked");
+    align(0, 20, walked, cycles);
+    edge_wait(3);
+    step_band(1'b1, 4, count);
+    if (count != 2 || band !== 8'd105)
+      fail($sformatf("recovering ACQUIRE stepped up %0d bands to band %0d, expected 2 to 105", count, band));
+    edge_wait(70);
+    step_band(1'b0, 6, count);
+    if (count != 4 || band !== 8'd101)
+      fail($sformatf("recovering ACQUIRE stepped down %0d bands to band %0d, expected 4 to 101", count, band));
+    @(negedge clk) word = 16'h8000;
+
+    // TIME-OUTS OF A RECOVERING ACQUIRE
+    // The first goes back to HOLD with the gate open. A second in a row, with no loss of
+    // reference between, searches again with the gate closed and relock_fail set.
+    timeout_holds = 0;
+    cycles_in_state(5000, cycles);
+    expect_state(HOLD, "time-out of an ACQUIRE from LOCKED");
+    if (edges - entered != 4096) fail($sformatf("time-out after %0d cycles, expected 4096", edges - entered));
+    if (timeout_holds != 1) fail($sformatf("%0d timeout_hold pulses", timeout_holds));
+    if (!gate_en || relock_fail) fail($sformatf("first time-out: gate_en %b relock_fail %b", gate_en, relock_fail));
+    edge_wait(10);
+    @(negedge clk) returned = 1'b1;
+    @(negedge clk) returned = 1'b0;
+    expect_state(ACQUIRE, "return after the time-out");
+    if (!recovering) fail("ACQUIRE after the time-out not marked");
+    cycles_in_state(5000, cycles);
+    expect_state(BAND_SEARCH, "second time-out in a row");
+    if (cycles != 4096) fail($sformatf("second time-out after %0d cycles, expected 4096", cycles));
+    if (timeout_holds != 1) fail("timeout_hold on the second time-out");
+    if (!relock_fail) fail("relock_fail not set by the second time-out");
+    if (!gate_en) fail("gate closed before the state left ACQUIRE");
+    edge_wait(1);
+    if (gate_en) fail("gate open one edge into the search after two time-outs");
+    calibrate;
+    if (!relock_fail) fail("relock_fail cleared by the calibration");
+
+    // A loss of reference between two time-outs starts the count again, and a recovering
+    // ACQUIRE entered from LOCKED goes to HOLD on lor.
+    lock_up;
+    if (!relock_fail) fail("relock_fail cleared by lock");
+    @(negedge clk) lock_lost = 1'b1;
+    @(negedge clk) lock_lost = 1'b0;
+    cycles_in_state(5000, cycles);
+    expect_state(HOLD, "time-out after the relock failure");
+    @(negedge clk) returned = 1'b1;
+    @(negedge clk) returned = 1'b0;
+    edge_wait(100);
+    @(negedge clk) lor = 1'b1;
+    edge_wait(1);
+    expect_state(HOLD, "loss of reference in the recovering ACQUIRE");
+    @(negedge clk) begin
+      lor      = 1'b0;
+      returned = 1'b1;
+    end
+    @(negedge clk) returned = 1'b0;
+    timeout_holds = 0;
+    cycles_in_state(5000, cycles);
+    expect_state(HOLD, "time-out after a loss of reference");
+    if (timeout_holds != 1) fail("no timeout_hold after a loss of reference between time-outs");
+    if (!gate_en) fail("gate closed by a time-out after a loss of reference");
+    @(negedge clk) returned = 1'b1;
+    @(negedge clk) returned = 1'b0;
+    lock_up;
+    @(negedge clk) lock_lost = 1'b1;
+    @(negedge clk) lock_lost = 1'b0;
+    edge_wait(20);
+    @(negedge clk) lor = 1'b1;
+    edge_wait(1);
+    @(negedge clk) lor = 1'b0;
+    expect_state(HOLD, "lor in an ACQUIRE entered from LOCKED");
+    if (!gate_en) fail("gate closed by lor in an ACQUIRE entered from LOCKED");
+
+    // relock_fail clears only with run low.
+    if (!relock_fail) fail("relock_fail cleared before run fell");
+    run = 1'b0;
+    edge_wait(3);
+    if (relock_fail) fail("relock_fail not cleared by run low");
+    run = 1'b1;
+    edge_wait(3);
 
     // PRESET START
     preset_en = 1'b1;
