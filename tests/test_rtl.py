@@ -20,15 +20,6 @@ DEFINES = {
     "cosim_map_tb": ["-DPRESET_BAND=8'd77", "-DPRESET_FINE=16'h5a3c", "-DP_SEL=2'd2", "-DS=1'b1"],
 }
 
-# Checks the present RTL fails, each run as an expected failure with its reason. A fix makes
-# the case pass, which fails the run until its entry is removed.
-MISSES = [
-    ("logic_recovery_tb", "+gate_first",
-     "after two time-outs adpll_logic loads the search code on the first BAND_SEARCH cycle, so band and "
-     "fine move on the edge that drops gate_en instead of after the gate has closed"),
-]
-
-
 def tool(name):
     path = shutil.which(name)
     if path is None:
@@ -53,7 +44,6 @@ def test_benches_found():
                 "logic_preset_tb", "logic_recovery_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb",
                 "regs_tb", "sequencer_tb", "tdc_decode_tb"}
     assert required <= set(BENCHES), sorted(required - set(BENCHES))
-    assert {bench for bench, _, _ in MISSES} <= set(BENCHES)
 
 
 def run_bench(bench, folder, plusargs=()):
@@ -75,16 +65,6 @@ def run_bench(bench, folder, plusargs=()):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus_bench(bench, tmp_path):
     passed, report = run_bench(bench, tmp_path)
-    assert passed, report
-
-
-# Only the check itself may fail: a bench that does not build or give a verdict fails the run.
-@pytest.mark.parametrize("bench, plusarg", [
-    pytest.param(bench, plusarg, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
-    for bench, plusarg, reason in MISSES
-], ids=[f"{bench}-{plusarg.lstrip('+')}" for bench, plusarg, _ in MISSES])
-def test_icarus_miss(bench, plusarg, tmp_path):
-    passed, report = run_bench(bench, tmp_path, [plusarg])
     assert passed, report
 
 

@@ -9,7 +9,6 @@ module logic_recovery_tb;
   `include "adpll_logic_bench.svh"
 
   int                 reference_edges = 0;
-  logic               gate_first;               // also check that the gate closes before the code moves
   logic               gate_before = 1'b0;       // gate_en at the previous clk_dig edge
   logic        [71:0] code_before = '0;         // band and fine at the previous clk_dig edge
   logic        [3:0]  state_before = '0;
@@ -74,8 +73,6 @@ module logic_recovery_tb;
     logic [31:0] status;
     int          words;
 
-    gate_first = $test$plusargs("gate_first");
-
     // PRESET START
     #1 por = 1'b1;
     rst_n = 1'b0;
@@ -132,7 +129,7 @@ module logic_recovery_tb;
     bus_read(8'h04, status);
     if (!status[10] || status[3:0] !== 4'd2 || status[7] || status[4])
       fail($sformatf("STATUS %h after two time-outs, expected relock_fail, BAND_SEARCH and lock low", status));
-    if (gate_first && moves_open != 0)
+    if (moves_open != 0)
       fail($sformatf("code moved %0d times in the search with the gate still open", moves_open));
     $display("second time-out: %0d code changes in the search with gate_en high at the edge before", moves_open);
 
