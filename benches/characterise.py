@@ -110,24 +110,29 @@ def loop(n=None):
     loop_run.start_check(values)
 
 
-def logic():
+def logic(rtl=None):
     import logic as logic_bench
 
-    logic_bench.run(run_folder() / "logic")
+    logic_bench.run(run_folder() / "logic", rtl=rtl)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "loop", "logic"])
     parser.add_argument("--n", type=int, help="division ratio of the loop run, 12 to 16 (default SIGNOFF_N or 16)")
+    parser.add_argument("--rtl", type=Path, help="folder of the RTL that the logic bench runs (default rtl/)")
     arguments = parser.parse_args()
     if arguments.n is not None and arguments.bench != "loop":
         parser.error("--n applies to the loop bench only")
+    if arguments.rtl is not None and arguments.bench != "logic":
+        parser.error("--rtl applies to the logic bench only")
     try:
         if arguments.bench == "loop":
             loop(arguments.n)
+        elif arguments.bench == "logic":
+            logic(arguments.rtl)
         else:
-            {"blocks": blocks, "logic": logic}[arguments.bench]()
+            blocks()
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -42,6 +42,17 @@ class PlantParameters:
             raise ValueError(f"fine_sign must be 1 or -1, not {self.fine_sign!r}")
         if not self.valid_delay < self.word_delay <= self.ready_delay:
             raise ValueError("the TDC must raise valid, then write its word, then raise ready")
+        if self.ref_delay + self.ready_delay >= self.t_ref / 2:
+            raise ValueError("ready must come before clk_dig for a reference edge at the feedback edge")
+
+    # TDC
+    def dead_zone(self):
+        """Reference pin edges between these times after a clk_dig rise (s) give no usable word.
+
+        An edge before the start is ready at the rise, and one after the stop reaches the ring
+        after the clear and opens the next conversion.
+        """
+        return -(self.ref_delay + self.ready_delay), self.clear_delay - self.ref_delay
 
     # DCO
     def period(self, band, fine, t=0.0):
@@ -109,22 +120,39 @@ def fit(f_band0_hz, f_band255_hz, fine_lsb_hz, t_lsb, ref_delay_lsb=14.0, **opti
 
 
 FIGURE_KEYS = {"f_band0_ghz", "f_band255_ghz", "fine_lsb_mhz", "tdc_lsb_ps"}
+TIMING_KEYS = {"tdc_edge_to_valid_ps", "tdc_ready_delay_ps", "tdc_clear_to_valid_ps"}
 OPTION_KEYS = {"ref_delay_lsb", "fine_sign", "starts", "about"}
+WORD_POINT = 2 / 3             # the word is written this far from valid to ready
 
 
 def from_figures(figures, **options):
     """Plant from a table of figures in GHz, MHz and ps, as the block benches print them."""
     missing = FIGURE_KEYS - set(figures)
-    unknown = set(figures) - FIGURE_KEYS - OPTION_KEYS
+    unknown = set(figures) - FIGURE_KEYS - TIMING_KEYS - OPTION_KEYS
     if missing or unknown:
         raise ValueError(f"plant figures: missing {sorted(missing)}, unknown {sorted(unknown)}")
-    for key in FIGURE_KEYS:
+    timing = TIMING_KEYS & set(figures)
+    if timing and timing != TIMING_KEYS:
+        raise ValueError(f"plant figures: TDC timing needs all of {sorted(TIMING_KEYS)}, not {sorted(timing)}")
+    for key in FIGURE_KEYS | timing:
         if isinstance(figures[key], bool) or not isinstance(figures[key], (int, float)):
             raise ValueError(f"plant figure {key} must be a number, not {figures[key]!r}")
     settings = {key: figures[key] for key in ("ref_delay_lsb", "fine_sign", "starts") if key in figures}
     settings.update(options)
-    return fit(figures["f_band0_ghz"] * 1e9, figures["f_band255_ghz"] * 1e9,
-               figures["fine_lsb_mhz"] * 1e6, figures["tdc_lsb_ps"] * 1e-12, **settings)
+    parameters = fit(figures["f_band0_ghz"] * 1e9, figures["f_band255_ghz"] * 1e9,
+                     figures["fine_lsb_mhz"] * 1e6, figures["tdc_lsb_ps"] * 1e-12, **settings)
+    if not timing:
+        return parameters
+
+    # The bench's valid time is taken from the later pin edge and so holds the reference path,
+    # which the plant puts in ref_delay.
+    valid = figures["tdc_edge_to_valid_ps"] * 1e-12 - parameters.ref_delay
+    if not valid > 0:
+        raise ValueError(f"valid {figures['tdc_edge_to_valid_ps']} ps after the later pin edge comes "
+                         f"before the reference delay of {parameters.ref_delay * 1e12:.1f} ps")
+    ready = valid + figures["tdc_ready_delay_ps"] * 1e-12
+    return replace(parameters, valid_delay=valid, word_delay=valid + WORD_POINT * (ready - valid),
+                   ready_delay=ready, clear_delay=figures["tdc_clear_to_valid_ps"] * 1e-12)
 
 
 def load_plants(path):

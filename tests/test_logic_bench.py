@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -23,13 +24,48 @@ def test_case_list_names_known_plants_and_kinds():
 
     listed = logic.case_list()
     assert {case["kind"] for case in listed} <= set(cases.CASES)
-    assert {"cold", "cal_fail", "dco_dead", "ref_lost", "hold_return", "drift", "registers", "reset"} == {
-        case["kind"] for case in listed}
+    assert set(cases.CASES) == {case["kind"] for case in listed}
     assert {case["n"] for case in listed if case["kind"] == "cold"} == {12, 13, 14, 15, 16}
-    phases = sorted(case["return_phase"] for case in listed if case["kind"] == "hold_return")
+    phases = sorted(case["return_phase"] for case in listed
+                    if case["kind"] == "hold_return" and "offset" not in case)
     assert phases == [k / 8 for k in range(8)]
     # one reference loss follows a phase kick, so a hold of the current code is told from the right one
     assert any(case["kind"] == "ref_lost" and case.get("kick_lsb", 0) >= 3 for case in listed)
+
+
+def test_returns_after_a_frequency_step_cover_both_signs_and_four_phases():
+    listed = logic.case_list()
+    swept = [case for case in listed if case["kind"] == "hold_return" and "return_after_fb_ns" in case
+             and case.get("return_edge", 1) == 1]
+    for n in (12, 16):
+        for offset in (0.001, 0.003, 0.006, -0.001, -0.003, -0.006):
+            delays = sorted(case["return_after_fb_ns"] for case in swept
+                            if case["n"] == n and case["offset"] == pytest.approx(offset))
+            assert len(delays) == 4, (n, offset)
+    # the 64th returning edge at 1.35 and 1.40 ns after fb, at tt and at ss with doubled wire loads
+    late = {(case["plant"], case["n"], case["offset"], case["return_after_fb_ns"]) for case in listed
+            if case.get("return_edge") == 64 and case["kind"] == "hold_return"}
+    assert len(late) == 16 and {plant for plant, *_ in late} == {"tt", "ss_wire2x"}
+
+
+def test_band_search_phases_are_finer_than_the_dead_zone():
+    plants = logic.plant_table()
+    listed = logic.case_list()
+    for plant in ("ss_wire2x", "ff"):
+        start, stop = logic.from_figures(plants[plant]).dead_zone()
+        for n in (12, 16):
+            phases = sorted(case["ref_phase"] for case in listed
+                            if case["kind"] == "search" and case["plant"] == plant and case["n"] == n)
+            assert len(phases) >= 16
+            steps = [b - a for a, b in zip(phases, phases[1:] + [phases[0] + 1])]
+            assert max(steps) * 4e-9 < stop - start
+
+
+def test_every_bench_plant_carries_its_dead_zone(tmp_path):
+    table = tmp_path / "plants.toml"
+    table.write_text("[tt]\n" + "".join(f"{key} = {value}\n" for key, value in TT.items()))
+    with pytest.raises(ValueError):
+        logic.plant_table(table)
 
 
 def test_garbled_case_lists_fail(tmp_path):
@@ -86,11 +122,74 @@ def test_failures_are_counted_and_named(monkeypatch, tmp_path):
                                 cold_start_us=11.5, factor=1.1, product=0.05)}
     monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
     lines = []
-    failed = logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, out=lines.append)
+    failed = logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses={}, out=lines.append)
     assert [check["name"] for check in failed] == ["cold.lock_in_10us", "cold.phase"]
-    assert "failures = 2" in lines and "reset_unknowns = 3" in lines
+    assert "failures = 2" in lines and "reset_unknowns = 3" in lines and "listed_misses = 0" in lines
     assert "cold_cold_start_us = 11.5" in lines
     assert any(line.startswith("# failed cold.phase") for line in lines)
+
+
+LISTED = {"cold.phase": "the plant's phase is too coarse", "cold.band": "the band search ends high"}
+
+
+def test_listed_misses_are_printed_and_not_counted(monkeypatch, tmp_path):
+    outcomes = {"reset": outcome(reset_unknowns=0),
+                "cold": outcome(("cold.lock_in_10us", False), ("cold.band", True), ("cold.phase", False))}
+    monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
+    lines = []
+    failed = logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses=LISTED, out=lines.append)
+    assert [check["name"] for check in failed] == ["cold.lock_in_10us"]
+    assert "failures = 1" in lines and "listed_misses = 1" in lines
+    assert any(line.startswith("# listed cold.phase misses") and "too coarse" in line for line in lines)
+    assert any(line.startswith("# listed cold.band passes") for line in lines)
+
+
+def test_a_listed_name_that_no_case_makes_fails(monkeypatch, tmp_path):
+    outcomes = {"reset": outcome(reset_unknowns=0), "cold": outcome(("cold.band", True))}
+    monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
+    lines = []
+    failed = logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses=LISTED, out=lines.append)
+    assert [check["name"] for check in failed] == ["cold.phase"]
+    assert "failures = 1" in lines and "listed_misses = 0" in lines
+
+
+@pytest.mark.parametrize("text", [
+    '[[miss]]\ncheck = "a.b"\n',
+    '[[miss]]\ncheck = "a.b"\nreason = ""\n',
+    '[[miss]]\ncheck = "a.b"\nreason = "x"\n[[miss]]\ncheck = "a.b"\nreason = "y"\n',
+    '[[miss]]\ncheck = "a.b"\nreason = "x"\nseverity = 2\n',
+    '[[mis]]\ncheck = "a.b"\nreason = "x"\n',
+    '[[miss]]\ncheck = 3\nreason = "x"\n',
+])
+def test_garbled_miss_lists_fail(text, tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        logic.miss_list(path)
+
+
+def test_miss_list_of_the_bench_loads():
+    misses = logic.miss_list()
+    assert all(name.count(".") >= 1 for name in misses)
+
+
+def test_recovery_frequency_error_is_the_largest_of_the_cases(monkeypatch, tmp_path):
+    cases = CASES + [{"name": "back", "kind": "hold_return", "plant": "tt", "n": 16}]
+    for first, second in ((0.8, 1.7), (1.7, 0.8)):
+        outcomes = {"reset": outcome(reset_unknowns=0), "cold": outcome(recovery_freq_error_pct=first),
+                    "back": outcome(recovery_freq_error_pct=second)}
+        monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
+        lines = []
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=cases, misses={}, out=lines.append)
+        assert "recovery_freq_error_pct = 1.7" in lines
+
+
+def test_recovery_frequency_error_ignores_an_unmeasured_case(monkeypatch, tmp_path):
+    outcomes = {"reset": outcome(reset_unknowns=0), "cold": outcome(recovery_freq_error_pct=math.nan)}
+    monkeypatch.setattr(logic.Simulator, "run", fake_run(outcomes))
+    lines = []
+    logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses={}, out=lines.append)
+    assert "recovery_freq_error_pct = nan" in lines
 
 
 def test_a_case_that_stops_fails_the_bench(monkeypatch, tmp_path):
@@ -103,13 +202,13 @@ def test_a_case_that_stops_fails_the_bench(monkeypatch, tmp_path):
 
     monkeypatch.setattr(logic.Simulator, "run", run)
     with pytest.raises(logic.BenchError):
-        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, out=lambda line: None)
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses={}, out=lambda line: None)
 
 
 def test_no_reset_case_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic.Simulator, "run", fake_run({"cold": outcome(cold_start_us=5.0)}))
     with pytest.raises(logic.BenchError):
-        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES[1:], out=lambda line: None)
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES[1:], misses={}, out=lambda line: None)
 
 
 # THE PROJECT RTL

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from model import plant  # noqa: E402
 
 TT = {"f_band0_ghz": 2.192, "f_band255_ghz": 6.226, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.45}
+TT_TIMING = {"tdc_edge_to_valid_ps": 257, "tdc_ready_delay_ps": 399, "tdc_clear_to_valid_ps": 114}
 
 
 @pytest.fixture
@@ -153,6 +154,81 @@ def test_garbled_parameters_fail():
         replace(exact(), ready_delay=0.2e-9)
     with pytest.raises(ValueError):
         exact().period(256, 0)
+
+
+# TDC TIMING AND DEAD ZONE
+
+def test_timing_figures_set_the_tdc_delays():
+    # valid 257 ps after the later pin edge less the 14 LSB of reference path, 160.3 ps
+    parameters = plant.from_figures(dict(TT, **TT_TIMING))
+    assert parameters.valid_delay == pytest.approx(96.7e-12, abs=0.01e-12)
+    assert parameters.ready_delay == pytest.approx(495.7e-12, abs=0.01e-12)
+    assert parameters.valid_delay < parameters.word_delay < parameters.ready_delay
+    assert parameters.clear_delay == pytest.approx(114e-12, abs=1e-15)
+    start, stop = parameters.dead_zone()
+    assert start == pytest.approx(-656e-12, abs=0.01e-12)
+    assert stop == pytest.approx(-46.3e-12, abs=0.01e-12)
+
+
+def test_figures_without_timing_keep_the_plant_delays(tt):
+    assert (tt.valid_delay, tt.ready_delay, tt.clear_delay) == (0.1e-9, 0.4e-9, 30e-12)
+    assert tt.dead_zone()[1] - tt.dead_zone()[0] == pytest.approx(0.43e-9, abs=1e-15)
+
+
+def test_dead_zone_of_each_corner():
+    plants = plant.load_plants(ROOT / "tests" / "cases" / "plants.toml")
+    widths = {name: parameters.dead_zone()[1] - parameters.dead_zone()[0] for name, parameters in plants.items()}
+    assert widths["tt"] == pytest.approx(0.610e-9, abs=1e-12)
+    assert widths["ss_wire2x"] == pytest.approx(1.298e-9, abs=1e-12)
+    assert widths["ff"] == pytest.approx(0.421e-9, abs=1e-12)
+    assert plants["ss_wire2x"].dead_zone()[0] == pytest.approx(-1.373e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"tdc_ready_delay_ps": None},
+    {"tdc_clear_to_valid_ps": -20},
+    {"tdc_ready_delay_ps": "399"},
+    {"tdc_edge_to_valid_ps": 150},
+    {"tdc_ready_delay_ps": 2000},
+])
+def test_garbled_timing_fails(change):
+    figures = {key: value for key, value in {**TT, **TT_TIMING, **change}.items() if value is not None}
+    with pytest.raises(ValueError):
+        plant.from_figures(figures)
+
+
+def zoned():
+    """Exact plant whose dead zone runs from 1.06 ns before a clk_dig rise to 10 ps before it."""
+    return exact(valid_delay=0.2e-9, word_delay=0.5e-9, ready_delay=0.9e-9, clear_delay=0.15e-9)
+
+
+def usable_at_rises(writes):
+    level = {"valid": 0, "ready": 0}
+    usable = []
+    for _, pin, value in writes:
+        if pin in level:
+            level[pin] = value
+        elif pin == "clk_dig" and value == 1:
+            usable.append(bool(level["valid"] and level["ready"]))
+    return usable
+
+
+def test_zone_of_the_exact_plant():
+    start, stop = zoned().dead_zone()
+    assert start == pytest.approx(-1.06e-9, abs=1e-15)
+    assert stop == pytest.approx(-0.01e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("edge, usable", [(-1.065e-9, True), (-1.055e-9, False), (-0.015e-9, False),
+                                          (-0.005e-9, True)])
+def test_edges_at_both_ends_of_the_dead_zone(edge, usable):
+    # clk_dig rises at 3 + 4k ns; the reference pin edge lies edge after it
+    codes = plant.Codes(band=255, fine=63, p_sel=2, s=0)
+    reference = plant.Reference(phase=(3e-9 + edge) / 4e-9)
+    engine, writes = run(zoned(), codes, 40e-9, reference)
+    rises = times(writes, "clk_dig", 1)
+    assert rises[2] == pytest.approx(11e-9, abs=1e-15)
+    assert usable_at_rises(writes)[2:9] == [usable] * 7
 
 
 def test_every_plant_of_the_bench_loads():

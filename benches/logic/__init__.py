@@ -1,7 +1,9 @@
 import json
 import math
 import os
+import resource
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -9,11 +11,12 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 PLANTS = ROOT / "tests" / "cases" / "plants.toml"
 CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.toml"
+MISS_LIST = ROOT / "tests" / "cases" / "logic_misses.toml"
 
 # The runner hands this path to the simulator's Python, which imports the cases from here. The
 # plant is imported on its own, since the model package would load scipy into every simulation.
 sys.path[:0] = [str(HERE), str(ROOT / "model")]
-from plant import FIGURE_KEYS, from_figures  # noqa: E402
+from plant import FIGURE_KEYS, TIMING_KEYS, from_figures  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -24,6 +27,9 @@ def plant_table(path=PLANTS):
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     for name, figures in table.items():
+        # every plant of the bench carries its corner's dead zone
+        if not TIMING_KEYS <= set(figures):
+            raise ValueError(f"plant {name} has no TDC timing ({', '.join(sorted(TIMING_KEYS))})")
         from_figures(figures)
     return table
 
@@ -40,6 +46,25 @@ def case_list(path=CASE_LIST, plants=None):
         if case["plant"] not in plants:
             raise ValueError(f"case {case['name']}: no plant {case['plant']!r}")
     return cases
+
+
+def miss_list(path=MISS_LIST):
+    """Listed misses: the name of each check that fails and stays in the bench, with its reason."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if set(table) - {"miss"}:
+        raise ValueError(f"{path}: unknown tables {sorted(set(table) - {'miss'})}")
+    misses = {}
+    for entry in table.get("miss", []):
+        if set(entry) != {"check", "reason"}:
+            raise ValueError(f"{path}: a miss needs exactly check and reason, not {sorted(entry)}")
+        check, reason = entry["check"], entry["reason"]
+        if not (isinstance(check, str) and check.strip() and isinstance(reason, str) and reason.strip()):
+            raise ValueError(f"{path}: a miss needs a check name and a written reason, not {entry}")
+        if check in misses:
+            raise ValueError(f"{path}: {check} is listed twice")
+        misses[check] = reason
+    return misses
 
 
 # SIMULATION
@@ -120,16 +145,23 @@ def cold_start(plant_figures, n, folder=None, rtl=None):
 
 # BENCH
 
-def run(folder, rtl=None, cases=None, out=print):
-    """Run every case, print the figures, and return the failed checks by name."""
+def run(folder, rtl=None, cases=None, misses=None, out=print):
+    """Run every case, print the figures, and return the failed checks that are not listed misses."""
     plants = plant_table()
     cases = cases if cases is not None else case_list(plants=plants)
+    misses = misses if misses is not None else miss_list()
     simulator = Simulator(folder, rtl)
-    failed, reset_unknowns = [], None
+    failed, listed, made, reset_unknowns, errors = [], [], set(), None, []
+    started, cpu_before = time.monotonic(), cpu_seconds()
     for case in cases:
         outcome = simulator.run(case, plants[case["plant"]])
         figures = outcome["figures"]
-        failed += [check for check in outcome["checks"] if not check["passed"]]
+        for check in outcome["checks"]:
+            made.add(check["name"])
+            if check["name"] in misses:
+                listed.append(check)
+            elif not check["passed"]:
+                failed.append(check)
         if case["kind"] == "reset":
             reset_unknowns = figures["reset_unknowns"]
             for name, value in figures.items():
@@ -139,12 +171,39 @@ def run(folder, rtl=None, cases=None, out=print):
             for key in ("cold_start_us", "factor", "product"):
                 if key in figures:
                     out(f"{case['name']}_{key} = {figures[key]:.6g}")
+        if "recovery_freq_error_pct" in figures:
+            errors.append(figures["recovery_freq_error_pct"])
         passed = sum(check["passed"] for check in outcome["checks"])
-        out(f"# {case['name']}: {passed} of {len(outcome['checks'])} checks passed")
+        notes = [f"{key} {figures[key]:.4g}" for key in ("lor_periods", "second_lor_periods", "relock_us",
+                                                         "recovery_freq_error_pct", "search_us")
+                 if isinstance(figures.get(key), (int, float))]
+        out(f"# {case['name']}: {passed} of {len(outcome['checks'])} checks passed"
+            + (f" ({', '.join(notes)})" if notes else ""))
     if reset_unknowns is None:
         raise BenchError("no reset case in the list")
+
+    # LISTED MISSES
+    # A listed name that no case made fails the bench, so the list cannot outlive its checks.
+    for check in listed:
+        state = "passes" if check["passed"] else "misses"
+        out(f"# listed {check['name']} {state}: {check['detail']} ({misses[check['name']]})")
+    stale = [{"name": name, "passed": False, "detail": "listed as a miss, but no case made this check"}
+             for name in misses if name not in made]
+    failed += stale
     for check in failed:
         out(f"# failed {check['name']}: {check['detail']}")
     out(f"reset_unknowns = {reset_unknowns}")
+    if errors:
+        worst = max(errors, key=lambda value: -1.0 if math.isnan(value) else value)
+        out(f"recovery_freq_error_pct = {worst:.4g}")
+    out(f"listed_misses = {sum(not check['passed'] for check in listed)}")
     out(f"failures = {len(failed)}")
+    out(f"# {len(cases)} simulations, {cpu_seconds() - cpu_before:.0f} s of CPU, "
+        f"{(time.monotonic() - started) / 60:.1f} minutes")
     return failed
+
+
+def cpu_seconds():
+    """CPU of this process and of the simulators it has waited for (s)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

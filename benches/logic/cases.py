@@ -30,6 +30,13 @@ START_FINE_TOLERANCE = 2.0      # fine units between the start code and the plan
 KICK_SETTLED_EDGES = 32         # feedback edges read after a band step
 LONGEST_SLEEP_PS = 2000         # the driver wakes at least this often to see control changes
 KICK_AFTER_EDGE_S = 1e-9        # a phase kick is set this long after a reference edge
+RELOCK_PS = 10_000_000
+HOLD_ERROR_PCT = 2.0            # output within 2% of its locked frequency while the gate is open
+RETURN_EDGES = 64
+ACQUIRE_TIMEOUT_CYCLES = 4095
+BAND_REACH = 2                  # bands either way of the held band in a re-acquisition
+STEP_SPAN_PS = 100_000          # a frequency step in HOLD is a drift over this span
+CLK_AFTER_S = 0.1e-9            # an edge this close after clk_dig counts as just after it
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -59,8 +66,9 @@ class Bench:
         reference = Reference(self.parameters.t_ref, phase=case.get("ref_phase", 0.0))
         self.plant = Plant(self.parameters, reference, dco_start=DCO_START_S,
                            ring_start=case.get("ring_start", 0.37), n_start=case["n"])
-        self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor, fine_code)
+        self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor, fine_code, f_dco Hz)
         self.gate_rises = []       # (time ps, lock)
+        self.gate_falls = []       # time ps
         self.ref_pin = self.find_reference()
 
     def find_reference(self):
@@ -95,7 +103,7 @@ class Bench:
         plant = self.plant
         self.log.append((t_ps, self.read_int("state"), self.read_int("lock"), self.read_int("gate_en"),
                          plant.read_band, plant.read_fine, self.read_int("cal_fail"), self.read_int("lor"),
-                         self.read_int("fine_code")))
+                         self.read_int("fine_code"), 1.0 / plant.dco_period))
 
     # PLANT DRIVER
     async def drive(self):
@@ -118,6 +126,11 @@ class Bench:
             await RisingEdge(self.dut.gate_en)
             self.gate_rises.append((now_ps(), self.read_int("lock")))
 
+    async def watch_gate_fall(self):
+        while True:
+            await FallingEdge(self.dut.gate_en)
+            self.gate_falls.append(now_ps())
+
     async def start(self, por=True, release=True):
         dut = self.dut
         dut.rst_n.value = 0
@@ -130,6 +143,7 @@ class Bench:
         Clock(dut.pclk, PCLK_NS, unit="ns").start()
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch_gate())
+        cocotb.start_soon(self.watch_gate_fall())
         await Timer(POR_FALL_PS, unit="ps")
         dut.por.value = 0
         await Timer(RELEASE_PS - POR_FALL_PS, unit="ps")
@@ -203,12 +217,11 @@ class Bench:
 
 # CASE PARTS
 
-async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
+async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None, parameters=None):
     """Lock from a start at release_ps and check the sequence; the lock time in ps, or None.
 
     After a restart the log is read from restarted_ps, when the old lock has gone.
     """
-    parameters = bench.parameters
     limit = release_ps + 10_200_000
     release_ps, start_ps = restarted_ps or release_ps, release_ps
     await bench.wait_until(lambda: bench.last(2) == 1, limit - now_ps())
@@ -220,22 +233,7 @@ async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
     bench.check(f"{name}.gate_closed_before_lock", not early_gate,
                 f"gate_en high at {early_gate[:1]} ps")
     bench.check(f"{name}.no_cal_fail", all(entry[6] != 1 for entry in bench.entries(release_ps)))
-
-    expected = parameters.target_band(n)
-    calibrating = bench.first_time(lambda entry: entry[1] == GAIN_CAL, release_ps)
-    band = next((entry[4] for entry in bench.log if entry[0] == calibrating), None)
-    bench.check(f"{name}.search_band", band is not None and band == expected,
-                f"band {band} at the end of the search, expected {expected}")
-
-    # calibration hands ACQUIRE the band nearer the target and the fine code that reaches it
-    acquiring = bench.first_time(lambda entry: entry[1] == ACQUIRE, calibrating or math.inf)
-    start = code_at(bench, acquiring) if acquiring is not None else None
-    kept = parameters.start_band(n)
-    wanted = None if kept is None else parameters.target_fine(kept, n)
-    bench.check(f"{name}.start_code", start is not None and start[0] == kept and start[1] is not None
-                and abs(start[1] - wanted) <= START_FINE_TOLERANCE,
-                f"ACQUIRE from {start}, expected band {kept} near fine "
-                f"{'none' if wanted is None else f'{wanted:.1f}'}")
+    search_checks(bench, name, n, release_ps, parameters or bench.parameters)
     if locked_at is None:
         return None
 
@@ -249,6 +247,26 @@ async def cold_lock(bench, name, n, release_ps=RELEASE_PS, restarted_ps=None):
     wrong_gate = [t for t, lock in bench.gate_rises if lock != 1]
     bench.check(f"{name}.gate_with_lock", not wrong_gate, f"gate_en rose with lock low at {wrong_gate[:1]} ps")
     return locked_at
+
+
+def search_checks(bench, name, n, since_ps, parameters):
+    """The band at the end of the search and the code that calibration hands ACQUIRE."""
+    expected = parameters.target_band(n)
+    calibrating = bench.first_time(lambda entry: entry[1] == GAIN_CAL, since_ps)
+    band = next((entry[4] for entry in bench.log if entry[0] == calibrating), None)
+    bench.check(f"{name}.search_band", band is not None and band == expected,
+                f"band {band} at the end of the search, expected {expected}")
+
+    # calibration hands ACQUIRE the band nearer the target and the fine code that reaches it
+    acquiring = bench.first_time(lambda entry: entry[1] == ACQUIRE, calibrating or math.inf)
+    start = code_at(bench, acquiring) if acquiring is not None else None
+    kept = parameters.start_band(n)
+    wanted = None if kept is None else parameters.target_fine(kept, n)
+    bench.check(f"{name}.start_code", start is not None and start[0] == kept and start[1] is not None
+                and abs(start[1] - wanted) <= START_FINE_TOLERANCE,
+                f"ACQUIRE from {start}, expected band {kept} near fine "
+                f"{'none' if wanted is None else f'{wanted:.1f}'}")
+    return acquiring
 
 
 async def read_gain(bench, name, n):
@@ -323,6 +341,17 @@ async def case_cold(bench):
     await read_gain(bench, case["name"], case["n"])
 
 
+async def case_search(bench):
+    """Band search and calibration to the start of ACQUIRE."""
+    case, name = bench.case, bench.case["name"]
+    await bench.start()
+    await bench.wait_until(lambda: bench.last(1) in (ACQUIRE, LOCKED, CAL_FAIL), 10_000_000)
+    acquiring = search_checks(bench, name, case["n"], RELEASE_PS, bench.parameters)
+    bench.check(f"{name}.no_cal_fail", all(entry[6] != 1 for entry in bench.log))
+    bench.check(f"{name}.gate_closed", all(entry[3] != 1 for entry in bench.log) and not bench.gate_rises)
+    bench.figures["search_us"] = math.nan if acquiring is None else (acquiring - RELEASE_PS) / 1e6
+
+
 async def case_cal_fail(bench):
     await bench.start()
     await expect_failure(bench, bench.case["name"])
@@ -343,6 +372,8 @@ async def case_dco_dead(bench):
                 f"write error {error}, read back {value}")
 
 
+# RECOVERY PARTS
+
 async def stop_reference(bench):
     """Stop after the edge in flight; the time of the first missing edge (ps)."""
     bench.plant.stop_reference(now_ps() * 1e-12)
@@ -350,16 +381,22 @@ async def stop_reference(bench):
     return round((last + bench.parameters.t_ref) * 1e12)
 
 
-async def kick_reference(bench, kick_lsb):
-    """Move the next reference edge and every later one by kick_lsb TDC LSB, and wait for that edge."""
+async def kick_reference(bench, shift_s):
+    """Move the next reference edge and every later one by shift_s, and wait for that edge."""
     plant, parameters = bench.plant, bench.parameters
     seen = len(plant.ref_times)
     await bench.wait_until(lambda: len(plant.ref_times) > seen, 2 * T_REF_PS, step_ps=20)
     await Timer(max(round((plant.ref_times[-1] + KICK_AFTER_EDGE_S) * 1e12) - now_ps(), 1), unit="ps")
     seen = len(plant.ref_times)
-    shift = kick_lsb * parameters.t_lsb / parameters.t_ref
-    plant.restart_reference(now_ps() * 1e-12, plant.reference.phase + shift)
+    plant.restart_reference(now_ps() * 1e-12, plant.reference.phase + shift_s / parameters.t_ref)
     await bench.wait_until(lambda: len(plant.ref_times) > seen, 2 * T_REF_PS, step_ps=20)
+
+
+def kick_of(bench, case):
+    """The case's phase kick in s, given in TDC LSB or in ns."""
+    if "kick_lsb" in case:
+        return case["kick_lsb"] * bench.parameters.t_lsb
+    return case["kick_ns"] * 1e-9
 
 
 async def restart_reference(bench, phase):
@@ -368,31 +405,145 @@ async def restart_reference(bench, phase):
     return start
 
 
-async def case_ref_lost(bench):
-    case, name = bench.case, bench.case["name"]
-    if await locked_start(bench, name) is None:
-        return
-    if "kick_lsb" in case:
-        await kick_reference(bench, case["kick_lsb"])
-    missing = await stop_reference(bench)
-    await Timer(400_000, unit="ps")
-    expected = code_at(bench, missing + round(bench.parameters.ref_delay * 1e12))
+async def return_reference(bench, case):
+    """Restart the reference as the case places it; the time of the first returning edge (ps).
 
+    return_after_fb_ns places returning edge number return_edge that long after its feedback
+    edge, as the feedback runs in HOLD; return_phase restarts on the original grid.
+    """
+    plant, t_ref = bench.plant, bench.parameters.t_ref
+    if "return_after_fb_ns" not in case:
+        start = await restart_reference(bench, case.get("return_phase", 0.3))
+        return round(plant.reference.next_edge(start * 1e-12) * 1e12)
+    period = plant.n * plant.dco_period
+    earliest = (now_ps() + 2 * LONGEST_SLEEP_PS) * 1e-12 + t_ref / 2
+    first = plant.fb_times[-1] + case["return_after_fb_ns"] * 1e-9 + (case.get("return_edge", 1) - 1) * (period - t_ref)
+    while first < earliest:
+        first += period
+    plant.restart_reference(first - t_ref / 2, (first / t_ref) % 1.0)
+    return round(first * 1e12)
+
+
+def step_frequency(bench, offset):
+    """Start a step of the DCO frequency by the fraction offset, spread over STEP_SPAN_PS."""
+    start, span = now_ps() * 1e-12, STEP_SPAN_PS * 1e-12
+    bench.plant.parameters = replace(bench.plant.parameters, drift_per_s=offset / span, drift_start=start,
+                                     drift_stop=start + span)
+
+
+def offset_parameters(parameters, offset):
+    """The plant with its DCO frequency raised by the fraction offset at every code."""
+    scale = 1.0 + offset
+    return replace(parameters, t_top=parameters.t_top / scale, t_band=parameters.t_band / scale,
+                   t_fine=parameters.t_fine / scale)
+
+
+def edge_after_fb(bench, t_ps):
+    """Time from the last feedback edge to the reference edge at t_ps (ns)."""
+    before = [t for t in bench.plant.fb_times if t * 1e12 <= t_ps]
+    return (t_ps - before[-1] * 1e12) / 1e3 if before else math.nan
+
+
+def check_loss(bench, name, missing, fast=False):
+    """The flag and HOLD after a first missing edge at missing (ps); the held code, or None."""
     flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
-    bench.check(f"{name}.lor_in_4_periods", flagged is not None and flagged - missing <= 4 * T_REF_PS,
-                f"lor {None if flagged is None else (flagged - missing) / T_REF_PS} periods after the missing edge")
+    delay = None if flagged is None else (flagged - missing) / T_REF_PS
+    bench.check(f"{name}.lor_in_4_periods", delay is not None and delay <= 4,
+                f"lor {delay} periods after the missing edge")
+    if fast:
+        # the second conversion after the missing edge is sampled at the second clk_dig rise
+        rises = [entry[0] for entry in bench.entries(missing + 1)][:2]
+        bench.check(f"{name}.lor_in_2_conversions", flagged is not None and len(rises) == 2 and flagged <= rises[1],
+                    f"lor {delay} periods after the missing edge, second conversion at "
+                    f"{(rises[-1] - missing) / T_REF_PS if rises else None} periods")
+    bench.figures.setdefault("lor_periods", delay)
+
     holding = bench.first_time(lambda entry: entry[1] == HOLD, missing)
+    expected = code_at(bench, missing + round(bench.parameters.ref_delay * 1e12))
     held = [(entry[4], entry[5]) for entry in bench.entries(holding or math.inf)]
     bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
-    if "kick_lsb" in case:
-        # the filter took the kicked error on the edge of the first missing conversion
-        current = next((entry[8] for entry in bench.log if entry[0] == flagged), None)
-        bench.check(f"{name}.filter_moved", current is not None and expected is not None and current != expected[1],
-                    f"filter code {current} at the flag, last good fine {None if expected is None else expected[1]}")
     bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
     bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
     bench.check(f"{name}.lock_low_in_hold", holding is not None
                 and all(entry[2] != 1 for entry in bench.entries(holding)))
+    return expected, holding
+
+
+async def relock(bench, name, returned, held_band, parameters=None):
+    """Lock again after the reference returned at returned (ps); the lock time in ps, or None.
+
+    The ACQUIRE that follows must come 64 reference edges after the return, keep the band
+    within two of the held band, and lock within RELOCK_PS.
+    """
+    limit = returned + RELOCK_PS
+    await bench.wait_until(lambda: bench.last(1) == ACQUIRE and bench.last(0) > returned,
+                           RETURN_EDGES * 2 * T_REF_PS)
+    acquiring = bench.first_time(lambda entry: entry[1] == ACQUIRE, returned)
+    after = None if acquiring is None else (acquiring - returned) / T_REF_PS
+    bench.check(f"{name}.return_after_64_edges",
+                after is not None and RETURN_EDGES - 1 <= after <= RETURN_EDGES + 4,
+                f"ACQUIRE {after} periods after the first returning edge")
+
+    await bench.wait_until(lambda: bench.last(2) == 1 and bench.last(0) > returned, limit - now_ps())
+    relocked_at = bench.first_time(lambda entry: entry[2] == 1, returned)
+    bench.check(f"{name}.relock", relocked_at is not None and relocked_at <= limit,
+                f"lock {None if relocked_at is None else (relocked_at - returned) / 1e6} us after return")
+    bands = [entry[4] for entry in bench.entries(acquiring or math.inf, relocked_at or now_ps())
+             if entry[1] == ACQUIRE]
+    reach = max((abs(band - held_band) for band in bands if band is not None), default=0)
+    bench.check(f"{name}.band_near_held", held_band is not None and reach <= BAND_REACH,
+                f"bands {min(bands, default=None)} to {max(bands, default=None)} in ACQUIRE, held {held_band}")
+    if relocked_at is None:
+        bench.check(f"{name}.reached", False, "no lock again, so the later checks did not run")
+        return None
+    bench.figures.setdefault("relock_us", (relocked_at - returned) / 1e6)
+
+    await Timer(SETTLED_PS, unit="ps")
+    worst = worst_phase(bench, relocked_at, relocked_at + SETTLED_PS)
+    bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
+    check_fine_inside(bench, f"{name}.fine_never_at_end", [entry[5] for entry in bench.entries(returned)])
+    return relocked_at
+
+
+def recovery_checks(bench, name, locked_at, stop_ps=math.inf):
+    """The gate, the lock flag and the output frequency from the first lock on."""
+    # the gate opens one clk_dig cycle after the lock flag
+    opened = bench.first_time(lambda entry: entry[3] == 1, locked_at)
+    window = bench.entries(opened, stop_ps) if opened is not None else []
+    low = [entry[0] for entry in window if entry[3] != 1]
+    falls = [t for t in bench.gate_falls if opened is not None and opened <= t <= stop_ps]
+    bench.check(f"{name}.gate_held", bool(window) and not low and not falls,
+                f"gate_en low at {low[:1]} ps, falls at {falls[:1]} ps")
+    apart = [entry[0] for entry in bench.entries(locked_at) if (entry[2] == 1) != (entry[1] == LOCKED)]
+    bench.check(f"{name}.lock_with_state", not apart, f"lock differs from state LOCKED at {apart[:1]} ps")
+
+    target = bench.case["n"] / bench.parameters.t_ref
+    errors = [abs(entry[9] / target - 1) * 100 for entry in bench.entries(locked_at)
+              if entry[3] == 1 and entry[2] != 1]
+    worst = max(errors, default=math.nan)
+    bench.figures["recovery_freq_error_pct"] = worst
+    bench.check(f"{name}.frequency_held", worst < HOLD_ERROR_PCT,
+                f"largest output frequency error {worst:.3f}% with the gate open and lock low")
+
+
+# RECOVERY CASES
+
+async def case_ref_lost(bench):
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    if "kick_lsb" in case:
+        await kick_reference(bench, kick_of(bench, case))
+    missing = await stop_reference(bench)
+    await Timer(400_000, unit="ps")
+    expected, _ = check_loss(bench, name, missing, fast=True)
+    if "kick_lsb" in case:
+        # the filter took the kicked error on the edge of the first missing conversion
+        flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
+        current = next((entry[8] for entry in bench.log if entry[0] == flagged), None)
+        bench.check(f"{name}.filter_moved", current is not None and expected is not None and current != expected[1],
+                    f"filter code {current} at the flag, last good fine {None if expected is None else expected[1]}")
 
     # second loss while re-acquiring
     returned = await restart_reference(bench, case.get("return_phase", 0.3))
@@ -403,32 +554,219 @@ async def case_ref_lost(bench):
     back = await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
     await Timer(400_000, unit="ps")
     bench.check(f"{name}.second_loss_hold", back and bench.state_now() == HOLD, f"state {bench.state_now()}")
+    flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
+    bench.check(f"{name}.second_loss_lor", flagged is not None and flagged - missing <= 4 * T_REF_PS,
+                f"lor {None if flagged is None else (flagged - missing) / T_REF_PS} periods after the missing edge")
     codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
     bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
                 f"codes {sorted(set(codes))[:4]}, held {expected}")
+
+    # and back to lock
+    returned_again = await return_reference(bench, {"return_phase": case.get("return_phase", 0.3)})
+    await relock(bench, name, returned_again, None if expected is None else expected[0])
     check_no_restart(bench, name, returned)
+    recovery_checks(bench, name, locked_at)
 
 
 async def case_hold_return(bench):
+    """Loss in LOCKED, a step of the DCO frequency in HOLD if the case has one, return and lock."""
     case, name = bench.case, bench.case["name"]
-    if await locked_start(bench, name) is None:
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
         return
-    await stop_reference(bench)
+    missing = await stop_reference(bench)
+    await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
+    offset = case.get("offset", 0.0)
+    if offset:
+        step_frequency(bench, offset)
     await Timer(300_000, unit="ps")
-    returned = await restart_reference(bench, case["return_phase"])
-    relocked = await bench.wait_until(
-        lambda: bench.last(2) == 1 and bench.entries(returned)[0:1] != [], 10_000_000)
-    relocked_at = bench.first_time(lambda entry: entry[2] == 1, returned)
-    bench.check(f"{name}.relock", relocked and relocked_at is not None,
-                f"lock {None if relocked_at is None else (relocked_at - returned) / 1e6} us after return")
-    if relocked_at is None:
-        bench.check(f"{name}.reached", False, "no lock again, so the later checks did not run")
-        return
-    await Timer(SETTLED_PS, unit="ps")
-    worst = worst_phase(bench, relocked_at, relocked_at + SETTLED_PS)
-    bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
-    check_fine_inside(bench, f"{name}.fine_never_at_end", [entry[5] for entry in bench.entries(returned)])
+    expected, _ = check_loss(bench, name, missing, fast=True)
+
+    returned = await return_reference(bench, case)
+    edge = returned + (case.get("return_edge", 1) - 1) * T_REF_PS
+    await Timer(edge - now_ps() + 1, unit="ps")
+    bench.figures["return_after_fb_ns"] = edge_after_fb(bench, edge)
+    await relock(bench, name, returned, None if expected is None else expected[0])
     check_no_restart(bench, name, returned)
+    recovery_checks(bench, name, locked_at)
+
+
+async def case_unlock_loss(bench):
+    """A phase kick in LOCKED, then the reference stopped while ACQUIRE runs."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    kicked = now_ps()
+    await kick_reference(bench, kick_of(bench, case))
+    unlocked = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 16 * T_REF_PS)
+    bench.check(f"{name}.unlocked", unlocked, f"state {bench.state_now()} 16 periods after the kick")
+    await Timer(case.get("stop_after_periods", 4) * T_REF_PS, unit="ps")
+    acquiring = bench.state_now() == ACQUIRE
+    bench.check(f"{name}.stopped_in_acquire", acquiring, f"state {bench.state_now()} at the stop")
+    if not (unlocked and acquiring):
+        bench.check(f"{name}.reached", False, "no ACQUIRE to stop the reference in")
+        return
+    missing = await stop_reference(bench)
+    await Timer(400_000, unit="ps")
+    expected, _ = check_loss(bench, name, missing)
+
+    returned = await return_reference(bench, case)
+    await relock(bench, name, returned, None if expected is None else expected[0])
+    check_no_restart(bench, name, kicked)
+    recovery_checks(bench, name, locked_at)
+
+
+async def stop_after_clk(bench, periods):
+    """Stop the reference before an edge that comes just after a clk_dig rise; its time (ps), or None."""
+    plant, t_ref = bench.plant, bench.parameters.t_ref
+    for _ in range(round(periods * T_REF_PS / 100)):
+        edge = plant.reference.next_edge(plant.ref_times[-1] + t_ref / 2)
+        rises = [t for t, _, name, _ in plant.queue if name == "clk_rise"]
+        if edge is not None and any(0 < edge - rise <= CLK_AFTER_S for rise in rises):
+            plant.stop_reference(now_ps() * 1e-12)
+            return round(edge * 1e12), min(edge - rise for rise in rises if edge > rise)
+        await Timer(100, unit="ps")
+    return None, None
+
+
+async def case_reacquire_loss(bench):
+    """A second loss in the re-acquisition from HOLD, with the missing edge just after clk_dig."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    missing = await stop_reference(bench)
+    await Timer(300_000, unit="ps")
+    expected, _ = check_loss(bench, name, missing, fast=True)
+
+    returned = await return_reference(bench, case)
+    acquiring = await bench.wait_until(lambda: bench.last(1) == ACQUIRE and bench.last(0) > returned,
+                                       RETURN_EDGES * 2 * T_REF_PS, step_ps=100)
+    bench.check(f"{name}.acquire_after_return", acquiring, f"state {bench.state_now()}")
+    missing, after = await stop_after_clk(bench, 16)
+    bench.check(f"{name}.edge_after_clk", missing is not None and bench.state_now() == ACQUIRE,
+                f"no reference edge within {CLK_AFTER_S * 1e9} ns after clk_dig in 16 periods of ACQUIRE"
+                if missing is None else f"state {bench.state_now()} at the stop")
+    if missing is None:
+        bench.check(f"{name}.reached", False, "the reference was not stopped")
+        return
+    bench.figures["missing_after_clk_ns"] = after * 1e9
+    await Timer(400_000, unit="ps")
+    flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
+    delay = None if flagged is None else (flagged - missing) / T_REF_PS
+    bench.check(f"{name}.second_loss_lor", delay is not None and delay <= 4,
+                f"lor {delay} periods after the missing edge")
+    bench.figures["second_lor_periods"] = delay
+    bench.check(f"{name}.second_loss_hold", bench.state_now() == HOLD, f"state {bench.state_now()}")
+    codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
+    bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
+                f"codes {sorted(set(codes))[:4]}, held {expected}")
+
+    returned_again = await return_reference(bench, {"return_phase": 0.3})
+    await relock(bench, name, returned_again, None if expected is None else expected[0])
+    check_no_restart(bench, name, returned)
+    recovery_checks(bench, name, locked_at)
+
+
+async def case_phase_step(bench):
+    """A reference step in LOCKED with the reference present throughout."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    kicked = now_ps()
+    await kick_reference(bench, kick_of(bench, case))
+    unlocked = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 16 * T_REF_PS)
+    bench.check(f"{name}.unlocked", unlocked, f"state {bench.state_now()} 16 periods after the step")
+    await bench.wait_until(lambda: bench.last(2) == 1 and bench.last(0) > kicked + 16 * T_REF_PS,
+                           RELOCK_PS)
+    relocked_at = bench.first_time(lambda entry: entry[2] == 1, kicked + 16 * T_REF_PS)
+    bench.check(f"{name}.relock", relocked_at is not None,
+                f"lock {None if relocked_at is None else (relocked_at - kicked) / 1e6} us after the step")
+    raised = [entry[0] for entry in bench.entries(kicked) if entry[7] == 1]
+    bench.check(f"{name}.no_lor", not raised, f"lor high at {raised[:1]} ps with the reference present")
+    states = {entry[1] for entry in bench.entries(kicked)}
+    bench.check(f"{name}.no_hold", HOLD not in states, f"states {sorted(states)}")
+    if relocked_at is not None:
+        bench.figures["relock_us"] = (relocked_at - kicked) / 1e6
+        await Timer(SETTLED_PS, unit="ps")
+        worst = worst_phase(bench, relocked_at, relocked_at + SETTLED_PS)
+        bench.check(f"{name}.phase_at_relock", worst <= 4.0, f"largest |phase error| {worst:.2f} LSB")
+    check_fine_inside(bench, f"{name}.fine_never_at_end", [entry[5] for entry in bench.entries(kicked)])
+    check_no_restart(bench, name, kicked)
+    recovery_checks(bench, name, locked_at)
+
+
+def acquire_spans(bench, since_ps):
+    """(first, last, clk_dig cycles) of each run of ACQUIRE in the log from since_ps."""
+    spans, run = [], []
+    for entry in bench.entries(since_ps):
+        if entry[1] == ACQUIRE:
+            run.append(entry[0])
+        elif run:
+            spans.append((run[0], run[-1], len(run)))
+            run = []
+    return spans
+
+
+async def case_double_timeout(bench):
+    """A DCO step in HOLD beyond the reach of a re-acquisition: two time-outs, then a new search."""
+    case, name = bench.case, bench.case["name"]
+    n = case["n"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.relock_fail_clear", status is not None and not status >> 10 & 1, f"STATUS {status}")
+    missing = await stop_reference(bench)
+    await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
+    step_frequency(bench, case["offset"])
+    await Timer(300_000, unit="ps")
+    expected, _ = check_loss(bench, name, missing, fast=True)
+    returned = await return_reference(bench, case)
+
+    # two time-outs, each ACQUIRE_TIMEOUT_CYCLES long
+    timeout_ps = (ACQUIRE_TIMEOUT_CYCLES + 200) * T_REF_PS
+    for _ in range(2):
+        await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 2 * RETURN_EDGES * T_REF_PS)
+        await bench.wait_until(lambda: bench.last(1) != ACQUIRE, timeout_ps)
+        if bench.last(1) != HOLD:
+            break
+    spans = acquire_spans(bench, returned)
+    lengths = [span[2] for span in spans]
+    held = [(entry[4], entry[5]) for entry in bench.entries(spans[0][1] + 1, spans[1][0] - 1)] if len(spans) > 1 else []
+    bench.check(f"{name}.first_timeout_hold", held and set(held) == {expected}
+                and all(entry[1] == HOLD for entry in bench.entries(spans[0][1] + 1, spans[1][0] - 1)),
+                f"codes {sorted(set(held))[:4]} between the ACQUIRE runs {spans[:2]}, held {expected}")
+    searching = bench.first_time(lambda entry: entry[1] == BAND_SEARCH, returned)
+    bench.check(f"{name}.two_timeouts", len(spans) == 2 and searching is not None and searching > spans[1][1]
+                and all(abs(length - ACQUIRE_TIMEOUT_CYCLES) <= 4 for length in lengths),
+                f"ACQUIRE runs of {lengths} clk_dig cycles, BAND_SEARCH at {searching} ps")
+    if searching is None:
+        bench.check(f"{name}.reached", False, "no band search after the time-outs")
+        recovery_checks(bench, name, locked_at)
+        return
+    states = {entry[1] for entry in bench.entries(returned, searching - 1)}
+    bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, GAIN_CAL, CAL_FAIL, NO_REF},
+                f"states {sorted(states)} before the search")
+
+    # the gate closes before the search moves the code
+    last_code = code_at(bench, searching - 1)
+    opened = [entry for entry in bench.entries(searching) if entry[3] == 1]
+    moved = [entry[0] for entry in opened if (entry[4], entry[5]) != last_code]
+    bench.check(f"{name}.search_gate_closed", len(opened) <= 2 and not moved,
+                f"gate_en high on {len(opened)} cycles of the search, with a new code at {moved[:1]} ps")
+    status = await bench.read(STATUS)
+    bench.check(f"{name}.relock_fail_set", status is not None and status >> 10 & 1, f"STATUS {status}")
+
+    bench.gate_rises.clear()
+    relocked = await cold_lock(bench, f"{name}.relock", n, release_ps=searching,
+                               parameters=offset_parameters(bench.parameters, case["offset"]))
+    if relocked is not None:
+        status = await bench.read(STATUS)
+        bench.check(f"{name}.relock_fail_kept", status is not None and status >> 10 & 1, f"STATUS {status}")
+    recovery_checks(bench, name, locked_at, searching - 1)
 
 
 async def case_drift(bench):
@@ -574,10 +912,15 @@ async def case_reset(bench):
 
 CASES = {
     "cold": case_cold,
+    "search": case_search,
     "cal_fail": case_cal_fail,
     "dco_dead": case_dco_dead,
     "ref_lost": case_ref_lost,
     "hold_return": case_hold_return,
+    "unlock_loss": case_unlock_loss,
+    "reacquire_loss": case_reacquire_loss,
+    "phase_step": case_phase_step,
+    "double_timeout": case_double_timeout,
     "drift": case_drift,
     "registers": case_registers,
     "reset": case_reset,

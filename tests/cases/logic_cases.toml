@@ -164,6 +164,522 @@ n = 12
 ref_phase = 0.875
 ring_start = 2.4
 
+# BAND SEARCH FROM REFERENCE PHASES 0.25 NS APART
+# Each stops at ACQUIRE. The step is finer than the dead zone at ss with doubled wire loads
+# (1.30 ns) and at ff (0.42 ns), so some start leaves a window with no usable pair.
+
+[[case]]
+name = "search_ss_wire2x_n12_phase00"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.0
+ring_start = 0.37
+
+[[case]]
+name = "search_ss_wire2x_n12_phase01"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.0625
+ring_start = 0.66
+
+[[case]]
+name = "search_ss_wire2x_n12_phase02"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.125
+ring_start = 0.95
+
+[[case]]
+name = "search_ss_wire2x_n12_phase03"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.1875
+ring_start = 1.24
+
+[[case]]
+name = "search_ss_wire2x_n12_phase04"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.25
+ring_start = 1.53
+
+[[case]]
+name = "search_ss_wire2x_n12_phase05"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.3125
+ring_start = 1.82
+
+[[case]]
+name = "search_ss_wire2x_n12_phase06"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.375
+ring_start = 2.11
+
+[[case]]
+name = "search_ss_wire2x_n12_phase07"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.4375
+ring_start = 2.4
+
+[[case]]
+name = "search_ss_wire2x_n12_phase08"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.5
+ring_start = 2.69
+
+[[case]]
+name = "search_ss_wire2x_n12_phase09"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.5625
+ring_start = 2.98
+
+[[case]]
+name = "search_ss_wire2x_n12_phase10"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.625
+ring_start = 3.27
+
+[[case]]
+name = "search_ss_wire2x_n12_phase11"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.6875
+ring_start = 3.56
+
+[[case]]
+name = "search_ss_wire2x_n12_phase12"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.75
+ring_start = 3.85
+
+[[case]]
+name = "search_ss_wire2x_n12_phase13"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.8125
+ring_start = 4.14
+
+[[case]]
+name = "search_ss_wire2x_n12_phase14"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.875
+ring_start = 4.43
+
+[[case]]
+name = "search_ss_wire2x_n12_phase15"
+kind = "search"
+plant = "ss_wire2x"
+n = 12
+ref_phase = 0.9375
+ring_start = 4.72
+
+[[case]]
+name = "search_ss_wire2x_n16_phase00"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.0
+ring_start = 0.37
+
+[[case]]
+name = "search_ss_wire2x_n16_phase01"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.0625
+ring_start = 0.66
+
+[[case]]
+name = "search_ss_wire2x_n16_phase02"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.125
+ring_start = 0.95
+
+[[case]]
+name = "search_ss_wire2x_n16_phase03"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.1875
+ring_start = 1.24
+
+[[case]]
+name = "search_ss_wire2x_n16_phase04"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.25
+ring_start = 1.53
+
+[[case]]
+name = "search_ss_wire2x_n16_phase05"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.3125
+ring_start = 1.82
+
+[[case]]
+name = "search_ss_wire2x_n16_phase06"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.375
+ring_start = 2.11
+
+[[case]]
+name = "search_ss_wire2x_n16_phase07"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.4375
+ring_start = 2.4
+
+[[case]]
+name = "search_ss_wire2x_n16_phase08"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.5
+ring_start = 2.69
+
+[[case]]
+name = "search_ss_wire2x_n16_phase09"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.5625
+ring_start = 2.98
+
+[[case]]
+name = "search_ss_wire2x_n16_phase10"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.625
+ring_start = 3.27
+
+[[case]]
+name = "search_ss_wire2x_n16_phase11"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.6875
+ring_start = 3.56
+
+[[case]]
+name = "search_ss_wire2x_n16_phase12"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.75
+ring_start = 3.85
+
+[[case]]
+name = "search_ss_wire2x_n16_phase13"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.8125
+ring_start = 4.14
+
+[[case]]
+name = "search_ss_wire2x_n16_phase14"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.875
+ring_start = 4.43
+
+[[case]]
+name = "search_ss_wire2x_n16_phase15"
+kind = "search"
+plant = "ss_wire2x"
+n = 16
+ref_phase = 0.9375
+ring_start = 4.72
+
+[[case]]
+name = "search_ff_n12_phase00"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.0
+ring_start = 0.37
+
+[[case]]
+name = "search_ff_n12_phase01"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.0625
+ring_start = 0.66
+
+[[case]]
+name = "search_ff_n12_phase02"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.125
+ring_start = 0.95
+
+[[case]]
+name = "search_ff_n12_phase03"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.1875
+ring_start = 1.24
+
+[[case]]
+name = "search_ff_n12_phase04"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.25
+ring_start = 1.53
+
+[[case]]
+name = "search_ff_n12_phase05"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.3125
+ring_start = 1.82
+
+[[case]]
+name = "search_ff_n12_phase06"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.375
+ring_start = 2.11
+
+[[case]]
+name = "search_ff_n12_phase07"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.4375
+ring_start = 2.4
+
+[[case]]
+name = "search_ff_n12_phase08"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.5
+ring_start = 2.69
+
+[[case]]
+name = "search_ff_n12_phase09"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.5625
+ring_start = 2.98
+
+[[case]]
+name = "search_ff_n12_phase10"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.625
+ring_start = 3.27
+
+[[case]]
+name = "search_ff_n12_phase11"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.6875
+ring_start = 3.56
+
+[[case]]
+name = "search_ff_n12_phase12"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.75
+ring_start = 3.85
+
+[[case]]
+name = "search_ff_n12_phase13"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.8125
+ring_start = 4.14
+
+[[case]]
+name = "search_ff_n12_phase14"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.875
+ring_start = 4.43
+
+[[case]]
+name = "search_ff_n12_phase15"
+kind = "search"
+plant = "ff"
+n = 12
+ref_phase = 0.9375
+ring_start = 4.72
+
+[[case]]
+name = "search_ff_n16_phase00"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.0
+ring_start = 0.37
+
+[[case]]
+name = "search_ff_n16_phase01"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.0625
+ring_start = 0.66
+
+[[case]]
+name = "search_ff_n16_phase02"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.125
+ring_start = 0.95
+
+[[case]]
+name = "search_ff_n16_phase03"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.1875
+ring_start = 1.24
+
+[[case]]
+name = "search_ff_n16_phase04"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.25
+ring_start = 1.53
+
+[[case]]
+name = "search_ff_n16_phase05"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.3125
+ring_start = 1.82
+
+[[case]]
+name = "search_ff_n16_phase06"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.375
+ring_start = 2.11
+
+[[case]]
+name = "search_ff_n16_phase07"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.4375
+ring_start = 2.4
+
+[[case]]
+name = "search_ff_n16_phase08"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.5
+ring_start = 2.69
+
+[[case]]
+name = "search_ff_n16_phase09"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.5625
+ring_start = 2.98
+
+[[case]]
+name = "search_ff_n16_phase10"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.625
+ring_start = 3.27
+
+[[case]]
+name = "search_ff_n16_phase11"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.6875
+ring_start = 3.56
+
+[[case]]
+name = "search_ff_n16_phase12"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.75
+ring_start = 3.85
+
+[[case]]
+name = "search_ff_n16_phase13"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.8125
+ring_start = 4.14
+
+[[case]]
+name = "search_ff_n16_phase14"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.875
+ring_start = 4.43
+
+[[case]]
+name = "search_ff_n16_phase15"
+kind = "search"
+plant = "ff"
+n = 16
+ref_phase = 0.9375
+ring_start = 4.72
+
 # CALIBRATION THAT CANNOT SUCCEED
 
 [[case]]
@@ -264,6 +780,620 @@ kind = "hold_return"
 plant = "tt"
 n = 14
 return_phase = 0.875
+
+# RETURN FROM HOLD AFTER A FREQUENCY STEP
+# The DCO steps by the offset over 100 ns in HOLD, and the reference returns with its first
+# edge return_after_fb_ns after a feedback edge: before the dead zone, early in it, in its
+# middle and just after it at tt (0.66 to 0.05 ns before clk_dig).
+
+[[case]]
+name = "hold_fast_0p1pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p1pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p1pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p1pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_fast_0p3pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p3pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p3pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p3pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_fast_0p6pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.006
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p6pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.006
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p6pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.006
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p6pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.006
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p1pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.001
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p1pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.001
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p1pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.001
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p1pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.001
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p3pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.003
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p3pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.003
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p3pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.003
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p3pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.003
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p6pct_n12_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.006
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p6pct_n12_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.006
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p6pct_n12_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.006
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p6pct_n12_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = -0.006
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_fast_0p1pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p1pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p1pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p1pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_fast_0p3pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p3pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p3pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p3pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_fast_0p6pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.006
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_fast_0p6pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.006
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_fast_0p6pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.006
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_fast_0p6pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.006
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p1pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.001
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p1pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.001
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p1pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.001
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p1pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.001
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p3pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.003
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p3pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.003
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p3pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.003
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p3pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.003
+return_after_fb_ns = 2.1
+
+[[case]]
+name = "hold_slow_0p6pct_n16_400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.006
+return_after_fb_ns = 0.4
+
+[[case]]
+name = "hold_slow_0p6pct_n16_1200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.006
+return_after_fb_ns = 1.2
+
+[[case]]
+name = "hold_slow_0p6pct_n16_1700ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.006
+return_after_fb_ns = 1.7
+
+[[case]]
+name = "hold_slow_0p6pct_n16_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.006
+return_after_fb_ns = 2.1
+
+# RETURNS AND LOSSES OF THE REVIEW
+
+# a DCO 0.1% fast creeps into the dead zone while HOLD counts the returning edges
+[[case]]
+name = "hold_fast_0p1pct_n16_phase0p1"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_phase = 0.1
+
+# 0.4% slow needs fine 67 in the held band, so ACQUIRE must step the band
+[[case]]
+name = "hold_slow_0p4pct_n16"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = -0.004
+return_phase = 0.3
+
+# the 64th returning edge comes 1.35 or 1.40 ns after fb, where the crossing starts as HOLD ends
+[[case]]
+name = "hold_fast_0p1pct_tt_n16_edge64_1350ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_tt_n16_edge64_1400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_1350ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_1400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_tt_n12_edge64_1350ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_tt_n12_edge64_1400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n12_edge64_1350ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n12_edge64_1400ps"
+kind = "hold_return"
+plant = "tt"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_ss_wire2x_n16_edge64_1350ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_ss_wire2x_n16_edge64_1400ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 16
+offset = 0.001
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_ss_wire2x_n16_edge64_1350ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_ss_wire2x_n16_edge64_1400ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 16
+offset = 0.003
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_ss_wire2x_n12_edge64_1350ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p1pct_ss_wire2x_n12_edge64_1400ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.001
+return_after_fb_ns = 1.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_ss_wire2x_n12_edge64_1350ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.35
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_ss_wire2x_n12_edge64_1400ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.003
+return_after_fb_ns = 1.4
+return_edge = 64
+
+# a phase jump sends LOCKED to ACQUIRE, and the reference stops while ACQUIRE runs
+[[case]]
+name = "unlock_loss_kick40"
+kind = "unlock_loss"
+plant = "tt"
+n = 14
+kick_lsb = 40.0
+stop_after_periods = 4
+
+[[case]]
+name = "unlock_loss_kick60"
+kind = "unlock_loss"
+plant = "tt"
+n = 14
+kick_lsb = 60.0
+stop_after_periods = 8
+
+[[case]]
+name = "unlock_loss_kick80"
+kind = "unlock_loss"
+plant = "tt"
+n = 14
+kick_lsb = 80.0
+stop_after_periods = 2
+
+[[case]]
+name = "unlock_loss_kickminus60"
+kind = "unlock_loss"
+plant = "tt"
+n = 14
+kick_lsb = -60.0
+stop_after_periods = 4
+
+# the walk after the step passes the window where a live reference leaves valid low
+[[case]]
+name = "phase_step_early_400ps_n16"
+kind = "phase_step"
+plant = "tt"
+n = 16
+kick_ns = -0.4
+
+# the 64th returning edge 50 ps after clk_dig, and the reference stopped in the ACQUIRE that
+# follows on the first edge that comes within 0.1 ns after a clk_dig rise
+[[case]]
+name = "reacquire_loss_after_clk"
+kind = "reacquire_loss"
+plant = "tt"
+n = 16
+return_after_fb_ns = 2.05
+return_edge = 64
+
+# 1.6% slow in HOLD: the held band and two either way with the fine range reach 1.26%
+[[case]]
+name = "double_timeout_n16"
+kind = "double_timeout"
+plant = "tt"
+n = 16
+offset = -0.016
+return_phase = 0.3
 
 # DRIFT IN LOCK
 
