@@ -33,6 +33,7 @@ KICK_AFTER_EDGE_S = 1e-9        # a phase kick is set this long after a referenc
 RELOCK_PS = 10_000_000
 HOLD_ERROR_PCT = 2.0            # output within 2% of its locked frequency while the gate is open
 RETURN_EDGES = 64
+RETURN_LATENCY = 8              # periods from the 64th returning edge to ACQUIRE, synchroniser included
 ACQUIRE_TIMEOUT_CYCLES = 4095
 BAND_REACH = 2                  # bands either way of the held band in a re-acquisition
 STEP_SPAN_PS = 100_000          # a frequency step in HOLD is a drift over this span
@@ -473,7 +474,8 @@ async def relock(bench, name, returned, held_band, parameters=None):
     """Lock again after the reference returned at returned (ps); the lock time in ps, or None.
 
     The ACQUIRE that follows must come 64 reference edges after the return, keep the band
-    within two of the held band, and lock within RELOCK_PS.
+    within two of the held band, and lock within RELOCK_PS. A return that counted usable words
+    would wait far longer than RETURN_LATENCY with its edges in the dead zone.
     """
     limit = returned + RELOCK_PS
     await bench.wait_until(lambda: bench.last(1) == ACQUIRE and bench.last(0) > returned,
@@ -481,7 +483,7 @@ async def relock(bench, name, returned, held_band, parameters=None):
     acquiring = bench.first_time(lambda entry: entry[1] == ACQUIRE, returned)
     after = None if acquiring is None else (acquiring - returned) / T_REF_PS
     bench.check(f"{name}.return_after_64_edges",
-                after is not None and RETURN_EDGES - 1 <= after <= RETURN_EDGES + 4,
+                after is not None and RETURN_EDGES - 1 <= after <= RETURN_EDGES - 1 + RETURN_LATENCY,
                 f"ACQUIRE {after} periods after the first returning edge")
 
     await bench.wait_until(lambda: bench.last(2) == 1 and bench.last(0) > returned, limit - now_ps())
@@ -751,17 +753,20 @@ async def case_double_timeout(bench):
     bench.check(f"{name}.no_restart", not states & {RESET, BIAS_WAIT, GAIN_CAL, CAL_FAIL, NO_REF},
                 f"states {sorted(states)} before the search")
 
-    # the gate closes before the search moves the code
-    last_code = code_at(bench, searching - 1)
+    # The gate closes before the search moves the band. The filter's last step can still
+    # show on the edge that enters the search.
+    await Timer(4 * T_REF_PS, unit="ps")
+    held_band = code_at(bench, searching - 1)[0]
     opened = [entry for entry in bench.entries(searching) if entry[3] == 1]
-    moved = [entry[0] for entry in opened if (entry[4], entry[5]) != last_code]
-    bench.check(f"{name}.search_gate_closed", len(opened) <= 2 and not moved,
-                f"gate_en high on {len(opened)} cycles of the search, with a new code at {moved[:1]} ps")
+    moved = [entry[0] for entry in opened if entry[4] != held_band]
+    closed = bench.first_time(lambda entry: entry[3] == 0, searching)
+    bench.check(f"{name}.search_gate_closed", len(opened) <= 2 and not moved and closed is not None,
+                f"gate_en high on {len(opened)} cycles of the search, with a new band at {moved[:1]} ps")
     status = await bench.read(STATUS)
     bench.check(f"{name}.relock_fail_set", status is not None and status >> 10 & 1, f"STATUS {status}")
 
     bench.gate_rises.clear()
-    relocked = await cold_lock(bench, f"{name}.relock", n, release_ps=searching,
+    relocked = await cold_lock(bench, f"{name}.relock", n, release_ps=searching, restarted_ps=closed,
                                parameters=offset_parameters(bench.parameters, case["offset"]))
     if relocked is not None:
         status = await bench.read(STATUS)
