@@ -84,6 +84,7 @@ def test_garbled_case_lists_fail(tmp_path):
     dict(TT, band_step_mhz=10.0),
     dict(TT, f_band0_ghz=7.0),
     dict(TT, fine_lsb_mhz=-0.6),
+    dict(TT, tdc_ready_delay_ps=399),
 ])
 def test_cold_start_refuses_garbled_figures(figures, tmp_path):
     with pytest.raises(ValueError):

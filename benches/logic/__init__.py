@@ -123,9 +123,9 @@ class Simulator:
 
 def cold_start(plant_figures, n, folder=None, rtl=None):
     """One cold start of adpll_logic around a plant fitted to a corner's figures."""
-    unknown = set(plant_figures) - FIGURE_KEYS - {"ref_delay_lsb"}
+    unknown = set(plant_figures) - FIGURE_KEYS - TIMING_KEYS - {"ref_delay_lsb"}
     if unknown or not FIGURE_KEYS <= set(plant_figures):
-        raise ValueError(f"plant figures need exactly {sorted(FIGURE_KEYS)}")
+        raise ValueError(f"plant figures need exactly {sorted(FIGURE_KEYS)}, and may add {sorted(TIMING_KEYS)}")
     from_figures(plant_figures)
     folder = Path(folder or ROOT / "build" / "dev" / "logic_cold")
     case = {"name": f"cold_n{n}", "kind": "cold", "plant": "fitted", "n": n}

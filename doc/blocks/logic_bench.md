@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs the RTL of `adpll_logic` in Icarus under cocotb and closes its loops around an event-level plant written in Python (`model/plant.py`). The plant stands in for the DCO, the divider, the TDC and the reference, and drives `clk_dig`, `ref_clk` and the TDC word. A 20 MHz `pclk` carries the register bus. Every case starts from power-on, is self-checking and is limited by simulated time, and the bench prints every failed check by name.
+The logic bench runs the RTL of `adpll_logic` in Icarus under cocotb and closes its loops around an event-level plant written in Python (`model/plant.py`). The plant stands in for the DCO, the divider, the TDC and the reference, and drives `clk_dig`, `ref_clk` and the TDC word. A 20 MHz `pclk` carries the register bus. Every case starts from power-on, is self-checking and is limited by simulated time, and the bench prints every failed check by name. A check that fails and stays in the bench is a listed miss, with its reason in `tests/cases/logic_misses.toml`.
 
 ## Plant
 
@@ -12,7 +12,28 @@ The fine code is the count of ones in the `fine` thermometer. A fitted plant tak
 
 The divider counts N = 2 (6 + p_sel) + s DCO cycles from each `fb` edge, taking `p_sel` and `s` at that edge. `clk_dig` rises ceil(N/2) cycles after `fb` and falls one cycle later. The codes are read 1 ps after each `clk_dig` rise and hold from that rise on, so the period changes on the DCO cycle at which the logic's registers change.
 
-The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 15 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises at 0.1 ns, the word is written at 0.3 ns and `ready` rises at 0.4 ns. The clear ends 30 ps after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
+The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 15 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises after `valid_delay`, the word is written two thirds of the way to `ready` and `ready` rises after `ready_delay`. The clear ends `clear_delay` after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
+
+### Dead zone
+
+The three TDC delays of every plant of the bench come from the TDC bench at the plant's corner (TDC note, Results), as three keys of its entry in `tests/cases/plants.toml`:
+
+- `tdc_edge_to_valid_ps`, the later pin edge to `valid` at most. The bench takes it with the feedback first, so it holds the reference path, and `valid_delay` is this time less the plant's reference delay;
+- `tdc_ready_delay_ps`, `valid` to `ready`, added to `valid_delay` to give `ready_delay`;
+- `tdc_clear_to_valid_ps`, `clear` to the fall of `valid` at least, which we take as `clear_delay`, the end of the clear.
+
+A reference pin edge from ref_delay + ready_delay before a `clk_dig` rise to clear_delay - ref_delay after it gives no usable word, and `dead_zone()` gives those two times. An edge before the window is ready at the rise, and one after it reaches the ring after the clear and opens the next conversion, reference first. `from_figures()` takes the three keys together or none. Without them the plant keeps its fixed delays (0.1 ns to `valid`, 0.4 ns to `ready`, a clear of 30 ps), a zone of 0.43 ns at every corner, which the cold starts of bench `blocks` still use. The bench refuses a plant of its own list without them.
+
+| plant | TDC timing of | `valid_delay` (ns) | `ready_delay` (ns) | `clear_delay` (ns) | dead zone at the pins, from `clk_dig` (ns) | width (ns) |
+|---|---|---|---|---|---|---|
+| `tt` and the plants that cannot be calibrated | tt | 0.097 | 0.496 | 0.114 | -0.656 to -0.046 | 0.610 |
+| `ss_wire2x` | ss, doubled wire loads | 0.220 | 1.079 | 0.219 | -1.373 to -0.075 | 1.298 |
+| `ff`, `range_wide` | ff | 0.062 | 0.337 | 0.084 | -0.461 to -0.040 | 0.421 |
+| `gain_low` | ss, doubled wire loads | 0.161 | 1.020 | 0.219 | -1.373 to -0.134 | 1.239 |
+| `gain_high` | ff | 0.087 | 0.362 | 0.084 | -0.461 to -0.015 | 0.446 |
+| `range_narrow` | ss | 0.142 | 0.735 | 0.159 | -0.956 to -0.062 | 0.894 |
+
+The ready part of the zone matches the TDC note's reading of about 0.7 ns before `clk_dig` at tt (0.66 ns here). The end of the zone depends on how long the clear holds the flags, and the TDC bench gives no figure for that. Read from the netlist, the reset pulse ends before `valid` falls, so the zone may end up to about 0.1 ns earlier than we take it. No run has measured it.
 
 | plant | band 0, fine 0 (GHz) | band 255, fine 63 (GHz) | fine LSB at 4 GHz (MHz) | TDC LSB (ps) | product at N = 12 and 16 |
 |---|---|---|---|---|---|
@@ -34,56 +55,97 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 |---|---|---|
 | `cold_*` | tt at N = 12 to 16; ss with doubled wire loads, ff, narrow and wide range at 12 and 16; low gain at 12, high gain at 16 | lock flag within 10 us of reset release, gate closed before the lock flag and raised only with it, band at the end of the search equal to the band just below the target at fine 32, ACQUIRE started in the plant's `start_band` within 2 fine units of its `target_fine`, no CAL_FAIL, every feedback edge within 4 LSB of the set point for 0.5 us after the flag, lock held, fine code off both ends, product within 10% of the plant's, factor times product within 10% of `GAIN_NOMINAL` |
 | `search_ff_n12_phase*` | ff, 12 | the cold-start checks, with the reference's first edge at eight phases over one period and the ring at eight starting residues |
+| `search_ss_wire2x_*`, `search_ff_n12_phase00` to `search_ff_n16_phase15` | ss with doubled wire loads and ff, 12 and 16 | band search and calibration only, with the reference's first edge at sixteen phases 0.25 ns apart, finer than the dead zone at both corners, and the ring at sixteen residues: the band at the end of the search, the code that ACQUIRE starts from, no CAL_FAIL and the gate closed; each case stops at ACQUIRE |
 | `fail_fine_reversed`, `fail_no_band_high`, `fail_no_band_low` | reversed fine bank at 14, no band up to 4.0 GHz at 16, none down to 3.0 GHz at 12 | state CAL_FAIL within 20 us, `cal_fail` and STATUS.cal_fail high, gate never open, no lock flag |
 | `dco_dead` | ring that never starts, 14 | after 6 us `cal_fail` high, STATUS.watchdog and STATUS.cal_fail set, gate low, and a bus write and read still complete |
-| `ref_lost`, `ref_lost_after_kick` | tt, 14 | the second moves the reference 5 LSB later one edge before the stop, so the filter takes a large error on the edge of the first missing conversion, and checks that the filter's code at the flag differs from the code in force at the first missing edge; then for both, reference stopped in LOCKED: `lor` within 4 periods of the first missing edge, HOLD with the band and fine code in force at that edge, code frozen, gate open, lock low; the reference returns at phase 0.3 and is stopped again 8 periods after ACQUIRE is seen: back to HOLD within 8 periods with the same code, and no state of the start-up sequence visited |
-| `hold_return_phase*` | tt, 14 | reference stopped for 300 ns in LOCKED and restarted at eight phases over one period: lock flag again within 10 us, every feedback edge within 4 LSB for 0.5 us after it, fine code never at an end, no state of the start-up sequence visited |
+| `ref_lost`, `ref_lost_after_kick` | tt, 14 | the second moves the reference 5 LSB later one edge before the stop, so the filter takes a large error on the edge of the first missing conversion, and checks that the filter's code at the flag differs from the code in force at the first missing edge; then for both, reference stopped in LOCKED: the loss checks below; the reference returns at phase 0.3 and is stopped again 8 periods after ACQUIRE is seen: back to HOLD within 8 periods with the same code, `lor` within 4 periods of that second missing edge, and no state of the start-up sequence visited; then a third return and the return checks |
+| `hold_return_phase*` | tt, 14 | reference stopped for 300 ns in LOCKED and restarted at eight phases of the grid: the loss and return checks |
+| `hold_fast_*`, `hold_slow_*` with a time in ps | tt, 12 and 16 | reference stopped in LOCKED, the DCO 0.1, 0.3 and 0.6% fast or slow in HOLD (a drift over 100 ns), and the first returning edge 0.4, 1.2, 1.7 or 2.1 ns after a feedback edge: before the dead zone, early in it, in its middle and just after it; the loss and return checks |
+| `hold_fast_0p1pct_n16_phase0p1`, `hold_slow_0p4pct_n16` | tt, 16 | DCO 0.1% fast returning at phase 0.1 of the grid, and 0.4% slow, whose target needs fine 67 in the held band, returning at 0.3; the loss and return checks |
+| `hold_fast_*_edge64_*` | tt and ss with doubled wire loads, 16 and 12 | DCO 0.1 and 0.3% fast, with the 64th returning edge placed 1.35 or 1.40 ns after its feedback edge, as the feedback runs in HOLD; the loss and return checks |
+| `unlock_loss_kick*` | tt, 14 | a phase jump of 40, 60, 80 or -60 LSB in LOCKED, then the reference stopped 2 to 8 periods after ACQUIRE is seen: ACQUIRE within 16 periods of the jump, the loss checks, no NO_REF or other start-up state, then the return checks |
+| `phase_step_early_400ps_n16` | tt, 16 | the reference stepped 0.40 ns early in LOCKED and present throughout: ACQUIRE within 16 periods, `lor` never raised, no HOLD, lock again with every feedback edge within 4 LSB for 0.5 us, fine code never at an end from the step on, no start-up state |
+| `reacquire_loss_after_clk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig`, and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
+| `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
 | `drift_up_n16`, `drift_down_n13` | tt | DCO drifting by +1% (and -1%) over 5 us after lock: lock flag held, at least one band step, all steps by one band in one direction at least 64 cycles apart, fine code never at an end, phase within 8 LSB, and over the 32 feedback edges after each band step the phase within 2 LSB of the edge before it |
 | `registers` | tt, 14 then 12 | while LOCKED: N = 11 and 17, writes of PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL and LOCK_LIMITS, and writes to STATUS, CODE, GAIN and an unknown address are each refused with `pslverr`, set STATUS.error, leave the register unchanged and the loop locked, and the flag clears; a write of N = 12 is taken, closes the gate, restarts the band search and locks again within 10 us with the gate opened only on the lock flag; with CONTROL.run low, PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits and N = 11 and 17 are refused and a valid PRESET_BAND is taken |
 | `reset` | tt, 16 | unknown (X or Z) bits of every output of `adpll_logic`, counted in reset and 40 periods after release, first without `por` from time 0 and then after a `por` pulse |
 
-The bench prints `failures` (failed checks over all cases) and `reset_unknowns`, and for every cold start its time, factor and product. A case that returns early for want of a lock adds a failed check named `reached`, so checks that could not run are never counted as passed. A simulator that fails to build or run, or a case that stops on an exception, ends the bench with a non-zero exit.
+The recovery cases (every case from `ref_lost` to `double_timeout_n16`) share three groups of checks:
 
-The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. `tests/test_logic_bench.py` covers the case list (with a reference loss after a phase kick), the runner's counting and its failures, the reset test and the dead DCO on the project RTL.
+- Loss: `lor` within 4 periods of the first missing edge, and for a loss in LOCKED, where the last usable word lay near the set point, by the second `clk_dig` rise after that edge (two conversions, 1.5 periods); HOLD with the band and fine code in force when the missing edge was due at the ring, the code frozen, the gate open and lock low.
+- Return: ACQUIRE from 63 to 71 periods after the first returning edge, which is 64 edges with up to 8 periods for the synchroniser and the registers behind it (a return that counted usable words waits far longer with its edges in the dead zone); every band in that ACQUIRE within two of the held band; lock within 10 us of the return; every feedback edge within 4 LSB of the set point for 0.5 us after it; fine code never at an end from the return on.
+- Throughout, from the first lock: `gate_en` high in every cycle from its first rise and with no falling edge (to the second time-out in `double_timeout_n16`), `lock` high exactly in the cycles whose state is LOCKED, and the output within 2% of N times the reference in every cycle with the gate open and lock low. The output frequency is the plant's DCO frequency at the codes in force, with the step applied, and its largest error over the case is the case's `recovery_freq_error_pct`.
+
+The bench prints `failures`, the failed checks that are not listed misses, `listed_misses`, the listed checks that fail, `reset_unknowns`, `recovery_freq_error_pct`, the largest over every recovery case, and for every cold start its time, factor and product. Each case's line gives its checks passed, with the flag delay, the time to lock again and the frequency error where it has them. The last line gives the simulations, the CPU of the bench and its simulators, and the wall time. A case that returns early for want of a lock adds a failed check named `reached`, so checks that could not run are never counted as passed. A simulator that fails to build or run, or a case that stops on an exception, ends the bench with a non-zero exit. `python3 benches/characterise.py logic --rtl FOLDER` runs the bench on the RTL in another folder.
+
+## Listed misses
+
+Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. The list is empty in this release, and no check that the planted hold fault trips may go on it.
+
+The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. For the dead zone they check the delays and the zone that tt's TDC figures give, the width at tt, ss with doubled wire loads and ff, a zone of 1.05 ns on an exact plant with an edge 5 ps inside and 5 ps outside each end (unusable inside, usable outside), and a missing, negative, garbled or impossible TDC figure. `tests/test_logic_bench.py` covers the case list (the returns after a frequency step in both signs at four phases, the 64th-edge returns, search phases finer than the dead zone), a plant without its dead zone, the runner's counting and its failures, the listed misses (counted apart, printed passing, a stale name failing, garbled lists), the largest frequency error in both orders and with a case unmeasured, and the reset test, the dead DCO and a cold start on the project RTL.
 
 ## Results
 
-Run: `python3 benches/characterise.py logic` on the RTL of this branch (Icarus 13, cocotb 2.1.0), 41 simulations in 2.5 minutes of wall time and 148 s of CPU on one core. Every figure comes from the RTL closed around the model.
+Run: `python3 benches/characterise.py logic --rtl FOLDER` on the RTL with the recovery paths (commit 1da744d, outside the project's `rtl/` until it lands), Icarus 13 and cocotb 2.1.0: 178 simulations in 7.6 minutes of wall time and 457 s of CPU on one core, on a host shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
-| `failures` | 0 |
-| cold-start time, tt at N = 12 to 16 (us) | 6.25 to 7.33 |
-| longest cold-start time (us) | 8.01 (ss with doubled wire loads, N = 16) |
-| cold-start time over eight reference phases, ff at N = 12 (us) | 6.23 to 6.63 |
-| largest phase after a band step in the drifts, from the edge before it (LSB) | 0.57 (up), 1.08 (down) |
+| `failures` | 4 |
+| `listed_misses` | 0 |
+| `recovery_freq_error_pct` | 1.624 (`double_timeout_n16`, in HOLD with the DCO 1.6% slow) |
+| checks passed | 2665 of 2669 |
+| cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.72 |
+| longest cold-start time (us) | 8.72 (ss with doubled wire loads, N = 16) |
+| cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.21 |
+| band search and calibration to ACQUIRE over sixteen phases (us) | 6.87 to 8.17 at ss with doubled wire loads, 6.04 to 6.68 at ff |
+| largest phase after a band step in the drifts, from the edge before it (LSB) | 0.42 (up), 0.81 (down) |
 
 | cold start | time (us) | factor | product | plant's product | ACQUIRE from band, fine | largest phase in 0.5 us after lock (LSB) |
 |---|---|---|---|---|---|---|
-| tt, N = 12 | 6.52 | 1.309 | 0.0405 | 0.0398 | 106, 26 | 0.70 |
-| tt, N = 14 | 6.95 | 1.143 | 0.0464 | 0.0464 | 147, 38 | 0.75 |
-| tt, N = 16 | 7.33 | 1.017 | 0.0521 | 0.0530 | 178, 40 | 0.64 |
-| ss with doubled wire loads, N = 12 | 7.07 | 2.104 | 0.0252 | 0.0251 | 166, 19 | 0.88 |
-| ss with doubled wire loads, N = 16 | 8.01 | 1.563 | 0.0339 | 0.0335 | 232, 30 | 0.92 |
-| ff, N = 12 | 6.39 | 1.052 | 0.0504 | 0.0501 | 74, 39 | 1.09 |
-| ff, N = 16 | 6.61 | 0.799 | 0.0663 | 0.0668 | 146, 22 | 0.65 |
-| low gain, N = 12 | 7.30 | 3.899 | 0.0136 | 0.0141 | 165, 51 | 0.80 |
-| high gain, N = 16 | 7.06 | 0.443 | 0.1195 | 0.1192 | 146, 26 | 0.64 |
-| narrow range, N = 12 | 6.46 | 1.591 | 0.0333 | 0.0334 | 39, 36 | 0.77 |
-| narrow range, N = 16 | 7.40 | 1.195 | 0.0443 | 0.0445 | 243, 35 | 0.80 |
-| wide range, N = 12 | 6.98 | 1.052 | 0.0504 | 0.0501 | 129, 20 | 0.68 |
-| wide range, N = 16 | 7.71 | 0.797 | 0.0665 | 0.0668 | 174, 47 | 0.60 |
+| tt, N = 12 | 7.21 | 1.349 | 0.0393 | 0.0398 | 106, 26 | 0.92 |
+| tt, N = 14 | 7.02 | 1.143 | 0.0464 | 0.0464 | 147, 38 | 0.82 |
+| tt, N = 16 | 7.69 | 1.011 | 0.0524 | 0.0530 | 178, 40 | 0.73 |
+| ss with doubled wire loads, N = 12 | 7.74 | 2.147 | 0.0247 | 0.0251 | 166, 18 | 0.86 |
+| ss with doubled wire loads, N = 16 | 8.72 | 1.573 | 0.0337 | 0.0335 | 232, 30 | 0.81 |
+| ff, N = 12 | 6.31 | 1.073 | 0.0494 | 0.0501 | 74, 39 | 0.06 |
+| ff, N = 16 | 7.44 | 0.798 | 0.0664 | 0.0668 | 146, 22 | 0.67 |
+| low gain, N = 12 | 7.90 | 3.817 | 0.0139 | 0.0141 | 165, 52 | 0.78 |
+| high gain, N = 16 | 7.37 | 0.449 | 0.1181 | 0.1192 | 146, 26 | 0.54 |
+| narrow range, N = 12 | 7.15 | 1.618 | 0.0328 | 0.0334 | 39, 36 | 0.82 |
+| narrow range, N = 16 | 8.07 | 1.186 | 0.0447 | 0.0445 | 243, 36 | 0.91 |
+| wide range, N = 12 | 7.41 | 1.062 | 0.0499 | 0.0501 | 129, 20 | 0.67 |
+| wide range, N = 16 | 8.29 | 0.797 | 0.0665 | 0.0668 | 174, 47 | 0.60 |
 
-Every check passed. The band search ended in the expected band in every cold start and at every starting phase, and calibration kept the band nearer the target: in 6 of the 13 starts above that is the band one up from the search's. The measured product lies within 4% of the plant's in every cold start (the low-gain plant, 3.4% low, is the widest). The wide-range plant at N = 12, which never locked when ACQUIRE started from fine 32 in the searched band (its target needs fine 70 there), now starts at fine 20 in band 129.
+| recovery cases | simulations | checks failed | `lor` after the missing edge (periods) | lock after the return (us) | largest output error (%) |
+|---|---|---|---|---|---|
+| returns after a step, tt, four phases | 48 | 0 of 1152 | 1.50 | 0.58 to 2.12 | 0.65 |
+| returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.80 to 1.93 | 0.47 |
+| 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.38, 1.43 | 0.39 |
+| `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.76 to 1.29 | 0.05 |
+| `ref_lost`, `ref_lost_after_kick` | 2 | 2 of 57 | 1.48, 1.50; second loss 4.05 | 1.06, 1.07 | 0.04 |
+| `unlock_loss_kick*` | 4 | 0 of 100 | 1.50 to 3.77 | 1.31 to 1.59 | 0.50 |
+| `phase_step_early_400ps_n16` | 1 | 1 of 19 | never raised | 0.70 after the step | 0.33 |
+| `reacquire_loss_after_clk` | 1 | 1 of 29 | 1.50; second loss 4.05 | 0.85 | 0.02 |
+| `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.6 us after the search started | 1.62 |
 
-The phase in the drift cases is held by the loop's tracking error of a frequency ramp, 0.0527 fine units a cycle over rho, which is 4.2 LSB with the designed reset gains (rho 0.01265) and was 7.7 LSB with the earlier placeholder (0.0068). The band step itself moves the phase by about 1 LSB or less.
+The four failed checks are:
 
-The planted fault `fault_hold_code` (tests/faults/hold_code.patch, a hold that restores the code in force at the loss flag) was applied to a copy of the project and the bench run there: `failures` = 4, the held-code and second-loss checks of both reference-loss cases, against 0 without it, in 144 s of CPU. Only `ref_lost_after_kick` is built to make the two codes differ. That `ref_lost` caught it too depends on the filter's dither at the moment of the stop.
+- `ref_lost.second_loss_lor`, `ref_lost_after_kick.second_loss_lor` and `reacquire_loss_after_clk.second_loss_lor`: `lor` 4.05 periods after the missing edge of a second loss in the re-acquisition from HOLD, against the specification's 4 periods. Before those losses the last usable word was not near the set point or a cycle had been added in the last three edges, so the flag needed the Gray count stopped. In `reacquire_loss_after_clk` the missing edge was due 51 ps after `clk_dig`.
+- `phase_step_early_400ps_n16.fine_never_at_end`: the first word after the step (fb lagging by about 35 LSB) is taken by the filter in LOCKED before the lock monitor's four words beyond 8 LSB, and its proportional step takes the fine code from 40 to 63. The band then steps up by one in LOCKED, and the re-acquisition locks with the fine code between 10 and 33. `lor` was never raised.
+
+Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within bands 178 to 180 (up to two above the held band) and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.48 us after the search started, in band 182, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case was 0.65%, at 0.6% fast.
+
+The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
+
+The planted fault `fault_hold_code` (tests/faults/hold_code.patch) does not apply to the RTL with the recovery paths: its last hunk, on the code saved at the first loss, no longer matches. We made the same change by hand on a copy of that RTL (both lines that take the history take `code_in`) and ran the bench there: `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. None of them is a listed miss.
 
 ## Known weaknesses
 
 - The plant's DCO has no phase noise and its band steps are uniform, so the band search and the band step in LOCKED never see the uneven steps of the binary bank (up to 0.92% at ff).
-- The TDC delays are fixed, and the ring has no mismatch between positions.
+- The TDC delays are fixed at each corner, and the ring has no mismatch between positions. The end of the clear is taken at the fall of `valid`, which the TDC bench gives, not at the end of its reset pulse, which it does not.
+- A frequency step in HOLD is a ramp over 100 ns with the codes frozen. The plant has no slower drift during a return.
 - The DCO starts 10 ns after power-on with the bias already enabled. The bias wait is not checked against a real settling time.
 - The hold-code check compares the held code with the code in force at the first missing edge. Only `ref_lost_after_kick` is built so that this differs from the filter's code at the flag. A hold that is one edge late in other ways would need its own case.
+- The grid phase of a return (`return_phase`) sets where the reference lands against the feedback only through the history of the case. `hold_fast_0p1pct_n16_phase0p1` lands 0.44 ns after `fb` and its 64 edges never meet the dead zone. The cases that must meet it place the returning edge against the feedback instead.
