@@ -563,7 +563,7 @@ async def case_ref_lost(bench):
     bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
                 f"codes {sorted(set(codes))[:4]}, held {expected}")
 
-    # and back to lock
+    # third return
     returned_again = await return_reference(bench, {"return_phase": case.get("return_phase", 0.3)})
     await relock(bench, name, returned_again, None if expected is None else expected[0])
     check_no_restart(bench, name, returned)
