@@ -153,15 +153,27 @@ def test_plant_figures_take_the_right_block_figures():
     dco = {"dco_low_ghz": 2.19, "dco_high_ghz": 6.23, "dco_band0_slowest_ghz": 2.19,
            "dco_band255_fastest_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607, "dco_fine_lsb_mhz": 0.636,
            "dco_fine_sign": 1}
-    plant = calibration.plant_figures(dco, {"tdc_lsb_ps": 11.7})
-    assert plant == {"f_band0_ghz": 2.19, "f_band255_ghz": 6.23, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.7}
+    tdc = {"tdc_lsb_ps": 11.7, "tdc_edge_to_valid_ps": 210.0, "tdc_ready_delay_ps": 480.0,
+           "tdc_clear_to_valid_ps": 35.0, "tdc_offset_ps": 3.0}
+    plant = calibration.plant_figures(dco, tdc)
+    assert plant == {"f_band0_ghz": 2.19, "f_band255_ghz": 6.23, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.7,
+                     "tdc_edge_to_valid_ps": 210.0, "tdc_ready_delay_ps": 480.0, "tdc_clear_to_valid_ps": 35.0}
+
+
+def test_plant_figures_need_the_tdc_timing():
+    dco = {"dco_band0_slowest_ghz": 2.19, "dco_band255_fastest_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607}
+    with pytest.raises(KeyError):
+        calibration.plant_figures(dco, {"tdc_lsb_ps": 11.7, "tdc_edge_to_valid_ps": 210.0,
+                                        "tdc_ready_delay_ps": 480.0})
 
 
 def test_plant_of_a_reversed_bank_spans_its_slowest_and_fastest_points():
     # band 0 at fine 63 is the slowest point and band 255 at fine 0 the fastest
     dco = {"dco_low_ghz": 2.21, "dco_high_ghz": 6.18, "dco_band0_slowest_ghz": 2.19,
            "dco_band255_fastest_ghz": 6.23, "dco_fine_lsb_average_mhz": 0.607, "dco_fine_sign": -1}
-    plant = calibration.plant_figures(dco, {"tdc_lsb_ps": 11.7})
+    tdc = {"tdc_lsb_ps": 11.7, "tdc_edge_to_valid_ps": 210.0, "tdc_ready_delay_ps": 480.0,
+           "tdc_clear_to_valid_ps": 35.0}
+    plant = calibration.plant_figures(dco, tdc)
     assert (plant["f_band0_ghz"], plant["f_band255_ghz"]) == (2.19, 6.23)
     assert calibration.fine_sign(dco) == -1
 

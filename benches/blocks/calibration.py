@@ -88,16 +88,20 @@ def least_margin(values, low, high):
 # BENCH PART
 
 def plant_figures(dco_values, tdc_values):
-    """The four figures the logic bench's plant is fitted to, from this corner's block benches.
+    """The figures the logic bench's plant is fitted to, from this corner's block benches.
 
     The plant spans the slowest band 0 point to the fastest band 255 point, which are band 0 at
-    fine 0 and band 255 at fine 63 unless the fine bank is reversed.
+    fine 0 and band 255 at fine 63 unless the fine bank is reversed. Its dead zone comes from the
+    TDC's own timing at the corner.
     """
     return {
         "f_band0_ghz": dco_values["dco_band0_slowest_ghz"],
         "f_band255_ghz": dco_values["dco_band255_fastest_ghz"],
         "fine_lsb_mhz": dco_values["dco_fine_lsb_average_mhz"],
         "tdc_lsb_ps": tdc_values["tdc_lsb_ps"],
+        "tdc_edge_to_valid_ps": tdc_values["tdc_edge_to_valid_ps"],
+        "tdc_ready_delay_ps": tdc_values["tdc_ready_delay_ps"],
+        "tdc_clear_to_valid_ps": tdc_values["tdc_clear_to_valid_ps"],
     }
 
 
