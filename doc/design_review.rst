@@ -259,7 +259,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
 Findings of the review of the calibrating logic
 -----------------------------------------------
 
-The release with the calibrating logic and the loop at every corner was read again from its RTL, benches, netlists and pending list (S1 to S17), and the plan's changes for the logic were read once more (P7 to P10). The loop bench's findings and the TDC counter are covered below. The logic's recovery paths, the gate's first flop, the bias noise and the supply rejection (S7 to S16, P7 to P10) are not covered yet.
+The release with the calibrating logic and the loop at every corner was read again from its RTL, benches, netlists and pending list (S1 to S17), and the plan's changes for the logic were read once more (P7 to P10). The loop bench's findings and the TDC counter are covered below. The logic's recovery paths (S10 to S16, P7 to P10) and the gate's first flop (S7) are covered below. The bias noise (S8) and the supply rejection (S9) are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +305,68 @@ The release with the calibrating logic and the loop at every corner was read aga
      - major
      - One fixed-code run from a DCO fit on the bias block, a TDC measurement that ends before it, a short blocks bench, and every fault aimed at a short bench.
      - Not met. In the whole sign-off run of this release (71 minutes on eight cores) the loop bench took 58 to 68 minutes of wall time a corner, ff over 65, and the blocks bench 22 to 33 minutes of ngspice CPU a point, against 15. The fine-polarity fault is built and tested as a patch but kept out of the configuration, because its rerun of the blocks bench at three corners comes after the loop runs and would take CI past 80 minutes. The case stands in ``signoff/pending``.
-   * - S7 to S16, P7 to P10
-     - The gate's first flop, the bias noise and supply rejection, and the logic's recovery paths (return from HOLD across the dead zone, band steps and time-out in ACQUIRE, a loss after a loss of lock, an empty band-search window, glitches on status outputs, the default Yosys front end, and the plant's dead zone).
+   * - S7
+     - The gate's first enable flop was a dynamic TSPC flop with no cross-coupled pair and the latch had no keeper, so an enable edge on the clock edge could leave a half level for a period.
+     - major
+     - The first sample is a static flop with a cross-coupled pair, and the latch's storage node has a keeper.
+     - GATE_ROW
+   * - S10
+     - A slip always added one DCO cycle and the return from HOLD counted usable words, so a DCO 0.1% fast in HOLD at N = 16 crept back into the dead zone after every slip and stayed in HOLD; a gain window with fewer than 16 pairs ended in CAL_FAIL.
+     - major
+     - HOLD counts 64 reference edges on the Gray count. A phase drifting into the dead zone is carried across it, with the loop open in the direction it was drifting (N - 5 cycles round the period from the feedback-first side) and with the loop closing toward the set point. A gain window short of pairs runs again, at most three times.
+     - The logic bench's ``hold_fast_*`` and ``hold_slow_*`` cases: the DCO 0.1, 0.3 and 0.6% fast and slow at N = 12 and 16, each at four return phases, the review's 0.1% fast return at phase 0.1 and 0.4% slow return at N = 16; all return, relock and keep the gate open. ``ref_monitor_tb`` returns with every word unusable, ``sequencer_tb`` checks both crossing lengths, ``gain_cal_tb`` reruns a short window.
+   * - S11
+     - Band steps were allowed in LOCKED only, so a re-acquisition that needed one ran the fine code to its end and timed out into CAL_FAIL with the gate closed.
+     - major
+     - Band steps in ACQUIRE once the filter runs. A time-out of an ACQUIRE entered from HOLD or LOCKED returns to HOLD with the held code and the gate open.
+     - ``sequencer_tb`` (steps in ACQUIRE only once the filter runs, the first time-out to HOLD), ``logic_recovery_tb``, and the logic bench's slow returns, which step the band in ACQUIRE (0.6% slow at N = 16 moves two bands).
+   * - S12
+     - A reference lost after a loss of lock sent ACQUIRE to NO_REF with the gate closed and no ``lor``.
+     - major
+     - With the gate open (LOCKED, HOLD and an ACQUIRE entered from either), a missing reference raises ``lor`` and enters HOLD with the code from the history.
+     - The logic bench's ``unlock_loss_kick40``, ``kick60``, ``kick80`` and ``kickminus60`` (a phase jump at N = 14, then a stopped reference in ACQUIRE): ``lor`` within 4 periods, HOLD, the gate open. ``sequencer_tb`` checks the state path.
+   * - S13
+     - A band-search window with no usable pair kept its bit, so 27 of 384 starts with a 0.7 ns dead zone ended one band high, and the gain calibration compared only the band above.
+     - major
+     - A window with a count of 64 and no pair repeats its bit after a crossing, at most three times, then CAL_FAIL. The gain calibration measures the bands on both sides and keeps the one nearest the target. A crossing holds the settling and restarts a window it falls in, which a first build of the fix missed (eleven of 64 searches one band high with the wider zone).
+     - The logic bench's ``search_*`` cases: 16 reference phases at ss with doubled wire loads and at ff, N = 12 and 16 (and 24 phases at ff, N = 12), each in the right band. ``band_search_tb`` (empty windows, CAL_FAIL after three repeats) and ``gain_cal_tb`` (the band below after a search one band high).
+   * - S14
+     - ``lock`` was a decode of the state, and ``regs`` synchronised the state bit by bit for its write checks.
+     - minor
+     - ``lock`` and ``cal_fail`` are flops loaded from the next state; ``regs`` reads one synchronised ``running`` bit.
+     - ``test_rtl.py`` checks that ``lock`` comes from a flop (a decoded ``lock`` fails), ``sequencer_tb`` the registered outputs, ``regs_tb`` the refusals on the ``running`` bit alone.
+   * - S15
+     - ``-32'(quotient)`` and a function's ``return {...}`` did not parse in Yosys's default front end.
+     - minor
+     - Both rewritten.
+     - ``test_rtl.py`` reads every RTL file with ``read_verilog -sv`` and with ``read_slang``, and both readers must refuse the old constructs.
+   * - S16
+     - The logic bench's plant had a 0.43 ns dead zone, no frequency offset in HOLD, no loss after a loss of lock and coarse cold-start phases.
+     - major
+     - The plant's dead zone from the TDC bench's timing at each corner (0.61 ns at tt, 1.30 ns at ss with doubled wire loads, 0.42 ns at ff), and the cases of S10 to S13 and P7 to P10. The blocks bench's cold start takes the TDC's timing of the same run.
+     - The logic bench: 178 simulations, 457 s of one core. Four checks fail and are listed misses with their reasons: three second losses in a re-acquisition flag at 4.05 periods (P9), and the 0.40 ns step drives the fine code to 63 in LOCKED. Every other check passes, and the largest output frequency error with the gate open and ``lock`` low is 1.62% (two time-outs, DCO 1.6% slow), within the hold row's 2%.
+   * - P7
+     - A crossing toward the drift fought the walk on the return from HOLD, and its cycles fed the filter a ramp.
+     - major
+     - With the loop closing a crossing goes toward the set point and its cycles count as the walk's; a crossing under way at the return finishes first; the filter is held from a crossing's first cycle until three edges after its last.
+     - ``sequencer_tb`` (a crossing under way at the return, the walk counting a crossing, the filter held), and the logic bench's ``hold_fast_*_edge64_1350ps`` and ``1400ps`` cases at N = 12 and 16, tt and ss with doubled wire loads, all of which relock without a band run-away.
+   * - P8
+     - After a loss of lock the bare two-miss rule flagged a live reference whose edge sat in the window where ``valid`` falls.
+     - major
+     - Two misses count at once only after a usable word within 32 LSB of the set point and with no cycle added in the last three edges; otherwise the Gray count must have stopped too.
+     - The logic bench's ``phase_step_early_400ps_n16`` (reference stepped 0.40 ns early in LOCKED, present throughout): no ``lor``, relock. ``ref_monitor_tb`` checks both rules. Its fine code reaches 63 on the first proportional step in LOCKED, a listed miss.
+   * - P9
+     - With the Gray rule the flag took 4.46 to 4.96 periods.
+     - minor
+     - The flag comes on the Gray count's second still edge with no further register.
+     - The logic bench's ``reacquire_loss_after_clk`` and the second losses of ``ref_lost`` and ``ref_lost_after_kick``: 4.05 periods, listed misses. The four ``clk_dig`` periods of the rule are lengthened by the walk's added cycles, 1/N of a reference period each.
+   * - P10
+     - A time-out back to HOLD could repeat with a stale code, since an ACQUIRE entered from LOCKED had no held code and could run the band far off.
+     - major
+     - A loss of lock keeps the code from before its first bad word; a recovering ACQUIRE stays within two bands of its start; a second time-out in a row with the reference present goes to BAND_SEARCH with the gate closed and STATUS bit 10 set.
+     - ``code_hold_tb`` (the snapshot), ``sequencer_tb`` (band reach, both time-outs), ``logic_recovery_tb`` (the gate closed before the code moves), and the logic bench's ``double_timeout_n16``: two ACQUIRE runs of 4096 cycles, a search with the gate closed, STATUS bit 10 set and a new lock.
+   * - S8, S9
+     - Bias noise reaches the footer unfiltered (S8), and the ring has no supply rejection (S9).
      - major
      - As the review gives them.
-     - Not covered yet. The logic's recovery paths and the gate's first flop come with their bench cases, the bias noise (S8) with the noise bench, and the supply rejection (S9) with the datasheet.
+     - Not covered yet. S8 comes with the noise bench, and S9 with the datasheet's statement of the supply ripple and noise that the spur and jitter rows allow.

@@ -36,6 +36,12 @@ module band_search_tb;
   int                 applied_cycles = 0;
   int                 cross_requests = 0;
   int                 search_adds = 0;          // cycles added during the last search
+  int                 inject = 0;               // cycles added from the first window of each trial band
+  logic        [7:0]  injected_band = 8'd0;
+  logic               injecting = 1'b0;
+  logic               window_before = 1'b0;
+  int                 counted_crossing = 0;     // window cycles with a crossing running
+  int                 injections = 0;
 
   band_search dut (.*);
 
@@ -49,16 +55,27 @@ module band_search_tb;
   // CROSSING
   // The sequencer answers a request by adding one DCO cycle a clk_dig period from the next
   // edge until a usable word comes, at most N - 1.
+  // A crossing that the tests inject on the first edge of a trial band's window adds exactly
+  // inject cycles, as one that the dead-zone detector starts on the last settling edge would.
   always @(posedge clk) begin
+    window_before <= window;
+    if (crossing && window) counted_crossing++;
     if (!crossing) begin
       if (cross_request) begin
         crossing   <= 1'b1;
         cross_adds <= 0;
         cross_requests++;
+      end else if (inject != 0 && window && !window_before && band != injected_band) begin
+        injected_band <= band;
+        injections++;
+        crossing   <= 1'b1;
+        injecting  <= 1'b1;
+        cross_adds <= divide - 1 - inject;
       end
-    end else if (usable || cross_adds == divide - 1)
-      crossing <= 1'b0;
-    else begin
+    end else if ((usable && !injecting) || cross_adds == divide - 1) begin
+      crossing  <= 1'b0;
+      injecting <= 1'b0;
+    end else begin
       cross_adds <= cross_adds + 1;
       added_cycles++;
     end
@@ -100,6 +117,7 @@ module band_search_tb;
     int first_add;
     @(negedge clk) enable = 1'b1;
     cross_requests = 0;
+    injections     = 0;
     first_add      = added_cycles;
     cycles         = 0;
     while (!done && !fail && cycles < 2000) begin
@@ -111,7 +129,7 @@ module band_search_tb;
     if (!must_fail && band != 8'(expected))
       fail_test($sformatf("%s: band %0d, expected %0d", label, band, expected));
     search_adds = added_cycles - first_add;
-    if (cycles > (8 + cross_requests) * 70 + search_adds) fail_test($sformatf("%s: %0d cycles", label, cycles));
+    if (cycles > (8 + cross_requests + injections) * 70 + search_adds) fail_test($sformatf("%s: %0d cycles", label, cycles));
     $display("%s: band %0d (%.4f GHz) in %0d cycles, %0d windows repeated, %0d cycles added", label, band,
              frequency_ghz(band), cycles, cross_requests, search_adds);
     @(negedge clk) enable = 1'b0;
@@ -194,6 +212,20 @@ module band_search_tb;
     end
     zone_before = 0.0;
     zone_after  = 0.0;
+
+    // CROSSING AT A WINDOW'S FIRST EDGE
+    // Five added cycles move the lag by about 110 LSB, which would read band 141, 0.05 band
+    // above the target, as slow. The window must begin again after the crossing.
+    inject           = 5;
+    injected_band    = 8'd0;
+    counted_crossing = 0;
+    search("crossing at each window's first edge", 140, 1'b0);
+    if (search_adds != 8 * inject)
+      fail_test($sformatf("crossing at each window's first edge: only %0d cycles added", search_adds));
+    if (counted_crossing > search_adds / inject)
+      fail_test($sformatf("crossing at each window's first edge: %0d window cycles with a crossing running",
+                          counted_crossing));
+    inject = 0;
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);

@@ -137,7 +137,7 @@ The search leaves the target anywhere up to one band step above fine 32 of the f
 
 **Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
 
-On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH, 453 in GAIN_CAL and 249 in ACQUIRE, and reached LOCKED in band 140 at the 1766th `clk_dig` edge of the run, about 7.1 us. These figures come from the model, not from the schematic.
+On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH and about 561 in GAIN_CAL, and reached LOCKED in band 140 at the 1899th `clk_dig` edge of the run, about 7.6 us. These figures come from the model, not from the schematic.
 
 ## Operation in LOCKED
 
@@ -259,25 +259,28 @@ The preset path is unchanged from the first release of the logic, on which the t
 
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046 and ngspice 45. All 23 tests passed, in 6.1 s of CPU for the whole file. The whole suite (`python3 -m pytest -q tests`, 202 tests) passed in 23 s of CPU.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 35 tests passed, in 13.7 s of wall time for the whole file.
 
 | test | checks | result |
 |---|---|---|
 | `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it | PASS |
 | `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, primed start (a step of 20 LSB moves the word by rho e only), hold, saturation at both ends, power-on word | PASS |
-| `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search | PASS |
-| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0293 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, 0.0532 against 0.0534 with a slip in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, third window one band down at band 255, start in the band nearer the target (141 from a found 140, 255 at the top) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal | PASS |
+| `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search; a window whose words are all unusable repeats its bit after a crossing request and ends in CAL_FAIL after three repeats; a dead zone at the last bit still ends in the right band; a crossing holds the settling and restarts a window | PASS |
+| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows | PASS |
 | `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
-| `ref_monitor_tb` | loss flag as in the first release, reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, return after 64 edges, slip after four unusable words of either kind and not after three, none when disabled or stopped, loss in a re-acquisition only with the counter stopped | PASS |
-| `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history | PASS |
-| `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, N taken while running with its toggle, STATUS bits in four states, read-back field positions | PASS |
-| `sequencer_tb` | 512-cycle bias wait, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), slip, band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, HOLD and re-acquisition with the gate open, second loss, restart on a write of N to band search at N = 12, NO_REF and return, time-out after exactly 4096 cycles, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
+| `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history, a loss of lock keeps the code from before its first bad word and a time-out holds it, a load clears it | PASS |
+| `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, taken from the synchronised `running` bit alone, N taken while running with its toggle, STATUS bits in four states and bit 10, read-back field positions | PASS |
+| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `logic_recovery_tb` | preset start, loss of lock into ACQUIRE with the gate open, first time-out back to HOLD with the code from before the bad words, return on the reference count, second time-out to BAND_SEARCH with STATUS bit 10 set, the gate closed before the code moves | PASS |
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
-| `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
-| `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the band nearer the target with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference with the code in force at the first missing edge held, return 1.5 ns late into the dead zone (two slips, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
+| `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE after 64 reference edges with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
+| `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the band nearer the target with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference with the code in force at the first missing edge held, return 1.5 ns late into the dead zone (two added cycles, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
 | `cosim_map_tb` | every field of `dout` under non-default macros | PASS |
 | `preset_trace` | every `dout` bit in preset mode against the trace of the first release in tests/cases/preset_trace.hex, 843 words over 420 edges, and fails on a short, empty, missing or changed trace | PASS |
 | lint | `verilator --lint-only -Wall` for `adpll_logic` (with `-Wno-DECLFILENAME`) and for `adpll_cosim` | clean |
+| Yosys | every file read with the default front end (`read_verilog -sv`) and with `read_slang`, `hierarchy -top adpll_logic`; both readers refuse the constructs they failed on before, a syntax error and a missing top | clean |
+| `lock` | `lock` is driven by a flop, and a decoded `lock` fails that test | PASS |
 | `cosim_smoke` | ngspice with `d_cosim`: `bias_en` 0.22 ns after `por` falls, `lock` at 14.02 ns (edge 4), `gate_en`, `fine40` and `fine_code[3]` at 18.02 ns (edge 5), `band7` at 0.7 V | PASS |
 
 Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison; drift pairs taken across a slip in the gain calibration (product 0.0418 against 0.0534); a filter start that ignores the priming.
