@@ -319,7 +319,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - Band steps were allowed in LOCKED only, so a re-acquisition that needed one ran the fine code to its end and timed out into CAL_FAIL with the gate closed.
      - major
      - Band steps in ACQUIRE once the filter runs. A time-out of an ACQUIRE entered from HOLD or LOCKED returns to HOLD with the held code and the gate open.
-     - ``sequencer_tb`` (steps in ACQUIRE only once the filter runs, the first time-out to HOLD), ``logic_recovery_tb``, and the logic bench's slow returns, which step the band in ACQUIRE (0.6% slow at N = 16 moves two bands).
+     - ``sequencer_tb`` (steps in ACQUIRE only once the filter runs, the first time-out to HOLD), ``logic_recovery_tb``, and the logic bench's slow returns, which step the band in ACQUIRE (with the DCO 0.6% slow at N = 16 the band moves one or two steps).
    * - S12
      - A reference lost after a loss of lock sent ACQUIRE to NO_REF with the gate closed and no ``lor``.
      - major
@@ -344,12 +344,12 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The logic bench's plant had a 0.43 ns dead zone, no frequency offset in HOLD, no loss after a loss of lock and coarse cold-start phases.
      - major
      - The plant's dead zone from the TDC bench's timing at each corner (0.61 ns at tt, 1.30 ns at ss with doubled wire loads, 0.42 ns at ff), and the cases of S10 to S13 and P7 to P10. The blocks bench's cold start takes the TDC's timing of the same run.
-     - The logic bench: 178 simulations, 457 s of one core. Four checks fail and are listed misses with their reasons: three second losses in a re-acquisition flag at 4.05 periods (P9), and the 0.40 ns step drives the fine code to 63 in LOCKED. Every other check passes, and the largest output frequency error with the gate open and ``lock`` low is 1.62% (two time-outs, DCO 1.6% slow), within the hold row's 2%.
+     - The logic bench: 178 simulations, 401 s of one core in its last run. Four checks fail and are listed misses with their reasons: three second losses in a re-acquisition flag at 4.05 periods (P9), and the 0.40 ns step drives the fine code to 63 in LOCKED. Every other check passes, and the largest output frequency error with the gate open and ``lock`` low is 1.62% (two time-outs, DCO 1.6% slow), within the hold row's 2%.
    * - P7
      - A crossing toward the drift fought the walk on the return from HOLD, and its cycles fed the filter a ramp.
      - major
      - With the loop closing a crossing goes toward the set point and its cycles count as the walk's; a crossing under way at the return finishes first; the filter is held from a crossing's first cycle until three edges after its last.
-     - ``sequencer_tb`` (a crossing under way at the return, the walk counting a crossing, the filter held), and the logic bench's ``hold_fast_*_edge64_1350ps`` and ``1400ps`` cases at N = 12 and 16, tt and ss with doubled wire loads, all of which relock without a band run-away.
+     - ``sequencer_tb`` (a crossing under way at the return, the walk counting a crossing, the filter held), and the logic bench's ``hold_fast_*_edge64_1350ps`` and ``1400ps`` cases at N = 12 and 16, tt and ss with doubled wire loads: all relock, and none moves the band more than one step.
    * - P8
      - After a loss of lock the bare two-miss rule flagged a live reference whose edge sat in the window where ``valid`` falls.
      - major
