@@ -22,7 +22,7 @@ The three TDC delays of every plant of the bench come from the TDC bench at the 
 - `tdc_ready_delay_ps`, `valid` to `ready`, added to `valid_delay` to give `ready_delay`;
 - `tdc_clear_to_valid_ps`, `clear` to the fall of `valid` at least, which we take as `clear_delay`, the end of the clear.
 
-A reference pin edge from ref_delay + ready_delay before a `clk_dig` rise to clear_delay - ref_delay after it gives no usable word, and `dead_zone()` gives those two times. An edge before the window is ready at the rise, and one after it reaches the ring after the clear and opens the next conversion, reference first. `from_figures()` takes the three keys together or none. Without them the plant keeps its fixed delays (0.1 ns to `valid`, 0.4 ns to `ready`, a clear of 30 ps), a zone of 0.43 ns at every corner, which the cold starts of bench `blocks` still use. The bench refuses a plant of its own list without them.
+A reference pin edge from ref_delay + ready_delay before a `clk_dig` rise to clear_delay - ref_delay after it gives no usable word, and `dead_zone()` gives those two times. An edge before the window is ready at the rise, and one after it reaches the ring after the clear and opens the next conversion, reference first. `from_figures()` takes the three keys together or none. Without them the plant keeps its fixed delays (0.1 ns to `valid`, 0.4 ns to `ready`, a clear of 30 ps), a zone of 0.43 ns at every corner. The bench refuses a plant of its own list without them, and bench `blocks` passes its cold starts the three figures of its own TDC run at the corner.
 
 | plant | TDC timing of | `valid_delay` (ns) | `ready_delay` (ns) | `clear_delay` (ns) | dead zone at the pins, from `clk_dig` (ns) | width (ns) |
 |---|---|---|---|---|---|---|
