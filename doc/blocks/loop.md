@@ -42,7 +42,7 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release.
+Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release. The logic's recovery paths (registered `lock`, returns counted on reference edges, dead-zone crossings, time-outs of a recovering ACQUIRE) came after these runs, so the tt run was made again with that RTL in it, alone at a slightly lower priority (63 minutes of wall time, 3,736 s of CPU in all, the 40 cycles 2,749 s). Every figure it printed equals the earlier tt run's to the digits shown here: `lock` is a flop loaded from the next state, so the preset start still reaches LOCKED and its first conversion at the same edge.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
