@@ -593,16 +593,28 @@ async def case_hold_return(bench):
     recovery_checks(bench, name, locked_at)
 
 
+async def kick_out_of_lock(bench, name, label):
+    """Lock, move the reference by the case's kick and wait for ACQUIRE.
+
+    The lock time, the time of the kick and whether ACQUIRE came; None when no lock came.
+    """
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return None
+    kicked = now_ps()
+    await kick_reference(bench, kick_of(bench, bench.case))
+    unlocked = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 16 * T_REF_PS)
+    bench.check(f"{name}.unlocked", unlocked, f"state {bench.state_now()} 16 periods after the {label}")
+    return locked_at, kicked, unlocked
+
+
 async def case_unlock_loss(bench):
     """A phase kick in LOCKED, then the reference stopped while ACQUIRE runs."""
     case, name = bench.case, bench.case["name"]
-    locked_at = await locked_start(bench, name)
-    if locked_at is None:
+    started = await kick_out_of_lock(bench, name, "kick")
+    if started is None:
         return
-    kicked = now_ps()
-    await kick_reference(bench, kick_of(bench, case))
-    unlocked = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 16 * T_REF_PS)
-    bench.check(f"{name}.unlocked", unlocked, f"state {bench.state_now()} 16 periods after the kick")
+    locked_at, kicked, unlocked = started
     await Timer(case.get("stop_after_periods", 4) * T_REF_PS, unit="ps")
     acquiring = bench.state_now() == ACQUIRE
     bench.check(f"{name}.stopped_in_acquire", acquiring, f"state {bench.state_now()} at the stop")
@@ -673,14 +685,11 @@ async def case_reacquire_loss(bench):
 
 async def case_phase_step(bench):
     """A reference step in LOCKED with the reference present throughout."""
-    case, name = bench.case, bench.case["name"]
-    locked_at = await locked_start(bench, name)
-    if locked_at is None:
+    name = bench.case["name"]
+    started = await kick_out_of_lock(bench, name, "step")
+    if started is None:
         return
-    kicked = now_ps()
-    await kick_reference(bench, kick_of(bench, case))
-    unlocked = await bench.wait_until(lambda: bench.last(1) == ACQUIRE, 16 * T_REF_PS)
-    bench.check(f"{name}.unlocked", unlocked, f"state {bench.state_now()} 16 periods after the step")
+    locked_at, kicked, _ = started
     await bench.wait_until(lambda: bench.last(2) == 1 and bench.last(0) > kicked + 16 * T_REF_PS,
                            RELOCK_PS)
     relocked_at = bench.first_time(lambda entry: entry[2] == 1, kicked + 16 * T_REF_PS)
