@@ -290,7 +290,7 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 ## Known weaknesses
 
 - The stop rule of the reference counter needs two `clk_dig` periods to span more than one reference period, so `clk_dig` must stay below 500 MHz in calibration. On the band map of the DCO note, taken as 1/f linear in the band, the fastest trial of the search is band 192 at ff, about 5.1 GHz, which is 340 MHz at N = 15. A faster DCO would raise false NO_REF states.
-- The long crossing adds a fixed N - 5 cycles. A dead zone wider than about five DCO periods less the drift of the four words that start the crossing (1.2 ns at 4 GHz) would leave the sample point inside its far edge, and a second crossing would follow.
+- The long crossing adds a fixed N - 5 cycles. A dead zone wider than about five DCO periods less the drift of the four words that start the crossing (1.2 ns at 4 GHz) would leave the sample point inside its far edge, and a second crossing would follow. The plant's zone at ss with doubled wire loads is 1.30 ns, wider than that. The logic bench's returns there relock, but we have not counted how many crossings they made.
 - The band search decides each bit once when the window formed pairs. A DCO whose band map is not monotonic, or noise that flips a tie at the last bit, can leave the search one band off, which the gain calibration's comparison of the bands on both sides puts right; two bands off it cannot.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
