@@ -259,7 +259,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
 Findings of the review of the calibrating logic
 -----------------------------------------------
 
-The release with the calibrating logic and the loop at every corner was read again from its RTL, benches, netlists and pending list (S1 to S17), and the plan's changes for the logic were read once more (P7 to P10). The loop bench's findings and the TDC counter are covered below. The logic's recovery paths (S10 to S16, P7 to P10) and the gate's first flop (S7) are covered below. The bias noise (S8) and the supply rejection (S9) are not covered yet.
+The release with the calibrating logic and the loop at every corner was read again from its RTL, benches, netlists and pending list (S1 to S17), and the plan's changes for the logic were read once more (P7 to P10). The loop bench's findings and the TDC counter are covered below. The logic's recovery paths (S10 to S16, P7 to P10) are covered below. The gate's first flop (S7), the bias noise (S8) and the supply rejection (S9) are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The gate's first enable flop was a dynamic TSPC flop with no cross-coupled pair and the latch had no keeper, so an enable edge on the clock edge could leave a half level for a period.
      - major
      - The first sample is a static flop with a cross-coupled pair, and the latch's storage node has a keeper.
-     - GATE_ROW
+     - Not covered yet. A static gate was built with the buffer bench's bisection of the enable edge (26 halvings, both edges): alone at all six points it left no pulse under 49.44%, against 10.2% and 5.2% for this gate bisected the same way at tt. In the whole sign-off run with it in the loop deck, the loop's TDC running sum read 1.79 LSB at tt and 2.43 at ff against 2 (1.00 and 1.86 with this gate), so it is held back until that is understood; the failure note on the static gate in the loop deck gives the figures.
    * - S10
      - A slip always added one DCO cycle and the return from HOLD counted usable words, so a DCO 0.1% fast in HOLD at N = 16 crept back into the dead zone after every slip and stayed in HOLD; a gain window with fewer than 16 pairs ended in CAL_FAIL.
      - major
