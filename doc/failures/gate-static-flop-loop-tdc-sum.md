@@ -15,7 +15,7 @@ Every other loop row held: residual phase 7.60 to 9.10 ps, model agreement 0.16 
 
 ## Cause
 
-Not found yet. The gate shares the deck with the DCO and the TDC and changes only what hangs on `ck_p`, `ck_n` and the supply, so it moves the run's time steps and the ring's stop positions, and the running sum of 32 words changes with them. The sum near its limit at ff (1.86) had little room.
+Not found yet. The squarer that loads `ck_p` and `ck_n` is the same in both gates, so the ring sees the same load. A likely path is the deck's time steps, which the gate's own switching sets in part and which move the TDC ring's stop positions and so the running sum of its 32 words. No run has tested that. The sum at ff had little room (1.86 against 2).
 
 ## Fix
 
