@@ -31,7 +31,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output held while the reference is lost | within 2% | 0.042% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
 | model against transistors | within 20% | 0.41% at tt, 0.56% at ss, 0.01% at ff, 0.45% at tt with doubled wire loads, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
-| cold start | at most 10 us | 7.03 us at tt, worst of N = 12 and 16; 8.28 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
+| cold start | at most 10 us | 7.63 us at tt, worst of N = 12 and 16; 8.97 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
 | bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
 | -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
@@ -44,7 +44,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below (22 to 33 minutes of ngspice CPU a point there); apart from the cold starts, each of its printed figures equals that of the bench's earlier runs alone at the same point (all compared). The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same loop figures at every corner; the block figures above come from that run, since the set point of 15 LSB moved the cold start by up to 0.1 us. The logic bench's figures come from `benches/characterise.py logic` run alone on this release's RTL (401 s of one core); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 77 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner with this release's logic; the block figures above come from that run. The logic bench's figures come from `benches/characterise.py logic` run alone on this release's RTL (401 s of one core); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
