@@ -4,14 +4,14 @@
 
 A gate with a static, regenerating first flop, a latch as its second sample and a keeper on the gate latch passed the buffer bench at every point, with the enable edge bisected onto the first flop's decision (shortest pulse 49.44 to 49.94%). In the whole sign-off run with that gate in the loop deck, the loop rows read:
 
-| corner | `tdc_sum_error_lsb` with the static gate | with this gate | limit |
+| corner | `tdc_sum_error_lsb` with the static gate | with this gate (the release's sign-off run, same logic) | limit |
 |---|---|---|---|
 | tt | 1.79 | 1.00 | 2 |
 | ss | 1.38 | 1.35 | 2 |
 | ff | 2.43 | 1.86 | 2 |
 | tt, doubled wire loads | 1.36 | 1.42 | 2 |
 
-Every other loop row held: residual phase 7.60 to 9.10 ps, model agreement 0.16 to 1.65%, `lor` 1.50 periods, hold error 0.030 to 0.049%. A run of the loop at tt with the new logic and this gate gave 1.00 LSB again, so the logic did not move the figure.
+Every other loop row held: residual phase 7.60 to 9.10 ps, model agreement 0.16 to 1.65%, `lor` 1.50 periods, hold error 0.030 to 0.049%. The two sign-off runs had the same logic, and with this gate every loop figure equalled the previous release's, so the logic did not move the sum.
 
 ## Cause
 
