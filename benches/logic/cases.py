@@ -445,12 +445,17 @@ def edge_after_fb(bench, t_ps):
     return (t_ps - before[-1] * 1e12) / 1e3 if before else math.nan
 
 
-def check_loss(bench, name, missing, fast=False):
-    """The flag and HOLD after a first missing edge at missing (ps); the held code, or None."""
+def check_flag(bench, label, missing):
+    """lor within 4 periods of the first missing edge at missing (ps); the flag time and delay."""
     flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
     delay = None if flagged is None else (flagged - missing) / T_REF_PS
-    bench.check(f"{name}.lor_in_4_periods", delay is not None and delay <= 4,
-                f"lor {delay} periods after the missing edge")
+    bench.check(label, delay is not None and delay <= 4, f"lor {delay} periods after the missing edge")
+    return flagged, delay
+
+
+def check_loss(bench, name, missing, fast=False):
+    """The flag and HOLD after a first missing edge at missing (ps); the held code, or None."""
+    flagged, delay = check_flag(bench, f"{name}.lor_in_4_periods", missing)
     if fast:
         # the second conversion after the missing edge is sampled at the second clk_dig rise
         rises = [entry[0] for entry in bench.entries(missing + 1)][:2]
@@ -556,9 +561,7 @@ async def case_ref_lost(bench):
     back = await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
     await Timer(400_000, unit="ps")
     bench.check(f"{name}.second_loss_hold", back and bench.state_now() == HOLD, f"state {bench.state_now()}")
-    flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
-    bench.check(f"{name}.second_loss_lor", flagged is not None and flagged - missing <= 4 * T_REF_PS,
-                f"lor {None if flagged is None else (flagged - missing) / T_REF_PS} periods after the missing edge")
+    check_flag(bench, f"{name}.second_loss_lor", missing)
     codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
     bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
                 f"codes {sorted(set(codes))[:4]}, held {expected}")
@@ -667,10 +670,7 @@ async def case_reacquire_loss(bench):
         return
     bench.figures["missing_after_clk_ns"] = after * 1e9
     await Timer(400_000, unit="ps")
-    flagged = bench.first_time(lambda entry: entry[7] == 1, missing)
-    delay = None if flagged is None else (flagged - missing) / T_REF_PS
-    bench.check(f"{name}.second_loss_lor", delay is not None and delay <= 4,
-                f"lor {delay} periods after the missing edge")
+    _, delay = check_flag(bench, f"{name}.second_loss_lor", missing)
     bench.figures["second_lor_periods"] = delay
     bench.check(f"{name}.second_loss_hold", bench.state_now() == HOLD, f"state {bench.state_now()}")
     codes = [(entry[4], entry[5]) for entry in bench.entries(missing + 8 * T_REF_PS)]
