@@ -87,7 +87,7 @@ The plant has its own tests in `tests/test_plant.py`: the corner ends and the fi
 
 ## Results
 
-Run: `python3 benches/characterise.py logic --rtl FOLDER` on the RTL with the recovery paths (commit 1da744d, outside the project's `rtl/` until it lands), Icarus 13 and cocotb 2.1.0: 178 simulations in 7.6 minutes of wall time and 457 s of CPU on one core, on a host shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
+Run: `python3 benches/characterise.py logic --rtl FOLDER` on the RTL with the recovery paths (commit 1da744d, before its last changes to the band search's code load), Icarus 13 and cocotb 2.1.0: 178 simulations in 7.6 minutes of wall time and 457 s of CPU on one core, on a host shared with other simulations. On this release's RTL the bench took 401 s of CPU run alone, and 527 s in the whole sign-off run, with the same failures and listed misses. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
@@ -139,7 +139,7 @@ Every band search over the sixteen phases ended in the band below the target, an
 
 The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
 
-The planted fault `fault_hold_code` (tests/faults/hold_code.patch) does not apply to the RTL with the recovery paths: its last hunk, on the code saved at the first loss, no longer matches. We made the same change by hand on a copy of that RTL (both lines that take the history take `code_in`) and ran the bench there: `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. None of them is a listed miss.
+The planted fault `fault_hold_code` (tests/faults/hold_code.patch) was rewritten for the code hold of this release: both lines that take the history take `code_in`. Applied by hand to a copy before the patch was rewritten, it gave `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. In the whole sign-off run the rewritten patch was caught (`faults` 1 of 1, 427 s). None of the checks it trips is a listed miss.
 
 ## Known weaknesses
 
