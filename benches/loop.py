@@ -441,6 +441,14 @@ def analyse(table, setup, folder):
         # a reference-first word carries the other order's offset: move it onto the fb-first one
         signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
     figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
+    # The loop's TDC measurement takes the offset as the slope through the running sum of its
+    # paced words after the first, good to one LSB over their count, which is the first term of
+    # lock_sigma. That term is not kept on its own, so it is taken again from the count.
+    offset_sigma_lsb = 1.0 / (tdc.LOCK_CONVERSIONS - 1)
+    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), offset_sigma_lsb)
+    slope, slope_sigma = measure.tdc_sum_slope(signed, intervals, t_lsb, offset_fb)
+    figures["tdc_sum_slope_lsb_per_word"] = slope
+    figures["tdc_sum_slope_sigma_lsb_per_word"] = slope_sigma
     figures["tdc_words_used"] = len(signed)
     figures["sign_flips"] = sum(1 for sample in covered if not sample["early"])
 
@@ -464,17 +472,15 @@ def analyse(table, setup, folder):
                                 start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
                                 tdc_offset_s=offset_fb, first_word_reloads=False)
     model_phase = response.phase_error_s - response.lock_s
-    model_recovered = measure.recovered_phase(model_phase, 0.0, RECOVERY_CYCLES)
-    transistor_recovered = measure.recovered_phase(phase, 0.0, RECOVERY_CYCLES)
-    figures["lock_point_sigma_ps"] = setup["lock_sigma"] * 1e12
-    figures["recovered_ps"] = transistor_recovered * 1e12
-    figures["model_recovered_ps"] = model_recovered * 1e12
-    figures["model_error_pct"] = measure.model_share_pct(model_recovered, transistor_recovered)
-    figures["model_track_rms_ps"] = measure.track_rms(phase, model_phase, TRACK_CYCLES) * 1e12
-
     np.savetxt(Path(folder) / "phase_error_ps.txt",
                np.column_stack([np.arange(1, phase.size + 1), phase * 1e12, model_phase * 1e12]),
                fmt="%.4f", header="cycle transistor_ps model_ps")
+    figures["lock_point_sigma_ps"] = setup["lock_sigma"] * 1e12
+    figures["recovered_ps"] = measure.recovered_phase(phase, 0.0, RECOVERY_CYCLES) * 1e12
+    figures["model_recovered_ps"] = measure.recovered_phase(model_phase, 0.0, RECOVERY_CYCLES) * 1e12
+    figures["model_track_rms_ps"] = measure.track_rms(phase, model_phase, TRACK_CYCLES) * 1e12
+    # a run that did not recover a positive phase raises here, after its tracks are saved
+    figures["model_error_pct"] = measure.track_gap_share_pct(model_phase, phase, RECOVERY_CYCLES)
     return figures
 
 

@@ -151,18 +151,15 @@ def divide_error(dco_edges, feedback_edges, n):
 
 # TDC
 
-def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
-    """Largest magnitude of the running sum of word * LSB - interval - offset, in LSB.
-
-    words are signed conversions in LSB, intervals_s the analog intervals at the TDC pins with
-    the same sign convention. Only cycles where present is true enter the sum.
-    """
+def _tdc_residue(words, intervals_s, lsb_s, offset_s, present):
     words = _array(words, "words")
     intervals = _array(intervals_s, "intervals")
     if words.size != intervals.size:
         raise ValueError(f"{words.size} words against {intervals.size} intervals")
     if not lsb_s > 0:
         raise ValueError("the LSB must be positive")
+    if not np.isfinite(offset_s):
+        raise ValueError("the offset is not finite")
     if present is None:
         present = np.ones(words.size, dtype=bool)
     present = np.asarray(present, dtype=bool)
@@ -170,8 +167,49 @@ def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
         raise ValueError("present must have one entry for every word")
     if not np.any(present):
         raise ValueError("no cycle with the reference present")
-    residue = words[present] * lsb_s - intervals[present] - offset_s
-    return float(np.max(np.abs(np.cumsum(residue))) / lsb_s)
+    return (words[present] * lsb_s - intervals[present] - offset_s) / lsb_s
+
+
+def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
+    """Largest magnitude of the running sum of word * LSB - interval - offset, in LSB.
+
+    words are signed conversions in LSB, intervals_s the analog intervals at the TDC pins with
+    the same sign convention. Only cycles where present is true enter the sum.
+    """
+    residue = _tdc_residue(words, intervals_s, lsb_s, offset_s, present)
+    return float(np.max(np.abs(np.cumsum(residue))))
+
+
+def tdc_sum_uncertainty(count, offset_sigma_lsb):
+    """Uncertainty of tdc_running_sum over count words, in LSB.
+
+    The sum of words telescopes to the difference of two ring residues, one LSB together, and
+    every word carries the error of the offset it is compared against.
+    """
+    if isinstance(count, bool) or int(count) != count or count < 1:
+        raise ValueError(f"{count} words: a whole number of at least one needed")
+    if not (np.isfinite(offset_sigma_lsb) and offset_sigma_lsb >= 0):
+        raise ValueError("the offset's uncertainty must be finite and not negative")
+    return float(1.0 + count * offset_sigma_lsb)
+
+
+def tdc_sum_slope(words, intervals_s, lsb_s, offset_s, present=None):
+    """Least-squares slope of the running sum of (word * LSB - interval - offset) / LSB against
+    the word's index and its standard error from the fit's residuals, both in LSB a word.
+
+    The ring residues at the two ends of the sum stay bounded, so they fall out of the slope,
+    which is the bias a word carries against the offset.
+    """
+    running = np.cumsum(_tdc_residue(words, intervals_s, lsb_s, offset_s, present))
+    if running.size < 3:
+        raise ValueError(f"{running.size} words, 3 needed for a slope and its error")
+    index = np.arange(1, running.size + 1, dtype=float)
+    centred = index - index.mean()
+    spread = np.sum(centred ** 2)
+    slope = np.sum(centred * running) / spread
+    residual = running - running.mean() - slope * centred
+    sigma = np.sqrt(np.sum(residual ** 2) / (running.size - 2) / spread)
+    return float(slope), float(sigma)
 
 
 # POWER
@@ -318,13 +356,22 @@ def recovered_phase(phase, settled, cycles):
     return float(np.sign(offset) * (phase[0] - phase[cycles]))
 
 
-def model_share_pct(model, transistors):
-    """Difference of the model's figure from the transistors', as a share of the transistors' (%)."""
-    if not (np.isfinite(model) and np.isfinite(transistors)):
-        raise ValueError("model and transistor figures must be finite")
-    if transistors == 0.0:
-        raise ValueError("the transistors' figure is zero, so no share can be taken")
-    return float(abs(model - transistors) / abs(transistors) * 100.0)
+def track_gap_share_pct(model, transistors, cycles):
+    """Largest gap between the model's phase track and the transistors' over the start and the
+    next cycles, as a share of the phase the transistors recovered over them (%).
+
+    Both tracks are taken from the lock point, where phase reads 0. A run that did not recover
+    a positive phase raises, because a loop of reversed sign would read a negative share.
+    """
+    model, transistors = _array(model, "model track"), _array(transistors, "transistor track")
+    if model.shape != transistors.shape:
+        raise ValueError(f"tracks of {model.size} and {transistors.size} cycles")
+    recovered = recovered_phase(transistors, 0.0, cycles)
+    if not recovered > 0:
+        raise ValueError(f"the transistors recovered {recovered * 1e12:.2f} ps over {cycles} cycles, "
+                         "not a positive phase, so the model cannot be compared")
+    gap = np.max(np.abs(transistors[:cycles + 1] - model[:cycles + 1]))
+    return float(gap / recovered * 100.0)
 
 
 def hold_error_pct(output_edges, start, period):

@@ -1082,11 +1082,11 @@ def model_phase(start, gain=1.0, code_delay=1.5):
     return response.phase_error_s - response.lock_s
 
 
-def synthetic_loop(tmp_path, track=None, lead=3, unready=()):
+def synthetic_loop(tmp_path, track=None, lead=3, unready=(), bias=0.0):
     """Loop table with the fb edge 60 ps late at cycle 1, recovering along track (the cycle model's
-    own response by default), and words that read the pin interval plus the offset with the
-    ring's residue carried over. The conversions numbered in unready (0 the first lead-in) are
-    never ready."""
+    own response by default), and words that read the pin interval plus the offset, and bias LSB
+    more, with the ring's residue carried over. The conversions numbered in unready (0 the first
+    lead-in) are never ready."""
     track = model_phase(60e-12) if track is None else np.asarray(track)
     n, period, lsb, offset = 16, loop.T_REF, SETUP["t_lsb"], SETUP["offset_fb"]
     lock_s = offset - 16 * lsb
@@ -1109,7 +1109,7 @@ def synthetic_loop(tmp_path, track=None, lead=3, unready=()):
     ring, changes = 0.3, {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]}
     ready = []
     for k in range(ref.size):
-        ring += (ref[k] - fb[k] + offset) / lsb
+        ring += (ref[k] - fb[k] + offset) / lsb + bias
         total = int(np.floor(ring)) % 512
         count, position = divmod(total, 16)
         phase = (1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF
@@ -1160,6 +1160,9 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert figures["correction_sign"] == 1
     assert figures["divide_error"] == 0
     assert figures["tdc_sum_error_lsb"] < 1.0
+    assert figures["tdc_sum_uncertainty_lsb"] == pytest.approx(1 + 32 / 23)
+    assert figures["tdc_sum_slope_lsb_per_word"] == pytest.approx(0.0, abs=3 * figures["tdc_sum_slope_sigma_lsb_per_word"])
+    assert 0 < figures["tdc_sum_slope_sigma_lsb_per_word"] < 0.02
     assert figures["tdc_words_used"] == loop.CYCLES - loop.STOPPED
     assert figures["sign_flips"] == 0
     assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
@@ -1171,6 +1174,15 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert saved[:, 1] == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("bias", [0.08, 0.16, -0.08])
+def test_loop_tdc_slope_reads_a_bias_of_every_word(tmp_path, bias):
+    table, setup, _ = synthetic_loop(tmp_path, bias=bias)
+    figures = loop.analyse(table, setup, tmp_path)
+    sigma = figures["tdc_sum_slope_sigma_lsb_per_word"]
+    assert figures["tdc_sum_slope_lsb_per_word"] == pytest.approx(bias, abs=3 * sigma)
+    assert sigma < 0.02
+
+
 def test_model_agreement_is_taken_toward_the_measured_lock_point(tmp_path):
     # a run that settles 4 ps beyond the lock point recovers about 4 ps more than the model,
     # which the row must see rather than fit away
@@ -1180,21 +1192,26 @@ def test_model_agreement_is_taken_toward_the_measured_lock_point(tmp_path):
     assert figures["recovered_ps"] - figures["model_recovered_ps"] > 3.0
 
 
-@pytest.mark.parametrize("gain, code_delay, sign", [(0.5, 1.5, 1), (1.0, 1.5, -1)])
-def test_model_agreement_fails_a_run_unlike_the_model(tmp_path, gain, code_delay, sign):
-    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, sign * gain, code_delay))
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_model_agreement_fails_a_slower_or_faster_loop(tmp_path, gain):
+    # 41% and 31% of the 38 and 61 ps recovered
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, gain))
     assert loop.analyse(table, setup, tmp_path)["model_error_pct"] > 20
 
 
-# The row compares the phase recovered at cycle 30 only. A loop with twice the gain has
-# recovered 61 ps there against the model's 51 (16%), and one with a cycle more of latency the
-# same 51 ps, so the row passes both. The RMS difference of the tracks printed beside it
-# (14 and 2.5 ps) shows them.
-@pytest.mark.xfail(strict=True, reason="the recovered phase at cycle 30 does not tell twice the gain or "
-                                        "one more cycle of latency from the model")
-@pytest.mark.parametrize("gain, code_delay", [(2.0, 1.5), (1.0, 2.5)])
-def test_model_agreement_fails_a_faster_or_later_loop(tmp_path, gain, code_delay):
-    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, gain, code_delay))
+def test_model_agreement_fails_a_loop_of_reversed_sign(tmp_path):
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, -1.0))
+    with pytest.raises(ValueError, match="not a positive phase"):
+        loop.analyse(table, setup, tmp_path)
+    assert (tmp_path / "phase_error_ps.txt").exists()
+
+
+# A loop with a cycle more of latency recovers the same 51 ps as the model by cycle 31 and
+# its track lies at most 4.0 ps from the model's, 7.8% of the recovery. The RMS difference of
+# the tracks printed beside the row (2.5 ps) shows it.
+@pytest.mark.xfail(strict=True, reason="model_error_pct reads 7.8% for a loop with one more cycle of latency")
+def test_model_agreement_fails_a_later_loop(tmp_path):
+    table, setup, _ = synthetic_loop(tmp_path, track=model_phase(60e-12, 1.0, 2.5))
     assert loop.analyse(table, setup, tmp_path)["model_error_pct"] > 20
 
 

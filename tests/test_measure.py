@@ -202,6 +202,65 @@ def test_tdc_running_sum_skips_missing_reference():
         measure.tdc_running_sum([16.0, np.nan], [1e-10, 1e-10], lsb, 0.0)
 
 
+def ring_words(intervals, lsb, offset, bias, start=0.3):
+    """Words of a TDC ring that carries its residue over and reads bias LSB high every word."""
+    ring = start + np.cumsum((np.asarray(intervals) + offset) / lsb + bias)
+    return np.diff(np.floor(np.concatenate(([start], ring))))
+
+
+def test_tdc_sum_uncertainty():
+    assert measure.tdc_sum_uncertainty(32, 1 / 23) == pytest.approx(1 + 32 / 23)
+    assert measure.tdc_sum_uncertainty(64, 1 / 23) == pytest.approx(1 + 64 / 23)
+    assert measure.tdc_sum_uncertainty(32, 0.0) == pytest.approx(1.0)
+    for count, sigma in ((0, 0.1), (2.5, 0.1), (True, 0.1), (32, -0.1), (32, np.nan)):
+        with pytest.raises(ValueError):
+            measure.tdc_sum_uncertainty(count, sigma)
+
+
+def test_tdc_sum_slope_of_a_known_residue():
+    # running sum of 0.1 LSB a word plus a residue of +-0.5 LSB that is orthogonal to the ramp
+    lsb, offset = 10e-12, 150e-12
+    intervals = np.array([10e-12, 12e-12, 11e-12, 13e-12])
+    running = 0.1 * np.arange(1, 5) + 0.5 * np.array([1, -1, -1, 1])
+    words = (intervals + offset) / lsb + np.diff(np.concatenate(([0.0], running)))
+    slope, sigma = measure.tdc_sum_slope(words, intervals, lsb, offset)
+    assert slope == pytest.approx(0.1)
+    assert sigma == pytest.approx(np.sqrt(1.0 / 2 / 5))
+
+    doubled = (intervals + offset) / lsb + np.diff(np.concatenate(([0.0], 2 * running)))
+    slope, sigma = measure.tdc_sum_slope(doubled, intervals, lsb, offset)
+    assert slope == pytest.approx(0.2)
+    assert sigma == pytest.approx(2 * np.sqrt(1.0 / 2 / 5))
+    slope, _ = measure.tdc_sum_slope(-words, -intervals, lsb, -offset)
+    assert slope == pytest.approx(-0.1)
+
+
+def test_tdc_sum_slope_recovers_a_bias_through_the_ring_residue():
+    lsb, offset = 11.5e-12, 158e-12
+    intervals = -50e-12 * ((np.arange(32) * 0.618034) % 1.0)
+    for bias in (0.04, 0.08, -0.04):
+        words = ring_words(intervals, lsb, offset, bias)
+        slope, sigma = measure.tdc_sum_slope(words, intervals, lsb, offset)
+        assert 0 < sigma < 0.01
+        assert slope == pytest.approx(bias, abs=3 * sigma)
+        # the largest running sum moves with the start residue, the slope does not
+        assert measure.tdc_running_sum(words, intervals, lsb, offset) <= 32 * abs(bias) + 1
+    slope, sigma = measure.tdc_sum_slope(ring_words(intervals, lsb, offset, 0.0), intervals, lsb, offset)
+    assert slope == pytest.approx(0.0, abs=3 * sigma)
+
+
+def test_tdc_sum_slope_rejects_bad_input():
+    lsb, intervals = 10e-12, np.full(8, 160e-12)
+    words = np.full(8, 16.0)
+    present = np.ones(8, dtype=bool)
+    present[2:] = False
+    for args in ((words[:7], intervals, lsb, 0.0), (words, intervals, 0.0, 0.0),
+                 (words, intervals, lsb, np.nan), (np.append(words[:7], np.nan), intervals, lsb, 0.0),
+                 ([], [], lsb, 0.0), (words, intervals, lsb, 0.0, present)):
+        with pytest.raises(ValueError):
+            measure.tdc_sum_slope(*args)
+
+
 # POWER
 
 def test_mean_power():
@@ -364,13 +423,31 @@ def test_recovered_phase_rejects_bad_input():
         measure.recovered_phase(np.append(np.ones(39), np.nan), 0.0, 30)
 
 
-def test_model_share_of_the_transistors():
-    assert measure.model_share_pct(45e-12, 50e-12) == pytest.approx(10.0)
-    assert measure.model_share_pct(50e-12, 45e-12) == pytest.approx(100.0 / 9.0)
-    assert measure.model_share_pct(-20e-12, 40e-12) == pytest.approx(150.0)
-    for model, transistors in ((1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)):
+def test_track_gap_share_of_known_tracks():
+    transistors = np.array([60, 40, 20, 10, 5]) * 1e-12
+    model = np.array([60, 45, 28, 12, -40]) * 1e-12
+    # gaps 0, 5, 8 and 2 ps over the start and three cycles, the transistors recovered 50 ps
+    assert measure.track_gap_share_pct(model, transistors, 3) == pytest.approx(16.0)
+    # the share is of the transistors' recovery, 48 ps in the other order
+    assert measure.track_gap_share_pct(transistors, model, 3) == pytest.approx(50.0 / 3.0)
+    assert measure.track_gap_share_pct(-model, -transistors, 3) == pytest.approx(16.0)
+    assert measure.track_gap_share_pct(model, transistors, 4) == pytest.approx(45.0 / 55.0 * 100.0)
+
+
+def test_track_gap_share_fails_a_run_that_did_not_recover():
+    model = np.array([60, 45, 28, 12, 0]) * 1e-12
+    for transistors in ([60, 70, 80, 90, 100], [60, 50, 40, 60, 70], [-60, -70, -80, -90, -100]):
+        with pytest.raises(ValueError, match="not a positive phase"):
+            measure.track_gap_share_pct(model, np.array(transistors) * 1e-12, 3)
+
+
+def test_track_gap_share_rejects_bad_input():
+    track = np.array([60, 40, 20, 10, 5]) * 1e-12
+    for model, transistors, cycles in ((track[:4], track, 3), (track, track, 5), (track, track, 0),
+                                       (track, np.append(track[:4], np.nan), 3), ([], [], 3),
+                                       (track, np.zeros(5), 3)):
         with pytest.raises(ValueError):
-            measure.model_share_pct(model, transistors)
+            measure.track_gap_share_pct(model, transistors, cycles)
 
 
 def test_hold_error_takes_the_worst_period_either_way():
