@@ -113,6 +113,8 @@ def loop(n=None):
 def logic(rtl=None):
     import logic as logic_bench
 
+    # as in the blocks bench, the loop runs keep the cores first
+    os.nice(10)
     logic_bench.run(run_folder() / "logic", rtl=rtl)
 
 

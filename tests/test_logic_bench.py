@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -202,8 +203,65 @@ def test_a_case_that_stops_fails_the_bench(monkeypatch, tmp_path):
         return outcomes[case["name"]]
 
     monkeypatch.setattr(logic.Simulator, "run", run)
+    lines = []
     with pytest.raises(logic.BenchError):
-        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses={}, out=lambda line: None)
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=CASES, misses={}, out=lines.append)
+    assert "failures = 1" in lines and "reset_unknowns = 0" in lines
+    assert any(line.startswith("# failed cold.ran: BenchError: stopped") for line in lines)
+
+
+def test_outcomes_come_in_case_order_whatever_the_finish_order():
+    # every case waits for the one after it, so the workers finish in reverse order
+    names = [f"case{index}" for index in range(6)]
+    done = {name: threading.Event() for name in names}
+    finished = []
+
+    def simulate(case):
+        index = names.index(case["name"])
+        if index + 1 < len(names):
+            assert done[names[index + 1]].wait(timeout=10)
+        finished.append(case["name"])
+        done[case["name"]].set()
+        return {"name": case["name"]}
+
+    given = list(logic.outcomes([{"name": name} for name in names], simulate, len(names)))
+    assert finished == names[::-1]
+    assert [case["name"] for case, _ in given] == names
+    assert [outcome["name"] for _, outcome in given] == names
+
+
+@pytest.mark.parametrize("error", [RuntimeError("worker lost"), SystemExit(3)])
+def test_a_worker_exception_is_a_failure(error, monkeypatch, tmp_path):
+    cases = CASES + [{"name": "late", "kind": "cold", "plant": "tt", "n": 16}]
+    outcomes = {"reset": outcome(reset_unknowns=0), "late": outcome(("late.band", True))}
+
+    def run(self, case, plant_figures):
+        if case["name"] == "cold":
+            raise error
+        return outcomes[case["name"]]
+
+    monkeypatch.setattr(logic.Simulator, "run", run)
+    lines = []
+    with pytest.raises(logic.BenchError, match="cold"):
+        logic.run(tmp_path, rtl=ROOT / "rtl", cases=cases, misses={}, out=lines.append, workers=3)
+    assert [line for line in lines if line.startswith("# ") and ": " in line][:3] == [
+        "# reset: 0 of 0 checks passed", "# cold: did not run", "# late: 1 of 1 checks passed"]
+    assert "failures = 1" in lines
+    assert any(line.startswith(f"# failed cold.ran: {type(error).__name__}") for line in lines)
+
+
+@pytest.mark.parametrize("value", ["0", "9", "two", ""])
+def test_garbled_worker_counts_fail(value, monkeypatch):
+    monkeypatch.setenv("LOGIC_JOBS", value)
+    with pytest.raises(ValueError):
+        logic.jobs()
+
+
+def test_worker_count_defaults_and_reads_its_variable(monkeypatch):
+    monkeypatch.delenv("LOGIC_JOBS", raising=False)
+    assert logic.jobs() == logic.JOBS == 4
+    monkeypatch.setenv("LOGIC_JOBS", "2")
+    assert logic.jobs() == 2
 
 
 def test_no_reset_case_fails(monkeypatch, tmp_path):

@@ -3,8 +3,10 @@ import math
 import os
 import resource
 import sys
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,6 +14,8 @@ HERE = Path(__file__).resolve().parent
 PLANTS = ROOT / "tests" / "cases" / "plants.toml"
 CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.toml"
 MISS_LIST = ROOT / "tests" / "cases" / "logic_misses.toml"
+JOBS = 4  # simulations at once, unless LOGIC_JOBS says otherwise
+MOST_JOBS = 8
 
 # The runner hands this path to the simulator's Python, which imports the cases from here. The
 # plant is imported on its own, since the model package would load scipy into every simulation.
@@ -81,21 +85,27 @@ class Simulator:
         self.sources = sorted((Path(rtl) if rtl else ROOT / "rtl").glob("*.sv"))
         if not self.sources:
             raise BenchError("no RTL sources")
-        self.runner = get_runner("icarus")
-        self.built = set()
+        self.get_runner = get_runner
+        self.built = {}
+        self.lock = threading.Lock()
 
     def build(self, n):
-        build_dir = self.folder / f"build_n{n}"
-        if n not in self.built:
-            log = self.folder / f"build_n{n}.log"
-            try:
-                self.runner.build(sources=self.sources, hdl_toplevel="adpll_logic", build_dir=build_dir,
-                                  parameters={"RESET_N": n}, timescale=("1ps", "1ps"), always=True,
-                                  log_file=log)
-            except Exception as error:
-                raise BenchError(f"Icarus build for N = {n} failed ({error}), see {log}") from error
-            self.built.add(n)
-        return build_dir
+        # Cases on other workers wait here for their build. A failed build is kept, so every case
+        # of that N fails on it without building again.
+        with self.lock:
+            if n not in self.built:
+                build_dir, log = self.folder / f"build_n{n}", self.folder / f"build_n{n}.log"
+                try:
+                    self.get_runner("icarus").build(
+                        sources=self.sources, hdl_toplevel="adpll_logic", build_dir=build_dir,
+                        parameters={"RESET_N": n}, timescale=("1ps", "1ps"), always=True, log_file=log)
+                    self.built[n] = build_dir
+                except (Exception, SystemExit) as error:
+                    self.built[n] = BenchError(f"Icarus build for N = {n} failed ({error}), see {log}")
+            built = self.built[n]
+        if isinstance(built, BenchError):
+            raise built
+        return built
 
     def run(self, case, plant_figures):
         build_dir = self.build(case["n"])
@@ -107,11 +117,14 @@ class Simulator:
             "LOGIC_CASE": json.dumps(dict(case, plant=plant_figures)),
             "LOGIC_RESULT": str(result),
         }
+        # The runner keeps each run's settings on itself, so every run takes a runner of its own.
+        # It ends a failed simulation with SystemExit, which is caught with the rest.
         try:
-            self.runner.test(test_module="cases", hdl_toplevel="adpll_logic", build_dir=build_dir,
-                             test_dir=case_dir, extra_env=environment, seed=1, timescale=("1ps", "1ps"),
-                             results_xml=str(case_dir / "results.xml"), log_file=case_dir / "sim.log")
-        except Exception as error:
+            self.get_runner("icarus").test(
+                test_module="cases", hdl_toplevel="adpll_logic", hdl_toplevel_lang="verilog",
+                build_dir=build_dir, test_dir=case_dir, extra_env=environment, seed=1, timescale=("1ps", "1ps"),
+                results_xml=str(case_dir / "results.xml"), log_file=case_dir / "sim.log")
+        except (Exception, SystemExit) as error:
             raise BenchError(f"case {case['name']}: simulator failed ({error})") from error
         if not result.exists():
             raise BenchError(f"case {case['name']}: no result, see {case_dir / 'sim.log'}")
@@ -145,16 +158,57 @@ def cold_start(plant_figures, n, folder=None, rtl=None):
 
 # BENCH
 
-def run(folder, rtl=None, cases=None, misses=None, out=print):
-    """Run every case, print the figures, and return the failed checks that are not listed misses."""
+def jobs():
+    """Simulations run at once, from LOGIC_JOBS, 1 to 8."""
+    value = os.environ.get("LOGIC_JOBS", str(JOBS))
+    if not value.isdigit() or not 1 <= int(value) <= MOST_JOBS:
+        raise ValueError(f"LOGIC_JOBS must be a whole number from 1 to {MOST_JOBS}, not {value!r}")
+    return int(value)
+
+
+def outcomes(cases, simulate, workers):
+    """Yield each case with its outcome, or the exception that stopped it, in the order of the cases.
+
+    Each outcome is taken as soon as it and every earlier one are done, so nothing depends on
+    the order in which the workers finish.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, case) for case in cases]
+        try:
+            for case, future in zip(cases, futures):
+                try:
+                    outcome = future.result()
+                except (Exception, SystemExit) as error:
+                    outcome = error
+                yield case, outcome
+        finally:
+            # a caller that stops early must not wait for the cases not yet started
+            for future in futures:
+                future.cancel()
+
+
+def run(folder, rtl=None, cases=None, misses=None, out=print, workers=None):
+    """Run every case, print the figures, and return the failed checks that are not listed misses.
+
+    A case that cannot run is counted as a failed check named after it, and once every figure
+    is printed the bench raises BenchError for it.
+    """
     plants = plant_table()
     cases = cases if cases is not None else case_list(plants=plants)
     misses = misses if misses is not None else miss_list()
+    workers = workers or jobs()
+    if not any(case["kind"] == "reset" for case in cases):
+        raise BenchError("no reset case in the list")
     simulator = Simulator(folder, rtl)
-    failed, listed, made, reset_unknowns, errors = [], [], set(), None, []
+    failed, listed, made, reset_unknowns, errors, stopped = [], [], set(), None, [], []
     started, cpu_before = time.monotonic(), cpu_seconds()
-    for case in cases:
-        outcome = simulator.run(case, plants[case["plant"]])
+    for case, outcome in outcomes(cases, lambda case: simulator.run(case, plants[case["plant"]]), workers):
+        if isinstance(outcome, BaseException):
+            stopped.append(case["name"])
+            failed.append({"name": f"{case['name']}.ran", "passed": False,
+                           "detail": f"{type(outcome).__name__}: {outcome}"})
+            out(f"# {case['name']}: did not run")
+            continue
         figures = outcome["figures"]
         for check in outcome["checks"]:
             made.add(check["name"])
@@ -179,8 +233,6 @@ def run(folder, rtl=None, cases=None, misses=None, out=print):
                  if isinstance(figures.get(key), (int, float))]
         out(f"# {case['name']}: {passed} of {len(outcome['checks'])} checks passed"
             + (f" ({', '.join(notes)})" if notes else ""))
-    if reset_unknowns is None:
-        raise BenchError("no reset case in the list")
 
     # LISTED MISSES
     # A listed name that no case made fails the bench, so the list cannot outlive its checks.
@@ -192,14 +244,17 @@ def run(folder, rtl=None, cases=None, misses=None, out=print):
     failed += stale
     for check in failed:
         out(f"# failed {check['name']}: {check['detail']}")
-    out(f"reset_unknowns = {reset_unknowns}")
+    if reset_unknowns is not None:
+        out(f"reset_unknowns = {reset_unknowns}")
     if errors:
         worst = max(errors, key=lambda value: -1.0 if math.isnan(value) else value)
         out(f"recovery_freq_error_pct = {worst:.4g}")
     out(f"listed_misses = {sum(not check['passed'] for check in listed)}")
     out(f"failures = {len(failed)}")
-    out(f"# {len(cases)} simulations, {cpu_seconds() - cpu_before:.0f} s of CPU, "
+    out(f"# {len(cases)} simulations on {workers} workers, {cpu_seconds() - cpu_before:.0f} s of CPU, "
         f"{(time.monotonic() - started) / 60:.1f} minutes")
+    if stopped:
+        raise BenchError(f"{len(stopped)} cases did not run: {', '.join(stopped)}")
     return failed
 
 
