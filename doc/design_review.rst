@@ -370,3 +370,58 @@ The release with the calibrating logic and the loop at every corner was read aga
      - major
      - As the review gives them.
      - Not covered yet. S8 comes with the noise bench, and S9 with the datasheet's statement of the supply ripple and noise that the spur and jitter rows allow.
+
+Findings of the review of the recovery landing
+----------------------------------------------
+
+The release with the recovery paths was read and run again (T1 to T10), and the plan's changes for them were read once more with a cycle-level model of the loop, the filter and the walk (P11 to P15). The loop figures and the logic bench's layout are covered below. The two TDC counters, the static gate with its bench, the start from rest and most of the logic repairs are not covered yet, and each row says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1, P15
+     - ``model_error_pct`` compared the phase recovered at cycle 31 alone, so a loop with twice the model's gain read 16.2%, and a gap taken over a negative recovered phase passed a loop of reversed sign.
+     - major
+     - The row's figure is the largest gap between the two recovered-phase tracks over the first 30 cycles, as a share of the magnitude of the transistors' recovered phase, both toward the unfitted lock point. A run whose recovered phase is not positive stops the bench, which fails the row.
+     - ``test_bench_measures.py``: runs made from the model with 0.5 and 2 times its gain fail the row (41% and 31%), and a reversed sign stops the analysis. One more cycle of latency reads 7.8% and stays a strict ``xfail`` listed miss; the track RMS printed beside the row (2.5 ps against 0.2 to 0.8 ps in the corner runs) shows it. ``test_measure.py`` tests the measure itself. No loop run has been made with the new figure yet, so its corner values come from the next whole sign-off run.
+   * - T2
+     - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
+     - major
+     - The bench prints ``tdc_sum_uncertainty_lsb`` (one LSB of residue plus 32 times the offset's error of 1/23 LSB a word) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
+     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input). The offset is still measured from 24 paced conversions, not to 0.01 LSB a word, so the row's own figure keeps its uncertainty of about 2.4 LSB; the static gate is not judged by the slope yet, since no loop run has been made with it since.
+   * - T3, P11
+     - A stop within a few attoseconds of stage 7's decision slips the single counter by a whole turn (one turn high at ss with doubled wire loads).
+     - major
+     - Counters on stages 3 and 7, both counts to the logic, each difference of T taken from one counter whose stage lay at least one LSB from its edge at both stops.
+     - Not covered yet. The TDC has one counter, and the stops bisected onto the decision are not a bench case. Rows ``tdc_wrap`` and ``tdc_wrap_wire2x`` read 0 over the 40-stop sweep, which cannot reach the window.
+   * - T4
+     - The static gate was held back on T2's figure, not on its own.
+     - major
+     - Land it once the running sum's slope can judge it, with the bisected enable in the gate bench.
+     - Not covered yet. The gate in the release is the TSPC gate of S7, and the gate bench is not built; ``runt``, ``gate`` and ``fault_gate_latch`` stand in ``signoff/pending``.
+   * - T5
+     - Every deck starts the DCO from ``.ic``, so the start from rest is never shown.
+     - major
+     - The start from rest with the real loads at every corner in the blocks bench.
+     - Not covered yet. It comes with the DCO's quiet bias and the noise bench, which change the same deck.
+   * - T6, T7, T8, P12, P13
+     - Added cycles reached the proportional path as a phase step, the walk after HOLD ran out of adds, one word beyond the unlock limit in LOCKED drove the fine code to its end, and the second-loss flags came at 4.05 periods.
+     - major
+     - The first usable word after a crossing only loads e[n-1]; a lone word beyond the unlock limit in LOCKED is set aside; no cycle is added once the Gray count has stopped; the walk works out its adds from the first usable word and makes them on consecutive periods.
+     - Not covered yet. The release's RTL has none of these repairs, so the logic bench keeps its four listed misses (three second losses at 4.05 periods, the fine code at 63 after a 0.40 ns step).
+   * - T9
+     - Faults run after the benches, so CI takes the longest bench plus the longest fault bench.
+     - major
+     - CI's budget is 100 minutes with every bench and fault, and the blocks bench must come down to 15 minutes before the fine-polarity fault joins.
+     - Not met. The blocks bench is still 24 to 39 minutes of one core a point, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
+   * - T10
+     - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
+     - major
+     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at the blocks bench's lower priority; ``.ci/run`` starts all eleven bench runs at once, so no loop corner waits.
+     - ``test_logic_bench.py`` (results in case order whatever the completion order, a case that cannot run counted as a failure). The bench on four workers: 178 simulations, ``failures = 0``, four listed misses, 2.4 minutes of wall time and 572 s of CPU beside two other simulations; on one worker 9.0 minutes, with the same output line for line.

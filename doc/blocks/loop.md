@@ -30,7 +30,8 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `lor_flag_periods` | periods from the first missing reference edge to the loss-of-reference flag |
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
-| `model_error_pct` | difference of the phase recovered from cycle 1 to cycle 31 between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors, as a share of the transistors'. Both are taken toward the lock point, the set point of 16 LSB less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point |
+| `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. The corner figures in the table below were read at cycle 31 alone, before this change; the next whole sign-off run gives the new ones |
+| `tdc_sum_uncertainty_lsb`, `tdc_sum_slope_lsb_per_word` | the running sum's own uncertainty (one LSB of ring residue plus 32 times the offset's error of 1/23 LSB a word), and the least-squares slope of the running sum with its standard error, which removes the end residues. The residuals are correlated, so the standard error is optimistic |
 | `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
 | `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it). The bench fails when the start error lies more than 5 ps from 60 ps |
