@@ -113,8 +113,9 @@ def loop(n=None):
 def logic(rtl=None):
     import logic as logic_bench
 
-    # as in the blocks bench, the loop runs keep the cores first
-    os.nice(10)
+    # The loop runs keep the cores first, but the logic bench must end within its time-out while
+    # the six block points share what is left, so it stands between the two.
+    os.nice(5)
     logic_bench.run(run_folder() / "logic", rtl=rtl)
 
 
