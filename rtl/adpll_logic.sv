@@ -408,6 +408,8 @@ module adpll_logic #(
   // each acquisition therefore only primes the filter's error history, and the integral
   // path pulls the phase in. The preset start goes straight to LOCKED and is not primed.
   logic prime;
+  logic crossed;                                  // the filter was held for a crossing
+  logic preset_run;                               // started from the preset, no search since
 
   always_ff @(posedge clk_dig or negedge reset_n) begin
     if (!reset_n)                              filter_running <= 1'b0;
@@ -415,7 +417,24 @@ module adpll_logic #(
     else if (error_valid && !cross_quiet)      filter_running <= 1'b1;
   end
 
-  assign prime = acquiring && !filter_running;
+  // The cycles of a crossing really shift the phase, by about 16 LSB each, so the first
+  // error after one only primes the history as well.
+  always_ff @(posedge clk_dig or negedge reset_n) begin
+    if (!reset_n)                                          crossed <= 1'b0;
+    else if (!(state == LOCKED || acquiring))              crossed <= 1'b0;
+    else if (cross_quiet)                                  crossed <= 1'b1;
+    else if (error_valid)                                  crossed <= 1'b0;
+  end
+
+  assign prime = (acquiring && !filter_running) || crossed;
+
+  // The preset start keeps the plain filter, without the outlier screen, because the
+  // transistor loop run compares its words with the model's plain PI loop.
+  always_ff @(posedge clk_dig or negedge reset_n) begin
+    if (!reset_n)          preset_run <= 1'b0;
+    else if (start_preset) preset_run <= 1'b1;
+    else if (searching)    preset_run <= 1'b0;
+  end
 
   // LOOP FILTER
   loop_filter #(.POWER_ON_WORD(RESET_FINE)) filter (
@@ -428,6 +447,8 @@ module adpll_logic #(
     .rho         (rho_loop),
     .hold        (!(state == LOCKED || acquiring) || cross_quiet),
     .prime       (prime),
+    .screen      (state == LOCKED && !preset_run),
+    .limit       (lock_limits[15:8]),
     .preset      (code_load),
     .preset_word (word_load),
     .retune      (retune),

@@ -12,7 +12,9 @@ module loop_filter #(
   input  logic        [19:0] alpha,          // fine LSB per TDC LSB, 4 integer and 16 fractional bits
   input  logic        [19:0] rho,            // same format as alpha
   input  logic               hold,
-  input  logic               prime,          // first error of a start: no proportional step
+  input  logic               prime,          // first error of a start or after a crossing: no proportional step
+  input  logic               screen,         // set aside a lone error beyond the limit
+  input  logic        [7:0]  limit,          // unlock limit, TDC LSB
   input  logic               preset,
   input  logic        [15:0] preset_word,
   input  logic               retune,         // band step: load the word, keep the error history
@@ -29,11 +31,27 @@ module loop_filter #(
   logic signed [33:0] step_fine;             // 2^-16 fine LSB
   logic signed [27:0] step_word;             // 2^-10 fine LSB
   logic signed [28:0] word_next;
+  logic        [10:0] magnitude;
+  logic               beyond;
+  logic               outlier;               // the last error was set aside
+  logic               set_aside;
+  logic               reload;                // this error only loads the history
+  logic               take;
+
+  // OUTLIER SCREEN
+  // Loading a lone outlier into the history would make the next ordinary error step the word
+  // by alpha times it, so a single error beyond the limit is set aside with the history kept.
+  // A second one in a row is a real shift and only loads the history.
+  assign magnitude = error < 0 ? 11'(-error) : 11'(error);
+  assign beyond    = magnitude > 11'(limit);
+  assign set_aside = screen && beyond && !prime && !outlier;
+  assign reload    = prime || (screen && beyond && outlier);
+  assign take      = error_valid && !hold && !set_aside;
 
   // INCREMENT
   assign gain_sum          = $signed({2'b00, alpha}) + $signed({2'b00, rho});
   assign gain_proportional = $signed({1'b0, alpha});
-  assign error_before      = prime ? error : error_previous;
+  assign error_before      = reload ? error : error_previous;
   assign step_fine         = 34'(gain_sum) * 34'(error) - 34'(gain_proportional) * 34'(error_before);
 
   // Round to the nearest word LSB so that a small integral gain carries no bias.
@@ -50,7 +68,7 @@ module loop_filter #(
       word <= preset_word;
     else if (retune)
       word <= retune_word;
-    else if (error_valid && !hold) begin
+    else if (take) begin
       if (word_next < 0)
         word <= 16'd0;
       else if (word_next > 29'sd65535)
@@ -62,12 +80,18 @@ module loop_filter #(
 
   // PREVIOUS ERROR
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       error_previous <= 11'sd0;
-    else if (preset)
+      outlier        <= 1'b0;
+    end else if (preset) begin
       error_previous <= 11'sd0;
-    else if (error_valid && !hold)
-      error_previous <= error;
+      outlier        <= 1'b0;
+    end else begin
+      if (take) error_previous <= error;
+
+      if (!screen)                  outlier <= 1'b0;
+      else if (error_valid && !hold) outlier <= set_aside;
+    end
   end
 
 endmodule

@@ -38,6 +38,7 @@ ACQUIRE_TIMEOUT_CYCLES = 4095
 BAND_REACH = 2                  # bands either way of the held band in a re-acquisition
 STEP_SPAN_PS = 100_000          # a frequency step in HOLD is a drift over this span
 CLK_AFTER_S = 0.1e-9            # an edge this close after clk_dig counts as just after it
+SLIP_FINE_MOVE = 4              # fine units a slipped word may move the code; a filter that takes it moves about 18
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -709,6 +710,34 @@ async def case_phase_step(bench):
     recovery_checks(bench, name, locked_at)
 
 
+async def case_slip(bench):
+    """The TDC counter slips by slip_lsb in LOCKED, so exactly one word reads that much high."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    plant = bench.plant
+    seen = len(plant.words)
+    await bench.wait_until(lambda: len(plant.words) > seen, 2 * T_REF_PS, step_ps=20)
+    slipped = now_ps()
+    before = bench.read_int("fine_code")
+    plant.tdc.ring += case["slip_lsb"]
+    await Timer(SETTLED_PS, unit="ps")
+
+    window = bench.entries(slipped)
+    dropped = [entry[0] for entry in window if entry[2] != 1 or entry[1] != LOCKED]
+    bench.check(f"{name}.lock_held", bool(window) and not dropped, f"lock low or state left LOCKED at {dropped[:1]} ps")
+    codes = [entry[8] for entry in window if entry[8] is not None]
+    moved = max((abs(code - before) for code in codes), default=math.inf) if before is not None else math.inf
+    bench.figures["slip_fine_move"] = moved
+    worst = worst_phase(bench, slipped, now_ps())
+    bench.figures["slip_phase_lsb"] = worst
+    bench.check(f"{name}.phase_held", worst <= 2.0, f"largest |phase error| {worst:.2f} LSB")
+    bench.check(f"{name}.fine_kept", moved <= SLIP_FINE_MOVE, f"fine code moved up to {moved} from {before}")
+    check_fine_inside(bench, f"{name}.fine_inside", [entry[5] for entry in window])
+    check_no_restart(bench, name, slipped)
+
+
 def acquire_spans(bench, since_ps):
     """(first, last, clk_dig cycles) of each run of ACQUIRE in the log from since_ps."""
     spans, run = [], []
@@ -934,6 +963,7 @@ CASES = {
     "unlock_loss": case_unlock_loss,
     "reacquire_loss": case_reacquire_loss,
     "phase_step": case_phase_step,
+    "slip": case_slip,
     "double_timeout": case_double_timeout,
     "drift": case_drift,
     "registers": case_registers,

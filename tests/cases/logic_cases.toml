@@ -1335,6 +1335,100 @@ offset = 0.003
 return_after_fb_ns = 1.4
 return_edge = 64
 
+# A crossing with the filter running brings the phase in from about -32 LSB, and the 64th
+# returning edge 2.4 or 2.5 ns after fb (0.2 ns at N = 16) sets the walk's residue.
+[[case]]
+name = "hold_fast_0p8pct_ss_wire2x_n12_edge64_2400ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.008
+return_after_fb_ns = 2.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p8pct_ss_wire2x_n12_edge64_2500ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 12
+offset = 0.008
+return_after_fb_ns = 2.5
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p8pct_ss_wire2x_n16_edge64_200ps"
+kind = "hold_return"
+plant = "ss_wire2x"
+n = 16
+offset = 0.008
+return_after_fb_ns = 0.2
+return_edge = 64
+
+# returns whose walk needs nearly a whole turn of added cycles against a fast DCO
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3000ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.0
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.1
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3200ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.2
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3300ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.3
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3400ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.4
+return_edge = 64
+
+[[case]]
+name = "hold_fast_0p3pct_tt_n16_edge64_3500ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.003
+return_after_fb_ns = 3.5
+return_edge = 64
+
+# 1% fast at N = 16 lies inside the re-acquisition's two-band reach
+[[case]]
+name = "hold_fast_1pct_tt_n16_edge64_3000ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.01
+return_after_fb_ns = 3.0
+return_edge = 64
+
 # a phase jump sends LOCKED to ACQUIRE, and the reference stops while ACQUIRE runs
 [[case]]
 name = "unlock_loss_kick40"
@@ -1375,6 +1469,14 @@ kind = "phase_step"
 plant = "tt"
 n = 16
 kick_ns = -0.4
+
+# the counter slips one turn in LOCKED, so a single word reads 16 LSB high
+[[case]]
+name = "slip_locked_n16"
+kind = "slip"
+plant = "tt"
+n = 16
+slip_lsb = 16
 
 # the 64th returning edge 50 ps after clk_dig, and the reference stopped in the ACQUIRE that
 # follows on the first edge that comes within 0.1 ns after a clk_dig rise

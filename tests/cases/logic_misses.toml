@@ -17,9 +17,3 @@ reason = "flag 4.049 periods after the missing edge: the Gray path's four clk_di
 [[miss]]
 check = "reacquire_loss_after_clk.second_loss_lor"
 reason = "flag 4.050 periods after the missing edge: the Gray path's four clk_dig periods, lengthened by the walk's added cycles"
-
-# The first word after the step reaches the filter in LOCKED, and its proportional step of
-# about 39 fine units takes the code to 63 before the lock monitor has seen four bad words.
-[[miss]]
-check = "phase_step_early_400ps_n16.fine_never_at_end"
-reason = "fine 63 on the proportional step of the first 35 LSB word in LOCKED, before the loss of lock; the loop relocks without lor"

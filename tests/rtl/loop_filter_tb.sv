@@ -14,6 +14,8 @@ module loop_filter_tb;
   logic        [19:0] rho = 20'($rtoi(RHO * 65536.0 + 0.5));
   logic               hold = 1'b0;
   logic               prime = 1'b0;
+  logic               screen = 1'b0;
+  logic        [7:0]  limit = 8'd8;
   logic               preset = 1'b0;
   logic        [15:0] preset_word = '0;
   logic               retune = 1'b0;
@@ -24,6 +26,7 @@ module loop_filter_tb;
   // Integer model of the difference equation with the same rounding
   longint             model_word;
   longint             model_previous;
+  logic               model_outlier = 1'b0;
   real                ideal;                 // fine LSB, unrounded PI
   real                error_sum;
 
@@ -38,8 +41,12 @@ module loop_filter_tb;
     error_valid = use_it;
     @(posedge clk);
     #1;
-    if (use_it && !hold) begin
-      if (prime) model_previous = value;
+    if (!screen) model_outlier = 1'b0;
+    if (use_it && !hold && screen && !prime && !model_outlier && (value > int'(limit) || -value > int'(limit))) begin
+      model_outlier = 1'b1;
+    end else if (use_it && !hold) begin
+      if (prime || (screen && model_outlier && (value > int'(limit) || -value > int'(limit)))) model_previous = value;
+      model_outlier = 1'b0;
       increment = (longint'(alpha) + longint'(rho)) * value - longint'(alpha) * model_previous;
       increment = (increment + 32) >>> 6;
       model_word = model_word + increment;
@@ -60,6 +67,7 @@ module loop_filter_tb;
     preset = 1'b0;
     model_word = value;
     model_previous = 0;
+    model_outlier = 1'b0;
     error_sum = 0.0;
   endtask
 
@@ -148,6 +156,40 @@ module loop_filter_tb;
     end
     step(10, 1'b1);
     compare("after the primed step");
+
+    // OUTLIER SCREEN
+    // A lone error beyond the limit leaves word and history alone, so the next ordinary
+    // error steps the word as if it never came. Two in a row: the second only loads the
+    // history, which the first error after a crossing also does whatever its size.
+    load(16'd32768);
+    screen = 1'b1;
+    step(2, 1'b1);
+    step(-16, 1'b1);
+    compare("lone outlier");
+    step(1, 1'b1);
+    compare("after a lone outlier");
+    step(-20, 1'b1);
+    step(-20, 1'b1);
+    compare("second outlier in a row");
+    step(-20, 1'b1);
+    compare("third outlier in a row");
+    step(0, 1'b1);
+    step(-20, 1'b0);
+    step(-20, 1'b1);
+    compare("outlier after an unusable word");
+    step(3, 1'b1);
+    compare("ordinary error after it");
+    prime = 1'b1;
+    step(30, 1'b1);
+    prime = 1'b0;
+    compare("outlier after a crossing");
+    step(1, 1'b1);
+    compare("after the crossing's outlier");
+    screen = 1'b0;
+    step(-16, 1'b1);
+    compare("outlier taken unscreened");
+    step(0, 1'b1);
+    compare("after the unscreened outlier");
 
     // HOLD
     hold = 1'b1;
