@@ -297,7 +297,10 @@ module sequencer #(
 
   // DIVIDER SETTING
   // The programmed N is taken only in RESET. Elsewhere a cycle is added to one feedback
-  // period by the increment of {p_sel, s} for one clk_dig period.
+  // period by the increment of {p_sel, s} for one clk_dig period. A walk add is dropped on
+  // a conversion with valid low, since the reference may have gone and each added cycle
+  // would delay the loss flag by 1/N of a period. A crossing's adds are all made on such
+  // conversions.
   always_ff @(posedge clk or posedge por) begin
     if (por) begin
       base       <= {2'(RESET_N / 5'd2 - 5'd6), RESET_N[0]};
@@ -306,7 +309,7 @@ module sequencer #(
       base       <= setting;
       {p_sel, s} <= setting;
     end else
-      {p_sel, s} <= add_cycle ? base + 3'd1 : base;
+      {p_sel, s} <= add_cycle && (cross_add || valid) ? base + 3'd1 : base;
   end
 
   // BAND STEP

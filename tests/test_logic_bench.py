@@ -45,8 +45,22 @@ def test_returns_after_a_frequency_step_cover_both_signs_and_four_phases():
             assert len(delays) == 4, (n, offset)
     # the 64th returning edge at 1.35 and 1.40 ns after fb, at tt and at ss with doubled wire loads
     late = {(case["plant"], case["n"], case["offset"], case["return_after_fb_ns"]) for case in listed
-            if case.get("return_edge") == 64 and case["kind"] == "hold_return"}
+            if case.get("return_edge") == 64 and case["kind"] == "hold_return"
+            and case["return_after_fb_ns"] in (1.35, 1.4)}
     assert len(late) == 16 and {plant for plant, *_ in late} == {"tt", "ss_wire2x"}
+
+
+def test_the_reviews_failing_returns_are_cases():
+    listed = logic.case_list()
+    returns = {(case["plant"], case["n"], case["offset"], case["return_after_fb_ns"]) for case in listed
+               if case["kind"] == "hold_return" and case.get("return_edge") == 64}
+    # a crossing with the filter running, and walks that need nearly a whole turn of added cycles
+    assert {("ss_wire2x", 12, 0.008, 2.4), ("ss_wire2x", 12, 0.008, 2.5), ("ss_wire2x", 16, 0.008, 0.2)} <= returns
+    assert {delay for plant, n, offset, delay in returns if (plant, n, offset) == ("tt", 16, 0.003)} >= \
+        {1.35, 1.4, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5}
+    assert any(n == 16 and offset == 0.01 for _, n, offset, _ in returns)
+    # a single word 16 LSB high in LOCKED
+    assert any(case["kind"] == "slip" and case["slip_lsb"] == 16 for case in listed)
 
 
 def test_band_search_phases_are_finer_than_the_dead_zone():
