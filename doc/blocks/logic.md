@@ -24,7 +24,7 @@ On every rising edge of `clk_dig` the TDC word is sampled. It is used only when 
 
 Stage 7 reaches the phase register through the TDC's sense latch, so a ring stopped just after the wrap from 15 to 0 can read `10000001` with the counter not yet advanced. Counting ones reads this word as position 14, which is 3 LSB short of the ring. The word is used, and the next word reads the 3 LSB long, so the sum over the two is exact and the error is shaped like any other quantisation error.
 
-The filter moves only on a valid error, in LOCKED and in ACQUIRE once the phase is aligned. The first error of each acquisition is also taken as the previous error, so it moves the word by rho e and not by (alpha + rho) e. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB). Both are multiplied by the normalisation factor from the gain calibration (4 integer and 12 fractional bits, 1.0 after reset) before they reach the filter, and saturate at 15.99. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up). The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
+The filter moves only on a valid error, in LOCKED and in ACQUIRE once the phase is aligned. The first error of each acquisition, and the first after a dead-zone crossing with the filter running, is also taken as the previous error, so it moves the word by rho e and not by (alpha + rho) e. Its word has 6 integer and 10 fractional fine bits and saturates at 0 and at 63 + 1023/1024. The gains `alpha` and `rho` are unsigned with 4 integer and 16 fractional bits (fine LSB per TDC LSB). Both are multiplied by the normalisation factor from the gain calibration (4 integer and 12 fractional bits, 1.0 after reset) before they reach the filter, and saturate at 15.99. The increment is computed exactly in units of 2^-16 and rounded to the nearest word LSB (half rounds up). The fine thermometer turns on units 0 to k-1 for the integer code k of the applied word.
 
 A word sampled at edge n gives its error after edge n and moves the filter word and the fine thermometer at edge n+1. With `clk_dig` half a reference period after `fb`, the code therefore changes 1.5 periods after the feedback edge that was measured.
 
@@ -135,13 +135,15 @@ A window with a count of exactly 64 in which no pair formed saw its reference ed
 
 The search leaves the target anywhere up to one band step above fine 32 of the found band, and one band more where a tie at the last bit went the wrong way. The fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the three bands it measured at fine 32 has the smallest drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 561 cycles.
 
-**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. A walk add is dropped when the conversion sampled as it reaches the divider has `valid` low, because the reference may have gone, and each added cycle lengthens a `clk_dig` period by 1/N of a reference period and so delays the loss flag. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
 
 On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH and about 561 in GAIN_CAL, and reached LOCKED in band 140 at the 1899th `clk_dig` edge of the run, about 7.6 us. These figures come from the model, not from the schematic.
 
 ## Operation in LOCKED
 
 `lock_monitor` sends LOCKED back to ACQUIRE after 4 consecutive cycles with an error beyond LOCK_LIMITS[15:8] or with the filter word at either end. Unusable words neither count nor break a run.
+
+A single error beyond the unlock limit is set aside: neither the word nor the previous error moves. Loading it as the previous error would make the next ordinary error step the word by alpha times the outlier, which for a word 16 LSB high (a counter slip or a reference glitch) is about -18 fine units and drops lock. A second such error in a row is taken as a real shift and only loads the previous error, so it moves the word by rho e. The first error after a crossing is never set aside, because the crossing's cycles really moved the phase. The lock monitor still counts every error beyond the limit. The preset start keeps the plain filter with no error set aside until the next band search, because the transistor loop run compares its words with the model's plain PI loop.
 
 A fine code within 8 units of an end steps the band by one toward that end and moves the filter word back by the band-to-fine ratio in the same cycle, clamped to 16.0 to 47.999. The filter takes the new word through its retune load, which keeps its error history, so the step carries no proportional kick. A step the other way waits 64 cycles, so a ratio that is off by 20% cannot toggle the band. No band step is made before a calibration has measured the ratio, so the preset start runs on a fixed band. The same steps are made in ACQUIRE once the filter runs, so a DCO that drifted in HOLD is followed across a band edge, but an ACQUIRE entered from HOLD or LOCKED moves at most two bands either way from the band it started from.
 
@@ -184,7 +186,7 @@ A reference edge that comes after `fb` but less than about 0.7 ns before `clk_di
 - With the loop open (HOLD, GAIN_CAL, BAND_SEARCH) and the last usable error negative, the phase drifted into the zone from the feedback-first side, and a few cycles back would leave it where the drift returns it into the zone. The crossing then adds N - 5 cycles, round the period to the far side of the zone (N - 1 less four, which leaves the sample point five DCO periods past the zone's near edge and so clears a zone of up to about 1.2 ns at 4 GHz), from where the drift carries it away.
 - Otherwise, and always with the loop closing (ACQUIRE, LOCKED), cycles are added until a usable word comes, at most N - 1. That moves the phase toward the set point.
 
-In LOCKED, and in ACQUIRE with the filter running, the filter is held from a crossing's first added cycle until three edges after its last, so the jump that the cycles make in the word never reaches the code.
+In LOCKED, and in ACQUIRE with the filter running, the filter is held from a crossing's first added cycle until three edges after its last, so the jump that the cycles make in the word never reaches the code. The first usable error after that only primes the previous error, since the cycles shift the phase by about 16 LSB each and alpha times that shift would take the fine code to an end of its range.
 
 ## Clock watchdog
 
@@ -295,6 +297,8 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
+- The walk still adds one cycle at a time and waits 3 edges before the next decision, so a DCO that drifted fast in HOLD takes back part of each add. At N = 16 and 1% fast a return whose walk needs nearly a whole turn relocks in the logic bench, but a walk that works out its number of adds from the first word and adds them on consecutive periods is not built.
+- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each added cycle delays the Gray-count flag by 1/N of a period. Pausing the crossing once the Gray count is still was tried and moved the re-acquisition's walk, see the logic bench note.
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.

@@ -63,8 +63,11 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `hold_fast_*`, `hold_slow_*` with a time in ps | tt, 12 and 16 | reference stopped in LOCKED, the DCO 0.1, 0.3 and 0.6% fast or slow in HOLD (a drift over 100 ns), and the first returning edge 0.4, 1.2, 1.7 or 2.1 ns after a feedback edge: before the dead zone, early in it, in its middle and just after it; the loss and return checks |
 | `hold_fast_0p1pct_n16_phase0p1`, `hold_slow_0p4pct_n16` | tt, 16 | DCO 0.1% fast returning at phase 0.1 of the grid, and 0.4% slow, whose target needs fine 67 in the held band, returning at 0.3; the loss and return checks |
 | `hold_fast_*_edge64_*` | tt and ss with doubled wire loads, 16 and 12 | DCO 0.1 and 0.3% fast, with the 64th returning edge placed 1.35 or 1.40 ns after its feedback edge, as the feedback runs in HOLD; the loss and return checks |
+| `hold_fast_0p8pct_ss_wire2x_*_edge64_*` | ss with doubled wire loads, 12 and 16 | DCO 0.8% fast in HOLD, the 64th returning edge placed 2.4 or 2.5 ns after its feedback edge at N = 12 and 0.2 ns at N = 16, where a crossing with the filter running brings the phase in from about -32 LSB; the loss and return checks |
+| `hold_fast_0p3pct_tt_n16_edge64_*`, `hold_fast_1pct_tt_n16_edge64_3000ps` | tt, 16 | DCO 0.3% fast with the 64th returning edge placed 3.0 to 3.5 ns after its feedback edge in steps of 0.1 ns, and 1% fast at 3.0 ns, where the walk needs nearly a whole turn of added cycles; the loss and return checks |
 | `unlock_loss_kick*` | tt, 14 | a phase jump of 40, 60, 80 or -60 LSB in LOCKED, then the reference stopped 2 to 8 periods after ACQUIRE is seen: ACQUIRE within 16 periods of the jump, the loss checks, no NO_REF or other start-up state, then the return checks |
 | `phase_step_early_400ps_n16` | tt, 16 | the reference stepped 0.40 ns early in LOCKED and present throughout: ACQUIRE within 16 periods, `lor` never raised, no HOLD, lock again with every feedback edge within 4 LSB for 0.5 us, fine code never at an end from the step on, no start-up state |
+| `slip_locked_n16` | tt, 16 | the TDC ring advanced by 16 LSB between two conversions in LOCKED, so exactly one word reads a turn high (a counter slip): lock and LOCKED held for 0.5 us, every feedback edge within 2 LSB, the fine code within 4 units of its value before the slip (a filter that takes the word moves it about 18), fine code never at an end, no start-up state |
 | `reacquire_loss_after_clk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig`, and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
 | `drift_up_n16`, `drift_down_n13` | tt | DCO drifting by +1% (and -1%) over 5 us after lock: lock flag held, at least one band step, all steps by one band in one direction at least 64 cycles apart, fine code never at an end, phase within 8 LSB, and over the 32 feedback edges after each band step the phase within 2 LSB of the edge before it |
@@ -87,15 +90,15 @@ The plant has its own tests in `tests/test_plant.py`: the corner ends and the fi
 
 ## Results
 
-Run: `python3 benches/characterise.py logic --rtl FOLDER` on the RTL with the recovery paths (commit 1da744d, before its last changes to the band search's code load), Icarus 13 and cocotb 2.1.0: 178 simulations in 7.6 minutes of wall time and 457 s of CPU on one core, on a host shared with other simulations. On this release's RTL the bench took 401 s of CPU run alone, and 527 s in the whole sign-off run, with the same failures and listed misses. Every figure comes from the RTL closed around the event-level plant.
+Run: `LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the outlier screen, the primed error after a crossing, and no walk add on a `valid`-low conversion), Icarus 13 and cocotb 2.1.0: 189 simulations on 2 workers in 2.1 minutes of wall time and 253 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
-| `failures` | 4 |
+| `failures` | 0 |
 | `listed_misses` | 0 |
 | `recovery_freq_error_pct` | 1.624 (`double_timeout_n16`, in HOLD with the DCO 1.6% slow) |
-| checks passed | 2665 of 2669 |
+| checks passed | 2923 of 2923 |
 | cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.72 |
 | longest cold-start time (us) | 8.72 (ss with doubled wire loads, N = 16) |
 | cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.21 |
@@ -124,22 +127,32 @@ Run: `python3 benches/characterise.py logic --rtl FOLDER` on the RTL with the re
 | returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.80 to 1.93 | 0.47 |
 | 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.38, 1.43 | 0.39 |
 | `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.76 to 1.29 | 0.05 |
-| `ref_lost`, `ref_lost_after_kick` | 2 | 2 of 57 | 1.48, 1.50; second loss 4.05 | 1.06, 1.07 | 0.04 |
-| `unlock_loss_kick*` | 4 | 0 of 100 | 1.50 to 3.77 | 1.31 to 1.59 | 0.50 |
-| `phase_step_early_400ps_n16` | 1 | 1 of 19 | never raised | 0.70 after the step | 0.33 |
-| `reacquire_loss_after_clk` | 1 | 1 of 29 | 1.50; second loss 4.05 | 0.85 | 0.02 |
+| `ref_lost`, `ref_lost_after_kick` | 2 | 0 of 57 | 1.50, 1.48; second loss 3.98, 3.98 | 1.16, 1.17 | 0.04 |
+| `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 3.74 | 0.60 to 1.15 | 0.06 |
+| `phase_step_early_400ps_n16` | 1 | 0 of 19 | never raised | 1.03 after the step | 0.04 |
+| `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 3.99 | 0.86 | 0.02 |
+| 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 1.13 to 1.39 | 0.80 |
+| 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.62 to 1.82 | 0.31 |
+| 1% fast at tt, N = 16 | 1 | 0 of 24 | 1.50 | 1.71 | 1.01 |
+| `slip_locked_n16` | 1 | 0 of 14 | | lock held | |
 | `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.6 us after the search started | 1.62 |
 
-The four failed checks are:
+No check failed and no check is listed. The misses of the earlier release are gone:
 
-- `ref_lost.second_loss_lor`, `ref_lost_after_kick.second_loss_lor` and `reacquire_loss_after_clk.second_loss_lor`: `lor` 4.05 periods after the missing edge of a second loss in the re-acquisition from HOLD, against the specification's 4 periods. Before those losses the last usable word was not near the set point or a cycle had been added in the last three edges, so the flag needed the Gray count stopped. In `reacquire_loss_after_clk` the missing edge was due 51 ps after `clk_dig`.
-- `phase_step_early_400ps_n16.fine_never_at_end`: the first word after the step (fb lagging by about 35 LSB) is taken by the filter in LOCKED before the lock monitor's four words beyond 8 LSB, and its proportional step takes the fine code from 40 to 63. The band then steps up by one in LOCKED, and the re-acquisition locks with the fine code between 10 and 33. `lor` was never raised.
+- The second losses in a re-acquisition (`ref_lost.second_loss_lor`, `ref_lost_after_kick.second_loss_lor`, `reacquire_loss_after_clk.second_loss_lor`) flag 3.98 to 3.99 periods after the missing edge, against 4.05 before. The Gray path flags about 3.98 periods after it, so a single added cycle in those periods (1/N of a period) breaks the row. The add that did it came from the walk, decided on the last usable word and reaching the divider on the conversion whose reference edge was missing. That add is now dropped when the conversion has `valid` low. The margin is 0.01 to 0.02 periods.
+- `phase_step_early_400ps_n16` keeps the fine code within 38 to 41: the first word after the step (about 35 LSB) is set aside and the second only loads the previous error, where the first word took the code from 40 to 63 before.
+- The three returns at 0.8% fast with doubled wire loads took the fine code to 63 (and to 0 at N = 16) on the RTL before the crossing's primed error, run here with the same cases. Now the code stays within 2 to 43. In these runs the bench measured the 64th edge 0.09, 0.19 and 0.20 ns after the feedback edge before it, not the 2.4 and 2.5 ns it was placed at for N = 12, because the placement extrapolates the feedback as it ran in HOLD. The 1% case read 0.28 ns in the same way. The 0.3% cases read the 3.0 to 3.5 ns they were placed at.
+- The counter slip in LOCKED moves the fine code by 2 units and the phase by 0.28 LSB. The RTL before the outlier screen moved the code by 19 units and the phase by 0.95 LSB, and held lock.
+
+The walk still adds one cycle at a time. The returns that need nearly a whole turn of adds relock 1.6 to 1.8 us after the return at 0.3% fast and 1.7 us at 1% fast, against 0.8 to 1.9 us for the 1.35 and 1.40 ns returns, and none reaches an end of the fine range.
+
+We also tried the rule that a crossing adds no cycle while the gate is open and the Gray count is still, once on a single still cycle and once on the stopped count (two still cycles). Both gave three failed checks in the whole bench: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase of the walk left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, so the case could not make its second stop, and the listed name `reacquire_loss_after_clk.second_loss_lor`, which no case then made. The rule was not kept.
 
 Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within bands 178 to 180 (up to two above the held band) and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.48 us after the search started, in band 182, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case was 0.65%, at 0.6% fast.
 
 The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
 
-The planted fault `fault_hold_code` (tests/faults/hold_code.patch) was rewritten for the code hold of this release: both lines that take the history take `code_in`. Applied by hand to a copy before the patch was rewritten, it gave `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. In the whole sign-off run the rewritten patch was caught (`faults` 1 of 1, 427 s). None of the checks it trips is a listed miss.
+The planted fault `fault_hold_code` (tests/faults/hold_code.patch) was rewritten for the code hold of this release: both lines that take the history take `code_in`. Applied by hand to a copy before the patch was rewritten, it gave `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. In the whole sign-off run the rewritten patch was caught (`faults` 1 of 1, 427 s). On this release's RTL the patch, applied with `patch -p1` to a copy of `rtl/` and run with `LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic --rtl FOLDER`, gave `failures` = 60 in 336 s of CPU and 2.8 minutes on 2 workers: `held_code` in 55 cases, `second_loss_code` in three, the held code between the time-outs, and one second-loss flag. None of the checks it trips is a listed miss, and the list is empty.
 
 ## Known weaknesses
 
