@@ -28,6 +28,14 @@ module logic_preset_tb;
 
   always @(posedge ref_clk) reference_edges++;
 
+  logic outlier_taken = 1'b0;
+  logic outlier_set_aside = 1'b0;
+
+  always @(posedge clk_dig) begin
+    if (dut.filter.take && dut.filter.beyond && !dut.filter.prime) outlier_taken <= 1'b1;
+    if (dut.filter.set_aside && dut.filter.error_valid)            outlier_set_aside <= 1'b1;
+  end
+
   initial begin
     logic [15:0] word_before_miss;
     int          start_code;
@@ -68,6 +76,16 @@ module logic_preset_tb;
     if (phase_error !== -11'sd6) fail($sformatf("phase error %0d for a word 6 above the set point", phase_error));
     if (fine_code >= start_code) fail("a leading feedback did not lower the code");
     if (!lock) fail("lock lost on errors within the unlock limit");
+
+    // PLAIN FILTER IN THE PRESET START
+    // The transistor loop run compares its words with the plain PI loop, so a lone word
+    // beyond the unlock limit must reach the filter here.
+    conversion(SETPOINT + 12, 1'b1);
+    conversion(SETPOINT, 1'b1);
+    conversion(SETPOINT, 1'b1);
+    if (!outlier_taken) fail("no lone error beyond the unlock limit reached the filter in the preset start");
+    if (outlier_set_aside) fail("an error was set aside in the preset start");
+    if (!lock) fail("lock lost on a single word beyond the unlock limit");
 
     // DEAD-ZONE CROSSING IN LOCKED
     // Four words that are not ready, with the reference running, start a crossing that adds
