@@ -143,7 +143,7 @@ On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine L
 
 `lock_monitor` sends LOCKED back to ACQUIRE after 4 consecutive cycles with an error beyond LOCK_LIMITS[15:8] or with the filter word at either end. Unusable words neither count nor break a run.
 
-A single error beyond the unlock limit is set aside: neither the word nor the previous error moves. Loading it as the previous error would make the next ordinary error step the word by alpha times the outlier, which for a word 16 LSB high (a counter slip or a reference glitch) is about -18 fine units and drops lock. A second such error in a row is taken as a real shift and only loads the previous error, so it moves the word by rho e. The first error after a crossing is never set aside, because the crossing's cycles really moved the phase. The lock monitor still counts every error beyond the limit. The preset start keeps the plain filter with no error set aside until the next band search, because the transistor loop run compares its words with the model's plain PI loop.
+A single error beyond the unlock limit is set aside: neither the word nor the previous error moves. Loading it as the previous error would make the next ordinary error step the word by alpha times the outlier, which for a word 16 LSB high (a counter slip or a reference glitch) is about -18 fine units and drops lock. A second such error in a row is taken as a real shift and only loads the previous error, so it moves the word by rho e. The first error after a crossing is never set aside, because the crossing's cycles really moved the phase. The lock monitor still counts every error beyond the limit. The preset start keeps the plain filter with no error set aside until the next band search, because the transistor loop run compares its words with the model's plain PI loop. That run also sets the unlock limit to 255 LSB through the co-simulation wrapper, and `logic_preset_tb` checks that a lone word beyond the limit of 8 LSB reaches the filter in a preset start.
 
 A fine code within 8 units of an end steps the band by one toward that end and moves the filter word back by the band-to-fine ratio in the same cycle, clamped to 16.0 to 47.999. The filter takes the new word through its retune load, which keeps its error history, so the step carries no proportional kick. A step the other way waits 64 cycles, so a ratio that is off by 20% cannot toggle the band. No band step is made before a calibration has measured the ratio, so the preset start runs on a fixed band. The same steps are made in ACQUIRE once the filter runs, so a DCO that drifted in HOLD is followed across a band edge, but an ACQUIRE entered from HOLD or LOCKED moves at most two bands either way from the band it started from.
 
