@@ -193,6 +193,21 @@ def tdc_sum_uncertainty(count, offset_sigma_lsb):
     return float(1.0 + count * offset_sigma_lsb)
 
 
+def line_slope(values):
+    """Least-squares slope of values against their index and its standard error from the
+    scatter about the line, both per index step."""
+    values = _array(values, "values")
+    if values.size < 3:
+        raise ValueError(f"{values.size} values, 3 needed for a slope and its error")
+    index = np.arange(1, values.size + 1, dtype=float)
+    centred = index - index.mean()
+    spread = np.sum(centred ** 2)
+    slope = np.sum(centred * values) / spread
+    residual = values - values.mean() - slope * centred
+    sigma = np.sqrt(np.sum(residual ** 2) / (values.size - 2) / spread)
+    return float(slope), float(sigma)
+
+
 def tdc_sum_slope(words, intervals_s, lsb_s, offset_s, present=None):
     """Least-squares slope of the running sum of (word * LSB - interval - offset) / LSB against
     the word's index and its standard error from the fit's residuals, both in LSB a word.
@@ -200,16 +215,7 @@ def tdc_sum_slope(words, intervals_s, lsb_s, offset_s, present=None):
     The ring residues at the two ends of the sum stay bounded, so they fall out of the slope,
     which is the bias a word carries against the offset.
     """
-    running = np.cumsum(_tdc_residue(words, intervals_s, lsb_s, offset_s, present))
-    if running.size < 3:
-        raise ValueError(f"{running.size} words, 3 needed for a slope and its error")
-    index = np.arange(1, running.size + 1, dtype=float)
-    centred = index - index.mean()
-    spread = np.sum(centred ** 2)
-    slope = np.sum(centred * running) / spread
-    residual = running - running.mean() - slope * centred
-    sigma = np.sqrt(np.sum(residual ** 2) / (running.size - 2) / spread)
-    return float(slope), float(sigma)
+    return line_slope(np.cumsum(_tdc_residue(words, intervals_s, lsb_s, offset_s, present)))
 
 
 # POWER
