@@ -457,7 +457,8 @@ def analyse(table, setup, folder):
         # a reference-first word carries the other order's offset: move it onto the fb-first one
         signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
     figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
-    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), setup["offset_sigma"] / t_lsb)
+    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), setup["offset_sigma"] / t_lsb,
+                                                                     setup["residue_span"] / t_lsb)
     slope, slope_sigma = measure.tdc_sum_slope(signed, intervals, t_lsb, offset_fb)
     figures["tdc_sum_slope_lsb_per_word"] = slope
     figures["tdc_sum_slope_sigma_lsb_per_word"] = slope_sigma
@@ -529,7 +530,8 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
                 "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"],
                 "tdc_paced_turns": measured["paced_turns"], "tdc_paced_words": measured["paced_words"],
-                "tdc_offset_sigma_lsb": measured["offset_fb_sigma_ps"] * 1e-12 / t_lsb}
+                "tdc_offset_sigma_lsb": measured["offset_fb_sigma_ps"] * 1e-12 / t_lsb,
+                "tdc_residue_span_lsb": measured["residue_span_ps"] * 1e-12 / t_lsb}
 
     # GAINS AND PRESET
     alpha, rho = model.filter_gains(t_lsb, k_dco, n * F_REF, T_REF)
@@ -559,7 +561,8 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     figures["loop_start_way"], figures["loop_bleed"] = way, int(bleed)
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
-             "offset_sigma": measured["offset_fb_sigma_ps"] * 1e-12, "lock_sigma": measured["lock_sigma_ps"] * 1e-12, "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
+             "offset_sigma": measured["offset_fb_sigma_ps"] * 1e-12, "residue_span": measured["residue_span_ps"] * 1e-12,
+             "lock_sigma": measured["lock_sigma_ps"] * 1e-12, "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
              "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
              "word": word / 2 ** FINE_FRACTION_BITS}
     (folder / "setup.json").write_text(json.dumps(setup, indent=1))

@@ -180,17 +180,19 @@ def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
     return float(np.max(np.abs(np.cumsum(residue))))
 
 
-def tdc_sum_uncertainty(count, offset_sigma_lsb):
+def tdc_sum_uncertainty(count, offset_sigma_lsb, residue_lsb):
     """Uncertainty of tdc_running_sum over count words, in LSB.
 
-    The sum of words telescopes to the difference of two ring residues, one LSB together, and
-    every word carries the error of the offset it is compared against.
+    The sum of words telescopes to the difference of two ring residues, at most residue_lsb
+    apart, and every word carries the error of the offset it is compared against.
     """
     if isinstance(count, bool) or int(count) != count or count < 1:
         raise ValueError(f"{count} words: a whole number of at least one needed")
     if not (np.isfinite(offset_sigma_lsb) and offset_sigma_lsb >= 0):
         raise ValueError("the offset's uncertainty must be finite and not negative")
-    return float(1.0 + count * offset_sigma_lsb)
+    if not (np.isfinite(residue_lsb) and residue_lsb >= 0):
+        raise ValueError("the residue span must be finite and not negative")
+    return float(residue_lsb + count * offset_sigma_lsb)
 
 
 def line_slope(values):

@@ -416,6 +416,34 @@ def test_lock_offset_error_covers_the_true_offset():
     assert np.mean(np.abs(errors) > 3 * sigmas) < 0.02
 
 
+def test_residue_span_of_the_paced_train():
+    # an ideal ring spans one LSB about its line
+    lsb = 11.5
+    assert tdc.residue_span(paced_words(tdc.lock_intervals(), lsb), lsb, 158.0) == pytest.approx(lsb, rel=0.1)
+    assert tdc.residue_span(paced_words(tdc.lock_intervals(), lsb), lsb, 158.0) <= lsb
+    # a known residue: a ring whose stops lie 0, +a, -a, 0 ... off the counted time
+    pattern = np.array([0.0, 1.0, -1.0, 0.0, 1.0, -1.0, 0.0, 1.0, -1.0])
+    for amplitude in (3.0, 6.0):
+        steps = np.diff(np.concatenate(([0.0], amplitude * pattern)))
+        words = [{"part": "paced", "interval_ps": 0.0, "early": 1, "T": 0, "word": 0}]
+        words += [{"part": "paced", "interval_ps": 10.0, "early": 1, "T": 0, "word": (10.0 + 150.0 + step) / 10.0}
+                  for step in steps]
+        assert tdc.residue_span(words, 10.0, 150.0) == pytest.approx(2 * amplitude)
+        # a wrong offset shows as a ramp, which widens the span
+        assert tdc.residue_span(words, 10.0, 151.0) > 2 * amplitude
+    # a slipped count is taken off
+    slipped = words[:4] + [dict(words[4], word=words[4]["word"] + 16)] + words[5:]
+    assert tdc.residue_span(slipped, 10.0, 150.0) == pytest.approx(12.0)
+    with pytest.raises(spice.SpiceError):
+        tdc.residue_span(words[:6], 10.0, 150.0)
+    with pytest.raises(spice.SpiceError):
+        tdc.residue_span(words[:3] + [dict(words[3], word=None)] + words[4:], 10.0, 150.0)
+    with pytest.raises(ValueError):
+        tdc.residue_span(words[:3] + [dict(words[3], interval_ps=np.nan)] + words[4:], 10.0, 150.0)
+    for lsb, offset in ((0.0, 150.0), (10.0, np.nan)):
+        with pytest.raises(ValueError):
+            tdc.residue_span(words, lsb, offset)
+
 def test_lock_figures_take_each_part_from_its_run():
     train = [dict(swept(0, 1), part="start", T=3, word=None)] + paced_words(tdc.lock_intervals(), lsb=LSB_PS)
     figures = tdc.lock_figures(sweep_words(), train)
@@ -423,6 +451,7 @@ def test_lock_figures_take_each_part_from_its_run():
     assert figures["offset_ref_ps"] == pytest.approx(OFFSET_REF_PS)
     assert figures["offset_fb_ps"] == pytest.approx(158.0, abs=3 * figures["offset_fb_sigma_ps"])
     assert figures["paced_words"] == tdc.LOCK_CONVERSIONS
+    assert figures["residue_span_ps"] == pytest.approx(LSB_PS, rel=0.1)
     assert figures["lock_sigma_ps"] == pytest.approx(figures["offset_fb_sigma_ps"], rel=1e-6)
     # the sweep's paced pair never enters the offset, nor the train's start the LSB
     assert tdc.lock_figures(sweep_words() + paced_words([25.0, 20.0], offset=300.0), train) == figures
@@ -1155,7 +1184,7 @@ def held(time, changes, vdd=VDD):
     return ramps(time, rises, falls, vdd)
 
 
-SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset_ref": -170e-12, "offset_sigma": 0.115e-12,
+SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset_ref": -170e-12, "offset_sigma": 0.115e-12, "residue_span": 11.5e-12,
          "alpha": 1.1, "rho": 0.0125, "k_dco": 0.617e6, "fine": 37.8, "word": 37.8}
 
 

@@ -209,12 +209,14 @@ def ring_words(intervals, lsb, offset, bias, start=0.3):
 
 
 def test_tdc_sum_uncertainty():
-    assert measure.tdc_sum_uncertainty(32, 1 / 23) == pytest.approx(1 + 32 / 23)
-    assert measure.tdc_sum_uncertainty(64, 1 / 23) == pytest.approx(1 + 64 / 23)
-    assert measure.tdc_sum_uncertainty(32, 0.0) == pytest.approx(1.0)
-    for count, sigma in ((0, 0.1), (2.5, 0.1), (True, 0.1), (32, -0.1), (32, np.nan)):
+    assert measure.tdc_sum_uncertainty(32, 1 / 23, 1.0) == pytest.approx(1 + 32 / 23)
+    assert measure.tdc_sum_uncertainty(64, 1 / 23, 1.0) == pytest.approx(1 + 64 / 23)
+    assert measure.tdc_sum_uncertainty(32, 0.0, 2.5) == pytest.approx(2.5)
+    assert measure.tdc_sum_uncertainty(32, 0.01, 2.0) == pytest.approx(2.32)
+    for count, sigma, span in ((0, 0.1, 1.0), (2.5, 0.1, 1.0), (True, 0.1, 1.0), (32, -0.1, 1.0),
+                               (32, np.nan, 1.0), (32, 0.1, -1.0), (32, 0.1, np.nan)):
         with pytest.raises(ValueError):
-            measure.tdc_sum_uncertainty(count, sigma)
+            measure.tdc_sum_uncertainty(count, sigma, span)
 
 
 def test_line_slope_of_a_known_scatter():

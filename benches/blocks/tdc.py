@@ -453,16 +453,8 @@ def lock_figures(sweep_words, train_words):
     return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_fb_sigma_ps": sigma, "offset_ref_ps": offset_ref,
             "stop_positions": positions, "paced_turns": turns,
             "paced_words": len([w for w in train_words if w["part"] == "paced"]) - 1,
+            "residue_span_ps": residue_span(train_words, lsb, offset),
             "lock_sigma_ps": lock_sigma(sweep_words, sigma, LOCK_SETPOINT_LSB)}
-
-
-def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
-    """lock_figures from the sweep and the paced train run one after the other, in two folders.
-    Phase words are decoded as the logic decodes them."""
-    folder = Path(folder)
-    sweep = lock_sweep(folder / "sweep", corner, cwire, step_ps, options)
-    train = lock_train(folder / "train", corner, cwire, step_ps, options)
-    return lock_figures(sweep, train)
 
 
 def lock_sigma(sweep_words, offset_sigma, setpoint_lsb):
@@ -497,8 +489,26 @@ def lock_offset(words, lsb):
     # off, so that it shows as a TDC fault and not as an offset spread over every loop word.
     turns = np.round((residue - np.median(residue)) / (16 * lsb))
     residue -= turns * 16 * lsb
-    slope, sigma = waveform.line_slope(np.cumsum(residue))
+    running = np.cumsum(residue)
+    slope, sigma = waveform.line_slope(running)
     return slope, sigma, len({w["T"] % 16 for w in paced}), int(np.count_nonzero(turns))
+
+
+def residue_span(words, lsb, offset):
+    """Span in ps of the paced train's running sum about the line of slope offset, which is the
+    widest difference of ring residues that two ends of a loop's running sum can carry.
+    An ideal quantiser gives one LSB. A count slipped by a turn is taken off as in lock_offset."""
+    if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset)):
+        raise ValueError(f"LSB {lsb} and offset {offset} must be finite, the LSB positive")
+    paced = [w for w in words if w["part"] == "paced"][1:]
+    if len(paced) < 8 or any(w["word"] is None for w in paced):
+        raise spice.SpiceError("the residue span needs 8 usable paced words")
+    residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
+    if not np.all(np.isfinite(residue)):
+        raise ValueError("NaN or infinity among the paced conversions")
+    residue -= np.round((residue - np.median(residue)) / (16 * lsb)) * 16 * lsb
+    about = np.cumsum(residue - offset)
+    return float(np.ptp(np.concatenate(([0.0], about))))
 
 
 def measure(folder, corner="tt", cwire=None, runner=None):

@@ -31,7 +31,8 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
 | `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. The corner figures in the table below were read at cycle 31 alone, before this change; the next whole sign-off run gives the new ones |
-| `tdc_sum_uncertainty_lsb` | the running sum's own uncertainty: one LSB for the two ring residues at its ends, plus the number of words times `tdc_offset_sigma_lsb` |
+| `tdc_sum_uncertainty_lsb` | the running sum's own uncertainty: `tdc_residue_span_lsb` for the two ring residues at its ends, plus the number of words times `tdc_offset_sigma_lsb` |
+| `tdc_residue_span_lsb` | span of the paced train's running sum about the offset's line, the widest difference of ring residues that the two ends of the loop's sum can carry. An ideal quantiser gives one LSB, and the ring's unequal stop positions widen it |
 | `tdc_sum_slope_lsb_per_word`, `tdc_sum_slope_sigma_lsb_per_word` | least-squares slope of the running sum against the word's index, which leaves out the end residues and is the figure to judge a circuit change by, and its standard error from the scatter about the line. The loop's residues follow its phase track and are correlated, so this error is optimistic. For an ideal quantiser on decaying phase tracks the slope scatters about twice as far as its printed error (`test_tdc_sum_slope_error_is_optimistic_on_a_loop_track`) |
 | `tdc_offset_sigma_lsb` | standard error of the fb-first offset, in LSB a word, from the scatter of the paced train's running sum about its line. For an ideal quantiser over the same intervals it matches the offset's actual scatter of about 0.007 LSB (`test_lock_offset_error_covers_the_true_offset`) |
 | `tdc_paced_words` | words of the paced train in the offset, 27 |
@@ -119,5 +120,6 @@ With the set point of 17 LSB, which came first, the bench also ran to the end at
 ## Known weaknesses
 
 - The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
+- The running sum's own uncertainty, from the TDC measurement alone, is 2.3 LSB at tt and 3.0 at ff (the TDC note, section "At the loop's step"), above its limit of 2, so its largest value cannot judge a circuit change and the slope must.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
 - The bench takes 58 to 68 minutes of wall time a corner in a whole sign-off run and 64 to 79 beside more loop runs, ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).

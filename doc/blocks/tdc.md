@@ -119,7 +119,24 @@ For an ideal quantiser over these intervals, with random LSB, offset and start r
 
 The phase words are decoded there as the logic decodes them, by counting ones, so a stop in mid-edge (10000001, position 14) gives a usable word and not a failed measurement. The block bench keeps its stricter reading and counts such a word as an illegal code.
 
-The sweep covers 28 ns of simulated time and the train 116 ns, as long as the single run of the sweep and 24 paced conversions that it replaced, so the loop's setup is not lengthened. That single run took 915 to 943 s of one core at each corner in the loop runs at the set point of 16 LSB (four at once on eight cores shared with other runs).
+The sweep covers 28 ns of simulated time and the train 116 ns, as long as the single run of the sweep and 24 paced conversions that it replaced. That single run took 915 to 943 s of one core at each corner in the loop runs at the set point of 16 LSB (four at once on eight cores shared with other runs).
+
+The two runs were made alone at ff and then tt (`loop.tdc_gain` on the schematic, 2 ps, trap, `rshunt`, at nice 5 on eight cores that carried eight to ten other simulations), and the former single run once at tt on the same shared host right after them:
+
+| figure | ff | tt | tt, former single run |
+|---|---|---|---|
+| LSB (ps) | 8.834 | 11.485 | 11.485 |
+| fb-first offset (ps) | 112.04 | 159.01 | 159.26 |
+| its standard error (ps) | 0.145 | 0.157 |  |
+| its standard error (LSB a word) | 0.0164 | 0.0137 |  |
+| residue span (LSB) | 2.49 | 1.83 |  |
+| stop positions visited | 13 | 11 | 13 |
+| running sum's uncertainty over 32 words (LSB) | 3.02 | 2.26 |  |
+| sweep CPU (s) | 97 | 101 |  |
+| train CPU (s) | 322 | 373 | 347 (both parts) |
+| wall time (s) | 325 | 399 | 348 |
+
+The offsets of the loop runs' table (111.7 ps at ff, 159.3 ps at tt) lie 0.3 ps from these, about 2 standard errors, inside the former figure's bound of one LSB over 23 words. The standard error is 0.014 to 0.016 LSB a word, not the 0.007 of an ideal quantiser, because the ring's stop positions are unequal and the running sum strays further from its line than one LSB. The same spread makes the residue span 1.8 to 2.5 LSB where an ideal quantiser gives 1, so the running sum's largest value carries 2.3 to 3.0 LSB of its own uncertainty, more than its limit of 2, and a circuit change is judged by the slope. The train took about 7% more CPU than the single run it replaced at tt, so the loop's setup may grow by under a minute where the TDC side is the longer.
 
 The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
 
