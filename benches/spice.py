@@ -23,6 +23,15 @@ FAILURE = re.compile(r"(timestep too small|(?<!Warning: )singular matrix|simulat
 # the log line of a deck whose operating point failed, the one failure worth a second way in
 NO_OPERATING_POINT = "operating point could not be simulated"
 
+# The Icarus shim of d_cosim reads the logic's ports from the first top-level scope it finds,
+# which is not always the module (the shim takes the first that Icarus lists), and then runs the deck with the logic unconnected. It says
+# so at the start of the run, and a new process usually finds the module, so such a run is
+# stopped at once and started again, at most COSIM_ATTEMPTS times in all.
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator"
+COSIM_ATTEMPTS = 4
+COSIM_POLL_S = 0.5
+COSIM_HEAD_CHARS = 1 << 20       # the shim's warning comes before the first time point
+
 
 class SpiceError(RuntimeError):
     """A deck that did not run to its end."""
@@ -76,9 +85,13 @@ def run(deck, folder, name, steps_limit=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        code = subprocess.call(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    for attempt in range(1, COSIM_ATTEMPTS + 1):
+        code, unconnected = batch(path, log)
+        if not unconnected:
+            break
+    else:
+        raise SpiceError(f"{path}: the co-simulated logic came up without its ports in {COSIM_ATTEMPTS} "
+                         f"runs; see {log}")
     text = log.read_text(errors="replace")
     bad = FAILURE.search(text)
     if code != 0 or bad:
@@ -87,6 +100,30 @@ def run(deck, folder, name, steps_limit=None):
     if "DECK DONE" not in text:
         raise SpiceError(f"{path}: the deck did not reach its end marker; see {log}")
     return text
+
+
+def batch(path, log):
+    """One ngspice batch run of path in its folder, logged to log. Returns the exit code and
+    whether the co-simulated logic came up without its ports, in which case the run is stopped."""
+    import time
+
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        while True:
+            try:
+                code = process.wait(timeout=COSIM_POLL_S)
+            except subprocess.TimeoutExpired:
+                code = None
+            with open(log, errors="replace") as head:
+                started = head.read(COSIM_HEAD_CHARS)
+            if COSIM_MISMATCH in started:
+                if code is None:
+                    process.kill()
+                    process.wait()
+                return code, True
+            if code is not None:
+                return code, False
 
 
 def figures(text):

@@ -413,8 +413,8 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T6, T7, T8, P12, P13
      - Added cycles reached the proportional path as a phase step, the walk after HOLD ran out of adds, one word beyond the unlock limit in LOCKED drove the fine code to its end, and the second-loss flags came at 4.05 periods.
      - major
-     - The first usable word after a crossing only loads e[n-1]; a lone word beyond the unlock limit in LOCKED is set aside; no cycle is added once the Gray count has stopped; the walk works out its adds from the first usable word and makes them on consecutive periods.
-     - Not covered yet. The release's RTL has none of these repairs, so the logic bench keeps its four listed misses (three second losses at 4.05 periods, the fine code at 63 after a 0.40 ns step).
+     - The first usable word after a crossing only loads e[n-1]; a lone word beyond the unlock limit in LOCKED is set aside and a second one in a row only loads e[n-1]; a walk add is dropped on a conversion with ``valid`` low; the walk works out its adds from the first usable word and makes them on consecutive periods.
+     - Logic bench, 189 simulations, ``failures = 0`` and no listed miss: the review's returns (ss with doubled wire loads at N = 12, 0.8% fast, and N = 16; tt, N = 16, 0.3% fast with the 64th edge 3.0 to 3.5 ns after ``fb``), a return 1% fast at N = 16, a counter slip of 16 LSB in LOCKED (fine code moved 2 units), the 0.4 ns phase step (fine code 38 to 41) and the second losses (3.98 to 3.99 periods). ``loop_filter_tb`` covers the set-aside and the prime, ``logic_preset_tb`` that a lone large word still reaches the filter in the preset start of the loop run. P13, the walk that works out its adds, is not built: the walk still adds one cycle at a time, three edges apart, and the returns of T7 relock in 1.6 to 1.8 us without reaching an end of the fine code. A crossing already under way when the reference stops still adds its cycles; the rule that stops it broke the second-loss case's own stop and was not kept (logic bench note).
    * - T9
      - Faults run after the benches, so CI takes the longest bench plus the longest fault bench.
      - major
@@ -423,5 +423,5 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T10
      - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
      - major
-     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at the blocks bench's lower priority; ``.ci/run`` starts all eleven bench runs at once, so no loop corner waits.
-     - ``test_logic_bench.py`` (results in case order whatever the completion order, a case that cannot run counted as a failure). The bench on four workers: 178 simulations, ``failures = 0``, four listed misses, 2.4 minutes of wall time and 572 s of CPU beside two other simulations; on one worker 9.0 minutes, with the same output line for line.
+     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at nice 5, below the loop runs and above the block points; ``.ci/run`` starts all eleven bench runs at once, so no loop corner waits.
+     - ``test_logic_bench.py`` (results in case order whatever the completion order, a case that cannot run counted as a failure). A sign-off run with the bench at nice 10 beside eighteen block runs at the same priority failed ``logic_bench``; the part of its output kept does not say why, and the priorities point to the time-out (failure note on the starved bench). At nice 5, beside four busy processes at normal priority and eighteen at nice 10, the bench took 2.6 minutes (251 s of CPU).
