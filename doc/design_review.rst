@@ -143,7 +143,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
    * - L2
      - The offset at lock came from a constant interval, so the ring stopped at two or three positions, and the mean of 16 words is good only to one LSB over their count.
      - minor
-     - 24 paced conversions over the loop's own intervals, stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
+     - Paced conversions over the loop's own intervals (28 since T2), stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
      - ``tests/test_bench_measures.py`` (an ideal ring with a known offset, against the mean of few words) and the loop run's ``tdc_stop_positions``.
    * - L3
      - In the fixed-code run that places the reference, ``bias_en`` rises about 21 ps later than in the loop run, and at ff the fine code switches before the divider's fourth edge, so the loop run starts 25 to 29 ps late at tt and ss and 111 ps at ff instead of 60 ps.
@@ -393,8 +393,8 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T2
      - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
      - major
-     - The bench prints ``tdc_sum_uncertainty_lsb`` (one LSB of residue plus 32 times the offset's error of 1/23 LSB a word) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
-     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input). The offset is still measured from 24 paced conversions, not to 0.01 LSB a word, so the row's own figure keeps its uncertainty of about 2.4 LSB; the static gate is not judged by the slope yet, since no loop run has been made with it since.
+     - The fb-first offset comes from a train of 28 paced conversions in its own ngspice run, beside the sweep's run and the DCO fit and as long in simulated time as the single run it replaced, as the slope of the running sum with its standard error (``tdc_offset_sigma_lsb``). The bench prints ``tdc_sum_uncertainty_lsb`` (the train's residue span plus 32 times that error) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
+     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); no loop run has been made with it yet, and the static gate is not judged by the slope yet.
    * - T3, P11
      - A stop within a few attoseconds of stage 7's decision slips the single counter by a whole turn (one turn high at ss with doubled wire loads).
      - major

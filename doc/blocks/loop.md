@@ -6,7 +6,7 @@ The loop run closes the whole PLL on transistors at one corner: the DCO, TDC, di
 
 Every step below is made again in each run, at the run's own corner, because benches share no results.
 
-1. The TDC's LSB and offsets come from the TDC bench run at the loop deck's own step (2 ps), integration method and options, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck. A short interval sweep in both edge orders gives the LSB and the reference-first offset, and 24 conversions paced at 4 ns over the loop's own intervals give the feedback-first offset at lock, as the slope of their running sum (the TDC note, section "At the loop's step"). This measurement shares nothing with steps 2 and 3, so it runs in a second process beside them.
+1. The TDC's LSB and offsets come from the TDC bench run at the loop deck's own step (2 ps), integration method and options, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck. Two runs share nothing with steps 2 and 3, so each runs in its own process beside them. A short interval sweep in both edge orders (28 ns) gives the LSB and the reference-first offset. A train of 28 conversions paced at 4 ns over the loop's own intervals (116 ns, as long as the single run it replaced) gives the feedback-first offset at lock, as the slope of the running sum of its 27 words, with the slope's standard error (the TDC note, section "At the loop's step").
 2. The DCO bench's fit, with `ibias` from the bias block started as the loop deck starts it, gives a first band and fine code for N times 250 MHz.
 3. One fixed-code run of the loop deck at that code gives the frequency, the DCO gain and the feedback edge of cycle 1. It co-simulates the same RTL through the same bridges, power-on pulse and reset as the loop run, compiled with the preset code and with alpha and rho at zero, so the DCO keeps the preset's integer code from power-on exactly as it does in the loop run up to its first correction. Its only reference edge comes at 17.5 ns, after LOCKED, and gives the delay of the reference buffer from the source to the TDC pin. At 14.5 ns four fine lines are taken from the logic and switched on by a source. The frequency before the step (6.5 to 14.5 ns) and after it (15.5 to 19.5 ns) gives the fractional fine code for the target and the gain in Hz per fine LSB. When that code lies more than six units from the run's, the run is repeated there, and when it leaves the fine range, the DCO fit is repeated with its target scaled by the ratio the deck measured.
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
@@ -31,15 +31,19 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
 | `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. The corner figures in the table below were read at cycle 31 alone, before this change; the next whole sign-off run gives the new ones |
-| `tdc_sum_uncertainty_lsb`, `tdc_sum_slope_lsb_per_word` | the running sum's own uncertainty (one LSB of ring residue plus 32 times the offset's error of 1/23 LSB a word), and the least-squares slope of the running sum with its standard error, which removes the end residues. The residuals are correlated, so the standard error is optimistic |
-| `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
+| `tdc_sum_uncertainty_lsb` | the running sum's own uncertainty: `tdc_residue_span_lsb` for the two ring residues at its ends, plus the number of words times `tdc_offset_sigma_lsb` |
+| `tdc_residue_span_lsb` | span of the paced train's running sum about the offset's line, the widest difference of ring residues that the two ends of the loop's sum can carry. An ideal quantiser gives one LSB, and the ring's unequal stop positions widen it |
+| `tdc_sum_slope_lsb_per_word`, `tdc_sum_slope_sigma_lsb_per_word` | least-squares slope of the running sum against the word's index, which leaves out the end residues and is the figure to judge a circuit change by, and its standard error from the scatter about the line. The loop's residues follow its phase track and are correlated, so this error is optimistic. For an ideal quantiser on decaying phase tracks the slope scatters about twice as far as its printed error (`test_tdc_sum_slope_error_is_optimistic_on_a_loop_track`) |
+| `tdc_offset_sigma_lsb` | standard error of the fb-first offset, in LSB a word, from the scatter of the paced train's running sum about its line. For an ideal quantiser over the same intervals it matches the offset's actual scatter of about 0.007 LSB (`test_lock_offset_error_covers_the_true_offset`) |
+| `tdc_paced_words` | words of the paced train in the offset, 27 |
+| `lock_point_sigma_ps` | uncertainty of the lock point: the offset's standard error, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
 | `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it). The bench fails when the start error lies more than 5 ps from 60 ps |
 | `sign_flips` | reference-present conversions read with the reference first |
 | `tdc_paced_turns` | paced conversions of the TDC measurement a whole turn off, taken off before the offset |
 | `ref_delay_ps` | delay of the reference buffer from the source to the TDC pin, from the fixed-code run |
 | `fixed_runs`, `block_fit_ppm` | fixed-code runs needed, and the deck's frequency error at the DCO fit's code |
-| `tdc_cpu_s`, `dco_fit_cpu_s`, `dco_refit_cpu_s`, `fixed_cpu_s`, `loop_cpu_s`, `cpu_s` | CPU time of each part and of the whole bench, in seconds of one core |
+| `tdc_sweep_cpu_s`, `tdc_train_cpu_s`, `tdc_cpu_s`, `dco_fit_cpu_s`, `dco_refit_cpu_s`, `fixed_cpu_s`, `loop_cpu_s`, `cpu_s` | CPU time of each part, of the two TDC runs together and of the whole bench, in seconds of one core |
 
 ## Results
 
@@ -116,5 +120,6 @@ With the set point of 17 LSB, which came first, the bench also ran to the end at
 ## Known weaknesses
 
 - The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
+- The running sum's own uncertainty, from the TDC measurement alone, is 2.3 LSB at tt and 3.0 at ff (the TDC note, section "At the loop's step"), above its limit of 2, so its largest value cannot judge a circuit change and the slope must.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
 - The bench takes 58 to 68 minutes of wall time a corner in a whole sign-off run and 64 to 79 beside more loop runs, ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
