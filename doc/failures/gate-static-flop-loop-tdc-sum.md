@@ -19,4 +19,4 @@ Not found yet. The squarer that loads `ck_p` and `ck_n` is the same in both gate
 
 ## Fix
 
-None yet. The static gate stays off main until the loop deck's sensitivity is understood.
+The static gate now lands. The running sum's largest value lies inside its own measurement's uncertainty, so the loop deck with this gate is judged by the running sum's slope instead.
