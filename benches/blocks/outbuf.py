@@ -252,7 +252,7 @@ def bisect_trial(folder, header, netlist, vdd, rising, edge_time, name, run=spic
     return trial
 
 
-def bisect_run(folder, header, netlist, vdd, rising, run=spice.run, trial=bisect_trial):
+def bisect_run(folder, header, netlist, vdd, rising, run=spice.run, trial=bisect_trial, halvings=BISECT_HALVINGS):
     """One en edge bisected onto the first flop's decision.
 
     Gives the shortest pulse over every trial, the resolve time of the early trial nearest the
@@ -268,7 +268,7 @@ def bisect_run(folder, header, netlist, vdd, rising, run=spice.run, trial=bisect
 
     decision = BISECT_EDGE * FAST
     early, late = bisect(is_early, decision + BISECT_BRACKET[0] * FAST, decision + BISECT_BRACKET[1] * FAST,
-                         BISECT_HALVINGS)
+                         halvings)
     closest = [record for record in trials if record["edge_s"] == early][-1]
     if not np.isfinite(closest["resolve_s"]):
         raise spice.SpiceError(f"bisection of the {kind}: no resolve time at the decision")
