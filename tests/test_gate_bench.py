@@ -116,10 +116,22 @@ def test_a_dead_ring_or_garbled_output_fails():
         gate.judge(time, clock, broken, VDD, plan(1.0e-9, 3.9e-9, 6e-9))
 
 
-def test_the_schedule_adds_a_clear_while_running_at_ff_only():
+def test_the_schedule_adds_a_reset_while_running_at_ff_only():
     typical, fast = gate.schedule("tt", 1), gate.schedule("ff", 1)
-    assert len(typical["clr"]) == 1 and len(typical["en"]) == 2
-    assert len(fast["clr"]) == 3 and len(fast["en"]) == 3
-    assert fast["clr"][1][1] == 1 and fast["clr"][1][0] > fast["en"][2][0]
+    assert len(typical["clr"]) == 1 and [level for _, level in typical["en"]] == [1, 0]
+    assert len(fast["clr"]) == 1 and [level for _, level in fast["en"]] == [1, 0, 1, 0]
+    assert fast["stop"] > fast["en"][-1][0] + 2 / gate.GUESS_GHZ["ff"] * 1e-9
     with pytest.raises(KeyError):
         gate.schedule("nokit", 1)
+
+
+def test_a_clear_while_running_must_stop_and_release_the_gate():
+    time = np.arange(0.0, 8e-9, STEP)
+    clock = square(time, PERIOD, delay=0.1e-9)
+    run = {"en": [(1.0e-9, 1)], "clr": [(0.3e-9, 0), (3.9e-9, 1), (5.1e-9, 0)], "codes": (0, 0), "stop": 8e-9}
+    released = gated(time, clock, [(1.29e-9, 4.05e-9), (5.49e-9, 7.85e-9)], 80e-12)
+    assert gate.judge(time, clock, released, VDD, run)[0] == pytest.approx(50, abs=0.5)
+    with pytest.raises(spice.SpiceError):
+        gate.judge(time, clock, gated(time, clock, [(1.29e-9, 8e-9)], 80e-12), VDD, run)
+    with pytest.raises(spice.SpiceError):
+        gate.judge(time, clock, gated(time, clock, [(1.29e-9, 4.05e-9)], 80e-12), VDD, run)

@@ -25,15 +25,15 @@ JOBS = 2
 
 # TIMELINE
 # In periods of the guess. The enable and disable phases are swept over a whole period across
-# the seeds, and at ff a clear while running follows a second enable.
+# the seeds. At ff a second enable is followed by a reset while running, which drops en at once
+# and leaves clr low, since the logic raises clr at power-on only.
 T_CLEAR = 0.3e-9
 T_ENABLE = 1.0
 T_STEP = 3.6
 T_FALLBACK = 5.9
 T_DISABLE = 8.0
 T_ENABLE_AGAIN = 10.5
-T_RESET = 12.8
-RESET_PERIODS = 1.5
+T_RESET = 15.5
 TAIL = 2.5
 
 
@@ -105,9 +105,8 @@ def schedule(corner, seed):
     clear = [(T_CLEAR, 0)]
     stop = T_DISABLE + 1 + TAIL
     if corner == "ff":
-        en.append(((T_ENABLE_AGAIN + enable) * period, 1))
-        clear += [(T_RESET * period, 1), ((T_RESET + RESET_PERIODS) * period, 0)]
-        stop = T_RESET + RESET_PERIODS + TAIL
+        en += [((T_ENABLE_AGAIN + enable) * period, 1), ((T_RESET + disable) * period, 0)]
+        stop = T_RESET + 1 + TAIL
     return {"en": en, "clr": clear, "codes": (T_STEP * period, T_FALLBACK * period), "stop": stop * period}
 
 
@@ -136,17 +135,26 @@ def judge(time, ck_p, out, vdd, plan):
     delay = outbuf.latency(rises, edges, time[0], time[-1])
     period = float(np.median(np.diff([t for t, level in edges if level == 1])))
 
-    # every enable must pass pulses, and every disable and clear must stop them within two periods
-    opened = [t for t, level in plan["en"] if level == 1]
-    closed = [t for t, level in plan["en"] if level == 0] + [t for t, level in plan["clr"][1:] if level == 1]
+    # every enable, and a clear's end with en high, must pass pulses; every disable and clear must
+    # stop them within two periods until the gate is told to open again
+    en = sorted(plan["en"])
+    clears = plan["clr"][1:]
+    opened = [t for t, level in en if level == 1]
+    closed = []
+    for t, level in en:
+        if level == 0:
+            closed.append((t, min([later for later in opened if later > t] + [time[-1]])))
+    for (rise, _), (fall, _) in zip(clears[::2], clears[1::2]):
+        closed.append((rise, fall))
+        before = [level for t, level in en if t < fall]
+        if before and before[-1] == 1:
+            opened.append(fall)
     for start in opened:
         if np.sum((rises > start) & (rises < start + 3 * period)) < 1:
-            raise spice.SpiceError(f"no output pulse within three periods of the enable at {start:g} s")
-    for start in closed:
-        later = [t for t in opened if t > start]
-        end = min(later + [time[-1]])
+            raise spice.SpiceError(f"no output pulse within three periods of the opening at {start:g} s")
+    for start, end in closed:
         if np.any((rises > start + 2 * period) & (rises < end)):
-            raise spice.SpiceError(f"output still pulses two periods after the disable at {start:g} s")
+            raise spice.SpiceError(f"output still pulses two periods after the closing at {start:g} s")
     return outbuf.shortest_pulse_pct(found, source, delay), period
 
 

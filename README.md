@@ -37,14 +37,14 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
-| shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable, and a band step 127 to 128 and back with the gate open leaves 49.8% at tt, 49.6% at ss with doubled wire loads and 49.7% at ff | bench `blocks` (buffer and DCO) | schematic |
+| shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, FF_MIN% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision | bench `gate` | schematic |
 | logic bench around the model | 0 failed checks | 0 failed checks in 178 simulations, with the TDC's dead zone at each corner, recovery from HOLD, losses after a loss of lock, two time-outs and calibrations that cannot succeed among them; 4 checks are listed misses (three second losses flagged 4.05 periods after the missing edge, and the fine code at 63 after a 0.4 ns phase step in lock) | bench `logic` | RTL and model |
 | TDC counter and phase register agree over the stop-position sweep | 0 disagreements | 0 at tt, ss and ff, with nominal and doubled wire loads | bench `blocks` (TDC) | schematic |
 | output pulses before the first enable | 0 | 0 at every point run | bench `blocks` (buffer) | schematic |
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 77 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner with this release's logic; the block figures above come from that run. The logic bench's figures come from `benches/characterise.py logic` run alone on this release's RTL (401 s of one core); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 77 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner with this release's logic; the block figures above come from that run. The shortest output pulse comes from `benches/characterise.py gate` run alone at tt, ss and ff with nominal wire loads, not in a whole sign-off run. The logic bench's figures come from `benches/characterise.py logic` run alone on this release's RTL (401 s of one core); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
@@ -71,7 +71,7 @@ The project needs ngspice 45 with its XSPICE code models and Icarus bridge (`ivl
 | `cells/asap7/` | device symbols for the kit's BSIM-CMG FinFETs and the wire-load capacitor |
 | `spice/` | the hand-written level of each block above its leaf cells; `spice/behavioural/` holds the fitted DCO and divider of the settling run |
 | `rtl/` | the logic (sequencer, band search, gain calibration, TDC decode, loop filter, lock and reference monitors, code hold, register bus) and its d_cosim wrapper |
-| `benches/` | `characterise.py` (benches `blocks`, `loop` and `logic`), one module a block under `blocks/`, the cocotb cases of the logic bench under `logic/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
+| `benches/` | `characterise.py` (benches `blocks`, `loop`, `logic` and `gate`), one module a block under `blocks/`, the cocotb cases of the logic bench under `logic/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
 | `model/` | the Python loop model: z-domain loop, cycle-based loop with both quantisers, noise budget, and the event-level plant of the logic bench |
 | `tests/` | pytest tests of the measurements, the model and the RTL (Icarus benches in `tests/rtl/`) |
 | `doc/` | datasheet, block notes, the design review table and the design failures met |
