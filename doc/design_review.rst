@@ -309,7 +309,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The gate's first enable flop was a dynamic TSPC flop with no cross-coupled pair and the latch had no keeper, so an enable edge on the clock edge could leave a half level for a period.
      - major
      - The first sample is a static flop with a cross-coupled pair, and the latch's storage node has a keeper.
-     - The buffer bench bisects a rising and a falling ``en`` edge onto the first flop's decision, 26 halvings from 187.5 ps, at tt, ss and ff with nominal and doubled wire loads (``outbuf.measure`` run alone at each point, schematic): the shortest output pulse at the bisected point is 49.44% (ss with doubled wire loads) to 49.94%, and the first flop resolves in 44 to 114 ps. The same bisection of the earlier gate at tt left pulses of 10.2% (rising ``en``) and 5.2% (falling). The gate bench repeats the bisection at 12 halvings over ten mismatch seeds of 15 mV with the DCO run beside it, and its shortest pulse is 46.88% at tt, 46.43% at ss and FF_MIN% at ff (schematic, runs ``gate_tt`` to ``gate_ff``).
+     - The buffer bench bisects a rising and a falling ``en`` edge onto the first flop's decision, 26 halvings from 187.5 ps, at tt, ss and ff with nominal and doubled wire loads (``outbuf.measure`` run alone at each point, schematic): the shortest output pulse at the bisected point is 49.44% (ss with doubled wire loads) to 49.94%, and the first flop resolves in 44 to 114 ps. The same bisection of the earlier gate at tt left pulses of 10.2% (rising ``en``) and 5.2% (falling). The gate bench repeats the bisection at 12 halvings over ten mismatch seeds of 15 mV with the DCO run beside it, and its shortest pulse is 46.88% at tt, 46.43% at ss and 45.06% at ff (schematic, runs ``gate_tt`` to ``gate_ff``). The ff figure comes from two seeds whose ring was still settling, so the row stays open until every seed has its own settling run.
    * - S10
      - A slip always added one DCO cycle and the return from HOLD counted usable words, so a DCO 0.1% fast in HOLD at N = 16 crept back into the dead zone after every slip and stayed in HOLD; a gain window with fewer than 16 pairs ended in CAL_FAIL.
      - major

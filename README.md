@@ -37,7 +37,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
-| shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, FF_MIN% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision | bench `gate` | schematic |
+| shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, 45.06% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision; not counted as met, since the bias starts without offsets and the ring of two seeds at ff slowed through the run | bench `gate` | schematic |
 | logic bench around the model | 0 failed checks | 0 failed checks in 178 simulations, with the TDC's dead zone at each corner, recovery from HOLD, losses after a loss of lock, two time-outs and calibrations that cannot succeed among them; 4 checks are listed misses (three second losses flagged 4.05 periods after the missing edge, and the fine code at 63 after a 0.4 ns phase step in lock) | bench `logic` | RTL and model |
 | TDC counter and phase register agree over the stop-position sweep | 0 disagreements | 0 at tt, ss and ff, with nominal and doubled wire loads | bench `blocks` (TDC) | schematic |
 | output pulses before the first enable | 0 | 0 at every point run | bench `blocks` (buffer) | schematic |

@@ -114,7 +114,7 @@ Each seed then bisects a rising and a falling `en` edge onto the first flop's de
 |---|---|---|---|---|---|---|
 | tt | 46.88 | 46.88 | 47.99 | 22.6 to 35.7 | 686 | 12 min 20 s |
 | ss | 46.43 | 46.43 | 47.01 | 33.4 to 52.1 | 726 | 13 min 1 s |
-| ff | FF_MIN | FF_RING | FF_BISECT | FF_RESOLVE | FF_CPU | FF_WALL |
+| ff | 45.06 | 45.06 | 48.44 | 17.4 to 27.5 | 781 | 13 min 4 s |
 
 These come from the schematic, runs `gate_tt`, `gate_ss` and `gate_ff` of the bench as committed, each at nominal wire loads with one ngspice run at a time beside other work on the host. The shortest pulse comes from the DCO runs at every corner. It is the ring's own half cycle under mismatch, since the squarer follows the `ck_p` and `ck_n` crossing and a 15 mV offset moves that crossing. The resolve times are shorter than in the 26-halving runs above, because 12 halvings stop 46 fs from the decision.
 
@@ -122,7 +122,8 @@ The patch `tests/faults/gate_latch.patch` clocks the gate latch on the wrong pha
 
 ## Known weaknesses
 
-- The gate bench takes 11 to 12 minutes of one core a corner against 10, most of it in the bisections (about 45 s a seed). No doubled-wire-load run of the gate bench was made.
+- The DCO runs start the bias block from the levels of one settling run without offsets, so a ring whose devices carry offsets is still settling during the run. At ff seed 10 its period grew from 353 to 757 ps over the run, and seed 7 also slowed, and these two seeds give the shortest pulses at ff (45.06% and 46.68%). Half cycles that change by 10% a cycle make the figure uncertain, so the runt row is not counted as met. The fix is a settling run for every seed before its DCO run, about 14 s of one core each.
+- The gate bench takes 11 to 13 minutes of one core a corner against 10, most of it in the bisections (about 45 s a seed). No doubled-wire-load run of the gate bench was made.
 - The reset while running at ff is made at band 95 with the lower fine code, not at a band for N = 12, and the logic's own reset of the codes is not applied with it.
 - The enable at the bisected decision is made with the stand-in ring nodes, not with the DCO.
 - The runs at the crossings of the corners and the clock stops were made on the earlier gate only.
