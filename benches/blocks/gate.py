@@ -245,8 +245,9 @@ def measure(folder, corner="tt", cwire=None, jobs=JOBS):
 
 
 def main():
-    # the loop runs keep the cores first, as in the blocks bench
-    os.nice(10)
+    # Below the loop runs, but above the block runs, which share the spare cores with it for the
+    # whole of a sign-off run and would hold it past its time-out at their own priority.
+    os.nice(5)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "gate"))
     cwire = os.environ.get("SIGNOFF_CWIRE")
     jobs = int(os.environ.get("GATE_JOBS", JOBS))
