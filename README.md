@@ -44,7 +44,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. A whole sign-off run (`.ci/run` on a fresh clone, 77 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner with this release's logic; the block figures above come from that run. The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on two workers (253 s of CPU, 2.1 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run of this release (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on two workers (253 s of CPU, 2.1 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
