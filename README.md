@@ -30,7 +30,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
 | output held while the reference is lost | within 2% | 0.042% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 0.41% at tt, 0.56% at ss, 0.01% at ff, 0.45% at tt with doubled wire loads, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
+| model against transistors | within 20% | 0.99% at tt, 2.08% at ss, 1.97% at ff, 2.40% at tt with doubled wire loads, the largest gap of the two phase tracks over the first 30 cycles as a share of the recovered phase, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
 | cold start | at most 10 us | 7.63 us at tt, worst of N = 12 and 16; 8.97 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
 | bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
 | -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |

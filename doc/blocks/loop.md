@@ -30,7 +30,7 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `lor_flag_periods` | periods from the first missing reference edge to the loss-of-reference flag |
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
-| `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. The corner figures in the table below were read at cycle 31 alone, before this change; the next whole sign-off run gives the new ones |
+| `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. |
 | `tdc_sum_uncertainty_lsb`, `tdc_sum_slope_lsb_per_word` | the running sum's own uncertainty (one LSB of ring residue plus 32 times the offset's error of 1/23 LSB a word), and the least-squares slope of the running sum with its standard error, which removes the end residues. The residuals are correlated, so the standard error is optimistic |
 | `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
 | `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
@@ -55,7 +55,9 @@ Runs: `benches/characterise.py loop` run alone at each corner, each in its own f
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
 | `hold_error_pct` (8 stopped periods) | 0.033 | 0.033 | 0.042 | 0.041 | 2 |
 | `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.41 | 0.56 | 0.01 | 0.45 | 20 |
+| `model_error_pct` | 0.99 | 2.08 | 1.97 | 2.40 | 20 |
+| `tdc_sum_uncertainty_lsb` | 2.39 | 2.39 | 2.39 | 2.39 |  |
+| `tdc_sum_slope_lsb_per_word` (standard error) | 0.011 (0.010) | 0.010 (0.010) | 0.054 (0.011) | 0.031 (0.008) |  |
 | `recovered_ps` (transistors, model) | 53.15, 52.93 | 53.28, 52.98 | 53.29, 53.28 | 51.92, 52.15 |  |
 | `model_track_rms_ps` | 0.26 | 0.49 | 0.51 | 0.79 |  |
 | `lock_point_sigma_ps` | 1.10 | 2.74 | 0.69 | 3.09 |  |
@@ -84,7 +86,7 @@ The bench took the following CPU time of one core, in seconds, in the runs above
 | whole bench | 4382 | 4141 | 5007 | 4276 |
 
 
-Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. A whole sign-off run of this release (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same figures at every corner, and there the bench took 58 minutes of wall time at ss, 62 at tt with both wire loads and 68 at ff (3795 to 4497 s of one core). The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. A whole sign-off run of the release before (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same figures at every corner, and there the bench took 58 minutes of wall time at ss, 62 at tt with both wire loads and 68 at ff (3795 to 4497 s of one core). The whole sign-off run of this release (`.ci/run` on a fresh clone, 40 minutes on eight cores) gave the table's figures, with `model_error_pct` and the slope read as this release defines them, and there the bench took 2098 s of one core at ss, 2185 at tt with doubled wire loads, 2188 at tt and 2481 at ff. The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
