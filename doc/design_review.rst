@@ -389,7 +389,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - ``model_error_pct`` compared the phase recovered at cycle 31 alone, so a loop with twice the model's gain read 16.2%, and a gap taken over a negative recovered phase passed a loop of reversed sign.
      - major
      - The row's figure is the largest gap between the two recovered-phase tracks over the first 30 cycles, as a share of the magnitude of the transistors' recovered phase, both toward the unfitted lock point. A run whose recovered phase is not positive stops the bench, which fails the row.
-     - ``test_bench_measures.py``: runs made from the model with 0.5 and 2 times its gain fail the row (41% and 31%), and a reversed sign stops the analysis. One more cycle of latency reads 7.8% and stays a strict ``xfail`` listed miss; the track RMS printed beside the row (2.5 ps against 0.2 to 0.8 ps in the corner runs) shows it. ``test_measure.py`` tests the measure itself. No loop run has been made with the new figure yet, so its corner values come from the next whole sign-off run.
+     - ``test_bench_measures.py``: runs made from the model with 0.5 and 2 times its gain fail the row (41% and 31%), and a reversed sign stops the analysis. One more cycle of latency reads 7.8% and stays a strict ``xfail`` listed miss; the track RMS printed beside the row (2.5 ps against 0.2 to 0.8 ps in the corner runs) shows it. ``test_measure.py`` tests the measure itself. In this release's whole sign-off run the row reads 0.99% at tt, 2.08% at ss, 1.97% at ff and 2.40% at tt with doubled wire loads.
    * - T2
      - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
      - major
