@@ -394,7 +394,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
      - major
      - The fb-first offset comes from a train of 28 paced conversions in its own ngspice run, beside the sweep's run and the DCO fit and as long in simulated time as the single run it replaced, as the slope of the running sum with its standard error (``tdc_offset_sigma_lsb``). The bench prints ``tdc_sum_uncertainty_lsb`` (the train's residue span plus 32 times that error) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
-     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); no loop run has been made with it yet, and the static gate is not judged by the slope yet.
+     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); the loop runs of this release, with the static gate, give 2.26, 3.04, 3.02 and 2.29 LSB at tt, ss, ff and tt with doubled wire loads, beside running sums of 1.71, 1.35, 1.22 and 1.42 LSB.
    * - T3, P11
      - A stop within a few attoseconds of stage 7's decision slips the single counter by a whole turn (one turn high at ss with doubled wire loads).
      - major
@@ -404,7 +404,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - The static gate was held back on T2's figure, not on its own.
      - major
      - Land it once the running sum's slope can judge it, with the bisected enable in the gate bench.
-     - Not covered yet. The gate in the release is the TSPC gate of S7, and the gate bench is not built; ``runt``, ``gate`` and ``fault_gate_latch`` stand in ``signoff/pending``.
+     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` stays in ``signoff/pending`` because each seed's bias starts from levels settled without offsets. ``fault_gate_latch`` (the latch's clocks swapped) stops the gate bench at tt. With the gate and the paced train's offset the loop rows hold at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
    * - T5
      - Every deck starts the DCO from ``.ic``, so the start from rest is never shown.
      - major
@@ -423,5 +423,5 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T10
      - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
      - major
-     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at nice 5, below the loop runs and above the block points; ``.ci/run`` starts all eleven bench runs at once, so no loop corner waits.
+     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at nice 5, below the loop runs and above the block points, as the gate bench is; ``.ci/run`` starts all fourteen bench runs at once, so no loop corner waits.
      - ``test_logic_bench.py`` (results in case order whatever the completion order, a case that cannot run counted as a failure). A sign-off run with the bench at nice 10 beside eighteen block runs at the same priority failed ``logic_bench``; the part of its output kept does not say why, and the priorities point to the time-out (failure note on the starved bench). At nice 5, beside four busy processes at normal priority and eighteen at nice 10, the bench took 2.6 minutes (251 s of CPU).

@@ -49,19 +49,21 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release. The logic's recovery paths (registered `lock`, returns counted on reference edges, dead-zone crossings, time-outs of a recovering ACQUIRE) came after these runs, so the tt run was made again with that RTL in it, alone at a slightly lower priority (63 minutes of wall time, 3,736 s of CPU in all, the 40 cycles 2,749 s). Every figure it printed equals the earlier tt run's to the digits shown here: `lock` is a flop loaded from the next state, so the preset start still reaches LOCKED and its first conversion at the same edge.
 
+The rows `residual_phase_ps`, `tdc_sum_error_lsb`, `hold_error_pct`, `model_error_pct`, the running sum's uncertainty and slope and the TDC offset come from `benches/characterise.py loop` run at each corner on this release, with the static gate and the offset from the paced train (schematic, four runs at once on eight cores, 2010 to 2363 s of one core each). The other rows come from the runs of the release before, with the dynamic gate and the offset from 24 paced conversions; in those runs the running sum read 1.00, 1.35, 1.86 and 1.42 LSB and its slope 0.011, 0.010, 0.054 and 0.031 LSB a word, so the static gate and the new offset took ff from 1.86 to 1.22 and its slope from 0.054 to 0.022, and tt from 1.00 to 1.71 and its slope from 0.011 to 0.025, all inside twice the slope's standard error of each other at tt.
+
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
 | `start_error_ps` | 59.83 | 59.92 | 59.89 | 59.93 | 55 to 65 |
-| `residual_phase_ps` | 7.68 | 7.55 | 7.61 | 9.07 | 30 |
+| `residual_phase_ps` | 7.71 | 7.57 | 7.53 | 8.40 | 30 |
 | `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
-| `tdc_sum_error_lsb` | 1.00 | 1.35 | 1.86 | 1.42 | 2 |
+| `tdc_sum_error_lsb` | 1.71 | 1.35 | 1.22 | 1.42 | 2 |
 | `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 |  |
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` (8 stopped periods) | 0.033 | 0.033 | 0.042 | 0.041 | 2 |
+| `hold_error_pct` (8 stopped periods) | 0.038 | 0.037 | 0.049 | 0.049 | 2 |
 | `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.99 | 2.08 | 1.97 | 2.40 | 20 |
-| `tdc_sum_uncertainty_lsb` | 2.39 | 2.39 | 2.39 | 2.39 |  |
-| `tdc_sum_slope_lsb_per_word` (standard error) | 0.011 (0.010) | 0.010 (0.010) | 0.054 (0.011) | 0.031 (0.008) |  |
+| `model_error_pct` | 1.19 | 2.08 | 1.33 | 1.68 | 20 |
+| `tdc_sum_uncertainty_lsb` | 2.26 | 3.04 | 3.02 | 2.29 |  |
+| `tdc_sum_slope_lsb_per_word` (standard error) | 0.025 (0.011) | 0.010 (0.010) | 0.022 (0.011) | -0.003 (0.009) |  |
 | `recovered_ps` (transistors, model) | 53.15, 52.93 | 53.28, 52.98 | 53.29, 53.28 | 51.92, 52.15 |  |
 | `model_track_rms_ps` | 0.26 | 0.49 | 0.51 | 0.79 |  |
 | `lock_point_sigma_ps` | 1.10 | 2.74 | 0.69 | 3.09 |  |
@@ -70,7 +72,7 @@ Runs: `benches/characterise.py loop` run alone at each corner, each in its own f
 | `fixed_runs`, `block_fit_ppm` | 1, 59 | 1, 117 | 1, 110 | 1, 66 |  |
 | DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 |  |
 | TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 |  |
-| TDC offset at lock (ps) | 159.3 | 234.9 | 111.7 | 220.9 |  |
+| TDC offset at lock (ps) | 159.0 | 234.9 | 112.0 | 221.5 |  |
 | `tdc_stop_positions` | 13 | 11 | 12 | 13 |  |
 | `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 |  |
 | `fixed_bleed`, `loop_bleed` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
