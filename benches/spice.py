@@ -23,9 +23,9 @@ FAILURE = re.compile(r"(timestep too small|(?<!Warning: )singular matrix|simulat
 # the log line of a deck whose operating point failed, the one failure worth a second way in
 NO_OPERATING_POINT = "operating point could not be simulated"
 
-# The Icarus shim of d_cosim reads the logic's ports from the first top-level scope it finds,
-# which is not always the module (the shim takes the first that Icarus lists), and then runs the deck with the logic unconnected. It says
-# so at the start of the run, and a new process usually finds the module, so such a run is
+# The Icarus shim of d_cosim reads the logic's ports from the first top-level scope that Icarus
+# lists, which is not always the module, and then runs the deck with the logic unconnected. It
+# says so at the start of the run, and a new process usually finds the module, so such a run is
 # stopped at once and started again, at most COSIM_ATTEMPTS times in all.
 COSIM_MISMATCH = "mismatched XSPICE/co-simulator"
 COSIM_ATTEMPTS = 4
@@ -85,7 +85,7 @@ def run(deck, folder, name, steps_limit=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    for attempt in range(1, COSIM_ATTEMPTS + 1):
+    for _ in range(COSIM_ATTEMPTS):
         code, unconnected = batch(path, log)
         if not unconnected:
             break
@@ -105,8 +105,6 @@ def run(deck, folder, name, steps_limit=None):
 def batch(path, log):
     """One ngspice batch run of path in its folder, logged to log. Returns the exit code and
     whether the co-simulated logic came up without its ports, in which case the run is stopped."""
-    import time
-
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
