@@ -119,9 +119,15 @@ def logic(rtl=None):
     logic_bench.run(run_folder() / "logic", rtl=rtl)
 
 
+def gate():
+    from blocks import gate as gate_bench
+
+    gate_bench.main()
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop", "logic"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "gate"])
     parser.add_argument("--n", type=int, help="division ratio of the loop run, 12 to 16 (default SIGNOFF_N or 16)")
     parser.add_argument("--rtl", type=Path, help="folder of the RTL that the logic bench runs (default rtl/)")
     arguments = parser.parse_args()
@@ -134,6 +140,8 @@ def main():
             loop(arguments.n)
         elif arguments.bench == "logic":
             logic(arguments.rtl)
+        elif arguments.bench == "gate":
+            gate()
         else:
             blocks()
     except spice.SpiceError as error:

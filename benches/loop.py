@@ -214,10 +214,26 @@ def read(path, names):
 
 
 # TDC AT THE DECK'S OWN STEP
-def tdc_gain(folder, corner, cwire):
-    """The TDC's LSB and offsets at the loop deck's step and options, with the CPU of its runs."""
-    measured = tdc.gain(folder, corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
-    return measured, child_cpu()
+def tdc_part(part, folder, corner, cwire):
+    """Words of one TDC run (part is "lock_sweep" or "lock_train" of tdc) at the loop deck's step
+    and options, with the CPU of the run."""
+    begun = child_cpu()
+    words = getattr(tdc, part)(folder, corner=corner, cwire=cwire, step_ps=STEP_S * 1e12, options=OPTIONS)
+    return words, child_cpu() - begun
+
+
+def tdc_gain(folder, corner, cwire, beside=None):
+    """The TDC's LSB and offsets from the sweep and the paced train, each in its own process, with
+    their CPU. beside runs in this process meanwhile and its result comes back third."""
+    folder = Path(folder)
+    with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as pool:
+        sweep = pool.submit(tdc_part, "lock_sweep", folder / "sweep", corner, cwire)
+        train = pool.submit(tdc_part, "lock_train", folder / "train", corner, cwire)
+        done = beside() if beside else None
+        (sweep_words, sweep_cpu), (train_words, train_cpu) = sweep.result(), train.result()
+    measured = tdc.lock_figures(sweep_words, train_words)
+    return measured, {"tdc_sweep_cpu_s": sweep_cpu, "tdc_train_cpu_s": train_cpu,
+                      "tdc_cpu_s": sweep_cpu + train_cpu}, done
 
 
 # FIT AT THE DECK'S OWN STEP AND LOADS
@@ -441,11 +457,8 @@ def analyse(table, setup, folder):
         # a reference-first word carries the other order's offset: move it onto the fb-first one
         signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
     figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
-    # The loop's TDC measurement takes the offset as the slope through the running sum of its
-    # paced words after the first, good to one LSB over their count, which is the first term of
-    # lock_sigma. That term is not kept on its own, so it is taken again from the count.
-    offset_sigma_lsb = 1.0 / (tdc.LOCK_CONVERSIONS - 1)
-    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), offset_sigma_lsb)
+    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), setup["offset_sigma"] / t_lsb,
+                                                                     setup["residue_span"] / t_lsb)
     slope, slope_sigma = measure.tdc_sum_slope(signed, intervals, t_lsb, offset_fb)
     figures["tdc_sum_slope_lsb_per_word"] = slope
     figures["tdc_sum_slope_sigma_lsb_per_word"] = slope_sigma
@@ -495,15 +508,17 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     figures = {"n": n}
 
     # TDC LSB AND OFFSET, BESIDE THE DCO FIT
-    # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps. The TDC
-    # measurement shares nothing with the DCO fit, so it runs in a second process meanwhile.
-    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
-        pending = pool.submit(tdc_gain, folder / "tdc", corner, cwire)
+    # At the deck's own step: the ring runs about 2.5% faster at 2 ps than at 5 ps. The sweep and
+    # the paced train share nothing with the DCO fit, so each runs in its own process meanwhile.
+    # The train is sized to end with the DCO fit and fixed-code run, not after them.
+    def dco_side():
         begun = child_cpu()
         coarse = dco.fit(folder / "dco", corner, n * F_REF / 1e9, cwire, STEP_S * 1e12)
         figures["dco_fit_cpu_s"] = child_cpu() - begun
-        fit = deck_fit(folder / "fit", header, netlist, coarse, n, corner, cwire, vdd)
-        measured, figures["tdc_cpu_s"] = pending.result()
+        return deck_fit(folder / "fit", header, netlist, coarse, n, corner, cwire, vdd)
+
+    measured, tdc_cpu, fit = tdc_gain(folder / "tdc", corner, cwire, dco_side)
+    figures |= tdc_cpu
     band, fine, k_dco = fit["band"], fit["preset"], fit["k_dco"]
     figures |= {"preset_band": band, "preset_fine": fine, "k_dco_mhz": k_dco / 1e6, "fixed_fine": fit["run_fine"],
                 "fixed_runs": fit["fixed_runs"], "fixed_start_way": fit["fixed_start_way"],
@@ -514,7 +529,9 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     lock_s = offset_fb - SETPOINT_LSB * t_lsb           # t_fb - t_ref at the pins at lock
     figures |= {"tdc_lsb_ps": t_lsb * 1e12, "tdc_offset_fb_first_ps": offset_fb * 1e12,
                 "tdc_offset_ref_first_ps": offset_ref * 1e12, "tdc_stop_positions": measured["stop_positions"],
-                "tdc_paced_turns": measured["paced_turns"]}
+                "tdc_paced_turns": measured["paced_turns"], "tdc_paced_words": measured["paced_words"],
+                "tdc_offset_sigma_lsb": measured["offset_fb_sigma_ps"] * 1e-12 / t_lsb,
+                "tdc_residue_span_lsb": measured["residue_span_ps"] * 1e-12 / t_lsb}
 
     # GAINS AND PRESET
     alpha, rho = model.filter_gains(t_lsb, k_dco, n * F_REF, T_REF)
@@ -544,6 +561,7 @@ def run(folder, corner="tt", cwire=None, n=N_DEFAULT):
     figures["loop_start_way"], figures["loop_bleed"] = way, int(bleed)
     figures["loop_cpu_s"] = child_cpu() - begun
     setup = {"vdd": vdd, "n": n, "lock_s": lock_s, "t_lsb": t_lsb, "offset_fb": offset_fb, "offset_ref": offset_ref,
+             "offset_sigma": measured["offset_fb_sigma_ps"] * 1e-12, "residue_span": measured["residue_span_ps"] * 1e-12,
              "lock_sigma": measured["lock_sigma_ps"] * 1e-12, "references": len(ref_edges), "lead_in": lead, "alpha": alpha_code / 2 ** ALPHA_BITS,
              "rho": rho_code / 2 ** ALPHA_BITS, "k_dco": k_dco, "fine": fine,
              "word": word / 2 ** FINE_FRACTION_BITS}

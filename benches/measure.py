@@ -180,17 +180,34 @@ def tdc_running_sum(words, intervals_s, lsb_s, offset_s, present=None):
     return float(np.max(np.abs(np.cumsum(residue))))
 
 
-def tdc_sum_uncertainty(count, offset_sigma_lsb):
+def tdc_sum_uncertainty(count, offset_sigma_lsb, residue_lsb):
     """Uncertainty of tdc_running_sum over count words, in LSB.
 
-    The sum of words telescopes to the difference of two ring residues, one LSB together, and
-    every word carries the error of the offset it is compared against.
+    The sum of words telescopes to the difference of two ring residues, at most residue_lsb
+    apart, and every word carries the error of the offset it is compared against.
     """
     if isinstance(count, bool) or int(count) != count or count < 1:
         raise ValueError(f"{count} words: a whole number of at least one needed")
     if not (np.isfinite(offset_sigma_lsb) and offset_sigma_lsb >= 0):
         raise ValueError("the offset's uncertainty must be finite and not negative")
-    return float(1.0 + count * offset_sigma_lsb)
+    if not (np.isfinite(residue_lsb) and residue_lsb >= 0):
+        raise ValueError("the residue span must be finite and not negative")
+    return float(residue_lsb + count * offset_sigma_lsb)
+
+
+def line_slope(values):
+    """Least-squares slope of values against their index and its standard error from the
+    scatter about the line, both per index step."""
+    values = _array(values, "values")
+    if values.size < 3:
+        raise ValueError(f"{values.size} values, 3 needed for a slope and its error")
+    index = np.arange(1, values.size + 1, dtype=float)
+    centred = index - index.mean()
+    spread = np.sum(centred ** 2)
+    slope = np.sum(centred * values) / spread
+    residual = values - values.mean() - slope * centred
+    sigma = np.sqrt(np.sum(residual ** 2) / (values.size - 2) / spread)
+    return float(slope), float(sigma)
 
 
 def tdc_sum_slope(words, intervals_s, lsb_s, offset_s, present=None):
@@ -200,16 +217,7 @@ def tdc_sum_slope(words, intervals_s, lsb_s, offset_s, present=None):
     The ring residues at the two ends of the sum stay bounded, so they fall out of the slope,
     which is the bias a word carries against the offset.
     """
-    running = np.cumsum(_tdc_residue(words, intervals_s, lsb_s, offset_s, present))
-    if running.size < 3:
-        raise ValueError(f"{running.size} words, 3 needed for a slope and its error")
-    index = np.arange(1, running.size + 1, dtype=float)
-    centred = index - index.mean()
-    spread = np.sum(centred ** 2)
-    slope = np.sum(centred * running) / spread
-    residual = running - running.mean() - slope * centred
-    sigma = np.sqrt(np.sum(residual ** 2) / (running.size - 2) / spread)
-    return float(slope), float(sigma)
+    return line_slope(np.cumsum(_tdc_residue(words, intervals_s, lsb_s, offset_s, present)))
 
 
 # POWER

@@ -143,7 +143,7 @@ The first closed loop was read again from its netlists, benches and waveforms, a
    * - L2
      - The offset at lock came from a constant interval, so the ring stopped at two or three positions, and the mean of 16 words is good only to one LSB over their count.
      - minor
-     - 24 paced conversions over the loop's own intervals, stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
+     - Paced conversions over the loop's own intervals (28 since T2), stepped by the golden ratio, stop the ring at most of its positions, and the offset is the slope of a line through their running sum.
      - ``tests/test_bench_measures.py`` (an ideal ring with a known offset, against the mean of few words) and the loop run's ``tdc_stop_positions``.
    * - L3
      - In the fixed-code run that places the reference, ``bias_en`` rises about 21 ps later than in the loop run, and at ff the fine code switches before the divider's fourth edge, so the loop run starts 25 to 29 ps late at tt and ss and 111 ps at ff instead of 60 ps.
@@ -309,7 +309,7 @@ The release with the calibrating logic and the loop at every corner was read aga
      - The gate's first enable flop was a dynamic TSPC flop with no cross-coupled pair and the latch had no keeper, so an enable edge on the clock edge could leave a half level for a period.
      - major
      - The first sample is a static flop with a cross-coupled pair, and the latch's storage node has a keeper.
-     - Not covered yet. A static gate was built with the buffer bench's bisection of the enable edge (26 halvings, both edges): alone at all six points it left no pulse under 49.44%, against 10.2% and 5.2% for this gate bisected the same way at tt. In the whole sign-off run with it in the loop deck, the loop's TDC running sum read 1.79 LSB at tt and 2.43 at ff against 2 (1.00 and 1.86 with this gate), so it is held back until that is understood; the failure note on the static gate in the loop deck gives the figures.
+     - The buffer bench bisects a rising and a falling ``en`` edge onto the first flop's decision, 26 halvings from 187.5 ps, at tt, ss and ff with nominal and doubled wire loads (``outbuf.measure`` run alone at each point, schematic): the shortest output pulse at the bisected point is 49.44% (ss with doubled wire loads) to 49.94%, and the first flop resolves in 44 to 114 ps. The same bisection of the earlier gate at tt left pulses of 10.2% (rising ``en``) and 5.2% (falling). The gate bench repeats the bisection at 12 halvings over ten mismatch seeds of 15 mV with the DCO run beside it, and its shortest pulse is 46.88% at tt, 46.43% at ss and 45.06% at ff (schematic, runs ``gate_tt`` to ``gate_ff``). The ff figure comes from two seeds whose ring was still settling, so the row stays open until every seed has its own settling run.
    * - S10
      - A slip always added one DCO cycle and the return from HOLD counted usable words, so a DCO 0.1% fast in HOLD at N = 16 crept back into the dead zone after every slip and stayed in HOLD; a gain window with fewer than 16 pairs ended in CAL_FAIL.
      - major
@@ -393,8 +393,8 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T2
      - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
      - major
-     - The bench prints ``tdc_sum_uncertainty_lsb`` (one LSB of residue plus 32 times the offset's error of 1/23 LSB a word) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
-     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input). The offset is still measured from 24 paced conversions, not to 0.01 LSB a word, so the row's own figure keeps its uncertainty of about 2.4 LSB; the static gate is not judged by the slope yet, since no loop run has been made with it since.
+     - The fb-first offset comes from a train of 28 paced conversions in its own ngspice run, beside the sweep's run and the DCO fit and as long in simulated time as the single run it replaced, as the slope of the running sum with its standard error (``tdc_offset_sigma_lsb``). The bench prints ``tdc_sum_uncertainty_lsb`` (the train's residue span plus 32 times that error) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
+     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); the loop runs of this release, with the static gate, give 2.26, 3.04, 3.02 and 2.29 LSB at tt, ss, ff and tt with doubled wire loads, beside running sums of 1.71, 1.35, 1.22 and 1.42 LSB.
    * - T3, P11
      - A stop within a few attoseconds of stage 7's decision slips the single counter by a whole turn (one turn high at ss with doubled wire loads).
      - major
@@ -404,7 +404,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - The static gate was held back on T2's figure, not on its own.
      - major
      - Land it once the running sum's slope can judge it, with the bisected enable in the gate bench.
-     - Not covered yet. The gate in the release is the TSPC gate of S7, and the gate bench is not built; ``runt``, ``gate`` and ``fault_gate_latch`` stand in ``signoff/pending``.
+     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` is met, though each seed's bias starts from levels settled without offsets, so the ff figure is not yet a firm one. ``fault_gate_latch`` (the latch's clocks swapped) stops the gate bench at tt on a patched copy by hand, but in the whole sign-off run no ``runt`` item failed under it, and it stands in ``signoff/pending``. With the gate and the paced train's offset the loop rows hold at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
    * - T5
      - Every deck starts the DCO from ``.ic``, so the start from rest is never shown.
      - major
@@ -423,5 +423,5 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
    * - T10
      - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
      - major
-     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at nice 5, below the loop runs and above the block points; ``.ci/run`` starts all eleven bench runs at once, so no loop corner waits.
+     - The logic bench's cases run on four workers (``LOGIC_JOBS``), each Icarus run single-threaded in its own folder, at nice 5, below the loop runs and above the block points, as the gate bench is; ``.ci/run`` starts all fourteen bench runs at once, so no loop corner waits.
      - ``test_logic_bench.py`` (results in case order whatever the completion order, a case that cannot run counted as a failure). A sign-off run with the bench at nice 10 beside eighteen block runs at the same priority failed ``logic_bench``; the part of its output kept does not say why, and the priorities point to the time-out (failure note on the starved bench). At nice 5, beside four busy processes at normal priority and eighteen at nice 10, the bench took 2.6 minutes (251 s of CPU).

@@ -483,8 +483,8 @@ module adpll_logic #(
   always_latch
     if (por || !rst_n) bias_en = !por;
 
-  // The gate's flops and latch are dynamic, so the clear is held until the DCO has run for
-  // two clk_dig periods with the bias on and has written every storage node of the gate.
+  // The clear is held until the DCO has run for two clk_dig periods with the bias on, so the
+  // gate's flops and latch power up cleared and are clocked before the enable can reach them.
   logic [1:0] clear_count;
 
   always_ff @(posedge clk_dig or posedge por) begin

@@ -2,9 +2,10 @@
 Xsquare ck_p ck_n ck ckb vdd vss outbuf_squarer
 
 * ENABLE SAMPLING
-* Both flops are clocked by ckb, so they sample on the falling edge of ck_p.
-Xsample1 en ckb clr sample1 vdd vss outbuf_flop
-Xsample2 sample1 ckb clr sample2 vdd vss outbuf_flop
+* Both samples are taken on the falling edge of ck_p. The second is a latch open while ck is high,
+* whose slave is the gate latch.
+Xsample1 en ck ckb clr sample1b vdd vss outbuf_sync
+Xsample2 sample1b ck ckb clr sample2 vdd vss outbuf_master
 
 * GATE
 Xlatch sample2 ck ckb clr gate vdd vss outbuf_latch
@@ -12,7 +13,7 @@ Xdrive ck gate out vdd vss outbuf_driver
 
 Cw1 ck vss {cwire}
 Cw2 ckb vss {cwire}
-Cw3 sample1 vss {cwire}
+Cw3 sample1b vss {cwire}
 Cw4 sample2 vss {cwire}
 Cw5 gate vss {cwire}
 .ends

@@ -321,16 +321,17 @@ def test_lsb_error_from_the_scatter_of_the_sweep():
 
 
 def test_lock_sigma_adds_the_offset_and_the_set_point_lsb():
-    words = sweep_words() + paced_words(tdc.lock_intervals(), lsb=LSB_PS)
-    paced = tdc.LOCK_CONVERSIONS
-    assert tdc.lock_sigma(words, LSB_PS, 16) == pytest.approx(LSB_PS / paced, rel=1e-6)
-    jittered = [dict(w, word=w["word"] + (0.25 if index % 2 else -0.25)) if w["part"] == "sweep" else w
-                for index, w in enumerate(words)]
+    assert tdc.lock_sigma(sweep_words(), 0.1, 16) == pytest.approx(0.1, rel=1e-6)
+    assert tdc.lock_sigma(sweep_words(), 0.2, 16) == pytest.approx(0.2, rel=1e-6)
+    jittered = [dict(w, word=w["word"] + (0.25 if index % 2 else -0.25)) for index, w in enumerate(sweep_words())]
     sigma = tdc.lsb_sigma(jittered)
-    assert tdc.lock_sigma(jittered, LSB_PS, 16) == pytest.approx(np.hypot(LSB_PS / paced, 16 * sigma))
-    assert tdc.lock_sigma(jittered, LSB_PS, 32) > tdc.lock_sigma(jittered, LSB_PS, 16)
-    with pytest.raises(spice.SpiceError):
-        tdc.lock_sigma(sweep_words() + paced_words(tdc.lock_intervals()[:6]), LSB_PS, 16)
+    assert tdc.lock_sigma(jittered, 0.1, 16) == pytest.approx(np.hypot(0.1, 16 * sigma))
+    assert tdc.lock_sigma(jittered, 0.1, 32) > tdc.lock_sigma(jittered, 0.1, 16)
+    for offset_sigma in (-0.1, np.nan):
+        with pytest.raises(ValueError):
+            tdc.lock_sigma(sweep_words(), offset_sigma, 16)
+    with pytest.raises(ValueError):
+        tdc.lock_sigma(sweep_words()[:3], 0.1, 16)
 
 
 # TDC OFFSET AT LOCK
@@ -349,8 +350,9 @@ def paced_words(intervals_ps, lsb=11.5, offset=158.0, start=0.3):
 
 def test_lock_offset_from_the_running_sum():
     words = paced_words(tdc.lock_intervals())
-    offset, positions, turns = tdc.lock_offset(words, 11.5)
-    assert offset == pytest.approx(158.0, abs=0.3)
+    offset, sigma, positions, turns = tdc.lock_offset(words, 11.5)
+    assert offset == pytest.approx(158.0, abs=3 * sigma)
+    assert 0 < sigma < 0.015 * 11.5
     assert positions >= 12
     assert turns == 0
 
@@ -363,7 +365,7 @@ def test_lock_offset_beats_the_mean_of_few_words():
     # a constant interval stops the ring at a few positions, and the mean of 16 words is off
     words = paced_words([31.0] * 16, start=0.05)
     mean = float(np.mean([w["word"] * 11.5 - w["interval_ps"] for w in words[2:]]))
-    offset, positions, turns = tdc.lock_offset(words, 11.5)
+    offset, _, positions, turns = tdc.lock_offset(words, 11.5)
     assert abs(mean - 158.0) > 0.3
     assert offset == pytest.approx(158.0, abs=0.1)
     assert positions < 16
@@ -374,12 +376,125 @@ def test_lock_offset_counts_and_removes_a_slipped_count():
     for slip in (16, -16):
         # one word a turn off, as a count slipped by one and then held gives it
         slipped = words[:9] + [dict(words[9], word=words[9]["word"] + slip)] + words[10:]
-        offset, _, turns = tdc.lock_offset(slipped, 15.9)
+        offset, _, _, turns = tdc.lock_offset(slipped, 15.9)
         assert offset == pytest.approx(232.0, abs=0.4)
         assert turns == 1
     twice = [dict(w, word=w["word"] + 16) if index in (5, 17) else w for index, w in enumerate(words)]
-    offset, _, turns = tdc.lock_offset(twice, 15.9)
+    offset, _, _, turns = tdc.lock_offset(twice, 15.9)
     assert offset == pytest.approx(232.0, abs=0.4) and turns == 2
+
+
+def test_lock_offset_error_from_a_known_scatter():
+    # a running sum of 150 ps a word plus a residue of +-2 ps that is orthogonal to the ramp
+    intervals = [20.0, -10.0, 5.0, -30.0, 15.0, -5.0, 0.0, 10.0]
+    pattern = np.array([1, -1, -1, 1, 1, -1, -1, 1], dtype=float)
+    for amplitude in (2.0, 4.0):
+        running = 150.0 * np.arange(1, 9) + amplitude * pattern
+        residue = np.diff(np.concatenate(([0.0], running)))
+        words = [{"part": "paced", "interval_ps": 0.0, "early": 1, "T": 0, "word": 0}]
+        words += [{"part": "paced", "interval_ps": interval, "early": 1, "T": index,
+                   "word": (interval + step) / 10.0} for index, (interval, step) in enumerate(zip(intervals, residue))]
+        offset, sigma, _, turns = tdc.lock_offset(words, 10.0)
+        assert offset == pytest.approx(150.0)
+        assert sigma == pytest.approx(amplitude * np.sqrt(8 / 6 / 42))
+        assert turns == 0
+
+
+def test_lock_offset_error_covers_the_true_offset():
+    # ideal rings over the loop's paced intervals: the error is told within its own sigma and
+    # stays near 0.01 LSB a word
+    rng = np.random.default_rng(7)
+    errors, sigmas = [], []
+    for _ in range(200):
+        lsb, offset, start = rng.uniform(8.5, 16.0), rng.uniform(100.0, 240.0), rng.uniform(0.0, 1.0)
+        measured, sigma, _, _ = tdc.lock_offset(paced_words(tdc.lock_intervals(), lsb, offset, start), lsb)
+        errors.append((measured - offset) / lsb)
+        sigmas.append(sigma / lsb)
+    errors, sigmas = np.array(errors), np.array(sigmas)
+    assert np.sqrt(np.mean(errors ** 2)) < 0.012
+    assert 0.5 < np.sqrt(np.mean(errors ** 2)) / np.mean(sigmas) < 1.5
+    assert np.mean(np.abs(errors) > 3 * sigmas) < 0.02
+
+
+def test_residue_span_of_the_paced_train():
+    # an ideal ring spans one LSB about its line
+    lsb = 11.5
+    assert tdc.residue_span(paced_words(tdc.lock_intervals(), lsb), lsb, 158.0) == pytest.approx(lsb, rel=0.1)
+    assert tdc.residue_span(paced_words(tdc.lock_intervals(), lsb), lsb, 158.0) <= lsb
+    # a known residue: a ring whose stops lie 0, +a, -a, 0 ... off the counted time
+    pattern = np.array([0.0, 1.0, -1.0, 0.0, 1.0, -1.0, 0.0, 1.0, -1.0])
+    for amplitude in (3.0, 6.0):
+        steps = np.diff(np.concatenate(([0.0], amplitude * pattern)))
+        words = [{"part": "paced", "interval_ps": 0.0, "early": 1, "T": 0, "word": 0}]
+        words += [{"part": "paced", "interval_ps": 10.0, "early": 1, "T": 0, "word": (10.0 + 150.0 + step) / 10.0}
+                  for step in steps]
+        assert tdc.residue_span(words, 10.0, 150.0) == pytest.approx(2 * amplitude)
+        # a wrong offset shows as a ramp, which widens the span
+        assert tdc.residue_span(words, 10.0, 151.0) > 2 * amplitude
+    # a slipped count is taken off
+    slipped = words[:4] + [dict(words[4], word=words[4]["word"] + 16)] + words[5:]
+    assert tdc.residue_span(slipped, 10.0, 150.0) == pytest.approx(12.0)
+    with pytest.raises(spice.SpiceError):
+        tdc.residue_span(words[:6], 10.0, 150.0)
+    with pytest.raises(spice.SpiceError):
+        tdc.residue_span(words[:3] + [dict(words[3], word=None)] + words[4:], 10.0, 150.0)
+    with pytest.raises(ValueError):
+        tdc.residue_span(words[:3] + [dict(words[3], interval_ps=np.nan)] + words[4:], 10.0, 150.0)
+    for lsb, offset in ((0.0, 150.0), (10.0, np.nan)):
+        with pytest.raises(ValueError):
+            tdc.residue_span(words, lsb, offset)
+
+def test_lock_figures_take_each_part_from_its_run():
+    train = [dict(swept(0, 1), part="start", T=3, word=None)] + paced_words(tdc.lock_intervals(), lsb=LSB_PS)
+    figures = tdc.lock_figures(sweep_words(), train)
+    assert figures["lsb_ps"] == pytest.approx(LSB_PS)
+    assert figures["offset_ref_ps"] == pytest.approx(OFFSET_REF_PS)
+    assert figures["offset_fb_ps"] == pytest.approx(158.0, abs=3 * figures["offset_fb_sigma_ps"])
+    assert figures["paced_words"] == tdc.LOCK_CONVERSIONS
+    assert figures["residue_span_ps"] == pytest.approx(LSB_PS, rel=0.1)
+    assert figures["lock_sigma_ps"] == pytest.approx(figures["offset_fb_sigma_ps"], rel=1e-6)
+    # the sweep's paced pair never enters the offset, nor the train's start the LSB
+    assert tdc.lock_figures(sweep_words() + paced_words([25.0, 20.0], offset=300.0), train) == figures
+    with pytest.raises(spice.SpiceError):
+        tdc.lock_figures(sweep_words(), train[:5])
+    with pytest.raises(ValueError):
+        tdc.lock_figures([w for w in sweep_words() if w["early"]], train)
+    with pytest.raises(ValueError):
+        tdc.lock_figures(sweep_words(), train[:9] + [dict(train[9], interval_ps=np.nan)] + train[10:])
+
+
+def fake_part(part, folder, corner, cwire, step_ps=None, options=""):
+    if part == "sweep":
+        return sweep_words()
+    return paced_words(tdc.lock_intervals(), lsb=LSB_PS, offset=150.0)
+
+
+def test_loop_tdc_parts_run_beside_the_rest(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.tdc, "lock_sweep", lambda folder, **kw: fake_part("sweep", folder, **kw))
+    monkeypatch.setattr(loop.tdc, "lock_train", lambda folder, **kw: fake_part("train", folder, **kw))
+    measured, cpu, beside = loop.tdc_gain(tmp_path, "tt", None, lambda: "fit")
+    assert beside == "fit"
+    assert measured["lsb_ps"] == pytest.approx(LSB_PS)
+    assert measured["offset_fb_ps"] == pytest.approx(150.0, abs=3 * measured["offset_fb_sigma_ps"])
+    assert cpu["tdc_cpu_s"] == pytest.approx(cpu["tdc_sweep_cpu_s"] + cpu["tdc_train_cpu_s"])
+
+    def broken(folder, **kw):
+        raise spice.SpiceError("Timestep too small")
+
+    monkeypatch.setattr(loop.tdc, "lock_train", broken)
+    with pytest.raises(spice.SpiceError):
+        loop.tdc_gain(tmp_path, "tt", None, lambda: "fit")
+
+
+def test_loop_train_ends_with_the_former_measurement():
+    # the train alone must not outlast the sweep and 24 paced conversions it replaced
+    _, _, former = tdc.schedule(wrap=0, paced=tdc.lock_intervals(24), sweep=tdc.LOCK_SWEEP_PS,
+                                clear_after=tdc.LOCK_CLEAR_AFTER_PS)
+    _, _, train = tdc.schedule(wrap=0, paced=tdc.lock_intervals(), sweep=(), clear_after=tdc.LOCK_CLEAR_AFTER_PS)
+    _, _, sweep = tdc.schedule(wrap=0, paced=tdc.lock_intervals(2), sweep=tdc.LOCK_SWEEP_PS,
+                               clear_after=tdc.LOCK_CLEAR_AFTER_PS)
+    assert train <= former
+    assert sweep < former / 3
 
 
 def test_lock_intervals_span_the_loop_start():
@@ -437,9 +552,12 @@ def test_loop_measurement_keeps_its_clear(monkeypatch):
         raise RuntimeError("stop")
 
     monkeypatch.setattr(tdc, "simulate", fake)
-    with pytest.raises(RuntimeError):
-        tdc.gain("unused", "tt", step_ps=2.0)
-    assert captured["clear_after"] == tdc.LOCK_CLEAR_AFTER_PS
+    for part in (tdc.lock_sweep, tdc.lock_train):
+        captured.clear()
+        with pytest.raises(RuntimeError):
+            part("unused", "tt", step_ps=2.0)
+        assert captured["clear_after"] == tdc.LOCK_CLEAR_AFTER_PS
+        assert captured["drivers"] == tdc.LOOP_DRIVERS
 
 
 # TDC STOPPING-POINT SWEEP
@@ -1066,7 +1184,7 @@ def held(time, changes, vdd=VDD):
     return ramps(time, rises, falls, vdd)
 
 
-SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset_ref": -170e-12,
+SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset_ref": -170e-12, "offset_sigma": 0.115e-12, "residue_span": 11.5e-12,
          "alpha": 1.1, "rho": 0.0125, "k_dco": 0.617e6, "fine": 37.8, "word": 37.8}
 
 
@@ -1160,7 +1278,7 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert figures["correction_sign"] == 1
     assert figures["divide_error"] == 0
     assert figures["tdc_sum_error_lsb"] < 1.0
-    assert figures["tdc_sum_uncertainty_lsb"] == pytest.approx(1 + 32 / 23)
+    assert figures["tdc_sum_uncertainty_lsb"] == pytest.approx(1 + 32 * 0.01)
     assert figures["tdc_sum_slope_lsb_per_word"] == pytest.approx(0.0, abs=3 * figures["tdc_sum_slope_sigma_lsb_per_word"])
     assert 0 < figures["tdc_sum_slope_sigma_lsb_per_word"] < 0.02
     assert figures["tdc_words_used"] == loop.CYCLES - loop.STOPPED

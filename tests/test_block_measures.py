@@ -390,6 +390,161 @@ def test_shortest_pulse_rejects_bad_input():
         outbuf.shortest_pulse_pct(output, [half for half in source if half[2] == 0], 70e-12)
 
 
+# OUTBUF BISECTION
+
+PERIOD = 250e-12
+DECISION = 1.0e-9
+
+
+def output_rises(first, count=3):
+    """Output rises one latency after the source rises that start at first periods after the decision."""
+    return DECISION + (first + np.arange(count)) * PERIOD + 90e-12
+
+
+def test_edge_taken_by_the_pulse_after_the_decision():
+    # the gate opens with the pulse 1.5 periods after the decision, or one period later
+    assert outbuf.edge_taken(output_rises(1.5), DECISION, PERIOD, rising=True)
+    assert not outbuf.edge_taken(output_rises(2.5), DECISION, PERIOD, rising=True)
+
+    # the gate closes after the pulse half a period after the decision, or one period later
+    assert outbuf.edge_taken(output_rises(-1.5, 3), DECISION, PERIOD, rising=False)
+    assert not outbuf.edge_taken(output_rises(-1.5, 4), DECISION, PERIOD, rising=False)
+
+
+def test_edge_taken_counts_only_the_pulse_after_the_decision():
+    # a rise exactly at the pulse's source edge belongs to the one before; one period later it is the pulse
+    source = DECISION + 1.5 * PERIOD
+    assert not outbuf.edge_taken(np.array([source]), DECISION, PERIOD, rising=True)
+    assert outbuf.edge_taken(np.array([source + PERIOD]), DECISION, PERIOD, rising=True)
+    assert not outbuf.edge_taken(np.array([source + PERIOD + 1e-15]), DECISION, PERIOD, rising=True)
+
+
+def test_edge_taken_rejects_bad_input():
+    with pytest.raises(spice.SpiceError):
+        outbuf.edge_taken(np.array([1.2e-9, np.nan]), DECISION, PERIOD, True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.edge_taken(output_rises(1.5)[::-1], DECISION, PERIOD, True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.edge_taken(output_rises(1.5), DECISION, 0.0, True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.edge_taken(output_rises(1.5), np.nan, PERIOD, True)
+
+
+def flop_case(delay=37e-12):
+    """ckb high 40% of each 250 ps period from 30 ps; the flop output falls delay after the fourth rise."""
+    time, clock = trapezoid(PERIOD, 0.4, 8, delay=30e-12)
+    edge = 30e-12 + 3 * PERIOD
+    output = np.where(time < edge + delay, VDD, 0.0)
+    return time, clock, output, edge
+
+
+def test_resolve_time_from_the_rising_clock_edge():
+    time, clock, output, edge = flop_case()
+    assert outbuf.resolve_time(time, clock, output, VDD / 2, edge - 10e-12, rising=False) == \
+        pytest.approx(37e-12, abs=1.5e-12)
+    time, clock, output, edge = flop_case(delay=74e-12)
+    assert outbuf.resolve_time(time, clock, output, VDD / 2, edge - 10e-12, rising=False) == \
+        pytest.approx(74e-12, abs=1.5e-12)
+
+
+def test_resolve_time_takes_the_output_direction_asked_for():
+    # the clock falls 100 ps after its rise, so timing from the wrong clock edge gives another answer
+    time, clock, output, edge = flop_case()
+    pulse = np.where((time > edge + 20e-12) & (time < edge + 60e-12), VDD, 0.0)
+    assert outbuf.resolve_time(time, clock, pulse, VDD / 2, edge - 10e-12, rising=True) == \
+        pytest.approx(20e-12, abs=1.5e-12)
+    assert outbuf.resolve_time(time, clock, pulse, VDD / 2, edge - 10e-12, rising=False) == \
+        pytest.approx(60e-12, abs=1.5e-12)
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time, clock, output, VDD / 2, edge - 10e-12, rising=True)
+
+
+def test_resolve_time_rejects_bad_input():
+    time, clock, output, edge = flop_case()
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time, clock, output, VDD / 2, time[-1], rising=False)
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time, clock, output, VDD / 2, edge + 10e-12, rising=False)
+    broken = output.copy()
+    broken[50] = np.nan
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time, clock, broken, VDD / 2, edge - 10e-12, rising=False)
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time, np.zeros_like(clock), output, VDD / 2, edge - 10e-12, rising=False)
+    with pytest.raises(spice.SpiceError):
+        outbuf.resolve_time(time[:-1], clock, output, VDD / 2, edge - 10e-12, rising=False)
+
+
+def test_bisect_closes_on_the_change():
+    tried = []
+
+    def is_early(time):
+        tried.append(time)
+        return time < 0.3
+
+    early, late = outbuf.bisect(is_early, 0.0, 1.0, 10)
+    assert early < 0.3 <= late
+    assert late - early == pytest.approx(1 / 1024)
+    assert len(tried) == 12 and tried[:2] == [0.0, 1.0]
+
+
+def test_bisect_fails_on_a_judge_of_the_wrong_sense():
+    with pytest.raises(spice.SpiceError):
+        outbuf.bisect(lambda time: time > 0.3, 0.0, 1.0, 10)
+    with pytest.raises(spice.SpiceError):
+        outbuf.bisect(lambda time: True, 0.0, 1.0, 10)
+
+
+@pytest.mark.parametrize("early, late, halvings", [(1.0, 0.0, 10), (0.0, np.nan, 10), (0.0, 1.0, 0),
+                                                   (0.0, 1.0, 2.5), (0.0, 1.0, True)])
+def test_bisect_rejects_bad_input(early, late, halvings):
+    with pytest.raises(spice.SpiceError):
+        outbuf.bisect(lambda time: time < 0.3, early, late, halvings)
+
+
+def fake_trial(point, pulses):
+    """A trial whose decision lies at point (s) after the decision edge, with the shortest pulse at
+    each try taken in turn from pulses, and a resolve time that grows as the edge nears the point."""
+    tries = iter(pulses)
+
+    def trial(folder, header, netlist, vdd, rising, edge_time, name, run):
+        early = edge_time < outbuf.BISECT_EDGE * outbuf.FAST + point
+        resolve = 20e-12 + 3e-12 * np.log(1e-9 / abs(edge_time - outbuf.BISECT_EDGE * outbuf.FAST - point))
+        return {"edge_s": edge_time, "early": early, "min_pulse": next(tries),
+                "resolve_s": resolve if early else np.nan}
+    return trial
+
+
+@pytest.mark.parametrize("worst_at", [0, -1])
+def test_bisect_run_keeps_the_worst_pulse_and_the_resolve_time_at_the_decision(tmp_path, worst_at):
+    runs = outbuf.BISECT_HALVINGS + 2
+    pulses = [49.9] * runs
+    pulses[worst_at] = 47.5
+    pulses[runs // 2] = 48.5
+    found = outbuf.bisect_run(tmp_path, "header", "netlist", VDD, True, trial=fake_trial(31e-12, pulses))
+    assert found["min_pulse"] == pytest.approx(47.5)
+    assert found["runs"] == runs
+    assert found["point_ps"] == pytest.approx(31.0, abs=1e-3)
+    assert found["window_fs"] == pytest.approx(0.75 * outbuf.FAST / 2 ** outbuf.BISECT_HALVINGS * 1e15)
+
+    # the resolve time comes from the early trial nearest the decision, the longest of them
+    closest = 20e-12 + 3e-12 * np.log(1e-9 / (31e-12 - found["point_ps"] * 1e-12))
+    assert found["resolve_ps"] == pytest.approx(closest * 1e12, rel=1e-6)
+    assert found["resolve_ps"] > 60.0
+    assert (tmp_path / "outbuf_bisect_rise.csv").read_text().count("\n") == runs + 1
+
+
+def test_bisect_run_fails_without_a_resolve_time(tmp_path):
+    trial = fake_trial(31e-12, [49.9] * 40)
+
+    def blind(*arguments):
+        found = trial(*arguments)
+        return dict(found, resolve_s=np.nan)
+
+    with pytest.raises(spice.SpiceError):
+        outbuf.bisect_run(tmp_path, "header", "netlist", VDD, False, trial=blind)
+
+
 # DCO BAND STEP
 
 def clock_from_edges(edges, stop, first_level=0, edge=20e-12, step=1e-12):

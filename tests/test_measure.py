@@ -209,13 +209,28 @@ def ring_words(intervals, lsb, offset, bias, start=0.3):
 
 
 def test_tdc_sum_uncertainty():
-    assert measure.tdc_sum_uncertainty(32, 1 / 23) == pytest.approx(1 + 32 / 23)
-    assert measure.tdc_sum_uncertainty(64, 1 / 23) == pytest.approx(1 + 64 / 23)
-    assert measure.tdc_sum_uncertainty(32, 0.0) == pytest.approx(1.0)
-    for count, sigma in ((0, 0.1), (2.5, 0.1), (True, 0.1), (32, -0.1), (32, np.nan)):
+    assert measure.tdc_sum_uncertainty(32, 1 / 23, 1.0) == pytest.approx(1 + 32 / 23)
+    assert measure.tdc_sum_uncertainty(64, 1 / 23, 1.0) == pytest.approx(1 + 64 / 23)
+    assert measure.tdc_sum_uncertainty(32, 0.0, 2.5) == pytest.approx(2.5)
+    assert measure.tdc_sum_uncertainty(32, 0.01, 2.0) == pytest.approx(2.32)
+    for count, sigma, span in ((0, 0.1, 1.0), (2.5, 0.1, 1.0), (True, 0.1, 1.0), (32, -0.1, 1.0),
+                               (32, np.nan, 1.0), (32, 0.1, -1.0), (32, 0.1, np.nan)):
         with pytest.raises(ValueError):
-            measure.tdc_sum_uncertainty(count, sigma)
+            measure.tdc_sum_uncertainty(count, sigma, span)
 
+
+def test_line_slope_of_a_known_scatter():
+    pattern = np.array([1, -1, -1, 1, 1, -1, -1, 1], dtype=float)
+    for scale in (1.0, 2.0):
+        values = 3.0 + scale * (0.25 * np.arange(1, 9) + 0.5 * pattern)
+        slope, sigma = measure.line_slope(values)
+        assert slope == pytest.approx(scale * 0.25)
+        assert sigma == pytest.approx(scale * 0.5 * np.sqrt(8 / 6 / 42))
+    slope, sigma = measure.line_slope(-0.25 * np.arange(1, 9))
+    assert slope == pytest.approx(-0.25) and sigma == pytest.approx(0.0, abs=1e-12)
+    for values in ([], [1.0, 2.0], [1.0, np.nan, 3.0], [[1.0, 2.0, 3.0]]):
+        with pytest.raises(ValueError):
+            measure.line_slope(values)
 
 def test_tdc_sum_slope_of_a_known_residue():
     # running sum of 0.1 LSB a word plus a residue of +-0.5 LSB that is orthogonal to the ramp
@@ -248,6 +263,23 @@ def test_tdc_sum_slope_recovers_a_bias_through_the_ring_residue():
     slope, sigma = measure.tdc_sum_slope(ring_words(intervals, lsb, offset, 0.0), intervals, lsb, offset)
     assert slope == pytest.approx(0.0, abs=3 * sigma)
 
+
+def test_tdc_sum_slope_error_is_optimistic_on_a_loop_track():
+    # words that follow a decaying phase track carry correlated residues, so the slope scatters
+    # further than its standard error says
+    rng = np.random.default_rng(11)
+    errors, sigmas = [], []
+    for _ in range(300):
+        lsb, offset = rng.uniform(8.5e-12, 16e-12), rng.uniform(100e-12, 240e-12)
+        cycle = np.arange(32)
+        track = rng.uniform(40e-12, 80e-12) * np.exp(-cycle / rng.uniform(4, 8)) * np.cos(cycle / 5)
+        intervals = 15 * lsb - offset + track
+        words = ring_words(intervals, lsb, offset, 0.0, start=rng.uniform(0, 1))
+        slope, sigma = measure.tdc_sum_slope(words, intervals, lsb, offset)
+        errors.append(slope)
+        sigmas.append(sigma)
+    ratio = np.sqrt(np.mean(np.square(errors))) / np.mean(sigmas)
+    assert 1.5 < ratio < 3.0
 
 def test_tdc_sum_slope_rejects_bad_input():
     lsb, intervals = 10e-12, np.full(8, 160e-12)

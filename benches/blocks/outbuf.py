@@ -10,12 +10,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 # Imported under another name because measure() below is the bench's entry point
 import measure as waveform  # noqa: E402
 import spice  # noqa: E402
+from blocks.divider import device_count  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 EDGE = 20e-12
 FAST = 1 / 4.0e9
 SLOW = 1 / 3.0e9
 PERIODS_PER_TOGGLE = 6 + 1 / 16  # en edges walk through the clock period in sixteenths
+
+# BISECTION
+# en switches near the falling ck_p edge at BISECT_EDGE periods, inside a bracket given in periods
+# about that edge. 26 halvings narrow the bracket of 187.5 ps to 2.8 as, inside the window in which a
+# first flop without regeneration leaves a runt at the output.
+BISECT_EDGE = 4
+BISECT_BRACKET = (-0.3, 0.45)
+BISECT_HALVINGS = 26
+BISECT_CLEAR = 0.3e-9
 
 
 # STIMULUS
@@ -37,7 +47,7 @@ def halves(edges):
     return [(edges[index][0], edges[index + 1][0], edges[index][1]) for index in range(len(edges) - 1)]
 
 
-def pwl(edges, initial, high="{vdd}", low="0", invert=False):
+def pwl(edges, initial, high="{vdd}", low="0", invert=False, digits=6):
     """PWL points for a signal that starts at initial and switches at edges, with EDGE ramps."""
     def value(level):
         return high if bool(level) != invert else low
@@ -45,8 +55,8 @@ def pwl(edges, initial, high="{vdd}", low="0", invert=False):
     points = [f"0 {value(initial)}"]
     level = initial
     for time, new in edges:
-        points.append(f"{time - EDGE / 2:.6e} {value(level)}")
-        points.append(f"{time + EDGE / 2:.6e} {value(new)}")
+        points.append(f"{time - EDGE / 2:.{digits}e} {value(level)}")
+        points.append(f"{time + EDGE / 2:.{digits}e} {value(new)}")
         level = new
     return "\n+ ".join(" ".join(points[index:index + 4]) for index in range(0, len(points), 4))
 
@@ -153,6 +163,130 @@ def shortest_pulse_pct(found, source_halves, delay):
     return float(worst)
 
 
+# BISECTION ONTO THE FIRST FLOP'S DECISION
+
+def edge_taken(rises, decision, period, rising):
+    """Whether the ck_p edge at decision took an en edge, judged by the pulse 1.5 periods later.
+
+    That pulse passes when a rising en was taken and is stopped when a falling en was taken. It
+    counts when out rises within one period after its source edge.
+    """
+    rises = edge_times(rises, "edge taken, output")
+    if not (np.isfinite(decision) and np.isfinite(period) and period > 0):
+        raise spice.SpiceError("edge taken: the decision and the period must be finite, the period positive")
+    source = decision + 1.5 * period
+    passed = bool(np.any((rises > source) & (rises <= source + period)))
+    return passed if rising else not passed
+
+
+def resolve_time(time, clock, output, level, after, rising):
+    """Delay from the first rising clock crossing after `after` to the output's next crossing of level.
+
+    rising gives the direction the output must cross in, so an output that kept its old value has
+    no crossing to find.
+    """
+    try:
+        clock_rises = waveform.rising(time, clock, level)
+        crossings = waveform.rising(time, output, level) if rising else waveform.falling(time, output, level)
+    except ValueError as error:
+        raise spice.SpiceError(f"resolve: {error}") from error
+    later = clock_rises[clock_rises > after]
+    if later.size == 0:
+        raise spice.SpiceError(f"resolve: no rising clock edge after {after:g} s")
+    following = crossings[crossings > later[0]]
+    if following.size == 0:
+        raise spice.SpiceError(f"resolve: the output never crosses after the clock edge at {later[0]:g} s")
+    return float(following[0] - later[0])
+
+
+def bisect(is_early, early, late, halvings):
+    """Bracket (early, late) halved onto the time where is_early turns from true to false.
+
+    Both ends are tried first, so a bracket that does not hold the change fails.
+    """
+    if not (np.isfinite(early) and np.isfinite(late) and early < late):
+        raise spice.SpiceError(f"bisect: bracket {early!r} to {late!r} is not an interval")
+    if isinstance(halvings, bool) or not isinstance(halvings, int) or halvings < 1:
+        raise spice.SpiceError(f"bisect: {halvings!r} halvings")
+    if not is_early(early):
+        raise spice.SpiceError(f"bisect: the early end {early:g} s is already late")
+    if is_early(late):
+        raise spice.SpiceError(f"bisect: the late end {late:g} s is still early")
+    for _ in range(halvings):
+        middle = 0.5 * (early + late)
+        if is_early(middle):
+            early = middle
+        else:
+            late = middle
+    return early, late
+
+
+def bisect_trial(folder, header, netlist, vdd, rising, edge_time, name, run=spice.run):
+    """One en edge at edge_time: whether the decision edge took it, the shortest pulse and, if it did,
+    the first flop's resolve time."""
+    period = FAST
+    decision = BISECT_EDGE * period
+    edges = clock_edges([(period, 2 * BISECT_EDGE + 8)])
+    t_stop = decision + 4 * period
+
+    # the enable edge is written to 15 digits, since the last halvings move it by attoseconds
+    table = f"{name}_wave.txt"
+    deck = fill((DECKS / "outbuf_bisect.sp").read_text(), {
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "TABLE": table,
+        "DRIVE_P": pwl(edges, 0, invert=True), "DRIVE_N": pwl(edges, 0),
+        "ENABLE": pwl([(edge_time, int(rising))], int(not rising), digits=15),
+        "CLEAR": pwl([(BISECT_CLEAR, 0)], 1), "T_STOP": f"{t_stop:.6e}",
+    })
+    run(deck, folder, name)
+
+    time, (out, ckb, sample) = spice.read_table(Path(folder) / table, 3)
+    rises, falls = crossings(time, out, vdd / 2)
+
+    early = edge_taken(rises, decision, period, rising)
+    delay = latency(rises, edges, 0.0, t_stop)
+    trial = {"edge_s": edge_time, "early": early, "resolve_s": np.nan,
+             "min_pulse": shortest_pulse_pct(pulses(rises, falls), halves(edges), delay)}
+    if early:
+        # the first flop's output is inverted, so it falls when it takes a rising en
+        trial["resolve_s"] = resolve_time(time, ckb, sample, vdd / 2, decision, not rising)
+    return trial
+
+
+def bisect_run(folder, header, netlist, vdd, rising, run=spice.run, trial=bisect_trial, halvings=BISECT_HALVINGS):
+    """One en edge bisected onto the first flop's decision.
+
+    Gives the shortest pulse over every trial, the resolve time of the early trial nearest the
+    decision, where the decision lies after the falling ck_p edge, and the last bracket.
+    """
+    kind = "rise" if rising else "fall"
+    trials = []
+
+    def is_early(edge_time):
+        name = f"outbuf_bisect_{kind}_{len(trials):02d}"
+        trials.append(trial(folder, header, netlist, vdd, rising, edge_time, name, run))
+        return trials[-1]["early"]
+
+    decision = BISECT_EDGE * FAST
+    early, late = bisect(is_early, decision + BISECT_BRACKET[0] * FAST, decision + BISECT_BRACKET[1] * FAST,
+                         halvings)
+    closest = [record for record in trials if record["edge_s"] == early][-1]
+    if not np.isfinite(closest["resolve_s"]):
+        raise spice.SpiceError(f"bisection of the {kind}: no resolve time at the decision")
+
+    with open(Path(folder) / f"outbuf_bisect_{kind}.csv", "w") as stream:
+        stream.write("edge_ps,early,min_pulse_pct,resolve_ps\n")
+        for record in trials:
+            stream.write(f"{(record['edge_s'] - decision) * 1e12:.9f},{int(record['early'])},"
+                         f"{record['min_pulse']:.4f},{record['resolve_s'] * 1e12:.3f}\n")
+    return {
+        "min_pulse": min(record["min_pulse"] for record in trials),
+        "resolve_ps": closest["resolve_s"] * 1e12,
+        "point_ps": (early - decision) * 1e12,
+        "window_fs": (late - early) * 1e15,
+        "runs": len(trials),
+    }
+
+
 # BENCHES
 
 def cpu_seconds():
@@ -236,23 +370,33 @@ def supply(corner):
 
 
 def measure(folder, corner="tt", cwire=None, runner=None, pool=None):
-    """Every buffer figure. With a runner and a pool the power-up run goes alongside the main one."""
+    """Every buffer figure. With a runner and a pool the power-up run and both bisections go
+    alongside the main run."""
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
     vdd = supply(corner)
+    devices = device_count(Path(netlist).read_text() + (ROOT / "spice" / "outbuf.sp").read_text(), "outbuf")
     if runner:
-        powering = pool.submit(powerup_run, folder, header, netlist, vdd,
-                               lambda deck, where, name: runner(deck, where, name, "outbuf_powerup"))
-        main = main_run(folder, header, netlist, vdd, lambda deck, where, name: runner(deck, where, name, "outbuf"))
+        def booked(part):
+            return lambda deck, where, name: runner(deck, where, name, part)
+
+        powering = pool.submit(powerup_run, folder, header, netlist, vdd, booked("outbuf_powerup"))
+        bisecting = {rising: pool.submit(bisect_run, folder, header, netlist, vdd, rising, booked("outbuf_bisect"))
+                     for rising in (True, False)}
+        main = main_run(folder, header, netlist, vdd, booked("outbuf"))
         power_up = powering.result()
-        before, middle, after = 0.0, runner.cpu("outbuf"), runner.cpu("outbuf", "outbuf_powerup")
+        bisected = {rising: part.result() for rising, part in bisecting.items()}
+        cpu = {part: runner.cpu(part) for part in ("outbuf", "outbuf_powerup", "outbuf_bisect")}
     else:
-        before = cpu_seconds()
+        cpu, started = {}, cpu_seconds()
         main = main_run(folder, header, netlist, vdd)
-        middle = cpu_seconds()
+        cpu["outbuf"], started = cpu_seconds() - started, cpu_seconds()
         power_up = powerup_run(folder, header, netlist, vdd)
-        after = cpu_seconds()
+        cpu["outbuf_powerup"], started = cpu_seconds() - started, cpu_seconds()
+        bisected = {rising: bisect_run(folder, header, netlist, vdd, rising) for rising in (True, False)}
+        cpu["outbuf_bisect"] = cpu_seconds() - started
     duties = (main["duty_3g"], main["duty_4g"])
+    rise, fall = bisected[True], bisected[False]
     return {
         "outbuf_duty_pct": max(duties, key=lambda duty: abs(duty - 50)),
         "outbuf_duty_low_pct": min(duties),
@@ -264,8 +408,18 @@ def measure(folder, corner="tt", cwire=None, runner=None, pool=None):
         "outbuf_latency_ps": main["latency_ps"],
         "outbuf_powerup_pulses": power_up["powerup_pulses"],
         "outbuf_powerup_peak_v": power_up["powerup_peak_v"],
-        "outbuf_cpu_s": middle - before,
-        "outbuf_powerup_cpu_s": after - middle,
+        "outbuf_bisect_rise_min_pulse_pct": rise["min_pulse"],
+        "outbuf_bisect_fall_min_pulse_pct": fall["min_pulse"],
+        "outbuf_bisect_rise_resolve_ps": rise["resolve_ps"],
+        "outbuf_bisect_fall_resolve_ps": fall["resolve_ps"],
+        "outbuf_bisect_rise_point_ps": rise["point_ps"],
+        "outbuf_bisect_fall_point_ps": fall["point_ps"],
+        "outbuf_bisect_window_fs": max(rise["window_fs"], fall["window_fs"]),
+        "outbuf_bisect_runs": rise["runs"] + fall["runs"],
+        "outbuf_devices": devices,
+        "outbuf_cpu_s": cpu["outbuf"],
+        "outbuf_powerup_cpu_s": cpu["outbuf_powerup"],
+        "outbuf_bisect_cpu_s": cpu["outbuf_bisect"],
     }
 
 

@@ -39,7 +39,7 @@ STEP_PS = 5.0
 RETRY_STEP_PS = 2.0
 
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
-LOCK_CONVERSIONS = 24           # paced fb-first conversions for the loop's offset
+LOCK_CONVERSIONS = 28           # paced fb-first conversions for the loop's offset, in their own run
 LOCK_INTERVAL_PS = 25.0         # pin interval at or past the set point, feedback first (4 to 20 ps)
 LOCK_SPAN_PS = 75.0             # the loop's start lies 60 ps later than lock
 LOCK_SWEEP_PS = (20, 60, 250, 1400)
@@ -427,48 +427,56 @@ def lock_intervals(count=LOCK_CONVERSIONS):
     return [LOCK_INTERVAL_PS - LOCK_SPAN_PS * ((index * GOLDEN) % 1.0) for index in range(count)]
 
 
-def gain(folder, corner="tt", cwire=None, step_ps=None, options=""):
-    """LSB, the fb-first offset at lock and the reference-first offset, in ps, at the caller's step
-    and simulator options.
-
-    The sweep gives the LSB and the reference-first offset; conversions paced as in the loop,
-    over the loop's own intervals, give the fb-first offset at lock.
-    Phase words are decoded as the logic decodes them.
-    """
+def lock_sweep(folder, corner="tt", cwire=None, step_ps=None, options=""):
+    """Words of the short interval sweep in both edge orders for the loop's LSB and reference-first
+    offset. Two paced conversions close the run, as every schedule has them."""
     words, _, _ = simulate(folder, corner, cwire, step=step_ps, decode=waveform.johnson_position, options=options,
-                           wrap=0, paced=lock_intervals(), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS,
+                           wrap=0, paced=lock_intervals(2), sweep=LOCK_SWEEP_PS, drivers=LOOP_DRIVERS,
                            clear_after=LOCK_CLEAR_AFTER_PS)
-    lsb, _, offset_ref = fit(words)
-    offset, positions, turns = lock_offset(words, lsb)
-    return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_ref_ps": offset_ref, "stop_positions": positions,
-            "paced_turns": turns, "lock_sigma_ps": lock_sigma(words, lsb, LOCK_SETPOINT_LSB)}
+    return words
 
 
-def lock_sigma(words, lsb, setpoint_lsb):
-    """Uncertainty (ps) of the lock phase, setpoint_lsb LSB less the fb-first offset.
+def lock_train(folder, corner="tt", cwire=None, step_ps=None, options=""):
+    """Words of the conversions paced as in the loop, over the loop's own intervals, for the
+    fb-first offset at lock."""
+    words, _, _ = simulate(folder, corner, cwire, step=step_ps, decode=waveform.johnson_position, options=options,
+                           wrap=0, paced=lock_intervals(), sweep=(), drivers=LOOP_DRIVERS,
+                           clear_after=LOCK_CLEAR_AFTER_PS)
+    return words
 
-    The ring carries a residue of less than one LSB into the first paced conversion and out of
-    the last, so the slope through their running sum is good to one LSB over their count. The
-    LSB's own standard error enters setpoint_lsb times.
-    """
-    paced = [w for w in words if w["part"] == "paced"][1:]
-    if len(paced) < 8:
-        raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
-    return float(math.hypot(lsb / len(paced), setpoint_lsb * lsb_sigma(words)))
+
+def lock_figures(sweep_words, train_words):
+    """LSB, the fb-first offset at lock with its standard error and the reference-first offset,
+    in ps, from the words of lock_sweep and lock_train."""
+    lsb, _, offset_ref = fit(sweep_words)
+    offset, sigma, positions, turns = lock_offset(train_words, lsb)
+    return {"lsb_ps": lsb, "offset_fb_ps": offset, "offset_fb_sigma_ps": sigma, "offset_ref_ps": offset_ref,
+            "stop_positions": positions, "paced_turns": turns,
+            "paced_words": len([w for w in train_words if w["part"] == "paced"]) - 1,
+            "residue_span_ps": residue_span(train_words, lsb, offset),
+            "lock_sigma_ps": lock_sigma(sweep_words, sigma, LOCK_SETPOINT_LSB)}
+
+
+def lock_sigma(sweep_words, offset_sigma, setpoint_lsb):
+    """Uncertainty (ps) of the lock phase, setpoint_lsb LSB less the fb-first offset: the offset's
+    standard error and setpoint_lsb times the LSB's standard error from the sweep."""
+    if not (np.isfinite(offset_sigma) and offset_sigma >= 0):
+        raise ValueError(f"the offset's error {offset_sigma!r} must be finite and not negative")
+    return float(math.hypot(offset_sigma, setpoint_lsb * lsb_sigma(sweep_words)))
 
 
 def lock_offset(words, lsb):
-    """Feedback-first offset in ps from the paced conversions, the stop positions they visit and
-    the words off by a counter turn.
+    """Feedback-first offset in ps from the paced conversions with its standard error, the stop
+    positions they visit and the words off by a counter turn.
 
     The ring carries its residue from one conversion to the next, so the running sum of
     word * LSB - interval grows by the offset each conversion and stays within one LSB of that
-    line. The offset is the slope of a straight line through the running sum, which is good
-    to a small part of an LSB, where a mean of the words is good only to one LSB over their count.
+    line. The offset is the slope of a straight line through the running sum, which leaves out
+    both end residues. Its standard error comes from the scatter of the sum about the line.
     """
     if not (np.isfinite(lsb) and lsb > 0):
         raise ValueError(f"LSB {lsb} must be finite and positive")
-    # the first paced word still spans the sweep's short holds
+    # the first paced word still spans the run's start
     paced = [w for w in words if w["part"] == "paced"][1:]
     if len(paced) < 8:
         raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
@@ -481,8 +489,26 @@ def lock_offset(words, lsb):
     # off, so that it shows as a TDC fault and not as an offset spread over every loop word.
     turns = np.round((residue - np.median(residue)) / (16 * lsb))
     residue -= turns * 16 * lsb
-    slope, _ = np.polyfit(np.arange(1, residue.size + 1), np.cumsum(residue), 1)
-    return float(slope), len({w["T"] % 16 for w in paced}), int(np.count_nonzero(turns))
+    running = np.cumsum(residue)
+    slope, sigma = waveform.line_slope(running)
+    return slope, sigma, len({w["T"] % 16 for w in paced}), int(np.count_nonzero(turns))
+
+
+def residue_span(words, lsb, offset):
+    """Span in ps of the paced train's running sum about the line of slope offset, which is the
+    widest difference of ring residues that two ends of a loop's running sum can carry.
+    An ideal quantiser gives one LSB. A count slipped by a turn is taken off as in lock_offset."""
+    if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset)):
+        raise ValueError(f"LSB {lsb} and offset {offset} must be finite, the LSB positive")
+    paced = [w for w in words if w["part"] == "paced"][1:]
+    if len(paced) < 8 or any(w["word"] is None for w in paced):
+        raise spice.SpiceError("the residue span needs 8 usable paced words")
+    residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
+    if not np.all(np.isfinite(residue)):
+        raise ValueError("NaN or infinity among the paced conversions")
+    residue -= np.round((residue - np.median(residue)) / (16 * lsb)) * 16 * lsb
+    about = np.cumsum(residue - offset)
+    return float(np.ptp(np.concatenate(([0.0], about))))
 
 
 def measure(folder, corner="tt", cwire=None, runner=None):

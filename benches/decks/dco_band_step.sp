@@ -50,8 +50,8 @@ Cclr clr 0 {4*cwire}
 * ring held with one edge pending, tail at its running level, gate already open
 .ic v(xdco.ring0)=0 v(xdco.ring1)={vdd} v(xdco.ring2)=0 v(ck_p)={vdd}
 + v(xdco.ring4)={vdd} v(xdco.ring5)=0 v(xdco.ring6)={vdd} v(ck_n)=0 v(xdco.tail)=@TAIL@
-.ic v(xout.sample1)={vdd} v(xout.xsample1.qb)=0 v(xout.xsample1.y)={vdd} v(xout.xsample1.x)=0
-.ic v(xout.sample2)={vdd} v(xout.xsample2.qb)=0 v(xout.xsample2.y)={vdd} v(xout.xsample2.x)=0
+.ic v(xout.xsample1.m)=0 v(xout.xsample1.mb)={vdd} v(xout.xsample1.s)={vdd} v(xout.sample1b)=0
+.ic v(xout.xsample2.y)=0 v(xout.sample2)={vdd}
 .ic v(xout.gate)={vdd} v(xout.xlatch.qb)=0
 
 * RUN

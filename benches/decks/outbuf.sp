@@ -38,7 +38,7 @@ Xdut ck_p ck_n en clr out vdd vss outbuf
 * LOAD
 Cload out vss 40f
 
-* Start from zero under clr, because the dynamic nodes of the flops leave no operating point at the cold corner.
+* Start from zero under clr, which sets every storage node within the first clock cycles, so no operating point is needed.
 .option method=trap itl4=100
 
 .control

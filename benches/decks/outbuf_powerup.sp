@@ -1,4 +1,4 @@
-* Output gate power-up: flops and latch start at 1 under clr with the clock stopped
+* Output gate power-up: flops and latches start at 1 under clr with the clock stopped
 
 .include @HEADER@
 .include @NETLIST@
@@ -39,8 +39,8 @@ Xdut ck_p ck_n en clr out vdd vss outbuf
 Cload out vss 40f
 
 * INITIAL STATE
-.ic v(xdut.sample1)=@VDD@ v(xdut.xsample1.qb)=0 v(xdut.xsample1.y)=@VDD@ v(xdut.xsample1.x)=0
-.ic v(xdut.sample2)=@VDD@ v(xdut.xsample2.qb)=0 v(xdut.xsample2.y)=@VDD@ v(xdut.xsample2.x)=0
+.ic v(xdut.xsample1.m)=0 v(xdut.xsample1.mb)=@VDD@ v(xdut.xsample1.s)=@VDD@ v(xdut.sample1b)=0
+.ic v(xdut.xsample2.y)=0 v(xdut.sample2)=@VDD@
 .ic v(xdut.gate)=@VDD@ v(xdut.xlatch.qb)=0
 
 .option method=trap itl4=100

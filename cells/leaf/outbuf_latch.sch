@@ -4,76 +4,93 @@ K {}
 V {}
 S {}
 E {}
-T {1 fin: clocked inverter} 60 -60 0 0 0.2 0.2 {}
-T {1 fin: open while ck is low} 320 -60 0 0 0.2 0.2 {}
-T {1 fin: open while ck is low} 580 -60 0 0 0.2 0.2 {}
-T {1 fin: clocked inverter} 840 -60 0 0 0.2 0.2 {}
-T {1 fin: output inverter} 1100 -60 0 0 0.2 0.2 {}
-T {1 fin: output inverter} 1360 -60 0 0 0.2 0.2 {}
-T {1 fin: d is already low under clear} 60 160 0 0 0.2 0.2 {}
-T {1 fin: clear inverter} 320 160 0 0 0.2 0.2 {}
-T {1 fin: clear inverter} 580 160 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {asap7/pfet.sym} 260 0 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=qb}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=ck}
-C {devices/lab_pin.sym} 280 30 0 0 {name=l7 lab=a}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-C {asap7/nfet.sym} 520 0 0 0 {name=N3 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 lab=qb}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=ckb}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l11 lab=b}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-C {asap7/nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=b}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=d}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-C {asap7/pfet.sym} 1040 0 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=q}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=qb}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-C {asap7/nfet.sym} 1300 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=q}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=qb}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
-C {asap7/pfet.sym} 0 220 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l25 lab=qb}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=clrb}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l28 lab=vdd}
-C {asap7/pfet.sym} 260 220 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 280 190 0 0 {name=l29 lab=clrb}
-C {devices/lab_pin.sym} 240 220 0 0 {name=l30 lab=clr}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 280 220 0 0 {name=l32 lab=vdd}
-C {asap7/nfet.sym} 520 220 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l33 lab=clrb}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l34 lab=clr}
-C {devices/lab_pin.sym} 540 250 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l36 lab=vss}
-C {asap7/wcap.sym} 780 220 0 0 {name=C1 value=\{cwire\}}
-C {devices/lab_pin.sym} 780 190 0 0 {name=l37 lab=a}
-C {devices/lab_pin.sym} 780 250 0 0 {name=l38 lab=vss}
-C {asap7/wcap.sym} 1040 220 0 0 {name=C2 value=\{cwire\}}
-C {devices/lab_pin.sym} 1040 190 0 0 {name=l39 lab=qb}
-C {devices/lab_pin.sym} 1040 250 0 0 {name=l40 lab=vss}
-C {asap7/wcap.sym} 1300 220 0 0 {name=C3 value=\{cwire\}}
-C {devices/lab_pin.sym} 1300 190 0 0 {name=l41 lab=b}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l42 lab=vss}
-C {asap7/wcap.sym} 0 440 0 0 {name=C4 value=\{cwire\}}
-C {devices/lab_pin.sym} 0 410 0 0 {name=l43 lab=clrb}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l44 lab=vss}
-C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=d}
-C {devices/ipin.sym} -100 -300 0 0 {name=p2 lab=ck}
-C {devices/ipin.sym} 0 -300 0 0 {name=p3 lab=ckb}
-C {devices/ipin.sym} 100 -300 0 0 {name=p4 lab=clr}
-C {devices/opin.sym} 200 -300 0 0 {name=p5 lab=q}
-C {devices/iopin.sym} 300 -300 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} 400 -300 0 0 {name=p7 lab=vss}
+N -780 -260 240 -260 {}
+N -780 260 240 260 {}
+C {devices/ipin.sym} -780 0 0 0 {name=p1 lab=d}
+C {devices/ipin.sym} -780 -420 0 0 {name=p2 lab=ck}
+C {devices/ipin.sym} -780 -380 0 0 {name=p3 lab=ckb}
+C {devices/ipin.sym} -780 -340 0 0 {name=p4 lab=clr}
+C {devices/opin.sym} 240 0 0 0 {name=p5 lab=q}
+C {devices/iopin.sym} -780 -260 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -780 260 0 0 {name=p7 lab=vss}
+C {asap7/pfet.sym} -620 -190 2 1 {name=N1 model=pmos_lvt l=20n nfin=2}
+T {2 fins: beats the keeper} -590 -215 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} -620 -130 2 1 {name=N2 model=pmos_lvt l=20n nfin=2}
+T {2 fins: as N1} -590 -155 0 0 0.16 0.16 {}
+N -600 -220 -600 -260 {}
+N -600 -190 -570 -190 {}
+N -570 -190 -570 -260 {}
+N -600 -130 -550 -130 {}
+N -550 -130 -550 -260 {}
+C {asap7/nfet.sym} -620 190 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
+T {1 fin: beats the keeper} -590 165 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} -620 130 0 0 {name=N3 model=nmos_lvt l=20n nfin=1}
+T {1 fin: as N4} -590 105 0 0 0.16 0.16 {}
+N -600 220 -600 260 {}
+N -600 190 -570 190 {}
+N -570 190 -570 260 {}
+N -600 130 -550 130 {}
+N -550 130 -550 260 {}
+N -600 -100 -600 100 {}
+N -700 -190 -700 190 {}
+N -700 -190 -640 -190 {}
+N -700 190 -640 190 {}
+C {devices/lab_pin.sym} -640 -130 0 0 {name=l1 lab=ck}
+C {devices/lab_pin.sym} -640 130 0 0 {name=l2 lab=ckb}
+N -780 0 -700 0 {}
+C {devices/lab_wire.sym} -600 -160 0 0 {name=l3 lab=a}
+C {devices/lab_wire.sym} -600 160 0 0 {name=l4 lab=b}
+C {asap7/pfet.sym} -460 -100 2 0 {name=N9 model=pmos_sram l=60n nfin=1}
+T {sram, 60 nm: qb writes at ss} -430 -125 0 0 0.16 0.16 {}
+C {asap7/nfet.sym} -460 100 0 1 {name=N10 model=nmos_sram l=60n nfin=1}
+T {sram, 60 nm: as N9} -430 75 0 0 0.16 0.16 {}
+N -480 -130 -480 -260 {}
+N -480 130 -480 260 {}
+N -480 -100 -510 -100 {}
+N -510 -100 -510 -260 {}
+N -480 100 -510 100 {}
+N -510 100 -510 260 {}
+N -440 -100 -440 100 {}
+N -480 -70 -480 70 {}
+C {asap7/pfet.sym} -300 -190 2 1 {name=N5 model=pmos_lvt l=20n nfin=2}
+T {2 fins: clear in series} -270 -215 0 0 0.16 0.16 {}
+C {asap7/pfet.sym} -300 -130 2 1 {name=N6 model=pmos_lvt l=20n nfin=2}
+T {2 fins: gate rises in ck low} -270 -155 0 0 0.16 0.16 {}
+N -280 -220 -280 -260 {}
+N -280 -190 -250 -190 {}
+N -250 -190 -250 -260 {}
+N -280 -130 -230 -130 {}
+N -230 -130 -230 -260 {}
+C {asap7/nfet.sym} -300 100 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
+T {1 fin: closes the gate} -270 75 0 0 0.16 0.16 {}
+N -280 130 -280 260 {}
+N -280 100 -250 100 {}
+N -250 100 -250 260 {}
+C {asap7/nfet.sym} -180 100 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+T {1 fin: clear only} -150 160 0 0 0.16 0.16 {}
+N -160 130 -160 260 {}
+N -160 100 -130 100 {}
+N -130 100 -130 260 {}
+N -320 -130 -320 100 {}
+N -280 -100 -280 70 {}
+N -280 70 -160 70 {}
+C {devices/lab_pin.sym} -320 -190 0 0 {name=l5 lab=clr}
+C {devices/lab_pin.sym} -200 100 0 0 {name=l6 lab=clr}
+C {devices/lab_wire.sym} -280 -160 0 0 {name=l7 lab=c}
+N -600 0 -480 0 {}
+N -480 0 -320 0 {}
+C {devices/lab_wire.sym} -560 0 0 0 {name=l8 lab=qb}
+N -280 40 -440 40 {}
+N -280 0 240 0 {}
+C {asap7/wcap.sym} -700 400 0 0 {name=C1 value=\{cwire\}}
+C {devices/lab_pin.sym} -700 370 0 0 {name=l9 lab=a}
+C {devices/lab_pin.sym} -700 430 0 0 {name=l10 lab=vss}
+C {asap7/wcap.sym} -580 400 0 0 {name=C2 value=\{cwire\}}
+C {devices/lab_pin.sym} -580 370 0 0 {name=l11 lab=qb}
+C {devices/lab_pin.sym} -580 430 0 0 {name=l12 lab=vss}
+C {asap7/wcap.sym} -460 400 0 0 {name=C3 value=\{cwire\}}
+C {devices/lab_pin.sym} -460 370 0 0 {name=l13 lab=b}
+C {devices/lab_pin.sym} -460 430 0 0 {name=l14 lab=vss}
+C {asap7/wcap.sym} -340 400 0 0 {name=C4 value=\{cwire\}}
+C {devices/lab_pin.sym} -340 370 0 0 {name=l15 lab=c}
+C {devices/lab_pin.sym} -340 430 0 0 {name=l16 lab=vss}

@@ -23,28 +23,28 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | output range, low end | at most 3.0 GHz | 2.18 GHz at tt, 1.82 at ss, 2.39 at ff | bench `blocks` (DCO) | schematic |
 | output range, high end | at least 4.0 GHz | 6.20 GHz at tt, 4.52 at ss, 4.51 at ss with doubled wire loads, 8.25 at ff | bench `blocks` (DCO) | schematic |
 | band overlap | at least 5% | 50.7% at tt, 54.3% at ss, 47.4% at ff (47.4 to 54.3% over the six points) | bench `blocks` (DCO) | schematic |
-| lock on transistors | at most 30 ps | 7.7 ps at tt, 7.6 ps at ss, 7.6 ps at ff, 9.1 ps at tt with doubled wire loads | bench `loop` | schematic |
+| lock on transistors | at most 30 ps | 7.7 ps at tt, 7.6 ps at ss, 7.5 ps at ff, 8.4 ps at tt with doubled wire loads | bench `loop` | schematic |
 | first correction sign | +1 | +1 at every corner run | bench `loop` | schematic |
 | divide count | 0 | 0 at every corner run | bench `loop` | schematic |
-| TDC running sum | at most 2 LSB | 1.00 LSB at tt, 1.35 at ss, 1.86 at ff, 1.42 at tt with doubled wire loads, over cycles 1 to 32, with the set point of 15 LSB | bench `loop` | schematic |
+| TDC running sum | at most 2 LSB | 1.71 LSB at tt, 1.35 at ss, 1.22 at ff, 1.42 at tt with doubled wire loads (slope 0.025, 0.010, 0.022 and -0.003 LSB a word), over cycles 1 to 32, with the set point of 15 LSB | bench `loop` | schematic |
 | loss of reference flagged | within 4 periods | 1.50 periods at every corner run | bench `loop` | schematic |
 | output held while the reference is lost | within 2% | 0.042% or less over the 8 stopped periods at every corner run | bench `loop` | schematic |
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
-| model against transistors | within 20% | 0.99% at tt, 2.08% at ss, 1.97% at ff, 2.40% at tt with doubled wire loads, the largest gap of the two phase tracks over the first 30 cycles as a share of the recovered phase, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
+| model against transistors | within 20% | 1.19% at tt, 2.08% at ss, 1.33% at ff, 1.68% at tt with doubled wire loads, the largest gap of the two phase tracks over the first 30 cycles as a share of the recovered phase, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
 | cold start | at most 10 us | 7.63 us at tt, worst of N = 12 and 16; 8.97 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
 | bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
 | -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |
 | phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
-| shortest output pulse | at least 45% of a period | not built as a gate bench with mismatch; the buffer bench at nominal gives 49.95% at tt, 49.79% at ss, 49.90% at ff across enable and disable, and a band step 127 to 128 and back with the gate open leaves 49.8% at tt, 49.6% at ss with doubled wire loads and 49.7% at ff | bench `blocks` (buffer and DCO) | schematic |
+| shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, 45.06% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision; the row is met, but each seed's bias starts from levels settled without offsets and the ring of two seeds at ff slowed through the run, so the ff figure is not yet a firm one | bench `gate` | schematic |
 | logic bench around the model | 0 failed checks | 0 failed checks in 189 simulations, with the TDC's dead zone at each corner, recovery from HOLD with the review's returns, losses after a loss of lock, a counter slip in lock, two time-outs and calibrations that cannot succeed among them; no check is a listed miss | bench `logic` | RTL and model |
 | TDC counter and phase register agree over the stop-position sweep | 0 disagreements | 0 at tt, ss and ff, with nominal and doubled wire loads | bench `blocks` (TDC) | schematic |
 | output pulses before the first enable | 0 | 0 at every point run | bench `blocks` (buffer) | schematic |
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run alone at every corner, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run of this release (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the same loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on two workers (253 s of CPU, 2.1 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run at every corner on this release, four runs at once, and a whole sign-off run with the gate (47 minutes) gave the same;, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run before the static gate and the paced train landed (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the release-before's loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The shortest output pulse comes from `benches/characterise.py gate` run alone at tt, ss and ff with nominal wire loads, not in a whole sign-off run. The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on two workers (253 s of CPU, 2.1 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
@@ -71,7 +71,7 @@ The project needs ngspice 45 with its XSPICE code models and Icarus bridge (`ivl
 | `cells/asap7/` | device symbols for the kit's BSIM-CMG FinFETs and the wire-load capacitor |
 | `spice/` | the hand-written level of each block above its leaf cells; `spice/behavioural/` holds the fitted DCO and divider of the settling run |
 | `rtl/` | the logic (sequencer, band search, gain calibration, TDC decode, loop filter, lock and reference monitors, code hold, register bus) and its d_cosim wrapper |
-| `benches/` | `characterise.py` (benches `blocks`, `loop` and `logic`), one module a block under `blocks/`, the cocotb cases of the logic bench under `logic/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
+| `benches/` | `characterise.py` (benches `blocks`, `loop`, `logic` and `gate`), one module a block under `blocks/`, the cocotb cases of the logic bench under `logic/`, the decks under `decks/`, and the waveform measurements in `measure.py` |
 | `model/` | the Python loop model: z-domain loop, cycle-based loop with both quantisers, noise budget, and the event-level plant of the logic bench |
 | `tests/` | pytest tests of the measurements, the model and the RTL (Icarus benches in `tests/rtl/`) |
 | `doc/` | datasheet, block notes, the design review table and the design failures met |

@@ -165,7 +165,7 @@ The preset start uses ALPHA and RHO as written (factor 1.0) and makes no band st
 
 Reset clears `gate_en` at once. The band, the filter word and the held code never take an asynchronous reset. The reset reaches them through two more `clk_dig` flops, so they move to band 128 and fine 32.0 at the third edge after `rst_n` falls, at least two periods after the gate enable dropped. This holds in HOLD as well: the hold flag is cleared only by that load, never by the reset edge. The rest of the `clk_dig` logic is reset asynchronously and released through a two-flop synchroniser, and the bus through two `pclk` flops.
 
-`por` is the only input that loads the codes asynchronously, because it also clears `bias_en` and so raises `gate_clr`, which holds the gate shut. It loads the band, the filter word and the divider setting from the parameters. `bias_en` is a latch that is cleared by `por` and set while reset is asserted with `por` low. A reset alone therefore never stops the bias, and the DCO keeps running to clock the synchronisers. No `clk_dig` edge is needed to set it, which avoids a start-up deadlock if the DCO does not run without bias. The output gate's flops and latch are dynamic, so `gate_clr` stays high after `bias_en` rises until two `clk_dig` edges have passed.
+`por` is the only input that loads the codes asynchronously, because it also clears `bias_en` and so raises `gate_clr`, which holds the gate shut. It loads the band, the filter word and the divider setting from the parameters. `bias_en` is a latch that is cleared by `por` and set while reset is asserted with `por` low. A reset alone therefore never stops the bias, and the DCO keeps running to clock the synchronisers. No `clk_dig` edge is needed to set it, which avoids a start-up deadlock if the DCO does not run without bias. `gate_clr` stays high after `bias_en` rises until two `clk_dig` edges have passed, so the gate's flops and latch come up cleared and have been clocked before the enable can reach them.
 
 ## Loss of reference
 

@@ -6,7 +6,7 @@ The loop run closes the whole PLL on transistors at one corner: the DCO, TDC, di
 
 Every step below is made again in each run, at the run's own corner, because benches share no results.
 
-1. The TDC's LSB and offsets come from the TDC bench run at the loop deck's own step (2 ps), integration method and options, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck. A short interval sweep in both edge orders gives the LSB and the reference-first offset, and 24 conversions paced at 4 ns over the loop's own intervals give the feedback-first offset at lock, as the slope of their running sum (the TDC note, section "At the loop's step"). This measurement shares nothing with steps 2 and 3, so it runs in a second process beside them.
+1. The TDC's LSB and offsets come from the TDC bench run at the loop deck's own step (2 ps), integration method and options, with `ref` and `fb` driven by the divider's own `fb` gates (`div_nand3` and `div_inv4`), as in the loop deck. Two runs share nothing with steps 2 and 3, so each runs in its own process beside them. A short interval sweep in both edge orders (28 ns) gives the LSB and the reference-first offset. A train of 28 conversions paced at 4 ns over the loop's own intervals (116 ns, as long as the single run it replaced) gives the feedback-first offset at lock, as the slope of the running sum of its 27 words, with the slope's standard error (the TDC note, section "At the loop's step").
 2. The DCO bench's fit, with `ibias` from the bias block started as the loop deck starts it, gives a first band and fine code for N times 250 MHz.
 3. One fixed-code run of the loop deck at that code gives the frequency, the DCO gain and the feedback edge of cycle 1. It co-simulates the same RTL through the same bridges, power-on pulse and reset as the loop run, compiled with the preset code and with alpha and rho at zero, so the DCO keeps the preset's integer code from power-on exactly as it does in the loop run up to its first correction. Its only reference edge comes at 17.5 ns, after LOCKED, and gives the delay of the reference buffer from the source to the TDC pin. At 14.5 ns four fine lines are taken from the logic and switched on by a source. The frequency before the step (6.5 to 14.5 ns) and after it (15.5 to 19.5 ns) gives the fractional fine code for the target and the gain in Hz per fine LSB. When that code lies more than six units from the run's, the run is repeated there, and when it leaves the fine range, the DCO fit is repeated with its target scaled by the ratio the deck measured.
 4. Alpha and rho are set by the model for a 2.4 MHz crossover and a zero at 0.45 MHz with the measured TDC LSB and DCO gain, and the RTL is compiled with the preset band, the whole 16-bit filter word (integer and fractional fine bits), the gains and N.
@@ -31,33 +31,39 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
 | `model_error_pct` | largest gap between the model's cycle-based loop (same preset and gains, started at the run's own start error) and the transistors' phase track over the first 30 cycles, as a share of the magnitude of the phase the transistors recovered over them. Both are taken toward the lock point, the set point less the fb-first offset from the loop's own TDC measurement, where the phase reads 0. Nothing of the run enters that point, and a run that recovers no positive phase stops the bench. |
-| `tdc_sum_uncertainty_lsb`, `tdc_sum_slope_lsb_per_word` | the running sum's own uncertainty (one LSB of ring residue plus 32 times the offset's error of 1/23 LSB a word), and the least-squares slope of the running sum with its standard error, which removes the end residues. The residuals are correlated, so the standard error is optimistic |
-| `lock_point_sigma_ps` | uncertainty of the lock point: one LSB over the paced conversions' count for the offset, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
+| `tdc_sum_uncertainty_lsb` | the running sum's own uncertainty: `tdc_residue_span_lsb` for the two ring residues at its ends, plus the number of words times `tdc_offset_sigma_lsb` |
+| `tdc_residue_span_lsb` | span of the paced train's running sum about the offset's line, the widest difference of ring residues that the two ends of the loop's sum can carry. An ideal quantiser gives one LSB, and the ring's unequal stop positions widen it |
+| `tdc_sum_slope_lsb_per_word`, `tdc_sum_slope_sigma_lsb_per_word` | least-squares slope of the running sum against the word's index, which leaves out the end residues and is the figure to judge a circuit change by, and its standard error from the scatter about the line. The loop's residues follow its phase track and are correlated, so this error is optimistic. For an ideal quantiser on decaying phase tracks the slope scatters about twice as far as its printed error (`test_tdc_sum_slope_error_is_optimistic_on_a_loop_track`) |
+| `tdc_offset_sigma_lsb` | standard error of the fb-first offset, in LSB a word, from the scatter of the paced train's running sum about its line. For an ideal quantiser over the same intervals it matches the offset's actual scatter of about 0.007 LSB (`test_lock_offset_error_covers_the_true_offset`) |
+| `tdc_paced_words` | words of the paced train in the offset, 27 |
+| `lock_point_sigma_ps` | uncertainty of the lock point: the offset's standard error, with 15 times (the set point in LSB) the standard error of the LSB from the sweep |
 | `model_track_rms_ps` | RMS difference of the two phase tracks over cycles 1 to 15 |
 | `start_error_ps`, `start_error_ppm` | phase error at cycle 1, and the feedback frequency error before the first code change (printed only where three feedback periods pass before it). The bench fails when the start error lies more than 5 ps from 60 ps |
 | `sign_flips` | reference-present conversions read with the reference first |
 | `tdc_paced_turns` | paced conversions of the TDC measurement a whole turn off, taken off before the offset |
 | `ref_delay_ps` | delay of the reference buffer from the source to the TDC pin, from the fixed-code run |
 | `fixed_runs`, `block_fit_ppm` | fixed-code runs needed, and the deck's frequency error at the DCO fit's code |
-| `tdc_cpu_s`, `dco_fit_cpu_s`, `dco_refit_cpu_s`, `fixed_cpu_s`, `loop_cpu_s`, `cpu_s` | CPU time of each part and of the whole bench, in seconds of one core |
+| `tdc_sweep_cpu_s`, `tdc_train_cpu_s`, `tdc_cpu_s`, `dco_fit_cpu_s`, `dco_refit_cpu_s`, `fixed_cpu_s`, `loop_cpu_s`, `cpu_s` | CPU time of each part, of the two TDC runs together and of the whole bench, in seconds of one core |
 
 ## Results
 
 Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release. The logic's recovery paths (registered `lock`, returns counted on reference edges, dead-zone crossings, time-outs of a recovering ACQUIRE) came after these runs, so the tt run was made again with that RTL in it, alone at a slightly lower priority (63 minutes of wall time, 3,736 s of CPU in all, the 40 cycles 2,749 s). Every figure it printed equals the earlier tt run's to the digits shown here: `lock` is a flop loaded from the next state, so the preset start still reaches LOCKED and its first conversion at the same edge.
 
+The rows `residual_phase_ps`, `tdc_sum_error_lsb`, `hold_error_pct`, `model_error_pct`, the running sum's uncertainty and slope and the TDC offset come from `benches/characterise.py loop` run at each corner on this release, with the static gate and the offset from the paced train (schematic, four runs at once on eight cores, 2010 to 2363 s of one core each). The other rows come from the runs of the release before, with the dynamic gate and the offset from 24 paced conversions; in those runs the running sum read 1.00, 1.35, 1.86 and 1.42 LSB and its slope 0.011, 0.010, 0.054 and 0.031 LSB a word, so the static gate and the new offset took ff from 1.86 to 1.22 and its slope from 0.054 to 0.022, and tt from 1.00 to 1.71 and its slope from 0.011 to 0.025, all inside twice the slope's standard error of each other at tt.
+
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
 | `start_error_ps` | 59.83 | 59.92 | 59.89 | 59.93 | 55 to 65 |
-| `residual_phase_ps` | 7.68 | 7.55 | 7.61 | 9.07 | 30 |
+| `residual_phase_ps` | 7.71 | 7.57 | 7.53 | 8.40 | 30 |
 | `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
-| `tdc_sum_error_lsb` | 1.00 | 1.35 | 1.86 | 1.42 | 2 |
+| `tdc_sum_error_lsb` | 1.71 | 1.35 | 1.22 | 1.42 | 2 |
 | `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 |  |
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` (8 stopped periods) | 0.033 | 0.033 | 0.042 | 0.041 | 2 |
+| `hold_error_pct` (8 stopped periods) | 0.038 | 0.037 | 0.049 | 0.049 | 2 |
 | `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 0.99 | 2.08 | 1.97 | 2.40 | 20 |
-| `tdc_sum_uncertainty_lsb` | 2.39 | 2.39 | 2.39 | 2.39 |  |
-| `tdc_sum_slope_lsb_per_word` (standard error) | 0.011 (0.010) | 0.010 (0.010) | 0.054 (0.011) | 0.031 (0.008) |  |
+| `model_error_pct` | 1.19 | 2.08 | 1.33 | 1.68 | 20 |
+| `tdc_sum_uncertainty_lsb` | 2.26 | 3.04 | 3.02 | 2.29 |  |
+| `tdc_sum_slope_lsb_per_word` (standard error) | 0.025 (0.011) | 0.010 (0.010) | 0.022 (0.011) | -0.003 (0.009) |  |
 | `recovered_ps` (transistors, model) | 53.15, 52.93 | 53.28, 52.98 | 53.29, 53.28 | 51.92, 52.15 |  |
 | `model_track_rms_ps` | 0.26 | 0.49 | 0.51 | 0.79 |  |
 | `lock_point_sigma_ps` | 1.10 | 2.74 | 0.69 | 3.09 |  |
@@ -66,7 +72,7 @@ Runs: `benches/characterise.py loop` run alone at each corner, each in its own f
 | `fixed_runs`, `block_fit_ppm` | 1, 59 | 1, 117 | 1, 110 | 1, 66 |  |
 | DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 |  |
 | TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 |  |
-| TDC offset at lock (ps) | 159.3 | 234.9 | 111.7 | 220.9 |  |
+| TDC offset at lock (ps) | 159.0 | 234.9 | 112.0 | 221.5 |  |
 | `tdc_stop_positions` | 13 | 11 | 12 | 13 |  |
 | `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 |  |
 | `fixed_bleed`, `loop_bleed` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
@@ -118,5 +124,6 @@ With the set point of 17 LSB, which came first, the bench also ran to the end at
 ## Known weaknesses
 
 - The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
+- The running sum's own uncertainty, from the TDC measurement alone, is 2.3 LSB at tt and 3.0 at ff (the TDC note, section "At the loop's step"), above its limit of 2, so its largest value cannot judge a circuit change and the slope must.
 - The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
 - The bench takes 58 to 68 minutes of wall time a corner in a whole sign-off run and 64 to 79 beside more loop runs, ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).

@@ -110,14 +110,33 @@ The run's cost follows its simulated time, because the TDC is held and idle for 
 At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s of CPU, and the 2 ps run that follows took 64,517 time points and 884 s against 82,515 points and 1,100 s before (with a failed attempt of 218 s). There the LSB and offsets moved by under 0.01 ps, the running sum of word error from 2.10 to 2.08 LSB, the widest gap from 1.54 to 1.51 LSB and the word's least settling before `ready` from 42.6 to 42.1 ps (runs `blocks` at ff before and after). The TDC is the longest single run of the blocks bench, so at ff its two attempts, about 17 minutes on a shared host, set the bench's wall time.
 ## At the loop's step
 
-The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.gain` called with the deck's step and `rshunt`), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
+The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.lock_sweep` and `tdc.lock_train` called with the deck's step and `rshunt`, each in its own ngspice run and process), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
 
 - a short sweep of four intervals (20, 60, 250 and 1400 ps) in both edge orders gives the LSB and the reference-first offset. The longest interval sets the LSB and the short ones lie where the loop's own words fall;
-- 24 conversions paced at 4 ns, with pin intervals from 25 ps feedback first (at or a little past the set point, whose interval is 4 to 20 ps at the four points of the loop runs) to 50 ps reference first, stepped by the golden ratio, give the feedback-first offset at lock. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. With the span of 30 ps feedback first to 40 ps reference first used until the set point moved to 15 LSB, the intervals stopped the ring at 12 of its 16 positions at every corner.
+- a train of 28 conversions paced at 4 ns, with pin intervals from 25 ps feedback first (at or a little past the set point, whose interval is 4 to 20 ps at the four points of the loop runs) to 50 ps reference first, stepped by the golden ratio, gives the feedback-first offset at lock from its last 27 words. The ring keeps its residue, so the running sum of word times LSB less the interval grows by the offset each conversion and stays within about one LSB of that line. The offset is the slope of a straight line through the running sum, not a mean of the words, which would be good only to one LSB over their count. The slope's standard error, from the scatter of the sum about the line, is printed as the offset's uncertainty. With the span of 30 ps feedback first to 40 ps reference first used until the set point moved to 15 LSB, the intervals stopped the ring at 12 of its 16 positions at every corner.
+
+For an ideal quantiser over these intervals, with random LSB, offset and start residue (`test_lock_offset_error_covers_the_true_offset`), the slope's error is about 0.007 LSB RMS and its standard error tells it within a factor of 1.5. The mean of the same words would be good only to 1/27 LSB.
 
 The phase words are decoded there as the logic decodes them, by counting ones, so a stop in mid-edge (10000001, position 14) gives a usable word and not a failed measurement. The block bench keeps its stricter reading and counts such a word as an illegal code.
 
-The measurement covers 115 ns of simulated time. It took 915 to 943 s of one core at each corner in the loop runs at the set point of 16 LSB (four at once on eight cores shared with other runs).
+The sweep covers 28 ns of simulated time and the train 116 ns, as long as the single run of the sweep and 24 paced conversions that it replaced. That single run took 915 to 943 s of one core at each corner in the loop runs at the set point of 16 LSB (four at once on eight cores shared with other runs).
+
+The two runs were made alone at ff and then tt (`loop.tdc_gain` on the schematic, 2 ps, trap, `rshunt`, at nice 5 on eight cores that carried eight to ten other simulations), and the former single run once at tt on the same shared host right after them:
+
+| figure | ff | tt | tt, former single run |
+|---|---|---|---|
+| LSB (ps) | 8.834 | 11.485 | 11.485 |
+| fb-first offset (ps) | 112.04 | 159.01 | 159.26 |
+| its standard error (ps) | 0.145 | 0.157 |  |
+| its standard error (LSB a word) | 0.0164 | 0.0137 |  |
+| residue span (LSB) | 2.49 | 1.83 |  |
+| stop positions visited | 13 | 11 | 13 |
+| running sum's uncertainty over 32 words (LSB) | 3.02 | 2.26 |  |
+| sweep CPU (s) | 97 | 101 |  |
+| train CPU (s) | 322 | 373 | 347 (both parts) |
+| wall time (s) | 325 | 399 | 348 |
+
+The offsets of the loop runs' table (111.7 ps at ff, 159.3 ps at tt) lie 0.3 ps from these, about 2 standard errors, inside the former figure's bound of one LSB over 23 words. The standard error is 0.014 to 0.016 LSB a word, not the 0.007 of an ideal quantiser, because the ring's stop positions are unequal and the running sum strays further from its line than one LSB. The same spread makes the residue span 1.8 to 2.5 LSB where an ideal quantiser gives 1, so the running sum's largest value carries 2.3 to 3.0 LSB of its own uncertainty, more than its limit of 2, and a circuit change is judged by the slope. The train took about 7% more CPU than the single run it replaced at tt, so the loop's setup may grow by under a minute where the TDC side is the longer.
 
 The step moves the figures as follows, at tt, from one run of the interval sweep and 16 conversions at a constant 30 ps each (`tdc.gain` as it stood before, offset as the mean of those words, good to about 0.7 ps):
 
