@@ -404,7 +404,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - The static gate was held back on T2's figure, not on its own.
      - major
      - Land it once the running sum's slope can judge it, with the bisected enable in the gate bench.
-     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` is met, though each seed's bias starts from levels settled without offsets, so the ff figure is not yet a firm one. ``fault_gate_latch`` (the latch's clocks swapped) stops the gate bench at tt on a patched copy by hand, but in the whole sign-off run no ``runt`` item failed under it, and it stands in ``signoff/pending``. With the gate and the paced train's offset the loop rows hold at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
+     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` is met, though each seed's bias starts from levels settled without offsets, so the ff figure is not yet a firm one. ``fault_gate_latch`` (the latch's clocks swapped) netlists the patched latch again in sign-off's copy, and the bisection judges each trial by the first flop's own output; on a patched copy at tt the bench reads 15.29% against 46.88% clean (``test_block_measures.py`` tests the flop's judgement). The first whole run had simulated the clean latch under the fault (failure note on the gate-latch fault). With the gate and the paced train's offset the loop rows hold at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
    * - T5
      - Every deck starts the DCO from ``.ic``, so the start from rest is never shown.
      - major

@@ -393,41 +393,6 @@ def test_shortest_pulse_rejects_bad_input():
 # OUTBUF BISECTION
 
 PERIOD = 250e-12
-DECISION = 1.0e-9
-
-
-def output_rises(first, count=3):
-    """Output rises one latency after the source rises that start at first periods after the decision."""
-    return DECISION + (first + np.arange(count)) * PERIOD + 90e-12
-
-
-def test_edge_taken_by_the_pulse_after_the_decision():
-    # the gate opens with the pulse 1.5 periods after the decision, or one period later
-    assert outbuf.edge_taken(output_rises(1.5), DECISION, PERIOD, rising=True)
-    assert not outbuf.edge_taken(output_rises(2.5), DECISION, PERIOD, rising=True)
-
-    # the gate closes after the pulse half a period after the decision, or one period later
-    assert outbuf.edge_taken(output_rises(-1.5, 3), DECISION, PERIOD, rising=False)
-    assert not outbuf.edge_taken(output_rises(-1.5, 4), DECISION, PERIOD, rising=False)
-
-
-def test_edge_taken_counts_only_the_pulse_after_the_decision():
-    # a rise exactly at the pulse's source edge belongs to the one before; one period later it is the pulse
-    source = DECISION + 1.5 * PERIOD
-    assert not outbuf.edge_taken(np.array([source]), DECISION, PERIOD, rising=True)
-    assert outbuf.edge_taken(np.array([source + PERIOD]), DECISION, PERIOD, rising=True)
-    assert not outbuf.edge_taken(np.array([source + PERIOD + 1e-15]), DECISION, PERIOD, rising=True)
-
-
-def test_edge_taken_rejects_bad_input():
-    with pytest.raises(spice.SpiceError):
-        outbuf.edge_taken(np.array([1.2e-9, np.nan]), DECISION, PERIOD, True)
-    with pytest.raises(spice.SpiceError):
-        outbuf.edge_taken(output_rises(1.5)[::-1], DECISION, PERIOD, True)
-    with pytest.raises(spice.SpiceError):
-        outbuf.edge_taken(output_rises(1.5), DECISION, 0.0, True)
-    with pytest.raises(spice.SpiceError):
-        outbuf.edge_taken(output_rises(1.5), np.nan, PERIOD, True)
 
 
 def flop_case(delay=37e-12):
@@ -436,6 +401,44 @@ def flop_case(delay=37e-12):
     edge = 30e-12 + 3 * PERIOD
     output = np.where(time < edge + delay, VDD, 0.0)
     return time, clock, output, edge
+
+
+def test_flop_took_the_edge_it_shows_before_the_next_clock():
+    # the flop output falls after the decision edge, late in the period, or one period later
+    time, clock, output, edge = flop_case()
+    assert outbuf.flop_took(time, clock, output, VDD / 2, edge - 10e-12, rising=True)
+    time, clock, output, edge = flop_case(delay=200e-12)
+    assert outbuf.flop_took(time, clock, output, VDD / 2, edge - 10e-12, rising=True)
+    time, clock, output, edge = flop_case(delay=PERIOD + 37e-12)
+    assert not outbuf.flop_took(time, clock, output, VDD / 2, edge - 10e-12, rising=True)
+
+
+def test_flop_took_a_falling_en_by_a_rising_output():
+    time, clock, output, edge = flop_case()
+    assert outbuf.flop_took(time, clock, VDD - output, VDD / 2, edge - 10e-12, rising=False)
+    time, clock, output, edge = flop_case(delay=PERIOD + 37e-12)
+    assert not outbuf.flop_took(time, clock, VDD - output, VDD / 2, edge - 10e-12, rising=False)
+
+    # an output that moved the other way had taken the edge before the decision
+    time, clock, output, edge = flop_case()
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time, clock, output, VDD / 2, edge - 10e-12, rising=False)
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time, clock, output, VDD / 2, edge + 10e-12, rising=True)
+
+
+def test_flop_took_rejects_bad_input():
+    time, clock, output, edge = flop_case()
+    broken = output.copy()
+    broken[50] = np.nan
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time, clock, broken, VDD / 2, edge - 10e-12, rising=True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time[:-1], clock, output, VDD / 2, edge - 10e-12, rising=True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time, clock, output, VDD / 2, time[-1] - PERIOD, rising=True)
+    with pytest.raises(spice.SpiceError):
+        outbuf.flop_took(time, np.zeros_like(clock), output, VDD / 2, edge - 10e-12, rising=True)
 
 
 def test_resolve_time_from_the_rising_clock_edge():

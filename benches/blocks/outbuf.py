@@ -165,18 +165,31 @@ def shortest_pulse_pct(found, source_halves, delay):
 
 # BISECTION ONTO THE FIRST FLOP'S DECISION
 
-def edge_taken(rises, decision, period, rising):
-    """Whether the ck_p edge at decision took an en edge, judged by the pulse 1.5 periods later.
+def flop_took(time, clock, output, level, after, rising):
+    """Whether the first rising clock crossing after `after` took an en edge into the first flop.
 
-    That pulse passes when a rising en was taken and is stopped when a falling en was taken. It
-    counts when out rises within one period after its source edge.
+    The flop's output is inverted, so it falls when it takes a rising en. It must hold its old
+    level at that clock edge and show the new one at the next, which a late en reaches only then.
+    The output gate does not enter the judgement, so a fault behind the flop cannot move it.
     """
-    rises = edge_times(rises, "edge taken, output")
-    if not (np.isfinite(decision) and np.isfinite(period) and period > 0):
-        raise spice.SpiceError("edge taken: the decision and the period must be finite, the period positive")
-    source = decision + 1.5 * period
-    passed = bool(np.any((rises > source) & (rises <= source + period)))
-    return passed if rising else not passed
+    time, clock, output = (np.asarray(trace, dtype=float) for trace in (time, clock, output))
+    if not (time.shape == clock.shape == output.shape and time.ndim == 1 and time.size > 1):
+        raise spice.SpiceError("flop took: time, clock and output must be one trace of equal length")
+    if not (np.all(np.isfinite(output)) and np.isfinite(level) and np.isfinite(after)):
+        raise spice.SpiceError("flop took: the output, the level and the time must be finite")
+    try:
+        clock_rises = waveform.rising(time, clock, level)
+    except ValueError as error:
+        raise spice.SpiceError(f"flop took: {error}") from error
+    later = clock_rises[clock_rises > after]
+    if later.size < 2:
+        raise spice.SpiceError(f"flop took: fewer than two rising clock edges after {after:g} s")
+
+    old, new = (np.interp(edge, time, output) for edge in later[:2])
+    held_high = not rising
+    if (old > level) == held_high:
+        raise spice.SpiceError(f"flop took: the output had already taken the edge at {later[0]:g} s")
+    return bool((new > level) == held_high)
 
 
 def resolve_time(time, clock, output, level, after, rising):
@@ -242,7 +255,7 @@ def bisect_trial(folder, header, netlist, vdd, rising, edge_time, name, run=spic
     time, (out, ckb, sample) = spice.read_table(Path(folder) / table, 3)
     rises, falls = crossings(time, out, vdd / 2)
 
-    early = edge_taken(rises, decision, period, rising)
+    early = flop_took(time, ckb, sample, vdd / 2, decision, rising)
     delay = latency(rises, edges, 0.0, t_stop)
     trial = {"edge_s": edge_time, "early": early, "resolve_s": np.nan,
              "min_pulse": shortest_pulse_pct(pulses(rises, falls), halves(edges), delay)}

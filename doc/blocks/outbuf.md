@@ -118,7 +118,7 @@ Each seed then bisects a rising and a falling `en` edge onto the first flop's de
 
 These come from the schematic, runs `gate_tt`, `gate_ss` and `gate_ff` of the bench as committed, each at nominal wire loads with one ngspice run at a time beside other work on the host. The shortest pulse comes from the DCO runs at every corner. It is the ring's own half cycle under mismatch, since the squarer follows the `ck_p` and `ck_n` crossing and a 15 mV offset moves that crossing. The resolve times are shorter than in the 26-halving runs above, because 12 halvings stop 46 fs from the decision.
 
-The patch `tests/faults/gate_latch.patch` clocks the gate latch on the wrong phase, so it is transparent while `ck` is high. The gate bench at tt on a patched copy (run `fault_tt`, 60 s of one core) fails. The DCO run of seed 1 leaves a 17.98% pulse, and the bisection of that seed then stops with an error (the late end of the bracket is still judged early), so the bench exits with a failure and the row cannot pass.
+The patch `tests/faults/gate_latch.patch` clocks the gate latch on the wrong phase, so it is transparent while `ck` is high. Sign-off netlists the patched latch again in its copy before the bench runs. On a patched copy at tt (run `fault_tt`, 605 s of one core) the bench gives `min_pulse_pct` = 15.29%, against 46.88% on the clean copy in the run beside it (`gate_tt`, 610 s), so `runt` fails. The DCO runs leave the short pulses, and the bisections still close on the first flop's decision, since each trial is judged by the flop's own output (`flop_took`) and not by the pulse behind the gate latch.
 
 ## Known weaknesses
 
