@@ -77,6 +77,7 @@ module sequencer #(
   localparam logic [11:0] BIAS_CYCLES    = 12'd512;
   localparam logic [11:0] ACQUIRE_CYCLES = 12'd4095;
   localparam logic [1:0]  ALIGN_WAIT     = 2'd3;   // a cycle added shows in the word two edges later
+  localparam logic [4:0]  WALK_TARGET    = 5'd8;   // middle of the walk's window, TDC LSB
   localparam logic [4:0]  ZONE_CYCLES    = 5'd4;   // DCO cycles that cover the dead zone, with margin
   localparam logic [5:0]  STEP_QUIET     = 6'd63;
   localparam logic [7:0]  BAND_REACH     = 8'd2;   // band steps either way of the held band
@@ -254,31 +255,100 @@ module sequencer #(
   // ALIGNMENT IN ACQUIRE
   // Adding one DCO cycle to single feedback periods walks the phase toward the set point
   // before the filter runs. The window of -16 to 32 LSB is wider than a DCO period at
-  // every corner, so the walk never steps over it, and at most N - 1 cycles are added. A
-  // crossing under way finishes first, and its cycles count as the walk's.
+  // every corner, so the walk never steps over it. A first add is made alone, and the
+  // words around it measure the step of one add and the drift. From the word that shows
+  // the add the walk works out how many adds bring the phase to the middle of the window
+  // and makes them on consecutive feedback periods before it reads the error again,
+  // because a DCO that drifted in HOLD takes back one period of drift for every period the
+  // walk waits. At most 2N - 1 cycles are added. A crossing under way finishes first, and
+  // its cycles count as the walk's.
+  logic signed [10:0] error_last [3];        // errors of the three edges before
+  logic        [2:0]  error_last_valid;
+  logic               stepped;               // this read is the first to show a lone add
+  logic               running_walk;          // adds on consecutive periods
+  logic signed [12:0] distance;              // TDC LSB still to walk
+  logic        [5:0]  step;
+  logic signed [11:0] measured;              // TDC LSB of one add, net of one period of drift
+  logic signed [11:0] drift;                 // TDC LSB the phase fell over two periods
+  logic signed [12:0] turn;                  // one reference period in TDC LSB
+  logic signed [12:0] span;
+  logic               measurable;
+  logic               walk_room;
+
+  // Neither the TDC LSB nor the DCO period is known to the logic, so both come from the
+  // words: the word that first shows the lone add less the word before is one DCO period
+  // less one period of drift, which is what each consecutive add nets, and the two words
+  // before the add give the drift. A reference period is N DCO periods and one of drift.
+  assign measured   = 12'(error) - 12'(error_last[0]);
+  assign drift      = 12'(error_last[2]) - 12'(error_last[0]);
+  assign measurable = stepped && &error_last_valid && measured >= 12'sd4 && measured <= 12'sd63 &&
+                      drift >= -12'sd31 && drift <= 12'sd31;
+  assign turn       = $signed(13'(divide) * 13'(measured)) +
+                      ($signed(13'({1'b0, divide} + 6'd1) * 13'(drift)) >>> 1);
+  assign span       = (error > 11'sd32 ? turn : 13'sd0) + $signed(13'(WALK_TARGET)) - 13'(error);
+  assign walk_room  = {1'b0, adds} < {divide, 1'b0} - 6'd1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      aligning   <= 1'b1;
-      align_wait <= 2'd0;
-      adds       <= 5'd0;
-      walk_add   <= 1'b0;
+      error_last[0]    <= 11'sd0;
+      error_last[1]    <= 11'sd0;
+      error_last[2]    <= 11'sd0;
+      error_last_valid <= 3'b000;
+    end else begin
+      error_last[0]    <= error;
+      error_last[1]    <= error_last[0];
+      error_last[2]    <= error_last[1];
+      error_last_valid <= {error_last_valid[1:0], error_valid};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      aligning     <= 1'b1;
+      align_wait   <= 2'd0;
+      adds         <= 5'd0;
+      walk_add     <= 1'b0;
+      stepped      <= 1'b0;
+      running_walk <= 1'b0;
+      distance     <= 13'sd0;
+      step         <= 6'd0;
     end else begin
       walk_add <= 1'b0;
       if (state != ACQUIRE) begin
-        aligning   <= 1'b1;
-        align_wait <= 2'd0;
-        adds       <= 5'd0;
+        aligning     <= 1'b1;
+        align_wait   <= 2'd0;
+        adds         <= 5'd0;
+        stepped      <= 1'b0;
+        running_walk <= 1'b0;
       end else if (aligning) begin
         if (crossing || cross_add) begin
-          align_wait <= ALIGN_WAIT;
+          align_wait   <= ALIGN_WAIT;
+          stepped      <= 1'b0;
+          running_walk <= 1'b0;
           if (cross_add && adds != 5'd31) adds <= adds + 5'd1;
+        end else if (running_walk) begin
+          // the read after a run comes as late after its last add as after a lone one
+          if (distance > $signed({8'd0, step[5:1]}) && walk_room) begin
+            walk_add <= 1'b1;
+            adds     <= adds + 5'd1;
+            distance <= distance - $signed({7'd0, step});
+          end else begin
+            running_walk <= 1'b0;
+            align_wait   <= ALIGN_WAIT - 2'd1;
+          end
         end else if (align_wait != 2'd0)
           align_wait <= align_wait - 2'd1;
         else if (error_valid) begin
-          if ((error < -11'sd16 || error > 11'sd32) && adds < divide - 5'd1) begin
-            walk_add   <= 1'b1;
-            adds       <= adds + 5'd1;
-            align_wait <= ALIGN_WAIT;
+          if ((error < -11'sd16 || error > 11'sd32) && walk_room) begin
+            walk_add <= 1'b1;
+            adds     <= adds + 5'd1;
+            stepped  <= !measurable;
+            if (measurable) begin
+              running_walk <= 1'b1;
+              step         <= measured[5:0];
+              distance     <= span - $signed({7'd0, measured[5:0]});
+            end else
+              align_wait <= ALIGN_WAIT;
           end else
             aligning <= 1'b0;
         end

@@ -1429,6 +1429,26 @@ offset = 0.01
 return_after_fb_ns = 3.0
 return_edge = 64
 
+# 1% fast with the walk's first word 38 and 55 LSB late, just past its window, so the walk
+# goes round a whole turn of added cycles
+[[case]]
+name = "hold_fast_1pct_tt_n16_edge64_2100ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.01
+return_after_fb_ns = 2.1
+return_edge = 64
+
+[[case]]
+name = "hold_fast_1pct_tt_n16_edge64_1900ps"
+kind = "hold_return"
+plant = "tt"
+n = 16
+offset = 0.01
+return_after_fb_ns = 1.9
+return_edge = 64
+
 # a phase jump sends LOCKED to ACQUIRE, and the reference stops while ACQUIRE runs
 [[case]]
 name = "unlock_loss_kick40"
@@ -1486,6 +1506,16 @@ kind = "reacquire_loss"
 plant = "tt"
 n = 16
 return_after_fb_ns = 2.05
+return_edge = 64
+
+# the same with the 64th returning edge 1.8 ns after fb, so that the stop falls in the walk's
+# run of consecutive adds
+[[case]]
+name = "reacquire_loss_in_walk"
+kind = "reacquire_loss"
+plant = "tt"
+n = 16
+return_after_fb_ns = 1.8
 return_edge = 64
 
 # 1.6% slow in HOLD: the held band and two either way with the fine range reach 1.26%

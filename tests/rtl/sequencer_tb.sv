@@ -253,11 +253,12 @@ module sequencer_tb;
     calibrate;
 
     // ALIGNMENT IN ACQUIRE
-    // An error outside -16 to 32 adds one DCO cycle to one feedback period at a time,
-    // at most N - 1 times, and the filter runs once the error is inside.
+    // An error that does not move with the added cycles gives no step to work from, so
+    // every add stays a lone one, at most 2N - 1 of them, and the filter runs once the
+    // error is inside.
     align(100, 200, walked, cycles);
-    if (walked != 15) fail($sformatf("%0d cycles added at N = 16 with the error outside, expected 15", walked));
-    if (cycles < 15 * 4 || cycles > 15 * 4 + 3) fail($sformatf("alignment took %0d cycles", cycles));
+    if (walked != 31) fail($sformatf("%0d cycles added at N = 16 with the error outside, expected 31", walked));
+    if (cycles < 31 * 4 || cycles > 31 * 4 + 3) fail($sformatf("alignment took %0d cycles", cycles));
     lock_up;
     edge_wait(1);
     if (!gate_en) fail("gate not enabled one edge after LOCKED");
@@ -399,7 +400,7 @@ module sequencer_tb;
 
     // CROSSING UNDER WAY AT THE RETURN
     // The long crossing finishes its 11 cycles first, three of them before the return. The
-    // walk counts the eight added in ACQUIRE among its N - 1.
+    // walk counts the eight added in ACQUIRE among its 2N - 1.
     @(negedge clk) begin
       error       = -11'sd5;
       error_valid = 1'b1;
@@ -426,8 +427,8 @@ module sequencer_tb;
       cycles++;
       if (crossing && (dut.walk_add || acquiring)) fail("walk during the crossing");
     end
-    if (acquire_adds != 15 || adds != 18)
-      fail($sformatf("crossing over the return and the walk added %0d cycles, %0d in ACQUIRE, expected 18 and 15",
+    if (acquire_adds != 31 || adds != 34)
+      fail($sformatf("crossing over the return and the walk added %0d cycles, %0d in ACQUIRE, expected 34 and 31",
                      adds, acquire_adds));
     lock_up;
 
@@ -567,7 +568,7 @@ module sequencer_tb;
       @(posedge clk) #1;
       cycles++;
     end
-    if (adds != 11) fail($sformatf("crossing of 4 and the walk added %0d cycles at N = 12, expected 11", adds));
+    if (adds != 23) fail($sformatf("crossing of 4 and the walk added %0d cycles at N = 12, expected 23", adds));
 
     // BAND REACH OF A RECOVERING ACQUIRE
     // Two bands either way of the band the ACQUIRE entered with.

@@ -135,7 +135,7 @@ A window with a count of exactly 64 in which no pair formed saw its reference ed
 
 The search leaves the target anywhere up to one band step above fine 32 of the found band, and one band more where a tie at the last bit went the wrong way. The fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the three bands it measured at fine 32 has the smallest drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 561 cycles.
 
-**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. A walk add is dropped when the conversion sampled as it reaches the divider has `valid` low, because the reference may have gone, and each added cycle lengthens a `clk_dig` period by 1/N of a reference period and so delays the loss flag. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, DCO cycles are added to single feedback periods (the increment of `{p_sel, s}` for one `clk_dig` period). An added cycle shows in the word at the fourth edge after the add was decided, so the walk reads the error again only then. The first add is made alone. The word that first shows it, less the word before, is the step of one add: one DCO period less one period of drift, in TDC LSB. The two words before the add give the drift. Neither the TDC LSB nor the DCO period is otherwise known to the logic, so the walk takes both from these words. From the word that shows the first add it works out how many more adds bring the error to 8 LSB, the middle of the window, and makes them on consecutive feedback periods. An error below the window needs (8 - e) / step adds, rounded to the nearest. An error above it must go round a whole reference period, which is N DCO periods and one period of drift, or N steps and N + 1 periods of drift. The error is then read again, and a residue still outside the window starts the same sequence once more. Adding on consecutive periods matters for a DCO that drifted in HOLD: at N = 16 and 1% fast (40 ps of drift a period, a 250 ps add) each add nets about 210 ps, where the earlier walk that waited four edges between adds netted 90 ps and needed about 39 adds for a whole turn. A word that is unusable next to the first add, or a step outside 4 to 63 LSB, leaves the add a lone one, so the walk falls back to one add every four edges. At most 2N - 1 cycles are added in all. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. A walk add is dropped when the conversion sampled as it reaches the divider has `valid` low, because the reference may have gone, and each added cycle lengthens a `clk_dig` period by 1/N of a reference period and so delays the loss flag. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a lone add cannot step over it, and the rounding of a run leaves at most half a step either side of 8 LSB. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
 
 On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH and about 561 in GAIN_CAL, and reached LOCKED in band 140 at the 1899th `clk_dig` edge of the run, about 7.6 us. These figures come from the model, not from the schematic.
 
@@ -261,7 +261,7 @@ The preset path is unchanged from the first release of the logic, on which the t
 
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 35 tests passed, in 13.7 s of wall time for the whole file.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 36 tests passed, in 8.4 s of wall time for the whole file.
 
 | test | checks | result |
 |---|---|---|
@@ -273,7 +273,8 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
 | `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history, a loss of lock keeps the code from before its first bad word and a time-out holds it, a load clears it | PASS |
 | `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, taken from the synchronised `running` bit alone, N taken while running with its toggle, STATUS bits in four states and bit 10, read-back field positions | PASS |
-| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 31 lone cycles added at N = 16 with an error outside the window that does not move, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles among its 2N - 1, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `sequencer_walk_tb` | the walk against a phase model that drifts and shows each add at the fourth edge, with a dead zone beyond the TDC's reach: at N = 16 and tt, 1% fast from 38 LSB (18 adds, a run of 17, error -10 at the end), from 120 and -90 LSB, 1% slow from 40 LSB and no drift from -60 LSB; at ss with doubled wire loads (11.9 LSB a period) 1% fast from 40 LSB (17 adds); at N = 12, 1% fast from 45 and 1% slow from -40 LSB; each must end inside the window with no more adds than given and a run of consecutive adds at least as long as given. The walk of the release before fails 12 checks of it, and a turn with the drift's sign reversed fails 9 | PASS |
 | `logic_recovery_tb` | preset start, loss of lock into ACQUIRE with the gate open, first time-out back to HOLD with the code from before the bad words, return on the reference count, second time-out to BAND_SEARCH with STATUS bit 10 set, the gate closed before the code moves | PASS |
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
 | `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE after 64 reference edges with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
@@ -297,8 +298,8 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
-- The walk still adds one cycle at a time and waits 3 edges before the next decision, so a DCO that drifted fast in HOLD takes back part of each add. At N = 16 and 1% fast a return whose walk needs nearly a whole turn relocks in the logic bench, but a walk that works out its number of adds from the first word and adds them on consecutive periods is not built.
-- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each added cycle delays the Gray-count flag by 1/N of a period. Pausing the crossing once the Gray count is still was tried and moved the re-acquisition's walk, see the logic bench note.
+- The walk's consecutive adds leave the loss flag no margin. An add that reaches the divider on the `clk_dig` rise just before a missing reference edge was made on a good word, so it is not dropped, and it stretches the next `clk_dig` period by 1/N. The Gray-count flag, which comes about 3.99 periods after a reference edge missing just after a `clk_dig` rise, then comes at 4.05 to 4.06. The logic bench keeps one such stop as a listed miss (`reacquire_loss_in_walk`). The walk that waited four edges between adds had the same exposure for each add, but the bench's stops never met it. A fix needs the reference monitor to know which `clk_dig` periods the divider stretched, since a stretched period with a live reference always holds a reference edge and one still count over it is a loss. That is a signal through `adpll_logic`, which this release does not change.
+- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each add between the missing edge and the flag delays the flag by 1/N of a period. A rule on the stopped count (two still counts) cannot help, since the flag rises on the edge that finds the count stopped. A rule on one still count would drop only the add that reaches the divider on that edge and stretches the flag's last period, while the adds before it come as the count still moves. Either rule needs the count's state in the sequencer, a signal through `adpll_logic`, which this release does not change, so neither was built (logic bench note).
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.

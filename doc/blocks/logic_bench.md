@@ -64,11 +64,11 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `hold_fast_0p1pct_n16_phase0p1`, `hold_slow_0p4pct_n16` | tt, 16 | DCO 0.1% fast returning at phase 0.1 of the grid, and 0.4% slow, whose target needs fine 67 in the held band, returning at 0.3; the loss and return checks |
 | `hold_fast_*_edge64_*` | tt and ss with doubled wire loads, 16 and 12 | DCO 0.1 and 0.3% fast, with the 64th returning edge placed 1.35 or 1.40 ns after its feedback edge, as the feedback runs in HOLD; the loss and return checks |
 | `hold_fast_0p8pct_ss_wire2x_*_edge64_*` | ss with doubled wire loads, 12 and 16 | DCO 0.8% fast in HOLD, the 64th returning edge placed 2.4 or 2.5 ns after its feedback edge at N = 12 and 0.2 ns at N = 16, where a crossing with the filter running brings the phase in from about -32 LSB; the loss and return checks |
-| `hold_fast_0p3pct_tt_n16_edge64_*`, `hold_fast_1pct_tt_n16_edge64_3000ps` | tt, 16 | DCO 0.3% fast with the 64th returning edge placed 3.0 to 3.5 ns after its feedback edge in steps of 0.1 ns, and 1% fast at 3.0 ns, where the walk needs nearly a whole turn of added cycles; the loss and return checks |
+| `hold_fast_0p3pct_tt_n16_edge64_*`, `hold_fast_1pct_tt_n16_edge64_*` | tt, 16 | DCO 0.3% fast with the 64th returning edge placed 3.0 to 3.5 ns after its feedback edge in steps of 0.1 ns, and 1% fast at 3.0, 2.1 and 1.9 ns; at 2.1 and 1.9 ns the walk's first word is 38 and 55 LSB, just past its window, so it goes round a whole turn of added cycles against the drift; the loss and return checks |
 | `unlock_loss_kick*` | tt, 14 | a phase jump of 40, 60, 80 or -60 LSB in LOCKED, then the reference stopped 2 to 8 periods after ACQUIRE is seen: ACQUIRE within 16 periods of the jump, the loss checks, no NO_REF or other start-up state, then the return checks |
 | `phase_step_early_400ps_n16` | tt, 16 | the reference stepped 0.40 ns early in LOCKED and present throughout: ACQUIRE within 16 periods, `lor` never raised, no HOLD, lock again with every feedback edge within 4 LSB for 0.5 us, fine code never at an end from the step on, no start-up state |
 | `slip_locked_n16` | tt, 16 | the TDC ring advanced by 16 LSB between two conversions in LOCKED, so exactly one word reads a turn high (a counter slip): lock and LOCKED held for 0.5 us, every feedback edge within 2 LSB, the fine code within 4 units of its value before the slip (a filter that takes the word moves it about 18), fine code never at an end, no start-up state |
-| `reacquire_loss_after_clk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig`, and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
+| `reacquire_loss_after_clk`, `reacquire_loss_in_walk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig` (1.8 ns after `fb` in the second, so that the stop falls in the walk's run of consecutive adds), and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
 | `drift_up_n16`, `drift_down_n13` | tt | DCO drifting by +1% (and -1%) over 5 us after lock: lock flag held, at least one band step, all steps by one band in one direction at least 64 cycles apart, fine code never at an end, phase within 8 LSB, and over the 32 feedback edges after each band step the phase within 2 LSB of the edge before it |
 | `registers` | tt, 14 then 12 | while LOCKED: N = 11 and 17, writes of PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL and LOCK_LIMITS, and writes to STATUS, CODE, GAIN and an unknown address are each refused with `pslverr`, set STATUS.error, leave the register unchanged and the loop locked, and the flag clears; a write of N = 12 is taken, closes the gate, restarts the band search and locks again within 10 us with the gate opened only on the lock flag; with CONTROL.run low, PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits and N = 11 and 17 are refused and a valid PRESET_BAND is taken |
@@ -84,24 +84,28 @@ The bench prints `failures`, the failed checks that are not listed misses, `list
 
 ## Listed misses
 
-Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. The list is empty in this release, and no check that the planted hold fault trips may go on it.
+Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. No check that the planted hold fault trips may go on it. The list holds one check in this release:
+
+| check | figure | limit | reason |
+|---|---|---|---|
+| `reacquire_loss_in_walk.second_loss_lor` | 4.05 periods | 4 periods | the walk add that reaches the divider on the `clk_dig` rise 0.05 ns before the missing reference edge stretches the next period, and the Gray-count flag comes one add late (logic note, Known weaknesses) |
 
 The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. For the dead zone they check the delays and the zone that tt's TDC figures give, the width at tt, ss with doubled wire loads and ff, a zone of 1.05 ns on an exact plant with an edge 5 ps inside and 5 ps outside each end (unusable inside, usable outside), and a missing, negative, garbled or impossible TDC figure. `tests/test_logic_bench.py` covers the case list (the returns after a frequency step in both signs at four phases, the 64th-edge returns, search phases finer than the dead zone), a plant without its dead zone, the runner's counting and its failures, the listed misses (counted apart, printed passing, a stale name failing, garbled lists), the largest frequency error in both orders and with a case unmeasured, and the reset test, the dead DCO and a cold start on the project RTL.
 
 ## Results
 
-Run: `LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the outlier screen, the primed error after a crossing, and no walk add on a `valid`-low conversion), Icarus 13 and cocotb 2.1.0: 189 simulations on 2 workers in 2.1 minutes of wall time and 253 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
+Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods), Icarus 13 and cocotb 2.1.0: 192 simulations on 1 worker in 4.7 minutes of wall time and 283 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
 | `failures` | 0 |
-| `listed_misses` | 0 |
+| `listed_misses` | 1 (`reacquire_loss_in_walk.second_loss_lor`, 4.05 periods) |
 | `recovery_freq_error_pct` | 1.624 (`double_timeout_n16`, in HOLD with the DCO 1.6% slow) |
-| checks passed | 2923 of 2923 |
-| cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.72 |
-| longest cold-start time (us) | 8.72 (ss with doubled wire loads, N = 16) |
-| cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.21 |
+| checks passed | 2999 of 3000 |
+| cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.74 |
+| longest cold-start time (us) | 8.47 (ss with doubled wire loads, N = 16) |
+| cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.13 |
 | band search and calibration to ACQUIRE over sixteen phases (us) | 6.87 to 8.17 at ss with doubled wire loads, 6.04 to 6.68 at ff |
 | largest phase after a band step in the drifts, from the edge before it (LSB) | 0.42 (up), 0.81 (down) |
 
@@ -111,44 +115,43 @@ Run: `LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` on the RTL o
 | tt, N = 14 | 7.02 | 1.143 | 0.0464 | 0.0464 | 147, 38 | 0.82 |
 | tt, N = 16 | 7.69 | 1.011 | 0.0524 | 0.0530 | 178, 40 | 0.73 |
 | ss with doubled wire loads, N = 12 | 7.74 | 2.147 | 0.0247 | 0.0251 | 166, 18 | 0.86 |
-| ss with doubled wire loads, N = 16 | 8.72 | 1.573 | 0.0337 | 0.0335 | 232, 30 | 0.81 |
+| ss with doubled wire loads, N = 16 | 8.47 | 1.573 | 0.0337 | 0.0335 | 232, 30 | 0.74 |
 | ff, N = 12 | 6.31 | 1.073 | 0.0494 | 0.0501 | 74, 39 | 0.06 |
-| ff, N = 16 | 7.44 | 0.798 | 0.0664 | 0.0668 | 146, 22 | 0.67 |
-| low gain, N = 12 | 7.90 | 3.817 | 0.0139 | 0.0141 | 165, 52 | 0.78 |
-| high gain, N = 16 | 7.37 | 0.449 | 0.1181 | 0.1192 | 146, 26 | 0.54 |
-| narrow range, N = 12 | 7.15 | 1.618 | 0.0328 | 0.0334 | 39, 36 | 0.82 |
+| ff, N = 16 | 7.65 | 0.798 | 0.0664 | 0.0668 | 146, 22 | 0.63 |
+| low gain, N = 12 | 7.55 | 3.817 | 0.0139 | 0.0141 | 165, 52 | 1.60 |
+| high gain, N = 16 | 7.73 | 0.449 | 0.1181 | 0.1192 | 146, 26 | 0.58 |
+| narrow range, N = 12 | 7.16 | 1.618 | 0.0328 | 0.0334 | 39, 36 | 0.82 |
 | narrow range, N = 16 | 8.07 | 1.186 | 0.0447 | 0.0445 | 243, 36 | 0.91 |
-| wide range, N = 12 | 7.41 | 1.062 | 0.0499 | 0.0501 | 129, 20 | 0.67 |
-| wide range, N = 16 | 8.29 | 0.797 | 0.0665 | 0.0668 | 174, 47 | 0.60 |
+| wide range, N = 12 | 7.39 | 1.062 | 0.0499 | 0.0501 | 129, 20 | 0.65 |
+| wide range, N = 16 | 8.15 | 0.797 | 0.0665 | 0.0668 | 174, 47 | 0.65 |
 
 | recovery cases | simulations | checks failed | `lor` after the missing edge (periods) | lock after the return (us) | largest output error (%) |
 |---|---|---|---|---|---|
-| returns after a step, tt, four phases | 48 | 0 of 1152 | 1.50 | 0.58 to 2.12 | 0.65 |
-| returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.80 to 1.93 | 0.47 |
-| 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.38, 1.43 | 0.39 |
-| `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.76 to 1.29 | 0.05 |
-| `ref_lost`, `ref_lost_after_kick` | 2 | 0 of 57 | 1.50, 1.48; second loss 3.98, 3.98 | 1.16, 1.17 | 0.04 |
-| `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 3.74 | 0.60 to 1.15 | 0.06 |
-| `phase_step_early_400ps_n16` | 1 | 0 of 19 | never raised | 1.03 after the step | 0.04 |
-| `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 3.99 | 0.86 | 0.02 |
-| 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 1.13 to 1.39 | 0.80 |
-| 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.62 to 1.82 | 0.31 |
-| 1% fast at tt, N = 16 | 1 | 0 of 24 | 1.50 | 1.71 | 1.01 |
+| returns after a step, tt, four phases | 48 | 0 of 1152 | 1.50 | 0.58 to 1.66 | 0.61 |
+| returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.99 to 1.46 | 0.31 |
+| 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.14, 1.40 | 0.39 |
+| `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.66 to 1.22 | 0.06 |
+| `ref_lost`, `ref_lost_after_kick` | 2 | 0 of 57 | 1.50, 1.48; second loss 3.12, 3.12 | 1.20, 1.21 | 0.06 |
+| `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 3.74 | 0.57 to 1.14 | 0.05 |
+| `phase_step_early_400ps_n16` | 1 | 0 of 19 | never raised | 0.93 after the step | 0.05 |
+| `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 3.99 | 0.76 | 0.02 |
+| `reacquire_loss_in_walk` | 1 | 1 of 29, listed | 1.50; second loss 4.05 | 1.27 | 0.07 |
+| 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 1.13 to 1.40 | 0.80 |
+| 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.12 to 1.42 | 0.31 |
+| 1% fast at tt, N = 16 | 3 | 0 of 72 | 1.50 | 1.65 to 1.72 | 1.01 |
 | `slip_locked_n16` | 1 | 0 of 14 | | lock held | |
-| `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.6 us after the search started | 1.62 |
+| `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.04 us after the search started | 1.62 |
 
-No check failed and no check is listed. The misses of the earlier release are gone:
+No check failed outside the listed one.
 
-- The second losses in a re-acquisition (`ref_lost.second_loss_lor`, `ref_lost_after_kick.second_loss_lor`, `reacquire_loss_after_clk.second_loss_lor`) flag 3.98 to 3.99 periods after the missing edge, against 4.05 before. The Gray path flags about 3.98 periods after it, so a single added cycle in those periods (1/N of a period) breaks the row. The add that did it came from the walk, decided on the last usable word and reaching the divider on the conversion whose reference edge was missing. That add is now dropped when the conversion has `valid` low. The margin is 0.01 to 0.02 periods.
-- `phase_step_early_400ps_n16` keeps the fine code within 38 to 41: the first word after the step (about 35 LSB) is set aside and the second only loads the previous error, where the first word took the code from 40 to 63 before.
-- The three returns at 0.8% fast with doubled wire loads took the fine code to 63 (and to 0 at N = 16) on the RTL before the crossing's primed error, run here with the same cases. Now the code stays within 2 to 43. In these runs the bench measured the 64th edge 0.09, 0.19 and 0.20 ns after the feedback edge before it, not the 2.4 and 2.5 ns it was placed at for N = 12, because the placement extrapolates the feedback as it ran in HOLD. The 1% case read 0.28 ns in the same way. The 0.3% cases read the 3.0 to 3.5 ns they were placed at.
-- The counter slip in LOCKED moves the fine code by 2 units and the phase by 0.28 LSB. The RTL before the outlier screen moved the code by 19 units and the phase by 0.95 LSB, and held lock.
+- With the 1% fast DCO the returns at 2.1 and 1.9 ns give the walk a first word of 38 and 55 LSB. The walk made its lone add, measured a step of 19 LSB and a drift of 3.5 LSB a period, and went round the turn in 18 and 16 more adds on consecutive periods, ending at 13 and -7 LSB, inside the window: 19 and 17 adds in all. The walk of the release before, run on the same cases, spent its 15 adds four edges apart at about 8 LSB each and handed the filter a phase of 153 LSB at 2.1 ns. Both relock, in 1.65 and 1.72 us now against 1.83 and 1.89 us before, because the filter pulls in the residue and follows the DCO down a band either way. The bench measured the 64th edge 3.34 and 0.17 ns after the feedback edge before it, not where it was placed, since the crossings in HOLD move the feedback (the 3.0 ns case read 0.28 ns in the same way).
+- `reacquire_loss_in_walk` stops the reference during the walk's run. The add that reached the divider on the `clk_dig` rise 0.05 ns before the missing edge was made on a good word and stretches the next period, so the flag comes at 4.05 periods. Over returns placed every 0.05 ns from 0 to 3.95 ns in the same case, 18 placements made the stop and 14 of them flagged at 4.05 to 4.06 periods. The walk of the release before made the stop at 14 placements, all within 4 periods (3.99 to 4.00), because there its stop always fell on the edge after an add had shown, with the next add four edges away. The exposure for each add is the same in both walks: a reference edge missing within one DCO period after the rise at which an add reached the divider. The check stays listed until the reference monitor can see which periods were stretched.
+- The second losses of `ref_lost` and `ref_lost_after_kick` now flag at 3.12 periods, against 3.98 before, because their stops fall at another phase of the walk.
+- The cold starts also walk this way after the calibration, and their times moved by up to 0.35 us (low gain, N = 12, 7.90 to 7.55 us). The longest is 8.47 us, at ss with doubled wire loads and N = 16.
 
-The walk still adds one cycle at a time. The returns that need nearly a whole turn of adds relock 1.6 to 1.8 us after the return at 0.3% fast and 1.7 us at 1% fast, against 0.8 to 1.9 us for the 1.35 and 1.40 ns returns, and none reaches an end of the fine range.
+We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release the stop was found, but it fell in the walk's run and flagged at 4.05 periods, as above. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well.
 
-We also tried the rule that a crossing adds no cycle while the gate is open and the Gray count is still, once on a single still cycle and once on the stopped count (two still cycles). Both gave three failed checks in the whole bench: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase of the walk left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, so the case could not make its second stop, and the listed name `reacquire_loss_after_clk.second_loss_lor`, which no case then made. The rule was not kept.
-
-Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within bands 178 to 180 (up to two above the held band) and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.48 us after the search started, in band 182, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case was 0.65%, at 0.6% fast.
+Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within two bands of the held band and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.04 us after the search started, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case and the 1% returns was 0.61%, at 0.6% fast.
 
 The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
 
