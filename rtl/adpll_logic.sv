@@ -343,6 +343,7 @@ module adpll_logic #(
     .zone_enable ((searching && !search_window) || state == GAIN_CAL ||
                   state == ACQUIRE || state == LOCKED || state == HOLD),
     .added       (added),
+    .add_cycle   (add_cycle),
     .valid       (valid),
     .ready       (ready),
     .error       (phase_error),

@@ -12,6 +12,7 @@ module ref_monitor (
   input  logic               waiting,        // NO_REF
   input  logic               zone_enable,
   input  logic               added,          // a DCO cycle was added in the last three edges
+  input  logic               add_cycle,      // the sequencer asks the divider for one more cycle
   input  logic               valid,
   input  logic               ready,
   input  logic signed [10:0] error,          // TDC LSB
@@ -44,6 +45,8 @@ module ref_monitor (
   logic       missed;                        // previous conversion had valid low
   logic       word_clear;                    // last usable word lay clear of the dead zone
   logic [10:0] magnitude;
+  logic [2:0]  stretch_history;              // clk_dig periods lengthened by a cycle, newest first
+  logic        stretched;                    // the period under count_step was lengthened
 
   // REFERENCE COUNTER
   // The only logic on ref_clk. A Gray code changes one bit an edge, so the two-flop
@@ -129,12 +132,28 @@ module ref_monitor (
     end
   end
 
+  // STRETCHED PERIODS
+  // The divider reads p_sel and s only after the clk_dig rise that changes them, so an add
+  // lengthens exactly the clk_dig period that this rise starts, at every N. Only an add
+  // asked for on a valid word is marked. On a valid-low word the divider takes a crossing's
+  // add but drops a walk add, and add_cycle does not tell them apart. count_step covers a
+  // period two edges after it ends.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) stretch_history <= 3'd0;
+    else        stretch_history <= {stretch_history[1:0], add_cycle && valid};
+  end
+
+  assign stretched = stretch_history[2];
+
   // MISSING EDGES
   // Sampling valid directly raises the flag on the edge that sees the second miss, 1.5
   // periods after the missing reference edge. A live edge near clk_dig also leaves valid
   // low, so two misses count at once only after a usable word near the set point and with
   // no cycle added since. Otherwise they also need the counter stopped, and the flag comes
-  // on its second still edge.
+  // on its second still edge, or on the first if the still period was lengthened by an
+  // add. A lengthened period is a reference period and one DCO cycle, so with the
+  // reference live it always holds an edge, and a second still count would put the flag
+  // up to 1/N of a period past the fourth.
   assign magnitude = error < 0 ? 11'(-error) : 11'(error);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -148,7 +167,7 @@ module ref_monitor (
 
       if (!open || returned)
         lor <= 1'b0;
-      else if (!valid && missed && ((word_clear && !added) || stopping))
+      else if (!valid && missed && ((word_clear && !added) || stopping || (count_step == 8'd0 && stretched)))
         lor <= 1'b1;
     end
   end

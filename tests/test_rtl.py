@@ -42,7 +42,7 @@ def load_spice():
 def test_benches_found():
     required = {"band_search_tb", "code_hold_tb", "cosim_map_tb", "gain_cal_tb", "lock_monitor_tb",
                 "logic_preset_tb", "logic_recovery_tb", "logic_reset_tb", "loop_filter_tb", "ref_monitor_tb",
-                "regs_tb", "sequencer_tb", "tdc_decode_tb"}
+                "ref_monitor_stretch_tb", "regs_tb", "sequencer_tb", "tdc_decode_tb"}
     assert required <= set(BENCHES), sorted(required - set(BENCHES))
 
 

@@ -48,7 +48,7 @@ module band_search_tb;
   ref_monitor counter (
     .clk (clk), .rst_n (rst_n), .ref_clk (ref_clk), .ref_rst_n (rst_n), .open (1'b0),
     .holding (1'b0), .calibrating (1'b0), .waiting (1'b0), .zone_enable (1'b0), .added (1'b0),
-    .valid (1'b1), .ready (1'b1), .error (11'sd0), .error_valid (1'b0), .lor (), .returned (),
+    .add_cycle (1'b0), .valid (1'b1), .ready (1'b1), .error (11'sd0), .error_valid (1'b0), .lor (), .returned (),
     .no_ref (), .ref_back (), .zone (), .ref_count (ref_count)
   );
 

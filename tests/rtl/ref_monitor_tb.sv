@@ -12,6 +12,7 @@ module ref_monitor_tb;
   logic               waiting = 1'b0;
   logic               zone_enable = 1'b0;
   logic               added = 1'b0;
+  logic               add_cycle = 1'b0;
   logic               valid = 1'b1;
   logic               ready = 1'b1;
   logic signed [10:0] error = '0;

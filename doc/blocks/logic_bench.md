@@ -84,25 +84,21 @@ The bench prints `failures`, the failed checks that are not listed misses, `list
 
 ## Listed misses
 
-Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. No check that the planted hold fault trips may go on it. The list holds one check in this release:
-
-| check | figure | limit | reason |
-|---|---|---|---|
-| `reacquire_loss_in_walk.second_loss_lor` | 4.05 periods | 4 periods | the walk add that reaches the divider on the `clk_dig` rise 0.05 ns before the missing reference edge stretches the next period, and the Gray-count flag comes one add late (logic note, Known weaknesses) |
+Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. No check that the planted hold fault trips may go on it. The list is empty in this release.
 
 The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. For the dead zone they check the delays and the zone that tt's TDC figures give, the width at tt, ss with doubled wire loads and ff, a zone of 1.05 ns on an exact plant with an edge 5 ps inside and 5 ps outside each end (unusable inside, usable outside), and a missing, negative, garbled or impossible TDC figure. `tests/test_logic_bench.py` covers the case list (the returns after a frequency step in both signs at four phases, the 64th-edge returns, search phases finer than the dead zone), a plant without its dead zone, the runner's counting and its failures, the listed misses (counted apart, printed passing, a stale name failing, garbled lists), the largest frequency error in both orders and with a case unmeasured, and the reset test, the dead DCO and a cold start on the project RTL.
 
 ## Results
 
-Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods), Icarus 13 and cocotb 2.1.0: 192 simulations on 1 worker in 4.7 minutes of wall time and 283 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
+Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods, and the reference monitor that flags on one still count over a lengthened period), Icarus 13 and cocotb 2.1.0: 192 simulations on 1 worker in 4.8 minutes of wall time and 286 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
 | `failures` | 0 |
-| `listed_misses` | 1 (`reacquire_loss_in_walk.second_loss_lor`, 4.05 periods) |
+| `listed_misses` | 0 |
 | `recovery_freq_error_pct` | 1.624 (`double_timeout_n16`, in HOLD with the DCO 1.6% slow) |
-| checks passed | 2999 of 3000 |
+| checks passed | 3000 of 3000 |
 | cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.74 |
 | longest cold-start time (us) | 8.47 (ss with doubled wire loads, N = 16) |
 | cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.13 |
@@ -135,30 +131,31 @@ Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL o
 | `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 3.74 | 0.57 to 1.14 | 0.05 |
 | `phase_step_early_400ps_n16` | 1 | 0 of 19 | never raised | 0.93 after the step | 0.05 |
 | `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 3.99 | 0.76 | 0.02 |
-| `reacquire_loss_in_walk` | 1 | 1 of 29, listed | 1.50; second loss 4.05 | 1.27 | 0.07 |
+| `reacquire_loss_in_walk` | 1 | 0 of 29 | 1.50; second loss 3.05 | 1.27 | 0.07 |
 | 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 1.13 to 1.40 | 0.80 |
 | 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.12 to 1.42 | 0.31 |
 | 1% fast at tt, N = 16 | 3 | 0 of 72 | 1.50 | 1.65 to 1.72 | 1.01 |
 | `slip_locked_n16` | 1 | 0 of 14 | | lock held | |
 | `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.04 us after the search started | 1.62 |
 
-No check failed outside the listed one.
+No check failed.
 
 - With the 1% fast DCO the returns at 2.1 and 1.9 ns give the walk a first word of 38 and 55 LSB. The walk made its lone add, measured a step of 19 LSB and a drift of 3.5 LSB a period, and went round the turn in 18 and 16 more adds on consecutive periods, ending at 13 and -7 LSB, inside the window: 19 and 17 adds in all. The walk of the release before, run on the same cases, spent its 15 adds four edges apart at about 8 LSB each and handed the filter a phase of 153 LSB at 2.1 ns. Both relock, in 1.65 and 1.72 us now against 1.83 and 1.89 us before, because the filter pulls in the residue and follows the DCO down a band either way. The bench measured the 64th edge 3.34 and 0.17 ns after the feedback edge before it, not where it was placed, since the crossings in HOLD move the feedback (the 3.0 ns case read 0.28 ns in the same way).
-- `reacquire_loss_in_walk` stops the reference during the walk's run. The add that reached the divider on the `clk_dig` rise 0.05 ns before the missing edge was made on a good word and stretches the next period, so the flag comes at 4.05 periods. Over returns placed every 0.05 ns from 0 to 3.95 ns in the same case, 18 placements made the stop and 14 of them flagged at 4.05 to 4.06 periods. The walk of the release before made the stop at 14 placements, all within 4 periods (3.99 to 4.00), because there its stop always fell on the edge after an add had shown, with the next add four edges away. The exposure for each add is the same in both walks: a reference edge missing within one DCO period after the rise at which an add reached the divider. The check stays listed until the reference monitor can see which periods were stretched.
+- `reacquire_loss_in_walk` stops the reference during the walk's run. The add that reached the divider on the `clk_dig` rise 0.05 ns before the missing edge was made on a good word and lengthens the next period by one DCO cycle, which put the flag of the second still Gray count at 4.05 periods. The reference monitor now marks that period and flags on its still count, at 3.05 periods. Over returns placed every 0.05 ns from 0 to 3.95 ns in the same case, with the monitor of the release before, 18 placements made the stop and 14 of them flagged at 4.05 to 4.06 periods. The exposure is a reference edge missing within one DCO period after the rise at which an add reached the divider, and it was the same for the walk that waited four edges between adds, whose stops never met it.
 - The second losses of `ref_lost` and `ref_lost_after_kick` now flag at 3.12 periods, against 3.98 before, because their stops fall at another phase of the walk.
 - The cold starts also walk this way after the calibration, and their times moved by up to 0.35 us (low gain, N = 12, 7.90 to 7.55 us). The longest is 8.47 us, at ss with doubled wire loads and N = 16.
 
-We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release the stop was found, but it fell in the walk's run and flagged at 4.05 periods, as above. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well.
+We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release, before the reference monitor marked the lengthened periods, the stop was found, but it fell in the walk's run and flagged at 4.05 periods. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well.
 
 Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within two bands of the held band and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.04 us after the search started, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case and the 1% returns was 0.61%, at 0.6% fast.
 
 The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
 
-The planted fault `fault_hold_code` (tests/faults/hold_code.patch) was rewritten for the code hold of this release: both lines that take the history take `code_in`. Applied by hand to a copy before the patch was rewritten, it gave `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. In the whole sign-off run the rewritten patch was caught (`faults` 1 of 1, 427 s). On this release's RTL the patch, applied with `patch -p1` to a copy of `rtl/` and run with `LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic --rtl FOLDER`, gave `failures` = 60 in 336 s of CPU and 2.8 minutes on 2 workers: `held_code` in 55 cases, `second_loss_code` in three, the held code between the time-outs, and one second-loss flag. None of the checks it trips is a listed miss, and the list is empty.
+The planted fault `fault_hold_code` (tests/faults/hold_code.patch) was rewritten for the code hold of this release: both lines that take the history take `code_in`. Applied by hand to a copy before the patch was rewritten, it gave `failures` = 53, among them `held_code` in 46 cases (`ref_lost_after_kick` among them), `second_loss_code` in three and the held code between the time-outs, in 417 s of CPU. In the whole sign-off run the rewritten patch was caught (`faults` 1 of 1, 427 s). On this release's RTL the patch, applied with `patch -p1` to a copy of `rtl/` and run with `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic --rtl FOLDER`, gave `failures` = 63 in 281 s of CPU and 4.7 minutes on 1 worker: `held_code` in 58 cases, `second_loss_code` in four and the held code between the time-outs. None of the checks it trips is a listed miss, and the list is empty.
 
 ## Known weaknesses
 
+- The plant takes the divider's modulus at `fb` and places `clk_dig` at ceil(N/2) cycles of it. The divider reads `p_sel` and `s` only after the `clk_dig` rise that changes them, so at odd N an add lengthens the plant's next `clk_dig` period rather than the one the divider lengthens, and at N = 14 and 15 the plant's `clk_dig` comes one DCO cycle earlier than the divider note's table. Every recovery case is at even N, where the two agree, so the reference monitor's rule on lengthened periods is checked here at even N only.
 - The plant's DCO has no phase noise and its band steps are uniform, so the band search and the band step in LOCKED never see the uneven steps of the binary bank (up to 0.92% at ff).
 - The TDC delays are fixed at each corner, and the ring has no mismatch between positions. The end of the clear is taken at the fall of `valid`, which the TDC bench gives, not at the end of its reset pulse, which it does not.
 - A frequency step in HOLD is a ramp over 100 ns with the codes frozen. The plant has no slower drift during a return.

@@ -8,4 +8,4 @@ The add of the run that reaches the divider on the `clk_dig` rise 0.05 ns before
 
 ## Fix
 
-None in this release. With the reference live, a stretched `clk_dig` period always holds a reference edge, so the reference monitor could flag on one still count over a period that it knows the divider stretched. That needs the applied divider increment in `ref_monitor`, a port through `adpll_logic`, which this release does not change. The logic bench keeps the placement at 1.8 ns as `reacquire_loss_in_walk`, whose `second_loss_lor` check is a listed miss at 4.05 periods.
+The reference monitor now marks the `clk_dig` periods that an add lengthens and raises `lor` on the first still Gray count over a marked period. With the reference live such a period, a reference period and one DCO cycle long, always holds an edge, so the rule cannot flag a live reference. The divider reads `p_sel` and `s` only after the rise that changes them, so the marked period is the one that rise starts, and the monitor takes `add_cycle` from the sequencer through `adpll_logic` and marks only the adds asked for on a valid word, which the divider always takes. In `reacquire_loss_in_walk` the flag now comes 3.05 periods after the missing edge, and the check has left the list of misses. `ref_monitor_stretch_tb` stops the reference in and just after runs of adds at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, and the monitor of the release before fails 60 of its checks.
