@@ -135,7 +135,7 @@ A window with a count of exactly 64 in which no pair formed saw its reference ed
 
 The search leaves the target anywhere up to one band step above fine 32 of the found band, and one band more where a tie at the last bit went the wrong way. The fine range of the built DCO is as little as 1.60 band steps (ff). The calibration therefore keeps whichever of the three bands it measured at fine 32 has the smallest drift magnitude there, which needs no LSB value, and starts ACQUIRE from the fine code where the drift reaches zero on the measured product, 32 + drift / P, clamped to 1 to 63. The target then lies within half a band step of fine 32, so a fine range of 1.5 band steps holds it with a quarter of a band step to spare on either side. A restoring divider of 40 cycles makes each of the six divisions, and the calibration ends after about 561 cycles.
 
-**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, one DCO cycle is added to a single feedback period (the increment of `{p_sel, s}` for one `clk_dig` period), and the next decision waits 3 edges until the word shows it. At most N - 1 cycles are added, which covers a whole reference period. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. A walk add is dropped when the conversion sampled as it reaches the divider has `valid` low, because the reference may have gone, and each added cycle lengthens a `clk_dig` period by 1/N of a reference period and so delays the loss flag. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a walk cannot step over it. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
+**Acquisition.** Before the filter runs, the phase is brought within one DCO period of the set point. While the error lies outside -16 to 32 LSB, DCO cycles are added to single feedback periods (the increment of `{p_sel, s}` for one `clk_dig` period). An added cycle shows in the word at the fourth edge after the add was decided, so the walk reads the error again only then. The first add is made alone. The word that first shows it, less the word before, is the step of one add: one DCO period less one period of drift, in TDC LSB. The two words before the add give the drift. Neither the TDC LSB nor the DCO period is otherwise known to the logic, so the walk takes both from these words. From the word that shows the first add it works out how many more adds bring the error to 8 LSB, the middle of the window, and makes them on consecutive feedback periods. An error below the window needs (8 - e) / step adds, rounded to the nearest. An error above it must go round a whole reference period, which is N DCO periods and one period of drift, or N steps and N + 1 periods of drift. The error is then read again, and a residue still outside the window starts the same sequence once more. Adding on consecutive periods matters for a DCO that drifted in HOLD: at N = 16 and 1% fast (40 ps of drift a period, a 250 ps add) each add nets about 210 ps, where the earlier walk that waited four edges between adds netted 90 ps and needed about 39 adds for a whole turn. A word that is unusable next to the first add, or a step outside 4 to 63 LSB, leaves the add a lone one, so the walk falls back to one add every four edges. At most 2N - 1 cycles are added in all. A crossing under way when ACQUIRE begins finishes first, and its cycles count as the walk's. A walk add is dropped when the conversion sampled as it reaches the divider has `valid` low, because the reference may have gone, and each added cycle lengthens a `clk_dig` period by 1/N of a reference period and so delays the loss flag. The window is 48 LSB wide, more than one DCO period at every corner (37 LSB at 3 GHz with the 8.85 ps LSB at ff), so a lone add cannot step over it, and the rounding of a run leaves at most half a step either side of 8 LSB. The filter then runs from the calibrated code with the normalised gains. The phase left by the walk can be up to one DCO period, which the designed proportional gain would turn into a step of about 30 fine units and drive the code to an end. The first error therefore only primes the filter's error history, and the integral path pulls the phase in, with the proportional path damping it. In the model a residue of 23 LSB moves the word by at most 5 fine units this way, against 30 with a proportional step, and the phase is within 2 LSB after about 190 cycles instead of 110. Once the filter runs, band steps are made as in LOCKED. After 64 errors inside the lock window the state goes to LOCKED and the gate opens one edge later. An ACQUIRE entered from GAIN_CAL that does not lock within 4096 cycles ends in CAL_FAIL.
 
 On the DCO, divider and TDC model of `logic_start_tb` (a linear band map, fine LSB 0.607 MHz, TDC LSB 11.45 ps, N = 16) the loop spent 512 cycles in BIAS_WAIT, 545 in BAND_SEARCH and about 561 in GAIN_CAL, and reached LOCKED in band 140 at the 1899th `clk_dig` edge of the run, about 7.6 us. These figures come from the model, not from the schematic.
 
@@ -172,6 +172,8 @@ Reset clears `gate_en` at once. The band, the filter word and the held code neve
 With the gate open (LOCKED, HOLD, and an ACQUIRE entered from either), `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. `code_hold` then switches the applied code, band and word, to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept code is restored.
 
 A live reference edge less than about 0.27 ns before `clk_dig`, or up to 0.1 ns after it, also leaves `valid` low, and a walk or a drift can put the sample point there. Two misses therefore count at once only when the last usable word lay within 32 LSB of the set point, over 1 ns clear of that window at the largest LSB, and no cycle was added in the last three edges. Otherwise the loss also needs the Gray count stopped, and `lor` then rises on the count's second still edge with no further register, within 4 periods of the missing edge.
+
+An added cycle lengthens one `clk_dig` period by a DCO cycle. The divider reads `p_sel` and `s` only after the rise that changes them, so the lengthened period is the one that this rise starts, at every N (divider note, Design). Such a period is a reference period and a DCO cycle long, so with the reference live it always holds an edge, and one still count over it is taken as the stop. The monitor marks the periods from `add_cycle` on a valid word and flags on the first still count over a marked period, which keeps a walk add made just before the missing edge from pushing the flag 1/N of a period past the fourth. An add asked for on a `valid`-low word is not marked, because the divider takes it for a crossing and drops it for the walk, and `add_cycle` does not tell the two apart.
 
 HOLD counts reference edges on the Gray count, as NO_REF does, so a returning reference whose edges sit in the dead zone is seen as well. After 64 edges `lor` clears, the filter and the band register are loaded with the held code, and the state goes to ACQUIRE, which aligns the phase and locks as in the start. A second loss in that ACQUIRE returns to HOLD with the code held at the first loss, not one the re-acquisition applied.
 
@@ -261,7 +263,7 @@ The preset path is unchanged from the first release of the logic, on which the t
 
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 35 tests passed, in 13.7 s of wall time for the whole file.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 37 tests passed, in 6.2 s of wall time for the whole file.
 
 | test | checks | result |
 |---|---|---|
@@ -271,9 +273,11 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows | PASS |
 | `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
 | `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
+| `ref_monitor_stretch_tb` | a divider stand-in that lengthens the period an increment starts; at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, the reference stopped 0.1 to 3.95 ns into the first or third period of a run of four adds flags on exactly the third rise after that period (2.04 to 3.10 periods), and stopped in the period after the run, on the fourth (2.96 to 4.03 periods); 3000 periods at each setting of random runs of walk and crossing adds and random unusable words with the reference live raise no flag, and every lengthened period holds an edge | PASS |
 | `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history, a loss of lock keeps the code from before its first bad word and a time-out holds it, a load clears it | PASS |
 | `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, taken from the synchronised `running` bit alone, N taken while running with its toggle, STATUS bits in four states and bit 10, read-back field positions | PASS |
-| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 15 cycles added at N = 16 with the error outside the window, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 31 lone cycles added at N = 16 with an error outside the window that does not move, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles among its 2N - 1, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `sequencer_walk_tb` | the walk against a phase model that drifts and shows each add at the fourth edge, with a dead zone beyond the TDC's reach: at N = 16 and tt, 1% fast from 38 LSB (18 adds, a run of 17, error -10 at the end), from 120 and -90 LSB, 1% slow from 40 LSB and no drift from -60 LSB; at ss with doubled wire loads (11.9 LSB a period) 1% fast from 40 LSB (17 adds); at N = 12, 1% fast from 45 and 1% slow from -40 LSB; each must end inside the window with no more adds than given and a run of consecutive adds at least as long as given. The walk of the release before fails 12 checks of it, and a turn with the drift's sign reversed fails 9 | PASS |
 | `logic_recovery_tb` | preset start, loss of lock into ACQUIRE with the gate open, first time-out back to HOLD with the code from before the bad words, return on the reference count, second time-out to BAND_SEARCH with STATUS bit 10 set, the gate closed before the code moves | PASS |
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
 | `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE after 64 reference edges with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
@@ -285,7 +289,7 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `lock` | `lock` is driven by a flop, and a decoded `lock` fails that test | PASS |
 | `cosim_smoke` | ngspice with `d_cosim`: `bias_en` 0.22 ns after `por` falls, `lock` at 14.02 ns (edge 4), `gate_en`, `fine40` and `fine_code[3]` at 18.02 ns (edge 5), `band7` at 0.7 V | PASS |
 
-Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison; drift pairs taken across a slip in the gain calibration (product 0.0418 against 0.0534); a filter start that ignores the priming.
+Each new bench was also run against deliberately changed copies of the RTL to show that it fails: a swapped drift sign, an expected count of 32 and a swapped count comparison in the band search; a swapped product sign, a product off by 2, a swapped band ratio sign and a factor off by 2 in the gain calibration; a swapped band step, a ratio applied twice, a shifted alignment window and a bias wait of 256 in the sequencer; a held code released by the reset edge; no dead-zone slip, and gains not scaled by the factor, in the calibrated start; a preset load one edge late in the preset comparison; drift pairs taken across a slip in the gain calibration (product 0.0418 against 0.0534); a filter start that ignores the priming. The stretch bench fails on the reference monitor of the release before (60 checks), with the mark taken one edge early (60), with adds marked on `valid`-low words (a flag with the reference live) and with a flag on any still count (the period after a run flags a rise early, and the live runs flag).
 
 The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 
@@ -297,8 +301,9 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The fine thermometer is decoded from registers without an output register, so it can glitch for a gate delay when the code changes.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
-- The walk still adds one cycle at a time and waits 3 edges before the next decision, so a DCO that drifted fast in HOLD takes back part of each add. At N = 16 and 1% fast a return whose walk needs nearly a whole turn relocks in the logic bench, but a walk that works out its number of adds from the first word and adds them on consecutive periods is not built.
-- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each added cycle delays the Gray-count flag by 1/N of a period. Pausing the crossing once the Gray count is still was tried and moved the re-acquisition's walk, see the logic bench note.
+- The rule on a lengthened period rests on the divider's timing. The plant of the logic bench takes the modulus at `fb` and places `clk_dig` at ceil(N/2) cycles of it, so at odd N it lengthens the period after the one the divider lengthens, and at N = 14 and 15 it puts `clk_dig` one cycle earlier than the divider note's table. The logic bench's recovery cases, where the walk and crossings add cycles with the gate open, are all at even N, where the two agree, so the rule has no bench case at odd N. `ref_monitor_stretch_tb` models the divider.
+- With the DCO slow in a re-acquisition and no add in the periods after the missing edge, the Gray-count flag comes up to 4 `clk_dig` periods after it, which is 4.03 reference periods at 1.3% slow for an edge missing 0.1 ns after a rise (`ref_monitor_stretch_tb`) and nears 4.05 for one just after it. The logic bench's second losses are made with the DCO on frequency.
+- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each add between the missing edge and the flag delays the flag by 1/N of a period. The reference monitor does not mark these adds, since `add_cycle` does not tell them from the walk adds that the divider drops. A rule on the stopped count (two still counts) cannot help, since the flag rises on the edge that finds the count stopped. A rule on one still count would drop only the add that reaches the divider on that edge and stretches the flag's last period, while the adds before it come as the count still moves. Either rule needs the count's state in the sequencer, which has no such input, so neither was built (logic bench note).
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.
