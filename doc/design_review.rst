@@ -358,8 +358,8 @@ The release with the calibrating logic and the loop at every corner was read aga
    * - P9
      - With the Gray rule the flag took 4.46 to 4.96 periods.
      - minor
-     - The flag comes on the Gray count's second still edge with no further register.
-     - The logic bench's ``reacquire_loss_after_clk`` and the second losses of ``ref_lost`` and ``ref_lost_after_kick``: 4.05 periods, listed misses. The four ``clk_dig`` periods of the rule are lengthened by the walk's added cycles, 1/N of a reference period each.
+     - The flag comes on the Gray count's second still edge with no further register. The synchroniser's second flop takes the falling edge of ``clk_dig``, so that edge comes at most three ``clk_dig`` periods after the missing edge, and one still count over a period that an add lengthened flags as well.
+     - The logic bench's second losses in a re-acquisition flag at 1.48 to 3.05 periods, with the DCO on frequency and 0.8 to 1.9% slow at N = 12 and 16 (``reacquire_loss_slow_*``). With both synchroniser flops on the rising edge, a slow DCO put the flag at 4 (1 + drift) periods, 4.02 to 4.07 in those cases (failure note on the loss flag with a slow DCO). ``ref_monitor_stretch_tb`` flags within 3.05 periods at 2% and 1.3% slow, on frequency and 1.3% fast, and never on a live reference.
    * - P10
      - A time-out back to HOLD could repeat with a stale code, since an ACQUIRE entered from LOCKED had no held code and could run the band far off.
      - major

@@ -45,7 +45,7 @@ module ref_monitor (
   logic       missed;                        // previous conversion had valid low
   logic       word_clear;                    // last usable word lay clear of the dead zone
   logic [10:0] magnitude;
-  logic [2:0]  stretch_history;              // clk_dig periods lengthened by a cycle, newest first
+  logic [1:0]  stretch_history;              // clk_dig periods lengthened by a cycle, newest first
   logic        stretched;                    // the period under count_step was lengthened
 
   // REFERENCE COUNTER
@@ -61,14 +61,17 @@ module ref_monitor (
     end
   end
 
+  // The second flop takes the falling edge, so the count reaches the rising edge a period
+  // sooner. With both flops on the rising edge the flag came 4 (1 + drift) periods after the
+  // missing edge, past 4 with the DCO slow. Half a period (2 ns) still resolves the first flop.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      gray_meta <= 8'd0;
-      gray_sync <= 8'd0;
-    end else begin
-      gray_meta <= ref_gray;
-      gray_sync <= gray_meta;
-    end
+    if (!rst_n) gray_meta <= 8'd0;
+    else        gray_meta <= ref_gray;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) gray_sync <= 8'd0;
+    else        gray_sync <= gray_meta;
   end
 
   always_comb
@@ -137,23 +140,22 @@ module ref_monitor (
   // lengthens exactly the clk_dig period that this rise starts, at every N. Only an add
   // asked for on a valid word is marked. On a valid-low word the divider takes a crossing's
   // add but drops a walk add, and add_cycle does not tell them apart. count_step covers a
-  // period two edges after it ends.
+  // period one edge after it ends.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) stretch_history <= 3'd0;
-    else        stretch_history <= {stretch_history[1:0], add_cycle && valid};
+    if (!rst_n) stretch_history <= 2'd0;
+    else        stretch_history <= {stretch_history[0], add_cycle && valid};
   end
 
-  assign stretched = stretch_history[2];
+  assign stretched = stretch_history[1];
 
   // MISSING EDGES
   // Sampling valid directly raises the flag on the edge that sees the second miss, 1.5
   // periods after the missing reference edge. A live edge near clk_dig also leaves valid
   // low, so two misses count at once only after a usable word near the set point and with
   // no cycle added since. Otherwise they also need the counter stopped, and the flag comes
-  // on its second still edge, or on the first if the still period was lengthened by an
-  // add. A lengthened period is a reference period and one DCO cycle, so with the
-  // reference live it always holds an edge, and a second still count would put the flag
-  // up to 1/N of a period past the fourth.
+  // on its second still edge, at most 3 (1 + drift) periods after the missing edge, or on
+  // the first if the still period was lengthened by an add. A lengthened period is a
+  // reference period and one DCO cycle, so with the reference live it always holds an edge.
   assign magnitude = error < 0 ? 11'(-error) : 11'(error);
 
   always_ff @(posedge clk or negedge rst_n) begin

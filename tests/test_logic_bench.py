@@ -50,6 +50,30 @@ def test_returns_after_a_frequency_step_cover_both_signs_and_four_phases():
     assert len(late) == 16 and {plant for plant, *_ in late} == {"tt", "ss_wire2x"}
 
 
+def test_second_losses_with_a_slow_dco_are_cases():
+    listed = logic.case_list()
+    slow = {(case["n"], case["offset"]) for case in listed
+            if case["kind"] == "reacquire_loss" and case.get("offset", 0) < 0}
+    for n in (12, 16):
+        assert (n, -0.013) in slow and (n, -0.019) in slow
+    # a case past the re-acquisition's reach drops only its third return
+    for case in listed:
+        if case["kind"] == "reacquire_loss" and not case.get("relock", True):
+            assert case["offset"] <= -0.013, case["name"]
+
+
+def test_frequency_offset_of_the_dco():
+    import cases
+
+    t_ref = 4e-9
+    assert cases.frequency_offset(t_ref, 16, t_ref / 16 / 0.987) == pytest.approx(-0.013)
+    assert cases.frequency_offset(t_ref, 12, t_ref / 12 / 1.026) == pytest.approx(0.026)
+    assert cases.frequency_offset(t_ref, 16, t_ref / 16) == pytest.approx(0.0)
+    for garbled in ((t_ref, 16, 0.0), (t_ref, 0, 2.5e-10), (math.nan, 16, 2.5e-10), (t_ref, 16, None)):
+        with pytest.raises((ValueError, TypeError)):
+            cases.frequency_offset(*garbled)
+
+
 def test_the_reviews_failing_returns_are_cases():
     listed = logic.case_list()
     returns = {(case["plant"], case["n"], case["offset"], case["return_after_fb_ns"]) for case in listed

@@ -433,6 +433,13 @@ def step_frequency(bench, offset):
                                      drift_stop=start + span)
 
 
+def frequency_offset(t_ref, n, dco_period):
+    """Fractional frequency of N DCO cycles against the reference, negative when the DCO is slow."""
+    if not (t_ref > 0 and dco_period > 0 and n > 0):
+        raise ValueError(f"no frequency offset from t_ref {t_ref}, N {n}, DCO period {dco_period}")
+    return t_ref / (n * dco_period) - 1.0
+
+
 def offset_parameters(parameters, offset):
     """The plant with its DCO frequency raised by the fraction offset at every code."""
     scale = 1.0 + offset
@@ -655,6 +662,10 @@ async def case_reacquire_loss(bench):
     if locked_at is None:
         return
     missing = await stop_reference(bench)
+    offset = case.get("offset", 0.0)
+    if offset:
+        await bench.wait_until(lambda: bench.last(1) == HOLD, 8 * T_REF_PS)
+        step_frequency(bench, offset)
     await Timer(300_000, unit="ps")
     expected, _ = check_loss(bench, name, missing, fast=True)
 
@@ -663,6 +674,13 @@ async def case_reacquire_loss(bench):
                                        RETURN_EDGES * 2 * T_REF_PS, step_ps=100)
     bench.check(f"{name}.acquire_after_return", acquiring, f"state {bench.state_now()}")
     missing, after = await stop_after_clk(bench, 16)
+    if offset and missing is not None:
+        # the filter runs in ACQUIRE, so the DCO must still be off by most of the step at the stop
+        plant = bench.plant
+        at_stop = frequency_offset(bench.parameters.t_ref, plant.n, plant.dco_period)
+        bench.figures["dco_offset_at_stop_pct"] = 100 * at_stop
+        bench.check(f"{name}.dco_offset_at_stop", at_stop / offset >= 0.75,
+                    f"DCO {100 * at_stop:+.3f}% at the stop, {100 * offset:+.3f}% in HOLD")
     bench.check(f"{name}.edge_after_clk", missing is not None and bench.state_now() == ACQUIRE,
                 f"no reference edge within {CLK_AFTER_S * 1e9} ns after clk_dig in 16 periods of ACQUIRE"
                 if missing is None else f"state {bench.state_now()} at the stop")
@@ -678,8 +696,10 @@ async def case_reacquire_loss(bench):
     bench.check(f"{name}.second_loss_code", bool(codes) and set(codes) == {expected},
                 f"codes {sorted(set(codes))[:4]}, held {expected}")
 
-    returned_again = await return_reference(bench, {"return_phase": 0.3})
-    await relock(bench, name, returned_again, None if expected is None else expected[0])
+    # a drift past the re-acquisition's reach gets no third return
+    if case.get("relock", True):
+        returned_again = await return_reference(bench, {"return_phase": 0.3})
+        await relock(bench, name, returned_again, None if expected is None else expected[0])
     check_no_restart(bench, name, returned)
     recovery_checks(bench, name, locked_at)
 

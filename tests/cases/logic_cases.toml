@@ -1518,6 +1518,70 @@ n = 16
 return_after_fb_ns = 1.8
 return_edge = 64
 
+# The same stop with the DCO slow in HOLD (a drift over 100 ns), so that every clk_dig period
+# before the flag is longer than a reference period. Each return is placed where the stop
+# falls in a period that no add lengthened. At 1.3% and 1.9% slow the drift lies past the
+# re-acquisition's reach, so the case makes no third return.
+[[case]]
+name = "reacquire_loss_slow_1p3pct_n16"
+kind = "reacquire_loss"
+plant = "tt"
+n = 16
+offset = -0.013
+return_after_fb_ns = 3.4
+return_edge = 64
+relock = false
+
+[[case]]
+name = "reacquire_loss_slow_1p3pct_n12"
+kind = "reacquire_loss"
+plant = "tt"
+n = 12
+offset = -0.013
+return_after_fb_ns = 2.4
+return_edge = 64
+relock = false
+
+# 1.9% slow, inside the 2% that the held output may lie from its locked frequency
+[[case]]
+name = "reacquire_loss_slow_1p9pct_n16"
+kind = "reacquire_loss"
+plant = "tt"
+n = 16
+offset = -0.019
+return_after_fb_ns = 3.1
+return_edge = 64
+relock = false
+
+[[case]]
+name = "reacquire_loss_slow_1p9pct_n12"
+kind = "reacquire_loss"
+plant = "tt"
+n = 12
+offset = -0.019
+return_after_fb_ns = 3.2
+return_edge = 64
+relock = false
+
+# inside the reach, with the third return: 1% slow at N = 16 and 0.8% at N = 12
+[[case]]
+name = "reacquire_loss_slow_1pct_n16"
+kind = "reacquire_loss"
+plant = "tt"
+n = 16
+offset = -0.01
+return_after_fb_ns = 2.3
+return_edge = 64
+
+[[case]]
+name = "reacquire_loss_slow_0p8pct_n12"
+kind = "reacquire_loss"
+plant = "tt"
+n = 12
+offset = -0.008
+return_after_fb_ns = 2.3
+return_edge = 64
+
 # 1.6% slow in HOLD: the held band and two either way with the fine range reach 1.26%
 [[case]]
 name = "double_timeout_n16"

@@ -28,6 +28,7 @@ module ref_monitor_stretch_tb;
   logic        [7:0]  ref_count;
   int                 failures = 0;
   int                 seed = 20261223;
+  real                drifts [4] = '{-0.02, -0.013, 0.0, 0.013};
 
   ref_monitor dut (.*);
 
@@ -119,9 +120,9 @@ module ref_monitor_stretch_tb;
   // STOP DURING A WALK
   // A run of adds on consecutive periods, with the reference stopped so that its first
   // missing edge falls offset ps after the rise of add number `which` of the run (run + 1
-  // is the unstretched period after it). The flag must come on the third rise after the
-  // period of the missing edge when that period was stretched, and on the fourth when it
-  // was not.
+  // is the unstretched period after it). The flag must come on the second rise after the
+  // period of the missing edge when that period was stretched, on the third when it was
+  // not, and within 4 periods of the missing edge either way.
   task automatic stop_in_walk(input int divide, input real fast, input int run, input int which,
                               input real offset);
     int      start;
@@ -169,7 +170,8 @@ module ref_monitor_stretch_tb;
     repeat (8) @(posedge clk);
     #2;
     missing_rise  = rise_before(target);
-    expected_rise = missing_rise + (rise_increment[missing_rise] ? 3 : 4);
+    expected_rise = missing_rise + (rise_increment[missing_rise] ? 2 : 3);
+    if (rise_increment[missing_rise] !== (which <= run))
     if (rise_increment[missing_rise] !== (which <= run))
       fail({label, ": the bench did not place the missing edge in the planned period"});
     if (last_reference > target - T_REF / 2.0)
@@ -181,7 +183,7 @@ module ref_monitor_stretch_tb;
       if (flag_rise != expected_rise)
         fail($sformatf("%s: flag on rise %0d after the missing edge's period, expected %0d", label,
                        flag_rise - missing_rise, expected_rise - missing_rise));
-      else if (which <= run && delay > 4.0)
+      else if (delay > 4.0)
         fail($sformatf("%s: flag %.3f periods after the missing edge", label, delay));
       $display("%s: flag %.3f periods after the missing edge", label, delay);
     end
@@ -252,15 +254,18 @@ module ref_monitor_stretch_tb;
 
     foreach (rise_time[i]) rise_increment[i] = 1'b0;
 
-    // N = 12 and 16, the DCO 1.3% slow, on time and 1.3% fast
-    for (int divide = 12; divide <= 16; divide += 4)
-      for (int step = -1; step <= 1; step++) begin
-        for (int offset = 100; offset < 4000; offset += offset == 3010 ? 940 : offset == 100 ? 910 : 1000) begin
-          stop_in_walk(divide, 0.013 * step, 4, 1, offset);
-          stop_in_walk(divide, 0.013 * step, 4, 3, offset);
-          stop_in_walk(divide, 0.013 * step, 4, 5, offset);
+    // N = 12 and 16, the DCO 2% and 1.3% slow, on time and 1.3% fast, stops with no adds too.
+    // The first stop lies 70 ps after a rise, since with the DCO 1.3% fast one 50 ps after it
+    // leaves the period before with no edge and the walk add is dropped.
+    foreach (drifts[i])
+      for (int divide = 12; divide <= 16; divide += 4) begin
+        for (int offset = 70; offset < 4000; offset += offset == 3070 ? 880 : 1000) begin
+          stop_in_walk(divide, drifts[i], 0, 1, offset);
+          stop_in_walk(divide, drifts[i], 4, 1, offset);
+          stop_in_walk(divide, drifts[i], 4, 3, offset);
+          stop_in_walk(divide, drifts[i], 4, 5, offset);
         end
-        live_walks(divide, 0.013 * step, 3000);
+        live_walks(divide, drifts[i], 3000);
       end
 
     if (failures == 0) $display("PASS");

@@ -38,13 +38,13 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
 | shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, 45.06% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision; the row is met, but each seed's bias starts from levels settled without offsets and the ring of two seeds at ff slowed through the run, so the ff figure is not yet a firm one | bench `gate` | schematic |
-| logic bench around the model | 0 failed checks | 0 failed checks and no listed miss in 192 simulations, with the TDC's dead zone at each corner, recovery from HOLD with the review's returns and 1% fast returns whose walk goes round a whole turn, losses after a loss of lock, a counter slip in lock, two time-outs and calibrations that cannot succeed among them | bench `logic` | RTL and model |
+| logic bench around the model | 0 failed checks | 0 failed checks and no listed miss in 198 simulations, with the TDC's dead zone at each corner, recovery from HOLD with the review's returns and 1% fast returns whose walk goes round a whole turn, second losses in a re-acquisition with the DCO up to 1.9% slow, losses after a loss of lock, a counter slip in lock, two time-outs and calibrations that cannot succeed among them | bench `logic` | RTL and model |
 | TDC counter and phase register agree over the stop-position sweep | 0 disagreements | 0 at tt, ss and ff, with nominal and doubled wire loads | bench `blocks` (TDC) | schematic |
 | output pulses before the first enable | 0 | 0 at every point run | bench `blocks` (buffer) | schematic |
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run at every corner on this release, four runs at once, and a whole sign-off run with the gate (47 minutes) gave the same;, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run before the static gate and the paced train landed (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the release-before's loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The shortest output pulse comes from `benches/characterise.py gate` run alone at tt, ss and ff with nominal wire loads, not in a whole sign-off run. The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on one worker (286 s of CPU, 4.8 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run at every corner on this release, four runs at once, and a whole sign-off run with the gate (47 minutes) gave the same;, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run before the static gate and the paced train landed (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the release-before's loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The shortest output pulse comes from `benches/characterise.py gate` run alone at tt, ss and ff with nominal wire loads, not in a whole sign-off run. The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on one worker (282 s of CPU, 4.7 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 

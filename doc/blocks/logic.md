@@ -171,15 +171,15 @@ Reset clears `gate_en` at once. The band, the filter word and the held code neve
 
 With the gate open (LOCKED, HOLD, and an ACQUIRE entered from either), `lor` rises on the edge that samples the second consecutive conversion with `valid` low, which is 1.5 reference periods after the missing reference edge. `code_hold` then switches the applied code, band and word, to the one that was applied when the first invalid conversion was sampled, and stops its history. The filter has not moved since that conversion, because invalid words give no error. The state goes to HOLD one edge later, `lock` falls, and the gate stays enabled at the held code. If the flag comes more than three conversions after the first miss, the oldest kept code is restored.
 
-A live reference edge less than about 0.27 ns before `clk_dig`, or up to 0.1 ns after it, also leaves `valid` low, and a walk or a drift can put the sample point there. Two misses therefore count at once only when the last usable word lay within 32 LSB of the set point, over 1 ns clear of that window at the largest LSB, and no cycle was added in the last three edges. Otherwise the loss also needs the Gray count stopped, and `lor` then rises on the count's second still edge with no further register, within 4 periods of the missing edge.
+A live reference edge less than about 0.27 ns before `clk_dig`, or up to 0.1 ns after it, also leaves `valid` low, and a walk or a drift can put the sample point there. Two misses therefore count at once only when the last usable word lay within 32 LSB of the set point, over 1 ns clear of that window at the largest LSB, and no cycle was added in the last three edges. Otherwise the loss also needs the Gray count stopped, and `lor` then rises on the count's second still edge with no further register. The second flop of the count's synchroniser takes the falling edge of `clk_dig`, so that edge comes at most three `clk_dig` periods after the missing edge, within 4 reference periods with the DCO up to 33% slow. With both flops on the rising edge it came four `clk_dig` periods after, 4.05 reference periods with the DCO 1.3% slow in a re-acquisition. Half a period (2 ns) is ample for the first flop to resolve.
 
-An added cycle lengthens one `clk_dig` period by a DCO cycle. The divider reads `p_sel` and `s` only after the rise that changes them, so the lengthened period is the one that this rise starts, at every N (divider note, Design). Such a period is a reference period and a DCO cycle long, so with the reference live it always holds an edge, and one still count over it is taken as the stop. The monitor marks the periods from `add_cycle` on a valid word and flags on the first still count over a marked period, which keeps a walk add made just before the missing edge from pushing the flag 1/N of a period past the fourth. An add asked for on a `valid`-low word is not marked, because the divider takes it for a crossing and drops it for the walk, and `add_cycle` does not tell the two apart.
+An added cycle lengthens one `clk_dig` period by a DCO cycle. The divider reads `p_sel` and `s` only after the rise that changes them, so the lengthened period is the one that this rise starts, at every N (divider note, Design). Such a period is a reference period and a DCO cycle long, so with the reference live it always holds an edge, and one still count over it is taken as the stop. The monitor marks the periods from `add_cycle` on a valid word and flags on the first still count over a marked period, a period sooner than the second still count would. An add asked for on a `valid`-low word is not marked, because the divider takes it for a crossing and drops it for the walk, and `add_cycle` does not tell the two apart.
 
 HOLD counts reference edges on the Gray count, as NO_REF does, so a returning reference whose edges sit in the dead zone is seen as well. After 64 edges `lor` clears, the filter and the band register are loaded with the held code, and the state goes to ACQUIRE, which aligns the phase and locks as in the start. A second loss in that ACQUIRE returns to HOLD with the code held at the first loss, not one the re-acquisition applied.
 
 A loss of lock sends LOCKED to ACQUIRE with the gate open and keeps the code from before the first of its four bad words as the held code of that path. A reference lost in that ACQUIRE raises `lor` and enters HOLD with the code from the history, as from LOCKED. A recovering ACQUIRE that does not lock within 4096 cycles goes back to HOLD with the held code and the gate open, because a held clock is better than none, and returns after 64 more reference edges. A second time-out in a row with the reference present goes to BAND_SEARCH with the gate closed and sets STATUS bit 10.
 
-During BAND_SEARCH, GAIN_CAL and an ACQUIRE entered from GAIN_CAL, the reference counts as lost when the synchronised Gray count has not moved for 2 `clk_dig` cycles, at most about 5 cycles after the last edge. The state goes to NO_REF with the gate closed, and the band search starts again once 64 reference edges have been counted without another stop.
+During BAND_SEARCH, GAIN_CAL and an ACQUIRE entered from GAIN_CAL, the reference counts as lost when the synchronised Gray count has not moved for 2 `clk_dig` cycles, at most about 4 cycles after the last edge. The state goes to NO_REF with the gate closed, and the band search starts again once 64 reference edges have been counted without another stop.
 
 ## Dead-zone crossing
 
@@ -272,8 +272,8 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search; a window whose words are all unusable repeats its bit after a crossing request and ends in CAL_FAIL after three repeats; a dead zone at the last bit still ends in the right band; a crossing holds the settling and restarts a window | PASS |
 | `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows | PASS |
 | `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
-| `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within five cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
-| `ref_monitor_stretch_tb` | a divider stand-in that lengthens the period an increment starts; at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, the reference stopped 0.1 to 3.95 ns into the first or third period of a run of four adds flags on exactly the third rise after that period (2.04 to 3.10 periods), and stopped in the period after the run, on the fourth (2.96 to 4.03 periods); 3000 periods at each setting of random runs of walk and crossing adds and random unusable words with the reference live raise no flag, and every lengthened period holds an edge | PASS |
+| `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within four cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
+| `ref_monitor_stretch_tb` | a divider stand-in that lengthens the period an increment starts; at N = 12 and 16 with the DCO 2% and 1.3% slow, on frequency and 1.3% fast, the reference stopped 0.07 to 3.95 ns into the first or third period of a run of four adds flags on exactly the second rise after that period, and stopped in the period after the run or with no adds, on the third, within 4 periods of the missing edge every time (1.05 to 3.05 periods); 3000 periods at each setting of random runs of walk and crossing adds and random unusable words with the reference live raise no flag, and every lengthened period holds an edge | PASS |
 | `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history, a loss of lock keeps the code from before its first bad word and a time-out holds it, a load clears it | PASS |
 | `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, taken from the synchronised `running` bit alone, N taken while running with its toggle, STATUS bits in four states and bit 10, read-back field positions | PASS |
 | `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 31 lone cycles added at N = 16 with an error outside the window that does not move, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles among its 2N - 1, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
@@ -302,8 +302,7 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
 - The rule on a lengthened period rests on the divider's timing. The plant of the logic bench takes the modulus at `fb` and places `clk_dig` at ceil(N/2) cycles of it, so at odd N it lengthens the period after the one the divider lengthens, and at N = 14 and 15 it puts `clk_dig` one cycle earlier than the divider note's table. The logic bench's recovery cases, where the walk and crossings add cycles with the gate open, are all at even N, where the two agree, so the rule has no bench case at odd N. `ref_monitor_stretch_tb` models the divider.
-- With the DCO slow in a re-acquisition and no add in the periods after the missing edge, the Gray-count flag comes up to 4 `clk_dig` periods after it, which is 4.03 reference periods at 1.3% slow for an edge missing 0.1 ns after a rise (`ref_monitor_stretch_tb`) and nears 4.05 for one just after it. The logic bench's second losses are made with the DCO on frequency.
-- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each add between the missing edge and the flag delays the flag by 1/N of a period. The reference monitor does not mark these adds, since `add_cycle` does not tell them from the walk adds that the divider drops. A rule on the stopped count (two still counts) cannot help, since the flag rises on the edge that finds the count stopped. A rule on one still count would drop only the add that reaches the divider on that edge and stretches the flag's last period, while the adds before it come as the count still moves. Either rule needs the count's state in the sequencer, which has no such input, so neither was built (logic bench note).
+- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each add between the missing edge and the flag delays the flag by 1/N of a period. At most three such adds come before the flag, so it still comes within 3 (1 + 1/N) (1 + drift) periods. The reference monitor does not mark these adds, since `add_cycle` does not tell them from the walk adds that the divider drops. A rule on the stopped count (two still counts) cannot help, since the flag rises on the edge that finds the count stopped. A rule on one still count would drop only the add that reaches the divider on that edge and stretches the flag's last period, while the adds before it come as the count still moves. Either rule needs the count's state in the sequencer, which has no such input, so neither was built (logic bench note).
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.

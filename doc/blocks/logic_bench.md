@@ -69,6 +69,7 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `phase_step_early_400ps_n16` | tt, 16 | the reference stepped 0.40 ns early in LOCKED and present throughout: ACQUIRE within 16 periods, `lor` never raised, no HOLD, lock again with every feedback edge within 4 LSB for 0.5 us, fine code never at an end from the step on, no start-up state |
 | `slip_locked_n16` | tt, 16 | the TDC ring advanced by 16 LSB between two conversions in LOCKED, so exactly one word reads a turn high (a counter slip): lock and LOCKED held for 0.5 us, every feedback edge within 2 LSB, the fine code within 4 units of its value before the slip (a filter that takes the word moves it about 18), fine code never at an end, no start-up state |
 | `reacquire_loss_after_clk`, `reacquire_loss_in_walk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig` (1.8 ns after `fb` in the second, so that the stop falls in the walk's run of consecutive adds), and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
+| `reacquire_loss_slow_*` | tt, 12 and 16 | as `reacquire_loss_after_clk`, with the DCO slow in HOLD (a drift over 100 ns) by 1.3% and 1.9% at both N, 1% at N = 16 and 0.8% at N = 12, and each return placed so that the stop falls in a period that no add lengthened: the DCO still at least three quarters of its step slow at the stop, `lor` within 4 periods of the missing edge, HOLD with the code of the first loss; at 1% and 0.8% then the return checks, while 1.3% and 1.9% lie past the re-acquisition's reach and make no third return |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
 | `drift_up_n16`, `drift_down_n13` | tt | DCO drifting by +1% (and -1%) over 5 us after lock: lock flag held, at least one band step, all steps by one band in one direction at least 64 cycles apart, fine code never at an end, phase within 8 LSB, and over the 32 feedback edges after each band step the phase within 2 LSB of the edge before it |
 | `registers` | tt, 14 then 12 | while LOCKED: N = 11 and 17, writes of PRESET_BAND, PRESET_FINE, ALPHA, RHO, GAIN_NOMINAL and LOCK_LIMITS, and writes to STATUS, CODE, GAIN and an unknown address are each refused with `pslverr`, set STATUS.error, leave the register unchanged and the loop locked, and the flag clears; a write of N = 12 is taken, closes the gate, restarts the band search and locks again within 10 us with the gate opened only on the lock flag; with CONTROL.run low, PRESET_BAND above 255, PRESET_FINE above 16 bits, ALPHA and RHO above 20 bits and N = 11 and 17 are refused and a valid PRESET_BAND is taken |
@@ -86,19 +87,19 @@ The bench prints `failures`, the failed checks that are not listed misses, `list
 
 Each entry of `tests/cases/logic_misses.toml` names one check as the bench prints it and gives its reason. The bench prints every listed check with its state (misses or passes), its detail and the reason, and leaves it out of `failures`. A listed name that no case makes counts as a failure, so the list cannot outlive its checks. No check that the planted hold fault trips may go on it. The list is empty in this release.
 
-The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. For the dead zone they check the delays and the zone that tt's TDC figures give, the width at tt, ss with doubled wire loads and ff, a zone of 1.05 ns on an exact plant with an edge 5 ps inside and 5 ps outside each end (unusable inside, usable outside), and a missing, negative, garbled or impossible TDC figure. `tests/test_logic_bench.py` covers the case list (the returns after a frequency step in both signs at four phases, the 64th-edge returns, search phases finer than the dead zone), a plant without its dead zone, the runner's counting and its failures, the listed misses (counted apart, printed passing, a stale name failing, garbled lists), the largest frequency error in both orders and with a case unmeasured, and the reset test, the dead DCO and a cold start on the project RTL.
+The plant has its own tests in `tests/test_plant.py`: the corner ends and the fine LSB of the fit, the band of 4.0 GHz at each corner, the nearer of two bands in both orders and at band 255, the fine crossing in both bank polarities, the reversed bank and the drift, the divider's modulus and `clk_dig` timing for N = 13, the word for a known interval in both edge orders, T modulo 512, `ready` with the later edge 0.54 ns and 0.34 ns before `clk_dig`, a missing reference giving `valid` low while the ring keeps its count, and garbled figures, which must fail. For the dead zone they check the delays and the zone that tt's TDC figures give, the width at tt, ss with doubled wire loads and ff, a zone of 1.05 ns on an exact plant with an edge 5 ps inside and 5 ps outside each end (unusable inside, usable outside), and a missing, negative, garbled or impossible TDC figure. `tests/test_logic_bench.py` covers the case list (the returns after a frequency step in both signs at four phases, the 64th-edge returns, the slow second losses at N = 12 and 16, search phases finer than the dead zone), the DCO's frequency offset at the stop in both signs and with garbled inputs, a plant without its dead zone, the runner's counting and its failures, the listed misses (counted apart, printed passing, a stale name failing, garbled lists), the largest frequency error in both orders and with a case unmeasured, and the reset test, the dead DCO and a cold start on the project RTL.
 
 ## Results
 
-Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods, and the reference monitor that flags on one still count over a lengthened period), Icarus 13 and cocotb 2.1.0: 192 simulations on 1 worker in 4.8 minutes of wall time and 286 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
+Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods, and the reference monitor that flags on one still count over a lengthened period and synchronises the Gray count with its second flop on the falling edge), Icarus 13 and cocotb 2.1.0: 198 simulations on 1 worker in 4.7 minutes of wall time and 282 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
 | figure | value |
 |---|---|
 | `reset_unknowns` | 0 |
 | `failures` | 0 |
 | `listed_misses` | 0 |
-| `recovery_freq_error_pct` | 1.624 (`double_timeout_n16`, in HOLD with the DCO 1.6% slow) |
-| checks passed | 3000 of 3000 |
+| `recovery_freq_error_pct` | 1.902 (`reacquire_loss_slow_1p9pct_n12`, in HOLD with the DCO 1.9% slow) |
+| checks passed | 3160 of 3160 |
 | cold-start time, tt at N = 12 to 16 (us) | 7.00 to 7.74 |
 | longest cold-start time (us) | 8.47 (ss with doubled wire loads, N = 16) |
 | cold-start time over eight reference phases, ff at N = 12 (us) | 6.31 to 7.13 |
@@ -123,31 +124,34 @@ Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL o
 
 | recovery cases | simulations | checks failed | `lor` after the missing edge (periods) | lock after the return (us) | largest output error (%) |
 |---|---|---|---|---|---|
-| returns after a step, tt, four phases | 48 | 0 of 1152 | 1.50 | 0.58 to 1.66 | 0.61 |
-| returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.99 to 1.46 | 0.31 |
-| 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.14, 1.40 | 0.39 |
-| `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.66 to 1.22 | 0.06 |
-| `ref_lost`, `ref_lost_after_kick` | 2 | 0 of 57 | 1.50, 1.48; second loss 3.12, 3.12 | 1.20, 1.21 | 0.06 |
-| `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 3.74 | 0.57 to 1.14 | 0.05 |
+| returns after a step, tt, four phases | 48 | 0 of 1152 | 1.50 | 0.58 to 1.67 | 0.61 |
+| returns with the 64th edge 1.35 or 1.40 ns after fb | 16 | 0 of 384 | 1.50 | 0.94 to 1.47 | 0.31 |
+| 0.1% fast at phase 0.1, 0.4% slow | 2 | 0 of 48 | 1.50 | 1.01, 1.53 | 0.39 |
+| `hold_return_phase*` | 8 | 0 of 192 | 1.50 | 0.58 to 1.27 | 0.06 |
+| `ref_lost`, `ref_lost_after_kick` | 2 | 0 of 57 | 1.50, 1.48; second loss 1.48, 1.48 | 1.00, 1.01 | 0.04 |
+| `unlock_loss_kick*` | 4 | 0 of 100 | 1.45 to 2.74 | 0.57 to 1.13 | 0.05 |
 | `phase_step_early_400ps_n16` | 1 | 0 of 19 | never raised | 0.93 after the step | 0.05 |
-| `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 3.99 | 0.76 | 0.02 |
-| `reacquire_loss_in_walk` | 1 | 0 of 29 | 1.50; second loss 3.05 | 1.27 | 0.07 |
-| 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 1.13 to 1.40 | 0.80 |
-| 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.12 to 1.42 | 0.31 |
-| 1% fast at tt, N = 16 | 3 | 0 of 72 | 1.50 | 1.65 to 1.72 | 1.01 |
+| `reacquire_loss_after_clk` | 1 | 0 of 29 | 1.50; second loss 2.99 | 0.61 | 0.02 |
+| `reacquire_loss_in_walk` | 1 | 0 of 29 | 1.50; second loss 2.05 | 0.60 | 0.02 |
+| `reacquire_loss_slow_*` | 6 | 0 of 160 | 1.50; second loss 3.00 to 3.05 | 1.65, 1.71 (1% and 0.8% slow) | 1.90 |
+| 0.8% fast at ss with doubled wire loads, 64th edge late | 3 | 0 of 72 | 1.50 | 0.66 to 1.39 | 0.80 |
+| 0.3% fast at tt, N = 16, 64th edge 3.0 to 3.5 ns after fb | 6 | 0 of 144 | 1.50 | 1.17 to 1.43 | 0.31 |
+| 1% fast at tt, N = 16 | 3 | 0 of 72 | 1.50 | 1.64 to 1.72 | 1.01 |
 | `slip_locked_n16` | 1 | 0 of 14 | | lock held | |
-| `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.04 us after the search started | 1.62 |
+| `double_timeout_n16` | 1 | 0 of 34 | 1.50 | new lock 5.00 us after the search started | 1.62 |
 
 No check failed.
 
-- With the 1% fast DCO the returns at 2.1 and 1.9 ns give the walk a first word of 38 and 55 LSB. The walk made its lone add, measured a step of 19 LSB and a drift of 3.5 LSB a period, and went round the turn in 18 and 16 more adds on consecutive periods, ending at 13 and -7 LSB, inside the window: 19 and 17 adds in all. The walk of the release before, run on the same cases, spent its 15 adds four edges apart at about 8 LSB each and handed the filter a phase of 153 LSB at 2.1 ns. Both relock, in 1.65 and 1.72 us now against 1.83 and 1.89 us before, because the filter pulls in the residue and follows the DCO down a band either way. The bench measured the 64th edge 3.34 and 0.17 ns after the feedback edge before it, not where it was placed, since the crossings in HOLD move the feedback (the 3.0 ns case read 0.28 ns in the same way).
-- `reacquire_loss_in_walk` stops the reference during the walk's run. The add that reached the divider on the `clk_dig` rise 0.05 ns before the missing edge was made on a good word and lengthens the next period by one DCO cycle, which put the flag of the second still Gray count at 4.05 periods. The reference monitor now marks that period and flags on its still count, at 3.05 periods. Over returns placed every 0.05 ns from 0 to 3.95 ns in the same case, with the monitor of the release before, 18 placements made the stop and 14 of them flagged at 4.05 to 4.06 periods. The exposure is a reference edge missing within one DCO period after the rise at which an add reached the divider, and it was the same for the walk that waited four edges between adds, whose stops never met it.
-- The second losses of `ref_lost` and `ref_lost_after_kick` now flag at 3.12 periods, against 3.98 before, because their stops fall at another phase of the walk.
+- With the 1% fast DCO the returns at 2.1 and 1.9 ns give the walk a first word of 38 and 55 LSB. The walk made its lone add, measured a step of 19 LSB and a drift of 3.5 LSB a period, and went round the turn in 18 and 16 more adds on consecutive periods, ending at 13 and -7 LSB, inside the window: 19 and 17 adds in all. The walk of the release before, run on the same cases, spent its 15 adds four edges apart at about 8 LSB each and handed the filter a phase of 153 LSB at 2.1 ns. Both relock, in 1.71 and 1.72 us now against 1.83 and 1.89 us before, because the filter pulls in the residue and follows the DCO down a band either way. The bench measured the 64th edge 3.34 and 0.17 ns after the feedback edge before it, not where it was placed, since the crossings in HOLD move the feedback (the 3.0 ns case read 0.28 ns in the same way).
+- `reacquire_loss_in_walk` stops the reference during the walk's run. The add that reached the divider on the `clk_dig` rise 0.05 ns before the missing edge was made on a good word and lengthens the next period by one DCO cycle, which put the flag of the second still Gray count at 4.05 periods. Marking that period and flagging on its still count brought the flag to 3.05 periods. Over returns placed every 0.05 ns from 0 to 3.95 ns in the same case, with neither change, 18 placements made the stop and 14 of them flagged at 4.05 to 4.06 periods. With the synchroniser's second flop on the falling edge, the return reaches ACQUIRE a period sooner and the stop falls at another phase of the walk, where it flags at 2.05 periods on the still count of a marked period. The exposure is a reference edge missing within one DCO period after the rise at which an add reached the divider, and it was the same for the walk that waited four edges between adds, whose stops never met it.
+- The second losses of `ref_lost` and `ref_lost_after_kick` now flag at 1.48 periods, against 3.12 in the release before, on the two misses after a usable word near the set point. The return reaches ACQUIRE a period sooner, so their stops fall at another phase of the re-acquisition.
+- The slow second losses flag at 3.00 to 3.05 periods, on the second still count. The DCO at the stop was within 0.01% of its step in HOLD in every case, so the plant carried the slow DCO through the re-acquisition. With the reference monitor of the release before, four of the six made the stop as placed and flagged at 4.02 (0.8% slow, N = 12), 4.03 and 4.05 (1.3% slow, N = 16 and 12) and 4.07 periods (1.9% slow, N = 16); the other two reached ACQUIRE at another phase and found no edge within 0.1 ns after a `clk_dig` rise. Over returns placed every 0.1 ns from 0 to 3.9 ns at N = 12 and 16, with the DCO 0.8% (N = 12 only), 1%, 1.2%, 1.9% and 2% slow, and every 0.2 ns at 1.3%, 67 of 400 placements made the stop, and all flagged at 2.06 to 3.06 periods.
+- The same sweeps show the re-acquisition's reach with the DCO slow. At N = 12 no return relocked at 1.2% or 1.3% slow, and at 1% slow every one relocked but the fine code reached 63. At N = 16 the returns relocked at 1.2% slow with the fine code at 63, and at 1% slow with every check passed. That is the designed two-band reach (0.99% from the held fine code at N = 12), so the cases past it make no third return.
 - The cold starts also walk this way after the calibration, and their times moved by up to 0.35 us (low gain, N = 12, 7.90 to 7.55 us). The longest is 8.47 us, at ss with doubled wire loads and N = 16.
 
 We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release, before the reference monitor marked the lengthened periods, the stop was found, but it fell in the walk's run and flagged at 4.05 periods. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well.
 
-Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within two bands of the held band and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.04 us after the search started, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case and the 1% returns was 0.61%, at 0.6% fast.
+Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within two bands of the held band and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.00 us after the search started, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case, the 1% returns and the slow second losses was 0.61%, at 0.6% fast.
 
 The same cases on the RTL before the recovery paths (the project's `rtl/`, with the bench as it stood before the return window was widened to 8 periods and before the double time-out's search was read after the gate closed) failed 166 checks. Of the 66 returns after a step, 24 whose edges met the dead zone were still in HOLD 10 us after the return, and 12 stayed in ACQUIRE with the fine code at an end of its range and the band never stepped. Eight band searches at ss with doubled wire loads ended one band high, every loss after a loss of lock went to NO_REF with the gate closed and no `lor`, the double time-out stayed in HOLD, and a second loss in a re-acquisition took 4.48 to 5.05 periods to flag.
 
