@@ -162,3 +162,4 @@ At a set point of 16 LSB, one whole turn, the loop stopped the ring at the same 
 - The counter's clock latch passes a wrap that comes within a few tens of picoseconds of the stop only after the copy has closed, about 35 ps after the stop at tt and 100 ps at ss with doubled wire loads, so a full ripple of the counter can start that much later before the register write.
 - The counter's clock latch and its gate take the TDC to 470 devices, 20 over its budget of 450.
 - A phase register bit written from a ring node in mid-swing can flip back after the write pulse. At ff one did so 0.3 ps after `ready` rose.
+- This TDC has not been run with mismatch. A version with a second counter on stage 3, run outside this release with ten seeds of 15 mV offsets at ff, read words a whole turn off and illegal phase codes in three of ten seeds, because the write pulse did not overturn some register latches, among them a count bit that had settled 46 ps before the pulse opened. That register is the one of this TDC, so the single-counter TDC is expected to share the fault at ff. At ss the ten seeds read none.
