@@ -419,7 +419,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - Faults run after the benches, so CI takes the longest bench plus the longest fault bench.
      - major
      - CI's budget is 100 minutes with every bench and fault, and the blocks bench must come down to 15 minutes before the fine-polarity fault joins.
-     - Not met. The blocks bench is still 24 to 39 minutes of one core a point, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
+     - Not met. In this release's whole sign-off run (48 minutes on eight cores) the blocks bench took 12.6 to 17.7 minutes of one core a point, ff over 15, and the fine-polarity fault's rerun of it has not been timed in a whole run, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
    * - T10
      - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
      - major

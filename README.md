@@ -32,9 +32,9 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | power at typical | at most 30 mW | 4.39 mW at tt (2.81 at ss, 6.79 at ff) | bench `loop` | schematic |
 | model against transistors | within 20% | 1.19% at tt, 2.08% at ss, 1.33% at ff, 1.68% at tt with doubled wire loads, the largest gap of the two phase tracks over the first 30 cycles as a share of the recovered phase, toward the lock point from the loop's own TDC measurement | bench `loop` | model and schematic |
 | cold start | at most 10 us | 7.63 us at tt, worst of N = 12 and 16; 8.97 at ss with doubled wire loads, the worst point run | bench `blocks` (logic around the plant fitted at the corner) | model and RTL |
-| bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.34 to 2.41 over the six points | bench `blocks` | model |
-| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.25 MHz at tt, 3.17 to 3.34 over the six points | bench `blocks` | model |
-| phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.4 at worst | bench `blocks` | model |
+| bandwidth after normalisation | 2 to 4 MHz | 2.39 MHz at tt, 2.32 to 2.43 over the six points | bench `blocks` | model |
+| -3 dB bandwidth after normalisation | 2 to 4 MHz | 3.23 MHz at tt, 3.21 to 3.39 over the six points | bench `blocks` | model |
+| phase margin after normalisation | at least 55 degrees | 72.5 at tt, 72.3 at worst | bench `blocks` | model |
 | integrated jitter | at most 5 ps rms (stretch 4) | not built: the noise bench (.noise and impulse sensitivity) is not written | | |
 | reference spur | at most -32 dBc | not built: the spur bench is not written | | |
 | shortest output pulse | at least 45% of a period | 46.88% at tt, 46.43% at ss, 45.06% at ff over ten mismatch seeds of 15 mV, with the DCO as transistors, enable and disable at swept phases, a band step at a binary carry and the fallback code jump with the gate open, and both `en` edges bisected onto the first flop's decision; the row is met, but each seed's bias starts from levels settled without offsets and the ring of two seeds at ff slowed through the run, so the ff figure is not yet a firm one | bench `gate` | schematic |
@@ -44,7 +44,7 @@ These are the figures of this release at typical (0.70 V, 25 C), with the slow (
 | reset test | 0 unknown output bits | 0 | bench `logic` | RTL |
 | settling run, logic flow | | not built | | |
 
-The figures of bench `blocks` come from `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that the bench takes beside the loop runs, in the whole sign-off run named below. The figures quoted here equal those of the bench's earlier runs, except the cold starts, which moved because the gain calibration now measures the bands on both sides and the plant's dead zone comes from the TDC's timing at the corner. The loop figures come from `benches/characterise.py loop` run at every corner on this release, four runs at once, and a whole sign-off run with the gate (47 minutes) gave the same;, with the TDC measured at the loop's own 2 ps step; the loop note under `doc/blocks/` gives every figure of those runs, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The block figures above come from the whole sign-off run of the release before (`.ci/run` on a fresh clone, 77 minutes on eight cores). A whole sign-off run before the static gate and the paced train landed (`.ci/run` on a fresh clone with an empty HOME, 40 minutes on eight cores, ending in SIGNOFF OPEN) gave the release-before's loop figures at every corner, the logic bench in 6.1 minutes beside the loop runs, and the same worst block figures where we compared them (output range, band overlap, phase margin, cold start with doubled wire loads). The shortest output pulse comes from `benches/characterise.py gate` run alone at tt, ss and ff with nominal wire loads, not in a whole sign-off run. The logic bench's figures come from `benches/characterise.py logic` run on this release's RTL on one worker (282 s of CPU, 4.7 minutes); the logic bench note gives them all. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
+Every figure of a bench in this table comes from one whole sign-off run of this release: `.ci/run` on a fresh clone with an empty HOME, 48 minutes on eight cores, ending in SIGNOFF OPEN with both faults caught. In that run bench `blocks` ran `benches/characterise.py blocks` at tt, ss and ff, each with nominal and with doubled wire loads, at the lower priority that it takes beside the loop runs (13 to 18 minutes of one core a point, 35 minutes of wall time); bench `loop` ran `benches/characterise.py loop` at every corner, four runs at once with the TDC measured at the loop's own 2 ps step (35 to 40 minutes of one core a corner, 35 to 40 minutes of wall time); bench `gate` ran at tt, ss and ff with nominal wire loads (629 to 728 s of CPU, 20 to 22 minutes of wall time beside the loop runs); and bench `logic` ran its 198 simulations on four workers (316 s of CPU, 7.6 minutes). The loop figures are the same to the last digit as those of the bench's runs alone, and the loop note under `doc/blocks/` gives every figure of them, and of the bench's runs at N = 12 to 15 at tt, where every loop row holds too. The logic bench note gives every case. Block figures at typical from bench `blocks`: fine LSB 0.63 MHz at 4 GHz (0.72 at ss), TDC LSB 11.7 ps at the bench's 5 ps step (22.0 at ss with doubled wire loads, 8.85 at ff; 11.48 ps at tt at the loop's 2 ps step), buffer duty 50.0%. The blocks' own notes under `doc/blocks/` give every corner.
 
 The rows that are not met or not built stand in `signoff/pending` with their reasons; `signoff run` prints every row. ASAP7 analog blocks are never drawn here, so the rows with doubled wire loads stand in for layout.
 
