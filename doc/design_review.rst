@@ -415,8 +415,8 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - major
      - The first usable word after a crossing only loads e[n-1]; a lone word beyond the unlock limit in LOCKED is set aside and a second one in a row only loads e[n-1]; a walk add is dropped on a conversion with ``valid`` low; the walk works out its adds from the first usable word and makes them on consecutive periods; the reference monitor flags on one still Gray count over a period that an add lengthened.
      - Logic bench, 192 simulations, ``failures = 0`` and no listed miss: the review's returns (ss with doubled wire loads at N = 12, 0.8% fast, and N = 16; tt, N = 16, 0.3% fast with the 64th edge 3.0 to 3.5 ns after ``fb``), returns 1% fast at N = 16, two of them with the walk's first word 38 and 55 LSB so that it goes round a whole turn (19 and 17 adds, ending at 13 and -7 LSB), a counter slip of 16 LSB in LOCKED, the 0.4 ns phase step and the second losses (3.05 to 3.99 periods). ``loop_filter_tb`` covers the set-aside and the prime, ``logic_preset_tb`` that a lone large word still reaches the filter in the preset start of the loop run, and ``sequencer_walk_tb`` the walk against a drifting phase model at N = 12 and 16. A second loss during the walk's run of consecutive adds (``reacquire_loss_in_walk``) flagged at 4.05 periods, because the add that reached the divider just before the missing edge stretches a period; the reference monitor now marks the periods that an add lengthens and flags on one still Gray count over such a period, and the case flags at 3.05 periods. ``ref_monitor_stretch_tb`` checks that rule at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, and that a live reference never raises it. A crossing already under way when the reference stops still adds its cycles; a rule on the stopped Gray count cannot move the flag and was not kept (logic bench note).
-   * - T9
-     - Faults run after the benches, so CI takes the longest bench plus the longest fault bench.
+   * - T9, P14
+     - Faults run after the benches, so CI takes the longest bench plus the longest fault bench, and the 100-minute budget rested on a blocks bench that nothing yet made short.
      - major
      - CI's budget is 100 minutes with every bench and fault, and the blocks bench must come down to 15 minutes before the fine-polarity fault joins.
      - Not met. In this release's whole sign-off run (48 minutes on eight cores) the blocks bench took 12.6 to 17.7 minutes of one core a point, ff over 15, and the fine-polarity fault's rerun of it has not been timed in a whole run, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
