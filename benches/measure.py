@@ -319,6 +319,37 @@ def word_difference(total, previous):
     return difference - 512 if difference >= 480 else difference
 
 
+# Positions within one LSB of each counter's counting edge: stage 7 advances from 15 to 0,
+# stage 3 from 11 to 12.
+STAGE7_EDGE = (15, 0)
+STAGE3_EDGE = (11, 12)
+
+
+def tdc_step(previous, current):
+    """T difference between two usable words, or None when the word is skipped.
+
+    Each word is (count, stage3_count, phase[7:0]). The difference comes from the stage 7
+    counter when the ring stopped clear of stage 7's edge at both words, else from the stage 3
+    counter when clear of its edge at both, as the logic takes it.
+    """
+    words = []
+    for word in (previous, current):
+        if not isinstance(word, tuple) or len(word) != 3:
+            raise ValueError(f"TDC word {word!r} is not (count, stage3_count, phase)")
+        count, stage3_count, phase = word
+        for value in (count, stage3_count):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 32:
+                raise ValueError(f"count {value!r} does not fit five bits")
+        position = johnson_position(phase)
+        words.append((position, 16 * int(count) + position, 16 * int(stage3_count) + (position + 4) % 16))
+    (position_then, stage7_then, stage3_then), (position_now, stage7_now, stage3_now) = words
+    if position_then not in STAGE7_EDGE and position_now not in STAGE7_EDGE:
+        return word_difference(stage7_now, stage7_then)
+    if position_then not in STAGE3_EDGE and position_now not in STAGE3_EDGE:
+        return word_difference(stage3_now, stage3_then)
+    return None
+
+
 # LOOP RUN
 
 def paired_phase(reference_edges, feedback_edges):

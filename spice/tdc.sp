@@ -1,4 +1,5 @@
 .subckt tdc ref fb clear count0 count1 count2 count3 count4
++ stage3_count0 stage3_count1 stage3_count2 stage3_count3 stage3_count4
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
 + early valid ready vdd vss
@@ -134,6 +135,38 @@ Cc3_b c3_b vss {cwire}
 Cc4 c4 vss {cwire}
 Cc4_b c4_b vss {cwire}
 
+* SECOND COUNTER
+* The same copy, clock latch and counter on stage 3. A stop on one counted stage's edge lies
+* far from the other's, so every difference of T can be taken from a counter whose stage was
+* clear of its edge at both stops. The copy's timing and the clock latch's gate are shared.
+Xturn3 s3p s3n turn3 turn3_b turn_run turn_run_b vdd vss tdc_sense
+Xclock3_in turn3 clock3_in vdd vss tdc_inv              ; 1 fin, as on stage 7
+Xclock3_in_b turn3_b clock3_in_b vdd vss tdc_inv
+Xclock3 clock3_in_b clock3_in count3_clock count3_clock_n clock_open clock_shut vdd vss tdc_sense
+Xclock3_b count3_clock count3_clock_b vdd vss tdc_inv
+Xstage3_count0 count3_clock count3_clock_b d0 d0_b vdd vss tdc_toggle
+Xstage3_count1 d0_b d0 d1 d1_b vdd vss tdc_toggle
+Xstage3_count2 d1_b d1 d2 d2_b vdd vss tdc_toggle
+Xstage3_count3 d2_b d2 d3 d3_b vdd vss tdc_toggle
+Xstage3_count4 d3_b d3 d4 d4_b vdd vss tdc_toggle
+Cturn3 turn3 vss {cwire}
+Cturn3_b turn3_b vss {cwire}
+Cclock3_in clock3_in vss {cwire}
+Cclock3_in_b clock3_in_b vss {cwire}
+Ccount3_clock_n count3_clock_n vss {cwire}
+Ccount3_clock count3_clock vss {cwire}
+Ccount3_clock_b count3_clock_b vss {cwire}
+Cd0 d0 vss {cwire}
+Cd0_b d0_b vss {cwire}
+Cd1 d1 vss {cwire}
+Cd1_b d1_b vss {cwire}
+Cd2 d2 vss {cwire}
+Cd2_b d2_b vss {cwire}
+Cd3 d3 vss {cwire}
+Cd3_b d3_b vss {cwire}
+Cd4 d4 vss {cwire}
+Cd4_b d4_b vss {cwire}
+
 * EARLY
 Xearly_latch fb_flag ref_flag_b ref_flag early_i vdd vss tdc_latch
 Cearly_i early_i vss {cwire}
@@ -152,7 +185,7 @@ Xwait2 wait_1 wait_2 vdd vss tdc_slow_rise
 Xwait3 wait_2 wait_3 vdd vss tdc_slow_fall
 Xready_and valid_x wait_3 ready_i vdd vss tdc_nor2
 Xwrite_pulse ready_i write_b write_late vdd vss tdc_pulse
-Xwrite_drv write_b write vdd vss tdc_driver             ; fourteen register latches
+Xwrite_drv write_b write vdd vss tdc_driver             ; nineteen register latches
 Xwrite_b_drv write write_n vdd vss tdc_driver
 Xready_buf1 write_late ready_1 vdd vss tdc_slow_rise    ; about 0.13 ns after the write
 Xready_buf2 ready_1 ready_2 vdd vss tdc_inv
@@ -174,7 +207,7 @@ Cready_2 ready_2 vss {cwire}
 Xhold_phase0 s0p write write_n phase0 vdd vss tdc_latch
 Xhold_phase1 s1n write write_n phase1 vdd vss tdc_latch
 Xhold_phase2 s2p write write_n phase2 vdd vss tdc_latch
-Xhold_phase3 s3n write write_n phase3 vdd vss tdc_latch
+Xhold_phase3 turn3 write write_n phase3 vdd vss tdc_latch
 Xhold_phase4 s4p write write_n phase4 vdd vss tdc_latch
 Xhold_phase5 s5n write write_n phase5 vdd vss tdc_latch
 Xhold_phase6 s6p write write_n phase6 vdd vss tdc_latch
@@ -192,5 +225,10 @@ Xhold_count1 c1 write write_n count1 vdd vss tdc_latch
 Xhold_count2 c2 write write_n count2 vdd vss tdc_latch
 Xhold_count3 c3 write write_n count3 vdd vss tdc_latch
 Xhold_count4 c4 write write_n count4 vdd vss tdc_latch
+Xhold_stage3_count0 d0 write write_n stage3_count0 vdd vss tdc_latch
+Xhold_stage3_count1 d1 write write_n stage3_count1 vdd vss tdc_latch
+Xhold_stage3_count2 d2 write write_n stage3_count2 vdd vss tdc_latch
+Xhold_stage3_count3 d3 write write_n stage3_count3 vdd vss tdc_latch
+Xhold_stage3_count4 d4 write write_n stage3_count4 vdd vss tdc_latch
 Xhold_early early_i write write_n early vdd vss tdc_latch
 .ends

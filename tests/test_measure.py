@@ -396,6 +396,39 @@ def test_word_difference_wraps_and_reads_back_steps():
             measure.word_difference(total, previous)
 
 
+def johnson(position):
+    return (1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF
+
+
+def test_tdc_step_takes_stage_7_clear_of_its_edge_whatever_stage_3_reads():
+    # stage 3's count is unrelated and slipped between the words, and is not read
+    assert measure.tdc_step((3, 9, johnson(5)), (4, 30, johnson(2))) == 13
+    assert measure.tdc_step((4, 30, johnson(2)), (3, 9, johnson(5))) == -13
+    assert measure.tdc_step((31, 0, johnson(14)), (0, 0, johnson(1))) == 3
+
+
+def test_tdc_step_takes_stage_3_at_stage_7_edge():
+    # stage 7 slipped by one at a stop on its edge; stage 3 passes its own wrap at 12
+    assert measure.tdc_step((3, 7, johnson(10)), (4, 8, johnson(15))) == 5
+    assert measure.tdc_step((4, 8, johnson(15)), (3, 7, johnson(10))) == -5
+    assert measure.tdc_step((9, 20, johnson(0)), (9, 21, johnson(14))) == 14
+    assert measure.tdc_step((9, 21, johnson(14)), (2, 22, johnson(0))) == 18
+
+
+def test_tdc_step_skips_a_word_across_both_edges():
+    assert measure.tdc_step((1, 1, johnson(0)), (1, 1, johnson(12))) is None
+    assert measure.tdc_step((1, 1, johnson(11)), (1, 1, johnson(15))) is None
+
+
+def test_tdc_step_rejects_garbage():
+    good = (1, 2, johnson(3))
+    for garbage in ((32, 2, 3), (1, -1, 3), (1, 2, 256), (True, 2, 3), (1, 2), [1, 2, 3], None):
+        with pytest.raises(ValueError):
+            measure.tdc_step(good, garbage)
+        with pytest.raises(ValueError):
+            measure.tdc_step(garbage, good)
+
+
 # LOOP RUN
 
 def test_paired_phase_per_reference_edge():

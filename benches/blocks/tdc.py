@@ -44,6 +44,7 @@ LOCK_INTERVAL_PS = 25.0         # pin interval at or past the set point, feedbac
 LOCK_SPAN_PS = 75.0             # the loop's start lies 60 ps later than lock
 LOCK_SWEEP_PS = (20, 60, 250, 1400)
 LOCK_SETPOINT_LSB = 15          # the loop's set point, one turn less one LSB
+STAGE3_START = 22               # the counters power up unrelated, and the bench starts them so
 
 # DRIVERS
 # Two 2-fin inverters for the block bench; the loop run's drivers (the divider's fb gates,
@@ -123,14 +124,18 @@ def pwl(edges, width, vdd):
 
 
 def initial_state(vdd):
-    """Ring at position 0, flags clear, counter at 0."""
+    """Ring at position 0, flags clear, the stage 7 counter at 0 and the stage 3 counter elsewhere."""
     high = {"s0n", "s1p", "s2n", "s3p", "s4n", "s5p", "s6n", "s7p", "turn_b", "clock_in", "count_clock",
-            "clock_open", "ref_flag_b", "fb_flag_b", "run_b"}
+            "turn3_b", "clock3_in", "count3_clock", "clock_open", "ref_flag_b", "fb_flag_b", "run_b"}
     low = {"s0p", "s1n", "s2p", "s3n", "s4p", "s5n", "s6p", "s7n", "turn", "clock_in_b", "count_clock_n",
-           "count_clock_b", "clock_shut", "ref_flag", "fb_flag", "run"}
+           "count_clock_b", "turn3", "clock3_in_b", "count3_clock_n", "count3_clock_b", "clock_shut",
+           "ref_flag", "fb_flag", "run"}
     for bit in range(5):
         high |= {f"c{bit}_b", f"xcount{bit}.m_b"}
         low |= {f"c{bit}", f"xcount{bit}.m"}
+        one = bool(STAGE3_START >> bit & 1)
+        (high if one else low).update({f"d{bit}", f"xstage3_count{bit}.m"})
+        (low if one else high).update({f"d{bit}_b", f"xstage3_count{bit}.m_b"})
     nodes = [(name, vdd) for name in sorted(high)] + [(name, 0.0) for name in sorted(low)]
     return " ".join(f"v(xtdc.{name})={level:g}" for name, level in nodes)
 

@@ -33,6 +33,7 @@ Cclear clear 0 {cwire}
 
 * DUT
 Xtdc ref fb clear count0 count1 count2 count3 count4
++ stage3_count0 stage3_count1 stage3_count2 stage3_count3 stage3_count4
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
 + early valid ready vdd 0 tdc
@@ -43,6 +44,11 @@ Cl_count1 count1 0 1f
 Cl_count2 count2 0 1f
 Cl_count3 count3 0 1f
 Cl_count4 count4 0 1f
+Cl_stage3_count0 stage3_count0 0 1f
+Cl_stage3_count1 stage3_count1 0 1f
+Cl_stage3_count2 stage3_count2 0 1f
+Cl_stage3_count3 stage3_count3 0 1f
+Cl_stage3_count4 stage3_count4 0 1f
 Cl_phase0 phase0 0 1f
 Cl_phase1 phase1 0 1f
 Cl_phase2 phase2 0 1f
@@ -64,7 +70,7 @@ Cl_valid valid 0 1f
 Cl_ready ready 0 1f
 
 * START STATE
-* Ring at position 0, flags clear and counter at 0, so the run starts from a known word.
+* Ring at position 0 and flags clear, so the run starts from a known word.
 .ic $initial
 
 .tran 1p $stop 0 $step uic
@@ -74,7 +80,7 @@ Cl_ready ready 0 1f
 option method=trap $options
 run
 let word_check = (v(phase8) + 2*v(phase9) + 4*v(phase10) + 8*v(phase11) + 16*v(phase12) + 32*v(phase13) + 64*v(phase14) + 128*v(phase15)) / $vdd
-wrdata $table v(ref) v(fb) v(clear) v(valid) v(ready) v(early) v(count0) v(count1) v(count2) v(count3) v(count4) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) word_check i(Vdd)
+wrdata $table v(ref) v(fb) v(clear) v(valid) v(ready) v(early) v(count0) v(count1) v(count2) v(count3) v(count4) v(stage3_count0) v(stage3_count1) v(stage3_count2) v(stage3_count3) v(stage3_count4) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) word_check i(Vdd)
 meas tran supply_current avg i(Vdd) from=$power_from to=$power_to
 echo DECK DONE
 .endc
