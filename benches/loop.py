@@ -60,7 +60,8 @@ SOURCE_OHMS = 2000
 EDGE_S = 20e-12
 BLOCK_SUPPLIES = ("vdco", "vdiv", "vtdc", "vbias", "vout")
 
-COSIM_INPUTS = (["ready", "valid", "early"] + [f"phase{bit}" for bit in range(15, -1, -1)]
+COSIM_INPUTS = ([f"stage3_count{bit}" for bit in range(4, -1, -1)]
+                + ["ready", "valid", "early"] + [f"phase{bit}" for bit in range(15, -1, -1)]
                 + [f"count{bit}" for bit in range(4, -1, -1)] + ["por", "rst_n", "clk_dig"])
 COSIM_OUTPUTS = ([f"code{bit}" for bit in range(5, -1, -1)] + [f"err{bit}" for bit in range(10, -1, -1)]
                  + ["hold", "lor", "lock", "gate_clr", "gate_en", "bias_en", "s", "p_sel1", "p_sel0"]
@@ -69,6 +70,7 @@ TO_BLOCKS = set([f"fine{bit}" for bit in range(64)] + [f"band{bit}" for bit in r
                 + ["p_sel0", "p_sel1", "s", "bias_en", "gate_en", "gate_clr"])
 OBSERVED = [f"code{bit}" for bit in range(6)] + ["lor", "lock", "hold"]
 NODES = (["ck_p", "out", "fb", "ref_pin", "clk_dig"] + [f"count{bit}" for bit in range(5)]
+         + [f"stage3_count{bit}" for bit in range(5)]
          + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"] + OBSERVED)
 
 
@@ -166,7 +168,7 @@ def deck(header, netlist, logic, ref_edges, stop_s, table, vdd, saved, attempt=S
         ref_pwl=pwl(ref_edges, T_REF / 2, vdd),
         band_nodes=" ".join(f"band{bit}" for bit in range(8)),
         fine_nodes=" ".join(f"fine{unit}" for unit in range(64)),
-        count_nodes=" ".join(f"count{bit}" for bit in range(5)),
+        count_nodes=" ".join([f"count{bit}" for bit in range(5)] + [f"stage3_count{bit}" for bit in range(5)]),
         phase_nodes=" ".join(f"phase{bit}" for bit in range(16)),
         logic=logic, initial=initial_conditions(vdd), seeds=f"v(ibias)={ibias_seed:g} " + band_seeds(vdd),
         step=f"{STEP_S:.3g}", stop=f"{stop_s:.6g}", options=f"{OPTIONS} {solver}".strip(),
@@ -354,8 +356,13 @@ def start_check(figures):
 
 # FIGURES
 def tdc_words(time, columns, clk_edges, vdd):
-    """The TDC outputs as the logic samples them on clk_dig, with T differences as it takes them."""
-    names = [f"count{bit}" for bit in range(5)] + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"]
+    """The TDC outputs as the logic samples them on clk_dig, with T differences as it takes them.
+
+    A skipped word (both counters near their edges at one of its stops) has word None and
+    usable True, and T is reloaded from it.
+    """
+    names = ([f"count{bit}" for bit in range(5)] + [f"stage3_count{bit}" for bit in range(5)]
+             + [f"phase{bit}" for bit in range(8)] + ["early", "valid", "ready"])
     missing = [name for name in names if name not in columns]
     if missing:
         raise ValueError(f"no column for {', '.join(missing)}")
@@ -366,14 +373,39 @@ def tdc_words(time, columns, clk_edges, vdd):
     words, previous = [], None
     for edge in clk_edges:
         sample = {name: float(np.interp(edge, time, columns[name])) > vdd / 2 for name in names}
-        count = sum(int(sample[f"count{bit}"]) << bit for bit in range(5))
-        phase = sum(int(sample[f"phase{bit}"]) << bit for bit in range(8))
         usable = sample["valid"] and sample["ready"]
-        total = 16 * count + measure.johnson_position(phase) if usable else None
-        word = measure.word_difference(total, previous) if usable and previous is not None else None
-        words.append({"time": edge, "word": word, "early": sample["early"], "usable": usable})
-        previous = total
+        current = (sum(int(sample[f"count{bit}"]) << bit for bit in range(5)),
+                   sum(int(sample[f"stage3_count{bit}"]) << bit for bit in range(5)),
+                   sum(int(sample[f"phase{bit}"]) << bit for bit in range(8))) if usable else None
+        word = measure.tdc_step(previous, current) if usable and previous is not None else None
+        words.append({"time": edge, "word": word, "early": sample["early"], "usable": usable,
+                      "skipped": usable and previous is not None and word is None, "stop": current})
+        previous = current
     return words
+
+
+def bridge_skipped(words):
+    """Words with each skipped one folded into the next: that word carries the T difference over
+    both conversions (conversions = 2), taken from a counter clear of its edge at both outer
+    stops, and the skipped word is left out (folded = True).
+
+    Both conversions of a bridge must share their edge order.
+    """
+    bridged = [dict(sample, conversions=1, folded=False) for sample in words]
+    for index, sample in enumerate(bridged):
+        if not sample["skipped"]:
+            continue
+        if index == 0 or index + 1 >= len(bridged) or bridged[index - 1]["stop"] is None:
+            raise ValueError(f"the skipped word at {sample['time'] * 1e9:.3f} ns has no usable neighbours")
+        after = bridged[index + 1]
+        if after["stop"] is None or after["skipped"] or after["early"] != sample["early"]:
+            raise ValueError(f"the skipped word at {sample['time'] * 1e9:.3f} ns cannot be bridged")
+        span = measure.tdc_step(bridged[index - 1]["stop"], after["stop"])
+        if span is None:
+            raise ValueError(f"no counter was clear of its edge across the word at {sample['time'] * 1e9:.3f} ns")
+        sample["folded"] = True
+        after["word"], after["conversions"] = span, 2
+    return bridged
 
 
 def sampled_codes(time, columns, clk_edges, vdd):
@@ -435,6 +467,8 @@ def analyse(table, setup, folder):
     # the one before cycle 1, whose T the word of cycle 1 is taken from, so a dropped
     # conversion stops the bench.
     words = tdc_words(time, columns, clk, vdd)
+    figures["tdc_words_skipped"] = sum(1 for sample in words if sample["skipped"])
+    words = bridge_skipped(words)
     read_at = [clk[clk > max(edge_ref, edge_fb)] for edge_ref, edge_fb in zip(present, paired)]
     if any(edges.size == 0 for edges in read_at):
         raise spice.SpiceError("a conversion with the reference present has no clk_dig edge after it")
@@ -443,26 +477,34 @@ def analyse(table, setup, folder):
         raise spice.SpiceError(f"{len(covered)} conversions read from cycle 1 to the last with the reference, "
                                f"{present.size} expected")
     for sample in covered:
-        if sample["word"] is None:
+        if sample["word"] is None and not sample["folded"]:
             why = "not usable" if not sample["usable"] else "after a conversion that was not usable"
             raise spice.SpiceError(f"the conversion read at {sample['time'] * 1e9:.3f} ns is {why}")
-    signed, intervals = [], []
+    if covered[-1]["folded"]:
+        raise spice.SpiceError("the last conversion with the reference was skipped")
+    signed, intervals, carried = [], [], 0.0
     for sample in covered:
         start = sample["time"] - T_REF
         edges_ref = ref[(ref > start) & (ref < sample["time"])]
         edges_fb = fb[(fb > start) & (fb < sample["time"])]
         if edges_ref.size != 1 or edges_fb.size != 1:
             raise spice.SpiceError(f"conversion read at {sample['time'] * 1e9:.3f} ns has no single edge pair")
-        intervals.append(edges_ref[0] - edges_fb[0])
+        # a skipped word's interval and offset go with the next word, which spans both
+        if sample["folded"]:
+            carried = edges_ref[0] - edges_fb[0] + offset_fb
+            continue
+        intervals.append(edges_ref[0] - edges_fb[0] + carried)
+        carried = 0.0
         # a reference-first word carries the other order's offset: move it onto the fb-first one
-        signed.append(sample["word"] if sample["early"] else -sample["word"] + (offset_ref + offset_fb) / t_lsb)
+        signed.append(sample["word"] if sample["early"]
+                      else -sample["word"] + sample["conversions"] * (offset_ref + offset_fb) / t_lsb)
     figures["tdc_sum_error_lsb"] = measure.tdc_running_sum(signed, intervals, t_lsb, offset_fb)
-    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(signed), setup["offset_sigma"] / t_lsb,
+    figures["tdc_sum_uncertainty_lsb"] = measure.tdc_sum_uncertainty(len(covered), setup["offset_sigma"] / t_lsb,
                                                                      setup["residue_span"] / t_lsb)
     slope, slope_sigma = measure.tdc_sum_slope(signed, intervals, t_lsb, offset_fb)
     figures["tdc_sum_slope_lsb_per_word"] = slope
     figures["tdc_sum_slope_sigma_lsb_per_word"] = slope_sigma
-    figures["tdc_words_used"] = len(signed)
+    figures["tdc_words_used"] = len(covered)
     figures["sign_flips"] = sum(1 for sample in covered if not sample["early"])
 
     # LOSS OF REFERENCE

@@ -1010,7 +1010,8 @@ def test_loop_read_rejects_garbled_values(tmp_path, fault):
 # LOOP TDC WORDS
 
 def tdc_columns(samples, step=1e-9):
-    """Columns that hold each (count, phase, early, valid, ready) for one step, with clk_dig mid-step."""
+    """Columns that hold each (count, phase, early, valid, ready[, stage3_count]) for one step, with
+    clk_dig mid-step; stage 3's count is 13 where not given."""
     time = np.arange(0.0, len(samples) * step, 10e-12)
     index = np.minimum((time / step).astype(int), len(samples) - 1)
 
@@ -1021,6 +1022,8 @@ def tdc_columns(samples, step=1e-9):
     columns |= {f"phase{bit}": hold([VDD * ((s[1] >> bit) & 1) for s in samples]) for bit in range(8)}
     for offset, name in enumerate(("early", "valid", "ready")):
         columns[name] = hold([VDD * s[2 + offset] for s in samples])
+    stage3 = [s[5] if len(s) > 5 else 13 for s in samples]
+    columns |= {f"stage3_count{bit}": hold([VDD * ((count >> bit) & 1) for count in stage3]) for bit in range(5)}
     return time, columns, step * (np.arange(len(samples)) + 0.5)
 
 
@@ -1043,6 +1046,40 @@ def test_loop_tdc_words_decode_the_mid_edge_word():
     time, columns, clk = tdc_columns(samples)
     words = loop.tdc_words(time, columns, clk, VDD)
     assert [w["word"] for w in words] == [None, 12, 16]
+
+
+def test_loop_tdc_words_take_stage_3_at_stage_7_edge_and_skip_across_both():
+    # positions 2, 15 (stage 7 slipped a turn: read from stage 3), 12 (skipped), 13; the bridge
+    # from 15 to 13 reads -2 from stage 3
+    samples = [(3, 0b00000011, 1, 1, 1, 20), (5, 0b10000000, 1, 1, 1, 21), (5, 0b11110000, 1, 1, 1, 21),
+               (5, 0b11100000, 1, 1, 1, 21)]
+    time, columns, clk = tdc_columns(samples)
+    words = loop.tdc_words(time, columns, clk, VDD)
+    assert [w["word"] for w in words] == [None, 13, None, 1]
+    assert [w["skipped"] for w in words] == [False, False, True, False]
+    bridged = loop.bridge_skipped(words)
+    assert [w["word"] for w in bridged] == [None, 13, None, -2]
+    assert [w["folded"] for w in bridged] == [False, False, True, False]
+    assert [w["conversions"] for w in bridged] == [1, 1, 1, 2]
+
+
+def test_loop_bridge_skipped_spans_both_conversions():
+    # stops 1 -> 12 -> 13 bridge through stage 7 as 12; stops 0 -> 12 -> 11 lie in both edge
+    # zones at the outer stops, so no counter spans them
+    stop = lambda count, stage3, position: (count, stage3, (1 << position) - 1 if position <= 8
+                                            else (0xFF << (position - 8)) & 0xFF)
+    words = [{"time": 1e-9 * k, "word": word, "early": True, "usable": True, "skipped": skipped, "stop": stop_}
+             for k, (word, skipped, stop_) in enumerate([(None, False, stop(2, 9, 1)), (None, True, stop(2, 9, 12)),
+                                                          (1, False, stop(2, 9, 13))])]
+    bridged = loop.bridge_skipped(words)
+    assert [w["word"] for w in bridged] == [None, None, 12]
+    failing = [dict(w) for w in words]
+    failing[0]["stop"], failing[2]["stop"] = stop(2, 9, 0), stop(2, 9, 11)
+    with pytest.raises(ValueError):
+        loop.bridge_skipped(failing)
+    for cut in (words[1:], words[:2]):
+        with pytest.raises(ValueError):
+            loop.bridge_skipped(cut)
 
 
 @pytest.mark.parametrize("fault", ["missing", "nan", "late"])
@@ -1224,16 +1261,19 @@ def synthetic_loop(tmp_path, track=None, lead=3, unready=(), bias=0.0):
                "clk_dig": ramps(time, clk[clk < stop], clk[clk < stop] + 1e-9)}
 
     # TDC
-    ring, changes = 0.3, {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]}
+    ring, changes = 0.3, {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]
+                          + ["stage3_count%d" % b for b in range(5)]}
     ready = []
     for k in range(ref.size):
         ring += (ref[k] - fb[k] + offset) / lsb + bias
         total = int(np.floor(ring)) % 512
         count, position = divmod(total, 16)
+        stage3_count = ((int(np.floor(ring)) + 4) // 16 + 19) % 32     # powered up 19 turns apart
         phase = (1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF
         written = fb[k] + 0.7e-9
         for bit in range(5):
             changes[f"count{bit}"].append((written, (count >> bit) & 1))
+            changes[f"stage3_count{bit}"].append((written, (stage3_count >> bit) & 1))
         for bit in range(8):
             changes[f"phase{bit}"].append((written, (phase >> bit) & 1))
         ready.append((written, clk[k] + 0.15e-9))
@@ -1282,6 +1322,8 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert figures["tdc_sum_slope_lsb_per_word"] == pytest.approx(0.0, abs=3 * figures["tdc_sum_slope_sigma_lsb_per_word"])
     assert 0 < figures["tdc_sum_slope_sigma_lsb_per_word"] < 0.02
     assert figures["tdc_words_used"] == loop.CYCLES - loop.STOPPED
+    # the start's 5 LSB steps carry the stop from 12 to 0 twice, and those words are bridged
+    assert figures["tdc_words_skipped"] == 2
     assert figures["sign_flips"] == 0
     assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
     assert figures["hold_error_pct"] == pytest.approx(0.0, abs=0.05)
