@@ -476,6 +476,10 @@ def analyse(table, setup, folder):
     if len(covered) != present.size:
         raise spice.SpiceError(f"{len(covered)} conversions read from cycle 1 to the last with the reference, "
                                f"{present.size} expected")
+    first = next(index for index, sample in enumerate(words) if sample["time"] == covered[0]["time"])
+    if first == 0 or words[first - 1]["stop"] is None:
+        raise spice.SpiceError("the conversion before cycle 1 is not usable")
+    ring_position = measure.johnson_position(words[first - 1]["stop"][2])
     for sample in covered:
         if sample["word"] is None and not sample["folded"]:
             why = "not usable" if not sample["usable"] else "after a conversion that was not usable"
@@ -523,10 +527,13 @@ def analyse(table, setup, folder):
     # own TDC measurement, where phase reads 0. It comes from that measurement alone, never
     # from the run, and its uncertainty is printed beside the row.
     loop_model = model.Loop(setup["alpha"], setup["rho"], t_lsb, setup["k_dco"], n * F_REF, T_REF)
+    # The model's ring starts where the transistors' stopped before cycle 1, so it skips the
+    # words that the logic skips.
     response = model.cycle_loop(loop_model, phase.size, setup["fine"], start_error_s=phase[0],
                                 start_word=setup["word"], setpoint_lsb=SETPOINT_LSB,
-                                tdc_offset_s=offset_fb, first_word_reloads=False)
+                                tdc_offset_s=offset_fb, first_word_reloads=False, ring_position=ring_position)
     model_phase = response.phase_error_s - response.lock_s
+    figures["model_words_skipped"] = int(np.count_nonzero(np.isnan(response.error_lsb)))
     np.savetxt(Path(folder) / "phase_error_ps.txt",
                np.column_stack([np.arange(1, phase.size + 1), phase * 1e12, model_phase * 1e12]),
                fmt="%.4f", header="cycle transistor_ps model_ps")

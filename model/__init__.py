@@ -1,4 +1,4 @@
-from .cycle import CycleRun, cycle_loop, phase_recovered_s, quantise
+from .cycle import CycleRun, cycle_loop, phase_recovered_s, quantise, word_skipped
 from .loop import (Loop, bandwidth_3db_hz, closed_loop, dac_transfer, dco_step_lsb, error_transfer,
                    filter_gains, loop_with_gains, open_loop_gain, peaking_db, phase_margin_deg,
                    unity_gain_frequency_hz)

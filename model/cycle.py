@@ -4,6 +4,10 @@ import numpy as np
 
 from .plant import SETPOINT_LSB
 
+# Ring positions within one LSB of each counter's counting edge
+STAGE7_EDGE = (15, 0)
+STAGE3_EDGE = (11, 12)
+
 
 @dataclass
 class CycleRun:
@@ -12,6 +16,13 @@ class CycleRun:
     word: np.ndarray           # filter word, fine LSB with its fractional bits
     code: np.ndarray           # integer fine code applied to the DCO
     lock_s: float              # phase error where the mean word equals the set point
+
+
+def word_skipped(position_then, position_now):
+    """True when neither counter's stage lay clear of its edge at both stops."""
+    stage7_clear = position_then not in STAGE7_EDGE and position_now not in STAGE7_EDGE
+    stage3_clear = position_then not in STAGE3_EDGE and position_now not in STAGE3_EDGE
+    return not (stage7_clear or stage3_clear)
 
 
 def quantise(value, fraction_bits):
@@ -23,7 +34,7 @@ def quantise(value, fraction_bits):
 def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, ring_residue=0.0,
                setpoint_lsb=SETPOINT_LSB, tdc_offset_s=0.0, integer_bits=6, fraction_bits=10,
                gain_fraction_bits=16, first_word_reloads=True, tdc="ring", integer_code=True,
-               seed=1):
+               seed=1, ring_position=None):
     """Run the loop for cycles reference periods from a phase step and return a CycleRun.
 
     lock_code is the fractional fine code at which the DCO runs at exactly N f_ref. The run
@@ -38,6 +49,10 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
       which is the model behind the flat in-band floor
     - "ideal": no quantisation
     With integer_code False the DCO takes the whole filter word.
+
+    With ring_position, the ring's stop (0 to 15) before the first conversion, the ring TDC
+    also skips each word whose two stops lie in both counters' edge zones, and the filter
+    leaves such a word out as the logic does.
     """
     rng = np.random.default_rng(seed)
     t_lsb = loop.t_lsb
@@ -63,6 +78,7 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
 
     t_err = lock_s + start_error_s
     ring = float(ring_residue)
+    position = ring_position
     y = float(start_word)
     e_last = 0.0
     applied = [start_code] * history
@@ -71,6 +87,7 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
         phase_error[n] = t_err
 
         # TDC
+        skipped = False
         interval = -t_err + tdc_offset_s
         early = interval > 0.0                  # the feedback edge reaches the ring first
         if tdc == "ideal":
@@ -80,6 +97,9 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
             ring = start + abs(interval) / t_lsb
             count = np.floor(ring) - np.floor(start)
             ring -= np.floor(start)
+            if position is not None:
+                then, position = position, int(position + count) % 16
+                skipped = word_skipped(then, position)
         elif tdc == "white":
             count = abs(interval) / t_lsb + rng.random() - 0.5
         else:
@@ -87,12 +107,15 @@ def cycle_loop(loop, cycles, lock_code, start_error_s=60e-12, start_word=None, r
         e = setpoint_lsb - count if early else setpoint_lsb + count
         if n == 0 and first_word_reloads:
             e = 0.0
-        error[n] = e
 
         # FILTER
-        y = y + quantise((alpha + rho) * e - alpha * e_last, fraction_bits)
-        y = min(max(y, 0.0), top)
-        e_last = e
+        if skipped:
+            error[n] = np.nan
+        else:
+            error[n] = e
+            y = y + quantise((alpha + rho) * e - alpha * e_last, fraction_bits)
+            y = min(max(y, 0.0), top)
+            e_last = e
         word[n] = y
         code[n] = np.floor(y) if integer_code else y
 

@@ -1225,7 +1225,7 @@ SETUP = {"vdd": VDD, "n": 16, "t_lsb": 11.5e-12, "offset_fb": 158.0e-12, "offset
          "alpha": 1.1, "rho": 0.0125, "k_dco": 0.617e6, "fine": 37.8, "word": 37.8}
 
 
-def model_phase(start, gain=1.0, code_delay=1.5):
+def model_phase(start, gain=1.0, code_delay=1.5, ring_position=None):
     """Phase from lock of the cycle model for SETUP, with its loop gain and latency changed as
     a faulty run would have them."""
     loop_model = model.Loop(SETUP["alpha"], SETUP["rho"], SETUP["t_lsb"], gain * SETUP["k_dco"], 16 * loop.F_REF,
@@ -1233,7 +1233,7 @@ def model_phase(start, gain=1.0, code_delay=1.5):
     response = model.cycle_loop(loop_model, loop.CYCLES - loop.STOPPED, SETUP["fine"],
                                 start_error_s=start, start_word=SETUP["word"],
                                 setpoint_lsb=loop.SETPOINT_LSB, tdc_offset_s=SETUP["offset_fb"],
-                                first_word_reloads=False)
+                                first_word_reloads=False, ring_position=ring_position)
     return response.phase_error_s - response.lock_s
 
 
@@ -1242,9 +1242,12 @@ def synthetic_loop(tmp_path, track=None, lead=3, unready=(), bias=0.0):
     own response by default), and words that read the pin interval plus the offset, and bias LSB
     more, with the ring's residue carried over. The conversions numbered in unready (0 the first
     lead-in) are never ready."""
-    track = model_phase(60e-12) if track is None else np.asarray(track)
     n, period, lsb, offset = 16, loop.T_REF, SETUP["t_lsb"], SETUP["offset_fb"]
     lock_s = offset - 16 * lsb
+    # the ring's residue is 0.01 LSB at cycle 1, as the model's nearly is
+    lead_in = lead * (-lock_s - 60e-12 + offset) / lsb
+    ring = 0.01 - lead_in % 1.0 + 1.0
+    track = model_phase(60e-12, ring_position=int(np.floor(ring + lead_in)) % 16) if track is None else np.asarray(track)
     present = loop.CYCLES - loop.STOPPED
     ref = 1e-9 + period * np.arange(lead + present)
     lag = np.concatenate((np.full(lead, 60e-12), track))
@@ -1261,7 +1264,7 @@ def synthetic_loop(tmp_path, track=None, lead=3, unready=(), bias=0.0):
                "clk_dig": ramps(time, clk[clk < stop], clk[clk < stop] + 1e-9)}
 
     # TDC
-    ring, changes = 0.3, {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]
+    changes = {name: [] for name in ["count%d" % b for b in range(5)] + ["phase%d" % b for b in range(8)]
                           + ["stage3_count%d" % b for b in range(5)]}
     ready = []
     for k in range(ref.size):
@@ -1323,7 +1326,7 @@ def test_loop_analysis_of_a_known_run(tmp_path):
     assert 0 < figures["tdc_sum_slope_sigma_lsb_per_word"] < 0.02
     assert figures["tdc_words_used"] == loop.CYCLES - loop.STOPPED
     # the start's 5 LSB steps carry the stop from 12 to 0 twice, and those words are bridged
-    assert figures["tdc_words_skipped"] == 2
+    assert figures["tdc_words_skipped"] == figures["model_words_skipped"] == 2
     assert figures["sign_flips"] == 0
     assert figures["lor_flag_periods"] == pytest.approx(1.5, abs=0.01)
     assert figures["hold_error_pct"] == pytest.approx(0.0, abs=0.05)

@@ -163,3 +163,31 @@ def test_cycle_loop_takes_the_sign_behind_the_reference_delay(step_s):
     assert run.error_lsb[0] == pytest.approx(step_s / 11.7e-12, abs=1.0)
     recovered = model.phase_recovered_s(run.phase_error_s, run.lock_s, 30)
     assert 0.6 * abs(step_s) < recovered < 1.1 * abs(step_s)
+
+
+# SKIPPED WORDS
+
+@pytest.mark.parametrize("then, now, skipped", [
+    (0, 12, True), (12, 0, True), (15, 11, True), (11, 15, True),
+    (2, 5, False), (0, 5, False), (5, 0, False), (11, 3, False), (15, 0, False), (11, 12, False)])
+def test_word_skipped_where_both_counters_sit_at_their_edges(then, now, skipped):
+    assert model.word_skipped(then, now) is skipped
+
+
+def test_cycle_loop_leaves_a_skipped_word_out_of_the_filter():
+    # feedback 61 ps ahead of its lock point with 11.7 ps steps: the first word reads 20, so
+    # the stop moves from 12 by four positions to 0 and that word is skipped
+    loop = model.loop_with_gains(11.7e-12, 0.64e6, 4.0e9, 4e-9)
+    settings = dict(start_error_s=-61e-12, setpoint_lsb=15, tdc_offset_s=160e-12, first_word_reloads=False)
+    kept = model.cycle_loop(loop, 32, 33.25, **settings)
+    run = model.cycle_loop(loop, 32, 33.25, ring_position=12, **settings)
+    assert kept.error_lsb[0] == -5
+    assert np.isnan(run.error_lsb[0])
+    assert run.word[0] == pytest.approx(33.25, abs=1e-3)
+    assert kept.word[0] < run.word[0] - 1.0
+    assert run.error_lsb[1] == kept.error_lsb[1] == -5
+    recovered = model.phase_recovered_s(run.phase_error_s, run.lock_s, 30)
+    assert 0.6 * 61e-12 < recovered < 1.1 * 61e-12
+    # the same start from a stop clear of both zones skips nothing
+    clear = model.cycle_loop(loop, 32, 33.25, ring_position=5, **settings)
+    assert not np.any(np.isnan(clear.error_lsb))
