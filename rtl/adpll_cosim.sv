@@ -34,7 +34,8 @@
 // down, and the bridge lists ports in order and each port from its top bit, so the
 // d_cosim output nodes run from dout[97] to dout[0] as for a single vector.
 module adpll_cosim (
-  input  logic [26:0] din,    // 26 ready, 25 valid, 24 early, 23:8 phase, 7:3 count, 2 por, 1 rst_n, 0 clk_dig
+  input  logic [31:0] din,    // 31:27 stage3_count, 26 ready, 25 valid, 24 early, 23:8 phase, 7:3 count,
+                              // 2 por, 1 rst_n, 0 clk_dig
   output logic [1:0]  dout3,  // dout[97:96]
   output logic [31:0] dout2,  // dout[95:64]
   output logic [31:0] dout1,  // dout[63:32]
@@ -91,6 +92,7 @@ module adpll_cosim (
     .rst_n       (din[1]),
     .por         (din[2]),
     .count       (din[7:3]),
+    .stage3_count (din[31:27]),
     .phase       (din[23:8]),
     .early       (din[24]),
     .valid       (din[25]),

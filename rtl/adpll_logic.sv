@@ -18,7 +18,8 @@ module adpll_logic #(
   input  logic               por,                 // power-on, active high
 
   // TDC
-  input  logic        [4:0]  count,
+  input  logic        [4:0]  count,               // stage 7 counter
+  input  logic        [4:0]  stage3_count,
   input  logic        [15:0] phase,
   input  logic               early,
   input  logic               valid,
@@ -165,18 +166,21 @@ module adpll_logic #(
 
   // TDC DECODE
   logic error_valid;
+  logic word_skipped;
   logic word_invalid;
 
   tdc_decode decode (
     .clk          (clk_dig),
     .rst_n        (reset_n),
     .count        (count),
+    .stage3_count (stage3_count),
     .phase        (phase),
     .early        (early),
     .valid        (valid),
     .ready        (ready),
     .error        (phase_error),
     .error_valid  (error_valid),
+    .word_skipped (word_skipped),
     .word_invalid (word_invalid)
   );
 
@@ -291,6 +295,7 @@ module adpll_logic #(
     .ref_count     (ref_count),
     .error         (phase_error),
     .error_valid   (error_valid),
+    .word_skipped  (word_skipped),
     .crossing      (crossing),
     .band          (search_band),
     .window        (search_window),
@@ -306,6 +311,7 @@ module adpll_logic #(
     .found_band  (band_live),
     .error       (phase_error),
     .error_valid (error_valid),
+    .word_skipped (word_skipped),
     .slip        (add_cycle),
     .nominal     (gain_nominal),
     .band        (cal_band),

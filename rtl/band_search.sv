@@ -8,6 +8,7 @@ module band_search (
   input  logic        [7:0]  ref_count,      // reference edges, synchronised
   input  logic signed [10:0] error,          // TDC LSB, lag = error - 16
   input  logic               error_valid,
+  input  logic               word_skipped,   // live word that gave no error
   input  logic               crossing,       // the sequencer is adding cycles
   output logic        [7:0]  band,
   output logic               window,         // counting, no divider slip
@@ -108,7 +109,9 @@ module band_search (
           step         <= SETTLE;
         end else begin
           window_count <= window_count + 6'd1;
-          paired       <= error_valid;
+          // A skipped word came from a live reference edge, so the pair is formed across it
+          // and the drift still sums the lag change between the window's end words.
+          paired       <= error_valid || (word_skipped && paired);
           if (error_valid) begin
             error_previous <= error;
             if (paired && difference <= $signed(WRAP_LIMIT) && difference >= -$signed(WRAP_LIMIT)) begin

@@ -8,6 +8,7 @@ module gain_cal (
   input  logic        [7:0]  found_band,     // band from the search, read on the first cycle
   input  logic signed [10:0] error,          // TDC LSB, lag = error - 16
   input  logic               error_valid,
+  input  logic               word_skipped,   // live word that gave no error
   input  logic               slip,           // a DCO cycle is added to one feedback period
   input  logic        [15:0] nominal,        // TDC LSB per cycle per fine LSB, 16 fractional bits
   output logic        [7:0]  band,
@@ -46,6 +47,7 @@ module gain_cal (
   logic [5:0]         window_count;
   logic signed [10:0] error_previous;
   logic               paired;
+  logic               bridged;               // the pair spans a skipped word, two cycles
   logic signed [10:0] difference;
   logic signed [15:0] drift_sum;             // TDC LSB over the window
   logic [5:0]         pairs;
@@ -198,6 +200,7 @@ module gain_cal (
       window_count   <= 6'd0;
       error_previous <= 11'sd0;
       paired         <= 1'b0;
+      bridged        <= 1'b0;
       drift_sum      <= 16'sd0;
       pairs          <= 6'd0;
       for (int j = 0; j < 4; j++) drift[j] <= 32'sd0;
@@ -230,6 +233,7 @@ module gain_cal (
             settle_count <= 3'd0;
             window_count <= 6'd0;
             paired       <= 1'b0;
+            bridged      <= 1'b0;
             drift_sum    <= 16'sd0;
             pairs        <= 6'd0;
             step         <= COUNT;
@@ -239,14 +243,21 @@ module gain_cal (
         // Only consecutive usable words are paired, and a lag step beyond the limit is a
         // change of the reference edge that the feedback pairs with, so it is left out. A
         // slip moves the lag by one DCO period, well inside the limit, so no pair spans one.
+        // A pair is bridged across one skipped word and counts as the two cycles it spans.
         COUNT: begin
           window_count <= window_count + 6'd1;
-          paired       <= error_valid && !slip && quiet == 2'd0;
+          if (word_skipped) begin
+            paired  <= paired && !bridged && !slip && quiet == 2'd0;
+            bridged <= 1'b1;
+          end else begin
+            paired  <= error_valid && !slip && quiet == 2'd0;
+            bridged <= 1'b0;
+          end
           if (error_valid) begin
             error_previous <= error;
             if (paired && difference <= $signed(WRAP_LIMIT) && difference >= -$signed(WRAP_LIMIT)) begin
               drift_sum <= drift_sum + 16'(difference);
-              pairs     <= pairs + 6'd1;
+              pairs     <= pairs + (bridged ? 6'd2 : 6'd1);
             end
           end
           // A window short of pairs saw the dead zone, which a slip has crossed by now,

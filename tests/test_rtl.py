@@ -258,3 +258,85 @@ def test_preset_comparison_fails_on_a_garbled_trace(change, tmp_path):
 def test_preset_comparison_fails_without_a_trace(tmp_path):
     passed, report = compare_with_trace(tmp_path / "missing.hex", tmp_path)
     assert not passed, report
+
+
+# DECODE AGAINST THE MEASURE
+# The TDC bench and the loop run read T differences through measure.tdc_step, so the RTL must
+# give the same step or skip on every pair of successive words.
+
+def decode_pairs(words, folder):
+    """(error_valid, word_skipped, error) of tdc_decode for each word, fed in turn."""
+    source = folder / "words.hex"
+    source.write_text("".join(f"{count << 13 | stage3 << 8 | phase:05x}\n" for count, stage3, phase in words))
+    compiled = folder / "tdc_decode_pairs.vvp"
+    build = run([tool("iverilog"), "-g2012", "-o", str(compiled), str(ROOT / "rtl" / "tdc_decode.sv"),
+                 str(BENCH_FOLDER / "tdc_decode_pairs.sv"), "-s", "tdc_decode_pairs"], folder)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(compiled), f"+words={source}", f"+total={len(words)}"], folder)
+    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("WORD ")]
+    assert "DONE" in result.stdout and len(rows) == len(words), result.stdout + result.stderr
+    return [(int(valid), int(skipped), int(error)) for index, valid, skipped, error in rows]
+
+
+def random_words(generator, total):
+    """Words with every count pair, Johnson codes at every position and some bubbled codes."""
+    words = []
+    for _ in range(total):
+        if generator.random() < 0.8:
+            position = generator.randrange(16)
+            phase = measure_johnson(position)
+        else:
+            phase = generator.randrange(256)
+        words.append((generator.randrange(32), generator.randrange(32), phase))
+    return words
+
+
+def load_measure():
+    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def measure_johnson(position):
+    return (1 << position) - 1 if position < 8 else (0xFF << (position - 8)) & 0xFF
+
+
+def expected_decode(words, measure):
+    expected = [(0, 0, 0)]
+    for previous, current in zip(words, words[1:]):
+        step = measure.tdc_step(previous, current)
+        expected.append((0, 1, 0) if step is None else (1, 0, 15 + step))
+    return expected
+
+
+def test_decode_matches_tdc_step_on_random_words(tmp_path):
+    import random
+    measure = load_measure()
+    words = random_words(random.Random(20261223), 4000)
+    decoded = decode_pairs(words, tmp_path)
+    expected = expected_decode(words, measure)
+    skips = sum(row[1] for row in expected)
+    assert 60 < skips < 250, skips
+    differing = [(index, words[index - 1], words[index], got, wanted)
+                 for index, (got, wanted) in enumerate(zip(decoded, expected)) if got != wanted]
+    assert not differing, differing[:5]
+
+
+def test_decode_pairs_catches_a_swapped_counter(tmp_path):
+    # the comparison must see a decode that reads stage 3 where stage 7 qualifies
+    import random
+    measure = load_measure()
+    words = random_words(random.Random(7), 400)
+    decoded = decode_pairs(words, tmp_path)
+    swapped = [(c3, c7, phase) for c7, c3, phase in words]
+    assert decoded != expected_decode(swapped, measure)
+
+
+def test_decode_pairs_fails_on_a_missing_word_file(tmp_path):
+    compiled = tmp_path / "pairs.vvp"
+    build = run([tool("iverilog"), "-g2012", "-o", str(compiled), str(ROOT / "rtl" / "tdc_decode.sv"),
+                 str(BENCH_FOLDER / "tdc_decode_pairs.sv"), "-s", "tdc_decode_pairs"], tmp_path)
+    assert build.returncode == 0, build.stderr
+    result = run([tool("vvp"), "-n", str(compiled), "+total=10"], tmp_path)
+    assert "FAIL" in result.stdout and "DONE" not in result.stdout

@@ -25,10 +25,11 @@ Ctdc tdc_flag 0 1f
 * LOGIC
 Ain [clk_dig rst_n por tdc_flag tdc_flag tdc_flag] [d_clk_dig d_rst_n d_por d_ready d_valid d_early]
 + tobits
-Atie [ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ] [ d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10
+Atie [ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ] [ d_s3cnt4 d_s3cnt3 d_s3cnt2 d_s3cnt1
++ d_s3cnt0 d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10
 + d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0
 + ] tobits
-Alogic [ d_ready d_valid d_early d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7
+Alogic [ d_s3cnt4 d_s3cnt3 d_s3cnt2 d_s3cnt1 d_s3cnt0 d_ready d_valid d_early d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7
 + d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0 d_por d_rst_n
 + d_clk_dig ] [ d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_err10 d_err9 d_err8 d_err7
 + d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0 d_hold d_lor d_lock d_gate_clr d_gate_en

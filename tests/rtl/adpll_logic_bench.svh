@@ -5,6 +5,7 @@
   logic               clk_dig = 1'b0;
   logic               por = 1'b0;
   logic        [4:0]  count = '0;
+  logic        [4:0]  stage3_count = 5'd21;   // stage 3 counter, powered up turns away
   logic        [15:0] phase = 16'hff00;
   logic               early = 1'b1;
   logic               ref_clk = 1'b0;
@@ -46,6 +47,7 @@
     @(negedge clk_dig);
     total = (total + difference) % 512;
     count = 5'(total / 16);
+    stage3_count = 5'((total + 4) / 16 + 21);
     phase = johnson(total % 16);
     valid = is_valid;
     ready = is_valid && is_ready;

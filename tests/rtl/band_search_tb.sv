@@ -13,6 +13,7 @@ module band_search_tb;
   logic        [7:0]  ref_count;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
+  logic               word_skipped = 1'b0;
   logic               crossing = 1'b0;
   logic        [7:0]  band;
   logic               window;
@@ -31,6 +32,8 @@ module band_search_tb;
   logic               blind = 1'b0;
   real                zone_before = 0.0;        // ps
   real                zone_after = 0.0;         // ps
+  int                 skip_every = 0;
+  int                 skip_edges = 0;
   int                 cross_adds = 0;
   int                 added_cycles = 0;         // DCO cycles added by crossings
   int                 applied_cycles = 0;
@@ -212,6 +215,14 @@ module band_search_tb;
     end
     zone_before = 0.0;
     zone_after  = 0.0;
+
+    // SKIPPED WORDS
+    // Every second word is skipped. Pairs are formed across the skipped words, so the tie at
+    // the last bit is still decided by the drift and no window is repeated.
+    skip_every = 2;
+    search("every second word skipped", 140, 1'b0);
+    if (cross_requests != 0) fail_test("every second word skipped: windows repeated");
+    skip_every = 0;
 
     // CROSSING AT A WINDOW'S FIRST EDGE
     // Five added cycles move the lag by about 110 LSB, which would read band 141, 0.05 band

@@ -15,8 +15,9 @@
   // FEEDBACK EDGE
   // Waits for the feedback edge at fb_time, gives its lag behind the nearest reference edge in
   // TDC LSB, and raises clk half a period later. The bench declares REF_START, REF_PERIOD,
-  // fb_time, usable, blind (every word unusable) and the dead zone, zone_before to zone_after
-  // ps around clk, and sets error and lowers clk itself.
+  // fb_time, usable, blind (every word unusable), the dead zone, zone_before to zone_after
+  // ps around clk, and skip_every (one usable word in that many is skipped, 0 for none) with
+  // its edge count skip_edges, and sets error and lowers clk itself.
   task automatic feedback_edge(input real period, input real lsb, output real lag);
     int  nearest;
     real clock_time;
@@ -29,6 +30,8 @@
     reference  = REF_START + REF_PERIOD * $floor((clock_time - REF_START) / REF_PERIOD + 0.5) - clock_time;
     usable     = lag > -170.0 && lag < 170.0 && !blind &&
                  !(reference >= -zone_before && reference <= zone_after && zone_before + zone_after > 0.0);
+    skip_edges++;
     #(period / 2.0) clk = 1'b1;
-    #1 error_valid = usable;
+    #1 error_valid = usable && !(skip_every > 0 && skip_edges % skip_every == 0);
+    word_skipped = usable && skip_every > 0 && skip_edges % skip_every == 0;
   endtask

@@ -3,7 +3,7 @@
 // Compiled with PRESET_BAND=8'd77, PRESET_FINE=16'h5a3c, P_SEL=2'd2 and S=1'b1.
 module cosim_map_tb;
 
-  logic [26:0] din;
+  logic [31:0] din;
   logic [1:0]  dout3;
   logic [31:0] dout2;
   logic [31:0] dout1;
@@ -34,6 +34,7 @@ module cosim_map_tb;
     if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
     else               low = 8'(8'hff << (position - 8));
     din[7:3]   = 5'(total / 16);
+    din[31:27] = 5'((total + 4) / 16 + 9);  // stage 3 counter, nine turns apart
     din[23:8]  = {~low, low};
     din[24]    = fb_first;
     din[25]    = 1'b1;
@@ -81,7 +82,10 @@ module cosim_map_tb;
       cycle(225 + 2 * SETPOINT * k + SETPOINT - 12, 1'b1);
       cycle(225 + 2 * SETPOINT * (k + 1), 1'b1);
     end
-    expect_error(-12);
+    // the last stop moved from 0 to 11, across both counters' edges, so it was skipped
+    expect_error(0);
+    cycle(225 + 6 * SETPOINT + SETPOINT - 12, 1'b1);
+    expect_error(12);
     if (dout[78] !== 1'b1) fail("lock lost in the wrapper, whose unlock limit is at its top");
 
     if (failures == 0) $display("PASS");

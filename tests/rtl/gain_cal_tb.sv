@@ -11,6 +11,7 @@ module gain_cal_tb;
   logic        [7:0]  found_band = 8'd140;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
+  logic               word_skipped = 1'b0;
   logic               slip = 1'b0;
   logic        [15:0] nominal = 16'd3473;       // 0.053
   logic        [7:0]  band;
@@ -37,6 +38,8 @@ module gain_cal_tb;
   int                 blind_last = -1;
   real                zone_before = 0.0;        // ps
   real                zone_after = 0.0;         // ps
+  int                 skip_every = 0;
+  int                 skip_edges = 0;
   int                 nominal_cycles = 0;
   int                 cycles_taken = 0;
 
@@ -152,6 +155,17 @@ module gain_cal_tb;
     // NOMINAL BLOCKS
     calibrate("nominal", 1'b0);
     nominal_cycles = cycles_taken;
+
+    // SKIPPED WORDS
+    // With every second or third word skipped the pairs are bridged across them, two cycles
+    // each, so the windows are not short and the product keeps its scale.
+    skip_every = 2;
+    calibrate("every second word skipped", 1'b0);
+    skip_every = 3;
+    slip_cycle = 30;
+    calibrate("every third word skipped, slip at fine 48", 1'b0);
+    slip_cycle = 0;
+    skip_every = 0;
 
     // SLIP INSIDE THE FINE 48 WINDOW
     // The lag steps by one DCO period, 22 LSB, which would read 20% into the product.

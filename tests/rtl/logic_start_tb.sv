@@ -86,6 +86,7 @@ module logic_start_tb;
       if (ref_time < clock_time) begin
         total = $rtoi($floor(ring)) % 512;
         count = 5'(total / 16);
+        stage3_count = 5'((total + 4) / 16 + 21);
         phase = johnson(total % 16);
         early = fb_time < ref_time;
         valid = 1'b1;

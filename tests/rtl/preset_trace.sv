@@ -9,7 +9,7 @@ module preset_trace;
   localparam int LOSS_EDGE  = 330;              // reference gone from here to the end
   localparam int WORDS      = 3 + 2 * EDGES;     // three before the first edge, two an edge
 
-  logic [26:0] din;
+  logic [31:0] din;
   logic [1:0]  dout3;
   logic [31:0] dout2;
   logic [31:0] dout1;
@@ -24,9 +24,11 @@ module preset_trace;
   int          seed = SEED;
   int          total = 0;                       // TDC word, count and position
   int          beyond_run = 0;                  // words in a row beyond the unlock limit
+  logic        last_usable = 1'b0;
   int          locked_edges = 0;
   int          hold_edges = 0;
 
+  // The first release had no stage 3 counter and reads din[26:0] alone.
   adpll_cosim dut (.din, .dout3, .dout2, .dout1, .dout0);
 
   assign dout = {dout3, dout2, dout1, dout0};
@@ -36,6 +38,11 @@ module preset_trace;
     if (position <= 8) low = 8'((16'd1 << position) - 16'd1);
     else               low = 8'(8'hff << (position - 8));
     return {~low, low};
+  endfunction
+
+  function automatic logic skipped(input int previous, input int current);
+    return (previous == 15 || previous == 0 || current == 15 || current == 0) &&
+           (previous == 11 || previous == 12 || current == 11 || current == 12);
   endfunction
 
   // Lines of the trace: the three words before the first edge, then two words an edge.
@@ -85,10 +92,17 @@ module preset_trace;
     end
     beyond_run = (is_valid && !fb_first) ? beyond_run + 1 : 0;
 
+    // The first release had one counter, so a pair of stops that the present decode skips
+    // (across both counters' edges) is moved on one LSB.
+    if (is_valid && is_ready && last_usable)
+      while (skipped(total % 16, (total + difference) % 16)) difference++;
+    last_usable = is_valid && is_ready;
+
     total = (total + difference) % 512;
     #2000;
     din[0]    = 1'b0;
     din[7:3]  = 5'(total / 16);
+    din[31:27] = 5'((total + 4) / 16 + 11);
     din[23:8] = johnson(total % 16);
     din[24]   = fb_first;
     din[25]   = is_valid;

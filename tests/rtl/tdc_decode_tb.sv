@@ -5,12 +5,14 @@ module tdc_decode_tb;
   logic               clk = 1'b0;
   logic               rst_n = 1'b0;
   logic        [4:0]  count = '0;
+  logic        [4:0]  stage3_count = '0;
   logic        [15:0] phase = '0;
   logic               early = 1'b1;
   logic               valid = 1'b0;
   logic               ready = 1'b0;
   logic signed [10:0] error;
   logic               error_valid;
+  logic               word_skipped;
   logic               word_invalid;
   int                 failures = 0;
 
@@ -28,9 +30,15 @@ module tdc_decode_tb;
     return {~low, low};
   endfunction
 
+  // The stage 3 counter advances four positions before stage 7, so it reads T + 4 plus
+  // its own offset in turns.
+  int stage7_offset = 0;
+  int stage3_offset = 0;
+
   task automatic word(input int total, input logic fb_first, input logic is_valid, input logic is_ready);
     @(negedge clk);
-    count = 5'(total / 16);
+    count = 5'(total / 16 + stage7_offset);
+    stage3_count = 5'((total + 4) / 16 + stage3_offset);
     phase = johnson(total % 16);
     early = fb_first;
     valid = is_valid;
@@ -49,6 +57,21 @@ module tdc_decode_tb;
   task automatic expect_reload(input string label);
     if (error_valid || error !== 11'sd0) begin
       $display("error %s: got %0d valid %b, expected a reload with e = 0", label, error, error_valid);
+      failures++;
+    end
+  endtask
+
+  task automatic expect_skip(input string label);
+    if (error_valid || !word_skipped || error !== 11'sd0) begin
+      $display("error %s: got %0d valid %b skipped %b, expected a skip", label, error, error_valid,
+               word_skipped);
+      failures++;
+    end
+  endtask
+
+  task automatic expect_no_skip(input string label);
+    if (word_skipped) begin
+      $display("error %s: word_skipped raised", label);
       failures++;
     end
   endtask
@@ -133,6 +156,7 @@ module tdc_decode_tb;
     word(16 * 3 + 12, 1, 1, 1);
     @(negedge clk);
     count = 5'd3;
+    stage3_count = 5'd4;
     phase = {8'b0111_1110, 8'b1000_0001};
     @(posedge clk);
     #1;
@@ -142,6 +166,7 @@ module tdc_decode_tb;
     word(16 * 9 + 12, 0, 1, 1);
     @(negedge clk);
     count = 5'd9;
+    stage3_count = 5'd10;
     phase = {8'b0111_1110, 8'b1000_0001};
     early = 1'b0;
     @(posedge clk);
@@ -149,6 +174,53 @@ module tdc_decode_tb;
     expect_error(SETPOINT + 2, "mid-edge word 10000001, reference first");
     word(16 * 10 + 1, 0, 1, 1);
     expect_error(SETPOINT + 3, "word after the mid-edge word, reference first");
+
+    // COUNTERS APART
+    // The counters power up 19 turns apart, and a stop on either edge is read from the other.
+    stage3_offset = 19;
+    word(16 * 6 + 10, 1, 1, 1);
+    word(16 * 6 + 10 + 5, 1, 1, 1);
+    expect_error(SETPOINT - 5, "stage 7 edge at 15, read from stage 3");
+    expect_no_skip("stage 7 edge at 15");
+    word(16 * 7 + 3, 1, 1, 1);
+    expect_error(SETPOINT - 4, "from 15 to 3, read from stage 3");
+    word(16 * 7 + 8, 1, 1, 1);
+    expect_error(SETPOINT - 5, "from 3 to 8, read from stage 7");
+    word(16 * 8 + 0, 1, 1, 1);
+    expect_error(SETPOINT - 8, "stage 7 edge at 0, read from stage 3");
+    word(16 * 8 + 12, 0, 1, 1);
+    expect_skip("from 0 to 12");
+    if (word_invalid) begin
+      $display("error word_invalid raised on a skipped word");
+      failures++;
+    end
+    word(16 * 8 + 14, 0, 1, 1);
+    expect_error(SETPOINT + 2, "word after a skip, reloaded from it");
+    word(16 * 8 + 15, 1, 1, 1);
+    expect_error(SETPOINT - 1, "to 15 from 14, stage 3");
+    word(16 * 9 + 11, 1, 1, 1);
+    expect_skip("from 15 to 11");
+    word(16 * 9 + 13, 1, 1, 1);
+    expect_error(SETPOINT - 2, "from 11 to 13, stage 7");
+
+    // SLIPPED COUNTER NOT READ
+    // Stage 7 slips a turn on a stop at its edge, and stage 3 on a stop at its own. Either
+    // slip is made where that counter is not read and cancels from the next difference on.
+    word(16 * 10 + 6, 1, 1, 1);
+    stage7_offset = 1;
+    word(16 * 11 + 0, 1, 1, 1);
+    expect_error(SETPOINT - 10, "stop on stage 7's edge with a slipped count");
+    word(16 * 11 + 6, 1, 1, 1);
+    expect_error(SETPOINT - 6, "after the stage 7 slip, stage 3");
+    word(16 * 11 + 9, 1, 1, 1);
+    expect_error(SETPOINT - 3, "after the stage 7 slip, stage 7");
+    stage3_offset = 20;
+    word(16 * 12 + 12, 1, 1, 1);
+    expect_error(SETPOINT - 19, "stop on stage 3's edge with a slipped count, stage 7");
+    word(16 * 13 + 1, 1, 1, 1);
+    expect_error(SETPOINT - 5, "after the stage 3 slip, stage 7");
+    word(16 * 13 + 15, 1, 1, 1);
+    expect_error(SETPOINT - 14, "after the stage 3 slip, stage 3");
 
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d", failures);
