@@ -173,10 +173,19 @@ def johnson(position):
     return ((~low & 0xFF) << 8) | low
 
 
-def word_of(total):
-    """count[4:0] and phase[15:0] of a running phase T (LSB, modulo 512)."""
-    total = int(total) % WORD_MODULUS
-    return total // RING_POSITIONS, johnson(total % RING_POSITIONS)
+STAGE3_LEAD = 4                # stage 3's counter advances at 11 to 12, four positions before stage 7's
+
+
+def word_of(total, stage7_offset=0, stage3_offset=0):
+    """count[4:0], stage3_count[4:0] and phase[15:0] of a running phase T (LSB).
+
+    Each counter reads its own turns of T plus its offset in turns, which holds where it
+    powered up and any turn it slipped.
+    """
+    total = int(total)
+    count = (total // RING_POSITIONS + stage7_offset) % 32
+    stage3_count = ((total + STAGE3_LEAD) // RING_POSITIONS + stage3_offset) % 32
+    return count, stage3_count, johnson(total % RING_POSITIONS)
 
 
 @dataclass
@@ -189,6 +198,44 @@ class Tdc:
     started: float = 0.0
     seen: set = field(default_factory=set)
     conversion: int = 0
+    stage7_offset: int = 0     # turns, where the counter powered up and the turns it slipped
+    stage3_offset: int = 0
+    slip_window: float = 0.0   # LSB either side of a counter's edge in which a stop slips it a turn
+    slip_stages: tuple = (3, 7)
+    slips: list = field(default_factory=list)   # (ring, stage) of each slip
+    jump_pending: bool = False
+    jumps: list = field(default_factory=list)   # (position before, position after) of each jump
+    last_position: int | None = None
+
+    def stop(self):
+        """The ring has stopped: a counter whose edge lies within the slip window counts a turn.
+
+        A pending jump waits for a stop that follows one on a counter's edge, and moves the ring
+        on to the other counter's edge, so that no counter qualifies at both stops.
+        """
+        position = math.floor(self.ring) % RING_POSITIONS
+        if self.jump_pending and self.last_position is not None:
+            target = {15: 12, 0: 12, 11: 0, 12: 0}.get(self.last_position)
+            if target is not None:
+                self.ring += (target - position) % RING_POSITIONS
+                self.jumps.append((self.last_position, target))
+                self.jump_pending = False
+                position = target
+        self.last_position = position
+        for stage, edge in ((7, 0.0), (3, RING_POSITIONS - STAGE3_LEAD)):
+            if stage not in self.slip_stages:
+                continue
+            offset = (self.ring - edge) % RING_POSITIONS
+            if min(offset, RING_POSITIONS - offset) < self.slip_window:
+                self.slips.append((self.ring, stage))
+                if stage == 7:
+                    self.stage7_offset += 1
+                else:
+                    self.stage3_offset += 1
+
+    def counts(self):
+        """count, stage3_count and phase of the ring as it stands."""
+        return word_of(math.floor(self.ring), self.stage7_offset, self.stage3_offset)
 
     def edge(self, kind, t):
         """Return the time of the later edge when this edge completes a conversion."""
@@ -199,12 +246,14 @@ class Tdc:
             self.first, self.started = kind, t
             return None
         self.ring += (t - self.started) / self.t_lsb
+        self.stop()
         self.conversion += 1
         return t
 
     def clear(self, t):
         if len(self.seen) == 1:
             self.ring += (t - self.started) / self.t_lsb
+            self.stop()
         self.seen.clear()
         self.first = None
         self.conversion += 1
@@ -258,10 +307,12 @@ class Plant:
     logic's outputs enter through read_codes(), called after every clk_dig rise and fb edge.
     """
 
-    def __init__(self, parameters, reference=None, dco_start=1e-9, ring_start=0.0, n_start=14):
+    def __init__(self, parameters, reference=None, dco_start=1e-9, ring_start=0.0, n_start=14,
+                 stage3_offset=0, slip_window=0.0, slip_stages=(3, 7)):
         self.parameters = parameters
         self.reference = reference or Reference(parameters.t_ref)
-        self.tdc = Tdc(parameters.t_lsb, ring=ring_start)
+        self.tdc = Tdc(parameters.t_lsb, ring=ring_start, stage3_offset=stage3_offset, slip_window=slip_window,
+                       slip_stages=tuple(slip_stages))
         self.queue = []
         self.sequence = 0
         self.band, self.fine, self.n = 128, 32, n_start
@@ -357,8 +408,8 @@ class Plant:
             conversion, word = payload
             if conversion == self.tdc.conversion:
                 if name == "word":
-                    count, phase = word_of(word[0])
-                    writes.update(count=count, phase=phase, early=int(word[1]))
+                    count, stage3_count, phase = word[2]
+                    writes.update(count=count, stage3_count=stage3_count, phase=phase, early=int(word[1]))
                     self.words.append((t, int(word[0]) % WORD_MODULUS, word[1]))
                 else:
                     writes[name] = 1
@@ -370,7 +421,7 @@ class Plant:
         later = self.tdc.edge(kind, t)
         if later is not None:
             p = self.parameters
-            word = (math.floor(self.tdc.ring), self.tdc.early)
+            word = (math.floor(self.tdc.ring), self.tdc.early, self.tdc.counts())
             for name, delay in (("valid", p.valid_delay), ("word", p.word_delay), ("ready", p.ready_delay)):
                 self.push(later + delay, name, (self.tdc.conversion, word))
         return {}

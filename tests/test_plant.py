@@ -249,9 +249,89 @@ def test_johnson_code():
 
 
 def test_word_is_t_modulo_512():
-    assert plant.word_of(16 * 7 + 5) == (7, plant.johnson(5))
-    assert plant.word_of(525) == (0, plant.johnson(13))
-    assert plant.word_of(511) == (31, plant.johnson(15))
+    assert plant.word_of(16 * 7 + 5) == (7, 7, plant.johnson(5))
+    assert plant.word_of(525) == (0, 1, plant.johnson(13))
+    assert plant.word_of(511) == (31, 0, plant.johnson(15))
+
+
+def test_stage3_count_advances_at_11_to_12():
+    assert [plant.word_of(16 * 2 + p)[1] for p in (10, 11, 12, 13)] == [2, 2, 3, 3]
+    assert [plant.word_of(16 * 2 + p)[0] for p in (14, 15, 16, 17)] == [2, 2, 3, 3]
+    assert plant.word_of(16 * 2 + 5, stage7_offset=30, stage3_offset=9) == (0, 11, plant.johnson(5))
+
+
+def load_measure():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tdc_word(tdc):
+    count, stage3_count, phase = tdc.counts()
+    return count, stage3_count, phase & 0xFF
+
+
+def test_slip_of_a_stop_on_each_edge():
+    for ring, stage in ((16 * 5 - 0.05, 7), (16 * 5 + 0.05, 7), (16 * 5 + 12.05, 3), (16 * 5 + 11.95, 3)):
+        tdc = plant.Tdc(t_lsb=10e-12, ring=ring, stage3_offset=17, slip_window=0.1)
+        tdc.stop()
+        assert [entry[1] for entry in tdc.slips] == [stage]
+        only = plant.Tdc(t_lsb=10e-12, ring=ring, slip_window=0.1, slip_stages=(10 - stage,))
+        only.stop()
+        assert only.slips == []
+        assert (tdc.stage7_offset, tdc.stage3_offset) == ((1, 17) if stage == 7 else (0, 18))
+    tdc = plant.Tdc(t_lsb=10e-12, ring=16 * 5 + 0.15, slip_window=0.1)
+    tdc.stop()
+    assert tdc.slips == []
+
+
+def test_jump_lands_across_both_edges():
+    measure = load_measure()
+    for start, landing in ((16 * 3 + 15.2, 12), (16 * 3 + 0.2, 12), (16 * 3 + 11.2, 0), (16 * 3 + 12.2, 0)):
+        tdc = plant.Tdc(t_lsb=10e-12, ring=start)
+        tdc.stop()
+        before = tdc_word(tdc)
+        tdc.jump_pending = True
+        tdc.ring += 5.0
+        tdc.stop()
+        assert math.floor(tdc.ring) % 16 == landing and not tdc.jump_pending
+        assert measure.tdc_step(before, tdc_word(tdc)) is None
+    # a jump waits while the last stop lies clear of both edges
+    tdc = plant.Tdc(t_lsb=10e-12, ring=16 * 3 + 5.5)
+    tdc.stop()
+    tdc.jump_pending = True
+    tdc.ring += 2.0
+    tdc.stop()
+    assert tdc.jump_pending and tdc.jumps == [] and math.floor(tdc.ring) == 16 * 3 + 7
+
+
+def test_tdc_step_of_the_plant_words_is_the_ring_advance():
+    # stops land anywhere, with a wide slip window, so both counters slip often and the words
+    # still read the true advance whenever a counter qualifies
+    import random
+
+    measure = load_measure()
+    generator = random.Random(5)
+    tdc = plant.Tdc(t_lsb=10e-12, ring=3.3, stage3_offset=23, slip_window=0.4)
+    previous, previous_ring = tdc_word(tdc), math.floor(tdc.ring)
+    steps = skips = 0
+    for _ in range(3000):
+        tdc.ring += generator.uniform(0.0, 40.0)
+        tdc.stop()
+        word = tdc_word(tdc)
+        step = measure.tdc_step(previous, word)
+        if step is None:
+            skips += 1
+        else:
+            assert step == math.floor(tdc.ring) - previous_ring
+            steps += 1
+        previous, previous_ring = word, math.floor(tdc.ring)
+    slipped = {stage for _, stage in tdc.slips}
+    assert slipped == {3, 7} and len(tdc.slips) > 100
+    assert steps > 2500 and 30 < skips < 200
 
 
 @pytest.mark.parametrize("first, second, early", [("fb", "ref", True), ("ref", "fb", False)])
@@ -267,7 +347,7 @@ def test_ring_keeps_its_position_and_stops_at_clear():
     tdc = plant.Tdc(t_lsb=10e-12, ring=505.5)
     tdc.edge("fb", 0.0)
     tdc.edge("ref", 70e-12)
-    assert plant.word_of(math.floor(tdc.ring)) == (0, plant.johnson(0))
+    assert plant.word_of(math.floor(tdc.ring)) == (0, 0, plant.johnson(0))
     tdc.clear(1e-9)
     tdc.edge("ref", 2e-9)
     tdc.clear(2.25e-9)

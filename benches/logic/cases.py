@@ -39,6 +39,12 @@ BAND_REACH = 2                  # bands either way of the held band in a re-acqu
 STEP_SPAN_PS = 100_000          # a frequency step in HOLD is a drift over this span
 CLK_AFTER_S = 0.1e-9            # an edge this close after clk_dig counts as just after it
 SLIP_FINE_MOVE = 4              # fine units a slipped word may move the code; a filter that takes it moves about 18
+STAGE3_OFFSET = 19              # turns between the two TDC counters at power-on
+SLIP_WINDOW_LSB = 0.02          # a stop this near a counter's edge slips that counter a turn
+EDGE_SLIP_WINDOW_LSB = 0.45     # the same in the cases that aim at slips
+SLIPPED_ERROR_LIMIT = 8         # LSB; a word read from a slipped counter is about 16 off
+JUMPS = 3                       # skipped words made in a jump case
+JUMP_SPACING_PS = 40 * T_REF_PS
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -67,7 +73,9 @@ class Bench:
         self.parameters = from_figures(case["plant"], **options)
         reference = Reference(self.parameters.t_ref, phase=case.get("ref_phase", 0.0))
         self.plant = Plant(self.parameters, reference, dco_start=DCO_START_S,
-                           ring_start=case.get("ring_start", 0.37), n_start=case["n"])
+                           ring_start=case.get("ring_start", 0.37), n_start=case["n"],
+                           stage3_offset=case.get("stage3_offset", STAGE3_OFFSET),
+                           slip_window=case.get("slip_window", SLIP_WINDOW_LSB))
         self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor, fine_code, f_dco Hz)
         self.gate_rises = []       # (time ps, lock)
         self.gate_falls = []       # time ps
@@ -139,7 +147,7 @@ class Bench:
         dut.por.value = 1 if por else 0
         dut.clk_dig.value = 0
         self.ref_pin.value = 0
-        for name, value in (("count", 0), ("phase", johnson(0)), ("early", 0), ("valid", 0), ("ready", 0),
+        for name, value in (("count", 0), ("stage3_count", 0), ("phase", johnson(0)), ("early", 0), ("valid", 0), ("ready", 0),
                             ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
             getattr(dut, name).value = value
         Clock(dut.pclk, PCLK_NS, unit="ns").start()
@@ -758,6 +766,110 @@ async def case_slip(bench):
     check_no_restart(bench, name, slipped)
 
 
+async def case_edge_slip(bench):
+    """Stops on one counter's edge slip that counter in LOCKED, which the decode must not read."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    tdc = bench.plant.tdc
+    bench.errors = []
+    cocotb.start_soon(watch_errors(bench))
+    started = now_ps()
+    tdc.slip_window, tdc.slip_stages, slips_before = EDGE_SLIP_WINDOW_LSB, (case["slip_stage"],), len(tdc.slips)
+    await Timer(2 * SETTLED_PS, unit="ps")
+    slips = len(tdc.slips) - slips_before
+    bench.figures["slips"] = slips
+    bench.check(f"{name}.slips_made", slips >= 3, f"{slips} slips of stage {case['slip_stage']}")
+
+    # a slipped count that reached a word would read about 16 LSB off
+    window = bench.entries(started)
+    dropped = [entry[0] for entry in window if entry[2] != 1 or entry[1] != LOCKED]
+    bench.check(f"{name}.lock_held", bool(window) and not dropped, f"lock low or state left LOCKED at {dropped[:1]} ps")
+    largest = max((abs(error) for _, error in bench.errors), default=math.inf)
+    bench.figures["largest_error_lsb"] = largest
+    bench.check(f"{name}.errors_inside", largest <= SLIPPED_ERROR_LIMIT,
+                f"largest |error| into the filter {largest} LSB over {len(bench.errors)} words")
+    worst = worst_phase(bench, started, now_ps())
+    bench.check(f"{name}.phase_held", worst <= 2.0, f"largest |phase error| {worst:.2f} LSB")
+    check_no_restart(bench, name, started)
+
+
+async def watch_errors(bench):
+    while True:
+        await RisingEdge(bench.dut.clk_dig)
+        await Timer(1, unit="ps")
+        if bench.dut.decode.error_valid.value == 1:
+            bench.errors.append((now_ps(), bench.dut.phase_error.value.to_signed()))
+
+
+async def watch_skips(bench):
+    while True:
+        await RisingEdge(bench.dut.clk_dig)
+        if bench.dut.decode.word_skipped.value == 1:
+            bench.skips.append(now_ps())
+
+
+async def make_jumps(bench, states):
+    """Arm JUMPS jumps of the ring while the state is one of states; the times they were armed."""
+    tdc, armed = bench.plant.tdc, []
+    while len(armed) < JUMPS:
+        await bench.wait_until(lambda: bench.state_now() in states and not tdc.jump_pending, 20_000_000,
+                               step_ps=T_REF_PS)
+        if bench.state_now() not in states:
+            break
+        tdc.jump_pending = True
+        armed.append(now_ps())
+        await Timer(JUMP_SPACING_PS, unit="ps")
+    return armed
+
+
+def jump_checks(bench, name, since_ps):
+    tdc = bench.plant.tdc
+    made = len(tdc.jumps)
+    bench.figures["jumps"] = made
+    bench.check(f"{name}.jumps_made", made >= JUMPS, f"{made} of {JUMPS} jumps made, {tdc.jumps}")
+    skipped = [t for t in bench.skips if t >= since_ps]
+    bench.check(f"{name}.words_skipped", len(skipped) >= made and made > 0,
+                f"{len(skipped)} skipped words for {made} jumps")
+
+
+async def case_jump(bench):
+    """The ring jumps across both counters' edges, so one word is skipped, in the case's state."""
+    case, name = bench.case, bench.case["name"]
+    bench.skips = []
+    cocotb.start_soon(watch_skips(bench))
+    state = {"search": BAND_SEARCH, "gain": GAIN_CAL, "acquire": ACQUIRE, "locked": LOCKED}[case["jump_in"]]
+    if state == LOCKED:
+        locked_at = await locked_start(bench, name)
+        if locked_at is None:
+            return
+        before = bench.read_int("fine_code")
+        started = now_ps()
+        await make_jumps(bench, {LOCKED})
+        await Timer(SETTLED_PS, unit="ps")
+        jump_checks(bench, name, started)
+        window = bench.entries(started)
+        dropped = [entry[0] for entry in window if entry[2] != 1 or entry[1] != LOCKED]
+        bench.check(f"{name}.lock_held", bool(window) and not dropped,
+                    f"lock low or state left LOCKED at {dropped[:1]} ps")
+        codes = [entry[8] for entry in window if entry[8] is not None]
+        moved = max((abs(code - before) for code in codes), default=math.inf) if before is not None else math.inf
+        worst = worst_phase(bench, started, now_ps())
+        bench.check(f"{name}.phase_held", worst <= 2.0, f"largest |phase error| {worst:.2f} LSB")
+        bench.check(f"{name}.fine_kept", moved <= SLIP_FINE_MOVE, f"fine code moved up to {moved} from {before}")
+        check_no_restart(bench, name, started)
+        return
+
+    await bench.start()
+    jumping = cocotb.start_soon(make_jumps(bench, {state}))
+    locked_at = await cold_lock(bench, name, case["n"])
+    jumping.cancel()
+    jump_checks(bench, name, RELEASE_PS)
+    await read_gain(bench, name, case["n"])
+    bench.figures["cold_start_us"] = math.nan if locked_at is None else (locked_at - RELEASE_PS) / 1e6
+
+
 def acquire_spans(bench, since_ps):
     """(first, last, clk_dig cycles) of each run of ACQUIRE in the log from since_ps."""
     spans, run = [], []
@@ -988,6 +1100,8 @@ CASES = {
     "drift": case_drift,
     "registers": case_registers,
     "reset": case_reset,
+    "edge_slip": case_edge_slip,
+    "jump": case_jump,
 }
 
 

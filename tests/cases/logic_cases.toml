@@ -1617,3 +1617,94 @@ kind = "registers"
 plant = "tt"
 n = 14
 n_new = 12
+
+# TWO TDC COUNTERS
+# Stops within 0.45 LSB of one counter's edge slip that counter a turn in LOCKED. The decode
+# reads the other counter at those stops, so the slips must cost nothing.
+
+[[case]]
+name = "edge_slip_stage7_tt_n16"
+kind = "edge_slip"
+plant = "tt"
+n = 16
+slip_stage = 7
+
+[[case]]
+name = "edge_slip_stage3_tt_n16"
+kind = "edge_slip"
+plant = "tt"
+n = 16
+slip_stage = 3
+
+[[case]]
+name = "edge_slip_stage7_ss_wire2x_n12"
+kind = "edge_slip"
+plant = "ss_wire2x"
+n = 12
+slip_stage = 7
+
+[[case]]
+name = "edge_slip_stage3_ff_n12"
+kind = "edge_slip"
+plant = "ff"
+n = 12
+slip_stage = 3
+
+# The ring jumps from one counter's edge to the other's, so that no counter qualifies at both
+# stops and the word is skipped, three times in the named state.
+
+[[case]]
+name = "jump_search_tt_n16"
+kind = "jump"
+plant = "tt"
+n = 16
+jump_in = "search"
+
+[[case]]
+name = "jump_gain_tt_n16"
+kind = "jump"
+plant = "tt"
+n = 16
+jump_in = "gain"
+
+[[case]]
+name = "jump_acquire_tt_n16"
+kind = "jump"
+plant = "tt"
+n = 16
+jump_in = "acquire"
+
+[[case]]
+name = "jump_locked_tt_n16"
+kind = "jump"
+plant = "tt"
+n = 16
+jump_in = "locked"
+
+[[case]]
+name = "jump_search_ss_wire2x_n12"
+kind = "jump"
+plant = "ss_wire2x"
+n = 12
+jump_in = "search"
+
+[[case]]
+name = "jump_gain_ff_n12"
+kind = "jump"
+plant = "ff"
+n = 12
+jump_in = "gain"
+
+[[case]]
+name = "jump_acquire_ss_wire2x_n12"
+kind = "jump"
+plant = "ss_wire2x"
+n = 12
+jump_in = "acquire"
+
+[[case]]
+name = "jump_locked_ff_n12"
+kind = "jump"
+plant = "ff"
+n = 12
+jump_in = "locked"
