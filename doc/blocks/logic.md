@@ -6,7 +6,7 @@ There are three clock domains. `clk_dig` carries everything but two small parts:
 
 | module | function |
 |---|---|
-| `tdc_decode` | T = 16 count + position, D = (T - T_previous) mod 512, phase error against the set point of 15 LSB, one turn less one LSB, so that at lock the ring steps through every stop position |
+| `tdc_decode` | T of each counter, D = (T - T_previous) mod 512 from a counter clear of its edge at both stops or a skipped word, phase error against the set point of 15 LSB, one turn less one LSB, so that at lock the ring steps through every stop position |
 | `loop_filter` | y[n] = y[n-1] + (alpha + rho) e[n] - alpha e[n-1] on a 16-bit word; preset load, a retune load that keeps the error history, and a primed start without a proportional step |
 | `sequencer` | state register and registered `lock`, bias wait, acquisition with cycle additions, dead-zone crossings, time-outs, band steps in LOCKED and ACQUIRE, divider setting, gate enable, `pclk` watchdog |
 | `band_search` | binary search of the eight band bits at fine 32 against the reference count, with a window that formed no pair tried again |
@@ -20,7 +20,31 @@ There are three clock domains. `clk_dig` carries everything but two small parts:
 
 ## Normal operation
 
-On every rising edge of `clk_dig` the TDC word is sampled. It is used only when `valid` and `ready` are both high. The position comes from the Johnson code on `phase[7:0]` by counting ones (16 minus the count when `phase[7]` is set), which keeps the decode monotonic if one phase bit is caught mid-transition. The complement bits `phase[15:8]` are not used. A ring that ran only a step or two can read one step back, which wraps D to just under 512, so a D of 480 or more is taken as D - 512. The error is e = 16 - D with the feedback first (`early` high, the normal case at lock) and e = 16 + D with the reference first, so a positive error means the feedback lags and raises the code. The first usable word after reset, and after any word that was not used, only reloads T_previous and gives no error, because the ring ran on while the word was not read.
+On every rising edge of `clk_dig` the TDC word is sampled. It is used only when `valid` and `ready` are both high. The position comes from the Johnson code on `phase[7:0]` by counting ones (16 minus the count when `phase[7]` is set), which keeps the decode monotonic if one phase bit is caught mid-transition. The complement bits `phase[15:8]` are not used.
+
+The TDC has two counters. The stage 7 counter (`count`) advances when the position goes from 15 to 0 and gives T7 = 16 count + position. The stage 3 counter (`stage3_count`) advances when it goes from 11 to 12 and gives T3 = 16 stage3_count + (position + 4) mod 16. The two power up any number of turns apart, and a counter can slip a turn when the ring stops on its own stage's edge. Each difference D of successive T is therefore taken from one counter whose stage was clear of its edge at both stops:
+
+- from stage 7 when neither the previous usable word nor this one lies at position 15 or 0;
+- otherwise from stage 3 when neither lies at 11 or 12;
+- otherwise the word is skipped. It gives no error, and both totals reload from it.
+
+Both stops come from the same counter, so its offset cancels, and a slip made at a stop where that counter was not read stays in it as a constant offset that the next difference cancels too. A skip needs the ring to move from one edge zone to the other between two stops, three to five positions either way, which never happens at lock (D near 15). The rule is the one `measure.tdc_step` applies in the TDC bench and the loop run, and the RTL gives the same step or skip for every pair of 4000 seeded random words. A ring that ran only a step or two can read one step back, which wraps D to just under 512, so a D of 480 or more is taken as D - 512. The error is e = 16 - D with the feedback first (`early` high, the normal case at lock) and e = 16 + D with the reference first, so a positive error means the feedback lags and raises the code. The first usable word after reset, and after any word with `valid` or `ready` low, only reloads T_previous and gives no error, because the ring ran on while the word was not read. The word after a skipped word gives its error as usual, since the skipped word was read.
+
+## Skipped words
+
+A skipped word has `valid` and `ready` high, so it came from a live reference edge outside the dead zone. The decode raises `word_skipped` for one cycle in place of `error_valid`, and each consumer treats the word as follows.
+
+| consumer | treatment of a skipped word |
+|---|---|
+| `loop_filter` | no step, and the previous error is kept, as for any word without an error |
+| `lock_monitor` | neither counts nor breaks a run, as an unusable word |
+| `band_search` | the pair is formed across it, so the drift still sums the lag change between the window's first and last usable words |
+| `gain_cal` | the pair is bridged across one skipped word and counts as two cycles of drift; a second skip in a row, a slip or the quiet after one ends the pair |
+| `sequencer` | a live word: it ends a short crossing and breaks a run of unusable words; the walk reads its next error one word later, and a skip next to a lone add leaves the add a lone one |
+| `ref_monitor` | a live word: it breaks the run of four unusable words and is no miss; `word_clear` keeps the last usable word's value |
+| `code_hold` | not invalid (`valid` high), so the history runs on |
+
+A skip costs at most one error sample. Bridging matters in calibration, where a drift that keeps the step near 4 or 12 LSB mod 16 can skip one word in four, and dropping the pairs on both sides would lose half the window. With every second word skipped, `gain_cal_tb` measures 0.0535 against the model's 0.0534, where a bridged pair counted as one cycle reads 0.1070.
 
 Stage 7 reaches the phase register through the TDC's sense latch, so a ring stopped just after the wrap from 15 to 0 can read `10000001` with the counter not yet advanced. Counting ones reads this word as position 14, which is 3 LSB short of the ring. The word is used, and the next word reads the 3 LSB long, so the sum over the two is exact and the error is shaped like any other quantisation error.
 
@@ -35,7 +59,8 @@ A word sampled at edge n gives its error after edge n and moves the filter word 
 | `clk_dig` | 1 | in | logic clock from the divider, rising edge |
 | `rst_n` | 1 | in | reset, asynchronous assertion; also resets the register bus |
 | `por` | 1 | in | power-on, active high |
-| `count` | 5 | in | TDC counter |
+| `count` | 5 | in | TDC stage 7 counter |
+| `stage3_count` | 5 | in | TDC stage 3 counter |
 | `phase` | 16 | in | TDC phase register, `phase[7:0]` Johnson code |
 | `early` | 1 | in | feedback edge came first |
 | `valid`, `ready` | 1 each | in | TDC word complete and settled |
@@ -220,6 +245,7 @@ The default gains are placeholders of the right order for a 1.0 MHz fine LSB at 
 | 24 | `early` |
 | 25 | `valid` |
 | 26 | `ready` |
+| 31:27 | `stage3_count[4:0]` |
 
 | `dout` bits | port | signal |
 |---|---|---|
@@ -244,7 +270,7 @@ The instance lists each vector from its top bit. These lines are taken from the 
 + t_rise=20p t_fall=20p
 .model cosim d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=1p
 
-Alogic [ d_ready d_valid d_early d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7
+Alogic [ d_s3cnt4 d_s3cnt3 d_s3cnt2 d_s3cnt1 d_s3cnt0 d_ready d_valid d_early d_ph15 d_ph14 d_ph13 d_ph12 d_ph11 d_ph10 d_ph9 d_ph8 d_ph7
 + d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0 d_por d_rst_n
 + d_clk_dig ] [ d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_err10 d_err9 d_err8 d_err7
 + d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0 d_hold d_lor d_lock d_gate_clr d_gate_en
@@ -263,14 +289,15 @@ The preset path is unchanged from the first release of the logic, on which the t
 
 ## Results
 
-Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45. All 37 tests passed, in 6.2 s of wall time for the whole file.
+Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Yosys and ngspice 45, on the two-counter decode. All 40 tests passed, in 6.7 s of wall time for the whole file.
 
 | test | checks | result |
 |---|---|---|
-| `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it | PASS |
+| `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it; counters 19 turns apart, stops on either counter's edge read from the other, skips from 0 to 12 and from 15 to 11 with no error and `word_invalid` low, the word after a skip, a slipped stage 7 count at position 0 and a slipped stage 3 count at 12, each cancelled from the next difference | PASS |
+| decode against `measure.tdc_step` | 4000 seeded random words (count pairs at random, Johnson codes and 20% arbitrary phase bytes), every word's step or skip equal to `measure.tdc_step` of it and the word before (125 skips); the comparison fails with the two counters swapped and on a missing word file | PASS |
 | `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, primed start (a step of 20 LSB moves the word by rho e only), hold, saturation at both ends, power-on word | PASS |
-| `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search; a window whose words are all unusable repeats its bit after a crossing request and ends in CAL_FAIL after three repeats; a dead zone at the last bit still ends in the right band; a crossing holds the settling and restarts a window | PASS |
-| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows | PASS |
+| `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search; a window whose words are all unusable repeats its bit after a crossing request and ends in CAL_FAIL after three repeats; a dead zone at the last bit still ends in the right band; a crossing holds the settling and restarts a window; every second word skipped still ends in band 140 with no window repeated (pairing only consecutive words ends at band 136 with three repeats) | PASS |
+| `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows; every second word skipped, and every third with an added cycle at fine 48, within 5% of the model | PASS |
 | `lock_monitor_tb` | lock after exactly 64 errors of +2 and of -2, restart on -3, unusable word neither counts nor breaks, window and limit from the register, loss after exactly 4 errors of +9, -9 and saturation, none on 8, none outside the state | PASS |
 | `ref_monitor_tb` | reference count of 64, 32 and 192 in 64 cycles at three clock ratios, no false stop at 2.2 ns, NO_REF within four cycles and only in calibration, no flag with the gate closed or on one miss, two misses after a word near the set point flag at once, misses after a large error or an added cycle wait for the counter and flag on its second still edge, a live reference with `valid` low raises nothing, the return from HOLD after 64 reference edges with every word unusable and restarted by a stop, dead-zone pulse after four unusable words of either kind and not after three, none when disabled, stopped or just after an added cycle | PASS |
 | `ref_monitor_stretch_tb` | a divider stand-in that lengthens the period an increment starts; at N = 12 and 16 with the DCO 2% and 1.3% slow, on frequency and 1.3% fast, the reference stopped 0.07 to 3.95 ns into the first or third period of a run of four adds flags on exactly the second rise after that period, and stopped in the period after the run or with no adds, on the third, within 4 periods of the missing edge every time (1.05 to 3.05 periods); 3000 periods at each setting of random runs of walk and crossing adds and random unusable words with the reference live raise no flag, and every lengthened period holds an edge | PASS |
@@ -282,8 +309,8 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |
 | `logic_preset_tb` | preset start edge by edge, loop direction for both signs, loss of reference and restored word, return through ACQUIRE after 64 reference edges with the lock flag low and the gate open, lock 64 edges later, loss of lock after four errors of -12 | PASS |
 | `logic_start_tb` | calibrated start on a DCO, divider and TDC model to LOCKED in the band nearer the target with errors within 1 LSB, measured product within 10% of the model's, loop gains scaled by the factor, loss and return of the reference with the code in force at the first missing edge held, return 1.5 ns late into the dead zone (two added cycles, then lock), drift of two band steps followed in LOCKED, write of N = 12, reference lost during the search (NO_REF and a new search), reversed fine bank (CAL_FAIL, gate closed) | PASS |
-| `cosim_map_tb` | every field of `dout` under non-default macros | PASS |
-| `preset_trace` | every `dout` bit in preset mode against the trace of the first release in tests/cases/preset_trace.hex, 843 words over 420 edges, and fails on a short, empty, missing or changed trace | PASS |
+| `cosim_map_tb` | every field of `dout` under non-default macros, `din[31:27]` as the stage 3 counter nine turns from stage 7, and a skipped word from 0 to 11 | PASS |
+| `preset_trace` | every `dout` bit in preset mode against the trace of the first release in tests/cases/preset_trace.hex, 843 words over 420 edges, and fails on a short, empty, missing or changed trace; the first release had one counter, so the stimulus moves a stop pair that the present decode skips on by one LSB, and the trace was recorded again from the first release with that stimulus | PASS |
 | lint | `verilator --lint-only -Wall` for `adpll_logic` (with `-Wno-DECLFILENAME`) and for `adpll_cosim` | clean |
 | Yosys | every file read with the default front end (`read_verilog -sv`) and with `read_slang`, `hierarchy -top adpll_logic`; both readers refuse the constructs they failed on before, a syntax error and a missing top | clean |
 | `lock` | `lock` is driven by a flop, and a decoded `lock` fails that test | PASS |
@@ -306,3 +333,5 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.
+- A band step is decided on the filter word in force and loads the retune word in place of the filter's step of that cycle, so an error that arrives on the cycle of a band step is lost. Deciding on the word the filter is about to write would keep it. With skipped words every logic bench case passes with the present rule, but we did not check whether any jump fell on the cycle of a band step.
+- The preset trace avoids skipped stop pairs, so the skip itself is checked against the first release nowhere; `tdc_decode_tb`, the random-word comparison and `cosim_map_tb` check it instead.

@@ -12,7 +12,7 @@ The fine code is the count of ones in the `fine` thermometer. A fitted plant tak
 
 The divider counts N = 2 (6 + p_sel) + s DCO cycles from each `fb` edge, taking `p_sel` and `s` at that edge. `clk_dig` rises ceil(N/2) cycles after `fb` and falls one cycle later. The codes are read 1 ps after each `clk_dig` rise and hold from that rise on, so the period changes on the DCO cycle at which the logic's registers change.
 
-The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 15 LSB. The running phase T is never reset, and a word is T modulo 512 as `count[4:0]` and a Johnson-coded position on `phase[15:0]`, with `early` high when `fb` came first. After the later edge, `valid` rises after `valid_delay`, the word is written two thirds of the way to `ready` and `ready` rises after `ready_delay`. The clear ends `clear_delay` after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
+The TDC is a ring of 16 positions a turn with LSB t_lsb, running while exactly one of its two edges has arrived since the last clear. The reference reaches it through a delay of 14 LSB, so the feedback comes first at the set point of 15 LSB. The running phase T is never reset, and a word is a Johnson-coded position on `phase[15:0]`, the stage 7 count on `count[4:0]` (turns of T) and the stage 3 count on `stage3_count[4:0]` (turns of T + 4), with `early` high when `fb` came first. Each counter adds its own offset in turns. The stage 3 counter starts 19 turns from stage 7, and a stop within 0.02 LSB of a counter's edge (T a whole turn for stage 7, 12 LSB past one for stage 3) adds a turn to that counter, which it keeps. A case can widen that window, limit it to one counter, or ask for a jump: at the next stop after one on a counter's edge (position 15 or 0, or 11 or 12) the ring is moved on to the other counter's edge, so neither counter qualifies at both stops and the logic skips the word. After the later edge, `valid` rises after `valid_delay`, the word is written two thirds of the way to `ready` and `ready` rises after `ready_delay`. The clear ends `clear_delay` after the `clk_dig` rise. It drops `valid` and `ready`, stops a ring that holds one edge, and cancels a conversion whose flags have not risen yet, so an edge inside the clear is lost. The reference runs at 250 MHz and can stop after any edge and restart at a chosen phase of the original grid.
 
 ### Dead zone
 
@@ -68,6 +68,8 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `unlock_loss_kick*` | tt, 14 | a phase jump of 40, 60, 80 or -60 LSB in LOCKED, then the reference stopped 2 to 8 periods after ACQUIRE is seen: ACQUIRE within 16 periods of the jump, the loss checks, no NO_REF or other start-up state, then the return checks |
 | `phase_step_early_400ps_n16` | tt, 16 | the reference stepped 0.40 ns early in LOCKED and present throughout: ACQUIRE within 16 periods, `lor` never raised, no HOLD, lock again with every feedback edge within 4 LSB for 0.5 us, fine code never at an end from the step on, no start-up state |
 | `slip_locked_n16` | tt, 16 | the TDC ring advanced by 16 LSB between two conversions in LOCKED, so exactly one word reads a turn high (a counter slip): lock and LOCKED held for 0.5 us, every feedback edge within 2 LSB, the fine code within 4 units of its value before the slip (a filter that takes the word moves it about 18), fine code never at an end, no start-up state |
+| `edge_slip_stage7_*`, `edge_slip_stage3_*` | tt, 16; ss with doubled wire loads and ff, 12 | in LOCKED for 1 us, every stop within 0.45 LSB of stage 7's edge (or stage 3's) slips that counter a turn: at least 3 slips made, lock and LOCKED held, every error into the filter within 8 LSB (a slipped count that reached a word reads about 16 off), every feedback edge within 2 LSB, no start-up state |
+| `jump_search_*`, `jump_gain_*`, `jump_acquire_*`, `jump_locked_*` | tt, 16; ss with doubled wire loads and ff, 12 | three jumps of the ring from one counter's edge to the other's, 40 periods apart, in BAND_SEARCH, GAIN_CAL, ACQUIRE or LOCKED: all three made and a `word_skipped` for each; in the first three the cold-start checks (search band, start code, lock within 10 us, phase after lock) and the measured product; in LOCKED lock held, feedback within 2 LSB and the fine code within 4 units for 0.5 us |
 | `reacquire_loss_after_clk`, `reacquire_loss_in_walk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig` (1.8 ns after `fb` in the second, so that the stop falls in the walk's run of consecutive adds), and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
 | `reacquire_loss_slow_*` | tt, 12 and 16 | as `reacquire_loss_after_clk`, with the DCO slow in HOLD (a drift over 100 ns) by 1.3% and 1.9% at both N, 1% at N = 16 and 0.8% at N = 12, and each return placed so that the stop falls in a period that no add lengthened: the DCO still at least three quarters of its step slow at the stop, `lor` within 4 periods of the missing edge, HOLD with the code of the first loss; at 1% and 0.8% then the return checks, while 1.3% and 1.9% lie past the re-acquisition's reach and make no third return |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
@@ -92,6 +94,8 @@ The plant has its own tests in `tests/test_plant.py`: the corner ends and the fi
 ## Results
 
 Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods, and the reference monitor that flags on one still count over a lengthened period and synchronises the Gray count with its second flop on the falling edge), Icarus 13 and cocotb 2.1.0: 198 simulations on 1 worker in 4.7 minutes of wall time and 282 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
+
+The two-counter decode was run on the whole bench afterwards: `SIGNOFF_DIR=/tmp/logic2c/full LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` gave 210 simulations on 2 workers, `failures` = 0, `listed_misses` = 0 and `reset_unknowns` = 0, in 325 s of CPU and 2.7 minutes of wall time. Every case now runs with the stage 3 counter 19 turns from stage 7 and the 0.02 LSB slip window. The twelve new cases made every slip and jump they aimed at (at least 3 slips, 3 jumps and a skipped word for each), and the jump cases in calibration measured the product of their corner as the cold starts do (0.0247 at ss with doubled wire loads, N = 12, and 0.0490 at ff, N = 12). The figures below are those of the release before, with its 198 simulations, and were not taken again.
 
 | figure | value |
 |---|---|
