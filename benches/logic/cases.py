@@ -45,6 +45,7 @@ EDGE_SLIP_WINDOW_LSB = 0.45     # the same in the cases that aim at slips
 SLIPPED_ERROR_LIMIT = 8         # LSB; a word read from a slipped counter is about 16 off
 JUMPS = 3                       # skipped words made in a jump case
 JUMP_SPACING_PS = 40 * T_REF_PS
+JUMP_GAP_PERIODS = 8            # periods between jumps through a drift
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -810,6 +811,14 @@ async def watch_skips(bench):
             bench.skips.append(now_ps())
 
 
+async def keep_jumping(bench):
+    """Arm a jump every JUMP_GAP_PERIODS periods while none is pending."""
+    tdc = bench.plant.tdc
+    while True:
+        await Timer(JUMP_GAP_PERIODS * T_REF_PS, unit="ps")
+        tdc.jump_pending = True
+
+
 async def make_jumps(bench, states):
     """Arm JUMPS jumps of the ring while the state is one of states; the times they were armed."""
     tdc, armed = bench.plant.tdc, []
@@ -952,7 +961,17 @@ async def case_drift(bench):
     span = case["drift_us"] * 1e-6
     bench.plant.parameters = replace(bench.parameters, drift_per_s=case["drift"] / span,
                                      drift_start=start * 1e-12, drift_stop=start * 1e-12 + span)
+    if case.get("jumps", False):
+        bench.skips = []
+        cocotb.start_soon(watch_skips(bench))
+        cocotb.start_soon(keep_jumping(bench))
     await Timer(round(span * 1e12) + 1_000_000, unit="ps")
+    if case.get("jumps", False):
+        jumps = len(bench.plant.tdc.jumps)
+        skipped = [t for t in bench.skips if t >= start]
+        bench.figures["jumps"] = jumps
+        bench.check(f"{name}.jumps_made", jumps >= 40 and len(skipped) >= jumps,
+                    f"{jumps} jumps, {len(skipped)} skipped words")
 
     window = bench.entries(start)
     bench.check(f"{name}.lock_held", all(entry[2] == 1 for entry in window),
@@ -969,6 +988,9 @@ async def case_drift(bench):
     worst = worst_phase(bench, start, now_ps())
     bench.check(f"{name}.phase_held", worst <= 8.0, f"largest |phase error| {worst:.2f} LSB")
     bench.figures["band_steps"] = len(steps)
+    if case.get("jumps", False):
+        near = [t for t in bench.skips if any(abs(t - step_ps) <= 2 * T_REF_PS for step_ps, _ in steps)]
+        bench.figures["skips_near_band_step"] = len(near)
 
     # The ramp holds the loop off the set point by its tracking error, so a step is judged by
     # how far the phase moves from the edge before it.

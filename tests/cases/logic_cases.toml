@@ -1708,3 +1708,24 @@ kind = "jump"
 plant = "ff"
 n = 12
 jump_in = "locked"
+
+# The drift of two band steps in LOCKED, with a jump armed every 8 periods, so that skipped
+# words fall around the band steps.
+
+[[case]]
+name = "drift_up_jumps_n16"
+kind = "drift"
+plant = "tt"
+n = 16
+drift = 0.01
+drift_us = 5.0
+jumps = true
+
+[[case]]
+name = "drift_down_jumps_n13"
+kind = "drift"
+plant = "tt"
+n = 13
+drift = -0.01
+drift_us = 5.0
+jumps = true

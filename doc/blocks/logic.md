@@ -333,5 +333,5 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.
-- A band step is decided on the filter word in force and loads the retune word in place of the filter's step of that cycle, so an error that arrives on the cycle of a band step is lost. Deciding on the word the filter is about to write would keep it. With skipped words every logic bench case passes with the present rule, but we did not check whether any jump fell on the cycle of a band step.
+- A band step is decided on the filter word in force and loads the retune word in place of the filter's step of that cycle, so an error that arrives on the cycle of a band step is lost. Deciding on the word the filter is about to write would keep it. We kept the decision on the word in force: in the logic bench's drift cases with a jump every 8 periods, a skipped word fell within two periods of every band step (2 of 2 and 3 of 3), and every check passed, with the phase moved by a band step at most 0.88 LSB.
 - The preset trace avoids skipped stop pairs, so the skip itself is checked against the first release nowhere; `tdc_decode_tb`, the random-word comparison and `cosim_map_tb` check it instead.

@@ -70,6 +70,7 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `slip_locked_n16` | tt, 16 | the TDC ring advanced by 16 LSB between two conversions in LOCKED, so exactly one word reads a turn high (a counter slip): lock and LOCKED held for 0.5 us, every feedback edge within 2 LSB, the fine code within 4 units of its value before the slip (a filter that takes the word moves it about 18), fine code never at an end, no start-up state |
 | `edge_slip_stage7_*`, `edge_slip_stage3_*` | tt, 16; ss with doubled wire loads and ff, 12 | in LOCKED for 1 us, every stop within 0.45 LSB of stage 7's edge (or stage 3's) slips that counter a turn: at least 3 slips made, lock and LOCKED held, every error into the filter within 8 LSB (a slipped count that reached a word reads about 16 off), every feedback edge within 2 LSB, no start-up state |
 | `jump_search_*`, `jump_gain_*`, `jump_acquire_*`, `jump_locked_*` | tt, 16; ss with doubled wire loads and ff, 12 | three jumps of the ring from one counter's edge to the other's, 40 periods apart, in BAND_SEARCH, GAIN_CAL, ACQUIRE or LOCKED: all three made and a `word_skipped` for each; in the first three the cold-start checks (search band, start code, lock within 10 us, phase after lock) and the measured product; in LOCKED lock held, feedback within 2 LSB and the fine code within 4 units for 0.5 us |
+| `drift_up_jumps_n16`, `drift_down_jumps_n13` | tt, 16 and 13 | as `drift_up_n16` and `drift_down_n13`, with a jump armed every 8 periods through the drift: at least 40 jumps, a skipped word for each, and the drift checks; the skipped words that fall within two periods of a band step are counted as a figure |
 | `reacquire_loss_after_clk`, `reacquire_loss_in_walk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig` (1.8 ns after `fb` in the second, so that the stop falls in the walk's run of consecutive adds), and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
 | `reacquire_loss_slow_*` | tt, 12 and 16 | as `reacquire_loss_after_clk`, with the DCO slow in HOLD (a drift over 100 ns) by 1.3% and 1.9% at both N, 1% at N = 16 and 0.8% at N = 12, and each return placed so that the stop falls in a period that no add lengthened: the DCO still at least three quarters of its step slow at the stop, `lor` within 4 periods of the missing edge, HOLD with the code of the first loss; at 1% and 0.8% then the return checks, while 1.3% and 1.9% lie past the re-acquisition's reach and make no third return |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
