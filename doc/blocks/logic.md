@@ -294,7 +294,7 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | test | checks | result |
 |---|---|---|
 | `tdc_decode_tb` | reload after reset, both edge orders, all 16 positions, wrap of T modulo 512, word before `ready`, skipped word and its reload, largest errors (D = 479), a word read one step back (D = 511), the mid-edge word `10000001` in both edge orders and the word after it; counters 19 turns apart, stops on either counter's edge read from the other, skips from 0 to 12 and from 15 to 11 with no error and `word_invalid` low, the word after a skip, a slipped stage 7 count at position 0 and a slipped stage 3 count at 12, each cancelled from the next difference | PASS |
-| decode against `measure.tdc_step` | 4000 seeded random words (count pairs at random, Johnson codes and 20% arbitrary phase bytes), every word's step or skip equal to `measure.tdc_step` of it and the word before (125 skips); the comparison fails with the two counters swapped and on a missing word file | PASS |
+| decode against `measure.tdc_step` | 4000 seeded random words (count pairs at random, Johnson codes and 20% arbitrary phase bytes), every word's step or skip equal to `measure.tdc_step` of it and the word before (120 skips); the comparison fails with the two counters swapped and on a missing word file | PASS |
 | `loop_filter_tb` | 40-cycle step response against the integer difference equation and within rounding of the ideal PI, step back, negative errors, unused words, retune without a proportional kick, primed start (a step of 20 LSB moves the word by rho e only), hold, saturation at both ends, power-on word | PASS |
 | `band_search_tb` | search against a DCO and reference model at N = 16, 12 and 14 and with a steeper DCO, each ending in the highest band at or below the target; CAL_FAIL with every band too slow and too fast; 544 cycles a search; a window whose words are all unusable repeats its bit after a crossing request and ends in CAL_FAIL after three repeats; a dead zone at the last bit still ends in the right band; a crossing holds the settling and restarts a window; every second word skipped still ends in band 140 with no window repeated (pairing only consecutive words ends at band 136 with three repeats) | PASS |
 | `gain_cal_tb` | product within 5% of the model's (0.0538 against 0.0534 nominal, 0.0297 against 0.0291 with a 21 ps LSB, 0.111 against 0.111 at N = 12 with a steeper DCO, an added cycle in the fine 48 window), factor within 5% of nominal over product, ratio within 6% of the model's, one side only at band 255, start in the band nearest the target (141 from a found 140, 255 at the top, and the band below after a search one band high) within 1 fine unit of the model's crossing, start clamped at fine 63 for a target far above, a window short of pairs run again, CAL_FAIL for a reversed fine bank and for products of 5 and 1/5 times nominal; 561 cycles with four windows; every second word skipped, and every third with an added cycle at fine 48, within 5% of the model | PASS |
