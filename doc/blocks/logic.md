@@ -28,7 +28,7 @@ The TDC has two counters. The stage 7 counter (`count`) advances when the positi
 - otherwise from stage 3 when neither lies at 11 or 12;
 - otherwise the word is skipped. It gives no error, and both totals reload from it.
 
-Both stops come from the same counter, so its offset cancels, and a slip made at a stop where that counter was not read stays in it as a constant offset that the next difference cancels too. A skip needs the ring to move from one edge zone to the other between two stops, three to five positions either way, which never happens at lock (D near 15). The rule is the one `measure.tdc_step` applies in the TDC bench and the loop run, and the RTL gives the same step or skip for every pair of 4000 seeded random words. A ring that ran only a step or two can read one step back, which wraps D to just under 512, so a D of 480 or more is taken as D - 512. The error is e = 16 - D with the feedback first (`early` high, the normal case at lock) and e = 16 + D with the reference first, so a positive error means the feedback lags and raises the code. The first usable word after reset, and after any word with `valid` or `ready` low, only reloads T_previous and gives no error, because the ring ran on while the word was not read. The word after a skipped word gives its error as usual, since the skipped word was read.
+Both stops come from the same counter, so its offset cancels, and a slip made at a stop where that counter was not read stays in it as a constant offset that the next difference cancels too. A skip needs the ring to move from one edge zone to the other between two stops, three to five positions either way. Near lock (D near 15) that takes an error of +2 to +4 LSB from a stop at 15 or 0, or -4 to -6 LSB from one at 11 or 12, so skips there are rare. The rule is the one `measure.tdc_step` applies in the TDC bench and the loop run, and the RTL gives the same step or skip for every pair of 4000 seeded random words. A ring that ran only a step or two can read one step back, which wraps D to just under 512, so a D of 480 or more is taken as D - 512. The error is e = 16 - D with the feedback first (`early` high, the normal case at lock) and e = 16 + D with the reference first, so a positive error means the feedback lags and raises the code. The first usable word after reset, and after any word with `valid` or `ready` low, only reloads T_previous and gives no error, because the ring ran on while the word was not read. The word after a skipped word gives its error as usual, since the skipped word was read.
 
 ## Skipped words
 
