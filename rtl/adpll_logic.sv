@@ -209,6 +209,7 @@ module adpll_logic #(
   logic        returned;
   logic        no_ref;
   logic        ref_back;
+  logic        ref_stopped;
   logic [7:0]  band_live;
   logic [15:0] filter_word;
 
@@ -238,6 +239,7 @@ module adpll_logic #(
     .no_ref        (no_ref),
     .ref_back      (ref_back),
     .zone          (zone),
+    .ref_stopped   (ref_stopped),
     .search_cross  (search_cross),
     .error         (phase_error),
     .error_valid   (error_valid),
@@ -359,7 +361,8 @@ module adpll_logic #(
     .no_ref      (no_ref),
     .ref_back    (ref_back),
     .zone        (zone),
-    .ref_count   (ref_count)
+    .ref_count   (ref_count),
+    .stopped     (ref_stopped)
   );
 
   // CODE LOADS

@@ -22,7 +22,8 @@ module ref_monitor (
   output logic               no_ref,
   output logic               ref_back,       // RETURN_EDGES reference edges counted in NO_REF
   output logic               zone,           // pulse, a run of unusable words with the reference present
-  output logic        [7:0]  ref_count       // reference edges, synchronised
+  output logic        [7:0]  ref_count,      // reference edges, synchronised
+  output logic               stopped         // count still for STOP_CYCLES edges
 );
 
   localparam logic [7:0]  RETURN_EDGES = 8'd64;
@@ -37,7 +38,6 @@ module ref_monitor (
   logic [7:0] count_previous;
   logic [7:0] count_step;
   logic [1:0] still_cycles;
-  logic       stopped;                       // count still for STOP_CYCLES edges
   logic       stopping;                      // the edge that makes it STOP_CYCLES
   logic [7:0] ref_edges;
   logic [7:0] hold_edges;

@@ -31,6 +31,7 @@ module sequencer #(
   input  logic               no_ref,
   input  logic               ref_back,
   input  logic               zone,           // pulse, the sample point has entered the dead zone
+  input  logic               ref_stopped,    // the Gray reference count has stopped
   input  logic               search_cross,   // pulse, a band-search window formed no pair
 
   // LOOP
@@ -209,7 +210,8 @@ module sequencer #(
   // feedback-first side (last usable error negative) with the loop open is carried round the
   // period to the far side of the zone, so that the drift takes it away. Every other
   // crossing adds cycles until a usable word comes, which takes a closing loop toward the
-  // set point.
+  // set point. A crossing ends once the Gray count has stopped, since with no reference
+  // there is no zone to cross and each added cycle would only shift the held phase.
   logic       open_loop;
   logic       error_low;                     // last usable error below zero
   logic       cross_long;
@@ -233,12 +235,12 @@ module sequencer #(
       if (state == RESET || state == BIAS_WAIT || state == NO_REF || state == CAL_FAIL) begin
         crossing <= 1'b0;
       end else if (!crossing) begin
-        if (zone || search_cross) begin
+        if ((zone || search_cross) && !ref_stopped) begin
           crossing   <= 1'b1;
           cross_long <= zone && open_loop && error_low;
           cross_left <= zone && open_loop && error_low ? divide - 5'd1 - ZONE_CYCLES : divide - 5'd1;
         end
-      end else if (cross_left == 5'd0 || (!cross_long && valid && ready)) begin
+      end else if (cross_left == 5'd0 || (!cross_long && valid && ready) || ref_stopped) begin
         crossing <= 1'b0;
       end else begin
         cross_add  <= 1'b1;

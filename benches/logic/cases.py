@@ -142,6 +142,24 @@ class Bench:
             await FallingEdge(self.dut.gate_en)
             self.gate_falls.append(now_ps())
 
+    async def watch_stopped_adds(self):
+        # An add made on an edge is decided on the edge before it, so the count must have been
+        # stopped at both for the add to break the rule.
+        self.adds_when_stopped = []
+        self.adds = []
+        stopped_before = False
+        while True:
+            await RisingEdge(self.dut.clk_dig)
+            stopped_now = self.dut.monitor.stopped.value == 1
+            await Timer(1, unit="ps")
+            base, setting = self.dut.control.base.value, (self.read_int("p_sel"), self.read_int("s"))
+            adding = known(base) and None not in setting and 2 * setting[0] + setting[1] != unsigned(base)
+            if adding:
+                self.adds.append(now_ps())
+            if adding and stopped_before and stopped_now:
+                self.adds_when_stopped.append(now_ps())
+            stopped_before = stopped_now
+
     async def start(self, por=True, release=True):
         dut = self.dut
         dut.rst_n.value = 0
@@ -155,6 +173,7 @@ class Bench:
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch_gate())
         cocotb.start_soon(self.watch_gate_fall())
+        cocotb.start_soon(self.watch_stopped_adds())
         await Timer(POR_FALL_PS, unit="ps")
         dut.por.value = 0
         await Timer(RELEASE_PS - POR_FALL_PS, unit="ps")
@@ -487,6 +506,8 @@ def check_loss(bench, name, missing, fast=False):
     bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
     bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
     bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
+    late = [t for t in bench.adds_when_stopped if t >= missing]
+    bench.check(f"{name}.no_add_once_stopped", not late, f"cycles added with the Gray count stopped at {late[:3]} ps")
     bench.check(f"{name}.lock_low_in_hold", holding is not None
                 and all(entry[2] != 1 for entry in bench.entries(holding)))
     return expected, holding
@@ -649,6 +670,25 @@ async def case_unlock_loss(bench):
     await relock(bench, name, returned, None if expected is None else expected[0])
     check_no_restart(bench, name, kicked)
     recovery_checks(bench, name, locked_at)
+
+
+async def case_stop_in_crossing(bench):
+    """The reference moved into the dead zone in LOCKED and stopped once a crossing has begun."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    await kick_reference(bench, case["kick_ns"] * 1e-9)
+    crossing = await bench.wait_until(lambda: bench.dut.control.crossing.value == 1, 16 * T_REF_PS, step_ps=100)
+    bench.check(f"{name}.crossing_begun", crossing, "no crossing within 16 periods of the kick")
+    if not crossing:
+        return
+    missing = await stop_reference(bench)
+    await Timer(400_000, unit="ps")
+    check_loss(bench, name, missing)
+    added = [t for t in bench.adds if t >= missing]
+    bench.figures["adds_after_missing_edge"] = len(added)
+    check_no_restart(bench, name, locked_at)
 
 
 async def stop_after_clk(bench, periods):
@@ -1124,6 +1164,7 @@ CASES = {
     "reset": case_reset,
     "edge_slip": case_edge_slip,
     "jump": case_jump,
+    "stop_in_crossing": case_stop_in_crossing,
 }
 
 

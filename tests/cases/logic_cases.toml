@@ -1729,3 +1729,20 @@ n = 13
 drift = -0.01
 drift_us = 5.0
 jumps = true
+
+# The reference moved 1.65 ns later in LOCKED, into the dead zone, and stopped as soon as the
+# crossing that follows has begun, so the crossing is under way when the Gray count stops.
+
+[[case]]
+name = "stop_in_crossing_tt_n16"
+kind = "stop_in_crossing"
+plant = "tt"
+n = 16
+kick_ns = 1.65
+
+[[case]]
+name = "stop_in_crossing_tt_n12"
+kind = "stop_in_crossing"
+plant = "tt"
+n = 12
+kick_ns = 1.65

@@ -26,6 +26,7 @@ module ref_monitor_stretch_tb;
   logic               ref_back;
   logic               zone;
   logic        [7:0]  ref_count;
+  logic               stopped;
   int                 failures = 0;
   int                 seed = 20261223;
   real                drifts [4] = '{-0.02, -0.013, 0.0, 0.013};

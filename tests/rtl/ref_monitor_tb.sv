@@ -23,6 +23,7 @@ module ref_monitor_tb;
   logic               ref_back;
   logic               zone;
   logic        [7:0]  ref_count;
+  logic               stopped;
   int                 failures = 0;
   int                 returned_count = 0;
   int                 zone_count = 0;

@@ -34,6 +34,7 @@ module sequencer_tb;
   logic               no_ref = 1'b0;
   logic               ref_back = 1'b0;
   logic               zone = 1'b0;
+  logic               ref_stopped = 1'b0;
   logic               search_cross = 1'b0;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;
@@ -518,6 +519,21 @@ module sequencer_tb;
     if (count != 7) fail($sformatf("long crossing in GAIN_CAL added %0d cycles, expected 7", count));
     cross_zone(5, 2, count);
     if (count != 2) fail($sformatf("crossing in GAIN_CAL after a positive error added %0d cycles, expected 2", count));
+
+    // REFERENCE STOPPED IN A CROSSING
+    // A long crossing ends on the edge that sees the stopped count, and none starts on a zone
+    // pulse while the count stays stopped.
+    fork
+      cross_zone(-5, 40, count);
+      begin
+        repeat (5) @(negedge clk);
+        ref_stopped = 1'b1;
+      end
+    join
+    if (count != 2) fail($sformatf("long crossing with the count stopped after 2 adds added %0d cycles", count));
+    cross_zone(-5, 40, count);
+    if (count != 0) fail($sformatf("crossing started with the count stopped added %0d cycles", count));
+    ref_stopped = 1'b0;
     ratio = 16'(20 * 1024);
     band  = 8'd100;
     word  = 16'(60 * 1024);

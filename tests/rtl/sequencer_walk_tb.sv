@@ -29,6 +29,7 @@ module sequencer_walk_tb;
   logic               no_ref = 1'b0;
   logic               ref_back = 1'b0;
   logic               zone = 1'b0;
+  logic               ref_stopped = 1'b0;
   logic               search_cross = 1'b0;
   logic signed [10:0] error = '0;
   logic               error_valid = 1'b0;

@@ -213,6 +213,8 @@ A reference edge that comes after `fb` but less than about 0.7 ns before `clk_di
 - With the loop open (HOLD, GAIN_CAL, BAND_SEARCH) and the last usable error negative, the phase drifted into the zone from the feedback-first side, and a few cycles back would leave it where the drift returns it into the zone. The crossing then adds N - 5 cycles, round the period to the far side of the zone (N - 1 less four, which leaves the sample point five DCO periods past the zone's near edge and so clears a zone of up to about 1.2 ns at 4 GHz), from where the drift carries it away.
 - Otherwise, and always with the loop closing (ACQUIRE, LOCKED), cycles are added until a usable word comes, at most N - 1. That moves the phase toward the set point.
 
+A crossing ends on the edge that finds the Gray count stopped (still for two `clk_dig` cycles), and none starts while it stays stopped. With no reference there is no zone to cross, and each further add would only shift the phase that the feedback carries through HOLD. The loss flag rises on that same edge at the latest, so the rule does not move it. In the logic bench's `stop_in_crossing` cases the reference stops just after a crossing in LOCKED has begun: 3 cycles are added after the missing edge, against 15 (N = 16) and 11 (N = 12) without the rule, and the flag comes at 2.15 and 2.17 periods either way.
+
 In LOCKED, and in ACQUIRE with the filter running, the filter is held from a crossing's first added cycle until three edges after its last, so the jump that the cycles make in the word never reaches the code. The first usable error after that only primes the previous error, since the cycles shift the phase by about 16 LSB each and alpha times that shift would take the fine code to an end of its range.
 
 ## Clock watchdog
@@ -329,7 +331,7 @@ The logic is RTL only. Synthesis and the OpenROAD flow have not been run.
 - `bias_en` is a latch on `por` and `rst_n`, which the flow must accept as an asynchronous path.
 - The history covers three missed conversions. A later flag restores the oldest code.
 - The rule on a lengthened period rests on the divider's timing. The plant of the logic bench takes the modulus at `fb` and places `clk_dig` at ceil(N/2) cycles of it, so at odd N it lengthens the period after the one the divider lengthens, and at N = 14 and 15 it puts `clk_dig` one cycle earlier than the divider note's table. The logic bench's recovery cases, where the walk and crossings add cycles with the gate open, are all at even N, where the two agree, so the rule has no bench case at odd N. `ref_monitor_stretch_tb` models the divider.
-- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone, until it ends, and each add between the missing edge and the flag delays the flag by 1/N of a period. At most three such adds come before the flag, so it still comes within 3 (1 + 1/N) (1 + drift) periods. The reference monitor does not mark these adds, since `add_cycle` does not tell them from the walk adds that the divider drops. A rule on the stopped count (two still counts) cannot help, since the flag rises on the edge that finds the count stopped. A rule on one still count would drop only the add that reaches the divider on that edge and stretches the flag's last period, while the adds before it come as the count still moves. Either rule needs the count's state in the sequencer, which has no such input, so neither was built (logic bench note).
+- A crossing keeps adding cycles on `valid`-low conversions after the reference has gone until the Gray count is seen stopped, and each add between the missing edge and the flag delays the flag by 1/N of a period. At most three such adds come before the flag, so it still comes within 3 (1 + 1/N) (1 + drift) periods. The reference monitor does not mark these adds, since `add_cycle` does not tell them from the walk adds that the divider drops. Ending the crossing on the stopped count (two still counts) cannot move the flag, since the flag rises on that edge at the latest. A rule on one still count would drop only the add that reaches the divider on the flag's edge, while the adds before it come as the count still moves, so it was not built.
 - The first error of an acquisition moves the word by rho e only, so a residue near one DCO period takes about 190 cycles to come within 2 LSB, against 110 with a proportional step. The cold starts of the logic bench still lock within 8.1 us.
 - The start fine code comes from a straight line through the drifts at fine 16 and 48, so a bank whose frequency is not linear in the code starts off its crossing by the curvature.
 - CODE, GAIN and BAND_RATIO are synchronised bit by bit, so a read while they change can be one cycle's mix.

@@ -71,6 +71,7 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 | `edge_slip_stage7_*`, `edge_slip_stage3_*` | tt, 16; ss with doubled wire loads and ff, 12 | in LOCKED for 1 us, every stop within 0.45 LSB of stage 7's edge (or stage 3's) slips that counter a turn: at least 3 slips made, lock and LOCKED held, every error into the filter within 8 LSB (a slipped count that reached a word reads about 16 off), every feedback edge within 2 LSB, no start-up state |
 | `jump_search_*`, `jump_gain_*`, `jump_acquire_*`, `jump_locked_*` | tt, 16; ss with doubled wire loads and ff, 12 | three jumps of the ring from one counter's edge to the other's, 40 periods apart, in BAND_SEARCH, GAIN_CAL, ACQUIRE or LOCKED: all three made and a `word_skipped` for each; in the first three the cold-start checks (search band, start code, lock within 10 us, phase after lock) and the measured product; in LOCKED lock held, feedback within 2 LSB and the fine code within 4 units for 0.5 us |
 | `drift_up_jumps_n16`, `drift_down_jumps_n13` | tt, 16 and 13 | as `drift_up_n16` and `drift_down_n13`, with a jump armed every 8 periods through the drift: at least 40 jumps, a skipped word for each, and the drift checks; the skipped words that fall within two periods of a band step are counted as a figure |
+| `stop_in_crossing_tt_n16`, `stop_in_crossing_tt_n12` | tt, 16 and 12 | the reference moved 1.65 ns later in LOCKED, into the dead zone, and stopped on the edge at which the crossing that follows has begun: the loss checks, no start-up state, and no cycle added on an edge whose decision was taken with the Gray count stopped (`no_add_once_stopped`, also part of the loss checks of every case); the adds after the missing edge are counted as a figure |
 | `reacquire_loss_after_clk`, `reacquire_loss_in_walk` | tt, 16 | reference stopped in LOCKED, the 64th returning edge placed 50 ps after `clk_dig` (1.8 ns after `fb` in the second, so that the stop falls in the walk's run of consecutive adds), and the reference stopped in the ACQUIRE that follows on the first edge due within 0.1 ns after a `clk_dig` rise: that edge found within 16 periods, `lor` within 4 periods of it, HOLD with the code of the first loss, then the return checks |
 | `reacquire_loss_slow_*` | tt, 12 and 16 | as `reacquire_loss_after_clk`, with the DCO slow in HOLD (a drift over 100 ns) by 1.3% and 1.9% at both N, 1% at N = 16 and 0.8% at N = 12, and each return placed so that the stop falls in a period that no add lengthened: the DCO still at least three quarters of its step slow at the stop, `lor` within 4 periods of the missing edge, HOLD with the code of the first loss; at 1% and 0.8% then the return checks, while 1.3% and 1.9% lie past the re-acquisition's reach and make no third return |
 | `double_timeout_n16` | tt, 16 | reference stopped in LOCKED and the DCO 1.6% slow in HOLD, beyond the 1.26% that the held band, two bands up and the fine range reach: STATUS bit 10 (`relock_fail`) clear at the first lock, the loss checks, two ACQUIRE runs of 4095 clk_dig cycles within 4 with HOLD and the held code between them, then BAND_SEARCH with no other start-up state, the band unchanged while the gate is still open (at most two cycles), STATUS bit 10 set, the cold-start checks of a new lock on the offset plant, and bit 10 still set after it |
@@ -80,7 +81,7 @@ The first three rows are the schematic figures of the DCO and TDC benches (tt, s
 
 The recovery cases (every case from `ref_lost` to `double_timeout_n16`) share three groups of checks:
 
-- Loss: `lor` within 4 periods of the first missing edge, and for a loss in LOCKED, where the last usable word lay near the set point, by the second `clk_dig` rise after that edge (two conversions, 1.5 periods); HOLD with the band and fine code in force when the missing edge was due at the ring, the code frozen, the gate open and lock low.
+- Loss: `lor` within 4 periods of the first missing edge, and for a loss in LOCKED, where the last usable word lay near the set point, by the second `clk_dig` rise after that edge (two conversions, 1.5 periods); HOLD with the band and fine code in force when the missing edge was due at the ring, the code frozen, the gate open and lock low; and from the missing edge on, no cycle added on an edge whose decision was taken with the Gray count already stopped (`no_add_once_stopped`).
 - Return: ACQUIRE from 63 to 71 periods after the first returning edge, which is 64 edges with up to 8 periods for the synchroniser and the registers behind it (a return that counted usable words waits far longer with its edges in the dead zone); every band in that ACQUIRE within two of the held band; lock within 10 us of the return; every feedback edge within 4 LSB of the set point for 0.5 us after it; fine code never at an end from the return on.
 - Throughout, from the first lock: `gate_en` high in every cycle from its first rise and with no falling edge (to the second time-out in `double_timeout_n16`), `lock` high exactly in the cycles whose state is LOCKED, and the output within 2% of N times the reference in every cycle with the gate open and lock low. The output frequency is the plant's DCO frequency at the codes in force, with the step applied, and its largest error over the case is the case's `recovery_freq_error_pct`.
 
@@ -154,7 +155,7 @@ No check failed.
 - The same sweeps show the re-acquisition's reach with the DCO slow. At N = 12 no return relocked at 1.2% or 1.3% slow, and at 1% slow every one relocked but the fine code reached 63. At N = 16 the returns relocked at 1.2% slow with the fine code at 63, and at 1% slow with every check passed. That is the designed two-band reach (0.99% from the held fine code at N = 12), so the cases past it make no third return.
 - The cold starts also walk this way after the calibration, and their times moved by up to 0.35 us (low gain, N = 12, 7.90 to 7.55 us). The longest is 8.47 us, at ss with doubled wire loads and N = 16.
 
-We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release, before the reference monitor marked the lengthened periods, the stop was found, but it fell in the walk's run and flagged at 4.05 periods. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well.
+We also tried, again, the rule that a crossing adds no cycle while the gate is open and the Gray count has stopped, on a copy with the count's stop wired to the sequencer. In the release before it gave three failed checks: `reacquire_loss_after_clk.edge_after_clk` and `.reached`, because the changed phase left no reference edge within 0.1 ns after a `clk_dig` rise in the first 16 periods of ACQUIRE, and a listed name that no case then made. With the walk of this release, before the reference monitor marked the lengthened periods, the stop was found, but it fell in the walk's run and flagged at 4.05 periods. The rule cannot move the flag. The flag rises on the edge that finds the count stopped, so an add after it changes nothing, and the adds that delay the flag come while the count still moves. What the rule changes is the phase that the feedback carries through HOLD, since a crossing under way at the loss then stops early, and with it every phase of the return that the case was placed for. The rule was not kept, and it would need the stop signal through `adpll_logic` as well. This release builds it in the form that ends a crossing on the stopped count, with the stop wired from `ref_monitor` to the sequencer. It does not move the flag, as above, but it keeps a crossing under way at the loss from carrying the held phase round most of a period. The RTL before it passes every case but the two `stop_in_crossing` cases, which fail `no_add_once_stopped` with 15 and 11 cycles added after the missing edge against 3.
 
 Every band search over the sixteen phases ended in the band below the target, and each ACQUIRE started from the band nearer the target. In the double time-out both re-acquisitions stayed within two bands of the held band and timed out after 4096 cycles each. The band search that followed waited for the gate to close and ended in band 181, the new lock came 5.00 us after the search started, and `relock_fail` stayed set through it. The largest output error with the gate open outside that case, the 1% returns and the slow second losses was 0.61%, at 0.6% fast.
 
