@@ -305,7 +305,7 @@ Run: `python3 -m pytest -q tests/test_rtl.py` with Icarus 13, Verilator 5.046, Y
 | `ref_monitor_stretch_tb` | a divider stand-in that lengthens the period an increment starts; at N = 12 and 16 with the DCO 2% and 1.3% slow, on frequency and 1.3% fast, the reference stopped 0.07 to 3.95 ns into the first or third period of a run of four adds flags on exactly the second rise after that period, and stopped in the period after the run or with no adds, on the third, within 4 periods of the missing edge every time (1.05 to 3.05 periods); 3000 periods at each setting of random runs of walk and crossing adds and random unusable words with the reference live raise no flag, and every lengthened period holds an edge | PASS |
 | `code_hold_tb` | restored code (band and word) is the one applied at the first invalid conversion, for flags one, two and three edges after it, freeze, kept after the loss flag clears, release, second loss before lock restores the first loss's code, loss after lock restores the history, a loss of lock keeps the code from before its first bad word and a time-out holds it, a load clears it | PASS |
 | `regs_tb` | reset values, every writable field, every refusal listed above with no change and the sticky flag, refusals while running and not in CAL_FAIL, taken from the synchronised `running` bit alone, N taken while running with its toggle, STATUS bits in four states and bit 10, read-back field positions | PASS |
-| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 31 lone cycles added at N = 16 with an error outside the window that does not move, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles among its 2N - 1, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
+| `sequencer_tb` | 512-cycle bias wait, registered `lock` and `failed`, 31 lone cycles added at N = 16 with an error outside the window that does not move, window edges -16, 32 (no addition) and -17, 33 (addition), band steps down and up with the ratio, 64-cycle quiet time, clamps at 47.999 and 16.0, no step without a ratio or below band 0, band steps in ACQUIRE only once the filter runs and within two bands of the start in a recovering ACQUIRE, HOLD and re-acquisition with the gate open, second loss, a loss in an ACQUIRE entered from LOCKED to HOLD, first time-out of a recovering ACQUIRE to HOLD and a second to BAND_SEARCH with `relock_fail`, a time-out from calibration to CAL_FAIL after exactly 4096 cycles, crossings long (N - 5 cycles) in HOLD and GAIN_CAL with a negative last error and short otherwise, the filter held during a crossing and three edges after it, a crossing under way at the return finished before the walk, the walk counting a crossing's cycles among its 2N - 1, a long crossing that ends on the edge that sees the count stopped (2 adds, against 7 without the rule) and no crossing started on a zone pulse while it stays stopped, restart on a write of N to band search at N = 12, NO_REF and return, run low, calibration failures, preset start, watchdog after 64 `pclk` cycles and its release | PASS |
 | `sequencer_walk_tb` | the walk against a phase model that drifts and shows each add at the fourth edge, with a dead zone beyond the TDC's reach: at N = 16 and tt, 1% fast from 38 LSB (18 adds, a run of 17, error -10 at the end), from 120 and -90 LSB, 1% slow from 40 LSB and no drift from -60 LSB; at ss with doubled wire loads (11.9 LSB a period) 1% fast from 40 LSB (17 adds); at N = 12, 1% fast from 45 and 1% slow from -40 LSB; each must end inside the window with no more adds than given and a run of consecutive adds at least as long as given. The walk of the release before fails 12 checks of it, and a turn with the drift's sign reversed fails 9 | PASS |
 | `logic_recovery_tb` | preset start, loss of lock into ACQUIRE with the gate open, first time-out back to HOLD with the code from before the bad words, return on the reference count, second time-out to BAND_SEARCH with STATUS bit 10 set, the gate closed before the code moves | PASS |
 | `logic_reset_tb` | no unknown output bit after reset with and without `por`, `gate_en` drops at once, code moves only at the third edge after reset, including a code held in HOLD, `bias_en` kept by reset | PASS |

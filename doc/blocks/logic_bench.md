@@ -97,7 +97,7 @@ The plant has its own tests in `tests/test_plant.py`: the corner ends and the fi
 
 Run: `LOGIC_JOBS=1 nice -n 5 python3 benches/characterise.py logic` on the RTL of this release (the walk that works out its adds and makes them on consecutive periods, and the reference monitor that flags on one still count over a lengthened period and synchronises the Gray count with its second flop on the falling edge), Icarus 13 and cocotb 2.1.0: 198 simulations on 1 worker in 4.7 minutes of wall time and 282 s of CPU, on a host of eight cores shared with other simulations. Every figure comes from the RTL closed around the event-level plant.
 
-The two-counter decode was run on the whole bench afterwards: `SIGNOFF_DIR=/tmp/logic2c/full LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` gave 212 simulations on 2 workers, `failures` = 0, `listed_misses` = 0 and `reset_unknowns` = 0, in 359 s of CPU and 3.0 minutes of wall time. Every case now runs with the stage 3 counter 19 turns from stage 7 and the 0.02 LSB slip window. The fourteen new cases made every slip and jump they aimed at (at least 3 slips, 3 jumps and a skipped word for each), and the jump cases in calibration measured the product of their corner as the cold starts do (0.0247 at ss with doubled wire loads, N = 12, and 0.0490 at ff, N = 12). The figures below are those of the release before, with its 198 simulations, and were not taken again.
+The two-counter decode was run on the whole bench afterwards: `SIGNOFF_DIR=/tmp/logic2c/full LOGIC_JOBS=2 nice -n 5 python3 benches/characterise.py logic` gave 214 simulations on 2 workers, `failures` = 0, `listed_misses` = 0 and `reset_unknowns` = 0, in 436 s of CPU and 3.6 minutes of wall time, with the crossing that ends on the stopped count. Every case now runs with the stage 3 counter 19 turns from stage 7 and the 0.02 LSB slip window. The sixteen new cases reached what they aimed at, and the slip and jump cases made every slip and jump (at least 3 slips, 3 jumps and a skipped word for each), and the jump cases in calibration measured the product of their corner as the cold starts do (0.0247 at ss with doubled wire loads, N = 12, and 0.0490 at ff, N = 12). The figures below are those of the release before, with its 198 simulations, and were not taken again.
 
 | figure | value |
 |---|---|
