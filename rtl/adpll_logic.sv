@@ -18,7 +18,8 @@ module adpll_logic #(
   input  logic               por,                 // power-on, active high
 
   // TDC
-  input  logic        [4:0]  count,
+  input  logic        [4:0]  count,               // stage 7 counter
+  input  logic        [4:0]  stage3_count,
   input  logic        [15:0] phase,
   input  logic               early,
   input  logic               valid,
@@ -165,18 +166,21 @@ module adpll_logic #(
 
   // TDC DECODE
   logic error_valid;
+  logic word_skipped;
   logic word_invalid;
 
   tdc_decode decode (
     .clk          (clk_dig),
     .rst_n        (reset_n),
     .count        (count),
+    .stage3_count (stage3_count),
     .phase        (phase),
     .early        (early),
     .valid        (valid),
     .ready        (ready),
     .error        (phase_error),
     .error_valid  (error_valid),
+    .word_skipped (word_skipped),
     .word_invalid (word_invalid)
   );
 
@@ -205,6 +209,7 @@ module adpll_logic #(
   logic        returned;
   logic        no_ref;
   logic        ref_back;
+  logic        ref_stopped;
   logic [7:0]  band_live;
   logic [15:0] filter_word;
 
@@ -234,6 +239,7 @@ module adpll_logic #(
     .no_ref        (no_ref),
     .ref_back      (ref_back),
     .zone          (zone),
+    .ref_stopped   (ref_stopped),
     .search_cross  (search_cross),
     .error         (phase_error),
     .error_valid   (error_valid),
@@ -291,6 +297,7 @@ module adpll_logic #(
     .ref_count     (ref_count),
     .error         (phase_error),
     .error_valid   (error_valid),
+    .word_skipped  (word_skipped),
     .crossing      (crossing),
     .band          (search_band),
     .window        (search_window),
@@ -306,6 +313,7 @@ module adpll_logic #(
     .found_band  (band_live),
     .error       (phase_error),
     .error_valid (error_valid),
+    .word_skipped (word_skipped),
     .slip        (add_cycle),
     .nominal     (gain_nominal),
     .band        (cal_band),
@@ -353,7 +361,8 @@ module adpll_logic #(
     .no_ref      (no_ref),
     .ref_back    (ref_back),
     .zone        (zone),
-    .ref_count   (ref_count)
+    .ref_count   (ref_count),
+    .stopped     (ref_stopped)
   );
 
   // CODE LOADS

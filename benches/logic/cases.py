@@ -39,6 +39,13 @@ BAND_REACH = 2                  # bands either way of the held band in a re-acqu
 STEP_SPAN_PS = 100_000          # a frequency step in HOLD is a drift over this span
 CLK_AFTER_S = 0.1e-9            # an edge this close after clk_dig counts as just after it
 SLIP_FINE_MOVE = 4              # fine units a slipped word may move the code; a filter that takes it moves about 18
+STAGE3_OFFSET = 19              # turns between the two TDC counters at power-on
+SLIP_WINDOW_LSB = 0.02          # a stop this near a counter's edge slips that counter a turn
+EDGE_SLIP_WINDOW_LSB = 0.45     # the same in the cases that aim at slips
+SLIPPED_ERROR_LIMIT = 8         # LSB; a word read from a slipped counter is about 16 off
+JUMPS = 3                       # skipped words made in a jump case
+JUMP_SPACING_PS = 40 * T_REF_PS
+JUMP_GAP_PERIODS = 8            # periods between jumps through a drift
 
 OUTPUTS = ("band", "fine", "p_sel", "s", "bias_en", "gate_en", "gate_clr", "lock", "lor", "hold",
            "phase_error", "fine_code", "prdata", "pready", "pslverr", "cal_fail", "state")
@@ -67,7 +74,9 @@ class Bench:
         self.parameters = from_figures(case["plant"], **options)
         reference = Reference(self.parameters.t_ref, phase=case.get("ref_phase", 0.0))
         self.plant = Plant(self.parameters, reference, dco_start=DCO_START_S,
-                           ring_start=case.get("ring_start", 0.37), n_start=case["n"])
+                           ring_start=case.get("ring_start", 0.37), n_start=case["n"],
+                           stage3_offset=case.get("stage3_offset", STAGE3_OFFSET),
+                           slip_window=case.get("slip_window", SLIP_WINDOW_LSB))
         self.log = []              # (time ps, state, lock, gate_en, band, fine, cal_fail, lor, fine_code, f_dco Hz)
         self.gate_rises = []       # (time ps, lock)
         self.gate_falls = []       # time ps
@@ -133,19 +142,38 @@ class Bench:
             await FallingEdge(self.dut.gate_en)
             self.gate_falls.append(now_ps())
 
+    async def watch_stopped_adds(self):
+        # An add made on an edge is decided on the edge before it, so the count must have been
+        # stopped at both for the add to break the rule.
+        self.adds_when_stopped = []
+        self.adds = []
+        stopped_before = False
+        while True:
+            await RisingEdge(self.dut.clk_dig)
+            stopped_now = self.dut.monitor.stopped.value == 1
+            await Timer(1, unit="ps")
+            base, setting = self.dut.control.base.value, (self.read_int("p_sel"), self.read_int("s"))
+            adding = known(base) and None not in setting and 2 * setting[0] + setting[1] != unsigned(base)
+            if adding:
+                self.adds.append(now_ps())
+            if adding and stopped_before and stopped_now:
+                self.adds_when_stopped.append(now_ps())
+            stopped_before = stopped_now
+
     async def start(self, por=True, release=True):
         dut = self.dut
         dut.rst_n.value = 0
         dut.por.value = 1 if por else 0
         dut.clk_dig.value = 0
         self.ref_pin.value = 0
-        for name, value in (("count", 0), ("phase", johnson(0)), ("early", 0), ("valid", 0), ("ready", 0),
+        for name, value in (("count", 0), ("stage3_count", 0), ("phase", johnson(0)), ("early", 0), ("valid", 0), ("ready", 0),
                             ("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
             getattr(dut, name).value = value
         Clock(dut.pclk, PCLK_NS, unit="ns").start()
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch_gate())
         cocotb.start_soon(self.watch_gate_fall())
+        cocotb.start_soon(self.watch_stopped_adds())
         await Timer(POR_FALL_PS, unit="ps")
         dut.por.value = 0
         await Timer(RELEASE_PS - POR_FALL_PS, unit="ps")
@@ -478,6 +506,8 @@ def check_loss(bench, name, missing, fast=False):
     bench.check(f"{name}.held_code", bool(held) and held[0] == expected, f"held {held[:1]}, last good {expected}")
     bench.check(f"{name}.code_frozen", bool(held) and len(set(held)) == 1, f"codes in HOLD {sorted(set(held))[:4]}")
     bench.check(f"{name}.gate_open_in_hold", bench.read_int("gate_en") == 1)
+    late = [t for t in bench.adds_when_stopped if t >= missing]
+    bench.check(f"{name}.no_add_once_stopped", not late, f"cycles added with the Gray count stopped at {late[:3]} ps")
     bench.check(f"{name}.lock_low_in_hold", holding is not None
                 and all(entry[2] != 1 for entry in bench.entries(holding)))
     return expected, holding
@@ -642,6 +672,25 @@ async def case_unlock_loss(bench):
     recovery_checks(bench, name, locked_at)
 
 
+async def case_stop_in_crossing(bench):
+    """The reference moved into the dead zone in LOCKED and stopped once a crossing has begun."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    await kick_reference(bench, case["kick_ns"] * 1e-9)
+    crossing = await bench.wait_until(lambda: bench.dut.control.crossing.value == 1, 16 * T_REF_PS, step_ps=100)
+    bench.check(f"{name}.crossing_begun", crossing, "no crossing within 16 periods of the kick")
+    if not crossing:
+        return
+    missing = await stop_reference(bench)
+    await Timer(400_000, unit="ps")
+    check_loss(bench, name, missing)
+    added = [t for t in bench.adds if t >= missing]
+    bench.figures["adds_after_missing_edge"] = len(added)
+    check_no_restart(bench, name, locked_at)
+
+
 async def stop_after_clk(bench, periods):
     """Stop the reference before an edge that comes just after a clk_dig rise; its time (ps), or None."""
     plant, t_ref = bench.plant, bench.parameters.t_ref
@@ -758,6 +807,118 @@ async def case_slip(bench):
     check_no_restart(bench, name, slipped)
 
 
+async def case_edge_slip(bench):
+    """Stops on one counter's edge slip that counter in LOCKED, which the decode must not read."""
+    case, name = bench.case, bench.case["name"]
+    locked_at = await locked_start(bench, name)
+    if locked_at is None:
+        return
+    tdc = bench.plant.tdc
+    bench.errors = []
+    cocotb.start_soon(watch_errors(bench))
+    started = now_ps()
+    tdc.slip_window, tdc.slip_stages, slips_before = EDGE_SLIP_WINDOW_LSB, (case["slip_stage"],), len(tdc.slips)
+    await Timer(2 * SETTLED_PS, unit="ps")
+    slips = len(tdc.slips) - slips_before
+    bench.figures["slips"] = slips
+    bench.check(f"{name}.slips_made", slips >= 3, f"{slips} slips of stage {case['slip_stage']}")
+
+    # a slipped count that reached a word would read about 16 LSB off
+    window = bench.entries(started)
+    dropped = [entry[0] for entry in window if entry[2] != 1 or entry[1] != LOCKED]
+    bench.check(f"{name}.lock_held", bool(window) and not dropped, f"lock low or state left LOCKED at {dropped[:1]} ps")
+    largest = max((abs(error) for _, error in bench.errors), default=math.inf)
+    bench.figures["largest_error_lsb"] = largest
+    bench.check(f"{name}.errors_inside", largest <= SLIPPED_ERROR_LIMIT,
+                f"largest |error| into the filter {largest} LSB over {len(bench.errors)} words")
+    worst = worst_phase(bench, started, now_ps())
+    bench.check(f"{name}.phase_held", worst <= 2.0, f"largest |phase error| {worst:.2f} LSB")
+    check_no_restart(bench, name, started)
+
+
+async def watch_errors(bench):
+    while True:
+        await RisingEdge(bench.dut.clk_dig)
+        await Timer(1, unit="ps")
+        if bench.dut.decode.error_valid.value == 1:
+            bench.errors.append((now_ps(), bench.dut.phase_error.value.to_signed()))
+
+
+async def watch_skips(bench):
+    while True:
+        await RisingEdge(bench.dut.clk_dig)
+        if bench.dut.decode.word_skipped.value == 1:
+            bench.skips.append(now_ps())
+
+
+async def keep_jumping(bench):
+    """Arm a jump every JUMP_GAP_PERIODS periods while none is pending."""
+    tdc = bench.plant.tdc
+    while True:
+        await Timer(JUMP_GAP_PERIODS * T_REF_PS, unit="ps")
+        tdc.jump_pending = True
+
+
+async def make_jumps(bench, states):
+    """Arm JUMPS jumps of the ring while the state is one of states; the times they were armed."""
+    tdc, armed = bench.plant.tdc, []
+    while len(armed) < JUMPS:
+        await bench.wait_until(lambda: bench.state_now() in states and not tdc.jump_pending, 20_000_000,
+                               step_ps=T_REF_PS)
+        if bench.state_now() not in states:
+            break
+        tdc.jump_pending = True
+        armed.append(now_ps())
+        await Timer(JUMP_SPACING_PS, unit="ps")
+    return armed
+
+
+def jump_checks(bench, name, since_ps):
+    tdc = bench.plant.tdc
+    made = len(tdc.jumps)
+    bench.figures["jumps"] = made
+    bench.check(f"{name}.jumps_made", made >= JUMPS, f"{made} of {JUMPS} jumps made, {tdc.jumps}")
+    skipped = [t for t in bench.skips if t >= since_ps]
+    bench.check(f"{name}.words_skipped", len(skipped) >= made and made > 0,
+                f"{len(skipped)} skipped words for {made} jumps")
+
+
+async def case_jump(bench):
+    """The ring jumps across both counters' edges, so one word is skipped, in the case's state."""
+    case, name = bench.case, bench.case["name"]
+    bench.skips = []
+    cocotb.start_soon(watch_skips(bench))
+    state = {"search": BAND_SEARCH, "gain": GAIN_CAL, "acquire": ACQUIRE, "locked": LOCKED}[case["jump_in"]]
+    if state == LOCKED:
+        locked_at = await locked_start(bench, name)
+        if locked_at is None:
+            return
+        before = bench.read_int("fine_code")
+        started = now_ps()
+        await make_jumps(bench, {LOCKED})
+        await Timer(SETTLED_PS, unit="ps")
+        jump_checks(bench, name, started)
+        window = bench.entries(started)
+        dropped = [entry[0] for entry in window if entry[2] != 1 or entry[1] != LOCKED]
+        bench.check(f"{name}.lock_held", bool(window) and not dropped,
+                    f"lock low or state left LOCKED at {dropped[:1]} ps")
+        codes = [entry[8] for entry in window if entry[8] is not None]
+        moved = max((abs(code - before) for code in codes), default=math.inf) if before is not None else math.inf
+        worst = worst_phase(bench, started, now_ps())
+        bench.check(f"{name}.phase_held", worst <= 2.0, f"largest |phase error| {worst:.2f} LSB")
+        bench.check(f"{name}.fine_kept", moved <= SLIP_FINE_MOVE, f"fine code moved up to {moved} from {before}")
+        check_no_restart(bench, name, started)
+        return
+
+    await bench.start()
+    jumping = cocotb.start_soon(make_jumps(bench, {state}))
+    locked_at = await cold_lock(bench, name, case["n"])
+    jumping.cancel()
+    jump_checks(bench, name, RELEASE_PS)
+    await read_gain(bench, name, case["n"])
+    bench.figures["cold_start_us"] = math.nan if locked_at is None else (locked_at - RELEASE_PS) / 1e6
+
+
 def acquire_spans(bench, since_ps):
     """(first, last, clk_dig cycles) of each run of ACQUIRE in the log from since_ps."""
     spans, run = [], []
@@ -840,7 +1001,17 @@ async def case_drift(bench):
     span = case["drift_us"] * 1e-6
     bench.plant.parameters = replace(bench.parameters, drift_per_s=case["drift"] / span,
                                      drift_start=start * 1e-12, drift_stop=start * 1e-12 + span)
+    if case.get("jumps", False):
+        bench.skips = []
+        cocotb.start_soon(watch_skips(bench))
+        cocotb.start_soon(keep_jumping(bench))
     await Timer(round(span * 1e12) + 1_000_000, unit="ps")
+    if case.get("jumps", False):
+        jumps = len(bench.plant.tdc.jumps)
+        skipped = [t for t in bench.skips if t >= start]
+        bench.figures["jumps"] = jumps
+        bench.check(f"{name}.jumps_made", jumps >= 40 and len(skipped) >= jumps,
+                    f"{jumps} jumps, {len(skipped)} skipped words")
 
     window = bench.entries(start)
     bench.check(f"{name}.lock_held", all(entry[2] == 1 for entry in window),
@@ -857,6 +1028,9 @@ async def case_drift(bench):
     worst = worst_phase(bench, start, now_ps())
     bench.check(f"{name}.phase_held", worst <= 8.0, f"largest |phase error| {worst:.2f} LSB")
     bench.figures["band_steps"] = len(steps)
+    if case.get("jumps", False):
+        near = [t for t in bench.skips if any(abs(t - step_ps) <= 2 * T_REF_PS for step_ps, _ in steps)]
+        bench.figures["skips_near_band_step"] = len(near)
 
     # The ramp holds the loop off the set point by its tracking error, so a step is judged by
     # how far the phase moves from the edge before it.
@@ -988,6 +1162,9 @@ CASES = {
     "drift": case_drift,
     "registers": case_registers,
     "reset": case_reset,
+    "edge_slip": case_edge_slip,
+    "jump": case_jump,
+    "stop_in_crossing": case_stop_in_crossing,
 }
 
 
