@@ -14,7 +14,7 @@ Every step below is made again in each run, at the run's own corner, because ben
 
 The deck holds every block on its own supply for the power figure. Logic outputs enter the blocks through `dac_bridge` with 20 ps edges and 2 kOhm, and read low until the logic sets them, the TDC outputs and `clk_dig` reach the logic through `adc_bridge`, and the reference enters the TDC through a copy of the divider's `fb` gates fed from a 20 ps source through 2 kOhm. The DCO ring and the TDC ring, counter and flags start from `.ic`, and the deck sets `rshunt` so that the TSPC flops have an operating point. The band drivers are seeded at their levels with every band pin low, where the operating point lies. A 10 ps power-on pulse loads the preset codes into the logic's registers, reset is released at 0.2 ns, and the logic enters LOCKED at the fourth `clk_dig` edge. Cycle 1 is the conversion read on that edge. The reference runs for 32 cycles from there and stops for the last 8 of the 40. The step is held at 2 ps with trapezoidal integration. The bench tries up to four ways to the operating point in turn (Sparse 1.3 or KLU as the linear solver, `ibias` seeded at 0 or 0.45 V) and prints the one that served (`fixed_start_way`, `loop_start_way`, 0 for the first).
 
-The bench decodes the TDC words as the logic does (`rtl/tdc_decode.sv`). Position is the number of ones of phase[7:0], or 16 less it when phase7 is set, so a stop in mid-edge such as 10000001 reads as 14, and a difference of T of 480 or more is a small negative. The analysis of the waveforms (edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error) runs through the functions of `benches/measure.py`, which the tests check on synthetic edges.
+The bench decodes the TDC words as the logic does (`rtl/tdc_decode.sv`, `measure.tdc_step`). Position is the number of ones of phase[7:0], or 16 less it when phase7 is set, so a stop in mid-edge such as 10000001 reads as 14, and a difference of T of 480 or more is a small negative. Each difference comes from the stage 7 counter when neither stop lies at position 15 or 0, else from the stage 3 counter when neither lies at 11 or 12, and otherwise the word is skipped. The stage 3 counter starts 22 turns from the stage 7 counter, as two counters that power up apart would. A skipped word does not stop the bench. In the running sum it is folded into the next word, which then carries the difference of T over both conversions from a counter that was clear of its edge at the two outer stops, against the sum of both pin intervals and twice the offset. The sum is therefore not evaluated at the skipped conversion itself. The model starts its ring at the stop the transistors' ring held before cycle 1 and skips the same kind of word, leaving it out of the filter as the logic does. The analysis of the waveforms (edge pairing, start error, recovered phase, model share, loss-of-reference delay and hold error) runs through the functions of `benches/measure.py`, which the tests check on synthetic edges.
 
 N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and is 16 by default and in sign-off. `make loop-every-n` runs the bench at N = 12 to 16 at typical into `build/loop-every-n`, four at once.
 
@@ -26,7 +26,8 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 | `correction_sign` | +1 when the first change of the fine code moves the phase error toward lock |
 | `divide_error` | worst DCO cycles in one feedback period less N, over the whole run |
 | `tdc_sum_error_lsb` | largest running sum of word times LSB less the pin interval and the fb-first offset, over the conversions of cycles 1 to 32. Each of them, and the one before cycle 1, must be usable (`valid` and `ready` at the `clk_dig` edge that reads it), or the bench stops with the time of the first that is not |
-| `tdc_words_used` | words in that sum, always 32 |
+| `tdc_words_used` | conversions in that sum, always 32 |
+| `tdc_words_skipped`, `model_words_skipped` | words skipped by the logic in the run (both counters near their edges), and by the model over the same cycles |
 | `lor_flag_periods` | periods from the first missing reference edge to the loss-of-reference flag |
 | `hold_error_pct` | largest deviation of an output period from T_ref / N over the 8 periods with the reference stopped |
 | `power_mw` | mean supply power of the five blocks from cycle 2 to cycle 32 |
