@@ -414,7 +414,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - Added cycles reached the proportional path as a phase step, the walk after HOLD ran out of adds, one word beyond the unlock limit in LOCKED drove the fine code to its end, and the second-loss flags came at 4.05 periods.
      - major
      - The first usable word after a crossing only loads e[n-1]; a lone word beyond the unlock limit in LOCKED is set aside and a second one in a row only loads e[n-1]; a walk add is dropped on a conversion with ``valid`` low; the walk works out its adds from the first usable word and makes them on consecutive periods; the reference monitor flags on one still Gray count over a period that an add lengthened.
-     - Logic bench, 192 simulations, ``failures = 0`` and no listed miss: the review's returns (ss with doubled wire loads at N = 12, 0.8% fast, and N = 16; tt, N = 16, 0.3% fast with the 64th edge 3.0 to 3.5 ns after ``fb``), returns 1% fast at N = 16, two of them with the walk's first word 38 and 55 LSB so that it goes round a whole turn (19 and 17 adds, ending at 13 and -7 LSB), a counter slip of 16 LSB in LOCKED, the 0.4 ns phase step and the second losses (3.05 to 3.99 periods). ``loop_filter_tb`` covers the set-aside and the prime, ``logic_preset_tb`` that a lone large word still reaches the filter in the preset start of the loop run, and ``sequencer_walk_tb`` the walk against a drifting phase model at N = 12 and 16. A second loss during the walk's run of consecutive adds (``reacquire_loss_in_walk``) flagged at 4.05 periods, because the add that reached the divider just before the missing edge stretches a period; the reference monitor now marks the periods that an add lengthens and flags on one still Gray count over such a period, and the case flags at 3.05 periods. ``ref_monitor_stretch_tb`` checks that rule at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, and that a live reference never raises it. A crossing already under way when the reference stops still adds its cycles; a rule on the stopped Gray count cannot move the flag and was not kept (logic bench note).
+     - Logic bench, 192 simulations, ``failures = 0`` and no listed miss: the review's returns (ss with doubled wire loads at N = 12, 0.8% fast, and N = 16; tt, N = 16, 0.3% fast with the 64th edge 3.0 to 3.5 ns after ``fb``), returns 1% fast at N = 16, two of them with the walk's first word 38 and 55 LSB so that it goes round a whole turn (19 and 17 adds, ending at 13 and -7 LSB), a counter slip of 16 LSB in LOCKED, the 0.4 ns phase step and the second losses (3.05 to 3.99 periods). ``loop_filter_tb`` covers the set-aside and the prime, ``logic_preset_tb`` that a lone large word still reaches the filter in the preset start of the loop run, and ``sequencer_walk_tb`` the walk against a drifting phase model at N = 12 and 16. A second loss during the walk's run of consecutive adds (``reacquire_loss_in_walk``) flagged at 4.05 periods, because the add that reached the divider just before the missing edge stretches a period; the reference monitor now marks the periods that an add lengthens and flags on one still Gray count over such a period, and the case flags at 3.05 periods. ``ref_monitor_stretch_tb`` checks that rule at N = 12 and 16 with the DCO 1.3% slow, on frequency and 1.3% fast, and that a live reference never raises it. A crossing now ends on the edge that finds the Gray count stopped, and none starts while it stays stopped: in the ``stop_in_crossing`` cases at N = 16 and 12 the reference stops as a crossing in LOCKED begins, 3 cycles are added after the missing edge against 15 and 11 before, and every case checks ``no_add_once_stopped``; the flag comes at 2.15 and 2.17 periods either way, since it rises on that edge at the latest (logic bench note). With the two TDC counters the bench runs 214 simulations with ``failures = 0`` and no listed miss.
    * - T9, P14
      - Faults run after the benches, so CI takes the longest bench plus the longest fault bench, and the 100-minute budget rested on a blocks bench that nothing yet made short.
      - major
