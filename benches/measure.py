@@ -325,29 +325,37 @@ STAGE7_EDGE = (15, 0)
 STAGE3_EDGE = (11, 12)
 
 
-def tdc_step(previous, current):
-    """T difference between two usable words, or None when the word is skipped.
+def _tdc_totals(word):
+    if not isinstance(word, tuple) or len(word) != 3:
+        raise ValueError(f"TDC word {word!r} is not (count, stage3_count, phase)")
+    count, stage3_count, phase = word
+    for value in (count, stage3_count):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 32:
+            raise ValueError(f"count {value!r} does not fit five bits")
+    position = johnson_position(phase)
+    return position, {7: 16 * int(count) + position, 3: 16 * int(stage3_count) + (position + 4) % 16}
 
-    Each word is (count, stage3_count, phase[7:0]). The difference comes from the stage 7
-    counter when the ring stopped clear of stage 7's edge at both words, else from the stage 3
-    counter when clear of its edge at both, as the logic takes it.
-    """
-    words = []
-    for word in (previous, current):
-        if not isinstance(word, tuple) or len(word) != 3:
-            raise ValueError(f"TDC word {word!r} is not (count, stage3_count, phase)")
-        count, stage3_count, phase = word
-        for value in (count, stage3_count):
-            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 32:
-                raise ValueError(f"count {value!r} does not fit five bits")
-        position = johnson_position(phase)
-        words.append((position, 16 * int(count) + position, 16 * int(stage3_count) + (position + 4) % 16))
-    (position_then, stage7_then, stage3_then), (position_now, stage7_now, stage3_now) = words
+
+def tdc_counter(previous, current):
+    """Stage (7 or 3) whose counter gives the T difference between two words, or None when the
+    word is skipped: stage 7 when the ring stopped clear of its edge at both words, else stage 3
+    when clear of its own edge at both. Each word is (count, stage3_count, phase[7:0])."""
+    position_then, _ = _tdc_totals(previous)
+    position_now, _ = _tdc_totals(current)
     if position_then not in STAGE7_EDGE and position_now not in STAGE7_EDGE:
-        return word_difference(stage7_now, stage7_then)
+        return 7
     if position_then not in STAGE3_EDGE and position_now not in STAGE3_EDGE:
-        return word_difference(stage3_now, stage3_then)
+        return 3
     return None
+
+
+def tdc_step(previous, current):
+    """T difference between two usable words from the counter tdc_counter chooses, as the logic
+    takes it, or None when the word is skipped."""
+    counter = tdc_counter(previous, current)
+    if counter is None:
+        return None
+    return word_difference(_tdc_totals(current)[1][counter], _tdc_totals(previous)[1][counter])
 
 
 # LOOP RUN

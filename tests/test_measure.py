@@ -552,3 +552,16 @@ def test_track_rms_rejects_bad_input():
         measure.track_rms(np.zeros(10), np.zeros(10), 15)
     with pytest.raises(ValueError):
         measure.track_rms(np.append(np.zeros(31), np.nan), np.zeros(32), 15)
+
+
+def test_tdc_counter_names_the_counter_read():
+    assert measure.tdc_counter((3, 9, johnson(5)), (4, 30, johnson(2))) == 7
+    assert measure.tdc_counter((3, 9, johnson(15)), (4, 30, johnson(2))) == 3
+    assert measure.tdc_counter((4, 30, johnson(2)), (3, 9, johnson(0))) == 3
+    assert measure.tdc_counter((1, 1, johnson(0)), (1, 1, johnson(12))) is None
+    assert measure.tdc_counter((1, 1, johnson(11)), (1, 1, johnson(15))) is None
+    assert measure.tdc_counter((1, 1, johnson(12)), (1, 1, johnson(14))) == 7
+    with pytest.raises(ValueError):
+        measure.tdc_counter((1, 2, johnson(3)), (1, 32, johnson(3)))
+    with pytest.raises(ValueError):
+        measure.tdc_counter((1, 2), (1, 2, johnson(3)))
