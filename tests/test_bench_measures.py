@@ -149,13 +149,13 @@ CONVERSIONS = [
     {"part": "start", "fb": 150.0, "ref": 350.0, "clear": 1450.0},
     {"part": "sweep", "fb": 2100.0, "ref": 2000.0, "clear": 3200.0},
 ]
-WORDS = [  # count, phase, early, written at valid + 270 ps
-    (31, 0b11111111, 1),
-    (0, 0b00000011, 0),
+WORDS = [  # count, phase, early, stage 3's count, written at valid + 270 ps
+    (31, 0b11111111, 1, 5),
+    (0, 0b00000011, 0, 22),
 ]
 
 
-def tdc_table(path, columns=21, stop=4.5e-9, step=1e-12):
+def tdc_table(path, columns=tdc.TABLE_COLUMNS, stop=4.5e-9, step=1e-12):
     """wrdata table of the TDC deck for CONVERSIONS, with valid 250 ps after the later edge."""
     time = np.arange(0.0, stop, step)
     ps = 1e-12
@@ -168,14 +168,18 @@ def tdc_table(path, columns=21, stop=4.5e-9, step=1e-12):
     ready = levels(time, [(t, level) for up, c in zip(valid_up, CONVERSIONS)
                           for t, level in ((up + 400e-12, VDD), (c["clear"] * ps + 200e-12, 0.0))])
     write = [up + 270e-12 for up in valid_up]
-    early = levels(time, [(at, VDD * bit) for at, (_, _, bit) in zip(write, WORDS)])
-    count = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (value, _, _) in zip(write, WORDS)])
+    early = levels(time, [(at, VDD * bit) for at, (_, _, bit, _) in zip(write, WORDS)])
+    count = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (value, _, _, _) in zip(write, WORDS)])
              for bit in range(5)]
-    phase = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (_, value, _) in zip(write, WORDS)])
+    stage3 = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (_, _, _, value) in zip(write, WORDS)])
+              for bit in range(5)]
+    phase = [levels(time, [(at, VDD * ((value >> bit) & 1)) for at, (_, value, _, _) in zip(write, WORDS)])
              for bit in range(8)]
-    check = levels(time, [(at, 255 - value) for at, (_, value, _) in zip(write, WORDS)], start=255.0)
+    check = levels(time, [(at, 255 - value) for at, (_, value, _, _) in zip(write, WORDS)], start=255.0)
     supply = np.full_like(time, -20e-6)
-    vectors = [ref, fb, clear, valid, ready, early] + count + phase + [check, supply]
+    # stage 7 held at its rails, stage 3 a little below mid-rail in the opposite sense
+    stages = [np.full_like(time, VDD), np.zeros_like(time), np.full_like(time, 0.3), np.full_like(time, 0.4)]
+    vectors = [ref, fb, clear, valid, ready, early] + count + stage3 + phase + [check, supply] + stages
     data = np.column_stack([array for vector in vectors[:columns] for array in (time, vector)])
     np.savetxt(path / "tdc_table.txt", data, fmt="%.12e")
     return data
@@ -190,7 +194,10 @@ def test_read_words_from_a_table(tmp_path):
     assert second["interval_ps"] == pytest.approx(-100.0, abs=1e-6)
     assert (first["count"], first["phase"], first["position"], first["early"]) == (31, 255, 8, 1)
     assert (second["count"], second["phase"], second["position"], second["early"]) == (0, 3, 2, 0)
+    assert (first["stage3_count"], second["stage3_count"]) == (5, 22)
     for word in words:
+        assert word["stage7_split"] == pytest.approx(1.0)
+        assert word["stage3_split"] == pytest.approx(-0.1 / VDD)
         assert word["complement_ok"] and word["valid"] and word["ready"]
         assert word["ready_delay_ps"] == pytest.approx(400.0, abs=1e-6)
         assert word["later_to_valid_ps"] == pytest.approx(250.0, abs=1e-6)
@@ -198,16 +205,18 @@ def test_read_words_from_a_table(tmp_path):
         assert word["clear_to_valid_ps"] == pytest.approx(110.0, abs=1e-6)
         assert word["clear_to_ready_ps"] == pytest.approx(200.0, abs=1e-6)
 
+    # position 8 then 2 lies clear of stage 7's edge, so its counter gives the difference
     differences = tdc.differences(words)
     assert [w["T"] for w in differences] == [504, 2]
     assert [w["word"] for w in differences] == [None, 10]
+    assert [w["counter"] for w in differences] == [None, 7]
 
 
 def test_read_words_rejects_a_bad_table(tmp_path):
     with pytest.raises((OSError, spice.SpiceError)):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
-    tdc_table(tmp_path, columns=20)
+    tdc_table(tmp_path, columns=tdc.TABLE_COLUMNS - 1)
     with pytest.raises(spice.SpiceError):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
@@ -232,22 +241,54 @@ def test_read_words_rejects_a_bad_table(tmp_path):
 
 # TDC DIFFERENCES
 
-def raw(count, position, part="sweep"):
-    return {"part": part, "count": count, "position": position}
+def johnson(position):
+    return (1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF
+
+
+def raw(count, position, part="sweep", stage3_count=None):
+    """A word read from the register; stage 3's count follows stage 7's at the start state's
+    offset unless given."""
+    if stage3_count is None and position is not None:
+        stage3_count = (count + tdc.STAGE3_START + (position + 4) // 16) % 32
+    return {"part": part, "count": count, "position": position, "stage3_count": stage3_count or 0,
+            "phase": 0b10000001 if position is None else johnson(position)}
 
 
 def test_differences_modulo_a_counter_turn():
     words = tdc.differences([raw(31, 8), raw(0, 2), raw(0, 14), raw(2, 0)])
     assert [w["T"] for w in words] == [504, 2, 14, 32]
     assert [w["word"] for w in words] == [None, 10, 12, 18]
+    assert [w["counter"] for w in words] == [None, 7, 7, 3]
 
     # one step back reads as 511
     assert tdc.differences([raw(3, 5), raw(3, 4)])[1]["word"] == 511
 
 
+def test_differences_take_the_counter_clear_of_its_edge():
+    # stage 7 slipped a turn at a stop on its edge, and stage 3 gives both words that touch it
+    words = tdc.differences([raw(1, 5), raw(2, 15, stage3_count=24), raw(3, 4, stage3_count=24)])
+    assert [w["word"] for w in words] == [None, 10, 5]
+    assert [w["counter"] for w in words] == [None, 3, 3]
+    # the same slip on stage 3 at its own edge is never read
+    words = tdc.differences([raw(1, 5), raw(1, 12, stage3_count=25), raw(2, 4, stage3_count=25)])
+    assert [w["word"] for w in words] == [None, 7, 8]
+    assert [w["counter"] for w in words] == [None, 7, 7]
+
+
+def test_differences_skip_a_word_across_both_edges_and_reload():
+    words = tdc.differences([raw(1, 0), raw(1, 12), raw(2, 2)])
+    assert [w["word"] for w in words] == [None, None, 6]
+    assert [w["counter"] for w in words] == [None, None, 7]
+    assert tdc.counter_use(words) == {"tdc_stage7_words": 1, "tdc_stage3_words": 0, "tdc_skipped_words": 1}
+    backwards = tdc.differences([raw(2, 2), raw(1, 12), raw(1, 0), raw(1, 5)])
+    assert [w["counter"] for w in backwards] == [None, 7, None, 3]
+    assert tdc.counter_use(backwards) == {"tdc_stage7_words": 1, "tdc_stage3_words": 1, "tdc_skipped_words": 1}
+
+
 def test_differences_after_an_illegal_code():
-    words = tdc.differences([raw(1, 0), raw(1, None), raw(1, 9), raw(2, 0)])
-    assert [w["word"] for w in words] == [None, None, None, 7]
+    words = tdc.differences([raw(1, 2), raw(1, None), raw(1, 9), raw(2, 2)])
+    assert [w["word"] for w in words] == [None, None, None, 9]
+    assert tdc.counter_use(words) == {"tdc_stage7_words": 1, "tdc_stage3_words": 0, "tdc_skipped_words": 0}
 
 
 def test_differences_reject_garbage():
@@ -257,6 +298,12 @@ def test_differences_reject_garbage():
         tdc.differences([raw(-1, 0)])
     with pytest.raises(ValueError):
         tdc.differences([raw(0, 16)])
+    with pytest.raises(ValueError):
+        tdc.differences([raw(0, 3, stage3_count=32)])
+    with pytest.raises(KeyError):
+        tdc.differences([{"part": "sweep", "count": 1, "position": 3}])
+    with pytest.raises(ValueError):
+        tdc.counter_use([dict(raw(0, 3), counter=5), dict(raw(0, 4), counter=5)])
 
 
 # TDC FIT

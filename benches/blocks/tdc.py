@@ -1,7 +1,7 @@
 import math
 import os
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure as waveform  # noqa: E402
 import spice  # noqa: E402
+from blocks import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "decks" / "tdc.sp"
@@ -113,14 +114,14 @@ def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS 
     return conversions, power_window, stop
 
 
-def pwl(edges, width, vdd):
+def pwl(edges, width, vdd, digits=1):
     """PWL text for rising edges at the given times (ps), each held high for width."""
     points = [(0.0, 0.0)]
     for edge, high in zip(edges, width):
         rise = edge - EDGE_PS / 2.0
         fall = edge + high - EDGE_PS / 2.0
         points += [(rise, 0.0), (rise + EDGE_PS, vdd), (fall, vdd), (fall + EDGE_PS, 0.0)]
-    return " ".join(f"{time:.1f}p {level:g}" for time, level in points)
+    return " ".join(f"{time:.{digits}f}p {level:g}" for time, level in points)
 
 
 def initial_state(vdd):
@@ -140,18 +141,19 @@ def initial_state(vdd):
     return " ".join(f"v(xtdc.{name})={level:g}" for name, level in nodes)
 
 
-def deck(header, netlist, folder, corner, step=None, drivers=INVERTERS, options="", **parts):
+def deck(header, netlist, folder, corner, step=None, drivers=INVERTERS, options="", sequence=None,
+         slip7="0 0", slip3="0 0", digits=1, **parts):
     vdd = spice.vdd() if "SIGNOFF_HEADER" in os.environ else spice.CORNERS[corner]["vdd"]
-    conversions, power_window, stop = schedule(**parts)
+    conversions, power_window, stop = sequence or schedule(**parts)
     # The reference keeps its 50% duty in the paced periods, while fb and clear are short pulses.
     ref_width = [PERIOD_PS / 2.0 if c["part"] == "paced" else PULSE_PS for c in conversions]
     pulse_width = [PULSE_PS] * len(conversions)
     text = Template(DECK.read_text()).substitute(
         header=header, netlist=netlist, design=DESIGN, drivers=drivers,
-        ref_pwl=pwl([c["ref"] for c in conversions], ref_width, vdd),
-        fb_pwl=pwl([c["fb"] for c in conversions], pulse_width, vdd),
-        clear_pwl=pwl([c["clear"] for c in conversions], pulse_width, vdd),
-        initial=initial_state(vdd), stop=f"{stop:.0f}p", step=f"{step or STEP_PS:g}p", options=options,
+        ref_pwl=pwl([c["ref"] for c in conversions], ref_width, vdd, digits),
+        fb_pwl=pwl([c["fb"] for c in conversions], pulse_width, vdd, digits),
+        clear_pwl=pwl([c["clear"] for c in conversions], pulse_width, vdd, digits),
+        initial=initial_state(vdd), stop=f"{stop:.0f}p", slip7_pwl=slip7, slip3_pwl=slip3, step=f"{step or STEP_PS:g}p", options=options,
         vdd=f"{vdd:g}", table=Path(folder) / "tdc_table.txt",
         power_from=f"{power_window[0]:.0f}p", power_to=f"{power_window[1]:.0f}p")
     return text, conversions, vdd
@@ -223,11 +225,15 @@ def position(phase):
     return (16 - ones) % 16 if legal else None
 
 
+TABLE_COLUMNS = 30
+
+
 def read_words(folder, conversions, vdd, decode=position):
-    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", 21)
+    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", TABLE_COLUMNS)
     ref, fb, clear, valid, ready, early = columns[:6]
-    count, phase = columns[6:11], columns[11:19]
-    check = columns[19]
+    count, stage3_count, phase = columns[6:11], columns[11:16], columns[16:24]
+    check = columns[24]
+    stage7_p, stage7_n, stage3_p, stage3_n = columns[26:30]
     half = vdd / 2.0
     ref_up = crossings(time, ref, half)
     fb_up = crossings(time, fb, half)
@@ -244,7 +250,7 @@ def read_words(folder, conversions, vdd, decode=position):
         t_ready = first_after(ready_up, t_valid, t_clear)
 
         # The word has settled at the last crossing of half supply by any bit before clear.
-        t_word = settled(time, count + phase + [early], half, t_valid, t_clear)
+        t_word = settled(time, count + stage3_count + phase + [early], half, t_valid, t_clear)
 
         code = bits_word(time, phase, half, t_clear)
         complement = int(round(sample(time, check, t_clear)))
@@ -252,6 +258,7 @@ def read_words(folder, conversions, vdd, decode=position):
             "part": conversion["part"],
             "interval_ps": (t_ref - t_fb) * 1e12,
             "count": bits_word(time, count, half, t_clear),
+            "stage3_count": bits_word(time, stage3_count, half, t_clear),
             "phase": code,
             "complement_ok": complement == 255 - code,
             "position": decode(code),
@@ -264,24 +271,46 @@ def read_words(folder, conversions, vdd, decode=position):
             "clear_to_valid_ps": (first_after(valid_down, t_clear) - t_clear) * 1e12,
             "clear_to_ready_ps": (first_after(ready_down, t_clear) - t_clear) * 1e12,
             "ready_to_clear_ps": (t_clear - t_ready) * 1e12,
+            # counted stages as they stand held, in supply units, once valid has risen
+            "stage7_split": (sample(time, stage7_p, t_valid) - sample(time, stage7_n, t_valid)) / vdd,
+            "stage3_split": (sample(time, stage3_p, t_valid) - sample(time, stage3_n, t_valid)) / vdd,
         })
     return words
 
 
 # FIGURES
 def differences(words):
-    """Word of each conversion, (T - T_previous) mod 512; the first one only loads T."""
+    """Word of each conversion as the logic decodes it from both counters, (T difference) mod 512,
+    with the stage whose counter gave it. The first word only loads T, a skipped word reloads it,
+    and an illegal code leaves the next word without a T to start from."""
     previous = None
     for word in words:
-        if not 0 <= word["count"] <= 31:
-            raise ValueError(f"count {word['count']} does not fit five bits")
+        for name in ("count", "stage3_count"):
+            if not 0 <= word[name] <= 31:
+                raise ValueError(f"{name} {word[name]} does not fit five bits")
         if word["position"] is not None and not 0 <= word["position"] <= 15:
             raise ValueError(f"position {word['position']} lies outside one turn")
-        total = None if word["position"] is None else 16 * word["count"] + word["position"]
-        word["T"] = total
-        word["word"] = None if total is None or previous is None else (total - previous) % 512
-        previous = total
+        current = None if word["position"] is None else (word["count"], word["stage3_count"], word["phase"])
+        word["T"] = None if current is None else 16 * word["count"] + word["position"]
+        word["counter"] = None if current is None or previous is None else waveform.tdc_counter(previous, current)
+        step = None if word["counter"] is None else waveform.tdc_step(previous, current)
+        word["word"] = None if step is None else step % 512
+        previous = current
     return words
+
+
+def counter_use(words):
+    """Words each counter gave and words skipped between two legal codes."""
+    use = {"tdc_stage7_words": 0, "tdc_stage3_words": 0, "tdc_skipped_words": 0}
+    previous = None
+    for word in words:
+        if word["position"] is not None and previous is not None:
+            keys = {7: "tdc_stage7_words", 3: "tdc_stage3_words", None: "tdc_skipped_words"}
+            if word.get("counter", 0) not in keys:
+                raise ValueError(f"counter {word.get('counter')!r} is neither stage 7, stage 3 nor none")
+            use[keys[word["counter"]]] += 1
+        previous = word["position"]
+    return use
 
 
 def sweep_fit(words):
@@ -402,7 +431,7 @@ def device_count():
     return total
 
 
-def simulate(folder, corner, cwire, step=None, decode=position, runner=None, **parts):
+def simulate(folder, corner, cwire, step=None, decode=position, runner=None, part="tdc", **parts):
     """Run the conversion schedule and return the words and the log's figures.
 
     With no step given the bench's own step is tried first and the short one after a stall;
@@ -410,7 +439,7 @@ def simulate(folder, corner, cwire, step=None, decode=position, runner=None, **p
     """
     folder = Path(folder)
     header, netlist = spice.environment(folder, corner, cwire)
-    run = (lambda text: runner(text, folder, "tdc", "tdc")) if runner else (lambda text: spice.run(text, folder, "tdc"))
+    run = (lambda text: runner(text, folder, "tdc", part)) if runner else (lambda text: spice.run(text, folder, "tdc"))
     try:
         text, conversions, vdd = deck(header, netlist, folder, corner, step, **parts)
         log = run(text)
@@ -424,6 +453,235 @@ def simulate(folder, corner, cwire, step=None, decode=position, runner=None, **p
     if "supply_current" not in found:
         raise spice.SpiceError("tdc deck gave no supply current")
     return differences(read_words(folder, conversions, vdd, decode)), found, vdd
+
+
+# FINE STOPS
+# Counted edges as the ring's advance in LSB from its start at position 0, all in the second
+# turn so that every edge is reached with the feedback first at every corner.
+EDGES = {"7/8": (7, 23.5), "15/0": (7, 31.5), "3/4": (3, 19.5), "11/12": (3, 27.5)}
+# LSB and fb-first offset (ps) at nominal and doubled wire loads from the note's table. They only
+# aim the first two stops of each edge; the stops then bisect onto the edge from the phase word.
+CORNER_AIM_PS = {"tt": ((11.72, 160.1), (15.65, 220.1)), "ss": ((15.86, 232.3), (21.99, 335.4)),
+                 "ff": ((8.85, 112.3), (11.83, 147.9))}
+STOP_START_PS = 100.0
+STOP_TAIL_PS = 450.0            # clear to the end of a stop run, past the fall of ready
+LOCATE_PS = 0.2                 # bracket of the edge before the fine steps
+FINE_STEP_PS = 0.1
+FINE_HALF_SPAN_PS = 0.5
+AIM_TRIES = 6
+STAGE3_OFFSET = 16 * STAGE3_START + 4     # T3 - T7 at the start state
+
+
+def aim(corner, cwire, edge):
+    """First guess of the fb-first pin interval (ps) that stops the ring on edge, and the LSB."""
+    if corner not in CORNER_AIM_PS or edge not in EDGES:
+        raise ValueError(f"no aim for corner {corner!r} and edge {edge!r}")
+    share = 0.0 if cwire is None else (cwire - NOMINAL_CWIRE) / NOMINAL_CWIRE
+    if not (math.isfinite(share) and share > -1):
+        raise ValueError(f"wire load {cwire!r}")
+    (lsb, offset), (lsb_doubled, offset_doubled) = CORNER_AIM_PS[corner]
+    share = max(0.0, share)
+    lsb += (lsb_doubled - lsb) * share
+    offset += (offset_doubled - offset) * share
+    return EDGES[edge][1] * lsb - offset, lsb
+
+
+def stop_sequence(interval_ps, clear_after):
+    """One fb-first conversion from the start state, as schedule gives its conversions."""
+    if not (math.isfinite(interval_ps) and interval_ps > 0):
+        raise ValueError(f"a stop needs a positive fb-first interval, not {interval_ps!r}")
+    fb = STOP_START_PS
+    ref = fb + interval_ps
+    conversion = {"part": "stop", "fb": fb, "ref": ref, "clear": ref + clear_after}
+    return [conversion], (fb, conversion["clear"]), conversion["clear"] + STOP_TAIL_PS
+
+
+def stop_turn(word, edge):
+    """T of a stop word as its phase word places it beside edge, the number nearest the edge
+    whose position the logic reads from the phase word."""
+    base = math.floor(EDGES[edge][1]) - 7
+    return base + (waveform.johnson_position(word["phase"]) - base) % 16
+
+
+def stop_check(word, edge):
+    """Counter chosen for a stop and the error of each counter in turns against its phase word.
+
+    The difference is taken from a word at position 5 with the start state's counts, which lies
+    clear of both edges, so the stop alone decides the counter as the logic would.
+    """
+    if edge not in EDGES:
+        raise ValueError(f"unknown edge {edge!r}")
+    expected = stop_turn(word, edge)
+    reference = (0, STAGE3_START, 0b00011111)
+    current = (word["count"], word["stage3_count"], word["phase"])
+    counter = waveform.tdc_counter(reference, current)
+    step = waveform.tdc_step(reference, current)
+    stage7 = 16 * word["count"] + waveform.johnson_position(word["phase"])
+    stage3 = 16 * word["stage3_count"] + (waveform.johnson_position(word["phase"]) + 4) % 16
+    turns7 = ((stage7 - expected + 256) % 512 - 256) / 16
+    turns3 = ((stage3 - STAGE3_OFFSET - expected + 256) % 512 - 256) / 16
+    return {"counter": counter, "chosen_ok": step == expected - 5, "turns7": turns7, "turns3": turns3}
+
+
+def stop_word(folder, corner, cwire, interval_ps, runner=None, step=None):
+    """Word of one conversion from the start state with the given fb-first pin interval (ps)."""
+    sequence = stop_sequence(interval_ps, clear_after(corner, cwire))
+    words, _, _ = simulate(folder, corner, cwire, step=step, runner=runner, part="tdc_stops",
+                           sequence=sequence, digits=6)
+    word = dict(words[0], aim_ps=interval_ps)
+    word["bubble"] = word["position"] is None
+    return word
+
+
+def after_edge(word, edge):
+    """True when the stop lies past edge as the phase word reads it."""
+    return stop_turn(word, edge) > EDGES[edge][1]
+
+
+def locate(folder, corner, cwire, edge, runner=None, resolution_ps=LOCATE_PS, step=None):
+    """Bracket of fb-first pin intervals (ps) around edge, at most resolution_ps wide, with the
+    words of every stop run on the way. The first two stops are aimed from the corner's figures
+    one LSB apart and moved by an LSB until they straddle the edge."""
+    guess, lsb = aim(corner, cwire, edge)
+    folder = Path(folder)
+    words = []
+
+    def run(interval):
+        word = stop_word(folder / f"stop{len(words):02d}", corner, cwire, interval, runner, step)
+        words.append(word)
+        return word
+
+    low, high = guess - lsb / 2.0, guess + lsb / 2.0
+    for _ in range(AIM_TRIES):
+        low_after, high_after = after_edge(run(low), edge), after_edge(run(high), edge)
+        if not low_after and high_after:
+            break
+        shift = -lsb if low_after else lsb
+        low, high = low + shift, high + shift
+    else:
+        raise spice.SpiceError(f"the stops found no bracket of edge {edge} in {AIM_TRIES} tries")
+    while high - low > resolution_ps:
+        middle = (low + high) / 2.0
+        if after_edge(run(middle), edge):
+            high = middle
+        else:
+            low = middle
+    return low, high, words
+
+
+def fine_stops(folder, corner, cwire, edge, runner=None, step=None):
+    """Stops bisected onto edge from the phase word and then stepped across it by FINE_STEP_PS,
+    each a run of its own from the start state, with the pin interval of the edge (ps)."""
+    low, high, words = locate(folder, corner, cwire, edge, runner, step=step)
+    middle = (low + high) / 2.0
+    steps = round(FINE_HALF_SPAN_PS / FINE_STEP_PS)
+    for index in range(-steps, steps + 1):
+        interval = middle + index * FINE_STEP_PS
+        words.append(stop_word(Path(folder) / f"fine{index + steps:02d}", corner, cwire, interval, runner, step))
+    for word in words:
+        word.update(stop_check(word, edge), edge=edge)
+    return middle, words
+
+
+def fine_figures(found):
+    """Figures of the fine stops from {edge: (pin interval, words)}: stops whose chosen count
+    disagrees with the phase word, stops where the counter not chosen is off by a turn, illegal
+    codes, and for each edge its pin interval and the stop that held the counted stage nearest
+    its midpoint (the least |p - n| of the stage in supply units)."""
+    if set(found) != set(EDGES):
+        raise ValueError(f"fine stops of edges {sorted(found)}, not {sorted(EDGES)}")
+    figures = {"tdc_fine_stops": 0, "tdc_fine_errors": 0, "tdc_fine_unread_slips": 0, "tdc_fine_bubbles": 0}
+    for edge, (interval, words) in found.items():
+        if not words or not math.isfinite(interval):
+            raise ValueError(f"no fine stop at edge {edge}")
+        stage = EDGES[edge][0]
+        name = edge.replace("/", "_")
+        figures["tdc_fine_stops"] += len(words)
+        figures["tdc_fine_errors"] += sum(1 for w in words if not w["chosen_ok"])
+        unread = {7: "turns3", 3: "turns7"}
+        figures["tdc_fine_unread_slips"] += sum(1 for w in words if w[unread[w["counter"]]] != 0)
+        figures["tdc_fine_bubbles"] += sum(1 for w in words if w["bubble"])
+        figures[f"tdc_fine_edge_{name}_ps"] = interval
+        splits = [abs(w[f"stage{stage}_split"]) for w in words]
+        if not np.all(np.isfinite(splits)):
+            raise ValueError(f"NaN among the stage splits at edge {edge}")
+        figures[f"tdc_fine_split_{name}"] = float(min(splits))
+    return figures
+
+
+# FORCED SLIPS
+# Targets of T from the start state for a slip forced on each counter after the first word. The
+# first stop lies a quarter LSB short of the slipped counter's own counting edge, so the next
+# difference comes from the other counter. The later stops lie mid-way between the zones
+# (T = 6 mod 16) or on the other counter's edge, so later differences come again from the
+# slipped one. A quarter LSB, not a half, because the first conversion from the start state
+# runs faster than the corner's LSB says.
+SLIP_TARGETS = {7: ("15/0", (54.0, 70.0, 92.0)), 3: ("11/12", (54.0, 80.0, 102.0))}
+SLIP_AMPS = 400e-6             # 100 uA for 40 ps did not overturn the open clock latch at ff
+SLIP_WIDTH_PS = 80.0
+SLIP_AFTER_CLEAR_PS = 150.0
+
+
+def slip_sequence(first_ps, intervals_ps, clear_after):
+    """Conversions paced as in the sweep from the start state, the first at first_ps and the rest
+    at intervals_ps, all fb first, and the time (ps) of the slip after the first word."""
+    conversions = []
+    time = STOP_START_PS
+    for interval in (first_ps, *intervals_ps):
+        if not (math.isfinite(interval) and interval > 0):
+            raise ValueError(f"a slip run needs positive fb-first intervals, not {interval!r}")
+        conversions.append({"part": "slip", "fb": time, "ref": time + interval, "clear": time + interval + clear_after})
+        time = conversions[-1]["clear"] + RECOVER_PS + 50.0
+    slip_at = conversions[0]["clear"] + SLIP_AFTER_CLEAR_PS
+    return (conversions, (conversions[0]["fb"], conversions[-1]["clear"]), conversions[-1]["clear"] + STOP_TAIL_PS), slip_at
+
+
+def slip_pwl(at_ps):
+    """Current pulse of SLIP_AMPS for SLIP_WIDTH_PS at at_ps, with 5 ps edges."""
+    points = [(0.0, 0.0), (at_ps, 0.0), (at_ps + 5.0, SLIP_AMPS), (at_ps + SLIP_WIDTH_PS, SLIP_AMPS),
+              (at_ps + SLIP_WIDTH_PS + 5.0, 0.0)]
+    return " ".join(f"{time:.1f}p {level:g}" for time, level in points)
+
+
+def forced_slip(folder, corner, cwire, counter, edge_ps, runner=None, step=None):
+    """Words of a run in which counter slips while the ring is held after its first word, with
+    the errors in turns of every difference against the pin intervals and the slip seen in the
+    counters' offset."""
+    edge, targets = SLIP_TARGETS[counter]
+    _, lsb = aim(corner, cwire, edge)
+    offset = EDGES[edge][1] * lsb - aim(corner, cwire, edge)[0]
+    first = EDGES[edge][1] - 0.25
+    intervals = [(target - previous) * lsb - offset for previous, target in zip((first, *targets), targets)]
+    sequence, slip_at = slip_sequence(edge_ps - lsb / 4.0, intervals, clear_after(corner, cwire))
+    pulses = {f"slip{counter}": slip_pwl(slip_at)}
+    words, _, _ = simulate(folder, corner, cwire, step=step, decode=waveform.johnson_position, runner=runner,
+                           part="tdc_slips",
+                           sequence=sequence, digits=6, **pulses)
+    return slip_figures(words, lsb, offset, counter)
+
+
+def slip_figures(words, lsb, offset, counter):
+    """Differences off by a turn after a forced slip, and whether the slip reached the counter:
+    the difference of the two counters' T moves by a turn from the first word to the second."""
+    if len(words) < 3 or any(w["position"] is None for w in words):
+        raise spice.SpiceError("a slip run needs three legal words or more")
+    if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset)):
+        raise ValueError(f"LSB {lsb} and offset {offset} must be finite, the LSB positive")
+    errors = 0
+    for word in words[1:]:
+        if word["word"] is None:
+            continue
+        expected = (word["interval_ps"] + offset) / lsb
+        signed = word["word"] - 512 if word["word"] >= 384 else word["word"]
+        errors += abs(signed - expected) > 8.0
+
+    def apart(word):
+        return (16 * word["stage3_count"] + (word["position"] + 4) % 16 - word["T"]) % 512
+
+    moved = (apart(words[1]) - apart(words[0])) % 512
+    slipped = moved == (16 if counter == 3 else 496)
+    read = [w["counter"] for w in words[1:]]
+    return {"errors": errors, "slipped": slipped, "counters": read, "words": words}
 
 
 def lock_intervals(count=LOCK_CONVERSIONS):
@@ -516,12 +774,37 @@ def residue_span(words, lsb, offset):
     return float(np.ptp(np.concatenate(([0.0], about))))
 
 
+def edge_part(folder, corner, cwire, edge, runner):
+    """Fine stops of one edge, and the forced slip that starts from it where there is one."""
+    folder = Path(folder) / f"edge{edge.replace('/', '_')}"
+    interval, words = fine_stops(folder, corner, cwire, edge, runner)
+    slips = [forced_slip(folder / f"slip{counter}", corner, cwire, counter, interval, runner)
+             for counter, (start, _) in SLIP_TARGETS.items() if start == edge]
+    return interval, words, slips
+
+
+def stops_part(folder, corner, cwire, runner):
+    """Figures of the fine stops and forced slips, every edge in a thread of its own."""
+    with ThreadPoolExecutor(max_workers=len(EDGES)) as pool:
+        parts = {edge: pool.submit(edge_part, folder, corner, cwire, edge, runner) for edge in EDGES}
+        found = {edge: part.result() for edge, part in parts.items()}
+    figures = fine_figures({edge: (interval, words) for edge, (interval, words, _) in found.items()})
+    slips = [slip for _, _, edge_slips in found.values() for slip in edge_slips]
+    figures["tdc_forced_slips"] = sum(1 for slip in slips if slip["slipped"])
+    # a run whose pulse left the counter as it was shows nothing, so it counts as an error
+    figures["tdc_forced_slip_errors"] = sum(slip["errors"] + (not slip["slipped"]) for slip in slips)
+    figures["tdc_stop_words"] = [w for _, words, _ in found.values() for w in words]
+    figures["tdc_slip_runs"] = slips
+    return figures
+
+
 def measure(folder, corner="tt", cwire=None, runner=None):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = runner or runs.Runner()
     clear = clear_after(corner, cwire)
-    words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = runner.cpu("tdc") if runner else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stops = pool.submit(stops_part, Path(folder) / "stops", corner, cwire, runner)
+        words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
+        stopped = stops.result()
 
     lsb, offset_fb, offset_ref = fit(words)
     errors, running, gap = wrap_figures(words, lsb, offset_fb)
@@ -532,23 +815,65 @@ def measure(folder, corner="tt", cwire=None, runner=None):
         "tdc_offset_ref_first_ps": offset_ref,
         **timing(words),
         "tdc_power_mw": abs(found["supply_current"]) * vdd * 1e3,
-        "tdc_wrap_errors": errors,
+        "tdc_wrap_errors": errors + stopped["tdc_fine_errors"],
         "tdc_sum_error_lsb": running,
         "tdc_wrap_gap_lsb": gap,
         "tdc_bad_words": bad_words(words),
+        **counter_use(words),
+        **stopped,
         "tdc_devices": device_count(),
         "tdc_clear_after_ps": clear,
         "tdc_ready_to_clear_ps": ready_margin(words),
-        "tdc_cpu_s": cpu,
+        "tdc_cpu_s": runner.cpu("tdc"),
+        "tdc_stops_cpu_s": runner.cpu("tdc_stops", "tdc_slips"),
+        "tdc_stop_runs": runner.count("tdc_stops", "tdc_slips"),
         "tdc_words": words,
     }
 
 
+# BISECTION
+BISECT_EDGES = ("7/8", "15/0")
+BISECT_PS = 1e-4
+
+
+def bisect(folder, corner, cwire, runner):
+    """Stops bisected onto stage 7's copy decision at 7/8 and 15/0 to BISECT_PS, with the words
+    at both ends of each final bracket checked against their phase words."""
+    folder = Path(folder)
+
+    def one(edge):
+        low, high, words = locate(folder / f"edge{edge.replace('/', '_')}", corner, cwire, edge, runner, BISECT_PS)
+        ends = [next(w for w in reversed(words) if w["aim_ps"] == end) for end in (low, high)]
+        return [dict(w, **stop_check(w, edge), edge=edge) for w in ends], len(words)
+
+    with ThreadPoolExecutor(max_workers=len(BISECT_EDGES)) as pool:
+        return {edge: part.result() for edge, part in zip(BISECT_EDGES, [pool.submit(one, e) for e in BISECT_EDGES])}
+
+
 if __name__ == "__main__":
     # ngspice runs inside the folder, so the folder is made absolute for the deck's includes
-    figures = measure(Path(sys.argv[1]).resolve(), *(sys.argv[2:3] or ["tt"]),
-                      cwire=float(sys.argv[3]) if len(sys.argv) > 3 else None)
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["bisect"]:
+        folder, corner = Path(arguments[1]).resolve(), arguments[2]
+        cwire = float(arguments[3]) if len(arguments) > 3 else None
+        runner = runs.Runner(limit=len(BISECT_EDGES))
+        for edge, (ends, count) in bisect(folder, corner, cwire, runner).items():
+            print(f"edge {edge}: {count} stops, bracket {ends[0]['aim_ps']:.7f} to {ends[1]['aim_ps']:.7f} ps")
+            for word in ends:
+                print(f"  interval {word['aim_ps']:.7f} ps  phase {word['phase']:08b}  position {word['position']}  "
+                      f"count {word['count']}  stage3_count {word['stage3_count']}  stage 7 off by "
+                      f"{word['turns7']:g} turns  stage 3 off by {word['turns3']:g} turns  counter read "
+                      f"{word['counter']}  {'right' if word['chosen_ok'] else 'WRONG'}")
+        print(f"tdc_bisect_cpu_s = {runner.cpu('tdc_stops'):.6g}")
+        print(f"tdc_bisect_runs = {runner.count('tdc_stops')}")
+        sys.exit(0)
+    figures = measure(Path(arguments[0]).resolve(), *(arguments[1:2] or ["tt"]),
+                      cwire=float(arguments[2]) if len(arguments) > 2 else None)
     for word in figures.pop("tdc_words"):
         print(word)
+    for word in figures.pop("tdc_stop_words"):
+        print(word)
+    for slip in figures.pop("tdc_slip_runs"):
+        print({key: value for key, value in slip.items() if key != "words"})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

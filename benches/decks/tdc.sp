@@ -31,6 +31,12 @@ Cref ref 0 {cwire}
 Cfb fb 0 {cwire}
 Cclear clear 0 {cwire}
 
+* SLIP SOURCES
+* Zero unless a run forces a count slip. Each draws a short current out of one counter's clock
+* node while the ring is held, which pulls the clock low against its latch and lets it rise again.
+Islip7 xtdc.count_clock 0 PWL($slip7_pwl)
+Islip3 xtdc.count3_clock 0 PWL($slip3_pwl)
+
 * DUT
 Xtdc ref fb clear count0 count1 count2 count3 count4
 + stage3_count0 stage3_count1 stage3_count2 stage3_count3 stage3_count4
@@ -80,7 +86,7 @@ Cl_ready ready 0 1f
 option method=trap $options
 run
 let word_check = (v(phase8) + 2*v(phase9) + 4*v(phase10) + 8*v(phase11) + 16*v(phase12) + 32*v(phase13) + 64*v(phase14) + 128*v(phase15)) / $vdd
-wrdata $table v(ref) v(fb) v(clear) v(valid) v(ready) v(early) v(count0) v(count1) v(count2) v(count3) v(count4) v(stage3_count0) v(stage3_count1) v(stage3_count2) v(stage3_count3) v(stage3_count4) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) word_check i(Vdd)
+wrdata $table v(ref) v(fb) v(clear) v(valid) v(ready) v(early) v(count0) v(count1) v(count2) v(count3) v(count4) v(stage3_count0) v(stage3_count1) v(stage3_count2) v(stage3_count3) v(stage3_count4) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) word_check i(Vdd) v(xtdc.s7p) v(xtdc.s7n) v(xtdc.s3p) v(xtdc.s3n)
 meas tran supply_current avg i(Vdd) from=$power_from to=$power_to
 echo DECK DONE
 .endc
