@@ -8,7 +8,7 @@ LEAVES := $(wildcard cells/leaf/*.sch)
 NETLISTS := $(patsubst cells/leaf/%.sch,build/xschem/%.spice,$(LEAVES))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist lint test sim signoff loop-every-n clean
+.PHONY: all netlist lint test sim signoff loop-every-n tdc-bisect clean
 
 all: netlist lint
 
@@ -44,6 +44,15 @@ loop-every-n: netlist
 	printf '%s\n' 12 13 14 15 16 | xargs -P $(LOOP_JOBS) -I{} sh -c \
 	  'SIGNOFF_DIR=build/loop-every-n/n{} SIGNOFF_CORNER=tt $(PYTHON) benches/characterise.py loop --n {} \
 	  >build/loop-every-n/n{}.txt 2>&1; status=$$?; echo "exit $$status" >>build/loop-every-n/n{}.txt; exit $$status'
+
+# TDC BISECTION
+# Outside CI. Stops bisected onto stage 7's copy decision at 7/8 and 15/0, the two edges at once.
+CWIRE ?=
+TDC_BISECT_DIR ?= build/tdc-bisect
+
+tdc-bisect: netlist
+	@mkdir -p $(TDC_BISECT_DIR)
+	nice -n 5 $(PYTHON) benches/blocks/tdc.py bisect $(TDC_BISECT_DIR)/$(CORNER)$(if $(CWIRE),-$(CWIRE)) $(CORNER) $(CWIRE)
 
 # SIGN-OFF
 signoff: netlist
