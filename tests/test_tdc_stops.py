@@ -162,15 +162,20 @@ def test_slip_sequence_and_pulse():
     (conversions, window, end), slip_at = tdc.slip_sequence(300.0, [20.0, 40.0], 1100.0)
     assert [c["ref"] - c["fb"] for c in conversions] == pytest.approx([300.0, 20.0, 40.0])
     assert slip_at == pytest.approx(conversions[0]["clear"] + tdc.SLIP_AFTER_CLEAR_PS)
-    assert conversions[0]["clear"] < slip_at + tdc.SLIP_WIDTH_PS < conversions[1]["fb"]
+    assert conversions[0]["clear"] < slip_at
+    assert slip_at + 2 * tdc.SLIP_WIDTH_PS + tdc.SLIP_GAP_PS + 5.0 < conversions[1]["fb"]
     assert window == (conversions[0]["fb"], conversions[-1]["clear"])
     assert end > conversions[-1]["clear"]
     with pytest.raises(ValueError):
         tdc.slip_sequence(300.0, [20.0, -5.0], 1100.0)
-    text = tdc.slip_pwl(1000.0)
-    assert text.split()[:4] == ["0.0p", "0", "1000.0p", "0"]
-    assert f"{1000.0 + tdc.SLIP_WIDTH_PS:.1f}p {tdc.SLIP_AMPS:g}" in text
-    assert text.endswith(f"{1005.0 + tdc.SLIP_WIDTH_PS:.1f}p 0")
+    # pulled out first, then pushed in, and zero again at the end
+    points = tdc.slip_pwl(1000.0).split()
+    times = [float(value[:-1]) for value in points[0::2]]
+    levels = [float(value) for value in points[1::2]]
+    assert times == sorted(times) and times[1] == 1000.0
+    assert levels[2] == tdc.SLIP_AMPS and levels[6] == -tdc.SLIP_AMPS and levels[-1] == 0.0
+    assert times[3] - times[2] == pytest.approx(tdc.SLIP_WIDTH_PS - 5.0)
+    assert times[-1] == pytest.approx(1000.0 + 2 * tdc.SLIP_WIDTH_PS + tdc.SLIP_GAP_PS + 5.0)
 
 
 LSB, OFFSET = 10.0, 150.0

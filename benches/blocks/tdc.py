@@ -611,14 +611,16 @@ def fine_figures(found):
 
 # FORCED SLIPS
 # Targets of T from the start state for a slip forced on each counter after the first word. The
-# first stop lies a quarter LSB short of the slipped counter's own counting edge, so the next
-# difference comes from the other counter. The later stops lie mid-way between the zones
+# first stop is aimed at the slipped counter's own counting edge, the middle of the two positions
+# where the other counter gives the next difference. A stop aimed a quarter LSB to one side
+# landed on the other side at tt, because a run of several conversions takes other time steps
+# than the single stop that found the edge. The later stops lie mid-way between the zones
 # (T = 6 mod 16) or on the other counter's edge, so later differences come again from the
-# slipped one. A quarter LSB, not a half, because the first conversion from the start state
-# runs faster than the corner's LSB says.
+# slipped one.
 SLIP_TARGETS = {7: ("15/0", (54.0, 70.0, 92.0)), 3: ("11/12", (54.0, 80.0, 102.0))}
 SLIP_AMPS = 400e-6             # 100 uA for 40 ps did not overturn the open clock latch at ff
 SLIP_WIDTH_PS = 80.0
+SLIP_GAP_PS = 100.0
 SLIP_AFTER_CLEAR_PS = 150.0
 
 
@@ -637,9 +639,13 @@ def slip_sequence(first_ps, intervals_ps, clear_after):
 
 
 def slip_pwl(at_ps):
-    """Current pulse of SLIP_AMPS for SLIP_WIDTH_PS at at_ps, with 5 ps edges."""
-    points = [(0.0, 0.0), (at_ps, 0.0), (at_ps + 5.0, SLIP_AMPS), (at_ps + SLIP_WIDTH_PS, SLIP_AMPS),
-              (at_ps + SLIP_WIDTH_PS + 5.0, 0.0)]
+    """Current pulled out of a clock node for SLIP_WIDTH_PS at at_ps and then pushed in for as long,
+    5 ps edges. The clock rises once whichever level the stop left it at: a high clock rises
+    again after the pull, a low one rises with the push."""
+    points = [(0.0, 0.0)]
+    for start, level in ((at_ps, SLIP_AMPS), (at_ps + SLIP_WIDTH_PS + SLIP_GAP_PS, -SLIP_AMPS)):
+        points += [(start, 0.0), (start + 5.0, level), (start + SLIP_WIDTH_PS, level),
+                   (start + SLIP_WIDTH_PS + 5.0, 0.0)]
     return " ".join(f"{time:.1f}p {level:g}" for time, level in points)
 
 
@@ -650,9 +656,9 @@ def forced_slip(folder, corner, cwire, counter, edge_ps, runner=None, step=None)
     edge, targets = SLIP_TARGETS[counter]
     _, lsb = aim(corner, cwire, edge)
     offset = EDGES[edge][1] * lsb - aim(corner, cwire, edge)[0]
-    first = EDGES[edge][1] - 0.25
+    first = EDGES[edge][1]
     intervals = [(target - previous) * lsb - offset for previous, target in zip((first, *targets), targets)]
-    sequence, slip_at = slip_sequence(edge_ps - lsb / 4.0, intervals, clear_after(corner, cwire))
+    sequence, slip_at = slip_sequence(edge_ps, intervals, clear_after(corner, cwire))
     pulses = {f"slip{counter}": slip_pwl(slip_at)}
     words, _, _ = simulate(folder, corner, cwire, step=step, decode=waveform.johnson_position, runner=runner,
                            part="tdc_slips",
