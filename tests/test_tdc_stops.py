@@ -195,9 +195,14 @@ def slip_run(totals, slip7=(0, 0, 0, 0), slip3=(0, 0, 0, 0)):
 def test_slip_figures_of_a_slip_never_read():
     # stage 7 slips after a stop at 15, where stage 3 gives the next difference
     result = tdc.slip_figures(slip_run((31, 54, 70, 92), slip7=(0, 1, 1, 1)), LSB, OFFSET, 7)
-    assert (result["errors"], result["slipped"], result["counters"]) == (0, True, [3, 7, 7])
+    assert (result["errors"], result["slipped"], result["turns"], result["counters"]) == (0, True, 1, [3, 7, 7])
     result = tdc.slip_figures(slip_run((27, 54, 80, 102), slip3=(0, 1, 1, 1)), LSB, OFFSET, 3)
-    assert (result["errors"], result["slipped"], result["counters"]) == (0, True, [7, 3, 3])
+    assert (result["errors"], result["slipped"], result["turns"], result["counters"]) == (0, True, 1, [7, 3, 3])
+    # a pulse that toggled the first flop three times
+    result = tdc.slip_figures(slip_run((27, 54, 80, 102), slip3=(0, 3, 3, 3)), LSB, OFFSET, 3)
+    assert (result["errors"], result["slipped"], result["turns"]) == (0, True, 3)
+    result = tdc.slip_figures(slip_run((31, 54, 70, 92), slip7=(0, 2, 2, 2)), LSB, OFFSET, 7)
+    assert (result["errors"], result["slipped"], result["turns"]) == (0, True, 2)
 
 
 def test_slip_figures_catch_a_slip_read_or_missing():
@@ -208,6 +213,7 @@ def test_slip_figures_catch_a_slip_read_or_missing():
     assert tdc.slip_figures(slip_run((31, 54, 70, 92)), LSB, OFFSET, 7)["slipped"] is False
     assert tdc.slip_figures(slip_run((31, 54, 70, 92), slip3=(0, 1, 1, 1)), LSB, OFFSET, 7)["slipped"] is False
     assert tdc.slip_figures(slip_run((31, 54, 70, 92), slip7=(0, -1, -1, -1)), LSB, OFFSET, 7)["slipped"] is False
+    assert tdc.slip_figures(slip_run((27, 54, 80, 102), slip7=(0, 1, 1, 1)), LSB, OFFSET, 3)["turns"] == 0
 
 
 def test_slip_figures_reject_short_or_garbled_runs():

@@ -621,6 +621,7 @@ SLIP_TARGETS = {7: ("15/0", (54.0, 70.0, 92.0)), 3: ("11/12", (54.0, 80.0, 102.0
 SLIP_AMPS = 400e-6             # 100 uA for 40 ps did not overturn the open clock latch at ff
 SLIP_WIDTH_PS = 80.0
 SLIP_GAP_PS = 100.0
+SLIP_MOST_TURNS = 4
 SLIP_AFTER_CLEAR_PS = 150.0
 
 
@@ -667,8 +668,9 @@ def forced_slip(folder, corner, cwire, counter, edge_ps, runner=None, step=None)
 
 
 def slip_figures(words, lsb, offset, counter):
-    """Differences off by a turn after a forced slip, and whether the slip reached the counter:
-    the difference of the two counters' T moves by a turn from the first word to the second."""
+    """Differences off by a turn after a forced slip, and the turns the slip put on the counter:
+    the difference of the two counters' T moves by whole turns from the first word to the second,
+    up by stage 3's and down by stage 7's."""
     if len(words) < 3 or any(w["position"] is None for w in words):
         raise spice.SpiceError("a slip run needs three legal words or more")
     if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset)):
@@ -685,9 +687,12 @@ def slip_figures(words, lsb, offset, counter):
         return (16 * word["stage3_count"] + (word["position"] + 4) % 16 - word["T"]) % 512
 
     moved = (apart(words[1]) - apart(words[0])) % 512
-    slipped = moved == (16 if counter == 3 else 496)
+    turns = (moved if counter == 3 else -moved % 512) / 16
+    # the pulse can toggle the first flop more than once (two or three turns at ss, doubled wire loads)
+    slipped = turns == int(turns) and 1 <= turns <= SLIP_MOST_TURNS
     read = [w["counter"] for w in words[1:]]
-    return {"errors": errors, "slipped": slipped, "counters": read, "words": words}
+    return {"errors": errors, "slipped": slipped, "turns": int(turns) if slipped else 0, "counters": read,
+            "words": words}
 
 
 def lock_intervals(count=LOCK_CONVERSIONS):
@@ -797,6 +802,7 @@ def stops_part(folder, corner, cwire, runner):
     figures = fine_figures({edge: (interval, words) for edge, (interval, words, _) in found.items()})
     slips = [slip for _, _, edge_slips in found.values() for slip in edge_slips]
     figures["tdc_forced_slips"] = sum(1 for slip in slips if slip["slipped"])
+    figures["tdc_forced_slip_turns"] = sum(slip["turns"] for slip in slips)
     # a run whose pulse left the counter as it was shows nothing, so it counts as an error
     figures["tdc_forced_slip_errors"] = sum(slip["errors"] + (not slip["slipped"]) for slip in slips)
     figures["tdc_stop_words"] = [w for _, words, _ in found.values() for w in words]
