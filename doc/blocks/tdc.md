@@ -1,8 +1,8 @@
 # TDC
 
-The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. A five-bit counter on stage 7 and a register on the phases give the running phase T = 16 count + position, and the logic takes successive differences of T modulo 512.
+The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. Two five-bit counters, one on stage 7 and one on stage 3, and a register on the phases give two running phases, and the logic takes each difference of successive T modulo 512 from one counter whose stage was clear of its counting edge at both stops.
 
-Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 470 devices against a budget of 450. The 20 over budget are the counter's clock latch and its gate.
+Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 610 devices against a budget of 450. The second counter with its copy and register takes 140 of them, and the first counter's clock latch and its gate 20.
 
 ## Ports
 
@@ -11,7 +11,8 @@ Every figure below comes from the schematic: xschem leaves `tdc_*` under the han
 | `ref` | in | reference edge, through a buffer that matches the driver of `fb` |
 | `fb` | in | feedback edge from the divider |
 | `clear` | in | `clk_dig`; its rising edge clears the flags, `valid` and `ready` |
-| `count0` to `count4` | out | held counter word |
+| `count0` to `count4` | out | held word of the counter on stage 7 |
+| `stage3_count0` to `stage3_count4` | out | held word of the counter on stage 3 |
 | `phase0` to `phase7` | out | held Johnson code of the ring position |
 | `phase8` to `phase15` | out | complements of `phase0` to `phase7` |
 | `early` | out | held, 1 when the feedback edge came first (the state at lock) |
@@ -27,9 +28,16 @@ The outputs are sized for about one logic input (1 fF).
 
 Two AOI22 gates form the XOR and XNOR of the flags, and two 6-fin drivers distribute `run` and `run_b` to the ring. Every half of every stage has its own 3-fin header and footer, so a stopped stage holds each output on its own node. The two halves of a stage meet only at the gates of their cross-coupled pair. The nodes of the stage in mid-transition float while the ring is held, and that charge is the residue that carries over to the next conversion.
 
-Stage 7 is read through a latch (`tdc_sense`, the copy) that follows the stage while the ring runs and closes about 35 ps after it stops, so it has caught up with the frozen stage and reads no earlier position than phase0. Its cross-coupled pair resolves a stopped edge, and the phase7 register bit comes from it. The other seven phases are read straight from the ring nodes.
+Stage 7 is read through a latch (`tdc_sense`, the copy) that follows the stage while the ring runs and closes about 35 ps after it stops, so it has caught up with the frozen stage and reads no earlier position than phase0. Its cross-coupled pair resolves a stopped edge, and the phase7 register bit comes from it. Stage 3 has a copy of its own (`turn3`) for the phase3 bit, and the other six phases are read straight from the ring nodes.
 
 The counter is a ripple of five static toggle flops and advances on the fall of phase7, the wrap from position 15 to 0. Its clock is a second `tdc_sense` latch fed from the copy through two 1-fin inverters. This clock latch is transparent while the ring runs and after the copy has closed, and it is shut in between, from `run_bx` (two gates ahead of the ring's switches) until the copy's own clock falls. A stage 7 frozen in mid-edge can pull both copy outputs towards mid-rail before the copy closes, and the clock latch holds a rail value through that time and then follows the copy's regeneration, which moves one way only. The complement of the counter clock is made by an inverter from it, so the first flop never sees both clock phases near mid-rail at once. The counter therefore counts a wrap exactly once, at the value the copy settles to, and agrees with the phase7 bit.
+
+A second counter of the same design counts on stage 3. It has its own copy, clock latch, five toggles and register latches, shares the copy's timing and the clock latch's gate with stage 7, and advances when the position goes from 11 to 12. Neither counter is reset and they power up unrelated, so neither count means anything alone. Each gives its own running phase:
+
+- T7 = 16 count + position
+- T3 = 16 stage3_count + (position + 4) mod 16
+
+The two counters never count at the same stop, because their edges lie four LSB apart. A counter can still slip a turn when the ring stops within attoseconds of its own stage's decision (see the failure note on the copy of stage 7 catching up), and no sizing closes that window. The logic therefore takes each difference of T from a counter whose stage was clear of its counting edge at both stops, as the phase words show, and the difference cancels that counter's offset. A slip of the counter not read stays in its offset and never reaches a word.
 
 `valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a 40 ps write pulse into fourteen pulse latches (phase, count and `early`). `ready` follows the write pulse by about 0.13 ns through one more slow cell. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
 
@@ -44,7 +52,17 @@ The counter is a ripple of five static toggle flops and advances on the fall of 
 | 9 | 11111110 |
 | 15 | 10000000 |
 
-Position is the number of ones when phase7 is 0, and 16 minus the number of ones when phase7 is 1. T = 16 count + position counts up by one per LSB in both edge orders, and the interval magnitude of a conversion is (T - T_previous) mod 512. `early` gives its sign.
+Position is the number of ones when phase7 is 0, and 16 minus the number of ones when phase7 is 1. Both running phases count up by one per LSB in both edge orders. `early` gives the sign of the interval.
+
+The counter for a difference is chosen from the positions of its two stops:
+
+| positions at the two stops | difference taken from |
+|---|---|
+| neither at 15 or 0 | stage 7, T7 - T7_previous |
+| one at 15 or 0, neither at 11 or 12 | stage 3, T3 - T3_previous |
+| one at 15 or 0 and one at 11 or 12 | none: the word is skipped and T reloaded |
+
+The difference is taken modulo 512. With one LSB of margin on each side of an edge the two safe zones overlap, so a word is skipped only when the ring moved from one counter's edge to the other's. The bench and the logic share one decode (`measure.tdc_step`).
 
 A ring that runs for only a step or two can read one step back, because the residue of a floating node moves during the hold. This gave one word of 511 with doubled wire loads (reference first by 250 ps at the pins). The logic should therefore read a difference of 480 or more as negative.
 
@@ -108,6 +126,113 @@ Between nominal and doubled wire loads the clear is interpolated linearly in `cw
 The run's cost follows its simulated time, because the TDC is held and idle for most of each swept conversion and every time point up to the 5 ps limit is still taken. At tt the 1.1 ns clear cut the run from 160 to 124 ns, from 34,480 to 27,280 time points and from 103,000 to 88,500 iterations (runs `blocks` at tt before and after, 516 and 427 s of CPU on a shared host). LSB, offsets, the stopping-point figures, the ready delay and `valid` timing came out the same to six digits. The word's least settling before `ready` moved from 70.3 to 67.5 ps (68 ps with the first release's 1.1 ns clear), `clear` to `valid` and to `ready` by under 0.03 ps and the power by 0.03%.
 
 At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s of CPU, and the 2 ps run that follows took 64,517 time points and 884 s against 82,515 points and 1,100 s before (with a failed attempt of 218 s). There the LSB and offsets moved by under 0.01 ps, the running sum of word error from 2.10 to 2.08 LSB, the widest gap from 1.54 to 1.51 LSB and the word's least settling before `ready` from 42.6 to 42.1 ps (runs `blocks` at ff before and after). The TDC is the longest single run of the blocks bench, so at ff its two attempts, about 17 minutes on a shared host, set the bench's wall time.
+
+### Two counters
+
+The table above was run on the TDC with one counter, before the second counter was added. With two counters the bench decodes every word from both counters through the logic's decode (`measure.tdc_step`). `tdc_wrap_errors` counts the words whose chosen difference is a turn away from the pin interval, plus the fine stops whose chosen count disagrees with the phase word (below). The bench prints how many differences each counter gave and how many words were skipped.
+
+We ran the whole bench once at tt with two counters (`tdc.measure` called as the blocks bench calls it, schematic, two ngspice runs at a time at nice 5, on eight cores shared with other simulations). Beside the single-counter figures of the table above:
+
+| figure | tt, one counter | tt, two counters |
+|---|---|---|
+| LSB (ps) | 11.72 | 12.02 |
+| offset, feedback first (ps) | 160.1 | 160.3 |
+| offset, reference first (ps) | -170.9 | -156.9 |
+| later pin edge to `valid`, most (ps) | 257 | 257 |
+| `valid` to `ready` (ps) | 399 | 399 |
+| word settled before `ready`, least (ps) | 68.7 | 69.4 |
+| words off by a turn (`tdc_wrap_errors`) | 0 | 0 |
+| largest running sum of word error (LSB) | 1.77 | 1.94 |
+| widest gap between stopping points (LSB) | 1.01 | 1.36 |
+| illegal or mismatched codes (`tdc_bad_words`) | 1 | 1 |
+| differences from stage 7's counter |  | 52 |
+| differences from stage 3's counter |  | 8 |
+| words skipped |  | 0 |
+| power at 250 MHz (mW) | 0.0148 | 0.0186 |
+| devices | 470 | 610 |
+| main transient CPU, one thread (s) | 444 | 386 |
+
+With the second counter the reference-first offset moved by 14.0 ps and the power rose by 25%, which we have not explained. The whole bench has not been run at ss or ff with two counters, and only the fine stops and forced slips have run at ss with doubled wire loads.
+
+### Fine stops
+
+The bench steps the stop across the four counted edges: stage 7 at positions 7/8 and 15/0, and stage 3 at 3/4 and 11/12. Every stop is a run of its own, one conversion with the feedback first from the start state (ring at position 0, stage 7's counter at 0, stage 3's at 22), so that each stop is repeatable and carries no residue from earlier conversions. The edges are taken in the ring's second turn (19.5 to 31.5 LSB from the start), which every corner reaches with the feedback first.
+
+- The first two stops of an edge are aimed one LSB apart from the LSB and feedback-first offset of the results table at the corner, interpolated in `cwire`, and moved by an LSB until the phase words place them on the two sides of the edge.
+- The phase word then bisects the edge to 0.2 ps.
+- Eleven stops step across it in 0.1 ps, from 0.5 ps before to 0.5 ps after the bisected edge.
+
+We aim from the corner's figures and bisect, rather than compute the edge from the bench's own fit, because the first conversion from the start state does not follow the fitted line: at ss with doubled wire loads it crossed two positions in 22 ps, one LSB. A bisection on the phase word lands on the edge whatever that error is. The stops run in their own folders beside the main transient, through the same runner.
+
+The phase word places each stop on one side of its edge, and each counter's T must match that place exactly. The counter chosen is the one that `tdc_step` takes between the stop and a word at position 5 with the start state's counts, which lies clear of both edges, so the stop alone decides. The bench prints:
+
+| figure | meaning |
+|---|---|
+| `tdc_fine_stops` | stops run, bisection and steps together |
+| `tdc_fine_errors` | stops whose chosen counter disagrees with the phase word, also counted in `tdc_wrap_errors` |
+| `tdc_fine_unread_slips` | stops where the counter not chosen is a turn off |
+| `tdc_fine_bubbles` | stops with an illegal phase code |
+| `tdc_fine_edge_7_8_ps` and the other edges | fb-first pin interval of the bisected edge |
+| `tdc_fine_split_7_8` and the other edges | least \|p - n\| of the counted stage at the rise of `valid` over the edge's stops, in supply units |
+
+A split well under 1 shows that the stops held the counted stage in mid-transition.
+
+### Forced slips
+
+Two more runs start from a fine stop's edge and force a slip on the counter that is not read. The first conversion stops on the slipped counter's own counting edge (15/0 for stage 7, 11/12 for stage 3), so the next difference comes from the other counter. After its word is written, while the ring is held, a bench current source (`Islip7` on `xtdc.count_clock` or `Islip3` on `xtdc.count3_clock`, zero in every other run) pulls 400 uA out of the clock node for 80 ps and then pushes as much in, so the clock rises whichever level it held. Three more conversions follow, placed mid-way between the zones or on the other counter's edge, so that later differences come again from the slipped counter. A slip shows as a move of T3 - T7 by whole turns between the first two words.
+
+| figure | meaning |
+|---|---|
+| `tdc_forced_slips` | runs in which the pulse moved its counter by one to four turns |
+| `tdc_forced_slip_turns` | turns the pulses put on the counters, summed |
+| `tdc_forced_slip_errors` | differences a turn away from their pin interval, plus every run whose counter did not slip; must be 0 |
+
+### Results of the fine stops and forced slips
+
+Both runs are on the schematic, through the bench's runner with two ngspice runs at a time at nice 5: the whole bench at tt, and the fine stops and forced slips alone at ss with doubled wire loads (`tdc.stops_part`).
+
+| figure | tt | ss, doubled wire |
+|---|---|---|
+| fine stops | 76 | 80 |
+| chosen count off its phase word (`tdc_fine_errors`) | 0 | 0 |
+| counter not chosen a turn off | 0 | 0 |
+| illegal phase codes | 0 | 0 |
+| edge 3/4, fb-first pin interval (ps) | 66.88 | 88.85 |
+| edge 7/8 (ps) | 114.13 | 176.12 |
+| edge 11/12 (ps) | 162.11 | 264.43 |
+| edge 15/0 (ps) | 209.17 | 352.39 |
+| least split of stage 3 at 3/4 | 0.116 | 0.132 |
+| least split of stage 7 at 7/8 | 0.009 | 0.099 |
+| least split of stage 3 at 11/12 | 0.074 | 0.144 |
+| least split of stage 7 at 15/0 | 0.135 | 0.137 |
+| forced slips, of 2 | 2 | 2 |
+| turns they put on the counters | 3 | 5 |
+| `tdc_forced_slip_errors` | 0 | 0 |
+| stop and slip runs | 79 | 82 |
+| their CPU, one thread each (s) | 667 | 791 |
+| wall time of the part (s) | 562 | 410 |
+
+Every fine stop read its chosen count right, and no counter slipped at any stop, chosen or not. Every difference of the forced-slip runs was right. The pulse put two turns on stage 7's counter at both corners, and one turn on stage 3's at tt and three at ss with doubled wire loads (the first flop toggled more than once). At tt the third stop of stage 3's run landed at position 1 instead of on stage 7's edge, so every later difference of that run came from stage 7, and stage 3's own later differences were exercised only at ss.
+
+The fine stops and slips take about 1.7 times the main transient's CPU at tt (667 against 386 s), so the TDC part now costs about 1050 s of one core there. They run beside the main transient, and with two runner slots the part took 562 s of wall time at tt. At ff, where the main transient alone takes about 1000 s, they should fit beside it in a free slot, but that has not been run. The other corners, and tt with doubled wire loads, have not been run with the fine stops.
+
+### Bisection onto stage 7's decision
+
+`make tdc-bisect CORNER=ss CWIRE=3e-16` runs outside CI. It bisects a fine stop onto stage 7's copy decision at 7/8 and at 15/0 (the phase7 bit is the only bit that differs across either) to 0.1 fs, the two edges at once, and prints the words at both ends of each final bracket with each counter's error in turns. We ran it once at ss and once at ff with doubled wire loads, on this TDC (after) and on the single-counter TDC of the previous release (before). The runs before used this bisection with that release's deck cut back to one counter, so only stage 7's count was read there.
+
+| run | edge | final bracket, fb-first pin interval (ps) | phase words at its ends | stage 7's count | stage 3's count | counter read | stops | CPU of the run (s) |
+|---|---|---|---|---|---|---|---|---|
+| before, ss | 7/8 | 169.5073247 to 169.5074086 | 01111111, 11111111 | right at both | | stage 7 | 22 | 225 |
+| before, ss | 15/0 | 343.1127644 to 343.1128483 | 10000000, 00000000 | right at both | | stage 7 | 22 | |
+| before, ff | 7/8 | 126.5955862 to 126.5956764 | 01111111, 11111111 | right at both | | stage 7 | 19 | 179 |
+| before, ff | 15/0 | 221.1802594 to 221.1803497 | 10000001, 00000001 | right at both | | stage 7 | 19 | |
+| after, ss | 7/8 | 176.1151291 to 176.1152130 | 01111111, 11111111 | right at both | right at both | stage 7 | 20 | 246 |
+| after, ss | 15/0 | 352.4553939 to 352.4554778 | 10000000, 00000000 | right at both | right at both | stage 3 | 20 | |
+| after, ff | 7/8 | 130.8598990 to 130.8599892 | 01111111, 11111111 | right at both | right at both | stage 7 | 19 | 194 |
+| after, ff | 15/0 | 226.8014770 to 226.8015672 | 10000000, 00000000 | right at both | right at both | stage 3 | 19 | |
+
+Each run took about 2 minutes of wall time. No count slipped, before or after. The single counter slipped at ss with doubled wire loads only where the stop fell within a few attoseconds of the decision (see the architecture, section Blocks), well inside a bracket of 0.1 fs, so this resolution does not reach that window and the runs before do not show the slip. Before the change, at ff, the copy decided the wrap while phase0 was already set, so both ends read a bubble or position 1. The logic reads 10000001 as position 14, which agrees with the count of 1 there.
+
 ## At the loop's step
 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.lock_sweep` and `tdc.lock_train` called with the deck's step and `rshunt`, each in its own ngspice run and process), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
@@ -158,8 +283,9 @@ At a set point of 16 LSB, one whole turn, the loop stopped the ring at the same 
 - A register bit written from a ring node in mid-swing resolves through a 250 nm keeper, and this sets the least settling margin before `ready`.
 - The stopping-point sweep covers a turn with gaps of up to 1.5 LSB, since its step comes from the pin intervals and not from a fitted LSB.
 - A very short run can read one step back (a difference of 511).
-- There is no parity bit on the counter. A count that slipped by one shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. Before the counter's clock latch, one slipped at ss in the loop bench's measurement at 2 ps (a paced conversion of -9.4 ps read 30 where 14 was due) and two at ss with doubled wire loads in the block bench, all when the counter clock followed the copy of stage 7 while it caught up. The loop bench still counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
+- There is no parity bit on either counter. A count that slipped by one while it was read shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. Before the counter's clock latch, one slipped at ss in the loop bench's measurement at 2 ps (a paced conversion of -9.4 ps read 30 where 14 was due) and two at ss with doubled wire loads in the block bench, all when the counter clock followed the copy of stage 7 while it caught up. The loop bench still counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
 - The counter's clock latch passes a wrap that comes within a few tens of picoseconds of the stop only after the copy has closed, about 35 ps after the stop at tt and 100 ps at ss with doubled wire loads, so a full ripple of the counter can start that much later before the register write.
-- The counter's clock latch and its gate take the TDC to 470 devices, 20 over its budget of 450.
+- The two counters with their copies, clock latches and registers take the TDC to 610 devices, 160 over its budget of 450.
+- The decode keeps each counter away only from its own counting edge. Stage 7's copy also decides at 7/8, where its counter is read, and a false clock pulse there would put a turn on a word. The bisection onto 7/8 at ss and ff with doubled wire loads read no slip at 0.1 fs, which does not resolve a window of attoseconds.
 - A phase register bit written from a ring node in mid-swing can flip back after the write pulse. At ff one did so 0.3 ps after `ready` rose.
 - This TDC has not been run with mismatch. A version with a second counter on stage 3, run outside this release with ten seeds of 15 mV offsets at ff, read words a whole turn off and illegal phase codes in three of ten seeds, because the write pulse did not overturn some register latches, among them a count bit that had settled 46 ps before the pulse opened. That register is the one of this TDC, so the single-counter TDC is expected to share the fault at ff. At ss the ten seeds read none.

@@ -11,3 +11,5 @@ The pulse only pulled current out of the counter's clock node, which makes a clo
 ## Fix
 
 The bench now pulls 400 uA out of the clock node for 80 ps and then pushes as much in for 80 ps, so the clock rises exactly once from either level. The first stop is aimed at the counting edge itself, the middle of the two positions where the other counter is read, so either side of the edge serves.
+
+With that pulse, the fine stops alone at ss with doubled wire loads read both forced-slip runs as failed: the pulse moved stage 7's counter by two turns and stage 3's by three, and the bench then looked for a move of exactly one turn. Every difference of both runs was right. The bench now counts a move of one to four whole turns in the slipped counter's own direction as a slip and prints the turns (`tdc_forced_slip_turns`).
