@@ -32,8 +32,8 @@ Cfb fb 0 {cwire}
 Cclear clear 0 {cwire}
 
 * SLIP SOURCES
-* Zero unless a run forces a count slip. Each draws a short current out of one counter's clock
-* node while the ring is held, which pulls the clock low against its latch and lets it rise again.
+* Zero unless a run forces a count slip. Each pulls a short current out of one counter's clock
+* node while the ring is held and then pushes as much in, so the clock rises from either level.
 Islip7 xtdc.count_clock 0 PWL($slip7_pwl)
 Islip3 xtdc.count3_clock 0 PWL($slip3_pwl)
 
