@@ -155,7 +155,7 @@ WORDS = [  # count, phase, early, written at valid + 270 ps
 ]
 
 
-def tdc_table(path, columns=21, stop=4.5e-9, step=1e-12):
+def tdc_table(path, columns=26, stop=4.5e-9, step=1e-12):
     """wrdata table of the TDC deck for CONVERSIONS, with valid 250 ps after the later edge."""
     time = np.arange(0.0, stop, step)
     ps = 1e-12
@@ -175,7 +175,8 @@ def tdc_table(path, columns=21, stop=4.5e-9, step=1e-12):
              for bit in range(8)]
     check = levels(time, [(at, 255 - value) for at, (_, value, _) in zip(write, WORDS)], start=255.0)
     supply = np.full_like(time, -20e-6)
-    vectors = [ref, fb, clear, valid, ready, early] + count + phase + [check, supply]
+    stage3_count = [np.zeros_like(time)] * 5
+    vectors = [ref, fb, clear, valid, ready, early] + count + stage3_count + phase + [check, supply]
     data = np.column_stack([array for vector in vectors[:columns] for array in (time, vector)])
     np.savetxt(path / "tdc_table.txt", data, fmt="%.12e")
     return data
@@ -207,7 +208,7 @@ def test_read_words_rejects_a_bad_table(tmp_path):
     with pytest.raises((OSError, spice.SpiceError)):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
-    tdc_table(tmp_path, columns=20)
+    tdc_table(tmp_path, columns=25)
     with pytest.raises(spice.SpiceError):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
@@ -218,7 +219,7 @@ def test_read_words_rejects_a_bad_table(tmp_path):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
     data = tdc_table(tmp_path)
-    data[2500, 2 * 11 + 1] = np.nan
+    data[2500, 2 * 16 + 1] = np.nan
     np.savetxt(tmp_path / "tdc_table.txt", data, fmt="%.12e")
     with pytest.raises(ValueError):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)

@@ -224,10 +224,10 @@ def position(phase):
 
 
 def read_words(folder, conversions, vdd, decode=position):
-    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", 21)
+    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", 26)
     ref, fb, clear, valid, ready, early = columns[:6]
-    count, phase = columns[6:11], columns[11:19]
-    check = columns[19]
+    count, phase = columns[6:11], columns[16:24]
+    check = columns[24]
     half = vdd / 2.0
     ref_up = crossings(time, ref, half)
     fb_up = crossings(time, fb, half)
