@@ -2,6 +2,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -10,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure as waveform  # noqa: E402
 import spice  # noqa: E402
+from blocks import gate, runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "decks" / "tdc.sp"
@@ -519,7 +521,10 @@ def residue_span(words, lsb, offset):
 def measure(folder, corner="tt", cwire=None, runner=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     clear = clear_after(corner, cwire)
-    words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        seeds = pool.submit(seed_measure, folder, corner, cwire, runner)
+        words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
+        seed_values = seeds.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = runner.cpu("tdc") if runner else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -540,8 +545,175 @@ def measure(folder, corner="tt", cwire=None, runner=None):
         "tdc_clear_after_ps": clear,
         "tdc_ready_to_clear_ps": ready_margin(words),
         "tdc_cpu_s": cpu,
+        **seed_values,
         "tdc_words": words,
     }
+
+
+# MISMATCH SEEDS
+# Each seed is a short run: a stopping-point sweep of about a turn and two paced conversions,
+# the longer of which sets the seed's LSB. The TDC's devices each draw their own threshold
+# offset, the bench's drivers none.
+SEEDS = tuple(range(1, 11))
+SIGMA_V = 0.015
+SEED_CORNERS = ("ss", "ff")
+SEED_CONVERSIONS = 10
+SEED_PACED_PS = (POWER_INTERVAL_PS, 700.0)
+SEED_STEP_PS = {"ss": STEP_PS, "ff": RETRY_STEP_PS}     # ff stalls at 5 ps
+SEED_COLUMNS = 26
+TURN_LIMIT_LSB = 8.0
+
+
+def seed_words(folder, conversions, vdd):
+    """Both counters, the phase word and its checks at each clear, with the pin interval."""
+    time, columns = spice.read_table(Path(folder) / "tdc_table.txt", SEED_COLUMNS)
+    ref, fb, clear, valid, ready, early = columns[:6]
+    count, stage3_count, phase, check = columns[6:11], columns[11:16], columns[16:24], columns[24]
+    half = vdd / 2.0
+    ref_up, fb_up, clear_up, ready_up = (crossings(time, signal, half) for signal in (ref, fb, clear, ready))
+    words = []
+    for conversion in conversions:
+        start = min(conversion["fb"], conversion["ref"]) * 1e-12 - 100e-12
+        end = conversion["clear"] * 1e-12 + 100e-12
+        t_clear = first_after(clear_up, start, end)
+        t_ref, t_fb = first_after(ref_up, start, end), first_after(fb_up, start, end)
+        inside = ready_up[(ready_up > max(t_ref, t_fb)) & (ready_up < t_clear)]
+        code = bits_word(time, phase, half, t_clear)
+        words.append({
+            "interval_ps": (t_ref - t_fb) * 1e12,
+            "ready_after_edge_ps": (inside[0] - max(t_ref, t_fb)) * 1e12 if inside.size else float("nan"),
+            "count": bits_word(time, count, half, t_clear),
+            "stage3_count": bits_word(time, stage3_count, half, t_clear),
+            "phase": code,
+            "usable": (sample(time, valid, t_clear) > half and sample(time, ready, t_clear) > half
+                       and sample(time, early, t_clear) > half and position(code) is not None
+                       and int(round(sample(time, check, t_clear))) == 255 - code),
+        })
+    return words
+
+
+def seed_line(pairs):
+    """LSB and fb-first offset in ps from word * LSB = interval + offset, words a turn off left out."""
+    if len(pairs) < 3:
+        raise ValueError(f"{len(pairs)} words, the LSB needs 3 or more")
+    interval, word = np.array(pairs, dtype=float).T
+    if not (np.all(np.isfinite(interval)) and np.all(np.isfinite(word))):
+        raise ValueError("NaN or infinity among the seed's words")
+    rows = np.column_stack([interval, np.ones_like(interval)])
+    keep = np.ones(len(word), bool)
+    for _ in range(3):
+        if np.count_nonzero(keep) < 3 or np.ptp(interval[keep]) <= 0:
+            raise ValueError("the seed's words need three or more intervals of some spread")
+        (slope, intercept), *_ = np.linalg.lstsq(rows[keep], word[keep], rcond=None)
+        keep = np.abs(word - rows @ np.array([slope, intercept])) < TURN_LIMIT_LSB
+    if not slope > 0:
+        raise ValueError(f"the words fall as the interval grows (slope {slope:.4g} per ps)")
+    return 1.0 / slope, intercept / slope
+
+
+def seed_figures(words):
+    """Figures of one seed's conversions, each T difference against its pin interval.
+
+    A pair of words is off by a turn when the difference that measure.tdc_step takes, or either
+    counter's own difference where its stage was clear of its edge at both stops, lies more than
+    half a turn from the interval's. A word is bad when it is not usable or when its two counters
+    and its phase word disagree on T, which a slip or a latch left unwritten shows.
+    """
+    if len(words) < 4:
+        raise ValueError(f"{len(words)} conversions, a seed needs 4 or more")
+    totals = []
+    for word in words:
+        total = (word["count"], word["stage3_count"], word["phase"])
+        position_now = waveform.johnson_position(word["phase"])
+        totals.append((total, 16 * word["count"] + position_now,
+                       16 * word["stage3_count"] + (position_now + 4) % 16, position_now))
+        if not np.isfinite(word["interval_ps"]):
+            raise ValueError(f"seed conversion with interval {word['interval_ps']!r} ps")
+
+    # counters against the phase word
+    agreement = [(stage7 - stage3) % 512 for _, stage7, stage3, _ in totals]
+    usual = max(set(agreement), key=agreement.count)
+    bad = sum(1 for word, key in zip(words, agreement)
+              if not word["usable"] or position(word["phase"]) is None or key != usual)
+
+    # differences against the pin interval
+    steps = []
+    for (then, stage7_then, stage3_then, at_then), (now, stage7_now, stage3_now, at_now), word in zip(
+            totals, totals[1:], words[1:]):
+        candidates = [waveform.tdc_step(then, now)]
+        if at_then not in waveform.STAGE7_EDGE and at_now not in waveform.STAGE7_EDGE:
+            candidates.append(waveform.word_difference(stage7_now, stage7_then))
+        if at_then not in waveform.STAGE3_EDGE and at_now not in waveform.STAGE3_EDGE:
+            candidates.append(waveform.word_difference(stage3_now, stage3_then))
+        steps.append((word["interval_ps"], candidates))
+    taken = [(interval, found[0]) for interval, found in steps if found[0] is not None]
+    lsb, offset = seed_line(taken)
+    wrap_errors, running, worst = 0, 0.0, 0.0
+    for interval, found in steps:
+        expected = (interval + offset) / lsb
+        errors = [value - expected for value in found if value is not None]
+        if any(abs(error) > TURN_LIMIT_LSB for error in errors):
+            wrap_errors += 1
+        if found[0] is not None:
+            error = found[0] - expected
+            running += error - 16.0 * round(error / 16.0)
+            worst = max(worst, abs(running))
+    ready = [word["ready_after_edge_ps"] for word in words if np.isfinite(word["ready_after_edge_ps"])]
+    if not ready:
+        raise ValueError("ready never rose in the seed's conversions")
+    return {"lsb_ps": lsb, "offset_fb_ps": offset, "wrap_errors": wrap_errors, "bad_words": bad,
+            "sum_error_lsb": worst, "ready_after_edge_ps": max(ready)}
+
+
+def seed_summary(found):
+    """Worst figures over the seeds, given as {seed: seed_figures}."""
+    if not found:
+        raise ValueError("no seed ran")
+    values = list(found.values())
+    return {
+        "tdc_seeds": len(values),
+        "tdc_seed_sigma_mv": SIGMA_V * 1e3,
+        "tdc_seed_wrap_errors": max(value["wrap_errors"] for value in values),
+        "tdc_seed_bad_words": max(value["bad_words"] for value in values),
+        "tdc_seed_failing": sum(1 for value in values if value["wrap_errors"] or value["bad_words"]),
+        "tdc_seed_lsb_min_ps": min(value["lsb_ps"] for value in values),
+        "tdc_seed_lsb_max_ps": max(value["lsb_ps"] for value in values),
+        "tdc_seed_sum_error_lsb": max(value["sum_error_lsb"] for value in values),
+        "tdc_seed_ready_after_edge_ps": max(value["ready_after_edge_ps"] for value in values),
+    }
+
+
+def seed_run(folder, corner, cwire, seed, runner, header_text, netlist_text):
+    folder = Path(folder) / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(gate.seeded(header_text, seed))
+    netlist.write_text(netlist_text)
+    text, conversions, vdd = deck(header, netlist, folder, corner, SEED_STEP_PS[corner], wrap=SEED_CONVERSIONS,
+                                  paced=SEED_PACED_PS, sweep=(), clear_after=clear_after(corner, cwire))
+    runner(text, folder, "tdc", "tdc_seed")
+    return seed_figures(seed_words(folder, conversions, vdd))
+
+
+def seed_measure(folder, corner, cwire=None, runner=None):
+    """Mismatch seeds at ss and ff with nominal wire loads; no figure elsewhere."""
+    if corner not in SEED_CORNERS or (cwire is not None and cwire != NOMINAL_CWIRE):
+        return {}
+    folder = Path(folder) / "seeds"
+    runner = runner or runs.Runner()
+    header, netlist = spice.environment(folder, corner, cwire)
+    netlist_text, devices = gate.mismatched(Path(netlist).read_text(), SIGMA_V)
+    header_text = Path(header).read_text()
+    with ThreadPoolExecutor(max_workers=runner.limit) as pool:
+        found = dict(zip(SEEDS, pool.map(
+            lambda seed: seed_run(folder, corner, cwire, seed, runner, header_text, netlist_text), SEEDS)))
+    with open(folder / "tdc_seeds.csv", "w") as stream:
+        stream.write("seed,lsb_ps,offset_fb_ps,wrap_errors,bad_words,sum_error_lsb,ready_after_edge_ps\n")
+        for seed, value in found.items():
+            stream.write(f"{seed},{value['lsb_ps']:.4f},{value['offset_fb_ps']:.2f},{value['wrap_errors']},"
+                         f"{value['bad_words']},{value['sum_error_lsb']:.3f},{value['ready_after_edge_ps']:.1f}\n")
+    return {**seed_summary(found), "tdc_seed_devices_with_offset": devices,
+            "tdc_seed_cpu_s": runner.cpu("tdc_seed")}
 
 
 if __name__ == "__main__":
