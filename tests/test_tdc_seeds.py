@@ -95,9 +95,10 @@ def test_seed_line_known_answer_and_rejects():
     lsb, offset = tdc.seed_line(pairs)
     assert lsb == pytest.approx(10.0)
     assert offset == pytest.approx(120.0)
-    # a word a turn off is left out of the line
-    lsb, offset = tdc.seed_line(pairs + [(30.0, 31.0)])
+    # words a turn or more off are left out of the line, even when they are a third of them
+    lsb, offset = tdc.seed_line(pairs + [(30.0, 31.0), (40.0, 0.0), (20.0, 46.0)])
     assert lsb == pytest.approx(10.0)
+    assert offset == pytest.approx(120.0)
     with pytest.raises(ValueError):
         tdc.seed_line([(0.0, 12.0), (10.0, 11.0), (100.0, 2.0)])
     with pytest.raises(ValueError):
@@ -189,6 +190,16 @@ def test_seed_words_read_each_column(tmp_path):
     assert word["ready_after_edge_ps"] == pytest.approx(600.0, abs=0.1)
     assert (word["count"], word["stage3_count"], word["phase"]) == (5, 22, 7)
     assert word["usable"]
+
+    # a time printed twice is read once, and time running back fails
+    data = np.loadtxt(tmp_path / "tdc_table.txt")
+    np.savetxt(tmp_path / "tdc_table.txt", np.insert(data, 700, data[700], axis=0))
+    assert tdc.seed_words(tmp_path, [conversion], vdd) == [word]
+    data[700, 0::2] = data[650, 0::2]
+    np.savetxt(tmp_path / "tdc_table.txt", data)
+    with pytest.raises(ValueError):
+        tdc.seed_words(tmp_path, [conversion], vdd)
+    np.savetxt(tmp_path / "tdc_table.txt", np.column_stack([part for column in columns for part in (time, column)]))
 
     # the reference first, or a complement that does not match, is not usable
     swapped = {"fb": 200.0, "ref": 150.0, "clear": 1500.0}

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import resource
@@ -567,6 +568,9 @@ TURN_LIMIT_LSB = 8.0
 def seed_words(folder, conversions, vdd):
     """Both counters, the phase word and its checks at each clear, with the pin interval."""
     time, columns = spice.read_table(Path(folder) / "tdc_table.txt", SEED_COLUMNS)
+    # Steps shorter than the table's ten digits print one time twice, and the later row is kept.
+    keep = np.append(np.diff(time) != 0, True)
+    time, columns = time[keep], [column[keep] for column in columns]
     ref, fb, clear, valid, ready, early = columns[:6]
     count, stage3_count, phase, check = columns[6:11], columns[11:16], columns[16:24], columns[24]
     half = vdd / 2.0
@@ -600,7 +604,17 @@ def seed_line(pairs):
     if not (np.all(np.isfinite(interval)) and np.all(np.isfinite(word))):
         raise ValueError("NaN or infinity among the seed's words")
     rows = np.column_stack([interval, np.ones_like(interval)])
-    keep = np.ones(len(word), bool)
+
+    # start from the line through two words that most other words lie near, since a seed whose
+    # register failed can have a third of its words a turn or more off
+    keep = np.zeros(len(word), bool)
+    for first, second in itertools.combinations(range(len(word)), 2):
+        if interval[second] == interval[first]:
+            continue
+        slope = (word[second] - word[first]) / (interval[second] - interval[first])
+        near = np.abs(word - word[first] - slope * (interval - interval[first])) < TURN_LIMIT_LSB
+        if slope > 0 and np.count_nonzero(near) > np.count_nonzero(keep):
+            keep = near
     for _ in range(3):
         if np.count_nonzero(keep) < 3 or np.ptp(interval[keep]) <= 0:
             raise ValueError("the seed's words need three or more intervals of some spread")
@@ -646,7 +660,9 @@ def seed_figures(words):
         if at_then not in waveform.STAGE3_EDGE and at_now not in waveform.STAGE3_EDGE:
             candidates.append(waveform.word_difference(stage3_now, stage3_then))
         steps.append((word["interval_ps"], candidates))
-    taken = [(interval, found[0]) for interval, found in steps if found[0] is not None]
+    clean = [word["usable"] and position(word["phase"]) is not None for word in words]
+    taken = [(interval, found[0]) for (interval, found), then, now in zip(steps, clean, clean[1:])
+             if found[0] is not None and then and now]
     lsb, offset = seed_line(taken)
     wrap_errors, running, worst = 0, 0.0, 0.0
     for interval, found in steps:
