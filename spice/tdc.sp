@@ -177,6 +177,9 @@ Cearly_i early_i vss {cwire}
 * written from a ring node in mid-swing time to resolve.
 * The slow cells delay only the rising valid, so both chains recover within tens of
 * picoseconds of clear.
+* The write pulse is about 50 ps at ff, since a 30 ps pulse left register latches unwritten
+* with threshold offsets. The ready chain starts one stage into the pulse's delay line, so the
+* longer pulse does not move ready towards the loop's clear.
 Xvalid ref_flag_b fb_flag_b valid_i vdd vss tdc_nor2
 Xvalid_buf1 valid_i valid_x vdd vss tdc_inv
 Xvalid_buf2 valid_x valid vdd vss tdc_inv
@@ -184,10 +187,10 @@ Xwait1 valid_i wait_1 vdd vss tdc_slow_fall             ; three slow edges, abou
 Xwait2 wait_1 wait_2 vdd vss tdc_slow_rise
 Xwait3 wait_2 wait_3 vdd vss tdc_slow_fall
 Xready_and valid_x wait_3 ready_i vdd vss tdc_nor2
-Xwrite_pulse ready_i write_b write_late vdd vss tdc_pulse
+Xwrite_pulse ready_i write_b write_tap vdd vss tdc_write_pulse
 Xwrite_drv write_b write vdd vss tdc_driver             ; nineteen register latches
 Xwrite_b_drv write write_n vdd vss tdc_driver
-Xready_buf1 write_late ready_1 vdd vss tdc_slow_rise    ; about 0.13 ns after the write
+Xready_buf1 write_tap ready_1 vdd vss tdc_slow_rise
 Xready_buf2 ready_1 ready_2 vdd vss tdc_inv
 Xready_buf3 ready_2 ready vdd vss tdc_inv
 Cvalid_i valid_i vss {cwire}
@@ -197,7 +200,7 @@ Cwait_2 wait_2 vss {cwire}
 Cwait_3 wait_3 vss {cwire}
 Cready_i ready_i vss {cwire}
 Cwrite_b write_b vss {cwire}
-Cwrite_late write_late vss {cwire}
+Cwrite_tap write_tap vss {cwire}
 Cwrite write vss {cwire}
 Cwrite_n write_n vss {cwire}
 Cready_1 ready_1 vss {cwire}
