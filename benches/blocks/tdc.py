@@ -78,7 +78,7 @@ def clear_after(corner, cwire=None):
 
 
 def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS + 1), sweep=SWEEP_PS,
-             clear_after=CLEAR_AFTER_PS):
+             clear_after=CLEAR_AFTER_PS, span=WRAP_SPAN_PS):
     """Conversions as dicts of pin edge times in ps: fb, ref, clear, and the part of the run.
 
     paced holds the fb-first pin intervals of the conversions paced at the reference period,
@@ -102,7 +102,7 @@ def schedule(wrap=WRAP_CONVERSIONS, paced=(POWER_INTERVAL_PS,) * (POWER_PERIODS 
         add("sweep", True, interval)
         add("sweep", False, interval)
     for index in range(wrap):
-        add("wrap", True, WRAP_SPAN_PS * ((index * GOLDEN) % 1.0))
+        add("wrap", True, span * ((index * GOLDEN) % 1.0))
 
     if len(paced) < 2:
         raise ValueError("the paced part needs two conversions or more")
@@ -559,6 +559,7 @@ SEEDS = tuple(range(1, 11))
 SIGMA_V = 0.015
 SEED_CORNERS = ("ss", "ff")
 SEED_CONVERSIONS = 10
+SEED_SPAN_PS = 300.0            # over a turn at ss, so ten stops fall all round it at both corners
 SEED_PACED_PS = (POWER_INTERVAL_PS, 700.0)
 SEED_STEP_PS = {"ss": STEP_PS, "ff": RETRY_STEP_PS}     # ff stalls at 5 ps
 SEED_COLUMNS = 26
@@ -706,7 +707,8 @@ def seed_run(folder, corner, cwire, seed, runner, header_text, netlist_text):
     header.write_text(gate.seeded(header_text, seed))
     netlist.write_text(netlist_text)
     text, conversions, vdd = deck(header, netlist, folder, corner, SEED_STEP_PS[corner], wrap=SEED_CONVERSIONS,
-                                  paced=SEED_PACED_PS, sweep=(), clear_after=clear_after(corner, cwire))
+                                  paced=SEED_PACED_PS, sweep=(), clear_after=clear_after(corner, cwire),
+                                  span=SEED_SPAN_PS)
     runner(text, folder, "tdc", "tdc_seed")
     return seed_figures(seed_words(folder, conversions, vdd))
 
