@@ -720,7 +720,7 @@ def seed_measure(folder, corner, cwire=None, runner=None):
     folder = Path(folder) / "seeds"
     runner = runner or runs.Runner()
     header, netlist = spice.environment(folder, corner, cwire)
-    netlist_text, devices = gate.mismatched(Path(netlist).read_text(), SIGMA_V)
+    netlist_text, _ = gate.mismatched(Path(netlist).read_text(), SIGMA_V)
     header_text = Path(header).read_text()
     with ThreadPoolExecutor(max_workers=runner.limit) as pool:
         found = dict(zip(SEEDS, pool.map(
@@ -730,8 +730,7 @@ def seed_measure(folder, corner, cwire=None, runner=None):
         for seed, value in found.items():
             stream.write(f"{seed},{value['lsb_ps']:.4f},{value['offset_fb_ps']:.2f},{value['wrap_errors']},"
                          f"{value['bad_words']},{value['sum_error_lsb']:.3f},{value['ready_after_edge_ps']:.1f}\n")
-    return {**seed_summary(found), "tdc_seed_devices_with_offset": devices,
-            "tdc_seed_cpu_s": runner.cpu("tdc_seed")}
+    return {**seed_summary(found), "tdc_seed_cpu_s": runner.cpu("tdc_seed")}
 
 
 if __name__ == "__main__":

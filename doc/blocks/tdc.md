@@ -2,7 +2,7 @@
 
 The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. A five-bit counter on stage 7 and a register on the phases give the running phase T = 16 count + position, and the logic takes successive differences of T modulo 512.
 
-Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 470 devices against a budget of 450. The 20 over budget are the counter's clock latch and its gate.
+Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 610 devices against a budget of 450. The single-counter TDC had 470, and the 20 over budget there were the counter's clock latch and its gate. The second counter on stage 3 (its copy, clock latch, counter and five register latches) adds 140.
 
 ## Ports
 
@@ -31,7 +31,7 @@ Stage 7 is read through a latch (`tdc_sense`, the copy) that follows the stage w
 
 The counter is a ripple of five static toggle flops and advances on the fall of phase7, the wrap from position 15 to 0. Its clock is a second `tdc_sense` latch fed from the copy through two 1-fin inverters. This clock latch is transparent while the ring runs and after the copy has closed, and it is shut in between, from `run_bx` (two gates ahead of the ring's switches) until the copy's own clock falls. A stage 7 frozen in mid-edge can pull both copy outputs towards mid-rail before the copy closes, and the clock latch holds a rail value through that time and then follows the copy's regeneration, which moves one way only. The complement of the counter clock is made by an inverter from it, so the first flop never sees both clock phases near mid-rail at once. The counter therefore counts a wrap exactly once, at the value the copy settles to, and agrees with the phase7 bit.
 
-`valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a 40 ps write pulse into fourteen pulse latches (phase, count and `early`). `ready` follows the write pulse by about 0.13 ns through one more slow cell. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
+`valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a write pulse of about 70 ps into nineteen register latches (phase, both counts and `early`). `ready` follows through one more slow cell, started from the first stage of the pulse's delay line, about 0.39 ns after `valid`. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
 
 ## Word
 
@@ -55,8 +55,8 @@ The logic samples the words, `valid` and `ready` on the rising edge of `clk_dig`
 1. `clear` rises. The held words never move at `clear`.
 2. `valid` falls at least 114 ps later and `ready` at least 203 ps later, so both are steady for well over 30 ps after the edge.
 3. The next pair of edges sets `valid` at most 257 ps after the later pin edge (feedback first, which includes the reference delay).
-4. The register is written about 0.27 ns after `valid`. Every bit of the word has crossed half supply at least 68 ps before `ready` rises.
-5. `ready` rises 0.40 ns after `valid`, and the words hold until the next write.
+4. The register is written about 0.27 ns after `valid`. Every bit of the word has crossed half supply at least 67 ps before `ready` rises.
+5. `ready` rises 0.39 ns after `valid`, and the words hold until the next write.
 
 A word is usable only with `valid` and `ready` both high at the sample. At lock `valid` rises about 0.28 ns after `fb` and `ready` about 0.68 ns after it, well before `clk_dig` at 2.0 ns. A conversion whose later edge comes less than about 0.7 ns before `clk_dig` (0.96 ns at ss) is not ready in time, and the logic must then only reload T from the next usable word.
 
@@ -108,6 +108,51 @@ Between nominal and doubled wire loads the clear is interpolated linearly in `cw
 The run's cost follows its simulated time, because the TDC is held and idle for most of each swept conversion and every time point up to the 5 ps limit is still taken. At tt the 1.1 ns clear cut the run from 160 to 124 ns, from 34,480 to 27,280 time points and from 103,000 to 88,500 iterations (runs `blocks` at tt before and after, 516 and 427 s of CPU on a shared host). LSB, offsets, the stopping-point figures, the ready delay and `valid` timing came out the same to six digits. The word's least settling before `ready` moved from 70.3 to 67.5 ps (68 ps with the first release's 1.1 ns clear), `clear` to `valid` and to `ready` by under 0.03 ps and the power by 0.03%.
 
 At ff the 5 ps attempt still stalls at an input edge, now after 51 ns and 152 s of CPU, and the 2 ps run that follows took 64,517 time points and 884 s against 82,515 points and 1,100 s before (with a failed attempt of 218 s). There the LSB and offsets moved by under 0.01 ps, the running sum of word error from 2.10 to 2.08 LSB, the widest gap from 1.54 to 1.51 LSB and the word's least settling before `ready` from 42.6 to 42.1 ps (runs `blocks` at ff before and after). The TDC is the longest single run of the blocks bench, so at ff its two attempts, about 17 minutes on a shared host, set the bench's wall time.
+## Register write under mismatch
+
+The register latches are written through a clocked inverter of stacked devices against a 250 nm keeper. Its enable devices have 2 fins, and the pulse comes from `tdc_write_pulse`, three inverters of 100 nm devices and a NAND. With the loads of the nineteen latches the pulse at `write` is 70 ps wide at tt, 97 ps at ss and 53 ps at ff, against 44, 62 and 33 ps from `tdc_pulse` with the 1-fin latches (a scratch deck of the pulse cell, its two drivers and nineteen latches, outside the bench). `ready` starts from the first inverter of the delay line, so the slow cell of the ready chain starts 8 to 19 ps earlier than it did from the end of the old pulse, and the longer pulse does not move `ready` towards the loop's clear. The failure note on register latches left unwritten with offsets gives the fault this fixes.
+
+At ss and ff with nominal wire loads the bench also runs ten mismatch seeds (1 to 10). Every TDC device draws its own threshold offset (`delvtrand`, Gaussian, sigma 15 mV), and the bench's drivers draw none. A seed is one short run of 13 conversions, all with the feedback first: a start, ten conversions with pin intervals spread over 300 ps by the golden ratio so that the stops fall all round the turn, and paced conversions of 170 and 700 ps. ff runs at the 2 ps step, since the bench's 5 ps stalls there.
+
+Each pair of successive words is decoded with `measure.tdc_step`, and each counter's own difference is decoded as well where its stage was at least one LSB from its counting edge at both stops. A pair is off by a turn (`tdc_seed_wrap_errors`) when any of these differences lies more than 8 LSB from the pin interval plus the offset, with the seed's LSB and offset fitted over its clean words. A word is bad (`tdc_seed_bad_words`) when it is not valid and ready at the clear, when `early` is low, when its complement or its Johnson code is wrong, or when the two counters and the phase word disagree on T. The bench prints the worst seed of each figure, the seeds with any fault (`tdc_seed_failing`), the spread of the LSB over the seeds, and the latest `ready` after the later pin edge (`tdc_seed_ready_after_edge_ps`).
+
+We ran the seeds alone for each column below, one or two ngspice runs at a time, and the whole bench once at tt. The column before the fix is the circuit as it stood with the second counter, run with an earlier form of the seed part whose intervals spread over 24 ps.
+
+| figure | ss | ff | ff, before the fix |
+|---|---|---|---|
+| seeds with a fault (`tdc_seed_failing`) | 0 | 0 | 5 |
+| pairs off by a turn, worst seed | 0 | 0 | 8 |
+| bad words, worst seed | 0 | 0 | 8 |
+| LSB over the seeds (ps) | 15.65 to 16.80 | 8.80 to 9.26 | 9.03 to 9.33 in the clean seeds |
+| largest running sum of word error, worst seed (LSB) | 1.84 | 1.60 | 19.1 |
+| `ready` after the later pin edge, latest (ps) | 965 | 464 | 466 |
+| CPU of the ten seeds, one thread (s) | 923 | 1826 | 1299 |
+
+Before the fix the failing seeds were 3, 5, 6, 8 and 10. At ss `ready` came 930 to 965 ps after the later pin edge, which leaves at least 135 ps before the loop bench's clear at 1.1 ns. The seeds were not run on the circuit before the fix at ss.
+
+The seeds add 923 s of one core to the bench at ss and 1826 s at ff. In the blocks bench they run three at a time in its slots beside the other blocks, so at ff they add about ten minutes of wall time. They take that point from about 1064 s of one core to about 2900 s, far past the plan's 15 minutes.
+
+The whole bench at tt on the circuit with the fix and both counters (run alone, two ngspice runs allowed, 419 s of CPU) read against the single-counter column of the results table:
+
+| figure | tt, both counters and the new write | tt, results table |
+|---|---|---|
+| LSB (ps) | 11.95 | 11.72 |
+| offset, feedback first (ps) | 160.5 | 160.1 |
+| offset, reference first (ps) | -173.2 | -170.9 |
+| later pin edge to `valid`, most (ps) | 258 | 257 |
+| `valid` to `ready` (ps) | 391 | 399 |
+| word settled before `ready`, least (ps) | 67.3 | 68.7 |
+| `clear` to `valid` fall, least (ps) | 114 | 114 |
+| `clear` to `ready` fall, least (ps) | 202 | 203 |
+| `tdc_wrap_errors` | 0 | 0 |
+| largest running sum of word error (LSB) | 1.24 | 1.77 |
+| widest gap between stopping points (LSB) | 1.55 | 1.01 |
+| `tdc_bad_words` | 0 | 1 |
+| power at 250 MHz (mW) | 0.0185 | 0.0148 |
+| bench CPU, one thread (s) | 419 | 444 |
+
+This bench decodes only the stage 7 counter. The LSB is 2% longer, which fits the second copy's load on stage 3, and the power is 25% higher with the second counter. We have not separated the two changes at tt.
+
 ## At the loop's step
 
 The loop run integrates with trap at a fixed 2 ps step, and the ring runs faster there than at the 5 ps of the block bench. The loop bench therefore measures the TDC again at its own step and options (`tdc.lock_sweep` and `tdc.lock_train` called with the deck's step and `rshunt`, each in its own ngspice run and process), with the loop's `fb` drivers and `clear` 2 ns after `fb`:
@@ -160,6 +205,8 @@ At a set point of 16 LSB, one whole turn, the loop stopped the ring at the same 
 - A very short run can read one step back (a difference of 511).
 - There is no parity bit on the counter. A count that slipped by one shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. Before the counter's clock latch, one slipped at ss in the loop bench's measurement at 2 ps (a paced conversion of -9.4 ps read 30 where 14 was due) and two at ss with doubled wire loads in the block bench, all when the counter clock followed the copy of stage 7 while it caught up. The loop bench still counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
 - The counter's clock latch passes a wrap that comes within a few tens of picoseconds of the stop only after the copy has closed, about 35 ps after the stop at tt and 100 ps at ss with doubled wire loads, so a full ripple of the counter can start that much later before the register write.
-- The counter's clock latch and its gate take the TDC to 470 devices, 20 over its budget of 450.
+- The TDC has 610 devices, 160 over its budget of 450. The second counter takes 140 of them and the first counter's clock latch and its gate 20.
 - A phase register bit written from a ring node in mid-swing can flip back after the write pulse. At ff one did so 0.3 ps after `ready` rose.
-- This TDC has not been run with mismatch. A version with a second counter on stage 3, run outside this release with ten seeds of 15 mV offsets at ff, read words a whole turn off and illegal phase codes in three of ten seeds, because the write pulse did not overturn some register latches, among them a count bit that had settled 46 ps before the pulse opened. That register is the one of this TDC, so the single-counter TDC is expected to share the fault at ff. At ss the ten seeds read none.
+- Mismatch has been run at ss and ff with nominal wire loads only, ten seeds at each, in runs of 13 conversions. Neither tt nor doubled wire loads has been run with offsets, and the single-counter TDC of the results table was not run with the new register write.
+- A seed's LSB is fitted from integer words over 700 ps, so it is good to only about 1.3% at ff and 2.3% at ss. The spread of the LSB over the seeds is no finer than that.
+- The seeds cost 923 s of one core at ss and 1826 s at ff, more than the rest of the TDC bench at either corner.
