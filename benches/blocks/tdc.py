@@ -527,7 +527,8 @@ def measure(folder, corner="tt", cwire=None, runner=None):
         words, found, vdd = simulate(folder, corner, cwire, runner=runner, clear_after=clear)
         seed_values = seeds.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = runner.cpu("tdc") if runner else (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = runner.cpu("tdc") if runner else ((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+                                            - seed_values.get("tdc_seed_cpu_s", 0.0))
 
     lsb, offset_fb, offset_ref = fit(words)
     errors, running, gap = wrap_figures(words, lsb, offset_fb)
