@@ -227,7 +227,7 @@ def test_read_words_rejects_a_bad_table(tmp_path):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
 
     data = tdc_table(tmp_path)
-    data[2500, 2 * 11 + 1] = np.nan
+    data[2500, 2 * 16 + 1] = np.nan
     np.savetxt(tmp_path / "tdc_table.txt", data, fmt="%.12e")
     with pytest.raises(ValueError):
         tdc.read_words(tmp_path, CONVERSIONS, VDD)
