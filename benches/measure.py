@@ -319,10 +319,10 @@ def word_difference(total, previous):
     return difference - 512 if difference >= 480 else difference
 
 
-# Positions within one LSB of either decision of each counted stage's copy: stage 7's counter
-# advances from 15 to 0 and can take a false clock at 7 to 8, stage 3's at 11 to 12 and 3 to 4.
-STAGE7_EDGE = (7, 8, 15, 0)
-STAGE3_EDGE = (3, 4, 11, 12)
+# Positions within one LSB of each counter's counting edge: stage 7 advances from 15 to 0,
+# stage 3 from 11 to 12.
+STAGE7_EDGE = (15, 0)
+STAGE3_EDGE = (11, 12)
 
 
 def _tdc_totals(word):

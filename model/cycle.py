@@ -4,9 +4,9 @@ import numpy as np
 
 from .plant import SETPOINT_LSB
 
-# Ring positions within one LSB of either decision of each counted stage
-STAGE7_EDGE = (7, 8, 15, 0)
-STAGE3_EDGE = (3, 4, 11, 12)
+# Ring positions within one LSB of each counter's counting edge
+STAGE7_EDGE = (15, 0)
+STAGE3_EDGE = (11, 12)
 
 
 @dataclass

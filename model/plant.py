@@ -215,16 +215,14 @@ class Tdc:
         """
         position = math.floor(self.ring) % RING_POSITIONS
         if self.jump_pending and self.last_position is not None:
-            target = {15: 12, 0: 12, 11: 0, 12: 0, 7: 4, 8: 4, 3: 8, 4: 8}.get(self.last_position)
+            target = {15: 12, 0: 12, 11: 0, 12: 0}.get(self.last_position)
             if target is not None:
                 self.ring += (target - position) % RING_POSITIONS
                 self.jumps.append((self.last_position, target))
                 self.jump_pending = False
                 position = target
         self.last_position = position
-        # each counted stage's copy decides twice a turn, and either decision can slip its counter
-        half = RING_POSITIONS / 2
-        for stage, edge in ((7, 0.0), (7, half), (3, RING_POSITIONS - STAGE3_LEAD), (3, half - STAGE3_LEAD)):
+        for stage, edge in ((7, 0.0), (3, RING_POSITIONS - STAGE3_LEAD)):
             if stage not in self.slip_stages:
                 continue
             offset = (self.ring - edge) % RING_POSITIONS

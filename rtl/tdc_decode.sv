@@ -49,21 +49,14 @@ module tdc_decode (
   assign usable = valid & ready;
 
   // COUNTER CHOICE
-  function automatic logic stage7_near(input logic [3:0] at);
-    stage7_near = at == 4'd7 || at == 4'd8 || at == 4'd15 || at == 4'd0;
-  endfunction
-
-  function automatic logic stage3_near(input logic [3:0] at);
-    stage3_near = at == 4'd3 || at == 4'd4 || at == 4'd11 || at == 4'd12;
-  endfunction
-
-  // A counted stage's copy decides at both of its edges, and a stop within one LSB of either
-  // can slip that counter a turn (a false clock at 7 to 8 as well as the count at 15 to 0), so
-  // each difference is taken from a counter whose stage was clear of both at both stops.
+  // A counter may have slipped a turn on a stop within one LSB of its own edge, so each
+  // difference is taken from a counter whose stage was clear of its edge at both stops.
   // Taking both stops from one counter cancels its offset and any slip made while it was not
   // read. Where neither qualifies the word is skipped and both totals reload from it.
-  assign stage7_clear = !(stage7_near(position) || stage7_near(position_previous));
-  assign stage3_clear = !(stage3_near(position) || stage3_near(position_previous));
+  assign stage7_clear = !(position == 4'd15 || position == 4'd0 ||
+                          position_previous == 4'd15 || position_previous == 4'd0);
+  assign stage3_clear = !(position == 4'd11 || position == 4'd12 ||
+                          position_previous == 4'd11 || position_previous == 4'd12);
   assign skip         = !stage7_clear && !stage3_clear;
   assign difference   = stage7_clear ? total - total_previous : total3 - total3_previous;
 

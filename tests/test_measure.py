@@ -418,16 +418,6 @@ def test_tdc_step_takes_stage_3_at_stage_7_edge():
 def test_tdc_step_skips_a_word_across_both_edges():
     assert measure.tdc_step((1, 1, johnson(0)), (1, 1, johnson(12))) is None
     assert measure.tdc_step((1, 1, johnson(11)), (1, 1, johnson(15))) is None
-    # each copy also decides at its stage's other edge, 7 to 8 and 3 to 4
-    assert measure.tdc_step((1, 1, johnson(8)), (1, 1, johnson(3))) is None
-    assert measure.tdc_step((1, 1, johnson(4)), (1, 1, johnson(7))) is None
-
-
-def test_tdc_step_keeps_each_counter_clear_of_its_stage_other_edge():
-    # stops at 7 and 9: stage 7's copy decided at 7 to 8, so stage 3 gives the step
-    assert measure.tdc_step((6, 20, johnson(7)), (9, 20, johnson(9))) == 2
-    # stops at 2 and 5 pass stage 3's decision at 3 to 4: stage 7 gives it
-    assert measure.tdc_step((6, 20, johnson(2)), (6, 29, johnson(5))) == 3
 
 
 def test_tdc_step_rejects_garbage():
