@@ -1,6 +1,6 @@
 # TDC
 
-The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. Two five-bit counters, one on stage 7 and one on stage 3, and a register on the phases give two running phases, and the logic takes each difference of successive T modulo 512 from one counter whose stage was clear of both of its decisions at both stops.
+The TDC is the loop's phase detector. It is a gated ring oscillator of eight pseudo-differential stages that runs only while exactly one of the two input edges has arrived, and holds its state otherwise. Neither the ring nor its counter is ever reset, so the quantisation error of a word is the difference of two held residues and is shaped to first order. The ring gives sixteen phases and an LSB of one stage delay. Two five-bit counters, one on stage 7 and one on stage 3, and a register on the phases give two running phases, and the logic takes each difference of successive T modulo 512 from one counter whose stage was clear of its counting edge at both stops.
 
 Every figure below comes from the schematic: xschem leaves `tdc_*` under the hand-written `spice/tdc.sp`, 610 devices against a budget of 450. The single-counter TDC had 470, and the 20 over budget there were the counter's clock latch and its gate. The second counter on stage 3 (its copy, clock latch, counter and five register latches) adds 140.
 
@@ -37,7 +37,7 @@ A second counter of the same design counts on stage 3. It has its own copy, cloc
 - T7 = 16 count + position
 - T3 = 16 stage3_count + (position + 4) mod 16
 
-The two counters never count at the same stop, because their edges lie four LSB apart. A counter can still slip a turn when the ring stops within attoseconds of its own stage's decision (see the failure note on the copy of stage 7 catching up), and no sizing closes that window. A counted stage's copy decides at both of its stage's edges, and the slip found in review came at stage 7's step from 7 to 8, where the counter does not advance: the copy closed in common mode and the clock latch passed a false clock. The logic therefore takes each difference of T from a counter whose stage was at least one LSB clear of both of its decisions at both stops, as the phase words show (positions 7, 8, 15 and 0 for stage 7, and 3, 4, 11 and 12 for stage 3), and the difference cancels that counter's offset. A slip of the counter not read stays in its offset and never reaches a word. The two zones do not touch, so one counter always qualifies at a single stop, and a word is skipped only when its two stops lie in different counters' zones. At lock the stop moves back one position a conversion and no word is skipped.
+The two counters never count at the same stop, because their edges lie four LSB apart. A counter can still slip a turn when the ring stops within attoseconds of its own stage's decision (see the failure note on the copy of stage 7 catching up), and no sizing closes that window. The logic therefore takes each difference of T from a counter whose stage was at least one LSB clear of its counting edge at both stops, as the phase words show (positions 15 and 0 for stage 7, 11 and 12 for stage 3), and the difference cancels that counter's offset. A slip of the counter not read stays in its offset and never reaches a word. A word is skipped only when its two stops lie in different counters' zones, and at lock, where the stop moves back one position a conversion, none is.
 
 `valid` is the AND of the flags. A chain of three slow cells (400 nm devices on the slow edge only) delays the rising `valid` by about 0.27 ns and fires a write pulse of about 70 ps into nineteen register latches (phase, both counts and `early`). `ready` follows through one more slow cell, started from the first stage of the pulse's delay line, about 0.39 ns after `valid`. `early` is taken by a latch that is open until the reference flag is set, so it holds the feedback flag as it stood when the reference edge came.
 
@@ -231,7 +231,7 @@ The fine stops and slips take about 1.7 times the main transient's CPU at tt (66
 | after, ff | 7/8 | 130.8598990 to 130.8599892 | 01111111, 11111111 | right at both | right at both | stage 7 | 19 | 194 |
 | after, ff | 15/0 | 226.8014770 to 226.8015672 | 10000000, 00000000 | right at both | right at both | stage 3 | 19 | |
 
-Each run took about 2 minutes of wall time. No count slipped, before or after. The column of the counter read gives the decode these runs were made with, which kept each counter clear of its counting edge only. The decode now keeps stage 7's counter clear of 7/8 as well, so at 7/8 it reads stage 3's count, which these runs found right at both ends. The single counter slipped at ss with doubled wire loads only where the stop fell within a few attoseconds of the decision (see the architecture, section Blocks), well inside a bracket of 0.1 fs, so this resolution does not reach that window and the runs before do not show the slip. Before the change, at ff, the copy decided the wrap while phase0 was already set, so both ends read a bubble or position 1. The logic reads 10000001 as position 14, which agrees with the count of 1 there.
+Each run took about 2 minutes of wall time. No count slipped, before or after. At 7/8 stage 7's own counter is read, and stage 3's count was right at both ends too. The single counter slipped at ss with doubled wire loads only where the stop fell within a few attoseconds of the decision (see the architecture, section Blocks), well inside a bracket of 0.1 fs, so this resolution does not reach that window and the runs before do not show the slip. Before the change, at ff, the copy decided the wrap while phase0 was already set, so both ends read a bubble or position 1. The logic reads 10000001 as position 14, which agrees with the count of 1 there.
 
 ## Register write under mismatch
 
@@ -239,7 +239,7 @@ The register latches are written through a clocked inverter of stacked devices a
 
 At ss and ff with nominal wire loads the bench also runs ten mismatch seeds (1 to 10). Every TDC device draws its own threshold offset (`delvtrand`, Gaussian, sigma 15 mV), and the bench's drivers draw none. A seed is one short run of 13 conversions, all with the feedback first: a start, ten conversions with pin intervals spread over 300 ps by the golden ratio so that the stops fall all round the turn, and paced conversions of 170 and 700 ps. ff runs at the 2 ps step, since the bench's 5 ps stalls there.
 
-Each pair of successive words is decoded with `measure.tdc_step`, and each counter's own difference is decoded as well where its stage was at least one LSB clear of both of its decisions at both stops. A pair is off by a turn (`tdc_seed_wrap_errors`) when any of these differences lies more than 8 LSB from the pin interval plus the offset, with the seed's LSB and offset fitted over its clean words. A word is bad (`tdc_seed_bad_words`) when it is not valid and ready at the clear, when `early` is low, when its complement or its Johnson code is wrong, or when the two counters and the phase word disagree on T. The bench prints the worst seed of each figure, the seeds with any fault (`tdc_seed_failing`), the spread of the LSB over the seeds, and the latest `ready` after the later pin edge (`tdc_seed_ready_after_edge_ps`).
+Each pair of successive words is decoded with `measure.tdc_step`, and each counter's own difference is decoded as well where its stage was at least one LSB from its counting edge at both stops. A pair is off by a turn (`tdc_seed_wrap_errors`) when any of these differences lies more than 8 LSB from the pin interval plus the offset, with the seed's LSB and offset fitted over its clean words. A word is bad (`tdc_seed_bad_words`) when it is not valid and ready at the clear, when `early` is low, when its complement or its Johnson code is wrong, or when the two counters and the phase word disagree on T. The bench prints the worst seed of each figure, the seeds with any fault (`tdc_seed_failing`), the spread of the LSB over the seeds, and the latest `ready` after the later pin edge (`tdc_seed_ready_after_edge_ps`).
 
 We ran the seeds alone for each column below, one or two ngspice runs at a time, and the whole bench once at tt. The column before the fix is the circuit as it stood with the second counter, run with an earlier form of the seed part whose intervals spread over 24 ps.
 
