@@ -331,6 +331,7 @@ At a set point of 16 LSB, one whole turn, the loop stopped the ring at the same 
 - There is no parity bit on either counter. A count that slipped by one while it was read shifts every later T by 16 LSB and is seen by the logic as one word 16 LSB off. Before the counter's clock latch, one slipped at ss in the loop bench's measurement at 2 ps (a paced conversion of -9.4 ps read 30 where 14 was due) and two at ss with doubled wire loads in the block bench, all when the counter clock followed the copy of stage 7 while it caught up. The loop bench still counts such words (`tdc_paced_turns`) and takes them off its offset at lock.
 - The counter's clock latch passes a wrap that comes within a few tens of picoseconds of the stop only after the copy has closed, about 35 ps after the stop at tt and 100 ps at ss with doubled wire loads, so a full ripple of the counter can start that much later before the register write.
 - The TDC has 610 devices, 160 over its budget of 450. The second counter takes 140 of them and the first counter's clock latch and its gate 20.
+- The decode keeps each counter away only from its own counting edge. Stage 7's copy also decides at 7/8, where its counter is read, and a false clock pulse there would put a turn on a word. The slip found in review came at that step. The bisection onto 7/8 at ss and ff with doubled wire loads read no slip at 0.1 fs, which does not resolve a window of attoseconds. Keeping each counter clear of both of its stage's decisions (7, 8, 15 and 0 for stage 7, and 3, 4, 11 and 12 for stage 3) leaves zones a quarter turn apart. Every word whose step is 4 or 12 LSB modulo 16, as near the loop's start, can then fall in alternate zones and be skipped for as long as the step holds, and in the loop bench's synthetic run two words in a row were skipped at the start. We kept the rule on the counting edges, which never skips two words in a row.
 - A phase register bit written from a ring node in mid-swing can flip back after the write pulse. At ff one did so 0.3 ps after `ready` rose.
 - Mismatch has been run at ss and ff with nominal wire loads only, ten seeds at each, in runs of 13 conversions. Neither tt nor doubled wire loads has been run with offsets, and the single-counter TDC of the results table was not run with the new register write.
 - A seed's LSB is fitted from integer words over 700 ps, so it is good to only about 1.3% at ff and 2.3% at ss. The spread of the LSB over the seeds is no finer than that.
