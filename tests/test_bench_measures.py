@@ -463,6 +463,38 @@ def test_lock_offset_error_covers_the_true_offset():
     assert np.mean(np.abs(errors) > 3 * sigmas) < 0.02
 
 
+def with_counters(words):
+    """Paced words with both counters and the phase word of their T, stage 3 nine turns on."""
+    for word in words:
+        position = word["T"] % 16
+        word.update(position=position, count=word["T"] // 16, stage3_count=((word["T"] + 4) // 16 + 9) % 32,
+                    phase=(1 << position) - 1 if position <= 8 else (0xFF << (position - 8)) & 0xFF)
+    return words
+
+
+def test_paced_residues_bridge_a_skipped_word():
+    words = with_counters(paced_words(tdc.lock_intervals()))
+    whole = tdc.paced_residues(words, 11.5)
+    for index in (3, 12, 26):
+        skipped = [dict(w) for w in words]
+        skipped[index]["word"] = None
+        bridged = tdc.paced_residues(skipped, 11.5)
+        kept = [k for k in range(whole.size) if k != index - 1]
+        assert np.cumsum(bridged)[kept] == pytest.approx(np.cumsum(whole)[kept], abs=1e-9)
+        assert bridged[index - 1] == pytest.approx(bridged[index])
+        assert tdc.lock_offset(skipped, 11.5)[0] == pytest.approx(tdc.lock_offset(words, 11.5)[0], abs=0.2)
+    # a skip on the last word, an illegal code beside one, or a word read reference first fail
+    last = [dict(w) for w in words]
+    last[-1]["word"] = None
+    illegal = [dict(w) for w in words]
+    illegal[5]["word"], illegal[6]["position"] = None, None
+    first = [dict(w) for w in words]
+    first[4]["early"] = 0
+    for bad in (last, illegal, first):
+        with pytest.raises(spice.SpiceError):
+            tdc.paced_residues(bad, 11.5)
+
+
 def test_residue_span_of_the_paced_train():
     # an ideal ring spans one LSB about its line
     lsb = 11.5

@@ -740,6 +740,42 @@ def lock_sigma(sweep_words, offset_sigma, setpoint_lsb):
     return float(math.hypot(offset_sigma, setpoint_lsb * lsb_sigma(sweep_words)))
 
 
+def paced_residues(words, lsb):
+    """word * LSB - interval (ps) of each paced conversion after the first, which still spans the
+    run's start.
+
+    A skipped word (both counters near their edges at one of its stops) is bridged: the T
+    difference over it and the next conversion, from a counter clear of its edge at both outer
+    stops, is shared equally between the two, so the running sum is exact after the pair.
+    """
+    paced = [w for w in words if w["part"] == "paced"]
+    if len(paced) < 9:
+        raise spice.SpiceError(f"{len(paced) - 1} paced conversions after the first, 8 needed")
+    if not all(w["early"] for w in paced[1:]):
+        raise spice.SpiceError("a paced conversion came reference first")
+    residue, index = [], 1
+    while index < len(paced):
+        word = paced[index]
+        if word["word"] is not None:
+            residue.append(word["word"] * lsb - word["interval_ps"])
+            index += 1
+            continue
+        before, after = paced[index - 1], paced[index + 1] if index + 1 < len(paced) else None
+        if word.get("position") is None or before.get("position") is None or after is None \
+                or after.get("position") is None:
+            raise spice.SpiceError("a paced conversion gave no usable word")
+        span = waveform.tdc_step(*[(w["count"], w["stage3_count"], w["phase"]) for w in (before, after)])
+        if span is None:
+            raise spice.SpiceError("no counter was clear of its edge across a skipped paced word")
+        share = ((span % 512) * lsb - word["interval_ps"] - after["interval_ps"]) / 2.0
+        residue += [share, share]
+        index += 2
+    residue = np.array(residue, dtype=float)
+    if not np.all(np.isfinite(residue)):
+        raise ValueError("NaN or infinity among the paced conversions")
+    return residue
+
+
 def lock_offset(words, lsb):
     """Feedback-first offset in ps from the paced conversions with its standard error, the stop
     positions they visit and the words off by a counter turn.
@@ -751,15 +787,8 @@ def lock_offset(words, lsb):
     """
     if not (np.isfinite(lsb) and lsb > 0):
         raise ValueError(f"LSB {lsb} must be finite and positive")
-    # the first paced word still spans the run's start
     paced = [w for w in words if w["part"] == "paced"][1:]
-    if len(paced) < 8:
-        raise spice.SpiceError(f"{len(paced)} paced conversions, 8 needed")
-    if any(w["word"] is None or not w["early"] for w in paced):
-        raise spice.SpiceError("a paced conversion gave no usable feedback-first word")
-    residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
-    if not np.all(np.isfinite(residue)):
-        raise ValueError("NaN or infinity among the paced conversions")
+    residue = paced_residues(words, lsb)
     # A count slipped by one puts a whole turn (16 LSB) on one word. It is counted and taken
     # off, so that it shows as a TDC fault and not as an offset spread over every loop word.
     turns = np.round((residue - np.median(residue)) / (16 * lsb))
@@ -775,12 +804,7 @@ def residue_span(words, lsb, offset):
     An ideal quantiser gives one LSB. A count slipped by a turn is taken off as in lock_offset."""
     if not (np.isfinite(lsb) and lsb > 0 and np.isfinite(offset)):
         raise ValueError(f"LSB {lsb} and offset {offset} must be finite, the LSB positive")
-    paced = [w for w in words if w["part"] == "paced"][1:]
-    if len(paced) < 8 or any(w["word"] is None for w in paced):
-        raise spice.SpiceError("the residue span needs 8 usable paced words")
-    residue = np.array([w["word"] * lsb - w["interval_ps"] for w in paced], dtype=float)
-    if not np.all(np.isfinite(residue)):
-        raise ValueError("NaN or infinity among the paced conversions")
+    residue = paced_residues(words, lsb)
     residue -= np.round((residue - np.median(residue)) / (16 * lsb)) * 16 * lsb
     about = np.cumsum(residue - offset)
     return float(np.ptp(np.concatenate(([0.0], about))))
