@@ -181,7 +181,7 @@ def test_seed_words_read_each_column(tmp_path):
     columns += [high if count >> bit & 1 else low for bit in range(5)]
     columns += [high if stage3_count >> bit & 1 else low for bit in range(5)]
     columns += [high if phase >> bit & 1 else low for bit in range(8)]
-    columns += [np.full_like(time, 255 - phase), low]
+    columns += [np.full_like(time, 255 - phase), low] + [high, low, high, low]
     assert len(columns) == tdc.SEED_COLUMNS
     np.savetxt(tmp_path / "tdc_table.txt", np.column_stack([part for column in columns for part in (time, column)]))
     conversion = {"fb": 150.0, "ref": 200.0, "clear": 1500.0}

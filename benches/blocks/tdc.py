@@ -901,7 +901,7 @@ SEED_CONVERSIONS = 10
 SEED_SPAN_PS = 300.0            # over a turn at ss, so ten stops fall all round it at both corners
 SEED_PACED_PS = (POWER_INTERVAL_PS, 700.0)
 SEED_STEP_PS = {"ss": STEP_PS, "ff": RETRY_STEP_PS}     # ff stalls at 5 ps
-SEED_COLUMNS = 26
+SEED_COLUMNS = TABLE_COLUMNS    # the deck also writes the counted stages, which the seeds do not read
 TURN_LIMIT_LSB = 8.0
 
 
