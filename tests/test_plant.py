@@ -8,6 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import plant  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 
 TT = {"f_band0_ghz": 2.192, "f_band255_ghz": 6.226, "fine_lsb_mhz": 0.607, "tdc_lsb_ps": 11.45}
 TT_TIMING = {"tdc_edge_to_valid_ps": 257, "tdc_ready_delay_ps": 399, "tdc_clear_to_valid_ps": 114}
@@ -260,14 +262,6 @@ def test_stage3_count_advances_at_11_to_12():
     assert plant.word_of(16 * 2 + 5, stage7_offset=30, stage3_offset=9) == (0, 11, plant.johnson(5))
 
 
-def load_measure():
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def tdc_word(tdc):
     count, stage3_count, phase = tdc.counts()
@@ -289,7 +283,6 @@ def test_slip_of_a_stop_on_each_edge():
 
 
 def test_jump_lands_across_both_edges():
-    measure = load_measure()
     for start, landing in ((16 * 3 + 15.2, 12), (16 * 3 + 0.2, 12), (16 * 3 + 11.2, 0), (16 * 3 + 12.2, 0)):
         tdc = plant.Tdc(t_lsb=10e-12, ring=start)
         tdc.stop()
@@ -313,7 +306,6 @@ def test_tdc_step_of_the_plant_words_is_the_ring_advance():
     # still read the true advance whenever a counter qualifies
     import random
 
-    measure = load_measure()
     generator = random.Random(5)
     tdc = plant.Tdc(t_lsb=10e-12, ring=3.3, stage3_offset=23, slip_window=0.4)
     previous, previous_ring = tdc_word(tdc), math.floor(tdc.ring)

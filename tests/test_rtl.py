@@ -11,6 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 BENCH_FOLDER = ROOT / "tests" / "rtl"
 BENCHES = sorted(path.stem for path in BENCH_FOLDER.glob("*_tb.sv"))
@@ -291,12 +293,6 @@ def random_words(generator, total):
     return words
 
 
-def load_measure():
-    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def measure_johnson(position):
     return (1 << position) - 1 if position < 8 else (0xFF << (position - 8)) & 0xFF
@@ -312,7 +308,6 @@ def expected_decode(words, measure):
 
 def test_decode_matches_tdc_step_on_random_words(tmp_path):
     import random
-    measure = load_measure()
     words = random_words(random.Random(20261223), 4000)
     decoded = decode_pairs(words, tmp_path)
     expected = expected_decode(words, measure)
@@ -326,7 +321,6 @@ def test_decode_matches_tdc_step_on_random_words(tmp_path):
 def test_decode_pairs_catches_a_swapped_counter(tmp_path):
     # the comparison must see a decode that reads stage 3 where stage 7 qualifies
     import random
-    measure = load_measure()
     words = random_words(random.Random(7), 400)
     decoded = decode_pairs(words, tmp_path)
     swapped = [(c3, c7, phase) for c7, c3, phase in words]
