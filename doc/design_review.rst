@@ -389,22 +389,22 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - ``model_error_pct`` compared the phase recovered at cycle 31 alone, so a loop with twice the model's gain read 16.2%, and a gap taken over a negative recovered phase passed a loop of reversed sign.
      - major
      - The row's figure is the largest gap between the two recovered-phase tracks over the first 30 cycles, as a share of the magnitude of the transistors' recovered phase, both toward the unfitted lock point. A run whose recovered phase is not positive stops the bench, which fails the row.
-     - ``test_bench_measures.py``: runs made from the model with 0.5 and 2 times its gain fail the row (41% and 31%), and a reversed sign stops the analysis. One more cycle of latency reads 7.8% and stays a strict ``xfail`` listed miss; the track RMS printed beside the row (2.5 ps against 0.2 to 0.8 ps in the corner runs) shows it. ``test_measure.py`` tests the measure itself. In this release's whole sign-off run the row reads 0.99% at tt, 2.08% at ss, 1.97% at ff and 2.40% at tt with doubled wire loads.
+     - ``test_bench_measures.py``: runs made from the model with 0.5 and 2 times its gain fail the row (41% and 31%), and a reversed sign stops the analysis. One more cycle of latency reads 7.8% and stays a strict ``xfail`` listed miss; the track RMS printed beside the row (2.5 ps against 0.2 to 0.8 ps in the corner runs) shows it. ``test_measure.py`` tests the measure itself. In this release's whole sign-off run the row reads 2.18% at tt, 2.74% at ss, 2.25% at ff and 2.29% at tt with doubled wire loads.
    * - T2
      - ``tdc_sum_error_lsb`` carried up to one LSB of ring residue plus the word count times the offset's own error, so 1.86 against 2 at ff was inside its noise.
      - major
      - The fb-first offset comes from a train of 28 paced conversions in its own ngspice run, beside the sweep's run and the DCO fit and as long in simulated time as the single run it replaced, as the slope of the running sum with its standard error (``tdc_offset_sigma_lsb``). The bench prints ``tdc_sum_uncertainty_lsb`` (the train's residue span plus 32 times that error) and the slope of the running sum in LSB a word with its standard error, ``tdc_sum_slope_lsb_per_word`` and ``tdc_sum_slope_sigma_lsb_per_word``, from a least-squares fit that removes the end residues.
-     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); the loop runs of this release, with the static gate, give 2.26, 3.04, 3.02 and 2.29 LSB at tt, ss, ff and tt with doubled wire loads, beside running sums of 1.71, 1.35, 1.22 and 1.42 LSB.
+     - ``test_measure.py`` (a known slope and its error from a synthetic ramp, a factor of 2, garbled input; the slope's error is about half the slope's scatter on loop-like tracks) and ``test_bench_measures.py`` (the offset's error from a known scatter and against ideal rings, both runs of the measurement in their own processes). The TDC-offset part alone gave 0.016 LSB a word at ff and 0.014 at tt, not 0.01, and a residue span of 2.5 and 1.8 LSB, so the row's own uncertainty is 3.0 and 2.3 LSB, above its limit of 2 (the TDC note, section "At the loop's step"); the loop runs of this release, with the static gate and both TDC counters, give 2.36, 2.44, 2.19 and 2.10 LSB at tt, ss, ff and tt with doubled wire loads, beside running sums of 1.94, 1.43, 1.90 and 1.01 LSB.
    * - T3, P11
      - A stop within a few attoseconds of stage 7's decision slips the single counter by a whole turn (one turn high at ss with doubled wire loads).
      - major
      - Counters on stages 3 and 7, both counts to the logic, each difference of T taken from one counter whose stage lay at least one LSB from its counting edge at both stops, and the word skipped and T reloaded where neither did.
-     - The TDC has both counters, and ``rtl/tdc_decode.sv`` and ``measure.tdc_step`` decode them alike (``test_decode_matches_tdc_step_on_random_words``, 4000 words). The TDC bench starts the counters 22 turns apart, steps stops across the four counted edges in 0.1 ps (76 stops at tt, 80 at ss with doubled wire loads, no count off its phase word, no slip of either counter), forces a slip on the counter not read (every later difference right at tt and at ss with doubled wire loads), and counts the stops in ``tdc_wrap_errors``. ``make tdc-bisect`` bisected stage 7's decision at 7/8 and 15/0 to 0.09 fs at ss and ff with doubled wire loads, before and after: no slip, which does not resolve a window of attoseconds. The register write under offsets is fixed (2-fin enables, a longer write pulse): ten seeds of 15 mV at ss and ff read no word off and no illegal code, where five of ten failed at ff before. The decode does not clear a counter at its stage's other decision (7/8 for stage 7), where review found the slip: clearing both decisions skipped words in runs, and the logic bench failed six checks (failure note on the decode of both decisions), so that exposure stays a known weakness in the TDC note. The logic bench runs 214 simulations with the second counter, skipped words and slips of each counter with ``failures = 0``; the loop runs are in the loop note.
+     - The TDC has both counters, and ``rtl/tdc_decode.sv`` and ``measure.tdc_step`` decode them alike (``test_decode_matches_tdc_step_on_random_words``, 4000 words). The TDC bench starts the counters 22 turns apart, steps stops across the four counted edges in 0.1 ps (76 stops at tt, 80 at ss with doubled wire loads, no count off its phase word, no slip of either counter), forces a slip on the counter not read (every later difference right at tt and at ss with doubled wire loads), and counts the stops in ``tdc_wrap_errors``. ``make tdc-bisect`` bisected stage 7's decision at 7/8 and 15/0 to 0.09 fs at ss and ff with doubled wire loads, before and after: no slip, which does not resolve a window of attoseconds. The register write under offsets is fixed (2-fin enables, a longer write pulse): ten seeds of 15 mV at ss and ff read no word off and no illegal code, where five of ten failed at ff before. The decode does not clear a counter at its stage's other decision (7/8 for stage 7), where review found the slip: clearing both decisions skipped words in runs, and the logic bench failed six checks (failure note on the decode of both decisions), so that exposure stays a known weakness in the TDC note. The logic bench runs 214 simulations with the second counter, skipped words and slips of each counter with ``failures = 0``; in the four loop corners with both counters the running sum reads 1.94, 1.43, 1.90 and 1.01 LSB at tt, ss, ff and tt with doubled wire loads, and every loop row holds (loop note).
    * - T4
      - The static gate was held back on T2's figure, not on its own.
      - major
      - Land it once the running sum's slope can judge it, with the bisected enable in the gate bench.
-     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` is met, though each seed's bias starts from levels settled without offsets, so the ff figure is not yet a firm one. ``fault_gate_latch`` (the latch's clocks swapped) netlists the patched latch again in sign-off's copy, and the bisection judges each trial by the first flop's own output; on a patched copy at tt the bench reads 15.29% against 46.88% clean (``test_block_measures.py`` tests the flop's judgement). The first whole run had simulated the clean latch under the fault (failure note on the gate-latch fault). With the gate and the paced train's offset the loop rows hold at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
+     - The static gate is in the release. Buffer bench: both ``en`` edges bisected onto the first flop's decision (26 halvings) leave 49.91 and 49.81% at tt, 49.75 and 49.63% at ss, 49.80 and 49.72% at ff. Gate bench ``gate`` (DCO as transistors, ten seeds of 15 mV offsets): 46.88% at tt, 46.43% at ss, 45.06% at ff; ``runt`` is met, though each seed's bias starts from levels settled without offsets, so the ff figure is not yet a firm one. ``fault_gate_latch`` (the latch's clocks swapped) netlists the patched latch again in sign-off's copy, and the bisection judges each trial by the first flop's own output; on a patched copy at tt the bench reads 15.29% against 46.88% clean (``test_block_measures.py`` tests the flop's judgement). The first whole run had simulated the clean latch under the fault (failure note on the gate-latch fault). In the release that landed the gate, with one TDC counter, the loop rows held at every corner: running sum 1.71, 1.35, 1.22 and 1.42 LSB at tt, ss, ff and tt with doubled wire loads, slope 0.025, 0.010, 0.022 and -0.003 LSB a word (standard errors about 0.01), lock 7.5 to 8.4 ps (loop note).
    * - T5
      - Every deck starts the DCO from ``.ic``, so the start from rest is never shown.
      - major
@@ -419,7 +419,7 @@ The release with the recovery paths was read and run again (T1 to T10), and the 
      - Faults run after the benches, so CI takes the longest bench plus the longest fault bench, and the 100-minute budget rested on a blocks bench that nothing yet made short.
      - major
      - CI's budget is 100 minutes with every bench and fault, and the blocks bench must come down to 15 minutes before the fine-polarity fault joins.
-     - Not met. In this release's whole sign-off run (48 minutes on eight cores) the blocks bench took 12.6 to 17.7 minutes of one core a point, ff over 15, and the fine-polarity fault's rerun of it has not been timed in a whole run, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
+     - Not met. In this release's whole sign-off run (63 minutes on eight cores) the blocks bench took 22 to 47 minutes of one core a point, ff the longest with the TDC's mismatch seeds, and 47 to 55 minutes of wall time, so the fine-polarity fault's rerun would take the run past 100 minutes, so ``fault_fine_polarity`` and ``review_bench_cost`` stay in ``signoff/pending``.
    * - T10
      - The logic bench ran its 178 simulations one after another and timed out beside the loop runs, and the fourth loop corner waited for its slot.
      - major

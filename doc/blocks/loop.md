@@ -48,52 +48,44 @@ N is taken from `--n` of `benches/characterise.py loop` or from `SIGNOFF_N`, and
 
 ## Results
 
-Runs: `benches/characterise.py loop` run alone at each corner, each in its own folder, on the schematic at N = 16, with the set point of 15 LSB, on eight cores shared with the four runs at N = 12 to 15 below (at a lower priority) and, for the first 13 minutes, each run's own TDC measurement. The deck and bench are the ones of this release. The logic's recovery paths (registered `lock`, returns counted on reference edges, dead-zone crossings, time-outs of a recovering ACQUIRE) came after these runs, so the tt run was made again with that RTL in it, alone at a slightly lower priority (63 minutes of wall time, 3,736 s of CPU in all, the 40 cycles 2,749 s). Every figure it printed equals the earlier tt run's to the digits shown here: `lock` is a flop loaded from the next state, so the preset start still reaches LOCKED and its first conversion at the same edge.
-
-The rows `residual_phase_ps`, `tdc_sum_error_lsb`, `hold_error_pct`, `model_error_pct`, the running sum's uncertainty and slope and the TDC offset come from `benches/characterise.py loop` run at each corner on this release, with the static gate and the offset from the paced train (schematic, four runs at once on eight cores, 2010 to 2363 s of one core each). The other rows come from the runs of the release before, with the dynamic gate and the offset from 24 paced conversions; in those runs the running sum read 1.00, 1.35, 1.86 and 1.42 LSB and its slope 0.011, 0.010, 0.054 and 0.031 LSB a word, so the static gate and the new offset took ff from 1.86 to 1.22 and its slope from 0.054 to 0.022, and tt from 1.00 to 1.71 and its slope from 0.011 to 0.025, all inside twice the slope's standard error of each other at tt.
+Runs: `benches/characterise.py loop` in the whole sign-off run of this release (`.ci/run` on a fresh clone, 63 minutes on eight cores, the four corners at once beside the other benches), on the schematic at N = 16 with the set point of 15 LSB, with the static gate and both TDC counters. Runs of the same bench alone at each corner, four at once at nice 5, gave every figure below to the last digit.
 
 | figure | tt | ss | ff | tt, doubled wire loads | limit |
 |---|---|---|---|---|---|
-| `start_error_ps` | 59.83 | 59.92 | 59.89 | 59.93 | 55 to 65 |
-| `residual_phase_ps` | 7.71 | 7.57 | 7.53 | 8.40 | 30 |
+| `start_error_ps` | 59.83 | 59.93 | 59.90 | 59.89 | 55 to 65 |
+| `residual_phase_ps` | 7.64 | 7.74 | 7.34 | 7.67 | 30 |
 | `correction_sign`, `divide_error` | +1, 0 | +1, 0 | +1, 0 | +1, 0 | +1, 0 |
-| `tdc_sum_error_lsb` | 1.71 | 1.35 | 1.22 | 1.42 | 2 |
+| `tdc_sum_error_lsb` | 1.94 | 1.43 | 1.90 | 1.01 | 2 |
 | `tdc_words_used`, `sign_flips` | 32, 0 | 32, 0 | 32, 0 | 32, 0 |  |
+| `tdc_words_skipped`, `model_words_skipped` | 1, 0 | 1, 1 | 0, 0 | 0, 0 |  |
 | `lor_flag_periods` | 1.50 | 1.50 | 1.50 | 1.50 | 4 |
-| `hold_error_pct` (8 stopped periods) | 0.038 | 0.037 | 0.049 | 0.049 | 2 |
-| `power_mw` | 4.39 | 2.81 | 6.79 | 4.40 | 30 (tt) |
-| `model_error_pct` | 1.19 | 2.08 | 1.33 | 1.68 | 20 |
-| `tdc_sum_uncertainty_lsb` | 2.26 | 3.04 | 3.02 | 2.29 |  |
-| `tdc_sum_slope_lsb_per_word` (standard error) | 0.025 (0.011) | 0.010 (0.010) | 0.022 (0.011) | -0.003 (0.009) |  |
-| `recovered_ps` (transistors, model) | 53.15, 52.93 | 53.28, 52.98 | 53.29, 53.28 | 51.92, 52.15 |  |
-| `model_track_rms_ps` | 0.26 | 0.49 | 0.51 | 0.79 |  |
-| `lock_point_sigma_ps` | 1.10 | 2.74 | 0.69 | 3.09 |  |
+| `hold_error_pct` (8 stopped periods) | 0.025 | 0.040 | 0.049 | 0.048 | 2 |
+| `power_mw` | 4.39 | 2.81 | 6.80 | 4.41 | 30 (tt) |
+| `model_error_pct` | 2.18 | 2.74 | 2.25 | 2.29 | 20 |
+| `tdc_sum_uncertainty_lsb` | 2.36 | 2.44 | 2.19 | 2.10 |  |
+| `tdc_sum_slope_lsb_per_word` (standard error) | -0.040 (0.010) | -0.041 (0.009) | 0.002 (0.011) | -0.012 (0.007) |  |
+| `tdc_residue_span_lsb` | 1.95 | 1.98 | 1.78 | 1.71 |  |
+| `recovered_ps` (transistors, model) | 53.18, 52.30 | 52.89, 53.31 | 54.07, 54.03 | 53.60, 52.75 |  |
+| `model_track_rms_ps` | 0.23 | 0.72 | 0.72 | 0.33 |  |
+| `lock_point_sigma_ps` | 1.20 | 2.03 | 1.03 | 2.21 |  |
 | `ref_delay_ps` | 14.43 | 17.56 | 12.13 | 18.40 |  |
-| preset band, fine | 178.00, 36.62 | 233.00, 22.34 | 143.00, 42.26 | 178.00, 43.57 |  |
-| `fixed_runs`, `block_fit_ppm` | 1, 59 | 1, 117 | 1, 110 | 1, 66 |  |
-| DCO gain (MHz per fine LSB) | 0.620 | 0.714 | 0.595 | 0.619 |  |
-| TDC LSB at 2 ps (ps) | 11.48 | 15.94 | 8.83 | 15.62 |  |
-| TDC offset at lock (ps) | 159.0 | 234.9 | 112.0 | 221.5 |  |
-| `tdc_stop_positions` | 13 | 11 | 12 | 13 |  |
-| `fixed_start_way`, `loop_start_way` | 0, 0 | 0, 0 | 1, 1 | 0, 0 |  |
-| `fixed_bleed`, `loop_bleed` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| `fixed_runs`, `block_fit_ppm` | 1, 59 | 1, 117 | 1, 109 | 1, 66 |  |
+| TDC LSB at 2 ps (ps) | 11.75 | 16.16 | 9.09 | 15.81 |  |
+| `tdc_stop_positions` | 15 | 13 | 11 | 13 |  |
 
-Every row is met at every corner. The model follows the transistors to within 0.6% of the recovered phase toward the unfitted lock point, and the two tracks lie 0.3 to 0.8 ps apart over cycles 1 to 15. The lock point's uncertainty is set by the LSB's standard error times the set point (3.1 ps with doubled wire loads). With the DCO fit on the bias block the deck runs within 120 ppm of the fit's code at every corner, so one fixed-code run serves everywhere.
+Every row is met at every corner. The TDC running sum is the tightest row, 1.94 LSB at tt and 1.90 at ff against 2, and its own uncertainty (2.1 to 2.4 LSB) is larger than the margin, so the slope judges a change. Against the release before, with one counter, the slope moved from 0.025 to -0.040 LSB a word at tt and from 0.010 to -0.041 at ss, about four standard errors, and hardly at ff and with doubled wire loads. The second counter's copy loads stage 3 and the phase3 bit now comes from it, which changes the spacing of the stops, and the paced train that gives the offset visits 11 to 15 of the 16 stops while the loop at lock visits each in turn. We have not shown which of the two moved the slope. One word was skipped at tt and one at ss, and the running sum bridges each over the next conversion. At tt the model, whose ring starts with no residue, did not skip that word, and its track still lies within 2.2% of the transistors'.
 
-The TDC running sum, the tightest row, reads 1.00 to 1.86 LSB against 2, with ff the closest. The set point is 15 LSB, one turn less one LSB. At a set point of one whole turn (16 LSB) the ring stopped at one position in every conversion near lock, and the loop saw that position's offset and not the turn's mean, which the paced conversions measure: 2.09 LSB at tt and 2.52 at ss. A set point of 17 LSB, run next at every corner, read 2.16, 1.58, 1.39 and 1.11 LSB at tt, ss, ff and tt with doubled wire loads: from the specified start, with the feedback 60 ps late, its words rise toward 17 and sat at 16 from cycle 20 to 30 at tt, where the ring again stops at one position. At 15 the words rise from about 9 to the set point without passing 16. The failure note on the TDC running sum from cycle 1 gives the words.
-
-The bench took the following CPU time of one core, in seconds, in the runs above. The TDC measurement runs in its own process beside the DCO fit and the fixed-code run, and it is the longer of the two.
+The bench took the following CPU time of one core, in seconds, in the whole sign-off run. The TDC measurement runs in its own process beside the DCO fit and the fixed-code run, and it is the longer of the two.
 
 | part | tt | ss | ff | tt, doubled wire loads |
 |---|---|---|---|---|
-| TDC at 2 ps (115 ns), beside the rest | 676 | 685 | 681 | 686 |
-| DCO fit on the bias block | 113 | 120 | 106 | 107 |
-| fixed-code run (19.5 ns) | 353 | 391 | 477 | 344 |
-| 40 reference cycles (173 ns) | 3237 | 2942 | 3740 | 3136 |
-| whole bench | 4382 | 4141 | 5007 | 4276 |
+| TDC at 2 ps (115 ns), beside the rest | 669 | 694 | 676 | 688 |
+| DCO fit on the bias block | 66 | 83 | 70 | 66 |
+| fixed-code run (19.5 ns) | 287 | 291 | 329 | 315 |
+| 40 reference cycles (173 ns) | 1810 | 1693 | 2140 | 1861 |
+| whole bench | 2836 | 2765 | 3219 | 2934 |
 
-
-Wall time from start to end was 64 minutes at ss, 67 with doubled wire loads, 69 at tt and 79 at ff, on a host running eight or nine loop runs and their TDC measurements at once. A whole sign-off run of the release before (`.ci/run` on a fresh clone, 71 minutes on eight cores) gave the same figures at every corner, and there the bench took 58 minutes of wall time at ss, 62 at tt with both wire loads and 68 at ff (3795 to 4497 s of one core). The whole sign-off run of this release (`.ci/run` on a fresh clone, 40 minutes on eight cores) gave the table's figures, with `model_error_pct` and the slope read as this release defines them, and there the bench took 2098 s of one core at ss, 2185 at tt with doubled wire loads, 2188 at tt and 2481 at ff. The loop deck holds 894 transistors (DCO 240, TDC 470, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
+The loop deck holds 1034 transistors (DCO 240, TDC 610, divider 110, bias 17, gate and buffer 57) and 4 in the reference buffer.
 
 ![Phase error of the loop run at typical](loop_transient.png)
 
@@ -101,7 +93,7 @@ The picture is made by `benches/plot_loop.py` from the `phase_error_ps.txt` that
 
 ### Every division ratio
 
-`make loop-every-n` runs the bench at N = 12 to 16 at typical. With the release's set point of 15 LSB it ran to the end at every N, and every loop row holds at each (`benches/characterise.py loop --n N` at tt for N = 12 to 15, each in its own folder, at the lowest priority beside the corner runs and, for their last hour, a whole sign-off run; N = 16 is the tt run above):
+`make loop-every-n` runs the bench at N = 12 to 16 at typical. It has not been run with the two TDC counters. With the single counter and the set point of 15 LSB it ran to the end at every N, and every loop row held at each (`benches/characterise.py loop --n N` at tt for N = 12 to 15, each in its own folder, at the lowest priority beside the corner runs and, for their last hour, a whole sign-off run; N = 16 is the tt run above):
 
 | figure | N = 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|
@@ -124,7 +116,7 @@ With the set point of 17 LSB, which came first, the bench also ran to the end at
 
 ## Known weaknesses
 
-- The running sum of the TDC words, at 1.86 LSB at ff, has the least margin of the loop rows.
-- The running sum's own uncertainty, from the TDC measurement alone, is 2.3 LSB at tt and 3.0 at ff (the TDC note, section "At the loop's step"), above its limit of 2, so its largest value cannot judge a circuit change and the slope must.
-- The model row compares the phase recovered at cycle 31 alone. A run made from the model with twice its gain reads 16.2% and one with a cycle more of latency 0.0%, so the row passes both. The RMS difference of the tracks over cycles 1 to 15, printed beside the row, shows them (14 and 2.5 ps, against 0.2 to 0.6 ps in the corner runs).
-- The bench takes 58 to 68 minutes of wall time a corner in a whole sign-off run and 64 to 79 beside more loop runs, ff the longest, against 65. The 40 cycles alone take 49 to 62 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (8).
+- The running sum of the TDC words, at 1.94 LSB at tt and 1.90 at ff, has the least margin of the loop rows, and its own uncertainty (2.1 to 2.4 LSB) is larger than that margin.
+- The slope of the running sum reads -0.04 LSB a word at tt and ss with the two counters, about four standard errors from zero, and its cause is not shown.
+- The bench takes 46 to 54 minutes of one core a corner in a whole sign-off run. The 40 cycles alone take 28 to 36 minutes at 2 ps, and the TDC measurement (11 minutes) is longer than the DCO fit and fixed-code run beside it (6 minutes).
+- The model's ring starts with no residue, so it can skip a word that the transistors do not, or the reverse (tt).

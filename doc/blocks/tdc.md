@@ -152,7 +152,25 @@ We ran the whole bench once at tt with two counters (`tdc.measure` called as the
 | devices | 470 | 610 |
 | main transient CPU, one thread (s) | 444 | 386 |
 
-With the second counter the reference-first offset moved by 14.0 ps and the power rose by 25%, which we have not explained. The whole bench has not been run at ss or ff with two counters, and only the fine stops and forced slips have run at ss with doubled wire loads.
+With the second counter the reference-first offset moved by 14.0 ps and the power rose by 25%, which we have not explained. The whole sign-off run of this release (`.ci/run` on a fresh clone) ran the whole bench at every point, with the new register write:
+
+| figure | tt | ss | ff | tt, doubled wire | ss, doubled wire | ff, doubled wire |
+|---|---|---|---|---|---|---|
+| LSB (ps) | 11.95 | 16.33 | 9.05 | 15.93 | 22.16 | 12.00 |
+| offset, feedback first (ps) | 160.5 | 234.8 | 113.1 | 221.0 | 333.9 | 147.6 |
+| offset, reference first (ps) | -173.2 | -245.2 | -126.7 | -238.4 | -358.7 | -168.1 |
+| `tdc_wrap_errors` | 0 | 0 | 0 | 0 | 0 | 0 |
+| words from stage 7, stage 3, skipped | 53, 9, 0 | 50, 12, 0 | 46, 13, 3 | 56, 6, 0 | 56, 4, 0 | 50, 10, 2 |
+| fine stops, chosen count off its phase word | 76, 0 | 80, 0 | 84, 0 | 80, 0 | 80, 0 | 76, 0 |
+| forced slips, errors after them | 2, 0 | 2, 0 | 2, 0 | 2, 0 | 2, 0 | 2, 0 |
+| illegal or mismatched codes | 0 | 0 | 0 | 0 | 1 | 0 |
+| word settled before `ready`, least (ps) | 67.3 | 58.4 | 22.8 | 73.9 | 108.2 | 52.7 |
+| largest running sum of word error (LSB) | 1.24 | 1.96 | 2.14 | 1.09 | 1.52 | 1.86 |
+| seeds: words off, bad words, LSB range (ps) | | 0, 0, 15.65 to 16.80 | 0, 0, 8.80 to 9.26 | | | |
+| power at 250 MHz (mW) | 0.0185 | 0.0160 | 0.0231 | 0.0244 | 0.0214 | 0.0295 |
+| CPU: main run, stops and slips, seeds (s) | 316, 460 | 341, 387, 760 | 635, 368, 1263 | 335, 485 | 387, 542 | 313, 428 |
+
+The block bench's running sum of word error (40 stops over a turn) is not a loop row; it read 2.14 LSB at ff here.
 
 ### Fine stops
 
