@@ -325,7 +325,12 @@ STAGE7_EDGE = (15, 0)
 STAGE3_EDGE = (11, 12)
 
 
-def _tdc_totals(word):
+EDGE_ZONES = {7: STAGE7_EDGE, 3: STAGE3_EDGE}
+
+
+def tdc_totals(word):
+    """Ring position and each counter's running phase T of a word (count, stage3_count, phase[7:0]):
+    {7: 16 count + position, 3: 16 stage3_count + (position + 4) mod 16}."""
     if not isinstance(word, tuple) or len(word) != 3:
         raise ValueError(f"TDC word {word!r} is not (count, stage3_count, phase)")
     count, stage3_count, phase = word
@@ -336,26 +341,28 @@ def _tdc_totals(word):
     return position, {7: 16 * int(count) + position, 3: 16 * int(stage3_count) + (position + 4) % 16}
 
 
+def counter_clear(stage, position_then, position_now):
+    """True when stage's counter stopped clear of its counting edge at both positions."""
+    return position_then not in EDGE_ZONES[stage] and position_now not in EDGE_ZONES[stage]
+
+
+def _chosen(position_then, position_now):
+    return next((stage for stage in (7, 3) if counter_clear(stage, position_then, position_now)), None)
+
+
 def tdc_counter(previous, current):
     """Stage (7 or 3) whose counter gives the T difference between two words, or None when the
     word is skipped: stage 7 when the ring stopped clear of its edge at both words, else stage 3
     when clear of its own edge at both. Each word is (count, stage3_count, phase[7:0])."""
-    position_then, _ = _tdc_totals(previous)
-    position_now, _ = _tdc_totals(current)
-    if position_then not in STAGE7_EDGE and position_now not in STAGE7_EDGE:
-        return 7
-    if position_then not in STAGE3_EDGE and position_now not in STAGE3_EDGE:
-        return 3
-    return None
+    return _chosen(tdc_totals(previous)[0], tdc_totals(current)[0])
 
 
 def tdc_step(previous, current):
     """T difference between two usable words from the counter tdc_counter chooses, as the logic
     takes it, or None when the word is skipped."""
-    counter = tdc_counter(previous, current)
-    if counter is None:
-        return None
-    return word_difference(_tdc_totals(current)[1][counter], _tdc_totals(previous)[1][counter])
+    (position_then, then), (position_now, now) = tdc_totals(previous), tdc_totals(current)
+    counter = _chosen(position_then, position_now)
+    return None if counter is None else word_difference(now[counter], then[counter])
 
 
 # LOOP RUN

@@ -420,6 +420,22 @@ def test_tdc_step_skips_a_word_across_both_edges():
     assert measure.tdc_step((1, 1, johnson(11)), (1, 1, johnson(15))) is None
 
 
+def test_tdc_totals_of_both_counters():
+    assert measure.tdc_totals((3, 9, johnson(5))) == (5, {7: 53, 3: 153})
+    # stage 3's position wraps four LSB ahead of stage 7's
+    assert measure.tdc_totals((3, 9, johnson(12))) == (12, {7: 60, 3: 144})
+    for garbage in ((32, 2, 3), (1, 2, 256), (1, 2), None):
+        with pytest.raises(ValueError):
+            measure.tdc_totals(garbage)
+
+
+def test_counter_clear_of_its_own_edge_in_either_order():
+    assert measure.counter_clear(7, 2, 5) and measure.counter_clear(7, 5, 2)
+    assert not measure.counter_clear(7, 15, 5) and not measure.counter_clear(7, 5, 0)
+    assert measure.counter_clear(3, 15, 0)
+    assert not measure.counter_clear(3, 11, 5) and not measure.counter_clear(3, 5, 12)
+
+
 def test_tdc_step_rejects_garbage():
     good = (1, 2, johnson(3))
     for garbage in ((32, 2, 3), (1, -1, 3), (1, 2, 256), (True, 2, 3), (1, 2), [1, 2, 3], None):

@@ -517,8 +517,8 @@ def stop_check(word, edge):
     current = (word["count"], word["stage3_count"], word["phase"])
     counter = waveform.tdc_counter(reference, current)
     step = waveform.tdc_step(reference, current)
-    stage7 = 16 * word["count"] + waveform.johnson_position(word["phase"])
-    stage3 = 16 * word["stage3_count"] + (waveform.johnson_position(word["phase"]) + 4) % 16
+    _, totals = waveform.tdc_totals(current)
+    stage7, stage3 = totals[7], totals[3]
     turns7 = ((stage7 - expected + 256) % 512 - 256) / 16
     turns3 = ((stage3 - STAGE3_OFFSET - expected + 256) % 512 - 256) / 16
     return {"counter": counter, "chosen_ok": step == expected - 5, "turns7": turns7, "turns3": turns3}
@@ -685,7 +685,8 @@ def slip_figures(words, lsb, offset, counter):
         errors += abs(signed - expected) > 8.0
 
     def apart(word):
-        return (16 * word["stage3_count"] + (word["position"] + 4) % 16 - word["T"]) % 512
+        _, totals = waveform.tdc_totals((word["count"], word["stage3_count"], word["phase"]))
+        return (totals[3] - totals[7]) % 512
 
     moved = (apart(words[1]) - apart(words[0])) % 512
     turns = (moved if counter == 3 else -moved % 512) / 16
@@ -978,9 +979,8 @@ def seed_figures(words):
     totals = []
     for word in words:
         total = (word["count"], word["stage3_count"], word["phase"])
-        position_now = waveform.johnson_position(word["phase"])
-        totals.append((total, 16 * word["count"] + position_now,
-                       16 * word["stage3_count"] + (position_now + 4) % 16, position_now))
+        position_now, stages = waveform.tdc_totals(total)
+        totals.append((total, stages[7], stages[3], position_now))
         if not np.isfinite(word["interval_ps"]):
             raise ValueError(f"seed conversion with interval {word['interval_ps']!r} ps")
 
@@ -995,9 +995,9 @@ def seed_figures(words):
     for (then, stage7_then, stage3_then, at_then), (now, stage7_now, stage3_now, at_now), word in zip(
             totals, totals[1:], words[1:]):
         candidates = [waveform.tdc_step(then, now)]
-        if at_then not in waveform.STAGE7_EDGE and at_now not in waveform.STAGE7_EDGE:
+        if waveform.counter_clear(7, at_then, at_now):
             candidates.append(waveform.word_difference(stage7_now, stage7_then))
-        if at_then not in waveform.STAGE3_EDGE and at_now not in waveform.STAGE3_EDGE:
+        if waveform.counter_clear(3, at_then, at_now):
             candidates.append(waveform.word_difference(stage3_now, stage3_then))
         steps.append((word["interval_ps"], candidates))
     clean = [word["usable"] and position(word["phase"]) is not None for word in words]
